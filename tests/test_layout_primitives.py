@@ -1,0 +1,77 @@
+"""Layout primitives: DRC clean (KLayout + Magic), expected devices, LVS."""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from chopflow.layout import testcell as T
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+
+
+def _need(*tools):
+    if not PDK.is_dir():
+        pytest.skip(f"nokit: {PDK} missing")
+    for t in tools:
+        if shutil.which(t) is None:
+            pytest.skip(f"nokit: {t} not on PATH")
+
+
+@pytest.fixture(scope="module")
+def testcell(tmp_path_factory):
+    d = tmp_path_factory.mktemp("primitives")
+    gds = d / "primitives_test.gds"
+    T.build(gds)
+    return gds, d
+
+
+@pytest.fixture(scope="module")
+def variants(tmp_path_factory):
+    d = tmp_path_factory.mktemp("variants")
+    gds = d / "primitives_variants.gds"
+    T.build_variants(gds)
+    return gds, d
+
+
+def test_klayout_drc_testcell(testcell):
+    _need("klayout")
+    gds, d = testcell
+    assert T.klayout_drc(gds, d / "kdrc") == {}
+
+
+def test_klayout_drc_variants(variants):
+    _need("klayout")
+    gds, d = variants
+    assert T.klayout_drc(gds, d / "kdrc", T.VARIANTS_CELL) == {}
+
+
+def test_magic_drc_testcell(testcell):
+    _need("magic")
+    gds, d = testcell
+    assert T.magic_drc(gds, d / "mdrc") == []
+
+
+def test_extraction_and_lvs_testcell(testcell):
+    _need("magic", "netgen")
+    gds, d = testcell
+    sp = T.magic_extract(gds, d / "ext")
+    assert T.device_summary(sp) == sorted(T.EXPECTED_DEVICES)
+    # every device terminal lands on its labelled net
+    nets = {m: set() for m, *_ in T.EXPECTED_DEVICES}
+    for model, _w, _l, nodes in T.parse_devices(sp):
+        nets[model].add(frozenset(nodes))
+    assert nets["sky130_fd_pr__nfet_01v8"] == {frozenset({"DN", "GN", "SN", "VSS"})}
+    assert nets["sky130_fd_pr__pfet_01v8"] == {frozenset({"DP", "GP", "SP", "VDD"})}
+    assert nets["sky130_fd_pr__cap_mim_m3_1"] == {frozenset({"C0", "C1"})}
+    res = T.netgen_lvs(sp, T.REF_SPICE, d / "lvs")
+    assert res["pass"], res["problems"]
+
+
+def test_extraction_variants(variants):
+    _need("magic")
+    gds, d = variants
+    sp = T.magic_extract(gds, d / "ext", T.VARIANTS_CELL)
+    assert T.device_summary(sp) == sorted(T.EXPECTED_VARIANT_DEVICES)
