@@ -244,8 +244,8 @@ C {lab_pin.sym} 870 180 2 0 {name=l55 sig_type=std_logic lab=stage1_out}
 C {lab_pin.sym} 870 150 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=Mstage2
 L=0.5
-W=80
-nf=8
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,8 +261,8 @@ C {lab_pin.sym} 1120 -30 2 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 0 2 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=Mstage2_sink
 L=1
-W=40
-nf=8
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1120 270 2 0 {name=l61 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 300 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1120 330 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 300 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=Cmiller model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=Cmiller model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 0 {name=l65 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1000 -170 0 0 {name=l66 sig_type=std_logic lab=stage1_out}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=inp}

@@ -27,15 +27,17 @@ def check_netlist(path, cell: str, lvs: bool = True) -> list:
     text = p.read_text(errors="replace")
     problems = [f"unresolved line: {m.group(0).strip()!r}"
                 for m in _UNRESOLVED.finditer(text)]
-    if lvs and cell not in _SUBCKT.findall(text):
-        problems.append(f"no .subckt {cell} line (lvs_netlist not applied?)")
+    if cell not in _SUBCKT.findall(text):
+        problems.append(f"no .subckt {cell} line (lvs_netlist / top_is_subckt not applied?)")
     return problems
 
 
 def netlist(sch_path, out_dir, lvs: bool = True, *, timeout: float = 300) -> Path:
     """Netlist `sch_path` into out_dir/<cell>.spice; return that path.
 
-    lvs=True sets lvs_netlist 1 (top level as .subckt, for netgen).
+    lvs=True sets lvs_netlist 1 (top level as .subckt, for netgen); lvs=False
+    sets top_is_subckt 1 (simulation netlist with the kit's full device cards,
+    as a .subckt the benches instantiate).
     Raises NetlistError if xschem produced no usable netlist.
     """
     kit.require_kit()
@@ -47,8 +49,7 @@ def netlist(sch_path, out_dir, lvs: bool = True, *, timeout: float = 300) -> Pat
     if out.exists():
         out.unlink()
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.xschemrc()]
-    if lvs:
-        cmd += ["--tcl", "set lvs_netlist 1"]
+    cmd += ["--tcl", "set lvs_netlist 1" if lvs else "set top_is_subckt 1"]
     cmd += ["-o", out_dir, "-N", out.name, sch]
     tr = run_tool(cmd, out_dir, f"{cell}.xschem", timeout=timeout,
                   cwd=sch.parent)

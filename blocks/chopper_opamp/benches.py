@@ -1,0 +1,109 @@
+"""Benches of the chopper op-amp: deck parameters, the runs per corner, and the
+figures computed from what ngspice printed and wrote."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from chopflow import kit, ngspice
+from chopflow.measure import chopped_gain_and_ripple
+
+HERE = Path(__file__).resolve().parent
+CELL = "chopper_opamp"
+CORNERS = ("tt", "ss", "ff")
+VDD_V = 1.8
+VCM_V = 0.9            # mid-supply: NMOS pair source ~0.3 V leaves the tail in saturation
+IBIAS_A = 10e-6
+CLOAD_F = 10e-12
+CHOP_HZ = 200e3
+CLOSED_LOOP_GAIN = 10.0
+RG_OHM = 10e3
+VIN_V = 10e-3          # +-10 mV in, +-100 mV out: well inside the output swing
+DEAD_TIME_S = 25e-9
+EDGE_S = 5e-9
+
+
+@dataclass(frozen=True)
+class Form:
+    """Short form for CI, long form for sign-off: limits by count of points and periods."""
+    ac_points_per_dec: int
+    settle_periods: int
+    measure_periods: int
+    points_per_period: int
+
+
+FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
+
+
+def _dut(netlist: Path) -> dict:
+    conn = dict(inp="inp", inn="inn", out="out", ibias="ibias", phi1="phi1", phi2="phi2", vdd="vdd", vss="vss")
+    return dict(DUT=str(netlist), DUT_INSTANCE=ngspice.instance_line(netlist, CELL, "Xdut", conn))
+
+
+def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
+    return ngspice.fill_template((HERE / "bench_open_loop.spice").read_text(), dict(
+        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
+        CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **_dut(netlist)))
+
+
+def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
+    period = 1.0 / CHOP_HZ
+    tstop = (form.settle_periods + form.measure_periods) * period
+    tstep = period / form.points_per_period
+    return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
+        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
+        CLOAD_F=CLOAD_F, VIN_V=VIN_V, RG_OHM=RG_OHM, RF_OHM=RG_OHM * (CLOSED_LOOP_GAIN - 1),
+        PERIOD_S=period, EDGE_S=EDGE_S,
+        PHI1_DELAY_S=period / 2 - DEAD_TIME_S - EDGE_S, PHI1_LOW_S=period / 2 + DEAD_TIME_S - EDGE_S,
+        PHI2_DELAY_S=period / 2, PHI2_HIGH_S=period / 2 - DEAD_TIME_S - 2 * EDGE_S,
+        TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **_dut(netlist)))
+
+
+def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNERS) -> list:
+    form = FORMS[form_name]
+    out = []
+    for corner in corners:
+        out.append((open_loop_deck(netlist, corner, form), run_root / f"{view}_{corner}_open_loop", "open_loop"))
+        out.append((closed_loop_deck(netlist, corner, form), run_root / f"{view}_{corner}_closed_loop", "closed_loop"))
+    return out
+
+
+def _figure(name, corner, view, value, unit):
+    return dict(name=name, corner=corner, view=view, value=value, unit=unit)
+
+
+def figures(results: list, view: str, form_name: str) -> tuple[list, list]:
+    """Figures per corner; a missing or failed measurement is reported as a problem
+    and leaves the figure out (the spec check then calls it a miss)."""
+    form = FORMS[form_name]
+    figs, problems = [], []
+    for r in results:
+        corner = r.run_dir.name.split("_")[1]
+        if r.returncode != 0 or r.unparsed:
+            problems.append(f"{r.run_dir}: ngspice exit {r.returncode}, unmeasured {r.unparsed} (see {r.log})")
+        if r.name == "open_loop":
+            need = [f"{k}_p{p}" for k in ("supply_current_a", "gbw_hz", "phase_margin_deg", "dc_gain_db") for p in (1, 2)]
+            missing = [k for k in need if k not in r.figures]
+            if missing:
+                problems.append(f"{r.run_dir}: no {missing}")
+                continue
+            f = r.figures
+            figs.append(_figure("supply_current_ua", corner, view,
+                                1e6 * max(f["supply_current_a_p1"], f["supply_current_a_p2"]), "uA"))
+            figs.append(_figure("gbw_hz", corner, view, min(f["gbw_hz_p1"], f["gbw_hz_p2"]), "Hz"))
+            figs.append(_figure("phase_margin_deg", corner, view,
+                                min(f["phase_margin_deg_p1"], f["phase_margin_deg_p2"]), "deg"))
+            figs.append(_figure("dc_gain_db", corner, view, min(f["dc_gain_db_p1"], f["dc_gain_db_p2"]), "dB"))
+        else:
+            pos, neg = r.run_dir / "pos.raw", r.run_dir / "neg.raw"
+            if not (pos.is_file() and neg.is_file()):
+                problems.append(f"{r.run_dir}: transient records missing")
+                continue
+            gain, ripple_v = chopped_gain_and_ripple(pos, neg, VIN_V, CHOP_HZ, form.settle_periods, form.measure_periods)
+            figs.append(_figure("closed_loop_gain", corner, view, gain, "V/V"))
+            figs.append(_figure("closed_loop_gain_error_pct", corner, view,
+                                100 * abs(gain - CLOSED_LOOP_GAIN) / CLOSED_LOOP_GAIN, "%"))
+            figs.append(_figure("output_ripple_mv", corner, view, 1e3 * ripple_v, "mV"))
+    return figs, problems

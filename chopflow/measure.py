@@ -1,0 +1,49 @@
+"""Measurements on simulated waveforms."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+
+def read_trace(raw: Path, trace: str) -> tuple[np.ndarray, np.ndarray]:
+    rr = RawRead(str(raw))
+    names = {n.lower(): n for n in rr.get_trace_names()}
+    if "time" not in names:
+        raise KeyError(f"{raw}: not a transient record (traces {sorted(names)})")
+    # ngspice raw files carry no axis flag spicelib recognises: read time as a trace
+    t = np.abs(np.asarray(rr.get_trace(names["time"]).get_wave(), dtype=float))
+    if trace.lower() not in names:
+        raise KeyError(f"{raw}: no trace {trace} (has {sorted(names)})")
+    return t, np.asarray(rr.get_trace(names[trace.lower()]).get_wave(), dtype=float)
+
+
+def whole_periods(t: np.ndarray, v: np.ndarray, freq_hz: float, skip_periods: int, periods: int,
+                  points_per_period: int = 512) -> tuple[np.ndarray, np.ndarray]:
+    """v resampled uniformly over exactly `periods` periods after `skip_periods`."""
+    t0 = skip_periods / freq_hz
+    t1 = t0 + periods / freq_hz
+    if t[-1] < t1 * (1 - 1e-9):
+        raise ValueError(f"record ends at {t[-1]:.4g} s, before the {t1:.4g} s the measurement needs")
+    n = periods * points_per_period
+    tu = t0 + (np.arange(n) + 0.5) * (t1 - t0) / n
+    return tu, np.interp(tu, t, v)
+
+
+def tone_amplitude(tu: np.ndarray, vu: np.ndarray, freq_hz: float) -> float:
+    """Peak amplitude of the component at freq_hz (uniform samples over whole periods)."""
+    return float(2 * np.abs(np.mean(vu * np.exp(-2j * np.pi * freq_hz * tu))))
+
+
+def chopped_gain_and_ripple(pos_raw: Path, neg_raw: Path, vin_v: float, chop_hz: float,
+                            settle_periods: int, measure_periods: int) -> tuple[float, float]:
+    """Gain from the +vin and -vin records (the offset cancels), and the ripple at the
+    chopping frequency, the larger of the two records."""
+    means, ripples = [], []
+    for raw in (pos_raw, neg_raw):
+        t, out = read_trace(raw, "v(out)")
+        tu, vu = whole_periods(t, out, chop_hz, settle_periods, measure_periods)
+        means.append(float(np.mean(vu)))
+        ripples.append(tone_amplitude(tu, vu, chop_hz))
+    return (means[0] - means[1]) / (2 * vin_v), max(ripples)

@@ -1,0 +1,117 @@
+"""Run ngspice decks, one run folder and one thread per run, and read the
+figures a deck prints as `FIGURE <name> <value>` lines from its .control block."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# hsa: without it nf>1 devices simulate differently (shared/notes/simulation.md)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+_FIGURE = re.compile(r"^FIGURE\s+(\S+)\s+(\S+)\s*$", re.M)
+_PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def fill_template(text: str, values: dict) -> str:
+    """Replace {{NAME}} placeholders; a missing or unused value is an error, never a silent default."""
+    names = set(_PLACEHOLDER.findall(text))
+    missing = names - set(values)
+    if missing:
+        raise DeckError(f"deck template needs values for {sorted(missing)}")
+    unused = set(values) - names
+    if unused:
+        raise DeckError(f"deck template has no placeholder for {sorted(unused)}")
+    return _PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+@dataclass
+class RunResult:
+    name: str
+    run_dir: Path
+    returncode: int
+    figures: dict = field(default_factory=dict)
+    unparsed: list = field(default_factory=list)
+
+    @property
+    def log(self) -> Path:
+        return self.run_dir / "ngspice.log"
+
+
+def parse_figures(text: str) -> tuple[dict, list]:
+    """Figures whose value is not a finite number (a failed .meas) are returned as unparsed."""
+    figures, unparsed = {}, []
+    for name, value in _FIGURE.findall(text):
+        try:
+            v = float(value)
+        except ValueError:
+            unparsed.append(name)
+            continue
+        if math.isfinite(v):
+            figures[name] = v
+        else:
+            unparsed.append(name)
+    return figures, unparsed
+
+
+def run_deck(deck_text: str, run_dir: Path, name: str = "bench") -> RunResult:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    deck = run_dir / f"{name}.spice"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = proc.stdout + "\n" + proc.stderr
+    (run_dir / "ngspice.log").write_text(out)
+    figures, unparsed = parse_figures(proc.stdout)
+    return RunResult(name, run_dir, proc.returncode, figures, unparsed)
+
+
+def workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def run_many(jobs: list[tuple[str, Path, str]]) -> list[RunResult]:
+    """jobs: (deck_text, run_dir, name); every run_dir must be distinct (one folder per worker)."""
+    dirs = [Path(d).resolve() for _, d, _ in jobs]
+    if len(set(dirs)) != len(dirs):
+        raise DeckError("two simulations would share one run folder")
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return list(pool.map(lambda j: run_deck(*j), jobs))
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port names of `.subckt cell` in a netlist, following '+' continuation lines."""
+    lines = Path(netlist).read_text().splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+            ports = tok[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            return [p for p in ports if "=" not in p]
+    raise DeckError(f"no .subckt {cell} in {netlist}")
+
+
+def instance_line(netlist: Path, cell: str, inst: str, connections: dict) -> str:
+    """An X card that connects by port name, whatever order the netlister chose."""
+    ports = subckt_ports(netlist, cell)
+    lower = {k.lower(): v for k, v in connections.items()}
+    missing = [p for p in ports if p.lower() not in lower]
+    if missing:
+        raise DeckError(f"{netlist}: ports {missing} of {cell} have no bench connection")
+    extra = set(lower) - {p.lower() for p in ports}
+    if extra:
+        raise DeckError(f"{netlist}: {cell} has no ports {sorted(extra)}")
+    return f"{inst} " + " ".join(lower[p.lower()] for p in ports) + f" {cell}"

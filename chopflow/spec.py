@@ -1,0 +1,270 @@
+"""Specification check: every measured figure against the table, per corner and
+per view; the unmet list kept exact; release refused while it holds a row."""
+from __future__ import annotations
+
+import argparse
+import json
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "spec.yaml"
+UNMET = ROOT / "spec" / "unmet.yaml"
+BUILD = ROOT / "build"
+KINDS = {"binding", "stretch"}
+COMPARES = {"max", "min", "report"}
+# a limit may move by a factor of 2 at most, phase margin by 10 degrees (DEVELOPERS.md)
+MAX_LIMIT_FACTOR = 2.0
+MAX_PHASE_STEP_DEG = 10.0
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    unit: str
+    brief: float | None
+    limit: float | None
+    compare: str
+    block: str
+    corners: list
+    views: list
+    raw: dict
+
+    def passes(self, value: float) -> bool:
+        if self.compare == "max":
+            return value <= self.limit
+        if self.compare == "min":
+            return value >= self.limit
+        return True
+
+    def margin(self, value: float) -> float | None:
+        """Signed distance to the limit in the row's unit: positive means inside."""
+        if self.compare == "max":
+            return self.limit - value
+        if self.compare == "min":
+            return value - self.limit
+        return None
+
+
+def _check_limit_change(r: dict) -> None:
+    brief, limit = r.get("brief"), r.get("limit")
+    if brief == limit:
+        if "limit_change" in r:
+            raise SpecError(f"{r['name']}: limit_change given but limit equals brief")
+        return
+    change = r.get("limit_change")
+    if not change or not str(change.get("reason", "")).strip():
+        raise SpecError(f"{r['name']}: limit {limit} differs from brief {brief} without a written reason")
+    if r["unit"] == "deg":
+        if abs(limit - brief) > MAX_PHASE_STEP_DEG:
+            raise SpecError(f"{r['name']}: phase limit moved more than {MAX_PHASE_STEP_DEG} deg")
+    else:
+        ratio = max(limit / brief, brief / limit)
+        if ratio > MAX_LIMIT_FACTOR * (1 + 1e-9):
+            raise SpecError(f"{r['name']}: limit moved by x{ratio:.2f}, more than x{MAX_LIMIT_FACTOR}")
+
+
+def load_rows(path: Path = SPEC) -> list[Row]:
+    data = yaml.safe_load(Path(path).read_text())
+    rows, seen = [], set()
+    for r in data["rows"]:
+        for key in ("name", "kind", "unit", "compare", "block", "corners", "views"):
+            if key not in r:
+                raise SpecError(f"spec row {r.get('name', '?')} has no '{key}'")
+        if r["name"] in seen:
+            raise SpecError(f"spec row {r['name']} appears twice")
+        seen.add(r["name"])
+        if r["kind"] not in KINDS:
+            raise SpecError(f"{r['name']}: kind must be one of {sorted(KINDS)}")
+        if r["compare"] not in COMPARES:
+            raise SpecError(f"{r['name']}: compare must be one of {sorted(COMPARES)}")
+        if r["compare"] != "report" and r.get("limit") is None:
+            raise SpecError(f"{r['name']}: a {r['compare']} row needs a limit")
+        if r["kind"] == "binding" and r["compare"] == "report":
+            raise SpecError(f"{r['name']}: a binding row must have a limit")
+        if r["compare"] != "report":
+            _check_limit_change(r)
+        rows.append(Row(r["name"], r["kind"], r["unit"], r.get("brief"), r.get("limit"),
+                        r["compare"], r["block"], list(r["corners"]), list(r["views"]), r))
+    return rows
+
+
+def load_unmet(path: Path = UNMET) -> list[str]:
+    data = yaml.safe_load(Path(path).read_text()) or {}
+    names = [u["name"] for u in (data.get("unmet") or [])]
+    if len(set(names)) != len(names):
+        raise SpecError("a row stands twice in the unmet list")
+    return names
+
+
+def load_figures(build: Path = BUILD) -> list[dict]:
+    """All figures the blocks' sign-off wrote (build/<block>/signoff.json)."""
+    figures = []
+    for f in sorted(Path(build).glob("*/signoff.json")):
+        data = json.loads(f.read_text())
+        for fig in data.get("figures", []):
+            figures.append(dict(fig, block=data.get("block", f.parent.name)))
+    return figures
+
+
+@dataclass
+class Cell:
+    row: Row
+    corner: str
+    view: str
+    value: float | None
+
+    @property
+    def measured(self) -> bool:
+        return self.value is not None
+
+    @property
+    def passed(self) -> bool:
+        # a row with no measurement is a miss, never a pass
+        return self.measured and self.row.passes(self.value)
+
+
+def evaluate(rows: list[Row], figures: list[dict]) -> list[Cell]:
+    index = {}
+    for f in figures:
+        key = (f["block"], f["name"], f["corner"], f["view"])
+        if key in index:
+            raise SpecError(f"figure {key} measured twice")
+        index[key] = f
+    cells = []
+    for row in rows:
+        for view in row.views:
+            for corner in row.corners:
+                f = index.get((row.block, row.name, corner, view))
+                if f is not None and f.get("unit") != row.unit:
+                    raise SpecError(f"{row.name}: figure unit {f.get('unit')} is not the table's {row.unit}")
+                cells.append(Cell(row, corner, view, None if f is None else float(f["value"])))
+    return cells
+
+
+def row_met(cells: list[Cell], name: str) -> bool:
+    mine = [c for c in cells if c.row.name == name]
+    return bool(mine) and all(c.passed for c in mine)
+
+
+def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool) -> list[str]:
+    """The reasons the check fails; empty when it passes."""
+    problems = []
+    names = {r.name for r in rows}
+    for u in unmet:
+        if u not in names:
+            problems.append(f"unmet list names {u}, which is not a row of the table")
+    for row in rows:
+        if row.kind != "binding":
+            continue
+        met = row_met(cells, row.name)
+        if not met and row.name not in unmet:
+            problems.append(f"binding row {row.name} misses and is not in the unmet list")
+        if met and row.name in unmet:
+            problems.append(f"row {row.name} is met now: take it off the unmet list")
+    for u in unmet:
+        r = next((r for r in rows if r.name == u), None)
+        if r is not None and r.kind != "binding":
+            problems.append(f"unmet list names stretch row {u}: only binding rows stand there")
+    if released and unmet:
+        problems.append(f"a release has been cut: every binding row must be met, the unmet list holds {unmet}")
+    return problems
+
+
+def _fmt(x: float | None) -> str:
+    if x is None:
+        return "-"
+    return f"{x:.4g}"
+
+
+def table(cells: list[Cell]) -> str:
+    head = f"{'row':34} {'kind':8} {'corner':7} {'view':10} {'value':>11} {'limit':>11} {'margin':>11} {'unit':8} status"
+    lines = [head, "-" * len(head)]
+    for c in cells:
+        r = c.row
+        lim = ("<= " if r.compare == "max" else ">= " if r.compare == "min" else "") + _fmt(r.limit)
+        if r.brief != r.limit:
+            lim += f" (brief {_fmt(r.brief)})"
+        margin = r.margin(c.value) if c.measured else None
+        if not c.measured:
+            status = "NOT MEASURED"
+        elif r.compare == "report":
+            status = "reported"
+        else:
+            status = "pass" if c.passed else "MISS"
+        lines.append(f"{r.name:34} {r.kind:8} {c.corner:7} {c.view:10} {_fmt(c.value):>11} "
+                     f"{lim:>11} {_fmt(margin):>11} {r.unit:8} {status}")
+    return "\n".join(lines)
+
+
+def released_tags(root: Path = ROOT) -> list[str]:
+    out = subprocess.run(["git", "tag", "--list", "release-*"], cwd=root,
+                         capture_output=True, text=True)
+    if out.returncode != 0:
+        raise SpecError(f"git tag failed: {out.stderr.strip()}")
+    return out.stdout.split()
+
+
+def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
+          released: bool | None = None, out=sys.stdout) -> int:
+    rows = load_rows(spec)
+    unmet = load_unmet(unmet_path)
+    cells = evaluate(rows, load_figures(build))
+    if released is None:
+        released = bool(released_tags())
+    print("SPECIFICATION TABLE", file=out)
+    print(table(cells), file=out)
+    print(f"\nUNMET LIST ({len(unmet)} rows, spec/unmet.yaml):", file=out)
+    for u in unmet:
+        print(f"  - {u}", file=out)
+    problems = verdict(rows, cells, unmet, released)
+    stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed]
+    if stretch_miss:
+        print(f"\nstretch rows not met or not measured (gate nothing): "
+              f"{sorted({c.row.name for c in stretch_miss})}", file=out)
+    if problems:
+        print("\nSPEC CHECK FAILED:", file=out)
+        for p in problems:
+            print(f"  - {p}", file=out)
+        return 1
+    print("\nSPEC CHECK PASSED (binding rows met or listed as unmet)", file=out)
+    return 0
+
+
+def release(tag: str, build: Path = BUILD) -> int:
+    unmet = load_unmet()
+    if unmet:
+        print(f"release refused: the unmet list holds {len(unmet)} rows: {unmet}")
+        return 1
+    if check(build, released=True) != 0:
+        print("release refused: the spec check fails")
+        return 1
+    subprocess.run(["git", "tag", f"release-{tag}"], cwd=ROOT, check=True)
+    print(f"released as release-{tag}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m chopflow.spec")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("check")
+    c.add_argument("--build", type=Path, default=BUILD)
+    r = sub.add_parser("release")
+    r.add_argument("tag")
+    args = ap.parse_args(argv)
+    if args.cmd == "check":
+        return check(args.build)
+    return release(args.tag)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
