@@ -35,6 +35,7 @@ class Form:
 
 
 FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
+MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct", "output_ripple_mv")
 
 
 def _dut(netlist: Path) -> dict:

@@ -1,0 +1,46 @@
+# Chopper-amplifier subsystem: the two commands of the README.
+#   make signoff   main job: sign-off of every block (long benches) and the spec check
+#   make test      the tests: short sign-off, spec table and unmet list, pytest (CI runs this)
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+BLOCKS := chopper_opamp
+# system tools -> the Debian package that brings each one where the image lacks it
+TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
+
+.PHONY: setup tools signoff signoff-short spec test release clean
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+tools:
+	@missing=""; for tp in $(TOOLS); do t=$${tp%%:*}; p=$${tp#*:}; \
+	  command -v $$t >/dev/null || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then echo "installing:$$missing"; \
+	  apt-get update -qq && apt-get install -y -qq $$missing; fi
+
+setup: $(VENV)/.stamp tools
+
+signoff: setup
+	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=long || rc=1; done; \
+	$(PY) -m chopflow.spec check || rc=1; exit $$rc
+
+signoff-short: setup
+	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=short || rc=1; done; exit $$rc
+
+spec: setup
+	$(PY) -m chopflow.spec check
+
+test: setup
+	@rc=0; $(MAKE) -s signoff-short || rc=1; \
+	$(PY) -m chopflow.spec check || rc=1; \
+	$(PY) -m pytest -q -rs tests || rc=1; exit $$rc
+
+release: setup
+	$(PY) -m chopflow.spec release $(TAG)
+
+clean:
+	rm -rf build

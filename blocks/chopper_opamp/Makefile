@@ -1,0 +1,18 @@
+# chopper_opamp sign-off steps; each fails (non-zero) on a miss. Run from anywhere.
+ROOT  := $(abspath ../..)
+PY    := $(ROOT)/.venv/bin/python
+FORM  ?= short
+FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FORM) --step
+
+.PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted summary
+
+signoff:       ; $(FLOW) signoff
+netlist:       ; $(FLOW) netlist
+sim_schematic: netlist ; $(FLOW) sim_schematic
+layout:        ; $(FLOW) layout
+drc_klayout:   layout ; $(FLOW) drc_klayout
+drc_magic:     layout ; $(FLOW) drc_magic
+extract:       layout ; $(FLOW) extract
+lvs:           netlist extract ; $(FLOW) lvs
+sim_extracted: extract ; $(FLOW) sim_extracted
+summary:       ; $(FLOW) summary

@@ -1,0 +1,228 @@
+"""Sign-off flow of one block: netlist, simulation of the schematic, layout,
+DRC (KLayout and Magic), extraction, LVS, simulation of the extracted netlist,
+and the summary build/<block>/signoff.json. Each step is its own command and
+fails (exit 1) on a miss; `signoff` runs them all and writes the summary.
+
+    python -m chopflow.flow --block chopper_opamp --step STEP [--form short|long]
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import json
+import sys
+import time
+from pathlib import Path
+
+from chopflow import kit, ngspice, spec
+from chopflow.signoff import drc_klayout, drc_magic, extract, lvs, xschem_netlist
+from chopflow.signoff.common import StepResult
+
+ROOT = Path(__file__).resolve().parent.parent
+STEPS = ("netlist", "sim_schematic", "layout", "drc_klayout", "drc_magic",
+         "extract", "lvs", "sim_extracted")
+
+
+class Block:
+    """A block folder: blocks/<name>/ with <name>.sch, benches.py and layout.py."""
+
+    def __init__(self, name: str, build_root: Path | None = None):
+        self.name = name
+        self.dir = ROOT / "blocks" / name
+        if not self.dir.is_dir():
+            raise SystemExit(f"no block folder {self.dir}")
+        self.sch = self.dir / f"{name}.sch"
+        self.cell = name
+        self.build = Path(build_root or ROOT / "build") / name
+        self.benches = importlib.import_module(f"blocks.{name}.benches")
+
+    @property
+    def layout(self):
+        return importlib.import_module(f"blocks.{self.name}.layout")
+
+    def path(self, *parts) -> Path:
+        return self.build.joinpath(*parts)
+
+    @property
+    def lvs_ref(self) -> Path:
+        return self.path("netlist", "lvs", f"{self.cell}.spice")
+
+    @property
+    def sim_netlist(self) -> Path:
+        return self.path("netlist", "sim", f"{self.cell}.spice")
+
+    @property
+    def gds(self) -> Path:
+        return self.path("layout", f"{self.cell}.gds")
+
+    @property
+    def lvs_netlist(self) -> Path:
+        return self.path("extract", "lvs", f"{self.cell}.spice")
+
+    @property
+    def pex_netlist(self) -> Path:
+        return self.path("extract", "pex", f"{self.cell}.pex.spice")
+
+
+def _save(block: Block, result: StepResult, seconds: float) -> StepResult:
+    result.details["seconds"] = round(seconds, 2)
+    out = block.path("steps", f"{result.name}.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(result.to_json(indent=1))
+    return result
+
+
+def _rows_by_name(block_name: str) -> dict:
+    return {r.name: r for r in spec.load_rows() if r.block == block_name}
+
+
+def judge_figures(block_name: str, figures: list, view: str) -> tuple[list, list]:
+    """Attach limit and pass to each figure; a binding row of this view with no
+    figure at a corner it names is a miss only if the benches claim to measure it."""
+    rows = _rows_by_name(block_name)
+    judged, misses = [], []
+    for f in figures:
+        row = rows.get(f["name"])
+        limit = row.limit if row else None
+        ok = row.passes(f["value"]) if row and row.compare != "report" else None
+        judged.append(dict(f, limit=limit, pass_=ok))
+        if row and row.kind == "binding" and ok is False:
+            misses.append(f"{f['name']} {f['corner']} {view}: {f['value']:.4g} {row.unit} against "
+                          f"{'<=' if row.compare == 'max' else '>='} {row.limit:.4g}")
+    for j in judged:
+        j["pass"] = j.pop("pass_")
+    return judged, misses
+
+
+def simulate(block: Block, netlist: Path, view: str, form: str, run_root: Path,
+             corners=None) -> tuple[list, StepResult]:
+    kwargs = {} if corners is None else {"corners": corners}
+    jobs = block.benches.jobs(netlist, view, run_root, form, **kwargs)
+    results = ngspice.run_many(jobs)
+    figures, problems = block.benches.figures(results, view, form)
+    judged, misses = judge_figures(block.name, figures, view)
+    measured = {(f["name"], f["corner"]) for f in figures}
+    for name in block.benches.MEASURED_ROWS:
+        for corner in (corners or block.benches.CORNERS):
+            if (name, corner) not in measured:
+                problems.append(f"{name} {corner} {view}: not measured")
+    errors = problems + misses
+    res = StepResult(f"sim_{view}", not errors, len(errors),
+                     {"problems": problems, "misses": misses, "form": form, "figures": judged})
+    return judged, res
+
+
+# ---- steps: each returns a StepResult and leaves its record in build/<block>/steps/
+
+def step_netlist(block: Block, form: str) -> StepResult:
+    ref = xschem_netlist.netlist(block.sch, block.path("netlist", "lvs"), lvs=True)
+    sim = xschem_netlist.netlist(block.sch, block.path("netlist", "sim"), lvs=False)
+    return StepResult("netlist", True, 0, {"lvs": str(ref), "sim": str(sim)})
+
+
+def step_sim_schematic(block: Block, form: str) -> StepResult:
+    return simulate(block, block.sim_netlist, "schematic", form, block.path("runs"))[1]
+
+
+def step_sim_extracted(block: Block, form: str) -> StepResult:
+    return simulate(block, block.pex_netlist, "extracted", form, block.path("runs"))[1]
+
+
+def step_layout(block: Block, form: str) -> StepResult:
+    block.gds.parent.mkdir(parents=True, exist_ok=True)
+    info = block.layout.build(block.gds)
+    area_mm2 = info["area_um2"] * 1e-6
+    fig = dict(name="area_mm2", corner="layout", view="layout", value=area_mm2, unit="mm2")
+    judged, _ = judge_figures(block.name, [fig], "layout")
+    return StepResult("layout", block.gds.is_file(), 0 if block.gds.is_file() else 1,
+                      {"gds": str(block.gds), "figures": judged, **info})
+
+
+def step_drc_klayout(block: Block, form: str) -> StepResult:
+    return drc_klayout.run(block.gds, block.cell, block.path("drc_klayout", f"{block.cell}.lyrdb"))
+
+
+def step_drc_magic(block: Block, form: str) -> StepResult:
+    return drc_magic.run(block.gds, block.cell, block.path("drc_magic"))
+
+
+def step_extract(block: Block, form: str) -> StepResult:
+    return extract.run(block.gds, block.cell, block.lvs_netlist.parent, block.pex_netlist.parent)
+
+
+def step_lvs(block: Block, form: str) -> StepResult:
+    return lvs.run(block.lvs_netlist, block.lvs_ref, block.cell, block.path("lvs"))
+
+
+STEP_FUNCS = {n: globals()[f"step_{n}"] for n in STEPS}
+
+
+def run_step(block: Block, name: str, form: str) -> StepResult:
+    t0 = time.monotonic()
+    try:
+        res = STEP_FUNCS[name](block, form)
+    except kit.NoKitError:
+        raise
+    except Exception as e:  # a step that cannot run is a failed step, recorded as such
+        res = StepResult(name, False, 1, {"exception": f"{type(e).__name__}: {e}"})
+    return _save(block, res, time.monotonic() - t0)
+
+
+def summary(block: Block) -> dict:
+    steps, figures = {}, []
+    for name in STEPS:
+        f = block.path("steps", f"{name}.json")
+        if not f.is_file():
+            steps[name] = {"pass": False, "errors": 1, "missing": True}
+            continue
+        d = json.loads(f.read_text())
+        steps[name] = {"pass": d["passed"], "errors": d["error_count"],
+                       "seconds": d["details"].get("seconds")}
+        figures += d["details"].get("figures", [])
+    # the summary names extraction as 'extraction'
+    steps["extraction"] = steps.pop("extract")
+    return {"block": block.name, "cell": block.cell, "steps": steps, "figures": figures}
+
+
+def signoff(block: Block, form: str) -> int:
+    failed = []
+    for name in STEPS:
+        res = run_step(block, name, form)
+        print(f"[{block.name}] {name:14} {'pass' if res.passed else 'FAIL'} "
+              f"errors={res.error_count} ({res.details.get('seconds')} s)", flush=True)
+        if not res.passed:
+            failed.append(name)
+            for key in ("problems", "misses", "exception"):
+                if res.details.get(key):
+                    print(f"    {key}: {res.details[key]}")
+    data = summary(block)
+    out = block.path("signoff.json")
+    out.write_text(json.dumps(data, indent=1))
+    print(f"[{block.name}] wrote {out}")
+    return 1 if failed else 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m chopflow.flow")
+    ap.add_argument("--block", required=True)
+    ap.add_argument("--step", required=True, choices=STEPS + ("signoff", "summary"))
+    ap.add_argument("--form", default="short", choices=("short", "long"))
+    args = ap.parse_args(argv)
+    try:
+        kit.require_kit()
+        block = Block(args.block)
+        if args.step == "signoff":
+            return signoff(block, args.form)
+        if args.step == "summary":
+            block.path("signoff.json").write_text(json.dumps(summary(block), indent=1))
+            return 0
+        res = run_step(block, args.step, args.form)
+    except kit.NoKitError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+    print(res.to_json(indent=1) if not res.passed else f"{args.step}: pass")
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

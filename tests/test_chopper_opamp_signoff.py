@@ -1,0 +1,46 @@
+"""Read what the main job wrote: build/chopper_opamp/signoff.json."""
+import json
+from pathlib import Path
+
+import pytest
+
+from chopflow import spec
+from tests.kit_guard import need_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = ROOT / "build" / "chopper_opamp" / "signoff.json"
+CORNERS = {"tt", "ss", "ff"}
+VIEWS = {"schematic", "extracted"}
+
+
+@pytest.fixture(scope="module")
+def signoff():
+    need_kit()
+    assert SIGNOFF.is_file(), f"{SIGNOFF} missing: run the main job (make signoff) first"
+    return json.loads(SIGNOFF.read_text())
+
+
+def test_every_step_passed(signoff):
+    steps = signoff["steps"]
+    for name in ("drc_klayout", "drc_magic", "lvs", "extraction"):
+        assert steps[name]["pass"] is True, (name, steps[name])
+        assert steps[name]["errors"] == 0, (name, steps[name])
+    failed = {k: v for k, v in steps.items() if not v["pass"]}
+    assert not failed
+
+
+@pytest.mark.parametrize("row", ["supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct"])
+def test_row_met_at_every_corner_and_view(signoff, row):
+    limits = {r.name: r for r in spec.load_rows()}
+    got = {(f["corner"], f["view"]): f for f in signoff["figures"] if f["name"] == row}
+    assert set(got) == {(c, v) for c in CORNERS for v in VIEWS}, sorted(got)
+    for key, f in got.items():
+        assert f["pass"] is True, (key, f)
+        assert limits[row].passes(f["value"]), (key, f)   # judged again here, from the table
+        assert set(f) >= {"name", "corner", "view", "value", "unit", "limit", "pass"}
+
+
+def test_extraction_changed_the_figures(signoff):
+    """The extracted view must be a different netlist, not the schematic twice."""
+    gbw = {f["view"]: f["value"] for f in signoff["figures"] if f["name"] == "gbw_hz" and f["corner"] == "tt"}
+    assert gbw["schematic"] != gbw["extracted"]

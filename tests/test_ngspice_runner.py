@@ -1,0 +1,57 @@
+"""Deck templates, figure parsing, port-order-safe instances, measurements."""
+import numpy as np
+import pytest
+
+from chopflow import ngspice
+from chopflow.measure import tone_amplitude, whole_periods
+from tests.kit_guard import need_kit
+
+
+def test_fill_template_refuses_missing_and_unused():
+    assert ngspice.fill_template("a {{X}} b", {"X": 1}) == "a 1 b"
+    with pytest.raises(ngspice.DeckError):
+        ngspice.fill_template("a {{X}} {{Y}}", {"X": 1})
+    with pytest.raises(ngspice.DeckError):
+        ngspice.fill_template("a {{X}}", {"X": 1, "Z": 2})
+
+
+def test_parse_figures_keeps_failed_measurements_apart():
+    figs, bad = ngspice.parse_figures("FIGURE gbw_hz 5.2E+06\nFIGURE pm $&pm\nnoise\nFIGURE x nan\n")
+    assert figs == {"gbw_hz": 5.2e6}
+    assert bad == ["pm", "x"]
+
+
+def test_instance_line_connects_by_name(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt amp out vss\n+ inp vdd\n.ends\n")
+    line = ngspice.instance_line(net, "amp", "X1", dict(inp="a", vdd="b", vss="c", out="d"))
+    assert line == "X1 d c a b amp"
+    with pytest.raises(ngspice.DeckError):
+        ngspice.instance_line(net, "amp", "X1", dict(inp="a", vdd="b", vss="c"))
+    with pytest.raises(ngspice.DeckError):
+        ngspice.instance_line(net, "amp", "X1", dict(inp="a", vdd="b", vss="c", out="d", extra="e"))
+
+
+def test_run_many_refuses_shared_run_folder(tmp_path):
+    with pytest.raises(ngspice.DeckError):
+        ngspice.run_many([("x", tmp_path / "a", "n"), ("y", tmp_path / "a", "m")])
+
+
+def test_tone_amplitude_of_a_known_tone():
+    f = 200e3
+    t = np.linspace(0, 10 / f, 20001)
+    v = 0.5 + 2e-3 * np.sin(2 * np.pi * f * t + 0.3) + 1e-3 * np.sin(2 * np.pi * 3 * f * t)
+    tu, vu = whole_periods(t, v, f, 2, 6)
+    assert tone_amplitude(tu, vu, f) == pytest.approx(2e-3, rel=1e-3)
+    assert np.mean(vu) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(ValueError):
+        whole_periods(t, v, f, 8, 6)   # record too short
+
+
+def test_ngspice_runs_a_deck_and_reports_figures(tmp_path):
+    need_kit("ngspice")
+    deck = "t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet i1 = -i(V1)\necho \"FIGURE i_a $&i1\"\n.endc\n.end\n"
+    r = ngspice.run_deck(deck, tmp_path / "run")
+    assert r.returncode == 0
+    assert r.figures["i_a"] == pytest.approx(1e-3)
+    assert (tmp_path / "run" / ".spiceinit").read_text().count("num_threads=1") == 1

@@ -1,0 +1,131 @@
+"""The spec check: misses, the unmet list kept exact, limit changes, release refusal."""
+import io
+import json
+from pathlib import Path
+
+import pytest
+import yaml
+
+from chopflow import spec
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _rows(**over):
+    row = dict(name="gbw_hz", kind="binding", unit="Hz", brief=2e6, limit=2e6, compare="min",
+               block="amp", corners=["tt", "ss"], views=["schematic"])
+    row.update(over)
+    return row
+
+
+def _write(tmp_path, rows, unmet, figures):
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows}))
+    (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"unmet": [{"name": n, "why": "t"} for n in unmet]}))
+    (tmp_path / "build" / "amp").mkdir(parents=True)
+    (tmp_path / "build" / "amp" / "signoff.json").write_text(json.dumps({"block": "amp", "figures": figures}))
+
+
+def _check(tmp_path, released=False):
+    out = io.StringIO()
+    rc = spec.check(tmp_path / "build", tmp_path / "spec.yaml", tmp_path / "unmet.yaml", released, out)
+    return rc, out.getvalue()
+
+
+def fig(corner, value, name="gbw_hz", unit="Hz"):
+    return dict(name=name, corner=corner, view="schematic", value=value, unit=unit)
+
+
+def test_met_row_passes_and_prints_margin(tmp_path):
+    _write(tmp_path, [_rows()], [], [fig("tt", 5e6), fig("ss", 4e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 0, text
+    assert "3e+06" in text and "pass" in text
+
+
+def test_missing_measurement_is_a_miss(tmp_path):
+    _write(tmp_path, [_rows()], [], [fig("tt", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1
+    assert "NOT MEASURED" in text and "gbw_hz misses" in text
+
+
+def test_failing_corner_is_a_miss(tmp_path):
+    _write(tmp_path, [_rows()], [], [fig("tt", 5e6), fig("ss", 1.9e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "MISS" in text
+
+
+def test_unmet_row_listed_passes_and_is_printed(tmp_path):
+    _write(tmp_path, [_rows()], ["gbw_hz"], [fig("tt", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 0, text
+    assert "UNMET LIST (1 rows" in text and "- gbw_hz" in text
+
+
+def test_met_row_left_in_unmet_list_fails(tmp_path):
+    _write(tmp_path, [_rows()], ["gbw_hz"], [fig("tt", 5e6), fig("ss", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "take it off the unmet list" in text
+
+
+def test_unknown_row_in_unmet_list_fails(tmp_path):
+    _write(tmp_path, [_rows()], ["no_such_row"], [fig("tt", 5e6), fig("ss", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "not a row of the table" in text
+
+
+def test_stretch_row_gates_nothing(tmp_path):
+    rows = [_rows(), _rows(name="area_mm2", kind="stretch", unit="mm2", brief=0.1, limit=0.1, compare="max")]
+    _write(tmp_path, rows, [], [fig("tt", 5e6), fig("ss", 5e6), fig("tt", 0.5, "area_mm2", "mm2")])
+    rc, text = _check(tmp_path)
+    assert rc == 0, text
+    assert "MISS" in text and "stretch rows not met" in text
+
+
+def test_after_release_a_listed_miss_fails(tmp_path):
+    _write(tmp_path, [_rows()], ["gbw_hz"], [fig("tt", 5e6)])
+    rc, text = _check(tmp_path, released=True)
+    assert rc == 1 and "release has been cut" in text
+
+
+def test_wrong_unit_is_refused(tmp_path):
+    _write(tmp_path, [_rows()], [], [fig("tt", 5, unit="MHz"), fig("ss", 5e6)])
+    with pytest.raises(spec.SpecError):
+        _check(tmp_path)
+
+
+@pytest.mark.parametrize("over,ok", [
+    (dict(limit=1.5e6), False),                                            # no written reason
+    (dict(limit=1.5e6, limit_change={"reason": "x"}), True),
+    (dict(limit=0.9e6, limit_change={"reason": "x"}), False),              # more than a factor 2
+    (dict(name="pm", unit="deg", brief=55, limit=46, compare="min", limit_change={"reason": "x"}), True),
+    (dict(name="pm", unit="deg", brief=55, limit=44, compare="min", limit_change={"reason": "x"}), False),
+    (dict(kind="binding", compare="report", limit=None), False),
+])
+def test_limit_rules(tmp_path, over, ok):
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": [_rows(**over)]}))
+    if ok:
+        spec.load_rows(tmp_path / "spec.yaml")
+    else:
+        with pytest.raises(spec.SpecError):
+            spec.load_rows(tmp_path / "spec.yaml")
+
+
+def test_project_table_is_valid_and_unmet_rows_are_binding():
+    rows = {r.name: r for r in spec.load_rows()}
+    for name in ("supply_current_ua", "input_noise_nv_rthz_1khz", "residual_offset_uv", "gbw_hz",
+                 "phase_margin_deg", "input_current_noise_pa_rthz_g10"):
+        assert rows[name].kind == "binding"
+    for name in ("output_ripple_mv", "notch_depth_db", "area_mm2"):
+        assert rows[name].kind == "stretch"
+    for name in spec.load_unmet():
+        assert rows[name].kind == "binding"
+    for r in rows.values():
+        if r.name != "area_mm2" and r.block == "chopper_opamp":
+            assert set(r.corners) == {"tt", "ss", "ff"}
+
+
+def test_release_refused_while_unmet_list_holds_rows(capsys):
+    assert spec.load_unmet(), "this test assumes rows are still unmet"
+    assert spec.release("test") == 1
+    assert "release refused" in capsys.readouterr().out
