@@ -10,6 +10,7 @@ from __future__ import annotations
 import argparse
 import importlib
 import json
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -209,8 +210,12 @@ def main(argv=None) -> int:
     ap.add_argument("--form", default="short", choices=("short", "long"))
     args = ap.parse_args(argv)
     try:
-        kit.require_kit()
         block = Block(args.block)
+        if args.step == "signoff":
+            # never leave an old summary for the spec check to read
+            shutil.rmtree(block.path("steps"), ignore_errors=True)
+            block.path("signoff.json").unlink(missing_ok=True)
+        kit.require_kit()
         if args.step == "signoff":
             return signoff(block, args.form)
         if args.step == "summary":

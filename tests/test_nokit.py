@@ -26,7 +26,7 @@ def test_kit_tests_skip_with_nokit():
 
 
 def test_main_job_exits_nonzero_saying_nokit():
-    p = subprocess.run([sys.executable, "-m", "chopflow.flow", "--block", "chopper_opamp", "--step", "signoff"],
-                       cwd=ROOT, env=_env(), capture_output=True, text=True)
+    """`make signoff` is the README's main-job command."""
+    p = subprocess.run(["make", "-s", "signoff"], cwd=ROOT, env=_env(), capture_output=True, text=True)
     assert p.returncode != 0
     assert "nokit" in (p.stdout + p.stderr)

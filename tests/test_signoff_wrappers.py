@@ -171,15 +171,22 @@ def test_xschem_netlist_lvs_and_plain():
     out = xschem_netlist.netlist(CASES / "NFET1.sch", BUILD / "xschem")
     text = out.read_text()
     assert ".subckt NFET1" in text and "W=0.42" in text
-    # without lvs_netlist the .subckt line is commented out
-    plain = xschem_netlist.netlist(CASES / "NFET1.sch", BUILD / "xschem_plain",
-                                   lvs=False)
-    assert xschem_netlist.check_netlist(plain, "NFET1", lvs=True)
+    assert "ad=" not in text   # the LVS form drops the diffusion geometry
+    # the simulation form: still a .subckt, with the kit's full device cards
+    sim = xschem_netlist.netlist(CASES / "NFET1.sch", BUILD / "xschem_sim", lvs=False)
+    sim_text = sim.read_text()
+    assert ".subckt NFET1" in sim_text and "ad=" in sim_text
+
+
+def test_xschem_check_finds_commented_subckt(tmp_path):
+    f = tmp_path / "x.spice"
+    f.write_text("** .subckt NFET1 a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n")
+    assert xschem_netlist.check_netlist(f, "NFET1")
 
 
 def test_xschem_check_unresolved_lib():
     probs = xschem_netlist.check_netlist(CASES / "xschem_unresolved_lib.spice",
-                                         "TB", lvs=False)
+                                         "TB")
     assert probs and "unresolved" in probs[0]
     assert xschem_netlist.check_netlist(CASES / "NFET1_ref.spice", "NFET1") == []
 

@@ -19,7 +19,7 @@ _UNRESOLVED = re.compile(
     r"^\s*(\?|\.(lib|include|inc)\s+\S*\?\S*.*)\s*$", re.I | re.M)
 
 
-def check_netlist(path, cell: str, lvs: bool = True) -> list:
+def check_netlist(path, cell: str) -> list:
     """Problems found in an xschem netlist (empty list = fine)."""
     p = Path(path)
     if not p.is_file():
@@ -53,7 +53,7 @@ def netlist(sch_path, out_dir, lvs: bool = True, *, timeout: float = 300) -> Pat
     cmd += ["-o", out_dir, "-N", out.name, sch]
     tr = run_tool(cmd, out_dir, f"{cell}.xschem", timeout=timeout,
                   cwd=sch.parent)
-    problems = check_netlist(out, cell, lvs)
+    problems = check_netlist(out, cell)
     if tr.timed_out:
         problems.insert(0, "xschem timed out")
     if problems:
