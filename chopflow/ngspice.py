@@ -77,7 +77,8 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "bench") -> RunResult:
 
 
 def workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    """The cores this process may run on (taskset and CI limits included)."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run_many(jobs: list[tuple[str, Path, str]]) -> list[RunResult]:
