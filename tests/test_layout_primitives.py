@@ -1,23 +1,15 @@
 """Layout primitives: DRC clean (KLayout + Magic), expected devices, LVS."""
 from __future__ import annotations
 
-import os
-import shutil
-from pathlib import Path
 
 import pytest
 
+from tests.kit_guard import need_kit
+
 from chopflow.layout import testcell as T
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 
 
-def _need(*tools):
-    if not PDK.is_dir():
-        pytest.skip(f"nokit: {PDK} missing")
-    for t in tools:
-        if shutil.which(t) is None:
-            pytest.skip(f"nokit: {t} not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -37,25 +29,26 @@ def variants(tmp_path_factory):
 
 
 def test_klayout_drc_testcell(testcell):
-    _need("klayout")
+    need_kit("klayout")
     gds, d = testcell
     assert T.klayout_drc(gds, d / "kdrc") == {}
 
 
 def test_klayout_drc_variants(variants):
-    _need("klayout")
+    need_kit("klayout")
     gds, d = variants
     assert T.klayout_drc(gds, d / "kdrc", T.VARIANTS_CELL) == {}
 
 
 def test_magic_drc_testcell(testcell):
-    _need("magic")
+    need_kit("magic")
     gds, d = testcell
-    assert T.magic_drc(gds, d / "mdrc") == []
+    res = T.magic_drc(gds, d / "mdrc")
+    assert res.passed and res.error_count == 0, res.details
 
 
 def test_extraction_and_lvs_testcell(testcell):
-    _need("magic", "netgen")
+    need_kit("magic", "netgen")
     gds, d = testcell
     sp = T.magic_extract(gds, d / "ext")
     assert T.device_summary(sp) == sorted(T.EXPECTED_DEVICES)
@@ -67,11 +60,11 @@ def test_extraction_and_lvs_testcell(testcell):
     assert nets["sky130_fd_pr__pfet_01v8"] == {frozenset({"DP", "GP", "SP", "VDD"})}
     assert nets["sky130_fd_pr__cap_mim_m3_1"] == {frozenset({"C0", "C1"})}
     res = T.netgen_lvs(sp, T.REF_SPICE, d / "lvs")
-    assert res["pass"], res["problems"]
+    assert res.passed, res.details
 
 
 def test_extraction_variants(variants):
-    _need("magic")
+    need_kit("magic")
     gds, d = variants
     sp = T.magic_extract(gds, d / "ext", T.VARIANTS_CELL)
     assert T.device_summary(sp) == sorted(T.EXPECTED_VARIANT_DEVICES)

@@ -1,6 +1,5 @@
 """Planted faults: each sign-off step must catch its fault, or CI fails."""
 import re
-from pathlib import Path
 
 import pytest
 

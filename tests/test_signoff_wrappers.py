@@ -3,10 +3,11 @@ unit tests of the judges on stored netgen/xschem outputs (tests/cases)."""
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import pytest
+
+from tests.kit_guard import need_kit
 
 from chopflow import kit
 from chopflow.signoff import (drc_klayout, drc_magic, extract, lvs,
@@ -18,14 +19,6 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests" / "signoff"
 
 
-def _need(*tools):
-    try:
-        kit.require_kit()
-    except kit.NoKitError as e:
-        pytest.skip(str(e))
-    for t in tools:
-        if shutil.which(t) is None:
-            pytest.skip(f"nokit: {t} not on PATH")
 
 
 # ---------------------------------------------------------------- fixtures
@@ -75,7 +68,7 @@ def gds():
 
 @pytest.fixture(scope="module")
 def extracted(gds):
-    _need("magic")
+    need_kit("magic")
     return extract.run(gds, "NFET1", BUILD / "ext" / "lvs", BUILD / "ext" / "pex")
 
 
@@ -94,7 +87,7 @@ def test_kit_defaults_and_nokit(monkeypatch, tmp_path):
 
 
 def test_kit_paths_exist():
-    _need()
+    need_kit()
     for p in (kit.magicrc(), kit.netgen_setup(), kit.klayout_drc_deck(),
               kit.xschemrc(), kit.ngspice_lib()):
         assert p.is_file(), p
@@ -109,7 +102,7 @@ def test_stepresult_json():
 
 # ---------------------------------------------------------------- DRC
 def test_klayout_drc_bad_good_missing(gds):
-    _need("klayout")
+    need_kit("klayout")
     d = BUILD / "kdrc"
     bad = drc_klayout.run(gds, "M1BAD", d / "bad.lyrdb")
     assert not bad.passed and bad.error_count > 0
@@ -134,7 +127,7 @@ def test_count_lyrdb_unreadable(tmp_path):
 
 
 def test_magic_drc_bad_good_nocell(gds):
-    _need("magic")
+    need_kit("magic")
     d = BUILD / "mdrc"
     bad = drc_magic.run(gds, "M1BAD", d)
     assert not bad.passed and bad.error_count > 0, bad.to_json()
@@ -160,14 +153,14 @@ def test_extract_netlists(extracted):
 
 
 def test_extract_missing_cell(gds):
-    _need("magic")
+    need_kit("magic")
     r = extract.run(gds, "NOPE", BUILD / "ext_nope")
     assert not r.passed and r.details["problems"]
 
 
 # ---------------------------------------------------------------- xschem
 def test_xschem_netlist_lvs_and_plain():
-    _need("xschem")
+    need_kit("xschem")
     out = xschem_netlist.netlist(CASES / "NFET1.sch", BUILD / "xschem")
     text = out.read_text()
     assert ".subckt NFET1" in text and "W=0.42" in text
@@ -193,7 +186,7 @@ def test_xschem_check_unresolved_lib():
 
 # ---------------------------------------------------------------- LVS
 def test_lvs_live_match_and_wrong_refs(extracted):
-    _need("netgen", "xschem")
+    need_kit("netgen", "xschem")
     assert extracted.passed
     lay = extracted.details["lvs_netlist"]
     ref = xschem_netlist.netlist(CASES / "NFET1.sch", BUILD / "lvs_ref")

@@ -5,7 +5,6 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from chopflow import kit, ngspice
 from chopflow.measure import chopped_gain_and_ripple

@@ -11,7 +11,7 @@ were drawn in; ``.transformed(trans)`` gives them for an instance placed with
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from typing import Dict, Iterable, List, Optional, Sequence, Tuple
+from typing import Dict, List, Optional, Sequence, Tuple
 
 import klayout.db as db
 

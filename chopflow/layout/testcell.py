@@ -15,14 +15,14 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 from typing import Dict, List, Optional
 
 import klayout.db as db
+
+from chopflow.signoff import drc_klayout, drc_magic, extract, lvs
+from chopflow.signoff.common import StepResult
 
 from . import rules as R
 from .primitives import guard_ring, label_pin, mim_cap, mos
@@ -36,10 +36,6 @@ EXPECTED_DEVICES = [
     ("sky130_fd_pr__pfet_01v8", 1.0, 0.5, 4),
     ("sky130_fd_pr__cap_mim_m3_1", 10.0, 10.0, 1),
 ]
-
-
-def pdk_dir() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 
 
 # --------------------------------------------------------------------------
@@ -134,8 +130,8 @@ def build_variants(gds_path: Path | str) -> db.Layout:
                        (cores[0].center().x // 10 * 10, r.extra["outer"].top + 800)])
     # via stacks joined by wires (met2 horizontal, met1/met3 vertical)
     y0 = r.bbox.top + 3000
-    a = via_stack(top, 0, y0, "li1", "met4")
-    b = via_stack(top, 4000, y0, "met1", "met3")
+    via_stack(top, 0, y0, "li1", "met4")
+    via_stack(top, 4000, y0, "met1", "met3")
     wire(top, "met2", [(0, y0), (4000, y0)])
     wire(top, "met3", [(4000, y0), (4000, y0 + 2000), (0, y0 + 2000), (0, y0)])
     wire(top, "met1", [(4000, y0), (4000, y0 - 1500)], 200)
@@ -150,104 +146,25 @@ def build_variants(gds_path: Path | str) -> db.Layout:
 
 
 # --------------------------------------------------------------------------
-# sign-off runners (tool exit codes are never trusted: reports are parsed)
+# sign-off: the project's shared wrappers (chopflow.signoff)
 # --------------------------------------------------------------------------
-def _run(cmd: List[str], out: Path, name: str, timeout: float = 300) -> subprocess.CompletedProcess:
-    out.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", str(pdk_dir().parent))
-    env.setdefault("PDK", pdk_dir().name)
-    p = subprocess.run(cmd, cwd=str(out), env=env, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, errors="replace", timeout=timeout)
-    (out / f"{name}.log").write_text(f"$ {' '.join(cmd)}\nrc={p.returncode}\n"
-                                     f"---- stdout ----\n{p.stdout}\n---- stderr ----\n{p.stderr}\n")
-    return p
-
-
 def klayout_drc(gds: Path, out: Path, top: str = TOP_CELL) -> Dict[str, int]:
-    """Run sky130A_mr.drc (feol, beol, offgrid on). Returns {category: items};
-    raises if no report was written."""
-    gds, out = Path(gds).resolve(), Path(out).resolve()
-    rep = out / "klayout_drc.lyrdb"
-    if rep.exists():
-        rep.unlink()
-    deck = pdk_dir() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={rep}",
-          "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"top_cell={top}"],
-         out, "klayout_drc")
-    if not rep.exists():
-        raise RuntimeError(f"KLayout DRC wrote no report ({out}/klayout_drc.log)")
-    txt = rep.read_text()
-    counts: Dict[str, int] = {}
-    for item in re.findall(r"<item>(.*?)</item>", txt, re.S):
-        m = re.search(r"<category>'?([^<']*)'?</category>", item)
-        k = m.group(1) if m else "?"
-        counts[k] = counts.get(k, 0) + 1
-    return counts
+    """{category: items}; raises when KLayout wrote no usable report."""
+    res = drc_klayout.run(gds, top, Path(out) / "klayout_drc.lyrdb")
+    if "categories" not in res.details:
+        raise RuntimeError(f"KLayout DRC did not run: {res.details}")
+    return dict(res.details["categories"])
 
 
-def _magic(script: str, out: Path, name: str, timeout: float = 300) -> subprocess.CompletedProcess:
-    rc = pdk_dir() / "libs.tech" / "magic" / f"{pdk_dir().name}.magicrc"
-    sp = out / f"{name}.tcl"
-    out.mkdir(parents=True, exist_ok=True)
-    sp.write_text(script + "\nquit -noprompt\n")
-    return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(sp)], out, name, timeout)
-
-
-def magic_drc(gds: Path, out: Path, top: str = TOP_CELL) -> List[str]:
-    """Magic full DRC; returns one line per error box ("why: box")."""
-    gds, out = Path(gds).resolve(), Path(out).resolve()
-    res = out / "magic_drc.txt"
-    if res.exists():
-        res.unlink()
-    script = f"""
-gds readonly true
-gds flatten true
-gds read {gds}
-load {top}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set fh [open {res} w]
-set n 0
-foreach {{why boxes}} [drc listall why] {{
-  foreach b $boxes {{ puts $fh "$why: $b"; incr n }}
-}}
-puts $fh "TOTAL $n"
-close $fh
-"""
-    _magic(script, out, "magic_drc")
-    if not res.exists():
-        raise RuntimeError(f"Magic DRC wrote no result ({out}/magic_drc.log)")
-    lines = res.read_text().splitlines()
-    if not lines or not lines[-1].startswith("TOTAL"):
-        raise RuntimeError("Magic DRC result truncated")
-    return lines[:-1]
+def magic_drc(gds: Path, out: Path, top: str = TOP_CELL) -> StepResult:
+    return drc_magic.run(gds, top, out)
 
 
 def magic_extract(gds: Path, out: Path, top: str = TOP_CELL) -> Path:
-    gds, out = Path(gds).resolve(), Path(out).resolve()
-    ext = out / "ext"
-    ext.mkdir(parents=True, exist_ok=True)
-    sp = out / f"{top}.spice"
-    if sp.exists():
-        sp.unlink()
-    script = f"""
-gds readonly true
-gds flatten true
-gds read {gds}
-load {top}
-select top cell
-extract path {ext}
-extract all
-ext2spice lvs
-ext2spice -p {ext} -o {sp}
-"""
-    _magic(script, out, "magic_extract")
-    if not sp.exists():
-        raise RuntimeError(f"extraction wrote no netlist ({out}/magic_extract.log)")
-    return sp
+    res = extract.run(gds, top, out)
+    if not res.passed:
+        raise RuntimeError(f"extraction failed: {res.details.get('problems')}")
+    return Path(res.details["lvs_netlist"])
 
 
 def parse_devices(spice: Path) -> List[tuple]:
@@ -280,45 +197,8 @@ def device_summary(spice: Path) -> List[tuple]:
     return sorted((k[0], k[1], k[2], n) for k, n in cnt.items())
 
 
-def netgen_lvs(lay: Path, ref: Path, out: Path, top: str = TOP_CELL) -> Dict[str, object]:
-    lay, ref, out = Path(lay).resolve(), Path(ref).resolve(), Path(out).resolve()
-    rep = out / "lvs.txt"
-    js = out / "lvs.json"
-    for f in (rep, js):
-        if f.exists():
-            f.unlink()
-    setup = pdk_dir() / "libs.tech" / "netgen" / f"{pdk_dir().name}_setup.tcl"
-    p = _run(["netgen", "-batch", "lvs", f"{lay} {top}", f"{ref} {top}", str(setup),
-              str(rep), "-json"], out, "netgen_lvs")
-    problems: List[str] = []
-    if not rep.exists():
-        return {"pass": False, "problems": ["no LVS report written"]}
-    txt = rep.read_text()
-    log = p.stdout + txt
-    if "Circuits match uniquely" not in log:
-        problems.append("no unique match")
-    for bad in ("Property errors", "property errors", "port errors", "failed pin matching",
-                "do not match", "(no matching pin)"):
-        if bad in log:
-            problems.append(f"text contains {bad!r}")
-    if js.exists():
-        data = json.loads(js.read_text())
-        for entry in data if isinstance(data, list) else [data]:
-            dev = entry.get("devices")
-            nets = entry.get("nets")
-            if dev and dev[0] != dev[1]:
-                problems.append(f"device counts {dev}")
-            if nets and nets[0] != nets[1]:
-                problems.append(f"net counts {nets}")
-            for k in ("badnets", "badelements", "properties"):
-                if entry.get(k):
-                    problems.append(f"{k}: {entry[k]}")
-            for pins in entry.get("pins", []) or []:
-                if any("(no matching pin)" in str(x) for x in pins):
-                    problems.append(f"pins: {pins}")
-    else:
-        problems.append("no JSON report")
-    return {"pass": not problems, "problems": problems}
+def netgen_lvs(lay: Path, ref: Path, out: Path, top: str = TOP_CELL) -> StepResult:
+    return lvs.run(lay, ref, top, out)
 
 
 def signoff(gds: Path, out: Path) -> Dict[str, object]:
@@ -326,14 +206,14 @@ def signoff(gds: Path, out: Path) -> Dict[str, object]:
     res: Dict[str, object] = {}
     kd = klayout_drc(gds, out)
     res["klayout_drc"] = kd
-    md = magic_drc(gds, out)
-    res["magic_drc"] = len(md)
-    res["magic_drc_lines"] = md[:50]
+    md = magic_drc(gds, out / "magic_drc")
+    res["magic_drc"] = md.error_count
     sp = magic_extract(gds, out)
     res["devices"] = device_summary(sp)
     res["devices_ok"] = res["devices"] == sorted(EXPECTED_DEVICES)
-    res["lvs"] = netgen_lvs(sp, REF_SPICE, out)
-    res["pass"] = (not kd and not md and res["devices_ok"] and res["lvs"]["pass"])
+    lv = netgen_lvs(sp, REF_SPICE, out / "lvs")
+    res["lvs"] = {"pass": lv.passed, "problems": lv.details.get("problems")}
+    res["pass"] = (not kd and md.passed and res["devices_ok"] and lv.passed)
     return res
 
 
