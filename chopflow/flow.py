@@ -78,20 +78,17 @@ def _rows_by_name(block_name: str) -> dict:
 
 
 def judge_figures(block_name: str, figures: list, view: str) -> tuple[list, list]:
-    """Attach limit and pass to each figure; a binding row of this view with no
-    figure at a corner it names is a miss only if the benches claim to measure it."""
+    """Each figure with the table's limit and its pass (None where no row judges it),
+    and the binding misses as text."""
     rows = _rows_by_name(block_name)
     judged, misses = [], []
     for f in figures:
         row = rows.get(f["name"])
-        limit = row.limit if row else None
         ok = row.passes(f["value"]) if row and row.compare != "report" else None
-        judged.append(dict(f, limit=limit, pass_=ok))
+        judged.append(dict(f, limit=row.limit if row else None, **{"pass": ok}))
         if row and row.kind == "binding" and ok is False:
             misses.append(f"{f['name']} {f['corner']} {view}: {f['value']:.4g} {row.unit} against "
                           f"{'<=' if row.compare == 'max' else '>='} {row.limit:.4g}")
-    for j in judged:
-        j["pass"] = j.pop("pass_")
     return judged, misses
 
 
