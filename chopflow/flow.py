@@ -36,6 +36,13 @@ class Block:
         self.cell = name
         self.build = Path(build_root or ROOT / "build") / name
         self.benches = importlib.import_module(f"blocks.{name}.benches")
+        # a block may add steps of its own (e.g. a prediction) after the common ones
+        extra = getattr(self.benches, "extra_steps", dict)()
+        clash = set(extra) & set(STEPS)
+        if clash:
+            raise SystemExit(f"block {name} redefines common steps {sorted(clash)}")
+        self.extra_steps = extra
+        self.steps = STEPS + tuple(extra)
 
     @property
     def layout(self):
@@ -156,9 +163,12 @@ STEP_FUNCS = {n: globals()[f"step_{n}"] for n in STEPS}
 
 
 def run_step(block: Block, name: str, form: str) -> StepResult:
+    func = STEP_FUNCS.get(name) or block.extra_steps.get(name)
+    if func is None:
+        raise SystemExit(f"block {block.name} has no step {name} (steps: {', '.join(block.steps)})")
     t0 = time.monotonic()
     try:
-        res = STEP_FUNCS[name](block, form)
+        res = func(block, form)
     except kit.NoKitError:
         raise
     except Exception as e:  # a step that cannot run is a failed step, recorded as such
@@ -168,7 +178,7 @@ def run_step(block: Block, name: str, form: str) -> StepResult:
 
 def summary(block: Block) -> dict:
     steps, figures = {}, []
-    for name in STEPS:
+    for name in block.steps:
         f = block.path("steps", f"{name}.json")
         if not f.is_file():
             steps[name] = {"pass": False, "errors": 1, "missing": True}
@@ -184,10 +194,12 @@ def summary(block: Block) -> dict:
 
 def signoff(block: Block, form: str) -> int:
     failed = []
-    for name in STEPS:
+    for name in block.steps:
         res = run_step(block, name, form)
         print(f"[{block.name}] {name:14} {'pass' if res.passed else 'FAIL'} "
               f"errors={res.error_count} ({res.details.get('seconds')} s)", flush=True)
+        for line in res.details.get("summary", []):
+            print(f"    {line}")
         if not res.passed:
             failed.append(name)
             for key in ("problems", "misses", "exception"):
@@ -203,7 +215,7 @@ def signoff(block: Block, form: str) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m chopflow.flow")
     ap.add_argument("--block", required=True)
-    ap.add_argument("--step", required=True, choices=STEPS + ("signoff", "summary"))
+    ap.add_argument("--step", required=True, help=f"one of {', '.join(STEPS)}, a block's own step, signoff, summary")
     ap.add_argument("--form", default="short", choices=("short", "long"))
     args = ap.parse_args(argv)
     try:

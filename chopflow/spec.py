@@ -116,6 +116,17 @@ def load_figures(build: Path = BUILD) -> list[dict]:
     return figures
 
 
+def load_predictions(build: Path = BUILD) -> dict:
+    """Predictions a block wrote (build/<block>/predictions.json), keyed like the table's
+    cells. Printed beside their row; never judged, never a measurement."""
+    out = {}
+    for f in sorted(Path(build).glob("*/predictions.json")):
+        data = json.loads(f.read_text())
+        for p in data.get("predictions", []):
+            out[(data.get("block", f.parent.name), p["name"], p["corner"], p["view"])] = p
+    return out
+
+
 @dataclass
 class Cell:
     row: Row
@@ -186,7 +197,7 @@ def _fmt(x: float | None) -> str:
     return f"{x:.4g}"
 
 
-def table(cells: list[Cell]) -> str:
+def table(cells: list[Cell], predictions: dict | None = None) -> str:
     head = f"{'row':34} {'kind':8} {'corner':7} {'view':10} {'value':>11} {'limit':>11} {'margin':>11} {'unit':8} status"
     lines = [head, "-" * len(head)]
     for c in cells:
@@ -203,6 +214,10 @@ def table(cells: list[Cell]) -> str:
             status = "pass" if c.passed else "MISS"
         lines.append(f"{r.name:34} {r.kind:8} {c.corner:7} {c.view:10} {_fmt(c.value):>11} "
                      f"{lim:>11} {_fmt(margin):>11} {r.unit:8} {status}")
+        p = (predictions or {}).get((r.block, r.name, c.corner, c.view))
+        if p is not None:
+            lines.append(f"{'  predicted, not measured':34} {'':8} {c.corner:7} {c.view:10} "
+                         f"{_fmt(p['value']):>11} {'':>11} {'':>11} {p['unit']:8} ({p.get('what', '')})")
     return "\n".join(lines)
 
 
@@ -222,7 +237,7 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     if released is None:
         released = bool(released_tags())
     print("SPECIFICATION TABLE", file=out)
-    print(table(cells), file=out)
+    print(table(cells, load_predictions(build)), file=out)
     print(f"\nUNMET LIST ({len(unmet)} rows, spec/unmet.yaml):", file=out)
     for u in unmet:
         print(f"  - {u}", file=out)

@@ -4,7 +4,8 @@ PY    := $(ROOT)/.venv/bin/python
 FORM  ?= short
 FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FORM) --step
 
-.PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted summary
+.PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted \
+        predict_current_noise summary
 
 signoff:       ; $(FLOW) signoff
 netlist:       ; $(FLOW) netlist
@@ -15,4 +16,6 @@ drc_magic:     layout ; $(FLOW) drc_magic
 extract:       layout ; $(FLOW) extract
 lvs:           netlist extract ; $(FLOW) lvs
 sim_extracted: extract ; $(FLOW) sim_extracted
+# use case 1: input current noise predicted from the schematic (before layout)
+predict_current_noise: netlist ; $(FLOW) predict_current_noise
 summary:       ; $(FLOW) summary

@@ -37,7 +37,7 @@ FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
 MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct", "output_ripple_mv")
 
 
-def _dut(netlist: Path) -> dict:
+def dut(netlist: Path) -> dict:
     conn = dict(inp="inp", inn="inn", out="out", ibias="ibias", phi1="phi1", phi2="phi2", vdd="vdd", vss="vss")
     return dict(DUT=str(netlist), DUT_INSTANCE=ngspice.instance_line(netlist, CELL, "Xdut", conn))
 
@@ -45,7 +45,7 @@ def _dut(netlist: Path) -> dict:
 def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
     return ngspice.fill_template((HERE / "bench_open_loop.spice").read_text(), dict(
         LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
-        CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **_dut(netlist)))
+        CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **dut(netlist)))
 
 
 def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
@@ -58,7 +58,16 @@ def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
         PERIOD_S=period, EDGE_S=EDGE_S,
         PHI1_DELAY_S=period / 2 - DEAD_TIME_S - EDGE_S, PHI1_LOW_S=period / 2 + DEAD_TIME_S - EDGE_S,
         PHI2_DELAY_S=period / 2, PHI2_HIGH_S=period / 2 - DEAD_TIME_S - 2 * EDGE_S,
-        TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **_dut(netlist)))
+        TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **dut(netlist)))
+
+
+def extra_steps() -> dict:
+    """Steps of this block beyond the common sign-off ones: name -> f(block, form)."""
+    from . import current_noise_prediction   # it imports this module
+
+    def predict_current_noise(block, form):
+        return current_noise_prediction.run(block.sim_netlist, block.build, form)
+    return {"predict_current_noise": predict_current_noise}
 
 
 def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNERS) -> list:

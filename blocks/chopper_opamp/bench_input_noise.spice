@@ -1,0 +1,35 @@
+* chopper_opamp: voltage noise across the inputs in closed loop (non-inverting gain
+* {{GAIN}}), switches held static in phase 1, then 2. Two densities per phase:
+* at the pins (between inp and inn), and behind the input chopper (between the pair
+* gates) with each device's share, so that the switches' own noise (eq. 5 counts it)
+* and the chopped devices' 1/f noise (the chopper moves it) can be taken apart.
+.lib {{LIB}} {{CORNER}}
+.include {{DUT}}
+Vdd vdd 0 {{VDD_V}}
+Vss vss 0 0
+Ibias vdd ibias {{IBIAS_A}}
+Vphi1 phi1 0 {{VDD_V}}
+Vphi2 phi2 0 0
+Vcm cm 0 {{VCM_V}}
+Vin inp cm dc 0 ac 1
+{{FEEDBACK}}
+Cload out 0 {{CLOAD_F}}
+{{DUT_INSTANCE}}
+.control
+let phase = 1
+while phase le 2
+  if phase eq 2
+    alter Vphi1 dc = 0
+    alter Vphi2 dc = {{VDD_V}}
+  end
+  noise v(inp,inn) Vin dec {{NOISE_POINTS_PER_DEC}} {{F_START_HZ}} {{F_STOP_HZ}}
+  setplot previous
+  wrdata pins_p$&phase onoise_spectrum
+  noise v({{GATE_P}},{{GATE_N}}) Vin dec {{NOISE_POINTS_PER_DEC}} {{F_START_HZ}} {{F_STOP_HZ}} 1
+  setplot previous
+  wrdata gates_p$&phase onoise_spectrum {{CONTRIBUTIONS}}
+  echo "FIGURE densities_written_p$&phase 1"
+  let phase = phase + 1
+end
+.endc
+.end

@@ -1,0 +1,466 @@
+"""Input current noise of a chopper amplifier, after Kusuda (shared/references/
+000_0b89af3ef311ce9e.txt, sections II-V). SI units throughout: F, Hz, V, A, Ohm, K.
+Every noise density is one-sided, in A/rtHz or V/rtHz. Where the printed equation is
+misprinted the function follows the physics; docs/current_noise.md lists each erratum.
+
+C_IN convention (the one for which eq. 3 holds): the capacitance from each input
+to the pair's common node under a differential drive, i.e. twice the pin-to-pin
+differential capacitance. At each chopping edge (2*f_CHOP per second) the charge
+C_IN * v_d flows into the input, v_d being the differential input voltage then.
+
+    python -m chopflow.current_noise {terms,fold,extract,worked-case} ... [--json]
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+K_BOLTZMANN = 1.380649e-23       # J/K (the source rounds to 1.38e-23)
+Q_ELECTRON = 1.602176634e-19     # C (the source rounds to 1.60e-19)
+SOURCE_TEMP_K = 300.0            # Table 1
+
+# The source's worked case (Table 1, section IV) and the figures it prints.
+WORKED_CASE = dict(fchop_hz=200e3, cin_f=10e-12, cgate_sw_f=30e-15, vov_sw_v=0.5, temp_k=300.0,
+                   en_rms_v={1: 68e-6, 10: 11e-6})
+SOURCE_FIGURES = {  # A/rtHz; 'computed' read from the text of sections IV/V, 'measured' from V/VII
+    "gin": 0.26e-12,              # eq. 5, flat over gain (figure 6)
+    "sampled": {1: 0.61e-12},     # eq. 12 at gain 1 (figure 6; 2*C_IN*sqrt(f)*68 uV)
+    "measured_total": {1: 0.77e-12, 10: 0.28e-12},
+    "sampled_share_of_total_g10": 0.07,   # "only increases the total by 7 % at gain 10"
+}
+
+
+# ---------------------------------------------------------------- argument checks
+
+def _positive(name: str, value) -> float:
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(v) or v <= 0:
+        raise ValueError(f"{name} must be a positive finite number, got {value!r}")
+    return v
+
+
+def _finite(name: str, value) -> float:
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(v):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return v
+
+
+def _psd(freq_hz, en_v_rthz) -> tuple[np.ndarray, np.ndarray]:
+    """A one-sided noise density given as arrays: frequencies strictly increasing and >= 0,
+    densities finite and >= 0, at least two points."""
+    f = np.asarray(freq_hz, dtype=float)
+    e = np.asarray(en_v_rthz, dtype=float)
+    if f.ndim != 1 or e.ndim != 1 or f.size != e.size:
+        raise ValueError(f"freq_hz and en_v_rthz must be 1-D arrays of one length, got {f.shape} and {e.shape}")
+    if f.size < 2:
+        raise ValueError("freq_hz must hold at least two points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(e))):
+        raise ValueError("freq_hz and en_v_rthz must be finite")
+    if np.any(f < 0):
+        raise ValueError(f"freq_hz has negative frequencies (min {f.min():g} Hz): give a one-sided density")
+    if np.any(np.diff(f) <= 0):
+        i = int(np.argmax(np.diff(f) <= 0))
+        raise ValueError(f"freq_hz must be strictly increasing (point {i + 1}: {f[i + 1]:g} after {f[i]:g} Hz)")
+    if np.any(e < 0):
+        raise ValueError(f"en_v_rthz has negative densities (min {e.min():g} V/rtHz)")
+    return f, e
+
+
+# ---------------------------------------------------------------- section II
+
+def shot_noise(fchop_hz, cgate_sw_f, vov_sw_v) -> float:
+    """Eq. (1): shot noise of the switches' channel charge, sqrt(2 q I_q_ave) with
+    I_q_ave = 2 f_CHOP (W L C_ox)_SW (V_GS - V_TH)_SW. A/rtHz.
+    The product cgate_sw_f * vov_sw_v is the channel charge; the strong-inversion
+    form needs a positive overdrive."""
+    f = _positive("fchop_hz", fchop_hz)
+    c = _positive("cgate_sw_f", cgate_sw_f)
+    v = _positive("vov_sw_v", vov_sw_v)
+    return math.sqrt(4 * Q_ELECTRON * f * c * v)
+
+
+def ktc_noise(cgate_sw_f, fchop_hz, temp_k=SOURCE_TEMP_K) -> float:
+    """Eq. (2): kTC noise charge of the switch gate capacitance, carried into the
+    input at each chop: sqrt(8 k T (W L C_ox)_SW f_CHOP). A/rtHz."""
+    c = _positive("cgate_sw_f", cgate_sw_f)
+    f = _positive("fchop_hz", fchop_hz)
+    t = _positive("temp_k", temp_k)
+    return math.sqrt(8 * K_BOLTZMANN * t * c * f)
+
+
+def dynamic_input_current(cin_f, fchop_hz, vin_v) -> float:
+    """Eq. (3), and eq. (6)/(7) for a 2 f_CHOP input peaking at the edges or its RMS:
+    I_IN_ave = 2 C_IN f_CHOP V_IN. A (sign of vin_v)."""
+    return dynamic_conductance(cin_f, fchop_hz) * _finite("vin_v", vin_v)
+
+
+def dynamic_conductance(cin_f, fchop_hz) -> float:
+    """Eq. (4): G_IN_ave = I_IN_ave / V_IN_DC = 2 C_IN f_CHOP. S."""
+    return 2 * _positive("cin_f", cin_f) * _positive("fchop_hz", fchop_hz)
+
+
+def gin_thermal_noise(cin_f, fchop_hz, temp_k=SOURCE_TEMP_K) -> float:
+    """Eq. (5), corrected: sqrt(4 k T G_IN_ave) = sqrt(8 k T C_IN f_CHOP). A/rtHz.
+    (The printed right-hand side, sqrt(8 k T f_CHOP), has lost C_IN.)"""
+    t = _positive("temp_k", temp_k)
+    return math.sqrt(4 * K_BOLTZMANN * t * dynamic_conductance(cin_f, fchop_hz))
+
+
+# ---------------------------------------------------------------- section III
+
+def _density_at(f, e, at) -> np.ndarray:
+    """e at |at| by linear interpolation; zero above the last point (the density is
+    band-limited there); below the first point is an error, never an extrapolation."""
+    a = np.abs(np.asarray(at, dtype=float))
+    low = a < f[0] * (1 - 1e-12)
+    if np.any(low):
+        raise ValueError(f"freq_hz starts at {f[0]:g} Hz but the density is needed at {a[low].min():g} Hz: "
+                         "extend the density down to that frequency")
+    return np.where(a <= f[-1], np.interp(a, f, e), 0.0)
+
+
+def sampled_noise_harmonic(cin_f, fchop_hz, freq_hz, en_v_rthz, at_hz, n: int) -> float:
+    """Eq. (8) (n = 0) and eq. (9) (n = 1): the current-noise density at f_in = at_hz
+    that the voltage density at f_in + 2 n f_CHOP contributes, 2 C_IN f_CHOP e_n(f_in + 2 n f_CHOP).
+    (Eq. 9 prints e_n(f_en - 2 f_CHOP) as a function of f_in: with f_en = f_in + 2 f_CHOP
+    it is the same density.) A/rtHz."""
+    f, e = _psd(freq_hz, en_v_rthz)
+    fin = _finite("at_hz", at_hz)
+    if fin < 0:
+        raise ValueError(f"at_hz must be >= 0, got {at_hz!r}")
+    if int(n) != n:
+        raise ValueError(f"n must be an integer, got {n!r}")
+    fch = _positive("fchop_hz", fchop_hz)
+    return 2 * _positive("cin_f", cin_f) * fch * float(_density_at(f, e, fin + 2 * int(n) * fch))
+
+
+def sampled_noise_fold(cin_f, fchop_hz, freq_hz, en_v_rthz, at_hz) -> float:
+    """Eq. (10): 2 C_IN f_CHOP sqrt(sum over all n of e_n^2(f_in - 2 n f_CHOP)), the
+    voltage density (one-sided, taken as an even function of frequency) sampled at
+    every chopping edge and folded. The density is zero above its last point. A/rtHz."""
+    f, e = _psd(freq_hz, en_v_rthz)
+    fin = _finite("at_hz", at_hz)
+    if fin < 0:
+        raise ValueError(f"at_hz must be >= 0, got {at_hz!r}")
+    fch = _positive("fchop_hz", fchop_hz)
+    c = _positive("cin_f", cin_f)
+    n_max = int(math.ceil((f[-1] + fin) / (2 * fch))) + 1
+    n = np.arange(-n_max, n_max + 1)
+    folded_v2 = float(np.sum(_density_at(f, e, fin - 2 * n * fch) ** 2))
+    return 2 * c * fch * math.sqrt(folded_v2)
+
+
+def sampled_noise_flat(cin_f, fchop_hz, en_v_rthz, bw_hz) -> float:
+    """Eq. (11): a flat density e_n up to f_en_BW, 2 C_IN f_CHOP e_n sqrt(1 + f_en_BW/f_CHOP).
+    As printed; it is the upper envelope of eq. (10) near f_in = 0 (exact sum there:
+    1 + 2 floor(f_en_BW / (2 f_CHOP)) terms; mean over |f_in| < f_CHOP: f_en_BW/f_CHOP
+    for f_en_BW >= f_CHOP). A/rtHz."""
+    c = _positive("cin_f", cin_f)
+    fch = _positive("fchop_hz", fchop_hz)
+    e = _positive("en_v_rthz", en_v_rthz)
+    bw = _positive("bw_hz", bw_hz)
+    return 2 * c * fch * e * math.sqrt(1 + bw / fch)
+
+
+def sampled_noise_wideband(cin_f, fchop_hz, en_rms_v) -> float:
+    """Eq. (12): f_en_BW >> f_CHOP, 2 C_IN sqrt(f_CHOP) e_n_RMSINT with e_n_RMSINT =
+    e_n sqrt(f_en_BW), the integrated RMS voltage noise across the inputs. A/rtHz."""
+    c = _positive("cin_f", cin_f)
+    fch = _positive("fchop_hz", fchop_hz)
+    return 2 * c * math.sqrt(fch) * _positive("en_rms_v", en_rms_v)
+
+
+def rms_integral(freq_hz, en_v_rthz, f_lo_hz=None, f_hi_hz=None) -> float:
+    """sqrt of the integral of e_n^2 over [f_lo_hz, f_hi_hz] (default: the whole
+    array), trapezoidal in e_n^2 on the given points. V."""
+    f, e = _psd(freq_hz, en_v_rthz)
+    lo = f[0] if f_lo_hz is None else _finite("f_lo_hz", f_lo_hz)
+    hi = f[-1] if f_hi_hz is None else _finite("f_hi_hz", f_hi_hz)
+    if not (f[0] <= lo < hi <= f[-1]):
+        raise ValueError(f"f_lo_hz/f_hi_hz ({lo:g}, {hi:g}) must satisfy "
+                         f"{f[0]:g} <= f_lo_hz < f_hi_hz <= {f[-1]:g}")
+    p = e ** 2
+    grid = np.concatenate([[lo], f[(f > lo) & (f < hi)], [hi]])
+    pg = np.interp(grid, f, p)
+    return math.sqrt(float(np.sum(np.diff(grid) * (pg[1:] + pg[:-1]) / 2)))
+
+
+def square_wave_modulated_psd(freq_hz, psd_v2_hz, fchop_hz, at_hz, harmonics: int = 199) -> np.ndarray:
+    """One-sided power density (V^2/Hz) at at_hz of a noise multiplied by a +-1 square
+    wave at fchop_hz (a chopper): sum over odd k (both signs, |k| <= harmonics) of
+    (2/(pi k))^2 psd(|f - k f_CHOP|). The weights sum to about 1 - 4/(pi^2 (harmonics + 1))
+    (0.998 at 199): the power the truncation leaves out. psd is zero above its last point; below its first an error."""
+    try:
+        f, p = _psd(freq_hz, psd_v2_hz)
+    except ValueError as e:
+        raise ValueError(str(e).replace("en_v_rthz", "psd_v2_hz")) from None
+    fch = _positive("fchop_hz", fchop_hz)
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) \
+            or harmonics < 1 or harmonics % 2 == 0:
+        raise ValueError(f"harmonics must be a positive odd integer, got {harmonics!r}")
+    at = np.atleast_1d(np.asarray(at_hz, dtype=float))
+    if np.any(at < 0) or not np.all(np.isfinite(at)):
+        raise ValueError("at_hz must be finite and >= 0")
+    k = np.arange(-harmonics, harmonics + 1, 2)
+    weight = (2 / (np.pi * k)) ** 2
+    out = np.array([float(np.sum(weight * _density_at(f, p, a - k * fch))) for a in at])
+    return out
+
+
+# ---------------------------------------------------------------- section V
+
+def total_gain(closed_loop_gain, post_gain) -> float:
+    """Eq. (14): G_TOT = (1 + R_F/R_G) G_POST."""
+    return _positive("closed_loop_gain", closed_loop_gain) * _positive("post_gain", post_gain)
+
+
+def extract_current_noise(en_out_rs_v_rthz, en_out_v_rthz, rs_ohm, closed_loop_gain, post_gain,
+                          temp_k=SOURCE_TEMP_K) -> float:
+    """Eq. (13), corrected: i_n_IN = sqrt((e_OUT_RS^2 - e_OUT^2)/G_TOT^2 - 4 k T R_S) / R_S,
+    the two densities measured at the post-gain output with R_S in and shorted. (As
+    printed, 4kTR_S is subtracted before dividing by G_TOT: an input-referred term taken
+    from output-referred ones.) A/rtHz."""
+    e_rs = _positive("en_out_rs_v_rthz", en_out_rs_v_rthz)
+    e0 = _finite("en_out_v_rthz", en_out_v_rthz)
+    if e0 < 0:
+        raise ValueError(f"en_out_v_rthz must be >= 0, got {en_out_v_rthz!r}")
+    rs = _positive("rs_ohm", rs_ohm)
+    g = total_gain(closed_loop_gain, post_gain)
+    t = _positive("temp_k", temp_k)
+    diff_in_v2 = (e_rs ** 2 - e0 ** 2) / g ** 2
+    thermal_v2 = 4 * K_BOLTZMANN * t * rs
+    if diff_in_v2 <= thermal_v2:
+        raise ValueError(
+            f"en_out_rs_v_rthz: the spectrum difference referred to the input, "
+            f"{math.sqrt(max(diff_in_v2, 0.0)):.4g} V/rtHz, is not above the resistor's own "
+            f"noise sqrt(4kTR_S) = {math.sqrt(thermal_v2):.4g} V/rtHz (R_S {rs:g} Ohm, G_TOT {g:g})")
+    return math.sqrt(diff_in_v2 - thermal_v2) / rs
+
+
+def current_noise_density_to_output(in_a_rthz, en_out_v_rthz, rs_ohm, closed_loop_gain, post_gain,
+                                    temp_k=SOURCE_TEMP_K) -> float:
+    """The inverse of eq. (13): the output density with R_S in, for a current noise
+    in_a_rthz and an output density en_out_v_rthz with R_S shorted (uncorrelated). V/rtHz."""
+    i = _finite("in_a_rthz", in_a_rthz)
+    if i < 0:
+        raise ValueError(f"in_a_rthz must be >= 0, got {in_a_rthz!r}")
+    rs = _positive("rs_ohm", rs_ohm)
+    g = total_gain(closed_loop_gain, post_gain)
+    t = _positive("temp_k", temp_k)
+    e0 = _finite("en_out_v_rthz", en_out_v_rthz)
+    if e0 < 0:
+        raise ValueError(f"en_out_v_rthz must be >= 0, got {en_out_v_rthz!r}")
+    return math.sqrt(e0 ** 2 + g ** 2 * (4 * K_BOLTZMANN * t * rs + (i * rs) ** 2))
+
+
+# ---------------------------------------------------------------- totals
+
+def rss(*terms) -> float:
+    """Root sum of squares of uncorrelated noise densities."""
+    vals = [_finite(f"term {i}", t) for i, t in enumerate(terms)]
+    if any(v < 0 for v in vals):
+        raise ValueError(f"noise terms must be >= 0, got {vals}")
+    return math.sqrt(sum(v * v for v in vals))
+
+
+def terms(cin_f, fchop_hz, cgate_sw_f, vov_sw_v, en_rms_v, temp_k=SOURCE_TEMP_K) -> dict:
+    """The four terms of figure 6 (eq. 1, 2, 5, 12) and their RSS total, A/rtHz."""
+    out = dict(shot=shot_noise(fchop_hz, cgate_sw_f, vov_sw_v),
+               ktc=ktc_noise(cgate_sw_f, fchop_hz, temp_k),
+               gin=gin_thermal_noise(cin_f, fchop_hz, temp_k),
+               sampled=sampled_noise_wideband(cin_f, fchop_hz, en_rms_v))
+    out["total"] = rss(*out.values())
+    return out
+
+
+def worked_case() -> dict:
+    """The source's case at gains 1 and 10: each term, the total, and the source's figures."""
+    w = WORKED_CASE
+    out = {}
+    for gain, en_rms in w["en_rms_v"].items():
+        out[gain] = terms(w["cin_f"], w["fchop_hz"], w["cgate_sw_f"], w["vov_sw_v"], en_rms, w["temp_k"])
+    return out
+
+
+# ---------------------------------------------------------------- command line
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_UNITS = {"v", "a", "hz", "ohm", "s"}   # unit words allowed without a scale ('0.5V'); 'F' is femto
+_NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|[fpnumkgt])?([a-zA-Z]*)\s*$",
+                     re.IGNORECASE)
+
+
+def parse_si(text: str) -> float:
+    """A plain float or a SPICE-suffixed number: '10p', '200k', '11u', '1meg', '30fF'.
+    The letters after a suffix are a unit and are ignored, as SPICE does; anything else
+    is an error."""
+    m = _NUMBER.match(str(text))
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(m.group(1))
+    if m.group(2) == "M":
+        # SPICE reads M as milli; '1MHz' almost always means mega: refuse rather than guess
+        raise ValueError(f"ambiguous: {text!r} (SPICE reads M as milli: write 'meg' or 'm')")
+    suffix = (m.group(2) or "").lower()
+    if suffix == "" and m.group(3) and m.group(3).lower() not in _UNITS:
+        raise ValueError(f"not a number: {text!r} (unknown suffix {m.group(3)!r})")
+    return value * _SI.get(suffix, 1.0)
+
+
+def read_psd_csv(path) -> tuple[np.ndarray, np.ndarray]:
+    """CSV with a header row naming freq_hz and en_v_rthz (one-sided V/rtHz)."""
+    p = Path(path)
+    if not p.is_file():
+        raise ValueError(f"--psd: no file {p}")
+    with p.open(newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows or not {"freq_hz", "en_v_rthz"} <= set(rows[0]):
+        raise ValueError(f"--psd: {p} needs a header with columns freq_hz,en_v_rthz")
+    try:
+        f = [parse_si(r["freq_hz"]) for r in rows]
+        e = [parse_si(r["en_v_rthz"]) for r in rows]
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"--psd: {p}: {exc}") from None
+    return _psd(f, e)
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):   # one line naming the argument, exit 2
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def _si_arg(name):
+    def conv(text):
+        try:
+            return parse_si(text)
+        except ValueError as e:
+            raise argparse.ArgumentTypeError(f"{name}: {e}") from None
+    conv.__name__ = name
+    return conv
+
+
+def _fmt_pa(x: float) -> str:
+    return f"{x * 1e12:.4f} pA/rtHz"
+
+
+def _cmd_terms(a) -> dict:
+    t = terms(a.cin, a.fchop, a.cgate_sw, a.vov_sw, a.en_rms, a.temp_k)
+    return {"result": t, "text": "\n".join(f"{k:8} {_fmt_pa(v)}" for k, v in t.items())}
+
+
+def _cmd_fold(a) -> dict:
+    f, e = read_psd_csv(a.psd)
+    s = sampled_noise_fold(a.cin, a.fchop, f, e, a.at_hz)
+    return {"result": {"sampled": s}, "text": f"sampled  {_fmt_pa(s)} at {a.at_hz:g} Hz (eq. 10)"}
+
+
+def _cmd_extract(a) -> dict:
+    i = extract_current_noise(a.en_out_rs, a.en_out, a.rs, a.closed_loop_gain, a.post_gain, a.temp_k)
+    return {"result": {"in": i}, "text": f"in       {_fmt_pa(i)} (eq. 13, G_TOT {total_gain(a.closed_loop_gain, a.post_gain):g})"}
+
+
+def _cmd_worked_case(a) -> dict:
+    wc = worked_case()
+    src = SOURCE_FIGURES
+    lines = ["source's worked case: f_CHOP 200 kHz, C_IN 10 pF, (WLCox)_SW 30 fF, Vov 0.5 V, 300 K",
+             f"{'gain':>4} {'term':8} {'computed':>16} {'source':>16} {'ratio':>7}"]
+    result = {}
+    for gain in sorted(wc):
+        t = wc[gain]
+        printed = {"gin": src["gin"], "sampled": src["sampled"].get(gain),
+                   "total": src["measured_total"].get(gain)}
+        result[str(gain)] = {}
+        for name in ("shot", "ktc", "gin", "sampled", "total"):
+            ref = printed.get(name)
+            ratio = t[name] / ref if ref else None
+            label = "total" if name != "total" else "total*"
+            result[str(gain)][name] = {"computed": t[name], "source": ref, "ratio": ratio}
+            lines.append(f"{gain:>4} {name if name != 'total' else label:8} {_fmt_pa(t[name]):>16} "
+                         f"{(_fmt_pa(ref) if ref else '-'):>16} {(f'{ratio:.3f}' if ratio else '-'):>7}")
+    lines.append("* total: beside the source's measured total (figure 9), not a computed one")
+    g10 = wc[10]
+    share = g10["total"] / rss(g10["shot"], g10["ktc"], g10["gin"]) - 1
+    lines.append(f"sampled term raises the gain-10 total by {100 * share:.1f} % (source: about 7 %)")
+    result["sampled_share_of_total_g10"] = share
+    return {"result": result, "text": "\n".join(lines)}
+
+
+# the module's argument names as the command line spells them, for one-line errors
+_FLAGS = {"cin_f": "--cin", "fchop_hz": "--fchop", "cgate_sw_f": "--cgate-sw", "vov_sw_v": "--vov-sw",
+          "en_rms_v": "--en-rms", "temp_k": "--temp-k", "at_hz": "--at-hz", "rs_ohm": "--rs",
+          "en_out_rs_v_rthz": "--en-out-rs", "en_out_v_rthz": "--en-out",
+          "closed_loop_gain": "--closed-loop-gain", "post_gain": "--post-gain", "freq_hz": "--psd",
+          "en_v_rthz": "--psd"}
+
+
+def _parser() -> argparse.ArgumentParser:
+    ap = _Parser(prog="python -m chopflow.current_noise",
+                 description="Input current noise of a chopper amplifier (Kusuda, eq. 1-14). SI units; "
+                             "SPICE suffixes (10p, 200k, 11u) accepted.")
+    sub = ap.add_subparsers(dest="verb", required=True, parser_class=_Parser)
+
+    def common(p):
+        p.add_argument("--json", action="store_true", help="print a JSON object")
+        return p
+
+    t = common(sub.add_parser("terms", help="the four terms of figure 6 and their total"))
+    t.add_argument("--cin", type=_si_arg("--cin"), required=True, help="C_IN, F")
+    t.add_argument("--fchop", type=_si_arg("--fchop"), required=True, help="f_CHOP, Hz")
+    t.add_argument("--cgate-sw", type=_si_arg("--cgate-sw"), required=True, help="(WLCox)_SW, F")
+    t.add_argument("--vov-sw", type=_si_arg("--vov-sw"), required=True, help="(V_GS-V_TH)_SW, V")
+    t.add_argument("--en-rms", type=_si_arg("--en-rms"), required=True, help="e_n_RMSINT across the inputs, V")
+    t.add_argument("--temp-k", type=_si_arg("--temp-k"), default=SOURCE_TEMP_K, help="K (default 300)")
+    t.set_defaults(run=_cmd_terms)
+
+    f = common(sub.add_parser("fold", help="eq. 10 on a voltage-noise density from a CSV"))
+    f.add_argument("--cin", type=_si_arg("--cin"), required=True)
+    f.add_argument("--fchop", type=_si_arg("--fchop"), required=True)
+    f.add_argument("--psd", required=True, help="CSV, columns freq_hz,en_v_rthz (one-sided)")
+    f.add_argument("--at-hz", type=_si_arg("--at-hz"), required=True)
+    f.set_defaults(run=_cmd_fold)
+
+    e = common(sub.add_parser("extract", help="eq. 13/14: current noise from two output densities"))
+    e.add_argument("--en-out-rs", type=_si_arg("--en-out-rs"), required=True, help="V/rtHz with R_S in")
+    e.add_argument("--en-out", type=_si_arg("--en-out"), required=True, help="V/rtHz with R_S shorted")
+    e.add_argument("--rs", type=_si_arg("--rs"), required=True, help="R_S, Ohm")
+    e.add_argument("--closed-loop-gain", type=_si_arg("--closed-loop-gain"), required=True)
+    e.add_argument("--post-gain", type=_si_arg("--post-gain"), required=True)
+    e.add_argument("--temp-k", type=_si_arg("--temp-k"), default=SOURCE_TEMP_K)
+    e.set_defaults(run=_cmd_extract)
+
+    w = common(sub.add_parser("worked-case", help="the source's case at gains 1 and 10"))
+    w.set_defaults(run=_cmd_worked_case)
+    return ap
+
+
+def main(argv=None) -> int:
+    ap = _parser()
+    args = ap.parse_args(argv)
+    try:
+        out = args.run(args)
+    except ValueError as exc:
+        msg = " ".join(str(exc).split())          # one line
+        arg = msg.split(" ", 1)[0].rstrip(":")
+        if arg in _FLAGS:
+            msg = f"{_FLAGS[arg]} ({arg}){msg[len(arg):]}"
+        ap.exit(2, f"{ap.prog} {args.verb}: error: {msg}\n")
+    print(json.dumps(out["result"], indent=1) if args.json else out["text"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
