@@ -13,7 +13,7 @@ make signoff   # main job: every block's sign-off (long benches) + the spec chec
 make test      # the tests: short sign-off, spec table + unmet list, pytest
 ```
 
-Both create `.venv` (numpy, scipy, spicelib, pytest, klayout, pyyaml from
+Both create `.venv` (numpy, scipy, spicelib, pytest, klayout, pyyaml, matplotlib from
 `requirements.txt`) and install with `apt-get` any of ngspice, magic, netgen,
 klayout, xschem that is not on the PATH. `.ci/run` calls `make test`.
 `make release TAG=x` tags a release; it refuses while `spec/unmet.yaml` holds a row.
@@ -26,12 +26,13 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the binding rows not yet met (printed by CI; must be exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
 | `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks, bench driver, Makefile |
+| `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
 | `tests/` | pytest; `tests/cases/` inputs the project writes itself |
 
 Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
-`netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted`
+`netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted predict_current_noise`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
 non-zero on a miss; `signoff` runs them all and writes `build/chopper_opamp/signoff.json`
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
@@ -77,6 +78,38 @@ the met3 bottom plate of the MIM capacitor, although the capm plate (tied to met
 them; the kit's MIM model already counts the plate capacitance. The extracted view keeps this
 capacitor (it costs about 4 % of GBW and adds a fraction of a degree of phase margin): it is not
 edited out of the netlist.
+
+## Input current noise: prediction (use case 1)
+
+`chopflow/current_noise.py` is Kusuda's analysis of a chopper amplifier's input current
+noise (`../shared/references/000_0b89af3ef311ce9e.txt`, eq. 1-14), SI units, one function
+per equation; `docs/current_noise.md` lists the source's misprints and the corrected forms
+the module uses (eq. 5 lost C_IN; eq. 13 must refer 4kTR_S to the output; eq. 9/10 mix
+f_en and f_in; Table 1's R_FB is the switch gate capacitance; ...). Bad input raises
+`ValueError` naming the argument; the command line exits 2 with one line naming it.
+Numbers are plain SI floats or SPICE-suffixed (`10p`, `200k`, `11u`, `1meg`; a capital `M`
+is refused as ambiguous).
+
+```
+python -m chopflow.current_noise terms --cin 10p --fchop 200k --cgate-sw 30f --vov-sw 0.5 --en-rms 11u --json
+python -m chopflow.current_noise fold --cin 10p --fchop 200k --psd en.csv --at-hz 10     # CSV: freq_hz,en_v_rthz
+python -m chopflow.current_noise extract --en-out-rs 49u --en-out 5.6u --rs 100k --closed-loop-gain 10 --post-gain 100
+python -m chopflow.current_noise worked-case          # the source's case beside its printed figures
+```
+
+`terms` prints eq. 1 (`shot`), eq. 2 (`ktc`), eq. 5 (`gin`), eq. 12 (`sampled`) and their RSS
+(`total`), A/rtHz; `fold` eq. 10 on a measured density; `extract` eq. 13/14 from the two
+output densities (R_S in, R_S shorted) at the post-gain output.
+
+Our op-amp's prediction before layout: `make -C blocks/chopper_opamp predict_current_noise`
+(also a step of `signoff`) takes from the schematic, at tt/ss/ff, C_IN through the input
+chopper (`bench_input_capacitance.spice`), the input switches' gate capacitance and channel
+charge (.op), and the closed-loop voltage noise across the inputs at gains 1, 2, 5, 10
+(`bench_input_noise.spice`, R_G = 10 kOhm), and writes `build/chopper_opamp/current_noise_prediction.json`
+(every term at every gain and corner, with its inputs) and `.png` (terms and total against
+gain, as the source's figure 6). The spec check prints the gain-10 total beside the
+`input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
+How the static-switch densities stand in for the chopped amplifier's is in `docs/current_noise.md`.
 
 ## Planted faults (in `tests/test_planted_faults.py`, run by CI)
 
