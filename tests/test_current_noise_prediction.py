@@ -208,3 +208,19 @@ def test_doubled_input_pair_doubles_cin(tmp_path):
     assert not _followed_the_pair(1.0) and not _followed_the_pair(4.0)
     gin_ratio = cn.gin_thermal_noise(cin["wide"], 200e3) / cn.gin_thermal_noise(cin["base"], 200e3)
     assert gin_ratio == pytest.approx(math.sqrt(ratio), rel=1e-9)
+
+
+def _same_integral(mine: float, ngspice_v: float) -> bool:
+    # trapezoids in e^2 on the same log grid as ngspice's own integrator: 0.2 % seen
+    return abs(mine / ngspice_v - 1) <= 0.02
+
+
+def test_rms_integral_against_ngspices_own(data):
+    """Eq. 12's RMS is integrated in Python; ngspice integrates the same gate density
+    itself (onoise_total). A one-/two-sided slip (sqrt 2) or a lost square root fails."""
+    for corner, c in data["corners"].items():
+        for gain, t in c["gains"].items():
+            mine, theirs = t["en_rms_gates_v"], t["en_rms_gates_ngspice_v"]
+            assert _same_integral(mine, theirs), (corner, gain, mine, theirs)
+            assert not _same_integral(mine * math.sqrt(2), theirs)
+            assert not _same_integral(mine / math.sqrt(2), theirs)

@@ -26,6 +26,8 @@ while phase le 2
   setplot previous
   wrdata pins_p$&phase onoise_spectrum
   noise v({{GATE_P}},{{GATE_N}}) Vin dec {{NOISE_POINTS_PER_DEC}} {{F_START_HZ}} {{F_STOP_HZ}} 1
+  * ngspice's own integral of the density: an independent check of the RMS that Python takes
+  echo "FIGURE gates_rms_v_p$&phase $&onoise_total"
   setplot previous
   wrdata gates_p$&phase onoise_spectrum {{CONTRIBUTIONS}}
   echo "FIGURE densities_written_p$&phase 1"

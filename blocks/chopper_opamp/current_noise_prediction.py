@@ -22,6 +22,7 @@ predictions printed beside the spec's current-noise row, never its measurement.
 from __future__ import annotations
 
 import json
+import math
 import re
 import shutil
 from dataclasses import dataclass
@@ -200,6 +201,7 @@ class Densities:
     gates: np.ndarray         # between the pair gates, all devices
     switches: np.ndarray      # the input switches' share of `gates`
     chopped_flicker: np.ndarray  # the chopped devices' 1/f share of `gates`
+    gates_rms_ngspice_v: float = float("nan")   # ngspice's integral of `gates`, RMS of the phases
 
     @property
     def rest(self) -> np.ndarray:
@@ -214,7 +216,7 @@ class Densities:
 
 
 def densities(r: ngspice.RunResult) -> Densities:
-    _need(r, ["densities_written_p1", "densities_written_p2"])
+    fig = _need(r, ["densities_written_p1", "densities_written_p2", "gates_rms_v_p1", "gates_rms_v_p2"])
     n_sw, n_fl = len(INPUT_SWITCHES), len(CHOPPED_DEVICES)
     per_phase = []
     for p in (1, 2):
@@ -228,7 +230,8 @@ def densities(r: ngspice.RunResult) -> Densities:
     if not np.allclose(per_phase[1][0], f):
         raise PredictionError(f"{r.run_dir}: the two phases have different sweeps")
     mean = [0.5 * (per_phase[0][i] + per_phase[1][i]) for i in range(1, 5)]
-    return Densities(f, *mean)
+    rms = math.sqrt(0.5 * (fig["gates_rms_v_p1"] ** 2 + fig["gates_rms_v_p2"] ** 2))
+    return Densities(f, *mean, gates_rms_ngspice_v=rms)
 
 
 def sampled_fold(d: Densities, cin_f: float, fchop_hz: float, at_hz: float = FOLD_AT_HZ) -> float:
@@ -258,6 +261,7 @@ def predict_corner(cin_run: ngspice.RunResult, noise_runs: dict) -> dict:
         out["gains"][str(gain)] = dict(
             en_rms_pins_v=cn.rms_integral(d.freq_hz, np.sqrt(d.pins)),
             en_rms_gates_v=cn.rms_integral(d.freq_hz, np.sqrt(d.gates)),
+            en_rms_gates_ngspice_v=d.gates_rms_ngspice_v,
             en_rms_v=e_rms_rest,
             en_pins_v_rthz_at_fchop=float(np.sqrt(np.interp(fchop, d.freq_hz, d.pins))),
             shot=shot, ktc=ktc, gin=gin, sampled=sampled, sampled_fold=fold,
