@@ -48,6 +48,14 @@ def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
         CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **dut(netlist)))
 
 
+def clock_values(period_s: float) -> dict:
+    """Pulse parameters of the non-overlapping phases (phase 1 high first), for every
+    chopped bench: DEAD_TIME_S between them, EDGE_S rise and fall."""
+    return dict(PERIOD_S=period_s, EDGE_S=EDGE_S,
+                PHI1_DELAY_S=period_s / 2 - DEAD_TIME_S - EDGE_S, PHI1_LOW_S=period_s / 2 + DEAD_TIME_S - EDGE_S,
+                PHI2_DELAY_S=period_s / 2, PHI2_HIGH_S=period_s / 2 - DEAD_TIME_S - 2 * EDGE_S)
+
+
 def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
     period = 1.0 / CHOP_HZ
     tstop = (form.settle_periods + form.measure_periods) * period
@@ -55,10 +63,7 @@ def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
     return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
         LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
         CLOAD_F=CLOAD_F, VIN_V=VIN_V, RG_OHM=RG_OHM, RF_OHM=RG_OHM * (CLOSED_LOOP_GAIN - 1),
-        PERIOD_S=period, EDGE_S=EDGE_S,
-        PHI1_DELAY_S=period / 2 - DEAD_TIME_S - EDGE_S, PHI1_LOW_S=period / 2 + DEAD_TIME_S - EDGE_S,
-        PHI2_DELAY_S=period / 2, PHI2_HIGH_S=period / 2 - DEAD_TIME_S - 2 * EDGE_S,
-        TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **dut(netlist)))
+        **clock_values(period), TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **dut(netlist)))
 
 
 def extra_steps() -> dict:
