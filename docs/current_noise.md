@@ -89,6 +89,13 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
   AC drive with the DC point held by a 1 GH / 1 GF loop, read at f_CHOP. It is flat within
   1.5 % from f_CHOP/10 to 10 f_CHOP (the JSON keeps both ends); below a few kHz the
   open-loop Miller effect raises it, which the chopping edges (ns steps) never see.
+  Cross-check (`tests/test_crosscheck_input_capacitance.py`, `input_charge.py`): a chopped
+  transient with a differential sinusoid at 2 f_CHOP whose peaks, then troughs, then zero
+  crossings fall on the edges (eq. 6) gives C_IN = (I(0) - I(180)) / (4 f_CHOP dV) =
+  92.7 fF at tt against the AC 94.6 fF (-2 %; ss -3 %, ff -2 %); the zero-crossing run
+  draws 8 % of it (the switches open about 30 ns before the nominal edge). The 2 % is
+  physical: the AC figure also counts the pin-side capacitance of the switches, which is
+  never swapped and so draws no net charge. The test holds the two within 5 %.
 - **(W L C_ox)_SW**: drawn W L of the input switch times eps_ox/t_ox of its model
   (`showmod`). **Overdrive**: the model's V_GS - V_TH is written, but at a 0.9 V input the
   switches sit in moderate inversion (a few mV at tt, negative at ss), where
