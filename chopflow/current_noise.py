@@ -59,6 +59,13 @@ def _finite(name: str, value) -> float:
     return v
 
 
+def _non_negative(name: str, value) -> float:
+    v = _finite(name, value)
+    if v < 0:
+        raise ValueError(f"{name} must be >= 0, got {value!r}")
+    return v
+
+
 def _psd(freq_hz, en_v_rthz) -> tuple[np.ndarray, np.ndarray]:
     """A one-sided noise density given as arrays: frequencies strictly increasing and >= 0,
     densities finite and >= 0, at least two points."""
@@ -139,9 +146,7 @@ def sampled_noise_harmonic(cin_f, fchop_hz, freq_hz, en_v_rthz, at_hz, n: int) -
     (Eq. 9 prints e_n(f_en - 2 f_CHOP) as a function of f_in: with f_en = f_in + 2 f_CHOP
     it is the same density.) A/rtHz."""
     f, e = _psd(freq_hz, en_v_rthz)
-    fin = _finite("at_hz", at_hz)
-    if fin < 0:
-        raise ValueError(f"at_hz must be >= 0, got {at_hz!r}")
+    fin = _non_negative("at_hz", at_hz)
     if int(n) != n:
         raise ValueError(f"n must be an integer, got {n!r}")
     fch = _positive("fchop_hz", fchop_hz)
@@ -153,9 +158,7 @@ def sampled_noise_fold(cin_f, fchop_hz, freq_hz, en_v_rthz, at_hz) -> float:
     voltage density (one-sided, taken as an even function of frequency) sampled at
     every chopping edge and folded. The density is zero above its last point. A/rtHz."""
     f, e = _psd(freq_hz, en_v_rthz)
-    fin = _finite("at_hz", at_hz)
-    if fin < 0:
-        raise ValueError(f"at_hz must be >= 0, got {at_hz!r}")
+    fin = _non_negative("at_hz", at_hz)
     fch = _positive("fchop_hz", fchop_hz)
     c = _positive("cin_f", cin_f)
     n_max = int(math.ceil((f[-1] + fin) / (2 * fch))) + 1
@@ -235,9 +238,7 @@ def extract_current_noise(en_out_rs_v_rthz, en_out_v_rthz, rs_ohm, closed_loop_g
     printed, 4kTR_S is subtracted before dividing by G_TOT: an input-referred term taken
     from output-referred ones.) A/rtHz."""
     e_rs = _positive("en_out_rs_v_rthz", en_out_rs_v_rthz)
-    e0 = _finite("en_out_v_rthz", en_out_v_rthz)
-    if e0 < 0:
-        raise ValueError(f"en_out_v_rthz must be >= 0, got {en_out_v_rthz!r}")
+    e0 = _non_negative("en_out_v_rthz", en_out_v_rthz)
     rs = _positive("rs_ohm", rs_ohm)
     g = total_gain(closed_loop_gain, post_gain)
     t = _positive("temp_k", temp_k)
@@ -255,15 +256,11 @@ def current_noise_density_to_output(in_a_rthz, en_out_v_rthz, rs_ohm, closed_loo
                                     temp_k=SOURCE_TEMP_K) -> float:
     """The inverse of eq. (13): the output density with R_S in, for a current noise
     in_a_rthz and an output density en_out_v_rthz with R_S shorted (uncorrelated). V/rtHz."""
-    i = _finite("in_a_rthz", in_a_rthz)
-    if i < 0:
-        raise ValueError(f"in_a_rthz must be >= 0, got {in_a_rthz!r}")
+    i = _non_negative("in_a_rthz", in_a_rthz)
     rs = _positive("rs_ohm", rs_ohm)
     g = total_gain(closed_loop_gain, post_gain)
     t = _positive("temp_k", temp_k)
-    e0 = _finite("en_out_v_rthz", en_out_v_rthz)
-    if e0 < 0:
-        raise ValueError(f"en_out_v_rthz must be >= 0, got {en_out_v_rthz!r}")
+    e0 = _non_negative("en_out_v_rthz", en_out_v_rthz)
     return math.sqrt(e0 ** 2 + g ** 2 * (4 * K_BOLTZMANN * t * rs + (i * rs) ** 2))
 
 
