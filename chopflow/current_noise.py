@@ -384,9 +384,9 @@ def _cmd_worked_case(a) -> dict:
         for name in ("shot", "ktc", "gin", "sampled", "total"):
             ref = printed.get(name)
             ratio = t[name] / ref if ref else None
-            label = "total" if name != "total" else "total*"
+            label = "total*" if name == "total" else name
             result[str(gain)][name] = {"computed": t[name], "source": ref, "ratio": ratio}
-            lines.append(f"{gain:>4} {name if name != 'total' else label:8} {_fmt_pa(t[name]):>16} "
+            lines.append(f"{gain:>4} {label:8} {_fmt_pa(t[name]):>16} "
                          f"{(_fmt_pa(ref) if ref else '-'):>16} {(f'{ratio:.3f}' if ratio else '-'):>7}")
     lines.append("* total: beside the source's measured total (figure 9), not a computed one")
     g10 = wc[10]

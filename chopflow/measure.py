@@ -7,16 +7,25 @@ import numpy as np
 from spicelib import RawRead
 
 
-def read_trace(raw: Path, trace: str) -> tuple[np.ndarray, np.ndarray]:
+def read_traces(raw: Path, traces) -> dict:
+    """{'time': t, trace: values, ...} from one transient raw file, read once."""
     rr = RawRead(str(raw))
     names = {n.lower(): n for n in rr.get_trace_names()}
     if "time" not in names:
         raise KeyError(f"{raw}: not a transient record (traces {sorted(names)})")
+    missing = [tr for tr in traces if tr.lower() not in names]
+    if missing:
+        raise KeyError(f"{raw}: no trace {missing} (has {sorted(names)})")
     # ngspice raw files carry no axis flag spicelib recognises: read time as a trace
-    t = np.abs(np.asarray(rr.get_trace(names["time"]).get_wave(), dtype=float))
-    if trace.lower() not in names:
-        raise KeyError(f"{raw}: no trace {trace} (has {sorted(names)})")
-    return t, np.asarray(rr.get_trace(names[trace.lower()]).get_wave(), dtype=float)
+    out = {"time": np.abs(np.real(np.asarray(rr.get_trace(names["time"]).get_wave())))}
+    for tr in traces:
+        out[tr] = np.real(np.asarray(rr.get_trace(names[tr.lower()]).get_wave())).astype(float)
+    return out
+
+
+def read_trace(raw: Path, trace: str) -> tuple[np.ndarray, np.ndarray]:
+    r = read_traces(raw, [trace])
+    return r["time"], r[trace]
 
 
 def whole_periods(t: np.ndarray, v: np.ndarray, freq_hz: float, skip_periods: int, periods: int,

@@ -26,10 +26,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from blocks.chopper_opamp import benches
 from chopflow import kit, ngspice
+from chopflow.measure import read_traces
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -131,15 +131,7 @@ def jobs(netlist: Path, run_root: Path, corners=("tt",), phases_deg=PHASES_DEG, 
 # ---------------------------------------------------------------- records
 
 def _read(raw: Path) -> dict:
-    rr = RawRead(str(raw))
-    names = {n.lower(): n for n in rr.get_trace_names()}
-    out = {}
-    for key in ("time", "v(inp_charge)", "v(inn_charge)", "v(inp)", "v(inn)", "v(phi1)", "v(phi2)", "v(out)"):
-        if key not in names:
-            raise KeyError(f"{raw}: no trace {key} (has {sorted(names)})")
-        out[key] = np.real(np.asarray(rr.get_trace(names[key]).get_wave()))
-    out["time"] = np.abs(out["time"])   # ngspice raw time carries a sign flag spicelib keeps
-    return out
+    return read_traces(raw, ("v(inp_charge)", "v(inn_charge)", "v(inp)", "v(inn)", "v(phi1)", "v(phi2)", "v(out)"))
 
 
 def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
