@@ -121,5 +121,8 @@ How the static-switch densities stand in for the chopped amplifier's is in `docs
 
 - spicelib 1.6.4 reads the ngspice raw files; ngspice itself is run directly (`ngspice -b`),
   because spicelib's runner passes `ngbehavior=kiltpsa` and copies decks away from their includes.
-- Every deck gets a `.spiceinit` with `ngbehavior=hsa` and `num_threads=1`; the `combined`
-  kit library is used everywhere.
+- Every deck gets a `.spiceinit` with `ngbehavior=hsa` and `num_threads=1`. Decks load
+  `kit.ngspice_lib()`: the continuous FET/R/C sections of the kit's `combined` library
+  (tt ss ff sf fs, their `_mm`, mc), generated at run time into `build/kit/<PDK>/`
+  (0.2 s a load against 7-11 s; bit-identical, `tests/test_fast_library.py`). BJTs,
+  diodes and the other corners need `kit.ngspice_full_lib()`.
