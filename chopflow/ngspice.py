@@ -39,6 +39,7 @@ class RunResult:
     returncode: int
     figures: dict = field(default_factory=dict)
     unparsed: list = field(default_factory=list)
+    cpu_s: float = float("nan")
 
     @property
     def log(self) -> Path:
@@ -61,19 +62,29 @@ def parse_figures(text: str) -> tuple[dict, list]:
     return figures, unparsed
 
 
-def run_deck(deck_text: str, run_dir: Path, name: str = "bench") -> RunResult:
+def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None = None) -> RunResult:
+    """raw: a deck without .control, run as `ngspice -b -r raw` (long transients write
+    only what `.save` names, shared/notes/simulation.md)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     deck = run_dir / f"{name}.spice"
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    out = proc.stdout + "\n" + proc.stderr
-    (run_dir / "ngspice.log").write_text(out)
-    figures, unparsed = parse_figures(proc.stdout)
-    return RunResult(name, run_dir, proc.returncode, figures, unparsed)
+    cmd = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [deck.name]
+    log = run_dir / "ngspice.log"
+    out_file, err_file = run_dir / "ngspice.stdout", run_dir / "ngspice.stderr"
+    with out_file.open("w") as out, err_file.open("w") as err:
+        proc = subprocess.Popen(cmd, cwd=run_dir, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        # wait4: this child's own CPU time, whatever else runs beside it
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out_file.read_text(errors="replace"), err_file.read_text(errors="replace")
+    log.write_text(stdout + "\n" + stderr)
+    out_file.unlink()
+    err_file.unlink()
+    figures, unparsed = parse_figures(stdout)
+    return RunResult(name, run_dir, proc.returncode, figures, unparsed, cpu_s=usage.ru_utime + usage.ru_stime)
 
 
 def workers() -> int:
@@ -81,9 +92,9 @@ def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_many(jobs: list[tuple[str, Path, str]]) -> list[RunResult]:
-    """jobs: (deck_text, run_dir, name); every run_dir must be distinct (one folder per worker)."""
-    dirs = [Path(d).resolve() for _, d, _ in jobs]
+def run_many(jobs: list[tuple]) -> list[RunResult]:
+    """jobs: (deck_text, run_dir, name[, raw]); every run_dir must be distinct (one folder per worker)."""
+    dirs = [Path(j[1]).resolve() for j in jobs]
     if len(set(dirs)) != len(dirs):
         raise DeckError("two simulations would share one run folder")
     with ThreadPoolExecutor(max_workers=workers()) as pool:
