@@ -86,14 +86,17 @@ def _rows_by_name(block_name: str) -> dict:
 
 def judge_figures(block_name: str, figures: list, view: str) -> tuple[list, list]:
     """Each figure with the table's limit and its pass (None where no row judges it),
-    and the binding misses as text."""
+    and the binding misses as text. A miss of a row that stands in the unmet list is
+    recorded in the figure but is no error of the step: the spec check keeps that list
+    exact, and from the first release on no row may stand there."""
     rows = _rows_by_name(block_name)
+    unmet = set(spec.load_unmet())
     judged, misses = [], []
     for f in figures:
         row = rows.get(f["name"])
         ok = row.passes(f["value"]) if row and row.compare != "report" else None
         judged.append(dict(f, limit=row.limit if row else None, **{"pass": ok}))
-        if row and row.kind == "binding" and ok is False:
+        if row and row.kind == "binding" and ok is False and row.name not in unmet:
             misses.append(f"{f['name']} {f['corner']} {view}: {f['value']:.4g} {row.unit} against "
                           f"{'<=' if row.compare == 'max' else '>='} {row.limit:.4g}")
     return judged, misses

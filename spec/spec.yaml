@@ -35,7 +35,7 @@ rows:
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (chopped noise bench comes with the current-noise work)
+    bench: blocks/chopper_opamp/noise.py (bench_closed_loop.spice chopped at gain 10, device noise sized from .noise and played from fixed-seed records, chopflow/noise_sources.py; output Welch density over 500 Hz - 2 kHz referred to the input)
 
   - name: residual_offset_uv
     what: residual input offset, abs(mean) + 3 sigma over the Monte Carlo runs

@@ -49,7 +49,7 @@ def test_clock_is_the_closed_loop_bench_clock(tmp_path):
 
     ours = clock_lines(input_charge.deck(net, CORNER, 0.0))
     assert len(ours) == 2
-    assert ours == clock_lines(benches.closed_loop_deck(net, CORNER, benches.FORMS["short"]))
+    assert ours == clock_lines(benches.gain_ripple_deck(net, CORNER, benches.FORMS["short"]))
 
 
 @pytest.mark.parametrize("phase_deg", [0.0, 90.0, 180.0, 270.0])

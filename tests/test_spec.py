@@ -129,3 +129,20 @@ def test_release_refused_while_unmet_list_holds_rows(capsys):
     assert spec.load_unmet(), "this test assumes rows are still unmet"
     assert spec.release("test") == 1
     assert "release refused" in capsys.readouterr().out
+
+
+def test_step_judging_spares_only_the_rows_the_unmet_list_holds(monkeypatch):
+    """A step's miss of a row on the unmet list is recorded in the figure but is no step
+    error (the spec check keeps that list exact); a miss of any other binding row is."""
+    from chopflow import flow
+    rows = [spec.Row("noise_nv", "binding", "nV/rtHz", 20, 20, "max", "amp", ["tt"], ["schematic"], {}),
+            spec.Row("gbw_hz", "binding", "Hz", 2e6, 2e6, "min", "amp", ["tt"], ["schematic"], {})]
+    monkeypatch.setattr(flow.spec, "load_rows", lambda: rows)
+    monkeypatch.setattr(flow.spec, "load_unmet", lambda: ["noise_nv"])
+    figs = [fig("tt", 20.02, name="noise_nv", unit="nV/rtHz"), fig("tt", 1.998e6)]
+    judged, misses = flow.judge_figures("amp", figs, "schematic")
+    assert [j["pass"] for j in judged] == [False, False]
+    assert len(misses) == 1 and misses[0].startswith("gbw_hz tt schematic")
+    judged, misses = flow.judge_figures("amp", [fig("tt", 19.98, name="noise_nv", unit="nV/rtHz"),
+                                                fig("tt", 2.002e6)], "schematic")
+    assert [j["pass"] for j in judged] == [True, True] and misses == []

@@ -5,7 +5,7 @@ FORM  ?= short
 FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FORM) --step
 
 .PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted \
-        predict_current_noise summary
+        predict_current_noise noise_schematic noise_extracted summary
 
 signoff:       ; $(FLOW) signoff
 netlist:       ; $(FLOW) netlist
@@ -18,4 +18,7 @@ lvs:           netlist extract ; $(FLOW) lvs
 sim_extracted: extract ; $(FLOW) sim_extracted
 # use case 1: input current noise predicted from the schematic (before layout)
 predict_current_noise: netlist ; $(FLOW) predict_current_noise
+# chopped noise: device noise sized from .noise, played in transient (chopflow/noise_sources.py)
+noise_schematic: netlist ; $(FLOW) noise_schematic
+noise_extracted: netlist extract ; $(FLOW) noise_extracted
 summary:       ; $(FLOW) summary

@@ -1,25 +1,17 @@
-* chopper_opamp chopped in closed loop, non-inverting gain 1 + RF/RG,
-* DC input +VIN then -VIN; Python reads the two records for gain and ripple.
+* chopper_opamp in closed loop, non-inverting gain 1 + RF/RG: the circuit of every
+* closed-loop bench. What differs between benches is filled in: the clocks (chopped or
+* held in one phase), the feedback network and the analysis.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0
+* the bias input current is drawn from the same supply
 Ibias vdd ibias {{IBIAS_A}}
-* non-overlapping phases, phase 1 high first so no gate floats at the operating point
-Vphi1 phi1 0 pulse({{VDD_V}} 0 {{PHI1_DELAY_S}} {{EDGE_S}} {{EDGE_S}} {{PHI1_LOW_S}} {{PERIOD_S}})
-Vphi2 phi2 0 pulse(0 {{VDD_V}} {{PHI2_DELAY_S}} {{EDGE_S}} {{EDGE_S}} {{PHI2_HIGH_S}} {{PERIOD_S}})
+{{CLOCKS}}
 Vcm cm 0 {{VCM_V}}
-Vin inp cm dc {{VIN_V}}
-Rf out inn {{RF_OHM}}
-Rg inn cm {{RG_OHM}}
+Vin inp cm dc {{VIN_V}} ac 1
+{{FEEDBACK}}
 Cload out 0 {{CLOAD_F}}
 {{DUT_INSTANCE}}
-.control
-tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}
-write {{RAW_POS}} v(out) v(cm)
-alter Vin dc = -{{VIN_V}}
-tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}
-write {{RAW_NEG}} v(out) v(cm)
-echo "FIGURE records_written 2"
-.endc
+{{ANALYSIS}}
 .end

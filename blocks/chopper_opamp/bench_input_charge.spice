@@ -7,8 +7,7 @@ Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0
 Ibias vdd ibias {{IBIAS_A}}
 * non-overlapping phases, phase 1 high first so no gate floats at the operating point
-Vphi1 phi1 0 pulse({{VDD_V}} 0 {{PHI1_DELAY_S}} {{EDGE_S}} {{EDGE_S}} {{PHI1_LOW_S}} {{PERIOD_S}})
-Vphi2 phi2 0 pulse(0 {{VDD_V}} {{PHI2_DELAY_S}} {{EDGE_S}} {{EDGE_S}} {{PHI2_HIGH_S}} {{PERIOD_S}})
+{{CLOCKS}}
 Vcm cm 0 {{VCM_V}}
 * The sinusoid starts at a zero crossing at SIGNAL_START_S, chosen so that its phase at
 * the chopping edges is the one asked for: a SIN source holds VO + VA*sin(PHASE) before

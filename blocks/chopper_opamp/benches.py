@@ -48,31 +48,78 @@ def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
         CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **dut(netlist)))
 
 
-def clock_values(period_s: float) -> dict:
-    """Pulse parameters of the non-overlapping phases (phase 1 high first), for every
-    chopped bench: DEAD_TIME_S between them, EDGE_S rise and fall."""
-    return dict(PERIOD_S=period_s, EDGE_S=EDGE_S,
-                PHI1_DELAY_S=period_s / 2 - DEAD_TIME_S - EDGE_S, PHI1_LOW_S=period_s / 2 + DEAD_TIME_S - EDGE_S,
-                PHI2_DELAY_S=period_s / 2, PHI2_HIGH_S=period_s / 2 - DEAD_TIME_S - 2 * EDGE_S)
+def clock_pulses(period_s: float) -> dict:
+    """The non-overlapping phases of every chopped bench as SPICE PULSE arguments
+    (v1, v2, td, tr, tf, pw, per): DEAD_TIME_S between them, EDGE_S rise and fall, phase 1
+    high first so that no switch gate floats at the operating point."""
+    half = period_s / 2
+    return {"phi1": (VDD_V, 0.0, half - DEAD_TIME_S - EDGE_S, EDGE_S, EDGE_S, half + DEAD_TIME_S - EDGE_S, period_s),
+            "phi2": (0.0, VDD_V, half, EDGE_S, EDGE_S, half - DEAD_TIME_S - 2 * EDGE_S, period_s)}
 
 
-def closed_loop_deck(netlist: Path, corner: str, form: Form) -> str:
+def chopped_clocks(period_s: float) -> str:
+    return "\n".join(f"V{name} {name} 0 pulse(" + " ".join(f"{v:.9g}" for v in args) + ")"
+                      for name, args in clock_pulses(period_s).items())
+
+
+# the switches held in one phase: (phi1, phi2) levels
+STATIC_PHASES = {"p1": (VDD_V, 0.0), "p2": (0.0, VDD_V)}
+
+
+def static_clocks(phase: str) -> str:
+    phi1, phi2 = STATIC_PHASES[phase]
+    return f"Vphi1 phi1 0 {phi1:g}\nVphi2 phi2 0 {phi2:g}"
+
+
+def static_phase_alters(phase: str) -> str:
+    """.control lines that move the static clocks to `phase`."""
+    phi1, phi2 = STATIC_PHASES[phase]
+    return f"alter Vphi1 dc = {phi1:g}\nalter Vphi2 dc = {phi2:g}"
+
+
+def feedback(gain: float, noisy: bool = True) -> str:
+    """R_G = RG_OHM, R_F = (gain - 1) R_G; noisy=False for benches that measure the
+    amplifier's own noise (the network's noise is the bench's, not the block's)."""
+    flag = "" if noisy else " noisy=0"
+    return f"Rf out inn {RG_OHM * (gain - 1):g}{flag}\nRg inn cm {RG_OHM:g}{flag}"
+
+
+def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: str, analysis: str,
+                     vin_v: float = 0.0) -> str:
+    """The closed-loop circuit (bench_closed_loop.spice) with its variable parts filled."""
+    return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
+        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V, CLOAD_F=CLOAD_F,
+        CLOCKS=clocks, FEEDBACK=feedback_cards, VIN_V=vin_v, ANALYSIS=analysis, **dut(netlist)))
+
+
+def analysis_fragment(name: str, values: dict) -> str:
+    """An analysis fragment (analysis_<name>.spice) filled."""
+    return ngspice.fill_template((HERE / f"analysis_{name}.spice").read_text(), values)
+
+
+def gain_ripple_deck(netlist: Path, corner: str, form: Form) -> str:
     period = 1.0 / CHOP_HZ
     tstop = (form.settle_periods + form.measure_periods) * period
     tstep = period / form.points_per_period
-    return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
-        CLOAD_F=CLOAD_F, VIN_V=VIN_V, RG_OHM=RG_OHM, RF_OHM=RG_OHM * (CLOSED_LOOP_GAIN - 1),
-        **clock_values(period), TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, RAW_POS="pos.raw", RAW_NEG="neg.raw", **dut(netlist)))
+    return closed_loop_deck(netlist, corner, chopped_clocks(period), feedback(CLOSED_LOOP_GAIN), analysis_fragment(
+        "gain_ripple", dict(TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, VIN_V=VIN_V,
+                            RAW_POS="pos.raw", RAW_NEG="neg.raw")), vin_v=VIN_V)
 
 
 def extra_steps() -> dict:
     """Steps of this block beyond the common sign-off ones: name -> f(block, form)."""
-    from . import current_noise_prediction   # it imports this module
+    from chopflow.flow import judge_figures
+
+    from . import current_noise_prediction, noise   # they import this module
 
     def predict_current_noise(block, form):
         return current_noise_prediction.run(block.sim_netlist, block.build, form)
-    return {"predict_current_noise": predict_current_noise}
+
+    def noise_step(view):
+        return lambda block, form: noise.run(block, view, form,
+                                             lambda figs, v: judge_figures(block.name, figs, v))
+    return {"predict_current_noise": predict_current_noise,
+            "noise_schematic": noise_step("schematic"), "noise_extracted": noise_step("extracted")}
 
 
 def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNERS) -> list:
@@ -80,7 +127,7 @@ def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNE
     out = []
     for corner in corners:
         out.append((open_loop_deck(netlist, corner, form), run_root / f"{view}_{corner}_open_loop", "open_loop"))
-        out.append((closed_loop_deck(netlist, corner, form), run_root / f"{view}_{corner}_closed_loop", "closed_loop"))
+        out.append((gain_ripple_deck(netlist, corner, form), run_root / f"{view}_{corner}_closed_loop", "closed_loop"))
     return out
 
 

@@ -93,7 +93,7 @@ def feedback_cards(gain: int) -> str:
     """Gain 1 as the source measures it: R_G open, R_F shorted (a 0 V source)."""
     if gain == 1:
         return "Vshort_rf out inn 0"
-    return f"Rf out inn {RG_OHM * (gain - 1):g}\nRg inn cm {RG_OHM:g}"
+    return benches.feedback(gain)
 
 
 def contribution_vectors() -> list[str]:
@@ -103,12 +103,11 @@ def contribution_vectors() -> list[str]:
 
 
 def noise_deck(netlist: Path, corner: str, gain: int, form: PredictForm) -> str:
-    return ngspice.fill_template((HERE / "bench_input_noise.spice").read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A,
-        VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F, GAIN=gain, FEEDBACK=feedback_cards(gain),
-        NOISE_POINTS_PER_DEC=form.noise_points_per_dec, F_START_HZ=NOISE_F_START_HZ,
-        F_STOP_HZ=NOISE_F_STOP_HZ, GATE_P=GATE_P, GATE_N=GATE_N,
-        CONTRIBUTIONS=" ".join(contribution_vectors()), **benches.dut(netlist)))
+    return benches.closed_loop_deck(netlist, corner, benches.static_clocks("p1"), feedback_cards(gain),
+                                    benches.analysis_fragment("input_noise", dict(
+                                        GAIN=gain, VDD_V=benches.VDD_V, NOISE_POINTS_PER_DEC=form.noise_points_per_dec,
+                                        F_START_HZ=NOISE_F_START_HZ, F_STOP_HZ=NOISE_F_STOP_HZ, GATE_P=GATE_P,
+                                        GATE_N=GATE_N, CONTRIBUTIONS=" ".join(contribution_vectors()))))
 
 
 def jobs(netlist: Path, run_root: Path, form_name: str, corners=benches.CORNERS) -> list:

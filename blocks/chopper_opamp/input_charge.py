@@ -110,7 +110,7 @@ def deck(netlist: Path, corner: str, phase_deg: float, length: Length = TEST,
     tstep = period / length.points_per_period
     return ngspice.fill_template(TEMPLATE.read_text(), dict(
         LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A,
-        VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F, **benches.clock_values(period),
+        VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F, CLOCKS=benches.chopped_clocks(period),
         SIGNAL_AMPLITUDE_V=signal_amplitude_v, SIGNAL_HZ=SIGNAL_HZ, SIGNAL_START_S=signal_start_s(phase_deg),
         **servo_values(), CHARGE_SCALE_C=CHARGE_SCALE_C, CHARGE_LEAK_OHM=CHARGE_LEAK_OHM,
         TSTEP_S=tstep, TSTOP_S=window_s(length)[1] + period / 4, TMAX_S=tstep, RAW=RAW,

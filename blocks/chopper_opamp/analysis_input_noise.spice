@@ -3,18 +3,6 @@
 * at the pins (between inp and inn), and behind the input chopper (between the pair
 * gates) with each device's share, so that the switches' own noise (eq. 5 counts it)
 * and the chopped devices' 1/f noise (the chopper moves it) can be taken apart.
-.lib {{LIB}} {{CORNER}}
-.include {{DUT}}
-Vdd vdd 0 {{VDD_V}}
-Vss vss 0 0
-Ibias vdd ibias {{IBIAS_A}}
-Vphi1 phi1 0 {{VDD_V}}
-Vphi2 phi2 0 0
-Vcm cm 0 {{VCM_V}}
-Vin inp cm dc 0 ac 1
-{{FEEDBACK}}
-Cload out 0 {{CLOAD_F}}
-{{DUT_INSTANCE}}
 .control
 let phase = 1
 while phase le 2
@@ -34,4 +22,3 @@ while phase le 2
   let phase = phase + 1
 end
 .endc
-.end

@@ -1,0 +1,424 @@
+"""Chopped noise of the chopper op-amp, measured in transient with device noise played
+from fixed-seed records (chopflow.noise_sources), on the schematic or the extracted view.
+
+Bench: the closed loop at gain 10 (bench_closed_loop.spice), feedback resistors noiseless
+(the row is the amplifier's own noise). Per corner:
+
+1. sizing: `.noise` and per-device `.ac` with the switches held in phase 1, then phase 2;
+2. chopped transient (the project's clock phases) in `chunks` records of independent
+   seeds; the output's Welch density referred to the input by the closed-loop gain and
+   averaged over 500 Hz - 2 kHz is `input_noise_nv_rthz_1khz`;
+3. beside it, the unchopped figure: `.noise` with the switches static, the same band,
+   the worse phase;
+4. the proof (schematic, tt): the same noisy netlist with the switches static in phase 1,
+   the transient's Welch density against `.noise`, averaged per decade, 100 Hz - 100 kHz,
+   within PROOF_LIMIT_DB.
+
+Seeds depend on the record's kind, chunk and device key, not on the view or corner: the
+schematic and the extracted view play the same noise into devices of the same key, so
+their difference is the layout's, not the draw's.
+"""
+from __future__ import annotations
+
+import json
+import math
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from chopflow import ngspice
+from chopflow import noise_sources as ns
+from chopflow.signoff.common import StepResult
+
+from . import benches
+
+CELL = benches.CELL
+INSTANCE = "xdut"
+GAIN = benches.CLOSED_LOOP_GAIN
+PHASES = tuple(benches.STATIC_PHASES)            # ("p1", "p2")
+BAND_HZ = (500.0, 2000.0)                        # the row's density: averaged over this band
+PROOF_DECADES_HZ = ((100.0, 1e3), (1e3, 1e4), (1e4, 1e5))
+PROOF_LIMIT_DB = 1.0
+PROOF_CORNER, PROOF_PHASE = "tt", "p1"
+ROW = "input_noise_nv_rthz_1khz"
+UNCHOPPED = "input_noise_unchopped_nv_rthz_1khz"
+BASE_SEED = "chopper_opamp/noise"
+# the devices between the input and the output chopper (schematic card names): chopping
+# moves their 1/f noise to the odd harmonics of f_CHOP (used by the prediction below)
+CHOPPED_DEVICES = ("xmpair1", "xmpair2", "xmload1", "xmload2")
+
+
+@dataclass(frozen=True)
+class NoiseForm:
+    """Record lengths by count: chopping periods and steps per period, never seconds."""
+    sweep: ns.Sweep
+    steps_per_period: int          # chopped record: 25 -> 200 ns, Nyquist 12.5 f_CHOP
+    settle_periods: int            # dropped at the start of every record
+    chunk_periods: int             # one record (one ngspice run)
+    chunks: int                    # records of independent seeds per corner and view
+    segment_periods: int           # Welch segment for the row's band
+    proof_steps_per_period: int    # static record: 10 -> 500 ns, 0.07 dB of interpolation loss at 100 kHz
+    proof_chunk_periods: int
+    proof_chunks: int
+    proof_segment_periods: int
+    plot_segment_periods: int = 0  # long form: the PSD plots, 10 Hz up (0: no plot)
+
+
+FORMS = {
+    # CI: 7 x 2000 periods = 70 ms chopped (95 % of estimates within -0.84/+0.82 dB of the
+    # density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
+    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 20, 2000, 7, 800, 10, 60000, 1, 5000),
+    # sign-off: four times the records (2 x 140 ms chopped, 4 x 0.3 s static) and the
+    # plots from 10 Hz (100 ms segments)
+    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
+}
+
+
+def period_s() -> float:
+    return 1.0 / benches.CHOP_HZ
+
+
+# ------------------------------------------------------------------ decks
+
+def sizing_deck(netlist: Path, devices: list, corner: str, form: NoiseForm) -> str:
+    phases = {p: benches.static_phase_alters(p) for p in PHASES}
+    control = ns.sizing_control(devices, phases, INSTANCE, "out", "Vin", form.sweep)
+    return benches.closed_loop_deck(netlist, corner, benches.static_clocks(PHASES[0]),
+                                    benches.feedback(GAIN, noisy=False), control)
+
+
+def transient_deck(netlist: Path, corner: str, clocks: str, dt_s: float, tstop_s: float,
+                   xtrtol: int = 7, tmax_s: float | None = None) -> str:
+    return benches.closed_loop_deck(netlist, corner, clocks, benches.feedback(GAIN, noisy=False),
+                                    benches.analysis_fragment("noise_transient", dict(
+                                        TSTEP_S=dt_s, TSTOP_S=tstop_s, TMAX_S=tmax_s or dt_s, XTRTOL=xtrtol)))
+
+
+# ------------------------------------------------------------------ records
+
+@dataclass(frozen=True)
+class Record:
+    """One transient: chopped, or static in one phase; chunk selects the seeds."""
+    kind: str                      # "chopped" or "static_<phase>"
+    corner: str
+    chunk: int
+    steps_per_period: int
+    periods: int                   # measured, after settle_periods
+    settle_periods: int
+
+    @property
+    def dt_s(self) -> float:
+        return period_s() / self.steps_per_period
+
+    @property
+    def samples(self) -> int:
+        return (self.settle_periods + self.periods) * self.steps_per_period + 1
+
+    @property
+    def name(self) -> str:
+        return f"{self.corner}_{self.kind}_{self.chunk}"
+
+
+def phase_of_samples(rec: Record) -> tuple[np.ndarray, list]:
+    """Per sample, the index of the phase the switches are in (-1 in the dead time)."""
+    t = np.arange(rec.samples) * rec.dt_s
+    if rec.kind == "chopped":
+        pulses = benches.clock_pulses(period_s())
+        volts = [ns.spice_pulse(t, *pulses["phi1"]), ns.spice_pulse(t, *pulses["phi2"])]
+        return ns.phase_index(volts, benches.VDD_V / 2), list(PHASES)
+    phase = rec.kind.split("_", 1)[1]
+    return np.zeros(rec.samples, dtype=int), [phase]
+
+
+def clocks_for(rec: Record) -> str:
+    if rec.kind == "chopped":
+        return benches.chopped_clocks(period_s())
+    return benches.static_clocks(rec.kind.split("_", 1)[1])
+
+
+def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path,
+                  scale: float = 1.0) -> Path:
+    """Write the record and the netlist copy that plays it; returns the copy's path."""
+    idx, names = phase_of_samples(rec)
+    by_key = sizing.by_key()
+    cols = np.column_stack([ns.device_record(by_key[d.key], idx, names, rec.dt_s,
+                                             ns.seed_for(BASE_SEED, rec.kind, rec.chunk, d.key), scale)
+                            for d in devices])
+    record = run_dir / "noise_record.txt"
+    amplscale = ns.write_record(record, rec.dt_s, cols)
+    copy = run_dir / f"{CELL}.noisy.spice"
+    copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL,
+                                          ns.filesource_cards(devices, record, amplscale)))
+    return copy
+
+
+@dataclass
+class Played:
+    rec: Record
+    out_v: np.ndarray | None       # v(out) on the record's grid after settling
+    cpu_s: float
+    problem: str = ""
+
+
+def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path,
+         scale: float = 1.0, xtrtol: int = 7, steps_per_sample: int = 1) -> Played:
+    """Record, netlist copy, transient, and v(out) on a uniform grid. The record file is
+    removed after the run (its seed and the sizing table make it again). steps_per_sample
+    and xtrtol tighten the time step for the accuracy check; the played noise is the same."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    copy = noisy_netlist(netlist, devices, sizing, rec, run_dir, scale)
+    tstop = (rec.samples - 1) * rec.dt_s
+    r = ngspice.run_deck(transient_deck(copy, rec.corner, clocks_for(rec), rec.dt_s, tstop, xtrtol,
+                                        rec.dt_s / steps_per_sample),
+                         run_dir, "transient", raw="out.raw")
+    (run_dir / "noise_record.txt").unlink(missing_ok=True)
+    raw = run_dir / "out.raw"
+    if r.returncode != 0 or not raw.is_file():
+        return Played(rec, None, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
+    v = ns.uniform(raw, "v(out)", rec.dt_s, rec.settle_periods * period_s())
+    expected = rec.periods * rec.steps_per_period
+    if v.size < expected:
+        return Played(rec, None, r.cpu_s, f"{run_dir}: {v.size} samples after settling, {expected} expected")
+    return Played(rec, v[:expected], r.cpu_s)
+
+
+def run_parallel(calls: list) -> list:
+    """Each call makes a record in Python, then waits on its ngspice: threads overlap the
+    two, and there are never more ngspice processes than cores."""
+    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+        return list(pool.map(lambda c: c(), calls))
+
+
+# ------------------------------------------------------------------ figures
+
+def gain2(sizing: ns.Sizing, f: np.ndarray) -> np.ndarray:
+    """|v(out)/v(in)|^2 on f, mean of the static phases."""
+    return np.mean([ns.interp_loglog(f, sizing.freq_hz, sizing.gain[p] ** 2) for p in PHASES], axis=0)
+
+
+def band_bins(form: NoiseForm) -> np.ndarray:
+    df = benches.CHOP_HZ / form.segment_periods
+    lo, hi = BAND_HZ
+    return np.arange(math.ceil(lo / df - 1e-9), math.floor(hi / df + 1e-9) + 1) * df
+
+
+def unchopped_input_density(sizing: ns.Sizing, phase: str, f: np.ndarray) -> np.ndarray:
+    return ns.interp_loglog(f, sizing.freq_hz, sizing.output_density[phase] / sizing.gain[phase] ** 2)
+
+
+def predicted_chopped_input_density(sizing: ns.Sizing, chopped_keys: set, f: np.ndarray) -> np.ndarray:
+    """Ideal chopping from the sizing alone (no transient): the chopped devices' densities
+    modulated to the odd harmonics (their 1/f read there), every other device as in the
+    static phases, each through its own static transfer, mean of the phases."""
+    out = np.zeros_like(f)
+    for sd in sizing.devices:
+        for p in PHASES:
+            h2 = ns.interp_loglog(f, sizing.freq_hz, np.maximum(sd.transfer[p], 1e-300) ** 2)
+            if sd.device.key in chopped_keys:
+                dens = ns.chopped_density(sd, p, f, benches.CHOP_HZ)
+            else:
+                dens = sd.phases[p].density(f)
+            out += h2 * dens / len(PHASES)
+    return out / gain2(sizing, f)
+
+
+def chopped_keys(view_devices: list, schematic_netlist: Path) -> set:
+    """Keys of CHOPPED_DEVICES, found through the schematic's cards (the extracted view
+    has no schematic names, but the same keys)."""
+    sch, _ = ns.find_devices(schematic_netlist, CELL)
+    keys = {d.key for d in sch if set(d.members) & set(CHOPPED_DEVICES)}
+    if len(keys) != len(CHOPPED_DEVICES):
+        raise ns.NoiseSizingError(f"schematic has {len(keys)} of the chopped devices {CHOPPED_DEVICES}")
+    missing = keys - {d.key for d in view_devices}
+    if missing:
+        raise ns.NoiseSizingError(f"chopped devices {sorted(missing)} not found in this view")
+    return keys
+
+
+def measure_chopped(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
+    """The row's figure from the chopped records: density at the output, referred to the input."""
+    dt = played[0].rec.dt_s
+    seg = form.segment_periods * period_s()
+    psd = ns.welch([p.out_v for p in played], dt, seg)
+    lo, hi = BAND_HZ
+    m = (psd.freq_hz >= lo * (1 - 1e-9)) & (psd.freq_hz <= hi * (1 + 1e-9))
+    g2 = gain2(sizing, psd.freq_hz[m])
+    s_in = psd.density[m] / g2
+    per_chunk = [ns.welch([p.out_v], dt, seg).density[m] / g2 for p in played]
+    interval = ns.band_interval_db(len(played), played[0].out_v.size * dt, seg, lo, hi)
+    return dict(value_nv=1e9 * math.sqrt(float(np.mean(s_in))), bins=int(m.sum()), segments=psd.segments,
+                segment_s=seg, record_s=sum(p.out_v.size for p in played) * dt, chunks=len(played),
+                chunk_values_nv=[1e9 * math.sqrt(float(np.mean(c))) for c in per_chunk],
+                interval_95_db=interval, dt_s=dt)
+
+
+def proof(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
+    """Static transient against .noise of the same bench, decade by decade."""
+    dt = played[0].rec.dt_s
+    psd = ns.welch([p.out_v for p in played], dt, form.proof_segment_periods * period_s())
+    rows = []
+    for lo, hi in PROOF_DECADES_HZ:
+        tran, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)
+        m = (psd.freq_hz >= lo * (1 - 1e-9)) & (psd.freq_hz <= hi * (1 + 1e-9))
+        ref = float(np.mean(ns.interp_loglog(psd.freq_hz[m], sizing.freq_hz,
+                                             sizing.output_density[PROOF_PHASE])))
+        rows.append(dict(lo_hz=lo, hi_hz=hi, bins=bins, transient_v2_hz=tran, noise_v2_hz=ref,
+                         diff_db=10 * math.log10(tran / ref)))
+    return dict(decades=rows, segments=psd.segments, segment_s=psd.segment_s, dt_s=dt,
+                record_s=sum(p.out_v.size for p in played) * dt, limit_db=PROOF_LIMIT_DB,
+                passed=proof_passes([r["diff_db"] for r in rows]))
+
+
+def proof_passes(diffs_db: list) -> bool:
+    """The gate of the proof: every decade within PROOF_LIMIT_DB, either side."""
+    return bool(diffs_db) and all(abs(d) <= PROOF_LIMIT_DB for d in diffs_db)
+
+
+# ------------------------------------------------------------------ the step
+
+def merged_netlist(netlist: Path, root: Path) -> tuple[Path, dict]:
+    """The netlist the noise benches simulate: identical parallel fingers as one instance
+    with m (ns.merge_parallel_instances: the same circuit, a third of the extracted view's
+    device evaluations). The block's netlist itself is not touched."""
+    text, merges = ns.merge_parallel_instances(Path(netlist).read_text(), CELL)
+    root.mkdir(parents=True, exist_ok=True)
+    out = root / f"{CELL}.merged.spice"
+    out.write_text(text)
+    return out, merges
+
+
+def size_corners(netlist: Path, devices: list, corners, form: NoiseForm, root: Path) -> tuple[dict, list]:
+    copy_text = ns.insert_into_subckt(Path(netlist).read_text(), CELL, ns.sizing_source_cards(devices))
+    jobs = []
+    for corner in corners:
+        run_dir = root / f"{corner}_sizing"
+        shutil.rmtree(run_dir, ignore_errors=True)
+        run_dir.mkdir(parents=True)
+        copy = run_dir / f"{CELL}.sizing.spice"
+        copy.write_text(copy_text)
+        jobs.append((sizing_deck(copy, devices, corner, form), run_dir, "sizing"))
+    sizings, problems = {}, []
+    for corner, r in zip(corners, ngspice.run_many(jobs)):
+        if r.returncode != 0 or any(f"sized_{p}" not in r.figures for p in PHASES):
+            problems.append(f"{corner}: sizing run failed (exit {r.returncode}, see {r.log})")
+            continue
+        try:
+            s = ns.read_sizing(r.run_dir, devices, PHASES, INSTANCE)
+        except (ns.NoiseSizingError, ValueError, KeyError) as e:
+            problems.append(f"{corner}: {type(e).__name__}: {e}")
+            continue
+        s.meta = dict(corner=corner, cpu_s=r.cpu_s)
+        ns.write_table(s, r.run_dir / "noise_sources", dict(corner=corner))
+        sizings[corner] = s
+    return sizings, problems
+
+
+def records(view: str, corners, form: NoiseForm) -> list:
+    recs = [Record("chopped", c, k, form.steps_per_period, form.chunk_periods, form.settle_periods)
+            for c in corners for k in range(form.chunks)]
+    if view == "schematic" and PROOF_CORNER in corners:
+        recs += [Record(f"static_{PROOF_PHASE}", PROOF_CORNER, k, form.proof_steps_per_period,
+                        form.proof_chunk_periods, form.settle_periods) for k in range(form.proof_chunks)]
+    # longest first: the pool then ends with the short runs
+    return sorted(recs, key=lambda r: -r.samples * (3 if r.kind == "chopped" else 1))
+
+
+def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path,
+            corners=benches.CORNERS) -> tuple[dict, list]:
+    """Every figure of this module for one view; problems as text."""
+    form = FORMS[form_name]
+    shutil.rmtree(root, ignore_errors=True)
+    netlist, merges = merged_netlist(netlist, root)
+    devices, noiseless = ns.find_devices(netlist, CELL)
+    keys = chopped_keys(devices, schematic_netlist)
+    sizings, problems = size_corners(netlist, devices, corners, form, root)
+    recs = [r for r in records(view, corners, form) if r.corner in sizings]
+    played = run_parallel([lambda r=r: play(netlist, devices, sizings[r.corner], r, root / r.name) for r in recs])
+    problems += [p.problem for p in played if p.problem]
+    ok = [p for p in played if not p.problem]
+    out = dict(view=view, form=form_name, form_counts=asdict(form), devices=[asdict(d) for d in devices],
+               noiseless=noiseless, merged_instances=merges, corners={}, proof=None)
+    for corner, s in sizings.items():
+        chopped = [p for p in ok if p.rec.corner == corner and p.rec.kind == "chopped"]
+        if len(chopped) != form.chunks:
+            problems.append(f"{corner}: {len(chopped)} of {form.chunks} chopped records")
+            continue
+        c = measure_chopped(chopped, s, form)
+        f = band_bins(form)
+        unchopped = {p: 1e9 * math.sqrt(float(np.mean(unchopped_input_density(s, p, f)))) for p in PHASES}
+        predicted = 1e9 * math.sqrt(float(np.mean(predicted_chopped_input_density(s, keys, f))))
+        c.update(unchopped_nv_by_phase=unchopped, unchopped_nv=max(unchopped.values()),
+                 predicted_chopped_nv=predicted, sizing_cpu_s=s.meta["cpu_s"],
+                 transient_cpu_s=[p.cpu_s for p in chopped],
+                 cpu_s_per_simulated_ms=sum(p.cpu_s for p in chopped) / (1e3 * sum(
+                     (p.rec.samples - 1) * p.rec.dt_s for p in chopped)))
+        out["corners"][corner] = c
+    static = [p for p in ok if p.rec.kind.startswith("static")]
+    if view == "schematic" and PROOF_CORNER in corners:
+        if PROOF_CORNER in sizings and len(static) == form.proof_chunks:
+            out["proof"] = proof(static, sizings[PROOF_CORNER], form)
+            out["proof"]["transient_cpu_s"] = [p.cpu_s for p in static]
+            if not out["proof"]["passed"]:
+                problems.append("proof: static transient and .noise differ by more than "
+                                f"{PROOF_LIMIT_DB} dB in a decade: {out['proof']['decades']}")
+        else:
+            problems.append("proof: static records missing")
+    out["_played"] = ok
+    out["_sizings"] = sizings
+    return out, problems
+
+
+def figures(data: dict) -> list:
+    view = data["view"]
+    figs = []
+    for corner, c in data["corners"].items():
+        figs.append(dict(name=ROW, corner=corner, view=view, value=c["value_nv"], unit="nV/rtHz"))
+        figs.append(dict(name=UNCHOPPED, corner=corner, view=view, value=c["unchopped_nv"], unit="nV/rtHz"))
+    return figs
+
+
+def summary_lines(data: dict) -> list:
+    lines = []
+    for corner, c in data["corners"].items():
+        lo, hi = c["interval_95_db"]
+        lines.append(f"{corner} {data['view']}: chopped {c['value_nv']:.2f} nV/rtHz (95 % within {lo:+.2f}/{hi:+.2f} dB, "
+                     f"{c['segments']} segments x {c['bins']} bins, {1e3 * c['record_s']:.0f} ms), unchopped "
+                     f"{c['unchopped_nv']:.2f}, predicted chopped {c['predicted_chopped_nv']:.2f}; "
+                     f"{c['cpu_s_per_simulated_ms']:.2f} CPU s per simulated ms")
+    p = data.get("proof")
+    if p:
+        lines.append("proof (tt, static phase 1, transient - .noise): " + ", ".join(
+            f"{r['lo_hz']:g}-{r['hi_hz']:g} Hz {r['diff_db']:+.2f} dB" for r in p["decades"])
+            + f" ({p['segments']} segments, {p['record_s']:.2f} s)")
+    return lines
+
+
+def run(block, view: str, form_name: str, judge) -> StepResult:
+    """The flow step noise_<view>: measure, judge (judge(figures, view) -> (judged, misses)),
+    write build/<block>/noise_<view>.json (and the plot in the long form)."""
+    t0 = time.monotonic()
+    netlist = block.sim_netlist if view == "schematic" else block.pex_netlist
+    out_json = block.path(f"noise_{view}.json")
+    out_json.unlink(missing_ok=True)
+    if not netlist.is_file():
+        return StepResult(f"noise_{view}", False, 1, {"problems": [f"{netlist} missing"]})
+    data, problems = measure(netlist, view, form_name, block.path("runs", f"noise_{view}"), block.sim_netlist)
+    played, sizings = data.pop("_played"), data.pop("_sizings")
+    figs = figures(data)
+    measured = {f["corner"] for f in figs if f["name"] == ROW}
+    problems += [f"{ROW} {c} {view}: not measured" for c in benches.CORNERS if c not in measured]
+    judged, misses = judge(figs, view)
+    data["seconds"] = time.monotonic() - t0
+    out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
+    if FORMS[form_name].plot_segment_periods and not problems:
+        from . import noise_plot
+        noise_plot.plot(block.path(f"noise_psd_{view}.png"), view, played, sizings, FORMS[form_name])
+    errors = problems + misses
+    return StepResult(f"noise_{view}", not errors, len(errors),
+                      {"problems": problems, "misses": misses, "form": form_name, "figures": judged,
+                       "json": str(out_json), "summary": summary_lines(data)})

@@ -1,0 +1,260 @@
+"""Chopped noise of the chopper op-amp (blocks/chopper_opamp/noise.py): what the flow's
+noise steps wrote (build/chopper_opamp/noise_<view>.json), judged again here; the proof
+gate at its edges; the bench conditions against the spec; and three runs of our own: the
+noise doubled (the engine measures what it plays), the noise off (the numerical floor),
+and the time step four times finer (the step is fine enough)."""
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from blocks.chopper_opamp import benches, noise
+from chopflow import noise_sources as ns
+from tests.kit_guard import need_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "chopper_opamp"
+SPEC = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())
+ROW = next(r for r in SPEC["rows"] if r["name"] == noise.ROW)
+# the chopped figure against ideal chopping computed from the sizing alone (no transient):
+# the records' 2 sigma is ~1 dB in CI, the time step costs ~0.2 dB (test below); a factor
+# of 2 in nV/rtHz is 6 dB, a factor of sqrt 2 3 dB
+PREDICTION_TOLERANCE_DB = 2.0
+
+
+def _load(view):
+    need_kit()
+    path = BUILD / f"noise_{view}.json"
+    assert path.is_file(), f"{path} missing: the flow's noise_{view} step writes it (make test runs it)"
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def data(request):
+    return _load(request.param)
+
+
+# ------------------------------------------------------------------ the flow's figures
+
+def test_every_corner_of_the_row_is_measured_and_judged(data):
+    assert set(data["corners"]) == set(ROW["corners"]) == set(SPEC["conditions"]["corners"])
+    assert data["view"] in ROW["views"]
+    by = {(f["name"], f["corner"]): f for f in data["figures"]}
+    for corner, c in data["corners"].items():
+        f = by[(noise.ROW, corner)]
+        assert f["unit"] == ROW["unit"] and f["value"] == pytest.approx(c["value_nv"])
+        assert math.isfinite(f["value"]) and f["value"] > 0
+        assert f["limit"] == ROW["limit"]
+        assert f["pass"] is (f["value"] <= ROW["limit"])        # judged again, from the table
+        assert by[(noise.UNCHOPPED, corner)]["value"] == pytest.approx(c["unchopped_nv"])
+
+
+def test_chopped_figure_agrees_with_ideal_chopping(data):
+    for corner, c in data["corners"].items():
+        diff = 20 * math.log10(c["value_nv"] / c["predicted_chopped_nv"])
+        assert abs(diff) <= PREDICTION_TOLERANCE_DB, (corner, data["view"], c["value_nv"], c["predicted_chopped_nv"])
+
+
+def test_chopping_lowers_the_noise_at_1khz(data):
+    for corner, c in data["corners"].items():
+        assert c["value_nv"] < c["unchopped_nv"], (corner, c)
+        assert c["unchopped_nv"] == max(c["unchopped_nv_by_phase"].values())   # the worse phase
+
+
+def test_records_are_the_forms_counts(data):
+    form = noise.FORMS[data["form"]]
+    for corner, c in data["corners"].items():
+        assert c["chunks"] == form.chunks
+        assert c["record_s"] == pytest.approx(form.chunks * form.chunk_periods / benches.CHOP_HZ)
+        assert c["dt_s"] == pytest.approx(1 / (benches.CHOP_HZ * form.steps_per_period))
+        per_chunk = 1 + (form.chunk_periods - form.segment_periods) // (form.segment_periods // 2)
+        assert c["segments"] == form.chunks * per_chunk
+        assert c["bins"] == len(noise.band_bins(form)) == 7
+
+
+def test_proof_within_one_db_per_decade():
+    p = _load("schematic")["proof"]
+    assert [(d["lo_hz"], d["hi_hz"]) for d in p["decades"]] == [(1e2, 1e3), (1e3, 1e4), (1e4, 1e5)]
+    for d in p["decades"]:
+        assert abs(d["diff_db"]) <= noise.PROOF_LIMIT_DB, d
+        assert d["bins"] >= 20, d
+    assert p["passed"] is True
+    assert _load("extracted")["proof"] is None      # the proof is the schematic's, at tt
+
+
+@pytest.mark.parametrize("diffs, ok", [
+    ([0.0, 0.999, -0.999], True), ([0.0, 1.0, -1.0], True),
+    ([0.0, 1.001, 0.0], False), ([0.0, -1.001, 0.0], False), ([], False)])
+def test_proof_gate_at_its_edges(diffs, ok):
+    assert noise.proof_passes(diffs) is ok
+
+
+# ------------------------------------------------------------------ statistics of the forms
+
+@pytest.mark.parametrize("form_name, limit_db", [("short", 1.0), ("long", 0.5)])
+def test_record_length_gives_the_stated_accuracy(form_name, limit_db):
+    """The row's estimator (Welch, the form's segments, chunks and band) on white noise of
+    known density: 95 % of 400 fixed-seed trials fall within +-1 dB (short) or +-0.5 dB
+    (long)."""
+    form = noise.FORMS[form_name]
+    lo, hi = ns.band_interval_db(form.chunks, form.chunk_periods / benches.CHOP_HZ,
+                                 form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
+    assert -limit_db <= lo < 0 < hi <= limit_db, (lo, hi)
+
+
+def test_interval_sees_a_record_too_short():
+    """The check above can fail: a tenth of the short record misses +-1 dB."""
+    form = noise.FORMS["short"]
+    lo, hi = ns.band_interval_db(1, form.chunk_periods / benches.CHOP_HZ,
+                                 form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
+    assert lo < -1.0 and hi > 1.0
+
+
+def test_flow_reports_the_interval_of_its_records(data):
+    form = noise.FORMS[data["form"]]
+    want = ns.band_interval_db(form.chunks, form.chunk_periods / benches.CHOP_HZ,
+                               form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
+    for c in data["corners"].values():
+        assert tuple(c["interval_95_db"]) == pytest.approx(want)
+        assert len(c["chunk_values_nv"]) == form.chunks
+
+
+# ------------------------------------------------------------------ conditions
+
+def test_noise_decks_carry_the_specs_conditions(tmp_path):
+    cond = SPEC["conditions"]
+    net = tmp_path / "chopper_opamp.spice"
+    net.write_text(".subckt chopper_opamp inp inn ibias phi1 phi2 out vdd vss\nXM1 out inp vss vss "
+                   "sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n")
+    devices, _ = ns.find_devices(net, "chopper_opamp")
+    form = noise.FORMS["short"]
+    rec = noise.Record("chopped", "ss", 0, form.steps_per_period, form.chunk_periods, form.settle_periods)
+    decks = [noise.sizing_deck(net, devices, "ss", form),
+             noise.transient_deck(net, "ss", noise.clocks_for(rec), rec.dt_s, 1e-3)]
+    for deck in decks:
+        assert re.search(r"^\.lib \S+ ss$", deck, re.M)
+        assert float(re.search(r"^Vdd vdd 0 (\S+)$", deck, re.M).group(1)) == cond["vdd_v"]
+        assert float(re.search(r"^Cload out 0 (\S+)$", deck, re.M).group(1)) == cond["load_f"]
+        rf = float(re.search(r"^Rf out inn (\S+) noisy=0$", deck, re.M).group(1))
+        rg = float(re.search(r"^Rg inn cm (\S+) noisy=0$", deck, re.M).group(1))
+        assert 1 + rf / rg == noise.GAIN == 10
+    pulses = re.findall(r"^Vphi[12] phi[12] 0 pulse\((.*)\)$", decks[1], re.M)
+    assert len(pulses) == 2
+    for p in pulses:
+        args = [float(x) for x in p.split()]
+        assert args[-1] == pytest.approx(1 / cond["chop_hz"]) and max(args[:2]) == cond["vdd_v"]
+    assert noise.period_s() == pytest.approx(1 / cond["chop_hz"])
+    assert tuple(benches.CORNERS) == tuple(cond["corners"])
+
+
+def test_phase_schedule_is_the_decks_clock():
+    """The records switch the switches' noise with the clock the deck plays: phase 1
+    high first, then the dead time, then phase 2, at the spec's chopping period."""
+    rec = noise.Record("chopped", "tt", 0, 100, 2, 0)
+    idx, names = noise.phase_of_samples(rec)
+    assert names == ["p1", "p2"]
+    t = np.arange(rec.samples) * rec.dt_s
+    half = noise.period_s() / 2
+    assert idx[0] == 0 and idx[np.searchsorted(t, half * 1.5)] == 1
+    dead = (idx == -1).sum() / rec.samples
+    assert 0 < dead < 4 * (benches.DEAD_TIME_S + benches.EDGE_S) / noise.period_s()
+
+
+# ------------------------------------------------------------------ runs of our own
+
+@pytest.fixture(scope="module")
+def schematic_tt(tmp_path_factory):
+    need_kit("ngspice")
+    net = BUILD / "netlist" / "sim" / "chopper_opamp.spice"
+    assert net.is_file(), f"{net} missing: the flow's netlist step writes it"
+    root = tmp_path_factory.mktemp("noise_runs")
+    devices, _ = ns.find_devices(net, noise.CELL)
+    sizings, problems = noise.size_corners(net, devices, ["tt"], noise.FORMS["short"], root)
+    assert not problems, problems
+    return net, devices, sizings["tt"], root
+
+
+def _band_db(played, sizing, form):
+    assert not played.problem, played.problem
+    return 20 * math.log10(noise.measure_chopped([played], sizing, form)["value_nv"])
+
+
+def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schematic_tt):
+    """Every sized source scaled by 2 (same seeds): the measured input noise moves by
+    6.02 dB (+-1 dB, the issue's check; measured within a few hundredths). With every
+    source at 0 the chopped bench's own numerical floor stays 20 dB under the figure."""
+    net, devices, sizing, root = schematic_tt
+    form = noise.FORMS["short"]
+    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, form.chunk_periods, form.settle_periods)
+    runs = noise.run_parallel([lambda s=s: noise.play(net, devices, sizing, rec, root / f"scale_{s}", scale=s)
+                               for s in (1.0, 2.0, 0.0)])
+    one, two, off = (_band_db(p, sizing, form) for p in runs)
+    assert abs((two - one) - 20 * math.log10(2)) <= 1.0, (one, two)
+    assert off <= one - 20, (one, off)
+
+
+def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):
+    """The same record played with the flow's step (TMAX = record step, xtrtol 7) and with
+    a quarter of it at xtrtol 1: the band density moves by less than 0.5 dB (measured
+    about 0.2 dB, the flow's step reading low)."""
+    net, devices, sizing, root = schematic_tt
+    form = noise.FORMS["short"]
+    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 600, form.settle_periods)
+    runs = noise.run_parallel([
+        lambda: noise.play(net, devices, sizing, rec, root / "step_flow"),
+        lambda: noise.play(net, devices, sizing, rec, root / "step_fine", xtrtol=1, steps_per_sample=4)])
+    seg = 200 / benches.CHOP_HZ
+    bands = []
+    for p in runs:
+        assert not p.problem, p.problem
+        psd = ns.welch([p.out_v], p.rec.dt_s, seg)
+        bands.append(ns.band_average(psd.freq_hz, psd.density, *noise.BAND_HZ)[0])
+    assert abs(10 * math.log10(bands[0] / bands[1])) <= 0.5, bands
+
+
+def test_sizing_table_is_written(schematic_tt):
+    _, devices, _, root = schematic_tt
+    rows = json.loads((root / "tt_sizing" / "noise_sources.json").read_text())["rows"]
+    assert {(r["device"], r["phase"]) for r in rows} == {(d.name, p) for d in devices for p in noise.PHASES}
+    for key in ("white_a2_hz", "flicker_k_a2", "flicker_exponent", "corner"):
+        assert all(key in r for r in rows)
+    pair = [r for r in rows if r["device"] == "xmpair1"]
+    assert all(r["white_a2_hz"] > 0 and r["flicker_k_a2"] > 0 and 0.5 < r["flicker_exponent"] < 1.5 for r in pair)
+    # a switch is silent in the phase it is off
+    sw = {r["phase"]: r for r in rows if r["device"] == "xmchop_in1"}
+    assert sw["p1"]["white_a2_hz"] > 0 and sw["p2"]["negligible"] is True
+
+
+def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
+    """The noise benches simulate the extracted view with identical parallel fingers as
+    one instance with m: sizing (.op, .ac, .noise) and a chopped transient of the same
+    record agree with the netlist as extracted, which has three times the instances."""
+    need_kit("ngspice")
+    ext = BUILD / "extract" / "pex" / "chopper_opamp.pex.spice"
+    assert ext.is_file(), f"{ext} missing: the flow's extract step writes it"
+    merged, merges = noise.merged_netlist(ext, tmp_path / "merged")
+    assert sum(len(v) for v in merges.values()) >= 10
+    rec = noise.Record("chopped", "tt", 0, 25, 200, 20)
+
+    def size_and_play(net, name):
+        devices, _ = ns.find_devices(net, noise.CELL)
+        sizings, problems = noise.size_corners(net, devices, ["tt"], noise.FORMS["short"], tmp_path / name)
+        assert not problems, problems
+        return devices, sizings["tt"], noise.play(net, devices, sizings["tt"], rec, tmp_path / name / "run")
+
+    (d0, s0, p0), (d1, s1, p1) = noise.run_parallel([lambda: size_and_play(ext, "as_extracted"),
+                                                     lambda: size_and_play(merged, "merged")])
+    assert len(d1) == len(d0) and p1.cpu_s < 0.7 * p0.cpu_s
+    for p in noise.PHASES:
+        assert np.allclose(s1.output_density[p], s0.output_density[p], rtol=1e-6, atol=0)
+        assert np.allclose(s1.gain[p], s0.gain[p], rtol=1e-9, atol=0)
+    by_key = s1.by_key()
+    for sd in s0.devices:
+        for p, ps in sd.phases.items():
+            assert by_key[sd.device.key].phases[p].white_a2_hz == pytest.approx(ps.white_a2_hz, rel=1e-6, abs=1e-40)
+    assert not p0.problem and not p1.problem
+    assert np.max(np.abs(p1.out_v - p0.out_v)) < 1e-3 * np.std(p0.out_v)
