@@ -27,10 +27,12 @@ import json
 import math
 import re
 import zlib
+from functools import lru_cache
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from chopflow.measure import read_traces
 
@@ -400,11 +402,12 @@ def read_sizing(run_dir: Path, devices: list[NoiseDevice], phases, instance: str
         raw = run_dir / f"noise_{p}.raw"
         if not raw.is_file():
             raise NoiseSizingError(f"{raw} missing")
-        from spicelib import RawRead
         rr = RawRead(str(raw))
         names = rr.get_trace_names()
         lower = {n.lower(): n for n in names}
-        vec = lambda n: np.abs(np.real(np.asarray(rr.get_trace(n).get_wave())))  # noqa: E731
+
+        def vec(name, rr=rr):
+            return np.abs(np.real(np.asarray(rr.get_trace(name).get_wave())))
         f = vec(lower["frequency"])
         if not np.allclose(f, fg, rtol=1e-7):
             raise NoiseSizingError(f"{run_dir}: gain and noise sweeps differ")
@@ -615,6 +618,7 @@ def interp_loglog(f_new: np.ndarray, f: np.ndarray, y: np.ndarray) -> np.ndarray
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
 
 
+@lru_cache(maxsize=None)
 def band_interval_db(records: int, record_s: float, segment_s: float, lo_hz: float, hi_hz: float,
                      trials: int = 400, seed: int = 7) -> tuple[float, float]:
     """The 2.5 and 97.5 percentiles, in dB, of the band-averaged Welch density of white

@@ -189,7 +189,8 @@ def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schemat
     source at 0 the chopped bench's own numerical floor stays 20 dB under the figure."""
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
-    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, form.chunk_periods, form.settle_periods)
+    # one Welch segment: the three runs play the same draw, so their ratios need no averaging
+    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 1000, form.settle_periods)
     runs = noise.run_parallel([lambda s=s: noise.play(net, devices, sizing, rec, root / f"scale_{s}", scale=s)
                                for s in (1.0, 2.0, 0.0)])
     one, two, off = (_band_db(p, sizing, form) for p in runs)
@@ -203,7 +204,7 @@ def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):
     about 0.2 dB, the flow's step reading low)."""
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
-    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 600, form.settle_periods)
+    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 400, form.settle_periods)
     runs = noise.run_parallel([
         lambda: noise.play(net, devices, sizing, rec, root / "step_flow"),
         lambda: noise.play(net, devices, sizing, rec, root / "step_fine", xtrtol=1, steps_per_sample=4)])

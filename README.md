@@ -26,13 +26,15 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the binding rows not yet met (printed by CI; must be exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
-| `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks, bench driver, Makefile |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
+| `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks and analysis fragments, bench drivers (`benches.py`, `noise.py`), Makefile |
 | `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
+| `docs/noise.md` | chopped noise in ngspice: sizing, records, the proof against `.noise`, the input-noise row and why it misses |
 | `tests/` | pytest; `tests/cases/` inputs the project writes itself |
 
 Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
-`netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted predict_current_noise`
+`netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted predict_current_noise
+noise_schematic noise_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
 non-zero on a miss; `signoff` runs them all and writes `build/chopper_opamp/signoff.json`
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
@@ -59,9 +61,14 @@ Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`)
 - `bench_open_loop.spice`: supply current (.op; the 10 uA bias input is drawn from the same
   supply and counted), open-loop gain, GBW and phase margin (.ac) with the switches held static
   in phase 1 and phase 2; the worse phase is reported.
-- `bench_closed_loop.spice`: chopped (200 kHz, 25 ns dead time) non-inverting gain 10 with
-  +10 mV and -10 mV DC inputs; gain from the two means over whole chopping periods (offset
-  cancels), ripple as the 200 kHz component of the output.
+- `bench_closed_loop.spice`: the closed loop (non-inverting, R_G = 10 kOhm) of every closed-loop
+  bench; `benches.closed_loop_deck` fills in the clocks (chopped, or held in one phase), the
+  feedback network and an analysis fragment (`analysis_*.spice`):
+  - `analysis_gain_ripple.spice`: chopped (200 kHz, 25 ns dead time) at gain 10 with +10 mV and
+    -10 mV DC inputs; gain from the two means over whole chopping periods (offset cancels),
+    ripple as the 200 kHz component of the output;
+  - `analysis_noise_transient.spice`: the chopped-noise transients (below);
+  - `analysis_input_noise.spice`: the current-noise prediction's `.noise` (below).
 - Short form (CI): 20 points/decade, 2 + 4 periods; long form (sign-off): 100 points/decade,
   10 + 40 periods. Limits are counts, never seconds.
 
@@ -111,17 +118,47 @@ gain, as the source's figure 6). The spec check prints the gain-10 total beside 
 `input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
 How the static-switch densities stand in for the chopped amplifier's is in `docs/current_noise.md`.
 
+## Chopped noise: the input voltage-noise row
+
+ngspice makes no device noise in a transient. `chopflow/noise_sources.py` sizes every
+device's noise current from `.noise` (its output contribution divided by the `.ac` transfer
+from a unit current between its drain and source, white plus K/f^alpha, in each static
+phase), plays it from fixed-seed numpy records through one XSPICE `filesource` in a copy of
+the block's netlist, and `blocks/chopper_opamp/noise.py` measures (`docs/noise.md` has the
+method, the checks and the numbers):
+
+- `noise_schematic`, `noise_extracted` steps: `input_noise_nv_rthz_1khz`, the chopped closed loop
+  at gain 10 (feedback noiseless), Welch density of v(out) over 500 Hz - 2 kHz referred to the
+  input, at tt/ss/ff; beside it `input_noise_unchopped_nv_rthz_1khz` (`.noise`, switches static,
+  worse phase) and, in `noise_<view>.json`, the ideal-chopping prediction from the sizing alone.
+- The proof (schematic, tt, switches static): transient against `.noise`, per decade from
+  100 Hz to 100 kHz, within 1 dB or the step fails.
+- Short form (CI): 7 records x 2000 periods (70 ms; 95 % of estimates within -0.84/+0.82 dB),
+  proof 0.3 s; long form: 2 x 28000 periods, proof 4 x 0.3 s, and the plots
+  `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz).
+- The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
+
+Measured (CI form): 41-47 nV/rtHz chopped against 20, 329 nV/rtHz unchopped at 1 kHz; the
+row stays unmet (the pair's 1/f corner is above f_CHOP, the input switches have no overdrive).
+
 ## Planted faults (in `tests/test_planted_faults.py`, run by CI)
 
 - `layout.py --plant spacing`: a deliberate spacing violation; both DRC decks must fail.
 - `layout.py --plant open_chopper_switch`: one input-chopper switch disconnected; LVS must fail.
 - Miller capacitor cut to a quarter (25 x 25 um) in a copy of the schematic: phase margin must miss.
+- Every sized noise source doubled (same seeds): the chopped input noise must move by 6 dB +-1 dB
+  (`tests/test_noise_chopper_opamp.py`, with the noise-off floor and the time-step check).
 
 ## Tool notes
 
 - spicelib 1.6.4 reads the ngspice raw files; ngspice itself is run directly (`ngspice -b`),
   because spicelib's runner passes `ngbehavior=kiltpsa` and copies decks away from their includes.
-- Every deck gets a `.spiceinit` with `ngbehavior=hsa` and `num_threads=1`. Decks load
+- Every deck gets a `.spiceinit` with `ngbehavior=hsa` and `num_threads=1`; `run_deck` records
+  each run's own CPU time (`wait4`).
+- Transient noise: XSPICE cuts `trtol` to 1 when an A device (the filesource) is present;
+  the noise benches set `xtrtol=7` (half the run time, 0.2 dB against a four times finer step).
+  Identical parallel fingers are simulated as one instance with `m` in the noise benches
+  (exact; the extracted view 2.4 times faster). Decks load
   `kit.ngspice_lib()`: the continuous FET/R/C sections of the kit's `combined` library
   (tt ss ff sf fs, their `_mm`, mc), generated at run time into `build/kit/<PDK>/`
   (0.2 s a load against 7-11 s; bit-identical, `tests/test_fast_library.py`). BJTs,

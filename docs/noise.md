@@ -1,0 +1,177 @@
+# Chopped noise in ngspice: how the project measures it
+
+ngspice has no periodic noise analysis and makes no device noise in `.tran`
+(`../shared/notes/simulation.md`). The chopper's input noise is a property of a
+time-varying circuit, so `.noise` alone cannot give it. The project's one way to get it:
+each device's noise is **sized from `.noise`**, **played into a chopped transient** as a
+current source from a fixed-seed record, and the engine is **proven against `.noise`**
+where both apply (switches held static). Code: `chopflow/noise_sources.py` (shared),
+`blocks/chopper_opamp/noise.py` (the op-amp's benches), tests in
+`tests/test_noise_sources.py` and `tests/test_noise_chopper_opamp.py`.
+
+## 1. Sizing
+
+Bench: the closed loop at gain 10 (`bench_closed_loop.spice`), feedback resistors
+`noisy=0` (the row is the amplifier's own noise, not the bench's), switches held in phase 1,
+then in phase 2. For every device k, in each phase:
+
+- `.noise v(out)` with a points-per-summary argument gives its contribution C_k(f) at the
+  output, and separately the 1/f part of it;
+- an `.ac` run with a unit AC current between its drain and source (a zero current source
+  put into a copy of the netlist, its AC magnitude set to 1 for that run alone, the input's
+  to 0) gives the transfer |H_k(f)| to the output;
+- its noise current density is S_k(f) = C_k(f) / |H_k(f)|^2: the white part from everything
+  but the 1/f component, the 1/f part fitted as K / f^alpha (log-log line). The fit must
+  follow the sized density within 0.5 dB over the whole sweep (1 Hz - 10 MHz) or the step
+  fails; on the op-amp it does within 0.005 dB.
+
+Nothing here is a hand formula: the transfer divides out whatever the circuit does, and a
+resistor behind an RC comes out at 4kT/R within 0.1 % (`test_sizing_finds_a_resistors_4kt_over_r`).
+A device whose contribution stays under 1e-6 of the output noise at every frequency of a
+phase is silent in that phase (an off switch); 1/f under 1e-3 of the white density at 1 Hz
+is left out (a switch carries no DC current). Parallel fingers with the same model, gate,
+bulk and drain/source pair (either order) are one noise source with the summed density,
+which is exact, so the extracted view (one card per finger) has as many sources as the
+schematic, with the same keys. The table (device, members, nodes, phase, white A^2/Hz,
+1/f density at 1 Hz and exponent, fit error, share of the output at 1 kHz) is written to
+`build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
+
+Sized at tt, schematic (A^2/Hz; both phases equal where not said):
+
+| device | white | 1/f at 1 Hz | exponent | 1/f corner |
+|---|---|---|---|---|
+| input pair (each) | 5.15e-24 | 5.12e-19 | 0.84 | 0.89 MHz |
+| mirror load (each) | 1.85e-24 | 1.42e-19 | 1.00 | 77 kHz |
+| input switch, on (off: silent) | 9.99e-25 | - | - | - |
+| output switch, on (off: silent) | 5.2e-24 | - | - | - |
+| tail | 7.67e-24 | 1.67e-18 | 0.84 | |
+| second stage / its sink | 3.04e-23 / 6.74e-23 | 6.9e-18 / 1.9e-17 | 1.00 / 0.84 | |
+
+## 2. Records and playback
+
+Per device, two Gaussian records at the transient's step (numpy, seeds from the record's
+kind and chunk and the device's key, so the same for both views and every corner): a white
+one and a 1/f^alpha one (shaped in the frequency domain from 1/T to the Nyquist frequency,
+no DC). At every sample each is scaled by the square root of the density of the phase the
+clock is in (computed from the same PULSE parameters the deck plays; in the dead time, the
+smaller of the two, as every switch is off). One record per device serves both phases, so
+the 1/f of a device that is on in both phases stays continuous across the edges. The
+records go into one multi-column file; an XSPICE `filesource` inside a copy of the block's
+subcircuit drives `%id(drain source)` for every device (the block's netlist is not edited).
+`test_filesource_plays_each_column_into_its_device` checks sign, scale and column order.
+
+The filesource interpolates linearly between samples (a sinc^4 response): at the static
+proof's 500 ns step that is -0.07 dB at 100 kHz. The chopped bench uses 200 ns
+(25 steps a period, Nyquist 12.5 f_CHOP), so white noise folded from the odd harmonics is
+represented up to the 11th.
+
+Transient: `.tran` with TMAX = the record step, `ngspice -b -r`, only v(out) saved.
+XSPICE cuts `trtol` to 1 when an A device is present; the noise benches set `xtrtol=7`
+(the analog default), which halves the run time. Against the same record played at a
+quarter of the step with `xtrtol=1`, the band density moves by 0.24 dB (the flow's
+step reads low); `test_time_step_four_times_finer_moves_the_figure_little` holds it under 0.5 dB.
+
+The noise benches simulate the netlist with identical parallel fingers written as one
+instance with `m` (`merge_parallel_instances`; a finger with drain and source swapped, its
+areas with them, is the same device). The extracted view goes from 54 to 23 transistor
+instances and runs 2.4 times faster; sizing and a chopped transient of the same record agree
+with the netlist as extracted to 1e-10 and 1e-11 V (`test_merged_extracted_netlist_is_the_same_circuit`).
+
+## 3. The proof against .noise
+
+The same noisy netlist with the switches static in phase 1, at tt on the schematic; the
+Welch density of v(out) (Hann, 50 % overlap, 25 ms segments, mean removed) against
+ngspice's `.noise` of the same bench, each averaged over the Welch bins of a decade. The
+gate is 1 dB per decade, either side (`noise.proof_passes`, with its edge cases in the
+tests). CI (0.3 s record, 23 segments, 23 / 226 / 2251 bins a decade):
+
+| decade | transient - .noise |
+|---|---|
+| 100 Hz - 1 kHz | +0.52 dB |
+| 1 - 10 kHz | -0.16 dB |
+| 10 - 100 kHz | -0.06 dB |
+
+The first decade's 95 % interval for a 1/f density and this record is -0.50/+0.62 dB; the
+long form (four records) halves it. The long form also plots both densities, 10 Hz - 1 MHz
+(`build/chopper_opamp/noise_psd_schematic.png`, left).
+
+## 4. The input voltage-noise row
+
+`input_noise_nv_rthz_1khz`: the chopped closed loop at gain 10 with the project's clock
+(200 kHz, 25 ns dead time, 5 ns edges, phase 1 first), records of `chunks` independent seeds,
+each after 20 settling periods; the Welch density of v(out) with 4 ms segments (250 Hz bins)
+divided by |closed-loop gain|^2 (from the sizing's `.ac`, mean of the two static phases)
+and averaged over the 7 bins from 500 Hz to 2 kHz.
+
+Statistics: 95 % of such estimates of a white density fall within
+-0.84/+0.82 dB for the CI records (7 x 10 ms = 70 ms, 28 segments x 7 bins) and within
+-0.41/+0.37 dB for the long form (2 x 140 ms); `ns.band_interval_db` computes this by a
+fixed-seed Monte Carlo of the same estimator, and the tests hold it to +-1 dB and +-0.5 dB.
+Fifty milliseconds would not do (-1.12/+0.89 dB).
+
+Beside it, `input_noise_unchopped_nv_rthz_1khz`: `.noise` of the same bench with the
+switches static, same band and referral, the worse phase (the proof ties `.noise` to the
+transient).
+
+Cross-check (`test_chopped_figure_agrees_with_ideal_chopping`, 2 dB): ideal chopping computed
+from the sizing alone, no transient: the devices between the choppers (pair and mirror) have
+their density modulated by the square wave, sum over odd n of (2/(pi n))^2 (S(|f - n f_c|) +
+S(f + n f_c)), so their white noise passes and their 1/f is read at the odd harmonics; every
+other device is taken as in the static phases (mean of the two); each goes through its own
+static transfer. The noise doubled in every source moves the figure by 6.005 dB (6.02 expected), and with
+every source at zero the bench's own numerical floor is 50 dB below (the test asks 20)
+(`test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor`).
+
+Measured, CI form (nV/rtHz; limit 20):
+
+| corner | schematic chopped | extracted chopped | predicted (ideal chopping) | unchopped (static, worse phase) |
+|---|---|---|---|---|
+| tt | 42.75 | 42.89 | 43.56 / 43.52 | 328.9 |
+| ss | 46.36 | 46.68 | 47.19 / 47.19 | 329.4 |
+| ff | 41.01 | 41.39 | 41.68 / 41.60 | 328.8 |
+
+Chopping takes the 1 kHz noise from 329 to 43 nV/rtHz (-17.7 dB). The row misses by a
+factor of 2.1 to 2.3 and stays on the unmet list.
+
+## 5. Why it misses, and what it would take
+
+Ideal-chopping shares of the 43.6 nV/rtHz at tt (schematic), input-referred:
+
+| device | chopped | white alone |
+|---|---|---|
+| input pair, each | 26.1 | 13.0 |
+| input switch, each (on half the time) | 9.6 | 9.6 |
+| mirror load, each | 9.0 | 7.8 |
+| everything else | < 3 | |
+
+1. **The pair's 1/f corner (0.89 MHz) lies above f_CHOP.** Chopping moves its 1/f to the
+   odd harmonics and folds the 1/f found there back to the band: sum over odd n of
+   8/(pi^2 n^2) K/(n f_c)^alpha, about 3 times its white density at 200 kHz. Input-referred
+   1/f scales as 1/(W L): the 16 x 1 um pair would need about 10 times the gate area
+   (e.g. 80 x 2 um) to bring its corner under f_CHOP/4, where the fold adds 10 %.
+2. **The input switches' thermal noise.** At a 0.9 V common mode an NMOS switch with a
+   1.8 V gate has almost no overdrive (V_GS - V_TH = +3 mV tt, -34 mV ss): about 11 kOhm on,
+   13.6 nV/rtHz for the on switch of each input, 19 nV/rtHz for the pair of inputs. For
+   5 nV/rtHz together they need about 1.5 kOhm: wider switches and real overdrive (a
+   lower input common mode, or a boosted gate drive from the clock generator).
+3. **The pair's white noise**, 13 nV/rtHz each (gm about 100 uS at 10 uA a side): for the
+   20 nV/rtHz row with 20 % margin (16 nV/rtHz) the budget is roughly pair 10, switches 8,
+   mirror 6, rest 5 (15 nV/rtHz in all): the pair needs gm of about 0.4 mS a side, i.e.
+   more current in weak inversion (about 20-25 uA a side), within the 250 uA supply.
+
+Issue 7 writes this out as the hand analysis for every row; issue 8 does the sizing.
+
+## 6. Forms and cost
+
+| | CI (short) | sign-off (long) |
+|---|---|---|
+| chopped records per corner and view | 7 x 2000 periods (70 ms) | 2 x 28000 periods (280 ms) |
+| static proof (schematic, tt) | 1 x 0.3 s | 4 x 0.3 s |
+| Welch segments x bins in the row's band | 28 x 7 | 138 x 7 |
+| 95 % interval of the row's estimate | -0.84/+0.82 dB | -0.41/+0.37 dB |
+| plots | - | `noise_psd_<view>.png`, 10 Hz - 1 MHz |
+
+CPU per simulated millisecond of the chopped bench (one thread): about 2.3 s on the
+schematic, 3.7 s on the merged extracted view (8.5 s as extracted). A 10 ms chunk costs
+about 23 s (schematic) and 37 s (extracted); the static proof 0.3 s costs about 80 s.
+Every run's CPU time is in `build/chopper_opamp/noise_<view>.json`.
