@@ -605,8 +605,13 @@ def welch(records: list[np.ndarray], dt_s: float, segment_s: float) -> Psd:
     return Psd(f, total / count, count, segment_s)
 
 
+def band_mask(f: np.ndarray, lo_hz: float, hi_hz: float) -> np.ndarray:
+    """The bins from lo_hz to hi_hz, both ends included (to rounding)."""
+    return (f >= lo_hz * (1 - 1e-9)) & (f <= hi_hz * (1 + 1e-9))
+
+
 def band_average(f: np.ndarray, density: np.ndarray, lo_hz: float, hi_hz: float) -> tuple[float, int]:
-    m = (f >= lo_hz * (1 - 1e-9)) & (f <= hi_hz * (1 + 1e-9))
+    m = band_mask(f, lo_hz, hi_hz)
     if m.sum() == 0:
         raise ValueError(f"no frequency bin in {lo_hz:g}-{hi_hz:g} Hz")
     return float(np.mean(density[m])), int(m.sum())

@@ -93,6 +93,25 @@ def test_proof_gate_at_its_edges(diffs, ok):
     assert noise.proof_passes(diffs) is ok
 
 
+@pytest.mark.parametrize("level_db, ok", [(0.5, True), (-0.5, True), (1.5, False), (-1.5, False)])
+def test_proof_fails_a_transient_off_by_more_than_a_db(level_db, ok):
+    """The proof as the step computes it, on a synthetic static record whose density sits
+    level_db above a flat .noise reference: +-0.5 dB passes, +-1.5 dB fails (fixed seed;
+    the record's own scatter is about +-0.3 dB in the lowest decade)."""
+    form = noise.FORMS["short"]
+    rec = noise.Record(f"static_{noise.PROOF_PHASE}", noise.PROOF_CORNER, 0, form.proof_steps_per_period,
+                       form.proof_chunk_periods, form.settle_periods)
+    ref = 4e-12                                  # V^2/Hz
+    f = np.logspace(0, 7, 71)
+    sizing = ns.Sizing([], f, {p: np.ones_like(f) for p in noise.PHASES},
+                       {p: np.full_like(f, ref) for p in noise.PHASES})
+    rng = np.random.default_rng(5)
+    x = math.sqrt(ref * 10 ** (level_db / 10)) * ns.white_record(rec.periods * rec.steps_per_period, rec.dt_s, rng)
+    p = noise.proof([noise.Played(rec, x, 0.0)], sizing, form)
+    assert p["passed"] is ok, p["decades"]
+    assert all(abs(d["diff_db"] - level_db) < 0.35 for d in p["decades"]), p["decades"]
+
+
 # ------------------------------------------------------------------ statistics of the forms
 
 @pytest.mark.parametrize("form_name, limit_db", [("short", 1.0), ("long", 0.5)])

@@ -246,7 +246,7 @@ def measure_chopped(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
     seg = form.segment_periods * period_s()
     psd = ns.welch([p.out_v for p in played], dt, seg)
     lo, hi = BAND_HZ
-    m = (psd.freq_hz >= lo * (1 - 1e-9)) & (psd.freq_hz <= hi * (1 + 1e-9))
+    m = ns.band_mask(psd.freq_hz, lo, hi)
     g2 = gain2(sizing, psd.freq_hz[m])
     s_in = psd.density[m] / g2
     per_chunk = [ns.welch([p.out_v], dt, seg).density[m] / g2 for p in played]
@@ -264,7 +264,7 @@ def proof(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
     rows = []
     for lo, hi in PROOF_DECADES_HZ:
         tran, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)
-        m = (psd.freq_hz >= lo * (1 - 1e-9)) & (psd.freq_hz <= hi * (1 + 1e-9))
+        m = ns.band_mask(psd.freq_hz, lo, hi)
         ref = float(np.mean(ns.interp_loglog(psd.freq_hz[m], sizing.freq_hz,
                                              sizing.output_density[PROOF_PHASE])))
         rows.append(dict(lo_hz=lo, hi_hz=hi, bins=bins, transient_v2_hz=tran, noise_v2_hz=ref,
