@@ -83,13 +83,14 @@ The same noisy netlist with the switches static in phase 1, at tt on the schemat
 Welch density of v(out) (Hann, 50 % overlap, 25 ms segments, mean removed) against
 ngspice's `.noise` of the same bench, each averaged over the Welch bins of a decade. The
 gate is 1 dB per decade, either side (`noise.proof_passes`, with its edge cases in the
-tests). CI (0.3 s record, 23 segments, 23 / 226 / 2251 bins a decade):
+tests). CI (0.3 s record, 23 segments, 23 / 226 / 2251 bins a decade), and in brackets the
+sign-off form (4 x 0.3 s, 92 segments):
 
 | decade | transient - .noise |
 |---|---|
-| 100 Hz - 1 kHz | +0.52 dB |
-| 1 - 10 kHz | -0.16 dB |
-| 10 - 100 kHz | -0.06 dB |
+| 100 Hz - 1 kHz | +0.52 dB (+0.17 dB) |
+| 1 - 10 kHz | -0.16 dB (-0.06 dB) |
+| 10 - 100 kHz | -0.06 dB (-0.04 dB) |
 
 The first decade's 95 % interval for a 1/f density and this record is -0.50/+0.62 dB; the
 long form (four records) halves it. The long form also plots both densities, 10 Hz - 1 MHz
@@ -122,14 +123,18 @@ static transfer. The noise doubled in every source moves the figure by 6.005 dB 
 every source at zero the bench's own numerical floor is 50 dB below (the test asks 20)
 (`test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor`).
 
-Measured, CI form (nV/rtHz; limit 20):
+Measured (nV/rtHz; limit 20). CI form (70 ms a corner and view), and in brackets the
+sign-off form (280 ms):
 
-| corner | schematic chopped | extracted chopped | predicted (ideal chopping) | unchopped (static, worse phase) |
+| corner | schematic chopped | extracted chopped | predicted (ideal chopping) sch / ext | unchopped (static, worse phase) |
 |---|---|---|---|---|
-| tt | 42.75 | 42.89 | 43.56 / 43.52 | 328.9 |
-| ss | 46.36 | 46.68 | 47.19 / 47.19 | 329.4 |
-| ff | 41.01 | 41.39 | 41.68 / 41.60 | 328.8 |
+| tt | 42.75 (41.94) | 42.89 (42.09) | 43.56 / 43.52 | 328.9 |
+| ss | 46.36 (45.06) | 46.68 (45.39) | 47.19 / 47.19 | 329.4 |
+| ff | 41.01 (40.37) | 41.39 (40.82) | 41.68 / 41.60 | 328.8 |
 
+The transient reads 0.2-0.4 dB under ideal chopping in the long form, as expected from the
+time step (-0.24 dB) and the records' Nyquist limit (white noise folded from above the 11th
+harmonic is missing, about -0.15 dB). The extracted view is 0.03-0.1 dB above the schematic.
 Chopping takes the 1 kHz noise from 329 to 43 nV/rtHz (-17.7 dB). The row misses by a
 factor of 2.1 to 2.3 and stays on the unmet list.
 
@@ -171,7 +176,10 @@ Issue 7 writes this out as the hand analysis for every row; issue 8 does the siz
 | 95 % interval of the row's estimate | -0.84/+0.82 dB | -0.41/+0.37 dB |
 | plots | - | `noise_psd_<view>.png`, 10 Hz - 1 MHz |
 
-CPU per simulated millisecond of the chopped bench (one thread): about 2.3 s on the
-schematic, 3.7 s on the merged extracted view (8.5 s as extracted). A 10 ms chunk costs
-about 23 s (schematic) and 37 s (extracted); the static proof 0.3 s costs about 80 s.
-Every run's CPU time is in `build/chopper_opamp/noise_<view>.json`.
+CPU per simulated millisecond of the chopped bench (one thread, `wait4`): 2.2-2.4 s on the
+schematic, 2.9-3.7 s on the merged extracted view (8.5 s as extracted). A 10 ms CI record
+costs about 23 s (schematic) and 37 s (extracted), a 140 ms sign-off record 300-420 s, the
+static proof's 0.3 s about 70 s. Step times: CI on 2 cores (`taskset -c 0,1`)
+noise_schematic 321 s and noise_extracted 405 s, `.ci/run` 1051 s in all; the main job on
+8 cores 401 s and 487 s, 18 minutes in all. Every run's CPU time is in
+`build/chopper_opamp/noise_<view>.json`.
