@@ -345,8 +345,7 @@ class PhaseSize:
 class SizedDevice:
     device: NoiseDevice
     phases: dict                  # phase -> PhaseSize
-    freq_hz: np.ndarray = field(repr=False)
-    transfer: dict = field(repr=False)       # phase -> |H_k(f)|, V/A at the output
+    transfer: dict = field(repr=False)       # phase -> |H_k(f)| on the Sizing's sweep, V/A at the output
 
     @property
     def flicker_exponent(self) -> float:
@@ -442,7 +441,7 @@ def read_sizing(run_dir: Path, devices: list[NoiseDevice], phases, instance: str
             transfers[d.key][p] = h
     out = []
     for d in devices:
-        sd = SizedDevice(d, sized[d.key], freq, transfers[d.key])
+        sd = SizedDevice(d, sized[d.key], transfers[d.key])
         spread = [abs(ps.flicker_exponent - sd.flicker_exponent) for ps in sd.phases.values()
                   if ps.flicker_k_a2 > 0]
         if spread and max(spread) > MAX_EXPONENT_SPREAD:

@@ -174,7 +174,7 @@ def test_flicker_record_of_double_density_misses():
 def _sized(white_by_phase, flicker=0.0, alpha=1.0):
     dev = ns.NoiseDevice("xm", "nfet", "a", "b", "g", "vss", ("xm",))
     phases = {p: ns.PhaseSize(w, flicker, alpha, 0.0, w == 0, 0.1) for p, w in white_by_phase.items()}
-    return ns.SizedDevice(dev, phases, np.array([1.0]), {})
+    return ns.SizedDevice(dev, phases, {})
 
 
 def test_device_record_follows_the_phase_it_is_in():
