@@ -74,7 +74,7 @@ step reads low); `test_time_step_four_times_finer_moves_the_figure_little` holds
 The noise benches simulate the netlist with identical parallel fingers written as one
 instance with `m` (`merge_parallel_instances`; a finger with drain and source swapped, its
 areas with them, is the same device). The extracted view goes from 54 to 23 transistor
-instances and runs 2.4 times faster; sizing and a chopped transient of the same record agree
+instances and runs about 2.4 times faster; sizing and a chopped transient of the same record agree
 with the netlist as extracted to 1e-10 and 1e-11 V (`test_merged_extracted_netlist_is_the_same_circuit`).
 
 ## 3. The proof against .noise
@@ -176,10 +176,11 @@ Issue 7 writes this out as the hand analysis for every row; issue 8 does the siz
 | 95 % interval of the row's estimate | -0.84/+0.82 dB | -0.41/+0.37 dB |
 | plots | - | `noise_psd_<view>.png`, 10 Hz - 1 MHz |
 
-CPU per simulated millisecond of the chopped bench (one thread, `wait4`): 2.2-2.4 s on the
-schematic, 2.9-3.7 s on the merged extracted view (8.5 s as extracted). A 10 ms CI record
-costs about 23 s (schematic) and 37 s (extracted), a 140 ms sign-off record 300-420 s, the
-static proof's 0.3 s about 70 s. Step times: CI on 2 cores (`taskset -c 0,1`)
-noise_schematic 321 s and noise_extracted 405 s, `.ci/run` 1051 s in all; the main job on
-8 cores 401 s and 487 s, 18 minutes in all. Every run's CPU time is in
-`build/chopper_opamp/noise_<view>.json`.
+CPU per simulated millisecond of the chopped bench (one thread, measured by `wait4`), CI run
+on an otherwise quiet machine: 1.25-1.4 s on the schematic, 2.3-2.5 s on the merged extracted
+view (about 2.4 times that as extracted). A 10 ms CI record costs 12-15 s (schematic) and
+22-28 s (extracted), the static proof's 0.3 s 41 s, a sizing run 0.5 s. On 2 cores
+(`taskset -c 0,1`) noise_schematic took 175 s and noise_extracted 276 s, `.ci/run` 627 s in
+all (1051 s when other jobs shared the machine). The main job's long form on 8 cores: 401 s
+and 487 s, 18 minutes in all (8 cores shared by the six long records of a step: about
+2.2 and 3.0 CPU s a simulated ms). Every run's CPU time is in `build/chopper_opamp/noise_<view>.json`.
