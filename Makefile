@@ -37,7 +37,7 @@ spec: setup
 test: setup
 	@rc=0; $(MAKE) -s signoff-short || rc=1; \
 	$(PY) -m chopflow.spec check || rc=1; \
-	$(PY) -m pytest -q -rs tests || rc=1; exit $$rc
+	$(PY) -m pytest -q -rsx tests || rc=1; exit $$rc
 
 release: setup
 	$(PY) -m chopflow.spec release $(TAG)

@@ -56,3 +56,19 @@ def chopped_gain_and_ripple(pos_raw: Path, neg_raw: Path, vin_v: float, chop_hz:
         means.append(float(np.mean(vu)))
         ripples.append(tone_amplitude(tu, vu, chop_hz))
     return (means[0] - means[1]) / (2 * vin_v), max(ripples)
+
+
+def mean_over_periods(t: np.ndarray, v: np.ndarray, freq_hz: float, skip_periods: int,
+                      periods: int) -> float:
+    """Time average of v over exactly `periods` whole periods after `skip_periods`: the
+    trapezoid integral over the simulator's own (non-uniform) points, the two ends
+    interpolated. A component at the frequency and its harmonics averages to zero;
+    narrow switching spikes count with their full area (resampling would miss them)."""
+    t0 = skip_periods / freq_hz
+    t1 = t0 + periods / freq_hz
+    if periods < 1 or t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise ValueError(f"record spans {t[0]:.4g}-{t[-1]:.4g} s, the measurement needs {t0:.4g}-{t1:.4g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vv, tt) / (t1 - t0))

@@ -106,6 +106,36 @@ def load_unmet(path: Path = UNMET) -> list[str]:
     return names
 
 
+def load_faults_not_caught(path: Path = UNMET) -> dict:
+    """Planted faults whose row cannot yet tell them from the healthy block: name -> why.
+    They stand in the unmet list's file, are printed with it, and block a release."""
+    data = yaml.safe_load(Path(path).read_text()) or {}
+    out = {}
+    for f in data.get("faults_not_caught") or []:
+        if not str(f.get("why", "")).strip():
+            raise SpecError(f"fault {f.get('name')} listed as not caught without a reason")
+        if f["name"] in out:
+            raise SpecError(f"fault {f['name']} listed twice")
+        out[f["name"]] = f["why"]
+    return out
+
+
+# conditions every bench takes from the table (issue 9 moves the older benches onto them)
+CONDITION_KEYS = ("vdd_v", "chop_hz", "load_f", "corners", "temperature_c",
+                  "monte_carlo_runs", "monte_carlo_runs_short")
+
+
+def load_conditions(path: Path = SPEC) -> dict:
+    data = yaml.safe_load(Path(path).read_text())
+    cond = data.get("conditions") or {}
+    missing = [k for k in CONDITION_KEYS if k not in cond]
+    if missing:
+        raise SpecError(f"spec conditions lack {missing}")
+    if not 0 < cond["monte_carlo_runs_short"] <= cond["monte_carlo_runs"]:
+        raise SpecError("the short Monte Carlo must run between 1 and monte_carlo_runs seeds")
+    return cond
+
+
 def load_figures(build: Path = BUILD) -> list[dict]:
     """All figures the blocks' sign-off wrote (build/<block>/signoff.json)."""
     figures = []
@@ -167,7 +197,8 @@ def row_met(cells: list[Cell], name: str) -> bool:
     return bool(mine) and all(c.passed for c in mine)
 
 
-def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool) -> list[str]:
+def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool,
+            faults_not_caught: dict | None = None) -> list[str]:
     """The reasons the check fails; empty when it passes."""
     problems = []
     names = {r.name for r in rows}
@@ -188,6 +219,9 @@ def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool
             problems.append(f"unmet list names stretch row {u}: only binding rows stand there")
     if released and unmet:
         problems.append(f"a release has been cut: every binding row must be met, the unmet list holds {unmet}")
+    if released and faults_not_caught:
+        problems.append(f"a release has been cut: every planted fault must be caught, "
+                        f"not yet caught: {sorted(faults_not_caught)}")
     return problems
 
 
@@ -241,7 +275,11 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     print(f"\nUNMET LIST ({len(unmet)} rows, spec/unmet.yaml):", file=out)
     for u in unmet:
         print(f"  - {u}", file=out)
-    problems = verdict(rows, cells, unmet, released)
+    faults = load_faults_not_caught(unmet_path)
+    print(f"\nPLANTED FAULTS NOT YET CAUGHT ({len(faults)}, spec/unmet.yaml):", file=out)
+    for name, why in faults.items():
+        print(f"  - {name}: {why}", file=out)
+    problems = verdict(rows, cells, unmet, released, faults)
     stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed]
     if stretch_miss:
         print(f"\nstretch rows not met or not measured (gate nothing): "
@@ -259,6 +297,10 @@ def release(tag: str, build: Path = BUILD) -> int:
     unmet = load_unmet()
     if unmet:
         print(f"release refused: the unmet list holds {len(unmet)} rows: {unmet}")
+        return 1
+    faults = load_faults_not_caught()
+    if faults:
+        print(f"release refused: planted faults not yet caught: {sorted(faults)}")
         return 1
     if check(build, released=True) != 0:
         print("release refused: the spec check fails")

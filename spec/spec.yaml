@@ -8,7 +8,9 @@ conditions:
   chop_hz: 200.0e+3
   load_f: 10.0e-12
   corners: [tt, ss, ff]
-  monte_carlo_runs: 30
+  temperature_c: 27
+  monte_carlo_runs: 30          # the main job: seeds 1..30 at every corner and view
+  monte_carlo_runs_short: 10    # the short Monte Carlo of CI: seeds 1..10, every corner and view
 
 rows:
   - name: supply_current_ua
@@ -48,7 +50,7 @@ rows:
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: true
-    bench: none yet (30-run mismatch Monte Carlo of the chopped closed loop)
+    bench: blocks/chopper_opamp/offset.py (analysis_offset_mc.spice in bench_closed_loop.spice, chopped at gain 10, input at the common mode, <corner>_mm sections, seeds 1..monte_carlo_runs; mean of the output over whole periods referred to the input)
 
   - name: gbw_hz
     what: unity-gain bandwidth, open loop, switches static, each phase (worst phase)

@@ -11,3 +11,15 @@ unmet:
     why: no Monte Carlo offset bench yet
   - name: input_current_noise_pa_rthz_g10
     why: current-noise bench is use case 2
+
+# Planted faults their row cannot yet tell from the healthy block. CI prints this list; the
+# fault's test is an expected failure while its fault stands here, and fails once the fault is
+# caught and still listed. No release while it holds a fault.
+faults_not_caught:
+  - name: input_chopper_switch_4x
+    why: >-
+      one input-chopper switch four times wider moves the residual offset by about +15 uV
+      (tt, schematic), all of it dynamic (the static offsets do not move), but today's amplifier
+      misses the 20 uV row by itself (|mean| + 3 sigma 130 uV: the second stage's offset divided
+      by a first-stage gain of about 150), so the row cannot tell the fault. The redesign (issue 8)
+      brings the healthy amplifier under the limit.

@@ -11,7 +11,9 @@ _skipped = []
 
 
 def pytest_runtest_logreport(report):
-    if report.skipped:
+    # an expected failure (pytest.xfail: a planted fault listed as not yet caught in
+    # spec/unmet.yaml) is reported as such, never a skip
+    if report.skipped and not hasattr(report, "wasxfail"):
         _skipped.append(report.nodeid)
 
 

@@ -1,6 +1,7 @@
 """Planted faults: each sign-off step must catch its fault, or CI fails."""
 import re
 
+import numpy as np
 import pytest
 
 from chopflow import flow
@@ -61,3 +62,51 @@ def test_quarter_miller_cap_fails_phase_margin(block, tmp_path):
     figures, res = flow.simulate(block, net, "schematic", "short", tmp_path / "runs")
     assert not res.passed
     assert any(m.startswith("phase_margin_deg") for m in res.details["misses"]), res.details["misses"]
+
+
+WIDE_SWITCH_FAULT = "input_chopper_switch_4x"
+
+
+def _wide_switch_schematic(block, tmp_path) -> "Path":
+    """A copy of the schematic with one input-chopper switch (Mchop_in1) four times wider."""
+    text = block.sch.read_text()
+    wide, n = re.subn(r"(name=Mchop_in1\nL=\S+\nW=)(\S+)", lambda m: f"{m.group(1)}{4 * float(m.group(2)):g}", text)
+    assert n == 1, "input-chopper switch Mchop_in1 not found in the schematic"
+    sch = tmp_path / f"{block.cell}.sch"
+    sch.write_text(wide)
+    return sch
+
+
+def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path):
+    """One input-chopper switch widened fourfold unbalances the charge the switches inject
+    at every edge: the residual offset row must fail. Caught means the row passes the
+    healthy amplifier and misses the faulted one (same seeds, short Monte Carlo, tt,
+    schematic). While the fault stands in spec/unmet.yaml's faults_not_caught, the test
+    is an expected failure that says why; once caught, it must come off that list."""
+    from blocks.chopper_opamp import offset
+    from chopflow import spec
+
+    row = next(r for r in spec.load_rows() if r.name == offset.ROW)
+    healthy_net = xschem_netlist.netlist(block.sch, tmp_path / "healthy", lvs=False)
+    fault_net = xschem_netlist.netlist(_wide_switch_schematic(block, tmp_path), tmp_path / "fault", lvs=False)
+    assert re.search(r"XMchop_in1 .* W=4 ", fault_net.read_text()), "the fault did not reach the netlist"
+    runs = {}
+    for name, net in (("healthy", healthy_net), ("fault", fault_net)):
+        data, problems = offset.measure(net, "schematic", "short", tmp_path / f"runs_{name}", corners=["tt"])
+        assert not problems, problems
+        runs[name] = data["corners"]["tt"]
+    h, f = runs["healthy"], runs["fault"]
+    shift = np.subtract(f["per_seed"]["chopped_uv"], h["per_seed"]["chopped_uv"])
+    stderr = np.std(shift, ddof=1) / np.sqrt(shift.size)
+    # the bench sees the fault at all: the paired shift stands clear of its own scatter
+    assert abs(shift.mean()) > 4 * stderr, (shift.mean(), stderr)
+    # the static offsets do not move: the fault acts only through the switching edges
+    assert abs(f["static_phase_mean"]["mean_uv"] - h["static_phase_mean"]["mean_uv"]) < 0.1 * abs(shift.mean())
+    caught = row.passes(h["chopped"]["value_uv"]) and not row.passes(f["chopped"]["value_uv"])
+    story = (f"residual offset row (<= {row.limit:g} uV): healthy {h['chopped']['value_uv']:.1f} uV, "
+             f"fault {f['chopped']['value_uv']:.1f} uV; the fault moves the mean by {shift.mean():+.2f} uV "
+             f"(+- {stderr:.2f}), systematic {h['systematic']['chopped_uv']:+.2f} -> {f['systematic']['chopped_uv']:+.2f} uV")
+    if WIDE_SWITCH_FAULT in spec.load_faults_not_caught():
+        assert not caught, f"{WIDE_SWITCH_FAULT} is caught now: take it off faults_not_caught. {story}"
+        pytest.xfail(f"{WIDE_SWITCH_FAULT} not yet caught: {story}")
+    assert caught, f"{WIDE_SWITCH_FAULT} not caught: {story}"

@@ -5,7 +5,8 @@ FORM  ?= short
 FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FORM) --step
 
 .PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted \
-        predict_current_noise noise_schematic noise_extracted summary
+        predict_current_noise noise_schematic noise_extracted \
+        offset_schematic offset_extracted summary
 
 signoff:       ; $(FLOW) signoff
 netlist:       ; $(FLOW) netlist
@@ -21,4 +22,7 @@ predict_current_noise: netlist ; $(FLOW) predict_current_noise
 # chopped noise: device noise sized from .noise, played in transient (chopflow/noise_sources.py)
 noise_schematic: netlist ; $(FLOW) noise_schematic
 noise_extracted: netlist extract ; $(FLOW) noise_extracted
+# residual offset: fixed-seed mismatch Monte Carlo of the chopped loop (spec's run counts)
+offset_schematic: netlist ; $(FLOW) offset_schematic
+offset_extracted: extract ; $(FLOW) offset_extracted
 summary:       ; $(FLOW) summary

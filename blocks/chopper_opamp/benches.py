@@ -110,7 +110,7 @@ def extra_steps() -> dict:
     """Steps of this block beyond the common sign-off ones: name -> f(block, form)."""
     from chopflow.flow import judge_figures
 
-    from . import current_noise_prediction, noise   # they import this module
+    from . import current_noise_prediction, noise, offset   # they import this module
 
     def predict_current_noise(block, form):
         return current_noise_prediction.run(block.sim_netlist, block.build, form)
@@ -118,8 +118,12 @@ def extra_steps() -> dict:
     def noise_step(view):
         return lambda block, form: noise.run(block, view, form,
                                              lambda figs, v: judge_figures(block.name, figs, v))
+    def offset_step(view):
+        return lambda block, form: offset.run(block, view, form,
+                                              lambda figs, v: judge_figures(block.name, figs, v))
     return {"predict_current_noise": predict_current_noise,
-            "noise_schematic": noise_step("schematic"), "noise_extracted": noise_step("extracted")}
+            "noise_schematic": noise_step("schematic"), "noise_extracted": noise_step("extracted"),
+            "offset_schematic": offset_step("schematic"), "offset_extracted": offset_step("extracted")}
 
 
 def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNERS) -> list:

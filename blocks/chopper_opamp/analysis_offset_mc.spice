@@ -1,0 +1,23 @@
+* residual offset, Monte Carlo. Per seed: setseed, then mc_source reads the circuit again
+* and draws every device instance's mismatch anew (a nominal section draws nothing: the
+* systematic part); the switches held in phase 1, then phase 2 (.op, the static offsets);
+* then chopped (.tran), v(out) written for Python to average over whole periods.
+* alter moves only the clocks' DC values: the transient runs their pulses.
+.control
+foreach seed {{SEEDS}}
+  setseed $seed
+  mc_source
+{{STATIC_P1}}
+  op
+  let out_cm_v = v(out) - v(cm)
+  echo "FIGURE static_p1_out_v_{$seed} $&out_cm_v"
+{{STATIC_P2}}
+  op
+  let out_cm_v = v(out) - v(cm)
+  echo "FIGURE static_p2_out_v_{$seed} $&out_cm_v"
+  tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}
+  write seed_{$seed}.raw v(out) v(cm)
+  destroy all
+end
+echo "FIGURE seeds_done {{N_SEEDS}}"
+.endc

@@ -1,0 +1,264 @@
+"""Residual input offset of the chopper op-amp: fixed-seed mismatch Monte Carlo of the
+chopped closed loop at gain 10, the input exactly at the common mode.
+
+Per corner and view, seeds 1..N (N = the spec's `monte_carlo_runs`, or
+`monte_carlo_runs_short` in CI) in the kit's mismatch section `<corner>_mm`. Per seed
+(analysis_offset_mc.spice): the static offsets with the switches held in phase 1 and in
+phase 2 (.op), then the chopped residual (.tran, the mean of v(out) - v(cm) over whole
+chopping periods after settling). Each is referred to the input by the closed-loop gain
+1 + RF/RG (the loop gain, 78 dB, makes the difference 0.01 %).
+
+The row's figure is |mean| + 3 sigma of the chopped residuals. Beside it: their mean and
+sigma, the systematic part (the nominal section, no mismatch drawn) and the static
+offsets, which show what chopping removes and what it leaves.
+"""
+from __future__ import annotations
+
+import json
+import math
+import shutil
+import textwrap
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from chopflow import ngspice, spec
+from chopflow.measure import mean_over_periods, read_traces
+from chopflow.signoff.common import StepResult
+
+from . import benches
+
+ROW = "residual_offset_uv"
+GAIN = benches.CLOSED_LOOP_GAIN
+PHASES = tuple(benches.STATIC_PHASES)          # ("p1", "p2")
+SEEDS_PER_PROCESS = 5                          # a process loops its seeds; 0.2 s of model load each
+
+
+@dataclass(frozen=True)
+class OffsetForm:
+    """Counts only: seeds (named by the spec condition), periods and steps per period."""
+    runs_condition: str
+    settle_periods: int            # the loop settles within one period (measured: < 0.05 uV after it)
+    measure_periods: int
+    steps_per_period: int          # max step 20 ns: halving it moves a seed by < 0.1 uV
+
+
+FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
+         "long": OffsetForm("monte_carlo_runs", 4, 36, 250)}
+
+
+def period_s() -> float:
+    return 1.0 / benches.CHOP_HZ
+
+
+def seeds_of(form: OffsetForm) -> list:
+    return list(range(1, int(spec.load_conditions()[form.runs_condition]) + 1))
+
+
+def corners_of() -> list:
+    return list(spec.load_conditions()["corners"])
+
+
+def section(corner: str, mismatch: bool) -> str:
+    return f"{corner}_mm" if mismatch else corner
+
+
+def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetForm,
+         steps_per_period: int | None = None) -> str:
+    steps = steps_per_period or form.steps_per_period
+    dt = period_s() / steps
+    frag = benches.analysis_fragment("offset_mc", dict(
+        SEEDS=" ".join(str(s) for s in seeds), N_SEEDS=len(seeds),
+        STATIC_P1=textwrap.indent(benches.static_phase_alters("p1"), "  "),
+        STATIC_P2=textwrap.indent(benches.static_phase_alters("p2"), "  "),
+        TSTEP_S=dt, TSTOP_S=(form.settle_periods + form.measure_periods) * period_s(), TMAX_S=dt))
+    return benches.closed_loop_deck(netlist, section(corner, mismatch), benches.chopped_clocks(period_s()),
+                                    benches.feedback(GAIN), frag)
+
+
+@dataclass(frozen=True)
+class Batch:
+    corner: str
+    mismatch: bool
+    seeds: tuple
+    run_dir: Path
+
+
+def batches(corners, seeds: list, root: Path) -> list:
+    out = []
+    for corner in corners:
+        # the systematic part: the nominal section, one run (no draw: any seed gives it)
+        out.append(Batch(corner, False, (seeds[0],), root / f"{corner}_nominal"))
+        for k in range(0, len(seeds), SEEDS_PER_PROCESS):
+            chunk = tuple(seeds[k:k + SEEDS_PER_PROCESS])
+            out.append(Batch(corner, True, chunk, root / f"{corner}_mm_{chunk[0]}-{chunk[-1]}"))
+    return out
+
+
+def to_input_uv(out_v: float) -> float:
+    return 1e6 * out_v / GAIN
+
+
+def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, list]:
+    """seed -> {chopped_uv, static_p1_uv, static_p2_uv}; problems as text."""
+    values, problems = {}, []
+    if r.returncode != 0 or r.unparsed or r.figures.get("seeds_done") != len(b.seeds):
+        return values, [f"{b.run_dir}: ngspice exit {r.returncode}, unmeasured {r.unparsed} (see {r.log})"]
+    for s in b.seeds:
+        raw = b.run_dir / f"seed_{s}.raw"
+        static = {p: r.figures.get(f"static_{p}_out_v_{s}") for p in PHASES}
+        if not raw.is_file() or None in static.values():
+            problems.append(f"{b.run_dir}: seed {s} not measured")
+            continue
+        tr = read_traces(raw, ["v(out)", "v(cm)"])
+        try:
+            chopped = mean_over_periods(tr["time"], tr["v(out)"] - tr["v(cm)"], benches.CHOP_HZ,
+                                        form.settle_periods, form.measure_periods)
+        except ValueError as e:
+            problems.append(f"{raw}: {e}")
+            continue
+        values[s] = dict(chopped_uv=to_input_uv(chopped),
+                         **{f"static_{p}_uv": to_input_uv(v) for p, v in static.items()})
+    return values, problems
+
+
+def statistics(values_uv) -> dict:
+    """mean, sample sigma and the row's |mean| + 3 sigma."""
+    v = np.asarray(values_uv, dtype=float)
+    if v.size < 2:
+        raise ValueError(f"{v.size} Monte Carlo values: sigma needs two or more")
+    mean, sigma = float(np.mean(v)), float(np.std(v, ddof=1))
+    return dict(mean_uv=mean, sigma_uv=sigma, value_uv=abs(mean) + 3 * sigma, runs=int(v.size))
+
+
+def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
+            steps_per_period: int | None = None) -> tuple[dict, list]:
+    """Every value of this bench for one view; problems as text."""
+    form = FORMS[form_name]
+    corners = list(corners or corners_of())
+    seeds = seeds_of(form)
+    shutil.rmtree(root, ignore_errors=True)
+    plan = batches(corners, seeds, root)
+    results = ngspice.run_many([(deck(netlist, b.corner, b.mismatch, list(b.seeds), form, steps_per_period),
+                                 b.run_dir, "offset") for b in plan])
+    data = dict(view=view, form=form_name, form_counts=asdict(form), seeds=seeds,
+                steps_per_period=steps_per_period or form.steps_per_period, netlist=str(netlist), corners={})
+    problems = []
+    per_corner = {c: dict(seeds={}, nominal=None, cpu_s=0.0) for c in corners}
+    for b, r in zip(plan, results):
+        values, probs = read_batch(b, r, form)
+        problems += probs
+        pc = per_corner[b.corner]
+        pc["cpu_s"] += r.cpu_s
+        if b.mismatch:
+            pc["seeds"].update(values)
+        elif values:
+            pc["nominal"] = next(iter(values.values()))
+    for corner, pc in per_corner.items():
+        got = sorted(pc["seeds"])
+        if got != seeds or pc["nominal"] is None:
+            problems.append(f"{corner} {view}: {len(got)} of {len(seeds)} seeds, "
+                            f"systematic {'missing' if pc['nominal'] is None else 'measured'}")
+            continue
+        col = {k: [pc["seeds"][s][k] for s in got] for k in ("chopped_uv", "static_p1_uv", "static_p2_uv")}
+        static_mean = [(a + b) / 2 for a, b in zip(col["static_p1_uv"], col["static_p2_uv"])]
+        data["corners"][corner] = dict(
+            per_seed=dict(seed=got, **col), chopped=statistics(col["chopped_uv"]),
+            static_p1=statistics(col["static_p1_uv"]), static_p2=statistics(col["static_p2_uv"]),
+            # what ideal chopping would leave: the part common to both phases
+            static_phase_mean=statistics(static_mean),
+            dynamic_max_uv=max(abs(c - s) for c, s in zip(col["chopped_uv"], static_mean)),
+            systematic=pc["nominal"], cpu_s=pc["cpu_s"])
+    return data, problems
+
+
+def figures(data: dict) -> list:
+    """The row's figure per corner, and beside it (unjudged) what the datasheet shows."""
+    view, figs = data["view"], []
+
+    def fig(name, corner, value):
+        figs.append(dict(name=name, corner=corner, view=view, value=value, unit="uV"))
+    for corner, c in data["corners"].items():
+        fig(ROW, corner, c["chopped"]["value_uv"])
+        fig("residual_offset_mean_uv", corner, c["chopped"]["mean_uv"])
+        fig("residual_offset_sigma_uv", corner, c["chopped"]["sigma_uv"])
+        fig("residual_offset_systematic_uv", corner, c["systematic"]["chopped_uv"])
+        for p in PHASES:
+            fig(f"static_offset_{p}_mean_uv", corner, c[f"static_{p}"]["mean_uv"])
+            fig(f"static_offset_{p}_sigma_uv", corner, c[f"static_{p}"]["sigma_uv"])
+            fig(f"static_offset_{p}_systematic_uv", corner, c["systematic"][f"static_{p}_uv"])
+    return figs
+
+
+def summary_lines(data: dict) -> list:
+    lines = []
+    for corner, c in data["corners"].items():
+        ch, sy = c["chopped"], c["systematic"]
+        lines.append(
+            f"{corner} {data['view']}: residual {ch['value_uv']:.2f} uV (mean {ch['mean_uv']:+.2f}, sigma "
+            f"{ch['sigma_uv']:.2f}, {ch['runs']} seeds), systematic {sy['chopped_uv']:+.2f}; static p1 "
+            f"{c['static_p1']['mean_uv']:+.1f} +- {c['static_p1']['sigma_uv']:.1f}, p2 "
+            f"{c['static_p2']['mean_uv']:+.1f} +- {c['static_p2']['sigma_uv']:.1f} uV; "
+            f"chopped - (p1+p2)/2 at most {c['dynamic_max_uv']:.2f} uV; {c['cpu_s']:.1f} CPU s")
+    return lines
+
+
+def run(block, view: str, form_name: str, judge) -> StepResult:
+    """The flow step offset_<view>: measure, judge (judge(figures, view) -> (judged, misses)),
+    write build/<block>/offset_<view>.json (every seed's values) and the histogram."""
+    t0 = time.monotonic()
+    name = f"offset_{view}"
+    netlist = block.sim_netlist if view == "schematic" else block.pex_netlist
+    out_json, out_png = block.path(f"{name}.json"), block.path(f"offset_hist_{view}.png")
+    out_json.unlink(missing_ok=True)
+    out_png.unlink(missing_ok=True)
+    if not netlist.is_file():
+        return StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
+    data, problems = measure(netlist, view, form_name, block.path("runs", name))
+    figs = figures(data)
+    measured = {f["corner"] for f in figs if f["name"] == ROW}
+    problems += [f"{ROW} {c} {view}: not measured" for c in corners_of() if c not in measured]
+    judged, misses = judge(figs, view)
+    data["seconds"] = time.monotonic() - t0
+    out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
+    if data["corners"]:
+        plot(out_png, data)
+    errors = problems + misses
+    return StepResult(name, not errors, len(errors),
+                      {"problems": problems, "misses": misses, "form": form_name, "figures": judged,
+                       "json": str(out_json), "plot": str(out_png), "summary": summary_lines(data)})
+
+
+def plot(path: Path, data: dict) -> None:
+    """Per corner: the chopped residuals (top) and the static offsets of both phases
+    (bottom, a hundred times wider), every seed, with the row's limit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    limit = next(r.limit for r in spec.load_rows() if r.name == ROW)
+    corners = list(data["corners"])
+    fig, axes = plt.subplots(2, len(corners), figsize=(4.2 * len(corners), 6.5), squeeze=False)
+    for k, corner in enumerate(corners):
+        c = data["corners"][corner]
+        ax = axes[0][k]
+        ax.hist(c["per_seed"]["chopped_uv"], bins=12, color="tab:blue")
+        for x in (-limit, limit):
+            ax.axvline(x, color="tab:red", ls="--")
+        ax.axvline(c["systematic"]["chopped_uv"], color="k", ls=":", label="systematic")
+        ch = c["chopped"]
+        ax.set_title(f"{corner} {data['view']}: chopped\n|mean|+3 sigma {ch['value_uv']:.1f} uV "
+                     f"(limit {limit:g})", fontsize=9)
+        ax.set_xlabel("residual input offset (uV)")
+        ax.legend(fontsize=7)
+        ax = axes[1][k]
+        for p, color in zip(PHASES, ("tab:green", "tab:orange")):
+            ax.hist(c["per_seed"][f"static_{p}_uv"], bins=12, alpha=0.6, color=color, label=f"static {p}")
+        ax.set_xlabel("static input offset (uV)")
+        ax.legend(fontsize=7)
+    fig.suptitle(f"residual offset, {len(data['seeds'])} seeds (1-{data['seeds'][-1]}), "
+                 f"{data['form']} form", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
