@@ -34,7 +34,7 @@ class Form:
 
 
 FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
-MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct", "output_ripple_mv")
+MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct")
 
 
 def dut(netlist: Path) -> dict:
@@ -90,6 +90,12 @@ def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: st
     return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
         LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V, CLOAD_F=CLOAD_F,
         CLOCKS=clocks, FEEDBACK=feedback_cards, VIN_V=vin_v, ANALYSIS=analysis, **dut(netlist)))
+
+
+def operating_point_deck(netlist: Path, corner: str, phase: str, control: str) -> str:
+    """The closed loop at gain 10, input at the common mode, switches held in `phase`:
+    the operating point the hand analysis reads (chopflow.operating_point)."""
+    return closed_loop_deck(netlist, corner, static_clocks(phase), feedback(CLOSED_LOOP_GAIN), control)
 
 
 def analysis_fragment(name: str, values: dict) -> str:
@@ -170,5 +176,6 @@ def figures(results: list, view: str, form_name: str) -> tuple[list, list]:
             figs.append(_figure("closed_loop_gain", corner, view, gain, "V/V"))
             figs.append(_figure("closed_loop_gain_error_pct", corner, view,
                                 100 * abs(gain - CLOSED_LOOP_GAIN) / CLOSED_LOOP_GAIN, "%"))
-            figs.append(_figure("output_ripple_mv", corner, view, 1e3 * ripple_v, "mV"))
+            # without mismatch: the row (offset.py) takes the ripple over the Monte Carlo seeds
+            figs.append(_figure("output_ripple_nominal_mv", corner, view, 1e3 * ripple_v, "mV"))
     return figs, problems
