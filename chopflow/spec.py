@@ -73,8 +73,40 @@ def _check_limit_change(r: dict) -> None:
             raise SpecError(f"{r['name']}: limit moved by x{ratio:.2f}, more than x{MAX_LIMIT_FACTOR}")
 
 
+MILESTONE_STATUS = {"confirmed", "revised"}
+
+
+def _check_milestone(r: dict) -> None:
+    """Milestone 1 (issue 7): each row confirmed or revised from docs/hand_analysis.md,
+    the reason written in the row."""
+    m = r.get("milestone")
+    if m is None:
+        return
+    if m.get("status") not in MILESTONE_STATUS or not str(m.get("reason", "")).strip():
+        raise SpecError(f"{r['name']}: milestone needs a status ({sorted(MILESTONE_STATUS)}) and a reason")
+    if r.get("limit") != r.get("brief") and m["status"] != "revised":
+        raise SpecError(f"{r['name']}: the limit differs from the brief, so the row is revised, not {m['status']}")
+
+
+def check_frozen(data: dict) -> None:
+    """Once `frozen` stands in the table, every row's limit must be the frozen one."""
+    frozen = data.get("frozen")
+    if frozen is None:
+        return
+    names = {r["name"] for r in data["rows"]}
+    stray = set(frozen) - names
+    if stray:
+        raise SpecError(f"frozen names {sorted(stray)}, which are not rows of the table")
+    for r in data["rows"]:
+        if r["name"] not in frozen:
+            raise SpecError(f"{r['name']}: not in the frozen limits")
+        if r.get("limit") != frozen[r["name"]]:
+            raise SpecError(f"{r['name']}: limit {r.get('limit')} differs from the frozen {frozen[r['name']]}")
+
+
 def load_rows(path: Path = SPEC) -> list[Row]:
     data = yaml.safe_load(Path(path).read_text())
+    check_frozen(data)
     rows, seen = [], set()
     for r in data["rows"]:
         for key in ("name", "kind", "unit", "compare", "block", "corners", "views"):
@@ -93,6 +125,7 @@ def load_rows(path: Path = SPEC) -> list[Row]:
             raise SpecError(f"{r['name']}: a binding row must have a limit")
         if r["compare"] != "report":
             _check_limit_change(r)
+        _check_milestone(r)
         rows.append(Row(r["name"], r["kind"], r["unit"], r.get("brief"), r.get("limit"),
                         r["compare"], r["block"], list(r["corners"]), list(r["views"]), r))
     return rows

@@ -55,6 +55,24 @@ def test_figures_recomputed_from_every_seed(data):
         assert f["pass"] is bool(value <= ROW.limit)               # judged again, from the table
         assert by[("residual_offset_mean_uv", corner)]["value"] == pytest.approx(v.mean())
         assert by[("residual_offset_systematic_uv", corner)]["value"] == pytest.approx(c["systematic"]["chopped_uv"])
+        r = np.array(c["per_seed"]["ripple_mv"])
+        assert np.all(r >= 0)
+        ripple = by[(offset.RIPPLE_ROW, corner)]
+        assert ripple["unit"] == "mV" and ripple["value"] == pytest.approx(r.mean() + 3 * r.std(ddof=1), rel=1e-12)
+
+
+def test_ripple_follows_the_pair_offset(data):
+    """The pair's offset, modulated to f_CHOP and integrated by the Miller capacitor, is the
+    ripple: seed by seed the ripple is proportional to half the phase difference of the
+    static offsets (docs/hand_analysis.md gives the factor, about 12 mV per mV at gain 10)."""
+    for corner, c in data["corners"].items():
+        ps = c["per_seed"]
+        half_diff_mv = np.abs(np.subtract(ps["static_p1_uv"], ps["static_p2_uv"])) / 2e3
+        ratio = np.array(ps["ripple_mv"]) / half_diff_mv
+        big = half_diff_mv > 0.2          # seeds whose pair offset stands well above the rest
+        assert big.sum() >= 3, corner
+        assert np.std(ratio[big]) < 0.05 * np.mean(ratio[big]), (corner, ratio)
+        assert 8 < np.mean(ratio[big]) < 16, (corner, ratio)
 
 
 def test_chopping_removes_the_phase_dependent_offset(data):
@@ -64,7 +82,7 @@ def test_chopping_removes_the_phase_dependent_offset(data):
     for corner, c in data["corners"].items():
         p1, p2 = (np.array(c["per_seed"][f"static_{p}_uv"]) for p in ("p1", "p2"))
         assert np.corrcoef(p1, p2)[0, 1] < -0.9, corner
-        assert c["chopped"]["sigma_uv"] < 0.1 * min(c["static_p1"]["sigma_uv"], c["static_p2"]["sigma_uv"])
+        assert c["chopped"]["sigma"] < 0.1 * min(c["static_p1"]["sigma"], c["static_p2"]["sigma"])
         # without mismatch the two phases are the same circuit mirrored: equal offsets
         assert c["systematic"]["static_p1_uv"] == pytest.approx(c["systematic"]["static_p2_uv"], abs=0.05)
 
@@ -103,8 +121,8 @@ def test_period_mean_refuses_a_short_record():
 
 def test_statistics_is_abs_mean_plus_three_sample_sigmas():
     s = offset.statistics([-1.0, -3.0])
-    assert s["mean_uv"] == -2.0 and s["sigma_uv"] == pytest.approx(math.sqrt(2))
-    assert s["value_uv"] == pytest.approx(2 + 3 * math.sqrt(2))
+    assert s["mean"] == -2.0 and s["sigma"] == pytest.approx(math.sqrt(2))
+    assert s["value"] == pytest.approx(2 + 3 * math.sqrt(2))
     with pytest.raises(ValueError):
         offset.statistics([5.0])
 
@@ -148,5 +166,5 @@ def test_halving_the_time_step_moves_the_mean_by_under_a_tenth_of_sigma(tmp_path
                                         steps_per_period=s)
         assert not problems, problems
         got[s] = data["corners"]["tt"]["chopped"]
-    moved = abs(got[2 * steps]["mean_uv"] - got[steps]["mean_uv"])
-    assert moved < 0.1 * got[steps]["sigma_uv"], (moved, got)
+    moved = abs(got[2 * steps]["mean"] - got[steps]["mean"])
+    assert moved < 0.1 * got[steps]["sigma"], (moved, got)

@@ -101,10 +101,10 @@ def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path):
     # the bench sees the fault at all: the paired shift stands clear of its own scatter
     assert abs(shift.mean()) > 4 * stderr, (shift.mean(), stderr)
     # the static offsets do not move: the fault acts only through the switching edges
-    assert abs(f["static_phase_mean"]["mean_uv"] - h["static_phase_mean"]["mean_uv"]) < 0.1 * abs(shift.mean())
-    caught = row.passes(h["chopped"]["value_uv"]) and not row.passes(f["chopped"]["value_uv"])
-    story = (f"residual offset row (<= {row.limit:g} uV): healthy {h['chopped']['value_uv']:.1f} uV, "
-             f"fault {f['chopped']['value_uv']:.1f} uV; the fault moves the mean by {shift.mean():+.2f} uV "
+    assert abs(f["static_phase_mean"]["mean"] - h["static_phase_mean"]["mean"]) < 0.1 * abs(shift.mean())
+    caught = row.passes(h["chopped"]["value"]) and not row.passes(f["chopped"]["value"])
+    story = (f"residual offset row (<= {row.limit:g} uV): healthy {h['chopped']['value']:.1f} uV, "
+             f"fault {f['chopped']['value']:.1f} uV; the fault moves the mean by {shift.mean():+.2f} uV "
              f"(+- {stderr:.2f}), systematic {h['systematic']['chopped_uv']:+.2f} -> {f['systematic']['chopped_uv']:+.2f} uV")
     if WIDE_SWITCH_FAULT in spec.load_faults_not_caught():
         assert not caught, f"{WIDE_SWITCH_FAULT} is caught now: take it off faults_not_caught. {story}"

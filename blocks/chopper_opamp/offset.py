@@ -25,12 +25,15 @@ from pathlib import Path
 import numpy as np
 
 from chopflow import ngspice, spec
-from chopflow.measure import mean_over_periods, read_traces
+from chopflow.measure import mean_over_periods, read_traces, tone_amplitude, whole_periods
 from chopflow.signoff.common import StepResult
 
 from . import benches
 
 ROW = "residual_offset_uv"
+# the same records give the ripple under mismatch: the pair's offset, modulated to f_CHOP and
+# integrated by the Miller capacitor, is most of it (docs/hand_analysis.md, ripple)
+RIPPLE_ROW = "output_ripple_mv"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)          # ("p1", "p2")
 SEEDS_PER_PROCESS = 5                          # a process loops its seeds; 0.2 s of model load each
@@ -113,24 +116,26 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
             problems.append(f"{b.run_dir}: seed {s} not measured")
             continue
         tr = read_traces(raw, ["v(out)", "v(cm)"])
+        out_v = tr["v(out)"] - tr["v(cm)"]
         try:
-            chopped = mean_over_periods(tr["time"], tr["v(out)"] - tr["v(cm)"], benches.CHOP_HZ,
+            chopped = mean_over_periods(tr["time"], out_v, benches.CHOP_HZ,
                                         form.settle_periods, form.measure_periods)
+            tu, vu = whole_periods(tr["time"], out_v, benches.CHOP_HZ, form.settle_periods, form.measure_periods)
         except ValueError as e:
             problems.append(f"{raw}: {e}")
             continue
-        values[s] = dict(chopped_uv=to_input_uv(chopped),
+        values[s] = dict(chopped_uv=to_input_uv(chopped), ripple_mv=1e3 * tone_amplitude(tu, vu, benches.CHOP_HZ),
                          **{f"static_{p}_uv": to_input_uv(v) for p, v in static.items()})
     return values, problems
 
 
-def statistics(values_uv) -> dict:
-    """mean, sample sigma and the row's |mean| + 3 sigma."""
-    v = np.asarray(values_uv, dtype=float)
+def statistics(values) -> dict:
+    """mean, sample sigma and the row's |mean| + 3 sigma, in the values' unit."""
+    v = np.asarray(values, dtype=float)
     if v.size < 2:
         raise ValueError(f"{v.size} Monte Carlo values: sigma needs two or more")
     mean, sigma = float(np.mean(v)), float(np.std(v, ddof=1))
-    return dict(mean_uv=mean, sigma_uv=sigma, value_uv=abs(mean) + 3 * sigma, runs=int(v.size))
+    return dict(mean=mean, sigma=sigma, value=abs(mean) + 3 * sigma, runs=int(v.size))
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
@@ -162,13 +167,15 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
             problems.append(f"{corner} {view}: {len(got)} of {len(seeds)} seeds, "
                             f"systematic {'missing' if pc['nominal'] is None else 'measured'}")
             continue
-        col = {k: [pc["seeds"][s][k] for s in got] for k in ("chopped_uv", "static_p1_uv", "static_p2_uv")}
+        col = {k: [pc["seeds"][s][k] for s in got] for k in ("chopped_uv", "static_p1_uv", "static_p2_uv", "ripple_mv")}
         static_mean = [(a + b) / 2 for a, b in zip(col["static_p1_uv"], col["static_p2_uv"])]
         data["corners"][corner] = dict(
             per_seed=dict(seed=got, **col), chopped=statistics(col["chopped_uv"]),
             static_p1=statistics(col["static_p1_uv"]), static_p2=statistics(col["static_p2_uv"]),
             # what ideal chopping would leave: the part common to both phases
             static_phase_mean=statistics(static_mean),
+            # an amplitude: mean + 3 sigma (the statistics' |mean| + 3 sigma, mean >= 0)
+            ripple=statistics(col["ripple_mv"]),
             dynamic_max_uv=max(abs(c - s) for c, s in zip(col["chopped_uv"], static_mean)),
             systematic=pc["nominal"], cpu_s=pc["cpu_s"])
     return data, problems
@@ -181,13 +188,16 @@ def figures(data: dict) -> list:
     def fig(name, corner, value):
         figs.append(dict(name=name, corner=corner, view=view, value=value, unit="uV"))
     for corner, c in data["corners"].items():
-        fig(ROW, corner, c["chopped"]["value_uv"])
-        fig("residual_offset_mean_uv", corner, c["chopped"]["mean_uv"])
-        fig("residual_offset_sigma_uv", corner, c["chopped"]["sigma_uv"])
+        fig(ROW, corner, c["chopped"]["value"])
+        fig("residual_offset_mean_uv", corner, c["chopped"]["mean"])
+        fig("residual_offset_sigma_uv", corner, c["chopped"]["sigma"])
         fig("residual_offset_systematic_uv", corner, c["systematic"]["chopped_uv"])
+        figs.append(dict(name=RIPPLE_ROW, corner=corner, view=view, value=c["ripple"]["value"], unit="mV"))
+        figs.append(dict(name="output_ripple_systematic_mv", corner=corner, view=view,
+                         value=c["systematic"]["ripple_mv"], unit="mV"))
         for p in PHASES:
-            fig(f"static_offset_{p}_mean_uv", corner, c[f"static_{p}"]["mean_uv"])
-            fig(f"static_offset_{p}_sigma_uv", corner, c[f"static_{p}"]["sigma_uv"])
+            fig(f"static_offset_{p}_mean_uv", corner, c[f"static_{p}"]["mean"])
+            fig(f"static_offset_{p}_sigma_uv", corner, c[f"static_{p}"]["sigma"])
             fig(f"static_offset_{p}_systematic_uv", corner, c["systematic"][f"static_{p}_uv"])
     return figs
 
@@ -197,11 +207,12 @@ def summary_lines(data: dict) -> list:
     for corner, c in data["corners"].items():
         ch, sy = c["chopped"], c["systematic"]
         lines.append(
-            f"{corner} {data['view']}: residual {ch['value_uv']:.2f} uV (mean {ch['mean_uv']:+.2f}, sigma "
-            f"{ch['sigma_uv']:.2f}, {ch['runs']} seeds), systematic {sy['chopped_uv']:+.2f}; static p1 "
-            f"{c['static_p1']['mean_uv']:+.1f} +- {c['static_p1']['sigma_uv']:.1f}, p2 "
-            f"{c['static_p2']['mean_uv']:+.1f} +- {c['static_p2']['sigma_uv']:.1f} uV; "
-            f"chopped - (p1+p2)/2 at most {c['dynamic_max_uv']:.2f} uV; {c['cpu_s']:.1f} CPU s")
+            f"{corner} {data['view']}: residual {ch['value']:.2f} uV (mean {ch['mean']:+.2f}, sigma "
+            f"{ch['sigma']:.2f}, {ch['runs']} seeds), systematic {sy['chopped_uv']:+.2f}; static p1 "
+            f"{c['static_p1']['mean']:+.1f} +- {c['static_p1']['sigma']:.1f}, p2 "
+            f"{c['static_p2']['mean']:+.1f} +- {c['static_p2']['sigma']:.1f} uV; "
+            f"chopped - (p1+p2)/2 at most {c['dynamic_max_uv']:.2f} uV; ripple {c['ripple']['value']:.2f} mV "
+            f"(mean {c['ripple']['mean']:.2f}, systematic {sy['ripple_mv']:.3f}); {c['cpu_s']:.1f} CPU s")
     return lines
 
 
@@ -248,7 +259,7 @@ def plot(path: Path, data: dict) -> None:
             ax.axvline(x, color="tab:red", ls="--")
         ax.axvline(c["systematic"]["chopped_uv"], color="k", ls=":", label="systematic")
         ch = c["chopped"]
-        ax.set_title(f"{corner} {data['view']}: chopped\n|mean|+3 sigma {ch['value_uv']:.1f} uV "
+        ax.set_title(f"{corner} {data['view']}: chopped\n|mean|+3 sigma {ch['value']:.1f} uV "
                      f"(limit {limit:g})", fontsize=9)
         ax.set_xlabel("residual input offset (uV)")
         ax.legend(fontsize=7)
