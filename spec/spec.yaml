@@ -25,6 +25,11 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.op)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 1: today 186 uA by hand and simulated (10 + 18.4 + 157.8); the
+        redesign adds up to about 170 uA with its cascode bias (section 11), 30 % under the limit
 
   - name: input_noise_nv_rthz_1khz
     what: input-referred voltage noise density at 1 kHz, chopped
@@ -38,6 +43,13 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/noise.py (bench_closed_loop.spice chopped at gain 10, device noise sized from .noise and played from fixed-seed records, chopflow/noise_sources.py; output Welch density over 500 Hz - 2 kHz referred to the input)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 2: today 41 nV/rtHz by hand against 42-45 simulated (the nfet pair
+        1/f corner of 0.89 MHz doubles its noise through the fold, the switches have no overdrive);
+        a pfet pair at >= 0.25 mS a side with its 1/f corner under f_CHOP/10, switches under 1 kOhm
+        and a low-gm mirror reach 12-14 nV/rtHz at every corner
 
   - name: residual_offset_uv
     what: residual input offset, abs(mean) + 3 sigma over the Monte Carlo runs
@@ -51,6 +63,13 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: blocks/chopper_opamp/offset.py (analysis_offset_mc.spice in bench_closed_loop.spice, chopped at gain 10, input at the common mode, <corner>_mm sections, seeds 1..monte_carlo_runs; mean of the output over whole periods referred to the input)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 3: today 97/42/154 uV systematic and 16 uV sigma by hand (the second
+        stage offset over A1 = 111) against 97/41/153 and 19 simulated; a cascoded first stage (A1
+        >= 2000) with the second stage matched to the mirror leaves a few uV, and the dynamic part
+        stays under 1 uV with matched switches
 
   - name: gbw_hz
     what: unity-gain bandwidth, open loop, switches static, each phase (worst phase)
@@ -64,6 +83,12 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.ac)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 4: gm1/(2 pi Cc) = 5.5 MHz by hand against 5.0-5.3 simulated; the
+        redesign trades it for noise (gm1 0.25-0.3 mS on 12 pF) at about 3.5 MHz, 40 % over the
+        limit
 
   - name: phase_margin_deg
     what: phase margin at the unity-gain frequency, each phase (worst phase)
@@ -77,6 +102,11 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.ac)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 5: 72 deg by hand against 68-71 simulated; the redesign keeps p2
+        above 2.2 GBW with a nulling resistor: 65-75 deg
 
   - name: input_current_noise_pa_rthz_g10
     what: input current noise density at closed-loop gain 10
@@ -90,6 +120,11 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 6: 0.029 pA/rtHz predicted today; the sampled-conductance term sqrt(8
+        kT C_IN f_CHOP) bounds the redesign pair at C_IN <= 2 pF for under 0.2 pA/rtHz
 
   - name: closed_loop_gain_error_pct
     what: chopped closed-loop gain at 10, error against 10 (issue 2 bench check, not a brief row)
@@ -103,9 +138,14 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_closed_loop.spice
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 7: 1/(1 + beta A0) = 0.125 % by hand against 0.14 % simulated; a
+        cascoded first stage only lowers it
 
   - name: output_ripple_mv
-    what: output ripple at the chopping frequency (amplitude of the 200 kHz component), closed loop gain 10
+    what: output ripple at the chopping frequency (amplitude of the 200 kHz component), closed loop gain 10, mean + 3 sigma over the Monte Carlo runs
     kind: stretch
     unit: mV
     brief: 1
@@ -114,8 +154,17 @@ rows:
     block: chopper_opamp
     corners: [tt, ss, ff]
     views: [schematic, extracted]
-    monte_carlo: false
-    bench: blocks/chopper_opamp/bench_closed_loop.spice
+    monte_carlo: true
+    bench: blocks/chopper_opamp/offset.py (the residual-offset Monte Carlo records; the 200 kHz component of v(out) over whole periods)
+    milestone:
+      status: revised
+      reason: >-
+        hand analysis section 8: the pair offset, chopped and integrated by the Miller capacitor,
+        gives 12 mV of ripple per mV of offset at gain 10 (11.9 by hand, 11.9-12.0 simulated seed
+        by seed); measured without mismatch the row read 0.001 mV and hid 56-74 mV (mean + 3
+        sigma). Revised to be measured over the Monte Carlo, mean + 3 sigma; the limit stays the
+        brief 1 mV, which the op-amp alone cannot meet (it would need a 26 uV pair offset sigma)
+        and the ripple filter (switched-capacitor notch) is for
 
   - name: notch_depth_db
     what: depth of the switched-capacitor notch at the chopping frequency (measured and printed)
@@ -129,6 +178,11 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (notch block not designed)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 9: a report row; section 8 sets what the notch needs, >= 40 dB at
+        f_CHOP on the redesigned amplifier
 
   - name: area_mm2
     what: layout area (bounding box)
@@ -142,3 +196,22 @@ rows:
     views: [layout]
     monte_carlo: false
     bench: blocks/chopper_opamp/layout.py (bounding box of the GDS)
+    milestone:
+      status: confirmed
+      reason: >-
+        hand analysis section 10: today 0.0048 mm2; the redesign with a 12 pF MIM and a 2 x 40/4 um
+        pair is about 0.025 mm2
+
+# Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
+# limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.
+frozen:
+  supply_current_ua: 250
+  input_noise_nv_rthz_1khz: 20
+  residual_offset_uv: 20
+  gbw_hz: 2000000.0
+  phase_margin_deg: 55
+  input_current_noise_pa_rthz_g10: 0.3
+  closed_loop_gain_error_pct: 2
+  output_ripple_mv: 1
+  notch_depth_db: null
+  area_mm2: 0.1

@@ -146,3 +146,83 @@ def test_step_judging_spares_only_the_rows_the_unmet_list_holds(monkeypatch):
     judged, misses = flow.judge_figures("amp", [fig("tt", 19.98, name="noise_nv", unit="nV/rtHz"),
                                                 fig("tt", 2.002e6)], "schematic")
     assert [j["pass"] for j in judged] == [True, True] and misses == []
+
+
+# ------------------------------------------------------------------ milestone 1: the frozen table
+
+def _frozen_file(tmp_path, rows, frozen):
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows, "frozen": frozen}))
+    return tmp_path / "spec.yaml"
+
+
+def test_a_limit_that_differs_from_the_frozen_one_is_refused(tmp_path):
+    ok = _frozen_file(tmp_path, [_rows()], {"gbw_hz": 2e6})
+    spec.load_rows(ok)
+    moved = _frozen_file(tmp_path, [_rows(limit=1.9e6, limit_change={"reason": "x"})], {"gbw_hz": 2e6})
+    with pytest.raises(spec.SpecError, match="frozen"):
+        spec.load_rows(moved)
+    with pytest.raises(spec.SpecError, match="not in the frozen"):
+        spec.load_rows(_frozen_file(tmp_path, [_rows()], {}))
+    with pytest.raises(spec.SpecError, match="not rows"):
+        spec.load_rows(_frozen_file(tmp_path, [_rows()], {"gbw_hz": 2e6, "gone": 1}))
+
+
+@pytest.mark.parametrize("milestone, ok", [
+    ({"status": "confirmed", "reason": "hand analysis section 4"}, True),
+    ({"status": "confirmed", "reason": " "}, False),
+    ({"status": "maybe", "reason": "x"}, False),
+    ({"reason": "x"}, False),
+])
+def test_milestone_needs_a_status_and_a_reason(tmp_path, milestone, ok):
+    path = _frozen_file(tmp_path, [_rows(milestone=milestone)], {"gbw_hz": 2e6})
+    if ok:
+        spec.load_rows(path)
+    else:
+        with pytest.raises(spec.SpecError):
+            spec.load_rows(path)
+
+
+def test_a_moved_limit_is_a_revised_row(tmp_path):
+    row = _rows(limit=1.5e6, limit_change={"reason": "x"}, milestone={"status": "confirmed", "reason": "x"})
+    with pytest.raises(spec.SpecError, match="revised"):
+        spec.load_rows(_frozen_file(tmp_path, [row], {"gbw_hz": 1.5e6}))
+
+
+def test_project_table_is_frozen_and_every_row_was_reviewed():
+    """Milestone 1 (issue 7): from here on a limit moves only with its frozen value, and each
+    row says whether docs/hand_analysis.md confirmed or revised it, and why."""
+    data = yaml.safe_load(spec.SPEC.read_text())
+    assert set(data["frozen"]) == {r["name"] for r in data["rows"]}
+    for r in data["rows"]:
+        assert r["limit"] == data["frozen"][r["name"]], r["name"]
+        assert r["milestone"]["status"] in spec.MILESTONE_STATUS, r["name"]
+        assert "hand_analysis" in r["milestone"]["reason"] or "hand analysis" in r["milestone"]["reason"], r["name"]
+    cond = spec.load_conditions()
+    assert cond["temperature_c"] == 27
+    lo, hi = cond["input_common_mode_v"]["min"], cond["input_common_mode_v"]["max"]
+    assert 0 <= lo < hi <= cond["vdd_v"]
+
+
+def test_conditions_refuse_a_short_monte_carlo_longer_than_the_long(tmp_path):
+    data = yaml.safe_load(spec.SPEC.read_text())
+    data["conditions"]["monte_carlo_runs_short"] = data["conditions"]["monte_carlo_runs"] + 1
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(data))
+    with pytest.raises(spec.SpecError):
+        spec.load_conditions(tmp_path / "spec.yaml")
+    del data["conditions"]["temperature_c"]
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(data))
+    with pytest.raises(spec.SpecError, match="temperature_c"):
+        spec.load_conditions(tmp_path / "spec.yaml")
+
+
+def test_faults_not_caught_are_printed_and_block_a_release(tmp_path):
+    _write(tmp_path, [_rows()], [], [fig("tt", 5e6), fig("ss", 5e6)])
+    (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"unmet": [], "faults_not_caught": [
+        {"name": "wide_switch", "why": "the healthy block misses the row"}]}))
+    rc, text = _check(tmp_path)
+    assert rc == 0 and "PLANTED FAULTS NOT YET CAUGHT (1" in text and "wide_switch" in text
+    rc, text = _check(tmp_path, released=True)
+    assert rc == 1 and "every planted fault must be caught" in text
+    (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"faults_not_caught": [{"name": "x", "why": ""}]}))
+    with pytest.raises(spec.SpecError):
+        spec.load_faults_not_caught(tmp_path / "unmet.yaml")

@@ -1,0 +1,367 @@
+# Hand analysis of the chopper op-amp, row by row (milestone 1)
+
+This page gives, for every binding and stretch row of `spec/spec.yaml`:
+- the equations;
+- today's amplifier (the spine: NMOS pair, 5T first stage, PMOS second stage) worked by hand and set beside what the benches measured;
+- what the redesign (issue 8) needs, with the sizing in section 11.
+
+Each row of the table says whether it is confirmed or revised, and why; the limits are frozen in the same file.
+
+**Where the numbers come from.** Hand numbers use only device facts:
+- `docs/device_table.md` (`python -m chopflow.device_table`): gm/I_D, gm/g_ds, the thermal-noise factor gamma, the 1/f coefficient, A_vt, switch R_on, MIM and xhigh_po values.
+- Operating points of the real circuit: `python -m chopflow.operating_point --block chopper_opamp --corner tt`. This is the closed loop at gain 10, input at the common mode, switches held in phase 1.
+
+Simulated figures are the benches' own:
+- `signoff.json`, long form;
+- `offset_<view>.json`, 30 seeds;
+- `noise_<view>.json`.
+
+Conditions: 1.8 V, 27 C, tt/ss/ff, 10 pF load, f_CHOP = 200 kHz, 25 ns dead time, gain 10 with R_G = 10 kOhm.
+
+**Symbols.**
+- M1 = pair, M3 = load mirror, M5 = tail, M6 = second-stage device, M7 = its current source, S = input-chopper switch.
+- A1, A2 = stage gains; C_c = Miller capacitor; beta = 1/10, the feedback factor.
+- kT = 4.14e-21 J; 4kT = 1.657e-20 J.
+
+## 0. Today's operating point (tt, phase 1)
+
+| device | W/L (um) | I_D (uA) | g_m (uS) | g_m/I_D | g_ds (uS) | V_GS - V_th (mV) | C_gg (fF) |
+|---|---|---|---|---|---|---|---|
+| M1 pair (nfet) | 16/1 nf 4 | 9.18 | 175.0 | 19.1 | 1.34 | +28 | 76.6 |
+| M3 load (pfet) | 16/1 nf 4 | 9.18 | 116.6 | 12.7 | 0.233 | +91 | 76.9 |
+| M5 tail (nfet) | 8/1 nf 4 | 18.36 | 227.7 | 12.4 | 8.37 | +116 | 43.0 |
+| bias diode (nfet) | 4/1 nf 2 | 10.00 | 125.3 | 12.5 | 0.99 | +116 | 20.6 |
+| M6 stage 2 (pfet) | 120/0.5 nf 12 | 157.8 | 1912 | 12.1 | 14.9 | +101 | 298 |
+| M7 sink (nfet) | 60/1 nf 12 | 157.8 | 1971 | 12.5 | 11.5 | +132 | 322 |
+| S input switch (nfet, on) | 1/0.15 | 0 | g_ds 75.2 uS (13.3 kOhm) | | | **+3** (ss -34, ff +43) | 0.8 |
+
+C_c is the MIM, 50 x 50 um. From the device table: 2.000 fF/um^2 x 2500 um^2 + 0.151 fF/um x 200 um = 5.03 pF.
+
+## 1. Supply current, `supply_current_ua` (binding, <= 250 uA)
+
+**Equation.** I_DD = I_bias + I_tail + I_2 + the bias branches. The bias input current is drawn from the same supply and counts.
+
+**Today.** By hand: 10 + 18.36 + 157.8 = 186.2 uA. Simulated: 186.1 (tt), 190.4 (ss), 182.0 (ff).
+- The tail and the sink mirror the 10 uA diode by 2 and by 15 in W/L. They carry 1.84 and 15.8 times its current: the tail runs at V_DS = 0.22 V, and the sink is longer in V_DS.
+- Margin today: 26 %.
+
+**Redesign.** The budget is set by the other rows: section 11 adds it up to about 170 uA. 250 uA leaves room for the cascode bias branches the offset row needs.
+
+**Row: confirmed at 250 uA.**
+
+## 2. Input voltage noise, `input_noise_nv_rthz_1khz` (binding, <= 20 nV/rtHz, chopped)
+
+### 2.1 Devices and how chopping moves their noise
+
+A device of transconductance g_m has a drain-current noise S_id = 4kT gamma g_m + K/f^a.
+- **gamma.** Measured in sky130's models (device table):
+  - nfet: 1.3-1.5 near weak inversion and 2.0-2.2 in strong inversion (the model's tnoimod = 1; not the textbook 2/3).
+  - pfet: 0.5-1.0.
+- **Exponent a.** 0.84 for the nfet, 1.00 for the pfet.
+
+**Referral to the input.** Each half of a differential pair refers to the input as S_id/g_m1^2.
+
+For a 5T first stage:
+
+    e_n^2 = 2 [4kT gamma_1/g_m1 + K_1/(g_m1^2 f^a1)] (1 + (g_m3/g_m1) (gamma_3/gamma_1)) + 2 e_S^2 + (stage 2)/A1^2
+
+- The mirror adds its current noise, g_m3/g_m1 times the pair's in power for equal gamma.
+- e_S^2 is each input switch's thermal noise. A switch on half the time adds 4kT R_on over its half: 2 x 4kT R_on x 1/2 per input, two inputs.
+
+**Chopping.** The input and output choppers multiply the noise of every device between them (pair and mirror) by the square wave m(t) = +-1, whose harmonics are 2/(n pi) at odd n. The white part is unchanged. A 1/f density is moved to the odd harmonics, and what folds back to low frequency is
+
+    S_chop(f << f_CHOP) = (8/pi^2) sum_{n odd} S_1/f(n f_CHOP) = (8/pi^2) (sum_{n odd} n^-(2+a)) K/f_CHOP^a
+                       = 0.86 K/f_CHOP^a   (a = 0.84: the sum is 1.06; a = 1: 1.05, 0.85)
+
+So a device whose 1/f corner is f_c keeps its white floor times (1 + 0.86 (f_c/f_CHOP)^a). Chopping removes 1/f noise only when f_c << f_CHOP.
+
+The switches (outside the choppers, with the signal) and stage 2 (after the output chopper, divided by A1) are not moved.
+
+### 2.2 Today
+
+Per pair device, from the sizing of the noise bench:
+- white drain noise 5.16e-24 A^2/Hz, so gamma = 5.16e-24/(4kT x 175 uS) = 1.78;
+- 1/f: K = 5.12e-19 A^2 at a = 0.84, so f_c = (K/S_white)^(1/a) = 0.89 MHz.
+
+| contribution | hand (nV/rtHz) | noise bench's sizing, ideal chopping (nV/rtHz) |
+|---|---|---|
+| pair, white, each: sqrt(4kT gamma/g_m1) | sqrt(1.657e-20 x 1.78/175e-6) = 13.0 | 13.0 |
+| pair, chopped, each: x sqrt(1 + 0.86 (0.89/0.2)^0.84) = x 2.0 | 26.1 | 26.1 |
+| input switches, each: sqrt(4kT x 13.3 kOhm/2) | 10.5 | 9.6 (the model's channel noise at V_DS = 0 is 0.83 x 4kT g_ds) |
+| mirror, each (pfet, f_c 0.1 MHz, chopped) | 9.0 | 9.0 |
+| total | sqrt(2 (26.1^2 + 9.6^2 + 9.0^2)) = 41.3 | 43.6 (stage 2 and tail add the rest) |
+
+**Simulated, chopped transient** (long form, `noise_schematic`):
+- 41.9 (tt), 45.1 (ss), 40.4 (ff) nV/rtHz;
+- extracted: 42.1, 45.4, 40.8;
+- unchopped at 1 kHz: 329.
+
+Hand and simulation agree within 5 %. Today's row misses by a factor of 2.1, for two reasons:
+- the pair's f_c (0.89 MHz) lies above f_CHOP and doubles its noise;
+- the switches have no overdrive at a 0.9 V common mode (V_GS - V_th = +3 mV tt, -34 mV ss).
+
+### 2.3 What the redesign needs
+
+Budget: 16 nV/rtHz (20 % under the limit) at the worst corner. In power:
+- pair <= 10 nV total;
+- mirror <= 6;
+- switches <= 6;
+- the 1/f fold <= 25 % of the pair's white power;
+- stage 2 and the rest about 3.
+
+That needs:
+- **A pfet pair.**
+  - Its 1/f at 1 kHz is 370-440 nV um/rtHz, against the nfet's 860-960 (device table). That is 5x less power at equal g_m and area.
+  - Its gamma is 0.7-0.9, against 1.4-2.0.
+  - A pfet at L = 4 um and 0.1 uA/sq has f_c about 4 kHz for W = 40 um (device table: 8.5 kHz at 1 uA/sq).
+  - f_c/f_CHOP <= 0.07 leaves a fold of 0.86 x 0.07 = 6 %.
+- **g_m1 >= 0.25 mS a side.**
+  - gamma 0.8 gives sqrt(2 x 4kT x 0.8/0.25 mS) = 10.3 nV.
+  - At g_m/I_D about 16-17 (pfet, moderate inversion) that is 15 uA a side.
+- **A mirror in strong inversion with long L.** g_m3/g_m1 <= 0.3 and gamma_3 about 2 (nfet) give 10.3 x sqrt(0.3 x 2/0.8) = 8.9 nV.
+  - That is over budget, so the mirror is pushed further: g_m3/g_m1 <= 0.15 (g_m/I_D about 2.5 means an nfet at about 10 uA/sq: W/L about 1.5 at 15 uA, L >= 4).
+  - Its 1/f is chopped: with f_c < f_CHOP/10 its fold stays under 15 %.
+- **Input switches with R_on <= 1 kOhm at ss.**
+  - sqrt(2 x 4kT x 1 kOhm/2) = 4.1 nV for both inputs together.
+  - An nfet switch at 0.9 V source cannot do it: R_on 26 kOhm at ss for 1/0.15.
+  - At a 0.3-0.5 V common mode a 1/0.15 switch has R_on 1.1-1.9 kOhm (ss). So W = 4 gives 0.3-0.5 kOhm with 0.4-0.65 V of overdrive from a plain 1.8 V clock. Section 11.1 takes this route.
+
+## 3. Residual offset, `residual_offset_uv` (binding, |mean| + 3 sigma <= 20 uV over 30 seeds)
+
+### 3.1 What chopping removes and what it leaves
+
+Static offset of a two-stage op-amp, referred to the input:
+
+    V_os = dV_th1 + (g_m3/g_m1) dV_th3 + (V_sys2 + dV_2)/A1 + ...
+
+- dV_th1 and dV_th3 are the pair's and the mirror's mismatch.
+- V_sys2 and dV_2 are the second stage's systematic and random offsets, referred to stage 1's output.
+
+Every device between the input and output choppers changes sign every half period, so its offset averages to zero. The output chopper here also swaps which load is diode-connected, so the mirror is inside.
+
+What chopping cannot reach is everything after the output chopper, divided by A1:
+
+    V_res = (V_sys2 + dV_2)/A1 + V_dyn
+
+**The systematic part.** V_sys2 is the difference between the voltage stage 2 needs at its input (V_GS of M6 at its current) and the voltage the first stage sits at when balanced (V_GS of the diode-side load at I_D1).
+
+**The random part.** dV_2 collects what makes those two differ by chance:
+- M6's V_th;
+- the mean V_th of the two loads (the chopped mirror removes their difference, not their mean);
+- M7's and M5's currents against the bias diode's.
+
+**The dynamic part.** V_dyn is what the switching edges leave (3.3).
+
+Static phase 1 and 2 offsets each hold V_res plus or minus the first stage's own offset. Their mean (p1 + p2)/2 is the part chopping cannot remove; the chopped residual is that mean plus V_dyn.
+
+### 3.2 Today: systematic and random
+
+**Gain of the first stage.** A1 = g_m1/(g_ds1 + g_ds3) = 175/(1.34 + 0.233) = 111 (41 dB).
+
+**Systematic part.** V_sys2 = V_GS3 - V_GS6, read from the operating points. M6 (120/0.5) and the loads (16/1) differ in L, so their V_th differ, and M6 carries 17.2 times the load current at 15 times its W/L.
+
+| corner | V_GS3 - V_GS6 (mV) | hand V_sys2/A1 (uV) | simulated systematic, chopped (uV): schematic / extracted | static p1 = p2 (uV) |
+|---|---|---|---|---|
+| tt | 1.105 - 1.094 = 11 | 99 | 97.8 / 97.7 | 96.8 |
+| ss | 1.118 - 1.113 = 5 | 45 | 42.0 / 33.6 | 41.7 |
+| ff | 1.091 - 1.074 = 17 | 153 | 153.8 / 161.3 | 152.6 |
+
+The hand figure and the simulated systematic part agree within 7 %. Without mismatch the two static phases give the same offset, as they must.
+
+**Random part.** Each term is referred to stage 1's output. A_vt is 4.75 mV um for the nfet and 8.28 for the pfet, Pelgrom pair convention, so one device has sigma = A_vt/sqrt(2 W L). A current error dI/I of a device shifts the voltage needed by I/g_m of the stage it feeds.
+
+| source | sigma at stage 1's output (mV) |
+|---|---|
+| M6's V_th: 8.28/sqrt(120) | 0.76 |
+| mean V_th of the two loads: 8.28/sqrt(32)/sqrt(2) | 1.04 |
+| M7's own V_th: 4.75/sqrt(120) = 0.43 mV, x 12.5 = 0.54 % of I_2, x I_2/g_m6 = 82.6 mV | 0.44 |
+| M5's own V_th: 4.75/sqrt(16) = 1.19 mV, x 12.4 = 1.5 % of I_1, x I_1/g_m3 = 78.7 mV | 1.16 |
+| bias diode (4/1): moves M5 and M7 together; stage 2 needs +82.6 mV, stage 1 moves +78.7 mV per unit of dI/I: the net is 3.9 mV x 2.1 % | 0.08 |
+| total | 1.79 |
+
+Referred to the input: 1.79 mV/111 = 16.1 uV sigma.
+
+**Simulated, 30 seeds** (`offset_<view>.json`, the sigma known to +-13 %):
+
+| view, corner | sigma (uV) | mean (uV) |
+|---|---|---|
+| schematic tt | 18.8 | 96.5 |
+| schematic ss | 18.6 | 41.0 |
+| schematic ff | 19.0 | 152.5 |
+| extracted tt | 18.2 | 92.1 |
+| extracted ss | 18.0 | 28.0 |
+| extracted ff | 18.4 | 155.8 |
+
+Hand and simulation agree within 15 %.
+
+**The row.** |mean| + 3 sigma is 152.8 / 96.8 / 209.4 uV (schematic, tt/ss/ff) and 146.7 / 82.0 / 211.0 uV (extracted), against 20. The row misses by 4 to 10 times, and every part of the miss is the division by a first-stage gain of only 111.
+
+### 3.3 Charge injection and the switching edges
+
+At each edge the switches that open release their channel charge Q_ch = W L C_ox (V_GS - V_th) and their overlap charge C_ov dV_clk. Those that close draw the same.
+
+**What a charge does.** A charge dQ left on a pair gate relaxes through R_on plus the source resistance R_s, in a time much shorter than the half period. The amplifier sees a spike of area dQ (R_on + R_s) at every edge. The output chopper demodulates the spikes with the same sign each half period, so
+
+    V_dyn ~ 2 f_CHOP dQ_diff (R_on + R_s)
+
+where dQ_diff is the difference between the two inputs' charges.
+
+**The input-current view.** The net charge into each source is an input bias current I_B = 2 f_CHOP Q_net, and unequal source resistances turn it into an offset I_B (R_s+ - R_s-). In the bench the difference is 9 kOhm: R_F || R_G on inn, an ideal source on inp.
+
+**How it scales.**
+- V_dyn grows with switch size (charge), with overdrive (channel charge) and with R_s.
+- It falls with sharper, better matched clock edges (the spikes of the two edges cancel when their shapes match) and with matched switch layout.
+- For a given R_on the channel charge is fixed: R_on Q_ch = L^2/mu = 0.75 ps at L = 0.15 um (device table). A lower R_on costs charge in proportion.
+
+**Today.** The switches have almost no channel charge (3 mV of overdrive). Measured V_dyn = chopped residual minus (p1 + p2)/2:
+- systematic: +0.9 uV (tt schematic);
+- per seed: up to 16 uV (schematic) and 31 uV (extracted), 30 seeds.
+
+Near threshold a switch's mismatch in V_th changes its R_on and charge strongly.
+
+**The planted fault: one switch four times wider.** When a switch opens, its gate coupling leaves charge on its side of the pair gate: half its C_gg per um of width, times the 1.8 V clock step. In the next phase that charge is reset through the *other* input's switch and that input's source:
+
+    V_dyn = f_CHOP dQ_gate (R_on + R_s)_other
+
+By hand for Mchop_in1 (inp to pair_g2): pair_g2 is reset through Mchop_in4 from inn, 13.3 kOhm + 9 kOhm.
+- dQ_gate = 3 um x 1.3 fF/um / 2 x 1.8 V = 3.5 fC.
+- V_dyn = 200 kHz x 3.5 fC x 22.3 kOhm = 15.6 uV.
+
+Measured on the nominal section (tt, schematic):
+
+| fault | hand (uV) | simulated shift (uV) |
+|---|---|---|
+| Mchop_in1 (inp side) x4 | +15.6 | +15.3 (10 seeds: +15.1, standard error 0.3; static offsets unchanged) |
+| Mchop_in2 (inn side) x4, reset through Mchop_in3 from inp (13.3 kOhm + 0) | -9.3 | -17.5 |
+| Mchop_in1 x16 | +78 | +55.9 |
+| dead time 12.5 / 25 / 50 ns (x4 fault) | no change expected | +15.4 / +15.3 / +14.8 |
+
+The sign follows the side and the size follows the added width. The hand figure holds within a factor of 2; it leaves out the wide switch's own lower R_on and how the charge splits between the gate's two sides.
+
+The row cannot tell this fault on today's amplifier, because the healthy residual already misses it (`spec/unmet.yaml`, faults_not_caught).
+
+### 3.4 What the redesign needs
+
+Budget: |mean| + 3 sigma <= 16 uV at every corner and view.
+
+**A1 >= 2000 (66 dB).** A cascoded first stage gives g_m1 (g_m r_o)^2/2 class gain. Then:
+- V_sys2 of up to 10 mV over corners leaves <= 5 uV;
+- a dV_2 sigma of 2 mV leaves 1 uV, so 3 uV at 3 sigma.
+
+**Systematic part near zero by design.** M6 at the same L and current density as the diode-side mirror device, so V_GS6 = V_GS3 at every corner to first order. Today the lengths differ.
+
+**V_dyn <= 5 uV with margin.** The wider, overdriven switches of section 2.3 (W = 4) have C_gg about 1.5 fF/um when on and Q_ch about 2.5 fC at 0.5 V (device table).
+- Each opening leaves dQ_gate = 4 x 1.5/2 x 1.8 = 5.4 fC, balanced between the two gates up to the switches' mismatch.
+- That mismatch: A_vt/sqrt(2 W L) = 4.75/sqrt(1.2) = 4.3 mV against 0.4-0.65 V of overdrive is a 1 % charge mismatch, 54 aC, so 200 kHz x 54 aC x 9.4 kOhm = 0.1 uV.
+- Layout must match the four switches and their clock wiring.
+
+**The fourfold fault on the redesign.** It leaves 12 um x 0.75 fF/um x 1.8 V = 16 fC on one gate: 200 kHz x 16 fC x (0.4 + 9) kOhm = 30 uV, or 15-60 uV within the formula's factor of 2. So the row catches it once the healthy residual is under about 10 uV; issue 8 takes it off faults_not_caught when the test shows it.
+
+## 4. GBW, `gbw_hz` (binding, >= 2 MHz, worse phase)
+
+**Equation.** GBW = g_m1/(2 pi C_c).
+
+**Today.** 175 uS/(2 pi x 5.03 pF) = 5.54 MHz. Simulated 5.28 (tt), 5.24 (ss), 5.30 (ff); extracted 5.06 / 5.00 / 5.12. The hand figure is 5 % high: it leaves out C_c's bottom-plate parasitic and the small loading of the pole at stage 1's output.
+
+**Redesign.** g_m1 = 0.25-0.3 mS (set by noise) with GBW about 3.5 MHz at tt gives C_c = 0.27 mS/(2 pi x 3.5 MHz) = 12 pF.
+- A weak-inversion pair's g_m = I/(n U_T) hardly moves between corners, so ss stays above 2.4 MHz.
+- The MIM is 78 x 78 um (6100 um^2) at 2 fF/um^2.
+
+**Row: confirmed at 2 MHz.**
+
+## 5. Phase margin, `phase_margin_deg` (binding, >= 55 deg, worse phase)
+
+**Equations.**
+- Non-dominant pole: p2 = g_m6/(2 pi (C_L + C_1 + C_1 C_L/C_c)), with C_1 the capacitance at stage 1's output.
+- Right-half-plane zero: z = g_m6/(2 pi C_c). A nulling resistor R_z = 1/g_m6 or more moves it to infinity or the left half plane.
+- PM = 90 - atan(GBW/p2) - atan(GBW/z) - (mirror and cascode poles).
+
+**Today.** g_m6 = 1.91 mS, C_1 about C_gg6 = 0.3 pF:
+- p2 = 1.91 mS/(2 pi (10 + 0.3 + 0.6) pF) = 28 MHz;
+- z = 60 MHz;
+- mirror pole g_m3/(2 pi x 2 C_gg3) about 120 MHz.
+- PM = 90 - 10.8 - 5.0 - 2.5 = 71.7 deg.
+
+Simulated 69.8 (tt), 67.9 (ss), 70.7 (ff); extracted 69.5 / 67.6 / 70.4. Hand within 2 deg.
+
+**Redesign.** With C_c = 12 pF and GBW 3.5 MHz:
+- g_m6 >= 2.2 x 2 pi x 3.5 MHz x 11 pF = 0.53 mS puts p2 at 2.2 GBW (66 deg before the zero).
+- g_m6 about 1.5 mS at 100 uA puts p2 at 22 MHz (81 deg).
+- R_z about 1/g_m6 = 0.7 kOhm of xhigh_po cancels the zero.
+- The cascode poles (g_m/C_gs of the cascodes, above 50 MHz) cost 5 deg or less.
+- Expected: 65-75 deg at every corner.
+
+**Row: confirmed at 55 deg.**
+
+## 6. Input current noise, `input_current_noise_pa_rthz_g10` (binding, <= 0.3 pA/rtHz at gain 10)
+
+**Equations.** Use case 1 (`docs/current_noise.md`, `chopflow/current_noise.py`):
+
+    i_n^2 = 2q (2 f_CHOP Q_ch) + kT C_sw f_CHOP + 8kT C_IN f_CHOP + 4 C_IN^2 f_CHOP e_n^2 f_BW
+
+These are eq. 1, 2, 5 as corrected, and 12. C_IN is each input's capacitance to the pair's common node, and e_n is the voltage noise behind the switches.
+
+**Today.** C_IN = 95 fF gives 0.029 pA/rtHz (tt; the prediction step). The row has no bench yet (use case 2).
+
+**Redesign.** C_IN grows with the pair's gate area. The bound comes from 8kT C_IN f_CHOP, the term that grows fastest:
+- sqrt(8kT x 2 pF x 200 kHz) = 0.114 pA/rtHz;
+- the sampled term at e_n = 12 nV/rtHz over a 10 MHz band is 2 x 2 pF x 200 kHz x 12 nV x sqrt(10 MHz) = 0.030 pA/rtHz.
+
+So C_IN <= 2 pF keeps the row under 0.2 pA/rtHz. A pfet pair of 2 x 40/4 um has C_gs about 0.7 x C_ox W L = 0.7 x 8.4 fF/um^2 x 160 um^2 = 0.94 pF. The section 11 sizing is checked against this with the module.
+
+**Row: confirmed at 0.3 pA/rtHz.**
+
+## 7. Closed-loop gain error, `closed_loop_gain_error_pct` (binding, <= 2 %)
+
+**Equation.** Error = 1/(1 + beta A0) for a DC gain A0 = A1 A2.
+
+**Today.** A2 = g_m6/(g_ds6 + g_ds7) = 1912/26.4 = 72, so A0 = 111 x 72 = 8000 (78.1 dB), and 1/(1 + 800) = 0.125 %.
+- Simulated DC gain: 78.2 dB.
+- Simulated error: 0.138 % (tt), 0.135 % (ss), 0.141 % (ff). The chopped loop's dead time (1 %) and finite settling add the rest.
+
+**Redesign.** A cascoded A1 only lowers it.
+
+**Row: confirmed at 2 %.**
+
+## 8. Output ripple, `output_ripple_mv` (stretch, <= 1 mV at f_CHOP)
+
+**Equation.** The pair's offset V_os1 is turned by the choppers into a +-V_os1 square wave at f_CHOP. Stage 1 turns it into a current +-g_m1 V_os1, and the Miller integrator into a triangle of p-p slope g_m1 V_os1/C_c over each half period.
+
+Open loop, the triangle's fundamental has amplitude (8/pi^2)(pi GBW/(2 f_CHOP)) V_os1. In the closed loop the loop gain at f_CHOP, T = beta GBW/f_CHOP (at -90 deg), divides it by |1 + jT|:
+
+    ripple = (4 GBW/(pi f_CHOP)) V_os1 / sqrt(1 + (beta GBW/f_CHOP)^2)  ->  (4/pi)(1/beta) V_os1 for T >> 1
+
+**Today.** GBW = 5.3 MHz and beta = 0.1 give 33.6/2.82 = 11.9 mV per mV of pair offset.
+- Simulated, seed by seed: 11.90-12.00 (the offset bench's records; `tests/test_offset_chopper_opamp.py` holds the ratio).
+- With sigma(V_os1) = 1.9 mV the ripple is 18 mV mean and 56 mV at mean + 3 sigma (schematic, tt; 10 seeds).
+- The former nominal-only figure, 0.001 mV, hid this: without mismatch there is no V_os1.
+
+**Redesign.** With T >> 1 the ripple tends to (4/pi) x 10 x V_os1 = 12.7 V_os1 whatever the sizing. 1 mV at 3 sigma would need sigma(V_os1) <= 26 uV, a pair of (8.28/26 uV)^2/2 = 51000 um^2 a device.
+
+So the op-amp alone cannot meet the row. That is what the product's ripple filter is for: the switched-capacitor notch at f_CHOP, and later its gm-C rival.
+
+**Row: revised.**
+- Measured over the Monte Carlo (mean + 3 sigma), from the offset bench's records, no longer without mismatch.
+- The limit stays 1 mV (the brief's) and the row stays stretch. It misses on the op-amp alone (56-74 mV) and is met when the notch is in the loop.
+
+## 9. Notch depth, `notch_depth_db` (stretch, report)
+
+The notch must take the ripple of section 8 from about 70 mV (3 sigma, today) under 1 mV. That is 37 dB at f_CHOP, with the notch's own clock matched to the chopper's (the clock generator drives both).
+
+**Row: confirmed as a report row.** Section 8's numbers set what the notch needs: >= 40 dB on the redesigned amplifier's ripple, which is 12.7 x 3 sigma(V_os1).
+
+## 10. Area, `area_mm2` (stretch, <= 0.1 mm2)
+
+**Today.** 96.1 x 50.3 um = 0.0048 mm2.
+
+**Redesign.**
+- The MIM of about 12 pF is 6100 um^2.
+- The pair is 2 x 40/4 um plus dummies and a common-centroid layout, about 1500 um^2 with rings.
+- The mirror, cascodes and second stage are about 2500 um^2.
+- Routing and rings: x 2.
+
+About 0.025 mm2. The row is confirmed at 0.1 mm2.
+
+## 11. The redesign (issue 8)
+
+(filled from the prototype check below)
