@@ -9,6 +9,11 @@ conditions:
   load_f: 10.0e-12
   corners: [tt, ss, ff]
   temperature_c: 27
+  # input common mode the redesign (issue 8) works over at every corner with >= 50 mV of
+  # saturation margin (docs/hand_analysis.md section 11: a pfet pair, so the nfet input
+  # chopper has 0.4-0.5 V of overdrive from a plain 1.8 V clock). Today's spine op-amp
+  # (nfet pair) cannot run there; its benches keep 0.9 V (benches.VCM_V) until issue 8.
+  input_common_mode_v: {min: 0.40, nominal: 0.50, max: 0.55}
   monte_carlo_runs: 30          # the main job: seeds 1..30 at every corner and view
   monte_carlo_runs_short: 10    # the short Monte Carlo of CI: seeds 1..10, every corner and view
 
@@ -29,7 +34,7 @@ rows:
       status: confirmed
       reason: >-
         hand analysis section 1: today 186 uA by hand and simulated (10 + 18.4 + 157.8); the
-        redesign adds up to about 170 uA with its cascode bias (section 11), 30 % under the limit
+        redesign prototype (section 11) draws 183 uA with its cascode bias, 27 % under the limit
 
   - name: input_noise_nv_rthz_1khz
     what: input-referred voltage noise density at 1 kHz, chopped
@@ -46,10 +51,11 @@ rows:
     milestone:
       status: confirmed
       reason: >-
-        hand analysis section 2: today 41 nV/rtHz by hand against 42-45 simulated (the nfet pair
-        1/f corner of 0.89 MHz doubles its noise through the fold, the switches have no overdrive);
-        a pfet pair at >= 0.25 mS a side with its 1/f corner under f_CHOP/10, switches under 1 kOhm
-        and a low-gm mirror reach 12-14 nV/rtHz at every corner
+        hand analysis section 2: today 41 nV/rtHz by hand against 40-45 simulated (the nfet pair
+        1/f corner of 0.89 MHz doubles its noise through the fold; the switches have no overdrive
+        at 0.9 V); a pfet pair at 0.47 mS a side with its 1/f corner at 20 kHz, 1.3 kOhm switches
+        at a 0.5 V common mode and a degenerated mirror give about 14-15 nV/rtHz (prototype,
+        section 11)
 
   - name: residual_offset_uv
     what: residual input offset, abs(mean) + 3 sigma over the Monte Carlo runs
@@ -66,10 +72,10 @@ rows:
     milestone:
       status: confirmed
       reason: >-
-        hand analysis section 3: today 97/42/154 uV systematic and 16 uV sigma by hand (the second
-        stage offset over A1 = 111) against 97/41/153 and 19 simulated; a cascoded first stage (A1
-        >= 2000) with the second stage matched to the mirror leaves a few uV, and the dynamic part
-        stays under 1 uV with matched switches
+        hand analysis section 3: today 99/45/153 uV systematic and 16 uV sigma by hand (the second
+        stage offset over A1 = 111) against 97/41/153 and 19 simulated; with a telescopic first
+        stage (84 dB) what is left is the switches charge times the source imbalance, 2 f_CHOP dQ
+        dR_s: the prototype measures 10-11.5 uV (|mean| + 3 sigma, 30 seeds)
 
   - name: gbw_hz
     what: unity-gain bandwidth, open loop, switches static, each phase (worst phase)
@@ -87,8 +93,8 @@ rows:
       status: confirmed
       reason: >-
         hand analysis section 4: gm1/(2 pi Cc) = 5.5 MHz by hand against 5.0-5.3 simulated; the
-        redesign trades it for noise (gm1 0.25-0.3 mS on 12 pF) at about 3.5 MHz, 40 % over the
-        limit
+        redesign trades it for noise (0.47 mS on 20 pF with a nulling zero): 4.2 MHz on the
+        prototype
 
   - name: phase_margin_deg
     what: phase margin at the unity-gain frequency, each phase (worst phase)
@@ -105,8 +111,8 @@ rows:
     milestone:
       status: confirmed
       reason: >-
-        hand analysis section 5: 72 deg by hand against 68-71 simulated; the redesign keeps p2
-        above 2.2 GBW with a nulling resistor: 65-75 deg
+        hand analysis section 5: 72 deg by hand against 68-71 simulated; the prototype (nulling
+        resistor, second stage at 0.5 mS) has 78-80 deg
 
   - name: input_current_noise_pa_rthz_g10
     what: input current noise density at closed-loop gain 10
@@ -124,7 +130,8 @@ rows:
       status: confirmed
       reason: >-
         hand analysis section 6: 0.029 pA/rtHz predicted today; the sampled-conductance term sqrt(8
-        kT C_IN f_CHOP) bounds the redesign pair at C_IN <= 2 pF for under 0.2 pA/rtHz
+        kT C_IN f_CHOP) bounds C_IN <= 3 pF for a 20 % margin; the prototype pair (1.62 pF)
+        predicts 0.16-0.17 pA/rtHz
 
   - name: closed_loop_gain_error_pct
     what: chopped closed-loop gain at 10, error against 10 (issue 2 bench check, not a brief row)
@@ -181,8 +188,8 @@ rows:
     milestone:
       status: confirmed
       reason: >-
-        hand analysis section 9: a report row; section 8 sets what the notch needs, >= 40 dB at
-        f_CHOP on the redesigned amplifier
+        hand analysis section 9: a report row; section 8 sets what the notch needs, about
+        23 dB at f_CHOP on the redesign prototype (13.5 mV of ripple to 1 mV), so >= 30 dB
 
   - name: area_mm2
     what: layout area (bounding box)
@@ -199,8 +206,8 @@ rows:
     milestone:
       status: confirmed
       reason: >-
-        hand analysis section 10: today 0.0048 mm2; the redesign with a 12 pF MIM and a 2 x 40/4 um
-        pair is about 0.025 mm2
+        hand analysis section 10: today 0.0048 mm2; the redesign with a 20 pF MIM and a 2 x 240/1.5
+        um pair is about 0.04 mm2
 
 # Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
 # limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.

@@ -8,7 +8,11 @@ unmet:
       back, and the input-chopper switches (about 11 kOhm on at the 0.9 V common mode) add
       their thermal noise. The redesign (issue 8) sizes for it (docs/noise.md).
   - name: residual_offset_uv
-    why: no Monte Carlo offset bench yet
+    why: >-
+      measured |mean| + 3 sigma 97-209 uV (schematic) and 82-211 uV (extracted) over 30 seeds
+      (tt/ss/ff): the second stage's systematic and random offset divided by a first-stage gain
+      of 111, which the choppers cannot reach (docs/hand_analysis.md section 3). The redesign
+      (issue 8) cascodes the first stage; its prototype measures 10-11.5 uV.
   - name: input_current_noise_pa_rthz_g10
     why: current-noise bench is use case 2
 

@@ -14,6 +14,7 @@ import yaml
 
 from blocks.chopper_opamp import benches, noise
 from chopflow import noise_sources as ns
+from tests import block_records
 from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,10 +28,7 @@ PREDICTION_TOLERANCE_DB = 2.0
 
 
 def _load(view):
-    need_kit()
-    path = BUILD / f"noise_{view}.json"
-    assert path.is_file(), f"{path} missing: the flow's noise_{view} step writes it (make test runs it)"
-    return json.loads(path.read_text())
+    return block_records.load("chopper_opamp", f"noise_{view}")
 
 
 @pytest.fixture(scope="module", params=["schematic", "extracted"])

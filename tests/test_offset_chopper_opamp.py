@@ -2,7 +2,6 @@
 offset steps wrote (build/chopper_opamp/offset_<view>.json) judged again here from every
 seed's value; the period mean and the statistics on synthetic records; the deck's
 conditions against the spec; and a run of our own with the maximum time step halved."""
-import json
 import math
 import re
 from pathlib import Path
@@ -13,6 +12,7 @@ import pytest
 from blocks.chopper_opamp import benches, offset
 from chopflow import flow, spec
 from chopflow.measure import mean_over_periods
+from tests import block_records
 from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,10 +22,7 @@ COND = spec.load_conditions()
 
 
 def _load(view):
-    need_kit()
-    path = BUILD / f"offset_{view}.json"
-    assert path.is_file(), f"{path} missing: the flow's offset_{view} step writes it (make test runs it)"
-    return json.loads(path.read_text())
+    return block_records.load("chopper_opamp", f"offset_{view}")
 
 
 @pytest.fixture(scope="module", params=["schematic", "extracted"])

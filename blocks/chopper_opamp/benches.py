@@ -13,7 +13,10 @@ HERE = Path(__file__).resolve().parent
 CELL = "chopper_opamp"
 CORNERS = ("tt", "ss", "ff")
 VDD_V = 1.8
-VCM_V = 0.9            # mid-supply: NMOS pair source ~0.3 V leaves the tail in saturation
+# mid-supply: the spine's NMOS pair needs it (source ~0.3 V leaves the tail in saturation).
+# The spec's input_common_mode_v (0.40-0.55 V) is the redesign's (docs/hand_analysis.md
+# section 11); issue 8 moves the benches there with the pfet-pair amplifier.
+VCM_V = 0.9
 IBIAS_A = 10e-6
 CLOAD_F = 10e-12
 CHOP_HZ = 200e3

@@ -15,7 +15,6 @@ offsets, which show what chopping removes and what it leaves.
 from __future__ import annotations
 
 import json
-import math
 import shutil
 import textwrap
 import time

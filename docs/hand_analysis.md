@@ -45,7 +45,7 @@ C_c is the MIM, 50 x 50 um. From the device table: 2.000 fF/um^2 x 2500 um^2 + 0
 - The tail and the sink mirror the 10 uA diode by 2 and by 15 in W/L. They carry 1.84 and 15.8 times its current: the tail runs at V_DS = 0.22 V, and the sink is longer in V_DS.
 - Margin today: 26 %.
 
-**Redesign.** The budget is set by the other rows: section 11 adds it up to about 170 uA. 250 uA leaves room for the cascode bias branches the offset row needs.
+**Redesign.** The budget is set by the other rows. The section 11 prototype draws 183 uA, cascode bias branches included: 27 % under the limit.
 
 **Row: confirmed at 250 uA.**
 
@@ -66,7 +66,7 @@ For a 5T first stage:
     e_n^2 = 2 [4kT gamma_1/g_m1 + K_1/(g_m1^2 f^a1)] (1 + (g_m3/g_m1) (gamma_3/gamma_1)) + 2 e_S^2 + (stage 2)/A1^2
 
 - The mirror adds its current noise, g_m3/g_m1 times the pair's in power for equal gamma.
-- e_S^2 is each input switch's thermal noise. A switch on half the time adds 4kT R_on over its half: 2 x 4kT R_on x 1/2 per input, two inputs.
+- e_S^2 is the input switches' thermal noise per input. Each input has two switches, each on half the time, so e_S^2 = 2 x 4kT R_on x 1/2 = 4kT R_on. There are two inputs.
 
 **Chopping.** The input and output choppers multiply the noise of every device between them (pair and mirror) by the square wave m(t) = +-1, whose harmonics are 2/(n pi) at odd n. The white part is unchanged. A 1/f density is moved to the odd harmonics, and what folds back to low frequency is
 
@@ -89,42 +89,49 @@ Per pair device, from the sizing of the noise bench:
 | pair, chopped, each: x sqrt(1 + 0.86 (0.89/0.2)^0.84) = x 2.0 | 26.1 | 26.1 |
 | input switches, each: sqrt(4kT x 13.3 kOhm/2) | 10.5 | 9.6 (the model's channel noise at V_DS = 0 is 0.83 x 4kT g_ds) |
 | mirror, each (pfet, f_c 0.1 MHz, chopped) | 9.0 | 9.0 |
-| total | sqrt(2 (26.1^2 + 9.6^2 + 9.0^2)) = 41.3 | 43.6 (stage 2 and tail add the rest) |
+| total: 2 pair devices, 4 switches, 2 mirror devices | sqrt(2 x 26.1^2 + 4 x 10.5^2 + 2 x 9.0^2) = 44.3 | 43.6 |
 
 **Simulated, chopped transient** (long form, `noise_schematic`):
 - 41.9 (tt), 45.1 (ss), 40.4 (ff) nV/rtHz;
 - extracted: 42.1, 45.4, 40.8;
 - unchopped at 1 kHz: 329.
 
-Hand and simulation agree within 5 %. Today's row misses by a factor of 2.1, for two reasons:
+Hand and simulation agree within 6 %. Today's row misses by a factor of 2.1, for two reasons:
 - the pair's f_c (0.89 MHz) lies above f_CHOP and doubles its noise;
 - the switches have no overdrive at a 0.9 V common mode (V_GS - V_th = +3 mV tt, -34 mV ss).
 
 ### 2.3 What the redesign needs
 
-Budget: 16 nV/rtHz (20 % under the limit) at the worst corner. In power:
-- pair <= 10 nV total;
-- mirror <= 6;
-- switches <= 6;
-- the 1/f fold <= 25 % of the pair's white power;
-- stage 2 and the rest about 3.
+Budget: 16 nV/rtHz (20 % under the limit) at the worst corner. In power, about:
+- pair 10 nV;
+- switches 7;
+- mirror 6;
+- the rest 4.
 
-That needs:
-- **A pfet pair.**
-  - Its 1/f at 1 kHz is 370-440 nV um/rtHz, against the nfet's 860-960 (device table). That is 5x less power at equal g_m and area.
-  - Its gamma is 0.7-0.9, against 1.4-2.0.
-  - A pfet at L = 4 um and 0.1 uA/sq has f_c about 4 kHz for W = 40 um (device table: 8.5 kHz at 1 uA/sq).
-  - f_c/f_CHOP <= 0.07 leaves a fold of 0.86 x 0.07 = 6 %.
-- **g_m1 >= 0.25 mS a side.**
-  - gamma 0.8 gives sqrt(2 x 4kT x 0.8/0.25 mS) = 10.3 nV.
-  - At g_m/I_D about 16-17 (pfet, moderate inversion) that is 15 uA a side.
-- **A mirror in strong inversion with long L.** g_m3/g_m1 <= 0.3 and gamma_3 about 2 (nfet) give 10.3 x sqrt(0.3 x 2/0.8) = 8.9 nV.
-  - That is over budget, so the mirror is pushed further: g_m3/g_m1 <= 0.15 (g_m/I_D about 2.5 means an nfet at about 10 uA/sq: W/L about 1.5 at 15 uA, L >= 4).
-  - Its 1/f is chopped: with f_c < f_CHOP/10 its fold stays under 15 %.
-- **Input switches with R_on <= 1 kOhm at ss.**
-  - sqrt(2 x 4kT x 1 kOhm/2) = 4.1 nV for both inputs together.
-  - An nfet switch at 0.9 V source cannot do it: R_on 26 kOhm at ss for 1/0.15.
-  - At a 0.3-0.5 V common mode a 1/0.15 switch has R_on 1.1-1.9 kOhm (ss). So W = 4 gives 0.3-0.5 kOhm with 0.4-0.65 V of overdrive from a plain 1.8 V clock. Section 11.1 takes this route.
+The 1/f fold is held to a few percent.
+
+**A pfet pair, for its 1/f.**
+- Its 1/f at 1 kHz is 370-440 nV um/rtHz, against the nfet's 860-960 (device table): 5x less power at equal g_m and area.
+- Its gamma is 0.7-0.9, against 1.4-2.0.
+- The area that puts the pair's f_c under f_CHOP/10: f_c scales as 1/(W L) at a fixed g_m. Two devices of 240/1.5 um (360 um^2) at 29 uA give f_c = 20 kHz (prototype), and a fold of 0.86 x 0.1 = 9 % of the pair's white power.
+
+**g_m1 >= 0.4 mS a side.**
+- gamma 0.9 gives sqrt(2 x 4kT x 0.9/0.47 mS) = 8.0 nV for the pair; the prototype's pair is 2 x 5.2 nV white (gamma 0.75).
+- At g_m/I_D about 16 (pfet, moderate inversion) that is 29 uA a side.
+
+**A low-g_m mirror.** The mirror adds (g_m3,eff/g_m1)(gamma_3/gamma_1) of the pair's white power. An nfet mirror in strong inversion would need a high V_GS, which the output stage cannot afford at a 0.5 V output. So the prototype degenerates it instead:
+- 5.2 kOhm under each side, 0.15 V;
+- g_m3,eff = g_m3/(1 + g_m3 R) = 0.29 mS/2.5 = 0.11 mS;
+- the mirror falls from 7.9 to 2.4 nV white a device;
+- the resistors add (4kT/R)(g_m3 R/(1 + g_m3 R))^2/g_m1^2 = 2.3 nV each by hand, 2.5 simulated.
+
+Its 1/f is chopped (f_c about 70 kHz, folded 1.5 nV).
+
+**Input switches with a real overdrive.** At a 0.9 V common mode no width gives it (V_GS - V_th = -34 mV at ss). At a 0.5 V common mode a 1/0.15 switch has R_on 1.3 kOhm tt and 1.6 kOhm ss, with V_GS - V_th 0.42-0.48 V from the plain 1.8 V clock. Per input that is sqrt(4kT x 1.3 kOhm) = 4.6 nV (4.8 simulated), or 6.6 nV for the two inputs.
+
+Section 3.4 shows why the switches stay narrow: their width costs residual offset.
+
+**The prototype** (section 11), static `.noise`, worse phase: white 12.8 / 13.2 / 12.5 nV/rtHz (tt/ss/ff). With the chopped 1/f of the pair, cascodes and mirror read at 200 kHz (3.1 nV), that is 14.2 / 14.6 / 13.9 nV/rtHz chopped, an estimate by section 2.1's rule. The noise bench has not run on it yet (it cannot place sources on resistor cards).
 
 ## 3. Residual offset, `residual_offset_uv` (binding, |mean| + 3 sigma <= 20 uV over 30 seeds)
 
@@ -166,7 +173,7 @@ Static phase 1 and 2 offsets each hold V_res plus or minus the first stage's own
 | ss | 1.118 - 1.113 = 5 | 45 | 42.0 / 33.6 | 41.7 |
 | ff | 1.091 - 1.074 = 17 | 153 | 153.8 / 161.3 | 152.6 |
 
-The hand figure and the simulated systematic part agree within 7 %. Without mismatch the two static phases give the same offset, as they must.
+On the schematic the hand figure and the simulated systematic part agree within 7 %. The extracted view differs from the schematic by up to 8.4 uV (ss): a shift under 1 mV at stage 1's output, which A1 divides. Without mismatch the two static phases give the same offset, as they must.
 
 **Random part.** Each term is referred to stage 1's output. A_vt is 4.75 mV um for the nfet and 8.28 for the pfet, Pelgrom pair convention, so one device has sigma = A_vt/sqrt(2 W L). A current error dI/I of a device shifts the voltage needed by I/g_m of the stage it feeds.
 
@@ -244,18 +251,37 @@ The row cannot tell this fault on today's amplifier, because the healthy residua
 
 Budget: |mean| + 3 sigma <= 16 uV at every corner and view.
 
-**A1 >= 2000 (66 dB).** A cascoded first stage gives g_m1 (g_m r_o)^2/2 class gain. Then:
-- V_sys2 of up to 10 mV over corners leaves <= 5 uV;
-- a dV_2 sigma of 2 mV leaves 1 uV, so 3 uV at 3 sigma.
+**A1 >= 2000 (66 dB), so stage 2 vanishes.** A telescopic first stage (pfet cascodes on the pair, nfet cascodes over the mirror) gives g_m1 (g_m r_o)^2/2 class gain. The prototype has A1 = 84 dB.
+- The second stage's systematic offset: its V_GS is matched to the mirror's by sizing (same L, 9-14 mV apart over corners).
+- Its random offset (a few mV) leaves under 1 uV.
+- Measured on the prototype, the static phase mean (p1 + p2)/2 over 30 seeds is -0.75 uV mean and 0.14 uV sigma (tt).
 
-**Systematic part near zero by design.** M6 at the same L and current density as the diode-side mirror device, so V_GS6 = V_GS3 at every corner to first order. Today the lengths differ.
+**What is left is the switching edges, and it is systematic.** The bench's source impedances are unequal: inp is driven by an ideal source, inn sees R_F || R_G = 9 kOhm. The charge each switch leaves on its pair gate as it opens is reset through the other input's source: the gate reset from inn relaxes through 9 kOhm, the one reset from inp through R_on alone. The two edges of a period demodulate to the same sign, so
 
-**V_dyn <= 5 uV with margin.** The wider, overdriven switches of section 2.3 (W = 4) have C_gg about 1.5 fF/um when on and Q_ch about 2.5 fC at 0.5 V (device table).
-- Each opening leaves dQ_gate = 4 x 1.5/2 x 1.8 = 5.4 fC, balanced between the two gates up to the switches' mismatch.
-- That mismatch: A_vt/sqrt(2 W L) = 4.75/sqrt(1.2) = 4.3 mV against 0.4-0.65 V of overdrive is a 1 % charge mismatch, 54 aC, so 200 kHz x 54 aC x 9.4 kOhm = 0.1 uV.
-- Layout must match the four switches and their clock wiring.
+    V_dyn = 2 f_CHOP dQ_gate dR_s        (dR_s = 9 kOhm here)
 
-**The fourfold fault on the redesign.** It leaves 12 um x 0.75 fF/um x 1.8 V = 16 fC on one gate: 200 kHz x 16 fC x (0.4 + 9) kOhm = 30 uV, or 15-60 uV within the formula's factor of 2. So the row catches it once the healthy residual is under about 10 uV; issue 8 takes it off faults_not_caught when the test shows it.
+With W = 1: dQ_gate = C_gg/2 x 1.8 V = 1.35 fC, so 2 x 200 kHz x 1.35 fC x 9 kOhm = 4.9 uV.
+
+The prototype measures a mean residual of -7.4 uV over 30 seeds (sigma 1.1 uV), against 4.9 uV by hand: the hand figure holds within a factor of 2. On a 25 uA-a-side variant the systematic residual (no mismatch) rises with the switch width:
+
+| input switch W (um) | 0.5 | 1 | 1.2 | 2 | 4 |
+|---|---|---|---|---|---|
+| systematic residual (uV) | -5.4 | -9.5 | -11.6 | -20.3 | -44.4 |
+
+Half-size dummy switches on inverted clocks changed nothing: the charge is not cancelled on the gate side, because dR_s sits on the source side.
+
+**Noise against offset.** R_on Q_ch = L^2/mu is fixed (0.75-1 ps, device table), so V_dyn x e_S^2 is fixed for a given dR_s:
+- the noise wants wide switches;
+- the residual offset wants narrow ones.
+
+The prototype keeps W = 1 (4.8 nV a switch, -7.4 uV mean, 1.1 uV sigma). That gives |mean| + 3 sigma of 10.7 / 9.9 / 11.5 uV at tt/ss/ff (30 seeds, schematic), a 43-50 % margin.
+
+**For the user.** The residual offset depends on the source impedances the user puts on the inputs: 2 f_CHOP dQ_gate dR_s, 0.54 nV per Ohm of imbalance at W = 1 by hand (0.8 on the prototype), so about 5-8 uV per 10 kOhm. The datasheet must say so, and balanced source impedances remove it.
+
+**The fourfold fault on the prototype.** The four-times-wider switch leaves 3 x 1.35 fC more on its gate. Reset through the other input's source, that moves the residual by 200 kHz x 4 fC x 9.4 kOhm = 7.6 uV on the inp side, or by more where R_on + R_s of the reset path is larger.
+- The whole-width sweep above (W = 4 on all four switches: -44 uV) says the fault is of that order.
+- The row catches it only if the shift takes a healthy 10.7 uV past 20 uV.
+- Issue 8 measures it. The fault stays on faults_not_caught until the test shows it caught. If the shift stays under 10 uV, the bench needs a larger source imbalance (R_s = 100 kOhm of use case 2) for the fault to show.
 
 ## 4. GBW, `gbw_hz` (binding, >= 2 MHz, worse phase)
 
@@ -263,9 +289,10 @@ Budget: |mean| + 3 sigma <= 16 uV at every corner and view.
 
 **Today.** 175 uS/(2 pi x 5.03 pF) = 5.54 MHz. Simulated 5.28 (tt), 5.24 (ss), 5.30 (ff); extracted 5.06 / 5.00 / 5.12. The hand figure is 5 % high: it leaves out C_c's bottom-plate parasitic and the small loading of the pole at stage 1's output.
 
-**Redesign.** g_m1 = 0.25-0.3 mS (set by noise) with GBW about 3.5 MHz at tt gives C_c = 0.27 mS/(2 pi x 3.5 MHz) = 12 pF.
-- A weak-inversion pair's g_m = I/(n U_T) hardly moves between corners, so ss stays above 2.4 MHz.
-- The MIM is 78 x 78 um (6100 um^2) at 2 fF/um^2.
+**Redesign.** g_m1 = 0.47 mS (set by noise) with C_c = 20 pF (4 x 50 x 50 um MIM) gives 0.47 mS/(2 pi x 20.2 pF) = 3.7 MHz.
+- A nulling resistor above 1/g_m6 puts the zero in the left half plane and lifts the crossover. The prototype measures 4.23 / 4.18 / 4.27 MHz (tt/ss/ff), 2.1 times the limit.
+- A pair in moderate inversion holds its g_m over corners.
+- The C_c and R_z tolerances (+-10 %, +-15 %, set by geometry) moved it over 3.1-4.2 MHz on an earlier variant.
 
 **Row: confirmed at 2 MHz.**
 
@@ -284,12 +311,10 @@ Budget: |mean| + 3 sigma <= 16 uV at every corner and view.
 
 Simulated 69.8 (tt), 67.9 (ss), 70.7 (ff); extracted 69.5 / 67.6 / 70.4. Hand within 2 deg.
 
-**Redesign.** With C_c = 12 pF and GBW 3.5 MHz:
-- g_m6 >= 2.2 x 2 pi x 3.5 MHz x 11 pF = 0.53 mS puts p2 at 2.2 GBW (66 deg before the zero).
-- g_m6 about 1.5 mS at 100 uA puts p2 at 22 MHz (81 deg).
-- R_z about 1/g_m6 = 0.7 kOhm of xhigh_po cancels the zero.
-- The cascode poles (g_m/C_gs of the cascodes, above 50 MHz) cost 5 deg or less.
-- Expected: 65-75 deg at every corner.
+**Redesign.** g_m6 = 0.5 mS (100 uA, L = 6 um, matched to the mirror) and R_z about 3.6 kOhm of xhigh_po in series with C_c = 20 pF.
+- p2 = 0.5 mS/(2 pi x 11 pF) = 7.2 MHz. The zero 1/(2 pi C_c (R_z - 1/g_m6)) = 1/(2 pi x 20.2 pF x 1.6 kOhm) = 4.9 MHz lies in the left half plane near GBW and lifts the phase.
+- Prototype: 79.3 / 78.2 / 80.1 deg (tt/ss/ff), gain margin 14-15 dB. The margin is 23 deg.
+- The cascode and mirror poles (15-25 MHz) are what limit it.
 
 **Row: confirmed at 55 deg.**
 
@@ -303,11 +328,9 @@ These are eq. 1, 2, 5 as corrected, and 12. C_IN is each input's capacitance to 
 
 **Today.** C_IN = 95 fF gives 0.029 pA/rtHz (tt; the prediction step). The row has no bench yet (use case 2).
 
-**Redesign.** C_IN grows with the pair's gate area. The bound comes from 8kT C_IN f_CHOP, the term that grows fastest:
-- sqrt(8kT x 2 pF x 200 kHz) = 0.114 pA/rtHz;
-- the sampled term at e_n = 12 nV/rtHz over a 10 MHz band is 2 x 2 pF x 200 kHz x 12 nV x sqrt(10 MHz) = 0.030 pA/rtHz.
+**Redesign.** C_IN grows with the pair's gate area: 1.62 pF per input on the prototype (repo capacitance bench), 17 times today's. The module then predicts 0.165 / 0.161 / 0.168 pA/rtHz at gain 10 (tt/ss/ff), within 45 % of the limit.
 
-So C_IN <= 2 pF keeps the row under 0.2 pA/rtHz. A pfet pair of 2 x 40/4 um has C_gs about 0.7 x C_ox W L = 0.7 x 8.4 fF/um^2 x 160 um^2 = 0.94 pF. The section 11 sizing is checked against this with the module.
+The bound comes from eq. 5, which grows fastest: sqrt(8kT C_IN f_CHOP) = 0.103 pA/rtHz at 1.62 pF. So C_IN <= 3 pF keeps the row under 0.24 pA/rtHz (20 % margin). The pair's area for 1/f and its gate capacitance for current noise pull against each other; 2 x 360 um^2 sits between.
 
 **Row: confirmed at 0.3 pA/rtHz.**
 
@@ -336,9 +359,9 @@ Open loop, the triangle's fundamental has amplitude (8/pi^2)(pi GBW/(2 f_CHOP)) 
 - With sigma(V_os1) = 1.9 mV the ripple is 18 mV mean and 56 mV at mean + 3 sigma (schematic, tt; 10 seeds).
 - The former nominal-only figure, 0.001 mV, hid this: without mismatch there is no V_os1.
 
-**Redesign.** With T >> 1 the ripple tends to (4/pi) x 10 x V_os1 = 12.7 V_os1 whatever the sizing. 1 mV at 3 sigma would need sigma(V_os1) <= 26 uV, a pair of (8.28/26 uV)^2/2 = 51000 um^2 a device.
+**Redesign.** With T >> 1 the ripple tends to (4/pi) x 10 x V_os1 = 12.7 V_os1 whatever the sizing. The prototype's 360 um^2 pair (sigma(V_os1) 0.50 mV) measures 4.8 mV mean and 13.5 mV at mean + 3 sigma.
 
-So the op-amp alone cannot meet the row. That is what the product's ripple filter is for: the switched-capacitor notch at f_CHOP, and later its gm-C rival.
+1 mV at 3 sigma would need sigma(V_os1) <= 26 uV, a pair of (8.28/26 uV)^2/2 = 51000 um^2 a device. So the op-amp alone cannot meet the row. That is what the product's ripple filter is for: the switched-capacitor notch at f_CHOP, and later its gm-C rival.
 
 **Row: revised.**
 - Measured over the Monte Carlo (mean + 3 sigma), from the offset bench's records, no longer without mismatch.
@@ -346,22 +369,103 @@ So the op-amp alone cannot meet the row. That is what the product's ripple filte
 
 ## 9. Notch depth, `notch_depth_db` (stretch, report)
 
-The notch must take the ripple of section 8 from about 70 mV (3 sigma, today) under 1 mV. That is 37 dB at f_CHOP, with the notch's own clock matched to the chopper's (the clock generator drives both).
+The notch must take the ripple of section 8 under 1 mV:
+- 13.5 mV (mean + 3 sigma) on the redesign: 23 dB at f_CHOP;
+- 56-74 mV today: 37 dB.
 
-**Row: confirmed as a report row.** Section 8's numbers set what the notch needs: >= 40 dB on the redesigned amplifier's ripple, which is 12.7 x 3 sigma(V_os1).
+Its clock must be matched to the chopper's (the clock generator drives both).
+
+**Row: confirmed as a report row.** Section 8 sets what the notch needs: >= 30 dB on the redesigned amplifier, which leaves 8 dB of margin.
 
 ## 10. Area, `area_mm2` (stretch, <= 0.1 mm2)
 
 **Today.** 96.1 x 50.3 um = 0.0048 mm2.
 
 **Redesign.**
-- The MIM of about 12 pF is 6100 um^2.
-- The pair is 2 x 40/4 um plus dummies and a common-centroid layout, about 1500 um^2 with rings.
-- The mirror, cascodes and second stage are about 2500 um^2.
-- Routing and rings: x 2.
+- MIM: 4 x 50 x 50 um, 0.010 mm2 with spacing.
+- Pair: 2 x 240/1.5 um, 48 fingers, with dummies and a common-centroid layout in one n-well, about 0.004 mm2.
+- Mirror, cascodes, degeneration, second stage and bias: about 0.006 mm2.
+- Rings and routing: x 2.
 
-About 0.025 mm2. The row is confirmed at 0.1 mm2.
+About 0.04 mm2, 60 % under the limit. The row is confirmed at 0.1 mm2.
 
 ## 11. The redesign (issue 8)
 
-(filled from the prototype check below)
+**Input common mode, and how the NMOS input chopper gets its overdrive.** An nfet switch's overdrive from a 1.8 V clock is 1.8 - V_CM - V_th(V_SB = V_CM) (device table):
+
+| V_CM | V_GS - V_th, tt / ss (mV) | R_on of 1/0.15, ss (kOhm) |
+|---|---|---|
+| 0.9 V (today) | 3 / -34 | 26 |
+| 0.5 V | 449 / 416 | 1.9 |
+| 0.3 V | 677 / 647 | 1.4 |
+
+So the redesign moves the input common mode down. The input pair is then a pfet pair, whose 1/f is the lower one anyway.
+
+The sky130 pfet's |V_th| is 1.03-1.05 V, almost corner-independent, so the pair's |V_GS| is about 1.06 V. That bounds the range:
+- **Upper bound:** the tail leaves saturation at 0.62 V.
+- **Lower bound:** the second stage at 0.30 V. The benches hold the output at the common mode.
+
+Range:
+- every device saturated at all three corners: 0.35-0.60 V;
+- with >= 50 mV of saturation margin everywhere: 0.40-0.55 V.
+
+The spec's conditions take 0.40-0.55 V, nominal 0.50 V.
+
+**Alternatives weighed:**
+- **A boosted clock from the clock generator.** A bootstrapped gate at V_CM + 1.8 V keeps V_GS = 1.8 V at any V_CM. It costs a capacitor and three to four devices per switch, or per phase with matched switch sources. It adds charge injection and a second failure mode.
+- **An nfet pair at V_CM = 0.8 V.** Only 77 mV of switch overdrive at ss; the range above 0.75 V is the pair's and too narrow; and the nfet's 1/f is 5 times the pfet's.
+
+The low common mode costs nothing in the op-amp. It costs the user an input range of 0.40-0.55 V, and the datasheet must state it.
+
+**Topology.** Two-stage Miller, chopped:
+- **First stage.** A pfet pair in its own n-well (tied to the tail). Pfet cascodes with their gates at vss (their |V_GS| of 1.19 V puts the pair's drains at 1.19 V). nfet cascodes over an nfet load mirror degenerated by 5.2 kOhm a side.
+- **Output chopper.** nfet switches at the cascode drains. They choose which side is diode-connected and which drives stage 2, so the mirror and the cascodes are chopped. At 0.9 V these switches are barely on (V_GS 0.88 V; R_on 2.6 kOhm tt, 5.9 ss). That is harmless in series with the stage's megohms, but it leaves no overdrive margin (item 6 below).
+- **Second stage.** nfet common source (36/6, the mirror's L) with a pfet current-source load.
+- **Compensation.** C_c in series with an xhigh_po nulling resistor.
+- **Bias.** ibias into an nfet diode, a copy into a pfet reference (tail and second-stage load), and a 5 uA branch for the nfet cascode bias.
+
+**Sizing, checked on a SPICE prototype** (`docs/hand_analysis_prototype.spice`, the repo's open-loop, capacitance, current-noise and offset benches at V_CM = 0.5 V; tt, phase 1):
+
+| device | W/L (um), fingers | I_D (uA) | g_m/I_D (1/V) | \|V_GS\| (V) | role |
+|---|---|---|---|---|---|
+| Mbn, Mbn2 | 4/4 | 10.0, 9.9 | 6.7 | 0.829 | ibias diode, copy to the pfet reference |
+| Mbp | 32/2 | 9.9 | 12.4 | 1.151 | pfet reference (pbias) |
+| Mncb_src, Mncb | 16/2, 1/10 | 5.0 | 12.3, 2.6 | 1.151, 1.263 | nfet cascode bias (ncas 1.26 V) |
+| Mtail | 32/2 x 6 | 58.3 | 12.3 | 1.151 | tail (V_SD - V_dsat 0.114 V) |
+| Mpair1, 2 | 240/1.5, nf 24 | 29.1 | 16.1 (g_m 468 uS) | 1.056 | input pair, n-well at tail |
+| Mpc1, 2 | 20/0.5, nf 2 | 29.1 | 11.6 | 1.194 | pfet cascodes, gate at vss |
+| Mnc1, 2 | 16/1, nf 2 | 29.1 | 14.7 | 0.790 | nfet cascodes |
+| Mnm1, 2 + R | 36/6, nf 3 + 5.2 kOhm | 29.1 | 9.8 | 0.764 | degenerated load mirror |
+| Mchop_in1-4 | 1/0.15 | - | - | 1.30 on | input chopper, R_on 1.30 kOhm tt, 1.61 ss |
+| Mchop_out1-4 | 4/0.15 | - | - | 0.88 on | output chopper, R_on 2.6 kOhm tt, 5.9 ss |
+| Ms2 | 36/6, nf 3 | 99.6 | 5.1 (g_m 505 uS) | 0.904 | second stage |
+| Ms2load | 32/2 x 10 | 99.6 | 12.4 | 1.151 | its current source |
+| C_c + R_z | MIM 4 x 50 x 50 um + xhigh_po 2.85/5 | | | | 20.2 pF, about 3.6 kOhm |
+
+Supply: 10 (ibias) + 10 (reference) + 5 (cascode bias) + 58 (tail) + 100 (stage 2) = 183 uA.
+
+**Figures of the prototype** (V_CM = 0.5 V, schematic):
+
+| row | tt | ss | ff | limit | margin |
+|---|---|---|---|---|---|
+| supply_current_ua | 182.8 | 182.5 | 183.1 | 250 | 27 % |
+| input_noise_nv_rthz_1khz (estimate from `.noise`, section 2.3) | 14.2 | 14.6 | 13.9 | 20 | 27 % |
+| residual_offset_uv (offset bench, 30 seeds) | 10.7 | 9.9 | 11.5 | 20 | 43 % |
+| gbw_hz | 4.23 M | 4.18 M | 4.27 M | 2 M | 109 % |
+| phase_margin_deg | 79.3 | 78.2 | 80.1 | 55 | 23 deg |
+| input_current_noise_pa_rthz_g10 (prediction) | 0.165 | 0.161 | 0.168 | 0.3 | 44 % |
+| closed_loop_gain_error_pct | 0.0008 | 0.0004 | 0.0008 | 2 | - |
+| output_ripple_mv (stretch, mean + 3 sigma) | 13.5 | 13.5 | 13.5 | 1 | misses: the notch's job |
+| first-stage / total DC gain (dB) | 83.9 / 122.4 | 84.0 / 122.3 | 83.8 / 122.3 | | |
+| C_IN per input (pF) | 1.62 | 1.62 | 1.62 | <= 3 (section 6) | |
+
+**What issue 8 must still settle** (found on the prototype, not solved by it):
+1. **Degeneration resistors.** The prototype uses res_high_po, which is outside the project's device list.
+   - With res_xhigh_po some operating points converged to non-physical solutions; the same values as ideal resistors converged.
+   - ngspice gives the xhigh_po body no noise (device table: 0.15 % of 4kTR). Their 2.5 nV each must then be added by hand or by the noise bench.
+   - Either make xhigh_po work there (with a `.nodeset`), or degenerate with a long nfet in triode.
+2. **Convergence.** After a phase change or a new mismatch seed, ngspice sometimes finds a non-physical operating point (an output-chopper node floats numerically when its switch opens). `.nodeset v(out) = V_CM` fixed all 90 static Monte Carlo points. The long chopped transient needs `method=gear` at tt and ff.
+3. **The noise bench.** `noise_sources` must learn resistor X cards: the degeneration's noise is a fifth of the total.
+4. **The fourfold-switch fault.** Section 3.4 estimates 7-15 uV of shift; whether the row catches it is measured, not assumed.
+5. **Extraction.** The chopped residual is set by the charge at the pair gates and the bench's 9 kOhm imbalance. Layout parasitics at the gates (the extracted view of today's amplifier added 10-15 uV of per-seed dynamic residual) must stay matched: a common-centroid pair, symmetric switch and clock wiring.
+6. **The output chopper's overdrive.** At the cascode drains (0.9 V) the output-chopper switches sit at threshold. Moving that node down (a lower mirror V_GS, less degeneration) or widening them must be weighed against the second stage's headroom at a 0.5 V output.
