@@ -168,7 +168,7 @@ rows:
       reason: >-
         hand analysis section 8: the pair offset, chopped and integrated by the Miller capacitor,
         gives 12 mV of ripple per mV of offset at gain 10 (11.9 by hand, 11.9-12.0 simulated seed
-        by seed); measured without mismatch the row read 0.001 mV and hid 56-74 mV (mean + 3
+        by seed); measured without mismatch the row read 0.001 mV and hid 58-66 mV (mean + 3
         sigma). Revised to be measured over the Monte Carlo, mean + 3 sigma; the limit stays the
         brief 1 mV, which the op-amp alone cannot meet (it would need a 26 uV pair offset sigma)
         and the ripple filter (switched-capacitor notch) is for

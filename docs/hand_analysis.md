@@ -356,7 +356,7 @@ Open loop, the triangle's fundamental has amplitude (8/pi^2)(pi GBW/(2 f_CHOP)) 
 
 **Today.** GBW = 5.3 MHz and beta = 0.1 give 33.6/2.82 = 11.9 mV per mV of pair offset.
 - Simulated, seed by seed: 11.90-12.00 (the offset bench's records; `tests/test_offset_chopper_opamp.py` holds the ratio).
-- With sigma(V_os1) = 1.9 mV the ripple is 18 mV mean and 56 mV at mean + 3 sigma (schematic, tt; 10 seeds).
+- With sigma(V_os1) = 1.9 mV the ripple is 18.3 mV mean and 57.8 mV at mean + 3 sigma (schematic, 30 seeds, every corner alike); extracted 16.4 and 65.9 mV.
 - The former nominal-only figure, 0.001 mV, hid this: without mismatch there is no V_os1.
 
 **Redesign.** With T >> 1 the ripple tends to (4/pi) x 10 x V_os1 = 12.7 V_os1 whatever the sizing. The prototype's 360 um^2 pair (sigma(V_os1) 0.50 mV) measures 4.8 mV mean and 13.5 mV at mean + 3 sigma.
@@ -365,13 +365,13 @@ Open loop, the triangle's fundamental has amplitude (8/pi^2)(pi GBW/(2 f_CHOP)) 
 
 **Row: revised.**
 - Measured over the Monte Carlo (mean + 3 sigma), from the offset bench's records, no longer without mismatch.
-- The limit stays 1 mV (the brief's) and the row stays stretch. It misses on the op-amp alone (56-74 mV) and is met when the notch is in the loop.
+- The limit stays 1 mV (the brief's) and the row stays stretch. It misses on the op-amp alone (58-66 mV) and is met when the notch is in the loop.
 
 ## 9. Notch depth, `notch_depth_db` (stretch, report)
 
 The notch must take the ripple of section 8 under 1 mV:
 - 13.5 mV (mean + 3 sigma) on the redesign: 23 dB at f_CHOP;
-- 56-74 mV today: 37 dB.
+- 58-66 mV today: 36 dB.
 
 Its clock must be matched to the chopper's (the clock generator drives both).
 
