@@ -13,3 +13,13 @@ def load(block: str, name: str) -> dict:
     path = BUILD / block / f"{name}.json"
     assert path.is_file(), f"{path} missing: the flow's {name} step writes it (make test runs it)"
     return json.loads(path.read_text())
+
+
+def per_view(block: str, step: str):
+    """A module fixture `data`: the records of <step>_schematic and <step>_extracted in turn."""
+    import pytest
+
+    @pytest.fixture(scope="module", params=["schematic", "extracted"])
+    def data(request):
+        return load(block, f"{step}_{request.param}")
+    return data

@@ -31,9 +31,7 @@ def _load(view):
     return block_records.load("chopper_opamp", f"noise_{view}")
 
 
-@pytest.fixture(scope="module", params=["schematic", "extracted"])
-def data(request):
-    return _load(request.param)
+data = block_records.per_view("chopper_opamp", "noise")
 
 
 # ------------------------------------------------------------------ the flow's figures

@@ -21,13 +21,7 @@ ROW = next(r for r in spec.load_rows() if r.name == offset.ROW)
 COND = spec.load_conditions()
 
 
-def _load(view):
-    return block_records.load("chopper_opamp", f"offset_{view}")
-
-
-@pytest.fixture(scope="module", params=["schematic", "extracted"])
-def data(request):
-    return _load(request.param)
+data = block_records.per_view("chopper_opamp", "offset")
 
 
 # ------------------------------------------------------------------ the flow's figures
