@@ -42,6 +42,8 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 
 def dut(netlist: Path) -> dict:
     conn = dict(inp="inp", inn="inn", out="out", ibias="ibias", phi1="phi1", phi2="phi2", vdd="vdd", vss="vss")
+    # absolute: every deck runs in its own folder, where a relative include finds nothing
+    netlist = Path(netlist).resolve()
     return dict(DUT=str(netlist), DUT_INSTANCE=ngspice.instance_line(netlist, CELL, "Xdut", conn))
 
 
