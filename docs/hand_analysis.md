@@ -96,6 +96,12 @@ Per pair device, from the sizing of the noise bench:
 - extracted: 42.1, 45.4, 40.8;
 - unchopped at 1 kHz: 329.
 
+**Unchopped white floor** (the issue's 29 nV/rtHz at tt, 34 at ss). With the switches static, each input has one switch on all the time, so 2 x 0.8 x 4kT R_on (0.8: the model's channel noise at V_DS = 0), plus the pair's 2 x 13.0^2 and the mirror's white. The mirror's white is 2 x 1.85e-24 A^2/Hz/g_m1^2 = 2 x 60 nV^2/Hz, from the noise bench's sizing:
+- tt: R_on = 13.3 kOhm, sqrt(338 + 353 + 120) = 28.5 nV/rtHz;
+- ss: R_on = 25.7 kOhm, sqrt(338 + 681 + 120) = 33.7 nV/rtHz.
+
+At ss the switches, not the pair, set the white floor.
+
 Hand and simulation agree within 6 %. Today's row misses by a factor of 2.1, for two reasons:
 - the pair's f_c (0.89 MHz) lies above f_CHOP and doubles its noise;
 - the switches have no overdrive at a 0.9 V common mode (V_GS - V_th = +3 mV tt, -34 mV ss).
