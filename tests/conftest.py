@@ -21,3 +21,20 @@ def pytest_sessionfinish(session, exitstatus):
     if os.environ.get("CI") and _skipped:
         print(f"\nCI: {len(_skipped)} tests skipped, which CI does not allow: {_skipped}")
         session.exitstatus = 1
+
+
+import pytest  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def healthy_offset_tt(tmp_path_factory):
+    """The offset bench's short Monte Carlo of the block's own netlist at tt, schematic,
+    run once for every test that compares against the healthy amplifier."""
+    from blocks.chopper_opamp import offset
+    from tests.kit_guard import need_kit
+    need_kit("ngspice")
+    net = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
+    assert net.is_file(), "netlist missing: the flow's netlist step writes it"
+    data, problems = offset.measure(net, "schematic", "short", tmp_path_factory.mktemp("offset_tt"), corners=["tt"])
+    assert not problems, problems
+    return data

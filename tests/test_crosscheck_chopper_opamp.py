@@ -38,12 +38,10 @@ def static_deck(seed: int) -> str:
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, healthy_offset_tt):
     need_kit("ngspice")
-    assert NETLIST.is_file(), "netlist missing: the flow's netlist step writes it"
     root = tmp_path_factory.mktemp("offset_xcheck")
-    data, problems = offset.measure(NETLIST, "schematic", "short", root / "bench", corners=["tt"])
-    assert not problems, problems
+    data = healthy_offset_tt
     seeds = data["seeds"]
     results = ngspice.run_many([(static_deck(s), root / f"seed_{s}", "static") for s in seeds])
     static = {}

@@ -162,7 +162,7 @@ def test_noise_decks_carry_the_specs_conditions(tmp_path):
     for p in pulses:
         args = [float(x) for x in p.split()]
         assert args[-1] == pytest.approx(1 / cond["chop_hz"]) and max(args[:2]) == cond["vdd_v"]
-    assert noise.period_s() == pytest.approx(1 / cond["chop_hz"])
+    assert benches.chop_period_s() == pytest.approx(1 / cond["chop_hz"])
     assert tuple(benches.CORNERS) == tuple(cond["corners"])
 
 
@@ -173,10 +173,10 @@ def test_phase_schedule_is_the_decks_clock():
     idx, names = noise.phase_of_samples(rec)
     assert names == ["p1", "p2"]
     t = np.arange(rec.samples) * rec.dt_s
-    half = noise.period_s() / 2
+    half = benches.chop_period_s() / 2
     assert idx[0] == 0 and idx[np.searchsorted(t, half * 1.5)] == 1
     dead = (idx == -1).sum() / rec.samples
-    assert 0 < dead < 4 * (benches.DEAD_TIME_S + benches.EDGE_S) / noise.period_s()
+    assert 0 < dead < 4 * (benches.DEAD_TIME_S + benches.EDGE_S) / benches.chop_period_s()
 
 
 # ------------------------------------------------------------------ runs of our own

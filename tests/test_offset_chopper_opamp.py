@@ -146,16 +146,12 @@ def test_deck_conditions_are_the_spec_values():
     assert 1 + rf / rg == offset.GAIN == benches.CLOSED_LOOP_GAIN
 
 
-def test_halving_the_time_step_moves_the_mean_by_under_a_tenth_of_sigma(tmp_path):
-    need_kit("ngspice")
+def test_halving_the_time_step_moves_the_mean_by_under_a_tenth_of_sigma(tmp_path, healthy_offset_tt):
     net = BUILD / "netlist" / "sim" / "chopper_opamp.spice"
-    assert net.is_file(), "netlist missing: the flow's netlist step writes it"
     steps = offset.FORMS["short"].steps_per_period
-    got = {}
-    for s in (steps, 2 * steps):
-        data, problems = offset.measure(net, "schematic", "short", tmp_path / str(s), corners=["tt"],
-                                        steps_per_period=s)
-        assert not problems, problems
-        got[s] = data["corners"]["tt"]["chopped"]
-    moved = abs(got[2 * steps]["mean"] - got[steps]["mean"])
-    assert moved < 0.1 * got[steps]["sigma"], (moved, got)
+    assert healthy_offset_tt["steps_per_period"] == steps
+    data, problems = offset.measure(net, "schematic", "short", tmp_path, corners=["tt"], steps_per_period=2 * steps)
+    assert not problems, problems
+    coarse, fine = healthy_offset_tt["corners"]["tt"]["chopped"], data["corners"]["tt"]["chopped"]
+    moved = abs(fine["mean"] - coarse["mean"])
+    assert moved < 0.1 * coarse["sigma"], (moved, coarse, fine)

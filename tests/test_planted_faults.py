@@ -77,7 +77,7 @@ def _wide_switch_schematic(block, tmp_path) -> "Path":
     return sch
 
 
-def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path):
+def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, healthy_offset_tt):
     """One input-chopper switch widened fourfold unbalances the charge the switches inject
     at every edge: the residual offset row must fail. Caught means the row passes the
     healthy amplifier and misses the faulted one (same seeds, short Monte Carlo, tt,
@@ -87,15 +87,11 @@ def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path):
     from chopflow import spec
 
     row = next(r for r in spec.load_rows() if r.name == offset.ROW)
-    healthy_net = xschem_netlist.netlist(block.sch, tmp_path / "healthy", lvs=False)
     fault_net = xschem_netlist.netlist(_wide_switch_schematic(block, tmp_path), tmp_path / "fault", lvs=False)
     assert re.search(r"XMchop_in1 .* W=4 ", fault_net.read_text()), "the fault did not reach the netlist"
-    runs = {}
-    for name, net in (("healthy", healthy_net), ("fault", fault_net)):
-        data, problems = offset.measure(net, "schematic", "short", tmp_path / f"runs_{name}", corners=["tt"])
-        assert not problems, problems
-        runs[name] = data["corners"]["tt"]
-    h, f = runs["healthy"], runs["fault"]
+    data, problems = offset.measure(fault_net, "schematic", "short", tmp_path / "runs_fault", corners=["tt"])
+    assert not problems, problems
+    h, f = healthy_offset_tt["corners"]["tt"], data["corners"]["tt"]
     shift = np.subtract(f["per_seed"]["chopped_uv"], h["per_seed"]["chopped_uv"])
     stderr = np.std(shift, ddof=1) / np.sqrt(shift.size)
     # the bench sees the fault at all: the paired shift stands clear of its own scatter

@@ -53,6 +53,11 @@ def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
         CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **dut(netlist)))
 
 
+def chop_period_s() -> float:
+    """One chopping period: every chopped bench's clock and its periods counts."""
+    return 1.0 / CHOP_HZ
+
+
 def clock_pulses(period_s: float) -> dict:
     """The non-overlapping phases of every chopped bench as SPICE PULSE arguments
     (v1, v2, td, tr, tf, pw, per): DEAD_TIME_S between them, EDGE_S rise and fall, phase 1
@@ -109,7 +114,7 @@ def analysis_fragment(name: str, values: dict) -> str:
 
 
 def gain_ripple_deck(netlist: Path, corner: str, form: Form) -> str:
-    period = 1.0 / CHOP_HZ
+    period = chop_period_s()
     tstop = (form.settle_periods + form.measure_periods) * period
     tstep = period / form.points_per_period
     return closed_loop_deck(netlist, corner, chopped_clocks(period), feedback(CLOSED_LOOP_GAIN), analysis_fragment(

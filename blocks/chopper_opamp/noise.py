@@ -78,10 +78,6 @@ FORMS = {
 }
 
 
-def period_s() -> float:
-    return 1.0 / benches.CHOP_HZ
-
-
 # ------------------------------------------------------------------ decks
 
 def sizing_deck(netlist: Path, devices: list, corner: str, form: NoiseForm) -> str:
@@ -112,7 +108,7 @@ class Record:
 
     @property
     def dt_s(self) -> float:
-        return period_s() / self.steps_per_period
+        return benches.chop_period_s() / self.steps_per_period
 
     @property
     def samples(self) -> int:
@@ -127,7 +123,7 @@ def phase_of_samples(rec: Record) -> tuple[np.ndarray, list]:
     """Per sample, the index of the phase the switches are in (-1 in the dead time)."""
     t = np.arange(rec.samples) * rec.dt_s
     if rec.kind == "chopped":
-        pulses = benches.clock_pulses(period_s())
+        pulses = benches.clock_pulses(benches.chop_period_s())
         volts = [ns.spice_pulse(t, *pulses["phi1"]), ns.spice_pulse(t, *pulses["phi2"])]
         return ns.phase_index(volts, benches.VDD_V / 2), list(PHASES)
     phase = rec.kind.split("_", 1)[1]
@@ -136,7 +132,7 @@ def phase_of_samples(rec: Record) -> tuple[np.ndarray, list]:
 
 def clocks_for(rec: Record) -> str:
     if rec.kind == "chopped":
-        return benches.chopped_clocks(period_s())
+        return benches.chopped_clocks(benches.chop_period_s())
     return benches.static_clocks(rec.kind.split("_", 1)[1])
 
 
@@ -180,7 +176,7 @@ def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: 
     raw = run_dir / "out.raw"
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
-    v = ns.uniform(raw, "v(out)", rec.dt_s, rec.settle_periods * period_s())
+    v = ns.uniform(raw, "v(out)", rec.dt_s, rec.settle_periods * benches.chop_period_s())
     expected = rec.periods * rec.steps_per_period
     if v.size < expected:
         return Played(rec, None, r.cpu_s, f"{run_dir}: {v.size} samples after settling, {expected} expected")
@@ -243,7 +239,7 @@ def chopped_keys(view_devices: list, schematic_netlist: Path) -> set:
 def measure_chopped(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
     """The row's figure from the chopped records: density at the output, referred to the input."""
     dt = played[0].rec.dt_s
-    seg = form.segment_periods * period_s()
+    seg = form.segment_periods * benches.chop_period_s()
     psd = ns.welch([p.out_v for p in played], dt, seg)
     lo, hi = BAND_HZ
     m = ns.band_mask(psd.freq_hz, lo, hi)
@@ -260,7 +256,7 @@ def measure_chopped(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
 def proof(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
     """Static transient against .noise of the same bench, decade by decade."""
     dt = played[0].rec.dt_s
-    psd = ns.welch([p.out_v for p in played], dt, form.proof_segment_periods * period_s())
+    psd = ns.welch([p.out_v for p in played], dt, form.proof_segment_periods * benches.chop_period_s())
     rows = []
     for lo, hi in PROOF_DECADES_HZ:
         tran, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)

@@ -9,7 +9,7 @@ import numpy as np
 
 from chopflow import noise_sources as ns
 
-from . import noise
+from . import benches, noise
 
 PLOT_CORNER = "tt"
 PLOT_HZ = (10.0, 1e6)
@@ -33,7 +33,7 @@ def plot(png: Path, view: str, played: list, sizings: dict, form: noise.NoiseFor
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    seg = form.plot_segment_periods * noise.period_s()
+    seg = form.plot_segment_periods * benches.chop_period_s()
     s = sizings[PLOT_CORNER]
     fn = s.freq_hz[(s.freq_hz >= PLOT_HZ[0]) & (s.freq_hz <= PLOT_HZ[1])]
     static = [p for p in played if p.rec.kind.startswith("static") and p.rec.corner == PLOT_CORNER]
@@ -58,7 +58,7 @@ def plot(png: Path, view: str, played: list, sizings: dict, form: noise.NoiseFor
     psd = ns.welch([p.out_v for p in chopped], chopped[0].rec.dt_s, seg)
     keep = (psd.freq_hz >= PLOT_HZ[0]) & (psd.freq_hz <= PLOT_HZ[1])
     fb, db = log_bins(psd.freq_hz[keep], psd.density[keep] / noise.gain2(s, psd.freq_hz[keep]))
-    ax.loglog(fb, np.sqrt(db) * 1e9, label=f"chopped {noise.period_s() ** -1 / 1e3:.0f} kHz, transient")
+    ax.loglog(fb, np.sqrt(db) * 1e9, label=f"chopped {benches.chop_period_s() ** -1 / 1e3:.0f} kHz, transient")
     for p in noise.PHASES:
         ax.loglog(fn, np.sqrt(noise.unchopped_input_density(s, p, fn)) * 1e9, "--", label=f"unchopped, .noise, {p}")
     ax.axvspan(*noise.BAND_HZ, color="0.9", label="row's band")

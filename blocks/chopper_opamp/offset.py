@@ -51,10 +51,6 @@ FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
          "long": OffsetForm("monte_carlo_runs", 4, 36, 250)}
 
 
-def period_s() -> float:
-    return 1.0 / benches.CHOP_HZ
-
-
 def seeds_of(form: OffsetForm) -> list:
     return list(range(1, int(spec.load_conditions()[form.runs_condition]) + 1))
 
@@ -70,13 +66,13 @@ def section(corner: str, mismatch: bool) -> str:
 def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetForm,
          steps_per_period: int | None = None) -> str:
     steps = steps_per_period or form.steps_per_period
-    dt = period_s() / steps
+    dt = benches.chop_period_s() / steps
     frag = benches.analysis_fragment("offset_mc", dict(
         SEEDS=" ".join(str(s) for s in seeds), N_SEEDS=len(seeds),
         STATIC_P1=textwrap.indent(benches.static_phase_alters("p1"), "  "),
         STATIC_P2=textwrap.indent(benches.static_phase_alters("p2"), "  "),
-        TSTEP_S=dt, TSTOP_S=(form.settle_periods + form.measure_periods) * period_s(), TMAX_S=dt))
-    return benches.closed_loop_deck(netlist, section(corner, mismatch), benches.chopped_clocks(period_s()),
+        TSTEP_S=dt, TSTOP_S=(form.settle_periods + form.measure_periods) * benches.chop_period_s(), TMAX_S=dt))
+    return benches.closed_loop_deck(netlist, section(corner, mismatch), benches.chopped_clocks(benches.chop_period_s()),
                                     benches.feedback(GAIN), frag)
 
 
