@@ -37,6 +37,9 @@ from spicelib import RawRead
 from chopflow.measure import read_traces
 
 FET_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
+# the kit's poly resistors: X cards r0 r1 sub; the noise current is placed across r0-r1 (the
+# Norton equivalent of every noisy element inside, sized like a fet's)
+RES_MODEL = re.compile(r"^sky130_fd_pr__res_\w+$", re.I)
 NOISELESS_MODEL = re.compile(r"^sky130_fd_pr__cap_\w+$", re.I)
 # a device whose output contribution stays below this share of the total output noise
 # at every swept frequency is played as silent (an off switch): its omission moves the
@@ -129,6 +132,10 @@ def find_devices(netlist: Path, cell: str) -> tuple[list[NoiseDevice], list[str]
                 if len(tok) != 6:
                     raise NoiseSizingError(f"{name}: a fet needs d g s b, got {tok[1:-1]}")
                 d, g, s, b = tok[1:5]
+            elif RES_MODEL.match(model):
+                if len(tok) != 5:
+                    raise NoiseSizingError(f"{name}: a resistor needs r0 r1 sub, got {tok[1:-1]}")
+                d, s, g, b = tok[1], tok[2], "", tok[3]
             elif NOISELESS_MODEL.match(model):
                 noiseless.append(name)
                 continue
@@ -306,10 +313,13 @@ def _wrdata(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return d[:, 0], d[:, 1]
 
 
-def _member_vectors(names: list[str], instance: str, member: str) -> tuple[str, str | None]:
-    """The device-total and the 1/f noise vectors of one card. ngspice names them
-    onoise.<dev> and onoise.<dev>.1overf (MOS), onoise_<dev> and onoise_<dev>_1overf (R),
-    <dev> being the card's path, e.g. m.xdut.xmpair1.msky130_fd_pr__nfet_01v8."""
+def _member_vectors(names: list[str], instance: str, member: str) -> list[tuple[str, str | None]]:
+    """The noise vectors of one card: per noisy element inside it, its total and its 1/f
+    vector. ngspice names them onoise.<dev> and onoise.<dev>.1overf (MOS), onoise_<dev> and
+    onoise_<dev>_1overf (R), <dev> being the element's path, e.g.
+    m.xdut.xmpair1.msky130_fd_pr__nfet_01v8 (one element) or r.xdut.xrnull.rend1 and
+    r.xdut.xrnull.rend2 (a kit resistor: its two heads; its body is a behavioural resistor
+    that ngspice gives no noise)."""
     mine = []
     for n in names:
         low = n.lower()
@@ -320,9 +330,15 @@ def _member_vectors(names: list[str], instance: str, member: str) -> tuple[str, 
             mine.append(n)
     if not mine:
         raise NoiseSizingError(f"no noise vector for {instance}.{member}")
-    total = min(mine, key=len)
-    flicker = [n for n in mine if n.lower().endswith("1overf")]
-    return total, (flicker[0] if flicker else None)
+    # an element's total is the shortest name it prefixes; its parts carry a suffix
+    elements = sorted((n for n in mine if not any(o != n and n.lower().startswith(o.lower()) for o in mine)),
+                      key=len)
+    out = []
+    for e in elements:
+        parts = [n for n in mine if n != e and n.lower().startswith(e.lower())]
+        flicker = [n for n in parts if n.lower().endswith("1overf")]
+        out.append((e, flicker[0] if flicker else None))
+    return out
 
 
 @dataclass
@@ -425,11 +441,11 @@ def read_sizing(run_dir: Path, devices: list[NoiseDevice], phases, instance: str
             flick = np.zeros_like(f)
             has_flicker = False
             for m in d.members:
-                t_name, f_name = _member_vectors(names, instance, m)
-                contrib += vec(t_name) ** 2
-                if f_name is not None:
-                    flick += vec(f_name) ** 2
-                    has_flicker = True
+                for t_name, f_name in _member_vectors(names, instance, m):
+                    contrib += vec(t_name) ** 2
+                    if f_name is not None:
+                        flick += vec(f_name) ** 2
+                        has_flicker = True
             negligible = bool(np.all(contrib < NEGLIGIBLE_SHARE * total))
             if not negligible and np.any(h <= 0):
                 raise NoiseSizingError(f"{run_dir}: no transfer from {d.name} to the output")

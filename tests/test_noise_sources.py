@@ -106,12 +106,31 @@ def test_member_vectors_follow_ngspice_names():
     names = ["frequency", "onoise_spectrum", "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8",
              "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf", "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id",
              "onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8", "onoise_r.xdut.r1", "onoise_r.xdut.r1_1overf",
-             "onoise_r.xdut.r1_thermal"]
-    assert ns._member_vectors(names, "xdut", "xm1") == ("onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8",
-                                                        "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf")
-    assert ns._member_vectors(names, "xdut", "r1") == ("onoise_r.xdut.r1", "onoise_r.xdut.r1_1overf")
+             "onoise_r.xdut.r1_thermal",
+             # a kit resistor (X card): its two heads are the noisy elements inside it
+             "onoise_r.xdut.xrnull.rend1", "onoise_r.xdut.xrnull.rend1_1overf", "onoise_r.xdut.xrnull.rend1_thermal",
+             "onoise_r.xdut.xrnull.rend2", "onoise_r.xdut.xrnull.rend2_1overf", "onoise_r.xdut.xrnull.rend2_thermal"]
+    assert ns._member_vectors(names, "xdut", "xm1") == [("onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8",
+                                                         "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf")]
+    assert ns._member_vectors(names, "xdut", "r1") == [("onoise_r.xdut.r1", "onoise_r.xdut.r1_1overf")]
+    assert ns._member_vectors(names, "xdut", "xrnull") == [
+        ("onoise_r.xdut.xrnull.rend1", "onoise_r.xdut.xrnull.rend1_1overf"),
+        ("onoise_r.xdut.xrnull.rend2", "onoise_r.xdut.xrnull.rend2_1overf")]
     with pytest.raises(ns.NoiseSizingError):
         ns._member_vectors(names, "xdut", "xm2")
+
+
+def test_kit_resistor_cards_are_noise_devices(tmp_path):
+    net = tmp_path / "r.spice"
+    net.write_text(".subckt amp a b vss\nXR1 a b vss sky130_fd_pr__res_xhigh_po W=2 L=3.5 mult=1 m=1\n"
+                   "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1\n.ends\n")
+    devices, noiseless = ns.find_devices(net, "amp")
+    assert [(d.name, d.model, d.plus, d.minus, d.bulk) for d in devices] == [
+        ("xr1", "sky130_fd_pr__res_xhigh_po", "a", "b", "vss")]
+    assert noiseless == ["xc1"]
+    net.write_text(".subckt amp a b vss\nXR1 a b sky130_fd_pr__res_xhigh_po W=2 L=3.5\n.ends\n")
+    with pytest.raises(ns.NoiseSizingError, match="r0 r1 sub"):
+        ns.find_devices(net, "amp")
 
 
 # ------------------------------------------------------------------ fits

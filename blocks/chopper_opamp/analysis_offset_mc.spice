@@ -3,6 +3,13 @@
 * systematic part); the switches held in phase 1, then phase 2 (.op, the static offsets);
 * then chopped (.tran), v(out) written for Python to average over whole periods.
 * alter moves only the clocks' DC values: the transient runs their pulses.
+* gminsteps=0: every operating point goes straight to source stepping, the supply's own
+* ramp. With gmin stepping one ss mismatch seed held in phase 2 landed on a non-physical
+* solution (internal nodes at -1.1 V, the output at the rail); source stepping found the
+* physical one at all 180 static points (tt/ss/ff, 30 seeds, both phases). Not for every
+* bench: with the noise benches' filesource present, source stepping alone failed (the
+* xhigh_po body's expression overflows at a low source level) where gmin stepping works.
+.options gminsteps=0
 .control
 foreach seed {{SEEDS}}
   setseed $seed

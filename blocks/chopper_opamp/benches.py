@@ -13,10 +13,9 @@ HERE = Path(__file__).resolve().parent
 CELL = "chopper_opamp"
 CORNERS = ("tt", "ss", "ff")
 VDD_V = 1.8
-# mid-supply: the spine's NMOS pair needs it (source ~0.3 V leaves the tail in saturation).
-# The spec's input_common_mode_v (0.40-0.55 V) is the redesign's (docs/hand_analysis.md
-# section 11); issue 8 moves the benches there with the pfet-pair amplifier.
-VCM_V = 0.9
+# the spec's nominal input common mode (input_common_mode_v): the pfet pair's range, where
+# the nfet input switches have 0.42-0.48 V of overdrive (docs/hand_analysis.md section 11)
+VCM_V = 0.5
 IBIAS_A = 10e-6
 CLOAD_F = 10e-12
 CHOP_HZ = 200e3
@@ -37,6 +36,13 @@ class Form:
 
 
 FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
+# the devices between the input and the output chopper (schematic names, kit models): the
+# choppers move their offset and 1/f noise to the odd harmonics of f_CHOP. The output chopper
+# sits at the cascode drains and swaps which side of the mirror is diode-connected, so the
+# cascodes, the mirror and its degeneration are inside it with the pair.
+CHOPPED_DEVICES = {"Mpair1": "pfet_01v8", "Mpair2": "pfet_01v8", "Mpcasc1": "pfet_01v8", "Mpcasc2": "pfet_01v8",
+                   "Mncasc1": "nfet_01v8", "Mncasc2": "nfet_01v8", "Mload1": "nfet_01v8", "Mload2": "nfet_01v8",
+                   "Mdegen1": "nfet_01v8", "Mdegen2": "nfet_01v8"}
 MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct")
 
 

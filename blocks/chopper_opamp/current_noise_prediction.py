@@ -53,7 +53,7 @@ INPUT_SWITCHES = ("mchop_in1", "mchop_in2", "mchop_in3", "mchop_in4")
 # (on in phase 1, off in phase 1) at one input, for the channel charge: in1/in3 at inp, in2/in4 at inn
 SWITCH_PAIRS = (("mchop_in1", "mchop_in3"), ("mchop_in2", "mchop_in4"))
 # the devices between the input and output choppers, whose 1/f noise chopping moves
-CHOPPED_DEVICES = {"mpair1": "nfet_01v8", "mpair2": "nfet_01v8", "mload1": "pfet_01v8", "mload2": "pfet_01v8"}
+CHOPPED_DEVICES = {name.lower(): model for name, model in benches.CHOPPED_DEVICES.items()}
 SWITCH_MODEL = "nfet_01v8"
 
 

@@ -49,7 +49,7 @@ UNCHOPPED = "input_noise_unchopped_nv_rthz_1khz"
 BASE_SEED = "chopper_opamp/noise"
 # the devices between the input and the output chopper (schematic card names): chopping
 # moves their 1/f noise to the odd harmonics of f_CHOP (used by the prediction below)
-CHOPPED_DEVICES = ("xmpair1", "xmpair2", "xmload1", "xmload2")
+CHOPPED_DEVICES = tuple(f"x{name.lower()}" for name in benches.CHOPPED_DEVICES)
 
 
 @dataclass(frozen=True)

@@ -36,6 +36,10 @@ RIPPLE_ROW = "output_ripple_mv"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)          # ("p1", "p2")
 SEEDS_PER_PROCESS = 5                          # a process loops its seeds; 0.2 s of model load each
+# a static operating point whose output sits this far from the common mode is not an offset
+# but a latched, non-physical solution (the pair's 3 sigma of 1.7 mV is 17 mV at the output):
+# a problem of the run, never a value of the statistics
+LATCHED_OUT_V = 0.1
 
 
 @dataclass(frozen=True)
@@ -109,6 +113,11 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
         static = {p: r.figures.get(f"static_{p}_out_v_{s}") for p in PHASES}
         if not raw.is_file() or None in static.values():
             problems.append(f"{b.run_dir}: seed {s} not measured")
+            continue
+        latched = [p for p, v in static.items() if abs(v) > LATCHED_OUT_V]
+        if latched:
+            problems.append(f"{b.run_dir}: seed {s} static {latched}: output {max(abs(static[p]) for p in latched):.3f} V "
+                            f"from the common mode, a latched operating point")
             continue
         tr = read_traces(raw, ["v(out)", "v(cm)"])
         out_v = tr["v(out)"] - tr["v(cm)"]
