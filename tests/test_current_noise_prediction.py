@@ -89,14 +89,24 @@ def test_terms_follow_from_the_inputs(data):
             assert t["total_eq12"] == pytest.approx(ref["total"], rel=1e-9)
 
 
+def _pair_gate_area_m2() -> float:
+    """W L of one input-pair device, read from the schematic's netlist."""
+    text = (BUILD / "netlist" / "sim" / "chopper_opamp.spice").read_text()
+    m = re.search(r"^XMpair1 .*? L=(\S+) W=(\S+) ", text, re.M)
+    assert m, "input pair Mpair1 not found in the netlist"
+    return float(m.group(1)) * float(m.group(2)) * 1e-12
+
+
 def test_input_capacitance_is_the_pair_gate_and_flat_around_fchop(data):
-    """C_IN is the input device's gate capacitance (16/1 nfet: W L C_ox = 133 fF, about
-    2/3 of it plus overlap in saturation), the same in both phases, and flat within
-    1.5 % a decade either side of f_CHOP (the chopping edges see no Miller effect)."""
+    """C_IN is the input device's gate capacitance: the pfet pair (240/1.5: W L C_ox = 3.0 pF)
+    runs in moderate inversion (g_m/I_D 16), where C_gs lies between weak inversion's few
+    tenths and saturation's 2/3 of W L C_ox, plus overlap (measured 0.54). The same in both
+    phases, and flat within 1.5 % a decade either side of f_CHOP (the chopping edges see no
+    Miller effect)."""
     for corner, c in data["corners"].items():
         i = c["inputs"]
-        cox_wl = 16e-6 * 1e-6 * 3.9 * pred.EPS0_F_M / i["toxe_m"]
-        assert 0.55 * cox_wl < i["cin_f"] < 0.9 * cox_wl, (corner, i["cin_f"])
+        cox_wl = _pair_gate_area_m2() * 3.9 * pred.EPS0_F_M / i["toxe_m"]
+        assert 0.4 * cox_wl < i["cin_f"] < 0.75 * cox_wl, (corner, i["cin_f"], cox_wl)
         p1, p2 = i["cin_f_phase"]
         assert p1 == pytest.approx(p2, rel=0.01)
         for f in ("cin_f_at_fchop_over_10", "cin_f_at_fchop_times_10"):
@@ -104,13 +114,14 @@ def test_input_capacitance_is_the_pair_gate_and_flat_around_fchop(data):
 
 
 def test_switch_overdrive_is_written_both_ways(data):
-    """V_GS - V_TH at a 0.9 V input is near zero (negative at ss); the channel charge
-    stays positive and sets eq. 1's overdrive."""
+    """V_GS - V_TH of the input switches at the 0.5 V common mode: 0.42-0.48 V from the plain
+    1.8 V clock (device table), ordered ss < tt < ff; the channel charge gives eq. 1's
+    overdrive within 10 % of it."""
     vgt = {k: c["inputs"]["vgs_minus_vth_sw_v"] for k, c in data["corners"].items()}
     assert vgt["ss"] < vgt["tt"] < vgt["ff"]
-    assert vgt["ss"] < 0
-    for c in data["corners"].values():
-        assert 0.02 < c["inputs"]["vov_sw_v"] < 0.5
+    for corner, c in data["corners"].items():
+        assert 0.38 < vgt[corner] < 0.52, (corner, vgt[corner])
+        assert c["inputs"]["vov_sw_v"] == pytest.approx(vgt[corner], rel=0.1), corner
 
 
 def test_prediction_stands_beside_the_spec_row_unjudged(data):
@@ -190,7 +201,7 @@ def test_doubled_input_pair_doubles_cin(tmp_path):
     need_kit("ngspice", "xschem")
     sch = ROOT / "blocks" / "chopper_opamp" / "chopper_opamp.sch"
     text = sch.read_text()
-    wide, n = re.subn(r"(name=Mpair[12]\nL=1\n)W=16\n", r"\1W=32\n", text)
+    wide, n = re.subn(r"(name=Mpair[12]\nL=\S+\nW=)(\S+)\n", lambda m: f"{m.group(1)}{2 * float(m.group(2)):g}\n", text)
     assert n == 2, "input pair not found in the schematic"
     copies = {}
     for name, body in (("base", text), ("wide", wide)):
