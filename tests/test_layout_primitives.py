@@ -59,8 +59,26 @@ def test_extraction_and_lvs_testcell(testcell):
     assert nets["sky130_fd_pr__nfet_01v8"] == {frozenset({"DN", "GN", "SN", "VSS"})}
     assert nets["sky130_fd_pr__pfet_01v8"] == {frozenset({"DP", "GP", "SP", "VDD"})}
     assert nets["sky130_fd_pr__cap_mim_m3_1"] == {frozenset({"C0", "C1"})}
+    # res_xhigh_po: both heads on their labels, the body on the substrate (VSS)
+    assert nets["sky130_fd_pr__res_xhigh_po"] == {frozenset({"RA", "RB", "VSS"})}
     res = T.netgen_lvs(sp, T.REF_SPICE, d / "lvs")
     assert res.passed, res.details
+
+
+@pytest.mark.parametrize("wrong", ["W=2 L=4", "W=2.5 L=3.5"])
+def test_lvs_catches_wrong_resistor_size(testcell, tmp_path, wrong):
+    """The same layout against a reference whose res_xhigh_po is longer or wider:
+    netgen must report the property error (its tolerance is 1 %)."""
+    need_kit("magic", "netgen")
+    gds, d = testcell
+    sp = T.magic_extract(gds, d / "ext_wrong")
+    ref = T.REF_SPICE.read_text()
+    assert " W=2 L=3.5 " in ref
+    bad = tmp_path / "primitives_ref_wrong_res.spice"
+    bad.write_text(ref.replace(" W=2 L=3.5 ", f" {wrong} "))
+    res = T.netgen_lvs(sp, bad, tmp_path / "lvs")
+    assert not res.passed and res.error_count > 0, res.details
+    assert any("propert" in p for p in res.details["problems"]), res.details["problems"]
 
 
 def test_extraction_variants(variants):

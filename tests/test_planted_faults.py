@@ -64,20 +64,24 @@ def test_quarter_miller_cap_fails_phase_margin(block, tmp_path):
     assert any(m.startswith("phase_margin_deg") for m in res.details["misses"]), res.details["misses"]
 
 
-WIDE_SWITCH_FAULT = "input_chopper_switch_4x"
+# one input-chopper switch four times wider, on either input: Mchop_in1 carries inp (the
+# bench's ideal source), Mchop_in2 carries inn (R_F || R_G = 9 kOhm behind it). Every fault
+# here must be caught, or stand in spec/unmet.yaml's faults_not_caught with its reason.
+WIDE_SWITCH_FAULTS = {"input_chopper_switch_4x": "Mchop_in1", "input_chopper_switch_4x_inn_side": "Mchop_in2"}
 
 
-def _wide_switch_schematic(block, tmp_path) -> "Path":
-    """A copy of the schematic with one input-chopper switch (Mchop_in1) four times wider."""
+def _wide_switch_schematic(block, tmp_path, switch: str) -> "Path":
+    """A copy of the schematic with one input-chopper switch four times wider."""
     text = block.sch.read_text()
-    wide, n = re.subn(r"(name=Mchop_in1\nL=\S+\nW=)(\S+)", lambda m: f"{m.group(1)}{4 * float(m.group(2)):g}", text)
-    assert n == 1, "input-chopper switch Mchop_in1 not found in the schematic"
+    wide, n = re.subn(r"(name=%s\nL=\S+\nW=)(\S+)" % switch, lambda m: f"{m.group(1)}{4 * float(m.group(2)):g}", text)
+    assert n == 1, f"input-chopper switch {switch} not found in the schematic"
     sch = tmp_path / f"{block.cell}.sch"
     sch.write_text(wide)
     return sch
 
 
-def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, healthy_offset_tt):
+@pytest.mark.parametrize("fault", sorted(WIDE_SWITCH_FAULTS))
+def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, healthy_offset_tt, fault):
     """One input-chopper switch widened fourfold unbalances the charge the switches inject
     at every edge: the residual offset row must fail. Caught means the row passes the
     healthy amplifier and misses the faulted one (same seeds, short Monte Carlo, tt,
@@ -87,8 +91,9 @@ def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, health
     from chopflow import spec
 
     row = next(r for r in spec.load_rows() if r.name == offset.ROW)
-    fault_net = xschem_netlist.netlist(_wide_switch_schematic(block, tmp_path), tmp_path / "fault", lvs=False)
-    assert re.search(r"XMchop_in1 .* W=4 ", fault_net.read_text()), "the fault did not reach the netlist"
+    switch = WIDE_SWITCH_FAULTS[fault]
+    fault_net = xschem_netlist.netlist(_wide_switch_schematic(block, tmp_path, switch), tmp_path / "fault", lvs=False)
+    assert re.search(rf"X{switch} .* W=4 ", fault_net.read_text()), "the fault did not reach the netlist"
     data, problems = offset.measure(fault_net, "schematic", "short", tmp_path / "runs_fault", corners=["tt"])
     assert not problems, problems
     h, f = healthy_offset_tt["corners"]["tt"], data["corners"]["tt"]
@@ -102,7 +107,7 @@ def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, health
     story = (f"residual offset row (<= {row.limit:g} uV): healthy {h['chopped']['value']:.1f} uV, "
              f"fault {f['chopped']['value']:.1f} uV; the fault moves the mean by {shift.mean():+.2f} uV "
              f"(+- {stderr:.2f}), systematic {h['systematic']['chopped_uv']:+.2f} -> {f['systematic']['chopped_uv']:+.2f} uV")
-    if WIDE_SWITCH_FAULT in spec.load_faults_not_caught():
-        assert not caught, f"{WIDE_SWITCH_FAULT} is caught now: take it off faults_not_caught. {story}"
-        pytest.xfail(f"{WIDE_SWITCH_FAULT} not yet caught: {story}")
-    assert caught, f"{WIDE_SWITCH_FAULT} not caught: {story}"
+    if fault in spec.load_faults_not_caught():
+        assert not caught, f"{fault} is caught now: take it off faults_not_caught. {story}"
+        pytest.xfail(f"{fault} not yet caught: {story}")
+    assert caught, f"{fault} not caught: {story}"

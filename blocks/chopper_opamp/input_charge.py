@@ -60,6 +60,12 @@ SERVO_R_SMOOTH_OHM = 1e6
 SWITCH_OPEN_FRACTION = 0.9
 # Charge integrators on the pin currents: 1 V per fC (an edge moves ~1 fC, the window some
 # 10 fC), and a leak, needed for a DC path, whose current _mean_current adds back.
+# Only differences of this bench's currents are used: with 1e15 Ohm the static leakage
+# (~2 pA a pin) holds the integrators near 2000 V, and with `.options gminsteps=0` added the
+# mean currents read -1.8 nA into both pins (charge not conserved: 9 fC a period, where
+# ngspice's relative tolerance on 2000 V across 1 fF is 2 fC); without it, +5 and -0.4 pA.
+# The bias bench below, which needs the absolute mean currents, leaks through 1e9 Ohm
+# (the same run with and without gminsteps=0: 229.8 and 226.6 pA).
 CHARGE_SCALE_C = 1e-15
 CHARGE_LEAK_OHM = 1e15
 
@@ -152,9 +158,10 @@ def _cumulative(t: np.ndarray, y: np.ndarray) -> np.ndarray:
     return np.concatenate([[0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)])
 
 
-def _mean_current(t: np.ndarray, charge_v: np.ndarray, t0: float, t1: float) -> float:
+def _mean_current(t: np.ndarray, charge_v: np.ndarray, t0: float, t1: float,
+                  scale_c: float = CHARGE_SCALE_C, leak_ohm: float = CHARGE_LEAK_OHM) -> float:
     """Mean pin current over [t0, t1] from the integrator's voltage (leak added back)."""
-    q = CHARGE_SCALE_C * charge_v + _cumulative(t, charge_v / CHARGE_LEAK_OHM)
+    q = scale_c * charge_v + _cumulative(t, charge_v / leak_ohm)
     return float((np.interp(t1, t, q) - np.interp(t0, t, q)) / (t1 - t0))
 
 
@@ -279,6 +286,115 @@ def report(corner: str, x: InputCharge) -> str:
                      f"  vd_edges {f.edge_differential_v * 1e3:+8.4f} mV  out {f.out_min_v:.3f}..{f.out_max_v:.3f} V"
                      f"  inn p-p {f.inn_ripple_v * 1e6:.1f} uV")
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- input bias at a source imbalance
+# The residual-offset bench (offset.py) runs the chopped loop at gain 10: inp from an ideal
+# source, inn from R_F || R_G = 9 kOhm. At each chopping edge the input switches' charge
+# flows through those unequal impedances, and that, not the static offset, is most of the
+# redesign's residual (docs/hand_analysis.md 3.4). The bias bench (bench_input_bias.spice)
+# gives inn the same 9 kOhm from an ideal, servo-held source and reads, with no gain to
+# divide by, the source voltage the amplifier needs there (the residual offset), the pin
+# voltage and the mean pin currents: source = pin + R_S * I_inn.
+
+BIAS_TEMPLATE = HERE / "bench_input_bias.spice"
+BIAS_RAW = "input_bias.raw"
+# R_F || R_G of the closed-loop benches (90k || 10k at gain 10)
+BIAS_SOURCE_OHM = benches.RG_OHM * (benches.CLOSED_LOOP_GAIN - 1) / benches.CLOSED_LOOP_GAIN
+# Loop gain A(s) * SERVO_GAIN: its crossover SERVO_GAIN * GBW (5.3 MHz) = 53 kHz settles the
+# loop (tau 3 us) within the settling periods, the smoothing pole 4x above it costs ~14 deg,
+# and at DC it is high enough that the static phase-1 offsets this bench reads at its
+# operating point match the offset bench's within 1e-3 (seeds 1-10, tt). Measured (tt
+# nominal): servo gain 3e-3 / 1e-2 / 3e-2 gave -8.24 / -8.22 / -8.12 uV, smoothing at 8x -8.21 uV.
+BIAS_SERVO_GAIN = 1e-2
+BIAS_SERVO_SMOOTH_HZ = 4 * BIAS_SERVO_GAIN * 5.3e6
+BIAS_SERVO_R_SMOOTH_OHM = 1e6
+# 1 V per fC with a 1 us leak: the integrators stay within ~1 V (mean currents ~0.2 nA)
+BIAS_CHARGE_SCALE_C = 1e-15
+BIAS_CHARGE_LEAK_OHM = 1e9
+# Test length. Against 12 + 16 periods the nominal source voltage moved by 0.6 % (seeds 5, 8,
+# 9, whose static phase offsets of 0.6-0.7 mV the servo must first unwind: < 0.03 uV);
+# against 1000 points per period by 1.2 %.
+BIAS_TEST = Length(settle_periods=6, measure_periods=8, points_per_period=200)
+
+
+def bias_deck(netlist: Path, corner: str, seed: int | None = None, length: Length = BIAS_TEST,
+              source_ohm: float = BIAS_SOURCE_OHM) -> str:
+    """seed None: the nominal section (the systematic part); else `<corner>_mm` with
+    `.option seed=N`, the draw of the offset bench's `setseed N; mc_source`."""
+    period = 1 / benches.CHOP_HZ
+    tstep = period / length.points_per_period
+    options = "* nominal section: no mismatch drawn" if seed is None else f".option seed={int(seed)}"
+    return ngspice.fill_template(BIAS_TEMPLATE.read_text(), dict(
+        LIB=kit.ngspice_lib(), CORNER=corner if seed is None else f"{corner}_mm", OPTIONS=options,
+        VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A, VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F,
+        CLOCKS=benches.chopped_clocks(period), CHARGE_SCALE_C=BIAS_CHARGE_SCALE_C,
+        CHARGE_LEAK_OHM=BIAS_CHARGE_LEAK_OHM, SERVO_GAIN=BIAS_SERVO_GAIN, SERVO_R_SMOOTH_OHM=BIAS_SERVO_R_SMOOTH_OHM,
+        SERVO_C_SMOOTH_F=1 / (2 * math.pi * BIAS_SERVO_SMOOTH_HZ * BIAS_SERVO_R_SMOOTH_OHM), SOURCE_OHM=source_ohm,
+        TSTEP_S=tstep, TSTOP_S=window_s(length)[1] + period / 4, TMAX_S=tstep, RAW=BIAS_RAW,
+        **benches.dut(netlist)))
+
+
+def bias_jobs(netlist: Path, run_root: Path, seeds=(), corner: str = "tt", length: Length = BIAS_TEST) -> list:
+    """(deck, run folder, name): the nominal section, then one process per seed."""
+    run_root = Path(run_root)
+    return ([(bias_deck(netlist, corner, None, length), run_root / f"{corner}_nominal", "input_bias")]
+            + [(bias_deck(netlist, corner, s, length), run_root / f"{corner}_seed_{s}", "input_bias") for s in seeds])
+
+
+@dataclass(frozen=True)
+class BiasFigures:
+    """One bias run over the averaging window; voltages against v(cm)."""
+    source_v: float          # mean v(inn_source): the residual offset at this imbalance
+    pin_v: float             # mean v(inn)
+    inp_current_a: float     # mean current into inp
+    inn_current_a: float     # mean current into inn
+    static_source_v: float   # v(inn_source) at the operating point (switches held in phase 1)
+    source_ohm: float
+    out_min_v: float
+    out_max_v: float
+
+    @property
+    def bias_drop_v(self) -> float:
+        """R_S * I_inn: the part of the source voltage the mean inn current carries."""
+        return self.source_ohm * self.inn_current_a
+
+
+def _mean_over(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
+    """Trapezoid mean over the simulator's own points, the ends interpolated."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vv, tt) / (t1 - t0))
+
+
+def bias_figures(raw: Path, length: Length = BIAS_TEST, source_ohm: float = BIAS_SOURCE_OHM) -> BiasFigures:
+    r = read_traces(raw, ("v(inp_charge)", "v(inn_charge)", "v(inn_source)", "v(inn)", "v(cm)", "v(out)"))
+    t = r["time"]
+    t0, t1 = window_s(length)
+    if t[-1] < t1:
+        raise ValueError(f"{raw}: record ends at {t[-1]:.4g} s, before the window end {t1:.4g} s")
+    inside = (t >= t0) & (t <= t1)
+    return BiasFigures(
+        source_v=_mean_over(t, r["v(inn_source)"] - r["v(cm)"], t0, t1),
+        pin_v=_mean_over(t, r["v(inn)"] - r["v(cm)"], t0, t1),
+        inp_current_a=_mean_current(t, r["v(inp_charge)"], t0, t1, BIAS_CHARGE_SCALE_C, BIAS_CHARGE_LEAK_OHM),
+        inn_current_a=_mean_current(t, r["v(inn_charge)"], t0, t1, BIAS_CHARGE_SCALE_C, BIAS_CHARGE_LEAK_OHM),
+        static_source_v=float(r["v(inn_source)"][0] - r["v(cm)"][0]), source_ohm=source_ohm,
+        out_min_v=float(r["v(out)"][inside].min()), out_max_v=float(r["v(out)"][inside].max()))
+
+
+def bias_results(results: list, seeds=(), length: Length = BIAS_TEST) -> dict:
+    """chopflow.ngspice.run_many results of bias_jobs() -> {None (nominal) or seed: BiasFigures}."""
+    keys = [None] + list(seeds)
+    if len(results) != len(keys):
+        raise ValueError(f"{len(results)} results for the nominal run and {len(seeds)} seeds")
+    out = {}
+    for key, r in zip(keys, results):
+        if r.returncode != 0 or not (r.run_dir / BIAS_RAW).is_file():
+            raise RuntimeError(f"{r.run_dir}: ngspice exit {r.returncode}, no {BIAS_RAW} (see {r.log})")
+        out[key] = bias_figures(r.run_dir / BIAS_RAW, length)
+    return out
 
 
 # ---------------------------------------------------------------- command line

@@ -182,10 +182,26 @@ class Ring(Terminals):
 @dataclass
 class MimCap(Terminals):
     """pins 'c0' (met4 top plate) and 'c1' (met3 tab beside the capm, where
-    via2/via3 may land).  extra: 'capm', 'met3' (whole bottom plate),
-    'met3_keepout' (no unrelated met3 inside: capm.11 1.34 um)."""
+    via2/via3 may land).  extra: 'capm' (bbox of all capm), 'capm<i>' (each
+    one), 'met3' (whole bottom plate), 'met3_keepout' (no unrelated met3
+    inside: capm.11 1.34 um)."""
     w_um: float = 0.0
     l_um: float = 0.0
+    count: int = 1
+
+
+@dataclass
+class Resistor(Terminals):
+    """pins 'a' / 'b': the met1 contact heads (a at the low end).  extra: 'core'
+    (urpm box: what a guard ring must clear; pass it to guard_ring), 'body'
+    (the poly.res marker = the extracted w x l), 'poly'."""
+    model: str = ""
+    w_um: float = 0.0
+    l_um: float = 0.0
+
+    @property
+    def core(self) -> Box:
+        return self.extra["core"]
 
 
 # --------------------------------------------------------------------------
@@ -403,34 +419,113 @@ def guard_ring(layout: db.Layout, cell: db.Cell, inner_box: Box, kind: str,
 # MIM capacitor
 # --------------------------------------------------------------------------
 def mim_cap(layout: db.Layout, name: str, w_um: float, l_um: float,
-            tab_um: float = 1.0) -> MimCap:
+            tab_um: float = 1.0, nx: int = 1, ny: int = 1,
+            space_um: float = 1.0) -> MimCap:
     """sky130_fd_pr__cap_mim_m3_1 in a new cell ``name``: capm w x l (origin at
-    its lower-left corner), met3 bottom plate (capm + 0.14, plus a met3 tab
-    of tab_um on the left for the c1 connection), via3 array inside capm
-    (capm.4 0.14 enclosure) and a met4 top plate over the array.
+    the lower-left corner of the first one), met3 bottom plate (capm + 0.14,
+    plus a met3 tab of tab_um on the left for the c1 connection), via3 array
+    inside capm (capm.4 0.14 enclosure) and a met4 top plate over the array.
+
+    nx x ny > 1: that many w x l capacitors in parallel (Magic extracts one
+    device each), space_um apart (>= capm.2a 0.84), on ONE met3 bottom plate
+    (the met3 between them is the plate, so capm.2b / capm.11 see no unrelated
+    met3) under ONE met4 top plate.
     """
     W, L = R.snap(w_um), R.snap(l_um)
     if min(W, L) < R.CAPM_W:
         raise ValueError("capm width >= 1.0 um (capm.1)")
+    if nx < 1 or ny < 1:
+        raise ValueError("nx, ny >= 1")
+    sp = R.snap(space_um)
+    if sp < R.CAPM_SP:
+        raise ValueError(f"capm spacing {sp} nm < {R.CAPM_SP} (capm.2a)")
     tab = R.snap(tab_um)
     cell = layout.create_cell(name)
-    capm = rect(cell, "capm", Box(0, 0, W, L))
+    capms = []
+    for j in range(ny):
+        for i in range(nx):
+            x0, y0 = i * (W + sp), j * (L + sp)
+            capms.append(rect(cell, "capm", Box(x0, y0, x0 + W, y0 + L)))
+    call = Box()
+    for c in capms:
+        call += c
     e = R.M3_ENC_CAPM
-    m3 = rect(cell, "met3", Box(-e - tab, -e, W + e, L + e))
-    inner = capm.enlarged(-R.CAPM_ENC_VIA3, -R.CAPM_ENC_VIA3)
-    cuts = cut_array(cell, "via3", inner, R.VIA3, R.VIA3_SP)
-    if not cuts:
-        raise ValueError("capacitor too small for a via3")
+    m3 = rect(cell, "met3", Box(call.left - e - tab, call.bottom - e, call.right + e, call.top + e))
     cb = Box()
-    for c in cuts:
-        cb += c
+    for c in capms:
+        inner = c.enlarged(-R.CAPM_ENC_VIA3, -R.CAPM_ENC_VIA3)
+        cuts = cut_array(cell, "via3", inner, R.VIA3, R.VIA3_SP)
+        if not cuts:
+            raise ValueError("capacitor too small for a via3")
+        for k in cuts:
+            cb += k
     m4 = rect(cell, "met4", cb.enlarged(R.M4_ENC_VIA3, R.M4_ENC_VIA3))
-    c1 = Box(-e - tab, -e, -e, L + e)
+    c1 = Box(m3.left, m3.bottom, call.left - e, m3.top)
+    extra = {"capm": call, "met3": m3,
+             "met3_keepout": call.enlarged(R.CAPM_M3_SP, R.CAPM_M3_SP)}
+    extra.update({f"capm{i}": c for i, c in enumerate(capms)})
     return MimCap(cell=cell, pins={"c0": [("met4", m4)], "c1": [("met3", c1)]},
-                  bbox=cell.bbox(),
-                  extra={"capm": capm, "met3": m3,
-                         "met3_keepout": capm.enlarged(R.CAPM_M3_SP, R.CAPM_M3_SP)},
-                  w_um=R.um(W), l_um=R.um(L))
+                  bbox=cell.bbox(), extra=extra,
+                  w_um=R.um(W), l_um=R.um(L), count=nx * ny)
+
+
+# --------------------------------------------------------------------------
+# res_xhigh_po
+# --------------------------------------------------------------------------
+def res_xhigh_po(layout: db.Layout, name: str, w_um: float, l_um: float,
+                 head_um: Optional[float] = None) -> Resistor:
+    """sky130_fd_pr__res_xhigh_po (p+ poly, 2 kOhm/sq) in a new cell ``name``,
+    drawn along x: body w x l (the poly.res marker; origin at its lower-left
+    corner) between two contact heads of poly outside poly.res (head_um long,
+    default rules.XRES_HEAD_EXT), each with licon slots 0.19 x 2.0 along x
+    (licon.1b/1c), li1 over the head, an mcon array and a met1 head (pins
+    'a' left, 'b' right).  urpm over everything (+0.2, >= 1.27 wide), npc
+    (+0.095) and psdm (+0.11) as Magic's own cifoutput draws them.
+
+    Magic extracts sky130_fd_pr__res_xhigh_po_0p35 ... _5p73 for those widths,
+    else the generic sky130_fd_pr__res_xhigh_po with w= and l= (l = the
+    poly.res length); the third (body) terminal is the well or substrate
+    under it.
+    """
+    W, L = R.snap(w_um), R.snap(l_um)
+    if W < R.XRES_MIN_W:
+        raise ValueError(f"res_xhigh_po width {W} nm < {R.XRES_MIN_W} (P+ poly.1a)")
+    if L <= 0:
+        raise ValueError("res_xhigh_po length > 0")
+    # a guard ring around `core` (urpm) at rules.RING_GAP keeps its tap >= poly.9 away
+    assert R.URPM_ENC_POLY + R.RING_GAP >= R.XRES_DIFF_SP
+    H = R.XRES_HEAD_EXT if head_um is None else R.snap(head_um)
+    if H < R.XRES_HEAD_EXT:
+        raise ValueError(f"contact head {H} nm < {R.XRES_HEAD_EXT} (licon.1c + li.5)")
+    cell = layout.create_cell(name)
+    poly = rect(cell, "poly", Box(-H, 0, L + H, W))
+    body = rect(cell, "poly.res", Box(0, 0, L, W))
+    heads = {"a": Box(-H, 0, 0, W), "b": Box(L, 0, L + H, W)}
+    e = R.XRES_POLY_ENC_LICON
+    ys = cut_positions(e, W - e, R.XRES_LICON_W, R.XRES_LICON_SP)
+    if not ys:
+        raise ValueError("resistor too narrow for a contact slot")
+    pins = {}
+    for k, hb in heads.items():
+        x0 = hb.left + (H - R.XRES_LICON_L) // 2 // R.GRID * R.GRID
+        for y in ys:
+            rect(cell, "licon1", Box(x0, y, x0 + R.XRES_LICON_L, y + R.XRES_LICON_W))
+        rect(cell, "li1", hb)
+        m = R.LI_ENC_LICON_1D
+        cut_array(cell, "mcon", hb.enlarged(-m, -m), R.MCON, R.MCON_SP)
+        pins[k] = [("met1", rect(cell, "met1", hb))]
+    rect(cell, "npc", poly.enlarged(R.XRES_NPC_ENC, R.XRES_NPC_ENC))
+    rect(cell, "psdm", poly.enlarged(R.XRES_PSDM_ENC, R.XRES_PSDM_ENC))
+    ur = poly.enlarged(R.URPM_ENC_POLY, R.URPM_ENC_POLY)
+    if ur.height() < R.URPM_W:
+        grow = R.snap_up((R.URPM_W - ur.height()) / 2)
+        ur = ur.enlarged(0, grow)
+    rect(cell, "urpm", ur)
+    std = {w: f"_{w // 1000}p{w % 1000 // 10:02d}" for w in R.XRES_STD_W}
+    model = "sky130_fd_pr__res_xhigh_po" + std.get(W, "")
+    return Resistor(cell=cell, pins=pins, bbox=cell.bbox(),
+                    extra={"core": ur, "body": body, "poly": poly},
+                    model=model, w_um=R.um(W), l_um=R.um(L))
 
 
 # --------------------------------------------------------------------------

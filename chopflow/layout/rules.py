@@ -61,6 +61,8 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20), "met5.pin": (72, 16), "met5.label": (72, 5),
     "capm": (89, 44),
+    "poly.res": (66, 13),   # poly resistor body marker (Magic POLYRES)
+    "urpm": (79, 20),       # 2 kOhm/sq implant of res_xhigh_po (Magic URPM)
 }
 
 PIN_DT = 16     # pin purpose (Magic: MET1PIN etc. -> "port")
@@ -168,6 +170,33 @@ CAPM_ENC_VIA3 = 140       # capm.4: capm enclosure of via3 0.14
 CAPM_VIA3_SP = 140        # capm.5: capm to (outside) via3 0.14
 CAPM_VIA2_SP = 140        # capm.8 (Magic 0.10 + via2.4): capm to via2 0.14
 CAPM_M3_SP = 1340         # capm.11 (Magic, stricter than KLayout 0.5): capm to unrelated met3 1.34
+
+# res_xhigh_po (p+ poly, 2 kOhm/sq): poly under urpm + poly.res + npc + psdm.
+# KLayout deck (sky130A_mr.drc) checks only urpm.1a / urpm.2 and the generic poly,
+# licon, li, npc rules; the device rules below are Magic's (sky130A.tech drc and
+# cifoutput sections), read there with their rule names.
+XRES_MIN_W = 350          # Magic "uhrpoly resistor width < 350 (P+ poly.1a)"
+XRES_STD_W = (350, 690, 1410, 2850, 5730)  # Magic device lines: _0p35 ... _5p73; else generic
+URPM_W = 1270             # urpm.1a (KLayout) / Magic cifoutput URPM grow-min 1.27
+URPM_SP = 840             # urpm.2: urpm spacing 0.84
+URPM_ENC_POLY = 200       # rpm.3 (Magic cifoutput URPM = resistor + 0.2)
+XRES_HEAD_EXT = 2160      # Magic "poly contact extends poly resistor by < 2160 (licon.1c + li.5)".
+                          #   Magic's contact region is the head (poly outside poly.res) + 0.08,
+                          #   so Magic passes a 2.08 head and flags 2.00 (measured); 2.16 keeps
+                          #   the 2.0 licon slot 0.08 inside poly.res's edge and the poly end.
+XRES_LICON_W = 190        # licon.1b: licon on a poly resistor 0.19 wide
+XRES_LICON_L = 2000       # licon.1c: ... and 2.0 long
+XRES_LICON_SP = 520       # licon.2b 0.35; Magic cifoutput slots use 0.52 ("no. of contacts rule")
+XRES_POLY_ENC_LICON = 80  # licon.8a / Magic cifoutput slot border 0.08
+XRES_LI_MIN_W = 350       # Magic "poly resistor contact width < 350 (licon.1b + 2 * li.5)"
+XRES_NPC_ENC = 95         # Magic cifoutput NPC: "xpc surrounds precision_resistor by 0.095um"
+XRES_PSDM_ENC = 110       # Magic cifoutput PSDM over xhrpoly/uhrpoly/xpc: grow 0.11
+XRES_DIFF_SP = 480        # poly.9: poly resistor to diffusion / tap 0.48
+XRES_POLY_SP = 480        # poly.9: poly resistor to unrelated poly 0.48
+XRES_NDIFF_SP = 525       # Magic: precision resistor to N+ diffusion 0.525 (rpm.3 + rpm.6 + nsd.5a)
+# Magic reads the head (urpm.poly outside poly.res) grown 0.08 into poly.res as its
+# contact type xpc and extracts l = (poly.res length - 2 x 0.08) + 0.16: the drawn
+# poly.res length; w = the poly width (generic res_xhigh_po unless one of XRES_STD_W).
 
 # --------------------------------------------------------------------------
 # Values chosen by chopflow (each >= the rule named; "tight, not aggressive")

@@ -7,6 +7,7 @@ Draws, flat in cell TOP_CELL:
   XM1 nfet_01v8 W=2 L=0.5 nf=2 in a ptap ring   (DN GN SN VSS)
   XM2 pfet_01v8 W=4 L=0.5 nf=4 in an ntap ring  (DP GP SP VDD)
   XC1 cap_mim_m3_1 10 x 10 um                   (C0 = met4 top, C1 = met3 bottom)
+  XR1 res_xhigh_po W=2 L=3.5 in a ptap ring     (RA RB, body VSS: the substrate)
 The matching reference netlist is tests/cases/primitives_ref.spice.
 With --signoff every check runs and writes its output under DIR; the exit
 code is 0 only when all of them pass.
@@ -15,6 +16,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 from typing import Dict, List, Optional
@@ -25,7 +27,7 @@ from chopflow.signoff import drc_klayout, drc_magic, extract, lvs
 from chopflow.signoff.common import StepResult
 
 from . import rules as R
-from .primitives import guard_ring, label_pin, mim_cap, mos
+from .primitives import guard_ring, implant, label_pin, mim_cap, mos, res_xhigh_po
 
 TOP_CELL = "primitives_test"
 REPO = Path(__file__).resolve().parents[2]
@@ -35,6 +37,7 @@ EXPECTED_DEVICES = [
     ("sky130_fd_pr__nfet_01v8", 1.0, 0.5, 2),
     ("sky130_fd_pr__pfet_01v8", 1.0, 0.5, 4),
     ("sky130_fd_pr__cap_mim_m3_1", 10.0, 10.0, 1),
+    ("sky130_fd_pr__res_xhigh_po", 2.0, 3.5, 1),
 ]
 
 
@@ -72,6 +75,21 @@ def build(gds_path: Path | str) -> db.Layout:
     top.insert(db.CellInstArray(cap.cell.cell_index(), tc))
     cap_t = cap.transformed(tc)
 
+    # res_xhigh_po W=2 (not a standard width: the generic device) in its own p-tap
+    # ring, right of the capacitor
+    rs = res_xhigh_po(ly, "xres_w2_l3p5", 2.0, 3.5)
+    rx = cap_t.bbox.right + 2000 + R.RING_GAP + R.TAP_W + R.IMP_EXT - rs.core.left
+    tr = db.Trans((rx // R.GRID) * R.GRID, 0)
+    top.insert(db.CellInstArray(rs.cell.cell_index(), tr))
+    rs_t = rs.transformed(tr)
+    rr = guard_ring(ly, top, rs_t.core, "ptap")
+    # psdm over the whole ring inside: the resistor's psdm (+0.11) would sit < 0.38
+    # (psdm.1) from the ring's
+    implant(top, "ptap", rs_t.core.enlarged(R.IMP_EXT, R.IMP_EXT))
+    label_pin(top, "met1", rs_t.box("a"), "RA")
+    label_pin(top, "met1", rs_t.box("b"), "RB")
+    label_pin(top, "met1", rr.box("B", 2), "VSS")
+
     for t, nets in ((mn_t, ("SN", "DN", "GN")), (mp_t, ("SP", "DP", "GP"))):
         for term, net in zip("SDG", nets):
             label_pin(top, "met1", t.box(term), net)
@@ -89,18 +107,21 @@ VARIANTS_CELL = "primitives_variants"
 # (model, W per finger, L, count) Magic should extract from build_variants()
 EXPECTED_VARIANT_DEVICES = [
     ("sky130_fd_pr__cap_mim_m3_1", 2.0, 2.0, 1),
+    ("sky130_fd_pr__cap_mim_m3_1", 3.0, 3.0, 2),
     ("sky130_fd_pr__cap_mim_m3_1", 20.0, 5.0, 1),
     ("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1),
     ("sky130_fd_pr__nfet_01v8", 1.0, 0.5, 2),
     ("sky130_fd_pr__nfet_01v8", 2.0, 1.0, 4),
     ("sky130_fd_pr__pfet_01v8", 0.42, 0.15, 3),
     ("sky130_fd_pr__pfet_01v8", 3.0, 2.0, 1),
+    ("sky130_fd_pr__res_xhigh_po_0p35", 0.35, 2.0, 1),
 ]
 
 
 def build_variants(gds_path: Path | str) -> db.Layout:
     """DRC/extraction stress cell: extreme finger sizes, two devices sharing
-    one ring, via stacks and wires, two more MIM sizes (no LVS reference)."""
+    one ring, via stacks and wires, two more MIM sizes (one a 2 x 1 array on one
+    plate), a standard-width res_xhigh_po (no LVS reference)."""
     from .primitives import implant, via_stack, wire
     ly = db.Layout()
     ly.dbu = R.DBU_UM
@@ -140,6 +161,16 @@ def build_variants(gds_path: Path | str) -> db.Layout:
     top.insert(db.CellInstArray(c1.cell.cell_index(), db.Trans(8000, y0)))
     c2 = mim_cap(ly, "mim20x5", 20.0, 5.0, tab_um=0.6)
     top.insert(db.CellInstArray(c2.cell.cell_index(), db.Trans(14000, y0)))
+    # two 3 x 3 um capacitors on one bottom plate, 0.9 um apart
+    c3 = mim_cap(ly, "mim3x3_2x1", 3.0, 3.0, nx=2, space_um=0.9)
+    top.insert(db.CellInstArray(c3.cell.cell_index(), db.Trans(38000, y0)))
+    # res_xhigh_po_0p35 (urpm grown to its 1.27 um minimum width) in a p-tap ring
+    rs = res_xhigh_po(ly, "xres_0p35", 0.35, 2.0)
+    t = db.Trans(48000 - rs.core.left, y0)
+    top.insert(db.CellInstArray(rs.cell.cell_index(), t))
+    core = rs.transformed(t).core
+    guard_ring(ly, top, core, "ptap")
+    implant(top, "ptap", core.enlarged(R.IMP_EXT, R.IMP_EXT))
     top.flatten(-1, True)
     ly.write(str(gds_path))
     return ly
@@ -183,8 +214,11 @@ def parse_devices(spice: Path) -> List[tuple]:
         params = {k.lower(): v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
         pos = [t for t in toks[1:] if "=" not in t]
         model, nodes = pos[-1], pos[:-1]
-        devs.append((model, float(params.get("w", "nan")), float(params.get("l", "nan")),
-                     tuple(nodes)))
+        w = params.get("w")
+        std = re.search(r"_(\d+)p(\d\d)$", model)
+        if w is None and std:   # res_xhigh_po_0p35 ...: the width is in the name, no w=
+            w = f"{std.group(1)}.{std.group(2)}"
+        devs.append((model, float(w or "nan"), float(params.get("l", "nan")), tuple(nodes)))
     return devs
 
 

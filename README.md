@@ -86,13 +86,23 @@ Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`)
 - Short form (CI): 20 points/decade, 2 + 4 periods; long form (sign-off): 100 points/decade,
   10 + 40 periods. Limits are counts, never seconds.
 
-Layout (`blocks/chopper_opamp/layout.py`, klayout.db on `chopflow/layout` primitives, 96.1 x 50.3 um):
-two rows of guard-ringed devices left of the 50 x 50 um MIM capacitor. Every nfet group sits in a
-p-tap ring, every pfet group in an n-tap ring; the input chopper has its own p-tap ring. met1 carries
-the supplies (2 um and 1.5 um rails), met2 runs vertical stubs from each terminal, met3 horizontal
-tracks (one per net per channel), met4 only the capacitor top plate. Signal pins are met3 tracks at
-the left edge, vdd/vss the met1 rails. `build()` checks its own met2/met3 spacing and net shorts
-before it writes. The GDS goes to `build/chopper_opamp/layout/`, never to git.
+Layout (`blocks/chopper_opamp/layout.py`, klayout.db on `chopflow/layout` primitives, 210.2 x 101.3 um,
+0.021 mm2): four guard-ringed rows left of the 2 x 2 Miller capacitor (four 50 x 50 um MIMs on one
+met3 plate under one met4 plate). From the top: the vdd pfets (bias reference, cascode bias, tail,
+second-stage load) in an n-tap ring under the vdd rail; the input pair and pfet cascodes in their own
+n-well whose n-tap ring is `tail` (4 um free at each end of the pair for the dummies of a later
+common-centroid pair); the bias nfets, nfet cascodes, both choppers and `Rnull` (res_xhigh_po, own
+p-tap ring); the degenerated nfet mirror and the second stage. The differential path is
+mirror-symmetric about the pair's axis: the input chopper sits centred under the pair in its own p-tap
+ring, `pair_g1`/`pair_g2` are the two halves of one track (extracted 61.6 / 61.5 fF), the output
+chopper is split into one ring per side, and `inp`/`inn` run between two vss shield tracks. met1
+carries the supplies (rails under each nfet row and over the pfet row, sources strapped into their
+ring) and short in-ring bridges, met2 vertical stubs and jumpers, met3 horizontal tracks (one per net
+per channel), met4 only the capacitor top plate. Signal pins are met3 tracks at the left edge, vdd/vss
+the met1 rails. Every size sits in one table at the top of the script; placement follows the cells'
+sizes, and `build()` refuses a table that differs from the LVS reference netlist (or the schematic)
+and checks its own met1/met2/met3 spacing and net shorts before it writes. The GDS goes to
+`build/chopper_opamp/layout/`, never to git.
 
 Extraction note: Magic reports about 223 fF from `stage1_out` to `out` for the met4 top plate over
 the met3 bottom plate of the MIM capacitor, although the capm plate (tied to met4) lies between
