@@ -95,8 +95,7 @@ def test_proof_fails_a_transient_off_by_more_than_a_db(level_db, ok):
     level_db above a flat .noise reference: +-0.5 dB passes, +-1.5 dB fails (fixed seed;
     the record's own scatter is about +-0.3 dB in the lowest decade)."""
     form = noise.FORMS["short"]
-    rec = noise.Record(f"static_{noise.PROOF_PHASE}", noise.PROOF_CORNER, 0, form.proof_steps_per_period,
-                       form.proof_chunk_periods, form.settle_periods)
+    rec = noise.proof_record(0, form)
     ref = 4e-12                                  # V^2/Hz
     f = np.logspace(0, 7, 71)
     sizing = ns.Sizing([], f, {p: np.ones_like(f) for p in noise.PHASES},
@@ -147,7 +146,7 @@ def test_noise_decks_carry_the_specs_conditions(tmp_path):
                    "sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n")
     devices, _ = ns.find_devices(net, "chopper_opamp")
     form = noise.FORMS["short"]
-    rec = noise.Record("chopped", "ss", 0, form.steps_per_period, form.chunk_periods, form.settle_periods)
+    rec = noise.chopped_record("ss", 0, form)
     decks = [noise.sizing_deck(net, devices, "ss", form),
              noise.transient_deck(net, "ss", noise.clocks_for(rec), rec.dt_s, 1e-3)]
     for deck in decks:
@@ -169,7 +168,7 @@ def test_noise_decks_carry_the_specs_conditions(tmp_path):
 def test_phase_schedule_is_the_decks_clock():
     """The records switch the switches' noise with the clock the deck plays: phase 1
     high first, then the dead time, then phase 2, at the spec's chopping period."""
-    rec = noise.Record("chopped", "tt", 0, 100, 2, 0)
+    rec = noise.Record("chopped", "tt", 0, 100, 2, 0, 1)
     idx, names = noise.phase_of_samples(rec)
     assert names == ["p1", "p2"]
     t = np.arange(rec.samples) * rec.dt_s
@@ -205,7 +204,7 @@ def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schemat
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
     # one Welch segment: the three runs play the same draw, so their ratios need no averaging
-    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 1000, form.settle_periods)
+    rec = noise.chopped_record("tt", 0, form, periods=1000)
     runs = noise.run_parallel([lambda s=s: noise.play(net, devices, sizing, rec, root / f"scale_{s}", scale=s)
                                for s in (1.0, 2.0, 0.0)])
     one, two, off = (_band_db(p, sizing, form) for p in runs)
@@ -214,12 +213,13 @@ def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schemat
 
 
 def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):
-    """The same record played with the flow's step (TMAX = record step, xtrtol 7) and with
-    a quarter of it at xtrtol 1: the band density moves by less than 0.5 dB (measured
-    about 0.2 dB, the flow's step reading low)."""
+    """The same record played with the flow's step (TMAX = record step, the form's xtrtol)
+    and with a quarter of it at xtrtol 1: the band density moves by less than 0.5 dB
+    (measured 0.25 dB on one ss record of the redesign; at xtrtol 7 the flow's step read
+    1-2 dB high, numerical events at the chopping edges)."""
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
-    rec = noise.Record("chopped", "tt", 0, form.steps_per_period, 400, form.settle_periods)
+    rec = noise.chopped_record("tt", 0, form, periods=400)
     runs = noise.run_parallel([
         lambda: noise.play(net, devices, sizing, rec, root / "step_flow"),
         lambda: noise.play(net, devices, sizing, rec, root / "step_fine", xtrtol=1, steps_per_sample=4)])
@@ -254,7 +254,7 @@ def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
     assert ext.is_file(), f"{ext} missing: the flow's extract step writes it"
     merged, merges = noise.merged_netlist(ext, tmp_path / "merged")
     assert sum(len(v) for v in merges.values()) >= 10
-    rec = noise.Record("chopped", "tt", 0, 25, 200, 20)
+    rec = noise.chopped_record("tt", 0, noise.FORMS["short"], periods=200)
 
     def size_and_play(net, name):
         devices, _ = ns.find_devices(net, noise.CELL)

@@ -57,6 +57,13 @@ class NoiseForm:
     """Record lengths by count: chopping periods and steps per period, never seconds."""
     sweep: ns.Sweep
     steps_per_period: int          # chopped record: 25 -> 200 ns, Nyquist 12.5 f_CHOP
+    # xtrtol of the chopped transient (XSPICE cuts trtol to 1 with an A device present; the
+    # analog default is 7). At 7 the redesign's chopping edges left numerical events in the
+    # band: 1-2 dB over the long form and over ideal chopping in 10 ms records, 5.7 nV/rtHz
+    # with every source off (tt, schematic); halving the step instead did not remove them.
+    # At 1 one record read 12.5 nV against 12.9 at a four times finer step (xtrtol 1) and
+    # 12.9 at an eight times finer one (xtrtol 7), for 1.4 times the CPU of xtrtol 7.
+    chopped_xtrtol: int
     settle_periods: int            # dropped at the start of every record
     chunk_periods: int             # one record (one ngspice run)
     chunks: int                    # records of independent seeds per corner and view
@@ -71,10 +78,10 @@ class NoiseForm:
 FORMS = {
     # CI: 7 x 2000 periods = 70 ms chopped (95 % of estimates within -0.84/+0.82 dB of the
     # density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
-    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 20, 2000, 7, 800, 10, 60000, 1, 5000),
+    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 2000, 7, 800, 10, 60000, 1, 5000),
     # sign-off: four times the records (2 x 140 ms chopped, 4 x 0.3 s static) and the
     # plots from 10 Hz (100 ms segments)
-    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
+    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
 }
 
 
@@ -105,6 +112,7 @@ class Record:
     steps_per_period: int
     periods: int                   # measured, after settle_periods
     settle_periods: int
+    xtrtol: int                    # the flow's xtrtol for this record's transient
 
     @property
     def dt_s(self) -> float:
@@ -161,16 +169,17 @@ class Played:
 
 
 def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path,
-         scale: float = 1.0, xtrtol: int = 7, steps_per_sample: int = 1) -> Played:
+         scale: float = 1.0, xtrtol: int | None = None, steps_per_sample: int = 1) -> Played:
     """Record, netlist copy, transient, and v(out) on a uniform grid. The record file is
     removed after the run (its seed and the sizing table make it again). steps_per_sample
-    and xtrtol tighten the time step for the accuracy check; the played noise is the same."""
+    and xtrtol (default: the record's) tighten the time step for the accuracy check; the
+    played noise is the same."""
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     copy = noisy_netlist(netlist, devices, sizing, rec, run_dir, scale)
     tstop = (rec.samples - 1) * rec.dt_s
-    r = ngspice.run_deck(transient_deck(copy, rec.corner, clocks_for(rec), rec.dt_s, tstop, xtrtol,
-                                        rec.dt_s / steps_per_sample),
+    r = ngspice.run_deck(transient_deck(copy, rec.corner, clocks_for(rec), rec.dt_s, tstop,
+                                        rec.xtrtol if xtrtol is None else xtrtol, rec.dt_s / steps_per_sample),
                          run_dir, "transient", raw="out.raw")
     (run_dir / "noise_record.txt").unlink(missing_ok=True)
     raw = run_dir / "out.raw"
@@ -314,12 +323,26 @@ def size_corners(netlist: Path, devices: list, corners, form: NoiseForm, root: P
     return sizings, problems
 
 
+def chopped_record(corner: str, chunk: int, form: NoiseForm, periods: int | None = None) -> Record:
+    """A chopped record of the form (periods: the form's chunk unless given)."""
+    return Record("chopped", corner, chunk, form.steps_per_period, periods or form.chunk_periods,
+                  form.settle_periods, form.chopped_xtrtol)
+
+
+# no switching edge in a static record: the analog default stands (the proof holds 0.1 dB)
+PROOF_XTRTOL = 7
+
+
+def proof_record(chunk: int, form: NoiseForm) -> Record:
+    """A static record of the proof."""
+    return Record(f"static_{PROOF_PHASE}", PROOF_CORNER, chunk, form.proof_steps_per_period,
+                  form.proof_chunk_periods, form.settle_periods, PROOF_XTRTOL)
+
+
 def records(view: str, corners, form: NoiseForm) -> list:
-    recs = [Record("chopped", c, k, form.steps_per_period, form.chunk_periods, form.settle_periods)
-            for c in corners for k in range(form.chunks)]
+    recs = [chopped_record(c, k, form) for c in corners for k in range(form.chunks)]
     if view == "schematic" and PROOF_CORNER in corners:
-        recs += [Record(f"static_{PROOF_PHASE}", PROOF_CORNER, k, form.proof_steps_per_period,
-                        form.proof_chunk_periods, form.settle_periods) for k in range(form.proof_chunks)]
+        recs += [proof_record(k, form) for k in range(form.proof_chunks)]
     # longest first: the pool then ends with the short runs
     return sorted(recs, key=lambda r: -r.samples * (3 if r.kind == "chopped" else 1))
 

@@ -222,7 +222,8 @@ re-measures entries) and `python -m chopflow.operating_point --block chopper_opa
 - Every deck gets a `.spiceinit` with `ngbehavior=hsa` and `num_threads=1`; `run_deck` records
   each run's own CPU time (`wait4`).
 - Transient noise: XSPICE cuts `trtol` to 1 when an A device (the filesource) is present;
-  the noise benches set `xtrtol=7` (half the run time, 0.2 dB against a four times finer step).
+  the chopped noise records keep `xtrtol=1` (at 7 the redesign's chopping edges left numerical
+  events in the band, `docs/noise.md`); the static proof records run at 7.
   Identical parallel fingers are simulated as one instance with `m` in the noise benches
   (exact; the extracted view 2.4 times faster). Decks load
   `kit.ngspice_lib()`: the continuous FET/R/C sections of the kit's `combined` library

@@ -66,10 +66,17 @@ proof's 500 ns step that is -0.07 dB at 100 kHz. The chopped bench uses 200 ns
 represented up to the 11th.
 
 Transient: `.tran` with TMAX = the record step, `ngspice -b -r`, only v(out) saved.
-XSPICE cuts `trtol` to 1 when an A device is present; the noise benches set `xtrtol=7`
-(the analog default), which halves the run time. Against the same record played at a
-quarter of the step with `xtrtol=1`, the band density moves by 0.24 dB (the flow's
-step reads low); `test_time_step_four_times_finer_moves_the_figure_little` holds it under 0.5 dB.
+XSPICE cuts `trtol` to 1 when an A device is present. The spine amplifier ran its chopped
+records at `xtrtol=7` (the analog default, half the run time, 0.24 dB against a quarter of
+the step at `xtrtol=1`). On the redesign (issue 8) that setting left numerical events at the
+chopping edges in the band: 10 ms records read 1-2 dB above the long form and above ideal
+chopping, and with every source off the band held 5.7 nV/rtHz (tt, schematic); halving the
+maximum step did not remove them (the floor moved erratically between 0.6 and 6 nV with the
+step). The chopped records now run at `xtrtol=1` (`NoiseForm.chopped_xtrtol`): one ss record
+read 12.5 nV/rtHz against 12.9 at a quarter of the step and 12.9 at an eighth of it with
+`xtrtol=7`, for 1.4 times the CPU. The static proof records keep `xtrtol=7`.
+`test_time_step_four_times_finer_moves_the_figure_little` holds the flow's step within 0.5 dB
+of a four times finer one, and the noise-off test keeps the floor 20 dB under the figure.
 
 The noise benches simulate the netlist with identical parallel fingers written as one
 instance with `m` (`merge_parallel_instances`; a finger with drain and source swapped, its
