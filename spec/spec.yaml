@@ -47,7 +47,7 @@ rows:
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/noise.py (bench_closed_loop.spice chopped at gain 10, device noise sized from .noise and played from fixed-seed records, chopflow/noise_sources.py; output Welch density over 500 Hz - 2 kHz referred to the input)
+    bench: blocks/chopper_opamp/noise.py (bench_closed_loop.spice chopped at gain 10, device noise sized from .noise and played from fixed-seed records, chopflow/noise_sources.py; output Welch density over 250 Hz - 4 kHz, two octaves either side of 1 kHz where the chopped density is white, referred to the input)
     milestone:
       status: confirmed
       reason: >-

@@ -121,9 +121,9 @@ def test_record_length_gives_the_stated_accuracy(form_name, limit_db):
 
 
 def test_interval_sees_a_record_too_short():
-    """The check above can fail: a tenth of the short record misses +-1 dB."""
+    """The check above can fail: a fifth of the short record misses +-1 dB."""
     form = noise.FORMS["short"]
-    lo, hi = ns.band_interval_db(1, form.chunk_periods / benches.CHOP_HZ,
+    lo, hi = ns.band_interval_db(1, form.chunks * form.chunk_periods / 5 / benches.CHOP_HZ,
                                  form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
     assert lo < -1.0 and hi > 1.0
 
@@ -267,7 +267,9 @@ def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
     assert len(d1) == len(d0) and p1.cpu_s < 0.7 * p0.cpu_s
     for p in noise.PHASES:
         assert np.allclose(s1.output_density[p], s0.output_density[p], rtol=1e-6, atol=0)
-        assert np.allclose(s1.gain[p], s0.gain[p], rtol=1e-9, atol=0)
+        # round-off of two matrices of different size: 2.6e-9 at 10 MHz on the redesign (1e-10
+        # on the spine); a finger lost or doubled in the merge moves the gain by percents
+        assert np.allclose(s1.gain[p], s0.gain[p], rtol=1e-8, atol=0)
     by_key = s1.by_key()
     for sd in s0.devices:
         for p, ps in sd.phases.items():

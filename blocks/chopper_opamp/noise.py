@@ -7,7 +7,7 @@ Bench: the closed loop at gain 10 (bench_closed_loop.spice), feedback resistors 
 1. sizing: `.noise` and per-device `.ac` with the switches held in phase 1, then phase 2;
 2. chopped transient (the project's clock phases) in `chunks` records of independent
    seeds; the output's Welch density referred to the input by the closed-loop gain and
-   averaged over 500 Hz - 2 kHz is `input_noise_nv_rthz_1khz`;
+   averaged over 250 Hz - 4 kHz is `input_noise_nv_rthz_1khz`;
 3. beside it, the unchopped figure: `.noise` with the switches static, the same band,
    the worse phase;
 4. the proof (schematic, tt): the same noisy netlist with the switches static in phase 1,
@@ -40,7 +40,13 @@ CELL = benches.CELL
 INSTANCE = "xdut"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)            # ("p1", "p2")
-BAND_HZ = (500.0, 2000.0)                        # the row's density: averaged over this band
+# the row's density at 1 kHz: averaged over two octaves either side. Chopped, the density is
+# white there: ideal chopping from the sizing is flat from 100 Hz to 8 kHz within 0.1 % at
+# every corner, and the band averages over 250 Hz - 4 kHz and 500 Hz - 2 kHz agree within
+# 0.01 %. The wider band holds 16 bins of 250 Hz against 7, so half the record gives the
+# same accuracy (the spine's bench used 500 Hz - 2 kHz).
+BAND_HZ = (250.0, 4000.0)
+UNCHOPPED_AT_HZ = 1e3                            # the unchopped density is read at 1 kHz itself
 PROOF_DECADES_HZ = ((100.0, 1e3), (1e3, 1e4), (1e4, 1e5))
 PROOF_LIMIT_DB = 1.0
 PROOF_CORNER, PROOF_PHASE = "tt", "p1"
@@ -76,9 +82,11 @@ class NoiseForm:
 
 
 FORMS = {
-    # CI: 7 x 2000 periods = 70 ms chopped (95 % of estimates within -0.84/+0.82 dB of the
-    # density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
-    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 2000, 7, 800, 10, 60000, 1, 5000),
+    # CI: 1 x 5000 periods = 25 ms chopped a corner (95 % of estimates within -0.99/+0.83 dB
+    # of the density, tests/test_noise_chopper_opamp.py; one long record uses Welch's overlap
+    # better than several short ones: 2 x 2500 periods gave -1.05/+0.85), 0.3 s static for
+    # the proof
+    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 5000, 1, 800, 10, 60000, 1, 5000),
     # sign-off: four times the records (2 x 140 ms chopped, 4 x 0.3 s static) and the
     # plots from 10 Hz (100 ms segments)
     "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
@@ -369,7 +377,9 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
             continue
         c = measure_chopped(chopped, s, form)
         f = band_bins(form)
-        unchopped = {p: 1e9 * math.sqrt(float(np.mean(unchopped_input_density(s, p, f)))) for p in PHASES}
+        # .noise needs no averaging: its 1/f-dominated density is read at 1 kHz itself
+        unchopped = {p: 1e9 * math.sqrt(float(unchopped_input_density(s, p, np.array([UNCHOPPED_AT_HZ]))[0]))
+                     for p in PHASES}
         predicted = 1e9 * math.sqrt(float(np.mean(predicted_chopped_input_density(s, keys, f))))
         c.update(unchopped_nv_by_phase=unchopped, unchopped_nv=max(unchopped.values()),
                  predicted_chopped_nv=predicted, sizing_cpu_s=s.meta["cpu_s"],

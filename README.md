@@ -104,11 +104,11 @@ sizes, and `build()` refuses a table that differs from the LVS reference netlist
 and checks its own met1/met2/met3 spacing and net shorts before it writes. The GDS goes to
 `build/chopper_opamp/layout/`, never to git.
 
-Extraction note: Magic reports about 223 fF from `stage1_out` to `out` for the met4 top plate over
-the met3 bottom plate of the MIM capacitor, although the capm plate (tied to met4) lies between
-them; the kit's MIM model already counts the plate capacitance. The extracted view keeps this
-capacitor (it costs about 4 % of GBW and adds a fraction of a degree of phase margin): it is not
-edited out of the netlist.
+Extraction note: Magic reports about 863 fF from `out` to `miller_mid` (about 216 fF per
+50 x 50 um MIM) for the met4 top plate over the met3 bottom plate, although the capm plate
+(tied to met4) lies between them; the kit's MIM model already counts the plate capacitance.
+The extracted view keeps this capacitor (4 % on 20 pF: GBW 4 % lower than the schematic's,
+phase margin 0.7 deg higher): it is not edited out of the netlist.
 
 ## Input current noise: prediction (use case 1)
 
@@ -157,7 +157,7 @@ method, the checks and the numbers):
   worse phase) and, in `noise_<view>.json`, the ideal-chopping prediction from the sizing alone.
 - The proof (schematic, tt, switches static): transient against `.noise`, per decade from
   100 Hz to 100 kHz, within 1 dB or the step fails.
-- Short form (CI): 7 records x 2000 periods (70 ms; 95 % of estimates within -0.84/+0.82 dB),
+- Short form (CI): 2 records x 5000 periods (50 ms; 95 % of estimates within -0.94/+0.84 dB),
   proof 0.3 s; long form: 2 x 28000 periods, proof 4 x 0.3 s, and the plots
   `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz).
 - The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
