@@ -152,18 +152,18 @@ the block's netlist, and `blocks/chopper_opamp/noise.py` measures (`docs/noise.m
 method, the checks and the numbers):
 
 - `noise_schematic`, `noise_extracted` steps: `input_noise_nv_rthz_1khz`, the chopped closed loop
-  at gain 10 (feedback noiseless), Welch density of v(out) over 500 Hz - 2 kHz referred to the
+  at gain 10 (feedback noiseless), Welch density of v(out) over 250 Hz - 4 kHz (white there) referred to the
   input, at tt/ss/ff; beside it `input_noise_unchopped_nv_rthz_1khz` (`.noise`, switches static,
   worse phase) and, in `noise_<view>.json`, the ideal-chopping prediction from the sizing alone.
 - The proof (schematic, tt, switches static): transient against `.noise`, per decade from
   100 Hz to 100 kHz, within 1 dB or the step fails.
-- Short form (CI): 2 records x 5000 periods (50 ms; 95 % of estimates within -0.94/+0.84 dB),
+- Short form (CI): one record of 5000 periods a corner (25 ms; 95 % of estimates within -0.99/+0.83 dB),
   proof 0.3 s; long form: 2 x 28000 periods, proof 4 x 0.3 s, and the plots
   `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz).
 - The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
 
-Measured (CI form): 41-47 nV/rtHz chopped against 20, 329 nV/rtHz unchopped at 1 kHz; the
-row stays unmet (the pair's 1/f corner is above f_CHOP, the input switches have no overdrive).
+Measured on the redesign (CI form): 11.3-11.5 nV/rtHz chopped (schematic) against 20, 40 nV/rtHz
+unchopped at 1 kHz; the long form's figures are in `docs/hand_analysis.md` section 12.
 
 ## Residual offset: the Monte Carlo row
 
