@@ -7,6 +7,10 @@ This page gives, for every binding and stretch row of `spec/spec.yaml`:
 
 Each row of the table says whether it is confirmed or revised, and why; the limits are frozen in the same file.
 
+Sections 0-10 were written at milestone 1 on the spine amplifier; section 11 is the redesign's
+plan, checked on a SPICE prototype; section 12 sets the redesign as built (issue 8, the block
+in `blocks/chopper_opamp/`) beside the hand figures, row by row, schematic and extracted.
+
 **Where the numbers come from.** Hand numbers use only device facts:
 - `docs/device_table.md` (`python -m chopflow.device_table`): gm/I_D, gm/g_ds, the thermal-noise factor gamma, the 1/f coefficient, A_vt, switch R_on, MIM and xhigh_po values.
 - Operating points of the real circuit: `python -m chopflow.operating_point --block chopper_opamp --corner tt`. This is the closed loop at gain 10, input at the common mode, switches held in phase 1.
@@ -288,6 +292,7 @@ The prototype keeps W = 1 (4.8 nV a switch, -7.4 uV mean, 1.1 uV sigma). That gi
 - The whole-width sweep above (W = 4 on all four switches: -44 uV) says the fault is of that order.
 - The row catches it only if the shift takes a healthy 10.7 uV past 20 uV.
 - Issue 8 measures it. The fault stays on faults_not_caught until the test shows it caught. If the shift stays under 10 uV, the bench needs a larger source imbalance (R_s = 100 kOhm of use case 2) for the fault to show.
+- Measured on the redesign (section 12.3): the inp-side switch moves the residual by +5.0 uV (not caught), the inn-side one by -19 uV (caught).
 
 ## 4. GBW, `gbw_hz` (binding, >= 2 MHz, worse phase)
 
@@ -475,3 +480,136 @@ Supply: 10 (ibias) + 10 (reference) + 5 (cascode bias) + 58 (tail) + 100 (stage 
 4. **The fourfold-switch fault.** Section 3.4 estimates 7-15 uV of shift; whether the row catches it is measured, not assumed.
 5. **Extraction.** The chopped residual is set by the charge at the pair gates and the bench's 9 kOhm imbalance. Layout parasitics at the gates (the extracted view of today's amplifier added 10-15 uV of per-seed dynamic residual) must stay matched: a common-centroid pair, symmetric switch and clock wiring.
 6. **The output chopper's overdrive.** At the cascode drains (0.9 V) the output-chopper switches sit at threshold. Moving that node down (a lower mirror V_GS, less degeneration) or widening them must be weighed against the second stage's headroom at a 0.5 V output.
+
+## 12. The redesign as built (issue 8): hand against simulated
+
+The block in `blocks/chopper_opamp/` follows section 11's topology. Conditions as above, input
+common mode 0.5 V (spec `input_common_mode_v`). Simulated figures: the main job (`make
+signoff`, long form: 100 points a decade, 10 + 40 periods, 30 Monte Carlo seeds, 280 ms of
+chopped noise a corner), schematic and extracted (Magic, with parasitic capacitance).
+
+### 12.1 What changed against the prototype, and why
+
+- **Degeneration: nfets in triode, not resistors.** The prototype used res_high_po, outside
+  the project's device list. res_xhigh_po is in it, but ngspice gives its body no noise
+  (device table: 0.15 % of 4kTR, only the heads are noisy), and the degeneration is a fifth of
+  the noise; some operating points with it converged to non-physical solutions. An nfet in
+  triode with its gate at vdd (`Mdegen1/2`) is noisy in the models, chopped with the mirror,
+  and tracks the mirror over corners. Its size is set by 1/f: the first try, 1/1.2 um
+  (5.2 kOhm, 1.2 um^2), had its 1/f corner at 430 kHz, above f_CHOP, and the ideal-chopping
+  prediction rose to 47 nV/rtHz; 4/5.5 um (the same W/L, 22 um^2) puts it at 14 kHz. It drops
+  0.152 V at 29.1 uA: 5.2 kOhm (tt).
+- **Nulling resistor** `Rnull`: res_xhigh_po W = 2, L = 3.5 um, about 3.65 kOhm. Width 2 um
+  is none of the kit's standard widths, so Magic extracts the generic device, which LVS
+  compares by W and L. Its missing body noise does not matter: in series with 20 pF it reaches
+  the input as 4kT R_z (2 pi f C_c)^2/g_m1^2, 10^-7 of the pair's at 1 kHz.
+- **Tail and second-stage load** drawn as one device with fingers (192/2 nf 12, 320/2 nf 20)
+  instead of m = 6 and m = 10.
+- **Operating-point convergence** (section 11, item 2). With gmin stepping, one ss mismatch
+  seed held in phase 2 landed on a non-physical point (internal nodes at -1.1 V, the output
+  at the rail). The offset bench takes `gminsteps=0` (source stepping, the supply's own ramp):
+  all 180 static points are physical, and the bench refuses a static output more than
+  0.1 V from the common mode as latched rather than counting it. Not for every bench: with
+  the noise benches' filesource, source stepping alone failed (the xhigh_po body's
+  expression overflows at a low source level).
+- **The output chopper's overdrive** (item 6). Left at 4/0.15 um at the cascode drains:
+  V_GS - V_th of the on switches is 35-49 mV at tt and -40 to -2 mV at ss (R_on 2.3-9.5 kOhm).
+  In series with the cascodes' megohm outputs and with the mirror gate's 8.7 kOhm
+  ((1 + g_m3 R)/g_m3) that costs nothing measurable: the phase margin at ss is 78 deg. Moving
+  the node down would take a lower mirror V_GS (more g_m3, more noise) or a lower stage-2
+  V_GS (its systematic offset against the mirror), and wider switches gain little below
+  threshold. A user who runs the block colder than 27 C should look at it again.
+- **The noise bench** learnt kit resistor cards (a noise source across r0-r1, the heads'
+  noise sized as for a fet), and its chopped records run with gear at xtrtol 1: with the
+  trapezoidal rule the redesign's chopping edges left a numerical floor in the band
+  (`docs/noise.md` section 7). Its band is 250 Hz - 4 kHz (two octaves either side of 1 kHz,
+  where ideal chopping is flat within 0.1 %).
+
+### 12.2 Device sizes
+
+| device | W/L (um), fingers | I_D (uA, tt) | g_m/I_D (1/V) | role |
+|---|---|---|---|---|
+| Mbias_diode, Mbias_copy | 4/4 | 10.0, 9.9 | 6.7 | ibias diode, copy to the pfet reference |
+| Mbias_pref | 32/2 nf 2 | 9.9 | 12.4 | pfet reference `pbias` |
+| Mcasc_bias_src, Mcasc_bias_diode | 16/2, 1/10 | 4.9 | 12.4, 2.6 | nfet cascode bias `ncas` (1.26 V) |
+| Mtail | 192/2 nf 12 | 58.3 | 12.3 | tail (V_SD - V_dsat 0.11 V) |
+| Mpair1, 2 | 240/1.5 nf 24 | 29.1 | 16.1 (g_m 468 uS) | input pair, n-well at `tail` |
+| Mpcasc1, 2 | 20/0.5 nf 2 | 29.1 | 11.6 | pfet cascodes, gate at vss |
+| Mncasc1, 2 | 16/1 nf 2 | 29.1 | 14.7 | nfet cascodes |
+| Mload1, 2 | 36/6 nf 3 | 29.1 | 9.7 (g_m 284 uS) | load mirror |
+| Mdegen1, 2 | 4/5.5 | 29.1 | triode, 5.2 kOhm | mirror degeneration, gate at vdd |
+| Mchop_in1-4 | 1/0.15 | - | R_on 1.30 kOhm (tt) | input chopper |
+| Mchop_out1-4 | 4/0.15 | - | R_on 2.3-2.7 kOhm (tt) | output chopper |
+| Mstage2 | 36/6 nf 3 | 99.6 | 5.1 (g_m 505 uS) | second stage |
+| Mstage2_load | 320/2 nf 20 | 99.6 | 12.4 | its current source |
+| Cmiller, Rnull | MIM 4 x 50 x 50 um; xhigh_po 2/3.5 | | | 20.1 pF, 3.65 kOhm |
+
+Layout (`blocks/chopper_opamp/layout.py`): 210.2 x 101.3 um, 0.0213 mm2, the four MIMs to the
+right of the devices; DRC clean on both decks, LVS a unique match with sizes.
+
+### 12.3 Figures per corner and view (main job)
+
+| row | limit | tt sch | ss sch | ff sch | tt ext | ss ext | ff ext | worst margin |
+|---|---|---|---|---|---|---|---|---|
+| supply_current_ua (uA) | <= 250 | 182.7 | 182.6 | 182.9 | 182.7 | 182.5 | 183.0 | 27 % |
+| input_noise_nv_rthz_1khz (nV/rtHz) | <= 20 | 11.33 | 11.64 | 11.15 | 11.32 | 11.46 | 11.36 | 42 % |
+| residual_offset_uv (uV, 30 seeds) | <= 20 | 10.68 | 10.46 | 10.54 | 12.12 | 12.01 | 12.67 | 37 % |
+| gbw_hz (MHz) | >= 2 | 4.25 | 4.21 | 4.30 | 4.08 | 4.04 | 4.13 | 102 % |
+| phase_margin_deg (deg) | >= 55 | 79.4 | 78.2 | 80.3 | 80.1 | 78.8 | 81.0 | 23.2 deg |
+| closed_loop_gain_error_pct (%) | <= 2 | 0.0011 | 0.0009 | 0.0024 | 0.0006 | 0.0006 | 0.0002 | 99.9 % |
+| output_ripple_mv (mV, stretch) | <= 1 | 13.14 | 13.13 | 13.15 | 12.05 | 12.04 | 12.05 | misses (the notch's job) |
+| area_mm2 (stretch) | <= 0.1 | 0.0213 (layout) | | | | | | 79 % |
+
+Every binding row is met with at least 20 % margin at every corner and view; the thinnest are
+the supply (27 %) and the phase margin (23 deg, 42 %). The input current noise row has no
+bench yet (use case 2, issue 15); its prediction from the schematic is 0.165 / 0.162 /
+0.169 pA/rtHz at gain 10 (tt/ss/ff, C_IN 1.62 pF), 44 % under the 0.3 pA/rtHz limit.
+
+Beside the rows (30 seeds, uV): the residual's mean is -7.9 / -7.7 / -7.8 (schematic) and
+-9.6 / -9.4 / -10.1 (extracted), sigma 0.91-0.94 and 0.85-0.87, the systematic part (no
+mismatch) -7.7 / -7.6 / -7.7 and -9.4 / -9.4 / -9.9. The static offsets are 473.5 uV sigma
+(schematic; 436.5 extracted) and their phase mean only 0.13-0.18 uV sigma: chopping removes
+the first stage's offset and A1 (84 dB) the second's; what is left is the switching edges.
+The chopped noise reads within 0.1-0.2 dB of ideal chopping computed from the sizing
+(11.49 / 11.87 / 11.18 schematic, 11.30 / 11.69 / 10.97 extracted) against 40.4 nV/rtHz
+unchopped at 1 kHz: chopping takes 11 dB off.
+
+Extraction moves the residual by -1.7 to -2.3 uV (the input chopper's and the pair gates'
+parasitics: pair_g1/pair_g2 extract at 61.6/61.5 fF, inp/inn at 14.5/14.0 fF with vss
+shields), GBW by -4 % (Magic's met4-over-met3 count of the MIMs, 0.86 pF on 20 pF, README)
+and the phase margin by +0.6 deg; the noise by under 0.2 dB.
+
+### 12.4 Hand against simulated (tt, schematic unless said)
+
+| row | hand | simulated | hand/simulated |
+|---|---|---|---|
+| supply (uA): 10 + 10 + 5 + 60 + 100 by the mirror ratios | 185 | 182.7 | +1 % |
+| chopped noise (nV/rtHz): pair 2 x 5.16^2, mirror 2 x 2.73^2 (its 4kT gamma g_m3 over (1 + g_m3 R)^2), degeneration 2 x 2.29^2 (4kT/R times (g_m3 R/(1 + g_m3 R))^2), switches 2 x 4.65^2 (4kT R_on): 11.0 white; with section 2.1's fold of the chopped 1/f (corners 20, 65, 14 kHz) | 11.5 | 11.33 | +1 % |
+| systematic residual offset (uV): 2 f_CHOP dQ_gate dR_s, dQ_gate = (C_gg/2)(1.8 V) = 1.13 fC, dR_s = 9 kOhm | 4.1 | -7.7 | 0.53 |
+| residual offset row (uV): the above + 3 x 0.2 (stage 2's offset over A1 = 84 dB: a few mV / 16000) | 4.7 | 10.68 | 0.44 |
+| static offset sigma (uV): pair 8.28/sqrt(360) and mirror (g_m3,eff/g_m1) 4.75/sqrt(216) | 443 | 473.5 | -6 % |
+| C_IN (pF): 2/3 W L C_ox of a pair device (3.0 pF) | 2.0 | 1.62 | +23 % |
+| GBW (MHz): g_m1/(2 pi C_c), 468 uS on 20.1 pF | 3.70 | 4.25 | -13 % |
+| phase margin (deg): 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) - mirror doublet; p2 = 6.8 MHz, z = 4.7 MHz (left half plane), p3 = 1/(2 pi R_z C_1) = 35 MHz, mirror pole 7.6 MHz with its zero at twice | 81.0 | 79.4 | +2 % |
+| gain error (%): 1/(1 + beta A0), A0 = 122.3 dB | 0.0008 | 0.0011 | 0.69 |
+| ripple (mV, stretch): 12.7 sigma(V_os1) (0.80 + 3 x 0.60) for a half-normal amplitude | 14.7 | 13.14 | +12 % |
+| area (mm2): section 10 | 0.04 | 0.0213 | x 1.9 |
+
+Where they differ by more than 30 %:
+- **Residual offset.** The hand model counts only the charge each opening switch leaves on
+  its gate, reset through the other input's source. The cross-check bench
+  (`tests/test_crosscheck_chopper_opamp.py`, an input-bias bench with the 9 kOhm on inn) shows
+  why it reads low: the mean current into inn times 9 kOhm is only a quarter of the dynamic
+  part; the rest is the mean voltage on inn itself, the switch charge's spikes through 9 kOhm
+  demodulated by the input chopper. Nor is it proportional to dR_s: at 4.5 / 9 / 18 / 36 kOhm
+  the residual is -5.2 / -7.6 / -11.6 / -19.0 uV. The seeds' spread (0.9 uV) is likewise
+  dynamic, not the static phase mean (0.18 uV): it follows the pair's chopped offset (0.001 uV
+  per uV, correlation 0.9). The hand figure is a lower bound; the datasheet (issue 16's views) must quote
+  the measured 0.44 uV per kOhm of imbalance (4.5-36 kOhm) and say that balanced source
+  impedances remove it.
+- **Gain error.** Both figures are at the 10^-5 level, where the chopped bench's gain (two
+  10 mV transients, averaged over whole periods) is set by the transient's resolution, not
+  by A0: the extracted view reads 0.0002-0.0006 % and ff schematic 0.0024 %. The row's 2 %
+  stands 800 times above either.
+- **Area.** Section 10 doubled the devices and capacitors for rings and routing; the layout
+  packs the devices in three rows beside the MIM stack, whose 100 um sets the height.

@@ -1,5 +1,9 @@
 # Chopped noise in ngspice: how the project measures it
 
+Sections 1-6 were written on the spine amplifier (issue 6) and keep its numbers; section 7
+gives what changed with the redesign (issue 8): the integrator, the band, the forms and
+the figures.
+
 ngspice has no periodic noise analysis and makes no device noise in `.tran`
 (`../shared/notes/simulation.md`). The chopper's input noise is a property of a
 time-varying circuit, so `.noise` alone cannot give it. The project's one way to get it:
@@ -191,3 +195,64 @@ view (about 2.4 times that as extracted). A 10 ms CI record costs 12-15 s (schem
 all (1051 s when other jobs shared the machine). The main job's long form on 8 cores: 401 s
 and 487 s, 18 minutes in all (8 cores shared by the six long records of a step: about
 2.2 and 3.0 CPU s a simulated ms). Every run's CPU time is in `build/chopper_opamp/noise_<view>.json`.
+
+## 7. The redesign (issue 8)
+
+**Resistor cards.** The redesign has a kit resistor (`Rnull`, res_xhigh_po). `find_devices`
+places a noise source across its r0-r1 and sizes it like a fet's: its noise vectors are the
+heads' (`onoise_r.xdut.xrnull.rend1`, `rend2`; the body is a behavioural resistor that ngspice
+gives no noise), summed element by element.
+
+**Integrator and step.** At the spine's settings (trapezoidal rule, `xtrtol=7`, maximum step =
+the 200 ns record step) the redesign's chopping edges left numerical events in the band: 10 ms
+records read 1-2 dB above the long form and above ideal chopping, and with every source off the
+band held 5.7 nV/rtHz input-referred (tt, schematic). Halving the step moved that floor
+erratically between 0.6 and 6 nV. On one 1000-period record (tt, schematic, chunk 0; the row's
+estimator with the spine's band, 500 Hz - 2 kHz, one 800-period segment):
+
+| setting | band density, sources on (nV/rtHz) | sources off (floor) | CPU (s) |
+|---|---|---|---|
+| trapezoidal, xtrtol 7 (the spine's) | 13.29 | 13.65 | 12.3 |
+| trapezoidal, xtrtol 1 | 9.78 | 2.29 | 20.4 |
+| trapezoidal, xtrtol 1, chgtol 1e-15 | 8.96 | 0.61 | 29.5 |
+| trapezoidal, xtrtol 1, reltol 1e-4 | 8.56 | 0.70 | 40.1 |
+| reference: xtrtol 1, chgtol 1e-16, reltol 1e-4 | 8.81 | 0.03 | 57.2 |
+| **gear, xtrtol 1 (the flow's)** | **8.82** | **0.12** | **22.9** |
+| gear, xtrtol 7 | 9.67 | 2.69 | 14.4 |
+
+The chopped records now run with gear at `xtrtol=1` (`NoiseForm.chopped_xtrtol`,
+`analysis_noise_transient.spice`); the static proof keeps `xtrtol=7` (no edge) and passes
+unchanged with gear. Gear's damping lies at the step's scale, far above the band.
+
+**Band.** 250 Hz - 4 kHz, two octaves either side of 1 kHz (16 bins of 250 Hz, against the
+spine's 7 from 500 Hz to 2 kHz). Chopped, the density is white there: ideal chopping from the
+sizing is flat from 100 Hz to 8 kHz within 0.1 % at every corner, and the two bands' averages
+agree within 0.01 %. The unchopped figure beside it is `.noise` read at 1 kHz itself.
+
+**Forms.**
+
+| | CI (short) | sign-off (long) |
+|---|---|---|
+| chopped records per corner and view | 1 x 5000 periods (25 ms) | 2 x 28000 periods (280 ms) |
+| 95 % interval of the row's estimate | -0.99/+0.83 dB | -0.30/+0.21 dB |
+| static proof (schematic, tt) | 1 x 0.3 s | 4 x 0.3 s |
+
+One long record uses Welch's overlap better than several short ones (2 x 2500 periods:
+-1.05/+0.85 dB). Ten milliseconds of the old CI form would no longer do with the redesign's
+CPU per simulated millisecond (about 4-5 s schematic, 5-7 s extracted, against 1.8-2.7).
+
+**Figures** (nV/rtHz, limit 20): `docs/hand_analysis.md` section 12.3, long form, and below.
+
+| corner | schematic: CI (long) | extracted: CI (long) | ideal chopping sch / ext | unchopped at 1 kHz |
+|---|---|---|---|---|
+| tt | 11.26 (11.33) | 11.51 (11.32) | 11.49 / 11.30 | 40.4 |
+| ss | 11.51 (11.64) | 11.74 (11.46) | 11.87 / 11.69 | 40.4 |
+| ff | 11.27 (11.15) | 11.60 (11.36) | 11.18 / 10.97 | 40.3 |
+
+The long form reads within 0.2 dB of ideal chopping (the spine's 0.2-0.4 dB under it came
+from its step, -0.24 dB). Proof (tt, static phase 1): +0.24 / -0.02 / -0.05 dB per decade in
+CI, -0.01 / -0.05 / -0.09 dB long. CPU per simulated millisecond of chopped record: 5.1-5.6 s
+schematic and 6.2-6.6 s extracted in CI (two at a time on two cores, the machine otherwise
+busy), 4.6-5.2 and 5.9-6.6 s in the long form (six at a time). Run times: CI's noise steps
+290 s (schematic, with the proof) and 337 s (extracted) on two cores; the long form's 836 s
+and 970 s on six.
