@@ -185,10 +185,20 @@ periods after settling (trapezoid over the simulator's own points), referred to 
 - every seed's values in `build/chopper_opamp/offset_<view>.json`, histograms in
   `offset_hist_<view>.png`.
 
-Checks: halving the maximum time step moves the mean by under a tenth of sigma; the
-static offsets drawn again per seed in separate processes (`.option seed=N`) are the
-bench's own, and the chopped residual equals their phase mean seed by seed within the
-dynamic residual (`tests/test_crosscheck_chopper_opamp.py`).
+Static operating points run with `gminsteps=0` (source stepping): with gmin stepping one ss
+seed latched in phase 2. A static output more than 0.1 V from the common mode is refused as
+latched, never counted.
+
+Checks: halving the maximum time step moves the mean by under a tenth of sigma; the static
+offsets drawn again per seed in separate processes (`.option seed=N`) are the bench's own;
+and, since the redesign's residual is almost all dynamic (the switches' charge through the
+bench's unequal source impedances, inp from an ideal source, inn from R_F || R_G = 9 kOhm),
+an input-bias bench (`bench_input_bias.spice`, inn fed through 9 kOhm from a servo-held ideal
+source, no gain to divide by) predicts the residual seed by seed within 30 % and its mean
+within 20 % (`tests/test_crosscheck_chopper_opamp.py`).
+
+Measured (main job, 30 seeds, |mean| + 3 sigma): 10.5-10.7 uV schematic, 12.0-12.7 uV
+extracted, against 20 (`docs/hand_analysis.md` section 12.3).
 
 ## Hand analysis and the frozen table (milestone 1)
 
@@ -207,13 +217,14 @@ re-measures entries) and `python -m chopflow.operating_point --block chopper_opa
 - Miller capacitor cut to a quarter (25 x 25 um) in a copy of the schematic: phase margin must miss.
 - Every sized noise source doubled (same seeds): the chopped input noise must move by 6 dB +-1 dB
   (`tests/test_noise_chopper_opamp.py`, with the noise-off floor and the time-step check).
-- One input-chopper switch widened fourfold in a copy of the schematic: the residual offset row
-  must fail (short Monte Carlo, tt). Caught means the row passes the healthy amplifier and
-  misses the faulted one. A fault the row cannot yet tell stands in `spec/unmet.yaml` under
-  `faults_not_caught` with its reason: CI prints that list with the unmet rows, the test is then
-  an expected failure (`XFAIL`, with the numbers), and it fails once the fault is caught and still
-  listed. No release while the list holds a fault. Today: not caught, the healthy amplifier
-  misses the row itself (the fault moves the residual by +15 uV).
+- One input-chopper switch widened fourfold in a copy of the schematic, on either input: the
+  residual offset row must fail (short Monte Carlo, tt). Caught means the row passes the
+  healthy amplifier and misses the faulted one. A fault the row cannot yet tell stands in
+  `spec/unmet.yaml` under `faults_not_caught` with its reason: CI prints that list with the
+  unmet rows, the test is then an expected failure (`XFAIL`, with the numbers), and it fails
+  once the fault is caught and still listed. No release while the list holds a fault. Today
+  (healthy 10.1 uV in CI): `Mchop_in2` (inn, behind 9 kOhm) moves the residual by -19 uV,
+  caught; `Mchop_in1` (inp, an ideal source) by +5 uV, not caught and listed.
 
 ## Tool notes
 
