@@ -26,7 +26,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the binding rows not yet met (printed by CI; must be exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
 | `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks and analysis fragments, bench drivers (`benches.py`, `noise.py`), Makefile |
 | `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
 | `docs/noise.md` | chopped noise in ngspice: sizing, records, the proof against `.noise`, the input-noise row and why it misses |
