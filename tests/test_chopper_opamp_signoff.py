@@ -44,3 +44,31 @@ def test_extraction_changed_the_figures(signoff):
     """The extracted view must be a different netlist, not the schematic twice."""
     gbw = {f["view"]: f["value"] for f in signoff["figures"] if f["name"] == "gbw_hz" and f["corner"] == "tt"}
     assert gbw["schematic"] != gbw["extracted"]
+
+
+def test_every_bench_runs_at_the_specs_input_common_mode():
+    """The redesign's pfet pair works over the spec's input_common_mode_v; every bench deck
+    holds its inputs at the nominal value (0.5 V), and a deck at another one is told apart."""
+    import re
+    import yaml
+    from blocks.chopper_opamp import benches, current_noise_prediction, input_charge, noise, offset
+    need_kit()
+    cm = yaml.safe_load((ROOT / "spec" / "spec.yaml").read_text())["conditions"]["input_common_mode_v"]
+    assert cm["min"] <= cm["nominal"] <= cm["max"]
+    net = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
+    assert net.is_file(), f"{net} missing: the flow's netlist step writes it"
+    decks = {
+        "open loop": benches.open_loop_deck(net, "tt", benches.FORMS["short"]),
+        "gain and ripple": benches.gain_ripple_deck(net, "tt", benches.FORMS["short"]),
+        "offset": offset.deck(net, "tt", True, [1], offset.FORMS["short"]),
+        "noise": noise.transient_deck(net, "tt", benches.static_clocks("p1"), 2e-7, 1e-5),
+        "input capacitance": current_noise_prediction.capacitance_deck(net, "tt", current_noise_prediction.FORMS["short"]),
+        "input charge": input_charge.deck(net, "tt", 0.0),
+        "input bias": input_charge.bias_deck(net, "tt"),
+    }
+
+    def vcm(text):
+        return float(re.search(r"^Vcm cm 0 (\S+)$", text, re.M).group(1))
+    for name, text in decks.items():
+        assert vcm(text) == pytest.approx(cm["nominal"]), name
+    assert vcm(decks["offset"].replace(f"Vcm cm 0 {benches.VCM_V}", "Vcm cm 0 0.9")) != pytest.approx(cm["nominal"])

@@ -155,3 +155,10 @@ def test_halving_the_time_step_moves_the_mean_by_under_a_tenth_of_sigma(tmp_path
     coarse, fine = healthy_offset_tt["corners"]["tt"]["chopped"], data["corners"]["tt"]["chopped"]
     moved = abs(fine["mean"] - coarse["mean"])
     assert moved < 0.1 * coarse["sigma"], (moved, coarse, fine)
+
+
+@pytest.mark.parametrize("out_v, latched", [(0.0999, False), (-0.0999, False), (0.1001, True), (-0.1001, True)])
+def test_a_static_point_past_the_latch_limit_is_refused(out_v, latched):
+    """A static output 0.1 V from the common mode (17 mV is the pair's 3 sigma at the output)
+    is a latched operating point: refused, never a value of the statistics."""
+    assert offset.latched_phases({"p1": 0.001, "p2": out_v}) == (["p2"] if latched else [])

@@ -103,6 +103,11 @@ def to_input_uv(out_v: float) -> float:
     return 1e6 * out_v / GAIN
 
 
+def latched_phases(static_out_v: dict) -> list:
+    """The phases whose static output (v(out) - v(cm), V) sits past LATCHED_OUT_V."""
+    return [p for p, v in static_out_v.items() if abs(v) > LATCHED_OUT_V]
+
+
 def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, list]:
     """seed -> {chopped_uv, static_p1_uv, static_p2_uv}; problems as text."""
     values, problems = {}, []
@@ -114,7 +119,7 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
         if not raw.is_file() or None in static.values():
             problems.append(f"{b.run_dir}: seed {s} not measured")
             continue
-        latched = [p for p, v in static.items() if abs(v) > LATCHED_OUT_V]
+        latched = latched_phases(static)
         if latched:
             problems.append(f"{b.run_dir}: seed {s} static {latched}: output {max(abs(static[p]) for p in latched):.3f} V "
                             f"from the common mode, a latched operating point")
