@@ -91,15 +91,18 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
   open-loop Miller effect raises it, which the chopping edges (ns steps) never see.
   Cross-check (`tests/test_crosscheck_input_capacitance.py`, `input_charge.py`): a chopped
   transient with a differential sinusoid at 2 f_CHOP whose peaks, then troughs, then zero
-  crossings fall on the edges (eq. 6) gives C_IN = (I(0) - I(180)) / (4 f_CHOP dV) =
-  92.7 fF at tt against the AC 94.6 fF (-2 %; ss -3 %, ff -2 %); the zero-crossing run
-  draws 8 % of it (the switches open about 30 ns before the nominal edge). The 2 % is
-  physical: the AC figure also counts the pin-side capacitance of the switches, which is
-  never swapped and so draws no net charge. The test holds the two within 5 %.
+  crossings fall on the edges (eq. 6) gives C_IN = (I(0) - I(180)) / (4 f_CHOP dV). On the
+  spine: 92.7 fF at tt against the AC 94.6 fF (-2 %; ss -3 %, ff -2 %), the zero-crossing
+  run drawing 8 % of it (its switches opened about 30 ns before the nominal edge). On the
+  redesign (issue 8, pfet pair 240/1.5 um): 1607 / 1608 / 1606 fF (tt/ss/ff) against the AC
+  1620 / 1622 / 1619 fF (-0.8 %), the zero-crossing run 8 %. The difference is physical: the
+  AC figure also counts the pin-side capacitance of the switches, which is never swapped
+  and so draws no net charge. The test holds the two within 5 %.
 - **(W L C_ox)_SW**: drawn W L of the input switch times eps_ox/t_ox of its model
-  (`showmod`). **Overdrive**: the model's V_GS - V_TH is written, but at a 0.9 V input the
-  switches sit in moderate inversion (a few mV at tt, negative at ss), where
-  C_ox V_ov is not the channel charge. Eq. 1 needs the charge (I_q = 2 f_CHOP Q_ch), so
+  (`showmod`). **Overdrive**: the model's V_GS - V_TH is written, but at the spine's 0.9 V
+  input the switches sat in moderate inversion (a few mV at tt, negative at ss), where
+  C_ox V_ov is not the channel charge (at the redesign's 0.5 V: 416-483 mV, and the charge
+  gives 443-497 mV). Eq. 1 needs the charge (I_q = 2 f_CHOP Q_ch), so
   the prediction takes Q_ch from the operating point (intrinsic charge qd + qs of the on
   switch, less the same of the off switch at the same node voltages) and uses
   V_ov = Q_ch / (W L C_ox).
