@@ -66,7 +66,15 @@ def mean_over_periods(t: np.ndarray, v: np.ndarray, freq_hz: float, skip_periods
     narrow switching spikes count with their full area (resampling would miss them)."""
     t0 = skip_periods / freq_hz
     t1 = t0 + periods / freq_hz
-    if periods < 1 or t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+    if periods < 1:
+        raise ValueError(f"{periods} periods: the mean needs one or more")
+    return mean_over_window(t, v, t0, t1)
+
+
+def mean_over_window(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
+    """Time average of v over [t0, t1]: the trapezoid integral over the simulator's own
+    points, the two ends interpolated."""
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
         raise ValueError(f"record spans {t[0]:.4g}-{t[-1]:.4g} s, the measurement needs {t0:.4g}-{t1:.4g} s")
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))

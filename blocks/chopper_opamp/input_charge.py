@@ -29,7 +29,7 @@ import numpy as np
 
 from blocks.chopper_opamp import benches
 from chopflow import kit, ngspice
-from chopflow.measure import read_traces
+from chopflow.measure import mean_over_window, read_traces
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -360,14 +360,6 @@ class BiasFigures:
         return self.source_ohm * self.inn_current_a
 
 
-def _mean_over(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
-    """Trapezoid mean over the simulator's own points, the ends interpolated."""
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inside], [t1]))
-    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return float(np.trapezoid(vv, tt) / (t1 - t0))
-
-
 def bias_figures(raw: Path, length: Length = BIAS_TEST, source_ohm: float = BIAS_SOURCE_OHM) -> BiasFigures:
     r = read_traces(raw, ("v(inp_charge)", "v(inn_charge)", "v(inn_source)", "v(inn)", "v(cm)", "v(out)"))
     t = r["time"]
@@ -376,8 +368,8 @@ def bias_figures(raw: Path, length: Length = BIAS_TEST, source_ohm: float = BIAS
         raise ValueError(f"{raw}: record ends at {t[-1]:.4g} s, before the window end {t1:.4g} s")
     inside = (t >= t0) & (t <= t1)
     return BiasFigures(
-        source_v=_mean_over(t, r["v(inn_source)"] - r["v(cm)"], t0, t1),
-        pin_v=_mean_over(t, r["v(inn)"] - r["v(cm)"], t0, t1),
+        source_v=mean_over_window(t, r["v(inn_source)"] - r["v(cm)"], t0, t1),
+        pin_v=mean_over_window(t, r["v(inn)"] - r["v(cm)"], t0, t1),
         inp_current_a=_mean_current(t, r["v(inp_charge)"], t0, t1, BIAS_CHARGE_SCALE_C, BIAS_CHARGE_LEAK_OHM),
         inn_current_a=_mean_current(t, r["v(inn_charge)"], t0, t1, BIAS_CHARGE_SCALE_C, BIAS_CHARGE_LEAK_OHM),
         static_source_v=float(r["v(inn_source)"][0] - r["v(cm)"][0]), source_ohm=source_ohm,
