@@ -8,7 +8,7 @@ Bench: the closed loop at gain 10 (bench_closed_loop.spice), feedback resistors 
 2. chopped transient (the project's clock phases) in `chunks` records of independent
    seeds; the output's Welch density referred to the input by the closed-loop gain and
    averaged over 250 Hz - 4 kHz is `input_noise_nv_rthz_1khz`;
-3. beside it, the unchopped figure: `.noise` with the switches static, the same band,
+3. beside it, the unchopped figure: `.noise` with the switches static, read at 1 kHz,
    the worse phase;
 4. the proof (schematic, tt): the same noisy netlist with the switches static in phase 1,
    the transient's Welch density against `.noise`, averaged per decade, 100 Hz - 100 kHz,
@@ -64,11 +64,10 @@ class NoiseForm:
     sweep: ns.Sweep
     steps_per_period: int          # chopped record: 25 -> 200 ns, Nyquist 12.5 f_CHOP
     # xtrtol of the chopped transient (XSPICE cuts trtol to 1 with an A device present; the
-    # analog default is 7). At 7 the redesign's chopping edges left numerical events in the
-    # band: 1-2 dB over the long form and over ideal chopping in 10 ms records, 5.7 nV/rtHz
-    # with every source off (tt, schematic); halving the step instead did not remove them.
-    # At 1 one record read 12.5 nV against 12.9 at a four times finer step (xtrtol 1) and
-    # 12.9 at an eight times finer one (xtrtol 7), for 1.4 times the CPU of xtrtol 7.
+    # analog default is 7). With gear (analysis_noise_transient.spice) at 7 the redesign's
+    # chopping edges left a floor of 2.7 nV/rtHz in the band with every source off and read
+    # one record 0.8 dB high; at 1 the floor is 0.12 nV and the record reads within 0.01 dB
+    # of a reference run (docs/noise.md section 7), for 1.6 times the CPU.
     chopped_xtrtol: int
     settle_periods: int            # dropped at the start of every record
     chunk_periods: int             # one record (one ngspice run)
@@ -87,8 +86,8 @@ FORMS = {
     # better than several short ones: 2 x 2500 periods gave -1.05/+0.85), 0.3 s static for
     # the proof
     "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 5000, 1, 800, 10, 60000, 1, 5000),
-    # sign-off: four times the records (2 x 140 ms chopped, 4 x 0.3 s static) and the
-    # plots from 10 Hz (100 ms segments)
+    # sign-off: 2 x 140 ms chopped a corner (-0.30/+0.21 dB), 4 x 0.3 s static for the proof,
+    # and the plots from 10 Hz (100 ms segments)
     "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
 }
 
