@@ -20,6 +20,20 @@ class DeckError(RuntimeError):
     pass
 
 
+def cards(text: str) -> list[str]:
+    """A netlist's cards: '+' continuation lines joined, comments and blank lines dropped."""
+    out: list[str] = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
 def fill_template(text: str, values: dict) -> str:
     """Replace {{NAME}} placeholders; a missing or unused value is an error, never a silent default."""
     names = set(_PLACEHOLDER.findall(text))

@@ -34,6 +34,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from chopflow import ngspice
 from chopflow.measure import read_traces
 
 FET_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
@@ -78,23 +79,10 @@ class NoiseDevice:
         return f"{self.model}:{a}:{b}:{self.gate}:{self.bulk}"
 
 
-def _cards(text: str) -> list[str]:
-    out = []
-    for line in text.splitlines():
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def subckt_cards(netlist_text: str, cell: str) -> list[str]:
     """The cards between `.subckt cell` and its `.ends` (continuations joined)."""
     cards, inside = [], False
-    for c in _cards(netlist_text):
+    for c in ngspice.cards(netlist_text):
         tok = c.split()
         head = tok[0].lower()
         if head == ".subckt" and len(tok) > 1 and tok[1].lower() == cell.lower():

@@ -67,6 +67,7 @@ try:
 except ImportError:     # run as a script from a checkout: make the repo importable
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from chopflow import ngspice  # noqa: E402
 from chopflow.layout import rules as R  # noqa: E402
 from chopflow.layout.primitives import (guard_ring, implant, label_pin,  # noqa: E402
                                         mim_cap, mos, rect, res_xhigh_po)
@@ -168,12 +169,7 @@ def _num(v: str) -> float:
 
 def reference_devices(netlist: Path) -> Dict[str, tuple]:
     """{name: (kind, W, L, nf_or_m, nets)} from xschem's LVS netlist."""
-    lines: List[str] = []
-    for ln in Path(netlist).read_text().splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
+    lines = ngspice.cards(Path(netlist).read_text())
     out = {}
     for ln in lines:
         toks = ln.split()

@@ -23,6 +23,7 @@ from typing import Dict, List, Optional
 
 import klayout.db as db
 
+from chopflow import ngspice
 from chopflow.signoff import drc_klayout, drc_magic, extract, lvs
 from chopflow.signoff.common import StepResult
 
@@ -200,12 +201,7 @@ def magic_extract(gds: Path, out: Path, top: str = TOP_CELL) -> Path:
 
 def parse_devices(spice: Path) -> List[tuple]:
     """[(model, W, L, terminals...)] from an ext2spice netlist (continuations joined)."""
-    lines: List[str] = []
-    for ln in Path(spice).read_text().splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
+    lines = ngspice.cards(Path(spice).read_text())
     devs = []
     for ln in lines:
         if not ln[:1].upper() == "X":
