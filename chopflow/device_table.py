@@ -41,7 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chopflow import kit, ngspice
+from chopflow import conditions, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUT = ROOT / "docs" / "device_table.md"
@@ -50,11 +50,14 @@ COMMAND = "python -m chopflow.device_table"
 
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
-TEMP_C = 27.0
-TEMP_K = TEMP_C + 273.15
-VDD_V = 1.8
+# the subsystem's conditions (spec/spec.yaml): the devices are characterised where the benches run
+COND = conditions.load()
+TEMP_C = COND.temperature_c
+TEMP_K = COND.temperature_k
+VDD_V = COND.vdd_v
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = COND.corners
+TYPICAL = COND.typical_corner
 RC_CORNERS = ("ll", "hh")          # the kit's R/C corner sections (FET ss/ff as well, unused here)
 KINDS = ("nfet", "pfet")
 LENGTHS_UM = (0.15, 0.5, 1.0, 2.0, 4.0)
@@ -651,7 +654,7 @@ def report(res: dict) -> str:
         for l in LENGTHS_UM:
             sel = {r["corner"]: r for r in res["peak"] if r["kind"] == kind and r["l"] == l}
             rows.append([f"{kind}_01v8", _g(l)] + [_f(sel[c]["gm_id"], 2) for c in CORNERS]
-                        + [_f(1 / (ut * sel["tt"]["gm_id"]), 3), _g(sel["tt"]["j_pa"], 3), _f(sel["tt"]["vgs"], 3)])
+                        + [_f(1 / (ut * sel[TYPICAL]["gm_id"]), 3), _g(sel[TYPICAL]["j_pa"], 3), _f(sel[TYPICAL]["vgs"], 3)])
     lines += ["### gm/Id peak", ""] + _table(hdr, rows)
 
     mm = res["mismatch"]
@@ -676,7 +679,7 @@ def report(res: dict) -> str:
         for w, l in MM_SIZES:
             for j in MM_DENSITIES_UA:
                 sel = {r["corner"]: r for r in mm if r["kind"] == kind and r["w"] == w and r["l"] == l and r["j"] == j}
-                rows.append([f"{kind}_01v8", f"{w:g}/{l:g}", _g(j), _f(sel["tt"]["sigma_dvgs_mv"], 3)]
+                rows.append([f"{kind}_01v8", f"{w:g}/{l:g}", _g(j), _f(sel[TYPICAL]["sigma_dvgs_mv"], 3)]
                             + [_f(sel[c]["avt_mv_um"], 2) for c in CORNERS]
                             + [_f(sel[c]["sigma_di_pct"], 2) for c in CORNERS])
     lines += ["### mismatch", ""] + _table(hdr, rows)
@@ -713,7 +716,7 @@ def report(res: dict) -> str:
     hdr = ["W um", "Vs V", "Ron kOhm", "Ron ch kOhm", "Q fC", "Ron ch Q ps", "Ron Q ps", "Leff um", "mu cm2/Vs"]
     rows = [[_g(r["w"]), _g(r["vs"]), _g(r["ron"] / 1e3, 4), _g(r["ron_ch"] / 1e3, 4), _f(r["q"] * 1e15, 3),
              _f(r["rq_ch"] * 1e12, 3), _f(r["rq"] * 1e12, 3), _f(r["leff"] * 1e6, 4), _f(r["mu_cm2"], 0)]
-            for r in sw if r["corner"] == "tt" and r["vs"] in SWITCH_RQ_VS_V]
+            for r in sw if r["corner"] == TYPICAL and r["vs"] in SWITCH_RQ_VS_V]
     lines += ["### switch R_on Q", ""] + _table(hdr, rows)
 
     pas = {p["corner"]: p for p in res["passive"]}
@@ -741,7 +744,7 @@ def report(res: dict) -> str:
     rows = [[c, _g(pas[c]["r_0p35_20"] / 1e3, 5), _g(pas[c]["rs_0p35"], 5), _g(pas[c]["rend_0p35"], 4),
              _g(pas[c]["r_1p41_20"] / 1e3, 5), _g(pas[c]["rs_1p41"], 5), _g(pas[c]["rend_1p41"], 4)] for c in order]
     lines += ["### xhigh_po", ""] + _table(hdr, rows)
-    tt = pas["tt"]
+    tt = pas[TYPICAL]
     lines += [
         f"Resistor noise, tt, .noise of the node voltage with the resistor fed by an ideal current "
         f"source, against 4kTR with R from .ac:",
@@ -757,28 +760,28 @@ def report(res: dict) -> str:
     # ---- checks
     lines += ["## Checks and notes", ""]
     for kind in KINDS:
-        pk = [r for r in res["peak"] if r["kind"] == kind and r["corner"] == "tt"]
+        pk = [r for r in res["peak"] if r["kind"] == kind and r["corner"] == TYPICAL]
         ns = [1 / (ut * r["gm_id"]) for r in pk]
         lines.append(f"- {kind} deep weak inversion (peak gm/Id, tt): {min(r['gm_id'] for r in pk):.1f}.."
                      f"{max(r['gm_id'] for r in pk):.1f} 1/V, n = {min(ns):.2f}..{max(ns):.2f}, reached at "
                      f"{min(r['j_pa'] for r in pk):.2g}..{max(r['j_pa'] for r in pk):.2g} pA per square.")
     jw = min(DENSITIES_UA)
     for kind in KINDS:
-        wi = [r for r in res["fet"] if r["kind"] == kind and r["corner"] == "tt" and r["j"] == jw]
-        pk = {r["l"]: r["gm_id"] for r in res["peak"] if r["kind"] == kind and r["corner"] == "tt"}
+        wi = [r for r in res["fet"] if r["kind"] == kind and r["corner"] == TYPICAL and r["j"] == jw]
+        pk = {r["l"]: r["gm_id"] for r in res["peak"] if r["kind"] == kind and r["corner"] == TYPICAL}
         frac = [r["gm_id"] / pk[r["l"]] for r in wi]
         shot = [r["gamma"] * 4 * K_BOLTZMANN * TEMP_K * r["gm"] / (2 * Q_ELECTRON * r["id"]) for r in wi]
         lines.append(f"- {kind} at {jw:g} uA/sq (tt, every L): gm/Id {min(r['gm_id'] for r in wi):.1f}.."
                      f"{max(r['gm_id'] for r in wi):.1f} 1/V, {100 * min(frac):.0f}..{100 * max(frac):.0f} % of "
                      f"its peak; white drain noise S_white/(2 q I_D) = {min(shot):.2f}..{max(shot):.2f}, "
                      f"gamma = {min(r['gamma'] for r in wi):.2f}..{max(r['gamma'] for r in wi):.2f}.")
-    n_pk = {k: [1 / (ut * r["gm_id"]) for r in res["peak"] if r["kind"] == k and r["corner"] == "tt"] for k in KINDS}
+    n_pk = {k: [1 / (ut * r["gm_id"]) for r in res["peak"] if r["kind"] == k and r["corner"] == TYPICAL] for k in KINDS}
     shot_n = [r["gamma"] * 4 * K_BOLTZMANN * TEMP_K * r["gm"] / (2 * Q_ELECTRON * r["id"])
-              for r in res["fet"] if r["kind"] == "nfet" and r["corner"] == "tt" and r["j"] == jw]
+              for r in res["fet"] if r["kind"] == "nfet" and r["corner"] == TYPICAL and r["j"] == jw]
     g_n = max(r["gamma"] for r in res["fet"] if r["kind"] == "nfet")
-    plateau = [r["gm_id"] for r in res["fet"] if r["kind"] == "pfet" and r["corner"] == "tt" and r["l"] >= 0.5
+    plateau = [r["gm_id"] for r in res["fet"] if r["kind"] == "pfet" and r["corner"] == TYPICAL and r["l"] >= 0.5
                and r["j"] <= 0.1]
-    pk_p = [r for r in res["peak"] if r["kind"] == "pfet" and r["corner"] == "tt" and r["l"] >= 0.5]
+    pk_p = [r for r in res["peak"] if r["kind"] == "pfet" and r["corner"] == TYPICAL and r["l"] >= 0.5]
     lines.append(f"- In weak inversion a long-channel device has S_white = 2 q I_D, i.e. gamma = n/2 "
                  f"({min(n_pk['nfet']) / 2:.2f}..{max(n_pk['nfet']) / 2:.2f} for the nfet with the n above). "
                  f"The nfet model gives {min(shot_n):.1f}..{max(shot_n):.1f} x 2 q I_D near weak inversion and "
@@ -807,7 +810,7 @@ def report(res: dict) -> str:
                          f"{1e3 * math.sqrt(2) * mmk[kind]:.2f} mV um for a pair ({factors[kind]}). It is the "
                          f"FET models' only mismatch term (a Vth shift; the tox term is commented out), so "
                          f"sigma dI/I is gm/Id x sigma dVth.")
-    rq = [r for r in sw if r["corner"] == "tt" and r["vs"] in SWITCH_RQ_VS_V]
+    rq = [r for r in sw if r["corner"] == TYPICAL and r["vs"] in SWITCH_RQ_VS_V]
     strong = [r for r in rq if r["vov"] > 0.3]
     lines.append(f"- Ron ch Q_channel at tt: {min(r['rq_ch'] for r in strong) * 1e12:.3f}.."
                  f"{max(r['rq_ch'] for r in strong) * 1e12:.3f} ps over W and Vs where Vov > 0.3 V "

@@ -223,12 +223,12 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         block = Block(args.block)
+        # first: without a kit nothing is run, and nothing a sign-off wrote is deleted
+        kit.require_kit()
         if args.step == "signoff":
             # never leave an old summary for the spec check to read
             shutil.rmtree(block.path("steps"), ignore_errors=True)
             block.path("signoff.json").unlink(missing_ok=True)
-        kit.require_kit()
-        if args.step == "signoff":
             return signoff(block, args.form)
         if args.step == "summary":
             block.path("signoff.json").write_text(json.dumps(summary(block), indent=1))

@@ -80,3 +80,65 @@ def mean_over_window(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> floa
     tt = np.concatenate(([t0], t[inside], [t1]))
     vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
     return float(np.trapezoid(vv, tt) / (t1 - t0))
+
+
+# ---------------------------------------------------------------- small-signal responses
+
+def read_ac(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """(f, H) from an ngspice `wrdata` of one complex vector: columns frequency, real, imaginary."""
+    d = np.loadtxt(path, ndmin=2)
+    if d.shape[1] != 3:
+        raise ValueError(f"{path}: {d.shape[1]} columns, a complex wrdata has 3")
+    return d[:, 0], d[:, 1] + 1j * d[:, 2]
+
+
+def _first_fall(f: np.ndarray, y: np.ndarray, level: float) -> float:
+    """First frequency where y (positive, falling through `level`) crosses it, interpolated
+    linearly in log y against log f."""
+    below = np.nonzero(y < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the response does not fall through {level:g} inside {f[0]:.4g}-{f[-1]:.4g} Hz")
+    i = below[0]
+    lf = np.interp(np.log(level), np.log(y[[i, i - 1]]), np.log(f[[i, i - 1]]))
+    return float(np.exp(lf))
+
+
+def phase_deg(H: np.ndarray) -> np.ndarray:
+    """Unwrapped phase in degrees, continuous from the sweep's first point."""
+    return np.degrees(np.unwrap(np.angle(H)))
+
+
+def unity_crossing(f: np.ndarray, T: np.ndarray) -> tuple[float, float]:
+    """A loop gain's unity crossing and phase margin (180 deg + its phase there)."""
+    fc = _first_fall(f, np.abs(T), 1.0)
+    return fc, float(180 + np.interp(np.log(fc), np.log(f), phase_deg(T)))
+
+
+def minus_3db(f: np.ndarray, H: np.ndarray) -> float:
+    """Where |H| first falls 3 dB (1/sqrt 2) under its value at the sweep's first point."""
+    return _first_fall(f, np.abs(H) / abs(H[0]), 1 / np.sqrt(2))
+
+
+def second_order_fit(f: np.ndarray, H: np.ndarray) -> tuple[float, float]:
+    """(f_n, zeta) of the second-order model of a unity-gain closed loop: f_n where the
+    phase of H reaches -90 deg, zeta = 1 / (2 |H(f_n)|)."""
+    f_n = _first_fall(f, phase_deg(H) + 180, 90.0)
+    mag = np.exp(np.interp(np.log(f_n), np.log(f), np.log(np.abs(H))))
+    return f_n, float(1 / (2 * mag))
+
+
+def two_pole_loop(zeta: float) -> dict:
+    """The loop T = w_n^2 / (s (s + 2 zeta w_n)) behind a second-order follower: its unity
+    crossing and the follower's -3 dB bandwidth as fractions of w_n, and its phase margin."""
+    x = np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    a = 1 - 2 * zeta ** 2
+    return {"crossover": float(x), "phase_margin_deg": float(np.degrees(np.arctan2(2 * zeta, x))),
+            "bandwidth": float(np.sqrt(a + np.sqrt(a * a + 1)))}
+
+
+def two_pole_zeta(phase_margin_deg: float) -> float:
+    """The zeta of the two-pole loop with this phase margin: tan(PM) = 2 zeta / x."""
+    pm = np.radians(phase_margin_deg)
+    if not 0 < pm < np.pi / 2:
+        raise ValueError(f"phase margin {phase_margin_deg} deg: a two-pole loop has 0-90")
+    return float(np.tan(pm) * np.sqrt(np.cos(pm)) / 2)

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-from chopflow import kit, ngspice
+from chopflow import conditions, kit, ngspice
 from chopflow.noise_sources import _positional, subckt_cards
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +79,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m chopflow.operating_point")
     ap.add_argument("--block", required=True)
     ap.add_argument("--netlist", type=Path, help="default: build/<block>/netlist/sim/<block>.spice")
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default=conditions.load().typical_corner)
     ap.add_argument("--phase", default="p1")
     args = ap.parse_args(argv)
     try:

@@ -153,8 +153,8 @@ def load_faults_not_caught(path: Path = UNMET) -> dict:
     return out
 
 
-# conditions every bench takes from the table (issue 9 moves the older benches onto them)
-CONDITION_KEYS = ("vdd_v", "chop_hz", "load_f", "corners", "temperature_c",
+# conditions every bench takes from the table (chopflow.conditions reads them for the benches)
+CONDITION_KEYS = ("vdd_v", "chop_hz", "load_f", "corners", "typical_corner", "temperature_c",
                   "monte_carlo_runs", "monte_carlo_runs_short")
 
 
@@ -223,6 +223,22 @@ def evaluate(rows: list[Row], figures: list[dict]) -> list[Cell]:
                     raise SpecError(f"{row.name}: figure unit {f.get('unit')} is not the table's {row.unit}")
                 cells.append(Cell(row, corner, view, None if f is None else float(f["value"])))
     return cells
+
+
+def stray_figures(rows: list[Row], figures: list[dict]) -> list[str]:
+    """Figures of a row measured at a (block, corner, view) the row does not name: a bench
+    that covers more cells than the table (another corner, a view the row has not) is as
+    wrong as one that covers fewer, which the table shows as NOT MEASURED."""
+    by_name = {r.name: r for r in rows}
+    out = []
+    for f in figures:
+        r = by_name.get(f["name"])
+        if r is None:
+            continue
+        if f["block"] != r.block or f["corner"] not in r.corners or f["view"] not in r.views:
+            out.append(f"{r.name} measured at {f['block']}/{f['corner']}/{f['view']}, a cell the table "
+                       f"does not name (block {r.block}, corners {r.corners}, views {r.views})")
+    return out
 
 
 def row_met(cells: list[Cell], name: str) -> bool:
@@ -300,7 +316,8 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
           released: bool | None = None, out=sys.stdout) -> int:
     rows = load_rows(spec)
     unmet = load_unmet(unmet_path)
-    cells = evaluate(rows, load_figures(build))
+    figures = load_figures(build)
+    cells = evaluate(rows, figures)
     if released is None:
         released = bool(released_tags())
     print("SPECIFICATION TABLE", file=out)
@@ -312,7 +329,7 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     print(f"\nPLANTED FAULTS NOT YET CAUGHT ({len(faults)}, spec/unmet.yaml):", file=out)
     for name, why in faults.items():
         print(f"  - {name}: {why}", file=out)
-    problems = verdict(rows, cells, unmet, released, faults)
+    problems = verdict(rows, cells, unmet, released, faults) + stray_figures(rows, figures)
     stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed]
     if stretch_miss:
         print(f"\nstretch rows not met or not measured (gate nothing): "

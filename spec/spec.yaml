@@ -8,11 +8,13 @@ conditions:
   chop_hz: 200.0e+3
   load_f: 10.0e-12
   corners: [tt, ss, ff]
+  # the corner of the benches that run at one corner (the noise proof, the cross-checks)
+  typical_corner: tt
   temperature_c: 27
   # input common mode the redesign (issue 8) works over at every corner with >= 50 mV of
   # saturation margin (docs/hand_analysis.md section 11: a pfet pair, so the nfet input
-  # chopper has 0.4-0.5 V of overdrive from a plain 1.8 V clock). Today's spine op-amp
-  # (nfet pair) cannot run there; its benches keep 0.9 V (benches.VCM_V) until issue 8.
+  # chopper has 0.4-0.5 V of overdrive from a plain 1.8 V clock). The benches hold the
+  # inputs at the nominal.
   input_common_mode_v: {min: 0.40, nominal: 0.50, max: 0.55}
   monte_carlo_runs: 30          # the main job: seeds 1..30 at every corner and view
   monte_carlo_runs_short: 10    # the short Monte Carlo of CI: seeds 1..10, every corner and view

@@ -9,8 +9,6 @@ from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "build" / "chopper_opamp" / "signoff.json"
-CORNERS = {"tt", "ss", "ff"}
-VIEWS = {"schematic", "extracted"}
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +31,8 @@ def test_every_step_passed(signoff):
 def test_row_met_at_every_corner_and_view(signoff, row):
     limits = {r.name: r for r in spec.load_rows()}
     got = {(f["corner"], f["view"]): f for f in signoff["figures"] if f["name"] == row}
-    assert set(got) == {(c, v) for c in CORNERS for v in VIEWS}, sorted(got)
+    # the table's cells: its corners and views (tests/test_bench_conditions.py checks every row)
+    assert set(got) == {(c, v) for c in limits[row].corners for v in limits[row].views}, sorted(got)
     for key, f in got.items():
         assert f["pass"] is True, (key, f)
         assert limits[row].passes(f["value"]), (key, f)   # judged again here, from the table

@@ -13,6 +13,7 @@ import pytest
 import yaml
 
 from blocks.chopper_opamp import benches, noise
+from chopflow import conditions, deck_check
 from chopflow import noise_sources as ns
 from tests import block_records
 from tests.kit_guard import need_kit
@@ -157,6 +158,7 @@ def test_noise_decks_carry_the_specs_conditions(tmp_path):
     decks = [noise.sizing_deck(net, devices, "ss", form),
              noise.transient_deck(net, "ss", noise.clocks_for(rec), rec.dt_s, 1e-3)]
     for deck in decks:
+        assert deck_check.problems(deck, conditions.load()) == []
         assert re.search(r"^\.lib \S+ ss$", deck, re.M)
         assert float(re.search(r"^Vdd vdd 0 (\S+)$", deck, re.M).group(1)) == cond["vdd_v"]
         assert float(re.search(r"^Cload out 0 (\S+)$", deck, re.M).group(1)) == cond["load_f"]

@@ -1,5 +1,6 @@
 """Planted faults: each sign-off step must catch its fault, or CI fails."""
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -41,13 +42,67 @@ def test_clean_layout_passes_both_drc_decks(block):
     assert drc_magic.run(gds, block.cell, block.path("drc_m0")).passed
 
 
-def test_open_input_chopper_switch_fails_lvs(block):
-    gds = _planted_gds(block, "open_chopper_switch")
-    ref = xschem_netlist.netlist(block.sch, block.path("netlist", "lvs"), lvs=True)
-    ex = extract.run(gds, block.cell, block.path("ex_open"))
+@pytest.fixture(scope="module")
+def lvs_ref(block):
+    """The schematic's LVS netlist, made once for every LVS plant."""
+    return xschem_netlist.netlist(block.sch, block.path("netlist", "lvs"), lvs=True)
+
+
+def _planted_lvs(block, lvs_ref, plant):
+    """Draw the plant, extract it (Magic) and compare it with the schematic (netgen):
+    (the lvs StepResult, the extracted netlist)."""
+    gds = _planted_gds(block, plant)
+    ex = extract.run(gds, block.cell, block.path(f"ex_{plant}"))
     assert ex.passed, ex.details
-    res = lvs.run(ex.details["lvs_netlist"], ref, block.cell, block.path("lvs_open"))
+    res = lvs.run(ex.details["lvs_netlist"], lvs_ref, block.cell, block.path(f"lvs_{plant}"))
+    return res, Path(ex.details["lvs_netlist"])
+
+
+def test_open_input_chopper_switch_fails_lvs(block, lvs_ref):
+    res, _ = _planted_lvs(block, lvs_ref, "open_chopper_switch")
     assert not res.passed and res.error_count > 0, res.details
+
+
+def _drawn_w(netlist: Path, plant: str, block) -> list:
+    """The W Magic extracted for the W plant's device: its cards matched by nets."""
+    name, _w = block.layout.W_PLANTS[plant]
+    nets = " ".join(block.layout.DEVICES[name][-1])
+    return re.findall(r"^X\S* %s sky130_fd_pr__nfet_01v8 .*\bw=([\d.]+)" % re.escape(nets),
+                      netlist.read_text(), re.M)
+
+
+@pytest.mark.parametrize("plant", ["w_plus_2pct", "w_minus_2pct"])
+def test_w_past_tolerance_fails_lvs_on_property_only(block, lvs_ref, plant):
+    """A device drawn 2 % wide or narrow (netgen's kit setup allows 1 % on W) fails LVS as
+    a property error of that device, with the topology matched: no other problem."""
+    name, w = block.layout.W_PLANTS[plant]
+    res, net = _planted_lvs(block, lvs_ref, plant)
+    assert _drawn_w(net, plant, block) == [f"{w:g}"]
+    probs = res.details["problems"]
+    assert not res.passed and "text: property errors" in probs, probs
+    assert all("propert" in p for p in probs), probs
+    text = Path(res.report).read_text()
+    assert "Final result: Circuits match uniquely." in text
+    assert re.search(r":%s:\s*\n\s*w circuit1: %g\s+circuit2: %g\s" % (name, w, block.layout.DEVICES[name][1]),
+                     text), "the property error is not the planted device's W"
+
+
+@pytest.mark.parametrize("plant", ["w_plus_0p5pct", "w_minus_0p5pct"])
+def test_w_inside_tolerance_passes_lvs(block, lvs_ref, plant):
+    """The same device drawn 0.5 % wide or narrow is inside netgen's 1 %: LVS must pass,
+    with the changed W really in the extracted netlist."""
+    _name, w = block.layout.W_PLANTS[plant]
+    res, net = _planted_lvs(block, lvs_ref, plant)
+    assert _drawn_w(net, plant, block) == [f"{w:g}"]
+    assert res.passed and res.error_count == 0, res.details
+
+
+def test_short_between_signal_nets_fails_lvs(block, lvs_ref):
+    """A met3 bridge from inp to inn: one net fewer in the layout, a topology mismatch."""
+    res, _ = _planted_lvs(block, lvs_ref, "short_signal_nets")
+    probs = res.details["problems"]
+    assert not res.passed and "text: netlists do not match" in probs, probs
+    assert any("net counts differ" in p for p in probs), probs
 
 
 def test_quarter_miller_cap_fails_phase_margin(block, tmp_path):

@@ -2,6 +2,8 @@
 * closed-loop bench. What differs between benches is filled in: the clocks (chopped or
 * held in one phase), the feedback network and the analysis.
 .lib {{LIB}} {{CORNER}}
+* the spec's temperature (conditions.temperature_c), never the simulator's default
+.temp {{TEMP_C}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0

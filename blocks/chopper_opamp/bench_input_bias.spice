@@ -4,6 +4,8 @@
 * Python averages that voltage (the residual offset, no gain to divide by) and the
 * mean currents into the pins (input_charge.py, bias bench).
 .lib {{LIB}} {{CORNER}}
+* the spec's temperature (conditions.temperature_c), never the simulator's default
+.temp {{TEMP_C}}
 {{OPTIONS}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}

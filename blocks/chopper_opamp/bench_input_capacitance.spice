@@ -3,6 +3,8 @@
 * C_IN as eq. 3 of the current-noise analysis uses it: each input to the pair's common
 * node under a differential drive of +-v/2, C_IN = Im(I_inp) / (omega v/2).
 .lib {{LIB}} {{CORNER}}
+* the spec's temperature (conditions.temperature_c), never the simulator's default
+.temp {{TEMP_C}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0

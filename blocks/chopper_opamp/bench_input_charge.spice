@@ -2,6 +2,8 @@
 * twice the chopping frequency on inp, inn held still by a slow servo. Python averages
 * the pin currents over whole chopping periods (Kusuda eq. 3, 6: 2*C_IN*f_CHOP*v_d).
 .lib {{LIB}} {{CORNER}}
+* the spec's temperature (conditions.temperature_c), never the simulator's default
+.temp {{TEMP_C}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0

@@ -6,24 +6,38 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from chopflow import kit, ngspice
+from chopflow import conditions, kit, ngspice, spec
 from chopflow.measure import chopped_gain_and_ripple
 
 HERE = Path(__file__).resolve().parent
 CELL = "chopper_opamp"
-CORNERS = ("tt", "ss", "ff")
-VDD_V = 1.8
+# supply, chopping frequency, load, corners, temperature and input common mode: the
+# spec's conditions, never a copy (tests/test_bench_conditions.py reads every deck)
+COND = conditions.load()
+CORNERS = COND.corners
+TYPICAL_CORNER = COND.typical_corner
+VDD_V = COND.vdd_v
 # the spec's nominal input common mode (input_common_mode_v): the pfet pair's range, where
 # the nfet input switches have 0.42-0.48 V of overdrive (docs/hand_analysis.md section 11)
-VCM_V = 0.5
+VCM_V = COND.input_common_mode_v
+CLOAD_F = COND.load_f
+CHOP_HZ = COND.chop_hz
+TEMP_C = COND.temperature_c
+# the op-amp's bias input: an input of the block, not a condition of the subsystem
 IBIAS_A = 10e-6
-CLOAD_F = 10e-12
-CHOP_HZ = 200e3
 CLOSED_LOOP_GAIN = 10.0
 RG_OHM = 10e3
 VIN_V = 10e-3          # +-10 mV in, +-100 mV out: well inside the output swing
 DEAD_TIME_S = 25e-9
 EDGE_S = 5e-9
+# where the open-loop bench reads its DC gain, the first point of its .ac sweep. The dominant
+# pole lies at 2.6 Hz (tt): at 1 Hz the reading was 0.61 dB low (122.35 against the .dc
+# slope's 122.95 dB). At 10 mHz the pole takes 7.5e-6; the 1 GH inductor's reactance on the
+# output took 3.3e-4 at 1 mHz (0.003 dB) and, ten times larger, takes a hundredth of that
+# here. A start on a decade keeps every point above 1 Hz where it was: GBW and phase margin
+# do not move (all three corners, both views).
+AC_START_HZ = 10e-3
+DC_GAIN_READ_HZ = AC_START_HZ
 
 
 @dataclass(frozen=True)
@@ -53,15 +67,42 @@ def dut(netlist: Path) -> dict:
     return dict(DUT=str(netlist), DUT_INSTANCE=ngspice.instance_line(netlist, CELL, "Xdut", conn))
 
 
-def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
+# how the open-loop bench (bench_open_loop.spice) drives inn
+INN_DRIVES = {
+    # the flow's bench: the loop closed at DC (the operating point of a follower), open above
+    # a few mHz (the 1 GH / 1 GF divider's resonance lies at 0.16 nHz)
+    "dc_feedback": "* DC feedback through 1 GH / 1 GF: sets the operating point, open loop above a few mHz\n"
+                   "Lfb out inn 1G\nCfb inn 0 1G",
+    # inn held at the common mode by an ideal source: inp alone moves the output (.dc sweeps)
+    "held": "Vinn inn cm 0",
+}
+
+
+def open_loop_bench(netlist: Path, corner: str, inn_drive: str, analysis: str) -> str:
+    """The open-loop circuit (bench_open_loop.spice) with inn driven as INN_DRIVES[inn_drive]."""
     return ngspice.fill_template((HERE / "bench_open_loop.spice").read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V,
-        CLOAD_F=CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec, **dut(netlist)))
+        INN_DRIVE=INN_DRIVES[inn_drive], ANALYSIS=analysis, **deck_conditions(corner), **dut(netlist)))
+
+
+def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
+    """The flow's open-loop bench: supply, DC gain, GBW and phase margin in each static phase."""
+    return open_loop_bench(netlist, corner, "dc_feedback", analysis_fragment("open_loop", dict(
+        VDD_V=VDD_V, AC_POINTS_PER_DEC=form.ac_points_per_dec, AC_START_HZ=f"{AC_START_HZ:g}",
+        DC_GAIN_READ_HZ=f"{DC_GAIN_READ_HZ:g}")))
+
+
+def deck_conditions(corner: str) -> dict:
+    """The placeholders every bench deck of this block fills from the spec's conditions:
+    library and corner section, temperature, supply, bias, input common mode, load."""
+    if corner.removesuffix("_mm") not in CORNERS:
+        raise ValueError(f"corner {corner}: the spec's corners are {CORNERS} (and their _mm sections)")
+    return dict(LIB=kit.ngspice_lib(), CORNER=corner, TEMP_C=TEMP_C, VDD_V=VDD_V, IBIAS_A=IBIAS_A,
+                VCM_V=VCM_V, CLOAD_F=CLOAD_F)
 
 
 def chop_period_s() -> float:
     """One chopping period: every chopped bench's clock and its periods counts."""
-    return 1.0 / CHOP_HZ
+    return COND.chop_period_s
 
 
 def clock_pulses(period_s: float) -> dict:
@@ -104,8 +145,8 @@ def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: st
                      vin_v: float = 0.0) -> str:
     """The closed-loop circuit (bench_closed_loop.spice) with its variable parts filled."""
     return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V, CLOAD_F=CLOAD_F,
-        CLOCKS=clocks, FEEDBACK=feedback_cards, VIN_V=vin_v, ANALYSIS=analysis, **dut(netlist)))
+        CLOCKS=clocks, FEEDBACK=feedback_cards, VIN_V=vin_v, ANALYSIS=analysis,
+        **deck_conditions(corner), **dut(netlist)))
 
 
 def operating_point_deck(netlist: Path, corner: str, phase: str, control: str) -> str:
@@ -161,6 +202,37 @@ def _figure(name, corner, view, value, unit):
     return dict(name=name, corner=corner, view=view, value=value, unit=unit)
 
 
+# open-loop figures measured in each static phase: reported name -> (deck figure, scale, unit)
+PHASE_FIGURES = {"supply_current_ua": ("supply_current_a", 1e6, "uA"), "gbw_hz": ("gbw_hz", 1.0, "Hz"),
+                 "phase_margin_deg": ("phase_margin_deg", 1.0, "deg"), "dc_gain_db": ("dc_gain_db", 1.0, "dB")}
+
+
+def worse(name: str) -> str:
+    """'max' or 'min': which phase's value the block reports, the worse for its row (the
+    larger supply, the smaller GBW and phase margin); dc_gain_db, no row, is a min."""
+    row = next((r for r in spec.load_rows() if r.name == name), None)
+    if row is None or row.compare == "report":
+        return "min"
+    return row.compare
+
+
+def worst_phase(name: str, by_phase: dict) -> float:
+    """The reported value of a figure measured in each phase ({'p1': v, 'p2': v})."""
+    pick = max if worse(name) == "max" else min
+    return pick(by_phase.values())
+
+
+def open_loop_figures(f: dict, corner: str, view: str) -> list:
+    """Each phase's value (<name>_p1, <name>_p2, reported beside the row, never judged) and
+    the worse of the two under the row's name."""
+    figs = []
+    for name, (key, scale, unit) in PHASE_FIGURES.items():
+        by_phase = {p: scale * f[f"{key}_{p}"] for p in STATIC_PHASES}
+        figs += [_figure(f"{name}_{p}", corner, view, v, unit) for p, v in by_phase.items()]
+        figs.append(_figure(name, corner, view, worst_phase(name, by_phase), unit))
+    return figs
+
+
 def figures(results: list, view: str, form_name: str) -> tuple[list, list]:
     """Figures per corner; a missing or failed measurement is reported as a problem
     and leaves the figure out (the spec check then calls it a miss)."""
@@ -171,18 +243,12 @@ def figures(results: list, view: str, form_name: str) -> tuple[list, list]:
         if r.returncode != 0 or r.unparsed:
             problems.append(f"{r.run_dir}: ngspice exit {r.returncode}, unmeasured {r.unparsed} (see {r.log})")
         if r.name == "open_loop":
-            need = [f"{k}_p{p}" for k in ("supply_current_a", "gbw_hz", "phase_margin_deg", "dc_gain_db") for p in (1, 2)]
+            need = [f"{key}_{p}" for key, _, _ in PHASE_FIGURES.values() for p in STATIC_PHASES]
             missing = [k for k in need if k not in r.figures]
             if missing:
                 problems.append(f"{r.run_dir}: no {missing}")
                 continue
-            f = r.figures
-            figs.append(_figure("supply_current_ua", corner, view,
-                                1e6 * max(f["supply_current_a_p1"], f["supply_current_a_p2"]), "uA"))
-            figs.append(_figure("gbw_hz", corner, view, min(f["gbw_hz_p1"], f["gbw_hz_p2"]), "Hz"))
-            figs.append(_figure("phase_margin_deg", corner, view,
-                                min(f["phase_margin_deg_p1"], f["phase_margin_deg_p2"]), "deg"))
-            figs.append(_figure("dc_gain_db", corner, view, min(f["dc_gain_db_p1"], f["dc_gain_db_p2"]), "dB"))
+            figs += open_loop_figures(r.figures, corner, view)
         else:
             pos, neg = r.run_dir / "pos.raw", r.run_dir / "neg.raw"
             if not (pos.is_file() and neg.is_file()):

@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from chopflow import current_noise as cn
-from chopflow import kit, ngspice
+from chopflow import ngspice
 from chopflow.signoff.common import StepResult
 
 from . import benches
@@ -39,7 +39,7 @@ from . import benches
 HERE = Path(__file__).resolve().parent
 GAINS = (1, 2, 5, 10)
 RG_OHM = benches.RG_OHM
-TEMP_K = 300.15            # ngspice's default 27 C, at which the benches run
+TEMP_K = benches.COND.temperature_k   # the spec's temperature, at which the benches run
 EPS0_F_M = 8.8541878128e-12
 FOLD_AT_HZ = 10.0          # the source reads its current noise at 10 Hz (figure 9)
 SPEC_ROW, SPEC_GAIN = "input_current_noise_pa_rthz_g10", 10
@@ -82,8 +82,7 @@ def _switch_op_lines() -> str:
 
 def capacitance_deck(netlist: Path, corner: str, form: PredictForm) -> str:
     return ngspice.fill_template((HERE / "bench_input_capacitance.spice").read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A,
-        VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F, AC_POINTS_PER_DEC=form.ac_points_per_dec,
+        **benches.deck_conditions(corner), AC_POINTS_PER_DEC=form.ac_points_per_dec,
         FCHOP_HZ=benches.CHOP_HZ, FCHOP_LO_HZ=benches.CHOP_HZ / 10, FCHOP_HI_HZ=benches.CHOP_HZ * 10,
         SWITCH_OP_LINES=_switch_op_lines(), SWITCH_MODEL_INSTANCE=_dev(INPUT_SWITCHES[0], SWITCH_MODEL),
         **benches.dut(netlist)))

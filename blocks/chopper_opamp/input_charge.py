@@ -28,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from blocks.chopper_opamp import benches
-from chopflow import kit, ngspice
+from chopflow import ngspice
 from chopflow.measure import mean_over_window, read_traces
 
 HERE = Path(__file__).resolve().parent
@@ -112,11 +112,10 @@ def window_s(length: Length, chop_hz: float = benches.CHOP_HZ) -> tuple[float, f
 
 def deck(netlist: Path, corner: str, phase_deg: float, length: Length = TEST,
          signal_amplitude_v: float = SIGNAL_AMPLITUDE_V) -> str:
-    period = 1 / benches.CHOP_HZ
+    period = benches.chop_period_s()
     tstep = period / length.points_per_period
     return ngspice.fill_template(TEMPLATE.read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner, VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A,
-        VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F, CLOCKS=benches.chopped_clocks(period),
+        **benches.deck_conditions(corner), CLOCKS=benches.chopped_clocks(period),
         SIGNAL_AMPLITUDE_V=signal_amplitude_v, SIGNAL_HZ=SIGNAL_HZ, SIGNAL_START_S=signal_start_s(phase_deg),
         **servo_values(), CHARGE_SCALE_C=CHARGE_SCALE_C, CHARGE_LEAK_OHM=CHARGE_LEAK_OHM,
         TSTEP_S=tstep, TSTOP_S=window_s(length)[1] + period / 4, TMAX_S=tstep, RAW=RAW,
@@ -127,7 +126,7 @@ def run_name(corner: str, phase_deg: float) -> str:
     return f"{corner}_phase{int(round(phase_deg)):03d}"
 
 
-def jobs(netlist: Path, run_root: Path, corners=("tt",), phases_deg=PHASES_DEG, length: Length = TEST,
+def jobs(netlist: Path, run_root: Path, corners=(benches.TYPICAL_CORNER,), phases_deg=PHASES_DEG, length: Length = TEST,
          signal_amplitude_v: float = SIGNAL_AMPLITUDE_V) -> list:
     """(deck, run folder, name) per corner and phase, for chopflow.ngspice.run_many."""
     return [(deck(netlist, c, p, length, signal_amplitude_v), Path(run_root) / run_name(c, p), "input_charge")
@@ -322,12 +321,11 @@ def bias_deck(netlist: Path, corner: str, seed: int | None = None, length: Lengt
               source_ohm: float = BIAS_SOURCE_OHM) -> str:
     """seed None: the nominal section (the systematic part); else `<corner>_mm` with
     `.option seed=N`, the draw of the offset bench's `setseed N; mc_source`."""
-    period = 1 / benches.CHOP_HZ
+    period = benches.chop_period_s()
     tstep = period / length.points_per_period
     options = "* nominal section: no mismatch drawn" if seed is None else f".option seed={int(seed)}"
     return ngspice.fill_template(BIAS_TEMPLATE.read_text(), dict(
-        LIB=kit.ngspice_lib(), CORNER=corner if seed is None else f"{corner}_mm", OPTIONS=options,
-        VDD_V=benches.VDD_V, IBIAS_A=benches.IBIAS_A, VCM_V=benches.VCM_V, CLOAD_F=benches.CLOAD_F,
+        **benches.deck_conditions(corner if seed is None else f"{corner}_mm"), OPTIONS=options,
         CLOCKS=benches.chopped_clocks(period), CHARGE_SCALE_C=BIAS_CHARGE_SCALE_C,
         CHARGE_LEAK_OHM=BIAS_CHARGE_LEAK_OHM, SERVO_GAIN=BIAS_SERVO_GAIN, SERVO_R_SMOOTH_OHM=BIAS_SERVO_R_SMOOTH_OHM,
         SERVO_C_SMOOTH_F=1 / (2 * math.pi * BIAS_SERVO_SMOOTH_HZ * BIAS_SERVO_R_SMOOTH_OHM), SOURCE_OHM=source_ohm,
@@ -335,7 +333,8 @@ def bias_deck(netlist: Path, corner: str, seed: int | None = None, length: Lengt
         **benches.dut(netlist)))
 
 
-def bias_jobs(netlist: Path, run_root: Path, seeds=(), corner: str = "tt", length: Length = BIAS_TEST) -> list:
+def bias_jobs(netlist: Path, run_root: Path, seeds=(), corner: str = benches.TYPICAL_CORNER,
+              length: Length = BIAS_TEST) -> list:
     """(deck, run folder, name): the nominal section, then one process per seed."""
     run_root = Path(run_root)
     return ([(bias_deck(netlist, corner, None, length), run_root / f"{corner}_nominal", "input_bias")]
@@ -396,7 +395,7 @@ def main(argv=None) -> int:
                                  description=__doc__.split("\n\n")[0])
     ap.add_argument("--netlist", type=Path,
                     default=ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice")
-    ap.add_argument("--corner", nargs="+", default=["tt"], choices=benches.CORNERS)
+    ap.add_argument("--corner", nargs="+", default=[benches.TYPICAL_CORNER], choices=benches.CORNERS)
     ap.add_argument("--run-root", type=Path, default=ROOT / "build" / "chopper_opamp" / "runs" / "input_charge")
     ap.add_argument("--settle-periods", type=int, default=TEST.settle_periods)
     ap.add_argument("--measure-periods", type=int, default=TEST.measure_periods)

@@ -1,7 +1,16 @@
 """Layout of the chopper op-amp `chopper_opamp` (SKY130A, issue 8 redesign), drawn
 with klayout.db on the project's primitives (chopflow.layout.primitives).
 
-    python blocks/chopper_opamp/layout.py OUT.gds [--plant spacing|open_chopper_switch]
+    python blocks/chopper_opamp/layout.py OUT.gds [--plant PLANT]
+
+PLANT (a fault drawn on request; the device table and its check stay healthy):
+  spacing              a met2 square 0.10 um from the pbias spine (m2.2 / met2.2)
+  open_chopper_switch  Mchop_in3's source stub without its via1 (an open switch)
+  w_plus_2pct          Mbias_diode drawn 2 % wide, W 4.08 (past netgen's 1 % on W)
+  w_plus_0p5pct        Mbias_diode drawn 0.5 % wide, W 4.02 (inside it: must pass LVS)
+  w_minus_2pct         Mbias_diode drawn 2 % narrow, W 3.92 (past it on the other side)
+  w_minus_0p5pct       Mbias_diode drawn 0.5 % narrow, W 3.98 (inside it: must pass LVS)
+  short_signal_nets    a met3 bridge from the inp track to the inn track
 
 Every device size is in the table below (DEVICES: schematic name -> kind, W, L, nf
 or m, nets); placement reads the device cells' own sizes, and build() checks the
@@ -47,9 +56,10 @@ Routing scheme (one rule per layer):
     met3 tracks carried to the left edge (vdd/vss: the met1 rails at the left edge).
   * met4: only the Miller capacitor top plate and its strap to the `out` track.
 
-`build(path, plant=None)` writes the GDS and returns {cell, gds, plant, bbox_um,
-width_um, height_um, area_um2}; it checks the table against the reference and its own
-met1/met2/met3 spacing and net shorts before it writes.
+`build(path, plant=None)` (plant: one of PLANTS, above) writes the GDS and returns
+{cell, gds, plant, bbox_um, width_um, height_um, area_um2}; it checks the table against
+the reference and its own met1/met2/met3 spacing and net shorts before it writes (a
+plant is drawn outside that self-check).
 """
 from __future__ import annotations
 
@@ -73,7 +83,18 @@ from chopflow.layout.primitives import (guard_ring, implant, label_pin,  # noqa:
                                         mim_cap, mos, rect, res_xhigh_po)
 
 CELL = "chopper_opamp"
-PLANTS = ("spacing", "open_chopper_switch")
+PLANTS = ("spacing", "open_chopper_switch", "w_plus_2pct", "w_plus_0p5pct", "w_minus_2pct", "w_minus_0p5pct",
+          "short_signal_nets")
+# the W plants' device and drawn W: Mbias_diode (W 4, nf 1), because 2 % and 0.5 % of its
+# one finger are 80 and 20 nm, both on the 5 nm grid, and because it lies outside the
+# circuit's mirror symmetry (phi1 <-> phi2 with the two halves swapped).  A wrong W on a
+# device inside it (Mchop_out1 was tried) makes netgen resolve that symmetry by property
+# value the wrong way round: the property error comes with a phi1/phi2 pin mismatch.  Its
+# core stays below the N1 row's tallest ring (Mncasc, 8 um fingers), so no row moves.
+# netgen's kit setup allows 1 % on W ({w 0.01}), either side: 4.02 and 3.98 must pass,
+# 4.08 and 3.92 must not.
+W_PLANTS = {"w_plus_2pct": ("Mbias_diode", 4.08), "w_plus_0p5pct": ("Mbias_diode", 4.02),
+            "w_minus_2pct": ("Mbias_diode", 3.92), "w_minus_0p5pct": ("Mbias_diode", 3.98)}
 HERE = Path(__file__).resolve().parent
 SCHEMATIC = HERE / f"{CELL}.sch"
 REF_NETLIST = HERE.parents[1] / "build" / CELL / "netlist" / "lvs" / f"{CELL}.spice"
@@ -393,6 +414,8 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
 
     def cell_of(name: str):
         kind, w, l, nf, _ = DEVICES[name]
+        if plant in W_PLANTS and W_PLANTS[plant][0] == name:
+            w = W_PLANTS[plant][1]       # drawn, not tabled: the table check stays healthy
         key = (kind, w, l, nf)
         if key not in cells:
             tag = f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
@@ -784,6 +807,12 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
         sx = x_sp_l[0] - STUB_W // 2 - 100
         sy = _g((rt.track("CA", "pbias") + rt.track("CB", "pbias")) // 2)
         rect(top, "met2", Box(sx - 400, sy, sx, sy + 400))
+    elif plant == "short_signal_nets":
+        # met3 (the tracks' own layer, so DRC stays clean) across the 0.4 um gap from
+        # inp to inn, 1 um right of their pin shapes, where no via2 sits on either
+        ti, tn = trk[("CC", "inp")], trk[("CC", "inn")]
+        xb = _g(max(ti.left, tn.left) + 1000)
+        rect(top, "met3", Box(xb, min(ti.bottom, tn.bottom), xb + TRK_W, max(ti.top, tn.top)))
 
     top.flatten(-1, True)
     path = Path(path)

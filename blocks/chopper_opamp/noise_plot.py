@@ -11,7 +11,7 @@ from chopflow import noise_sources as ns
 
 from . import benches, noise
 
-PLOT_CORNER = "tt"
+PLOT_CORNER = benches.TYPICAL_CORNER
 PLOT_HZ = (10.0, 1e6)
 
 

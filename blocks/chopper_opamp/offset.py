@@ -56,11 +56,12 @@ FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
 
 
 def seeds_of(form: OffsetForm) -> list:
-    return list(range(1, int(spec.load_conditions()[form.runs_condition]) + 1))
+    """Seeds 1..N, N the spec's Monte Carlo count of the form."""
+    return list(range(1, int(getattr(benches.COND, form.runs_condition)) + 1))
 
 
 def corners_of() -> list:
-    return list(spec.load_conditions()["corners"])
+    return list(benches.CORNERS)
 
 
 def section(corner: str, mismatch: bool) -> str:

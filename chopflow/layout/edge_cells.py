@@ -1,0 +1,127 @@
+"""DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
+past it, so that a test proves both decks pass the one and flag the other.
+
+    python -m chopflow.layout.edge_cells OUT.gds
+
+One GDS, one flat cell per case (`<case>_at`, `<case>_past`) and two flat
+cells holding every case of a side, 10 um apart: `edges_at` (must be clean in
+both decks) and `edges_past` (must show each case's rule, and nothing else).
+
+Cases (numbers from chopflow.layout.rules, read from the kit decks):
+  met2_space  two met2 bars R.M2_SP apart                   m2.2 / met2.2
+  met1_width  one met1 bar R.M1_W wide                      m1.1 / met1.1
+  poly_diff   a field poly strip R.POLY_DIFF_SP beside the  - / poly.4
+              diff of an nfet (own p-tap ring, implants):
+              sky130A_mr.drc has no poly.4 check, Magic alone sees it
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Dict, List, Optional
+
+import klayout.db as db
+
+from . import rules as R
+from .primitives import guard_ring, mos, rect
+
+Box = db.Box
+
+# one manufacturing-grid step (x.1b): the smallest miss a drawn layout can make
+EDGE_STEP = R.GRID
+PITCH = 10000           # case to case in the combined cells: far beyond every rule's reach
+CELL_AT, CELL_PAST = "edges_at", "edges_past"
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    rule_nm: int                  # the limit (rules.py)
+    klayout: Optional[str]        # category in sky130A_mr.drc; None: the deck has no such check
+    magic: str                    # rule tag at the end of Magic's text, e.g. "met2.2"
+    draw: Callable[[db.Layout, db.Cell, int], None]
+
+
+def _met2_space(ly: db.Layout, cell: db.Cell, space: int) -> None:
+    # 1.0 x 0.5 um bars: area 0.5 um^2 >> m2.6, width >> m2.1; only the gap is at stake
+    rect(cell, "met2", Box(0, 0, 1000, 500))
+    rect(cell, "met2", Box(1000 + space, 0, 2000 + space, 500))
+
+
+def _met1_width(ly: db.Layout, cell: db.Cell, width: int) -> None:
+    # 2 um long: 0.135 x 2 = 0.27 um^2 stays above m1.6 (0.083) on both sides of the edge
+    rect(cell, "met1", Box(0, 0, width, 2000))
+
+
+_NFET = "edge_nfet_w0p42_l0p15"
+
+
+def _poly_diff(ly: db.Layout, cell: db.Cell, space: int) -> None:
+    # the project's own minimum nfet in a p-tap ring (clean in both decks by
+    # test_layout_primitives), so the field poly is the only thing near its limit
+    m = mos(ly, _NFET, "nfet_01v8", 0.42, 0.15, 1)
+    cell.insert(db.CellInstArray(m.cell.cell_index(), db.Trans(0, 0)))
+    guard_ring(ly, cell, m.core, "ptap")
+    diff = m.extra["diff"]
+    # the strip runs along the diff's left (source) edge, the full W, 0.15 wide
+    # (poly.1a); the ring's tap is R.RING_GAP - space - R.POLY_W >= 0.115 away
+    # (poly.5 0.055) and the nfet's gate-contact poly bar >= 0.27 (poly.2 0.21)
+    assert m.core.left == diff.left, "the field poly would meet the nfet's other shapes first"
+    x1 = diff.left - space
+    rect(cell, "poly", Box(x1 - R.POLY_W, diff.bottom, x1, diff.top))
+
+
+CASES: List[Case] = [
+    Case("met2_space", R.M2_SP, "m2.2", "met2.2", _met2_space),
+    Case("met1_width", R.M1_W, "m1.1", "met1.1", _met1_width),
+    Case("poly_diff", R.POLY_DIFF_SP, None, "poly.4", _poly_diff),
+]
+
+
+def value(case: Case, side: str) -> int:
+    """The drawn dimension (nm): the limit itself ('at') or one grid step inside
+    the forbidden side ('past')."""
+    if side not in ("at", "past"):
+        raise ValueError("side is 'at' or 'past'")
+    return case.rule_nm - (EDGE_STEP if side == "past" else 0)
+
+
+def build(gds_path) -> Dict[str, object]:
+    """Write every edge cell into gds_path; returns {cell: what it holds}."""
+    ly = db.Layout()
+    ly.dbu = R.DBU_UM
+    info: Dict[str, object] = {}
+    for side, combined in (("at", CELL_AT), ("past", CELL_PAST)):
+        top = ly.create_cell(combined)
+        for i, case in enumerate(CASES):
+            # each case in a layout of its own: the nfet cell is created per drawing
+            sub = db.Layout()
+            sub.dbu = R.DBU_UM
+            c = sub.create_cell(f"{case.name}_{side}")
+            case.draw(sub, c, value(case, side))
+            c.flatten(-1, True)
+            own = ly.create_cell(c.name)
+            own.copy_tree(c)
+            top.insert(db.CellInstArray(own.cell_index(), db.Trans(i * PITCH, 0)))
+            info[c.name] = {"rule": case.name, "nm": value(case, side)}
+        top.flatten(-1, False)      # the case cells stay, as tops of their own
+        info[combined] = [f"{c.name}_{side}" for c in CASES]
+    path = Path(gds_path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return info
+
+
+def main(argv: Optional[List[str]] = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    a = ap.parse_args(argv)
+    for cell, what in build(a.gds).items():
+        print(cell, what)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

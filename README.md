@@ -26,7 +26,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the binding rows not yet met (printed by CI; must be exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `conditions` (the spec's bench conditions, the one source of supply, clock, load, corners, temperature, Monte Carlo counts), `deck_check` (a deck's conditions read back from its text), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins; `edge_cells`, the DRC edge cases), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
 | `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks and analysis fragments, bench drivers (`benches.py`, `noise.py`), Makefile |
 | `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
 | `docs/noise.md` | chopped noise in ngspice: sizing, records, the proof against `.noise`, the input-noise row and why it misses |
@@ -72,9 +72,12 @@ gives the nfet input switches 0.42-0.48 V of overdrive from the plain 1.8 V cloc
 
 Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`):
 
-- `bench_open_loop.spice`: supply current (.op; the 10 uA bias input is drawn from the same
-  supply and counted), open-loop gain, GBW and phase margin (.ac) with the switches held static
-  in phase 1 and phase 2; the worse phase is reported.
+- `bench_open_loop.spice`: the open loop, inn driven as the bench needs (`benches.INN_DRIVES`:
+  through 1 GH / 1 GF for the flow's bench, held for the `.dc` cross-check) and an analysis
+  fragment; the flow's (`analysis_open_loop.spice`) gives supply current (.op; the 10 uA bias
+  input is drawn from the same supply and counted), DC gain (.ac at 10 mHz, below the 2.6 Hz
+  dominant pole), GBW and phase margin with the switches held static in phase 1 and phase 2;
+  both phases are kept (`<name>_p1`, `<name>_p2`) and the worse one is reported.
 - `bench_closed_loop.spice`: the closed loop (non-inverting, R_G = 10 kOhm) of every closed-loop
   bench; `benches.closed_loop_deck` fills in the clocks (chopped, or held in one phase), the
   feedback network and an analysis fragment (`analysis_*.spice`):
@@ -214,6 +217,12 @@ re-measures entries) and `python -m chopflow.operating_point --block chopper_opa
 
 - `layout.py --plant spacing`: a deliberate spacing violation; both DRC decks must fail.
 - `layout.py --plant open_chopper_switch`: one input-chopper switch disconnected; LVS must fail.
+- `layout.py --plant w_plus_2pct|w_minus_2pct`: `Mbias_diode` drawn 4.08 / 3.92 um wide
+  (table 4): LVS must fail on a property error alone; `w_plus_0p5pct|w_minus_0p5pct` (4.02 /
+  3.98) must pass (the kit's netgen setup allows 1 % on W). `Mbias_diode` because it lies
+  outside the circuit's phi1/phi2 mirror symmetry: a wrong W inside it (`Mchop_out1`) makes
+  netgen also report a pin mismatch.
+- `layout.py --plant short_signal_nets`: a met3 bridge from `inp` to `inn`; LVS must fail.
 - Miller capacitor cut to a quarter (25 x 25 um) in a copy of the schematic: phase margin must miss.
 - Every sized noise source doubled (same seeds): the chopped input noise must move by 6 dB +-1 dB
   (`tests/test_noise_chopper_opamp.py`, with the noise-off floor and the time-step check).
@@ -225,6 +234,58 @@ re-measures entries) and `python -m chopflow.operating_point --block chopper_opa
   once the fault is caught and still listed. No release while the list holds a fault. Today
   (healthy 10.1 uV in CI): `Mchop_in2` (inn, behind 9 kOhm) moves the residual by -19 uV,
   caught; `Mchop_in1` (inp, an ideal source) by +5 uV, not caught and listed.
+
+## How each figure is proven
+
+Three things stand behind every gate and every reported figure; a new block brings all
+three with it, as files of its own (a deck, a test), never as a copy of the op-amp's.
+
+**1. The gate at its edge** (CI). A case just past each limit must fail and one just inside
+(or at) it must pass, on each side the gate has:
+
+| gate | edge cases | test |
+|---|---|---|
+| spec check, every row of `spec/spec.yaml` | 0.1 % inside passes, at the limit passes, 0.1 % outside misses (max and min rows; phase margin also +-0.01 deg); one corner outside misses the row; a stretch row's miss gates nothing; a report row is never judged; a figure at a cell the table does not name fails the check | `tests/test_spec_edges.py` |
+| a step's own judgement (`flow.judge_figures`) | the same edges, every row | `tests/test_spec_edges.py` |
+| DRC, KLayout and Magic | met2 spacing and met1 width 5 nm under the rule fail (that rule's category and no other), at the rule pass; poly-to-diff (poly.4) likewise in Magic | `tests/test_drc_edges.py` (`chopflow/layout/edge_cells.py`) |
+| LVS (netgen) | a device drawn 2 % wide or narrow fails as a property error only; 0.5 % passes (the kit allows 1 %); a met3 short between inp and inn fails; an open input switch fails | `tests/test_planted_faults.py` (`layout.py --plant ...`) |
+| closed-loop gain and ripple | ngspice-written synthetic records of known gain and tone: gain 1.9 % off passes, 2.1 % off misses, each side; the tone read back exactly, the ripple row judged 0.1 % either side | `tests/test_gain_ripple_edges.py` |
+| each cross-check below | just inside its tolerance passes, just outside fails, and what it is there to catch (a factor of 2, the other phase, a sign) fails | `tests/test_crosscheck_chopper_opamp.py` |
+
+**2. One source for the conditions.** Supply, chopping frequency, load, corners (and the
+typical corner of single-corner benches), temperature, input common mode and Monte Carlo
+counts are read from `spec/spec.yaml`'s `conditions` by `chopflow.conditions`; a block's
+`benches.deck_conditions(corner)` fills them into every deck (every template sets
+`.temp`). `tests/test_bench_conditions.py` reads every deck the flow ran
+(`build/<block>/runs`, every step, corner and view) with `chopflow.deck_check` and compares
+the supply, load, clock period and levels, corner section and temperature with the table;
+checks that the Monte Carlo decks draw exactly seeds 1..N; that each block's figures cover
+exactly the (row, corner, view) cells the table names; and that no bench file (deck
+template, bench driver) holds a condition as a literal. Each check has its planted
+counterpart (a deck off by 1e-6 in supply, load or period, another corner, another
+temperature, a copied `VDD_V = 1.8`, a cell more or less).
+
+**3. An independent cross-check** (CI, typical corner, schematic): each reported figure
+measured again by another simulation, tight enough to catch a factor of 2, a swapped
+phase or a min taken for a max:
+
+| figure (reported by) | independent simulation | tt, schematic: reported / independent | tolerance | catches |
+|---|---|---|---|---|
+| supply current (open-loop `.op`, the larger phase) | mean of -i(Vdd) over whole periods of the chopped closed loop at gain 10 | 182.730 / 182.731 uA | 3 % | a factor of 2, the 10 uA bias branch left out (-5.5 %), A for uA |
+| GBW (open-loop `.ac`, the smaller phase) | unity-gain follower (`.ac`), loop gain T = H/(1-H): 4.012 MHz; its -3 dB point against GBW x r(PM) of the two-pole model: 5.40 / 5.29 MHz | 4.260 / 4.012 MHz (-5.8 %: the follower's inn loads the output, -4.0 %, and moves the pair's common mode, -1.7 %) | 8 %; mapping 10 % | a factor of 2, the -3 dB point taken for GBW (+27 %) |
+| phase margin (the smaller phase) | the same follower: T's margin 80.85 deg; the second-order model (f_n where H is at -90 deg, zeta = 1/(2 abs H)) 71.7 deg, low because it reads the loop at f_n, past the nulling zero | 79.30 / 80.85 deg | 2.5 deg; model 10 deg | the model's margin used as the loop's; on the quarter-Miller plant the follower follows the lower margin (16.3 / 17.3 deg) |
+| DC gain (open-loop `.ac` at 10 mHz) | slope of `.dc` sweeps of inp with inn held, at the balance (reltol 1e-6) | 122.955 / 122.955 dB | 0.02 dB | 10 log for 20 log, a factor of 2, the old 1 Hz reading (0.61 dB low, above the 2.6 Hz pole: the cross-check found it and the bench now reads at 10 mHz) |
+| closed-loop gain (chopped transient, +-10 mV) | `.ac` closed loop at gain 10, switches static, each phase, at 10 Hz | 10.0000313 / 9.9999859 | 1e-4 | a factor of 2, R_F/R_G taken for 1 + R_F/R_G |
+| the worse phase | both phases reported (`<name>_p1`, `<name>_p2` beside each open-loop figure); the reported supply is the larger, GBW, phase margin and DC gain the smaller; on the extracted view, where the phases differ (GBW 4.08803 / 4.08776 MHz at tt), never the better; synthetic phases in both orders | | exact | a min taken for a max, a swapped phase |
+| area (layout step) | bounding box of the GDS read with klayout.db | 0.02128906 mm2 / 210.200 x 101.280 um | 0.005 um2 (the step's rounding) | a factor of 2, width for height, um2 for mm2 |
+| residual offset (offset bench) | input-bias bench (inn fed through 9 kOhm, no gain to divide by), seed by seed; static offsets redrawn in separate processes | see the residual-offset section | 20 % mean, 30 % a seed | a factor of 2, a sign, a static phase for the chopped value |
+| chopped input noise (noise bench) | the static transient against `.noise` per decade (the proof), and the noise-doubled plant | see the noise section | 1 dB; 6 +- 1 dB | a wrong source size, a factor of 2 in power |
+
+Each cross-check's tolerance is a named constant in its test with the measured difference
+and its reason beside it; each has an edge test (0.99 and 1.01 of the tolerance, both
+sides) and a test that the wrong values it exists to catch fail. The checks cover the
+schematic at the typical corner (`conditions.typical_corner`); the worse-phase check also
+reads the extracted view.
 
 ## Tool notes
 

@@ -591,7 +591,7 @@ and the phase margin by +0.6 deg; the noise by under 0.2 dB.
 | C_IN (pF): 2/3 W L C_ox of a pair device (3.0 pF) | 2.0 | 1.62 | +23 % |
 | GBW (MHz): g_m1/(2 pi C_c), 468 uS on 20.1 pF | 3.70 | 4.25 | -13 % |
 | phase margin (deg): 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) - mirror doublet; p2 = 6.8 MHz, z = 4.7 MHz (left half plane), p3 = 1/(2 pi R_z C_1) = 35 MHz, mirror pole 7.6 MHz with its zero at twice | 81.0 | 79.4 | +2 % |
-| gain error (%): 1/(1 + beta A0), A0 = 122.3 dB | 0.0008 | 0.0011 | 0.69 |
+| gain error (%): 1/(1 + beta A0), A0 = 123.0 dB (the `.dc` slope and the open-loop bench read at 10 mHz; until issue 9 the bench read 122.3 dB at 1 Hz, above the 2.6 Hz dominant pole) | 0.0007 | 0.0011 | 0.65 |
 | ripple (mV, stretch): 12.7 sigma(V_os1) (0.80 + 3 x 0.60) for a half-normal amplitude | 14.7 | 13.14 | +12 % |
 | area (mm2): section 10 | 0.04 | 0.0213 | x 1.9 |
 
