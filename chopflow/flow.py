@@ -13,6 +13,7 @@ import json
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from chopflow import kit, ngspice, spec
@@ -195,19 +196,48 @@ def summary(block: Block) -> dict:
     return {"block": block.name, "cell": block.cell, "steps": steps, "figures": figures}
 
 
+def step_units(block: Block) -> list[tuple]:
+    """The steps in order, those of a block's CONCURRENT_STEPS group gathered into one unit
+    at the place of the group's first step."""
+    groups = [tuple(g) for g in getattr(block.benches, "CONCURRENT_STEPS", ())]
+    for g in groups:
+        unknown = set(g) - set(block.steps)
+        if unknown:
+            raise SystemExit(f"block {block.name}: concurrent steps {sorted(unknown)} are not steps")
+    if len({s for g in groups for s in g}) != sum(len(g) for g in groups):
+        raise SystemExit(f"block {block.name}: a step stands in two concurrent groups")
+    units, done = [], set()
+    for name in block.steps:
+        if name in done:
+            continue
+        unit = next((tuple(s for s in block.steps if s in g) for g in groups if name in g), (name,))
+        units.append(unit)
+        done.update(unit)
+    return units
+
+
+def _report(block: Block, name: str, res: StepResult) -> None:
+    print(f"[{block.name}] {name:14} {'pass' if res.passed else 'FAIL'} "
+          f"errors={res.error_count} ({res.details.get('seconds')} s)", flush=True)
+    for line in res.details.get("summary", []):
+        print(f"    {line}")
+    if not res.passed:
+        for key in ("problems", "misses", "exception"):
+            if res.details.get(key):
+                print(f"    {key}: {res.details[key]}")
+
+
 def signoff(block: Block, form: str) -> int:
     failed = []
-    for name in block.steps:
-        res = run_step(block, name, form)
-        print(f"[{block.name}] {name:14} {'pass' if res.passed else 'FAIL'} "
-              f"errors={res.error_count} ({res.details.get('seconds')} s)", flush=True)
-        for line in res.details.get("summary", []):
-            print(f"    {line}")
-        if not res.passed:
-            failed.append(name)
-            for key in ("problems", "misses", "exception"):
-                if res.details.get(key):
-                    print(f"    {key}: {res.details[key]}")
+    for unit in step_units(block):
+        # a unit of several steps runs side by side; chopflow.ngspice keeps the simulators
+        # to one a core across all of them
+        with ThreadPoolExecutor(max_workers=len(unit)) as pool:
+            results = list(pool.map(lambda n: run_step(block, n, form), unit))
+        for name, res in zip(unit, results):
+            _report(block, name, res)
+            if not res.passed:
+                failed.append(name)
     data = summary(block)
     out = block.path("signoff.json")
     out.write_text(json.dumps(data, indent=1))

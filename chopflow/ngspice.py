@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,7 +89,7 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None
     cmd = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [deck.name]
     log = run_dir / "ngspice.log"
     out_file, err_file = run_dir / "ngspice.stdout", run_dir / "ngspice.stderr"
-    with out_file.open("w") as out, err_file.open("w") as err:
+    with _slots(), out_file.open("w") as out, err_file.open("w") as err:
         proc = subprocess.Popen(cmd, cwd=run_dir, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
         # wait4: this child's own CPU time, whatever else runs beside it
         _, status, usage = os.wait4(proc.pid, 0)
@@ -104,6 +105,21 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None
 def workers() -> int:
     """The cores this process may run on (taskset and CI limits included)."""
     return max(1, len(os.sched_getaffinity(0)))
+
+
+_SLOTS: threading.BoundedSemaphore | None = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots() -> threading.BoundedSemaphore:
+    """One slot per core for every ngspice this Python process starts: pools of several
+    steps run side by side (chopflow.flow's concurrent steps) never start more
+    simulators than there are cores."""
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(workers())
+        return _SLOTS
 
 
 def run_many(jobs: list[tuple]) -> list[RunResult]:

@@ -55,3 +55,42 @@ def test_ngspice_runs_a_deck_and_reports_figures(tmp_path):
     assert r.returncode == 0
     assert r.figures["i_a"] == pytest.approx(1e-3)
     assert (tmp_path / "run" / ".spiceinit").read_text().count("num_threads=1") == 1
+
+
+def _trivial_deck(k: int) -> str:
+    return f"* trivial {k}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"FIGURE i_a $&i(V1)\"\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("slots, capped", [(2, True), (6, False)])
+def test_simulators_never_outnumber_the_slots(monkeypatch, tmp_path, slots, capped):
+    """Two pools side by side (two concurrent flow steps, three runs each) share the slots:
+    with 2 slots no more than 2 simulators run at once; with 6 the same pools run more
+    (the check can see an excess)."""
+    import os
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    need_kit("ngspice")
+    monkeypatch.setattr(ngspice, "_SLOTS", threading.BoundedSemaphore(slots))
+    monkeypatch.setattr(ngspice, "workers", lambda: 3)
+    lock, state = threading.Lock(), {"active": 0, "peak": 0}
+    real_wait4 = os.wait4
+
+    def counting_wait4(pid, options):
+        with lock:
+            state["active"] += 1
+            state["peak"] = max(state["peak"], state["active"])
+        time.sleep(0.2)          # hold the simulator's slot long enough for the others to pile up
+        try:
+            return real_wait4(pid, options)
+        finally:
+            with lock:
+                state["active"] -= 1
+    monkeypatch.setattr(ngspice.os, "wait4", counting_wait4)
+
+    def pool(p):
+        return ngspice.run_many([(_trivial_deck(k), tmp_path / f"p{p}_{k}", "t") for k in range(3)])
+    with ThreadPoolExecutor(max_workers=2) as outer:
+        results = [r for rs in outer.map(pool, range(2)) for r in rs]
+    assert all(r.returncode == 0 and "i_a" in r.figures for r in results)
+    assert (state["peak"] <= 2) if capped else (state["peak"] > 2), state

@@ -1,4 +1,5 @@
 """Planted faults: each sign-off step must catch its fault, or CI fails."""
+import json
 import re
 from pathlib import Path
 
@@ -33,13 +34,18 @@ def test_spacing_cut_fails_both_drc_decks(block):
     assert not m.passed and m.error_count > 0, m.details
 
 
-def test_clean_layout_passes_both_drc_decks(block):
-    """The control: the same script without the plant is clean, so the fault is what fails."""
-    gds = block.path("layout", f"{block.cell}.gds")
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    block.layout.build(gds)
-    assert drc_klayout.run(gds, block.cell, block.path("drc_k0", "x.lyrdb")).passed
-    assert drc_magic.run(gds, block.cell, block.path("drc_m0")).passed
+def test_clean_layout_passes_both_drc_decks():
+    """The control: the same script without the plant is clean, so the fault is what fails.
+    The flow's own DRC steps ran both decks on that layout (make test runs them first):
+    their records are read, not run again."""
+    need_kit()
+    records = flow.ROOT / "build" / BLOCK / "steps"
+    for step in ("drc_klayout", "drc_magic"):
+        path = records / f"{step}.json"
+        assert path.is_file(), f"{path} missing: the flow's {step} step writes it"
+        rec = json.loads(path.read_text())
+        assert rec["passed"] and rec["error_count"] == 0, rec
+        assert Path(rec["details"]["gds"]).resolve() == flow.Block(BLOCK).gds.resolve(), rec["details"]["gds"]
 
 
 @pytest.fixture(scope="module")

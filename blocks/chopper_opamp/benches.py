@@ -58,6 +58,11 @@ CHOPPED_DEVICES = {"Mpair1": "pfet_01v8", "Mpair2": "pfet_01v8", "Mpcasc1": "pfe
                    "Mncasc1": "nfet_01v8", "Mncasc2": "nfet_01v8", "Mload1": "nfet_01v8", "Mload2": "nfet_01v8",
                    "Mdegen1": "nfet_01v8", "Mdegen2": "nfet_01v8"}
 MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct")
+# steps that need only what the earlier steps wrote, and nothing of each other: the flow runs
+# them side by side, their simulations sharing the cores (chopflow.ngspice's slots), so that
+# one step's last long record does not leave a core idle (noise_extracted's three records on
+# two cores left one idle for a third of the step)
+CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted"),)
 
 
 def dut(netlist: Path) -> dict:

@@ -30,16 +30,16 @@ def log_bins(f: np.ndarray, density: np.ndarray, per_decade: int = 20) -> tuple[
 
 
 def plot(png: Path, view: str, played: list, sizings: dict, form: noise.NoiseForm) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    # a Figure of its own, no pyplot state: the flow may run this step beside another
+    from matplotlib.figure import Figure
     seg = form.plot_segment_periods * benches.chop_period_s()
     s = sizings[PLOT_CORNER]
     fn = s.freq_hz[(s.freq_hz >= PLOT_HZ[0]) & (s.freq_hz <= PLOT_HZ[1])]
     static = [p for p in played if p.rec.kind.startswith("static") and p.rec.corner == PLOT_CORNER]
     chopped = [p for p in played if p.rec.kind == "chopped" and p.rec.corner == PLOT_CORNER]
     panels = 2 if static else 1
-    fig, axes = plt.subplots(1, panels, figsize=(6.5 * panels, 4.6), squeeze=False)
+    fig = Figure(figsize=(6.5 * panels, 4.6))
+    axes = fig.subplots(1, panels, squeeze=False)
     ax = axes[0][0]
     if static:
         psd = ns.welch([p.out_v for p in static], static[0].rec.dt_s, seg)
@@ -69,4 +69,3 @@ def plot(png: Path, view: str, played: list, sizings: dict, form: noise.NoiseFor
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
-    plt.close(fig)

@@ -255,12 +255,12 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
 def plot(path: Path, data: dict) -> None:
     """Per corner: the chopped residuals (top) and the static offsets of both phases
     (bottom, a hundred times wider), every seed, with the row's limit."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    # a Figure of its own, no pyplot state: the flow may run this step beside another
+    from matplotlib.figure import Figure
     limit = next(r.limit for r in spec.load_rows() if r.name == ROW)
     corners = list(data["corners"])
-    fig, axes = plt.subplots(2, len(corners), figsize=(4.2 * len(corners), 6.5), squeeze=False)
+    fig = Figure(figsize=(4.2 * len(corners), 6.5))
+    axes = fig.subplots(2, len(corners), squeeze=False)
     for k, corner in enumerate(corners):
         c = data["corners"][corner]
         ax = axes[0][k]
@@ -282,4 +282,3 @@ def plot(path: Path, data: dict) -> None:
                  f"{data['form']} form", fontsize=10)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
-    plt.close(fig)

@@ -38,7 +38,9 @@ Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
 `netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted predict_current_noise
 noise_schematic noise_extracted offset_schematic offset_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
-non-zero on a miss; `signoff` runs them all and writes `build/chopper_opamp/signoff.json`
+non-zero on a miss; `signoff` runs them all (the noise and offset steps side by side, a block's
+`benches.CONCURRENT_STEPS`, with one ngspice a core across all of them, `chopflow.ngspice`'s
+slots; their records' seconds are then shared wall time) and writes `build/chopper_opamp/signoff.json`
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
 name, corner, view, value, unit, limit, pass). Nothing under `build/` is committed.
 
