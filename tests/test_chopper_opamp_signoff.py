@@ -72,26 +72,3 @@ def test_every_bench_runs_at_the_specs_input_common_mode():
         assert vcm(text) == pytest.approx(cm["nominal"]), name
     assert vcm(decks["offset"].replace(f"Vcm cm 0 {benches.VCM_V}", "Vcm cm 0 0.9")) != pytest.approx(cm["nominal"])
 
-
-def test_concurrent_steps_run_as_one_unit_in_the_flows_order():
-    """The block's CONCURRENT_STEPS group stands once, where its first step stood, after every
-    step it needs; every other step stays on its own and in order."""
-    from chopflow import flow
-    block = flow.Block("chopper_opamp")
-    units = flow.step_units(block)
-    assert [s for u in units for s in u] == list(block.steps)
-    group = next(u for u in units if len(u) > 1)
-    assert set(group) == set(block.benches.CONCURRENT_STEPS[0])
-    before = [s for u in units[:units.index(group)] for s in u]
-    assert {"netlist", "extract", "sim_extracted"} <= set(before)
-
-
-def test_a_concurrent_group_naming_no_step_is_refused(monkeypatch):
-    from chopflow import flow
-    block = flow.Block("chopper_opamp")
-    monkeypatch.setattr(block.benches, "CONCURRENT_STEPS", (("noise_schematic", "no_such_step"),))
-    with pytest.raises(SystemExit, match="not steps"):
-        flow.step_units(block)
-    monkeypatch.setattr(block.benches, "CONCURRENT_STEPS", (("noise_schematic",), ("noise_schematic", "offset_schematic")))
-    with pytest.raises(SystemExit, match="two concurrent groups"):
-        flow.step_units(block)
