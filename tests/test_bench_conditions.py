@@ -9,6 +9,7 @@
 - No bench file (deck template or bench driver) holds a literal of a condition.
 Each check has its planted counterpart: a deck, a figure set or a file off by one
 condition must be caught."""
+import importlib
 import io
 import json
 import re
@@ -17,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from chopflow import conditions, deck_check, spec
+from chopflow import conditions, deck_check, flow, spec
 from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,9 +52,10 @@ def test_every_step_that_simulates_left_its_decks(block):
     """The deck check covers every simulating step of the flow: each step's run folder
     holds decks at each of the spec's corners."""
     decks = block_decks(block)
-    steps = {"sim_schematic": "schematic_", "sim_extracted": "extracted_", "predict_current_noise": "predict_",
-             "noise_schematic": "noise_schematic/", "noise_extracted": "noise_extracted/",
-             "offset_schematic": "offset_schematic/", "offset_extracted": "offset_extracted/"}
+    benches = importlib.import_module(f"blocks.{block}.benches")
+    steps = benches.STEP_RUN_FOLDERS
+    # every step of the block that simulates is named (the layout and sign-off tool steps do not)
+    assert set(steps) == set(flow.Block(block).steps) - set(flow.STEPS) | {"sim_schematic", "sim_extracted"}
     rel = [str(d.relative_to(BUILD / block / "runs")) for d in decks]
     for step, prefix in steps.items():
         mine = [r for r in rel if r.startswith(prefix)]

@@ -63,6 +63,11 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # one step's last long record does not leave a core idle (noise_extracted's three records on
 # two cores left one idle for a third of the step)
 CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted"),)
+# where each simulating step leaves its decks under build/<block>/runs: the prefix of their
+# folders (tests/test_bench_conditions.py checks that each holds every corner's decks)
+STEP_RUN_FOLDERS = {"sim_schematic": "schematic_", "sim_extracted": "extracted_", "predict_current_noise": "predict_",
+                    "noise_schematic": "noise_schematic/", "noise_extracted": "noise_extracted/",
+                    "offset_schematic": "offset_schematic/", "offset_extracted": "offset_extracted/"}
 
 
 def dut(netlist: Path) -> dict:
