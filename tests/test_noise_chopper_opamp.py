@@ -158,18 +158,16 @@ def test_noise_decks_carry_the_specs_conditions(tmp_path):
     decks = [noise.sizing_deck(net, devices, "ss", form),
              noise.transient_deck(net, "ss", noise.clocks_for(rec), rec.dt_s, 1e-3)]
     for deck in decks:
+        # supply, load, clock period and levels, corner section, temperature: chopflow.deck_check
         assert deck_check.problems(deck, conditions.load()) == []
         assert re.search(r"^\.lib \S+ ss$", deck, re.M)
-        assert float(re.search(r"^Vdd vdd 0 (\S+)$", deck, re.M).group(1)) == cond["vdd_v"]
-        assert float(re.search(r"^Cload out 0 (\S+)$", deck, re.M).group(1)) == cond["load_f"]
         rf = float(re.search(r"^Rf out inn (\S+) noisy=0$", deck, re.M).group(1))
         rg = float(re.search(r"^Rg inn cm (\S+) noisy=0$", deck, re.M).group(1))
         assert 1 + rf / rg == noise.GAIN == 10
     pulses = re.findall(r"^Vphi[12] phi[12] 0 pulse\((.*)\)$", decks[1], re.M)
     assert len(pulses) == 2
-    for p in pulses:
-        args = [float(x) for x in p.split()]
-        assert args[-1] == pytest.approx(1 / cond["chop_hz"]) and max(args[:2]) == cond["vdd_v"]
+    # each phase swings from 0 to the supply (deck_check allows either level alone)
+    assert all(max(float(x) for x in p.split()[:2]) == cond["vdd_v"] for p in pulses)
     assert benches.chop_period_s() == pytest.approx(1 / cond["chop_hz"])
     assert tuple(benches.CORNERS) == tuple(cond["corners"])
 
