@@ -1,6 +1,8 @@
 # Chopper-amplifier subsystem: the two commands of the README.
-#   make signoff   main job: sign-off of every block (long benches) and the spec check
-#   make test      the tests: short sign-off, spec table and unmet list, pytest (CI runs this)
+#   make signoff   main job: sign-off of every block (long benches), the planted faults, the spec check
+#   make test      the tests: short sign-off, pytest, then the spec table and the unmet list (CI runs this)
+# The spec check runs last: it reads the figures and the planted-fault records
+# (build/planted_faults, written afresh by the fault tests) to keep the unmet list exact.
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -8,7 +10,7 @@ BLOCKS := chopper_opamp
 # system tools -> the Debian package that brings each one where the image lacks it
 TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
 
-.PHONY: setup tools signoff signoff-short spec test release clean
+.PHONY: setup tools signoff signoff-short faults spec test release clean
 
 $(VENV)/.stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -26,18 +28,25 @@ setup: $(VENV)/.stamp tools
 
 signoff: setup
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=long || rc=1; done; \
+	$(MAKE) -s faults || rc=1; \
 	$(PY) -m chopflow.spec check || rc=1; exit $$rc
 
 signoff-short: setup
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=short || rc=1; done; exit $$rc
+
+# the planted-fault tests alone (their records feed the spec check's faults_not_caught)
+faults: setup
+	rm -rf build/planted_faults
+	$(PY) -m pytest -q -rsx -m planted_fault tests
 
 spec: setup
 	$(PY) -m chopflow.spec check
 
 test: setup
 	@rc=0; $(MAKE) -s signoff-short || rc=1; \
-	$(PY) -m chopflow.spec check || rc=1; \
-	$(PY) -m pytest -q -rsx tests || rc=1; exit $$rc
+	rm -rf build/planted_faults; \
+	$(PY) -m pytest -q -rsx tests || rc=1; \
+	$(PY) -m chopflow.spec check || rc=1; exit $$rc
 
 release: setup
 	$(PY) -m chopflow.spec release $(TAG)

@@ -1,5 +1,6 @@
 """Specification check: every measured figure against the table, per corner and
-per view; the unmet list kept exact; release refused while it holds a row."""
+per view; the unmet list's three groups kept exact (chopflow.unmet); release refused
+while any of them holds an entry."""
 from __future__ import annotations
 
 import argparse
@@ -10,6 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
+
+from chopflow import unmet as unmet_list
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "spec.yaml"
@@ -38,6 +41,10 @@ class Row:
     corners: list
     views: list
     raw: dict
+
+    @property
+    def bench_built(self) -> bool:
+        return unmet_list.bench_built(self)
 
     def passes(self, value: float) -> bool:
         if self.compare == "max":
@@ -73,12 +80,17 @@ def _check_limit_change(r: dict) -> None:
             raise SpecError(f"{r['name']}: limit moved by x{ratio:.2f}, more than x{MAX_LIMIT_FACTOR}")
 
 
-MILESTONE_STATUS = {"confirmed", "revised"}
+# confirmed / revised: reviewed by its block's hand analysis, the limit frozen. starting: the
+# limit the whole-brief table (issue 14) set, before its block's hand analysis confirms or
+# revises it once; such a row is not frozen yet.
+FROZEN_STATUS = {"confirmed", "revised"}
+MILESTONE_STATUS = FROZEN_STATUS | {"starting"}
 
 
 def _check_milestone(r: dict) -> None:
     """Milestone 1 (issue 7): each row confirmed or revised from docs/hand_analysis.md,
-    the reason written in the row."""
+    the reason written in the row; a row of a later block starts with its starting limit
+    and reason."""
     m = r.get("milestone")
     if m is None:
         return
@@ -88,8 +100,13 @@ def _check_milestone(r: dict) -> None:
         raise SpecError(f"{r['name']}: the limit differs from the brief, so the row is revised, not {m['status']}")
 
 
+def _starting(r: dict) -> bool:
+    return (r.get("milestone") or {}).get("status") == "starting"
+
+
 def check_frozen(data: dict) -> None:
-    """Once `frozen` stands in the table, every row's limit must be the frozen one."""
+    """Once `frozen` stands in the table, every reviewed row's limit must be the frozen one;
+    a row still at its starting limit must not be frozen yet."""
     frozen = data.get("frozen")
     if frozen is None:
         return
@@ -98,18 +115,35 @@ def check_frozen(data: dict) -> None:
     if stray:
         raise SpecError(f"frozen names {sorted(stray)}, which are not rows of the table")
     for r in data["rows"]:
+        if _starting(r):
+            if r["name"] in frozen:
+                raise SpecError(f"{r['name']}: frozen while its milestone says starting")
+            continue
         if r["name"] not in frozen:
             raise SpecError(f"{r['name']}: not in the frozen limits")
         if r.get("limit") != frozen[r["name"]]:
             raise SpecError(f"{r['name']}: limit {r.get('limit')} differs from the frozen {frozen[r['name']]}")
 
 
+ROW_KEYS = ("name", "kind", "unit", "compare", "block", "corners", "views", "monte_carlo", "bench")
+
+
+def _check_rows_judged(data: dict) -> None:
+    """A row that counts other rows' misses (rows_judged) names binding rows of the table."""
+    kinds = {r["name"]: r.get("kind") for r in data["rows"]}
+    for r in data["rows"]:
+        for n in r.get("rows_judged") or []:
+            if kinds.get(n) != "binding":
+                raise SpecError(f"{r['name']}: rows_judged names {n}, which is not a binding row of the table")
+
+
 def load_rows(path: Path = SPEC) -> list[Row]:
     data = yaml.safe_load(Path(path).read_text())
     check_frozen(data)
+    _check_rows_judged(data)
     rows, seen = [], set()
     for r in data["rows"]:
-        for key in ("name", "kind", "unit", "compare", "block", "corners", "views"):
+        for key in ROW_KEYS:
             if key not in r:
                 raise SpecError(f"spec row {r.get('name', '?')} has no '{key}'")
         if r["name"] in seen:
@@ -132,25 +166,19 @@ def load_rows(path: Path = SPEC) -> list[Row]:
 
 
 def load_unmet(path: Path = UNMET) -> list[str]:
-    data = yaml.safe_load(Path(path).read_text()) or {}
-    names = [u["name"] for u in (data.get("unmet") or [])]
-    if len(set(names)) != len(names):
-        raise SpecError("a row stands twice in the unmet list")
-    return names
+    """The binding rows of the unmet list's first group."""
+    try:
+        return list(unmet_list.load(path).unmet)
+    except unmet_list.UnmetError as e:
+        raise SpecError(str(e)) from e
 
 
 def load_faults_not_caught(path: Path = UNMET) -> dict:
-    """Planted faults whose row cannot yet tell them from the healthy block: name -> why.
-    They stand in the unmet list's file, are printed with it, and block a release."""
-    data = yaml.safe_load(Path(path).read_text()) or {}
-    out = {}
-    for f in data.get("faults_not_caught") or []:
-        if not str(f.get("why", "")).strip():
-            raise SpecError(f"fault {f.get('name')} listed as not caught without a reason")
-        if f["name"] in out:
-            raise SpecError(f"fault {f['name']} listed twice")
-        out[f["name"]] = f["why"]
-    return out
+    """Planted faults whose check does not catch them yet: name -> why (the third group)."""
+    try:
+        return unmet_list.load(path).faults_not_caught
+    except unmet_list.UnmetError as e:
+        raise SpecError(str(e)) from e
 
 
 # conditions every bench takes from the table (chopflow.conditions reads them for the benches)
@@ -247,8 +275,9 @@ def row_met(cells: list[Cell], name: str) -> bool:
 
 
 def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool,
-            faults_not_caught: dict | None = None) -> list[str]:
-    """The reasons the check fails; empty when it passes."""
+            lists: "unmet_list.Lists | None" = None) -> list[str]:
+    """The reasons the binding rows' group fails (and, once released, any entry of any
+    group); empty when it passes."""
     problems = []
     names = {r.name for r in rows}
     for u in unmet:
@@ -268,9 +297,12 @@ def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool
             problems.append(f"unmet list names stretch row {u}: only binding rows stand there")
     if released and unmet:
         problems.append(f"a release has been cut: every binding row must be met, the unmet list holds {unmet}")
-    if released and faults_not_caught:
+    if released and lists is not None and lists.not_built:
+        problems.append(f"a release has been cut: everything of the brief must be built, "
+                        f"not yet built: {[e.name for e in lists.not_built]}")
+    if released and lists is not None and lists.faults_not_caught:
         problems.append(f"a release has been cut: every planted fault must be caught, "
-                        f"not yet caught: {sorted(faults_not_caught)}")
+                        f"not yet caught: {sorted(lists.faults_not_caught)}")
     return problems
 
 
@@ -281,7 +313,7 @@ def _fmt(x: float | None) -> str:
 
 
 def table(cells: list[Cell], predictions: dict | None = None) -> str:
-    head = f"{'row':34} {'kind':8} {'corner':7} {'view':10} {'value':>11} {'limit':>11} {'margin':>11} {'unit':8} status"
+    head = f"{'row':34} {'kind':8} {'corner':9} {'view':10} {'value':>11} {'limit':>11} {'margin':>11} {'unit':10} status"
     lines = [head, "-" * len(head)]
     for c in cells:
         r = c.row
@@ -295,12 +327,12 @@ def table(cells: list[Cell], predictions: dict | None = None) -> str:
             status = "reported"
         else:
             status = "pass" if c.passed else "MISS"
-        lines.append(f"{r.name:34} {r.kind:8} {c.corner:7} {c.view:10} {_fmt(c.value):>11} "
-                     f"{lim:>11} {_fmt(margin):>11} {r.unit:8} {status}")
+        lines.append(f"{r.name:34} {r.kind:8} {c.corner:9} {c.view:10} {_fmt(c.value):>11} "
+                     f"{lim:>11} {_fmt(margin):>11} {r.unit:10} {status}")
         p = (predictions or {}).get((r.block, r.name, c.corner, c.view))
         if p is not None:
-            lines.append(f"{'  predicted, not measured':34} {'':8} {c.corner:7} {c.view:10} "
-                         f"{_fmt(p['value']):>11} {'':>11} {'':>11} {p['unit']:8} ({p.get('what', '')})")
+            lines.append(f"{'  predicted, not measured':34} {'':8} {c.corner:9} {c.view:10} "
+                         f"{_fmt(p['value']):>11} {'':>11} {'':>11} {p['unit']:10} ({p.get('what', '')})")
     return "\n".join(lines)
 
 
@@ -313,23 +345,26 @@ def released_tags(root: Path = ROOT) -> list[str]:
 
 
 def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
-          released: bool | None = None, out=sys.stdout) -> int:
+          released: bool | None = None, out=sys.stdout, root: Path = ROOT) -> int:
+    """The table judged against the figures in `build`, and the unmet list's three groups
+    against the table, the repository at `root` and the planted-fault records in `build`."""
     rows = load_rows(spec)
-    unmet = load_unmet(unmet_path)
+    try:
+        lists = unmet_list.load(unmet_path)
+        inventory = unmet_list.load_inventory(spec, {r.name for r in rows})
+    except unmet_list.UnmetError as e:
+        raise SpecError(str(e)) from e
+    unmet = list(lists.unmet)
     figures = load_figures(build)
     cells = evaluate(rows, figures)
     if released is None:
         released = bool(released_tags())
     print("SPECIFICATION TABLE", file=out)
     print(table(cells, load_predictions(build)), file=out)
-    print(f"\nUNMET LIST ({len(unmet)} rows, spec/unmet.yaml):", file=out)
-    for u in unmet:
-        print(f"  - {u}", file=out)
-    faults = load_faults_not_caught(unmet_path)
-    print(f"\nPLANTED FAULTS NOT YET CAUGHT ({len(faults)}, spec/unmet.yaml):", file=out)
-    for name, why in faults.items():
-        print(f"  - {name}: {why}", file=out)
-    problems = verdict(rows, cells, unmet, released, faults) + stray_figures(rows, figures)
+    unmet_list.print_groups(lists, out)
+    problems = verdict(rows, cells, unmet, released, lists) + stray_figures(rows, figures) + \
+        unmet_list.not_built_problems(rows, lists, inventory, root) + \
+        unmet_list.fault_problems(lists, inventory, build)
     stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed]
     if stretch_miss:
         print(f"\nstretch rows not met or not measured (gate nothing): "
@@ -339,18 +374,18 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
         for p in problems:
             print(f"  - {p}", file=out)
         return 1
-    print("\nSPEC CHECK PASSED (binding rows met or listed as unmet)", file=out)
+    print("\nSPEC CHECK PASSED (binding rows met or listed as unmet; not_built and faults_not_caught exact)",
+          file=out)
     return 0
 
 
-def release(tag: str, build: Path = BUILD) -> int:
-    unmet = load_unmet()
-    if unmet:
-        print(f"release refused: the unmet list holds {len(unmet)} rows: {unmet}")
-        return 1
-    faults = load_faults_not_caught()
-    if faults:
-        print(f"release refused: planted faults not yet caught: {sorted(faults)}")
+def release(tag: str, build: Path = BUILD, unmet_path: Path = UNMET) -> int:
+    lists = unmet_list.load(unmet_path)
+    if lists.entries():
+        print(f"release refused: the unmet list holds {lists.entries()} entries: "
+              f"{len(lists.unmet)} binding rows not met {list(lists.unmet)}, "
+              f"{len(lists.not_built)} not built {[e.name for e in lists.not_built]}, "
+              f"{len(lists.faults_not_caught)} faults not caught {sorted(lists.faults_not_caught)}")
         return 1
     if check(build, released=True) != 0:
         print("release refused: the spec check fails")

@@ -211,6 +211,489 @@ rows:
         hand analysis section 10: today 0.0048 mm2; the redesign with a 20 pF MIM and a 2 x 240/1.5
         um pair is about 0.04 mm2
 
+  # ---- issue 14: every row of the brief, each with its starting limit. A row with
+  # milestone status `starting` is not frozen yet: its block's hand analysis confirms or
+  # revises it once (factor 2 at most, reason written) in that block's issue, then freezes it.
+
+  # use case 2: the current noise measured on our amplifier (Rs 100 kOhm || Cs 100 pF)
+  - name: input_current_noise_pa_rthz_g1
+    what: input current noise density at closed-loop gain 1 (the source's figure 7, beside the gain-10 row)
+    kind: stretch
+    unit: pA/rtHz
+    brief: null
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    milestone:
+      status: starting
+      reason: >-
+        printed, not judged: the rise with falling gain and the tracking against the prediction
+        are judged by current_noise_gain_rise_db and current_noise_tracking_db
+
+  - name: input_current_noise_pa_rthz_g2
+    what: input current noise density at closed-loop gain 2
+    kind: stretch
+    unit: pA/rtHz
+    brief: null
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    milestone:
+      status: starting
+      reason: printed, not judged, like the gain-1 row
+
+  - name: input_current_noise_pa_rthz_g5
+    what: input current noise density at closed-loop gain 5
+    kind: stretch
+    unit: pA/rtHz
+    brief: null
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    milestone:
+      status: starting
+      reason: printed, not judged, like the gain-1 row
+
+  - name: current_noise_tracking_db
+    what: largest abs(measured - predicted) input current noise over gains 1, 2, 5 and 10, same amplifier, feedback network and corner
+    kind: binding
+    unit: dB
+    brief: 3
+    limit: 3
+    compare: max
+    block: chopper_opamp
+    corners: [tt]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2, against chopflow.current_noise)
+    milestone:
+      status: starting
+      reason: >-
+        use case 2 as the brief writes it: the measurement tracks use case 1's prediction within
+        3 dB at every gain, or the prediction cannot be used before layout
+
+  - name: current_noise_gain_rise_db
+    what: measured current noise at gain 1 over gain 10, in dB, less the estimator's 95 % interval of that difference
+    kind: binding
+    unit: dB
+    brief: 0
+    limit: 0
+    compare: min
+    block: chopper_opamp
+    corners: [tt]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    milestone:
+      status: starting
+      reason: >-
+        the source's central claim (the sampled noise folds more at low gain) shown on our
+        amplifier: a rise inside the estimator's own scatter shows nothing, so the rise must
+        clear its 95 % interval
+
+  # use case 4: the views a user takes away
+  - name: xschem_symbol
+    what: errors when an instance of the op-amp's xschem symbol is netlisted and compared by LVS with the extracted layout
+    kind: binding
+    unit: errors
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_opamp
+    corners: [symbol]
+    views: [symbol]
+    monte_carlo: false
+    bench: none yet (symbol view, use case 4)
+    milestone:
+      status: starting
+      reason: >-
+        a user places the symbol, not our schematic: one pin that netlists wrong or misses LVS
+        breaks every chip that uses it
+
+  - name: lef_on_track_grid
+    what: LEF errors (a pin off the kit's metal track centres, a size not a multiple of the track pitch, an error when OpenROAD reads it)
+    kind: binding
+    unit: errors
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_opamp
+    corners: [lef]
+    views: [lef]
+    monte_carlo: false
+    bench: none yet (LEF view, use case 4)
+    milestone:
+      status: starting
+      reason: >-
+        a pin off the track grid cannot be reached by the router without a jog that may break
+        a rule: the block drops into a digital top level only if every pin is on a track
+
+  - name: verilog_a_match_db
+    what: largest difference of the Verilog-A model from the extracted op-amp on open-loop gain, GBW, input voltage noise and input current noise
+    kind: binding
+    unit: dB
+    brief: 1
+    limit: 1
+    compare: max
+    block: chopper_opamp
+    corners: [tt]
+    views: [verilog_a]
+    monte_carlo: false
+    bench: none yet (Verilog-A model, use case 4)
+    milestone:
+      status: starting
+      reason: >-
+        the model stands in for the extracted op-amp in a user's system simulation: 1 dB is a
+        third of use case 2's 3 dB tracking, so the model adds little to what a user predicts
+
+  - name: datasheet
+    what: figures of the generated datasheet that differ from the sign-off records (value, corner, view, limit) or are missing from it
+    kind: binding
+    unit: errors
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_opamp
+    corners: [datasheet]
+    views: [datasheet]
+    monte_carlo: false
+    bench: none yet (datasheet from the sign-off results, use case 4)
+    milestone:
+      status: starting
+      reason: >-
+        the datasheet is what a user reads instead of our records: one figure that differs from
+        what was measured, or one binding row left out, misleads every user
+
+  # use case 3: laid out for reuse, proven on the GDS
+  - name: layout_rule_check
+    what: layout rule violations read from the GDS and the extracted netlist (guard ring closed around the input chopper and tied to vss, shield on the input nets, input pair common-centroid with dummies)
+    kind: binding
+    unit: violations
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_opamp
+    corners: [layout]
+    views: [layout]
+    monte_carlo: false
+    bench: none yet (chopflow/signoff/layout_rules.py, issue 16)
+    milestone:
+      status: starting
+      reason: >-
+        the residual offset after extraction rests on the pair's symmetry and on keeping the
+        clocks and the substrate off the input nets; each is a yes-or-no property of the GDS
+
+  # ---- bias_reference: the op-amp's 10 uA (constant-gm or similar on res_xhigh_po, with start-up)
+  - name: bias_current_min_ua
+    what: output current, the least of the corner's nominal and its mean - 3 sigma over the Monte Carlo runs
+    kind: binding
+    unit: uA
+    brief: 8
+    limit: 8
+    compare: min
+    block: bias_reference
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        the op-amp is sized at 10 uA: at 8 uA its pair g_m falls by 0.8-0.9 (moderate inversion),
+        GBW from 4.1 to about 3.4 MHz (row 2 MHz) and the input noise up by at most 1 dB (11.3 to
+        12.7 nV/rtHz, row 20)
+
+  - name: bias_current_max_ua
+    what: output current, the largest of the corner's nominal and its mean + 3 sigma over the Monte Carlo runs
+    kind: binding
+    unit: uA
+    brief: 12
+    limit: 12
+    compare: max
+    block: bias_reference
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        the op-amp's supply scales with its bias through the mirrors: 1.2 x 183 uA = 220 uA stays
+        under its 250 uA row, which a bias above 13.6 uA would break
+
+  - name: bias_line_sensitivity_pct_per_v
+    what: change of the output current over the supply from 1.62 to 1.98 V, in % of the nominal per volt
+    kind: binding
+    unit: '%/V'
+    brief: 5
+    limit: 5
+    compare: max
+    block: bias_reference
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        over the 0.36 V of the supply's +-10 % the current moves by at most 1.8 %, a small part of
+        the 8-12 uA window the corners and mismatch already use
+
+  - name: bias_startup_time_us
+    what: time from the end of a 10 us supply ramp until the output current reaches 90 % of its final value, worst over the corners' Monte Carlo runs (a run that never starts is a miss)
+    kind: binding
+    unit: us
+    brief: 20
+    limit: 20
+    compare: max
+    block: bias_reference
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        20 us is 4 chopping periods: the amplifier is biased before its own loop settles, and a
+        start-up slower than that leans on leakage, which the corners and seeds do not bound
+
+  - name: bias_supply_current_ua
+    what: supply current of the bias reference, the 10 uA output included
+    kind: binding
+    unit: uA
+    brief: 40
+    limit: 40
+    compare: max
+    block: bias_reference
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        the output and two core branches of about its size plus the start-up's leakage: 40 uA
+        beside the op-amp's 250 and the clock's 10 keeps the subsystem inside its 300 uA
+
+  - name: bias_area_mm2
+    what: layout area of the bias reference (bounding box)
+    kind: stretch
+    unit: mm2
+    brief: 0.01
+    limit: 0.01
+    compare: max
+    block: bias_reference
+    corners: [layout]
+    views: [layout]
+    monte_carlo: false
+    bench: none yet (bias reference block not built, issue 17)
+    milestone:
+      status: starting
+      reason: >-
+        a tenth of the op-amp's area row: tens of kOhm of res_xhigh_po are a few hundred um2 and
+        the matched devices a few thousand
+
+  # ---- chopper_clock: non-overlapping phases from a chip clock at 2 f_CHOP, loaded by the
+  # op-amp's extracted switch gates (input and output choppers) and the notch's
+  - name: clock_dead_time_min_ns
+    what: shortest dead time between the phases at VDD/2, over both edges and the corners' Monte Carlo runs
+    kind: binding
+    unit: ns
+    brief: 10
+    limit: 10
+    compare: min
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        twice the 5 ns edge row: a switch of one phase is off before the other phase's switch
+        starts to turn on at every corner and seed
+
+  - name: clock_dead_time_max_ns
+    what: longest dead time between the phases at VDD/2, over both edges and the corners' Monte Carlo runs
+    kind: binding
+    unit: ns
+    brief: 50
+    limit: 50
+    compare: max
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        each dead time leaves the pair's gates open and the loop unchopped: 2 x 50 ns is 2 % of
+        the 5 us period, a small part of the charge budget of the residual offset
+
+  - name: clock_overlap_ns
+    what: longest time both phases stand above 10 % of VDD at once, over both edges and the corners' Monte Carlo runs
+    kind: binding
+    unit: ns
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        both phases on at once short inp to inn through the input chopper and the output through
+        the output chopper: any overlap is a fault
+
+  - name: clock_high_time_mismatch_ns
+    what: difference between the high times of the two phases, largest over the corners' Monte Carlo runs
+    kind: binding
+    unit: ns
+    brief: 1
+    limit: 1
+    compare: max
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        the demodulated pair offset leaves V_os dt/T: 1 ns in 5 us on a 1.5 mV (3 sigma) pair
+        offset is 0.3 uV, under 2 % of the 20 uV residual-offset row
+
+  - name: clock_edge_time_ns
+    what: 10-90 % rise and fall time of each phase into the op-amp's extracted switch gates, largest
+    kind: binding
+    unit: ns
+    brief: 5
+    limit: 5
+    compare: max
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        half the least dead time, so the edges never eat it; a slow gate edge also lets the
+        switch charge split unevenly between source and drain
+
+  - name: clock_supply_current_ua
+    what: supply current of the clock generator at f_CHOP, its load included
+    kind: binding
+    unit: uA
+    brief: 10
+    limit: 10
+    compare: max
+    block: chopper_clock
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (clock generator block not built)
+    milestone:
+      status: starting
+      reason: >-
+        C V f: the switch gates and the generator's nodes, a few pF at 1.8 V switched at 400 kHz,
+        draw a few uA; 10 uA is 4 % of the op-amp's budget
+
+  # ---- sc_notch: the ripple filter at f_CHOP (notch_depth_db above)
+  - name: notch_output_ripple_mv
+    what: output ripple at the chopping frequency with the notch in place, closed loop gain 10, mean + 3 sigma over the Monte Carlo runs
+    kind: stretch
+    unit: mV
+    brief: 1
+    limit: 1
+    compare: max
+    block: sc_notch
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: none yet (notch block not built)
+    milestone:
+      status: starting
+      reason: >-
+        the brief's 1 mV of ripple, which the op-amp alone misses (13 mV, hand analysis section
+        8): the notch is what it is for
+
+  - name: opamp_rows_missed_with_notch
+    what: op-amp binding rows (rows_judged) that miss their own limits with the notch in the signal path
+    kind: binding
+    unit: rows
+    brief: 0
+    limit: 0
+    compare: max
+    block: sc_notch
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    rows_judged: [gbw_hz, phase_margin_deg, input_noise_nv_rthz_1khz, residual_offset_uv]
+    bench: none yet (notch block not built)
+    milestone:
+      status: starting
+      reason: >-
+        the notch must cost the op-amp no binding row: a filter that removes the ripple and
+        breaks the loop's margin, its noise or its offset is no filter for this amplifier
+
+  # ---- chopper_amplifier: the subsystem (op-amp, clock generator, notch, bias reference
+  # together, driven by its own clock and bias)
+  - name: subsystem_supply_current_ua
+    what: supply current of the whole subsystem
+    kind: binding
+    unit: uA
+    brief: 300
+    limit: 300
+    compare: max
+    block: chopper_amplifier
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: none yet (subsystem not built)
+    milestone:
+      status: starting
+      reason: >-
+        the sum of its blocks' rows (op-amp 250, bias reference 40, clock 10; the notch's
+        capacitors draw through the clock), so blocks within their rows keep the subsystem within
+        its own
+
+  - name: opamp_rows_missed_at_pins
+    what: op-amp binding rows (rows_judged) that miss their own limits measured at the subsystem's pins, with its own clock and bias
+    kind: binding
+    unit: rows
+    brief: 0
+    limit: 0
+    compare: max
+    block: chopper_amplifier
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    rows_judged: [gbw_hz, phase_margin_deg, input_noise_nv_rthz_1khz, residual_offset_uv,
+                  closed_loop_gain_error_pct, input_current_noise_pa_rthz_g10]
+    bench: none yet (subsystem not built)
+    milestone:
+      status: starting
+      reason: >-
+        what a user buys is the subsystem: the op-amp's rows must hold with the real clock's
+        edges, the real bias and the notch, not only with ideal sources
+
 # Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
 # limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.
 frozen:
@@ -224,3 +707,53 @@ frozen:
   output_ripple_mv: 1
   notch_depth_db: null
   area_mm2: 0.1
+
+# What the brief holds beyond the rows: the next release's options and every planted fault.
+# chopflow.unmet keeps spec/unmet.yaml exact against these, the rows and the repository.
+next_release:
+  # a rival to the notch; built when blocks/<name>/Makefile exists
+  blocks: [gmc_ripple_filter]
+  # chopping options; one is built when conditions.chop_hz_options lists it (the benches
+  # then run every frequency there)
+  chop_hz: [100.0e+3, 400.0e+3]
+
+# caught_by: the gate that must catch the fault (drc, lvs, or a row of the table). A fault
+# is caught when its test (tests/, through tests/planted.py) records it caught in
+# build/planted_faults/<name>.json; until then it stands in unmet.yaml's faults_not_caught.
+planted_faults:
+  - {name: spacing, block: chopper_opamp, caught_by: drc,
+     what: a met spacing cut below the rule}
+  - {name: open_chopper_switch, block: chopper_opamp, caught_by: lvs,
+     what: one input-chopper switch disconnected}
+  - {name: w_plus_2pct, block: chopper_opamp, caught_by: lvs,
+     what: Mbias_diode drawn 2 % wide (the kit's netgen allows 1 %)}
+  - {name: w_minus_2pct, block: chopper_opamp, caught_by: lvs,
+     what: Mbias_diode drawn 2 % narrow}
+  - {name: short_signal_nets, block: chopper_opamp, caught_by: lvs,
+     what: a met3 bridge from inp to inn}
+  - {name: quarter_miller_cap, block: chopper_opamp, caught_by: phase_margin_deg,
+     what: the Miller capacitor cut to a quarter in a copy of the schematic}
+  - {name: noise_sources_doubled, block: chopper_opamp, caught_by: input_noise_nv_rthz_1khz,
+     what: every sized noise source doubled (same seeds); the figure must move by 6 dB +-1 dB}
+  - {name: input_chopper_switch_4x, block: chopper_opamp, caught_by: residual_offset_uv,
+     what: Mchop_in1 (inp side) four times wider in a copy of the schematic}
+  - {name: input_chopper_switch_4x_inn_side, block: chopper_opamp, caught_by: residual_offset_uv,
+     what: Mchop_in2 (inn side) four times wider in a copy of the schematic}
+  - {name: guard_ring_deleted, block: chopper_opamp, caught_by: layout_rule_check,
+     what: the input chopper's guard ring deleted (DRC and LVS still pass)}
+  - {name: guard_ring_gap, block: chopper_opamp, caught_by: layout_rule_check,
+     what: a gap of one contact pitch cut in the input chopper's guard ring}
+  - {name: input_shield_deleted, block: chopper_opamp, caught_by: layout_rule_check,
+     what: the shield deleted beside one input net}
+  - {name: input_pair_aabb, block: chopper_opamp, caught_by: layout_rule_check,
+     what: the pair's fingers placed AABB instead of common-centroid}
+  - {name: input_pair_dummy_removed, block: chopper_opamp, caught_by: layout_rule_check,
+     what: one dummy finger of the pair removed}
+  - {name: startup_device_removed, block: bias_reference, caught_by: bias_startup_time_us,
+     what: the start-up device removed in a copy of the schematic}
+  - {name: bias_spacing, block: bias_reference, caught_by: drc,
+     what: a spacing cut in the bias reference's layout}
+  - {name: bias_resistor_open, block: bias_reference, caught_by: lvs,
+     what: the reference resistor opened in the layout}
+  - {name: non_overlap_delay_bypassed, block: chopper_clock, caught_by: clock_overlap_ns,
+     what: the non-overlap delay bypassed, so both phases are on at once}

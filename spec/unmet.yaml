@@ -1,12 +1,110 @@
-# The binding rows not yet met. CI prints this list; it fails when a binding row
-# misses and is not here, and when a row here is now met. No release while it holds a row.
+# The unmet list: everything of the brief not yet built or not yet met, in three groups.
+# CI prints it (python -m chopflow.spec check); the check keeps each group exact (an entry
+# built and met, or a fault caught, must come off; one that is neither must be on), and
+# `make release` refuses while any group holds an entry (chopflow/unmet.py).
+
+# 1. Binding rows not met or not measured.
 unmet:
   - name: input_current_noise_pa_rthz_g10
-    why: current-noise bench is use case 2
+    why: no bench yet (use case 2, issue 15); predicted 0.16-0.17 pA/rtHz from the schematic
+  - name: current_noise_tracking_db
+    why: no bench yet (use case 2, issue 15)
+  - name: current_noise_gain_rise_db
+    why: no bench yet (use case 2, issue 15)
+  - name: layout_rule_check
+    why: the layout rule check does not exist yet (issue 16)
+  - name: xschem_symbol
+    why: no symbol yet (use case 4)
+  - name: lef_on_track_grid
+    why: no LEF yet (use case 4)
+  - name: verilog_a_match_db
+    why: no Verilog-A model yet (use case 4)
+  - name: datasheet
+    why: no datasheet yet (use case 4)
+  - name: bias_current_min_ua
+    why: block bias_reference not built (issue 17)
+  - name: bias_current_max_ua
+    why: block bias_reference not built (issue 17)
+  - name: bias_line_sensitivity_pct_per_v
+    why: block bias_reference not built (issue 17)
+  - name: bias_startup_time_us
+    why: block bias_reference not built (issue 17)
+  - name: bias_supply_current_ua
+    why: block bias_reference not built (issue 17)
+  - name: clock_dead_time_min_ns
+    why: block chopper_clock not built
+  - name: clock_dead_time_max_ns
+    why: block chopper_clock not built
+  - name: clock_overlap_ns
+    why: block chopper_clock not built
+  - name: clock_high_time_mismatch_ns
+    why: block chopper_clock not built
+  - name: clock_edge_time_ns
+    why: block chopper_clock not built
+  - name: clock_supply_current_ua
+    why: block chopper_clock not built
+  - name: opamp_rows_missed_with_notch
+    why: block sc_notch not built
+  - name: subsystem_supply_current_ua
+    why: the subsystem chopper_amplifier not built
+  - name: opamp_rows_missed_at_pins
+    why: the subsystem chopper_amplifier not built
 
-# Planted faults their row cannot yet tell from the healthy block. CI prints this list; the
-# fault's test is an expected failure while its fault stands here, and fails once the fault is
-# caught and still listed. No release while it holds a fault.
+# 2. What the brief holds that does not exist yet: blocks (their rows with them), benches,
+# views and checks of built blocks (the rows they will measure), next-release options.
+not_built:
+  - name: bias_reference
+    kind: block
+    why: the op-amp's 10 uA comes from an ideal source in every bench (issue 17)
+  - name: chopper_clock
+    kind: block
+    why: the benches drive the choppers from ideal pulse sources with a fixed dead time
+  - name: sc_notch
+    kind: block
+    why: nothing filters the 13 mV of ripple at f_CHOP yet (hand analysis section 8)
+  - name: chopper_amplifier
+    kind: block
+    why: the subsystem needs its clock generator, notch and bias reference first
+  - name: gmc_ripple_filter
+    kind: block
+    why: next release, the rival to the notch
+  - name: current_noise_bench
+    kind: bench
+    rows: [input_current_noise_pa_rthz_g10, input_current_noise_pa_rthz_g1, input_current_noise_pa_rthz_g2,
+           input_current_noise_pa_rthz_g5, current_noise_tracking_db, current_noise_gain_rise_db]
+    why: use case 2, the Rs = 100 kOhm / Cs = 100 pF bench at gains 1, 2, 5, 10 (issue 15)
+  - name: layout_rule_check
+    kind: check
+    rows: [layout_rule_check]
+    why: guard ring, shield and common centroid are not read from the GDS yet (issue 16)
+  - name: xschem_symbol
+    kind: view
+    rows: [xschem_symbol]
+    why: use case 4, hand-on view not built
+  - name: lef
+    kind: view
+    rows: [lef_on_track_grid]
+    why: use case 4, hand-on view not built
+  - name: verilog_a_model
+    kind: view
+    rows: [verilog_a_match_db]
+    why: use case 4, the model with the current-noise terms not built
+  - name: datasheet
+    kind: view
+    rows: [datasheet]
+    why: use case 4, not generated from the sign-off results yet
+  - name: chop_100khz
+    kind: option
+    chop_hz: 100.0e+3
+    why: next release, chopping at 100 kHz
+  - name: chop_400khz
+    kind: option
+    chop_hz: 400.0e+3
+    why: next release, chopping at 400 kHz
+
+# 3. Planted faults of the spec's inventory (spec.yaml planted_faults) whose check does not
+# catch them yet, those whose check does not exist yet included. A fault's test is an
+# expected failure while its fault stands here, and fails once it is caught and still listed.
 faults_not_caught:
   - name: input_chopper_switch_4x
     why: >-
@@ -19,3 +117,21 @@ faults_not_caught:
       caught. The row as its bench defines it (inp from an ideal source) cannot tell this one;
       whether a source impedance on inp (use case 2's 100 kOhm, issue 15) shows it is not yet
       measured.
+  - name: guard_ring_deleted
+    why: its check, the layout rule check, does not exist yet (issue 16)
+  - name: guard_ring_gap
+    why: its check, the layout rule check, does not exist yet (issue 16)
+  - name: input_shield_deleted
+    why: its check, the layout rule check, does not exist yet (issue 16)
+  - name: input_pair_aabb
+    why: its check, the layout rule check, does not exist yet (issue 16)
+  - name: input_pair_dummy_removed
+    why: its check, the layout rule check, does not exist yet (issue 16)
+  - name: startup_device_removed
+    why: block bias_reference not built, so neither is its start-up row's bench (issue 17)
+  - name: bias_spacing
+    why: block bias_reference not built (issue 17)
+  - name: bias_resistor_open
+    why: block bias_reference not built (issue 17)
+  - name: non_overlap_delay_bypassed
+    why: block chopper_clock not built

@@ -25,6 +25,17 @@ def pytest_sessionfinish(session, exitstatus):
 
 import pytest  # noqa: E402
 
+from tests import planted  # noqa: E402
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "planted_fault: a test that plants a fault of spec.yaml's planted_faults "
+                                       "and records its verdict (tests/planted.py); make signoff runs them")
+
+
+def pytest_runtest_setup(item):
+    planted.running(item)
+
 
 @pytest.fixture(scope="session")
 def healthy_offset_tt(tmp_path_factory):

@@ -156,7 +156,7 @@ def coverage_problems(block: str, figures: list) -> list:
     out = []
     for row in (r for r in spec.load_rows() if r.block == block):
         got = {(f["corner"], f["view"]) for f in figures if f["name"] == row.name}
-        want = set() if str(row.raw.get("bench", "")).startswith("none yet") else \
+        want = set() if not row.bench_built else \
             {(c, v) for c in row.corners for v in row.views}
         if got != want:
             out.append(f"{row.name}: extra {sorted(got - want)}, missing {sorted(want - got)}")
@@ -175,13 +175,13 @@ def test_the_figures_cover_exactly_the_specs_cells(block):
 
 def test_the_coverage_check_catches_a_cell_more_or_less():
     rows = [r for r in spec.load_rows() if r.block == "chopper_opamp" and
-            not str(r.raw.get("bench", "")).startswith("none yet")]
+            r.bench_built]
     exact = [dict(name=r.name, corner=c, view=v, value=1.0, unit=r.unit) for r in rows for c in r.corners for v in r.views]
     assert coverage_problems("chopper_opamp", exact) == []
     assert coverage_problems("chopper_opamp", exact[1:])                                   # one fewer
     assert coverage_problems("chopper_opamp", exact + [dict(exact[0], corner="sf")])       # another corner
     assert coverage_problems("chopper_opamp", exact + [dict(exact[0], view="layout")])     # another view
-    unbuilt = next(r for r in spec.load_rows() if str(r.raw.get("bench", "")).startswith("none yet")
+    unbuilt = next(r for r in spec.load_rows() if not r.bench_built
                    and r.block == "chopper_opamp")
     assert coverage_problems("chopper_opamp", exact + [dict(name=unbuilt.name, corner=unbuilt.corners[0],
                                                             view=unbuilt.views[0], value=1.0, unit=unbuilt.unit)])

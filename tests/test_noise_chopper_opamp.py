@@ -17,6 +17,7 @@ from chopflow import conditions, deck_check
 from chopflow import noise_sources as ns
 from tests import block_records
 from tests.kit_guard import need_kit
+from tests.planted import judge
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "chopper_opamp"
@@ -204,6 +205,7 @@ def _band_db(played, sizing, form):
     return 20 * math.log10(noise.measure_chopped([played], sizing, form)["value_nv"])
 
 
+@pytest.mark.planted_fault
 def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schematic_tt):
     """Every sized source scaled by 2 (same seeds): the measured input noise moves by
     6.02 dB (+-1 dB, the issue's check; measured within a few hundredths). With every
@@ -215,8 +217,9 @@ def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schemat
     runs = noise.run_parallel([lambda s=s: noise.play(net, devices, sizing, rec, root / f"scale_{s}", scale=s)
                                for s in (1.0, 2.0, 0.0)])
     one, two, off = (_band_db(p, sizing, form) for p in runs)
-    assert abs((two - one) - 20 * math.log10(2)) <= 1.0, (one, two)
     assert off <= one - 20, (one, off)
+    judge("noise_sources_doubled", abs((two - one) - 20 * math.log10(2)) <= 1.0,
+          f"input noise {one:.2f} dB -> {two:.2f} dB doubled ({two - one:+.2f} dB, 6.02 +- 1 required)")
 
 
 def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):

@@ -1,4 +1,6 @@
-"""Planted faults: each sign-off step must catch its fault, or CI fails."""
+"""Planted faults: each sign-off step must catch its fault, or CI fails. Each verdict goes
+through tests/planted.py into build/planted_faults/, which the spec check reads to keep
+spec/unmet.yaml's faults_not_caught exact."""
 import json
 import re
 from pathlib import Path
@@ -9,6 +11,7 @@ import pytest
 from chopflow import flow
 from chopflow.signoff import drc_klayout, drc_magic, extract, lvs, xschem_netlist
 from tests.kit_guard import need_kit
+from tests.planted import judge
 
 BLOCK = "chopper_opamp"
 
@@ -26,12 +29,13 @@ def _planted_gds(block, plant):
     return gds
 
 
+@pytest.mark.planted_fault
 def test_spacing_cut_fails_both_drc_decks(block):
     gds = _planted_gds(block, "spacing")
     k = drc_klayout.run(gds, block.cell, block.path("drc_k", "x.lyrdb"))
     m = drc_magic.run(gds, block.cell, block.path("drc_m"))
-    assert not k.passed and k.error_count > 0, k.details
-    assert not m.passed and m.error_count > 0, m.details
+    judge("spacing", not k.passed and k.error_count > 0 and not m.passed and m.error_count > 0,
+          f"KLayout {k.error_count} errors, Magic {m.error_count} errors")
 
 
 def test_clean_layout_passes_both_drc_decks():
@@ -64,9 +68,11 @@ def _planted_lvs(block, lvs_ref, plant):
     return res, Path(ex.details["lvs_netlist"])
 
 
+@pytest.mark.planted_fault
 def test_open_input_chopper_switch_fails_lvs(block, lvs_ref):
     res, _ = _planted_lvs(block, lvs_ref, "open_chopper_switch")
-    assert not res.passed and res.error_count > 0, res.details
+    judge("open_chopper_switch", not res.passed and res.error_count > 0,
+          f"LVS {res.error_count} errors: {res.details.get('problems')}")
 
 
 def _drawn_w(netlist: Path, plant: str, block) -> list:
@@ -77,6 +83,7 @@ def _drawn_w(netlist: Path, plant: str, block) -> list:
                       netlist.read_text(), re.M)
 
 
+@pytest.mark.planted_fault
 @pytest.mark.parametrize("plant", ["w_plus_2pct", "w_minus_2pct"])
 def test_w_past_tolerance_fails_lvs_on_property_only(block, lvs_ref, plant):
     """A device drawn 2 % wide or narrow (netgen's kit setup allows 1 % on W) fails LVS as
@@ -85,12 +92,13 @@ def test_w_past_tolerance_fails_lvs_on_property_only(block, lvs_ref, plant):
     res, net = _planted_lvs(block, lvs_ref, plant)
     assert _drawn_w(net, plant, block) == [f"{w:g}"]
     probs = res.details["problems"]
-    assert not res.passed and "text: property errors" in probs, probs
-    assert all("propert" in p for p in probs), probs
     text = Path(res.report).read_text()
-    assert "Final result: Circuits match uniquely." in text
-    assert re.search(r":%s:\s*\n\s*w circuit1: %g\s+circuit2: %g\s" % (name, w, block.layout.DEVICES[name][1]),
-                     text), "the property error is not the planted device's W"
+    property_only = "text: property errors" in probs and all("propert" in p for p in probs) and \
+        "Final result: Circuits match uniquely." in text and \
+        bool(re.search(r":%s:\s*\n\s*w circuit1: %g\s+circuit2: %g\s" % (name, w, block.layout.DEVICES[name][1]), text))
+    judge(plant, not res.passed and property_only,
+          f"{name} drawn {w:g} um: LVS passed {res.passed}, problems {probs}, "
+          f"a property error of that device's W alone: {property_only}")
 
 
 @pytest.mark.parametrize("plant", ["w_plus_0p5pct", "w_minus_0p5pct"])
@@ -103,14 +111,16 @@ def test_w_inside_tolerance_passes_lvs(block, lvs_ref, plant):
     assert res.passed and res.error_count == 0, res.details
 
 
+@pytest.mark.planted_fault
 def test_short_between_signal_nets_fails_lvs(block, lvs_ref):
     """A met3 bridge from inp to inn: one net fewer in the layout, a topology mismatch."""
     res, _ = _planted_lvs(block, lvs_ref, "short_signal_nets")
     probs = res.details["problems"]
-    assert not res.passed and "text: netlists do not match" in probs, probs
-    assert any("net counts differ" in p for p in probs), probs
+    judge("short_signal_nets", not res.passed and "text: netlists do not match" in probs and
+          any("net counts differ" in p for p in probs), f"LVS problems {probs}")
 
 
+@pytest.mark.planted_fault
 def test_quarter_miller_cap_fails_phase_margin(block, tmp_path):
     text = block.sch.read_text()
     quarter, n = re.subn(r"(name=Cmiller model=cap_mim_m3_1) W=(\S+) L=(\S+)",
@@ -121,8 +131,8 @@ def test_quarter_miller_cap_fails_phase_margin(block, tmp_path):
     net = xschem_netlist.netlist(sch, tmp_path / "sim", lvs=False)
     assert "W=25 L=25" in net.read_text()
     figures, res = flow.simulate(block, net, "schematic", "short", tmp_path / "runs")
-    assert not res.passed
-    assert any(m.startswith("phase_margin_deg") for m in res.details["misses"]), res.details["misses"]
+    pm = [m for m in res.details["misses"] if m.startswith("phase_margin_deg")]
+    judge("quarter_miller_cap", not res.passed and bool(pm), f"misses {res.details['misses']}")
 
 
 # one input-chopper switch four times wider, on either input: Mchop_in1 carries inp (the
@@ -141,6 +151,7 @@ def _wide_switch_schematic(block, tmp_path, switch: str) -> "Path":
     return sch
 
 
+@pytest.mark.planted_fault
 @pytest.mark.parametrize("fault", sorted(WIDE_SWITCH_FAULTS))
 def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, healthy_offset_tt, fault):
     """One input-chopper switch widened fourfold unbalances the charge the switches inject
@@ -168,7 +179,4 @@ def test_wide_input_chopper_switch_fails_residual_offset(block, tmp_path, health
     story = (f"residual offset row (<= {row.limit:g} uV): healthy {h['chopped']['value']:.1f} uV, "
              f"fault {f['chopped']['value']:.1f} uV; the fault moves the mean by {shift.mean():+.2f} uV "
              f"(+- {stderr:.2f}), systematic {h['systematic']['chopped_uv']:+.2f} -> {f['systematic']['chopped_uv']:+.2f} uV")
-    if fault in spec.load_faults_not_caught():
-        assert not caught, f"{fault} is caught now: take it off faults_not_caught. {story}"
-        pytest.xfail(f"{fault} not yet caught: {story}")
-    assert caught, f"{fault} not caught: {story}"
+    judge(fault, caught, story)

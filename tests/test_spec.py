@@ -13,21 +13,28 @@ CASES = Path(__file__).parent / "cases"
 
 def _rows(**over):
     row = dict(name="gbw_hz", kind="binding", unit="Hz", brief=2e6, limit=2e6, compare="min",
-               block="amp", corners=["tt", "ss"], views=["schematic"])
+               block="amp", corners=["tt", "ss"], views=["schematic"], monte_carlo=False,
+               bench="blocks/amp/bench.spice")
     row.update(over)
     return row
 
 
 def _write(tmp_path, rows, unmet, figures):
+    """A table of block amp, built in a repository of its own (tmp_path/root) with its bench."""
     (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows}))
     (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"unmet": [{"name": n, "why": "t"} for n in unmet]}))
     (tmp_path / "build" / "amp").mkdir(parents=True)
     (tmp_path / "build" / "amp" / "signoff.json").write_text(json.dumps({"block": "amp", "figures": figures}))
+    (tmp_path / "root" / "blocks" / "amp").mkdir(parents=True)
+    (tmp_path / "root" / "Makefile").write_text("BLOCKS := amp\n")
+    (tmp_path / "root" / "blocks" / "amp" / "Makefile").write_text("signoff: ; true\n")
+    (tmp_path / "root" / "blocks" / "amp" / "bench.spice").write_text("* bench\n.end\n")
 
 
 def _check(tmp_path, released=False):
     out = io.StringIO()
-    rc = spec.check(tmp_path / "build", tmp_path / "spec.yaml", tmp_path / "unmet.yaml", released, out)
+    rc = spec.check(tmp_path / "build", tmp_path / "spec.yaml", tmp_path / "unmet.yaml", released, out,
+                    root=tmp_path / "root")
     return rc, out.getvalue()
 
 
@@ -59,7 +66,7 @@ def test_unmet_row_listed_passes_and_is_printed(tmp_path):
     _write(tmp_path, [_rows()], ["gbw_hz"], [fig("tt", 5e6)])
     rc, text = _check(tmp_path)
     assert rc == 0, text
-    assert "UNMET LIST (1 rows" in text and "- gbw_hz" in text
+    assert "1. binding rows not met or not measured (1)" in text and "- gbw_hz: t" in text
 
 
 def test_met_row_left_in_unmet_list_fails(tmp_path):
@@ -120,9 +127,11 @@ def test_project_table_is_valid_and_unmet_rows_are_binding():
         assert rows[name].kind == "stretch"
     for name in spec.load_unmet():
         assert rows[name].kind == "binding"
+    cond = spec.load_conditions()
     for r in rows.values():
-        if r.name != "area_mm2" and r.block == "chopper_opamp":
-            assert set(r.corners) == {"tt", "ss", "ff"}
+        # a row at corners is at all of them or at the typical one; a row of the layout or
+        # of a hand-on view has that as its one corner and view
+        assert set(r.corners) in ({*cond["corners"]}, {cond["typical_corner"]}) or r.corners == r.views, r.name
 
 
 def test_release_refused_while_unmet_list_holds_rows(capsys):
@@ -190,13 +199,19 @@ def test_a_moved_limit_is_a_revised_row(tmp_path):
 
 def test_project_table_is_frozen_and_every_row_was_reviewed():
     """Milestone 1 (issue 7): from here on a limit moves only with its frozen value, and each
-    row says whether docs/hand_analysis.md confirmed or revised it, and why."""
+    row says whether docs/hand_analysis.md confirmed or revised it, and why. The rows of the
+    whole brief (issue 14) stand at their starting limits until their block's issue."""
     data = yaml.safe_load(spec.SPEC.read_text())
-    assert set(data["frozen"]) == {r["name"] for r in data["rows"]}
-    for r in data["rows"]:
+    reviewed = [r for r in data["rows"] if r["milestone"]["status"] != "starting"]
+    assert set(data["frozen"]) == {r["name"] for r in reviewed}
+    assert {r["block"] for r in reviewed} == {"chopper_opamp", "sc_notch"}   # notch_depth_db, a report row
+    for r in reviewed:
         assert r["limit"] == data["frozen"][r["name"]], r["name"]
-        assert r["milestone"]["status"] in spec.MILESTONE_STATUS, r["name"]
+        assert r["milestone"]["status"] in spec.FROZEN_STATUS, r["name"]
         assert "hand_analysis" in r["milestone"]["reason"] or "hand analysis" in r["milestone"]["reason"], r["name"]
+    for r in data["rows"]:
+        if r["milestone"]["status"] == "starting":
+            assert r["limit"] == r["brief"] and "limit_change" not in r, r["name"]
     cond = spec.load_conditions()
     assert cond["temperature_c"] == 27
     lo, hi = cond["input_common_mode_v"]["min"], cond["input_common_mode_v"]["max"]
@@ -217,12 +232,46 @@ def test_conditions_refuse_a_short_monte_carlo_longer_than_the_long(tmp_path):
 
 def test_faults_not_caught_are_printed_and_block_a_release(tmp_path):
     _write(tmp_path, [_rows()], [], [fig("tt", 5e6), fig("ss", 5e6)])
+    data = yaml.safe_load((tmp_path / "spec.yaml").read_text())
+    data["planted_faults"] = [{"name": "wide_switch", "block": "amp", "caught_by": "gbw_hz", "what": "x"}]
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(data))
     (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"unmet": [], "faults_not_caught": [
         {"name": "wide_switch", "why": "the healthy block misses the row"}]}))
     rc, text = _check(tmp_path)
-    assert rc == 0 and "PLANTED FAULTS NOT YET CAUGHT (1" in text and "wide_switch" in text
+    assert rc == 0 and "3. faults_not_caught (1)" in text and "wide_switch" in text, text
     rc, text = _check(tmp_path, released=True)
     assert rc == 1 and "every planted fault must be caught" in text
     (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"faults_not_caught": [{"name": "x", "why": ""}]}))
     with pytest.raises(spec.SpecError):
         spec.load_faults_not_caught(tmp_path / "unmet.yaml")
+
+
+@pytest.mark.parametrize("key", ["monte_carlo", "bench"])
+def test_a_row_without_its_monte_carlo_flag_or_bench_is_refused(tmp_path, key):
+    row = _rows()
+    del row[key]
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": [row]}))
+    with pytest.raises(spec.SpecError, match=key):
+        spec.load_rows(tmp_path / "spec.yaml")
+
+
+def test_a_starting_row_is_not_frozen_and_a_reviewed_one_is(tmp_path):
+    starting = _rows(name="clock_ns", milestone={"status": "starting", "reason": "x"})
+    reviewed = _rows(milestone={"status": "confirmed", "reason": "x"})
+    spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {"gbw_hz": 2e6}))
+    with pytest.raises(spec.SpecError, match="frozen while its milestone says starting"):
+        spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {"gbw_hz": 2e6, "clock_ns": 2e6}))
+    with pytest.raises(spec.SpecError, match="not in the frozen"):
+        spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {}))
+
+
+@pytest.mark.parametrize("judged, ok", [(["gbw_hz"], True), (["area"], False), (["no_row"], False)])
+def test_rows_judged_names_binding_rows_of_the_table(tmp_path, judged, ok):
+    rows = [_rows(), _rows(name="area", kind="stretch"),
+            _rows(name="rows_missed", unit="rows", brief=0, limit=0, compare="max", rows_judged=judged)]
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows}))
+    if ok:
+        spec.load_rows(tmp_path / "spec.yaml")
+    else:
+        with pytest.raises(spec.SpecError, match="rows_judged"):
+            spec.load_rows(tmp_path / "spec.yaml")

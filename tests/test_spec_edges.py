@@ -11,17 +11,23 @@ import yaml
 
 from chopflow import flow, spec
 
-EDGE = 1e-3                    # 0.1 % of the limit
+EDGE = 1e-3                    # 0.1 % of the limit; of the row's unit where the limit is 0
 PM_EDGE_DEG = 0.01             # phase margin: also 0.01 degree either side, in the row's unit
+# a count (errors, violations, rows missed): at the limit passes, one more misses, and there
+# is nothing inside a limit of 0
+COUNT_UNITS = {"errors", "violations", "rows"}
 ROWS = spec.load_rows()
 LIMITED = [r for r in ROWS if r.compare != "report"]
 REPORTED = [r for r in ROWS if r.compare == "report"]
 
 
 def edge_value(row: spec.Row, inside: bool, rel: float = EDGE) -> float:
-    """The limit moved by `rel` of itself into (inside) or out of the passing side."""
+    """The limit moved by `rel` of itself (of the unit, for a limit of 0) into (inside) or
+    out of the passing side; a count moves by one, and a count's inside is its limit."""
     toward_pass = -1.0 if row.compare == "max" else 1.0
-    step = rel * abs(row.limit)
+    if row.unit in COUNT_UNITS:
+        return float(row.limit) if inside else row.limit - toward_pass
+    step = rel * abs(row.limit) if row.limit else rel
     return row.limit + (toward_pass if inside else -toward_pass) * step
 
 
@@ -48,10 +54,20 @@ def run_check(tmp_path, figures):
         (build / block).mkdir(parents=True, exist_ok=True)
         (build / block / "signoff.json").write_text(json.dumps({"block": block, "figures": figs}))
     unmet = tmp_path / "unmet.yaml"
-    unmet.write_text(yaml.safe_dump({"unmet": [], "faults_not_caught": []}))
+    unmet.write_text(yaml.safe_dump(every_row_met_lists()))
     out = io.StringIO()
     rc = spec.check(build, spec.SPEC, unmet, released=False, out=out)
     return rc, out.getvalue()
+
+
+def every_row_met_lists() -> dict:
+    """The project's unmet list as it would stand with every row met: no binding row in the
+    first group; the not-built group as it is (it follows the repository, not the figures);
+    every planted fault listed, since these checks write no fault records."""
+    data = yaml.safe_load(spec.UNMET.read_text())
+    inventory = yaml.safe_load(spec.SPEC.read_text())["planted_faults"]
+    return {"unmet": [], "not_built": data["not_built"],
+            "faults_not_caught": [{"name": f["name"], "why": "no record in this check"} for f in inventory]}
 
 
 def statuses(text: str, name: str) -> set:

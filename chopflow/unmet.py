@@ -1,0 +1,298 @@
+"""The unmet list: everything of the brief not yet built or not yet met, in three groups
+(spec/unmet.yaml), each kept exact:
+
+- `unmet`: binding rows not met or not measured (judged against the figures, chopflow.spec);
+- `not_built`: every block, bench, view, layout check and next-release option of the brief
+  that does not exist yet, judged against the table and the repository: a block is built
+  when `blocks/<block>/Makefile` exists, a row's bench when the row names its file instead of
+  `none yet`, a chopping option when `conditions.chop_hz_options` lists it;
+- `faults_not_caught`: every planted fault of the spec's inventory whose check does not
+  catch it yet, judged against the records the fault tests leave
+  (`build/planted_faults/<name>.json`, written through `record_fault`); a fault without a
+  record (its test does not exist yet, or has not run) has no proof that it is caught.
+
+An entry that is built and met, or a fault that is caught, must come off; one that is
+neither must be on. No release while any group holds an entry."""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+UNMET = ROOT / "spec" / "unmet.yaml"
+SPEC = ROOT / "spec" / "spec.yaml"
+FAULT_RECORDS = "planted_faults"          # under the build folder
+NOT_BUILT_KINDS = ("block", "bench", "view", "check", "option")
+ROW_KINDS = ("bench", "view", "check")    # entries that cover rows whose bench is `none yet`
+GATES = ("drc", "lvs")                    # what catches a fault besides a row of the table
+NONE_YET = "none yet"
+
+
+class UnmetError(ValueError):
+    pass
+
+
+@dataclass
+class NotBuilt:
+    name: str
+    kind: str
+    why: str
+    rows: list = field(default_factory=list)
+    chop_hz: float | None = None
+
+
+@dataclass
+class Lists:
+    unmet: dict                  # binding row -> why
+    not_built: list              # NotBuilt
+    faults_not_caught: dict      # fault -> why
+
+    def entries(self) -> int:
+        return len(self.unmet) + len(self.not_built) + len(self.faults_not_caught)
+
+
+def _why(entry: dict, group: str) -> str:
+    why = str(entry.get("why") or "").strip()
+    if not why:
+        raise UnmetError(f"{group}: {entry.get('name')} stands there without a reason (why)")
+    return why
+
+
+def _named(entries, group: str) -> dict:
+    out = {}
+    for e in entries or []:
+        if not isinstance(e, dict) or not e.get("name"):
+            raise UnmetError(f"{group}: an entry without a name: {e!r}")
+        if e["name"] in out:
+            raise UnmetError(f"{group}: {e['name']} stands twice")
+        out[e["name"]] = e
+    return out
+
+
+def _not_built_entry(e: dict) -> NotBuilt:
+    kind = e.get("kind")
+    if kind not in NOT_BUILT_KINDS:
+        raise UnmetError(f"not_built: {e['name']} has kind {kind!r}, not one of {NOT_BUILT_KINDS}")
+    rows = list(e.get("rows") or [])
+    if (kind in ROW_KINDS) != bool(rows):
+        raise UnmetError(f"not_built: {e['name']} ({kind}) " +
+                         ("names the rows it covers" if kind in ROW_KINDS else "covers no rows") +
+                         (" but names none" if kind in ROW_KINDS else f" but names {rows}"))
+    chop = e.get("chop_hz")
+    if (kind == "option") != (chop is not None):
+        raise UnmetError(f"not_built: {e['name']}: an option names its chop_hz, nothing else does")
+    return NotBuilt(e["name"], kind, _why(e, "not_built"), rows, None if chop is None else float(chop))
+
+
+def load(path: Path = UNMET) -> Lists:
+    data = yaml.safe_load(Path(path).read_text()) or {}
+    stray = set(data) - {"unmet", "not_built", "faults_not_caught"}
+    if stray:
+        raise UnmetError(f"{path}: unknown groups {sorted(stray)}")
+    unmet = {n: _why(e, "unmet") for n, e in _named(data.get("unmet"), "unmet").items()}
+    not_built = [_not_built_entry(e) for e in _named(data.get("not_built"), "not_built").values()]
+    faults = {n: _why(e, "faults_not_caught")
+              for n, e in _named(data.get("faults_not_caught"), "faults_not_caught").items()}
+    return Lists(unmet, not_built, faults)
+
+
+# ------------------------------------------------------------------ the brief beyond the rows
+
+@dataclass
+class Fault:
+    name: str
+    block: str
+    caught_by: str
+    what: str
+
+
+@dataclass
+class Inventory:
+    next_release_blocks: list
+    next_release_chop_hz: list
+    chop_hz_built: list          # conditions.chop_hz and conditions.chop_hz_options
+    faults: dict                 # name -> Fault
+
+
+def load_inventory(path: Path = SPEC, row_names=None) -> Inventory:
+    data = yaml.safe_load(Path(path).read_text()) or {}
+    nr = data.get("next_release") or {}
+    cond = data.get("conditions") or {}
+    built = [float(f) for f in ([cond["chop_hz"]] if "chop_hz" in cond else []) +
+             list(cond.get("chop_hz_options") or [])]
+    faults = {}
+    for n, f in _named(data.get("planted_faults"), "planted_faults").items():
+        for key in ("block", "caught_by", "what"):
+            if not str(f.get(key) or "").strip():
+                raise UnmetError(f"planted fault {n} has no {key}")
+        if row_names is not None and f["caught_by"] not in GATES and f["caught_by"] not in row_names:
+            raise UnmetError(f"planted fault {n}: caught_by {f['caught_by']} is neither a gate {GATES} "
+                             f"nor a row of the table")
+        faults[n] = Fault(n, f["block"], f["caught_by"], f["what"])
+    return Inventory(list(nr.get("blocks") or []), [float(f) for f in nr.get("chop_hz") or []], built, faults)
+
+
+# ------------------------------------------------------------------ what the repository holds
+
+def bench_built(row) -> bool:
+    return not str(row.raw.get("bench", "")).strip().startswith(NONE_YET)
+
+
+def bench_file(row) -> str:
+    """The file a built row's bench names: the first word of its `bench`."""
+    return str(row.raw["bench"]).split()[0]
+
+
+def blocks_built(root: Path = ROOT) -> set:
+    return {p.parent.name for p in (Path(root) / "blocks").glob("*/Makefile")}
+
+
+def blocks_signed_off(root: Path = ROOT) -> set:
+    """The blocks `make signoff` runs: the top Makefile's BLOCKS."""
+    m = re.search(r"^BLOCKS\s*:?=\s*(.*)$", (Path(root) / "Makefile").read_text(), re.M)
+    if not m:
+        raise UnmetError(f"{root}/Makefile sets no BLOCKS")
+    return set(m.group(1).split())
+
+
+def _block_problems(rows, lists: Lists, inv: Inventory, root: Path) -> list:
+    out = []
+    built, run = blocks_built(root), blocks_signed_off(root)
+    for b in sorted(built - run):
+        out.append(f"block {b} exists (blocks/{b}/Makefile) but make signoff does not run it: add it to BLOCKS")
+    for b in sorted(run - built):
+        out.append(f"make signoff runs block {b}, which has no blocks/{b}/Makefile")
+    brief = {r.block for r in rows} | set(inv.next_release_blocks)
+    listed = {e.name for e in lists.not_built if e.kind == "block"}
+    for b in sorted(brief - built - listed):
+        out.append(f"block {b} is not built and does not stand in not_built")
+    for b in sorted(listed & built):
+        out.append(f"block {b} is built now (blocks/{b}/Makefile): take it off not_built")
+    for b in sorted(listed - brief):
+        out.append(f"not_built names block {b}, which no row of the table and no next-release block names")
+    return out
+
+
+def _row_problems(rows, lists: Lists, root: Path) -> list:
+    out = []
+    by_name = {r.name: r for r in rows}
+    built = blocks_built(root)
+    covered = {}
+    for e in (e for e in lists.not_built if e.kind in ROW_KINDS):
+        for n in e.rows:
+            if n not in by_name:
+                out.append(f"not_built entry {e.name} names {n}, which is not a row of the table")
+            elif n in covered:
+                out.append(f"row {n} stands in two not_built entries ({covered[n]}, {e.name})")
+            else:
+                covered[n] = e.name
+    for row in rows:
+        entry = covered.get(row.name)
+        if bench_built(row):
+            path = bench_file(row)
+            if not (Path(root) / path).is_file():
+                out.append(f"{row.name}: its bench {path} does not exist; a bench not built says '{NONE_YET}'")
+            if row.block not in built:
+                out.append(f"{row.name} names a bench but its block {row.block} is not built")
+            if entry:
+                out.append(f"{row.name} has its bench now ({path}): take it off not_built entry {entry}")
+        elif row.block in built and not entry:
+            out.append(f"row {row.name}: its bench is not built and no not_built entry names it")
+        elif row.block not in built and entry:
+            out.append(f"row {row.name} belongs to block {row.block}, not built, whose entry covers it: "
+                       f"take it off {entry}")
+    return out
+
+
+def _option_problems(lists: Lists, inv: Inventory) -> list:
+    out = []
+    listed = {}
+    for e in (e for e in lists.not_built if e.kind == "option"):
+        if e.chop_hz in listed:
+            out.append(f"chopping option {e.chop_hz:g} Hz stands twice in not_built")
+        listed[e.chop_hz] = e.name
+    for f in inv.next_release_chop_hz:
+        built = f in inv.chop_hz_built
+        if not built and f not in listed:
+            out.append(f"chopping option {f:g} Hz is not built and does not stand in not_built")
+        if built and f in listed:
+            out.append(f"chopping option {f:g} Hz is built now (conditions.chop_hz_options): "
+                       f"take {listed[f]} off not_built")
+    for f, name in listed.items():
+        if f not in inv.next_release_chop_hz:
+            out.append(f"not_built option {name} ({f:g} Hz) is no chopping option of the next release")
+    return out
+
+
+def not_built_problems(rows, lists: Lists, inv: Inventory, root: Path = ROOT) -> list:
+    """Why the not_built group is not exact; empty when it is."""
+    return _block_problems(rows, lists, inv, root) + _row_problems(rows, lists, root) + \
+        _option_problems(lists, inv)
+
+
+# ------------------------------------------------------------------ planted faults
+
+def records_dir(build: Path) -> Path:
+    return Path(build) / FAULT_RECORDS
+
+
+def record_fault(name: str, caught: bool, story: str, build: Path, spec_path: Path = SPEC) -> Path:
+    """What a fault's test found, for the spec check. Refuses a fault the inventory lacks."""
+    inv = load_inventory(spec_path)
+    if name not in inv.faults:
+        raise UnmetError(f"planted fault {name} is not in {spec_path}'s planted_faults")
+    d = records_dir(build)
+    d.mkdir(parents=True, exist_ok=True)
+    path = d / f"{name}.json"
+    path.write_text(json.dumps({"name": name, "caught": bool(caught), "story": story}, indent=1))
+    return path
+
+
+def read_records(build: Path) -> dict:
+    out = {}
+    for f in sorted(records_dir(build).glob("*.json")):
+        rec = json.loads(f.read_text())
+        if rec.get("name") != f.stem or not isinstance(rec.get("caught"), bool):
+            raise UnmetError(f"{f}: a fault record names its fault as its file and says caught true or false")
+        out[f.stem] = rec
+    return out
+
+
+def fault_problems(lists: Lists, inv: Inventory, build: Path) -> list:
+    """Why faults_not_caught is not exact against the inventory and the records."""
+    out = []
+    records = read_records(build)
+    for n in sorted(set(lists.faults_not_caught) - set(inv.faults)):
+        out.append(f"faults_not_caught names {n}, which is not a planted fault of the spec")
+    for n in sorted(set(records) - set(inv.faults)):
+        out.append(f"a record of fault {n}, which is not a planted fault of the spec")
+    for n in inv.faults:
+        rec, listed = records.get(n), n in lists.faults_not_caught
+        if rec is None and not listed:
+            out.append(f"planted fault {n}: no record that its check catches it (its test does not exist "
+                       f"yet or has not run): it stands in faults_not_caught until one does")
+        elif rec is not None and rec["caught"] and listed:
+            out.append(f"planted fault {n} is caught now ({rec['story']}): take it off faults_not_caught")
+        elif rec is not None and not rec["caught"] and not listed:
+            out.append(f"planted fault {n} is not caught ({rec['story']}) and does not stand in faults_not_caught")
+    return out
+
+
+# ------------------------------------------------------------------ printing
+
+def print_groups(lists: Lists, out) -> None:
+    print(f"\nUNMET LIST (spec/unmet.yaml), {lists.entries()} entries in three groups:", file=out)
+    print(f"\n1. binding rows not met or not measured ({len(lists.unmet)}):", file=out)
+    for n, why in lists.unmet.items():
+        print(f"  - {n}: {why}", file=out)
+    print(f"\n2. not_built ({len(lists.not_built)}):", file=out)
+    for e in lists.not_built:
+        what = f" rows {', '.join(e.rows)}" if e.rows else (f" {e.chop_hz:g} Hz" if e.chop_hz else "")
+        print(f"  - {e.name} [{e.kind}{what}]: {e.why}", file=out)
+    print(f"\n3. faults_not_caught ({len(lists.faults_not_caught)}):", file=out)
+    for n, why in lists.faults_not_caught.items():
+        print(f"  - {n}: {why}", file=out)
