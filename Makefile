@@ -10,7 +10,7 @@ BLOCKS := chopper_opamp
 # system tools -> the Debian package that brings each one where the image lacks it
 TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
 
-.PHONY: setup tools signoff signoff-short faults spec test release clean
+.PHONY: setup tools kit signoff signoff-short faults spec test release clean
 
 $(VENV)/.stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -26,7 +26,11 @@ tools:
 
 setup: $(VENV)/.stamp tools
 
-signoff: setup
+# without the kit (PDK_ROOT/PDK) stop here saying nokit, before anything is deleted or run
+kit: setup
+	@$(PY) -m chopflow.kit
+
+signoff: kit
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=long || rc=1; done; \
 	$(MAKE) -s faults || rc=1; \
 	$(PY) -m chopflow.spec check || rc=1; exit $$rc
@@ -35,7 +39,7 @@ signoff-short: setup
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=short || rc=1; done; exit $$rc
 
 # the planted-fault tests alone (their records feed the spec check's faults_not_caught)
-faults: setup
+faults: kit
 	rm -rf build/planted_faults
 	$(PY) -m pytest -q -rsx -m planted_fault tests
 

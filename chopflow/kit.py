@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import sys
 import re
 import tempfile
 from pathlib import Path
@@ -270,3 +271,18 @@ def tool_env() -> dict:
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = pdk_name()
     return env
+
+
+def main() -> int:
+    """`python -m chopflow.kit`: exit 2 saying nokit when the kit is missing (the Makefile's
+    first step of every target that needs it, so that nothing is deleted without one)."""
+    try:
+        print(f"kit: {require_kit()}")
+    except NoKitError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

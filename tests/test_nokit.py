@@ -31,8 +31,10 @@ def test_kit_tests_skip_with_nokit():
 
 
 def _signoff_records() -> dict:
-    """Every block's summary and step records: path -> digest."""
-    files = sorted(BUILD.glob("*/signoff.json")) + sorted(BUILD.glob("*/steps/*.json"))
+    """Every block's summary and step records, and the planted-fault records the fault tests
+    wrote so far (the spec check reads them all): path -> digest."""
+    files = sorted(BUILD.glob("*/signoff.json")) + sorted(BUILD.glob("*/steps/*.json")) + \
+        sorted(BUILD.glob("planted_faults/*.json"))
     return {str(f.relative_to(BUILD)): hashlib.sha256(f.read_bytes()).hexdigest() for f in files}
 
 
