@@ -156,7 +156,9 @@ def step_drc_magic(block: Block, form: str) -> StepResult:
 
 
 def step_extract(block: Block, form: str) -> StepResult:
-    return extract.run(block.gds, block.cell, block.lvs_netlist.parent, block.pex_netlist.parent)
+    # the schematic's port order: the extracted netlists are instantiated by position
+    return extract.run(block.gds, block.cell, block.lvs_netlist.parent, block.pex_netlist.parent,
+                       port_order=extract.reference_ports(block.lvs_ref, block.cell))
 
 
 def step_lvs(block: Block, form: str) -> StepResult:

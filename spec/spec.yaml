@@ -725,10 +725,6 @@ planted_faults:
      what: a met spacing cut below the rule}
   - {name: open_chopper_switch, block: chopper_opamp, caught_by: lvs,
      what: one input-chopper switch disconnected}
-  - {name: w_plus_2pct, block: chopper_opamp, caught_by: lvs,
-     what: Mbias_diode drawn 2 % wide (the kit's netgen allows 1 %)}
-  - {name: w_minus_2pct, block: chopper_opamp, caught_by: lvs,
-     what: Mbias_diode drawn 2 % narrow}
   - {name: short_signal_nets, block: chopper_opamp, caught_by: lvs,
      what: a met3 bridge from inp to inn}
   - {name: quarter_miller_cap, block: chopper_opamp, caught_by: phase_margin_deg,
@@ -757,3 +753,26 @@ planted_faults:
      what: the reference resistor opened in the layout}
   - {name: non_overlap_delay_bypassed, block: chopper_clock, caught_by: clock_overlap_ns,
      what: the non-overlap delay bypassed, so both phases are on at once}
+  # every block's layout damaged two ways that LVS alone must catch (tests/test_lvs_damage.py):
+  # one device's W and L one grid step past the kit's netgen tolerance, either side, with DRC
+  # clean; two neighbouring ports swapped in the .subckt line of a copy of the reference
+  - {name: chopper_opamp_lvs_size_past_tolerance, block: chopper_opamp, caught_by: lvs,
+     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+  - {name: chopper_opamp_lvs_ports_swapped, block: chopper_opamp, caught_by: lvs,
+     what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
+  - {name: bias_reference_lvs_size_past_tolerance, block: bias_reference, caught_by: lvs,
+     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+  - {name: bias_reference_lvs_ports_swapped, block: bias_reference, caught_by: lvs,
+     what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
+  - {name: chopper_clock_lvs_size_past_tolerance, block: chopper_clock, caught_by: lvs,
+     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+  - {name: chopper_clock_lvs_ports_swapped, block: chopper_clock, caught_by: lvs,
+     what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
+  - {name: sc_notch_lvs_size_past_tolerance, block: sc_notch, caught_by: lvs,
+     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+  - {name: sc_notch_lvs_ports_swapped, block: sc_notch, caught_by: lvs,
+     what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
+  - {name: chopper_amplifier_lvs_size_past_tolerance, block: chopper_amplifier, caught_by: lvs,
+     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+  - {name: chopper_amplifier_lvs_ports_swapped, block: chopper_amplifier, caught_by: lvs,
+     what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}

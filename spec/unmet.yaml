@@ -135,3 +135,19 @@ faults_not_caught:
     why: block bias_reference not built (issue 17)
   - name: non_overlap_delay_bypassed
     why: block chopper_clock not built
+  - name: bias_reference_lvs_size_past_tolerance
+    why: block bias_reference not built (issue 17); tests/test_lvs_damage.py damages each block once it is built
+  - name: bias_reference_lvs_ports_swapped
+    why: block bias_reference not built (issue 17); tests/test_lvs_damage.py damages each block once it is built
+  - name: chopper_clock_lvs_size_past_tolerance
+    why: block chopper_clock not built; tests/test_lvs_damage.py damages each block once it is built
+  - name: chopper_clock_lvs_ports_swapped
+    why: block chopper_clock not built; tests/test_lvs_damage.py damages each block once it is built
+  - name: sc_notch_lvs_size_past_tolerance
+    why: block sc_notch not built; tests/test_lvs_damage.py damages each block once it is built
+  - name: sc_notch_lvs_ports_swapped
+    why: block sc_notch not built; tests/test_lvs_damage.py damages each block once it is built
+  - name: chopper_amplifier_lvs_size_past_tolerance
+    why: the subsystem chopper_amplifier not built; tests/test_lvs_damage.py damages each block once it is built
+  - name: chopper_amplifier_lvs_ports_swapped
+    why: the subsystem chopper_amplifier not built; tests/test_lvs_damage.py damages each block once it is built

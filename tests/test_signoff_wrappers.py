@@ -9,7 +9,7 @@ import pytest
 
 from tests.kit_guard import need_kit
 
-from chopflow import kit
+from chopflow import kit, ngspice
 from chopflow.signoff import (drc_klayout, drc_magic, extract, lvs,
                               xschem_netlist)
 from chopflow.signoff.common import StepResult
@@ -69,7 +69,9 @@ def gds():
 @pytest.fixture(scope="module")
 def extracted(gds):
     need_kit("magic")
-    return extract.run(gds, "NFET1", BUILD / "ext" / "lvs", BUILD / "ext" / "pex")
+    # the reference's port order (D G S B), as the flow's extraction step asks for it
+    return extract.run(gds, "NFET1", BUILD / "ext" / "lvs", BUILD / "ext" / "pex",
+                       port_order=extract.reference_ports(CASES / "NFET1_ref.spice", "NFET1"))
 
 
 # ---------------------------------------------------------------- kit
@@ -201,6 +203,12 @@ def test_lvs_live_match_and_wrong_refs(extracted):
     wrong_net = lvs.run(lay, CASES / "NFET1_ref_wrongnet.spice", "NFET1",
                         BUILD / "lvs" / "wrongnet")
     assert not wrong_net.passed
+    # Magic's own order (no port_order) is not the reference's: netgen passes, the step fails
+    own = extract.run(extracted.details["gds"], "NFET1", BUILD / "ext_own_order")
+    assert own.passed and ngspice.subckt_ports(own.details["lvs_netlist"], "NFET1") != ["D", "G", "S", "B"]
+    own_order = lvs.run(own.details["lvs_netlist"], ref, "NFET1", BUILD / "lvs" / "own_order")
+    assert not own_order.passed and own_order.details["failed_terms"] == ["pin"], own_order.details
+    assert lvs.judge(own_order.report) == []
     nocell = lvs.run(lay, CASES / "NFET1_ref.spice", "NOPE", BUILD / "lvs" / "nope")
     assert not nocell.passed and "missing" in nocell.details["problems"][0]
 

@@ -14,7 +14,7 @@ sim_schematic: netlist ; $(FLOW) sim_schematic
 layout:        ; $(FLOW) layout
 drc_klayout:   layout ; $(FLOW) drc_klayout
 drc_magic:     layout ; $(FLOW) drc_magic
-extract:       layout ; $(FLOW) extract
+extract:       netlist layout ; $(FLOW) extract
 lvs:           netlist extract ; $(FLOW) lvs
 sim_extracted: extract ; $(FLOW) sim_extracted
 # use case 1: input current noise predicted from the schematic (before layout)

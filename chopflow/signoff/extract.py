@@ -1,11 +1,18 @@
-"""Magic extraction (own process): LVS netlist and parasitic-C netlist."""
+"""Magic extraction (own process): LVS netlist and parasitic-C netlist, their `.subckt`
+ports in the order the caller gives (the schematic's).
+
+A GDS read flat gives the ports Magic's own order (on the op-amp `vss vdd inp inn phi1 phi2
+ibias out` against the schematic's `inp inn ibias phi1 phi2 out vdd vss`); netgen matches
+pins by name and passes, while anyone who instantiates the extracted netlist by position
+(every SPICE X card does) would put vss on inp. Magic's port indices set the order.
+"""
 from __future__ import annotations
 
 import re
 from pathlib import Path
-from typing import Optional
+from typing import Optional, Sequence
 
-from chopflow import kit
+from chopflow import kit, ngspice
 from chopflow.signoff.common import StepResult, run_tool
 
 MARK = "CHOPFLOW_MAGIC_EXT"
@@ -22,6 +29,26 @@ if {[catch {
     }
     load $::chop_cell
     select top cell
+%(ports)s"""
+# every port named once: first out of the way (indices above any Magic gave), then 1..n in
+# the order given; a name that is no port of the layout stops the script
+_PORTS = r"""
+    set ::chop_ports {%(names)s}
+    set ::chop_have {}
+    for {set i [port first]} {$i >= 0} {set i [port $i next]} {
+        lappend ::chop_have [port $i name]
+        if {[port $i next] < 0} break
+    }
+    foreach p $::chop_ports {
+        if {[lsearch -exact $::chop_have $p] < 0} {
+            puts "%(mark)s NOPORT $p (layout ports: $::chop_have)"
+            quit -noprompt
+        }
+    }
+    set k 0
+    foreach p $::chop_ports { incr k; port $p index [expr {100000 + $k}] }
+    set k 0
+    foreach p $::chop_ports { incr k; port $p index $k }
 """
 # 'extract do local' would silently override 'extract path': never use it.
 _LVS = r"""
@@ -57,19 +84,28 @@ def subckt_names(netlist) -> list:
 
 
 def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
-        timeout: float = 1800) -> StepResult:
+        port_order: Optional[Sequence[str]] = None, timeout: float = 1800) -> StepResult:
     """Extract `top_cell` from `gds`.
 
     Writes <lvs_dir>/<cell>.spice (ext2spice lvs) and, if pex_dir is given,
     <pex_dir>/<cell>.pex.spice (lvs + cthresh 0: all parasitic caps).
     details['lvs_netlist'] / details['pex_netlist'] hold the paths.
+    port_order: the `.subckt` ports in this order (the schematic's: `reference_ports`);
+    a name the layout lacks, a layout port left out, or a netlist written in another
+    order is a problem. Without it the ports come in Magic's order.
     """
     kit.require_kit()
+    if port_order is not None:
+        port_order = [str(p) for p in port_order]
+        if not port_order or len(set(port_order)) != len(port_order) or \
+                any(not re.fullmatch(r"[A-Za-z_][\w\[\]<>.]*", p) for p in port_order):
+            raise ValueError(f"port_order {port_order}: one or more port names, each once")
     gds = Path(gds).resolve()
     lvs_dir = Path(lvs_dir).resolve()
     lvs_dir.mkdir(parents=True, exist_ok=True)
     outs = {"lvs_netlist": lvs_dir / f"{top_cell}.spice"}
-    sub = {"cell": top_cell, "gds": gds, "mark": MARK}
+    sub = {"cell": top_cell, "gds": gds, "mark": MARK,
+           "ports": "" if port_order is None else _PORTS % {"names": " ".join(port_order), "mark": MARK}}
     body = _HEAD % sub + _LVS % dict(sub, dir=lvs_dir, out=outs["lvs_netlist"])
     if pex_dir is not None:
         pex_dir = Path(pex_dir).resolve()
@@ -87,9 +123,10 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
     details = {"seconds": round(tr.seconds, 2), "returncode": tr.returncode,
                "log": str(tr.log), "gds": str(gds), "top_cell": top_cell}
     details.update({k: str(v) for k, v in outs.items()})
+    details["port_order"] = None if port_order is None else list(port_order)
     text = tr.stdout + "\n" + tr.stderr
     problems = []
-    bad = re.search(MARK + r" (NOCELL|TCLERROR).*", text)
+    bad = re.search(MARK + r" (NOCELL|NOPORT|TCLERROR).*", text)
     if bad:
         problems.append(bad.group(0))
     for key, done in (("lvs_netlist", "LVS_DONE"), ("pex_netlist", "PEX_DONE")):
@@ -102,6 +139,11 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
             problems.append(f"{key}: {p} missing")
         elif top_cell not in subckt_names(p):
             problems.append(f"{key}: no .subckt {top_cell} in {p}")
+        elif port_order is not None:
+            got = ngspice.subckt_ports(p, top_cell)
+            if got != list(port_order):
+                problems.append(f"{key}: ports {' '.join(got)}, not in the order asked "
+                                f"({' '.join(port_order)})")
     if "pex_netlist" in outs and outs["pex_netlist"].is_file():
         details["pex_caps"] = sum(
             1 for l in outs["pex_netlist"].read_text().splitlines()
@@ -109,3 +151,8 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
     details["problems"] = problems
     return StepResult("extract", not problems, len(problems), details,
                       str(outs["lvs_netlist"]))
+
+
+def reference_ports(reference_netlist, cell: str) -> list:
+    """The ports of `cell` in the reference (schematic) netlist, in its order."""
+    return ngspice.subckt_ports(Path(reference_netlist), cell)

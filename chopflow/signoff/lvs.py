@@ -1,7 +1,9 @@
 """netgen LVS with the kit setup, judged from the report text and JSON.
 
 netgen exits 0 on a mismatch and prints "Circuits match uniquely." even when
-"Property errors were found." follows: exit codes are never trusted.
+"Property errors were found." follows: exit codes are never trusted. netgen matches
+pins by name, so a `.subckt` line whose ports come in another order passes it; the
+port order is compared here, because every SPICE instance connects by position.
 """
 from __future__ import annotations
 
@@ -10,7 +12,7 @@ import re
 from pathlib import Path
 from typing import Optional
 
-from chopflow import kit
+from chopflow import kit, ngspice
 from chopflow.signoff.common import StepResult, run_tool
 
 _TEXT_BAD = [
@@ -84,6 +86,37 @@ def judge(report_txt, report_json=None) -> list:
     return problems
 
 
+def port_order_problems(layout_spice, ref_spice, cell: str, ref_cell: Optional[str] = None) -> list:
+    """The two `.subckt` lines' ports, compared in order (names case-blind, as netgen's)."""
+    try:
+        lay = ngspice.subckt_ports(Path(layout_spice), cell)
+        ref = ngspice.subckt_ports(Path(ref_spice), ref_cell or cell)
+    except (OSError, ngspice.DeckError) as e:
+        return [f"pin order unreadable: {e}"]
+    if [p.lower() for p in lay] == [p.lower() for p in ref]:
+        return []
+    moved = [f"{i + 1}: {a} / {b}" for i, (a, b) in enumerate(zip(lay, ref)) if a.lower() != b.lower()]
+    return [f"pin order differs (layout / reference at {', '.join(moved) or 'the end'}): "
+            f"layout {' '.join(lay)}, reference {' '.join(ref)}"]
+
+
+# the term of the comparison each problem belongs to (the report names what failed)
+_TERMS = (("property", ("property", "properties")),
+          ("pin", ("pin", "port errors")),
+          ("topology", ("do not match", "device counts", "net counts", "badnets", "badelements")))
+
+
+def failed_terms(problems: list) -> list:
+    """Which terms failed: property, pin, topology; anything else (no report, a final
+    result that is not a unique match alone) is 'result'."""
+    out = set()
+    for p in problems:
+        low = p.lower()
+        term = next((t for t, keys in _TERMS if any(k in low for k in keys)), "result")
+        out.add(term)
+    return sorted(out)
+
+
 def run(layout_spice, ref_spice, cell: str, run_dir,
         ref_cell: Optional[str] = None, *, timeout: float = 1800) -> StepResult:
     kit.require_kit()
@@ -98,10 +131,10 @@ def run(layout_spice, ref_spice, cell: str, run_dir,
     cmd = ["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {ref_cell or cell}",
            kit.netgen_setup(), out, "-json"]
     tr = run_tool(cmd, run_dir, f"{cell}.netgen", timeout=timeout)
-    problems = judge(out, out_json)
+    problems = judge(out, out_json) + port_order_problems(lay, ref, cell, ref_cell)
     if tr.timed_out:
         problems.insert(0, "netgen timed out")
     details = {"seconds": round(tr.seconds, 2), "returncode": tr.returncode,
                "log": str(tr.log), "layout": str(lay), "reference": str(ref),
-               "json": str(out_json), "problems": problems}
+               "json": str(out_json), "problems": problems, "failed_terms": failed_terms(problems)}
     return StepResult("lvs", not problems, len(problems), details, str(out))
