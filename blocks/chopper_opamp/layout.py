@@ -1,16 +1,7 @@
 """Layout of the chopper op-amp `chopper_opamp` (SKY130A, issue 8 redesign), drawn
 with klayout.db on the project's primitives (chopflow.layout.primitives).
 
-    python blocks/chopper_opamp/layout.py OUT.gds [--plant PLANT]
-
-PLANT (a fault drawn on request; the device table and its check stay healthy):
-  spacing              a met2 square 0.10 um from the pbias spine (m2.2 / met2.2)
-  open_chopper_switch  Mchop_in3's source stub without its via1 (an open switch)
-  w_plus_2pct          Mbias_diode drawn 2 % wide, W 4.08 (past netgen's 1 % on W)
-  w_plus_0p5pct        Mbias_diode drawn 0.5 % wide, W 4.02 (inside it: must pass LVS)
-  w_minus_2pct         Mbias_diode drawn 2 % narrow, W 3.92 (past it on the other side)
-  w_minus_0p5pct       Mbias_diode drawn 0.5 % narrow, W 3.98 (inside it: must pass LVS)
-  short_signal_nets    a met3 bridge from the inp track to the inn track
+    python blocks/chopper_opamp/layout.py OUT.gds
 
 Every device size is in the table below (DEVICES: schematic name -> kind, W, L, nf
 or m, nets); placement reads the device cells' own sizes, and build() checks the
@@ -56,10 +47,11 @@ Routing scheme (one rule per layer):
     met3 tracks carried to the left edge (vdd/vss: the met1 rails at the left edge).
   * met4: only the Miller capacitor top plate and its strap to the `out` track.
 
-`build(path, plant=None)` (plant: one of PLANTS, above) writes the GDS and returns
-{cell, gds, plant, bbox_um, width_um, height_um, area_um2}; it checks the table against
-the reference and its own met1/met2/met3 spacing and net shorts before it writes (a
-plant is drawn outside that self-check).
+`build(path)` writes the GDS and returns {cell, gds, bbox_um, width_um, height_um,
+area_um2, terminals}; terminals describes what it drew: every device's terminal shapes
+(MOS S/D/G bars, resistor heads a/b, the capacitor's c0/c1 plates) with layer, net and
+box in um, for whoever reads the GDS by device.  It checks the table against the
+reference and its own met1/met2/met3 spacing and net shorts before it writes.
 """
 from __future__ import annotations
 
@@ -83,18 +75,6 @@ from chopflow.layout.primitives import (guard_ring, implant, label_pin,  # noqa:
                                         mim_cap, mos, rect, res_xhigh_po)
 
 CELL = "chopper_opamp"
-PLANTS = ("spacing", "open_chopper_switch", "w_plus_2pct", "w_plus_0p5pct", "w_minus_2pct", "w_minus_0p5pct",
-          "short_signal_nets")
-# the W plants' device and drawn W: Mbias_diode (W 4, nf 1), because 2 % and 0.5 % of its
-# one finger are 80 and 20 nm, both on the 5 nm grid, and because it lies outside the
-# circuit's mirror symmetry (phi1 <-> phi2 with the two halves swapped).  A wrong W on a
-# device inside it (Mchop_out1 was tried) makes netgen resolve that symmetry by property
-# value the wrong way round: the property error comes with a phi1/phi2 pin mismatch.  Its
-# core stays below the N1 row's tallest ring (Mncasc, 8 um fingers), so no row moves.
-# netgen's kit setup allows 1 % on W ({w 0.01}), either side: 4.02 and 3.98 must pass,
-# 4.08 and 3.92 must not.
-W_PLANTS = {"w_plus_2pct": ("Mbias_diode", 4.08), "w_plus_0p5pct": ("Mbias_diode", 4.02),
-            "w_minus_2pct": ("Mbias_diode", 3.92), "w_minus_0p5pct": ("Mbias_diode", 3.98)}
 HERE = Path(__file__).resolve().parent
 SCHEMATIC = HERE / f"{CELL}.sch"
 REF_NETLIST = HERE.parents[1] / "build" / CELL / "netlist" / "lvs" / f"{CELL}.spice"
@@ -172,6 +152,13 @@ RING_M = R.RING_GAP + R.TAP_W           # core -> ring outer edge
 def _g(v: float) -> int:
     """snap nm to the 5 nm grid (down)."""
     return int(v) // R.GRID * R.GRID
+
+
+def _terminal(terms, pin: str, net: str) -> dict:
+    """One terminal as build() reports it: its net, layer and box (um) in the top cell."""
+    b = terms.box(pin)
+    return {"net": net, "layer": terms.layer_of(pin),
+            "box_um": [round(v * R.DBU_UM, 3) for v in (b.left, b.bottom, b.right, b.top)]}
 
 
 def _union(boxes: Sequence[Box]) -> Box:
@@ -289,12 +276,11 @@ class Router:
         except KeyError:
             raise KeyError(f"net {net} has no track in channel {ch}") from None
 
-    def stub(self, x: int, y_bar: int, ch: str, name: str, with_via1: bool = True) -> None:
+    def stub(self, x: int, y_bar: int, ch: str, name: str) -> None:
         """via1 on a met1 bar at (x, y_bar), met2 to the track `name` in ch, via2."""
         yt = self.track(ch, name)
         net = net_of(name)
-        if with_via1:
-            self.via1(x, y_bar, net)
+        self.via1(x, y_bar, net)
         h = STUB_W // 2
         lo, hi = (yt - TRK_EXT, y_bar + BAR_EXT) if yt < y_bar else (y_bar - BAR_EXT, yt + TRK_EXT)
         self.add("met2", Box(x - h, lo, x + h, hi), net)
@@ -397,12 +383,10 @@ class Dev:
 # =====================================================================================
 # build
 # =====================================================================================
-def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -> dict:
-    """Draw chopper_opamp into GDS `path`; plant one of PLANTS on request.  The device
-    table is first checked against `reference` (default: the LVS netlist under build/,
-    else the schematic): a difference raises ValueError."""
-    if plant not in (None,) + PLANTS:
-        raise ValueError(f"plant must be one of {PLANTS}")
+def build(path, reference: Optional[Path] = None) -> dict:
+    """Draw chopper_opamp into GDS `path`.  The device table is first checked against
+    `reference` (default: the LVS netlist under build/, else the schematic): a
+    difference raises ValueError."""
     check_table(reference)
     ly = db.Layout()
     ly.dbu = R.DBU_UM
@@ -414,8 +398,6 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
 
     def cell_of(name: str):
         kind, w, l, nf, _ = DEVICES[name]
-        if plant in W_PLANTS and W_PLANTS[plant][0] == name:
-            w = W_PLANTS[plant][1]       # drawn, not tabled: the table check stays healthy
         key = (kind, w, l, nf)
         if key not in cells:
             tag = f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
@@ -636,10 +618,10 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
         bridge(b.bar("S"), a.bar("D"), _g((gap[0] + gap[1]) // 2), b.nets["S"])
 
     # ---- stubs ----------------------------------------------------------------------------
-    def stub(name: str, term: str, ch: str, xs: Sequence[int], with_via1: bool = True) -> None:
+    def stub(name: str, term: str, ch: str, xs: Sequence[int]) -> None:
         d = devs[name]
         for x in xs:
-            rt.stub(x, d.y(term), ch, d.nets[term], with_via1)
+            rt.stub(x, d.y(term), ch, d.nets[term])
 
     def fr(name: str, *fracs: float) -> List[int]:
         return [devs[name].at(f) for f in fracs]
@@ -670,10 +652,9 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
         stub(pc, "S", "CB", [d.lx(d.m.extra["core"].width() - 300)])
 
     # input chopper (mirrored: S up to CB; D, G down to CC); pair gates onto its tracks
-    plant_open = plant == "open_chopper_switch"
-    for i, n in enumerate(CHIN_L + CHIN_R):
+    for n in CHIN_L + CHIN_R:
         d = devs[n]
-        stub(n, "S", "CB", [d.lx(365)], with_via1=not (plant_open and i == 0))
+        stub(n, "S", "CB", [d.lx(365)])
         stub(n, "D", "CC", [d.lx(745)])
         stub(n, "G", "CC", [d.lx(190)])
     for pr, sw in (("Mpair1", CHIN_L), ("Mpair2", CHIN_R)):
@@ -801,18 +782,8 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
         b = devs[n].bar(term)
         top.shapes(lbl1).insert(db.Text(devs[n].nets[term], db.Trans(_g(b.center().x), _g(b.center().y))))
 
-    # ---- plant ------------------------------------------------------------------------------
-    if plant == "spacing":
-        # a met2 square 0.10 um left of the pbias spine (m2.2 needs 0.14)
-        sx = x_sp_l[0] - STUB_W // 2 - 100
-        sy = _g((rt.track("CA", "pbias") + rt.track("CB", "pbias")) // 2)
-        rect(top, "met2", Box(sx - 400, sy, sx, sy + 400))
-    elif plant == "short_signal_nets":
-        # met3 (the tracks' own layer, so DRC stays clean) across the 0.4 um gap from
-        # inp to inn, 1 um right of their pin shapes, where no via2 sits on either
-        ti, tn = trk[("CC", "inp")], trk[("CC", "inn")]
-        xb = _g(max(ti.left, tn.left) + 1000)
-        rect(top, "met3", Box(xb, min(ti.bottom, tn.bottom), xb + TRK_W, max(ti.top, tn.top)))
+    terminals = {n: {pin: _terminal(d.tm, pin, net) for pin, net in d.nets.items()} for n, d in devs.items()}
+    terminals["Cmiller"] = {pin: _terminal(capt, pin, net) for pin, net in zip(("c0", "c1"), cnets)}
 
     top.flatten(-1, True)
     path = Path(path)
@@ -820,24 +791,22 @@ def build(path, plant: Optional[str] = None, reference: Optional[Path] = None) -
     ly.write(str(path))
     bb = top.bbox()
     w, h = bb.width() * R.DBU_UM, bb.height() * R.DBU_UM
-    return {"cell": CELL, "gds": str(path), "plant": plant,
+    return {"cell": CELL, "gds": str(path),
             "bbox_um": (bb.left * R.DBU_UM, bb.bottom * R.DBU_UM,
                         bb.right * R.DBU_UM, bb.top * R.DBU_UM),
             "width_um": round(w, 3), "height_um": round(h, 3),
-            "area_um2": round(w * h, 2)}
+            "area_um2": round(w * h, 2), "terminals": terminals}
 
 
 def main(argv: Optional[List[str]] = None) -> int:
     ap = argparse.ArgumentParser(description="draw the chopper_opamp layout")
     ap.add_argument("gds")
-    ap.add_argument("--plant", choices=PLANTS)
     ap.add_argument("--reference", type=Path,
                     help="LVS netlist or schematic the device table must match "
                          "(default: build/chopper_opamp/netlist/lvs, else the schematic)")
     a = ap.parse_args(argv)
-    info = build(a.gds, a.plant, a.reference)
-    print(f"wrote {info['gds']} (cell {info['cell']}"
-          + (f", planted {a.plant}" if a.plant else "") + ")")
+    info = build(a.gds, a.reference)
+    print(f"wrote {info['gds']} (cell {info['cell']})")
     print(f"bbox {info['width_um']} x {info['height_um']} um = {info['area_um2']} um2")
     return 0
 
