@@ -1,6 +1,6 @@
 """Every DRC gate at its edge (issue 9): each rule drawn exactly at its limit must
 pass both decks, and one 5 nm grid step past it must fail for that rule and no
-other.  The cells are chopflow.layout.edge_cells; two runs per deck (all "at"
+other.  The cells are tests.faults.drc_edge_cells; two runs per deck (all "at"
 cases in one cell, all "past" cases in another, 10 um apart)."""
 from __future__ import annotations
 
@@ -9,8 +9,8 @@ import re
 import pytest
 
 from chopflow import kit
-from chopflow.layout import edge_cells as E
 from chopflow.signoff import drc_klayout, drc_magic
+from tests.faults import drc_edge_cells as E
 from tests.kit_guard import need_kit
 
 _MAGIC_TAG = re.compile(r"\(([^()]+)\)\s*$")

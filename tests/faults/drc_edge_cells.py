@@ -1,7 +1,6 @@
 """DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
-past it, so that a test proves both decks pass the one and flag the other.
-
-    python -m chopflow.layout.edge_cells OUT.gds
+past it, so that a test proves both decks pass the one and flag the other. Drawn by the
+tests alone: the layout package knows how to draw clean shapes, never a violation.
 
 One GDS, one flat cell per case (`<case>_at`, `<case>_past`) and two flat
 cells holding every case of a side, 10 um apart: `edges_at` (must be clean in
@@ -16,16 +15,14 @@ Cases (numbers from chopflow.layout.rules, read from the kit decks):
 """
 from __future__ import annotations
 
-import argparse
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Dict, List, Optional
 
 import klayout.db as db
 
-from . import rules as R
-from .primitives import guard_ring, mos, rect
+from chopflow.layout import rules as R
+from chopflow.layout.primitives import guard_ring, mos, rect
 
 Box = db.Box
 
@@ -112,16 +109,3 @@ def build(gds_path) -> Dict[str, object]:
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
     return info
-
-
-def main(argv: Optional[List[str]] = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
-    a = ap.parse_args(argv)
-    for cell, what in build(a.gds).items():
-        print(cell, what)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
