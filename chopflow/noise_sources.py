@@ -501,7 +501,7 @@ def white_record(n: int, dt_s: float, rng: np.random.Generator) -> np.ndarray:
 
 
 def device_record(sd: SizedDevice, phase_of_sample: np.ndarray, phase_names: list, dt_s: float,
-                  seed: np.random.SeedSequence, scale: float = 1.0) -> np.ndarray:
+                  seed: np.random.SeedSequence) -> np.ndarray:
     """One device's noise current, A: a white and a 1/f record, each scaled at every sample
     to the density of the phase the clock is in (index into phase_names; -1 for the dead
     time, when every switch is off: the smaller of the phases' amplitudes)."""
@@ -514,7 +514,7 @@ def device_record(sd: SizedDevice, phase_of_sample: np.ndarray, phase_names: lis
     out = white_amp[phase_of_sample] * white_record(n, dt_s, rng_w)
     if flick_amp.max() > 0:
         out += flick_amp[phase_of_sample] * flicker_record(n, dt_s, sd.flicker_exponent, rng_f)
-    return scale * out
+    return out
 
 
 def write_record(path: Path, dt_s: float, columns: np.ndarray) -> list[float]:

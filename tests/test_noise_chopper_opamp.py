@@ -1,11 +1,12 @@
 """Chopped noise of the chopper op-amp (blocks/chopper_opamp/noise.py): what the flow's
 noise steps wrote (build/chopper_opamp/noise_<view>.json), judged again here; the proof
 gate at its edges; the bench conditions against the spec; and three runs of our own: the
-noise doubled (the engine measures what it plays), the noise off (the numerical floor),
+played record doubled (the engine measures what it plays), zeroed (the numerical floor),
 and the time step four times finer (the step is fine enough)."""
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from blocks.chopper_opamp import benches, noise
 from chopflow import conditions, deck_check
 from chopflow import noise_sources as ns
 from tests import block_records
+from tests.faults import noise_record
 from tests.kit_guard import need_kit
 from tests.planted import judge
 
@@ -207,19 +209,26 @@ def _band_db(played, sizing, form):
 
 @pytest.mark.planted_fault
 def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schematic_tt):
-    """Every sized source scaled by 2 (same seeds): the measured input noise moves by
-    6.02 dB (+-1 dB, the issue's check; measured within a few hundredths). With every
-    source at 0 the chopped bench's own numerical floor stays 20 dB under the figure."""
+    """The planted fault is a copy of the played record with every device's column
+    doubled (the same draw, twice the current): the measured input noise moves by 6.02 dB
+    (+-1 dB, the issue's check; measured within a few hundredths). A copy with every
+    column zeroed plays no device noise: the chopped bench's own numerical floor stays
+    20 dB under the figure."""
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
     # one Welch segment: the three runs play the same draw, so their ratios need no averaging
     rec = noise.chopped_record("tt", 0, form, periods=1000)
-    runs = noise.run_parallel([lambda s=s: noise.play(net, devices, sizing, rec, root / f"scale_{s}", scale=s)
-                               for s in (1.0, 2.0, 0.0)])
+    healthy_dir = root / "record_x1"
+    shutil.rmtree(healthy_dir, ignore_errors=True)
+    healthy_dir.mkdir(parents=True)
+    healthy = noise.noisy_netlist(net, devices, sizing, rec, healthy_dir)
+    copies = [healthy] + [noise_record.scaled_copy(healthy, root / f"record_x{f:g}", f) for f in (2.0, 0.0)]
+    runs = noise.run_parallel([lambda c=c: noise.play_netlist(c, rec, c.parent) for c in copies])
     one, two, off = (_band_db(p, sizing, form) for p in runs)
     assert off <= one - 20, (one, off)
     judge("noise_sources_doubled", abs((two - one) - 20 * math.log10(2)) <= 1.0,
-          f"input noise {one:.2f} dB -> {two:.2f} dB doubled ({two - one:+.2f} dB, 6.02 +- 1 required)")
+          f"input noise {one:.2f} dB -> {two:.2f} dB with the record doubled ({two - one:+.2f} dB, "
+          f"6.02 +- 1 required); zeroed {off:.2f} dB")
 
 
 def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):

@@ -215,7 +215,6 @@ def test_records_are_fixed_by_their_seed():
     b = ns.device_record(sd, idx, ["p1"], 2e-7, ns.seed_for("x", 1))
     c = ns.device_record(sd, idx, ["p1"], 2e-7, ns.seed_for("x", 2))
     assert np.array_equal(a, b) and np.std(a - c) > 0.5 * np.std(a)
-    assert np.array_equal(2 * a, ns.device_record(sd, idx, ["p1"], 2e-7, ns.seed_for("x", 1), scale=2.0))
 
 
 def test_record_file_round_trip(tmp_path):

@@ -53,6 +53,7 @@ PROOF_CORNER, PROOF_PHASE = benches.TYPICAL_CORNER, "p1"
 ROW = "input_noise_nv_rthz_1khz"
 UNCHOPPED = "input_noise_unchopped_nv_rthz_1khz"
 BASE_SEED = "chopper_opamp/noise"
+RECORD_FILE = "noise_record.txt"                # in each run folder, beside the netlist copy
 # the devices between the input and the output chopper (schematic card names): chopping
 # moves their 1/f noise to the odd harmonics of f_CHOP (used by the prediction below)
 CHOPPED_DEVICES = tuple(f"x{name.lower()}" for name in benches.CHOPPED_DEVICES)
@@ -151,15 +152,15 @@ def clocks_for(rec: Record) -> str:
     return benches.static_clocks(rec.kind.split("_", 1)[1])
 
 
-def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path,
-                  scale: float = 1.0) -> Path:
-    """Write the record and the netlist copy that plays it; returns the copy's path."""
+def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> Path:
+    """Write the record (RECORD_FILE in run_dir) and the netlist copy that plays it;
+    returns the copy's path."""
     idx, names = phase_of_samples(rec)
     by_key = sizing.by_key()
     cols = np.column_stack([ns.device_record(by_key[d.key], idx, names, rec.dt_s,
-                                             ns.seed_for(BASE_SEED, rec.kind, rec.chunk, d.key), scale)
+                                             ns.seed_for(BASE_SEED, rec.kind, rec.chunk, d.key))
                             for d in devices])
-    record = run_dir / "noise_record.txt"
+    record = run_dir / RECORD_FILE
     amplscale = ns.write_record(record, rec.dt_s, cols)
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL,
@@ -176,19 +177,28 @@ class Played:
 
 
 def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path,
-         scale: float = 1.0, xtrtol: int | None = None, steps_per_sample: int = 1) -> Played:
+         xtrtol: int | None = None, steps_per_sample: int = 1) -> Played:
     """Record, netlist copy, transient, and v(out) on a uniform grid. The record file is
     removed after the run (its seed and the sizing table make it again). steps_per_sample
     and xtrtol (default: the record's) tighten the time step for the accuracy check; the
     played noise is the same."""
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    copy = noisy_netlist(netlist, devices, sizing, rec, run_dir, scale)
+    copy = noisy_netlist(netlist, devices, sizing, rec, run_dir)
+    try:
+        return play_netlist(copy, rec, run_dir, xtrtol, steps_per_sample)
+    finally:
+        (run_dir / RECORD_FILE).unlink(missing_ok=True)
+
+
+def play_netlist(copy: Path, rec: Record, run_dir: Path, xtrtol: int | None = None,
+                 steps_per_sample: int = 1) -> Played:
+    """The transient of a netlist copy that already plays rec's record (noisy_netlist's,
+    or a copy of it edited elsewhere), run in run_dir: v(out) on a uniform grid."""
     tstop = (rec.samples - 1) * rec.dt_s
     r = ngspice.run_deck(transient_deck(copy, rec.corner, clocks_for(rec), rec.dt_s, tstop,
                                         rec.xtrtol if xtrtol is None else xtrtol, rec.dt_s / steps_per_sample),
                          run_dir, "transient", raw="out.raw")
-    (run_dir / "noise_record.txt").unlink(missing_ok=True)
     raw = run_dir / "out.raw"
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")

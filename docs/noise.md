@@ -130,9 +130,11 @@ from the sizing alone, no transient: the devices between the choppers (pair and 
 their density modulated by the square wave, sum over odd n of (2/(pi n))^2 (S(|f - n f_c|) +
 S(f + n f_c)), so their white noise passes and their 1/f is read at the odd harmonics; every
 other device is taken as in the static phases (mean of the two); each goes through its own
-static transfer. The noise doubled in every source moves the figure by 6.005 dB (6.02 expected), and with
-every source at zero the bench's own numerical floor is 50 dB below (the test asks 20)
-(`test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor`).
+static transfer. A copy of the played record with every device's column doubled (the planted
+fault: the engine plays only what the sizing says) moves the figure by 5.78 dB on the redesign
+(6.02 expected, +-1 asked; doubling the filesource's amplitude scale instead gives 5.76 dB, so
+the 0.24 dB is the bench's, not the copy's), and a zeroed copy leaves the bench's own numerical
+floor 40 dB below (the test asks 20) (`test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor`).
 
 Measured (nV/rtHz; limit 20). CI form (70 ms a corner and view), and in brackets the
 sign-off form (280 ms):
