@@ -32,11 +32,11 @@ def _hunk_lines(diff: str) -> tuple[Counter, Counter]:
     return removed, added
 
 
-def apply(name: str, source, dest_dir) -> Path:
-    """Copy `source` into dest_dir (same file name) and apply tests/cases/faults/<name>.patch
-    to the copy, with no fuzz; returns the copy. Refused unless patch(1) succeeds and the
-    copy differs from the source by exactly the lines the diff removes and adds."""
-    diff_file = CASES / f"{name}.patch"
+def apply(name: str, source, dest_dir, cases: Path = CASES) -> Path:
+    """Copy `source` into dest_dir (same file name) and apply <cases>/<name>.patch to the
+    copy, with no fuzz; returns the copy. Refused unless patch(1) succeeds and the copy
+    differs from the source by exactly the lines the diff removes and adds."""
+    diff_file = Path(cases) / f"{name}.patch"
     source, dest_dir = Path(source), Path(dest_dir)
     dest_dir.mkdir(parents=True, exist_ok=True)
     copy = dest_dir / source.name

@@ -279,7 +279,9 @@ engine know only the healthy amplifier. The helpers (`tests/faults/`):
 - `noise_record`: a copy of a played noise record with every device column scaled, and the
   netlist copy that plays it.
 
-A new block plants its faults by adding tests (and diffs), never by changing its generator. The
+`tests/test_fault_patches.py` tries each helper on small cases of its own (a stale diff refused, an
+untouched copy with no change, each edit seen as the one change). A new block plants its faults by
+adding tests (and diffs), never by changing its generator. The
 healthy controls are the flow's own records of that GDS: both DRC decks clean, LVS a unique match.
 
 - `spacing`: a floating 0.4 um met2 square 0.10 um (m2.2 asks 0.14) left of the first met2
