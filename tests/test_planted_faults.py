@@ -120,7 +120,7 @@ def test_open_input_chopper_switch_fails_lvs(block):
     assert gds.same_area(changed["via"].removed, cuts) and changed["via"].added.is_empty()
     res, ext = _extract_and_compare(block, layout, "open_chopper_switch")
     # reached the netlist: the switch's card alone moved, its source off its net onto a new one
-    removed, added = netlist.card_changes(HEALTHY.lvs_netlist, ext, named=False)
+    removed, added = netlist.card_changes(_healthy(HEALTHY.lvs_netlist), ext, named=False)
     new = netlist.nets(ext) - netlist.nets(HEALTHY.lvs_netlist)
     assert len(removed) == len(added) == 1 and term["net"] in removed[0].split(), (removed, added)
     assert term["net"] not in added[0].split() and len(new) == 1 and new <= set(added[0].split()), (added, new)
@@ -139,7 +139,7 @@ def test_short_between_signal_nets_fails_lvs(block):
     assert added.count() == 1 and added.bbox().inside(strip), (added, strip)
     res, ext = _extract_and_compare(block, layout, "short_signal_nets")
     # reached the netlist: inp and inn are one net, and no net is new
-    lost = netlist.nets(HEALTHY.lvs_netlist) - netlist.nets(ext)
+    lost = netlist.nets(_healthy(HEALTHY.lvs_netlist)) - netlist.nets(ext)
     assert len(lost) == 1 and lost <= {"inp", "inn"} and netlist.nets(ext) <= netlist.nets(HEALTHY.lvs_netlist), lost
     probs = res.details["problems"]
     judge("short_signal_nets", not res.passed and "text: netlists do not match" in probs and
