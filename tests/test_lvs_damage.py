@@ -12,18 +12,23 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from chopflow import flow, ngspice, unmet
 from chopflow.layout import rules as R
 from chopflow.signoff import drc_klayout, drc_magic, extract, lvs
-from tests.faults import lvs_damage as D
+from tests.faults import gds, lvs_damage as D
 from tests.kit_guard import need_kit
 from tests.planted import judge
 
 BLOCKS = sorted(unmet.blocks_built())
 # (property, sign of the change)
 SIZE_CASES = [("w", +1), ("w", -1), ("l", +1), ("l", -1)]
+# the layers each edit may touch (tests/faults/lvs_damage.py), and how far from the gate
+EDIT_LAYERS = {("w", +1): {"diff", "poly"}, ("w", -1): {"diff", "licon1"},
+               ("l", +1): {"diff", "poly", "licon1", "li1", "mcon", "met1"}, ("l", -1): {"poly"}}
+NEAR_NM = 2000
 
 
 class Damaged:
@@ -88,11 +93,18 @@ def _size_story(dm: Damaged, prop: str, sign: int, past: bool) -> tuple:
     in_netlist = any(abs(v - drawn) < 1e-6 for v in _extracted_values(r["netlist"], t.device.model, prop))
     alone = (not res.passed and res.details["failed_terms"] == ["property"]
              and "Final result: Circuits match uniquely." in text and bool(named))
+    # the copy differs from the healthy GDS only in the edit's layers, and only at that gate
+    ch = gds.changes(dm.block.gds, r["gds"], dm.cell)
+    near = db.Region(t.gate.box.enlarged(NEAR_NM, NEAR_NM))
+    local = set(ch) <= EDIT_LAYERS[(prop, sign)] and all(
+        (c.added - near).is_empty() and (c.removed - near).is_empty() and not c.texts_added and not c.texts_removed
+        for c in ch.values())
     story = (f"{t.device.name} ({t.device.model}) {prop.upper()} {t.size_nm / 1000:g} um drawn {drawn:g} um "
              f"({100 * abs(drawn * 1000 - t.size_nm) / t.size_nm:.3f} %, tolerance {100 * t.tol:g} %): "
              f"LVS {'pass' if res.passed else 'fail'} {res.details['failed_terms']}, "
              f"in the extracted netlist {in_netlist}")
-    return alone and in_netlist, story
+    story += f", changed only {sorted(ch)} within {NEAR_NM / 1000:g} um of the gate {local}"
+    return alone and in_netlist and local, story
 
 
 def test_tolerance_is_the_kits_and_the_steps_straddle_it(damaged):

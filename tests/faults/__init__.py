@@ -11,7 +11,9 @@ generator, schematic and benches never know how to break themselves.
   patch reached the netlist it simulates or compares;
 - `noise_record`: a copy of a played noise record scaled, with the netlist copy that
   plays it;
-- `drc_edge_cells`: every DRC rule drawn at its limit and one grid step past it.
+- `drc_edge_cells`: every DRC rule drawn at its limit and one grid step past it;
+- `lvs_damage`: any block's GDS with one device's W or L a grid step past (or inside)
+  the kit's netgen tolerance, and its reference netlist with two ports swapped.
 
 A new block plants its faults by adding a test (and, for a schematic fault, a .patch).
 """

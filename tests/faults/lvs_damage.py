@@ -30,6 +30,7 @@ import klayout.db as db
 
 from chopflow import kit, ngspice
 from chopflow.layout import rules as R
+from tests.faults.gds import Copy
 
 Box = db.Box
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "nsdm", "sky130_fd_pr__pfet_01v8": "psdm"}
@@ -249,9 +250,7 @@ def _to_frame(g: Gate) -> db.Trans:
 
 
 def _edit(gds_in: Path, gds_out: Path, cell: str, g: Gate, fn) -> None:
-    ly = db.Layout()
-    ly.read(str(gds_in))
-    top = _top(ly, cell)
+    copy = Copy(gds_in, cell)
     t = _to_frame(g)
     ti = t.inverted()
     # work in the frame where W runs along y: each layer as a region, edited, put back
@@ -259,7 +258,7 @@ def _edit(gds_in: Path, gds_out: Path, cell: str, g: Gate, fn) -> None:
     regions = {}
     for n in names:
         # each drawn shape on its own (a strip's met1 stays apart from the bar it touches)
-        r = db.Region(top.begin_shapes_rec(_layer(ly, n))).transformed(t)
+        r = copy.region(n).transformed(t)
         r.merged_semantics = False
         regions[n] = r
     before = {n: r.dup() for n, r in regions.items()}
@@ -267,11 +266,9 @@ def _edit(gds_in: Path, gds_out: Path, cell: str, g: Gate, fn) -> None:
     for n in names:
         if (regions[n] ^ before[n]).is_empty():
             continue
-        top.shapes(_layer(ly, n)).clear()
-        top.shapes(_layer(ly, n)).insert(regions[n].transformed(ti).merged())
-    gds_out = Path(gds_out)
-    gds_out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(gds_out))
+        copy.shapes(n).clear()
+        copy.shapes(n).insert(regions[n].transformed(ti).merged())
+    copy.write(gds_out)
 
 
 def _owner(region: db.Region, box: Box) -> db.Region:

@@ -113,6 +113,15 @@ beside the bounding box and area, `terminals`: every device's terminal shapes (M
 resistor heads, capacitor plates) with layer, net and box, which the flow's layout record keeps.
 The GDS goes to `build/chopper_opamp/layout/`, never to git.
 
+Port order: the extraction step gives Magic's ports the schematic's order (Magic's `port NAME
+index N`, from the `.subckt` line of the LVS reference), so both extracted netlists begin
+`.subckt chopper_opamp inp inn ibias phi1 phi2 out vdd vss` as the schematic does; read flat, Magic
+had written `vss vdd inp inn phi1 phi2 ibias out`, which netgen passed (it matches pins by name)
+while any X card that used the extracted netlist by position put vss on inp. The extraction fails
+on a name the layout lacks or a netlist in another order, and the LVS step compares the two
+`.subckt` lines port by port and fails on any difference (`failed_terms` names what failed:
+property, pin, topology).
+
 Extraction note: Magic reports about 863 fF from `out` to `miller_mid` (about 216 fF per
 50 x 50 um MIM) for the met4 top plate over the met3 bottom plate, although the capm plate
 (tied to met4) lies between them; the kit's MIM model already counts the plate capacitance.
@@ -309,8 +318,23 @@ healthy controls are the flow's own records of that GDS: both DRC decks clean, L
   once the fault is caught and still listed. No release while the list holds a fault. Today
   (healthy 10.1 uV in CI): `Mchop_in2` (inn, behind 9 kOhm) moves the residual by -19 uV,
   caught; `Mchop_in1` (inp, an ideal source) by +5 uV, not caught and listed.
-- The W-size faults of `planted_faults` (`w_plus_2pct`, `w_minus_2pct`) come with the LVS
-  damage tests (W, L, port swaps), written separately; until then they have no record.
+- `<block>_lvs_size_past_tolerance` and `<block>_lvs_ports_swapped` (`tests/test_lvs_damage.py`,
+  `tests/faults/lvs_damage.py`), for every block built, from its GDS and schematic netlist alone.
+  The tolerance is read from the kit's netgen setup (`tolerance {w 0.01} {l 0.01}` for the 1.8 V
+  FETs). The device is the single-finger MOS with no parallel partner whose size no finger of a
+  wider device shares, where one 5 nm step lands closest past the tolerance: on the op-amp W on
+  `Mbias_copy` (4 um, drawn 4.045 / 3.955, 1.125 %) and L on `Mcasc_bias_diode` (10 um, drawn
+  10.105 / 9.895, 1.05 %). W grows with the diffusion and the end cap moved out together, shrinks
+  with the diffusion's end cut; L grows with one source/drain strip's contacts moved out (li1 and
+  met1 widened over them) and the gate widened, shrinks with the gate's side cut below its contact
+  bar. Each of the four fails LVS on that property alone ("Circuits match uniquely" with the
+  property error, the device and both values named), the drawn value is in the extracted netlist,
+  the copy differs from the healthy GDS only in the edit's layers within 2 um of the gate, and both
+  DRC decks are clean on it; one step inside (4.035 / 3.965, 10.095 / 9.905) passes LVS. Every
+  pair of neighbouring ports (inp/inn and phi1/phi2 among them) swapped in the `.subckt` line of a
+  copy of the reference: netgen's own report passes (it matches pins by name), the LVS step fails
+  on the pin order alone, naming both ports. A block not yet built stands in `faults_not_caught`
+  with both faults until it is.
 
 ## How each figure is proven
 
@@ -326,6 +350,7 @@ three with it, as files of its own (a deck, a test), never as a copy of the op-a
 | a step's own judgement (`flow.judge_figures`) | the same edges, every row | `tests/test_spec_edges.py` |
 | DRC, KLayout and Magic | met2 spacing and met1 width 5 nm under the rule fail (that rule's category and no other), at the rule pass; poly-to-diff (poly.4) likewise in Magic | `tests/test_drc_edges.py` (`tests/faults/drc_edge_cells.py`) |
 | LVS (netgen) | a met3 short between inp and inn fails with the net counts differing; an open input switch fails; the healthy GDS they copy passes | `tests/test_planted_faults.py` (copies of the GDS edited by `tests/faults/gds.py`) |
+| LVS, size and port order (every block) | one device's W and L a 5 nm step past the kit's netgen tolerance, each side, fail on the property alone with DRC clean; a step inside passes; any two neighbouring ports swapped in the reference's `.subckt` line fail on the pin order alone, the unswapped reference passes; the port-order check on synthetic lines (same order, case-blind, passes; one swap, a port more or less, fail) | `tests/test_lvs_damage.py` (`tests/faults/lvs_damage.py`) |
 | closed-loop gain and ripple | ngspice-written synthetic records of known gain and tone: gain 1.9 % off passes, 2.1 % off misses, each side; the tone read back exactly, the ripple row judged 0.1 % either side | `tests/test_gain_ripple_edges.py` |
 | each cross-check below | just inside its tolerance passes, just outside fails, and what it is there to catch (a factor of 2, the other phase, a sign) fails | `tests/test_crosscheck_chopper_opamp.py` |
 
