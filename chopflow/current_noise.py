@@ -1,5 +1,5 @@
-"""Input current noise of a chopper amplifier, after Kusuda (shared/references/
-000_0b89af3ef311ce9e.txt, sections II-V). SI units throughout: F, Hz, V, A, Ohm, K.
+"""Input current noise of a chopper amplifier, after Kusuda, "Analysis of input current
+noise and even-order harmonic folding in chopper op-amps" (sections II-V). SI units throughout: F, Hz, V, A, Ohm, K.
 Every noise density is one-sided, in A/rtHz or V/rtHz. Where the printed equation is
 misprinted the function follows the physics; docs/current_noise.md lists each erratum.
 

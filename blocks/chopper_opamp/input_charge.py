@@ -1,6 +1,6 @@
 """Input capacitance of the chopper op-amp from the charge its input chopper draws
-(Kusuda, shared/references/000_0b89af3ef311ce9e.txt, eq. 3, 4, 6): an independent,
-transient cross-check of the C_IN that the AC bench measures.
+(Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
+op-amps", eq. 3, 4, 6): an independent, transient cross-check of the C_IN that the AC bench measures.
 
 At each chopping edge the input chopper swaps the pair gates, and each input pin
 recharges the gate it now drives by C_IN * v_d (v_d the pin differential at the edge):

@@ -1,7 +1,7 @@
 # Input current noise of a chopper amplifier: the source, its errata, and how we use it
 
 Source: Yoshinori Kusuda, *Analysis of input current noise and even-order harmonic
-folding in chopper op-amps* (`../shared/references/000_0b89af3ef311ce9e.txt`, Chinese).
+folding in chopper op-amps* (in Chinese; the project's reference documents list it).
 Module: `chopflow/current_noise.py` (SI units, one-sided densities, the equation number in
 every docstring). Every equation and table entry was checked for units and against the
 source's own numbers; where the printed text is wrong the module follows the physics and
