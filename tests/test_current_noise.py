@@ -1,6 +1,6 @@
 """Tests for chopflow.current_noise: the input current noise of a chopper amplifier
-after
-Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps", sections II-V, eq. 1-14.
+after Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
+op-amps", sections II-V, eq. 1-14.
 
 Tolerance convention. Every tolerance check goes through assert_rel / assert_not_rel,
 which compare *relatively* (never an absolute slack: the quantities are 1e-13 A/rtHz,
