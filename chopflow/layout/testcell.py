@@ -193,7 +193,9 @@ def magic_drc(gds: Path, out: Path, top: str = TOP_CELL) -> StepResult:
 
 
 def magic_extract(gds: Path, out: Path, top: str = TOP_CELL) -> Path:
-    res = extract.run(gds, top, out)
+    # the reference's port order for the cell LVS compares (the variants cell has no reference)
+    order = extract.reference_ports(REF_SPICE, top) if top == TOP_CELL else None
+    res = extract.run(gds, top, out, port_order=order)
     if not res.passed:
         raise RuntimeError(f"extraction failed: {res.details.get('problems')}")
     return Path(res.details["lvs_netlist"])
