@@ -117,10 +117,19 @@ def chop_period_s() -> float:
 
 def clock_pulses(period_s: float) -> dict:
     """The non-overlapping phases of every chopped bench as SPICE PULSE arguments
-    (v1, v2, td, tr, tf, pw, per): DEAD_TIME_S between them, EDGE_S rise and fall, phase 1
-    high first so that no switch gate floats at the operating point."""
+    (v1, v2, td, tr, tf, pw, per): DEAD_TIME_S between them with both fully low, EDGE_S rise
+    and fall, phase 1 high first so that no switch gate floats at the operating point.
+
+    Both phases are high for half - DEAD_TIME_S - 2 EDGE_S flat (half - DEAD_TIME_S - EDGE_S
+    at VDD/2) and both dead times are DEAD_TIME_S (DEAD_TIME_S + EDGE_S at VDD/2). They must
+    be equal: the output holds its phase's level through the dead time after it, so a phase
+    that lasts dt longer, counted from its own rising edge to the other's, leaks the first
+    stage's static offset V_os as V_os dt/T into the chopped residual ("Hand analysis of the
+    chopper op-amp", section 3.5). Hence phi1's flat low of half + DEAD_TIME_S: it spans both dead times and
+    phase 2 with its edges (half - DEAD_TIME_S - EDGE_S had phase 1 5 ns longer than phase 2
+    and its dead times 25 and 20 ns)."""
     half = period_s / 2
-    return {"phi1": (VDD_V, 0.0, half - DEAD_TIME_S - EDGE_S, EDGE_S, EDGE_S, half + DEAD_TIME_S - EDGE_S, period_s),
+    return {"phi1": (VDD_V, 0.0, half - DEAD_TIME_S - EDGE_S, EDGE_S, EDGE_S, half + DEAD_TIME_S, period_s),
             "phi2": (0.0, VDD_V, half, EDGE_S, EDGE_S, half - DEAD_TIME_S - 2 * EDGE_S, period_s)}
 
 
