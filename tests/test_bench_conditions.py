@@ -2,7 +2,8 @@
 
 - Every deck the flow wrote (build/<block>/runs, every step, corner and view) is read back
   and its supply, load, clock period and levels, corner section and temperature compared
-  with the table's conditions (chopflow.deck_check).
+  with the table's conditions (chopflow.deck_check), and its chopping clocks' dead times,
+  high times and edges with each other and with the bench's dead time and edge.
 - The Monte Carlo decks draw exactly the spec's seeds at every corner.
 - The figures each block reports cover exactly the (row, corner, view) cells the table
   names: no more, no fewer.
@@ -19,12 +20,19 @@ from pathlib import Path
 import pytest
 
 from chopflow import conditions, deck_check, flow, spec
+from tests import clock_edges
 from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 COND = conditions.load()
 BLOCKS = sorted(p.name for p in (ROOT / "blocks").iterdir() if (p / "benches.py").is_file())
+
+
+def bench_clock(block: str) -> dict:
+    """The block's own dead time and edge (its benches module), for the deck check."""
+    benches = importlib.import_module(f"blocks.{block}.benches")
+    return dict(dead_time_s=benches.DEAD_TIME_S, edge_s=benches.EDGE_S)
 
 
 def block_decks(block: str) -> list:
@@ -40,8 +48,16 @@ def block_decks(block: str) -> list:
 def test_every_deck_the_flow_wrote_is_at_the_specs_conditions(block):
     decks = block_decks(block)
     assert decks, f"no deck under build/{block}/runs"
-    bad = {str(d.relative_to(BUILD)): p for d in decks if (p := deck_check.problems(d.read_text(), COND))}
+    clock = bench_clock(block)
+    bad = {str(d.relative_to(BUILD)): p for d in decks if (p := deck_check.problems(d.read_text(), COND, **clock))}
     assert not bad, bad
+    # the timing check read a chopped pair in every step that chops: all but the current-noise
+    # prediction, whose benches hold the switches static in each phase
+    chopped = {str(d.relative_to(BUILD / block / "runs")) for d in decks
+               if any(c.pulse for c in deck_check.read(d.read_text()).clocks)}
+    steps = importlib.import_module(f"blocks.{block}.benches").STEP_RUN_FOLDERS
+    timed = {s for s, prefix in steps.items() if any(r.startswith(prefix) for r in chopped)}
+    assert timed == set(steps) - {"predict_current_noise"}, (timed, sorted(chopped)[:5])
     # every corner and every mismatch section of the table was run, and nothing else
     sections = {s for d in decks for s in deck_check.read(d.read_text()).lib_sections}
     assert sections == set(COND.corners) | set(COND.mismatch_sections()), sections
@@ -85,13 +101,19 @@ def test_the_monte_carlo_draws_exactly_the_specs_seeds(view):
 
 @pytest.fixture(scope="module")
 def real_decks():
-    """An open-loop deck (static clocks, .alter to phase 2) and a chopped closed-loop deck."""
+    """An open-loop deck (static clocks, .alter to phase 2) and chopped closed-loop decks:
+    the offset Monte Carlo (20 ns step) and the gain/ripple bench (5 ns, short form)."""
     from blocks.chopper_opamp import benches, offset
     net = BUILD / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
     need_kit()
     assert net.is_file(), f"{net} missing: the flow's netlist step writes it"
     return {"open_loop": benches.open_loop_deck(net, COND.typical_corner, benches.FORMS["short"]),
-            "offset": offset.deck(net, COND.typical_corner, True, [1], offset.FORMS["short"])}
+            "offset": offset.deck(net, COND.typical_corner, True, [1], offset.FORMS["short"]),
+            "gain_ripple": benches.gain_ripple_deck(net, COND.typical_corner, benches.FORMS["short"])}
+
+
+CHOPPED_DECKS = ("offset", "gain_ripple")
+CLOCK = bench_clock("chopper_opamp")
 
 
 def _period_line(text: str) -> str:
@@ -128,6 +150,43 @@ PLANTS = {
 def test_the_real_decks_pass_the_check(real_decks):
     for name, text in real_decks.items():
         assert deck_check.problems(text, COND) == [], name
+        assert deck_check.problems(text, COND, **CLOCK) == [], name
+
+
+def _deck_pulses(text: str) -> dict:
+    return {c.node: c.pulse for c in deck_check.read(text).clocks}
+
+
+@pytest.mark.parametrize("which", CHOPPED_DECKS)
+@pytest.mark.parametrize("clock, edge", clock_edges.EDGES)
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_a_clock_edge_one_step_off_is_caught(real_decks, which, clock, edge, direction):
+    """Any one edge moved by the deck's own .tran step, either way, makes one phase and one
+    dead time longer than the other: the symmetry alone catches it, and so does the bench's
+    dead time."""
+    text = real_decks[which]
+    step = clock_edges.tran_step(text)
+    pulses = _deck_pulses(text)
+    moved = clock_edges.with_clocks(text, {clock: clock_edges.move_edge(pulses[clock], edge, direction * step)})
+    assert moved != text
+    assert clock_edges.with_clocks(text, pulses) == text          # the rewriting alone changes nothing
+    found = deck_check.problems(moved, COND, **CLOCK)
+    assert any("high" in p and "differ" in p for p in found), found
+    assert any("dead times" in p and "differ" in p for p in found), found
+    assert deck_check.problems(moved, COND), "the symmetry check alone"
+
+
+@pytest.mark.parametrize("which", CHOPPED_DECKS)
+def test_the_old_unequal_phases_are_caught(real_decks, which):
+    """The pair the benches used before issue 22 (phase 1 5 ns longer, dead times 25 and
+    20 ns fully low)."""
+    from blocks.chopper_opamp import benches
+    text = clock_edges.with_clocks(real_decks[which], clock_edges.old_unequal_pulses(
+        COND.vdd_v, COND.chop_period_s, benches.DEAD_TIME_S, benches.EDGE_S))
+    found = deck_check.problems(text, COND, **CLOCK)
+    assert any("high 2475.000000 and 2470.000000 ns" in p for p in found), found
+    assert any("dead times 30.000000 (after Vphi1) and 25.000000 ns" in p for p in found), found
+    assert deck_check.problems(text, COND)
 
 
 @pytest.mark.parametrize("plant", sorted(PLANTS))
@@ -146,6 +205,129 @@ def test_spice_numbers():
     assert deck_check.spice_number("2.5e-06") == 2.5e-6
     with pytest.raises(deck_check.DeckParseError):
         deck_check.spice_number("{{VDD_V}}")
+
+
+# ------------------------------------------------------------------ the clock timing reader, on synthetic text
+
+# a synthetic pair of our own numbers (1 us period, 10 ns fully low, 2 ns edges): at VDD/2
+# each phase is high 500 - 10 - 2 = 488 ns and each dead time 10 + 2 = 12 ns
+SYN_DEAD, SYN_EDGE, SYN_PER = 10e-9, 2e-9, 1e-6
+
+
+def syn_pulses(vdd: float = COND.vdd_v) -> dict:
+    half = SYN_PER / 2
+    return {"phi1": (vdd, 0.0, half - SYN_DEAD - SYN_EDGE, SYN_EDGE, SYN_EDGE, half + SYN_DEAD, SYN_PER),
+            "phi2": (0.0, vdd, half, SYN_EDGE, SYN_EDGE, half - SYN_DEAD - 2 * SYN_EDGE, SYN_PER)}
+
+
+def syn_text(pulses: dict, order=("phi1", "phi2")) -> str:
+    return "\n".join(clock_edges.pulse_card(n, pulses[n]) for n in order) + "\n"
+
+
+def syn_problems(pulses: dict, order=("phi1", "phi2"), bench: bool = True) -> list:
+    clocks = deck_check.read(syn_text(pulses, order)).clocks
+    extra = dict(dead_time_s=SYN_DEAD, edge_s=SYN_EDGE) if bench else {}
+    return deck_check.clock_timing_problems(clocks, COND.vdd_v, **extra)
+
+
+def test_the_reader_gives_the_synthetic_pairs_times():
+    clocks = deck_check.read(syn_text(syn_pulses())).clocks
+    assert [c.pulse for c in clocks] == [pytest.approx(p) for p in syn_pulses().values()]
+    mid = deck_check.phase_timing(*clocks, COND.vdd_v / 2)
+    assert mid.high_s == pytest.approx((488e-9, 488e-9), abs=1e-15)
+    assert mid.dead_s == pytest.approx((12e-9, 12e-9), abs=1e-15)
+    # at 10 % of VDD each edge gives 0.1 of its 2 ns to the dead time's either end
+    low = deck_check.phase_timing(*clocks, 0.1 * COND.vdd_v)
+    assert low.dead_s == pytest.approx((10.4e-9, 10.4e-9), abs=1e-15)
+    assert low.high_s == pytest.approx((489.6e-9, 489.6e-9), abs=1e-15)
+    assert deck_check.pulse_crossings(clocks[1].pulse, 0.9) == pytest.approx((501e-9, 989e-9), abs=1e-15)
+    # phi1 high first or low first: the reader takes either clock's starting level
+    assert deck_check.pulse_crossings(clocks[0].pulse, 0.9) == pytest.approx((1001e-9, 489e-9), abs=1e-15)
+    assert syn_problems(syn_pulses()) == [] and syn_problems(syn_pulses(), bench=False) == []
+    assert syn_problems(syn_pulses(), order=("phi2", "phi1")) == []
+
+
+@pytest.mark.parametrize("order", [("phi1", "phi2"), ("phi2", "phi1")])
+@pytest.mark.parametrize("longer", ["phi1", "phi2"])
+def test_the_reader_catches_either_phase_longer(order, longer):
+    """1 ps of high time more on either phase, with the cards in either order (the dead time
+    after the longer phase shorter by as much)."""
+    pulses = syn_pulses()
+    pulses[longer] = clock_edges.move_edge(pulses[longer], "fall", 1e-12)
+    found = syn_problems(pulses, order)
+    assert any("high" in p and "differ" in p for p in found), found
+    assert any("dead times" in p and "differ" in p for p in found), found
+    assert syn_problems(pulses, order, bench=False)
+
+
+@pytest.mark.parametrize("order", [("phi1", "phi2"), ("phi2", "phi1")])
+@pytest.mark.parametrize("after", ["phi1", "phi2"])
+def test_the_reader_catches_either_dead_time_longer(order, after):
+    """Both phases high alike, one dead time 1 ps longer and the other shorter: phi1 and phi2
+    both shifted, so that only the dead times move."""
+    pulses = syn_pulses()
+    shift = 1e-12 if after == "phi1" else -1e-12
+    pulses["phi2"] = clock_edges.move_edge(clock_edges.move_edge(pulses["phi2"], "rise", shift), "fall", shift)
+    found = syn_problems(pulses, order)
+    assert not any("high" in p for p in found), found
+    assert any("dead times" in p and "differ" in p for p in found), found
+    assert syn_problems(pulses, order, bench=False)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_the_reader_holds_the_dead_time_to_the_benches(sign):
+    """Both dead times alike but 1 ps off the bench's: only the bench's figure catches it."""
+    half = SYN_PER / 2
+    d = SYN_DEAD + sign * 1e-12
+    pulses = {"phi1": (COND.vdd_v, 0.0, half - d - SYN_EDGE, SYN_EDGE, SYN_EDGE, half + d, SYN_PER),
+              "phi2": (0.0, COND.vdd_v, half, SYN_EDGE, SYN_EDGE, half - d - 2 * SYN_EDGE, SYN_PER)}
+    found = syn_problems(pulses)
+    assert len(found) == 2 and all("dead time after" in p for p in found), found
+    assert syn_problems(pulses, bench=False) == []
+
+
+@pytest.mark.parametrize("clock, edge", clock_edges.EDGES)
+def test_the_reader_holds_each_edge_to_the_benches(clock, edge):
+    """An edge 1 ps slow with its middle kept in place: the VDD/2 times do not move, the
+    bench's edge catches it."""
+    pulses = syn_pulses()
+    v1, v2, td, tr, tf, pw, per = pulses[clock]
+    first = "rise" if v2 > v1 else "fall"
+    pulses[clock] = (v1, v2, td - 0.5e-12, tr + 1e-12, tf, pw - 0.5e-12, per) if edge == first else \
+        (v1, v2, td, tr, tf + 1e-12, pw - 0.5e-12, per)
+    found = syn_problems(pulses)
+    assert found == [f"V{clock}: {edge} 2.001e-09 s (the bench's edge 2e-09 s)"], found
+    assert syn_problems(pulses, bench=False) == []
+
+
+def test_the_reader_refuses_overlap_and_half_a_pair():
+    pulses = syn_pulses()
+    # phi2 rising 13 ns early: it crosses VDD/2 1 ns before phi1 falls through it
+    pulses["phi2"] = clock_edges.move_edge(pulses["phi2"], "rise", -13e-9)
+    assert any("overlap" in p for p in syn_problems(pulses, bench=False))
+    # 11 ns early: apart at VDD/2 by 1 ns, overlapping at 10 % of VDD (-0.6 ns apart)
+    pulses = syn_pulses()
+    pulses["phi2"] = clock_edges.move_edge(pulses["phi2"], "rise", -11e-9)
+    found = syn_problems(pulses, bench=False)
+    assert any("overlap at 0.18 V" in p for p in found), found
+    half_pair = deck_check.read(syn_text(syn_pulses())[:-1].split("\n")[0] + "\nVphi2 phi2 0 0\n").clocks
+    assert deck_check.clock_timing_problems(half_pair, COND.vdd_v)
+    # static clocks (both DC) have no timing
+    assert deck_check.clock_timing_problems(deck_check.read("Vphi1 phi1 0 1.8\nVphi2 phi2 0 0\n").clocks, COND.vdd_v) == []
+    with pytest.raises(deck_check.DeckParseError):
+        deck_check.pulse_crossings(syn_pulses()["phi1"], 2.0)
+    with pytest.raises(ValueError):
+        deck_check.clock_timing_problems(deck_check.read(syn_text(syn_pulses())).clocks, COND.vdd_v, dead_time_s=SYN_DEAD)
+
+
+def test_the_edge_planter_moves_one_edge():
+    p = syn_pulses()["phi1"]                    # high first: its fall at td, its rise after pw
+    assert clock_edges.move_edge(p, "fall", 1e-9)[2:6] == pytest.approx((p[2] + 1e-9, p[3], p[4], p[5] - 1e-9))
+    assert clock_edges.move_edge(p, "rise", 1e-9)[2:6] == pytest.approx((p[2], p[3], p[4], p[5] + 1e-9))
+    clocks = deck_check.read(syn_text(clock_edges.unequal_high_times(syn_pulses(), 4e-9))).clocks
+    t = deck_check.phase_timing(*clocks, COND.vdd_v / 2)
+    assert t.high_s == pytest.approx((490e-9, 486e-9), abs=1e-15)
+    assert t.dead_s == pytest.approx((12e-9, 12e-9), abs=1e-15)
 
 
 # ------------------------------------------------------------------ figures against the table's cells
