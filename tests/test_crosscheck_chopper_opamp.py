@@ -10,7 +10,7 @@ the clocks as DC sources (another deck, another analysis). They must be the offs
 own static values (the same draw, phases not swapped).
 
 Chopped residual: on the redesign it is almost all dynamic (the static phase mean is about
--0.6 uV of about -7.6). The bias bench (input_charge.py, bench_input_bias.spice) is another
+-0.76 uV of about -7.2). The bias bench (input_charge.py, bench_input_bias.spice) is another
 circuit: the amplifier open loop under a slow servo, inn fed with the same 9 kOhm from an
 ideal source, no R_F, no R_G, no gain to divide by. The mean voltage of that source is the
 residual offset at this source imbalance; charge meters on both pins give the mean input
@@ -20,7 +20,9 @@ is a static phase (a swapped or stuck phase) and a seed that draws another sampl
 Why not the bias current alone. The chopped residual is, exactly (KCL at inn, averaged),
 the mean pin differential plus (R_F || R_G) * I_inn. The simple model takes the first as the
 static phase mean (p1 + p2)/2 and I_inn from a bench with ideal sources. Measured (tt,
-nominal): with both pins on ideal sources I_inn = -0.4 pA (the chopper pumps nothing: the
+nominal, before issue 22: unequal phases, default tolerances; today the bias bench reads
+I_inn = -221 pA, 9 kOhm * I_inn = -1.99 uV and the mean pin voltage -5.69 uV of a -7.68 uV
+source voltage, the offset bench -7.17 uV): with both pins on ideal sources I_inn = -0.4 pA (the chopper pumps nothing: the
 charge the switches leave is reset from equal sources), so the model gives -0.74 uV against
 -7.61. With 9 kOhm on inn, I_inn = -230 pA (+234 into inp: charge pumped from inn to inp), and
 9 kOhm * I_inn = -2.07 uV: with the static phase mean, -2.81 uV, still 63 % short. The rest
@@ -44,26 +46,31 @@ from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
-# the same continuation as the offset bench (source stepping, gminsteps=0), so that the
-# comparison tests the draw, not the solver's path: by other paths the same seed's operating
-# point moved by up to 1e-3 of the value (ngspice's reltol)
+# the same solver options as the offset bench (source stepping, gminsteps=0, and its
+# tolerances), so that the comparison tests the draw, not the solver's path: by other paths
+# the same seed's operating point moved by up to 1e-3 of the value (ngspice's reltol), and at
+# the default reltol against the bench's 1e-5 by 1.3e-4 (seed 2, phase 2)
 STATIC_REL, STATIC_ABS_UV = 1e-4, 0.05
 # Chopped residual (offset bench) against the bias bench's source voltage, as the ratio
-# bench / bias - 1. Measured (tt, schematic): systematic -7.61 against -8.22 uV (-7.5 %),
-# the mean over seeds 1-10 -7.66 against -8.35 uV (-8.3 %). The shortfall is physical: in
-# the closed loop R_F carries the output's chopping transients back to inn, and the bias
-# bench's servo filters them out. At 9 kOhm and gain 1 / 2 / 10 / 30 / 100 / 300 the
-# closed-loop residual was -5.80 / -6.75 / -7.61 / -7.85 / -8.07 / -8.12 uV, tending to the
-# bias bench's -8.22. On planted faults (nominal section) the two moved together: input
-# switch on inp 4x wide -2.52 against -2.98 uV (-15.5 %), on inn 4x wide -26.70 against
-# -27.49 (-2.9 %), all four 2x wide -17.92 against -19.05 (-5.9 %). 20 % keeps about 12 % of
-# margin on today's amplifier; a factor of 2 reads -54 % or +85 %, a sign error -190 %.
+# bench / bias - 1. Measured (tt, schematic, both benches at reltol 1e-5 and chgtol 1e-16,
+# equal phases): systematic -7.17 against -7.68 uV (-6.6 %), the mean over seeds 1-10 -7.20
+# against -7.80 uV (-7.6 %). The shortfall is physical: in the closed loop R_F carries the
+# output's chopping transients back to inn, and the bias bench's servo filters them out.
+# Before issue 22 (unequal phases, the simulator's default tolerances, which put both benches
+# 0.5-0.7 uV low) the systematic read -7.61 against -8.22 uV; then, at 9 kOhm and gain 1 / 2 /
+# 10 / 30 / 100 / 300, the closed-loop residual was -5.80 / -6.75 / -7.61 / -7.85 / -8.07 /
+# -8.12 uV, tending to the bias bench's -8.22, and on planted faults (nominal section) the two
+# moved together: input switch on inp 4x wide -2.52 against -2.98 uV (-15.5 %), on inn 4x wide
+# -26.70 against -27.49 (-2.9 %), all four 2x wide -17.92 against -19.05 (-5.9 %). 20 % keeps
+# about 13 % of margin on today's amplifier; a factor of 2 reads -54 % or +85 %, a sign error
+# -190 %.
 SYSTEMATIC_TOLERANCE = 0.20
-# Seed by seed, measured -16.5 % .. +0.7 %. The spread is the chopped offset of the pair:
-# bench - bias = +0.71 uV + 0.00097 * (p1 - p2)/2 (correlation 0.90; (p1 - p2)/2 runs from
-# -736 to +653 uV over seeds 1-10), the closed loop at gain 10 leaving 0.17 % of it in the
-# residual, the bias bench 0.07 %. 30 % keeps about 13 % of margin on the worst seed; one
-# seed off by a factor of 2 still reads -50 % or +67 % or more.
+# Seed by seed, measured -14.1 % .. -3.6 % (seeds 1-10, as above). bench - bias = +0.58 uV
+# - 0.00041 * (p1 - p2)/2 (correlation -0.78; (p1 - p2)/2 runs from -736 to +653 uV), most of
+# it seed 9 (-6.77 against -7.88 uV). With the old unequal phases the closed loop left
+# +0.17 % of (p1 - p2)/2 in the residual and the spread read -16.5 % .. +0.7 %. 30 % keeps
+# about 16 % of margin on the worst seed; one seed off by a factor of 2 still reads -50 % or
+# +67 % or more.
 SEED_TOLERANCE = 0.30
 # The bias bench's operating point (switches held in phase 1) against the offset bench's
 # static phase-1 offset, seed by seed: measured within 9e-4 (0.11 uV at most), its servo
@@ -78,10 +85,16 @@ LEAKAGE_SUM_A = 10e-12
 METER_TOLERANCE = 0.05
 
 
+def offset_bench_options() -> list:
+    """The offset bench's own .options cards, read from its analysis fragment: not a copy."""
+    text = (ROOT / "blocks" / "chopper_opamp" / "analysis_offset_mc.spice").read_text()
+    return [line for line in text.splitlines() if line.lower().startswith(".options")]
+
+
 def static_deck(seed: int) -> str:
     # the difference out - cm is printed, not the two node voltages: six digits of 0.5 V
     # would round the offset to 0.1 uV at the input
-    analysis = "\n".join([f".option seed={seed}", ".options gminsteps=0", ".control",
+    analysis = "\n".join([f".option seed={seed}", *offset_bench_options(), ".control",
                           "op", "let out_cm_v = v(out) - v(cm)", 'echo "FIGURE p1_out_cm_v $&out_cm_v"',
                           benches.static_phase_alters("p2"),
                           "op", "let out_cm_v = v(out) - v(cm)", 'echo "FIGURE p2_out_cm_v $&out_cm_v"', ".endc"])
@@ -105,6 +118,8 @@ def runs(tmp_path_factory, healthy_offset_tt):
 
 def test_the_static_offsets_are_the_same_draw(runs):
     bench, static = runs
+    # the re-draw took the bench's continuation and tolerances, not the simulator's defaults
+    assert "gminsteps=0" in " ".join(offset_bench_options()) and "reltol" in " ".join(offset_bench_options())
     for k, s in enumerate(bench["per_seed"]["seed"]):
         for p in ("p1", "p2"):
             assert bench["per_seed"][f"static_{p}_uv"][k] == pytest.approx(static[s][p], rel=STATIC_REL, abs=STATIC_ABS_UV), (s, p)

@@ -10,6 +10,13 @@
 * bench: with the noise benches' filesource present, source stepping alone failed (the
 * xhigh_po body's expression overflows at a low source level) where gmin stepping works.
 .options gminsteps=0
+* reltol 1e-5, chgtol 1e-16: at the defaults (1e-3, 1e-14) the chopped mean was off by
+* -0.53 uV (tt schematic, seeds 1-10: -7.73 against -7.20 uV) and -0.47 uV extracted, and it
+* moved with the step (250 / 500 / 1000 / 2000 points a period: -7.73 / -7.79 / -8.20 / -7.74),
+* seed by seed by up to 0.8 uV; gear at the defaults read -8.9. Here 250 and 1000 points,
+* trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read -7.20 within 0.002 uV,
+* for 1.75 (schematic) to 2 (extracted) times the CPU.
+.options reltol=1e-5 chgtol=1e-16
 .control
 foreach seed {{SEEDS}}
   setseed $seed

@@ -48,7 +48,9 @@ class OffsetForm:
     runs_condition: str
     settle_periods: int            # the loop settles within one period (measured: < 0.05 uV after it)
     measure_periods: int
-    steps_per_period: int          # max step 20 ns: halving it moves a seed by < 0.1 uV
+    # max step 20 ns: halving it moves a seed by < 0.003 uV at the deck's reltol 1e-5 and
+    # chgtol 1e-16 (by up to 0.11 uV at the defaults; analysis_offset_mc.spice)
+    steps_per_period: int
 
 
 FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
