@@ -86,9 +86,11 @@ METER_TOLERANCE = 0.05
 
 
 def offset_bench_options() -> list:
-    """The offset bench's own .options cards, read from its analysis fragment: not a copy."""
+    """The offset bench's options for its static points: its .options cards, read from its
+    analysis fragment, and the tolerances it sets for the static points (offset.py): not a copy."""
     text = (ROOT / "blocks" / "chopper_opamp" / "analysis_offset_mc.spice").read_text()
-    return [line for line in text.splitlines() if line.lower().startswith(".options")]
+    return [line for line in text.splitlines() if line.lower().startswith(".options")] + \
+        [f".options {offset.STATIC_OPTIONS}"]
 
 
 def static_deck(seed: int) -> str:

@@ -162,3 +162,21 @@ def test_a_static_point_past_the_latch_limit_is_refused(out_v, latched):
     """A static output 0.1 V from the common mode (17 mV is the pair's 3 sigma at the output)
     is a latched operating point: refused, never a value of the statistics."""
     assert offset.latched_phases({"p1": 0.001, "p2": out_v}) == (["p2"] if latched else [])
+
+
+@pytest.mark.parametrize("fell_back", [False, True])
+def test_a_pseudo_transient_operating_point_is_refused(tmp_path, fell_back):
+    """Where source stepping fails ngspice seeks the point by a short transient, which once
+    stopped on a stale state (a phase-2 point that read phase 1's offset): a run whose log
+    shows it is refused whole, never averaged."""
+    from chopflow.ngspice import RunResult
+    b = offset.Batch("tt", True, (1,), tmp_path)
+    (tmp_path / "ngspice.log").write_text("FIGURE seeds_done 1\nNote: Starting source stepping\n"
+                                         + ("Warning: source stepping failed\nNote: Transient op started\n"
+                                            if fell_back else "Note: Source stepping completed\n"))
+    values, problems = offset.read_batch(b, RunResult("offset", tmp_path, 0, {"seeds_done": 1}), offset.FORMS["short"])
+    if fell_back:
+        assert values == {} and len(problems) == 1 and "pseudo-transient" in problems[0]
+    else:
+        # past the guard: the seed's records are missing here, which is its own problem
+        assert all("pseudo-transient" not in p for p in problems) and "seed 1 not measured" in problems[0]

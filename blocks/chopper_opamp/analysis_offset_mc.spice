@@ -10,17 +10,23 @@
 * bench: with the noise benches' filesource present, source stepping alone failed (the
 * xhigh_po body's expression overflows at a low source level) where gmin stepping works.
 .options gminsteps=0
-* reltol 1e-5, chgtol 1e-16: at the defaults (1e-3, 1e-14) the chopped mean was off by
-* -0.53 uV (tt schematic, seeds 1-10: -7.73 against -7.20 uV) and -0.47 uV extracted, and it
-* moved with the step (250 / 500 / 1000 / 2000 points a period: -7.73 / -7.79 / -8.20 / -7.74),
-* seed by seed by up to 0.8 uV; gear at the defaults read -8.9. Here 250 and 1000 points,
-* trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read -7.20 within 0.002 uV,
-* for 1.75 (schematic) to 2 (extracted) times the CPU.
-.options reltol=1e-5 chgtol=1e-16
+* Two sets of tolerances, each where it holds:
+* - the static points at ngspice's defaults (reltol 1e-3, chgtol 1e-14, set here explicitly),
+*   where source stepping found every point. At reltol 1e-5 it failed at 4 of 20 points (tt,
+*   seeds 1-10) and ngspice fell back to a pseudo-transient operating point that stopped on
+*   a stale state: with Mchop_in1 4x wide, seed 4's phase 2 read phase 1's +172 uV for the
+*   -174 uV of the healthy amplifier (the wide-switch fault's static mean moved by 17 uV).
+* - the transient at reltol 1e-5, chgtol 1e-16: at the defaults the chopped mean was off by
+*   -0.53 uV (tt schematic, seeds 1-10: -7.73 against -7.20 uV) and -0.47 uV extracted, and it
+*   moved with the step (250 / 500 / 1000 / 2000 points a period: -7.73 / -7.79 / -8.20 /
+*   -7.74), seed by seed by up to 0.8 uV; gear at the defaults read -8.9. Here 250 and 1000
+*   points, trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read -7.20 within
+*   0.002 uV, for 1.75 (schematic) to 2 (extracted) times the CPU.
 .control
 foreach seed {{SEEDS}}
   setseed $seed
   mc_source
+  option {{STATIC_OPTIONS}}
 {{STATIC_P1}}
   op
   let out_cm_v = v(out) - v(cm)
@@ -29,6 +35,7 @@ foreach seed {{SEEDS}}
   op
   let out_cm_v = v(out) - v(cm)
   echo "FIGURE static_p2_out_v_{$seed} $&out_cm_v"
+  option {{TRANSIENT_OPTIONS}}
   tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}
   write seed_{$seed}.raw v(out) v(cm)
   destroy all

@@ -36,6 +36,13 @@ RIPPLE_ROW = "output_ripple_mv"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)          # ("p1", "p2")
 SEEDS_PER_PROCESS = 5                          # a process loops its seeds; 0.2 s of model load each
+# the solver's tolerances (analysis_offset_mc.spice says why): the static points at ngspice's
+# defaults, where source stepping finds them all; the transient tighter, where the chopped
+# mean no longer moves with the step
+STATIC_OPTIONS = "reltol=1e-3 chgtol=1e-14"
+TRANSIENT_OPTIONS = "reltol=1e-5 chgtol=1e-16"
+# what ngspice writes when source stepping fails and it seeks the point by a short transient
+PSEUDO_TRANSIENT_OP = "Transient op started"
 # a static operating point whose output sits this far from the common mode is not an offset
 # but a latched, non-physical solution (the pair's 3 sigma of 1.7 mV is 17 mV at the output):
 # a problem of the run, never a value of the statistics
@@ -78,6 +85,7 @@ def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetFo
         SEEDS=" ".join(str(s) for s in seeds), N_SEEDS=len(seeds),
         STATIC_P1=textwrap.indent(benches.static_phase_alters("p1"), "  "),
         STATIC_P2=textwrap.indent(benches.static_phase_alters("p2"), "  "),
+        STATIC_OPTIONS=STATIC_OPTIONS, TRANSIENT_OPTIONS=TRANSIENT_OPTIONS,
         TSTEP_S=dt, TSTOP_S=(form.settle_periods + form.measure_periods) * benches.chop_period_s(), TMAX_S=dt))
     return benches.closed_loop_deck(netlist, section(corner, mismatch), benches.chopped_clocks(benches.chop_period_s()),
                                     benches.feedback(GAIN), frag)
@@ -116,6 +124,10 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
     values, problems = {}, []
     if r.returncode != 0 or r.unparsed or r.figures.get("seeds_done") != len(b.seeds):
         return values, [f"{b.run_dir}: ngspice exit {r.returncode}, unmeasured {r.unparsed} (see {r.log})"]
+    if PSEUDO_TRANSIENT_OP in r.log.read_text(errors="replace"):
+        # no fallback is trusted: one stopped on a stale state (analysis_offset_mc.spice)
+        return values, [f"{b.run_dir}: source stepping failed and ngspice fell back to a pseudo-transient "
+                        f"operating point (see {r.log})"]
     for s in b.seeds:
         raw = b.run_dir / f"seed_{s}.raw"
         static = {p: r.figures.get(f"static_{p}_out_v_{s}") for p in PHASES}
