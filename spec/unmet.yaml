@@ -109,12 +109,12 @@ faults_not_caught:
   - name: input_chopper_switch_4x
     why: >-
       Mchop_in1 (the switch that carries inp) four times wider moves the residual offset by
-      +5.0 uV (tt, schematic, 10 seeds: healthy -7.7 uV mean, 10.1 uV |mean| + 3 sigma; faulted
-      -2.7 uV, 4.9 uV), all of it dynamic. The bench drives inp from an ideal source, so the
+      +5.5 uV (tt, schematic, 10 seeds, equal phases: healthy -7.2 uV mean, 7.9 uV |mean| + 3
+      sigma; faulted -1.7 uV, 2.2 uV), all of it dynamic. The bench drives inp from an ideal source, so the
       extra charge that switch moves meets no source impedance; the healthy residual is the
       charge reset through the 9 kOhm on inn, and the fault partly cancels it. The same fault on
-      the inn side (Mchop_in2, input_chopper_switch_4x_inn_side) moves it by -19 uV and is
-      caught. The row as its bench defines it (inp from an ideal source) cannot tell this one;
+      the inn side (Mchop_in2, input_chopper_switch_4x_inn_side) moves it by -18.8 uV (27.6 uV
+      against the 20 uV limit) and is caught. The row as its bench defines it (inp from an ideal source) cannot tell this one;
       whether a source impedance on inp (use case 2's 100 kOhm, issue 15) shows it is not yet
       measured.
   - name: guard_ring_deleted
