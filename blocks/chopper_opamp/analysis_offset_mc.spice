@@ -10,13 +10,6 @@
 * bench: with the noise benches' filesource present, source stepping alone failed (the
 * xhigh_po body's expression overflows at a low source level) where gmin stepping works.
 .options gminsteps=0
-* reltol 1e-5, chgtol 1e-16: at the defaults (1e-3, 1e-14) the chopped mean was off by
-* -0.53 uV (tt schematic, seeds 1-10: -7.73 against -7.20 uV) and -0.47 uV extracted, and it
-* moved with the step (250 / 500 / 1000 / 2000 points a period: -7.73 / -7.79 / -8.20 / -7.74),
-* seed by seed by up to 0.8 uV; gear at the defaults read -8.9. Here 250 and 1000 points,
-* trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read -7.20 within 0.002 uV,
-* for 1.75 (schematic) to 2 (extracted) times the CPU.
-.options reltol=1e-5 chgtol=1e-16
 .control
 foreach seed {{SEEDS}}
   setseed $seed
@@ -29,6 +22,17 @@ foreach seed {{SEEDS}}
   op
   let out_cm_v = v(out) - v(cm)
   echo "FIGURE static_p2_out_v_{$seed} $&out_cm_v"
+  * the transient at reltol 1e-5, chgtol 1e-16: at the defaults (1e-3, 1e-14) the chopped mean
+  * was off by -0.53 uV (tt schematic, seeds 1-10: -7.73 against -7.20 uV) and -0.47 uV
+  * extracted, and it moved with the step (250 / 500 / 1000 / 2000 points a period: -7.73 /
+  * -7.79 / -8.20 / -7.74), seed by seed by up to 0.8 uV; gear at the defaults read -8.9.
+  * Here 250 and 1000 points, trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read
+  * -7.20 within 0.002 uV, for 1.75 (schematic) to 2 (extracted) times the CPU. Not for the
+  * static points: as a .options card it put one seed of the fourfold inp-switch fault in
+  * phase 2 at +172 uV, phase 1's sign (the defaults and the healthy circuit: -174 uV).
+  * mc_source reads the circuit again with the deck's own options, so every seed's static
+  * points run at the defaults (measured: the same values as a deck without this line).
+  option reltol=1e-5 chgtol=1e-16
   tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}
   write seed_{$seed}.raw v(out) v(cm)
   destroy all
