@@ -20,7 +20,7 @@ Simulated figures are the benches' own:
 - `offset_<view>.json`, 30 seeds;
 - `noise_<view>.json`.
 
-Conditions: 1.8 V, 27 C, tt/ss/ff, 10 pF load, f_CHOP = 200 kHz, 25 ns dead time, gain 10 with R_G = 10 kOhm.
+Conditions: 1.8 V, 27 C, tt/ss/ff, 10 pF load, f_CHOP = 200 kHz, 25 ns dead time with both clocks fully low (30 ns at VDD/2, 5 ns edges) and equal phases (since issue 22, section 3.5), gain 10 with R_G = 10 kOhm.
 
 **Symbols.**
 - M1 = pair, M3 = load mirror, M5 = tail, M6 = second-stage device, M7 = its current source, S = input-chopper switch.
@@ -292,7 +292,88 @@ The prototype keeps W = 1 (4.8 nV a switch, -7.4 uV mean, 1.1 uV sigma). That gi
 - The whole-width sweep above (W = 4 on all four switches: -44 uV) says the fault is of that order.
 - The row catches it only if the shift takes a healthy 10.7 uV past 20 uV.
 - Issue 8 measures it. The fault stays on faults_not_caught until the test shows it caught. If the shift stays under 10 uV, the bench needs a larger source imbalance (R_s = 100 kOhm of use case 2) for the fault to show.
-- Measured on the redesign (section 12.3): the inp-side switch moves the residual by +5.0 uV (not caught), the inn-side one by -19 uV (caught).
+- Measured on the redesign (section 12.3): the inp-side switch moves the residual by +5.5 uV (not caught: 7.9 to 2.2 uV in CI), the inn-side one by -18.8 uV (caught: 27.6 uV); before issue 22 +5.0 and -19 uV.
+
+### 3.5 Unequal phases: the static offset through the clock's timing
+
+The clock generator's `clock_high_time_mismatch_ns` row (at most 1 ns) rests on this, and so
+did most of the residual's spread over seeds until issue 22 made the bench's phases equal.
+
+**By hand.** Write a seed's static offsets as p1 = V_m + V_os and p2 = V_m - V_os. V_m is what
+chopping cannot reach (3.1); V_os is the first stage's own offset, which the choppers turn into
+a square wave (473.6 uV sigma over seeds 1-30, tt schematic, against 0.16 uV for V_m).
+
+- Within a phase the loop settles. The loop gain crosses at beta GBW = 0.1 x 4.26 MHz =
+  426 kHz, tau = 1/(2 pi 426 kHz) = 0.37 us, and a half period is 2.5 us = 6.7 tau. The output
+  stands at G p1 in phase 1 and G p2 in phase 2 but for the first tau or so; that settling
+  tail costs the same area, 2 V_os tau, after either turn-on and drops out of the mean.
+- In a dead time both choppers are open: the pair's gates float and the output chopper cuts
+  the first stage from the second. The Miller capacitor holds the output where the phase
+  before left it.
+
+So the output stands at p1 from phi1's rise to phi2's rise, S1 = h1 + d12 (phase 1 and the dead
+time after it), and at p2 for S2 = h2 + d21, with S1 + S2 = T. Over a period:
+
+    V_res = (p1 S1 + p2 S2)/T = V_m + V_os (S1 - S2)/T
+
+- Only the turn-on edges count. A high-time difference dt with equal dead times leaks
+  V_os dt/T: 1 mV x 1 ns / 5 us = **0.2 uV per ns per mV**.
+- phi1's rise d earlier lengthens phase 1 and shortens the dead time before it, which held
+  phase 2's level: S1 - S2 moves by 2 d, 0.4 uV per ns per mV.
+- phi1's fall d later takes d from the dead time after phase 1, which held phase 1's level
+  already: nothing moves.
+- The bench before issue 22 (at VDD/2: phase 1 high 2475 ns, phase 2 2470 ns; dead times 30 ns
+  after phase 1, 25 ns after phase 2; fully low 25 and 20 ns): S1 - S2 = 5 + 5 = 10 ns, so
+  V_res - V_m = 2.0e-3 V_os, 0.95 uV sigma from 473.6 uV. The seeds' spread was 0.91-0.94 uV.
+- Over the seeds, with sigma_0 the spread left at equal phases:
+  sigma(dt) = sqrt(sigma_0^2 + (sigma(V_os) dt/T)^2). Once the second term rules, the spread
+  grows by sigma(V_os)/T = **0.095 uV per ns** and the row's |mean| + 3 sigma by 0.28 uV per ns.
+
+**The clock row.** 1 ns on 3 sigma(V_os) = 1.42 mV leaves 0.28 uV, 1.4 % of the 20 uV row: the
+row's reason (0.3 uV on a 1.5 mV pair offset) holds. But the high times alone do not fix
+S1 - S2. A high-time mismatch that comes with a dead time as much longer after the same phase
+(the old bench) counts twice; one taken from the dead time after the same phase, not at all.
+The clock generator's bench has to read the dead times beside the high times (or the spacing
+of the rising edges) for its 1 ns to mean 0.28 uV.
+
+**Measured.** tt, schematic, long form (4 + 36 periods, 20 ns step), seeds 1-30, reltol 1e-5
+and chgtol 1e-16 as the offset bench. Each line is a copy of the bench's deck with other clocks
+(`python -m tests.phase_asymmetry --seeds 30 --form long --edges`, 7.5 min on 3 cores); S1 - S2 by
+hand; "tracks" is the slope of the residual on V_os over the seeds (uV per uV) and r their
+correlation.
+
+| clocks | S1 - S2 (ns) | mean (uV) | sigma (uV) | \|mean\| + 3 sigma (uV) | tracks | r |
+|---|---|---|---|---|---|---|
+| phase 1 high 10 ns shorter | -10 | -7.19 | 1.048 | 10.33 | -2.15e-3 | -0.972 |
+| 5 ns shorter | -5 | -7.22 | 0.598 | 9.01 | -1.15e-3 | -0.911 |
+| **equal (the bench)** | 0 | -7.25 | 0.257 | 8.02 | -1.5e-4 | -0.275 |
+| 5 ns longer | +5 | -7.28 | 0.473 | 8.70 | +8.5e-4 | +0.853 |
+| 10 ns longer | +10 | -7.32 | 0.912 | 10.05 | +1.85e-3 | +0.963 |
+| phi1's rise 10 ns earlier | +20 | -7.21 | 1.845 | 12.74 | +3.86e-3 | +0.992 |
+| phi1's rise 10 ns later | -20 | -7.09 | 1.986 | 13.05 | -4.16e-3 | -0.991 |
+| phi1's fall 10 ns earlier | 0 | -7.20 | 0.282 | 8.04 | -1.9e-4 | -0.312 |
+| phi1's fall 10 ns later | 0 | -7.10 | 0.237 | 7.81 | -0.9e-4 | -0.186 |
+| the old pair | +10 | -7.26 | 0.912 | 10.00 | +1.86e-3 | +0.964 |
+
+- Slope, each seed its own intercept: **0.2003 uV per ns per mV** for the high-time
+  difference (hand 0.2000); -0.4001 per ns of phi1's rise (hand -0.4); +0.004 per ns of its
+  fall (hand 0). Seed by seed 0.2002-0.2003 wherever |V_os| > 500 uV.
+- The old pair against the equal phases, seed by seed: 2.007e-3 V_os (r = 0.9998; hand 2.0e-3).
+- Over the 30 seeds: the spread at +-5 ns is 0.598 / 0.473 uV (mean 0.536), at +-10 ns
+  1.048 / 0.912 (mean 0.980), against 0.539 and 0.981 by hand from sigma_0 = 0.257:
+  0.095 uV per ns, as by hand. The row goes from 8.02 uV to 8.86 and 10.19 (means of the
+  +- pairs), 8.87 and 10.19 by hand: 0.22 uV per ns over the first 10 ns, tending to 0.28.
+  The mean moves by -0.13 uV over the 20 ns, the seeds' mean V_os (-31.5 uV) at 0.2 uV per ns
+  per mV.
+- At equal phases a remainder: the residual tracks V_os by -1.5e-4 (r = -0.28, 1.5 standard
+  errors from zero against sigma_0), about -0.75 ns worth, which also makes the +- pairs above
+  unequal. Not explained here; one candidate is that the two phases' switches turn on at
+  different points of their 5 ns edges (each at V_S + V_th, and the output chopper's sources
+  sit at different nodes). It is inside the clock row's 1 ns.
+
+`tests/test_phase_asymmetry.py` measures the high-time, rise, fall and old-pair slopes on five
+of these seeds in the short form (28 s on two cores), holds them to the hand figures within
+5 %, and checks that at equal phases the residual tracks V_os by less than 2.5 ns worth.
 
 ## 4. GBW, `gbw_hz` (binding, >= 2 MHz, worse phase)
 
@@ -552,42 +633,58 @@ right of the devices; DRC clean on both decks, LVS a unique match with sizes.
 | row | limit | tt sch | ss sch | ff sch | tt ext | ss ext | ff ext | worst margin |
 |---|---|---|---|---|---|---|---|---|
 | supply_current_ua (uA) | <= 250 | 182.7 | 182.6 | 182.9 | 182.7 | 182.5 | 183.0 | 27 % |
-| input_noise_nv_rthz_1khz (nV/rtHz) | <= 20 | 11.33 | 11.64 | 11.15 | 11.32 | 11.46 | 11.36 | 42 % |
-| residual_offset_uv (uV, 30 seeds) | <= 20 | 10.68 | 10.46 | 10.54 | 12.12 | 12.01 | 12.67 | 37 % |
+| input_noise_nv_rthz_1khz (nV/rtHz) | <= 20 | 11.22 | 11.52 | 10.92 | 10.96 | 11.27 | 10.72 | 42 % |
+| residual_offset_uv (uV, 30 seeds) | <= 20 | 8.02 | 7.61 | 8.43 | 10.46 | 9.95 | 11.00 | 45 % |
 | gbw_hz (MHz) | >= 2 | 4.25 | 4.21 | 4.30 | 4.08 | 4.04 | 4.13 | 102 % |
 | phase_margin_deg (deg) | >= 55 | 79.4 | 78.2 | 80.3 | 80.1 | 78.8 | 81.0 | 23.2 deg |
-| closed_loop_gain_error_pct (%) | <= 2 | 0.0011 | 0.0009 | 0.0024 | 0.0006 | 0.0006 | 0.0002 | 99.9 % |
+| closed_loop_gain_error_pct (%) | <= 2 | 0.0011 | 0.0012 | 0.0013 | 0.0005 | 0.0012 | 0.0002 | 99.9 % |
 | output_ripple_mv (mV, stretch) | <= 1 | 13.14 | 13.13 | 13.15 | 12.05 | 12.04 | 12.05 | misses (the notch's job) |
 | area_mm2 (stretch) | <= 0.1 | 0.0213 (layout) | | | | | | 79 % |
+
+Issue 22 made the bench's two phases equally long (section 3.5) and runs the offset bench's
+transient at reltol 1e-5 and chgtol 1e-16 (at the defaults its mean read about 0.5 uV low and
+moved with the time step). Before it the table read, for the residual offset, 10.68 / 10.46 /
+10.54 (schematic) and 12.12 / 12.01 / 12.67 uV (extracted), for the noise 11.33 / 11.64 /
+11.15 and 11.32 / 11.46 / 11.36 nV/rtHz, for the gain error 0.0011 / 0.0009 / 0.0024 and
+0.0006 / 0.0006 / 0.0002 %; supply, GBW, phase margin and the Monte Carlo ripple row did not move.
 
 Every binding row is met with at least 20 % margin at every corner and view; the thinnest are
 the supply (27 %) and the phase margin (23 deg, 42 %). The input current noise row has no
 bench yet (use case 2, issue 15); its prediction from the schematic is 0.165 / 0.162 /
 0.169 pA/rtHz at gain 10 (tt/ss/ff, C_IN 1.62 pF), 44 % under the 0.3 pA/rtHz limit.
 
-Beside the rows (30 seeds, uV): the residual's mean is -7.9 / -7.7 / -7.8 (schematic) and
--9.6 / -9.4 / -10.1 (extracted), sigma 0.91-0.94 and 0.85-0.87, the systematic part (no
-mismatch) -7.7 / -7.6 / -7.7 and -9.4 / -9.4 / -9.9. The static offsets are 473.5 uV sigma
-(schematic; 436.5 extracted) and their phase mean only 0.13-0.18 uV sigma: chopping removes
-the first stage's offset and A1 (84 dB) the second's; what is left is the switching edges.
-The chopped noise reads within 0.1-0.2 dB of ideal chopping computed from the sizing
-(11.49 / 11.87 / 11.18 schematic, 11.30 / 11.69 / 10.97 extracted) against 40.4 nV/rtHz
-unchopped at 1 kHz: chopping takes 11 dB off.
+Beside the rows (30 seeds, uV): the residual's mean is -7.25 / -6.90 / -7.61 (schematic) and
+-9.11 / -8.66 / -9.61 (extracted), sigma 0.24-0.27 and 0.43-0.46 (before issue 22: 0.91-0.94
+and 0.85-0.87), the systematic part (no mismatch) -7.17 / -6.82 / -7.52 and -9.03 / -8.57 /
+-9.53. The static offsets are 473.6 uV sigma (schematic; 436.5 extracted) and their phase
+mean only 0.15-0.18 uV sigma (0.11-0.13 extracted): chopping removes the first stage's
+offset and A1 (84 dB) the second's; what is left is the switching edges. With equal phases the
+residual follows the first stage's chopped offset V_os = (p1 - p2)/2 by only -1.1e-4 to
+-1.9e-4 (schematic, r -0.21 to -0.32) and -2.8e-4 to -2.9e-4 (extracted, r -0.27 to -0.28),
+against +1.86e-3 (r 0.96) with the old phases on the same seeds (tt schematic, section 3.5); the extracted view's larger spread is not V_os
+(0.41-0.45 uV left once that line is taken out). The chopped noise reads 0.2-0.3 dB under
+ideal chopping computed from the sizing (11.49 / 11.87 / 11.18 schematic, 11.30 / 11.69 / 10.97
+extracted), as the time step and the record's Nyquist limit make it read ("Chopped noise in
+ngspice: how the project measures it", section 4), against 40.4 nV/rtHz unchopped at 1 kHz:
+chopping takes 11 dB off. With the old phases the noise read -0.12 to +0.30 dB about ideal
+chopping: on the same records and netlist (CI form, ff, extracted) the old clocks read 11.60
+and the equal ones 10.81 nV/rtHz (ideal 10.97), a move this page does not explain.
 
-Extraction moves the residual by -1.7 to -2.3 uV (the input chopper's and the pair gates'
+Extraction moves the residual by -1.8 to -2.0 uV (the input chopper's and the pair gates'
 parasitics: pair_g1/pair_g2 extract at 61.6/61.5 fF, inp/inn at 14.5/14.0 fF with vss
 shields), GBW by -4 % (Magic's met4-over-met3 count of the MIMs, 0.86 pF on 20 pF, README)
-and the phase margin by +0.6 deg; the noise by under 0.2 dB.
+and the phase margin by +0.6 deg; the noise by -0.2 dB.
 
 ### 12.4 Hand against simulated (tt, schematic unless said)
 
 | row | hand | simulated | hand/simulated |
 |---|---|---|---|
 | supply (uA): 10 + 10 + 5 + 60 + 100 by the mirror ratios | 185 | 182.7 | +1 % |
-| chopped noise (nV/rtHz): pair 2 x 5.16^2, mirror 2 x 2.73^2 (its 4kT gamma g_m3 over (1 + g_m3 R)^2), degeneration 2 x 2.29^2 (4kT/R times (g_m3 R/(1 + g_m3 R))^2), switches 2 x 4.65^2 (4kT R_on): 11.0 white; with section 2.1's fold of the chopped 1/f (corners 20, 65, 14 kHz) | 11.5 | 11.33 | +1 % |
-| systematic residual offset (uV): 2 f_CHOP dQ_gate dR_s, dQ_gate = (C_gg/2)(1.8 V) = 1.13 fC, dR_s = 9 kOhm | 4.1 | -7.7 | 0.53 |
-| residual offset row (uV): the above + 3 x 0.2 (stage 2's offset over A1 = 84 dB: a few mV / 16000) | 4.7 | 10.68 | 0.44 |
-| static offset sigma (uV): pair 8.28/sqrt(360) and mirror (g_m3,eff/g_m1) 4.75/sqrt(216) | 443 | 473.5 | -6 % |
+| chopped noise (nV/rtHz): pair 2 x 5.16^2, mirror 2 x 2.73^2 (its 4kT gamma g_m3 over (1 + g_m3 R)^2), degeneration 2 x 2.29^2 (4kT/R times (g_m3 R/(1 + g_m3 R))^2), switches 2 x 4.65^2 (4kT R_on): 11.0 white; with section 2.1's fold of the chopped 1/f (corners 20, 65, 14 kHz) | 11.5 | 11.22 | +2 % |
+| systematic residual offset (uV): 2 f_CHOP dQ_gate dR_s, dQ_gate = (C_gg/2)(1.8 V) = 1.13 fC, dR_s = 9 kOhm | 4.1 | -7.17 | 0.57 |
+| residual offset row (uV): the above + 3 x 0.2 (stage 2's offset over A1 = 84 dB: a few mV / 16000) | 4.7 | 8.02 | 0.59 |
+| residual offset, unequal phases (uV per ns of phase difference per mV of V_os): 1/T (section 3.5) | 0.2000 | 0.2003 | 1.00 |
+| static offset sigma (uV): pair 8.28/sqrt(360) and mirror (g_m3,eff/g_m1) 4.75/sqrt(216) | 443 | 473.6 | -6 % |
 | C_IN (pF): 2/3 W L C_ox of a pair device (3.0 pF) | 2.0 | 1.62 | +23 % |
 | GBW (MHz): g_m1/(2 pi C_c), 468 uS on 20.1 pF | 3.70 | 4.25 | -13 % |
 | phase margin (deg): 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) - mirror doublet; p2 = 6.8 MHz, z = 4.7 MHz (left half plane), p3 = 1/(2 pi R_z C_1) = 35 MHz, mirror pole 7.6 MHz with its zero at twice | 81.0 | 79.4 | +2 % |
@@ -602,9 +699,10 @@ Where they differ by more than 30 %:
   why it reads low: the mean current into inn times 9 kOhm is only a quarter of the dynamic
   part; the rest is the mean voltage on inn itself, the switch charge's spikes through 9 kOhm
   demodulated by the input chopper. Nor is it proportional to dR_s: at 4.5 / 9 / 18 / 36 kOhm
-  the residual is -5.2 / -7.6 / -11.6 / -19.0 uV. The seeds' spread (0.9 uV) is likewise
-  dynamic, not the static phase mean (0.18 uV): it follows the pair's chopped offset (0.001 uV
-  per uV, correlation 0.9). The hand figure is a lower bound; the datasheet (issue 16's views) must quote
+  the residual was -5.2 / -7.6 / -11.6 / -19.0 uV (before issue 22). The seeds' spread was
+  0.9 uV until issue 22, dynamic, not the static phase mean (0.16 uV): the pair's chopped
+  offset through the bench's unequal phases (2.0e-3 of it, section 3.5). With equal phases it
+  is 0.26 uV (tt). The hand figure is a lower bound; the datasheet (issue 16's views) must quote
   the measured 0.44 uV per kOhm of imbalance (4.5-36 kOhm) and say that balanced source
   impedances remove it.
 - **Gain error.** Both figures are at the 10^-5 level, where the chopped bench's gain (two

@@ -110,7 +110,8 @@ long form (four records) halves it. The long form also plots both densities, 10 
 ## 4. The input voltage-noise row
 
 `input_noise_nv_rthz_1khz`: the chopped closed loop at gain 10 with the project's clock
-(200 kHz, 25 ns dead time, 5 ns edges, phase 1 first), records of `chunks` independent seeds,
+(200 kHz, 25 ns dead time, 5 ns edges, phase 1 first; since issue 22 both phases equally
+long, "Hand analysis of the chopper op-amp", section 3.5), records of `chunks` independent seeds,
 each after 20 settling periods; the Welch density of v(out) with 4 ms segments (250 Hz bins)
 divided by |closed-loop gain|^2 (from the sizing's `.ac`, mean of the two static phases)
 and averaged over the 7 bins from 500 Hz to 2 kHz.
@@ -241,18 +242,33 @@ One long record uses Welch's overlap better than several short ones (2 x 2500 pe
 -1.05/+0.85 dB). Ten milliseconds of the old CI form would no longer do with the redesign's
 CPU per simulated millisecond (about 4-5 s schematic, 5-7 s extracted, against 1.8-2.7).
 
-**Figures** (nV/rtHz, limit 20): `docs/hand_analysis.md` section 12.3, long form, and below.
+**Figures** (nV/rtHz, limit 20): "Hand analysis of the chopper op-amp", section 12.3, long form, and below.
 
 | corner | schematic: CI (long) | extracted: CI (long) | ideal chopping sch / ext | unchopped at 1 kHz |
 |---|---|---|---|---|
-| tt | 11.26 (11.33) | 11.51 (11.32) | 11.49 / 11.30 | 40.4 |
-| ss | 11.51 (11.64) | 11.74 (11.46) | 11.87 / 11.69 | 40.4 |
-| ff | 11.27 (11.15) | 11.60 (11.36) | 11.18 / 10.97 | 40.3 |
+| tt | 11.23 (11.22) | 11.04 (10.96) | 11.49 / 11.30 | 40.4 |
+| ss | 11.56 (11.52) | 11.50 (11.27) | 11.87 / 11.69 | 40.4 |
+| ff | 11.13 (10.92) | 10.75 (10.72) | 11.18 / 10.97 | 40.3 |
 
-The long form reads within 0.2 dB of ideal chopping (the spine's 0.2-0.4 dB under it came
-from its step, -0.24 dB). Proof (tt, static phase 1): +0.24 / -0.02 / -0.05 dB per decade in
-CI, -0.01 / -0.05 / -0.09 dB long. CPU per simulated millisecond of chopped record: 5.1-5.6 s
+These are on equal phases (issue 22). With the old clock, phase 1 5 ns longer and the dead times
+unequal, the table read 11.26 (11.33), 11.51 (11.32); 11.51 (11.64), 11.74 (11.46); 11.27
+(11.15), 11.60 (11.36). On the same records and netlist (CI form, ff, extracted) the old clock
+read 11.60 and the equal one 10.81 nV/rtHz: the clock alone moved it by -0.61 dB; why, this
+page does not say. The CI's extracted figures also move by up to 0.5 % from one sign-off to the
+next (ff: 10.70, 10.75, 10.81), because Magic numbers and orders the parasitic capacitors
+differently on each extraction (the same capacitors, nodes and values) and the chopped
+transient follows the order in its last digits (the order is the only difference found;
+one netlist run twice gives the same figure to the last digit); the schematic's repeat exactly.
+
+The long form reads 0.2-0.3 dB under ideal chopping (-0.21 / -0.27 / -0.20 dB schematic,
+-0.26 / -0.31 / -0.20 dB extracted), as the step and the records' Nyquist limit make it read
+(section 4); with the old clock it read -0.12 to +0.30 dB about it. Proof (tt, static phase 1):
++0.24 / -0.02 / -0.05 dB per decade in CI, -0.01 / -0.05 / -0.09 dB long (the same on equal
+phases). CPU per simulated millisecond of chopped record: 5.1-5.6 s
 schematic and 6.2-6.6 s extracted in CI (two at a time on two cores, the machine otherwise
 busy), 4.6-5.2 and 5.9-6.6 s in the long form (six at a time). Run times: CI's noise steps
 290 s (schematic, with the proof) and 337 s (extracted) on two cores; the long form's 836 s
-and 970 s on six.
+and 970 s on six. On equal phases (issue 22), the machine shared with other jobs: 8.2-9.2 s
+schematic and 10.1-11.2 s extracted a simulated millisecond in CI (three cores, the offset steps
+beside), 6.1-8.9 and 8.3-10.5 s in the long form (four cores); the long form's noise steps took
+71 minutes of shared wall time.
