@@ -22,6 +22,8 @@
 *   -7.74), seed by seed by up to 0.8 uV; gear at the defaults read -8.9. Here 250 and 1000
 *   points, trapezoidal or gear, and reltol 1e-6 with chgtol 1e-17 all read -7.20 within
 *   0.002 uV, for 1.75 (schematic) to 2 (extracted) times the CPU.
+* mc_source reads the circuit again with the deck's own options (the defaults); the
+* static options are set again all the same, so that the deck says what it runs at.
 .control
 foreach seed {{SEEDS}}
   setseed $seed
