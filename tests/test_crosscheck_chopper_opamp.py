@@ -46,8 +46,9 @@ from tests.kit_guard import need_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
-# the same continuation as the offset bench (source stepping, gminsteps=0: its .options
-# cards), so that the comparison tests the draw, not the solver's path: by other paths the
+# the same continuation and static tolerances as the offset bench (source stepping,
+# gminsteps=0: its .options cards; offset.STATIC_OPTIONS), so that the comparison tests the
+# draw, not the solver's path: by other paths the
 # same seed's operating point moved by up to 1e-3 of the value (ngspice's reltol)
 STATIC_REL, STATIC_ABS_UV = 1e-4, 0.05
 # Chopped residual (offset bench) against the bias bench's source voltage, as the ratio
