@@ -174,7 +174,8 @@ def clock_timing_problems(clocks: list, vdd_v: float, dead_time_s: float | None 
     times equal and the two high times equal (an unequal pair leaks the first stage's offset
     into the residual), and at 10 % of VDD no overlap. With the bench's dead time (both clocks
     fully low) and edge: every rise and fall takes edge_s, and each dead time at VDD/2 is
-    dead_time_s + edge_s (half of each straight edge lies above VDD/2's crossing)."""
+    dead_time_s + edge_s (the lower half of each straight edge, one falling and one rising,
+    adds to the time both stay under VDD/2)."""
     if (dead_time_s is None) != (edge_s is None):
         raise ValueError("the bench's dead time and edge come together, or neither")
     pulses = [c for c in clocks if c.pulse is not None]

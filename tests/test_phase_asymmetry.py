@@ -16,14 +16,14 @@ from tests.kit_guard import need_kit
 # fixed seeds, one process: five of the nine of the Monte Carlo's 1..30 whose static offsets
 # stand farthest from zero (V_os -736, +653, -903, +784, +807 uV, tt schematic), so that the
 # slope rests on a large V_os and the seeds' other spread (0.26 uV over 30 seeds) weighs
-# little against it. 28 s on two cores
+# little against it. 29-40 s on two cores (the machine shared)
 SEEDS = [5, 8, 15, 17, 18]
 DIFFS_NS = (-10, 0, 10)
 EDGE_MOVES = [("phi1", edge, d) for edge in ("rise", "fall") for d in (-10, 10)]
 HAND = pa.hand_slope_uv_per_ns_per_mv()
 # the measured slope against the hand's 1/T (0.2 uV per ns per mV). Measured on these seeds
-# (short form): +0.14 % for the high-time difference, +0.7 % for phi1's rise (against 2/T),
-# +1.05 % for the old pair, and phi1's fall 2.7 % of 1/T (against 0); over seeds 1..30 (long
+# (short form): +0.15 % for the high-time difference, +0.75 % for phi1's rise (against 2/T),
+# +1.07 % for the old pair, and phi1's fall 2.7 % of 1/T (against 0); over seeds 1..30 (long
 # form) +0.13 %, seed by seed 0.2002-0.2003 where |V_os| > 500 uV. Five per cent holds the
 # largest of these about twice over and fails a factor of 2 or a sign
 SLOPE_REL_TOL = 0.05

@@ -372,7 +372,7 @@ correlation.
   sit at different nodes). It is inside the clock row's 1 ns.
 
 `tests/test_phase_asymmetry.py` measures the high-time, rise, fall and old-pair slopes on five
-of these seeds in the short form (28 s on two cores), holds them to the hand figures within
+of these seeds in the short form (29-40 s on two cores), holds them to the hand figures within
 5 %, and checks that at equal phases the residual tracks V_os by less than 2.5 ns worth.
 
 ## 4. GBW, `gbw_hz` (binding, >= 2 MHz, worse phase)
