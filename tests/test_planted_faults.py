@@ -64,7 +64,9 @@ def _damage(block, name: str, edit):
 def _extract_and_compare(block, layout: Path, name: str):
     """Extract the damaged copy (Magic) and compare it with the flow's schematic netlist
     (netgen): (the lvs StepResult, the extracted netlist)."""
-    ex = extract.run(layout, block.cell, block.path(f"ex_{name}"))
+    # the schematic's port order, as the flow's extraction: the fault alone makes LVS fail
+    ex = extract.run(layout, block.cell, block.path(f"ex_{name}"),
+                     port_order=extract.reference_ports(_healthy(HEALTHY.lvs_ref), block.cell))
     assert ex.passed, ex.details
     res = lvs.run(ex.details["lvs_netlist"], _healthy(HEALTHY.lvs_ref), block.cell, block.path(f"lvs_{name}"))
     return res, Path(ex.details["lvs_netlist"])
