@@ -67,7 +67,10 @@ def _extract_and_compare(block, layout: Path, name: str):
     # the schematic's port order, as the flow's extraction: the fault alone makes LVS fail
     ex = extract.run(layout, block.cell, block.path(f"ex_{name}"),
                      port_order=extract.reference_ports(_healthy(HEALTHY.lvs_ref), block.cell))
-    assert ex.passed, ex.details
+    # a short merges two ports into one, which the extraction names as a port order it could
+    # not write; anything else is a broken extraction, not the fault
+    assert Path(ex.details["lvs_netlist"]).is_file() and \
+        all("not in the order asked" in p for p in ex.details["problems"]), ex.details
     res = lvs.run(ex.details["lvs_netlist"], _healthy(HEALTHY.lvs_ref), block.cell, block.path(f"lvs_{name}"))
     return res, Path(ex.details["lvs_netlist"])
 
