@@ -7,10 +7,10 @@
 * the spec's temperature (conditions.temperature_c), never the simulator's default
 .temp {{TEMP_C}}
 {{OPTIONS}}
-* the offset bench's tolerances (analysis_offset_mc.spice): at the defaults the mean source
-* voltage read -8.42 uV against -7.68 converged (tt nominal; seeds 5 and 9 -9.04 / -8.60
+* the offset bench's transient tolerances (offset.TRANSIENT_OPTIONS): at the defaults the mean
+* source voltage read -8.42 uV against -7.68 converged (tt nominal; seeds 5 and 9 -9.04 / -8.60
 * against -8.18 / -7.88), reltol 1e-6 with chgtol 1e-17 moving it by under 0.002 uV more
-.options reltol=1e-5 chgtol=1e-16
+.options {{TRANSIENT_OPTIONS}}
 .include {{DUT}}
 Vdd vdd 0 {{VDD_V}}
 Vss vss 0 0

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from blocks.chopper_opamp import benches
+from blocks.chopper_opamp import benches, offset
 from chopflow import ngspice
 from chopflow.measure import mean_over_window, read_traces
 
@@ -326,6 +326,7 @@ def bias_deck(netlist: Path, corner: str, seed: int | None = None, length: Lengt
     options = "* nominal section: no mismatch drawn" if seed is None else f".option seed={int(seed)}"
     return ngspice.fill_template(BIAS_TEMPLATE.read_text(), dict(
         **benches.deck_conditions(corner if seed is None else f"{corner}_mm"), OPTIONS=options,
+        TRANSIENT_OPTIONS=offset.TRANSIENT_OPTIONS,
         CLOCKS=benches.chopped_clocks(period), CHARGE_SCALE_C=BIAS_CHARGE_SCALE_C,
         CHARGE_LEAK_OHM=BIAS_CHARGE_LEAK_OHM, SERVO_GAIN=BIAS_SERVO_GAIN, SERVO_R_SMOOTH_OHM=BIAS_SERVO_R_SMOOTH_OHM,
         SERVO_C_SMOOTH_F=1 / (2 * math.pi * BIAS_SERVO_SMOOTH_HZ * BIAS_SERVO_R_SMOOTH_OHM), SOURCE_OHM=source_ohm,
