@@ -1,5 +1,6 @@
-"""Magic extraction (own process): LVS netlist and parasitic-C netlist, their `.subckt`
-ports in the order the caller gives (the schematic's).
+"""Magic extraction (own process): the LVS netlist, the parasitic-C netlist and the RC
+netlist (wire resistance as well), their `.subckt` ports in the order the caller gives
+(the schematic's).
 
 A GDS read flat gives the ports Magic's own order (on the op-amp `vss vdd inp inn phi1 phi2
 ibias out` against the schematic's `inp inn ibias phi1 phi2 out vdd vss`); netgen matches
@@ -69,6 +70,36 @@ _PEX = r"""
     ext2spice -p {%(dir)s} -o {%(out)s}
     puts "%(mark)s PEX_DONE"
 """
+# Magic's resistance extraction: `extract do resistance` keeps what extresist needs in the
+# .ext, ext2sim writes the .sim and .nodes extresist reads from the working folder (hence
+# the cd), `extresist all` writes <cell>.res.ext (every subnode with its position and every
+# resistor), and `ext2spice extresist on` merges it into the netlist. lvs first, then
+# cthresh 0 (lvs resets it), as for the C-only netlist: the same device lines and
+# substrate/well ties as the LVS netlist, every parasitic capacitor kept.
+_RC = r"""
+    file mkdir {%(dir)s}
+    cd {%(dir)s}
+    extract path {%(dir)s}
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim -p {%(dir)s}
+    extresist tolerance %(tolerance)s
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -p {%(dir)s} -o {%(out)s}
+    extract no resistance
+    ext2spice extresist off
+    puts "%(mark)s RC_DONE"
+"""
+# extresist's tolerance (ratio of a net's resistance to its drivers' below which a net is
+# left lumped): on the op-amp 1, 10, 100 and 1000 all give every net and the same 21,716
+# resistors, so the view is Magic's whole resistor network; the reduction is ours
+# (chopflow.signoff.rc_reduce) and proven against it.
+EXTRESIST_TOLERANCE = 10
+
 _TAIL = r"""
 } err]} {
     puts "%(mark)s TCLERROR [string map {"\n" " "} $err]"
@@ -84,12 +115,15 @@ def subckt_names(netlist) -> list:
 
 
 def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
-        port_order: Optional[Sequence[str]] = None, timeout: float = 1800) -> StepResult:
+        rc_dir: Optional[str] = None, port_order: Optional[Sequence[str]] = None,
+        timeout: float = 1800) -> StepResult:
     """Extract `top_cell` from `gds`.
 
-    Writes <lvs_dir>/<cell>.spice (ext2spice lvs) and, if pex_dir is given,
-    <pex_dir>/<cell>.pex.spice (lvs + cthresh 0: all parasitic caps).
-    details['lvs_netlist'] / details['pex_netlist'] hold the paths.
+    Writes <lvs_dir>/<cell>.spice (ext2spice lvs); if pex_dir is given,
+    <pex_dir>/<cell>.pex.magic.spice (lvs + cthresh 0: all parasitic caps); if rc_dir is
+    given, <rc_dir>/<cell>.rc.magic.spice (the same with every wire resistor, extresist).
+    These are Magic's netlists as written: the flow (step_extract) makes the views from
+    them. details['lvs_netlist'] / ['pex_netlist'] / ['rc_netlist'] hold the paths.
     port_order: the `.subckt` ports in this order (the schematic's: `reference_ports`);
     a name the layout lacks, a layout port left out, or a netlist written in another
     order is a problem. Without it the ports come in Magic's order.
@@ -110,8 +144,14 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
     if pex_dir is not None:
         pex_dir = Path(pex_dir).resolve()
         pex_dir.mkdir(parents=True, exist_ok=True)
-        outs["pex_netlist"] = pex_dir / f"{top_cell}.pex.spice"
+        outs["pex_netlist"] = pex_dir / f"{top_cell}.pex.magic.spice"
         body += _PEX % dict(sub, dir=pex_dir, out=outs["pex_netlist"])
+    if rc_dir is not None:
+        rc_dir = Path(rc_dir).resolve()
+        rc_dir.mkdir(parents=True, exist_ok=True)
+        outs["rc_netlist"] = rc_dir / f"{top_cell}.rc.magic.spice"
+        outs["rc_res_ext"] = rc_dir / f"{top_cell}.res.ext"
+        body += _RC % dict(sub, dir=rc_dir, out=outs["rc_netlist"], tolerance=EXTRESIST_TOLERANCE)
     body += _TAIL % sub
     for p in outs.values():
         if p.exists():
@@ -129,7 +169,7 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
     bad = re.search(MARK + r" (NOCELL|NOPORT|TCLERROR).*", text)
     if bad:
         problems.append(bad.group(0))
-    for key, done in (("lvs_netlist", "LVS_DONE"), ("pex_netlist", "PEX_DONE")):
+    for key, done in (("lvs_netlist", "LVS_DONE"), ("pex_netlist", "PEX_DONE"), ("rc_netlist", "RC_DONE")):
         if key not in outs:
             continue
         if f"{MARK} {done}" not in text:
@@ -148,6 +188,12 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
         details["pex_caps"] = sum(
             1 for l in outs["pex_netlist"].read_text().splitlines()
             if l[:1] in ("C", "c"))
+    if "rc_netlist" in outs and outs["rc_netlist"].is_file():
+        cards = outs["rc_netlist"].read_text().splitlines()
+        details["rc_resistors"] = sum(1 for l in cards if l[:1] in ("R", "r"))
+        details["rc_caps"] = sum(1 for l in cards if l[:1] in ("C", "c"))
+        if not outs["rc_res_ext"].is_file():
+            problems.append(f"rc_netlist: {outs['rc_res_ext']} missing (extresist wrote no network)")
     details["problems"] = problems
     return StepResult("extract", not problems, len(problems), details,
                       str(outs["lvs_netlist"]))
