@@ -43,6 +43,12 @@ def magicrc() -> Path:
     return _tech("magic", f"{pdk_name()}.magicrc")
 
 
+def magic_tech() -> Path:
+    """Magic's technology file (the one the kit's magicrc loads): its extract section holds
+    the parasitic coefficients (chopflow.signoff.mim_overlap reads them)."""
+    return _tech("magic", f"{pdk_name()}.tech")
+
+
 def netgen_setup() -> Path:
     return _tech("netgen", f"{pdk_name()}_setup.tcl")
 
