@@ -43,6 +43,11 @@ def magicrc() -> Path:
     return _tech("magic", f"{pdk_name()}.magicrc")
 
 
+def magic_tech() -> Path:
+    """Magic's technology file (its extract section holds the sheet and via resistances)."""
+    return _tech("magic", f"{pdk_name()}.tech")
+
+
 def netgen_setup() -> Path:
     return _tech("netgen", f"{pdk_name()}_setup.tcl")
 

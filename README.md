@@ -27,7 +27,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the unmet list: binding rows not met, what is not built, planted faults not caught (printed by CI; each group kept exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `unmet` (the unmet list's three groups kept exact), `conditions` (the spec's bench conditions, the one source of supply, clock, load, corners, temperature, Monte Carlo counts), `deck_check` (a deck's conditions read back from its text), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists) |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `unmet` (the unmet list's three groups kept exact), `conditions` (the spec's bench conditions, the one source of supply, clock, load, corners, temperature, Monte Carlo counts), `deck_check` (a deck's conditions read back from its text), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists, `rc_check`: the RC netlist's wire resistance and resistor count against the GDS) |
 | `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks and analysis fragments, bench drivers (`benches.py`, `noise.py`), Makefile |
 | `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
 | `docs/noise.md` | chopped noise in ngspice: sizing, records, the proof against `.noise`, the input-noise row and why it misses |
