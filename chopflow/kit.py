@@ -45,7 +45,8 @@ def magicrc() -> Path:
 
 def magic_tech() -> Path:
     """Magic's technology file (the one the kit's magicrc loads): its extract section holds
-    the parasitic coefficients (chopflow.signoff.mim_overlap reads them)."""
+    the parasitic coefficients (chopflow.signoff.mim_overlap) and the sheet and via
+    resistances (chopflow.signoff.rc_check)."""
     return _tech("magic", f"{pdk_name()}.tech")
 
 
