@@ -17,12 +17,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from chopflow import kit, ngspice, spec
-from chopflow.signoff import drc_klayout, drc_magic, extract, lvs, xschem_netlist
+from chopflow.signoff import drc_klayout, drc_magic, extract, lvs, mim_overlap, rc_check, rc_reduce, xschem_netlist
 from chopflow.signoff.common import StepResult
 
 ROOT = Path(__file__).resolve().parent.parent
 STEPS = ("netlist", "sim_schematic", "layout", "drc_klayout", "drc_magic",
-         "extract", "lvs", "sim_extracted")
+         "extract", "rc_proof", "lvs", "sim_extracted")
 
 
 class Block:
@@ -70,7 +70,28 @@ class Block:
 
     @property
     def pex_netlist(self) -> Path:
+        """The C-only view (Magic's parasitic capacitors, the MIM plates counted once)."""
         return self.path("extract", "pex", f"{self.cell}.pex.spice")
+
+    @property
+    def rc_netlist(self) -> Path:
+        """The full RC view: Magic's resistor network and capacitors (MIM plates once)."""
+        return self.path("extract", "rc", f"{self.cell}.rc.spice")
+
+    @property
+    def rc_reduced_netlist(self) -> Path:
+        """The RC view reduced (chopflow.signoff.rc_reduce), proven against the full one by
+        the rc_proof step."""
+        return self.path("extract", "rc", f"{self.cell}.rc_reduced.spice")
+
+    @property
+    def extracted_netlist(self) -> Path:
+        """What every bench of the extracted view simulates: the reduced RC view."""
+        return self.rc_reduced_netlist
+
+    def magic_netlist(self, view_netlist: Path) -> Path:
+        """Magic's own netlist a view is made from (<name>.magic.spice beside it)."""
+        return view_netlist.with_name(view_netlist.name.replace(".spice", ".magic.spice"))
 
 
 def _save(block: Block, result: StepResult, seconds: float) -> StepResult:
@@ -134,7 +155,7 @@ def step_sim_schematic(block: Block, form: str) -> StepResult:
 
 
 def step_sim_extracted(block: Block, form: str) -> StepResult:
-    return simulate(block, block.pex_netlist, "extracted", form, block.path("runs"))[1]
+    return simulate(block, block.extracted_netlist, "extracted", form, block.path("runs"))[1]
 
 
 def step_layout(block: Block, form: str) -> StepResult:
@@ -156,9 +177,49 @@ def step_drc_magic(block: Block, form: str) -> StepResult:
 
 
 def step_extract(block: Block, form: str) -> StepResult:
-    # the schematic's port order: the extracted netlists are instantiated by position
-    return extract.run(block.gds, block.cell, block.lvs_netlist.parent, block.pex_netlist.parent,
-                       port_order=extract.reference_ports(block.lvs_ref, block.cell))
+    """Magic's three netlists (LVS, C-only, RC) in the schematic's port order (they are
+    instantiated by position), then the views made from them: the MIM plates counted once
+    in the C-only and RC views (chopflow.signoff.mim_overlap), the RC view reduced
+    (chopflow.signoff.rc_reduce), and the RC netlist checked against the GDS: a wire's
+    resistance and the resistor count (chopflow.signoff.rc_check)."""
+    ports = extract.reference_ports(block.lvs_ref, block.cell)
+    res = extract.run(block.gds, block.cell, block.lvs_netlist.parent, block.pex_netlist.parent,
+                      rc_dir=block.rc_netlist.parent, port_order=ports)
+    d, problems = res.details, list(res.details["problems"])
+    for v in (block.pex_netlist, block.rc_netlist, block.rc_reduced_netlist):
+        v.unlink(missing_ok=True)
+    if problems:
+        return StepResult("extract", False, len(problems), d, res.report)
+    coeffs = mim_overlap.tech_coefficients(kit.magic_tech())
+    d["mim_overlap"] = {}
+    for view in (block.pex_netlist, block.rc_netlist):
+        fixed, report = mim_overlap.remove_double_count(Path(d["pex_netlist" if view == block.pex_netlist
+                                                                else "rc_netlist"]).read_text(), block.cell, coeffs)
+        view.write_text(fixed)
+        d["mim_overlap"][view.name] = report
+        problems += [f"{view.name}: {p}" for p in mim_overlap.check(fixed, block.cell, coeffs)]
+    red = rc_reduce.reduce_file(block.rc_netlist, block.rc_reduced_netlist, block.cell,
+                                getattr(block.benches, "RC_SEPARATE_FINGER_GATES", ()))
+    d["rc_reduction"] = {k: v for k, v in red.__dict__.items() if k != "text"}
+    for view in (block.pex_netlist, block.rc_netlist, block.rc_reduced_netlist):
+        got = ngspice.subckt_ports(view, block.cell)
+        if got != ports:
+            problems.append(f"{view.name}: ports {' '.join(got)}, not the schematic's {' '.join(ports)}")
+    tech = kit.magic_tech()
+    rc_magic, res_ext = Path(d["rc_netlist"]), Path(d["rc_res_ext"])
+    rows, wire_problems = rc_check.compare_wires(block.gds, block.cell, rc_magic, res_ext, tech)
+    d["rc_wire_check"] = [{k: v for k, v in r.items() if k != "path"} for r in rows]
+    problems += wire_problems
+    problems += rc_check.count_check(block.gds, block.cell, rc_magic)
+    d.update(views={"c_only": str(block.pex_netlist), "rc": str(block.rc_netlist),
+                    "rc_reduced": str(block.rc_reduced_netlist), "extracted": str(block.extracted_netlist)},
+             problems=problems)
+    return StepResult("extract", not problems, len(problems), d, res.report)
+
+
+def step_rc_proof(block: Block, form: str) -> StepResult:
+    from chopflow import rc_proof
+    return rc_proof.run(block)
 
 
 def step_lvs(block: Block, form: str) -> StepResult:

@@ -130,6 +130,9 @@ def find_devices(netlist: Path, cell: str) -> tuple[list[NoiseDevice], list[str]
             else:
                 raise NoiseSizingError(f"{name}: no noise source placement known for model {model}")
         elif kind == "r":
+            if re.search(r"\bnoisy\s*=\s*0\b", card, re.I):
+                noiseless.append(name)      # a resistor told to make no noise (wires: blocks' noise.py)
+                continue
             model, (d, s), g, b = "resistor", tok[1:3], "", ""
         elif kind == "c":
             noiseless.append(name)

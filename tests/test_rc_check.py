@@ -12,13 +12,12 @@ from chopflow import kit
 from chopflow.signoff import rc_check
 from tests.kit_guard import need_kit
 
-# The extraction under test, the three paths in one place. Read-only copies of Magic's RC
-# extraction of the op-amp for now; the flow's extraction step writes the netlist and the
-# .res.ext to build/chopper_opamp/extract/rc/ and the GDS to build/chopper_opamp/layout/:
-# point these there.
-RC_GDS = Path("/work/rc_inputs/chopper_opamp.gds")
-RC_NETLIST = Path("/work/rc_inputs/chopper_opamp.rc.magic.spice")
-RC_RES_EXT = Path("/work/rc_inputs/chopper_opamp.res.ext")
+# The extraction under test, the three paths in one place: the flow's layout and extract
+# steps write them (Magic's RC netlist as written, and its .res.ext).
+BUILD = Path(__file__).resolve().parent.parent / "build" / "chopper_opamp"
+RC_GDS = BUILD / "layout" / "chopper_opamp.gds"
+RC_NETLIST = BUILD / "extract" / "rc" / "chopper_opamp.rc.magic.spice"
+RC_RES_EXT = BUILD / "extract" / "rc" / "chopper_opamp.res.ext"
 CELL = "chopper_opamp"
 
 TOL = rc_check.WIRE_TOLERANCE_REL

@@ -4,7 +4,7 @@ PY    := $(ROOT)/.venv/bin/python
 FORM  ?= short
 FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FORM) --step
 
-.PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted \
+.PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted \
         predict_current_noise noise_schematic noise_extracted \
         offset_schematic offset_extracted summary
 
@@ -15,6 +15,8 @@ layout:        ; $(FLOW) layout
 drc_klayout:   layout ; $(FLOW) drc_klayout
 drc_magic:     layout ; $(FLOW) drc_magic
 extract:       netlist layout ; $(FLOW) extract
+# the reduced RC view against the full one (open-loop benches, tt)
+rc_proof:      extract ; $(FLOW) rc_proof
 lvs:           netlist extract ; $(FLOW) lvs
 sim_extracted: extract ; $(FLOW) sim_extracted
 # use case 1: input current noise predicted from the schematic (before layout)

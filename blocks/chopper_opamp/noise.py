@@ -314,6 +314,72 @@ def merged_netlist(netlist: Path, root: Path) -> tuple[Path, dict]:
     return out, merges
 
 
+def quiet_wires(netlist: Path, root: Path) -> tuple[Path, int]:
+    """A copy whose plain resistors inside the block (the RC view's wires) make no noise:
+    played one source each, the reduced RC view's 6,000 resistors would need 6,000 transfer
+    runs per phase. Their noise is measured instead (wire_noise) and added to the row in
+    power: it is white, and chopping leaves white noise white. Returns the copy and how
+    many resistors it quieted (0: the netlist is returned as it is)."""
+    text = Path(netlist).read_text()
+    lines, inside, n = [], False, 0
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == CELL:
+            inside = True
+        elif tok and tok[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and tok and tok[0][0] in "rR" and "noisy" not in line.lower():
+            line, n = line.rstrip() + " noisy=0", n + 1
+        lines.append(line)
+    if n == 0:
+        return Path(netlist), 0
+    out = root / f"{CELL}.quiet_wires.spice"
+    out.write_text("\n".join(lines) + "\n")
+    return out, n
+
+
+def wire_noise_deck(netlist: Path, corner: str, form: NoiseForm) -> str:
+    """.noise in each static phase on the netlist with its wires noisy: the total output
+    density, to set against the quiet copy's (the sizing run's)."""
+    lines = [".control"]
+    for p in PHASES:
+        lines += [benches.static_phase_alters(p), f"noise v(out) Vin {form.sweep.spice()} 1",
+                  "setplot previous", f"wrdata wire_total_{p} onoise_spectrum", "destroy all"]
+    lines += ['echo "FIGURE wire_noise_done 1"', ".endc"]
+    return benches.closed_loop_deck(netlist, corner, benches.static_clocks(PHASES[0]),
+                                    benches.feedback(GAIN, noisy=False), "\n".join(lines))
+
+
+def wire_noise(netlist: Path, sizings: dict, form: NoiseForm, root: Path) -> tuple[dict, list]:
+    """corner -> {wire_in_nv_by_phase, wire_share_by_phase}: the wires' input-referred
+    density at UNCHOPPED_AT_HZ (the noisy-wire total less the quiet copy's, over the
+    closed-loop gain) and their share of the output density, per phase."""
+    jobs = []
+    for corner in sizings:
+        run_dir = root / f"{corner}_wire_noise"
+        shutil.rmtree(run_dir, ignore_errors=True)
+        jobs.append((wire_noise_deck(netlist, corner, form), run_dir, "wire_noise"))
+    out, problems = {}, []
+    for (corner, s), r in zip(sizings.items(), ngspice.run_many(jobs)):
+        if r.returncode != 0 or "wire_noise_done" not in r.figures:
+            problems.append(f"{corner}: wire noise run failed (exit {r.returncode}, see {r.log})")
+            continue
+        wire_in, share = {}, {}
+        for p in PHASES:
+            f, onoise = np.loadtxt(r.run_dir / f"wire_total_{p}", ndmin=2).T
+            at = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(f), onoise ** 2))
+            quiet = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(s.freq_hz), s.out_density[p]))
+            g = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(s.freq_hz), s.gain[p]))
+            if at < quiet * (1 - 1e-9):
+                problems.append(f"{corner} {p}: output noise with the wires noisy ({at:.4g} V2/Hz) below "
+                                f"the quiet copy's ({quiet:.4g})")
+                continue
+            wire_in[p] = 1e9 * math.sqrt(max(at - quiet, 0.0)) / g
+            share[p] = (at - quiet) / at
+        out[corner] = dict(wire_in_nv_by_phase=wire_in, wire_share_by_phase=share)
+    return out, problems
+
+
 def size_corners(netlist: Path, devices: list, corners, form: NoiseForm, root: Path) -> tuple[dict, list]:
     copy_text = ns.insert_into_subckt(Path(netlist).read_text(), CELL, ns.sizing_source_cards(devices))
     jobs = []
@@ -369,16 +435,19 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     """Every figure of this module for one view; problems as text."""
     form = FORMS[form_name]
     shutil.rmtree(root, ignore_errors=True)
-    netlist, merges = merged_netlist(netlist, root)
+    noisy_wires, merges = merged_netlist(netlist, root)
+    netlist, quieted = quiet_wires(noisy_wires, root)
     devices, noiseless = ns.find_devices(netlist, CELL)
     keys = chopped_keys(devices, schematic_netlist)
     sizings, problems = size_corners(netlist, devices, corners, form, root)
+    wires, wire_problems = (wire_noise(noisy_wires, sizings, form, root) if quieted else ({}, []))
+    problems += wire_problems
     recs = [r for r in records(view, corners, form) if r.corner in sizings]
     played = run_parallel([lambda r=r: play(netlist, devices, sizings[r.corner], r, root / r.name) for r in recs])
     problems += [p.problem for p in played if p.problem]
     ok = [p for p in played if not p.problem]
     out = dict(view=view, form=form_name, form_counts=asdict(form), devices=[asdict(d) for d in devices],
-               noiseless=noiseless, merged_instances=merges, corners={}, proof=None)
+               noiseless=noiseless, merged_instances=merges, corners={}, proof=None, quiet_wires=quieted)
     for corner, s in sizings.items():
         chopped = [p for p in ok if p.rec.corner == corner and p.rec.kind == "chopped"]
         if len(chopped) != form.chunks:
@@ -389,6 +458,16 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
         # .noise needs no averaging: its 1/f-dominated density is read at 1 kHz itself
         unchopped = {p: 1e9 * math.sqrt(float(unchopped_input_density(s, p, np.array([UNCHOPPED_AT_HZ]))[0]))
                      for p in PHASES}
+        if quieted:
+            w = wires.get(corner)
+            if w is None or len(w["wire_in_nv_by_phase"]) != len(PHASES):
+                problems.append(f"{corner}: wire noise not measured")
+                continue
+            # the wires' white density, the mean of the two phases in power, added in power
+            wire_nv = math.sqrt(sum(v ** 2 for v in w["wire_in_nv_by_phase"].values()) / len(PHASES))
+            c.update(devices_value_nv=c["value_nv"], wire_nv=wire_nv, **w,
+                     value_nv=math.sqrt(c["value_nv"] ** 2 + wire_nv ** 2))
+            unchopped = {p: math.sqrt(v ** 2 + w["wire_in_nv_by_phase"][p] ** 2) for p, v in unchopped.items()}
         predicted = 1e9 * math.sqrt(float(np.mean(predicted_chopped_input_density(s, keys, f))))
         c.update(unchopped_nv_by_phase=unchopped, unchopped_nv=max(unchopped.values()),
                  predicted_chopped_nv=predicted, sizing_cpu_s=s.meta["cpu_s"],
@@ -427,7 +506,10 @@ def summary_lines(data: dict) -> list:
         lines.append(f"{corner} {data['view']}: chopped {c['value_nv']:.2f} nV/rtHz (95 % within {lo:+.2f}/{hi:+.2f} dB, "
                      f"{c['segments']} segments x {c['bins']} bins, {1e3 * c['record_s']:.0f} ms), unchopped "
                      f"{c['unchopped_nv']:.2f}, predicted chopped {c['predicted_chopped_nv']:.2f}; "
-                     f"{c['cpu_s_per_simulated_ms']:.2f} CPU s per simulated ms")
+                     + (f"wires {c['wire_nv']:.2f} nV/rtHz added in power (share of the output "
+                        f"{', '.join(f'{p} {100 * v:.2f} %' for p, v in c['wire_share_by_phase'].items())}); "
+                        if 'wire_nv' in c else "")
+                     + f"{c['cpu_s_per_simulated_ms']:.2f} CPU s per simulated ms")
     p = data.get("proof")
     if p:
         lines.append("proof (tt, static phase 1, transient - .noise): " + ", ".join(
@@ -440,7 +522,7 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     """The flow step noise_<view>: measure, judge (judge(figures, view) -> (judged, misses)),
     write build/<block>/noise_<view>.json (and the plot in the long form)."""
     t0 = time.monotonic()
-    netlist = block.sim_netlist if view == "schematic" else block.pex_netlist
+    netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
     out_json = block.path(f"noise_{view}.json")
     out_json.unlink(missing_ok=True)
     if not netlist.is_file():

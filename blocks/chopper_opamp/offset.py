@@ -245,7 +245,7 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     write build/<block>/offset_<view>.json (every seed's values) and the histogram."""
     t0 = time.monotonic()
     name = f"offset_{view}"
-    netlist = block.sim_netlist if view == "schematic" else block.pex_netlist
+    netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
     out_json, out_png = block.path(f"{name}.json"), block.path(f"offset_hist_{view}.png")
     out_json.unlink(missing_ok=True)
     out_png.unlink(missing_ok=True)

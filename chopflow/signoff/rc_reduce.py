@@ -162,6 +162,7 @@ class Reduced:
     merged_terminals: int          # finger terminals joined into their device's one
     groups: int                    # devices (parallel fingers) after grouping
     dropped_floating_caps_f: float  # on wire islands no device or port reaches
+    dropped_internal_caps_f: float  # both ends moved onto one node: a capacitor inside a wire
 
 
 _LAYOUT_PARAMS = {"ad", "as", "pd", "ps", "nrd", "nrs"}
@@ -311,7 +312,7 @@ def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_
     for k in kept:
         weights.setdefault(k, {k: 1.0})
     caps: dict = {}
-    floating = 0.0
+    floating = internal = 0.0
     for a, b, f in net.capacitors:
         a, b = rn(a), rn(b)
         wa, wb = weights.get(a), weights.get(b)
@@ -321,6 +322,7 @@ def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_
         for ka, xa in wa.items():
             for kb, xb in wb.items():
                 if ka == kb:
+                    internal += f * xa * xb
                     continue
                 key = (ka, kb) if ka < kb else (kb, ka)
                 caps[key] = caps.get(key, 0.0) + f * xa * xb
@@ -334,7 +336,7 @@ def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_
     lines += [".ends"] + list(net.tail)
     nodes_out = len({n for a, b, _ in out_r for n in (a, b)} | kept)
     return Reduced("\n".join(lines) + "\n", len(net.resistors), len(out_r), len(net.capacitors), len(out_c),
-                   nodes_in, nodes_out, len(rename), len(finger_groups(net.devices)), floating)
+                   nodes_in, nodes_out, len(rename), len(finger_groups(net.devices)), floating, internal)
 
 
 def reduce_file(src: Path, dst: Path, cell: str, separate_gates=frozenset()) -> Reduced:
