@@ -9,7 +9,8 @@ Each row of the table says whether it is confirmed or revised, and why; the limi
 
 Sections 0-10 were written at milestone 1 on the spine amplifier; section 11 is the redesign's
 plan, checked on a SPICE prototype; section 12 sets the redesign as built (issue 8, the block
-in `blocks/chopper_opamp/`) beside the hand figures, row by row, schematic and extracted.
+in `blocks/chopper_opamp/`) beside the hand figures, row by row, schematic and extracted;
+section 13 finds the wires behind the static offset of the RC (resistance-extracted) view.
 
 **Where the numbers come from.** Hand numbers use only device facts:
 - `docs/device_table.md` (`python -m chopflow.device_table`): gm/I_D, gm/g_ds, the thermal-noise factor gamma, the 1/f coefficient, A_vt, switch R_on, MIM and xhigh_po values.
@@ -711,3 +712,214 @@ Where they differ by more than 30 %:
   stands 800 times above either.
 - **Area.** Section 10 doubled the devices and capacitors for rings and routing; the layout
   packs the devices in three rows beside the MIM stack, whose 100 um sets the height.
+
+## 13. The static offset of the RC view
+
+Magic's RC extraction of the op-amp (every wire tile a resistor, about 21,700 of them) gives,
+with the switches held, tt, closed loop at gain 10 and the input at the common mode, a static
+offset of **-60.774 uV in phase 1 and +59.248 uV in phase 2**, against -0.68 uV in both phases
+on the capacitance-only view. The devices match, so this is wire resistance: an IR drop that
+falls unequally on the two sides of the first stage. This section finds the wires, sets a hand
+figure beside each, and moves the offset on purpose through one via.
+
+Method: experiments on copies of the netlist, each reduced onto the device terminals (the RC
+reduction, `chopflow.signoff.rc_reduce`, input pair's fingers kept apart: exact at DC, within
+0.15 uV of the full network here; its operating point takes 1-2 s instead of 35 s), each phase
+an `.op` at the offset bench's static options (reltol 1e-3, source stepping). A run where
+ngspice fell back to a pseudo-transient operating point is marked and not used. Offsets are
+input-referred, v(out) - v(cm) over 10. The reduced healthy netlist reads -60.910 / +59.392 uV.
+
+### 13.1 Which nets: the shares
+
+All resistors of one net (or of a pair of nets) scaled by 1e-3, which takes out that net's
+wire drops; a net's share is the healthy offset minus the copy's.
+
+| net(s) whose resistance is taken out | p1 (uV) | p2 (uV) | share p1 / p2 (uV) |
+|---|---|---|---|
+| none (healthy, reduced) | -60.910 | +59.392 | |
+| **tail** | -86.710 | +85.175 | **+25.80 / -25.78** |
+| pair_d1 + pair_d2 | -60.904 | +59.381 | -0.01 / +0.01 |
+| casc_d1 + casc_d2 | -60.907 | +59.386 | -0.00 / +0.01 |
+| load_d1 + load_d2 | -60.912 | +59.396 | +0.00 / -0.00 |
+| load_s1 + load_s2 | -61.155 | +59.766 | +0.25 / -0.37 |
+| mirror_gate | -60.910 | +59.383 | 0.00 / +0.01 |
+| **vss** | +25.137 | -26.650 | **-86.05 / +86.04** |
+| vdd | -61.017 | +59.498 | +0.11 / -0.11 |
+| pbias, ncas, pair_g1, ibias, phi1, phi2, inp, inn, miller_mid, stage1_out (each) | | | within +-0.01 |
+| out | -60.913 | +59.461 (pseudo-transient op) | +0.00 / not used |
+| **tail + vss** | -0.818 | -0.697 | **-60.09 / +60.09** |
+| every net at x 0.01 | -1.285 | -0.071 | mean -0.678 (C-only view: -0.677) |
+
+One side of a matched pair at a time (the other side keeps its wire):
+
+| net | share p1 / p2 (uV) | its partner | share p1 / p2 (uV) |
+|---|---|---|---|
+| pair_d1 | -2.90 / (p2 fell back to a pseudo-transient op) | pair_d2 | +2.89 / -2.88 |
+| casc_d1 | -0.04 / +0.03 | casc_d2 | +0.03 / -0.04 |
+| load_d1 | +1.48 / -1.40 | load_d2 | -1.53 / +1.51 |
+| load_s1 | +225.69 / -225.83 | load_s2 | -225.68 / +225.47 |
+
+- Two nets make it all: vss (-86.05 uV in phase 1) against tail (+25.80); together -60.09 of
+  the -60.91, the rest mostly the phases' common -0.76 (13.4). pair_g2 alone and both gates together
+  fell back to a pseudo-transient op; pair_g1 alone reads 0.00 / +0.01.
+- Each matched pair cancels. A single side's load_s wire is worth 226 uV: the 0.9 mV its
+  29.1 uA drops between the mirror's sources and the degeneration's drain (the degeneration
+  device's 23.37 Ohm drain contact, a licon column and its li1 strap, and the wire to the
+  mirror) is a source voltage of the mirror, g_m,load_eff/g_m1 = 0.25 of it at the input. The
+  other side's identical wire takes it back. The layout's symmetry does its job wherever each
+  side carries its own current.
+- On the full network: vss at x 1e-3 reads +25.159 / -26.678 uV, a share of **-85.93 / +85.93**;
+  tail at x 0.1 reads -84.038 / +82.490, a share of -23.26 / +23.24 over nine tenths of the wire,
+  **+25.85 / -25.82**. (tail at x 1e-3 and x 1e-2 fell back to a pseudo-transient op on the full
+  network.)
+
+### 13.2 Which wires
+
+Node voltages from the full network's operating point (`write` of every node; currents from
+the drops over Magic's resistor values), then each resistor's part in the offset as
+R I_k i_k: its drop times the current i_k that the offset's sensitivities, injected at the
+device terminals, drive through it (reciprocity: the parts sum exactly to the net's linear
+share).
+
+**vss: the second stage's return runs past the two degenerations.** The vss pin sits at the
+left end (x = 0.4 um) of the bottom vss rail, met1, 0-103.4 um long and 2 um wide. The
+second stage (`Mstage2`, three sources at x = 84-96 um) returns its 99 uA along that rail to the
+pin, and the bottom row's other currents join it: 108-119 uA flow leftwards between x = 80 and
+26 um. The two degeneration devices (`Mdegen1/2`, mirror-symmetric about the pair's axis) tap
+the rail at x = 25.9 um (side 1) and 80.6 um (side 2), each through its 23.37 Ohm source
+contact carrying its 29.1 uA (0.68 mV, equal on both sides: the two cards' parts, +197.2 and
+-196.9 uV, cancel). Between the taps the rail drops **324 uV**:
+
+| node (phase 1; phase 2 within 0.1 uV) | above the vss pin (uV) |
+|---|---|
+| rail at the side-1 tap (x = 25.9 um) | 217.3 |
+| rail at the side-2 tap (x = 80.6 um) | 541.5 |
+| `Mdegen1` source | 896.9 |
+| `Mdegen2` source | 1220.2 |
+
+By hand: 54.7 um of 2 um met1 at 125 mOhm/sq is 3.42 Ohm, x 110 uA = 376 uV; the nodal
+solution, with the guard rings' met1 beside the rail and the current joining along the way,
+gives 324 uV. The resistors that carry it are the rail's met1 tiles between the two taps
+(0.021 Ohm each, about 0.57 uV of offset apiece); no via or contact lies on this path.
+
+**tail: the tail device feeds side 1 first.** The tail device (`Mtail`, twelve fingers) sits in
+the top row above the left half only (x = 14.8-38 um). Its 58.2 uA runs along the met3 tail
+track (y = 56.4-56.8 um, x = 15.0-78.5 um) and drops through four via2 + met2 + via stacks onto
+the pair's met1 source straps, side 1's (x = 9.7-52.9 um) and side 2's (x = 53.6-96.8 um):
+
+| stack at x (um) | strap | Magic's card (Ohm) | current (uA) | drop (uV) | part of the offset, p1 (uV) |
+|---|---|---|---|---|---|
+| 28.205 | side 1 | 8.428 (via2 3.41 + via 4.5 + met2 stub) | 20.5 | 173 | -24.1 |
+| 43.22 | side 1 | 8.428 | 15.6 | 131 | -9.8 |
+| 63.24 | side 2 | 8.428 | 11.5 | 96 | +7.2 |
+| 78.26 | side 2 | 10.192 (with 15 um of met3) | 10.6 | 108 | +14.9 |
+
+plus the met3 track between x = 43.2 and 63.2 um (2.35 Ohm, 22.0 uA, +11.1 uV) and the fingers'
+source contacts (22.5 Ohm, about 5.8 uV each, of either sign by side). Side 1's two stacks
+carry 36.1 uA for its 29.1: 7.0 uA crosses to side 2 through the n-tap ring (the pair's well,
+which is `tail`). The landings sit 25 uV apart at the two sides' centres: side 1's sources
+stand on average **24.6 uV** above side 2's, their bodies (the well's taps, no current) 20.2 uV.
+(The README, "Chopper-amplifier subsystem on SKY130", section chopper_opamp, keeps 4 um free at
+each end of the pair for a later common-centroid pair: today side 1 is the left half.)
+
+### 13.3 Hand estimate against the shares
+
+Sensitivities from the operating point (tt, phase 1; phase 2 within 0.1 %):
+- pair, a side: g_m1 = 24 x 19.45 = 467 uS; a finger's g_mb/g_m = 0.267, g_ds/g_m = 0.003.
+  A source voltage moves the side's current by (g_m + g_mb + g_ds) dV_S, the body by -g_mb dV_B:
+  referred to the input, **1.270 dV_S - 0.267 dV_B** of that side.
+- degenerated mirror, a side: the load (three fingers, g_m3 283.7, g_mb3 63.9, g_ds3 2.8 uS:
+  G3 = 350.4 uS) over the degeneration in triode (g_ds,d 178.8 uS, 5.6 kOhm; g_m,d 18.5;
+  g_mb,d 7.4 uS). At a fixed mirror gate the degeneration's source moves the branch current by
+  -G3/(G3 + g_ds,d) (g_ds,d + g_m,d + g_mb,d) = -0.662 x 204.7 = **-135.5 uS**; the load's body
+  by g_mb3 g_ds,d/(G3 + g_ds,d) = +21.6 uS; the degeneration's body by +0.662 x 7.4 = +4.9 uS.
+  The diode side's error reaches the output side with the opposite sign, so the mirror's offset
+  is the difference of the sides, over g_m1: **0.290** per uV of degeneration source.
+- signs in phase 1 (side 1 is the diode side and `inn` drives its gate: `Mchop_out1` and
+  `Mchop_in2` in the README, "Chopper-amplifier subsystem on SKY130", section chopper_opamp):
+  more current from pair side 1 raises the output; more current in load side 1 lowers it.
+
+| net | term | side 2 minus side 1 (uV) | x sensitivity | hand (uV, p1) |
+|---|---|---|---|---|
+| vss | degeneration sources | +323.3 | -0.290 | -93.8 |
+| vss | load bodies (three a side) | +96.8 mean | +0.046 | +4.5 |
+| vss | degeneration bodies | +259.8 | +0.0105 | +2.7 |
+| vss | total | | | **-86.6** (measured -86.05 reduced, -85.93 full) |
+| tail | pair sources | -24.6 | -1.270 | +31.3 |
+| tail | pair bodies | -20.2 | +0.267 | -5.4 |
+| tail | total | | | **+25.8** (measured +25.80 reduced, +25.85 full) |
+
+Hand and measurement agree within 0.8 % (vss) and 0.2 % (tail). The two shares add to -60.8 uV
+by hand, -60.25 measured one net at a time and -60.09 with both nets taken out together (the
+two nets' drops interact through the devices' currents by 0.16 uV). From the layout's sizes
+alone (3.42 Ohm of rail x 110 uA x 0.290) the vss share comes out at 109 uV, 27 % high: the
+hand figure needs the nodal solution's 324 uV to land within a per cent.
+
+### 13.4 Why chopping cancels it, and what is left
+
+The unequal drops belong to the layout's sides, which the choppers do not move: side 2's
+degeneration always stands 323 uV higher, side 1's pair sources always 25 uV higher. What the
+choppers exchange is which side is the diode and which input drives which gate. In phase 1
+the side-2 load sinks less as the output side and the output falls (-60.8 uV); in phase 2 the
+same shortfall is on the diode side, the mirror sinks more on side 1, now the output side, and
+the output rises (+59.2 uV). In section 3.5's terms, p1 = V_m + V_os and p2 = V_m - V_os with
+**V_os = -60.01 uV** (the wires' part, full network) and **V_m = (-60.774 + 59.248)/2 = -0.763
+uV**. With equal phases the chopped residual keeps V_m (plus the switching edges, section 3.3):
+the wires' 60 uV are gone. Through a phase difference they would leak V_os dt/T, 0.012 uV per ns
+(section 3.5): nothing beside the clock row's 1 ns.
+
+What is left against the C-only view's -0.677 uV is **-0.08 uV** of V_m: the wires' common
+mode. Both sides' load_s wires (0.9 mV each at 29.1 uA, 13.1) raise the mirror's level by about
+0.9 mV x G3/g_m3 = 1.1 mV; stage 1 then rests higher than stage 2 needs, V_sys2 of section 3.1,
+and 1.1 mV over A1 (84 dB, about 16,000) is 0.07 uV. Measured: the load_s wires out of both
+sides move V_m from -0.759 to -0.695 uV (0.064); every wire at x 0.01 brings it to -0.678.
+
+### 13.5 One via x 100: predicted and measured
+
+The via stack at x = 28.205 um (the first of 13.2's table: via2 + met2 stub + via, from the met3
+tail track down to side 1's source strap; 8.428 Ohm, 20.5 uA, 173 uV) made 100 times its
+resistance in a copy of the netlist (the tech file's extract section counts 3.41 Ohm a via2
+cut and 4.5 Ohm a via cut: the sky130A Magic technology file, section extract, `contact m3c`
+and `contact m2c`).
+
+**Prediction.** Its part in the offset is -24.1 uV (13.2). Raised by 99 R = 834 Ohm, it gives
+up its current to the rest of the tail net, which joins its two ends through R_rest = 7.98 Ohm
+(the other stacks, the met3 track, the ring): one resistor changed in a linear network moves a
+linear figure by its first-order part times 0.99 (R + R_rest)/(R + 0.01 R_rest) = 1.91, so
+
+    phase 1: -24.1 uV x 1.91 = -46.0 uV;   phase 2: +46.0 uV;   their mean: 0
+
+Read as 13.3's IR drop times sensitivity: with the stack nearly open, side 1's sources fall by
+143.6 uV on average and side 2's by 99.9 (bodies 140.4 and 104.1 uV), so
+(-143.6 + 99.9) x 1.270 - (-140.4 + 104.1) x 0.267 = -55.5 + 9.7 = -45.8 uV in phase 1. The sign:
+side 1 loses source voltage, its pair sources less into the diode side, and in phase 1 the
+output falls.
+
+**Measured** (reduced; full network once):
+
+| copy | p1 (uV) | p2 (uV) | shift p1 / p2 (uV) | hand (uV) |
+|---|---|---|---|---|
+| healthy, reduced | -60.910 | +59.392 | | |
+| stack at x 28.205 um x 100, reduced | -106.672 | +105.147 | **-45.76 / +45.76** | -46.0 / +46.0 |
+| healthy, full network | -60.774 | +59.248 | | |
+| the same x 100, full network | -106.556 | +105.023 | **-45.78 / +45.78** | |
+
+The hand figure holds within 0.5 %, and the phases' mean moves by less than 0.01 uV: chopping
+removes the added 46 uV as it removes the 60. The other three stacks, each alone x 100
+(reduced), hold as well: x = 43.22 um -15.90 uV (hand -15.96), x = 63.24 um +11.75 (+11.71),
+x = 78.26 um +23.76 (+23.73), phase 2 of each the opposite within 0.01 uV.
+
+Not a vss card: the rail has no via in series, and the degeneration's source contact (23.37 Ohm,
+one side's 29.1 uA) at x 100 adds 2.3 kOhm to a 5.2 kOhm degeneration. Its linear figure,
+-19.5 mV, misses the measured -16.6 mV by 15 %; at x 2 it holds (hand -196.9 uV, measured
+-195.1 uV).
+
+`test_rc_offset_path` builds the x 100 copy from the RC netlist, holds the copy to the source
+but for that one card, runs both phases on the reduced copies (about 7 s on one core) and
+holds each shift within 10 % of -46.0 / +46.0 uV and the phases' mean within 0.2 uV. It finds
+the card by its two nodes' positions (Magic's node file, 0.005 um a unit), not by name: two
+extractions of the same GDS gave the same card numbers and values but other node names on 262
+of the 21,716 resistor cards (the device terminals' `.t` numbers), and an earlier extraction of
+the same GDS numbered 992 cards otherwise. By net, both nodes' positions and value the
+extractions agree on all but 6 (run against run) and 17 cards (against the earlier one), none
+of them on the tail net.
