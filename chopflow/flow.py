@@ -198,13 +198,15 @@ def step_extract(block: Block, form: str) -> StepResult:
         view.write_text(fixed)
         d["mim_overlap"][view.name] = report
         problems += [f"{view.name}: {p}" for p in mim_overlap.check(fixed, block.cell, coeffs)]
+    # every block says which fingers its reduction keeps apart (an empty tuple is a choice)
+    if not hasattr(block.benches, "RC_SEPARATE_FINGER_NETS"):
+        raise RuntimeError(f"block {block.name}: benches.RC_SEPARATE_FINGER_NETS missing "
+                         f"(the nets whose devices' fingers the RC view's reduction keeps apart)")
     red = rc_reduce.reduce_file(block.rc_netlist, block.rc_reduced_netlist, block.cell,
-                                getattr(block.benches, "RC_SEPARATE_FINGER_GATES", ()))
+                                block.benches.RC_SEPARATE_FINGER_NETS)
     d["rc_reduction"] = {k: v for k, v in red.__dict__.items() if k != "text"}
     for view in (block.pex_netlist, block.rc_netlist, block.rc_reduced_netlist):
-        got = ngspice.subckt_ports(view, block.cell)
-        if got != ports:
-            problems.append(f"{view.name}: ports {' '.join(got)}, not the schematic's {' '.join(ports)}")
+        problems += extract.port_problems(view, block.cell, ports)
     tech = kit.magic_tech()
     rc_magic, res_ext = Path(d["rc_netlist"]), Path(d["rc_res_ext"])
     rows, wire_problems = rc_check.compare_wires(block.gds, block.cell, rc_magic, res_ext, tech)

@@ -74,9 +74,17 @@ class NoiseDevice:
 
     @property
     def key(self) -> str:
-        """Same key in the schematic and the extracted view of an LVS-clean block."""
-        a, b = sorted((self.plus, self.minus))
-        return f"{self.model}:{a}:{b}:{self.gate}:{self.bulk}"
+        """Same key in the schematic and the extracted views of an LVS-clean block: nets by
+        name, an RC view's subnodes (`tail.t45`, Magic's extresist) by their net. Fingers
+        the RC view keeps on separate subnodes share a key and become one source at the
+        first finger's nodes: the wire between their terminals (ohms to tens of ohms) is
+        nothing beside a device's noise impedance."""
+        a, b = sorted((_net(self.plus), _net(self.minus)))
+        return f"{self.model}:{a}:{b}:{_net(self.gate)}:{_net(self.bulk)}"
+
+
+def _net(node: str) -> str:
+    return node.split(".", 1)[0]
 
 
 def subckt_cards(netlist_text: str, cell: str) -> list[str]:

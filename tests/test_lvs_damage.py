@@ -158,10 +158,29 @@ def test_size_inside_tolerance_passes_lvs(damaged, prop, sign):
 
 
 def test_extracted_ports_in_schematic_order(damaged):
-    """Both extracted netlists (LVS and parasitic) list the ports as the schematic does."""
+    """Every extracted netlist (LVS, C-only, RC, reduced RC) lists the ports as the
+    schematic does."""
     b = damaged.block
-    for net in (b.lvs_netlist, b.pex_netlist):
+    for net in (b.lvs_netlist, b.pex_netlist, b.rc_netlist, b.rc_reduced_netlist):
         assert ngspice.subckt_ports(net, b.cell) == damaged.order, net
+        assert extract.port_problems(net, b.cell, damaged.order) == []
+
+
+@pytest.mark.parametrize("view", ["rc", "rc_reduced"])
+def test_rc_view_in_another_port_order_fails(damaged, tmp_path, view):
+    """A copy of an RC view whose `.subckt` line lists two adjacent ports the other way
+    round fails the port gate; every adjacent pair, one at a time."""
+    b = damaged.block
+    src = b.rc_netlist if view == "rc" else b.rc_reduced_netlist
+    text = src.read_text()
+    line = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {b.cell.lower()} "))
+    for k in range(len(damaged.order) - 1):
+        ports = list(damaged.order)
+        ports[k], ports[k + 1] = ports[k + 1], ports[k]
+        copy = tmp_path / f"{view}_{k}.spice"
+        copy.write_text(text.replace(line, f".subckt {b.cell} {' '.join(ports)}", 1))
+        probs = extract.port_problems(copy, b.cell, damaged.order)
+        assert len(probs) == 1 and "not the schematic's" in probs[0], (k, probs)
 
 
 def test_extraction_follows_any_port_order(damaged, tmp_path):

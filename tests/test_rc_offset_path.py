@@ -20,10 +20,9 @@ from chopflow.signoff import rc_check, rc_reduce
 from tests.faults import netlist as netlist_changes
 from tests.kit_guard import need_kit
 
-# Magic's RC netlist of the op-amp: the one path. A read-only copy of an extraction for now;
-# the flow's extraction step will write build/chopper_opamp/extract/rc/chopper_opamp.rc.spice:
-# point this there. Magic's .res.ext (every node's position) is read from beside it.
-RC_NETLIST = Path("/work/rc_inputs/chopper_opamp.rc.magic.spice")
+# The RC view of the op-amp, as the flow's extract step writes it: the one path. Magic's
+# .res.ext (every node's position) is read from beside it.
+RC_NETLIST = Path(__file__).resolve().parent.parent / "build" / "chopper_opamp" / "extract" / "rc" / "chopper_opamp.rc.spice"
 CELL = "chopper_opamp"
 RES_EXT = RC_NETLIST.with_name(f"{CELL}.res.ext")
 
@@ -44,9 +43,6 @@ VIA_OHM = 8.43
 VIA_OHM_REL = 0.10
 FACTOR = 100.0
 
-# The input pair's fingers kept apart in the reduction (their source and body nodes sit at
-# different points of the tail net; joined, the per-phase offset moves by about 4.7 uV)
-SEPARATE_FINGER_GATES = frozenset({"pair_g1", "pair_g2"})
 
 # Hand prediction (section 13.5). The stack carries 20.5 uA of side 1's feed (173 uV over
 # 8.43 Ohm); its first-order share of the offset is -24.1 uV (its drop times the pair's
@@ -123,7 +119,7 @@ def case(tmp_path_factory):
     offsets = {}
     for name, path in (("healthy", healthy), ("via_x100", patched)):
         reduced = path.parent / f"{CELL}.reduced.spice"
-        rc_reduce.reduce_file(path, reduced, CELL, SEPARATE_FINGER_GATES)
+        rc_reduce.reduce_file(path, reduced, CELL, benches.RC_SEPARATE_FINGER_NETS)
         offsets[name] = {ph: static_offset_uv(reduced, ph, path.parent / ph) for ph in benches.STATIC_PHASES}
     shift = {ph: offsets["via_x100"][ph] - offsets["healthy"][ph] for ph in benches.STATIC_PHASES}
     return dict(card=card, healthy=healthy, patched=patched, offsets=offsets, shift=shift)

@@ -80,14 +80,16 @@ def test_parallel_fingers_joined():
     assert red.merged_terminals == 3
 
 
-def test_separate_gates_keep_drains_sources_apart():
-    red = rc_reduce.reduce(_two_fingers("pg"), "top", separate_gates={"pg"})
+@pytest.mark.parametrize("apart,joined", [({"d"}, 1), ({"s"}, 1), ({"d", "s"}, 1), ({"g"}, 3), ({"other"}, 3)])
+def test_separate_nets_keep_their_devices_apart(apart, joined):
+    """A device with a drain or source on a net the block keeps apart keeps its drains and
+    sources (one node a finger); its gates join; a listed gate net alone changes nothing."""
+    red = rc_reduce.reduce(_two_fingers("g"), "top", separate_nets=apart)
     x = [c.split()[1:5] for c in ngspice.cards(red.text) if c.startswith("X")]
     assert x[0][1] == x[1][1]                                   # the gates joined
-    assert {x[0][0], x[0][2]}.isdisjoint({x[1][0], x[1][2]})   # drains and sources apart
-    assert red.merged_terminals == 1
-    # the other gate net is joined as any device's
-    assert rc_reduce.reduce(_two_fingers("pg"), "top", separate_gates={"other"}).merged_terminals == 3
+    assert red.merged_terminals == joined
+    channel = {t for card in x for t in (card[0], card[2])}
+    assert len(channel) == (4 if joined == 1 else 2), channel
 
 
 @pytest.mark.parametrize("card,msg", [("R9 a.n1 b.n1 3", "joins two nets"), ("R9 a.n1 a.n2 0", "ohm"),
@@ -118,7 +120,8 @@ def test_reduced_view_keeps_devices_ports_and_capacitance(views):
     assert nr.ports == nf.ports
     assert [c.split()[0] for c in nf.devices] == [c.split()[0] for c in nr.devices]
     assert len(nr.resistors) < len(nf.resistors) / 3 and len(nr.capacitors) < len(nf.capacitors) / 3
-    r = rc_reduce.reduce(full, CELL, {"pair_g1", "pair_g2"})
+    from blocks.chopper_opamp import benches
+    r = rc_reduce.reduce(full, CELL, benches.RC_SEPARATE_FINGER_NETS)
     total = sum(f for *_, f in nf.capacitors)
     kept = sum(f for *_, f in nr.capacitors)
     # a capacitor is lost only where both ends land on one node (inside one wire)

@@ -21,7 +21,9 @@ x_c = 53.2, the pair's axis; the capacitor's 2 x 2 on one met3 plate, c1 tab on 
   y 27-37  N1: [bias][ncasc1][out1 out4][in3 in2|in1 in4][out2 out3][ncasc2]  [Rnull] |
   y 17-26  CC: phi1 phi2 vss inp inn vss miller_mid stage1_out mirror_gate vdd out    |
   y  2-16  N2:         [degen1 Mload1] | [Mload2 degen2] [Mstage2]                     |
-  y  0- 2  vss rail (met1); the N1 vss rail joins it by a met1 spine on the left edge
+  y  0- 2  vss rails (met1): the loads' rail and stage 2's, each joined only at one point (the
+           loads' at x_c, a star) to the return below them (y -2.4-0); the return and the N1
+           vss rail meet at the met1 spine on the left edge, where the vss pin is
   left column (x 0-3): met1 vss spine, met2 spines pbias, ncas (CA -> CB), vss shields
   right column (x 104-106): met2 spines vdd (rail -> CC), out (CA -> CC); out via3 +
   met4 strap to the top plate; miller_mid (CC) runs into the c1 tab.
@@ -136,6 +138,9 @@ CH_MARGIN_TOP = 1400    # last track centre to the ring above
 RING_SP = 1500          # ring outer to ring outer
 RAIL_W = 2000           # vss/vdd met1 rail width
 N1_RAIL_W = 1500        # the vss rail under the N1 rings
+RAIL_GAP = 400          # between N2's rail pieces and the return below them (met1 spacing m1.2, 0.14)
+STAR_W = 800            # the star point's met1 (loads' rail to the return) and stage 2's drop
+SPINE_W = 800           # the met1 vss spine on the left edge
 IN_GAP = 600            # core to core inside a shared ring
 DEGEN_GAP = 1000        # degeneration device to its load (room for the met1 bridge)
 DUMMY_ROOM = 4000       # free, in the tail well, at each end of the pair (later dummies)
@@ -755,11 +760,24 @@ def build(path, reference: Optional[Path] = None) -> dict:
     n1_right = max(rings[k].extra["outer"].right for k in
                    ("bias", "ncasc1", "ncasc2", "chop_in", "chop_out_l", "chop_out_r", "rnull"))
     n2_right = max(rings[k].extra["outer"].right for k in ("load1", "load2", "stage2"))
-    vss_rail = rect(top, "met1", Box(X0, y_n2 - RAIL_W + 100, n2_right, y_n2 + 100))
+    # N2's vss is a star (docs/hand_analysis.md, the static offset of the RC view): the loads'
+    # rail meets the return only at the pair's axis, so the two degeneration sources sit at
+    # one potential whatever flows past; stage 2's 100 uA returns on a rail of its own below,
+    # which the loads' rail joins at that one point. On one shared rail, stage 2's current
+    # ran past degen2 then degen1 and made a +-60 uV static offset per phase, and through the
+    # output stage's g_ds a positive feedback of loop gain 0.98 in phase 1.
+    y_rail = y_n2 - RAIL_W + 100
+    stage2_ring = rings["stage2"].extra["outer"]
+    loads_right = max(rings[k].extra["outer"].right for k in ("load1", "load2"))
+    ret = rect(top, "met1", Box(X0, y_rail - RAIL_GAP - RAIL_W, n2_right, y_rail - RAIL_GAP))  # return
+    rect(top, "met1", Box(X0 + SPINE_W + RAIL_GAP, y_rail, loads_right, y_n2 + 100))         # loads' rail
+    rect(top, "met1", Box(x_c - STAR_W // 2, ret.top - 100, x_c + STAR_W // 2, y_rail + 100))  # the star
+    rect(top, "met1", Box(stage2_ring.left, y_rail, n2_right, y_n2 + 100))                    # stage 2's
+    rect(top, "met1", Box(n2_right - STAR_W, ret.top - 100, n2_right, y_rail + 100))
     rect(top, "met1", Box(X0, y_n1 - N1_RAIL_W, n1_right, y_n1 + 100))       # N1 rail
-    rect(top, "met1", Box(X0, vss_rail.bottom, X0 + 800, y_n1))              # vss spine
+    rect(top, "met1", Box(X0, ret.bottom, X0 + SPINE_W, y_n1))               # vss spine
     vdd_rail = rect(top, "met1", Box(X0, y_p_top - 100, x_vdd + 400, y_p_top + RAIL_W))
-    label_pin(top, "met1", Box(X0, vss_rail.bottom, X0 + 800, vss_rail.bottom + 800), "vss")
+    label_pin(top, "met1", Box(X0, ret.bottom, X0 + SPINE_W, ret.bottom + 800), "vss")
     label_pin(top, "met1", Box(X0, vdd_rail.top - 800, X0 + 800, vdd_rail.top), "vdd")
     for ch, net in (("CC", "inp"), ("CC", "inn"), ("CC", "phi1"), ("CC", "phi2"),
                     ("CB", "ibias"), ("CC", "out")):

@@ -199,6 +199,21 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
                       str(outs["lvs_netlist"]))
 
 
+def port_problems(netlist, cell: str, ports: Sequence[str]) -> list:
+    """A view whose `.subckt` ports are not `ports` in that order (or that has no such
+    subcircuit) is a problem: every bench instantiates the views by position."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        return [f"{netlist.name}: missing"]
+    try:
+        got = ngspice.subckt_ports(netlist, cell)
+    except (ValueError, KeyError) as e:
+        return [f"{netlist.name}: {e}"]
+    if got != list(ports):
+        return [f"{netlist.name}: ports {' '.join(got)}, not the schematic's {' '.join(ports)}"]
+    return []
+
+
 def reference_ports(reference_netlist, cell: str) -> list:
     """The ports of `cell` in the reference (schematic) netlist, in its order."""
     return ngspice.subckt_ports(Path(reference_netlist), cell)

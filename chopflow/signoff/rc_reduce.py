@@ -15,9 +15,11 @@ Two steps:
    the op-amp at tt, joining every device's fingers moved the per-phase static offset by
    -4.7 / +4.7 uV against the full network, almost all of it the input pair's (its source
    and drain fingers sit at different points of the tail and drain wires, and the pair
-   turns a source difference 1:1 into input offset); with the pair's drains, sources and
-   bodies kept apart it moves by 0.14 uV. The block names the gate nets of the devices
-   whose fingers stay apart (its benches' RC_SEPARATE_FINGER_GATES).
+   turns a source difference 1:1 into input offset), and put one output node 0.15 mV from
+   its finger in the full network (stage 2's 100 uA along the output strap), and a
+   source of stage 2 0.12 mV from its finger. The block names nets (its benches'
+   RC_SEPARATE_FINGER_NETS): a device with a drain or source on one keeps its fingers'
+   drains, sources and bodies apart; the proof holds the rest.
 2. Each net reduced exactly onto what is left (ports and device terminals): the Schur
    complement of its conductance matrix (Kron reduction; every DC resistance between kept
    nodes stays what it was, so the operating point and every IR drop are kept). A removed
@@ -254,21 +256,21 @@ def _renamed(card: str, rn) -> str:
     return card
 
 
-def join_fingers(net: Network, separate_gates: frozenset = frozenset()) -> dict:
+def join_fingers(net: Network, separate_nets: frozenset = frozenset()) -> dict:
     """Parallel fingers (finger_groups) joined at each terminal: old node -> the first
-    finger's node. A device whose gate sits on a net of `separate_gates` keeps its
-    drains, sources and bodies apart (its gates are joined: a gate net carries no DC
-    current, so joining its nodes moves no DC voltage)."""
+    finger's node. A device with a channel terminal (drain or source) on a net of
+    `separate_nets` keeps its drains, sources and bodies apart (its gates join: a gate net
+    carries no DC current, so joining its nodes moves no DC voltage)."""
     rename: dict = {}
     ports = set(net.ports)
-    separate = {g.lower() for g in separate_gates}
+    separate = {n.lower() for n in separate_nets}
     for members in finger_groups(net.devices).values():
         if len(members) < 2:
             continue
         first = members[0][1]
-        kept_apart = "g" in first and base_net(first["g"]).lower() in separate
+        apart = any(base_net(first[r]).lower() in separate for r in ("ds_lo", "ds_hi") if r in first)
         for role in first:
-            if kept_apart and role != "g":
+            if apart and role in ("ds_lo", "ds_hi", "b"):
                 continue
             for _, roles in members[1:]:
                 n = roles[role]
@@ -277,7 +279,7 @@ def join_fingers(net: Network, separate_gates: frozenset = frozenset()) -> dict:
     return rename
 
 
-def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_min: float = CAP_WEIGHT_MIN,
+def reduce(netlist_text: str, cell: str, separate_nets=frozenset(), cap_weight_min: float = CAP_WEIGHT_MIN,
            floor: float = RELATIVE_FLOOR) -> Reduced:
     """Parallel fingers joined (join_fingers), then each net's resistor network reduced
     exactly onto the ports and the devices' terminals (the Schur complement of its
@@ -285,7 +287,7 @@ def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_
     the same elimination's weights, those below cap_weight_min left out and the rest
     scaled to the whole capacitance."""
     net = parse(netlist_text, cell)
-    rename = join_fingers(net, frozenset(separate_gates))
+    rename = join_fingers(net, frozenset(separate_nets))
 
     def rn(n):
         return rename.get(n, n)
@@ -339,7 +341,7 @@ def reduce(netlist_text: str, cell: str, separate_gates=frozenset(), cap_weight_
                    nodes_in, nodes_out, len(rename), len(finger_groups(net.devices)), floating, internal)
 
 
-def reduce_file(src: Path, dst: Path, cell: str, separate_gates=frozenset()) -> Reduced:
-    r = reduce(Path(src).read_text(), cell, separate_gates)
+def reduce_file(src: Path, dst: Path, cell: str, separate_nets=frozenset()) -> Reduced:
+    r = reduce(Path(src).read_text(), cell, separate_nets)
     Path(dst).write_text(r.text)
     return r
