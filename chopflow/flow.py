@@ -198,12 +198,11 @@ def step_extract(block: Block, form: str) -> StepResult:
         view.write_text(fixed)
         d["mim_overlap"][view.name] = report
         problems += [f"{view.name}: {p}" for p in mim_overlap.check(fixed, block.cell, coeffs)]
-    # every block says which fingers its reduction keeps apart (an empty tuple is a choice)
-    if not hasattr(block.benches, "RC_SEPARATE_FINGER_NETS"):
-        raise RuntimeError(f"block {block.name}: benches.RC_SEPARATE_FINGER_NETS missing "
-                         f"(the nets whose devices' fingers the RC view's reduction keeps apart)")
-    red = rc_reduce.reduce_file(block.rc_netlist, block.rc_reduced_netlist, block.cell,
-                                block.benches.RC_SEPARATE_FINGER_NETS)
+    # finger terminals joined by where they lie: the positions of Magic's .res.ext, its unit
+    # calibrated on the pins (rc_check)
+    unit_um = rc_check.res_ext_unit_um(block.gds, block.cell, Path(d["rc_res_ext"]).read_text())
+    positions = rc_reduce.res_ext_positions(Path(d["rc_res_ext"]).read_text(), unit_um)
+    red = rc_reduce.reduce_file(block.rc_netlist, block.rc_reduced_netlist, block.cell, positions)
     d["rc_reduction"] = {k: v for k, v in red.__dict__.items() if k != "text"}
     for view in (block.pex_netlist, block.rc_netlist, block.rc_reduced_netlist):
         problems += extract.port_problems(view, block.cell, ports)

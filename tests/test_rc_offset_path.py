@@ -1,13 +1,13 @@
 """The static offset of the RC view, through one via ("Hand analysis of the chopper op-amp",
-section 13). On Magic's RC netlist the per-phase static offset (-60.8 / +59.2 uV
-at tt, against -0.68 uV on the C-only view) is wire resistance: the vss rail's drop between
-the two degeneration sources and the tail track's feed to the pair's two sides. Here the via
-stack that feeds the pair's side-1 source strap from the met3 tail track is made 100 times its
-resistance in a copy of the netlist (a patch written to tmp: the product has no such option),
-and each phase's static offset must move as the hand analysis predicts, sign and size, and
-the two phases oppositely: chopping cancels what it adds. Both netlists reduced
-(chopflow.signoff.rc_reduce), tt, closed loop at gain 10, input at the common mode, switches
-held in one phase; about 7 s on one core."""
+section 13). On Magic's RC netlist the per-phase static offset (+24.8 / -26.4 uV at tt, since
+the bottom row's vss became a star, section 13.6; -0.68 uV on the C-only view) is wire
+resistance: the tail track's feed to the pair's two sides. Here the via stack that feeds the
+pair's side-1 source strap from the met3 tail track is made 100 times its resistance in a copy
+of the netlist (a patch written to tmp: the product has no such option), and each phase's
+static offset must move as the hand analysis predicts, sign and size, and the two phases
+oppositely: chopping cancels what it adds. Both netlists reduced (chopflow.signoff.rc_reduce),
+tt, closed loop at gain 10, input at the common mode, switches held in one phase; about 7 s
+on one core."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -119,7 +119,7 @@ def case(tmp_path_factory):
     offsets = {}
     for name, path in (("healthy", healthy), ("via_x100", patched)):
         reduced = path.parent / f"{CELL}.reduced.spice"
-        rc_reduce.reduce_file(path, reduced, CELL, benches.RC_SEPARATE_FINGER_NETS)
+        rc_reduce.reduce_file(path, reduced, CELL, rc_reduce.res_ext_positions(RES_EXT.read_text(), RES_EXT_UNIT_UM))
         offsets[name] = {ph: static_offset_uv(reduced, ph, path.parent / ph) for ph in benches.STATIC_PHASES}
     shift = {ph: offsets["via_x100"][ph] - offsets["healthy"][ph] for ph in benches.STATIC_PHASES}
     return dict(card=card, healthy=healthy, patched=patched, offsets=offsets, shift=shift)

@@ -57,13 +57,6 @@ FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
 CHOPPED_DEVICES = {"Mpair1": "pfet_01v8", "Mpair2": "pfet_01v8", "Mpcasc1": "pfet_01v8", "Mpcasc2": "pfet_01v8",
                    "Mncasc1": "nfet_01v8", "Mncasc2": "nfet_01v8", "Mload1": "nfet_01v8", "Mload2": "nfet_01v8",
                    "Mdegen1": "nfet_01v8", "Mdegen2": "nfet_01v8"}
-# the RC view's reduction (chopflow.signoff.rc_reduce) keeps apart the fingers of devices
-# with a drain or source on these nets: the input pair (it turns a source difference 1:1
-# into input offset: joining its fingers moved the per-phase static offset by 4.7 uV), the
-# tail source and the pfet cascodes on its wires, both output-stage devices, whose 100 uA
-# spreads their fingers' drains and sources over 0.12-0.15 mV, and the mirror (its sources
-# 0.10 mV apart); the proof holds every node to 0.1 mV
-RC_SEPARATE_FINGER_NETS = ("tail", "pair_d1", "pair_d2", "out", "load_s1", "load_s2")
 MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop_gain_error_pct")
 # steps that need only what the earlier steps wrote, and nothing of each other: the flow runs
 # them side by side, their simulations sharing the cores (chopflow.ngspice's slots), so that

@@ -7,19 +7,19 @@ chopped period costs about 150 times the C-only view (a 30 us offset transient a
 705 CPU s against 4.8), and the noise and offset benches need hundreds of periods.
 
 Two steps:
-1. Parallel fingers joined. Magic writes one card per finger, each with its own terminal
-   nodes; netgen adds the fingers of one device back together (same model and size, same
-   nets). Their terminals are joined here too, so the device's wiring becomes one node per
-   terminal. Joining is a short between points of a net: exact where the net carries no
-   DC current (a gate), an approximation where it does. It is measured, not assumed: on
-   the op-amp at tt, joining every device's fingers moved the per-phase static offset by
-   -4.7 / +4.7 uV against the full network, almost all of it the input pair's (its source
-   and drain fingers sit at different points of the tail and drain wires, and the pair
-   turns a source difference 1:1 into input offset), and put one output node 0.15 mV from
-   its finger in the full network (stage 2's 100 uA along the output strap), and a
-   source of stage 2 0.12 mV from its finger. The block names nets (its benches'
-   RC_SEPARATE_FINGER_NETS): a device with a drain or source on one keeps its fingers'
-   drains, sources and bodies apart; the proof holds the rest.
+1. Parallel fingers joined where they lie together. Magic writes one card per finger, each
+   with its own terminal nodes; netgen adds the fingers of one device back together (same
+   model and size, same nets). Joining terminals is a short between points of a net:
+   exact where the net carries no DC current (a gate: gates join whole), an approximation
+   where it does, its error the IR drop between the points. So drains, sources and bodies
+   join only among fingers whose terminals lie within JOIN_SPAN_UM of each other (Magic's
+   .res.ext gives every node's position). Measured on the op-amp at tt against the full
+   network (static offset, worst node of the operating point, resistors kept):
+   every finger joined: 4.5 uV, 190 uV, 554; 20 um: 1.7 uV, 162 uV, 760; 10 um: 0.07 uV,
+   60 uV, 1,326; 5 um: 0.24 uV, 53 uV, 2,222; none joined: 0, 0, 10,720. Joining every
+   finger failed on the input pair (its source fingers sit at different points of the
+   tail wire, and the pair turns a source difference 1:1 into input offset) and on the
+   output stage (its 100 uA spreads its fingers' drains and sources over 0.15 mV).
 2. Each net reduced exactly onto what is left (ports and device terminals): the Schur
    complement of its conductance matrix (Kron reduction; every DC resistance between kept
    nodes stays what it was, so the operating point and every IR drop are kept). A removed
@@ -30,10 +30,10 @@ Two steps:
    the whole capacitance: a node's charge goes to the terminals it is near, which keeps the
    capacitor count near the resistor count; no capacitance is lost.
 
-The reduced nets are dense meshes among their terminals (the tail net keeps the pair's 48
-source and body nodes): ngspice's default solver (Sparse 1.3) factors them at about 16 times
-the C-only cost, KLU at 3.4 times (measured on the same transient), so the netlist asks for
-KLU itself (KLU_OPTION).
+The reduced nets are dense meshes among their terminals. ngspice's default solver (Sparse
+1.3) factored such meshes at up to 16 times the C-only cost where KLU took 3.4 times (a
+30 us offset transient at tt, every pair finger kept apart), so the netlist asks for KLU
+itself (KLU_OPTION). At JOIN_SPAN_UM the same transient costs 1.6 times the C-only view's.
 """
 from __future__ import annotations
 
@@ -44,6 +44,7 @@ from pathlib import Path
 import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
+from scipy.cluster.hierarchy import fcluster, linkage
 from scipy.sparse import csgraph
 
 from chopflow import ngspice
@@ -52,6 +53,8 @@ from chopflow import ngspice
 # (on the op-amp 0.1 took the capacitors from 10,284 to 774; the proof holds GBW and phase
 # margin to the full network's)
 CAP_WEIGHT_MIN = 0.1
+# finger terminals of one device within this of each other are joined (join_fingers)
+JOIN_SPAN_UM = 10.0
 # the reduced netlist asks ngspice for KLU (see above): a netlist-wide option, harmless to
 # the rest of a bench (the C-only view's static offsets agree to 0.01 uV with either solver)
 KLU_OPTION = ".options klu"
@@ -256,38 +259,63 @@ def _renamed(card: str, rn) -> str:
     return card
 
 
-def join_fingers(net: Network, separate_nets: frozenset = frozenset()) -> dict:
-    """Parallel fingers (finger_groups) joined at each terminal: old node -> the first
-    finger's node. A device with a channel terminal (drain or source) on a net of
-    `separate_nets` keeps its drains, sources and bodies apart (its gates join: a gate net
-    carries no DC current, so joining its nodes moves no DC voltage)."""
+def res_ext_positions(res_ext_text: str, unit_um: float) -> dict:
+    """node -> (x, y) in um from extresist's .res.ext (`rnode "name" R C x y type`)."""
+    out = {}
+    for line in res_ext_text.splitlines():
+        if line.startswith("rnode "):
+            t = line.split()
+            out[t[1].strip('"')] = (float(t[4]) * unit_um, float(t[5]) * unit_um)
+    return out
+
+
+def join_fingers(net: Network, positions: dict, span_um: float) -> dict:
+    """Parallel fingers (finger_groups) joined: old node -> the node it joins. Gates join
+    whole (a gate net carries no DC current: joining its nodes moves no DC voltage); a
+    drain, source or body joins the fingers' terminals that lie within span_um of each
+    other (complete linkage on their positions): the IR drop between two terminals of one
+    net grows with the wire between them."""
     rename: dict = {}
     ports = set(net.ports)
-    separate = {n.lower() for n in separate_nets}
     for members in finger_groups(net.devices).values():
         if len(members) < 2:
             continue
         first = members[0][1]
-        apart = any(base_net(first[r]).lower() in separate for r in ("ds_lo", "ds_hi") if r in first)
         for role in first:
-            if apart and role in ("ds_lo", "ds_hi", "b"):
+            terms = [t for t in dict.fromkeys(m[1][role] for m in members) if t not in ports]
+            if len({base_net(t) for t in terms}) != 1 or len(terms) < 2:
                 continue
-            for _, roles in members[1:]:
-                n = roles[role]
-                if n != first[role] and n not in ports and base_net(n) == base_net(first[role]):
-                    rename[n] = first[role]
+            if role == "g" or span_um == float("inf"):
+                for t in terms[1:]:
+                    rename[t] = terms[0]
+                continue
+            missing = [t for t in terms if t not in positions]
+            if missing:
+                raise ReductionError(f"no position for {missing[:3]} (the .res.ext beside the netlist)")
+            xy = np.array([positions[t] for t in terms])
+            if span_um <= 0:
+                continue
+            labels = fcluster(linkage(xy, "complete"), span_um, "distance")
+            head: dict = {}
+            for t, lab in zip(terms, labels):
+                if lab in head:
+                    rename[t] = head[lab]
+                else:
+                    head[lab] = t
     return rename
 
 
-def reduce(netlist_text: str, cell: str, separate_nets=frozenset(), cap_weight_min: float = CAP_WEIGHT_MIN,
-           floor: float = RELATIVE_FLOOR) -> Reduced:
+def reduce(netlist_text: str, cell: str, positions: dict, span_um: float = None,
+           cap_weight_min: float = None, floor: float = RELATIVE_FLOOR) -> Reduced:
     """Parallel fingers joined (join_fingers), then each net's resistor network reduced
     exactly onto the ports and the devices' terminals (the Schur complement of its
     conductance matrix); a removed node's capacitors go to the kept nodes of its net by
     the same elimination's weights, those below cap_weight_min left out and the rest
     scaled to the whole capacitance."""
+    span_um = JOIN_SPAN_UM if span_um is None else span_um
+    cap_weight_min = CAP_WEIGHT_MIN if cap_weight_min is None else cap_weight_min
     net = parse(netlist_text, cell)
-    rename = join_fingers(net, frozenset(separate_nets))
+    rename = join_fingers(net, positions, span_um)
 
     def rn(n):
         return rename.get(n, n)
@@ -341,7 +369,7 @@ def reduce(netlist_text: str, cell: str, separate_nets=frozenset(), cap_weight_m
                    nodes_in, nodes_out, len(rename), len(finger_groups(net.devices)), floating, internal)
 
 
-def reduce_file(src: Path, dst: Path, cell: str, separate_nets=frozenset()) -> Reduced:
-    r = reduce(Path(src).read_text(), cell, separate_nets)
+def reduce_file(src: Path, dst: Path, cell: str, positions: dict) -> Reduced:
+    r = reduce(Path(src).read_text(), cell, positions)
     Path(dst).write_text(r.text)
     return r

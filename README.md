@@ -27,7 +27,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 |---|---|
 | `spec/spec.yaml` | the specification table: brief figure, figure in force, binding/stretch, unit, corners, views, bench |
 | `spec/unmet.yaml` | the unmet list: binding rows not met, what is not built, planted faults not caught (printed by CI; each group kept exact) |
-| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `unmet` (the unmet list's three groups kept exact), `conditions` (the spec's bench conditions, the one source of supply, clock, load, corners, temperature, Monte Carlo counts), `deck_check` (a deck's conditions read back from its text), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction, netgen LVS, xschem netlists, `rc_check`: the RC netlist's wire resistance and resistor count against the GDS) |
+| `chopflow/` | shared package: `kit` (kit paths, nokit), `ngspice` (run decks, one folder and one thread per run), `measure`, `spec` (spec check, release), `unmet` (the unmet list's three groups kept exact), `conditions` (the spec's bench conditions, the one source of supply, clock, load, corners, temperature, Monte Carlo counts), `deck_check` (a deck's conditions read back from its text), `flow` (sign-off steps), `current_noise` (use case 1), `noise_sources` (device noise sized from `.noise` and played in transient), `layout/` (own primitives: MOS with fingers, guard ring, MIM cap, xhigh_po resistor, vias, pins), `signoff/` (KLayout DRC, Magic DRC, Magic extraction (LVS, C-only and RC netlists), `mim_overlap` (the MIM plates counted once), `rc_reduce` (the RC view reduced), `rc_check` (the RC netlist's wire resistance and resistor count against the GDS), netgen LVS, xschem netlists), `rc_proof` (the reduced RC view against the full one) |
 | `blocks/chopper_opamp/` | the op-amp: xschem schematic, layout script, bench decks and analysis fragments, bench drivers (`benches.py`, `noise.py`), Makefile |
 | `docs/current_noise.md` | the current-noise source's errata and how our prediction uses it |
 | `docs/noise.md` | chopped noise in ngspice: sizing, records, the proof against `.noise`, the input-noise row and why it misses |
@@ -36,7 +36,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 | `tests/` | pytest; `tests/cases/` inputs the project writes itself (`tests/cases/faults/` the planted faults' diffs); `tests/planted.py` a planted fault's verdict and record; `tests/faults/` the patches that plant faults in copies (GDS, netlists, noise records, the LVS damage) and the DRC edge cells; `tests/clock_edges.py` planted clock timing (an edge moved, unequal phases) in copies of deck text |
 
 Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
-`netlist sim_schematic layout drc_klayout drc_magic extract lvs sim_extracted predict_current_noise
+`netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted predict_current_noise
 noise_schematic noise_extracted offset_schematic offset_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
 non-zero on a miss; `signoff` runs them all (the noise and offset steps side by side, a block's
@@ -117,19 +117,49 @@ resistor heads, capacitor plates) with layer, net and box, which the flow's layo
 The GDS goes to `build/chopper_opamp/layout/`, never to git.
 
 Port order: the extraction step gives Magic's ports the schematic's order (Magic's `port NAME
-index N`, from the `.subckt` line of the LVS reference), so both extracted netlists begin
+index N`, from the `.subckt` line of the LVS reference), so every extracted netlist begins
 `.subckt chopper_opamp inp inn ibias phi1 phi2 out vdd vss` as the schematic does; read flat, Magic
 had written `vss vdd inp inn phi1 phi2 ibias out`, which netgen passed (it matches pins by name)
 while any X card that used the extracted netlist by position put vss on inp. The extraction fails
-on a name the layout lacks or a netlist in another order, and the LVS step compares the two
-`.subckt` lines port by port and fails on any difference (`failed_terms` names what failed:
-property, pin, topology).
+on a name the layout lacks or on any view in another order (`extract.port_problems`), and the LVS
+step compares the two `.subckt` lines port by port and fails on any difference (`failed_terms`
+names what failed: property, pin, topology).
 
-Extraction note: Magic reports about 863 fF from `out` to `miller_mid` (about 216 fF per
-50 x 50 um MIM) for the met4 top plate over the met3 bottom plate, although the capm plate
-(tied to met4) lies between them; the kit's MIM model already counts the plate capacitance.
-The extracted view keeps this capacitor (4 % on 20 pF: GBW 4 % lower than the schematic's,
-phase margin 0.7 deg higher): it is not edited out of the netlist.
+### The extracted views (step `extract`)
+
+Magic writes three netlists (`build/<block>/extract/`): the LVS netlist, the capacitance-only
+netlist (`pex/<cell>.pex.magic.spice`) and the RC netlist (`rc/<cell>.rc.magic.spice`: `extract do
+resistance`, `extresist`, every wire tile a resistor: 21,716 resistors and 8,508 capacitors on
+the op-amp). The step makes the views from them:
+
+- **the MIM counted once** (`chopflow.signoff.mim_overlap`): beside each cap_mim_m3_1 device Magic
+  also writes the met4-over-met3 overlap of its own plates as a parasitic (862.7 fF from `out` to
+  `miller_mid` for 4 x 50 x 50 um, 4.3 % of the device). The step takes out the plates' area times
+  the tech file's own coefficient (840.3 fF) and leaves the edges (22.4 fF; an independent 2.5-D
+  extractor finds 23.8); a check fails when what is left between a MIM's terminals exceeds its
+  perimeter's fringe estimate (90.5 fF here). `pex/<cell>.pex.spice` (C-only view) and
+  `rc/<cell>.rc.spice` (full RC view) are the fixed netlists.
+- **the reduced RC view** (`chopflow.signoff.rc_reduce`, `rc/<cell>.rc_reduced.spice`): each net's
+  resistor network reduced exactly onto its ports and device terminals (Schur complement),
+  capacitors moved by the elimination's weights, parallel fingers' terminals joined within 10 um
+  of each other (gates whole): 1,326 resistors and 855 capacitors. It asks ngspice for KLU.
+  **Every bench of the extracted view simulates it**, and the `rc_proof` step proves it against
+  the full RC view at tt on the open-loop benches (below).
+- **checks of the RC netlist against the GDS** (`chopflow.signoff.rc_check`): the `inp` and
+  `ibias` wires' resistance from the netlist (nodal analysis) against the GDS's squares times the
+  tech file's sheet and via resistances (within 25 %: a factor of 2 or a missing layer fails); the
+  resistor count against a bound from the GDS (every MOS terminal and port a node: at least
+  4 x MOS gates + ports - conductor groups).
+
+Step `rc_proof` (`chopflow/rc_proof.py`, CI): the same decks on the full and the reduced RC view at
+tt, source stepping, KLU. Limits: every node the reduced view keeps within 0.1 mV of the full
+view's in the static closed loop of each phase, the per-phase static offset within 1 uV, open-loop
+DC gain and GBW within 0.2 %, phase margin within 0.2 degrees. A point ngspice found only by its
+pseudo-transient fallback is refused.
+
+What each view costs (one ngspice thread, a 30 us chopped offset transient at tt, reltol 1e-5,
+250 points a period, CPU s per simulated ms): C-only 160 (Sparse 1.3) / 173 (KLU); full RC view
+23,500 (Sparse 1.3); reduced RC view 277 (KLU), 493 (Sparse 1.3).
 
 ## Input current noise: prediction (use case 1)
 

@@ -720,7 +720,9 @@ with the switches held, tt, closed loop at gain 10 and the input at the common m
 offset of **-60.774 uV in phase 1 and +59.248 uV in phase 2**, against -0.68 uV in both phases
 on the capacitance-only view. The devices match, so this is wire resistance: an IR drop that
 falls unequally on the two sides of the first stage. This section finds the wires, sets a hand
-figure beside each, and moves the offset on purpose through one via.
+figure beside each, and moves the offset on purpose through one via. Sections 13.1-13.5 read
+the layout as first drawn; 13.6 is the layout changed (a star for the bottom row's vss), where
+the same analysis leaves the tail's +25.8 uV and the via of 13.5 moves it as before.
 
 Method: experiments on copies of the netlist, each reduced onto the device terminals (the RC
 reduction, `chopflow.signoff.rc_reduce`, input pair's fingers kept apart: exact at DC, within
@@ -923,3 +925,44 @@ of the 21,716 resistor cards (the device terminals' `.t` numbers), and an earlie
 the same GDS numbered 992 cards otherwise. By net, both nodes' positions and value the
 extractions agree on all but 6 (run against run) and 17 cards (against the earlier one), none
 of them on the tail net.
+
+### 13.6 The layout changed: a star for the bottom row's vss
+
+The vss part (13.2) is a shared return: stage 2's 99 uA ran past side 2's degeneration tap,
+then side 1's. Through the output stage's g_ds the same rail also fed the output back to the
+first stage: the open-loop DC gain read 156 dB in phase 1 and 117 dB in phase 2 on the RC view
+(123 dB in both on the C-only view), a positive feedback of loop gain 1 - 10^((123-156)/20) =
+0.98 in phase 1, two percent from a latch. Chopping cancels the offset, not the hazard.
+
+The change (`blocks/chopper_opamp/layout.py`, the supplies): the loads' rail (both degeneration
+rings and both mirror rings sit on it) no longer touches the vss spine; it meets a return rail
+below it at one point on the pair's axis (x_c), a star. Stage 2's ring sits on a rail piece of
+its own, which drops to the return at its right end; the return runs left to the spine and the
+vss pin. Whatever stage 2 sinks now flows along the return past the star point, never along
+the loads' rail: both degeneration sources see the star's potential plus their own equal drops.
+The cell grows 2.4 um at the bottom (210.2 x 103.7 um, 0.0218 mm2). DRC (KLayout and Magic)
+and LVS stay clean.
+
+On the RC view, tt, the same method as 13.1 (reduced, every node within 0.1 mV of the full
+network):
+
+| | p1 (uV) | p2 (uV) | share p1 / p2 (uV) |
+|---|---|---|---|
+| full network | +24.825 | -26.370 | |
+| healthy, reduced | +24.754 | -26.303 | |
+| vss at x 1e-3 | +25.125 | -26.648 | **-0.37 / +0.35** (was -86.05 / +86.04) |
+| tail at x 1e-3 | -1.095 | -0.453 | **+25.85 / -25.85** (was +25.80 / -25.78) |
+| tail and vss at x 1e-3 | -0.730 | -0.786 | |
+
+- The star took the vss share from 86 uV to 0.4 uV; the tail's feed to side 1 (13.2) is what
+  is left, as predicted, and the via of 13.5 moves it as before (`test_rc_offset_path`, on the
+  changed layout: within 10 % of -46.0 / +46.0 uV).
+- The open-loop DC gain reads 122.9 / 122.8 dB (phases 1 / 2) on the RC view: the feedback is
+  gone.
+- The mean of the phases, V_m = (24.825 - 26.370)/2 = -0.77 uV, is the C-only view's -0.68
+  within the wires' common mode of 13.4. The tail's 25.8 uV is left alone: chopping cancels it
+  (13.4), it makes 0.28 mV of the output's nominal ripple at tt, and the Monte Carlo ripple
+  (the pair's 1.7 mV of 3 sigma mismatch, chopped) is forty times that. Feeding the tail track
+  to the pair's two sides at mirror points would take it away; it is the next layout change
+  if the ripple row is worked on.
+
