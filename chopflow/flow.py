@@ -257,7 +257,14 @@ def summary(block: Block) -> dict:
         figures += d["details"].get("figures", [])
     # the summary names extraction as 'extraction'
     steps["extraction"] = steps.pop("extract")
-    return {"block": block.name, "cell": block.cell, "steps": steps, "figures": figures}
+    # what the "extracted" figures were simulated on: the reduced RC view, proven by rc_proof
+    ext = block.path("steps", "extract.json")
+    views = json.loads(ext.read_text())["details"].get("views", {}) if ext.is_file() else {}
+    extracted_view = {"view": "rc_reduced", "netlist": views.get("extracted"),
+                      "proven_against": views.get("rc"), "proof_step": "rc_proof",
+                      "c_only_netlist": views.get("c_only")}
+    return {"block": block.name, "cell": block.cell, "steps": steps, "figures": figures,
+            "extracted_view": extracted_view}
 
 
 def step_units(block: Block) -> list[tuple]:

@@ -72,3 +72,21 @@ def test_every_bench_runs_at_the_specs_input_common_mode():
         assert vcm(text) == pytest.approx(cm["nominal"]), name
     assert vcm(decks["offset"].replace(f"Vcm cm 0 {benches.VCM_V}", "Vcm cm 0 0.9")) != pytest.approx(cm["nominal"])
 
+
+
+def test_extracted_figures_come_from_the_rc_view(signoff):
+    """signoff.json says what the extracted cells were simulated on: the reduced RC view,
+    proven against the full one by the rc_proof step; the benches' decks and records name it."""
+    ev = signoff["extracted_view"]
+    assert ev["view"] == "rc_reduced" and ev["netlist"].endswith("chopper_opamp.rc_reduced.spice"), ev
+    assert ev["proven_against"].endswith("chopper_opamp.rc.spice") and ev["proof_step"] == "rc_proof"
+    assert signoff["steps"]["rc_proof"]["pass"] is True
+    build = ROOT / "build" / "chopper_opamp"
+    decks = sorted((build / "runs").glob("extracted_*/*.spice"))
+    assert decks, "no extracted deck of sim_extracted"
+    for d in decks:
+        assert ev["netlist"] in d.read_text(), d
+    off = json.loads((build / "offset_extracted.json").read_text())
+    assert off["netlist"] == ev["netlist"]
+    noise_rec = json.loads((build / "noise_extracted.json").read_text())
+    assert noise_rec["quiet_wires"] > 1000          # the RC view's wires, quieted and measured
