@@ -280,7 +280,9 @@ def sizing_control(devices: list[NoiseDevice], phases: dict, instance: str, out_
     source (`gain_<p>`), the noise plot with every device's share (`noise_<p>.raw`) and
     the transfer from each device's test current to the output (`h_<p>_<k>`)."""
     src = input_source.lower()
-    lines = [".control"]
+    # ngspice has no .noise under KLU, which the reduced RC view asks for (rc_reduce): the
+    # sizing solves with Sparse 1.3 (the same circuit; the transients keep KLU)
+    lines = [".control", "option sparse"]
     for p, setup in phases.items():
         lines += [setup,
                   f"alter @{src}[acmag] = 1",

@@ -341,7 +341,7 @@ def quiet_wires(netlist: Path, root: Path) -> tuple[Path, int]:
 def wire_noise_deck(netlist: Path, corner: str, form: NoiseForm) -> str:
     """.noise in each static phase on the netlist with its wires noisy: the total output
     density, to set against the quiet copy's (the sizing run's)."""
-    lines = [".control"]
+    lines = [".control", "option sparse"]          # no .noise under KLU (ns.sizing_control)
     for p in PHASES:
         lines += [benches.static_phase_alters(p), f"noise v(out) Vin {form.sweep.spice()} 1",
                   "setplot previous", f"wrdata wire_total_{p} onoise_spectrum", "destroy all"]
