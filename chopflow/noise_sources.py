@@ -74,11 +74,17 @@ class NoiseDevice:
 
     @property
     def key(self) -> str:
-        """Same key in the schematic and the extracted views of an LVS-clean block: nets by
-        name, an RC view's subnodes (`tail.t45`, Magic's extresist) by their net. Fingers
-        the RC view keeps on separate subnodes share a key and become one source at the
-        first finger's nodes: the wire between their terminals (ohms to tens of ohms) is
-        nothing beside a device's noise impedance."""
+        """The device's place in its netlist: same key in the schematic and a view whose
+        nodes are nets (the C-only view) of an LVS-clean block. Parallel fingers share it."""
+        a, b = sorted((self.plus, self.minus))
+        return f"{self.model}:{a}:{b}:{self.gate}:{self.bulk}"
+
+    @property
+    def net_key(self) -> str:
+        """The key by nets: an RC view's subnodes (`tail.t45`, Magic's extresist) read as
+        their net, so a device of the RC view finds the schematic's device it belongs to.
+        Fingers the RC view keeps on separate subnodes are separate noise devices (each its
+        own transfer) under one net_key."""
         a, b = sorted((_net(self.plus), _net(self.minus)))
         return f"{self.model}:{a}:{b}:{_net(self.gate)}:{_net(self.bulk)}"
 

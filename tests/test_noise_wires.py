@@ -38,10 +38,13 @@ def test_a_netlist_without_wires_is_returned_as_it_is(tmp_path):
     assert n == 0 and out == src
 
 
-def test_rc_subnodes_share_the_schematics_key():
-    """A finger on the RC view's subnodes has the key of the schematic's device on nets."""
+def test_rc_subnodes_share_the_schematics_net_key():
+    """A finger on the RC view's subnodes has the net_key of the schematic's device, and a
+    key of its own (another finger cluster of the same device is another noise device)."""
     a = ns.NoiseDevice("x1", "sky130_fd_pr__nfet_01v8", "out.t3", "vss.t1", "inp.t0", "vss.t2", ("x1",))
     b = ns.NoiseDevice("xm1", "sky130_fd_pr__nfet_01v8", "vss", "out", "inp", "vss", ("xm1",))
-    assert a.key == b.key
+    a2 = ns.NoiseDevice("x7", "sky130_fd_pr__nfet_01v8", "out.t9", "vss.t4", "inp.t0", "vss.t2", ("x7",))
+    assert a.net_key == b.net_key == a2.net_key and b.key == b.net_key
+    assert a.key != a2.key
     c = ns.NoiseDevice("x2", "sky130_fd_pr__nfet_01v8", "out.t3", "vss.t1", "inn.t0", "vss.t2", ("x2",))
-    assert c.key != a.key
+    assert c.net_key != a.net_key

@@ -250,16 +250,17 @@ def predicted_chopped_input_density(sizing: ns.Sizing, chopped_keys: set, f: np.
 
 
 def chopped_keys(view_devices: list, schematic_netlist: Path) -> set:
-    """Keys of CHOPPED_DEVICES, found through the schematic's cards (the extracted view
-    has no schematic names, but the same keys)."""
+    """The view's keys of CHOPPED_DEVICES, found through the schematic's cards by nets (an
+    extracted view has no schematic names; the RC view may hold one device as several
+    finger clusters, each its own key under the schematic device's net_key)."""
     sch, _ = ns.find_devices(schematic_netlist, CELL)
-    keys = {d.key for d in sch if set(d.members) & set(CHOPPED_DEVICES)}
-    if len(keys) != len(CHOPPED_DEVICES):
-        raise ns.NoiseSizingError(f"schematic has {len(keys)} of the chopped devices {CHOPPED_DEVICES}")
-    missing = keys - {d.key for d in view_devices}
+    nets = {d.net_key for d in sch if set(d.members) & set(CHOPPED_DEVICES)}
+    if len(nets) != len(CHOPPED_DEVICES):
+        raise ns.NoiseSizingError(f"schematic has {len(nets)} of the chopped devices {CHOPPED_DEVICES}")
+    missing = nets - {d.net_key for d in view_devices}
     if missing:
         raise ns.NoiseSizingError(f"chopped devices {sorted(missing)} not found in this view")
-    return keys
+    return {d.key for d in view_devices if d.net_key in nets}
 
 
 def measure_chopped(played: list, sizing: ns.Sizing, form: NoiseForm) -> dict:
@@ -368,7 +369,7 @@ def wire_noise(netlist: Path, sizings: dict, form: NoiseForm, root: Path) -> tup
         for p in PHASES:
             f, onoise = np.loadtxt(r.run_dir / f"wire_total_{p}", ndmin=2).T
             at = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(f), onoise ** 2))
-            quiet = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(s.freq_hz), s.out_density[p]))
+            quiet = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(s.freq_hz), s.output_density[p]))
             g = float(np.interp(np.log(UNCHOPPED_AT_HZ), np.log(s.freq_hz), s.gain[p]))
             if at < quiet * (1 - 1e-9):
                 problems.append(f"{corner} {p}: output noise with the wires noisy ({at:.4g} V2/Hz) below "
