@@ -56,6 +56,8 @@ from typing import Optional, Sequence
 
 import numpy as np
 
+from chopflow import deck_check
+
 # ---------------------------------------------------------------- layers
 WIRE_LAYERS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
 DRAWING, PIN, LABEL = 20, 16, 5
@@ -334,16 +336,11 @@ def _piece(layer, box, length, width, sheet, um) -> Piece:
 
 
 # ---------------------------------------------------------------- netlist side
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-
-
 def _value(s: str) -> float:
-    m = _NUMBER.match(s)
-    if not m:
-        raise ValueError(f"resistor value {s!r}")
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    try:
+        return deck_check.spice_number(s)
+    except ValueError:
+        raise ValueError(f"resistor value {s!r}") from None
 
 
 def net_of(node: str) -> str:

@@ -47,7 +47,7 @@ import scipy.sparse.linalg as spla
 from scipy.cluster.hierarchy import fcluster, linkage
 from scipy.sparse import csgraph
 
-from chopflow import ngspice
+from chopflow import deck_check, ngspice
 
 # a removed node's capacitance goes to the kept nodes carrying at least this share of it
 # (on the op-amp 0.1 took the capacitors from 10,284 to 774; the proof holds GBW and phase
@@ -61,20 +61,15 @@ KLU_OPTION = ".options klu"
 # a conductance this small against the node's own total is rounding, not a wire
 RELATIVE_FLOOR = 1e-12
 
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-
-
 class ReductionError(ValueError):
     pass
 
 
 def spice_value(text: str) -> float:
-    m = _NUMBER.match(text.strip())
-    if not m:
-        raise ReductionError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    try:
+        return deck_check.spice_number(text)
+    except ValueError:
+        raise ReductionError(f"not a SPICE number: {text!r}") from None
 
 
 @dataclass
