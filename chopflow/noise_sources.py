@@ -536,11 +536,27 @@ def device_record(sd: SizedDevice, phase_of_sample: np.ndarray, phase_names: lis
     return out
 
 
+# XSPICE's filesource reads a record line into a buffer of about 512 characters: in ngspice 45
+# a line of 62 columns (528 characters) failed ("some error occured during reading the data
+# values", then the transient's time step collapsed) where 60 (496) read. A record holds at
+# most this many device columns (17 + 8 x 48 = 401 characters); more devices, more records.
+FILESOURCE_MAX_COLUMNS = 48
+
+
+def record_parts(n_devices: int) -> list[range]:
+    """The device columns of each record file, FILESOURCE_MAX_COLUMNS at most."""
+    return [range(i, min(i + FILESOURCE_MAX_COLUMNS, n_devices))
+            for i in range(0, n_devices, FILESOURCE_MAX_COLUMNS)]
+
+
 def write_record(path: Path, dt_s: float, columns: np.ndarray) -> list[float]:
     """The filesource file: time and one column per device, each column written relative
     to its largest magnitude (4 decimals: a quantisation floor 90 dB under the record);
     returns the per-column scale for the filesource's amplscale."""
     n, m = columns.shape
+    if m > FILESOURCE_MAX_COLUMNS:
+        raise NoiseSizingError(f"{m} columns in one record: filesource reads at most "
+                               f"{FILESOURCE_MAX_COLUMNS} (record_parts)")
     scale = np.max(np.abs(columns), axis=0)
     scale[scale == 0] = 1.0
     norm = columns / scale
@@ -553,13 +569,17 @@ def write_record(path: Path, dt_s: float, columns: np.ndarray) -> list[float]:
     return [float(s) for s in scale]
 
 
-def filesource_cards(devices: list[NoiseDevice], record: Path, amplscale: list[float]) -> list[str]:
+def filesource_cards(devices: list[NoiseDevice], record: Path, amplscale: list[float],
+                     part: int = 0) -> list[str]:
+    """The filesource playing one record file; part k > 0 (record_parts) names its
+    instance and model apart from the first's."""
     ports = " ".join(f"%id({d.plus} {d.minus})" for d in devices)
     zeros = " ".join("0" for _ in devices)
     scales = " ".join(f"{s:.9e}" for s in amplscale)
+    model = RECORD_MODEL if part == 0 else f"{RECORD_MODEL}{part}"
     return ["* chopflow.noise_sources: one noise current per device, played from a fixed-seed record",
-            f"anz [{ports}] {RECORD_MODEL}",
-            f".model {RECORD_MODEL} filesource (file=\"{Path(record).resolve()}\" amploffset=[{zeros}] "
+            f"anz{part or ''} [{ports}] {model}",
+            f".model {model} filesource (file=\"{Path(record).resolve()}\" amploffset=[{zeros}] "
             f"amplscale=[{scales}] timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
 
 

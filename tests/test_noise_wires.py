@@ -48,3 +48,23 @@ def test_rc_subnodes_share_the_schematics_net_key():
     assert a.key != a2.key
     c = ns.NoiseDevice("x2", "sky130_fd_pr__nfet_01v8", "out.t3", "vss.t1", "inn.t0", "vss.t2", ("x2",))
     assert c.net_key != a.net_key
+
+
+def test_records_split_where_filesource_stops_reading(tmp_path):
+    """filesource reads at most FILESOURCE_MAX_COLUMNS device columns a line: more devices
+    are played from several records, every device once; one record past it is refused."""
+    import numpy as np
+    import pytest
+    m = ns.FILESOURCE_MAX_COLUMNS
+    parts = ns.record_parts(2 * m + 3)
+    assert [len(p) for p in parts] == [m, m, 3] and sorted(i for p in parts for i in p) == list(range(2 * m + 3))
+    assert ns.record_parts(m) == [range(0, m)]
+    ns.write_record(tmp_path / "ok.txt", 1e-6, np.ones((4, m)))
+    line = (tmp_path / "ok.txt").read_text().splitlines()[0]
+    assert len(line) < 500                                     # 496 characters still read in ngspice 45
+    with pytest.raises(ns.NoiseSizingError, match="columns"):
+        ns.write_record(tmp_path / "no.txt", 1e-6, np.ones((4, m + 1)))
+    dev = ns.NoiseDevice("x1", "m", "a", "b", "g", "b", ("x1",))
+    assert ns.filesource_cards([dev], tmp_path / "ok.txt", [1.0])[1].startswith("anz [")
+    two = ns.filesource_cards([dev], tmp_path / "ok.txt", [1.0], part=2)
+    assert two[1].startswith("anz2 [") and f"{ns.RECORD_MODEL}2 filesource" in two[2]

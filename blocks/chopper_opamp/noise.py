@@ -160,11 +160,13 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
     cols = np.column_stack([ns.device_record(by_key[d.key], idx, names, rec.dt_s,
                                              ns.seed_for(BASE_SEED, rec.kind, rec.chunk, d.key))
                             for d in devices])
-    record = run_dir / RECORD_FILE
-    amplscale = ns.write_record(record, rec.dt_s, cols)
+    cards = []
+    for k, part in enumerate(ns.record_parts(len(devices))):
+        record = run_dir / (RECORD_FILE if k == 0 else RECORD_FILE.replace(".txt", f"_{k}.txt"))
+        amplscale = ns.write_record(record, rec.dt_s, cols[:, part])
+        cards += ns.filesource_cards([devices[i] for i in part], record, amplscale, k)
     copy = run_dir / f"{CELL}.noisy.spice"
-    copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL,
-                                          ns.filesource_cards(devices, record, amplscale)))
+    copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
     return copy
 
 
@@ -188,7 +190,8 @@ def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: 
     try:
         return play_netlist(copy, rec, run_dir, xtrtol, steps_per_sample)
     finally:
-        (run_dir / RECORD_FILE).unlink(missing_ok=True)
+        for f in run_dir.glob(RECORD_FILE.replace(".txt", "*.txt")):
+            f.unlink()
 
 
 def play_netlist(copy: Path, rec: Record, run_dir: Path, xtrtol: int | None = None,
