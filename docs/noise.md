@@ -274,3 +274,32 @@ and 970 s on six. On equal phases (issue 22), the machine shared with other jobs
 schematic and 10.1-11.2 s extracted a simulated millisecond in CI (three cores, the offset steps
 beside), 6.1-8.9 and 8.3-10.5 s in the long form (four cores); the long form's noise steps took
 71 minutes of shared wall time.
+
+## 8. The RC view (issue 23)
+
+The extracted view is the reduced RC view (`chopflow.signoff.rc_reduce`: 1,326 wire resistors,
+855 capacitors on the op-amp). Three things change for the noise engine:
+
+- **Wires are quiet in the played copy, and measured.** Played one source each, its wire
+  resistors would need a transfer run apiece per phase. `noise.quiet_wires` writes the copy the
+  engine sizes and plays with `noisy=0` on every plain resistor inside the block (the engine
+  counts a resistor so marked as noiseless); `noise.wire_noise` runs `.noise` in each phase on
+  the copy with its wires noisy, and the difference of the two total output densities at 1 kHz,
+  over the closed-loop gain, is the wires' input density. It is added in power to the chopped
+  figure (the wires' noise is white, and chopping leaves white noise white) and to the
+  unchopped one, phase by phase. On the op-amp at tt: 2.74 nV/rtHz, 0.46 % of the output
+  density in each phase, most of it the li1 runs from `inp`/`inn` to the input switches
+  (93 Ohm each).
+- **Finger clusters are devices of their own.** The reduction keeps fingers more than 10 um
+  apart on their own terminal nodes; a noise device is keyed by its nodes (`key`), so each
+  cluster gets its own transfer run and its own source (one source for a whole device, with
+  the transfer of one cluster, missed the fit by 0.55 dB at ss). `net_key` reads subnodes as
+  their nets and finds the schematic's device for the chopped-device set and the prediction.
+  The op-amp's RC view has 68 noise devices against the schematic's 20.
+- **Records are split.** XSPICE's filesource reads a record line into about 512 characters
+  (measured in ngspice 45: 60 columns read, 62 failed and the transient's step collapsed), so
+  a record holds at most 48 device columns and more devices play from more records
+  (`noise_sources.record_parts`).
+
+ngspice has no `.noise` under KLU, which the reduced RC view asks for: the sizing and the wire
+runs switch to Sparse 1.3 (`option sparse`) in their `.control`; the played transients keep KLU.
