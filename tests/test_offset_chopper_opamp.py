@@ -19,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "chopper_opamp"
 ROW = next(r for r in spec.load_rows() if r.name == offset.ROW)
 COND = spec.load_conditions()
+# the RC view's per-phase static offset, half the phases' difference, by hand (section 13.6)
+RC_TAIL_OFFSET_UV = 25.6
 
 
 data = block_records.per_view("chopper_opamp", "offset")
@@ -74,8 +76,20 @@ def test_chopping_removes_the_phase_dependent_offset(data):
         p1, p2 = (np.array(c["per_seed"][f"static_{p}_uv"]) for p in ("p1", "p2"))
         assert np.corrcoef(p1, p2)[0, 1] < -0.9, corner
         assert c["chopped"]["sigma"] < 0.1 * min(c["static_p1"]["sigma"], c["static_p2"]["sigma"])
-        # without mismatch the two phases are the same circuit mirrored: equal offsets
-        assert c["systematic"]["static_p1_uv"] == pytest.approx(c["systematic"]["static_p2_uv"], abs=0.05)
+        sys1, sys2 = c["systematic"]["static_p1_uv"], c["systematic"]["static_p2_uv"]
+        if data["view"] == "schematic":
+            # without mismatch the two phases are the same circuit mirrored: equal offsets
+            assert sys1 == pytest.approx(sys2, abs=0.05)
+        else:
+            # the RC view's wires are not mirrored: the tail track feeds side 1 first, a static
+            # offset of +-25.6 uV that flips with the phase ("Hand analysis of the chopper
+            # op-amp", section 13.6: +24.8 / -26.4 uV on the full network at tt), and chopping
+            # leaves the phases' mean: the schematic's within the wires' common mode (13.4:
+            # 0.08 uV at tt)
+            sch = block_records.load("chopper_opamp", "offset_schematic")["corners"][corner]["systematic"]
+            assert (sys1 - sys2) / 2 == pytest.approx(RC_TAIL_OFFSET_UV, rel=0.10), (corner, sys1, sys2)
+            assert (sys1 + sys2) / 2 == pytest.approx((sch["static_p1_uv"] + sch["static_p2_uv"]) / 2, abs=0.3), \
+                (corner, sys1, sys2, sch)
 
 
 # ------------------------------------------------------------------ the measurement
