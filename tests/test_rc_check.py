@@ -85,14 +85,7 @@ def _scale_net(text: str, net: str, factor: float) -> str:
 def _delete_shorting(text: str, delete) -> str:
     """The netlist without the R cards named in `delete`, each one's two nodes made one (a
     port keeps its name) on every card."""
-    parent = {}
-
-    def find(n):
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
+    parent, find = rc_check.union_find()
 
     for name, a, b, _ in rc_check.resistor_cards(text):
         if name in delete:

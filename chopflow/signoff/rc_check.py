@@ -343,6 +343,19 @@ def _value(s: str) -> float:
         raise ValueError(f"resistor value {s!r}") from None
 
 
+def union_find() -> tuple:
+    """(parent, find): a disjoint-set forest; parent[x] = y joins x's set under y's root."""
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+    return parent, find
+
+
 def net_of(node: str) -> str:
     """The base net of a Magic node: the part before the first '.' (`inp.n0` -> `inp`)."""
     return node.split(".", 1)[0]
@@ -372,14 +385,7 @@ def network_resistance(netlist_text: str, node_a: str, node_b: str) -> float:
     if net_of(node_b) != net:
         raise ValueError(f"{node_a} and {node_b} are on different nets")
     cards = [r for r in resistor_cards(netlist_text) if net_of(r[1]) == net and net_of(r[2]) == net]
-    parent = {}
-
-    def find(n):
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
+    parent, find = union_find()
 
     edges = []
     for name, a, b, ohm in cards:
@@ -562,14 +568,7 @@ def count_wires(gds, cell: str) -> WireCount:
                 r = r.outside(capm)
             cuts_for[(cut, layer)] = r
     clusters = {k: _clusters(db, r, k, um) for k, r in cuts.items()}
-    parent = {}
-
-    def find(n):
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
+    parent, find = union_find()
 
     by_layer, wire_keys, labels = {}, [], {}
     for layer, g in WIRE_LAYERS.items():
