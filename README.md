@@ -95,8 +95,8 @@ Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`)
 - Short form (CI): 20 points/decade, 2 + 4 periods; long form (sign-off): 100 points/decade,
   10 + 40 periods. Limits are counts, never seconds.
 
-Layout (`blocks/chopper_opamp/layout.py`, klayout.db on `chopflow/layout` primitives, 210.2 x 101.3 um,
-0.021 mm2): four guard-ringed rows left of the 2 x 2 Miller capacitor (four 50 x 50 um MIMs on one
+Layout (`blocks/chopper_opamp/layout.py`, klayout.db on `chopflow/layout` primitives, 210.2 x 103.7 um,
+0.0218 mm2): four guard-ringed rows left of the 2 x 2 Miller capacitor (four 50 x 50 um MIMs on one
 met3 plate under one met4 plate). From the top: the vdd pfets (bias reference, cascode bias, tail,
 second-stage load) in an n-tap ring under the vdd rail; the input pair and pfet cascodes in their own
 n-well whose n-tap ring is `tail` (4 um free at each end of the pair for the dummies of a later
@@ -108,7 +108,11 @@ chopper is split into one ring per side, and `inp`/`inn` run between two vss shi
 carries the supplies (rails under each nfet row and over the pfet row, sources strapped into their
 ring) and short in-ring bridges, met2 vertical stubs and jumpers, met3 horizontal tracks (one per net
 per channel), met4 only the capacitor top plate. Signal pins are met3 tracks at the left edge, vdd/vss
-the met1 rails. Every size sits in one table at the top of the script; placement follows the cells'
+the met1 rails. The bottom row's vss is a star: the loads' rail (degeneration and mirror rings) meets
+a return rail below it only on the pair's axis, and stage 2 returns on a rail piece of its own; on one
+shared rail stage 2's 100 uA ran past the two degeneration taps and, on the RC view, made a +-60 uV
+static offset per phase and a positive feedback of loop gain 0.98 in phase 1 ("Hand analysis of the
+chopper op-amp", section 13). Every size sits in one table at the top of the script; placement follows the cells'
 sizes, and `build()` refuses a table that differs from the LVS reference netlist (or the schematic)
 and checks its own met1/met2/met3 spacing and net shorts before it writes. It draws the healthy
 amplifier only (`python blocks/chopper_opamp/layout.py OUT.gds [--reference NETLIST]`) and returns,
@@ -255,11 +259,12 @@ the residual's leak of the first stage's offset V_os to the hand's V_os dt/T (0.
 mV; measured 0.2003 over 30 seeds) and show that at the bench's equal phases the residual no
 longer follows V_os ("Hand analysis of the chopper op-amp", section 3.5).
 
-Measured (main job, 30 seeds, |mean| + 3 sigma): 7.6-8.4 uV schematic, 9.9-11.0 uV
-extracted, against 20 ("Hand analysis of the chopper op-amp", section 12.3; 10.5-10.7 and
+Measured (main job, 30 seeds, |mean| + 3 sigma, before the RC view): 7.6-8.4 uV schematic, 9.9-11.0 uV
+extracted (C-only view), against 20 ("Hand analysis of the chopper op-amp", section 12.3; 10.5-10.7 and
 12.0-12.7 uV before issue 22 made the phases equal and tightened the transient's tolerances).
 Output ripple over the same seeds (mean + 3 sigma): 13.1 mV schematic, 12.0 mV extracted,
-unchanged.
+unchanged. On the RC view (issue 23, CI form, 10 seeds): 9.97 / 9.80 / 10.29 uV at tt / ss / ff
+(C-only view 10.20 / 9.66 / 10.78), ripple 13.5 mV.
 
 ## The specification table and the unmet list
 
@@ -427,7 +432,7 @@ phase or a min taken for a max:
 | DC gain (open-loop `.ac` at 10 mHz) | slope of `.dc` sweeps of inp with inn held, at the balance (reltol 1e-6) | 122.955 / 122.955 dB | 0.02 dB | 10 log for 20 log, a factor of 2, the old 1 Hz reading (0.61 dB low, above the 2.6 Hz pole: the cross-check found it and the bench now reads at 10 mHz) |
 | closed-loop gain (chopped transient, +-10 mV) | `.ac` closed loop at gain 10, switches static, each phase, at 10 Hz | 10.0000123 / 9.9998585 | 1e-4 | a factor of 2, R_F/R_G taken for 1 + R_F/R_G |
 | the worse phase | both phases reported (`<name>_p1`, `<name>_p2` beside each open-loop figure); the reported supply is the larger, GBW, phase margin and DC gain the smaller; on the extracted view, where the phases differ (GBW 4.08803 / 4.08776 MHz at tt), never the better; synthetic phases in both orders | | exact | a min taken for a max, a swapped phase |
-| area (layout step) | bounding box of the GDS read with klayout.db | 0.02128906 mm2 / 210.200 x 101.280 um | 0.005 um2 (the step's rounding) | a factor of 2, width for height, um2 for mm2 |
+| area (layout step) | bounding box of the GDS read with klayout.db | 0.02179354 mm2 / 210.200 x 103.680 um | 0.005 um2 (the step's rounding) | a factor of 2, width for height, um2 for mm2 |
 | residual offset (offset bench) | input-bias bench (inn fed through 9 kOhm, no gain to divide by), seed by seed; static offsets redrawn in separate processes | see the residual-offset section | 20 % mean, 30 % a seed | a factor of 2, a sign, a static phase for the chopped value |
 | chopped input noise (noise bench) | the static transient against `.noise` per decade (the proof), and the record-doubled fault | see the noise section | 1 dB; 6 +- 1 dB | a wrong source size, a factor of 2 in power |
 
