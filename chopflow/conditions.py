@@ -27,6 +27,9 @@ class Conditions:
     input_common_mode_v: float          # the nominal of the table's range
     monte_carlo_runs: int
     monte_carlo_runs_short: int
+    source_rs_ohm: float                # use case 2: R_S || C_S from the common mode into inp
+    source_cs_f: float
+    current_noise_gains: tuple
 
     @property
     def chop_period_s(self) -> float:
@@ -49,11 +52,19 @@ def from_table(cond: dict) -> Conditions:
     if typical not in corners:
         raise spec.SpecError(f"typical_corner {typical} is not one of the corners {list(corners)}")
     cm = cond["input_common_mode_v"]
+    src = cond["current_noise_source"]
+    gains = tuple(int(g) for g in src["gains"])
+    if not gains or len(set(gains)) != len(gains) or min(gains) < 1 or 10 not in gains or 1 not in gains:
+        raise spec.SpecError(f"current_noise_source gains {list(gains)}: distinct, >= 1, with 1 and 10")
+    if float(src["rs_ohm"]) <= 0 or float(src["cs_f"]) <= 0:
+        raise spec.SpecError("current_noise_source: rs_ohm and cs_f must be positive")
     return Conditions(vdd_v=float(cond["vdd_v"]), chop_hz=float(cond["chop_hz"]), load_f=float(cond["load_f"]),
                       corners=corners, typical_corner=typical, temperature_c=float(cond["temperature_c"]),
                       input_common_mode_v=float(cm["nominal"]),
                       monte_carlo_runs=int(cond["monte_carlo_runs"]),
-                      monte_carlo_runs_short=int(cond["monte_carlo_runs_short"]))
+                      monte_carlo_runs_short=int(cond["monte_carlo_runs_short"]),
+                      source_rs_ohm=float(src["rs_ohm"]), source_cs_f=float(src["cs_f"]),
+                      current_noise_gains=tuple(sorted(gains)))
 
 
 @lru_cache(maxsize=None)

@@ -309,7 +309,7 @@ def signoff(block: Block, form: str) -> int:
             _report(block, name, res)
             if not res.passed:
                 failed.append(name)
-    data = summary(block)
+    data = dict(summary(block), form=form)
     out = block.path("signoff.json")
     out.write_text(json.dumps(data, indent=1))
     print(f"[{block.name}] wrote {out}")
@@ -332,7 +332,7 @@ def main(argv=None) -> int:
             block.path("signoff.json").unlink(missing_ok=True)
             return signoff(block, args.form)
         if args.step == "summary":
-            block.path("signoff.json").write_text(json.dumps(summary(block), indent=1))
+            block.path("signoff.json").write_text(json.dumps(dict(summary(block), form=args.form), indent=1))
             return 0
         res = run_step(block, args.step, args.form)
     except kit.NoKitError as e:

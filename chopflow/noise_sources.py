@@ -536,6 +536,205 @@ def device_record(sd: SizedDevice, phase_of_sample: np.ndarray, phase_names: lis
     return out
 
 
+# ------------------------------------------------------------------ clock edges
+
+@dataclass(frozen=True)
+class ClockStates:
+    """The sized states of a two-phase clock through its edges: each phase's clock held at
+    each of `levels_v` (descending, the first the full level) with the other phase's low.
+    A switch's noise follows its conductance as its gate falls (4kT g), and stops when it is
+    off: played at the full level until the clock crosses half the supply, a switch's noise
+    current would still flow while the switch opens and after, straight into the gate
+    capacitance it has just left (the charge the current-noise bench measures). Between
+    levels a sample's density is interpolated linearly in the clock voltage; below the
+    lowest level (the switch off) it is the lowest level's."""
+    phases: tuple                 # ("p1", "p2"): phase k is clock k high
+    levels_v: tuple               # descending; levels_v[0] is the clock's high level
+
+    def __post_init__(self):
+        lv = self.levels_v
+        if len(self.phases) != 2 or len(lv) < 1 or any(b >= a for a, b in zip(lv, lv[1:])):
+            raise NoiseSizingError(f"clock states need two phases and strictly descending levels, got "
+                                   f"{self.phases} {lv}")
+
+    def name(self, phase: str, k: int) -> str:
+        return phase if k == 0 else f"{phase}_at_{self.levels_v[k]:.3f}v"
+
+    def names(self) -> list:
+        return [self.name(p, k) for p in self.phases for k in range(len(self.levels_v))]
+
+    def levels(self) -> dict:
+        """state name -> (clock 1 level, clock 2 level)."""
+        out = {}
+        for i, p in enumerate(self.phases):
+            for k, v in enumerate(self.levels_v):
+                out[self.name(p, k)] = (v, 0.0) if i == 0 else (0.0, v)
+        return out
+
+    def weights(self, clock_volts: list) -> tuple:
+        """Per sample: two state indices into names() and the weight of the first (the
+        density is w S[a] + (1 - w) S[b]). The phase is the clock that is higher."""
+        v1, v2 = (np.asarray(v, float) for v in clock_volts)
+        if v1.shape != v2.shape:
+            raise NoiseSizingError("the two clock records differ in length")
+        lv = np.asarray(self.levels_v)
+        n_lv = lv.size
+        branch = np.where(v1 >= v2, 0, 1)
+        v = np.where(branch == 0, v1, v2)
+        # k: the index of the highest level <= v (clipped to the ends)
+        k = np.clip(np.searchsorted(-lv, -v, side="left"), 0, n_lv - 1)
+        above = np.clip(k - 1, 0, n_lv - 1)
+        span = lv[above] - lv[k]
+        w = np.where(span > 0, (v - lv[k]) / np.where(span > 0, span, 1.0), 0.0)
+        w = np.clip(w, 0.0, 1.0)
+        w = np.where(v >= lv[0], 1.0, w)          # at or above the full level
+        w = np.where(v < lv[-1], 0.0, w)          # below the lowest: the lowest
+        base = branch * n_lv
+        return base + above, base + k, w
+
+
+@dataclass(frozen=True)
+class EdgeWindows:
+    """A record grid finer around given edges: a coarse step everywhere, and inside each
+    window (per period: [start - pre, end + post] of each (start, end) edge) a fine step.
+    What happens at an edge can then be resolved (a switch's noise sampled as it opens,
+    over a few R_on C) without a fine step through the whole period."""
+    period_s: float
+    coarse_steps: int              # coarse samples a period
+    edges_s: tuple                 # (start, end) of each edge within a period, seconds
+    pre_s: float
+    post_s: float
+    fine_s: float                  # the fine step inside a window
+    nest_fine_s: float = 0.0       # draw the windows' white noise at this finer step (nested)
+
+    def window_times(self) -> np.ndarray:
+        """The window samples of one period (seconds from the period's start), sorted."""
+        out = []
+        for a, b in self.edges_s:
+            lo, hi = a - self.pre_s, b + self.post_s
+            n = int(round((hi - lo) / self.fine_s))
+            if abs(n * self.fine_s - (hi - lo)) > 1e-6 * self.fine_s or n < 1:
+                raise NoiseSizingError(f"window {(hi - lo) * 1e9:.4g} ns is no whole number of "
+                                       f"{self.fine_s * 1e9:.4g} ns steps")
+            if lo < 0 or hi > self.period_s:
+                raise NoiseSizingError("an edge window crosses the period's boundary")
+            out.append(lo + np.arange(n + 1) * self.fine_s)
+        w = np.concatenate(out)
+        if np.any(np.diff(np.sort(w)) <= 0):
+            raise NoiseSizingError("edge windows overlap")
+        return np.sort(w)
+
+    def period_times(self) -> tuple[np.ndarray, np.ndarray]:
+        """One period's sample times and which of them lie in a window."""
+        w = self.window_times()
+        coarse = np.arange(self.coarse_steps) * self.period_s / self.coarse_steps
+        inside = np.zeros(coarse.size, bool)
+        for a, b in self.edges_s:
+            inside |= (coarse >= a - self.pre_s - 1e-15) & (coarse <= b + self.post_s + 1e-15)
+        t = np.concatenate([coarse[~inside], w])
+        is_w = np.concatenate([np.zeros((~inside).sum(), bool), np.ones(w.size, bool)])
+        order = np.argsort(t)
+        return t[order], is_w[order]
+
+
+@dataclass
+class RecordGrid:
+    """The sample times of a played record and what the white noise needs of them: each
+    sample's share of time (hhat: half the span to its neighbours) sets its variance,
+    S / (2 hhat), so that the record's integral over any span has the variance S T / 2
+    of white noise of one-sided density S, whatever the spacing."""
+    times: np.ndarray
+    in_window: np.ndarray
+    coarse_s: float
+    window_points: int = 0         # samples of each window (its steps + 1), windows in order
+    halves: int = 2                # half-steps of the finest draw in one window step (nesting)
+
+    @property
+    def hhat(self) -> np.ndarray:
+        t = self.times
+        h = np.empty_like(t)
+        h[1:-1] = (t[2:] - t[:-2]) / 2
+        h[0] = t[1] - t[0]
+        h[-1] = t[-1] - t[-2]
+        return h
+
+    @classmethod
+    def uniform(cls, n: int, dt_s: float) -> "RecordGrid":
+        return cls(np.arange(n) * dt_s, np.zeros(n, bool), dt_s)
+
+    @classmethod
+    def windowed(cls, w: EdgeWindows, periods: int) -> "RecordGrid":
+        t1, is_w = w.period_times()
+        t = (t1[None, :] + w.period_s * np.arange(periods)[:, None]).ravel()
+        t = np.append(t, periods * w.period_s)
+        finest = w.nest_fine_s or w.fine_s
+        m = w.fine_s / finest
+        if m < 1 - 1e-9 or abs(m - round(m)) > 1e-6:
+            raise NoiseSizingError(f"{w.fine_s * 1e9:g} ns is no multiple of {finest * 1e9:g} ns")
+        per_window = int(round((w.pre_s + w.post_s + (w.edges_s[0][1] - w.edges_s[0][0])) / w.fine_s)) + 1
+        if any(abs((b - a) - (w.edges_s[0][1] - w.edges_s[0][0])) > 1e-15 for a, b in w.edges_s):
+            raise NoiseSizingError("edge windows of unequal length")
+        return cls(t, np.append(np.tile(is_w, periods), False), w.period_s / w.coarse_steps,
+                   per_window, 2 * int(round(m)))
+
+    def unit_white(self, rng: np.random.Generator) -> np.ndarray:
+        """Unit-variance independent samples. Outside the windows from a stream of their own;
+        inside, each sample is the normalised sum of a finer draw over its span (half a step
+        either side, the window's ends only the inside half), the finer draw one per half of
+        the finest step. Grids that differ only in their windows' step (a multiple of the
+        finest) then hold the same noise outside and the same draw, averaged, inside."""
+        rng_c, rng_w = (np.random.default_rng(s) for s in rng.bit_generator.seed_seq.spawn(2))
+        z = np.empty(self.times.size)
+        z[~self.in_window] = rng_c.standard_normal(int((~self.in_window).sum()))
+        k = int(self.in_window.sum())
+        if k:
+            n_win, pts = k // self.window_points, self.window_points
+            if n_win * pts != k:
+                raise NoiseSizingError("window samples are no whole number of windows")
+            m = self.halves                              # half-steps of the finest draw per step
+            half = rng_w.standard_normal((n_win, (pts - 1) * m))
+            c = np.concatenate([np.zeros((n_win, 1)), np.cumsum(half, axis=1)], axis=1)
+            j = np.arange(pts)
+            lo = np.clip(j * m - m // 2, 0, (pts - 1) * m)
+            hi = np.clip(j * m + m // 2, 0, (pts - 1) * m)
+            z[self.in_window] = ((c[:, hi] - c[:, lo]) / np.sqrt(hi - lo)).ravel()
+        return z
+
+    def white(self, rng: np.random.Generator) -> np.ndarray:
+        """White noise of unit one-sided density on the grid."""
+        return self.unit_white(rng) / np.sqrt(2 * self.hhat)
+
+    def flicker(self, exponent: float, rng: np.random.Generator) -> np.ndarray:
+        """1/f^exponent noise of unit density at 1 Hz, drawn on the coarse grid and
+        interpolated (its power lies far below the coarse step's Nyquist frequency)."""
+        n = int(math.ceil(self.times[-1] / self.coarse_s)) + 2
+        x = flicker_record(n, self.coarse_s, exponent, rng)
+        return np.interp(self.times, np.arange(n) * self.coarse_s, x)
+
+
+def device_record_grid(sd: SizedDevice, state_a: np.ndarray, state_b: np.ndarray, weight_a: np.ndarray,
+                       state_names: list, grid: RecordGrid, seed: np.random.SeedSequence) -> np.ndarray:
+    """device_record_states on any RecordGrid (uniform or with edge windows)."""
+    rng_w, rng_f = (np.random.default_rng(s) for s in seed.spawn(2))
+    white = np.array([sd.phases[p].white_a2_hz for p in state_names])
+    flick = np.array([sd.phases[p].flicker_k_a2 for p in state_names])
+    w_dens = weight_a * white[state_a] + (1 - weight_a) * white[state_b]
+    out = np.sqrt(w_dens) * grid.white(rng_w)
+    if flick.max() > 0:
+        f_dens = weight_a * flick[state_a] + (1 - weight_a) * flick[state_b]
+        out += np.sqrt(f_dens) * grid.flicker(sd.flicker_exponent, rng_f)
+    return out
+
+
+def breakpoint_card(name: str, w: EdgeWindows) -> str:
+    """A voltage source on a node of its own whose corners are one period's window samples,
+    repeated every period: the simulator steps on each (a filesource sets no breakpoint, and
+    the transient's largest step is the coarse one)."""
+    t = w.window_times()
+    pts = " ".join(f"{x:.6e} 0" for x in t)
+    return f"{name} {name.lower()}_node 0 pwl(0 0 {pts} {w.period_s:.9e} 0) r=0"
+
+
 # XSPICE's filesource reads a record line into a buffer of about 512 characters: in ngspice 45
 # a line of 62 columns (528 characters) failed ("some error occured during reading the data
 # values", then the transient's time step collapsed) where 60 (496) read. A record holds at
@@ -549,10 +748,11 @@ def record_parts(n_devices: int) -> list[range]:
             for i in range(0, n_devices, FILESOURCE_MAX_COLUMNS)]
 
 
-def write_record(path: Path, dt_s: float, columns: np.ndarray) -> list[float]:
+def write_record(path: Path, dt_s: float, columns: np.ndarray, times: np.ndarray | None = None) -> list[float]:
     """The filesource file: time and one column per device, each column written relative
     to its largest magnitude (4 decimals: a quantisation floor 90 dB under the record);
-    returns the per-column scale for the filesource's amplscale."""
+    returns the per-column scale for the filesource's amplscale. Samples every dt_s, or at
+    `times` (a RecordGrid's)."""
     n, m = columns.shape
     if m > FILESOURCE_MAX_COLUMNS:
         raise NoiseSizingError(f"{m} columns in one record: filesource reads at most "
@@ -560,8 +760,10 @@ def write_record(path: Path, dt_s: float, columns: np.ndarray) -> list[float]:
     scale = np.max(np.abs(columns), axis=0)
     scale[scale == 0] = 1.0
     norm = columns / scale
-    t = np.arange(n) * dt_s
-    fmt = "%.10e" + " %.4f" * m + "\n"
+    t = np.arange(n) * dt_s if times is None else np.asarray(times, float)
+    if t.size != n:
+        raise NoiseSizingError(f"{t.size} times for {n} samples")
+    fmt = "%.12e" + " %.4f" * m + "\n"
     with Path(path).open("w") as fh:
         for i in range(0, n, 65536):
             blk = np.column_stack([t[i:i + 65536], norm[i:i + 65536]])

@@ -183,7 +183,7 @@ def load_faults_not_caught(path: Path = UNMET) -> dict:
 
 # conditions every bench takes from the table (chopflow.conditions reads them for the benches)
 CONDITION_KEYS = ("vdd_v", "chop_hz", "load_f", "corners", "typical_corner", "temperature_c",
-                  "monte_carlo_runs", "monte_carlo_runs_short")
+                  "monte_carlo_runs", "monte_carlo_runs_short", "current_noise_source")
 
 
 def load_conditions(path: Path = SPEC) -> dict:
@@ -218,12 +218,51 @@ def load_predictions(build: Path = BUILD) -> dict:
     return out
 
 
+SHORT_FORM = "short"
+
+
+def load_short_form_skips(path: Path = SPEC, rows: list | None = None) -> list[dict]:
+    """The cells CI's short form does not measure (the table's `short_form_skips`): each
+    entry names rows, corners, views and why. Only the short form skips them; the main
+    job measures every cell."""
+    data = yaml.safe_load(Path(path).read_text())
+    entries = data.get("short_form_skips") or []
+    by_name = {r.name: r for r in (rows if rows is not None else load_rows(path))}
+    out = []
+    for e in entries:
+        why = str(e.get("why") or "").strip()
+        if not why:
+            raise SpecError(f"short_form_skips: an entry without a reason: {e!r}")
+        for name in e.get("rows") or []:
+            r = by_name.get(name)
+            if r is None:
+                raise SpecError(f"short_form_skips names {name}, which is not a row of the table")
+            bad = [c for c in e.get("corners") or [] if c not in r.corners] + \
+                  [v for v in e.get("views") or [] if v not in r.views]
+            if bad or not e.get("corners") or not e.get("views"):
+                raise SpecError(f"short_form_skips: {name} has no cells {bad or '(corners and views needed)'}")
+            for c in e["corners"]:
+                for v in e["views"]:
+                    out.append(dict(row=name, corner=c, view=v, why=why))
+    return out
+
+
+def load_forms(build: Path = BUILD) -> dict:
+    """block -> the form its sign-off ran in (build/<block>/signoff.json)."""
+    out = {}
+    for f in sorted(Path(build).glob("*/signoff.json")):
+        data = json.loads(f.read_text())
+        out[data.get("block", f.parent.name)] = data.get("form")
+    return out
+
+
 @dataclass
 class Cell:
     row: Row
     corner: str
     view: str
     value: float | None
+    skipped: str | None = None    # why the short form does not measure this cell
 
     @property
     def measured(self) -> bool:
@@ -235,7 +274,12 @@ class Cell:
         return self.measured and self.row.passes(self.value)
 
 
-def evaluate(rows: list[Row], figures: list[dict]) -> list[Cell]:
+def evaluate(rows: list[Row], figures: list[dict], skips: list | None = None,
+             forms: dict | None = None) -> list[Cell]:
+    """The table's cells with their figures. A cell without a figure that the short form
+    skips (skips, load_short_form_skips) in a block signed off in the short form (forms)
+    is marked skipped, with its reason; every other cell without a figure is a miss."""
+    skip = {(k["row"], k["corner"], k["view"]): k["why"] for k in (skips or [])}
     index = {}
     for f in figures:
         key = (f["block"], f["name"], f["corner"], f["view"])
@@ -249,7 +293,10 @@ def evaluate(rows: list[Row], figures: list[dict]) -> list[Cell]:
                 f = index.get((row.block, row.name, corner, view))
                 if f is not None and f.get("unit") != row.unit:
                     raise SpecError(f"{row.name}: figure unit {f.get('unit')} is not the table's {row.unit}")
-                cells.append(Cell(row, corner, view, None if f is None else float(f["value"])))
+                why = None
+                if f is None and (forms or {}).get(row.block) == SHORT_FORM:
+                    why = skip.get((row.name, corner, view))
+                cells.append(Cell(row, corner, view, None if f is None else float(f["value"]), why))
     return cells
 
 
@@ -270,7 +317,9 @@ def stray_figures(rows: list[Row], figures: list[dict]) -> list[str]:
 
 
 def row_met(cells: list[Cell], name: str) -> bool:
-    mine = [c for c in cells if c.row.name == name]
+    """Every cell measured and passing; cells the short form skips are left out, but at
+    least one cell must be measured."""
+    mine = [c for c in cells if c.row.name == name and c.skipped is None]
     return bool(mine) and all(c.passed for c in mine)
 
 
@@ -321,7 +370,9 @@ def table(cells: list[Cell], predictions: dict | None = None) -> str:
         if r.brief != r.limit:
             lim += f" (brief {_fmt(r.brief)})"
         margin = r.margin(c.value) if c.measured else None
-        if not c.measured:
+        if not c.measured and c.skipped:
+            status = f"SKIPPED in the short form: {c.skipped}"
+        elif not c.measured:
             status = "NOT MEASURED"
         elif r.compare == "report":
             status = "reported"
@@ -356,7 +407,7 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
         raise SpecError(str(e)) from e
     unmet = list(lists.unmet)
     figures = load_figures(build)
-    cells = evaluate(rows, figures)
+    cells = evaluate(rows, figures, load_short_form_skips(spec, rows), load_forms(build))
     if released is None:
         released = bool(released_tags())
     print("SPECIFICATION TABLE", file=out)
@@ -365,7 +416,13 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     problems = verdict(rows, cells, unmet, released, lists) + stray_figures(rows, figures) + \
         unmet_list.not_built_problems(rows, lists, inventory, root) + \
         unmet_list.fault_problems(lists, inventory, build)
-    stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed]
+    skipped = [c for c in cells if c.skipped]
+    if skipped:
+        print(f"\ncells the short form skips (the main job measures them): {len(skipped)}", file=out)
+        for c in skipped:
+            print(f"  - {c.row.name} {c.corner} {c.view}: {c.skipped}", file=out)
+    stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed
+                    and not c.skipped]
     if stretch_miss:
         print(f"\nstretch rows not met or not measured (gate nothing): "
               f"{sorted({c.row.name for c in stretch_miss})}", file=out)

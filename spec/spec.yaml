@@ -16,6 +16,9 @@ conditions:
   # chopper has 0.4-0.5 V of overdrive from a plain 1.8 V clock). The benches hold the
   # inputs at the nominal.
   input_common_mode_v: {min: 0.40, nominal: 0.50, max: 0.55}
+  # use case 2's source and gains (the brief): inp driven from the common mode through R_S in
+  # parallel with C_S (a 15.9 kHz corner), the loop at each closed-loop gain
+  current_noise_source: {rs_ohm: 100.0e+3, cs_f: 100.0e-12, gains: [1, 2, 5, 10]}
   monte_carlo_runs: 30          # the main job: seeds 1..30 at every corner and view
   monte_carlo_runs_short: 10    # the short Monte Carlo of CI: seeds 1..10, every corner and view
 
@@ -127,7 +130,10 @@ rows:
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
+      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
+      following their conductance through the clock edges; the charge through a zero-volt source in series with
+      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: confirmed
       reason: >-
@@ -227,7 +233,10 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
+      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
+      following their conductance through the clock edges; the charge through a zero-volt source in series with
+      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: >-
@@ -245,7 +254,10 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
+      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
+      following their conductance through the clock edges; the charge through a zero-volt source in series with
+      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: printed, not judged, like the gain-1 row
@@ -261,7 +273,10 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
+      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
+      following their conductance through the clock edges; the charge through a zero-volt source in series with
+      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: printed, not judged, like the gain-1 row
@@ -277,7 +292,8 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2, against chopflow.current_noise)
+    bench: blocks/chopper_opamp/current_noise_bench.py (the measured density against use case 1's prediction,
+      blocks/chopper_opamp/current_noise_prediction.py, with the same feedback network)
     milestone:
       status: starting
       reason: >-
@@ -295,7 +311,10 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (Rs = 100 kOhm / Cs = 100 pF bench, use case 2)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
+      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
+      following their conductance through the clock edges; the charge through a zero-volt source in series with
+      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: >-
@@ -693,6 +712,27 @@ rows:
       reason: >-
         what a user buys is the subsystem: the op-amp's rows must hold with the real clock's
         edges, the real bias and the notch, not only with ideal sources
+
+# CI's short form of the slow transient benches (issue 24): the voltage and current noise run
+# the extracted view at the typical corner alone while the schematic keeps every corner, and
+# the current noise runs gains 1 and 10 (the main job every gain). These cells stand as
+# SKIPPED in a short-form build, with this reason; the main job measures every cell and a
+# long-form build skips none (chopflow.spec).
+short_form_skips:
+  - rows: [input_noise_nv_rthz_1khz, input_current_noise_pa_rthz_g10]
+    corners: [ss, ff]
+    views: [extracted]
+    why: >-
+      the extracted view's transient noise records cost 2-3 times the schematic's; CI runs it at
+      tt, the schematic at every corner
+  - rows: [input_current_noise_pa_rthz_g2, input_current_noise_pa_rthz_g5]
+    corners: [tt]
+    views: [schematic, extracted]
+    why: CI runs the current noise at gains 1 and 10; the main job at 1, 2, 5 and 10
+  - rows: [input_current_noise_pa_rthz_g1, current_noise_gain_rise_db]
+    corners: [tt]
+    views: [extracted]
+    why: CI runs the extracted view's current noise at gain 10 alone; the main job at every gain
 
 # Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
 # limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.

@@ -68,11 +68,6 @@ not_built:
   - name: gmc_ripple_filter
     kind: block
     why: next release, the rival to the notch
-  - name: current_noise_bench
-    kind: bench
-    rows: [input_current_noise_pa_rthz_g10, input_current_noise_pa_rthz_g1, input_current_noise_pa_rthz_g2,
-           input_current_noise_pa_rthz_g5, current_noise_tracking_db, current_noise_gain_rise_db]
-    why: use case 2, the Rs = 100 kOhm / Cs = 100 pF bench at gains 1, 2, 5, 10 (issue 15)
   - name: layout_rule_check
     kind: check
     rows: [layout_rule_check]

@@ -73,10 +73,22 @@ def test_every_step_that_simulates_left_its_decks(block):
     # every step of the block that simulates is named (the layout and sign-off tool steps do not)
     assert set(steps) == set(flow.Block(block).steps) - set(flow.STEPS) | {"sim_schematic", "sim_extracted"}
     rel = [str(d.relative_to(BUILD / block / "runs")) for d in decks]
+    form = build_form(block)
     for step, prefix in steps.items():
         mine = [r for r in rel if r.startswith(prefix)]
         corners = {c for c in COND.corners for r in mine if re.search(rf"(^|[_/]){c}(_|/)", r)}
-        assert corners == set(COND.corners), (step, sorted(mine)[:5], corners)
+        # the short form runs the costliest steps at the typical corner alone (the table's
+        # short_form_skips names what they leave); every other step, and every step of the long
+        # form, runs every corner
+        assert corners == set(benches.step_corners(step, form)), (step, form, sorted(mine)[:5], corners)
+    assert {s for s in steps if benches.step_corners(s, "long") != tuple(COND.corners)} == set()
+
+
+def build_form(block: str) -> str:
+    """The form the block's build was signed off in (its signoff.json)."""
+    summary = BUILD / block / "signoff.json"
+    assert summary.is_file(), f"{summary} missing: the flow writes it (make test runs the short sign-off)"
+    return json.loads(summary.read_text())["form"]
 
 
 def seeds_in(text: str) -> list:
@@ -332,14 +344,17 @@ def test_the_edge_planter_moves_one_edge():
 
 # ------------------------------------------------------------------ figures against the table's cells
 
-def coverage_problems(block: str, figures: list) -> list:
-    """Rows of `block` whose figures do not cover exactly the table's cells; a row whose
-    bench is not built yet ('none yet') must report none."""
+def coverage_problems(block: str, figures: list, form: str = "long") -> list:
+    """Rows of `block` whose figures do not cover exactly the table's cells (in the short
+    form, less the cells its short_form_skips names); a row whose bench is not built yet
+    ('none yet') must report none."""
     out = []
+    skipped = {(k["row"], k["corner"], k["view"]) for k in spec.load_short_form_skips()} \
+        if form == spec.SHORT_FORM else set()
     for row in (r for r in spec.load_rows() if r.block == block):
         got = {(f["corner"], f["view"]) for f in figures if f["name"] == row.name}
         want = set() if not row.bench_built else \
-            {(c, v) for c in row.corners for v in row.views}
+            {(c, v) for c in row.corners for v in row.views if (row.name, c, v) not in skipped}
         if got != want:
             out.append(f"{row.name}: extra {sorted(got - want)}, missing {sorted(want - got)}")
     figs = [dict(f, block=block) for f in figures]
@@ -351,8 +366,8 @@ def test_the_figures_cover_exactly_the_specs_cells(block):
     need_kit()
     summary = BUILD / block / "signoff.json"
     assert summary.is_file(), f"{summary} missing: the flow writes it (make test runs the short sign-off)"
-    figures = json.loads(summary.read_text())["figures"]
-    assert coverage_problems(block, figures) == []
+    data = json.loads(summary.read_text())
+    assert coverage_problems(block, data["figures"], data["form"]) == []
 
 
 def test_the_coverage_check_catches_a_cell_more_or_less():
@@ -363,6 +378,13 @@ def test_the_coverage_check_catches_a_cell_more_or_less():
     assert coverage_problems("chopper_opamp", exact[1:])                                   # one fewer
     assert coverage_problems("chopper_opamp", exact + [dict(exact[0], corner="sf")])       # another corner
     assert coverage_problems("chopper_opamp", exact + [dict(exact[0], view="layout")])     # another view
+    # the short form leaves exactly its skipped cells, and only the short form may
+    skips = {(k["row"], k["corner"], k["view"]) for k in spec.load_short_form_skips()}
+    short = [f for f in exact if (f["name"], f["corner"], f["view"]) not in skips]
+    assert len(short) < len(exact)
+    assert coverage_problems("chopper_opamp", short, "short") == []
+    assert coverage_problems("chopper_opamp", short, "long")
+    assert coverage_problems("chopper_opamp", short[1:], "short")
     unbuilt = next(r for r in spec.load_rows() if not r.bench_built
                    and r.block == "chopper_opamp")
     assert coverage_problems("chopper_opamp", exact + [dict(name=unbuilt.name, corner=unbuilt.corners[0],

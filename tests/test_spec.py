@@ -275,3 +275,68 @@ def test_rows_judged_names_binding_rows_of_the_table(tmp_path, judged, ok):
     else:
         with pytest.raises(spec.SpecError, match="rows_judged"):
             spec.load_rows(tmp_path / "spec.yaml")
+
+
+# ------------------------------------------------------------------ cells CI's short form skips
+
+def _write_form(tmp_path, form, skips, figures, unmet=()):
+    _write(tmp_path, [_rows()], list(unmet), figures)
+    data = yaml.safe_load((tmp_path / "spec.yaml").read_text())
+    data["short_form_skips"] = skips
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(data))
+    s = tmp_path / "build" / "amp" / "signoff.json"
+    s.write_text(json.dumps(dict(json.loads(s.read_text()), form=form)))
+
+
+SKIP_SS = [dict(rows=["gbw_hz"], corners=["ss"], views=["schematic"], why="ss costs too much in CI")]
+
+
+def test_a_skipped_cell_of_the_short_form_is_printed_with_its_reason_and_not_a_miss(tmp_path):
+    _write_form(tmp_path, "short", SKIP_SS, [fig("tt", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 0, text
+    assert "SKIPPED in the short form: ss costs too much in CI" in text
+    assert "cells the short form skips" in text
+
+
+def test_the_long_form_skips_nothing(tmp_path):
+    _write_form(tmp_path, "long", SKIP_SS, [fig("tt", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "NOT MEASURED" in text and "SKIPPED" not in text
+
+
+@pytest.mark.parametrize("tt, ok", [(2.01e6, True), (1.99e6, False)])
+def test_a_short_form_row_is_still_judged_on_the_cells_it_measures(tmp_path, tt, ok):
+    _write_form(tmp_path, "short", SKIP_SS, [fig("tt", tt)])
+    rc, text = _check(tmp_path)
+    assert (rc == 0) is ok, text
+
+
+def test_a_skipped_cell_that_was_measured_anyway_is_judged(tmp_path):
+    _write_form(tmp_path, "short", SKIP_SS, [fig("tt", 5e6), fig("ss", 1.9e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "MISS" in text
+
+
+def test_a_row_whose_every_cell_is_skipped_is_not_met(tmp_path):
+    skip = [dict(rows=["gbw_hz"], corners=["tt", "ss"], views=["schematic"], why="none in CI")]
+    _write_form(tmp_path, "short", skip, [])
+    rc, text = _check(tmp_path)
+    assert rc == 1 and "gbw_hz misses" in text
+
+
+@pytest.mark.parametrize("entry", [
+    dict(rows=["gbw_hz"], corners=["ss"], views=["schematic"]),                   # no reason
+    dict(rows=["nokit_row"], corners=["ss"], views=["schematic"], why="x"),       # no such row
+    dict(rows=["gbw_hz"], corners=["ff"], views=["schematic"], why="x"),          # no such cell
+    dict(rows=["gbw_hz"], corners=["ss"], views=[], why="x"),                     # no view
+])
+def test_a_bad_skip_entry_is_refused(tmp_path, entry):
+    _write_form(tmp_path, "short", [entry], [fig("tt", 5e6)])
+    with pytest.raises(spec.SpecError):
+        _check(tmp_path)
+
+
+def test_the_project_tables_skips_name_only_cells_of_the_rows():
+    skips = spec.load_short_form_skips()
+    assert skips and all(s["why"] for s in skips)

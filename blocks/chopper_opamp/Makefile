@@ -6,7 +6,7 @@ FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FOR
 
 .PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted \
         predict_current_noise noise_schematic noise_extracted \
-        offset_schematic offset_extracted summary
+        offset_schematic offset_extracted current_noise_schematic current_noise_extracted summary
 
 signoff:       ; $(FLOW) signoff
 netlist:       ; $(FLOW) netlist
@@ -27,4 +27,8 @@ noise_extracted: netlist extract ; $(FLOW) noise_extracted
 # residual offset: fixed-seed mismatch Monte Carlo of the chopped loop (spec's run counts)
 offset_schematic: netlist ; $(FLOW) offset_schematic
 offset_extracted: extract ; $(FLOW) offset_extracted
+# use case 2: the input current noise measured on the R_S || C_S bench (current_noise_bench.py),
+# judged against use case 1's prediction
+current_noise_schematic: netlist predict_current_noise ; $(FLOW) current_noise_schematic
+current_noise_extracted: netlist extract predict_current_noise ; $(FLOW) current_noise_extracted
 summary:       ; $(FLOW) summary

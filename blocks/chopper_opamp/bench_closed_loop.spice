@@ -1,6 +1,7 @@
 * chopper_opamp in closed loop, non-inverting gain 1 + RF/RG: the circuit of every
 * closed-loop bench. What differs between benches is filled in: the clocks (chopped or
-* held in one phase), the feedback network and the analysis.
+* held in one phase), how inp is driven (an ideal source, or use case 2's source network),
+* the feedback network and the analysis.
 .lib {{LIB}} {{CORNER}}
 * the spec's temperature (conditions.temperature_c), never the simulator's default
 .temp {{TEMP_C}}
@@ -11,7 +12,7 @@ Vss vss 0 0
 Ibias vdd ibias {{IBIAS_A}}
 {{CLOCKS}}
 Vcm cm 0 {{VCM_V}}
-Vin inp cm dc {{VIN_V}} ac 1
+{{INPUT}}
 {{FEEDBACK}}
 Cload out 0 {{CLOAD_F}}
 {{DUT_INSTANCE}}

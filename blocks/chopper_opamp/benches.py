@@ -62,12 +62,28 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # them side by side, their simulations sharing the cores (chopflow.ngspice's slots), so that
 # one step's last long record does not leave a core idle (noise_extracted's three records on
 # two cores left one idle for a third of the step)
-CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted"),)
+CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
+                     "current_noise_schematic", "current_noise_extracted"),)
+# CI's short form runs these steps at the typical corner alone: their transient records cost
+# the most, and the extracted view's two to three times the schematic's (the table's
+# short_form_skips names the cells they leave; the main job measures every corner)
+SHORT_FORM_TYPICAL_ONLY = ("noise_extracted", "current_noise_extracted")
+
+
+def step_corners(step: str, form_name: str) -> tuple:
+    """The corners a simulating step runs in a form."""
+    if form_name == "short" and step in SHORT_FORM_TYPICAL_ONLY:
+        return (TYPICAL_CORNER,)
+    return tuple(CORNERS)
+
+
 # where each simulating step leaves its decks under build/<block>/runs: the prefix of their
 # folders (tests/test_bench_conditions.py checks that each holds every corner's decks)
 STEP_RUN_FOLDERS = {"sim_schematic": "schematic_", "sim_extracted": "extracted_", "predict_current_noise": "predict_",
                     "noise_schematic": "noise_schematic/", "noise_extracted": "noise_extracted/",
-                    "offset_schematic": "offset_schematic/", "offset_extracted": "offset_extracted/"}
+                    "offset_schematic": "offset_schematic/", "offset_extracted": "offset_extracted/",
+                    "current_noise_schematic": "current_noise_schematic/",
+                    "current_noise_extracted": "current_noise_extracted/"}
 
 
 def dut(netlist: Path) -> dict:
@@ -160,11 +176,20 @@ def feedback(gain: float, noisy: bool = True) -> str:
     return f"Rf out inn {RG_OHM * (gain - 1):g}{flag}\nRg inn cm {RG_OHM:g}{flag}"
 
 
+def ideal_input(vin_v: float = 0.0) -> str:
+    """inp driven by an ideal source from the common mode (every bench but use case 2's)."""
+    return f"Vin inp cm dc {vin_v} ac 1"
+
+
 def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: str, analysis: str,
-                     vin_v: float = 0.0) -> str:
-    """The closed-loop circuit (bench_closed_loop.spice) with its variable parts filled."""
+                     vin_v: float = 0.0, input_cards: str | None = None) -> str:
+    """The closed-loop circuit (bench_closed_loop.spice) with its variable parts filled;
+    inp from an ideal source at vin_v unless input_cards drive it (they keep `Vin`, the
+    source the .ac and .noise analyses name)."""
+    if input_cards is not None and vin_v != 0.0:
+        raise ValueError("give vin_v or input_cards, not both")
     return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
-        CLOCKS=clocks, FEEDBACK=feedback_cards, VIN_V=vin_v, ANALYSIS=analysis,
+        CLOCKS=clocks, FEEDBACK=feedback_cards, INPUT=input_cards or ideal_input(vin_v), ANALYSIS=analysis,
         **deck_conditions(corner), **dut(netlist)))
 
 
@@ -192,7 +217,7 @@ def extra_steps() -> dict:
     """Steps of this block beyond the common sign-off ones: name -> f(block, form)."""
     from chopflow.flow import judge_figures
 
-    from . import current_noise_prediction, noise, offset   # they import this module
+    from . import current_noise_bench, current_noise_prediction, noise, offset   # they import this module
 
     def predict_current_noise(block, form):
         return current_noise_prediction.run(block.sim_netlist, block.build, form)
@@ -203,7 +228,12 @@ def extra_steps() -> dict:
     def offset_step(view):
         return lambda block, form: offset.run(block, view, form,
                                               lambda figs, v: judge_figures(block.name, figs, v))
+    def current_noise_step(view):
+        return lambda block, form: current_noise_bench.run(block, view, form,
+                                                           lambda figs, v: judge_figures(block.name, figs, v))
     return {"predict_current_noise": predict_current_noise,
+            "current_noise_schematic": current_noise_step("schematic"),
+            "current_noise_extracted": current_noise_step("extracted"),
             "noise_schematic": noise_step("schematic"), "noise_extracted": noise_step("extracted"),
             "offset_schematic": offset_step("schematic"), "offset_extracted": offset_step("extracted")}
 

@@ -6,8 +6,9 @@ closed-loop gain. What the simulator gives per corner:
 - the input-chopper switches' gate-oxide capacitance (W L eps_ox / t_ox of the model),
   overdrive V_GS - V_TH and channel charge (.op);
 - the voltage-noise density across the inputs in closed loop at each gain
-  (bench_input_noise.spice, .noise, switches static, R_G = 10 kOhm), at the pins and
-  behind the input chopper, with each device's share.
+  (bench_input_noise.spice, .noise, switches static, the feedback network of use case 2's
+  bench, current_noise_bench.RG_OHM, its noise on), at the pins and behind the input
+  chopper, with each device's share.
 
 How the static-switch densities become the chopped amplifier's (docs/current_noise.md):
 the sampled voltage is the one behind the switches (the pins' noise low-passed by the
@@ -34,11 +35,12 @@ from chopflow import current_noise as cn
 from chopflow import ngspice
 from chopflow.signoff.common import StepResult
 
-from . import benches
+from . import benches, current_noise_bench
 
 HERE = Path(__file__).resolve().parent
-GAINS = (1, 2, 5, 10)
-RG_OHM = benches.RG_OHM
+GAINS = current_noise_bench.GAINS      # the spec's (use case 2)
+# the feedback network use case 2 measures with (its noise is sampled too: the same network)
+RG_OHM = current_noise_bench.RG_OHM
 TEMP_K = benches.COND.temperature_k   # the spec's temperature, at which the benches run
 EPS0_F_M = 8.8541878128e-12
 FOLD_AT_HZ = 10.0          # the source reads its current noise at 10 Hz (figure 9)
@@ -89,10 +91,11 @@ def capacitance_deck(netlist: Path, corner: str, form: PredictForm) -> str:
 
 
 def feedback_cards(gain: int) -> str:
-    """Gain 1 as the source measures it: R_G open, R_F shorted (a 0 V source)."""
+    """The measuring bench's network with its noise on (.noise makes it; the transient plays
+    it). Gain 1 as the source measures it: R_G open, R_F shorted (a 0 V source)."""
     if gain == 1:
         return "Vshort_rf out inn 0"
-    return benches.feedback(gain)
+    return f"Rf out inn {RG_OHM * (gain - 1):g}\nRg inn cm {RG_OHM:g}"
 
 
 def contribution_vectors() -> list[str]:
@@ -274,7 +277,8 @@ def predict(results: list, view: str = "schematic") -> tuple[dict, list]:
     for r in results:
         _, corner, *rest = r.run_dir.name.split("_")
         by_corner.setdefault(corner, {})["cin" if rest == ["cin"] else int(rest[-1][1:])] = r
-    data = {"view": view, "units": "A/rtHz for noise terms, SI otherwise", "gains": list(GAINS), "corners": {}}
+    data = {"view": view, "units": "A/rtHz for noise terms, SI otherwise", "gains": list(GAINS), "rg_ohm": RG_OHM,
+            "corners": {}}
     problems = []
     for corner, runs in by_corner.items():
         try:

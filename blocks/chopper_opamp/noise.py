@@ -531,11 +531,13 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     out_json.unlink(missing_ok=True)
     if not netlist.is_file():
         return StepResult(f"noise_{view}", False, 1, {"problems": [f"{netlist} missing"]})
-    data, problems = measure(netlist, view, form_name, block.path("runs", f"noise_{view}"), block.sim_netlist)
+    corners = benches.step_corners(f"noise_{view}", form_name)
+    data, problems = measure(netlist, view, form_name, block.path("runs", f"noise_{view}"), block.sim_netlist,
+                             corners)
     played, sizings = data.pop("_played"), data.pop("_sizings")
     figs = figures(data)
     measured = {f["corner"] for f in figs if f["name"] == ROW}
-    problems += [f"{ROW} {c} {view}: not measured" for c in benches.CORNERS if c not in measured]
+    problems += [f"{ROW} {c} {view}: not measured" for c in corners if c not in measured]
     judged, misses = judge(figs, view)
     data["seconds"] = time.monotonic() - t0
     out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))

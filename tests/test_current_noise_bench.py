@@ -1,0 +1,240 @@
+"""Use case 2's bench (blocks/chopper_opamp/current_noise_bench.py): the engine's clock
+states through the edges, the records that nest, the estimator's statistics, the tracking
+and rise rows at their edges (min and max in both orders), and the bench's conditions
+against the specification."""
+import math
+
+import numpy as np
+import pytest
+import yaml
+
+from blocks.chopper_opamp import benches, current_noise_bench as cb
+from chopflow import noise_sources as ns
+from tests.kit_guard import need_kit
+
+SPEC = yaml.safe_load((cb.benches.HERE.parent.parent / "spec" / "spec.yaml").read_text())
+ROWS = {r["name"]: r for r in SPEC["rows"]}
+
+
+# ------------------------------------------------------------------ the clock through its edges
+
+STATES = ns.ClockStates(("p1", "p2"), (1.8, 1.5, 1.2, 1.0))
+
+
+def test_a_sample_takes_the_phase_whose_clock_is_higher_and_interpolates_its_level():
+    v1 = np.array([1.8, 1.65, 1.5, 1.3, 1.0, 0.5, 0.0, 0.0])
+    v2 = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.35, 1.8])
+    a, b, w = STATES.weights([v1, v2])
+    names = STATES.names()
+    # density of state k: k + 1, so the interpolated density reads the weights back
+    dens = np.arange(1, len(names) + 1, dtype=float)
+    got = w * dens[a] + (1 - w) * dens[b]
+    # p1 1.8 -> 1; halfway 1.8/1.5 -> 1.5; 1.5 -> 2; 1.3: a third of the way 1.2 -> 1.5 -> 3 - 1/3;
+    # 1.0 and below: the lowest level (4); phase 2 at 1.35: halfway 1.5/1.2 -> 6.5; 1.8 -> 5
+    assert got == pytest.approx([1, 1.5, 2, 3 - 1 / 3, 4, 4, 6.5, 5])
+
+
+def test_clock_states_refuse_levels_out_of_order():
+    with pytest.raises(ns.NoiseSizingError):
+        ns.ClockStates(("p1", "p2"), (1.2, 1.5))
+    with pytest.raises(ns.NoiseSizingError):
+        ns.ClockStates(("p1",), (1.8,))
+    with pytest.raises(ns.NoiseSizingError):
+        STATES.weights([np.zeros(3), np.zeros(4)])
+
+
+def test_the_benchs_states_run_from_the_full_clock_to_below_the_switch_threshold():
+    lv = cb.CLOCK_STATES.levels_v
+    assert lv[0] == benches.VDD_V
+    # the input switches' source sits at the common mode; below V_cm + 0.5 V an nfet with a
+    # threshold of 0.5 V or more is off: the lowest level must lie there
+    assert lv[-1] <= benches.VCM_V + 0.5
+    assert set(cb.edge_states()) | set(cb.PHASES) == set(cb.CLOCK_STATES.names())
+
+
+def _sized(white_by_state: dict) -> ns.SizedDevice:
+    d = ns.NoiseDevice("xm", "nfet", "a", "b", "g", "vss", ("xm",))
+    return ns.SizedDevice(d, {s: ns.PhaseSize(w, 0.0, 1.0, 0.0, w == 0, 0.0) for s, w in white_by_state.items()}, {})
+
+
+def test_a_device_record_follows_its_states_density_sample_by_sample():
+    names = STATES.names()
+    sd = _sized({n: (4.0 if n == "p1" else 0.0) for n in names})
+    n, dt = 200_000, 1e-9
+    grid = ns.RecordGrid.uniform(n, dt)
+    a = np.where(np.arange(n) % 2 == 0, 0, names.index("p2"))
+    rec = ns.device_record_grid(sd, a, a, np.ones(n), names, grid, ns.seed_for("t", 1))
+    on, off = rec[::2], rec[1::2]
+    assert np.all(off == 0)                                      # silent where its state is
+    assert np.var(on) == pytest.approx(4.0 * 0.5 / dt, rel=0.02)  # S/(2 dt) where it plays
+
+
+T = benches.chop_period_s()
+WINDOWS = ns.EdgeWindows(T, 1000, ((T / 2 - 30e-9, T / 2 - 25e-9), (T - 30e-9, T - 25e-9)), 20e-9, 3e-9, 0.25e-9)
+
+
+def _windows(**over):
+    return ns.EdgeWindows(**{**WINDOWS.__dict__, **over})
+
+
+def test_edge_windows_are_fine_inside_and_coarse_outside():
+    t, inside = WINDOWS.period_times()
+    steps = np.diff(t)
+    assert steps.min() == pytest.approx(0.25e-9, rel=1e-6)
+    assert steps.max() <= T / 1000 * (1 + 1e-9)
+    assert inside.sum() == 2 * (28 * 4 + 1)                   # 28 ns at 0.25 ns, both ends
+    w = t[inside]
+    eps = 1e-15
+    assert np.all(((w >= T / 2 - 50e-9 - eps) & (w <= T / 2 - 22e-9 + eps)) |
+                  ((w >= T - 50e-9 - eps) & (w <= T - 22e-9 + eps)))
+    with pytest.raises(ns.NoiseSizingError):                  # no whole number of steps
+        _windows(fine_s=0.3e-9).window_times()
+    with pytest.raises(ns.NoiseSizingError):                  # across the period's end
+        _windows(edges_s=((T - 10e-9, T - 5e-9),), post_s=8e-9, fine_s=0.5e-9).window_times()
+
+
+@pytest.mark.parametrize("nest", [0.0, 0.125e-9])
+def test_white_noise_on_a_windowed_grid_has_its_density_whatever_the_spacing(nest):
+    g = ns.RecordGrid.windowed(_windows(nest_fine_s=nest), 3000)
+    x = g.white(np.random.default_rng(ns.seed_for("grid", nest)))
+    # the integral over each period, and each sample: variance S T / 2 and S / (2 hhat), S = 1
+    per = np.add.reduceat(x * g.hhat, np.searchsorted(g.times, np.arange(3000) * T))
+    assert np.var(per) / (T / 2) == pytest.approx(1.0, rel=0.06)
+    assert np.mean(x[g.in_window] ** 2 * 2 * g.hhat[g.in_window]) == pytest.approx(1.0, rel=0.02)
+
+
+def test_nested_windows_hold_the_same_coarse_noise_and_the_same_draw_averaged():
+    fine = ns.RecordGrid.windowed(_windows(fine_s=0.125e-9, nest_fine_s=0.125e-9), 3)
+    coarse = ns.RecordGrid.windowed(_windows(fine_s=0.5e-9, nest_fine_s=0.125e-9), 3)
+    zf = fine.unit_white(np.random.default_rng(ns.seed_for("n")))
+    zc = coarse.unit_white(np.random.default_rng(ns.seed_for("n")))
+    assert np.allclose(zf[~fine.in_window], zc[~coarse.in_window])
+    # inside a window the coarse samples are the fine draw summed over their spans: a coarse
+    # sample correlates with the fine samples of its span, and its neighbours' alone
+    many_f = ns.RecordGrid.windowed(_windows(fine_s=0.125e-9, nest_fine_s=0.125e-9), 2000)
+    many_c = ns.RecordGrid.windowed(_windows(fine_s=0.5e-9, nest_fine_s=0.125e-9), 2000)
+    zf = many_f.unit_white(np.random.default_rng(ns.seed_for("m")))[many_f.in_window].reshape(-1, 225)
+    zc = many_c.unit_white(np.random.default_rng(ns.seed_for("m")))[many_c.in_window].reshape(-1, 57)
+    assert np.var(zc) == pytest.approx(1.0, rel=0.03)
+    # coarse sample 10 spans fine samples 38..42 (their half-steps 76..84: 38 and 42 by half)
+    r = [np.corrcoef(zc[:, 10], zf[:, i])[0, 1] for i in (36, 38, 40, 42, 44)]
+    assert r[2] == pytest.approx(0.5, abs=0.06) and r[0] == pytest.approx(0, abs=0.06)
+    assert r[1] == pytest.approx(0.25, abs=0.06) and r[4] == pytest.approx(0, abs=0.06)
+    with pytest.raises(ns.NoiseSizingError):
+        ns.RecordGrid.windowed(_windows(nest_fine_s=0.1e-9), 2)
+
+
+def test_the_breakpoint_card_repeats_one_periods_window_samples():
+    card = ns.breakpoint_card("Vbreak_windows", WINDOWS)
+    assert card.startswith("Vbreak_windows vbreak_windows_node 0 pwl(0 0 ") and card.endswith(") r=0")
+    assert card.count(" 0 ") >= WINDOWS.window_times().size
+
+
+def test_the_windows_sit_on_the_clocks_falling_edges():
+    (a1, b1), (a2, b2) = cb.falling_edges()
+    p = benches.clock_pulses(T)
+    t = np.array([a1 - 1e-12, b1 + 1e-12, a2 - 1e-12, b2 + 1e-12])
+    v1, v2 = ns.spice_pulse(t, *p["phi1"]), ns.spice_pulse(t, *p["phi2"])
+    assert v1[0] == pytest.approx(benches.VDD_V) and v1[1] == pytest.approx(0, abs=1e-3)
+    assert v2[2] == pytest.approx(benches.VDD_V) and v2[3] == pytest.approx(0, abs=1e-3)
+
+
+# ------------------------------------------------------------------ the estimator
+
+def test_the_ci_forms_interval_is_narrower_than_1p5_db_and_the_long_forms_narrower_still():
+    short = cb.estimator_interval_db(cb.FORMS["short"], trials=600)
+    long = cb.estimator_interval_db(cb.FORMS["long"], trials=600)
+    assert -1.5 < short[0] < 0 < short[1] < 1.5
+    assert long[1] - long[0] < 0.7 * (short[1] - short[0])
+    # unbiased to within the log's own skew: the median sits within 0.2 dB of the density
+    assert abs(np.median(short[2])) < 0.2
+
+
+def test_the_estimator_reads_a_known_edge_charge_train_back():
+    """An independent check of the density scale: a charge train of known variance per
+    edge, 2 edges a period, has the one-sided density 2 r var(q); the estimator reads it."""
+    form = cb.FORMS["short"]
+    period = benches.chop_period_s()
+    grid = period / cb.GRID_PER_PERIOD
+    rng = np.random.default_rng(5)
+    var_q = (1e-16) ** 2
+    recs = []
+    for _ in range(8):
+        i = np.zeros(form.periods * cb.GRID_PER_PERIOD)
+        i[::cb.GRID_PER_PERIOD // 2] = rng.standard_normal(2 * form.periods) * math.sqrt(var_q) / grid
+        recs.append(i)
+    psd = ns.welch(recs, grid, form.segment_periods * period)
+    got, _ = ns.band_average(psd.freq_hz, psd.density, *form.band_hz)
+    assert got == pytest.approx(2 * (2 / period) * var_q, rel=0.15)
+
+
+# ------------------------------------------------------------------ the rows at their edges
+
+PRED = {1: 0.16, 2: 0.11, 5: 0.11, 10: 0.11}
+
+
+@pytest.mark.parametrize("order", [(1, 10), (10, 1)])
+def test_tracking_is_the_largest_error_whatever_the_order(order):
+    # gain 1 reads 2.5 dB high, gain 10 1 dB low: the row is 2.5, not 1 and not their mean
+    meas = {1: PRED[1] * 10 ** (2.5 / 20), 10: PRED[10] * 10 ** (-1.0 / 20)}
+    worst, err = cb.tracking_db({g: meas[g] for g in order}, PRED)
+    assert worst == pytest.approx(2.5)
+    assert err[10] == pytest.approx(-1.0) and err[1] == pytest.approx(2.5)
+    # the same with the larger error low: |.| catches a measurement under its prediction
+    meas = {1: PRED[1] * 10 ** (0.5 / 20), 10: PRED[10] * 10 ** (-3.2 / 20)}
+    worst, _ = cb.tracking_db({g: meas[g] for g in order}, PRED)
+    assert worst == pytest.approx(3.2)
+
+
+@pytest.mark.parametrize("db, passes", [(2.99, True), (3.01, False)])
+def test_tracking_row_just_inside_and_just_past_3_db(db, passes):
+    row = ROWS[cb.TRACKING]
+    worst, _ = cb.tracking_db({10: PRED[10] * 10 ** (db / 20), 1: PRED[1]}, PRED)
+    assert (worst <= row["limit"]) is passes
+
+
+def test_tracking_refuses_a_gain_without_its_prediction():
+    with pytest.raises(ValueError):
+        cb.tracking_db({2: 0.1}, {1: 0.1, 10: 0.1})
+    with pytest.raises(ValueError):
+        cb.tracking_db({}, PRED)
+
+
+def test_the_rise_row_subtracts_the_intervals_upper_end_and_misses_when_gain_1_is_below():
+    interval = (-1.4, 1.2)
+    assert cb.gain_rise_db(0.2, 0.1, interval) == pytest.approx(20 * math.log10(2) - 1.2)
+    # gain 1 below gain 10: the sign is kept and the row misses (limit 0, compare min)
+    row = ROWS[cb.RISE]
+    assert row["compare"] == "min"
+    low = cb.gain_rise_db(0.1, 0.2, interval)
+    assert low < row["limit"]
+    # just past and just inside the limit: the rise equal to the interval's top +- 0.01 dB
+    for d, passes in ((0.01, True), (-0.01, False)):
+        g1 = 0.1 * 10 ** ((interval[1] + d) / 20)
+        assert (cb.gain_rise_db(g1, 0.1, interval) >= row["limit"]) is passes
+
+
+# ------------------------------------------------------------------ conditions
+
+def test_the_bench_takes_its_source_and_gains_from_the_specification():
+    src = SPEC["conditions"]["current_noise_source"]
+    assert cb.RS_OHM == src["rs_ohm"] == 100e3 and cb.CS_F == src["cs_f"] == 100e-12
+    assert tuple(sorted(src["gains"])) == cb.GAINS == (1, 2, 5, 10)
+    cards = cb.source_network("rs")
+    assert f"Rs sn inp {src['rs_ohm']:g}" in cards and f"Cs sn inp {src['cs_f']:g}" in cards
+    # the sense source in series with the pair: all the input's current passes it
+    assert f"{cb.SENSE} src sn 0" in cards and "Vin src cm" in cards
+    assert cb.feedback_cards(1) == "Vshort_rf out inn 0"
+    assert f"Rf out inn {9 * cb.RG_OHM:g}" in cb.feedback_cards(10)
+    # the rows' cells and the bench's: gain 10 at every corner of the table
+    assert set(ROWS["input_current_noise_pa_rthz_g10"]["corners"]) == set(SPEC["conditions"]["corners"])
+    assert {c for c, g in cb.cases("schematic", "short") if g == 10} == set(SPEC["conditions"]["corners"])
+    assert {g for c, g in cb.cases("schematic", "long")} == set(src["gains"])
+
+
+def test_a_resistors_played_noise_is_4kt_over_r_at_the_specs_temperature():
+    t = SPEC["conditions"]["temperature_c"] + 273.15
+    assert cb.thermal_a2_hz(100.0) == pytest.approx(4 * 1.380649e-23 * t / 100.0, rel=1e-12)
+    names = [n for n, *_ in cb.bench_resistors(10, "rs", True)]
+    assert names == ["rf", "rg", "rs"]
+    assert [n for n, *_ in cb.bench_resistors(1, "rs", False)] == []
