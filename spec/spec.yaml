@@ -771,6 +771,17 @@ planted_faults:
      what: the Miller capacitor cut to a quarter in a copy of the schematic}
   - {name: noise_sources_doubled, block: chopper_opamp, caught_by: input_noise_nv_rthz_1khz,
      what: every sized noise source doubled (same seeds); the figure must move by 6 dB +-1 dB}
+  # use case 2's bench (tests/test_current_noise_planted.py): patches on copies of its records,
+  # its schematic and its deck
+  - {name: current_noise_records_zeroed, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
+     what: every played noise record zeroed; the measured current noise must fall 20 dB under the row's figure}
+  - {name: current_noise_switches_only, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
+     what: every record but the input switches' zeroed; the measurement must read eq. 5's term within 1.5 dB}
+  - {name: input_pair_twice_as_wide, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
+     what: the input pair twice as wide in a copy of the schematic; the current noise must rise by the factor
+       the prediction gives for its C_IN, within 1.5 dB}
+  - {name: current_noise_injected, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
+     what: a white current of known density injected at inp by a copy of the deck; read back within 1 dB}
   - {name: input_chopper_switch_4x, block: chopper_opamp, caught_by: residual_offset_uv,
      what: Mchop_in1 (inp side) four times wider in a copy of the schematic}
   - {name: input_chopper_switch_4x_inn_side, block: chopper_opamp, caught_by: residual_offset_uv,

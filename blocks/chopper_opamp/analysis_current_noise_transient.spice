@@ -4,5 +4,5 @@
 * kept. gear and xtrtol=1 as the chopped voltage-noise records (analysis_noise_transient.spice):
 * the trapezoidal rule left numerical events at the chopping edges.
 .options xtrtol=1 method=gear
-.save i({{SENSE}}) v(out)
+.save i({{SENSE}}) v(inp) v(out)
 .tran {{TSTEP_S}} {{TSTOP_S}} 0 {{TMAX_S}}

@@ -293,31 +293,54 @@ class Played:
     grid_dt_s: float
     cpu_s: float
     problem: str = ""
+    sense_current_a: np.ndarray | None = None   # the same, read through the sense source
 
 
 def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> Played:
+    """Records, netlist copy, transient, and the input current on the grid. The record files
+    are removed after the run (their seeds and the sizing table make them again)."""
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    grid = benches.chop_period_s() / GRID_PER_PERIOD
     try:
         copy, bench = noisy_netlist(netlist, devices, sizing, rec, run_dir)
-        r = ngspice.run_deck(transient_deck(copy, rec, bench), run_dir, "transient", raw="out.raw")
+        return play_prepared(copy, bench, rec, run_dir)
     finally:
         for f in run_dir.glob("*_record*.txt"):
             f.unlink()
+
+
+def play_prepared(copy: Path, bench_cards: str, rec: Record, run_dir: Path) -> Played:
+    """The transient of a netlist copy and bench cards that already play rec's records
+    (noisy_netlist's, or copies of them edited elsewhere), run in run_dir."""
+    grid = benches.chop_period_s() / GRID_PER_PERIOD
+    r = ngspice.run_deck(transient_deck(copy, rec, bench_cards), run_dir, "transient", raw="out.raw")
     raw = run_dir / "out.raw"
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, grid, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
-    i = input_current(raw, rec.settle_periods, rec.periods)
-    return Played(rec, i, grid, r.cpu_s)
+    return Played(rec, input_current(raw, rec.settle_periods, rec.periods), grid, r.cpu_s,
+                  sense_current_a=input_current(raw, rec.settle_periods, rec.periods, via="sense"))
 
 
-def input_current(raw: Path, settle_periods: int, periods: int) -> np.ndarray:
-    """The sense source's current as the mean over each grid interval: its charge, integrated
-    over the simulator's own points (trapezoid), differenced on the grid."""
-    tr = read_traces(raw, [f"i({SENSE.lower()})"])
-    t, i = tr["time"], tr[f"i({SENSE.lower()})"]
-    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+def input_current(raw: Path, settle_periods: int, periods: int, via: str = "inp") -> np.ndarray:
+    """The current the input draws from its source network, as its mean over each grid
+    interval (its charge differenced on the grid: exact averages, whatever steps the
+    simulator took).
+
+    via "inp" (the measurement): the charge from v(inp) alone. The network's far end sits at
+    the common mode, so the charge through it is C_S (v_cm - v_inp) plus the integral of
+    (v_cm - v_inp) / R_S: a node voltage, smooth, where the sense source's current is a train
+    of edge spikes. via "sense": the sense source's current integrated over the simulator's
+    points (the cross-check: the same current, read the other way)."""
+    if via == "sense":
+        tr = read_traces(raw, [f"i({SENSE.lower()})"])
+        t, i = tr["time"], tr[f"i({SENSE.lower()})"]
+        q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    elif via == "inp":
+        tr = read_traces(raw, ["v(inp)"])
+        t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
+        q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (u[1:] + u[:-1]) / 2)]) / RS_OHM + CS_F * (u - u[0])
+    else:
+        raise ValueError(f"via {via!r}: 'inp' or 'sense'")
     period = benches.chop_period_s()
     tg = settle_periods * period + np.arange(periods * GRID_PER_PERIOD + 1) * period / GRID_PER_PERIOD
     if t[-1] < tg[-1] * (1 - 1e-12):
@@ -325,10 +348,11 @@ def input_current(raw: Path, settle_periods: int, periods: int) -> np.ndarray:
     return np.diff(np.interp(tg, t, q)) / (period / GRID_PER_PERIOD)
 
 
-def density(played: list, form: CurrentForm) -> dict:
+def density(played: list, form: CurrentForm, via: str = "inp") -> dict:
     """The input current noise: the Welch density of the input current averaged over the band."""
     dt = played[0].grid_dt_s
-    psd = ns.welch([p.current_a for p in played], dt, form.segment_periods * benches.chop_period_s())
+    currents = [p.current_a if via == "inp" else p.sense_current_a for p in played]
+    psd = ns.welch(currents, dt, form.segment_periods * benches.chop_period_s())
     lo, hi = form.band_hz
     mean, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)
     return dict(value_pa=1e12 * math.sqrt(mean), bins=bins, segments=psd.segments,
@@ -442,6 +466,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path) -> tuple[dict,
             continue
         d = density(mine, form)
         out["cases"][f"{c}_g{g}"] = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"],
+                                         sense_value_pa=density(mine, form, via="sense")["value_pa"],
                                          segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
                                          cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
                                              p.rec.periods + p.rec.settle_periods for p in mine))

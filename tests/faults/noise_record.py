@@ -49,3 +49,29 @@ def scaled_copy(netlist, dest_dir, factor: float) -> Path:
     if copy.read_text().replace(str(rec.resolve()), str(src)) != text or record_of(copy) != rec.resolve():
         raise ValueError(f"{copy} differs from {netlist} elsewhere than the record's path")
     return copy
+
+
+# ------------------------------------------------------------------ use case 2's records
+
+def scaled_columns_copy(record, dest, factors) -> Path:
+    """A copy of a record (time then one column a source) with column k times factors[k],
+    the time column kept; refused unless it reads back so within the record's four decimals."""
+    record, dest = Path(record), Path(dest)
+    data = read(record)
+    f = np.asarray(factors, float)
+    if f.shape != (data.shape[1] - 1,):
+        raise ValueError(f"{record}: {data.shape[1] - 1} columns, {f.size} factors")
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(dest, np.column_stack([data[:, 0], data[:, 1:] * f]), fmt="%.12e" + " %.4f" * f.size)
+    back = read(dest)
+    if not np.array_equal(back[:, 0], data[:, 0]) or not np.allclose(back[:, 1:], data[:, 1:] * f, rtol=0, atol=0.6e-4):
+        raise ValueError(f"{dest} does not read back as {record} scaled by {f}")
+    return dest
+
+
+def repoint(text: str, old: Path, new: Path) -> str:
+    """Cards that play `new` where they played `old`; refused unless `old` appears exactly once."""
+    old_s, new_s = str(Path(old).resolve()), str(Path(new).resolve())
+    if text.count(old_s) != 1:
+        raise ValueError(f"{old_s} appears {text.count(old_s)} times, once expected")
+    return text.replace(old_s, new_s)

@@ -1,0 +1,217 @@
+"""Use case 2's bench checked by patches on copies (its records, its schematic, its deck),
+never by a switch in the bench: every record zeroed (the numerical floor), every record but
+the input switches' zeroed (eq. 5's term alone), the input pair twice as wide (the current
+noise follows C_IN as the prediction says), a known current injected at inp (read back).
+Each replays the flow's own gain-10 record at tt on the schematic (same seeds, same form),
+whose figure build/chopper_opamp/current_noise_schematic.json holds; and the window step,
+halved, moves the switches' term by less than 0.5 dB (nested draws)."""
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from blocks.chopper_opamp import benches, current_noise_bench as cb, current_noise_prediction as cnp, noise
+from chopflow import ngspice
+from chopflow import noise_sources as ns
+from chopflow.signoff import xschem_netlist
+from tests.faults import netlist, noise_record, patch
+from tests.kit_guard import need_kit
+from tests.planted import judge
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "chopper_opamp"
+TT = benches.TYPICAL_CORNER
+FORM = cb.FORMS["short"]
+# a white current played at inp by the injected check: ten times the row's limit, so that
+# the op-amp's own 0.1 pA/rtHz moves the read-back by 0.004 dB
+INJECTED_A_RTHZ = 3e-12
+
+
+def flow_record(gain: int = 10) -> cb.Record:
+    return cb.Record(TT, gain, 0, FORM.steps_per_period, FORM.periods, FORM.settle_periods, FORM.window_fine_s)
+
+
+@pytest.fixture(scope="module")
+def flow_figures():
+    need_kit()
+    path = BUILD / "current_noise_schematic.json"
+    assert path.is_file(), f"{path} missing: the flow's current_noise_schematic step writes it"
+    data = json.loads(path.read_text())
+    assert data["form"] == "short", "the checks replay the short form's record"
+    return data
+
+
+@pytest.fixture(scope="module")
+def schematic_tt(tmp_path_factory):
+    """The flow's circuit at tt, gain 10: merged netlist, noise devices, sizing."""
+    need_kit()
+    root = tmp_path_factory.mktemp("cn_planted")
+    merged, _ = noise.merged_netlist(BUILD / "netlist" / "sim" / "chopper_opamp.spice", root)
+    devices, _ = ns.find_devices(merged, cb.CELL)
+    sizings, problems = cb.size(merged, devices, [(TT, 10)], FORM, root)
+    assert not problems, problems
+    return merged, devices, sizings[(TT, 10)], root
+
+
+def _value(played: cb.Played) -> float:
+    assert not played.problem, played.problem
+    return cb.density([played], FORM)["value_pa"]
+
+
+def _patched_run(prepared, name: str, device_factor, bench_factor: float, extra_cards: str = "") -> cb.Played:
+    """The prepared records copied with their columns scaled (device_factor: one per device
+    column or a callable of the device), the copies played."""
+    copy, bench, rec, devs, src_dir = prepared
+    dest = src_dir.parent / name
+    shutil.rmtree(dest, ignore_errors=True)
+    dest.mkdir(parents=True)
+    text = copy.read_text()
+    for k, part in enumerate(ns.record_parts(len(devs))):
+        src = src_dir / f"device_record_{k}.txt"
+        factors = [device_factor(devs[i]) for i in part]
+        text = noise_record.repoint(text, src, noise_record.scaled_columns_copy(src, dest / src.name, factors))
+    new_copy = dest / copy.name
+    new_copy.write_text(text)
+    bench_src = src_dir / "bench_record.txt"
+    n_bench = len(noise_record.read(bench_src)[0]) - 1
+    bench = noise_record.repoint(bench, bench_src, noise_record.scaled_columns_copy(
+        bench_src, dest / bench_src.name, [bench_factor] * n_bench))
+    return cb.play_prepared(new_copy, bench + ("\n" + extra_cards if extra_cards else ""), rec, dest)
+
+
+@pytest.fixture(scope="module")
+def prepared(schematic_tt):
+    """The flow's gain-10 record at tt written once (records kept for the patched copies)."""
+    merged, devices, sizing, root = schematic_tt
+    rec = flow_record()
+    run_dir = root / "healthy"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    copy, bench = cb.noisy_netlist(merged, devices, sizing, rec, run_dir)
+    return copy, bench, rec, devices, run_dir
+
+
+def _switch(d) -> bool:
+    return bool(set(d.members) & set(cb.INPUT_SWITCHES))
+
+
+@pytest.mark.planted_fault
+def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(prepared, flow_figures):
+    healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
+    off = _value(_patched_run(prepared, "zeroed", lambda d: 0.0, 0.0))
+    judge("current_noise_records_zeroed", 20 * math.log10(healthy / off) >= 20.0,
+          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} "
+          f"({20 * math.log10(healthy / off):.1f} dB under, 20 asked)")
+
+
+@pytest.mark.planted_fault
+def test_the_switches_alone_read_eq5s_term(prepared, flow_figures):
+    pred = json.loads((BUILD / "current_noise_prediction.json").read_text())
+    gin = 1e12 * pred["corners"][TT]["gains"]["10"]["gin"]
+    only = _value(_patched_run(prepared, "switches_only", lambda d: 1.0 if _switch(d) else 0.0, 0.0))
+    err = 20 * math.log10(only / gin)
+    judge("current_noise_switches_only", abs(err) <= 1.5,
+          f"switches alone {only:.4f} pA/rtHz against eq. 5 {gin:.4f} ({err:+.2f} dB, +-1.5 asked)")
+
+
+def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
+    """The cards that inject a white current of INJECTED_A_RTHZ from cm into inp, and the
+    current's mean over each grid interval after settling (the exact integral of the played
+    piecewise-linear record: what the bench should read)."""
+    grid = rec.grid()
+    x = INJECTED_A_RTHZ * grid.white(np.random.default_rng(ns.seed_for("injected", rec.chunk)))
+    path = dest / "injected_record.txt"
+    scale = ns.write_record(path, rec.dt_s, x[:, None], grid.times)
+    xr = noise_record.read(path)[:, 1] * scale[0]
+    dev = ns.NoiseDevice("inj", "resistor", "cm", "inp", "", "", ("inj",))
+    cards = "\n".join(ns.filesource_cards([dev], path, scale, 91))
+    q = np.concatenate([[0.0], np.cumsum(np.diff(grid.times) * (xr[1:] + xr[:-1]) / 2)])
+    period = benches.chop_period_s()
+    tg = rec.settle_periods * period + np.arange(rec.periods * cb.GRID_PER_PERIOD + 1) * period / cb.GRID_PER_PERIOD
+    return cards, np.diff(np.interp(tg, grid.times, q)) / (period / cb.GRID_PER_PERIOD)
+
+
+@pytest.mark.planted_fault
+def test_a_known_current_injected_at_inp_is_read_back(prepared, flow_figures):
+    copy, bench, rec, devs, src_dir = prepared
+    dest = src_dir.parent / "injected_src"
+    dest.mkdir(parents=True, exist_ok=True)
+    cards, played_i = _injection_record(rec, dest)
+    got = _value(_patched_run(prepared, "injected", lambda d: 1.0, 1.0, cards))
+    healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
+    read_back = math.sqrt(max(got ** 2 - healthy ** 2, 0.0))
+    # against what was played (its own density on the bench's grid and band) and against
+    # its nominal density (within the estimator's interval)
+    realised = 1e12 * math.sqrt(ns.band_average(*_psd(played_i), *FORM.band_hz)[0])
+    err = 20 * math.log10(read_back / realised)
+    lo, hi, _ = cb.estimator_interval_db(FORM)
+    nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ))
+    assert lo - 0.2 <= nominal_db <= hi + 0.2, (nominal_db, lo, hi)
+    judge("current_noise_injected", abs(err) <= 1.0,
+          f"injected {1e12 * INJECTED_A_RTHZ:.2f} pA/rtHz (played {realised:.4f} in the band), read back "
+          f"{read_back:.4f} ({err:+.2f} dB, +-1 asked); with the op-amp's {healthy:.4f}")
+
+
+def _psd(i: np.ndarray) -> tuple:
+    psd = ns.welch([i], benches.chop_period_s() / cb.GRID_PER_PERIOD, FORM.segment_periods * benches.chop_period_s())
+    return psd.freq_hz, psd.density
+
+
+@pytest.mark.planted_fault
+def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(schematic_tt, flow_figures, tmp_path):
+    """The pair's gate capacitance doubled in a copy of the schematic: C_IN and the
+    prediction move (eq. 5 with sqrt(C_IN)), and the measurement must follow."""
+    sch = patch.apply("input_pair_twice_as_wide", ROOT / "blocks" / "chopper_opamp" / "chopper_opamp.sch",
+                      tmp_path / "sch")
+    net = xschem_netlist.netlist(sch, tmp_path / "sim", lvs=False)
+    removed, added = netlist.card_changes(BUILD / "netlist" / "sim" / "chopper_opamp.spice", net)
+    assert sorted(c.split()[0] for c in added) == ["XMpair1", "XMpair2"] and all(" W=480 " in c for c in added)
+    assert sorted(c.split()[0] for c in removed) == ["XMpair1", "XMpair2"], removed
+    # the prediction of the copy against the healthy one (tt, gain 10)
+    jobs = [j for j in cnp.jobs(net, tmp_path / "predict", "short", corners=(TT,))
+            if j[2] == "cin" or j[1].name.endswith("_g10")]
+    data, problems = predict_gain10(jobs)
+    assert not problems, problems
+    healthy_pred = json.loads((BUILD / "current_noise_prediction.json").read_text())["corners"][TT]
+    rise_pred = 20 * math.log10(data["total"] / healthy_pred["gains"]["10"]["total"])
+    cin_ratio = data["cin_f"] / healthy_pred["inputs"]["cin_f"]
+    assert 1.7 < cin_ratio < 2.1, cin_ratio
+    # the measurement of the copy: same record, same seeds
+    merged, _ = noise.merged_netlist(net, tmp_path / "merged")
+    devices, _ = ns.find_devices(merged, cb.CELL)
+    sizings, problems = cb.size(merged, devices, [(TT, 10)], FORM, tmp_path / "size")
+    assert not problems, problems
+    wide = _value(cb.play(merged, devices, sizings[(TT, 10)], flow_record(), tmp_path / "wide"))
+    healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
+    rise = 20 * math.log10(wide / healthy)
+    judge("input_pair_twice_as_wide", abs(rise - rise_pred) <= 1.5,
+          f"C_IN x{cin_ratio:.2f}: predicted {rise_pred:+.2f} dB, measured {healthy:.4f} -> {wide:.4f} pA/rtHz "
+          f"({rise:+.2f} dB; +-1.5 dB asked)")
+
+
+def predict_gain10(jobs) -> tuple:
+    """The prediction's total at gain 10 and C_IN from the copy's runs."""
+    results = ngspice.run_many(jobs)
+    cin = next(r for r in results if r.name == "cin")
+    g10 = next(r for r in results if r.name == "noise")
+    sw = cnp.switches_and_cin(cin)
+    d = cnp.densities(g10)
+    from chopflow import current_noise as cn
+    fchop = benches.CHOP_HZ
+    total = cn.rss(cn.shot_noise(fchop, sw["cgate_sw_f"], sw["vov_sw_v"]), cn.ktc_noise(sw["cgate_sw_f"], fchop, cnp.TEMP_K),
+                   cn.gin_thermal_noise(sw["cin_f"], fchop, cnp.TEMP_K), cnp.sampled_fold(d, sw["cin_f"], fchop))
+    return dict(total=total, cin_f=sw["cin_f"]), []
+
+
+def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(schematic_tt):
+    """The switches alone, the same draw played with the flow's window step and with half
+    of it (nested records): the measured current noise moves by less than 0.5 dB (the study
+    in docs/current_noise.md: 0.05 dB from 0.25 to 0.125 ns)."""
+    merged, devices, sizing, root = schematic_tt
+    recs = [cb.Record(TT, 10, 0, FORM.steps_per_period, 60, FORM.settle_periods, fine, "switches",
+                      window_nest_s=FORM.window_fine_s / 2) for fine in (FORM.window_fine_s, FORM.window_fine_s / 2)]
+    runs = noise.run_parallel([lambda r=r: cb.play(merged, devices, sizing, r, root / f"step_{r.name}") for r in recs])
+    a, b = (_value(p) for p in runs)
+    assert abs(20 * math.log10(a / b)) <= 0.5, (a, b)
