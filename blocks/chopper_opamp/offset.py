@@ -18,7 +18,7 @@ import json
 import shutil
 import textwrap
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +78,10 @@ def section(corner: str, mismatch: bool) -> str:
 
 
 def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetForm,
-         steps_per_period: int | None = None) -> str:
+         steps_per_period: int | None = None, input_cards: str | None = None) -> str:
+    """input_cards: how inp is driven (benches.closed_loop_deck); None, the row's own bench,
+    is the ideal source. A source impedance on inp turns the switches' charge on that side
+    into offset too, which the ideal source hides (spec/unmet.yaml, input_chopper_switch_4x)."""
     steps = steps_per_period or form.steps_per_period
     dt = benches.chop_period_s() / steps
     frag = benches.analysis_fragment("offset_mc", dict(
@@ -88,7 +91,7 @@ def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetFo
         STATIC_OPTIONS=STATIC_OPTIONS, TRANSIENT_OPTIONS=TRANSIENT_OPTIONS,
         TSTEP_S=dt, TSTOP_S=(form.settle_periods + form.measure_periods) * benches.chop_period_s(), TMAX_S=dt))
     return benches.closed_loop_deck(netlist, section(corner, mismatch), benches.chopped_clocks(benches.chop_period_s()),
-                                    benches.feedback(GAIN), frag)
+                                    benches.feedback(GAIN), frag, input_cards=input_cards)
 
 
 @dataclass(frozen=True)
@@ -163,14 +166,20 @@ def statistics(values) -> dict:
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
-            steps_per_period: int | None = None) -> tuple[dict, list]:
-    """Every value of this bench for one view; problems as text."""
+            steps_per_period: int | None = None, input_cards: str | None = None,
+            settle_periods: int | None = None) -> tuple[dict, list]:
+    """Every value of this bench for one view; problems as text. input_cards as in deck();
+    settle_periods in place of the form's, for a source network slower than the loop
+    (R_S C_S = 10 us is two chopping periods: the form's two settle periods leave it
+    unsettled)."""
     form = FORMS[form_name]
+    if settle_periods is not None:
+        form = replace(form, settle_periods=settle_periods)
     corners = list(corners or corners_of())
     seeds = seeds_of(form)
     shutil.rmtree(root, ignore_errors=True)
     plan = batches(corners, seeds, root)
-    results = ngspice.run_many([(deck(netlist, b.corner, b.mismatch, list(b.seeds), form, steps_per_period),
+    results = ngspice.run_many([(deck(netlist, b.corner, b.mismatch, list(b.seeds), form, steps_per_period, input_cards),
                                  b.run_dir, "offset") for b in plan])
     data = dict(view=view, form=form_name, form_counts=asdict(form), seeds=seeds,
                 steps_per_period=steps_per_period or form.steps_per_period, netlist=str(netlist), corners={})
