@@ -215,10 +215,12 @@ def clock_timing_problems(clocks: list, vdd_v: float, dead_time_s: float | None 
 def problems(text: str, cond: Conditions, *, need_load: bool = True, need_clocks: bool = True,
              mismatch_ok: bool = True, supply_node: str = "vdd", load_name: str = "cload",
              clock_nodes: tuple = ("phi1", "phi2"), dead_time_s: float | None = None,
-             edge_s: float | None = None) -> list:
+             edge_s: float | None = None, edge_levels_v: tuple = ()) -> list:
     """The deck's conditions that differ from the specification's, as text (empty: none).
     dead_time_s and edge_s, the bench's (never a copy), add the check of the chopping
-    clocks' dead times and edges to the check of their symmetry (clock_timing_problems)."""
+    clocks' dead times and edges to the check of their symmetry (clock_timing_problems).
+    edge_levels_v: the levels a bench that sizes through the clock's edges holds a clock at
+    (its own, named by the bench); any other static level is a miss."""
     try:
         d = read(text, supply_node, load_name, clock_nodes)
     except DeckParseError as e:
@@ -247,9 +249,11 @@ def problems(text: str, cond: Conditions, *, need_load: bool = True, need_clocks
         for v in c.levels:
             if not any(_close(v, ok) for ok in levels_ok):
                 out.append(f"{c.name}: level {v:g} V (0 or the supply {cond.vdd_v:g} V)")
+    alters_ok = levels_ok + tuple(v for v in edge_levels_v if 0 < v <= cond.vdd_v)
     for v in d.clock_alters_v:
-        if not any(_close(v, ok) for ok in levels_ok):
-            out.append(f"clock alter to {v:g} V (0 or the supply {cond.vdd_v:g} V)")
+        if not any(_close(v, ok) for ok in alters_ok):
+            out.append(f"clock alter to {v:g} V (0 or the supply {cond.vdd_v:g} V"
+                       + (f", or an edge level {list(edge_levels_v)}" if edge_levels_v else "") + ")")
     return out + clock_timing_problems(d.clocks, cond.vdd_v, dead_time_s, edge_s)
 
 

@@ -713,26 +713,32 @@ rows:
         what a user buys is the subsystem: the op-amp's rows must hold with the real clock's
         edges, the real bias and the notch, not only with ideal sources
 
-# CI's short form of the slow transient benches (issue 24): the voltage and current noise run
-# the extracted view at the typical corner alone while the schematic keeps every corner, and
-# the current noise runs gains 1 and 10 (the main job every gain). These cells stand as
-# SKIPPED in a short-form build, with this reason; the main job measures every cell and a
-# long-form build skips none (chopflow.spec).
+# CI's short form of the slow transient benches (issue 24): the voltage noise runs the extracted
+# view at the typical corner alone while the schematic keeps every corner; the current noise
+# runs on the schematic alone, at gains 1 and 10 (the main job: every gain, both views). These
+# cells stand as SKIPPED in a short-form build, with this reason; the main job measures every
+# cell and a long-form build skips none (chopflow.spec).
 short_form_skips:
-  - rows: [input_noise_nv_rthz_1khz, input_current_noise_pa_rthz_g10]
+  - rows: [input_noise_nv_rthz_1khz]
     corners: [ss, ff]
     views: [extracted]
     why: >-
       the extracted view's transient noise records cost 2-3 times the schematic's; CI runs it at
       tt, the schematic at every corner
+  - rows: [input_current_noise_pa_rthz_g10]
+    corners: [tt, ss, ff]
+    views: [extracted]
+    why: >-
+      CI measures use case 2 on the schematic (gain 10 at every corner, gain 1 at tt); a
+      record of the extracted view costs about 1000 CPU s
+  - rows: [input_current_noise_pa_rthz_g1, current_noise_tracking_db, current_noise_gain_rise_db]
+    corners: [tt]
+    views: [extracted]
+    why: CI measures use case 2 on the schematic; the main job on both views
   - rows: [input_current_noise_pa_rthz_g2, input_current_noise_pa_rthz_g5]
     corners: [tt]
     views: [schematic, extracted]
     why: CI runs the current noise at gains 1 and 10; the main job at 1, 2, 5 and 10
-  - rows: [input_current_noise_pa_rthz_g1, current_noise_gain_rise_db]
-    corners: [tt]
-    views: [extracted]
-    why: CI runs the extracted view's current noise at gain 10 alone; the main job at every gain
 
 # Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
 # limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.

@@ -5,12 +5,6 @@
 
 # 1. Binding rows not met or not measured.
 unmet:
-  - name: input_current_noise_pa_rthz_g10
-    why: no bench yet (use case 2, issue 15); predicted 0.16-0.17 pA/rtHz from the schematic
-  - name: current_noise_tracking_db
-    why: no bench yet (use case 2, issue 15)
-  - name: current_noise_gain_rise_db
-    why: no bench yet (use case 2, issue 15)
   - name: layout_rule_check
     why: the layout rule check does not exist yet (issue 16)
   - name: xschem_symbol
@@ -109,9 +103,11 @@ faults_not_caught:
       extra charge that switch moves meets no source impedance; the healthy residual is the
       charge reset through the 9 kOhm on inn, and the fault partly cancels it. The same fault on
       the inn side (Mchop_in2, input_chopper_switch_4x_inn_side) moves it by -18.8 uV (27.6 uV
-      against the 20 uV limit) and is caught. The row as its bench defines it (inp from an ideal source) cannot tell this one;
-      whether a source impedance on inp (use case 2's 100 kOhm, issue 15) shows it is not yet
-      measured.
+      against the 20 uV limit) and is caught. With use case 2's R_S = 100 kOhm || C_S = 100 pF on
+      inp (issue 24, tests/test_offset_source_impedance.py) the fault moves every seed by +26.7 uV,
+      but toward zero: healthy -30.0 uV mean, 32.9 uV |mean| + 3 sigma, faulted -3.3 uV, 5.6 uV. A
+      source impedance shows the fault, and no row can catch it by a miss: the wider switch
+      lowers the offset. The row's bench keeps its ideal source.
   - name: guard_ring_deleted
     why: its check, the layout rule check, does not exist yet (issue 16)
   - name: guard_ring_gap

@@ -49,7 +49,16 @@ def test_every_deck_the_flow_wrote_is_at_the_specs_conditions(block):
     decks = block_decks(block)
     assert decks, f"no deck under build/{block}/runs"
     clock = bench_clock(block)
-    bad = {str(d.relative_to(BUILD)): p for d in decks if (p := deck_check.problems(d.read_text(), COND, **clock))}
+    benches = importlib.import_module(f"blocks.{block}.benches")
+    folders = benches.STEP_RUN_FOLDERS
+
+    def edge_levels(deck) -> dict:
+        # only the steps that size through the clock's edges may hold a clock between the rails
+        rel = str(deck.relative_to(BUILD / block / "runs"))
+        sized = any(rel.startswith(folders[s]) for s in getattr(benches, "STEPS_SIZED_THROUGH_EDGES", ()))
+        return dict(edge_levels_v=benches.EDGE_LEVELS_V) if sized else {}
+    bad = {str(d.relative_to(BUILD)): p for d in decks
+           if (p := deck_check.problems(d.read_text(), COND, **clock, **edge_levels(d)))}
     assert not bad, bad
     # the timing check read a chopped pair in every step that chops: all but the current-noise
     # prediction, whose benches hold the switches static in each phase
@@ -57,7 +66,8 @@ def test_every_deck_the_flow_wrote_is_at_the_specs_conditions(block):
                if any(c.pulse for c in deck_check.read(d.read_text()).clocks)}
     steps = importlib.import_module(f"blocks.{block}.benches").STEP_RUN_FOLDERS
     timed = {s for s, prefix in steps.items() if any(r.startswith(prefix) for r in chopped)}
-    assert timed == set(steps) - {"predict_current_noise"}, (timed, sorted(chopped)[:5])
+    ran = {s for s in steps if benches.step_corners(s, build_form(block))}     # the form's steps
+    assert timed == ran - {"predict_current_noise"}, (timed, sorted(chopped)[:5])
     # every corner and every mismatch section of the table was run, and nothing else
     sections = {s for d in decks for s in deck_check.read(d.read_text()).lib_sections}
     assert sections == set(COND.corners) | set(COND.mismatch_sections()), sections
@@ -470,3 +480,21 @@ def test_the_literal_scan_catches_a_copied_condition(text, python):
 def test_the_literal_scan_passes_placeholders_and_prose():
     assert spice_literals("* 1.8 V supply, 200 kHz, tt\nVdd vdd 0 {{VDD_V}}\n.temp {{TEMP_C}}\n") == []
     assert python_literals('"""the 1.8 V supply at tt"""\n# 200e3 Hz\nVDD_V = COND.vdd_v\n') == []
+
+
+# ------------------------------------------------------------------ clock levels through the edges
+
+@pytest.mark.parametrize("level, ok", [(None, True), (1.55, False), (1.799, False), (0.05, False)])
+def test_an_edge_sizing_deck_may_hold_the_clock_only_at_its_named_levels(level, ok):
+    """Use case 2's sizing holds a clock at the levels benches.EDGE_LEVELS_V names; one more
+    alter at a level between two of them, just under the supply or just over 0 is a miss,
+    and without the levels named every level between the rails is."""
+    from blocks.chopper_opamp import benches, current_noise_bench as cb
+    net = BUILD / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
+    need_kit()
+    text = cb.sizing_deck(net, [], COND.typical_corner, 10, cb.FORMS["short"], cb.edge_states())
+    if level is not None:
+        text = text.replace("alter Vphi1 dc = 1.5\n", f"alter Vphi1 dc = {level}\n", 1)
+    got = deck_check.problems(text, COND, **CLOCK, edge_levels_v=benches.EDGE_LEVELS_V)
+    assert (got == []) is ok, got
+    assert deck_check.problems(text, COND, **CLOCK)          # levels not named: every edge alter misses

@@ -222,8 +222,8 @@ def test_the_bench_takes_its_source_and_gains_from_the_specification():
     assert tuple(sorted(src["gains"])) == cb.GAINS == (1, 2, 5, 10)
     cards = cb.source_network("rs")
     assert f"Rs sn inp {src['rs_ohm']:g}" in cards and f"Cs sn inp {src['cs_f']:g}" in cards
-    # the sense source in series with the pair: all the input's current passes it
-    assert f"{cb.SENSE} src sn 0" in cards and "Vin src cm" in cards
+    # the network between the common mode (through Vin, the analyses' source) and inp
+    assert "Vin sn cm dc 0 ac 1" in cards
     assert cb.feedback_cards(1) == "Vshort_rf out inn 0"
     assert f"Rf out inn {9 * cb.RG_OHM:g}" in cb.feedback_cards(10)
     # the rows' cells and the bench's: gain 10 at every corner of the table
@@ -235,6 +235,20 @@ def test_the_bench_takes_its_source_and_gains_from_the_specification():
 def test_a_resistors_played_noise_is_4kt_over_r_at_the_specs_temperature():
     t = SPEC["conditions"]["temperature_c"] + 273.15
     assert cb.thermal_a2_hz(100.0) == pytest.approx(4 * 1.380649e-23 * t / 100.0, rel=1e-12)
-    names = [n for n, *_ in cb.bench_resistors(10, "rs", True)]
-    assert names == ["rf", "rg", "rs"]
-    assert [n for n, *_ in cb.bench_resistors(1, "rs", False)] == []
+    assert [(n, r) for n, _, _, r in cb.bench_resistors(10)] == [("rf", 9 * cb.RG_OHM), ("rg", cb.RG_OHM)]
+    assert [(n, r) for n, _, _, r in cb.bench_resistors(2)] == [("rf", cb.RG_OHM), ("rg", cb.RG_OHM)]
+    assert cb.bench_resistors(1) == []
+
+
+# ------------------------------------------------------------------ the source's method, by its statistics
+
+def test_eq13_with_r_s_noise_needs_seconds_of_record_at_gain_10_and_far_less_without_it():
+    """Why the bench does not read the current noise by eq. 13: R_S's own noise, twenty times
+    the current noise's at gain 10, leaves the subtraction without an answer in many short
+    records; with R_S noiseless the same records read it within a couple of dB."""
+    lo, hi, failed = cb.paper_method_interval_db(0.088, 11.2, 0.025, rs_noise=True, trials=60)
+    assert failed > 0.1 and (lo == -math.inf or hi - lo > 6)
+    lo1, hi1, _ = cb.paper_method_interval_db(0.088, 11.2, 1.0, rs_noise=True, trials=40)
+    assert hi1 - lo1 > 3.0                             # still wider than +-1.5 dB after 1 s
+    lo0, hi0, failed0 = cb.paper_method_interval_db(0.088, 11.2, 0.025, rs_noise=False, trials=60)
+    assert failed0 == 0 and -3 < lo0 < 0 < hi0 < 3

@@ -23,15 +23,22 @@ from tests.planted import judge
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "chopper_opamp"
+SCHEMATIC = BUILD / "netlist" / "sim" / "chopper_opamp.spice"
 TT = benches.TYPICAL_CORNER
-FORM = cb.FORMS["short"]
+# the form of the flow's build (CI: short; the main job: long): the checks replay its record
+_BUILD_FORM = {}
+
+
+def form() -> cb.CurrentForm:
+    return _BUILD_FORM["form"]
 # a white current played at inp by the injected check: ten times the row's limit, so that
 # the op-amp's own 0.1 pA/rtHz moves the read-back by 0.004 dB
 INJECTED_A_RTHZ = 3e-12
 
 
 def flow_record(gain: int = 10) -> cb.Record:
-    return cb.Record(TT, gain, 0, FORM.steps_per_period, FORM.periods, FORM.settle_periods, FORM.window_fine_s)
+    f = form()
+    return cb.Record(TT, gain, 0, f.steps_per_period, f.periods, f.settle_periods, f.window_fine_s)
 
 
 @pytest.fixture(scope="module")
@@ -40,30 +47,56 @@ def flow_figures():
     path = BUILD / "current_noise_schematic.json"
     assert path.is_file(), f"{path} missing: the flow's current_noise_schematic step writes it"
     data = json.loads(path.read_text())
-    assert data["form"] == "short", "the checks replay the short form's record"
+    _BUILD_FORM["form"] = cb.FORMS[data["form"]]
     return data
 
 
 @pytest.fixture(scope="module")
-def schematic_tt(tmp_path_factory):
+def schematic_tt(tmp_path_factory, flow_figures):
     """The flow's circuit at tt, gain 10: merged netlist, noise devices, sizing."""
     need_kit()
     root = tmp_path_factory.mktemp("cn_planted")
-    merged, _ = noise.merged_netlist(BUILD / "netlist" / "sim" / "chopper_opamp.spice", root)
+    merged, _ = noise.merged_netlist(SCHEMATIC, root)
     devices, _ = ns.find_devices(merged, cb.CELL)
-    sizings, problems = cb.size(merged, devices, [(TT, 10)], FORM, root)
+    sizings, problems = cb.size(merged, devices, [(TT, 10)], form(), root, cb.input_switch_keys(SCHEMATIC))
     assert not problems, problems
     return merged, devices, sizings[(TT, 10)], root
 
 
 def _value(played: cb.Played) -> float:
     assert not played.problem, played.problem
-    return cb.density([played], FORM)["value_pa"]
+    return cb.density([played], form())["value_pa"]
 
 
-def _patched_run(prepared, name: str, device_factor, bench_factor: float, extra_cards: str = "") -> cb.Played:
-    """The prepared records copied with their columns scaled (device_factor: one per device
-    column or a callable of the device), the copies played."""
+# the zeroed copy needs no draw of the flow's: a shorter record reads its floor (measured 73 dB
+# under the figure)
+FLOOR_PERIODS = 40
+
+
+def _prepare(schematic_tt, rec: cb.Record, name: str):
+    merged, devices, sizing, root = schematic_tt
+    run_dir = root / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    copy, bench = cb.noisy_netlist(merged, devices, sizing, rec, run_dir)
+    return copy, bench, rec, devices, run_dir
+
+
+@pytest.fixture(scope="module")
+def prepared(schematic_tt):
+    """The flow's gain-10 record at tt written once (records kept for the patched copies)."""
+    return _prepare(schematic_tt, flow_record(), "healthy")
+
+
+@pytest.fixture(scope="module")
+def prepared_floor(schematic_tt):
+    f = form()
+    return _prepare(schematic_tt, cb.Record(TT, 10, 0, f.steps_per_period, FLOOR_PERIODS, f.settle_periods,
+                                            f.window_fine_s), "healthy_floor")
+
+
+def _prepare_patched(prepared, name: str, device_factor, bench_factor: float, extra_cards: str = ""):
+    """Copies of the prepared records with their columns scaled (device_factor: a callable
+    of the device), and the netlist copy and bench cards that play them: (copy, cards, dir)."""
     copy, bench, rec, devs, src_dir = prepared
     dest = src_dir.parent / name
     shutil.rmtree(dest, ignore_errors=True)
@@ -76,48 +109,14 @@ def _patched_run(prepared, name: str, device_factor, bench_factor: float, extra_
     new_copy = dest / copy.name
     new_copy.write_text(text)
     bench_src = src_dir / "bench_record.txt"
-    n_bench = len(noise_record.read(bench_src)[0]) - 1
-    bench = noise_record.repoint(bench, bench_src, noise_record.scaled_columns_copy(
+    n_bench = noise_record.read(bench_src).shape[1] - 1
+    cards = noise_record.repoint(bench, bench_src, noise_record.scaled_columns_copy(
         bench_src, dest / bench_src.name, [bench_factor] * n_bench))
-    return cb.play_prepared(new_copy, bench + ("\n" + extra_cards if extra_cards else ""), rec, dest)
-
-
-@pytest.fixture(scope="module")
-def prepared(schematic_tt):
-    """The flow's gain-10 record at tt written once (records kept for the patched copies)."""
-    merged, devices, sizing, root = schematic_tt
-    rec = flow_record()
-    run_dir = root / "healthy"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    copy, bench = cb.noisy_netlist(merged, devices, sizing, rec, run_dir)
-    return copy, bench, rec, devices, run_dir
-
-
-def _switch(d) -> bool:
-    return bool(set(d.members) & set(cb.INPUT_SWITCHES))
-
-
-@pytest.mark.planted_fault
-def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(prepared, flow_figures):
-    healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
-    off = _value(_patched_run(prepared, "zeroed", lambda d: 0.0, 0.0))
-    judge("current_noise_records_zeroed", 20 * math.log10(healthy / off) >= 20.0,
-          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} "
-          f"({20 * math.log10(healthy / off):.1f} dB under, 20 asked)")
-
-
-@pytest.mark.planted_fault
-def test_the_switches_alone_read_eq5s_term(prepared, flow_figures):
-    pred = json.loads((BUILD / "current_noise_prediction.json").read_text())
-    gin = 1e12 * pred["corners"][TT]["gains"]["10"]["gin"]
-    only = _value(_patched_run(prepared, "switches_only", lambda d: 1.0 if _switch(d) else 0.0, 0.0))
-    err = 20 * math.log10(only / gin)
-    judge("current_noise_switches_only", abs(err) <= 1.5,
-          f"switches alone {only:.4f} pA/rtHz against eq. 5 {gin:.4f} ({err:+.2f} dB, +-1.5 asked)")
+    return new_copy, cards + ("\n" + extra_cards if extra_cards else ""), dest
 
 
 def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
-    """The cards that inject a white current of INJECTED_A_RTHZ from cm into inp, and the
+    """The cards that inject a white current of INJECTED_A_RTHZ across R_S || C_S into inp, and the
     current's mean over each grid interval after settling (the exact integral of the played
     piecewise-linear record: what the bench should read)."""
     grid = rec.grid()
@@ -125,7 +124,7 @@ def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
     path = dest / "injected_record.txt"
     scale = ns.write_record(path, rec.dt_s, x[:, None], grid.times)
     xr = noise_record.read(path)[:, 1] * scale[0]
-    dev = ns.NoiseDevice("inj", "resistor", "cm", "inp", "", "", ("inj",))
+    dev = ns.NoiseDevice("inj", "resistor", "sn", "inp", "", "", ("inj",))
     cards = "\n".join(ns.filesource_cards([dev], path, scale, 91))
     q = np.concatenate([[0.0], np.cumsum(np.diff(grid.times) * (xr[1:] + xr[:-1]) / 2)])
     period = benches.chop_period_s()
@@ -133,57 +132,114 @@ def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
     return cards, np.diff(np.interp(tg, grid.times, q)) / (period / cb.GRID_PER_PERIOD)
 
 
+def _band_pa(i: np.ndarray) -> float:
+    psd = ns.welch([i], benches.chop_period_s() / cb.GRID_PER_PERIOD, form().segment_periods * benches.chop_period_s())
+    return 1e12 * math.sqrt(ns.band_average(psd.freq_hz, psd.density, *form().band_hz)[0])
+
+
+def _wide_pair(tmp: Path):
+    """The schematic with the pair twice as wide, netlisted, predicted at tt and gain 10 and
+    sized: (merged netlist, devices, sizing, prediction)."""
+    sch = patch.apply("input_pair_twice_as_wide", ROOT / "blocks" / "chopper_opamp" / "chopper_opamp.sch", tmp / "sch")
+    net = xschem_netlist.netlist(sch, tmp / "sim", lvs=False)
+    removed, added = netlist.card_changes(BUILD / "netlist" / "sim" / "chopper_opamp.spice", net)
+    assert sorted(c.split()[0] for c in added) == ["XMpair1", "XMpair2"] and all(" W=480 " in c for c in added)
+    assert sorted(c.split()[0] for c in removed) == ["XMpair1", "XMpair2"], removed
+    jobs = [j for j in cnp.jobs(net, tmp / "predict", "short", corners=(TT,))
+            if j[2] == "cin" or j[1].name.endswith("_g10")]
+    pred = predict_gain10(jobs)
+    merged, _ = noise.merged_netlist(net, tmp / "merged")
+    devices, _ = ns.find_devices(merged, cb.CELL)
+    sizings, problems = cb.size(merged, devices, [(TT, 10)], form(), tmp / "size", cb.input_switch_keys(net))
+    assert not problems, problems
+    return merged, devices, sizings[(TT, 10)], pred
+
+
+def predict_gain10(jobs) -> dict:
+    """The prediction's total at gain 10 and C_IN from a copy's runs (the step's own functions)."""
+    from chopflow import current_noise as cn
+    results = ngspice.run_many(jobs)
+    sw = cnp.switches_and_cin(next(r for r in results if r.name == "cin"))
+    d = cnp.densities(next(r for r in results if r.name == "noise"))
+    fchop = benches.CHOP_HZ
+    total = cn.rss(cn.shot_noise(fchop, sw["cgate_sw_f"], sw["vov_sw_v"]), cn.ktc_noise(sw["cgate_sw_f"], fchop, cnp.TEMP_K),
+                   cn.gin_thermal_noise(sw["cin_f"], fchop, cnp.TEMP_K), cnp.sampled_fold(d, sw["cin_f"], fchop))
+    return dict(total=total, cin_f=sw["cin_f"])
+
+
+@pytest.fixture(scope="module")
+def planted(prepared, prepared_floor, schematic_tt, tmp_path_factory):
+    """Every patched copy and the window-step pair, run side by side (one ngspice a core):
+    name -> Played, and the extras the checks need."""
+    merged, devices, sizing, root = schematic_tt
+    rec = prepared[2]
+    inj_dir = root / "injected_src"
+    inj_dir.mkdir(parents=True, exist_ok=True)
+    inj_cards, inj_played = _injection_record(rec, inj_dir)
+    switch_keys = cb.input_switch_keys(SCHEMATIC)
+    copies = {"zeroed": (_prepare_patched(prepared_floor, "zeroed", lambda d: 0.0, 0.0), prepared_floor[2]),
+              "switches_only": (_prepare_patched(prepared, "switches_only",
+                                                 lambda d: 1.0 if d.net_key in switch_keys else 0.0, 0.0), rec),
+              "injected": (_prepare_patched(prepared, "injected", lambda d: 1.0, 1.0, inj_cards), rec)}
+    calls = {k: (lambda c=c, r=r: cb.play_prepared(c[0], c[1], r, c[2])) for k, (c, r) in copies.items()}
+    wide = _wide_pair(tmp_path_factory.mktemp("wide_pair"))
+    calls["wide_pair"] = lambda: cb.play(wide[0], wide[1], wide[2], rec, root / "wide_pair_run")
+    # nested draws: the two differ by the step alone, so a short record shows it
+    steps = [cb.Record(TT, 10, 0, form().steps_per_period, 30, form().settle_periods, fine, "switches",
+                       window_nest_s=form().window_fine_s / 2) for fine in (form().window_fine_s, form().window_fine_s / 2)]
+    for k, r in enumerate(steps):
+        calls[f"step_{k}"] = lambda r=r: cb.play(merged, devices, sizing, r, root / f"step_{r.name}")
+    names = list(calls)
+    runs = dict(zip(names, noise.run_parallel([calls[n] for n in names])))
+    return dict(runs=runs, injected_played=inj_played, wide_prediction=wide[3])
+
+
 @pytest.mark.planted_fault
-def test_a_known_current_injected_at_inp_is_read_back(prepared, flow_figures):
-    copy, bench, rec, devs, src_dir = prepared
-    dest = src_dir.parent / "injected_src"
-    dest.mkdir(parents=True, exist_ok=True)
-    cards, played_i = _injection_record(rec, dest)
-    got = _value(_patched_run(prepared, "injected", lambda d: 1.0, 1.0, cards))
+def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(planted, flow_figures):
+    healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
+    off = _value(planted["runs"]["zeroed"])
+    judge("current_noise_records_zeroed", 20 * math.log10(healthy / off) >= 20.0,
+          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} "
+          f"({20 * math.log10(healthy / off):.1f} dB under, 20 asked)")
+
+
+@pytest.mark.planted_fault
+def test_the_switches_alone_read_eq5s_term(planted):
+    pred = json.loads((BUILD / "current_noise_prediction.json").read_text())
+    gin = 1e12 * pred["corners"][TT]["gains"]["10"]["gin"]
+    only = _value(planted["runs"]["switches_only"])
+    err = 20 * math.log10(only / gin)
+    judge("current_noise_switches_only", abs(err) <= 1.5,
+          f"switches alone {only:.4f} pA/rtHz against eq. 5 {gin:.4f} ({err:+.2f} dB, +-1.5 asked)")
+
+
+@pytest.mark.planted_fault
+def test_a_known_current_injected_at_inp_is_read_back(planted, flow_figures):
+    got = _value(planted["runs"]["injected"])
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     read_back = math.sqrt(max(got ** 2 - healthy ** 2, 0.0))
-    # against what was played (its own density on the bench's grid and band) and against
-    # its nominal density (within the estimator's interval)
-    realised = 1e12 * math.sqrt(ns.band_average(*_psd(played_i), *FORM.band_hz)[0])
+    # against what was played (its own density on the bench's grid and band) and, looser,
+    # against its nominal density (within the estimator's 95 % interval)
+    realised = _band_pa(planted["injected_played"])
     err = 20 * math.log10(read_back / realised)
-    lo, hi, _ = cb.estimator_interval_db(FORM)
+    lo, hi, _ = cb.estimator_interval_db(form())
     nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ))
-    assert lo - 0.2 <= nominal_db <= hi + 0.2, (nominal_db, lo, hi)
+    assert lo <= nominal_db <= hi, (nominal_db, lo, hi)
     judge("current_noise_injected", abs(err) <= 1.0,
           f"injected {1e12 * INJECTED_A_RTHZ:.2f} pA/rtHz (played {realised:.4f} in the band), read back "
           f"{read_back:.4f} ({err:+.2f} dB, +-1 asked); with the op-amp's {healthy:.4f}")
 
 
-def _psd(i: np.ndarray) -> tuple:
-    psd = ns.welch([i], benches.chop_period_s() / cb.GRID_PER_PERIOD, FORM.segment_periods * benches.chop_period_s())
-    return psd.freq_hz, psd.density
-
-
 @pytest.mark.planted_fault
-def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(schematic_tt, flow_figures, tmp_path):
+def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(planted, flow_figures):
     """The pair's gate capacitance doubled in a copy of the schematic: C_IN and the
     prediction move (eq. 5 with sqrt(C_IN)), and the measurement must follow."""
-    sch = patch.apply("input_pair_twice_as_wide", ROOT / "blocks" / "chopper_opamp" / "chopper_opamp.sch",
-                      tmp_path / "sch")
-    net = xschem_netlist.netlist(sch, tmp_path / "sim", lvs=False)
-    removed, added = netlist.card_changes(BUILD / "netlist" / "sim" / "chopper_opamp.spice", net)
-    assert sorted(c.split()[0] for c in added) == ["XMpair1", "XMpair2"] and all(" W=480 " in c for c in added)
-    assert sorted(c.split()[0] for c in removed) == ["XMpair1", "XMpair2"], removed
-    # the prediction of the copy against the healthy one (tt, gain 10)
-    jobs = [j for j in cnp.jobs(net, tmp_path / "predict", "short", corners=(TT,))
-            if j[2] == "cin" or j[1].name.endswith("_g10")]
-    data, problems = predict_gain10(jobs)
-    assert not problems, problems
     healthy_pred = json.loads((BUILD / "current_noise_prediction.json").read_text())["corners"][TT]
-    rise_pred = 20 * math.log10(data["total"] / healthy_pred["gains"]["10"]["total"])
-    cin_ratio = data["cin_f"] / healthy_pred["inputs"]["cin_f"]
+    p = planted["wide_prediction"]
+    rise_pred = 20 * math.log10(p["total"] / healthy_pred["gains"]["10"]["total"])
+    cin_ratio = p["cin_f"] / healthy_pred["inputs"]["cin_f"]
     assert 1.7 < cin_ratio < 2.1, cin_ratio
-    # the measurement of the copy: same record, same seeds
-    merged, _ = noise.merged_netlist(net, tmp_path / "merged")
-    devices, _ = ns.find_devices(merged, cb.CELL)
-    sizings, problems = cb.size(merged, devices, [(TT, 10)], FORM, tmp_path / "size")
-    assert not problems, problems
-    wide = _value(cb.play(merged, devices, sizings[(TT, 10)], flow_record(), tmp_path / "wide"))
+    wide = _value(planted["runs"]["wide_pair"])
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     rise = 20 * math.log10(wide / healthy)
     judge("input_pair_twice_as_wide", abs(rise - rise_pred) <= 1.5,
@@ -191,27 +247,9 @@ def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(schematic_tt
           f"({rise:+.2f} dB; +-1.5 dB asked)")
 
 
-def predict_gain10(jobs) -> tuple:
-    """The prediction's total at gain 10 and C_IN from the copy's runs."""
-    results = ngspice.run_many(jobs)
-    cin = next(r for r in results if r.name == "cin")
-    g10 = next(r for r in results if r.name == "noise")
-    sw = cnp.switches_and_cin(cin)
-    d = cnp.densities(g10)
-    from chopflow import current_noise as cn
-    fchop = benches.CHOP_HZ
-    total = cn.rss(cn.shot_noise(fchop, sw["cgate_sw_f"], sw["vov_sw_v"]), cn.ktc_noise(sw["cgate_sw_f"], fchop, cnp.TEMP_K),
-                   cn.gin_thermal_noise(sw["cin_f"], fchop, cnp.TEMP_K), cnp.sampled_fold(d, sw["cin_f"], fchop))
-    return dict(total=total, cin_f=sw["cin_f"]), []
-
-
-def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(schematic_tt):
+def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(planted):
     """The switches alone, the same draw played with the flow's window step and with half
     of it (nested records): the measured current noise moves by less than 0.5 dB (the study
     in docs/current_noise.md: 0.05 dB from 0.25 to 0.125 ns)."""
-    merged, devices, sizing, root = schematic_tt
-    recs = [cb.Record(TT, 10, 0, FORM.steps_per_period, 60, FORM.settle_periods, fine, "switches",
-                      window_nest_s=FORM.window_fine_s / 2) for fine in (FORM.window_fine_s, FORM.window_fine_s / 2)]
-    runs = noise.run_parallel([lambda r=r: cb.play(merged, devices, sizing, r, root / f"step_{r.name}") for r in recs])
-    a, b = (_value(p) for p in runs)
+    a, b = _value(planted["runs"]["step_0"]), _value(planted["runs"]["step_1"])
     assert abs(20 * math.log10(a / b)) <= 0.5, (a, b)

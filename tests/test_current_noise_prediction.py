@@ -12,7 +12,7 @@ import pytest
 import yaml
 
 from blocks.chopper_opamp import benches
-from blocks.chopper_opamp import current_noise_prediction as pred
+from blocks.chopper_opamp import current_noise_bench as cb, current_noise_prediction as pred
 from chopflow import current_noise as cn
 from chopflow import ngspice, spec
 from chopflow.signoff import xschem_netlist
@@ -69,10 +69,13 @@ def test_decks_carry_the_specs_conditions(tmp_path):
 def test_feedback_networks():
     # gain 1 as the source measures it: R_G open, R_F a short
     assert pred.feedback_cards(1) == "Vshort_rf out inn 0"
+    # the measuring bench's network (use case 2), its noise on: .noise makes it here
     cards = dict(line.split(" ", 1) for line in pred.feedback_cards(10).splitlines())
-    assert cards == {"Rf": "out inn 90000", "Rg": "inn cm 10000"}
+    assert cards == {"Rf": "out inn 900", "Rg": "inn cm 100"}
     cards = dict(line.split(" ", 1) for line in pred.feedback_cards(2).splitlines())
-    assert cards == {"Rf": "out inn 10000", "Rg": "inn cm 10000"}
+    assert cards == {"Rf": "out inn 100", "Rg": "inn cm 100"}
+    assert "noisy" not in pred.feedback_cards(10)
+    assert pred.RG_OHM == cb.RG_OHM
 
 
 def test_terms_follow_from_the_inputs(data):
@@ -135,8 +138,10 @@ def test_prediction_stands_beside_the_spec_row_unjudged(data):
         assert lines[i + 1].lstrip().startswith("predicted, not measured"), lines[i:i + 2]
         want = data["corners"][corner]["gains"]["10"]["total"] * 1e12
         assert f"{want:.4g}" in lines[i + 1]
-        assert "NOT MEASURED" in lines[i]          # a prediction is never the row's measurement
-    assert row in spec.load_unmet()
+        # the row's cell holds the measurement (use case 2's bench), never the prediction
+        measured = json.loads((ROOT / "build" / "chopper_opamp" / "current_noise_schematic.json").read_text())
+        value = next(c["value_pa"] for c in measured["cases"].values() if c["corner"] == corner and c["gain"] == 10)
+        assert f"{value:.4g}" in lines[i] and f"{value:.4g}" != f"{want:.4g}"
 
 
 # ---------------------------------------------------------------- the arithmetic on densities

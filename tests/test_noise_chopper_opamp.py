@@ -48,7 +48,11 @@ data = block_records.per_view("chopper_opamp", "noise")
 # ------------------------------------------------------------------ the flow's figures
 
 def test_every_corner_of_the_row_is_measured_and_judged(data):
-    assert set(data["corners"]) == set(ROW["corners"]) == set(SPEC["conditions"]["corners"])
+    # every corner of the table, but in CI's short form the extracted view at tt alone (the
+    # table's short_form_skips names the other cells)
+    assert set(ROW["corners"]) == set(SPEC["conditions"]["corners"])
+    assert set(data["corners"]) == set(benches.step_corners(f"noise_{data['view']}", data["form"]))
+    assert set(data["corners"]) <= set(ROW["corners"])
     assert data["view"] in ROW["views"]
     by = {(f["name"], f["corner"]): f for f in data["figures"]}
     for corner, c in data["corners"].items():

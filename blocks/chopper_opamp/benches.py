@@ -64,16 +64,23 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # two cores left one idle for a third of the step)
 CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
                      "current_noise_schematic", "current_noise_extracted"),)
-# CI's short form runs these steps at the typical corner alone: their transient records cost
-# the most, and the extracted view's two to three times the schematic's (the table's
-# short_form_skips names the cells they leave; the main job measures every corner)
-SHORT_FORM_TYPICAL_ONLY = ("noise_extracted", "current_noise_extracted")
+# the clock levels use case 2's bench sizes the input switches at through the falling edge
+# (current_noise_bench.py): their conductance falls from full on at the supply to nothing near
+# 1.1 V (V_cm 0.5 V plus a threshold of about 0.6 V with the body effect); below the lowest
+# level the switch is off. The steps that hold a clock at these levels:
+EDGE_LEVELS_V = (VDD_V, 1.6, 1.5, 1.4, 1.35, 1.3, 1.25, 1.2, 1.15, 1.1, 1.0)
+STEPS_SIZED_THROUGH_EDGES = ("current_noise_schematic", "current_noise_extracted")
+# CI's short form runs these steps at fewer corners: their transient records cost the most,
+# and the extracted view's two to three times the schematic's (noise_extracted at the typical
+# corner; current_noise_extracted not at all: CI measures use case 2 on the schematic, issue
+# 24). The table's short_form_skips names the cells they leave; the main job measures them.
+SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": ()}
 
 
 def step_corners(step: str, form_name: str) -> tuple:
     """The corners a simulating step runs in a form."""
-    if form_name == "short" and step in SHORT_FORM_TYPICAL_ONLY:
-        return (TYPICAL_CORNER,)
+    if form_name == "short" and step in SHORT_FORM_CORNERS:
+        return SHORT_FORM_CORNERS[step]
     return tuple(CORNERS)
 
 

@@ -18,9 +18,9 @@ spec's temperature) as a source of its own. Two things differ from the voltage-n
 - the time step resolves R_on C_IN (about 3 ns): the sampled kT/C needs the switch's noise
   up to several times 1/(2 pi R_on C_IN) (docs/current_noise.md, use case 2).
 
-The measurement: the charge through a zero-volt source in series with R_S || C_S (all the
-current the input draws from its source network), differenced on a uniform grid, its
-Welch density averaged over a band where the sampled current noise is white.
+The measurement: the charge the input draws through R_S || C_S (read from v(inp): the
+network's far end sits at the common mode), differenced on a uniform grid, its Welch
+density averaged over a band where the sampled current noise is white.
 """
 from __future__ import annotations
 
@@ -52,14 +52,9 @@ CS_F = COND.source_cs_f
 # 100 Ohm 0.028, 30 Ohm 0.024 (the op-amp's own share): 100 Ohm keeps the network's share of
 # the total under 4 % in power. No DC flows in it (out and inn sit at the common mode).
 RG_OHM = 100.0
-SENSE = "Vsense"               # in series with R_S || C_S
 BASE_SEED = "chopper_opamp/current_noise"
 PHASES = noise.PHASES
-# the clock levels the switches are sized at through the falling edge: their conductance
-# falls from full on at 1.8 V to nothing near 1.1 V (V_cm 0.5 V plus a threshold of about 0.6 V
-# with the body effect); below the lowest level the switch is off
-EDGE_LEVELS_V = (COND.vdd_v, 1.6, 1.5, 1.4, 1.35, 1.3, 1.25, 1.2, 1.15, 1.1, 1.0)
-CLOCK_STATES = ns.ClockStates(PHASES, EDGE_LEVELS_V)
+CLOCK_STATES = ns.ClockStates(PHASES, benches.EDGE_LEVELS_V)
 # the current is read on a grid of this many points a period (charge differences: exact
 # averages, whatever steps the simulator took)
 GRID_PER_PERIOD = 50
@@ -76,11 +71,16 @@ class CurrentForm:
     chunks: int
     segment_periods: int           # Welch segment
     band_hz: tuple                 # the band the density is averaged over
+    # the time-step study (long form): the switches' noise alone at these window steps, one
+    # nested draw (the finest the nest), this many periods; () for none
+    study_window_steps_s: tuple = ()
+    study_periods: int = 0
 
 
 FORMS = {
     "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, (10e3, 90e3)),
-    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, (10e3, 90e3)),
+    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, (10e3, 90e3),
+                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 300),
 }
 # the windows about each falling edge: 20 ns before it (about seven R_on C_IN: the gate's
 # voltage as the switch opens is the noise of the last few R_on C_IN), the 5 ns edge, 3 ns
@@ -92,11 +92,11 @@ WINDOW_POST_S = 3e-9
 # ------------------------------------------------------------------ the bench's circuit
 
 def source_network(kind: str) -> str:
-    """inp's drive: `rs` R_S || C_S from the common mode (R_S noiseless here: its noise,
-    when played, is a bench source of its own), with the sense source in series."""
+    """inp's drive: `rs` R_S || C_S from the common mode (R_S noiseless as an element: its
+    noise, when played, is a bench source of its own). `Vin`, the source the .ac and .noise
+    analyses name, sits between the common mode and the network."""
     if kind == "rs":
-        return (f"Vin src cm dc 0 ac 1\n{SENSE} src sn 0\n"
-                f"Rs sn inp {RS_OHM:g} noisy=0\nCs sn inp {CS_F:g}")
+        return f"Vin sn cm dc 0 ac 1\nRs sn inp {RS_OHM:g} noisy=0\nCs sn inp {CS_F:g}"
     raise ValueError(f"source network {kind!r}: only 'rs'")
 
 
@@ -108,14 +108,14 @@ def feedback_cards(gain: int) -> str:
     return f"Rf out inn {RG_OHM * (gain - 1):g} noisy=0\nRg inn cm {RG_OHM:g} noisy=0"
 
 
-def bench_resistors(gain: int, network: str, rs_noise: bool) -> list:
-    """(name, plus node, minus node, resistance) of every bench resistor whose noise plays."""
-    out = []
-    if gain != 1:
-        out += [("rf", "out", "inn", RG_OHM * (gain - 1)), ("rg", "inn", "cm", RG_OHM)]
-    if network == "rs" and rs_noise:
-        out.append(("rs", "sn", "inp", RS_OHM))
-    return out
+def bench_resistors(gain: int) -> list:
+    """(name, plus node, minus node, resistance) of every bench resistor whose noise plays:
+    the feedback network's. R_S's own noise stays off: the bench measures the current the
+    input draws through it, which R_S's noise would add to (as eq. 13's 4kTR_S term does to
+    the output; docs/current_noise.md)."""
+    if gain == 1:
+        return []
+    return [("rf", "out", "inn", RG_OHM * (gain - 1)), ("rg", "inn", "cm", RG_OHM)]
 
 
 def thermal_a2_hz(r_ohm: float) -> float:
@@ -141,12 +141,13 @@ def sizing_deck(netlist: Path, devices: list, corner: str, gain: int, form: Curr
                                     control, input_cards=source_network("rs"))
 
 
-def size(netlist: Path, devices: list, cases: list, form: CurrentForm, root: Path) -> tuple[dict, list]:
+def size(netlist: Path, devices: list, cases: list, form: CurrentForm, root: Path,
+         switch_keys: set) -> tuple[dict, list]:
     """(corner, gain) -> Sizing over every clock state. Every device is sized in the two
-    phases; the input switches also at the edge levels (a second run with their test
-    sources alone). The other devices' noise does not depend on the clock's level (their
-    bias does not): at an edge level each keeps its phase's density."""
-    switches = played_devices(devices, "switches")
+    phases; the input switches (switch_keys, input_switch_keys) also at the edge levels (a
+    second run with their test sources alone). The other devices' noise does not depend on
+    the clock's level (their bias does not): at an edge level each keeps its phase's density."""
+    switches = played_devices(devices, "switches", switch_keys)
     netlist_text = Path(netlist).read_text()
     jobs = []
     for corner, gain in cases:
@@ -178,7 +179,8 @@ def size(netlist: Path, devices: list, cases: list, form: CurrentForm, root: Pat
             for st in edge_states():
                 phase = PHASES[0] if levels[st][0] > 0 else PHASES[1]
                 sd.phases[st] = edges[sd.device.key].phases[st] if sd.device.key in edges else sd.phases[phase]
-        s.meta = dict(corner=case[0], gain=case[1], cpu_s=results[2 * n].cpu_s + results[2 * n + 1].cpu_s)
+        s.meta = dict(corner=case[0], gain=case[1], cpu_s=results[2 * n].cpu_s + results[2 * n + 1].cpu_s,
+                      switch_keys=sorted(switch_keys))
         ns.write_table(s, results[2 * n].run_dir / "noise_sources", dict(corner=case[0], gain=case[1]))
         out[case] = s
     return out, problems
@@ -195,8 +197,7 @@ class Record:
     periods: int
     settle_periods: int
     window_fine_s: float           # the step inside the windows about the falling edges
-    played: str = "all"            # "all", or "switches": only the input switches' noise
-    rs_noise: bool = False
+    played: str = "all"            # "all", or "switches": only the input switches' noise (the step study)
     # the windows' white noise drawn at this finer step and averaged down (the time-step
     # study: one draw at every window step); 0: drawn at the window's own step
     window_nest_s: float = 0.0
@@ -233,13 +234,24 @@ def falling_edges() -> tuple:
 INPUT_SWITCHES = tuple(f"xmchop_in{k}" for k in (1, 2, 3, 4))
 
 
-def played_devices(devices: list, played: str) -> list:
+def input_switch_keys(schematic_netlist: Path) -> set:
+    """The input switches' keys by nets (NoiseDevice.net_key), from the schematic's cards: an
+    extracted view has no schematic names, and finds its switches by these."""
+    sch, _ = ns.find_devices(schematic_netlist, CELL)
+    keys = {d.net_key for d in sch if set(d.members) & set(INPUT_SWITCHES)}
+    if len(keys) != len(INPUT_SWITCHES):
+        raise ns.NoiseSizingError(f"the schematic has {len(keys)} of the input switches {INPUT_SWITCHES}")
+    return keys
+
+
+def played_devices(devices: list, played: str, switch_keys: set) -> list:
     if played == "all":
         return devices
     if played == "switches":
-        sw = [d for d in devices if set(d.members) & set(INPUT_SWITCHES)]
-        if not sw:
-            raise ns.NoiseSizingError("no input switch among the noise devices")
+        sw = [d for d in devices if d.net_key in switch_keys]
+        if {d.net_key for d in sw} != set(switch_keys):
+            raise ns.NoiseSizingError(f"input switches {sorted(set(switch_keys) - {d.net_key for d in sw})} "
+                                      "not among the noise devices")
         return sw
     raise ValueError(f"played {played!r}: 'all' or 'switches'")
 
@@ -256,7 +268,7 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
     a, b, w = CLOCK_STATES.weights(clock_volts(grid.times))
     names = CLOCK_STATES.names()
     by_key = sizing.by_key()
-    devs = played_devices(devices, rec.played)
+    devs = played_devices(devices, rec.played, set(sizing.meta["switch_keys"]))
     cols = np.column_stack([ns.device_record_grid(by_key[d.key], a, b, w, names, grid,
                                                   ns.seed_for(BASE_SEED, rec.chunk, d.key)) for d in devs])
     cards = []
@@ -267,7 +279,7 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
     bench = [ns.breakpoint_card("Vbreak_windows", rec.windows)]
-    resistors = bench_resistors(rec.gain, "rs", rec.rs_noise) if rec.played == "all" else []
+    resistors = bench_resistors(rec.gain) if rec.played == "all" else []
     if resistors:
         bdev = [ns.NoiseDevice(n, "resistor", p, m, "", "", (n,)) for n, p, m, _ in resistors]
         bcols = np.column_stack([math.sqrt(thermal_a2_hz(r)) * grid.white(
@@ -281,7 +293,7 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
 def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
     tstop = (rec.settle_periods + rec.periods) * benches.chop_period_s()
     analysis = "\n".join([bench_cards, benches.analysis_fragment("current_noise_transient", dict(
-        TSTEP_S=rec.dt_s, TSTOP_S=tstop, TMAX_S=rec.dt_s, SENSE=SENSE.lower()))])
+        TSTEP_S=rec.dt_s, TSTOP_S=tstop, TMAX_S=rec.dt_s))])
     return benches.closed_loop_deck(copy, rec.corner, benches.chopped_clocks(benches.chop_period_s()),
                                     feedback_cards(rec.gain), analysis, input_cards=source_network("rs"))
 
@@ -293,7 +305,6 @@ class Played:
     grid_dt_s: float
     cpu_s: float
     problem: str = ""
-    sense_current_a: np.ndarray | None = None   # the same, read through the sense source
 
 
 def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> Played:
@@ -317,30 +328,20 @@ def play_prepared(copy: Path, bench_cards: str, rec: Record, run_dir: Path) -> P
     raw = run_dir / "out.raw"
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, grid, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
-    return Played(rec, input_current(raw, rec.settle_periods, rec.periods), grid, r.cpu_s,
-                  sense_current_a=input_current(raw, rec.settle_periods, rec.periods, via="sense"))
+    return Played(rec, input_current(raw, rec.settle_periods, rec.periods), grid, r.cpu_s)
 
 
-def input_current(raw: Path, settle_periods: int, periods: int, via: str = "inp") -> np.ndarray:
+def input_current(raw: Path, settle_periods: int, periods: int) -> np.ndarray:
     """The current the input draws from its source network, as its mean over each grid
     interval (its charge differenced on the grid: exact averages, whatever steps the
-    simulator took).
-
-    via "inp" (the measurement): the charge from v(inp) alone. The network's far end sits at
-    the common mode, so the charge through it is C_S (v_cm - v_inp) plus the integral of
-    (v_cm - v_inp) / R_S: a node voltage, smooth, where the sense source's current is a train
-    of edge spikes. via "sense": the sense source's current integrated over the simulator's
-    points (the cross-check: the same current, read the other way)."""
-    if via == "sense":
-        tr = read_traces(raw, [f"i({SENSE.lower()})"])
-        t, i = tr["time"], tr[f"i({SENSE.lower()})"]
-        q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
-    elif via == "inp":
-        tr = read_traces(raw, ["v(inp)"])
-        t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
-        q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (u[1:] + u[:-1]) / 2)]) / RS_OHM + CS_F * (u - u[0])
-    else:
-        raise ValueError(f"via {via!r}: 'inp' or 'sense'")
+    simulator took). The network's far end sits at the common mode, so the charge through it
+    is C_S (v_cm - v_inp) plus the integral of (v_cm - v_inp) / R_S (R_S's own current): a
+    node voltage, smooth, where the current itself is a train of spikes at the edges. (A
+    zero-volt source's current in series with R_S || C_S, integrated over the simulator's
+    points, read 0.7-1.8 dB high: the spikes between points; docs/current_noise.md.)"""
+    tr = read_traces(raw, ["v(inp)"])
+    t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (u[1:] + u[:-1]) / 2)]) / RS_OHM + CS_F * (u - u[0])
     period = benches.chop_period_s()
     tg = settle_periods * period + np.arange(periods * GRID_PER_PERIOD + 1) * period / GRID_PER_PERIOD
     if t[-1] < tg[-1] * (1 - 1e-12):
@@ -348,11 +349,10 @@ def input_current(raw: Path, settle_periods: int, periods: int, via: str = "inp"
     return np.diff(np.interp(tg, t, q)) / (period / GRID_PER_PERIOD)
 
 
-def density(played: list, form: CurrentForm, via: str = "inp") -> dict:
+def density(played: list, form: CurrentForm) -> dict:
     """The input current noise: the Welch density of the input current averaged over the band."""
     dt = played[0].grid_dt_s
-    currents = [p.current_a if via == "inp" else p.sense_current_a for p in played]
-    psd = ns.welch(currents, dt, form.segment_periods * benches.chop_period_s())
+    psd = ns.welch([p.current_a for p in played], dt, form.segment_periods * benches.chop_period_s())
     lo, hi = form.band_hz
     mean, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)
     return dict(value_pa=1e12 * math.sqrt(mean), bins=bins, segments=psd.segments,
@@ -370,14 +370,13 @@ PREDICTION_JSON = "current_noise_prediction.json"
 def cases(view: str, form_name: str) -> list:
     """(corner, gain) per view and form. The main job: every gain at the typical corner and
     gain 10 at every corner, both views. CI: gains 1 and 10 at the typical corner and gain 10
-    at the other corners on the schematic; gain 10 at the typical corner alone on the
-    extracted view (benches.step_corners; the table's short_form_skips names the cells)."""
+    at the other corners, on the schematic alone (benches.step_corners; the table's
+    short_form_skips names the cells this leaves)."""
     tt = benches.TYPICAL_CORNER
     corners = benches.step_corners(f"current_noise_{view}", form_name)
-    if form_name == "long":
-        gains_tt = GAINS
-    else:
-        gains_tt = (1, 10) if view == "schematic" else (10,)
+    if not corners:
+        return []
+    gains_tt = GAINS if form_name == "long" else (1, 10)
     return [(tt, g) for g in gains_tt] + [(c, 10) for c in corners if c != tt]
 
 
@@ -444,21 +443,30 @@ def predictions(build: Path) -> dict:
     return {c: {int(g): 1e12 * t["total"] for g, t in v["gains"].items()} for c, v in data["corners"].items()}
 
 
-def measure(netlist: Path, view: str, form_name: str, root: Path) -> tuple[dict, list]:
+def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path) -> tuple[dict, list]:
     form = FORMS[form_name]
     shutil.rmtree(root, ignore_errors=True)
     merged, merges = noise.merged_netlist(netlist, root)
     quiet, quieted = noise.quiet_wires(merged, root)
     devices, noiseless = ns.find_devices(quiet, CELL)
     todo = cases(view, form_name)
-    sizings, problems = size(quiet, devices, todo, form, root)
+    sizings, problems = size(quiet, devices, todo, form, root, input_switch_keys(schematic_netlist))
     recs = [Record(c, g, k, form.steps_per_period, form.periods, form.settle_periods, form.window_fine_s)
             for c, g in todo if (c, g) in sizings for k in range(form.chunks)]
+    study = study_records(form) if view == "schematic" and (benches.TYPICAL_CORNER, 10) in sizings else []
     played = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[(r.corner, r.gain)], r, root / r.name)
-                                 for r in recs])
+                                 for r in recs + study])
+    study_played = [p for p in played if p.rec.played == "switches"]
+    played = [p for p in played if p.rec.played != "switches"]
     problems += [p.problem for p in played if p.problem]
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
                rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, cases={})
+    if study:
+        problems += [p.problem for p in study_played if p.problem]
+        out["time_step_study"] = [dict(window_step_s=p.rec.window_fine_s, value_pa=density([p], form)["value_pa"],
+                                       cpu_s_per_period=p.cpu_s / (p.rec.periods + p.rec.settle_periods))
+                                  for p in study_played if not p.problem]
+    out["_played"] = played
     for c, g in todo:
         mine = [p for p in played if not p.problem and (p.rec.corner, p.rec.gain) == (c, g)]
         if len(mine) != form.chunks:
@@ -466,11 +474,62 @@ def measure(netlist: Path, view: str, form_name: str, root: Path) -> tuple[dict,
             continue
         d = density(mine, form)
         out["cases"][f"{c}_g{g}"] = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"],
-                                         sense_value_pa=density(mine, form, via="sense")["value_pa"],
                                          segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
                                          cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
                                              p.rec.periods + p.rec.settle_periods for p in mine))
     return out, problems
+
+
+def study_records(form: CurrentForm) -> list:
+    """The time-step study: the input switches' noise alone (what needs the fine step), gain
+    10 at the typical corner, at each window step, one draw nested at the finest."""
+    if not form.study_window_steps_s:
+        return []
+    finest = min(form.study_window_steps_s)
+    return [Record(benches.TYPICAL_CORNER, 10, 0, form.steps_per_period, form.study_periods, form.settle_periods,
+                   step, "switches", window_nest_s=finest) for step in form.study_window_steps_s]
+
+
+def plot(data: dict, pred: dict, played: list, png: Path) -> None:
+    """Measured and predicted current noise against gain (as the source's figure 6), and the
+    input current's density against frequency at each gain (typical corner)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tt = benches.TYPICAL_CORNER
+    at_tt = sorted((c["gain"], c["value_pa"]) for c in data["cases"].values() if c["corner"] == tt)
+    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.2))
+    gains = [g for g, _ in at_tt]
+    lo, hi = data["interval_95_db"]
+    meas = np.array([v for _, v in at_tt])
+    # the estimate falls within [lo, hi] dB of the density 95 % of the time, so the density
+    # lies within [-hi, -lo] dB of the estimate
+    a.errorbar(gains, meas, yerr=[meas * (1 - 10 ** (-hi / 20)), meas * (10 ** (-lo / 20) - 1)], fmt="o",
+               capsize=3, label="measured (95 % interval of the density)")
+    a.plot(gains, [pred[tt][g] for g in gains], "s--", label="predicted (use case 1)")
+    a.set_xscale("log")
+    a.set_xticks(gains)
+    a.set_xticklabels([str(g) for g in gains])
+    a.set_xlabel("closed-loop gain")
+    a.set_ylabel("input current noise, pA/rtHz")
+    a.set_title(f"{tt}, {data['view']}: R_S 100 kOhm || C_S 100 pF")
+    a.grid(True, which="both", alpha=0.3)
+    a.legend(fontsize=8)
+    for p in played:
+        if p.rec.corner != tt or p.current_a is None:
+            continue
+        psd = ns.welch([p.current_a], p.grid_dt_s, 10 * benches.chop_period_s())
+        keep = (psd.freq_hz > 0) & (psd.freq_hz <= 1e6)
+        b.loglog(psd.freq_hz[keep], 1e12 * np.sqrt(psd.density[keep]), label=f"gain {p.rec.gain}")
+    b.axvspan(*FORMS[data["form"]].band_hz, alpha=0.1, color="k", label="band read")
+    b.set_xlabel("frequency, Hz")
+    b.set_ylabel("input current density, pA/rtHz")
+    b.set_title("the current the input draws through R_S || C_S")
+    b.grid(True, which="both", alpha=0.3)
+    b.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
 
 
 def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
@@ -512,7 +571,13 @@ def run(block, view: str, form_name: str, judge):
     except (FileNotFoundError, ValueError, KeyError) as e:
         return StepResult(name, False, 1, {"problems": [str(e)]})
     form = FORMS[form_name]
-    data, problems = measure(netlist, view, form_name, block.path("runs", name))
+    if not cases(view, form_name):
+        # written plainly where the step's reader sees it; the spec check prints the cells
+        return StepResult(name, True, 0, {"problems": [], "misses": [], "form": form_name, "figures": [],
+                                          "summary": [f"not run in the {form_name} form: its cells stand in the "
+                                                      "table's short_form_skips, the main job measures them"]})
+    data, problems = measure(netlist, view, form_name, block.path("runs", name), block.sim_netlist)
+    played = data.pop("_played")
     figs, fig_problems = figures(data, pred, form)
     problems += fig_problems
     lo, hi, _ = estimator_interval_db(form)
@@ -525,11 +590,62 @@ def run(block, view: str, form_name: str, judge):
     data["predicted_pa"] = pred
     data["seconds"] = time.monotonic() - t0
     out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
+    if form_name == "long" and data["cases"]:
+        plot(data, pred, played, block.path(f"{name}.png"))
     summary = [f"{c['corner']} gain {c['gain']}: {c['value_pa']:.4f} pA/rtHz (predicted "
                f"{pred.get(c['corner'], {}).get(c['gain'], float('nan')):.4f}; 95 % within {lo:+.2f}/{hi:+.2f} dB, "
                f"{c['segments']} segments x {c['bins']} bins), {c['cpu_s_per_period']:.2f} CPU s a period"
                for c in data["cases"].values()]
     summary += [f"{f['name']}: {f['value']:.3f} {f['unit']}" for f in figs if f["name"] in (TRACKING, RISE)]
+    summary += [f"time step: window {1e9 * t['window_step_s']:g} ns, switches alone {t['value_pa']:.4f} pA/rtHz"
+                for t in data.get("time_step_study", [])]
+    summary.append("the source's own method (eq. 13 from output densities with R_S in and shorted) is not run: "
+                   "with R_S's noise played it needs about 6 s of record at gain 10 for +-1.5 dB "
+                   "(docs/current_noise.md, use case 2)")
     errors = problems + misses
     return StepResult(name, not errors, len(errors), {"problems": problems, "misses": misses, "form": form_name,
                                                       "figures": judged, "json": str(out_json), "summary": summary})
+
+
+# ------------------------------------------------------------------ the paper's method, by its statistics
+
+# the output band and Welch segment Kusuda's method would read (well below the 16 kHz corner,
+# as the voltage-noise row reads its band, from its second 250 Hz bin: the first loses power to
+# the mean removed in each segment, a bias eq. 13 magnifies by the ratio of R_S's noise to the
+# current noise's)
+PAPER_BAND_HZ = (500.0, 4000.0)
+PAPER_SEGMENT_S = 4e-3
+
+
+def paper_method_interval_db(current_pa: float, amp_nv: float, record_s: float, rs_noise: bool = True,
+                             trials: int = 200, seed: int = 13) -> tuple:
+    """The 95 % interval, in dB, of eq. 13 (corrected) read from output densities with R_S in
+    and shorted at the same seeds, on synthetic records referred to the input: R_S's own noise
+    (4kTR_S, its own draw; off with rs_noise False, and then not subtracted), the current noise
+    through R_S (current_pa R_S), the amplifier's voltage noise (amp_nv, the same draw in both
+    records). White in the band, which lies well below R_S C_S's corner. Returns (lo, hi, the
+    share of trials whose difference fell below 4kTR_S, where eq. 13 has no answer)."""
+    rng = np.random.default_rng(seed)
+    dt = 1.0 / (4 * PAPER_BAND_HZ[1])
+    n = int(round(record_s / dt))
+    s_rs = 4 * K_BOLTZMANN * TEMP_K * RS_OHM
+    s_i = (current_pa * 1e-12 * RS_OHM) ** 2
+    s_a = (amp_nv * 1e-9) ** 2
+    err, failed = [], 0
+    for _ in range(trials):
+        amp = ns.white_record(n, dt, rng) * math.sqrt(s_a)
+        cur = ns.white_record(n, dt, rng) * math.sqrt(s_i)
+        res = ns.white_record(n, dt, rng) * math.sqrt(s_rs) if rs_noise else 0.0
+        rs_in = ns.welch([amp + cur + res], dt, PAPER_SEGMENT_S)
+        shorted = ns.welch([amp], dt, PAPER_SEGMENT_S)
+        diff = ns.band_average(rs_in.freq_hz, rs_in.density, *PAPER_BAND_HZ)[0] - \
+            ns.band_average(shorted.freq_hz, shorted.density, *PAPER_BAND_HZ)[0]
+        left = diff - (s_rs if rs_noise else 0.0)
+        if left <= 0:
+            failed += 1
+            continue
+        err.append(10 * math.log10(left / s_i))
+    if len(err) < 0.9 * trials:
+        return -math.inf, math.inf, failed / trials
+    lo, hi = np.percentile(err + [-math.inf] * failed, [2.5, 97.5])
+    return float(lo), float(hi), failed / trials

@@ -37,7 +37,7 @@ With `PDK` naming a kit that is not installed, the main job exits non-zero sayin
 
 Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
 `netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted predict_current_noise
-noise_schematic noise_extracted offset_schematic offset_extracted`
+noise_schematic noise_extracted offset_schematic offset_extracted current_noise_schematic current_noise_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
 non-zero on a miss; `signoff` runs them all (the noise and offset steps side by side, a block's
 `benches.CONCURRENT_STEPS`, with one ngspice a core across all of them, `chopflow.ngspice`'s
@@ -82,8 +82,9 @@ Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`)
   dominant pole), GBW and phase margin with the switches held static in phase 1 and phase 2;
   both phases are kept (`<name>_p1`, `<name>_p2`) and the worse one is reported.
 - `bench_closed_loop.spice`: the closed loop (non-inverting, R_G = 10 kOhm) of every closed-loop
-  bench; `benches.closed_loop_deck` fills in the clocks (chopped, or held in one phase), the
-  feedback network and an analysis fragment (`analysis_*.spice`):
+  bench; `benches.closed_loop_deck` fills in the clocks (chopped, or held in one phase), inp's
+  drive (an ideal source, or use case 2's R_S || C_S), the feedback network and an analysis
+  fragment (`analysis_*.spice`):
   - `analysis_gain_ripple.spice`: chopped (200 kHz; `benches.clock_pulses`: 25 ns dead time with
     both clocks fully low, 5 ns edges, both phases high 2470 ns and both dead times 30 ns at
     VDD/2; unequal phases leak the first stage's offset into the residual, "Hand analysis of
@@ -192,11 +193,47 @@ Our op-amp's prediction before layout: `make -C blocks/chopper_opamp predict_cur
 (also a step of `signoff`) takes from the schematic, at tt/ss/ff, C_IN through the input
 chopper (`bench_input_capacitance.spice`), the input switches' gate capacitance and channel
 charge (.op), and the closed-loop voltage noise across the inputs at gains 1, 2, 5, 10
-(`bench_input_noise.spice`, R_G = 10 kOhm), and writes `build/chopper_opamp/current_noise_prediction.json`
+(`bench_input_noise.spice`, with use case 2's feedback network, R_G = 100 Ohm, its noise on), and writes `build/chopper_opamp/current_noise_prediction.json`
 (every term at every gain and corner, with its inputs) and `.png` (terms and total against
 gain, as the source's figure 6). The spec check prints the gain-10 total beside the
 `input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
 How the static-switch densities stand in for the chopped amplifier's is in `docs/current_noise.md`.
+
+## Input current noise: measurement (use case 2)
+
+`make -C blocks/chopper_opamp current_noise_schematic` (and `current_noise_extracted`; both steps
+of `signoff`, after `predict_current_noise`) measures the op-amp's input current noise the way
+Kusuda sets it up (figure 7): the closed loop at gains 1, 2, 5, 10 (R_G = 100 Ohm, its noise
+played; gain 1 with R_G open and R_F shorted), inp driven from the common mode through
+R_S = 100 kOhm || C_S = 100 pF (the spec's `current_noise_source`), the project's clock, every
+noise played from fixed-seed records (`blocks/chopper_opamp/current_noise_bench.py`;
+`docs/current_noise.md`, use case 2, has the method and the numbers):
+
+- the input switches' noise follows their conductance through the clock's falling edge (sized
+  at eleven clock levels, `noise_sources.ClockStates`) and the records take a 0.25 ns step in a
+  window about each falling edge, 5 ns elsewhere (`noise_sources.EdgeWindows`): eq. 5's sampled
+  kT/C needs R_on C_IN (3 ns) resolved where the switch opens;
+- the figure: the charge the input draws through R_S || C_S (from v(inp)), its Welch density
+  over 10-90 kHz, where the sampled current noise is white;
+- rows: `input_current_noise_pa_rthz_g10` at tt/ss/ff (gains 1, 2, 5 at tt printed beside),
+  `current_noise_tracking_db` (the largest |measured - predicted| over the gains, against the
+  prediction step's JSON, same feedback network) and `current_noise_gain_rise_db` (gain 1 over
+  gain 10, less the upper end of the difference's 95 % interval);
+- short form (CI): 130 periods a record (95 % within -1.13/+0.99 dB), gains 1 and 10 at tt and
+  gain 10 at ss and ff, on the schematic alone; long form: 400 periods, every gain at tt and
+  gain 10 at every corner on both views, the time-step study and the plot
+  `build/chopper_opamp/current_noise_<view>.png` (measured and predicted against gain, and the
+  input current's density).
+
+The source's own method (eq. 13, the output densities with R_S in and shorted) is not run:
+with R_S's noise played it needs about 6 s of record at gain 10 for +-1.5 dB; the bench
+measures the current itself (`docs/current_noise.md` gives the Monte Carlo of both).
+
+**Short form.** CI's short form runs the voltage noise's extracted view at tt alone and the
+current noise on the schematic alone, at gains 1 and 10 (`benches.SHORT_FORM_CORNERS`); the
+table's `short_form_skips` names each cell this leaves,
+with its reason, and the spec check prints them as `SKIPPED in the short form` (a build signed
+off in the long form skips nothing; `signoff.json` says which form ran).
 
 ## Chopped noise: the input voltage-noise row
 

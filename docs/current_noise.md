@@ -107,7 +107,8 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
   switch, less the same of the off switch at the same node voltages) and uses
   V_ov = Q_ch / (W L C_ox).
 - **The sampled density**: `bench_input_noise.spice`, closed loop at gains 1, 2, 5, 10
-  (R_G = 10 kOhm; gain 1 as the source: R_G open, R_F shorted), `.noise` with the switches
+  (use case 2's feedback network, R_G = 100 Ohm, its noise on; gain 1 as the source: R_G open,
+  R_F shorted), `.noise` with the switches
   static, averaged over the two phases. The voltage that an edge samples is the one on
   the gates, behind the switches: the pins' noise low-passed by the switch resistance and
   C_IN. At gain >= 2 the pins carry the feedback resistors' noise flat to GHz (nothing
@@ -128,3 +129,128 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
 
 These are predictions, printed beside the spec's current-noise row by the spec check;
 the row's measurement is use case 2.
+
+## Use case 2: the current noise measured on our op-amp
+
+`blocks/chopper_opamp/current_noise_bench.py`, flow steps `current_noise_schematic` and
+`current_noise_extracted`. The bench is the shared closed-loop bench (`bench_closed_loop.spice`)
+with its input drive filled in: inp from the common mode through R_S = 100 kOhm in parallel
+with C_S = 100 pF (the spec's `current_noise_source`), the loop at gains 1, 2, 5 and 10 (gain 1
+as Kusuda's figure 7: R_G open, R_F shorted), the project's clock phases, the 10 pF load.
+Every noise is played from fixed-seed records (`chopflow/noise_sources.py`, docs/noise.md):
+the op-amp's devices as sized from `.noise`, and the feedback resistors (R_F, R_G) each as a
+white source of 4kT/R at the spec's temperature (what `.noise` gives a resistor). R_S's own noise
+stays off: the bench measures the current the input draws through R_S, to which R_S's noise
+would only add (below, why eq. 13's way around it does not serve in simulation).
+
+### The feedback network
+
+Its thermal noise reaches the inputs above the loop bandwidth, flat to the switches' corner,
+and the input chopper samples it like the op-amp's own (eq. 10). The prediction at tt, gain 10,
+sampled term: R_G = 10 kOhm 0.129 pA/rtHz, 1 kOhm 0.059, 300 Ohm 0.038, 100 Ohm 0.028, 30 Ohm
+0.024 (the last is nearly the op-amp's own). R_G = 100 Ohm (R_F = 900 Ohm at gain 10) keeps the
+network under 4 % of the total in power; no DC flows in it (out and inn sit at the common mode).
+The prediction (use case 1) now runs with the same network, its noise on.
+
+### What the switches' noise needs that the voltage-noise bench did not
+
+What an edge moves into the input is the switch's thermal noise sampled on C_IN (eq. 5):
+its bandwidth is 1/(2 pi R_on C_IN), about 53 MHz here (R_on 1.86 kOhm from the sizing, 1.62 pF).
+Two things follow.
+
+- **The noise must follow the switch as it opens.** The voltage-noise engine plays each device
+  at its phase's density until the clock crosses half the supply. For a switch that is wrong
+  twice over: during the 5 ns fall its conductance (and its noise, 4kT g) collapses long before
+  mid-supply, and a Norton current still played into a switch that has opened charges the gate
+  it has just left. The bench sizes the input switches at eleven clock levels through the fall
+  (1.8 V down to 1.0 V: 8.9, 5.6, 3.6, 1.7, 0.94, 0.45, 0.18, 0.07, 0.02, 0.006, 0 x 1e-24 A^2/Hz
+  at tt) and interpolates each sample's density in the clock's voltage (`ns.ClockStates`).
+- **The step must resolve R_on C_IN where the switch opens.** Each record has a 5 ns step and,
+  around each falling edge (20 ns before it, the 5 ns edge, 3 ns after), a 0.25 ns step
+  (`ns.EdgeWindows`; a PWL source with a corner at every window sample makes the simulator
+  step on them, as a filesource sets no breakpoint). The white noise on this grid has
+  variance S/(2 h) per sample with h half the span to its neighbours, so any span's integral
+  has its white-noise variance.
+
+The time-step study (tt, gain 10, the switches' noise alone, 300 periods, one draw nested at
+the finest step so that only the step differs; the long form reruns it):
+
+| window step | 2 ns | 1 ns | 0.5 ns | 0.25 ns (the flow's) | 0.125 ns |
+|---|---|---|---|---|---|
+| current noise, pA/rtHz | 0.0946 | 0.0951 | 0.0940 | 0.0938 | 0.0932 |
+| against 0.125 ns | +0.13 dB | +0.18 dB | +0.07 dB | +0.05 dB | - |
+| CPU s a period | 0.39 | 0.43 | 0.52 | 0.63 | 0.96 |
+
+With the noise following the conductance and the windows, every window step tried has
+converged within 0.2 dB; the flow keeps 0.25 ns. Before either (the voltage-noise engine's
+gating, a uniform step, the current read through a zero-volt source) the same term read
+0.132, 0.106, 0.095 and 0.096 pA/rtHz at 5, 2.5, 1 and 0.5 ns, for 0.4-4.6 CPU s a period.
+CI holds the flow's window step against half of it within 0.5 dB
+(`tests/test_current_noise_planted.py`).
+
+### The measurement
+
+The current the input draws through R_S || C_S: its far end sits at the common mode, so its
+charge is C_S (v_cm - v_inp) plus the integral of R_S's current (v_cm - v_inp)/R_S, read from
+v(inp) (a state of the circuit, smooth), differenced on a grid of 50 points a period. A
+zero-volt source in series with the network read the same current 0.7 dB high at tt and ss and
+1.8 dB high at ff, and left a floor of 0.012 pA/rtHz with every record zeroed, against 2e-5
+from v(inp): its current is a train of spikes at the edges, and integrating it over the
+simulator's points misses their shape. The Welch density (Hann, 50 % overlap, 20-period
+segments, 10 kHz bins) is averaged over 10-90 kHz: the sampled current noise is white from DC
+to f_CHOP (eq. 10 is flat near DC for a broadband density; measured flat over 10-40, 50-90 and
+110-190 kHz within the records' scatter), and the band holds nine bins a segment, where 250 Hz
+- 4 kHz of the output (the voltage-noise row's band) would hold far fewer of a short record.
+
+**Statistics.** A fixed-seed Monte Carlo of this estimator on synthetic records of known
+current noise (a Gaussian charge at every edge, 1000 trials; `estimator_interval_db`): the CI
+form (130 periods, 12 segments x 9 bins) reads within -1.13/+0.99 dB of the density 95 % of the
+time, the sign-off form (400 periods) within -0.8/+0.6 dB. The rise row subtracts the upper
+end of the difference of two such estimates (-1.45/+1.38 dB in CI).
+
+**The source's own method (eq. 13) is not run.** With R_S's noise played, the output with R_S
+in holds R_S's 40.7 nV/rtHz against the current noise's 8.8 nV/rtHz at gain 10 (i R_S): eq. 13
+subtracts two densities whose difference is a twentieth of either. The same Monte Carlo on
+synthetic output records (`paper_method_interval_db`: R_S's noise, the current noise, and the
+op-amp's 11.2 nV/rtHz drawn alike in both records; 500 Hz - 4 kHz, 4 ms segments) reads gain 10
+within -6.0/+2.5 dB from 1 s of record, -2.4/+1.5 dB from 4 s and +-1.0 dB from 10 s; from 25 ms
+(the voltage-noise row's record) it has no answer in a third of the draws. Six seconds at the
+step eq. 5 needs (0.8 CPU s a period) is about 10^6 CPU s a case. With R_S noiseless it would
+read within -2.3/+1.7 dB from 25 ms and +-0.5 dB from 0.28 s, still 10^4 CPU s a case. So the
+bench measures the current itself, which needs neither the subtraction nor the long record,
+and `chopflow.current_noise.extract` (eq. 13) stays the tool for a lab's two spectra.
+
+### Checks on copies (CI, `tests/test_current_noise_planted.py`)
+
+Each replays the flow's own gain-10 record at tt (same seeds) with a patch on a copy:
+
+| check | patch | result (tt, schematic) | asked |
+|---|---|---|---|
+| records zeroed | every device and bench record x 0 | 2e-5 pA/rtHz, 73 dB under the figure | >= 20 dB |
+| switches alone | every record but the input switches' x 0 | 0.0905 against eq. 5's 0.1037 pA/rtHz (-1.18 dB) | +-1.5 dB |
+| pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic | C_IN x 1.86; predicted +2.88 dB, measured +2.50 dB | +-1.5 dB |
+| known current | 3 pA/rtHz white played across R_S || C_S | read back 2.737 against the 2.767 played in the band (-0.09 dB) | +-1 dB |
+
+### Which C_IN eq. 5 takes
+
+C_IN is 1.62 pF driven differentially, 0.83 pF with the other input grounded, 0.04 pF seen in
+the gain-10 loop at low frequency. At the edges the loop is far too slow to bootstrap anything:
+the switches alone read 0.0905 pA/rtHz, -1.18 dB from eq. 5 with 1.62 pF (0.1037), +1.7 dB from
+0.83 pF (0.074) and 15 dB above 0.04 pF: the differential figure, within 1.2 dB (an effective
+1.23 pF). The pair's common node is neither held (the differential case) nor free (the
+grounded case): near the switches' 53 MHz the pair's own transconductance (g_m/C_gs about
+47 MHz) and the n-well's capacitance on `tail` hold it partly. The prediction keeps the
+differential C_IN: it reads eq. 5 1.2 dB high, on the safe side.
+
+### The inp-side wide switch with a 100 kOhm source (item 7 of the issue)
+
+The residual offset's Monte Carlo (tt, schematic, the short form's 10 seeds, settled for ten
+periods, five R_S C_S) with R_S || C_S on inp (`tests/test_offset_source_impedance.py`):
+healthy -30.0 uV mean, 0.94 sigma, 32.9 uV |mean| + 3 sigma; with `input_chopper_switch_4x`
+-3.3, 0.78, 5.6 uV. The fault moves every seed by +26.2 to +27.2 uV; the static offsets do not
+move. With an ideal source the same fault moved it by +5.5 uV (7.9 -> 2.2 uV). A user with a
+100 kOhm sensor sees about -30 uV of offset from a healthy op-amp, almost all systematic
+(-29.4 uV without mismatch): the input switches' charge, a DC current of about 0.23 nA
+through R_S (inferred from Ohm's law). The offset row's bench keeps its ideal source and its
+limit; the fault stays on the list: the wider switch lowers this offset, so no row can catch it
+by a miss.

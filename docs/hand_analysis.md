@@ -427,6 +427,14 @@ The bound comes from eq. 5, which grows fastest: sqrt(8kT C_IN f_CHOP) = 0.103 p
 
 **Row: confirmed at 0.3 pA/rtHz.**
 
+**Measured (issue 24, use case 2).** With the measuring bench's feedback network (R_G = 100 Ohm;
+at 10 kOhm its own thermal noise, sampled by the input chopper, was most of the 0.165 above)
+the prediction is 0.108 pA/rtHz at gain 10 and 0.158 at gain 1 (tt). The bench
+(`docs/current_noise.md`, use case 2) reads, in CI, 0.088 / 0.087 / 0.089 pA/rtHz at gain 10
+(tt/ss/ff, schematic) and 0.137 at gain 1: 71 % under the limit, 1.2-1.8 dB under the
+prediction, most of it eq. 5's term (the switches alone read 1.2 dB under eq. 5 with C_IN =
+1.62 pF: the pair's common node is not held at the switches' bandwidth).
+
 ## 7. Closed-loop gain error, `closed_loop_gain_error_pct` (binding, <= 2 %)
 
 **Equation.** Error = 1/(1 + beta A0) for a DC gain A0 = A1 A2.
