@@ -608,7 +608,11 @@ class EdgeWindows:
     nest_fine_s: float = 0.0       # draw the windows' white noise at this finer step (nested)
 
     def window_times(self) -> np.ndarray:
-        """The window samples of one period (seconds from the period's start), sorted."""
+        """The window samples of one period (seconds from the period's start), sorted: the
+        middle of each fine step. None falls on an edge's corner: the clock's own
+        breakpoints there, and this grid's repeated every period, would drift apart by
+        rounding into a pair a few attoseconds apart, and the transient's step collapse (it
+        did after 392 periods, with the grid on the corners)."""
         out = []
         for a, b in self.edges_s:
             lo, hi = a - self.pre_s, b + self.post_s
@@ -618,7 +622,7 @@ class EdgeWindows:
                                        f"{self.fine_s * 1e9:.4g} ns steps")
             if lo < 0 or hi > self.period_s:
                 raise NoiseSizingError("an edge window crosses the period's boundary")
-            out.append(lo + np.arange(n + 1) * self.fine_s)
+            out.append(lo + (np.arange(n) + 0.5) * self.fine_s)
         w = np.concatenate(out)
         if np.any(np.diff(np.sort(w)) <= 0):
             raise NoiseSizingError("edge windows overlap")
@@ -646,8 +650,8 @@ class RecordGrid:
     times: np.ndarray
     in_window: np.ndarray
     coarse_s: float
-    window_points: int = 0         # samples of each window (its steps + 1), windows in order
-    halves: int = 2                # half-steps of the finest draw in one window step (nesting)
+    window_points: int = 0         # samples of each window (one a step), windows in order
+    nest: int = 1                  # steps of the finest draw in one window step (nesting)
 
     @property
     def hhat(self) -> np.ndarray:
@@ -671,18 +675,18 @@ class RecordGrid:
         m = w.fine_s / finest
         if m < 1 - 1e-9 or abs(m - round(m)) > 1e-6:
             raise NoiseSizingError(f"{w.fine_s * 1e9:g} ns is no multiple of {finest * 1e9:g} ns")
-        per_window = int(round((w.pre_s + w.post_s + (w.edges_s[0][1] - w.edges_s[0][0])) / w.fine_s)) + 1
+        per_window = int(round((w.pre_s + w.post_s + (w.edges_s[0][1] - w.edges_s[0][0])) / w.fine_s))
         if any(abs((b - a) - (w.edges_s[0][1] - w.edges_s[0][0])) > 1e-15 for a, b in w.edges_s):
             raise NoiseSizingError("edge windows of unequal length")
         return cls(t, np.append(np.tile(is_w, periods), False), w.period_s / w.coarse_steps,
-                   per_window, 2 * int(round(m)))
+                   per_window, int(round(m)))
 
     def unit_white(self, rng: np.random.Generator) -> np.ndarray:
         """Unit-variance independent samples. Outside the windows from a stream of their own;
-        inside, each sample is the normalised sum of a finer draw over its span (half a step
-        either side, the window's ends only the inside half), the finer draw one per half of
-        the finest step. Grids that differ only in their windows' step (a multiple of the
-        finest) then hold the same noise outside and the same draw, averaged, inside."""
+        inside, each sample (the middle of its step) is the normalised sum of a finer draw
+        over its step, one draw a finest step. Grids that differ only in their windows' step
+        (a multiple of the finest) then hold the same noise outside and the same draw,
+        summed, inside."""
         rng_c, rng_w = (np.random.default_rng(s) for s in rng.bit_generator.seed_seq.spawn(2))
         z = np.empty(self.times.size)
         z[~self.in_window] = rng_c.standard_normal(int((~self.in_window).sum()))
@@ -691,13 +695,8 @@ class RecordGrid:
             n_win, pts = k // self.window_points, self.window_points
             if n_win * pts != k:
                 raise NoiseSizingError("window samples are no whole number of windows")
-            m = self.halves                              # half-steps of the finest draw per step
-            half = rng_w.standard_normal((n_win, (pts - 1) * m))
-            c = np.concatenate([np.zeros((n_win, 1)), np.cumsum(half, axis=1)], axis=1)
-            j = np.arange(pts)
-            lo = np.clip(j * m - m // 2, 0, (pts - 1) * m)
-            hi = np.clip(j * m + m // 2, 0, (pts - 1) * m)
-            z[self.in_window] = ((c[:, hi] - c[:, lo]) / np.sqrt(hi - lo)).ravel()
+            fine = rng_w.standard_normal((n_win, pts, self.nest))
+            z[self.in_window] = (fine.sum(axis=2) / math.sqrt(self.nest)).ravel()
         return z
 
     def white(self, rng: np.random.Generator) -> np.ndarray:

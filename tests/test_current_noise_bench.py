@@ -81,8 +81,11 @@ def test_edge_windows_are_fine_inside_and_coarse_outside():
     t, inside = WINDOWS.period_times()
     steps = np.diff(t)
     assert steps.min() == pytest.approx(0.25e-9, rel=1e-6)
-    assert steps.max() <= T / 1000 * (1 + 1e-9)
-    assert inside.sum() == 2 * (28 * 4 + 1)                   # 28 ns at 0.25 ns, both ends
+    assert steps.max() <= (T / 1000 + 0.125e-9) * (1 + 1e-9)     # the coarse step, half a fine one more at a window
+    assert inside.sum() == 2 * 28 * 4                         # 28 ns at 0.25 ns, mid-step
+    # no window sample on an edge's corner (the clock's own breakpoints there)
+    for a, b in WINDOWS.edges_s:
+        assert np.min(np.abs(t[inside][:, None] - np.array([a, b]))) >= 0.125e-9 * (1 - 1e-6)
     w = t[inside]
     eps = 1e-15
     assert np.all(((w >= T / 2 - 50e-9 - eps) & (w <= T / 2 - 22e-9 + eps)) |
@@ -109,17 +112,16 @@ def test_nested_windows_hold_the_same_coarse_noise_and_the_same_draw_averaged():
     zf = fine.unit_white(np.random.default_rng(ns.seed_for("n")))
     zc = coarse.unit_white(np.random.default_rng(ns.seed_for("n")))
     assert np.allclose(zf[~fine.in_window], zc[~coarse.in_window])
-    # inside a window the coarse samples are the fine draw summed over their spans: a coarse
-    # sample correlates with the fine samples of its span, and its neighbours' alone
+    # inside a window a coarse sample is the fine draw summed over its step: it correlates
+    # 1/2 with each of the four fine samples of its step and not with their neighbours
     many_f = ns.RecordGrid.windowed(_windows(fine_s=0.125e-9, nest_fine_s=0.125e-9), 2000)
     many_c = ns.RecordGrid.windowed(_windows(fine_s=0.5e-9, nest_fine_s=0.125e-9), 2000)
-    zf = many_f.unit_white(np.random.default_rng(ns.seed_for("m")))[many_f.in_window].reshape(-1, 225)
-    zc = many_c.unit_white(np.random.default_rng(ns.seed_for("m")))[many_c.in_window].reshape(-1, 57)
+    zf = many_f.unit_white(np.random.default_rng(ns.seed_for("m")))[many_f.in_window].reshape(-1, 224)
+    zc = many_c.unit_white(np.random.default_rng(ns.seed_for("m")))[many_c.in_window].reshape(-1, 56)
     assert np.var(zc) == pytest.approx(1.0, rel=0.03)
-    # coarse sample 10 spans fine samples 38..42 (their half-steps 76..84: 38 and 42 by half)
-    r = [np.corrcoef(zc[:, 10], zf[:, i])[0, 1] for i in (36, 38, 40, 42, 44)]
-    assert r[2] == pytest.approx(0.5, abs=0.06) and r[0] == pytest.approx(0, abs=0.06)
-    assert r[1] == pytest.approx(0.25, abs=0.06) and r[4] == pytest.approx(0, abs=0.06)
+    r = [np.corrcoef(zc[:, 10], zf[:, i])[0, 1] for i in (39, 40, 43, 44)]
+    assert r == pytest.approx([0, 0.5, 0.5, 0], abs=0.06)
+    assert np.allclose(zc[:, 10], zf[:, 40:44].sum(axis=1) / 2)
     with pytest.raises(ns.NoiseSizingError):
         ns.RecordGrid.windowed(_windows(nest_fine_s=0.1e-9), 2)
 
