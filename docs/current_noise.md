@@ -172,17 +172,20 @@ Two things follow.
   variance S/(2 h) per sample with h half the span to its neighbours, so any span's integral
   has its white-noise variance.
 
-The time-step study (tt, gain 10, the switches' noise alone, 300 periods, one draw nested at
-the finest step so that only the step differs; the long form reruns it):
+The time-step study (the long form's, tt, gain 10, the switches' noise alone, 300 periods,
+one draw nested at the finest step so that only the step differs):
 
 | window step | 2 ns | 1 ns | 0.5 ns | 0.25 ns (the flow's) | 0.125 ns |
 |---|---|---|---|---|---|
-| current noise, pA/rtHz | 0.0946 | 0.0951 | 0.0940 | 0.0938 | 0.0932 |
-| against 0.125 ns | +0.13 dB | +0.18 dB | +0.07 dB | +0.05 dB | - |
-| CPU s a period | 0.39 | 0.43 | 0.52 | 0.63 | 0.96 |
+| current noise, pA/rtHz | 0.0942 | 0.0903 | 0.0921 | 0.0925 | 0.0923 |
+| against 0.125 ns | +0.18 dB | -0.19 dB | -0.02 dB | +0.02 dB | - |
+| CPU s a period | 0.39 | 0.42 | 0.48 | 0.66 | 0.90 |
 
 With the noise following the conductance and the windows, every window step tried has
-converged within 0.2 dB; the flow keeps 0.25 ns. Before either (the voltage-noise engine's
+converged within 0.2 dB; the flow keeps 0.25 ns. (The samples sit at the middle of each fine
+step: on the clock's corners, the grid repeated every period and the clock's own breakpoints
+drifted by rounding into a pair attoseconds apart, and the long form's transient stopped after
+392 periods.) Before either (the voltage-noise engine's
 gating, a uniform step, the current read through a zero-volt source) the same term read
 0.132, 0.106, 0.095 and 0.096 pA/rtHz at 5, 2.5, 1 and 0.5 ns, for 0.4-4.6 CPU s a period.
 CI holds the flow's window step against half of it within 0.5 dB
@@ -220,27 +223,63 @@ read within -2.3/+1.7 dB from 25 ms and +-0.5 dB from 0.28 s, still 10^4 CPU s a
 bench measures the current itself, which needs neither the subtraction nor the long record,
 and `chopflow.current_noise.extract` (eq. 13) stays the tool for a lab's two spectra.
 
+### Figures
+
+pA/rtHz at 10-90 kHz; the prediction is use case 1's on the schematic with the same network.
+Main job (long form, 400 periods a record, 95 % within -0.82/+0.57 dB):
+
+| | predicted | schematic | extracted (RC view) |
+|---|---|---|---|
+| gain 1, tt | 0.1578 | 0.1574 (-0.03 dB) | 0.1496 (-0.47 dB) |
+| gain 2, tt | 0.1079 | 0.1028 (-0.42 dB) | 0.0950 (-1.11 dB) |
+| gain 5, tt | 0.1079 | 0.1027 (-0.43 dB) | 0.0946 (-1.14 dB) |
+| gain 10, tt | 0.1079 | 0.1026 (-0.44 dB) | 0.0943 (-1.16 dB) |
+| gain 10, ss | 0.1076 | 0.1028 | 0.0955 |
+| gain 10, ff | 0.1082 | 0.1018 | 0.0930 |
+| `current_noise_tracking_db` (<= 3) | | 0.44 dB | 1.16 dB |
+| `current_noise_gain_rise_db` (> 0) | | 3.72 - 0.86 = 2.86 dB | 4.00 - 0.86 = 3.14 dB |
+
+The gain-10 row (limit 0.3 pA/rtHz) passes with 66-69 % margin at every corner and view. CI
+(short form, schematic, 130 periods, 95 % within -1.13/+0.99 dB): 0.1021 / 0.1027 / 0.1006 at gain
+10 (tt/ss/ff), 0.1524 at gain 1, tracking 0.48 dB, rise 3.48 - 1.38 = 2.10 dB (the CI form's
+figures come from other draws than the long form's: shorter records, the same seeds).
+
+The current noise rises as the gain falls, as Kusuda's figure 9 has it: at gain 1 the op-amp's
+own wideband noise reaches the inputs unattenuated and the input chopper samples it (the
+sampled term 0.119 pA/rtHz against 0.028 at gains 2-10); from gain 2 up the sampled term is
+small and eq. 5's term (0.104 predicted, 0.092 measured alone) sets the total. With our
+R_G = 100 Ohm the feedback network divides the output's noise at gain 2 already, so gains 2, 5
+and 10 read alike. The extracted view reads 0.5-0.8 dB under the schematic (its wires are played
+noiseless, and its finger clusters draw other seeds); within the long form's interval of each.
+
+CPU: 0.68-0.73 CPU s a period on the schematic (about 100 s a CI record of 140 periods, 290 s a
+long one), 5.2-5.3 s on the RC view (2130-2160 s a long record). The long form's extracted step
+took 47 minutes of wall time on six cores shared with a CI run.
+
 ### Checks on copies (CI, `tests/test_current_noise_planted.py`)
 
 Each replays the flow's own gain-10 record at tt (same seeds) with a patch on a copy:
 
 | check | patch | result (tt, schematic) | asked |
 |---|---|---|---|
-| records zeroed | every device and bench record x 0 | 2e-5 pA/rtHz, 73 dB under the figure | >= 20 dB |
-| switches alone | every record but the input switches' x 0 | 0.0905 against eq. 5's 0.1037 pA/rtHz (-1.18 dB) | +-1.5 dB |
-| pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic | C_IN x 1.86; predicted +2.88 dB, measured +2.50 dB | +-1.5 dB |
-| known current | 3 pA/rtHz white played across R_S || C_S | read back 2.737 against the 2.767 played in the band (-0.09 dB) | +-1 dB |
+| records zeroed | every device and bench record x 0 (a 40-period record) | 1.3e-6 pA/rtHz, 98 dB under the figure | >= 20 dB |
+| switches alone | every record but the input switches' x 0 | 0.1000 against eq. 5's 0.1037 pA/rtHz (-0.31 dB) | +-1.5 dB |
+| pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic | C_IN x 1.86; predicted +2.88 dB, measured +2.66 dB | +-1.5 dB |
+| known current | 3 pA/rtHz white played across R_S || C_S | read back 2.833 against the 2.859 played in the band (-0.08 dB) | +-1 dB |
+
+(CI's figures, the short form's 130-period record at tt and gain 10.)
 
 ### Which C_IN eq. 5 takes
 
 C_IN is 1.62 pF driven differentially, 0.83 pF with the other input grounded, 0.04 pF seen in
 the gain-10 loop at low frequency. At the edges the loop is far too slow to bootstrap anything:
-the switches alone read 0.0905 pA/rtHz, -1.18 dB from eq. 5 with 1.62 pF (0.1037), +1.7 dB from
-0.83 pF (0.074) and 15 dB above 0.04 pF: the differential figure, within 1.2 dB (an effective
-1.23 pF). The pair's common node is neither held (the differential case) nor free (the
-grounded case): near the switches' 53 MHz the pair's own transconductance (g_m/C_gs about
+the switches alone read 0.0925 pA/rtHz (the long form's study, 300 periods) and 0.1000 (CI's
+130 periods), -1.0 and -0.3 dB from eq. 5 with 1.62 pF (0.1037), +1.9 and +2.6 dB from 0.83 pF
+(0.074), 15 dB above 0.04 pF: the differential figure, within the records' scatter and a dB (an
+effective 1.3-1.5 pF). The pair's common node is neither held (the differential case) nor free
+(the grounded case): near the switches' 53 MHz the pair's own transconductance (g_m/C_gs about
 47 MHz) and the n-well's capacitance on `tail` hold it partly. The prediction keeps the
-differential C_IN: it reads eq. 5 1.2 dB high, on the safe side.
+differential C_IN.
 
 ### The inp-side wide switch with a 100 kOhm source (item 7 of the issue)
 

@@ -430,10 +430,11 @@ The bound comes from eq. 5, which grows fastest: sqrt(8kT C_IN f_CHOP) = 0.103 p
 **Measured (issue 24, use case 2).** With the measuring bench's feedback network (R_G = 100 Ohm;
 at 10 kOhm its own thermal noise, sampled by the input chopper, was most of the 0.165 above)
 the prediction is 0.108 pA/rtHz at gain 10 and 0.158 at gain 1 (tt). The bench
-(`docs/current_noise.md`, use case 2) reads, in CI, 0.088 / 0.087 / 0.089 pA/rtHz at gain 10
-(tt/ss/ff, schematic) and 0.137 at gain 1: 71 % under the limit, 1.2-1.8 dB under the
-prediction, most of it eq. 5's term (the switches alone read 1.2 dB under eq. 5 with C_IN =
-1.62 pF: the pair's common node is not held at the switches' bandwidth).
+(`docs/current_noise.md`, use case 2) reads, in the main job, 0.103 / 0.103 / 0.102 pA/rtHz at
+gain 10 (tt/ss/ff, schematic; 0.094 / 0.096 / 0.093 on the RC view) and 0.157 at gain 1: 66-69 %
+under the limit, within 0.44 dB of the prediction on the schematic. The switches alone read
+0.3-1 dB under eq. 5 with C_IN = 1.62 pF: the pair's common node is not quite held at the
+switches' bandwidth.
 
 ## 7. Closed-loop gain error, `closed_loop_gain_error_pct` (binding, <= 2 %)
 
