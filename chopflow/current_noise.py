@@ -231,6 +231,41 @@ def total_gain(closed_loop_gain, post_gain) -> float:
     return _positive("closed_loop_gain", closed_loop_gain) * _positive("post_gain", post_gain)
 
 
+def source_impedance(freq_hz, rs_ohm, cs_f) -> np.ndarray:
+    """Z_S of R_S in parallel with C_S (figure 7's source), complex, Ohm."""
+    f = np.asarray(freq_hz, float)
+    rs = _positive("rs_ohm", rs_ohm)
+    cs = _non_negative("cs_f", cs_f)
+    return rs / (1 + 2j * math.pi * f * rs * cs)
+
+
+def extract_current_noise_spectrum(freq_hz, s_out_rs_v2_hz, s_out_v2_hz, rs_ohm, cs_f, closed_loop_gain,
+                                   post_gain, rs_noise: bool = True, temp_k=SOURCE_TEMP_K) -> np.ndarray:
+    """Eq. (13), corrected, bin by bin on two output power densities (V^2/Hz, one-sided, on
+    the same bins) with R_S in and shorted, and with the source's whole impedance Z_S = R_S
+    || C_S where the printed equation has R_S: the current reaches the input as i Z_S, and
+    R_S's thermal noise as 4kT Re(Z_S), so
+        i^2(f) = ((S_RS - S) / G_TOT^2 - 4kT Re Z_S) / |Z_S|^2   (A^2/Hz).
+    With C_S = 0 this is eq. 13 squared; well below R_S C_S's corner it is eq. 13 too, and
+    above it the current noise is still read, where the printed form rolls off with |Z_S|
+    (the source's figure 8). A bin may come out negative (two noisy estimates
+    subtracted): the caller averages over a band and decides there. rs_noise False: R_S
+    played noiseless (a simulation makes no noise it is not given), so no thermal term is
+    subtracted."""
+    f, s_rs, s0 = (np.asarray(x, float) for x in (freq_hz, s_out_rs_v2_hz, s_out_v2_hz))
+    if not (f.shape == s_rs.shape == s0.shape) or f.ndim != 1 or f.size == 0:
+        raise ValueError(f"freq_hz: the two densities and the frequencies must be one-dimensional and of one "
+                         f"length, got {f.shape}, {s_rs.shape}, {s0.shape}")
+    for name, x in (("freq_hz", f), ("s_out_rs_v2_hz", s_rs), ("s_out_v2_hz", s0)):
+        if not np.all(np.isfinite(x)) or np.any(x < 0):
+            raise ValueError(f"{name} must be finite and >= 0 in every bin")
+    z = source_impedance(f, rs_ohm, cs_f)
+    g = total_gain(closed_loop_gain, post_gain)
+    t = _positive("temp_k", temp_k)
+    thermal = 4 * K_BOLTZMANN * t * z.real if rs_noise else 0.0
+    return ((s_rs - s0) / g ** 2 - thermal) / np.abs(z) ** 2
+
+
 def extract_current_noise(en_out_rs_v_rthz, en_out_v_rthz, rs_ohm, closed_loop_gain, post_gain,
                           temp_k=SOURCE_TEMP_K) -> float:
     """Eq. (13), corrected: i_n_IN = sqrt((e_OUT_RS^2 - e_OUT^2)/G_TOT^2 - 4 k T R_S) / R_S,
@@ -242,14 +277,16 @@ def extract_current_noise(en_out_rs_v_rthz, en_out_v_rthz, rs_ohm, closed_loop_g
     rs = _positive("rs_ohm", rs_ohm)
     g = total_gain(closed_loop_gain, post_gain)
     t = _positive("temp_k", temp_k)
-    diff_in_v2 = (e_rs ** 2 - e0 ** 2) / g ** 2
-    thermal_v2 = 4 * K_BOLTZMANN * t * rs
-    if diff_in_v2 <= thermal_v2:
+    i2 = float(extract_current_noise_spectrum([0.0], [e_rs ** 2], [e0 ** 2], rs, 0.0, closed_loop_gain, post_gain,
+                                              True, t)[0])
+    if i2 <= 0:
+        diff_in_v2 = (e_rs ** 2 - e0 ** 2) / g ** 2
+        thermal_v2 = 4 * K_BOLTZMANN * t * rs
         raise ValueError(
             f"en_out_rs_v_rthz: the spectrum difference referred to the input, "
             f"{math.sqrt(max(diff_in_v2, 0.0)):.4g} V/rtHz, is not above the resistor's own "
             f"noise sqrt(4kTR_S) = {math.sqrt(thermal_v2):.4g} V/rtHz (R_S {rs:g} Ohm, G_TOT {g:g})")
-    return math.sqrt(diff_in_v2 - thermal_v2) / rs
+    return math.sqrt(i2)
 
 
 def current_noise_density_to_output(in_a_rthz, en_out_v_rthz, rs_ohm, closed_loop_gain, post_gain,

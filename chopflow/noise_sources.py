@@ -728,10 +728,14 @@ def device_record_grid(sd: SizedDevice, state_a: np.ndarray, state_b: np.ndarray
 def breakpoint_card(name: str, w: EdgeWindows) -> str:
     """A voltage source on a node of its own whose corners are one period's window samples,
     repeated every period: the simulator steps on each (a filesource sets no breakpoint, and
-    the transient's largest step is the coarse one)."""
+    the transient's largest step is the coarse one). The repeat runs from the first window
+    sample to the same sample a period later, so no corner lies on a period's boundary: there
+    phase 1's clock rises, and ngspice's pulse corner (td + tr + pw + k per) and a repeated
+    corner at k per, rounded each its own way, drifted into a pair some 1e-21 s apart and the
+    step collapsed (after 782-785 periods, a 1000-period record at tt, gains 1 and 10)."""
     t = w.window_times()
     pts = " ".join(f"{x:.6e} 0" for x in t)
-    return f"{name} {name.lower()}_node 0 pwl(0 0 {pts} {w.period_s:.9e} 0) r=0"
+    return f"{name} {name.lower()}_node 0 pwl({pts} {t[0] + w.period_s:.9e} 0) r={t[0]:.6e}"
 
 
 # XSPICE's filesource reads a record line into a buffer of about 512 characters: in ngspice 45

@@ -132,8 +132,8 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge through a zero-volt source in series with
-      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
+      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
+      its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: confirmed
       reason: >-
@@ -235,8 +235,8 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge through a zero-volt source in series with
-      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
+      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
+      its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: >-
@@ -256,8 +256,8 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge through a zero-volt source in series with
-      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
+      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
+      its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: printed, not judged, like the gain-1 row
@@ -275,8 +275,8 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge through a zero-volt source in series with
-      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
+      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
+      its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: printed, not judged, like the gain-1 row
@@ -313,14 +313,37 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge through a zero-volt source in series with
-      R_S || C_S, its Welch density over 10 - 90 kHz where the sampled current noise is white)
+      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
+      its Welch density over 10 - 90 kHz where the sampled current noise is white)
     milestone:
       status: starting
       reason: >-
         the source's central claim (the sampled noise folds more at low gain) shown on our
         amplifier: a rise inside the estimator's own scatter shows nothing, so the rise must
         clear its 95 % interval
+
+  - name: current_noise_methods_db
+    what: >-
+      largest abs(eq. 13 - direct) input current noise, in dB, over the gains measured at the corner: the
+      source's method (output densities with R_S in and with R_S shorted, the same seeds) against the current
+      read at the input, on the same records
+    kind: binding
+    unit: dB
+    brief: 1.5
+    limit: 1.5
+    compare: max
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic]
+    monte_carlo: false
+    bench: blocks/chopper_opamp/current_noise_bench.py (each schematic record of the main job with a twin, R_S
+      and C_S shorted, at the same seeds; eq. 13 corrected, with R_S || C_S's impedance, over 2 - 40 kHz of the
+      output densities; R_S noiseless, so no 4kTR_S term)
+    milestone:
+      status: starting
+      reason: >-
+        use case 2 as the brief writes it: the source's way of reading the current noise and the
+        direct one must agree, or one of them is not measuring the input current
 
   # use case 4: the views a user takes away
   - name: xschem_symbol
@@ -739,6 +762,14 @@ short_form_skips:
     corners: [tt]
     views: [schematic, extracted]
     why: CI runs the current noise at gains 1 and 10; the main job at 1, 2, 5 and 10
+  - rows: [current_noise_methods_db]
+    corners: [tt, ss, ff]
+    views: [schematic]
+    why: >-
+      eq. 13 needs pairs of 1000-period records (about 1,470 CPU s a case on the schematic) for a
+      95 % interval of -2.9/+1.7 dB; on CI's 130-period records eq. 13 has no answer in one draw
+      in nine (the difference of the densities not above zero). CI reads eq. 13 on a known
+      current injected at inp (planted check); the main job runs the row
 
 # Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
 # limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.
@@ -787,7 +818,8 @@ planted_faults:
      what: the input pair twice as wide in a copy of the schematic; the current noise must rise by the factor
        the prediction gives for its C_IN, within 1.5 dB}
   - {name: current_noise_injected, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
-     what: a white current of known density injected at inp by a copy of the deck; read back within 1 dB}
+     what: a white current of known density injected at inp by a copy of the deck; read back within 1 dB by the
+       direct reading and by eq. 13 (a twin with R_S shorted)}
   - {name: input_chopper_switch_4x, block: chopper_opamp, caught_by: residual_offset_uv,
      what: Mchop_in1 (inp side) four times wider in a copy of the schematic}
   - {name: input_chopper_switch_4x_inn_side, block: chopper_opamp, caught_by: residual_offset_uv,

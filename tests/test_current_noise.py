@@ -414,6 +414,64 @@ def test_printed_eq13_erratum_is_visibly_wrong():
     assert_rel(printed / corrected, 1.76, 0.01, "printed / corrected")
 
 
+CS = 100e-12
+FC_S = 1 / (2 * math.pi * RS * CS)      # R_S C_S's corner, 15.9 kHz
+
+
+def test_eq13_spectrum_with_c_s_zero_is_eq13_squared():
+    """The bin-by-bin form with no C_S is the scalar eq. 13, squared, for each bin."""
+    e_rs = cn.current_noise_density_to_output(I_TRUE, E_OUT, RS, 10, 100, TEMP)
+    f = np.array([10.0, 1e3, 1e5])
+    i2 = cn.extract_current_noise_spectrum(f, np.full(3, e_rs ** 2), np.full(3, E_OUT ** 2), RS, 0.0, 10, 100,
+                                           True, TEMP)
+    for x in i2:
+        assert_rel(x, cn.extract_current_noise(e_rs, E_OUT, RS, 10, 100, TEMP) ** 2, EXACT, "C_S = 0")
+
+
+def test_eq13_spectrum_divides_by_z_s_and_takes_r_s_noise_through_it():
+    """At R_S C_S's corner |Z_S|^2 = R_S^2 / 2 and Re Z_S = R_S / 2: a current i and R_S's
+    own noise reach the input as i^2 R_S^2 / 2 and 4kT R_S / 2; the form reads i back. The
+    printed form (R_S for Z_S) would read it 3 dB low there."""
+    z = cn.source_impedance([0.0, FC_S], RS, CS)
+    assert_rel(z[0].real, RS, EXACT, "Z_S at DC")
+    assert_rel(abs(z[1]) ** 2, RS ** 2 / 2, 1e-12, "|Z_S|^2 at the corner")
+    assert_rel(z[1].real, RS / 2, 1e-12, "Re Z_S at the corner")
+    g, e0 = 10.0, 1e-6
+    s_rs = e0 ** 2 + g ** 2 * (I_TRUE ** 2 * RS ** 2 / 2 + 4 * K * TEMP * RS / 2)
+    i2 = cn.extract_current_noise_spectrum([FC_S], [s_rs], [e0 ** 2], RS, CS, g, 1.0, True, TEMP)[0]
+    assert_rel(i2, I_TRUE ** 2, 1e-9, "read back at the corner")
+    printed = cn.extract_current_noise_spectrum([FC_S], [s_rs], [e0 ** 2], RS, 0.0, g, 1.0, True, TEMP)[0]
+    assert_not_rel(printed, I_TRUE ** 2, 0.05, "R_S for Z_S")
+    # R_S played noiseless: no thermal term is subtracted, and none is in the spectra
+    s_quiet = e0 ** 2 + g ** 2 * I_TRUE ** 2 * RS ** 2 / 2
+    assert_rel(cn.extract_current_noise_spectrum([FC_S], [s_quiet], [e0 ** 2], RS, CS, g, 1.0, False, TEMP)[0],
+               I_TRUE ** 2, 1e-9, "rs_noise False")
+    # the thermal term subtracted where none was played reads far too low (here negative)
+    assert cn.extract_current_noise_spectrum([FC_S], [s_quiet], [e0 ** 2], RS, CS, g, 1.0, True, TEMP)[0] < 0
+
+
+def test_eq13_spectrum_keeps_a_bin_below_zero_for_the_band_to_decide():
+    i2 = cn.extract_current_noise_spectrum([1e3, 2e3], [1.0e-12, 0.9e-12], [0.95e-12, 0.95e-12], RS, CS, 1, 1,
+                                           False, TEMP)
+    assert i2[0] > 0 > i2[1]
+
+
+@pytest.mark.parametrize("args", [
+    ([1e3, 2e3], [1e-12], [1e-12, 1e-12]),            # lengths differ
+    ([1e3], [float("nan")], [1e-12]),                 # not finite
+    ([1e3], [1e-12], [-1e-12]),                       # negative density
+    ([], [], []),                                     # nothing
+    ([-1.0], [1e-12], [1e-12]),                       # negative frequency
+])
+def test_eq13_spectrum_refuses_bad_densities(args):
+    with pytest.raises(ValueError):
+        cn.extract_current_noise_spectrum(*args, RS, CS, 10, 1, False, TEMP)
+    with pytest.raises(ValueError):
+        cn.source_impedance([1e3], -RS, CS)
+    with pytest.raises(ValueError):
+        cn.source_impedance([1e3], RS, -CS)
+
+
 # ---------------------------------------------------------------- 5. bad inputs
 
 F_OK = np.array([0.0, 1e6])

@@ -3,6 +3,7 @@ states through the edges, the records that nest, the estimator's statistics, the
 and rise rows at their edges (min and max in both orders), and the bench's conditions
 against the specification."""
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -128,8 +129,13 @@ def test_nested_windows_hold_the_same_coarse_noise_and_the_same_draw_averaged():
 
 def test_the_breakpoint_card_repeats_one_periods_window_samples():
     card = ns.breakpoint_card("Vbreak_windows", WINDOWS)
-    assert card.startswith("Vbreak_windows vbreak_windows_node 0 pwl(0 0 ") and card.endswith(") r=0")
-    assert card.count(" 0 ") >= WINDOWS.window_times().size
+    t = WINDOWS.window_times()
+    assert card.startswith(f"Vbreak_windows vbreak_windows_node 0 pwl({t[0]:.6e} 0 ") and \
+        card.endswith(f" {t[0] + T:.9e} 0) r={t[0]:.6e}")
+    corners = [float(x) for x in card[card.index("pwl(") + 4:card.index(")")].split()[::2]]
+    assert np.allclose(corners[:-1], t, rtol=0, atol=1e-15) and corners == sorted(corners)
+    # no corner on a period's boundary, where phase 1's clock rises
+    assert min(min(c % T, T - c % T) for c in corners) > 1e-9
 
 
 def test_the_windows_sit_on_the_clocks_falling_edges():
@@ -254,3 +260,140 @@ def test_eq13_with_r_s_noise_needs_seconds_of_record_at_gain_10_and_far_less_wit
     assert hi1 - lo1 > 3.0                             # still wider than +-1.5 dB after 1 s
     lo0, hi0, failed0 = cb.paper_method_interval_db(0.088, 11.2, 0.025, rs_noise=False, trials=60)
     assert failed0 == 0 and -3 < lo0 < 0 < hi0 < 3
+
+
+# ------------------------------------------------------------------ the source's method on the bench's records
+
+def _pair(periods: int, current_pa: float, amp_nv: float, gain: int = 10, g_s: float = 0.0, seed: int = 3):
+    """A synthetic record and its twin on the bench's grid: the op-amp's voltage noise
+    (amp_nv, input-referred, the same draw in both), a current through R_S || C_S
+    (current_pa, plus g_s times the voltage noise: a current correlated with it), the
+    output G (v_n + v_inp) with R_S in and G v_n shorted. v_inp - v_cm = -Z_S i, the sign
+    input_current reads."""
+    rng = np.random.default_rng(seed)
+    dt = benches.chop_period_s() / cb.GRID_PER_PERIOD
+    n = periods * cb.GRID_PER_PERIOD
+    amp = ns.white_record(n, dt, rng) * amp_nv * 1e-9
+    i = ns.white_record(n, dt, rng) * current_pa * 1e-12 + g_s * amp
+    v_inp = -cb.through_source(i * cb.RS_OHM, dt)
+    rec = cb.Record(benches.TYPICAL_CORNER, gain, 0, 1000, periods, 10, 0.25e-9)
+    rs = cb.Played(rec, i, dt, 1.0, out_v=gain * (amp + v_inp))
+    return rs, cb.Played(replace(rec, source="shorted"), None, dt, 1.0, out_v=gain * amp)
+
+
+LONG = cb.FORMS["long"]
+
+
+def test_eq13_on_a_twin_pair_reads_the_current_and_splits_exactly():
+    """Uncorrelated: eq. 13 reads the current within its interval; the same-seed difference
+    is the current through Z_S, read back on the same bins as the input's own reading."""
+    rs, sh = _pair(2000, 0.1, 11.5)
+    p = cb.paper_reading(rs, sh, LONG)
+    lo, hi = cb.paper_interval_db(LONG, 2000, 0.1, 11.5)
+    assert lo < 20 * math.log10(p["eq13_pa"] / 0.1) < hi
+    assert 20 * math.log10(p["difference_pa"] / p["direct_in_band_pa"]) == pytest.approx(0, abs=0.05)
+    assert p["direct_in_band_pa"] == pytest.approx(0.1, rel=0.1)
+    assert p["output_shorted_nv_rthz"] == pytest.approx(11.5, rel=0.05)
+    assert p["eq13_pa"] ** 2 == pytest.approx(p["difference_pa"] ** 2 + p["correlated_pa2"], rel=1e-9)
+    assert cb.split_problems(p) == []
+
+
+@pytest.mark.parametrize("g_s", [-4e-6, 4e-6])
+def test_eq13_counts_a_current_correlated_with_the_voltage_noise_and_the_split_finds_it(g_s):
+    """A current g_s v_n through Z_S, seen with v_n at the output: eq. 13's difference of
+    densities holds 2 Re(Z_S conj(-g_s) S_v) / |Z_S|^2 = -2 g_s S_v / R_S beside the current's
+    own density, of either sign; the records' difference does not."""
+    rs, sh = _pair(2000, 0.1, 11.5, g_s=g_s)
+    p = cb.paper_reading(rs, sh, LONG)
+    expected = -2 * g_s * (11.5e-9) ** 2 / cb.RS_OHM * 1e24
+    assert p["correlated_pa2"] == pytest.approx(expected, rel=0.15)
+    assert 20 * math.log10(p["difference_pa"] / p["direct_in_band_pa"]) == pytest.approx(0, abs=0.05)
+    # the current's own density: 0.1 pA and g_s 11.5 nV (0.046 pA) in power
+    assert p["direct_in_band_pa"] == pytest.approx(math.hypot(0.1, abs(g_s) * 11.5e-9 * 1e12), rel=0.1)
+
+
+def test_eq13_refuses_a_pair_that_is_not_a_twin_and_a_difference_with_no_answer():
+    rs, sh = _pair(300, 0.1, 11.5)
+    for other in (replace(sh.rec, gain=1), replace(sh.rec, chunk=1), replace(sh.rec, periods=299), rs.rec):
+        with pytest.raises(ValueError, match="twin"):
+            cb.paper_reading(rs, cb.Played(other, None, sh.grid_dt_s, 1.0, out_v=sh.out_v), LONG)
+    with pytest.raises(ValueError, match="no answer"):
+        cb.paper_reading(cb.Played(rs.rec, rs.current_a, rs.grid_dt_s, 1.0, out_v=sh.out_v), sh, LONG)
+
+
+@pytest.mark.parametrize("db, ok", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
+def test_the_same_seed_split_just_inside_and_just_past_its_tolerance(db, ok):
+    assert cb.SPLIT_TOLERANCE_DB == 0.5
+    p = dict(difference_pa=0.1 * 10 ** (db / 20), direct_in_band_pa=0.1)
+    assert (cb.split_problems(p) == []) is ok
+
+
+def _case(corner, gain, direct, eq13=None):
+    c = dict(corner=corner, gain=gain, value_pa=direct)
+    if eq13 is not None:
+        c["paper"] = dict(eq13_pa=eq13)
+    return c
+
+
+@pytest.mark.parametrize("order", [(1, 10), (10, 1)])
+def test_the_methods_row_is_the_largest_difference_at_each_corner_whatever_the_order(order):
+    """Gain 1's eq. 13 2.5 dB over its direct reading, gain 10's 1 dB under: the row at tt is
+    2.5, not 1 and not their mean; ss has its own; a corner without eq. 13 has no figure."""
+    tt_cases = {1: _case("tt", 1, 0.15, 0.15 * 10 ** (2.5 / 20)), 10: _case("tt", 10, 0.1, 0.1 * 10 ** (-1 / 20))}
+    cases = {f"tt_g{g}": tt_cases[g] for g in order}
+    cases["ss_g10"] = _case("ss", 10, 0.1, 0.1 * 10 ** (1.6 / 20))
+    cases["ff_g10"] = _case("ff", 10, 0.1)
+    data = dict(view="schematic", cases=cases)
+    figs, problems = cb.figures(data, {"tt": {1: 0.15, 10: 0.1}}, LONG)
+    assert not problems
+    methods = {f["corner"]: f for f in figs if f["name"] == cb.METHODS}
+    assert set(methods) == {"tt", "ss"}
+    assert methods["tt"]["value"] == pytest.approx(2.5) and methods["ss"]["value"] == pytest.approx(1.6)
+    assert methods["tt"]["per_gain_db"] == pytest.approx({"1": 2.5, "10": -1.0})
+    row = ROWS[cb.METHODS]
+    for db, passes in ((1.49, True), (1.51, False)):
+        data["cases"]["ss_g10"] = _case("ss", 10, 0.1, 0.1 * 10 ** (-db / 20))
+        f = next(f for f in cb.figures(data, {"tt": {1: 0.15, 10: 0.1}}, LONG)[0]
+                 if f["name"] == cb.METHODS and f["corner"] == "ss")
+        assert (f["value"] <= row["limit"]) is passes
+
+
+def test_eq13_runs_where_the_table_and_the_forms_say():
+    row = ROWS[cb.METHODS]
+    assert row["kind"] == "binding" and row["compare"] == "max" and row["limit"] == 1.5
+    assert row["views"] == list(cb.PAPER_VIEWS) and set(row["corners"]) == set(SPEC["conditions"]["corners"])
+    # the main job runs a twin for every schematic case; CI none (the row's cells skipped there)
+    assert cb.paper_runs(LONG, "schematic") and not cb.paper_runs(LONG, "extracted")
+    assert not cb.paper_runs(cb.FORMS["short"], "schematic")
+    skipped = {(c, v) for e in SPEC["short_form_skips"] if cb.METHODS in e["rows"]
+               for c in e["corners"] for v in e["views"]}
+    assert skipped == {(c, v) for c in row["corners"] for v in row["views"]}
+    # one record serves both methods: the schematic's records are the pair's length
+    assert cb.record_periods(LONG, "schematic") == LONG.paper_periods == 1000
+    assert cb.record_periods(LONG, "extracted") == LONG.periods
+    assert cb.record_periods(cb.FORMS["short"], "schematic") == cb.FORMS["short"].periods
+
+
+def test_the_shorted_source_ties_inp_to_the_common_mode_through_vin():
+    cards = cb.source_network("shorted")
+    assert "Vin sn cm dc 0 ac 1" in cards and "Vshort_rs sn inp 0" in cards
+    assert "Rs " not in cards and "Cs " not in cards
+    with pytest.raises(ValueError):
+        cb.source_network("open")
+    with pytest.raises(ValueError):
+        cb.Record("tt", 10, 0, 1000, 10, 1, 0.25e-9, source="open")
+    rec = cb.Record("tt", 10, 0, 1000, 10, 1, 0.25e-9)
+    assert rec.name != replace(rec, source="shorted").name
+
+
+def test_the_twin_deck_differs_from_its_record_s_deck_in_the_source_network_alone(tmp_path):
+    """eq. 13's pair: the twin's deck is the R_S-in deck with R_S || C_S replaced by a short
+    (the same netlist copy, so the same record files and seeds, and the same bench cards)."""
+    need_kit()
+    copy = tmp_path / "copy.spice"
+    copy.write_text(f".subckt {cb.CELL} inp inn ibias phi1 phi2 out vdd vss\n.ends\n")
+    rec = cb.Record(benches.TYPICAL_CORNER, 10, 0, 1000, 10, 2, 0.25e-9)
+    a, b = (set(cb.transient_deck(copy, r, "Vbench x 0 0").splitlines())
+            for r in (rec, replace(rec, source="shorted")))
+    rs, sh = (set(cb.source_network(k).splitlines()) for k in ("rs", "shorted"))
+    assert a - b == rs - sh and b - a == sh - rs

@@ -8,6 +8,7 @@ halved, moves the switches' term by less than 0.5 dB (nested draws)."""
 import json
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -181,7 +182,11 @@ def planted(prepared, prepared_floor, schematic_tt, tmp_path_factory):
               "switches_only": (_prepare_patched(prepared, "switches_only",
                                                  lambda d: 1.0 if d.net_key in switch_keys else 0.0, 0.0), rec),
               "injected": (_prepare_patched(prepared, "injected", lambda d: 1.0, 1.0, inj_cards), rec)}
-    calls = {k: (lambda c=c, r=r: cb.play_prepared(c[0], c[1], r, c[2])) for k, (c, r) in copies.items()}
+    # eq. 13's twin of the injected copy: the same netlist copy, records and bench cards, with
+    # R_S shorted (the injected current then circulates in the short)
+    copies["injected_shorted"] = (copies["injected"][0], replace(rec, source="shorted"))
+    calls = {k: (lambda c=c, r=r, k=k: cb.play_prepared(c[0], c[1], r, c[2].parent / f"{k}_run"))
+             for k, (c, r) in copies.items()}
     wide = _wide_pair(tmp_path_factory.mktemp("wide_pair"))
     calls["wide_pair"] = lambda: cb.play(wide[0], wide[1], wide[2], rec, root / "wide_pair_run")
     # nested draws: the two differ by the step alone, so a short record shows it
@@ -213,8 +218,23 @@ def test_the_switches_alone_read_eq5s_term(planted):
           f"switches alone {only:.4f} pA/rtHz against eq. 5 {gin:.4f} ({err:+.2f} dB, +-1.5 asked)")
 
 
+def _eq13_read_back(planted) -> tuple[float, float, dict]:
+    """Eq. 13 on the injected copy and its twin with R_S shorted, against the played current's
+    own density on eq. 13's segments and band (the long form's, whatever form the build ran:
+    a short record holds one segment, which the played current's density shares)."""
+    runs = planted["runs"]
+    reading = cb.paper_reading(runs["injected"], runs["injected_shorted"], cb.FORMS["long"])
+    f = cb.FORMS["long"]
+    psd = ns.welch([planted["injected_played"]], benches.chop_period_s() / cb.GRID_PER_PERIOD,
+                   f.paper_segment_periods * benches.chop_period_s())
+    realised = 1e12 * math.sqrt(float(np.mean(psd.density[ns.band_mask(psd.freq_hz, *f.paper_band_hz)])))
+    return reading["eq13_pa"], realised, reading
+
+
 @pytest.mark.planted_fault
 def test_a_known_current_injected_at_inp_is_read_back(planted, flow_figures):
+    """Both methods read the injected current back within 1 dB of what was played: the
+    direct reading at the input, and eq. 13 from the output densities with R_S in and shorted."""
     got = _value(planted["runs"]["injected"])
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     read_back = math.sqrt(max(got ** 2 - healthy ** 2, 0.0))
@@ -225,9 +245,13 @@ def test_a_known_current_injected_at_inp_is_read_back(planted, flow_figures):
     lo, hi, _ = cb.estimator_interval_db(form())
     nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ))
     assert lo <= nominal_db <= hi, (nominal_db, lo, hi)
-    judge("current_noise_injected", abs(err) <= 1.0,
-          f"injected {1e12 * INJECTED_A_RTHZ:.2f} pA/rtHz (played {realised:.4f} in the band), read back "
-          f"{read_back:.4f} ({err:+.2f} dB, +-1 asked); with the op-amp's {healthy:.4f}")
+    eq13, eq13_realised, reading = _eq13_read_back(planted)
+    err13 = 20 * math.log10(eq13 / eq13_realised)
+    judge("current_noise_injected", abs(err) <= 1.0 and abs(err13) <= 1.0,
+          f"injected {1e12 * INJECTED_A_RTHZ:.2f} pA/rtHz; direct: played {realised:.4f} in its band, read back "
+          f"{read_back:.4f} ({err:+.2f} dB, +-1 asked; the op-amp's {healthy:.4f} taken out); eq. 13: played "
+          f"{eq13_realised:.4f} in {reading['band_hz'][0] / 1e3:g}-{reading['band_hz'][1] / 1e3:g} kHz, read "
+          f"{eq13:.4f} ({err13:+.2f} dB, +-1 asked)")
 
 
 @pytest.mark.planted_fault

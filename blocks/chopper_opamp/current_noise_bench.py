@@ -26,11 +26,13 @@ from __future__ import annotations
 
 import math
 import shutil
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
+from chopflow import current_noise as cn
 from chopflow import ngspice
 from chopflow import noise_sources as ns
 from chopflow.measure import read_traces
@@ -75,13 +77,32 @@ class CurrentForm:
     # nested draw (the finest the nest), this many periods; () for none
     study_window_steps_s: tuple = ()
     study_periods: int = 0
+    # the source's method (eq. 13): on the schematic each record gets a twin with R_S shorted
+    # at the same seeds, both this many periods (0: not in this form); the output densities'
+    # Welch segment and the band eq. 13 is averaged over
+    paper_periods: int = 0
+    paper_segment_periods: int = 100
+    paper_band_hz: tuple = (2e3, 40e3)
 
 
 FORMS = {
     "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, (10e3, 90e3)),
     "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, (10e3, 90e3),
-                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 300),
+                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 300, paper_periods=1000),
 }
+# the view eq. 13 runs on: a pair of 1000-period records costs about 1,470 CPU s on the
+# schematic and 10,600 on the RC view (5.3 CPU s a period)
+PAPER_VIEWS = ("schematic",)
+
+
+def paper_runs(form: CurrentForm, view: str) -> bool:
+    return bool(form.paper_periods) and view in PAPER_VIEWS
+
+
+def record_periods(form: CurrentForm, view: str) -> int:
+    """The measured periods of a record: where eq. 13 runs, its pair's length (the direct
+    reading comes from the pair's R_S-in record: one simulation serves both methods)."""
+    return max(form.periods, form.paper_periods) if paper_runs(form, view) else form.periods
 # the windows about each falling edge: 20 ns before it (about seven R_on C_IN: the gate's
 # voltage as the switch opens is the noise of the last few R_on C_IN), the 5 ns edge, 3 ns
 # after (the switch is off 1.7 ns into the fall: no noise left to play)
@@ -91,13 +112,19 @@ WINDOW_POST_S = 3e-9
 
 # ------------------------------------------------------------------ the bench's circuit
 
+SOURCES = ("rs", "shorted")
+
+
 def source_network(kind: str) -> str:
     """inp's drive: `rs` R_S || C_S from the common mode (R_S noiseless as an element: its
-    noise, when played, is a bench source of its own). `Vin`, the source the .ac and .noise
-    analyses name, sits between the common mode and the network."""
+    noise, when played, is a bench source of its own); `shorted` R_S (and C_S across it)
+    shorted, inp at the common mode: eq. 13's second spectrum. `Vin`, the source the .ac and
+    .noise analyses name, sits between the common mode and the network."""
     if kind == "rs":
         return f"Vin sn cm dc 0 ac 1\nRs sn inp {RS_OHM:g} noisy=0\nCs sn inp {CS_F:g}"
-    raise ValueError(f"source network {kind!r}: only 'rs'")
+    if kind == "shorted":
+        return "Vin sn cm dc 0 ac 1\nVshort_rs sn inp 0"
+    raise ValueError(f"source network {kind!r}: one of {SOURCES}")
 
 
 def feedback_cards(gain: int) -> str:
@@ -201,6 +228,11 @@ class Record:
     # the windows' white noise drawn at this finer step and averaged down (the time-step
     # study: one draw at every window step); 0: drawn at the window's own step
     window_nest_s: float = 0.0
+    source: str = "rs"             # inp's drive (SOURCES): R_S || C_S, or shorted (eq. 13's second spectrum)
+
+    def __post_init__(self):
+        if self.source not in SOURCES:
+            raise ValueError(f"record source {self.source!r}: one of {SOURCES}")
 
     @property
     def dt_s(self) -> float:
@@ -217,7 +249,7 @@ class Record:
     @property
     def name(self) -> str:
         return (f"{self.corner}_g{self.gain}_{self.played}_{self.chunk}_"
-                f"{self.steps_per_period}_{1e12 * self.window_fine_s:.0f}ps")
+                f"{self.steps_per_period}_{1e12 * self.window_fine_s:.0f}ps_{self.periods}p_{self.source}")
 
 
 def falling_edges() -> tuple:
@@ -295,16 +327,17 @@ def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
     analysis = "\n".join([bench_cards, benches.analysis_fragment("current_noise_transient", dict(
         TSTEP_S=rec.dt_s, TSTOP_S=tstop, TMAX_S=rec.dt_s))])
     return benches.closed_loop_deck(copy, rec.corner, benches.chopped_clocks(benches.chop_period_s()),
-                                    feedback_cards(rec.gain), analysis, input_cards=source_network("rs"))
+                                    feedback_cards(rec.gain), analysis, input_cards=source_network(rec.source))
 
 
 @dataclass
 class Played:
     rec: Record
-    current_a: np.ndarray | None   # mean input current per grid interval, after settling
+    current_a: np.ndarray | None   # mean input current per grid interval, after settling (R_S in)
     grid_dt_s: float
     cpu_s: float
     problem: str = ""
+    out_v: np.ndarray | None = None   # mean output voltage per grid interval, after settling
 
 
 def play(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> Played:
@@ -328,25 +361,40 @@ def play_prepared(copy: Path, bench_cards: str, rec: Record, run_dir: Path) -> P
     raw = run_dir / "out.raw"
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, grid, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
-    return Played(rec, input_current(raw, rec.settle_periods, rec.periods), grid, r.cpu_s)
+    tr = read_traces(raw, ["v(inp)", "v(out)"])
+    current = input_current(tr, rec.settle_periods, rec.periods) if rec.source == "rs" else None
+    return Played(rec, current, grid, r.cpu_s, out_v=grid_means(tr["time"], tr["v(out)"], rec.settle_periods,
+                                                               rec.periods))
 
 
-def input_current(raw: Path, settle_periods: int, periods: int) -> np.ndarray:
-    """The current the input draws from its source network, as its mean over each grid
-    interval (its charge differenced on the grid: exact averages, whatever steps the
-    simulator took). The network's far end sits at the common mode, so the charge through it
-    is C_S (v_cm - v_inp) plus the integral of (v_cm - v_inp) / R_S (R_S's own current): a
-    node voltage, smooth, where the current itself is a train of spikes at the edges. (A
-    zero-volt source's current in series with R_S || C_S, integrated over the simulator's
-    points, read 0.7-1.8 dB high: the spikes between points; docs/current_noise.md.)"""
-    tr = read_traces(raw, ["v(inp)"])
-    t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
-    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (u[1:] + u[:-1]) / 2)]) / RS_OHM + CS_F * (u - u[0])
+def grid_times(settle_periods: int, periods: int) -> np.ndarray:
+    """The record's grid after settling: GRID_PER_PERIOD intervals a period."""
     period = benches.chop_period_s()
-    tg = settle_periods * period + np.arange(periods * GRID_PER_PERIOD + 1) * period / GRID_PER_PERIOD
+    return settle_periods * period + np.arange(periods * GRID_PER_PERIOD + 1) * period / GRID_PER_PERIOD
+
+
+def grid_means(t: np.ndarray, v: np.ndarray, settle_periods: int, periods: int) -> np.ndarray:
+    """v's mean over each interval of the record's grid after settling: its trapezoidal
+    integral differenced on the grid, exact whatever steps the simulator took."""
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    tg = grid_times(settle_periods, periods)
     if t[-1] < tg[-1] * (1 - 1e-12):
-        raise ValueError(f"{raw}: record ends at {t[-1]:.4g} s, before {tg[-1]:.4g} s")
-    return np.diff(np.interp(tg, t, q)) / (period / GRID_PER_PERIOD)
+        raise ValueError(f"record ends at {t[-1]:.4g} s, before {tg[-1]:.4g} s")
+    return np.diff(np.interp(tg, t, q)) / np.diff(tg)
+
+
+def input_current(tr: dict, settle_periods: int, periods: int) -> np.ndarray:
+    """The current the input draws from its source network (tr: a record's time and v(inp),
+    read_traces), as its mean over each grid interval: its charge differenced on the grid
+    (exact averages, whatever steps the simulator took). The network's far end sits at the
+    common mode, so the charge through it is C_S (v_cm - v_inp) plus the integral of
+    (v_cm - v_inp) / R_S (R_S's own current): a node voltage, smooth, where the current
+    itself is a train of spikes at the edges. (A zero-volt source's current in series with
+    R_S || C_S, integrated over the simulator's points, read 0.7-1.8 dB high: the spikes
+    between points; docs/current_noise.md.)"""
+    t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
+    tg = grid_times(settle_periods, periods)
+    return grid_means(t, u, settle_periods, periods) / RS_OHM + CS_F * np.diff(np.interp(tg, t, u)) / np.diff(tg)
 
 
 def density(played: list, form: CurrentForm) -> dict:
@@ -364,6 +412,7 @@ def density(played: list, form: CurrentForm) -> dict:
 ROW = "input_current_noise_pa_rthz_g{gain}"
 TRACKING = "current_noise_tracking_db"
 RISE = "current_noise_gain_rise_db"
+METHODS = "current_noise_methods_db"
 PREDICTION_JSON = "current_noise_prediction.json"
 
 
@@ -380,15 +429,18 @@ def cases(view: str, form_name: str) -> list:
     return [(tt, g) for g in gains_tt] + [(c, 10) for c in corners if c != tt]
 
 
-def estimator_interval_db(form: CurrentForm, records: int = 1, trials: int = 400, seed: int = 11) -> tuple:
+def estimator_interval_db(form: CurrentForm, records: int = 1, trials: int = 400, seed: int = 11,
+                          periods: int | None = None) -> tuple:
     """The 2.5 and 97.5 percentiles, in dB, of this estimator on synthetic records of a known
     current noise: a charge of independent Gaussian size at every chopping edge (two a
-    period), read on the same grid, segments and band as the bench's records."""
+    period), read on the same grid, segments and band as the bench's records (the form's
+    length, or `periods`: record_periods of the view)."""
     rng = np.random.default_rng(seed)
     period = benches.chop_period_s()
     grid = period / GRID_PER_PERIOD
-    n_grid = form.periods * GRID_PER_PERIOD
-    edges = np.arange(2 * form.periods) * (GRID_PER_PERIOD // 2)     # the grid interval of each edge
+    periods = periods or form.periods
+    n_grid = periods * GRID_PER_PERIOD
+    edges = np.arange(2 * periods) * (GRID_PER_PERIOD // 2)     # the grid interval of each edge
     # density 2 r var(q) with r = 2 f_CHOP edges a second: unit density for var(q) = 1/(2 r)
     sigma_q = math.sqrt(1.0 / (2 * 2 / period))
     err = []
@@ -404,23 +456,26 @@ def estimator_interval_db(form: CurrentForm, records: int = 1, trials: int = 400
     return float(lo), float(hi), np.asarray(err)
 
 
-def rise_interval_db(form: CurrentForm, trials: int = 400) -> tuple:
+@lru_cache(maxsize=None)
+def rise_interval_db(form: CurrentForm, trials: int = 400, periods: int | None = None) -> tuple:
     """The 95 % interval of the difference of two independent estimates (gain 1 and gain 10),
-    in dB: from two independent draws of estimator_interval_db's distribution."""
-    _, _, a = estimator_interval_db(form, trials=trials, seed=11)
-    _, _, b = estimator_interval_db(form, trials=trials, seed=12)
+    in dB: from two independent draws of estimator_interval_db's distribution (fixed seeds:
+    one answer per form and length, kept)."""
+    _, _, a = estimator_interval_db(form, trials=trials, seed=11, periods=periods)
+    _, _, b = estimator_interval_db(form, trials=trials, seed=12, periods=periods)
     lo, hi = np.percentile(a - b, [2.5, 97.5])
     return float(lo), float(hi)
 
 
-def tracking_db(measured_pa: dict, predicted_pa: dict) -> tuple[float, dict]:
+def tracking_db(measured_pa: dict, predicted_pa: dict, reference: str = "prediction") -> tuple[float, dict]:
     """The tracking row: the largest |20 log10(measured / predicted)| over the gains measured
-    (each must have its prediction); and each gain's error."""
+    (each must have its prediction); and each gain's error. The methods row is the same
+    with eq. 13's readings against the direct ones (reference names what is compared with)."""
     if not measured_pa:
         raise ValueError("no gain measured")
     missing = [g for g in measured_pa if g not in predicted_pa]
     if missing:
-        raise ValueError(f"no prediction at gains {missing}")
+        raise ValueError(f"no {reference} at gains {missing}")
     err = {g: 20 * math.log10(measured_pa[g] / predicted_pa[g]) for g in measured_pa}
     return max(abs(e) for e in err.values()), err
 
@@ -451,14 +506,19 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     devices, noiseless = ns.find_devices(quiet, CELL)
     todo = cases(view, form_name)
     sizings, problems = size(quiet, devices, todo, form, root, input_switch_keys(schematic_netlist))
-    recs = [Record(c, g, k, form.steps_per_period, form.periods, form.settle_periods, form.window_fine_s)
+    periods = record_periods(form, view)
+    recs = [Record(c, g, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s)
             for c, g in todo if (c, g) in sizings for k in range(form.chunks)]
+    # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
+    twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
+                    source="shorted") for c, g in todo if (c, g) in sizings] if paper_runs(form, view) else []
     study = study_records(form) if view == "schematic" and (benches.TYPICAL_CORNER, 10) in sizings else []
     played = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[(r.corner, r.gain)], r, root / r.name)
-                                 for r in recs + study])
+                                 for r in recs + twins + study])
     study_played = [p for p in played if p.rec.played == "switches"]
-    played = [p for p in played if p.rec.played != "switches"]
-    problems += [p.problem for p in played if p.problem]
+    shorted = {(p.rec.corner, p.rec.gain): p for p in played if p.rec.source == "shorted"}
+    played = [p for p in played if p.rec.played != "switches" and p.rec.source == "rs"]
+    problems += [p.problem for p in played + list(shorted.values()) if p.problem]
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
                rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, cases={})
     if study:
@@ -467,16 +527,29 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
                                        cpu_s_per_period=p.cpu_s / (p.rec.periods + p.rec.settle_periods))
                                   for p in study_played if not p.problem]
     out["_played"] = played
+    out["_shorted"] = shorted
     for c, g in todo:
         mine = [p for p in played if not p.problem and (p.rec.corner, p.rec.gain) == (c, g)]
         if len(mine) != form.chunks:
             problems.append(f"{c} gain {g}: {len(mine)} of {form.chunks} records")
             continue
         d = density(mine, form)
-        out["cases"][f"{c}_g{g}"] = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"],
-                                         segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
-                                         cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
-                                             p.rec.periods + p.rec.settle_periods for p in mine))
+        case = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"], periods=periods,
+                    segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
+                    cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
+                        p.rec.periods + p.rec.settle_periods for p in mine))
+        if twins:
+            twin = shorted.get((c, g))
+            if twin is None or twin.problem:
+                problems.append(f"{c} gain {g}: eq. 13's twin with R_S shorted did not run")
+            else:
+                try:
+                    case["paper"] = paper_reading(mine[0], twin, form)
+                except ValueError as e:
+                    problems.append(f"{c} gain {g}: eq. 13: {e}")
+                else:
+                    problems += [f"{c} gain {g}: {m}" for m in split_problems(case["paper"])]
+        out["cases"][f"{c}_g{g}"] = case
     return out, problems
 
 
@@ -490,15 +563,22 @@ def study_records(form: CurrentForm) -> list:
                    step, "switches", window_nest_s=finest) for step in form.study_window_steps_s]
 
 
-def plot(data: dict, pred: dict, played: list, png: Path) -> None:
-    """Measured and predicted current noise against gain (as the source's figure 6), and the
-    input current's density against frequency at each gain (typical corner)."""
+def plot(data: dict, pred: dict, played: list, shorted: dict, png: Path) -> None:
+    """Measured and predicted current noise against gain (as the source's figure 6; eq. 13's
+    readings beside the direct ones where they were run), the input current's density against
+    frequency at each gain, and the output densities with R_S in and shorted that eq. 13
+    subtracts, referred to the input (typical corner)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     tt = benches.TYPICAL_CORNER
     at_tt = sorted((c["gain"], c["value_pa"]) for c in data["cases"].values() if c["corner"] == tt)
-    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.2))
+    # eq. 13's pairs at the ends of the gain range (gains 2 and 5 read as gain 10 does)
+    pairs = [(p, shorted[(p.rec.corner, p.rec.gain)]) for p in played
+             if p.rec.corner == tt and p.rec.gain in (min(GAINS), max(GAINS))
+             and (p.rec.corner, p.rec.gain) in shorted and not shorted[(p.rec.corner, p.rec.gain)].problem]
+    fig, axes = plt.subplots(1, 3 if pairs else 2, figsize=(16.5 if pairs else 11, 4.2))
+    a, b = axes[0], axes[1]
     gains = [g for g, _ in at_tt]
     lo, hi = data["interval_95_db"]
     meas = np.array([v for _, v in at_tt])
@@ -507,6 +587,10 @@ def plot(data: dict, pred: dict, played: list, png: Path) -> None:
     a.errorbar(gains, meas, yerr=[meas * (1 - 10 ** (-hi / 20)), meas * (10 ** (-lo / 20) - 1)], fmt="o",
                capsize=3, label="measured (95 % interval of the density)")
     a.plot(gains, [pred[tt][g] for g in gains], "s--", label="predicted (use case 1)")
+    eq13 = sorted((c["gain"], c["paper"]["eq13_pa"]) for c in data["cases"].values()
+                  if c["corner"] == tt and "paper" in c)
+    if eq13:
+        a.plot([g for g, _ in eq13], [v for _, v in eq13], "^:", label="eq. 13 (R_S in and shorted)")
     a.set_xscale("log")
     a.set_xticks(gains)
     a.set_xticklabels([str(g) for g in gains])
@@ -527,6 +611,23 @@ def plot(data: dict, pred: dict, played: list, png: Path) -> None:
     b.set_title("the current the input draws through R_S || C_S")
     b.grid(True, which="both", alpha=0.3)
     b.legend(fontsize=8)
+    if pairs:
+        c = axes[2]
+        form = FORMS[data["form"]]
+        seg = form.paper_segment_periods * benches.chop_period_s()
+        for rs, sh in pairs:
+            g = rs.rec.gain
+            for rec, style, what in ((rs, "-", "R_S in"), (sh, "--", "R_S shorted")):
+                psd = ns.welch([rec.out_v], rec.grid_dt_s, seg)
+                keep = (psd.freq_hz > 0) & (psd.freq_hz <= 2e5)
+                c.loglog(psd.freq_hz[keep], 1e9 * np.sqrt(psd.density[keep]) / g, style,
+                         label=f"gain {g}, {what}")
+        c.axvspan(*form.paper_band_hz, alpha=0.1, color="k", label="eq. 13's band")
+        c.set_xlabel("frequency, Hz")
+        c.set_ylabel("output density / gain, nV/rtHz")
+        c.set_title("eq. 13's two output densities (same seeds)")
+        c.grid(True, which="both", alpha=0.3)
+        c.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
     plt.close(fig)
@@ -534,6 +635,7 @@ def plot(data: dict, pred: dict, played: list, png: Path) -> None:
 
 def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
     view = data["view"]
+    periods = record_periods(form, view)
     figs, problems = [], []
     for case in data["cases"].values():
         figs.append(dict(name=ROW.format(gain=case["gain"]), corner=case["corner"], view=view,
@@ -548,9 +650,16 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
         except ValueError as e:
             problems.append(f"{TRACKING}: {e}")
     if 1 in at_tt and 10 in at_tt:
-        interval = rise_interval_db(form)
+        interval = rise_interval_db(form, periods=periods)
         figs.append(dict(name=RISE, corner=tt, view=view, value=gain_rise_db(at_tt[1], at_tt[10], interval),
                          unit="dB", rise_db=20 * math.log10(at_tt[1] / at_tt[10]), interval_db=list(interval)))
+    for corner in dict.fromkeys(c["corner"] for c in data["cases"].values() if "paper" in c):
+        eq13 = {c["gain"]: c["paper"]["eq13_pa"] for c in data["cases"].values()
+                if c["corner"] == corner and "paper" in c}
+        direct = {c["gain"]: c["value_pa"] for c in data["cases"].values() if c["corner"] == corner}
+        worst, err = tracking_db(eq13, direct, reference="direct reading")
+        figs.append(dict(name=METHODS, corner=corner, view=view, value=worst, unit="dB",
+                         per_gain_db={str(g): e for g, e in err.items()}))
     return figs, problems
 
 
@@ -577,11 +686,16 @@ def run(block, view: str, form_name: str, judge):
                                           "summary": [f"not run in the {form_name} form: its cells stand in the "
                                                       "table's short_form_skips, the main job measures them"]})
     data, problems = measure(netlist, view, form_name, block.path("runs", name), block.sim_netlist)
-    played = data.pop("_played")
+    played, shorted = data.pop("_played"), data.pop("_shorted")
     figs, fig_problems = figures(data, pred, form)
     problems += fig_problems
-    lo, hi, _ = estimator_interval_db(form)
+    lo, hi, _ = estimator_interval_db(form, periods=record_periods(form, view))
     data["interval_95_db"] = [lo, hi]
+    for c in data["cases"].values():
+        if "paper" in c:
+            # eq. 13's own scatter at the levels this case reads (its current, the op-amp's noise)
+            c["paper"]["interval_95_db"] = list(paper_interval_db(form, c["periods"], c["value_pa"],
+                                                                  c["paper"]["output_shorted_nv_rthz"]))
     done = {(f["corner"], f["name"]) for f in figs}
     for c, g in cases(view, form_name):
         if (c, ROW.format(gain=g)) not in done:
@@ -591,60 +705,154 @@ def run(block, view: str, form_name: str, judge):
     data["seconds"] = time.monotonic() - t0
     out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
     if form_name == "long" and data["cases"]:
-        plot(data, pred, played, block.path(f"{name}.png"))
+        plot(data, pred, played, shorted, block.path(f"{name}.png"))
     summary = [f"{c['corner']} gain {c['gain']}: {c['value_pa']:.4f} pA/rtHz (predicted "
                f"{pred.get(c['corner'], {}).get(c['gain'], float('nan')):.4f}; 95 % within {lo:+.2f}/{hi:+.2f} dB, "
                f"{c['segments']} segments x {c['bins']} bins), {c['cpu_s_per_period']:.2f} CPU s a period"
                for c in data["cases"].values()]
-    summary += [f"{f['name']}: {f['value']:.3f} {f['unit']}" for f in figs if f["name"] in (TRACKING, RISE)]
+    summary += [paper_line(c) for c in data["cases"].values() if "paper" in c]
+    summary += [f"{f['name']} {f['corner']}: {f['value']:.3f} {f['unit']}" for f in figs
+                if f["name"] in (TRACKING, RISE, METHODS)]
     summary += [f"time step: window {1e9 * t['window_step_s']:g} ns, switches alone {t['value_pa']:.4f} pA/rtHz"
                 for t in data.get("time_step_study", [])]
-    summary.append("the source's own method (eq. 13 from output densities with R_S in and shorted) is not run: "
-                   "with R_S's noise played it needs about 6 s of record at gain 10 for +-1.5 dB "
-                   "(docs/current_noise.md, use case 2)")
+    if not paper_runs(form, view):
+        summary.append(f"the source's method (eq. 13) is not run on the {view} view in the {form_name} form: "
+                       + ("its pairs of 1000-period records run on the schematic in the main job (about 1,470 "
+                          "CPU s a case); on 130 periods it has no answer in one draw in nine. CI reads eq. 13 "
+                          "on a known current injected at inp (planted check)"
+                          if form_name != "long" else
+                          "a pair of 1000-period records costs about 10,600 CPU s a case there (5.3 CPU s a "
+                          "period); the main job runs it on the schematic"))
     errors = problems + misses
     return StepResult(name, not errors, len(errors), {"problems": problems, "misses": misses, "form": form_name,
                                                       "figures": judged, "json": str(out_json), "summary": summary})
 
 
-# ------------------------------------------------------------------ the paper's method, by its statistics
+# ------------------------------------------------------------------ the source's method (eq. 13)
 
-# the output band and Welch segment Kusuda's method would read (well below the 16 kHz corner,
-# as the voltage-noise row reads its band, from its second 250 Hz bin: the first loses power to
-# the mean removed in each segment, a bias eq. 13 magnifies by the ratio of R_S's noise to the
-# current noise's)
+# The same-seed split of eq. 13 (what the records' difference holds, G Z_S i) must read the
+# current read at the input, on the same bins, within this: both see one current, through the
+# output (the closed-loop gain, Z_S) and at the node. A factor of 2 in either is 3 dB; the
+# healthy op-amp reads -0.17 dB at gain 10 and -0.05 dB at gain 1 (tt, 1000-period study pairs,
+# docs/current_noise.md).
+SPLIT_TOLERANCE_DB = 0.5
+
+
+def eq13_band(rs: ns.Psd, shorted: ns.Psd, gain: float, band_hz: tuple, rs_noise: bool = False) -> tuple:
+    """Eq. 13 bin by bin (chopflow.current_noise, R_S || C_S's whole impedance) on the output
+    densities with R_S in and shorted, averaged over the band: (mean i^2 in A^2/Hz, the band's
+    mask). G_TOT is the loop's closed-loop gain (eq. 14; no post gain in simulation)."""
+    if rs.freq_hz.shape != shorted.freq_hz.shape or not np.allclose(rs.freq_hz, shorted.freq_hz):
+        raise ValueError("the two output densities are not on the same bins")
+    m = ns.band_mask(rs.freq_hz, *band_hz)
+    if not m.any():
+        raise ValueError(f"no bin in {band_hz[0]:g}-{band_hz[1]:g} Hz")
+    i2 = cn.extract_current_noise_spectrum(rs.freq_hz[m], rs.density[m], shorted.density[m], RS_OHM, CS_F,
+                                           gain, 1.0, rs_noise=rs_noise, temp_k=TEMP_K)
+    return float(np.mean(i2)), m
+
+
+def paper_reading(rs: Played, shorted: Played, form: CurrentForm) -> dict:
+    """Eq. 13 on a record with R_S in and its twin with R_S shorted, the same draws (Kusuda,
+    section V: e_OUT_RS and e_OUT; R_S's own noise is not played, so its 4kTR_S term is not
+    subtracted). The same seeds also split what eq. 13 reads: the records' difference is the
+    current's share alone (G Z_S i, read as a current: `difference_pa`), and the rest,
+    2 Re S_iv / |Z_S|^2 (`correlated_pa2`), is the current's correlation with the op-amp's
+    own voltage noise, which eq. 13's root-sum-square subtraction takes to be zero."""
+    if replace(rs.rec, source="shorted") != shorted.rec or rs.current_a is None:
+        raise ValueError(f"{shorted.rec.name} is not the twin of {rs.rec.name}")
+    dt, gain = rs.grid_dt_s, rs.rec.gain
+    seg = form.paper_segment_periods * benches.chop_period_s()
+    a, b = ns.welch([rs.out_v], dt, seg), ns.welch([shorted.out_v], dt, seg)
+    eq13, m = eq13_band(a, b, gain, form.paper_band_hz)
+    if not eq13 > 0:
+        raise ValueError(f"the output density with R_S in is not above the one with R_S shorted over "
+                         f"{form.paper_band_hz[0]:g}-{form.paper_band_hz[1]:g} Hz: no answer")
+    z2 = np.abs(cn.source_impedance(a.freq_hz[m], RS_OHM, CS_F)) ** 2
+    diff = float(np.mean(ns.welch([rs.out_v - shorted.out_v], dt, seg).density[m] / (gain ** 2 * z2)))
+    direct = float(np.mean(ns.welch([rs.current_a], dt, seg).density[m]))
+    in_ref = [1e9 * math.sqrt(float(np.mean(x.density[m]))) / gain for x in (a, b)]
+    return dict(eq13_pa=1e12 * math.sqrt(eq13), difference_pa=1e12 * math.sqrt(diff),
+                direct_in_band_pa=1e12 * math.sqrt(direct), correlated_pa2=1e24 * (eq13 - diff),
+                output_rs_nv_rthz=in_ref[0], output_shorted_nv_rthz=in_ref[1],
+                band_hz=list(form.paper_band_hz), segment_periods=form.paper_segment_periods,
+                bins=int(m.sum()), segments=a.segments, shorted_cpu_s=shorted.cpu_s)
+
+
+def split_problems(paper: dict) -> list:
+    """The same-seed split against the direct reading on the same bins (SPLIT_TOLERANCE_DB)."""
+    err = 20 * math.log10(paper["difference_pa"] / paper["direct_in_band_pa"])
+    if abs(err) <= SPLIT_TOLERANCE_DB:
+        return []
+    return [f"eq. 13's same-seed split reads {paper['difference_pa']:.4f} pA/rtHz against the current at the "
+            f"input {paper['direct_in_band_pa']:.4f} on the same bins ({err:+.2f} dB, "
+            f"+-{SPLIT_TOLERANCE_DB} asked): the output and the input disagree on one current"]
+
+
+def paper_line(case: dict) -> str:
+    p = case["paper"]
+    lo, hi = p.get("interval_95_db", (math.nan, math.nan))
+    return (f"{case['corner']} gain {case['gain']}: eq. 13 {p['eq13_pa']:.4f} pA/rtHz against the direct "
+            f"{case['value_pa']:.4f} ({20 * math.log10(p['eq13_pa'] / case['value_pa']):+.2f} dB; eq. 13 95 % "
+            f"within {lo:+.2f}/{hi:+.2f} dB, {p['band_hz'][0] / 1e3:g}-{p['band_hz'][1] / 1e3:g} kHz, "
+            f"{p['segments']} segments x {p['bins']} bins); same seeds: the records' difference "
+            f"{p['difference_pa']:.4f} against the direct {p['direct_in_band_pa']:.4f} on those bins, "
+            f"correlated term {p['correlated_pa2']:+.5f} pA^2/Hz")
+
+
+def paper_interval_db(form: CurrentForm, periods: int, current_pa: float, amp_nv: float,
+                      trials: int = 200, seed: int = 14) -> tuple:
+    """Eq. 13's 95 % interval in dB on this form's pairs (periods long, its segment and band),
+    for a current noise and an amplifier voltage noise (input-referred) as the case reads."""
+    lo, hi, failed = paper_method_interval_db(current_pa, amp_nv, periods * benches.chop_period_s(),
+                                              rs_noise=False, trials=trials, seed=seed, band_hz=form.paper_band_hz,
+                                              segment_s=form.paper_segment_periods * benches.chop_period_s())
+    return lo, hi
+
+
+# ------------------------------------------------------------------ the source's method, by its statistics
+
+
+# the output band and Welch segment of the study of eq. 13 with R_S's noise played (well
+# below the 16 kHz corner, as the voltage-noise row reads its band, from its second 250 Hz bin:
+# the first loses power to the mean removed in each segment, a bias eq. 13 magnifies by the
+# ratio of R_S's noise to the current noise's)
 PAPER_BAND_HZ = (500.0, 4000.0)
 PAPER_SEGMENT_S = 4e-3
 
 
+def through_source(x: np.ndarray, dt_s: float) -> np.ndarray:
+    """A record of a current (in units of R_S times it) as the voltage R_S || C_S makes of it:
+    filtered by Z_S / R_S (circularly, in the frequency domain)."""
+    f = np.fft.rfftfreq(x.size, dt_s)
+    return np.fft.irfft(np.fft.rfft(x) * cn.source_impedance(f, RS_OHM, CS_F) / RS_OHM, x.size)
+
+
 def paper_method_interval_db(current_pa: float, amp_nv: float, record_s: float, rs_noise: bool = True,
-                             trials: int = 200, seed: int = 13) -> tuple:
-    """The 95 % interval, in dB, of eq. 13 (corrected) read from output densities with R_S in
-    and shorted at the same seeds, on synthetic records referred to the input: R_S's own noise
-    (4kTR_S, its own draw; off with rs_noise False, and then not subtracted), the current noise
-    through R_S (current_pa R_S), the amplifier's voltage noise (amp_nv, the same draw in both
-    records). White in the band, which lies well below R_S C_S's corner. Returns (lo, hi, the
-    share of trials whose difference fell below 4kTR_S, where eq. 13 has no answer)."""
+                             trials: int = 200, seed: int = 13, band_hz: tuple = PAPER_BAND_HZ,
+                             segment_s: float = PAPER_SEGMENT_S) -> tuple:
+    """The 95 % interval, in dB, of eq. 13 (eq13_band: corrected, with Z_S) read from output
+    densities with R_S in and shorted at the same seeds, on synthetic records referred to the
+    input (gain 1): R_S's own noise (4kTR_S through Z_S, its own draw; off with rs_noise False,
+    and then not subtracted), the current noise through Z_S (current_pa), the amplifier's
+    voltage noise (amp_nv, white, the same draw in both records). Returns (lo, hi, the share
+    of trials with no answer: the difference not above 4kTR_S)."""
     rng = np.random.default_rng(seed)
-    dt = 1.0 / (4 * PAPER_BAND_HZ[1])
+    dt = 1.0 / (4 * band_hz[1])
     n = int(round(record_s / dt))
-    s_rs = 4 * K_BOLTZMANN * TEMP_K * RS_OHM
-    s_i = (current_pa * 1e-12 * RS_OHM) ** 2
-    s_a = (amp_nv * 1e-9) ** 2
+    s_i = (current_pa * 1e-12) ** 2
     err, failed = [], 0
     for _ in range(trials):
-        amp = ns.white_record(n, dt, rng) * math.sqrt(s_a)
-        cur = ns.white_record(n, dt, rng) * math.sqrt(s_i)
-        res = ns.white_record(n, dt, rng) * math.sqrt(s_rs) if rs_noise else 0.0
-        rs_in = ns.welch([amp + cur + res], dt, PAPER_SEGMENT_S)
-        shorted = ns.welch([amp], dt, PAPER_SEGMENT_S)
-        diff = ns.band_average(rs_in.freq_hz, rs_in.density, *PAPER_BAND_HZ)[0] - \
-            ns.band_average(shorted.freq_hz, shorted.density, *PAPER_BAND_HZ)[0]
-        left = diff - (s_rs if rs_noise else 0.0)
-        if left <= 0:
+        amp = ns.white_record(n, dt, rng) * amp_nv * 1e-9
+        cur = through_source(ns.white_record(n, dt, rng) * current_pa * 1e-12 * RS_OHM, dt)
+        res = through_source(ns.white_record(n, dt, rng) * math.sqrt(4 * K_BOLTZMANN * TEMP_K * RS_OHM), dt) \
+            if rs_noise else 0.0
+        i2, _ = eq13_band(ns.welch([amp + cur + res], dt, segment_s), ns.welch([amp], dt, segment_s), 1.0,
+                          band_hz, rs_noise=rs_noise)
+        if i2 <= 0:
             failed += 1
             continue
-        err.append(10 * math.log10(left / s_i))
+        err.append(10 * math.log10(i2 / s_i))
     if len(err) < 0.9 * trials:
         return -math.inf, math.inf, failed / trials
     lo, hi = np.percentile(err + [-math.inf] * failed, [2.5, 97.5])

@@ -219,15 +219,22 @@ noise played from fixed-seed records (`blocks/chopper_opamp/current_noise_bench.
   `current_noise_tracking_db` (the largest |measured - predicted| over the gains, against the
   prediction step's JSON, same feedback network) and `current_noise_gain_rise_db` (gain 1 over
   gain 10, less the upper end of the difference's 95 % interval);
+- the source's own method beside it (eq. 13, `current_noise_methods_db`): in the main job every
+  schematic record has a twin with R_S || C_S shorted at the same seeds; eq. 13 (corrected, with
+  R_S || C_S's impedance for R_S, `chopflow.current_noise.extract_current_noise_spectrum`) over
+  2-40 kHz of the two output densities must read what the input's own reading reads within
+  1.5 dB. R_S is noiseless (its 4kTR_S would need seconds of record). The same seeds also split
+  eq. 13's reading: the records' difference is the current alone and must match the direct
+  reading within 0.5 dB on the same bins (a bench check); the rest is the current's correlation
+  with the op-amp's own voltage noise, which eq. 13 takes to be zero and which makes the row
+  miss (listed; `docs/current_noise.md`);
 - short form (CI): 130 periods a record (95 % within -1.13/+0.99 dB), gains 1 and 10 at tt and
-  gain 10 at ss and ff, on the schematic alone; long form: 400 periods, every gain at tt and
-  gain 10 at every corner on both views, the time-step study and the plot
-  `build/chopper_opamp/current_noise_<view>.png` (measured and predicted against gain, and the
-  input current's density).
-
-The source's own method (eq. 13, the output densities with R_S in and shorted) is not run:
-with R_S's noise played it needs about 6 s of record at gain 10 for +-1.5 dB; the bench
-measures the current itself (`docs/current_noise.md` gives the Monte Carlo of both).
+  gain 10 at ss and ff, on the schematic alone, no eq. 13 (CI reads eq. 13 on a known current
+  injected at inp, a planted check); long form: every gain at tt and gain 10 at every corner on
+  both views, 1000-period records with their twins on the schematic (one record serves both
+  methods), 400 on the RC view (eq. 13 not run there: 5.3 CPU s a period), the time-step study
+  and the plot `build/chopper_opamp/current_noise_<view>.png` (measured, eq. 13 and predicted
+  against gain, the input current's density, and eq. 13's two output densities).
 
 **Short form.** CI's short form runs the voltage noise's extracted view at tt alone and the
 current noise on the schematic alone, at gains 1 and 10 (`benches.SHORT_FORM_CORNERS`); the

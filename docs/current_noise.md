@@ -208,53 +208,135 @@ to f_CHOP (eq. 10 is flat near DC for a broadband density; measured flat over 10
 **Statistics.** A fixed-seed Monte Carlo of this estimator on synthetic records of known
 current noise (a Gaussian charge at every edge, 1000 trials; `estimator_interval_db`): the CI
 form (130 periods, 12 segments x 9 bins) reads within -1.13/+0.99 dB of the density 95 % of the
-time, the sign-off form (400 periods) within -0.8/+0.6 dB. The rise row subtracts the upper
-end of the difference of two such estimates (-1.45/+1.38 dB in CI).
+time, the sign-off form within -0.8/+0.6 dB on 400 periods (the RC view) and -0.48/+0.29 dB on
+1000 (the schematic, whose records serve eq. 13 too). The rise row subtracts the upper end of
+the difference of two such estimates (-1.45/+1.38 dB in CI, -0.54/+0.56 dB on 1000 periods).
 
-**The source's own method (eq. 13) is not run.** With R_S's noise played, the output with R_S
-in holds R_S's 40.7 nV/rtHz against the current noise's 8.8 nV/rtHz at gain 10 (i R_S): eq. 13
-subtracts two densities whose difference is a twentieth of either. The same Monte Carlo on
-synthetic output records (`paper_method_interval_db`: R_S's noise, the current noise, and the
-op-amp's 11.2 nV/rtHz drawn alike in both records; 500 Hz - 4 kHz, 4 ms segments) reads gain 10
-within -6.0/+2.5 dB from 1 s of record, -2.4/+1.5 dB from 4 s and +-1.0 dB from 10 s; from 25 ms
-(the voltage-noise row's record) it has no answer in a third of the draws. Six seconds at the
-step eq. 5 needs (0.8 CPU s a period) is about 10^6 CPU s a case. With R_S noiseless it would
-read within -2.3/+1.7 dB from 25 ms and +-0.5 dB from 0.28 s, still 10^4 CPU s a case. So the
-bench measures the current itself, which needs neither the subtraction nor the long record,
-and `chopflow.current_noise.extract` (eq. 13) stays the tool for a lab's two spectra.
+### The source's own method (eq. 13)
+
+Kusuda reads the current noise from two output densities, e_OUT_RS with R_S in and e_OUT with
+R_S shorted (section V, eq. 13 and 14). In the main job every schematic record has such a twin:
+the same netlist copy, the same record files (the seeds do not depend on the source network),
+R_S and C_S replaced by a short (`source_network("shorted")`). The R_S-in record is the one the
+direct reading uses, so one simulation serves both methods.
+
+- **R_S is noiseless.** With R_S's noise played, the output with R_S in holds R_S's 40.7 nV/rtHz
+  against the current noise's 8.8 nV/rtHz at gain 10 (i R_S): eq. 13 subtracts two densities
+  whose difference is a twentieth of either. A fixed-seed Monte Carlo of eq. 13 on synthetic
+  output records (`paper_method_interval_db`: R_S's noise, the current noise, and the op-amp's
+  11.2 nV/rtHz drawn alike in both records; 500 Hz - 4 kHz, 4 ms segments) reads gain 10 within
+  -5.0/+2.6 dB from 1 s of record; from 25 ms it has no answer in a third of the draws. About
+  6 s of record at the step eq. 5 needs is about 10^6 CPU s a case. So R_S plays no noise, and
+  eq. 13's 4kTR_S term is not subtracted (`rs_noise=False`).
+- **The form.** Eq. 13 bin by bin, with R_S || C_S's impedance where the printed form has R_S
+  (`chopflow.current_noise.extract_current_noise_spectrum`: i^2 = ((S_RS - S)/G_TOT^2 - 4kT Re
+  Z_S)/|Z_S|^2; with C_S = 0 it is eq. 13 squared), G_TOT = 1 + R_F/R_G (eq. 14, no post gain),
+  averaged over 2-40 kHz of Welch densities with 100-period (0.5 ms, 2 kHz) segments: 20 bins,
+  19 segments on a 1000-period record. Dividing by |Z_S| rather than R_S lets the band reach
+  past the 16 kHz corner (the printed form reads 3 dB low there, the source's figure 8's
+  roll-off), so the record holds more bins: by the same Monte Carlo with R_S noiseless, 1000
+  periods read gain 10 (0.097 pA/rtHz, 11.5 nV/rtHz) within -2.9/+1.8 dB over 2-40 kHz against
+  -3.1/+1.9 over 1-12 kHz with 1 ms segments (200 trials each).
+- **The same seeds split what eq. 13 reads.** With one draw in both records, their difference
+  is the current's share alone, G Z_S i; eq. 13's difference of densities holds that and
+  2 Re(S_iv)/|Z_S|^2 beside it, the current's correlation with the op-amp's own input voltage
+  noise, which eq. 13's root-sum-square subtraction takes to be zero (the source: "the current
+  noise is mainly folded noise from high frequencies, and so uncorrelated with the voltage
+  noise"). The step reads both (`paper_reading`: `difference_pa`, `correlated_pa2`) and checks
+  that the difference reads the direct current on the same bins within 0.5 dB
+  (`SPLIT_TOLERANCE_DB`): the output and the input see one current.
+- **Where it runs.** The main job, on the schematic, every case (every gain at tt, gain 10 at
+  ss and ff), 1000-period records: a pair costs about 1,470 CPU s (0.73 CPU s a period). Not on
+  the RC view (5.3 CPU s a period: about 10,600 CPU s a pair), not in CI (on 130 periods eq. 13
+  has no answer in one draw in nine; the row's cells stand in `short_form_skips`). CI
+  runs eq. 13 on the planted known current (below), which its short records read well.
+
+**Eq. 13 against the direct reading** (`current_noise_methods_db`, limit 1.5 dB; main job,
+long form, schematic, 1000-period records, the run named under Figures):
+
+| case | direct (10-90 kHz) | eq. 13 (2-40 kHz) | eq. 13 - direct | records' difference / direct, same bins | correlated term |
+|---|---|---|---|---|---|
+| gain 1, tt | 0.1472 | 0.1755 | +1.53 dB | 0.1372 / 0.1380 (-0.05 dB) | +0.0120 pA^2/Hz |
+| gain 2, tt | 0.0977 | 0.1193 | +1.74 dB | 0.0924 / 0.0935 (-0.10 dB) | +0.0057 |
+| gain 5, tt | 0.0976 | 0.1187 | +1.70 dB | 0.0924 / 0.0937 (-0.12 dB) | +0.0056 |
+| gain 10, tt | 0.0975 | 0.1177 | +1.64 dB | 0.0920 / 0.0938 (-0.17 dB) | +0.0054 |
+| gain 10, ss | 0.0975 | 0.1166 | +1.56 dB | 0.0919 / 0.0938 (-0.18 dB) | +0.0052 |
+| gain 10, ff | 0.0975 | 0.1191 | +1.74 dB | 0.0923 / 0.0943 (-0.19 dB) | +0.0057 |
+
+The row misses at every corner (tt 1.74 dB, ss 1.56, ff 1.74), and stands in the unmet list.
+Every case above plays the same draws (chunk 0's seeds), so their agreement is not six
+proofs. Four more draws at tt, gain 10 (chunks 1-4, 1000 periods each, a study run on the same
+tree) read eq. 13 +2.09, +1.31, +3.14 and +1.57 dB over the direct, the correlated term +0.0052,
++0.0047, +0.0090 and +0.0041 pA^2/Hz: five draws of five positive, mean +0.0057 with a standard
+error of 0.0009. Against the current's own 0.0085-0.0098 pA^2/Hz on those bins that is
++2 dB, the miss eq. 13 makes in expectation; its own 95 % interval, -2.9/+1.7 dB, makes one
+draw's figure scatter about it. The records' difference reads 0.05-0.26 dB under the direct on
+the same bins in every draw (not traced; inside the split's 0.5 dB).
+
+Where the correlation comes from (tt, gain 10, 1000 periods, one draw, a study that played a
+subset of the sources): with only the input switches' noise played, eq. 13 reads 0.098 against
+the direct 0.091 pA/rtHz on the same bins, and the correlated term is +0.0018 pA^2/Hz: a switch's thermal noise is
+both the voltage in series with the input while it conducts and the charge sampled on C_IN when
+it opens (eq. 5). With every source but the switches, the direct current is only 0.016 pA/rtHz,
+and coherent with the output noise (0.30 over 2-40 kHz, against the 0.05 two independent
+records would show): the chopper's C_IN is charged to the inputs' noise voltage and swapped at
+each edge, a current of about 1.8 uS times the input-referred 8.7 nV/rtHz (eq. 3's 2 C_IN f_CHOP
+is 0.65 uS; the factor was not traced); its correlated term is +0.0012 pA^2/Hz. The two shares and their cross terms make the
++0.0054 of the whole. So for our amplifier eq. 13 reads the current noise a user behind
+100 kOhm sees at the output (the current and its correlation together, about 0.12 pA/rtHz at
+gain 10), and the direct reading the current itself (0.098); both lie well inside the gain-10
+row's 0.3 pA/rtHz. The prediction (use case 1) has no correlation term: it tracks the direct
+reading.
 
 ### Figures
 
 pA/rtHz at 10-90 kHz; the prediction is use case 1's on the schematic with the same network.
-Main job (long form, 400 periods a record, 95 % within -0.82/+0.57 dB):
+Main job (long form). The schematic: 1000-period records (one record serves the direct reading
+and eq. 13; 95 % within -0.48/+0.29 dB), the run named below. The RC view: 400-period records
+(95 % within -0.82/+0.57 dB), the main job's run of 900c521, not run again since (the records'
+length there is unchanged; the breakpoint source's repeat, below, changed after it):
 
-| | predicted | schematic | extracted (RC view) |
+| | predicted | schematic | extracted (RC view, 900c521) |
 |---|---|---|---|
-| gain 1, tt | 0.1578 | 0.1574 (-0.03 dB) | 0.1496 (-0.47 dB) |
-| gain 2, tt | 0.1079 | 0.1028 (-0.42 dB) | 0.0950 (-1.11 dB) |
-| gain 5, tt | 0.1079 | 0.1027 (-0.43 dB) | 0.0946 (-1.14 dB) |
-| gain 10, tt | 0.1079 | 0.1026 (-0.44 dB) | 0.0943 (-1.16 dB) |
-| gain 10, ss | 0.1076 | 0.1028 | 0.0955 |
-| gain 10, ff | 0.1082 | 0.1018 | 0.0930 |
-| `current_noise_tracking_db` (<= 3) | | 0.44 dB | 1.16 dB |
-| `current_noise_gain_rise_db` (> 0) | | 3.72 - 0.86 = 2.86 dB | 4.00 - 0.86 = 3.14 dB |
+| gain 1, tt | 0.1578 | 0.1472 (-0.61 dB) | 0.1496 (-0.47 dB) |
+| gain 2, tt | 0.1079 | 0.0977 (-0.86 dB) | 0.0950 (-1.11 dB) |
+| gain 5, tt | 0.1079 | 0.0976 (-0.87 dB) | 0.0946 (-1.14 dB) |
+| gain 10, tt | 0.1079 | 0.0975 (-0.88 dB) | 0.0943 (-1.16 dB) |
+| gain 10, ss | 0.1076 | 0.0975 | 0.0955 |
+| gain 10, ff | 0.1081 | 0.0975 | 0.0930 |
+| `current_noise_tracking_db` (<= 3) | | 0.88 dB | 1.16 dB |
+| `current_noise_gain_rise_db` (> 0) | | 3.58 - 0.56 = 3.01 dB | 4.00 - 0.86 = 3.14 dB |
+| `current_noise_methods_db` (<= 1.5) | | tt 1.74, ss 1.56, ff 1.74 dB: misses (above) | not run |
 
-The gain-10 row (limit 0.3 pA/rtHz) passes with 66-69 % margin at every corner and view. CI
-(short form, schematic, 130 periods, 95 % within -1.13/+0.99 dB): 0.1021 / 0.1027 / 0.1006 at gain
-10 (tt/ss/ff), 0.1524 at gain 1, tracking 0.48 dB, rise 3.48 - 1.38 = 2.10 dB (the CI form's
-figures come from other draws than the long form's: shorter records, the same seeds).
+The gain-10 row (limit 0.3 pA/rtHz) passes with 67-69 % margin at every corner and view, and
+by eq. 13 too (0.117-0.119 pA/rtHz). The three corners read alike on the schematic (0.0975 to
+four digits): every corner plays the same draws, and the switches' kT/C, which sets the figure,
+hardly moves with the corner. CI (short form, schematic, 130 periods, 95 % within
+-1.13/+0.99 dB): 0.1021 / 0.1027 / 0.1006 at gain 10 (tt/ss/ff), 0.1524 at gain 1, tracking
+0.48 dB, rise 3.48 - 1.38 = 2.10 dB (other draws than the long form's: shorter records, the
+same seeds).
 
 The current noise rises as the gain falls, as Kusuda's figure 9 has it: at gain 1 the op-amp's
 own wideband noise reaches the inputs unattenuated and the input chopper samples it (the
 sampled term 0.119 pA/rtHz against 0.028 at gains 2-10); from gain 2 up the sampled term is
 small and eq. 5's term (0.104 predicted, 0.092 measured alone) sets the total. With our
 R_G = 100 Ohm the feedback network divides the output's noise at gain 2 already, so gains 2, 5
-and 10 read alike. The extracted view reads 0.5-0.8 dB under the schematic (its wires are played
-noiseless, and its finger clusters draw other seeds); within the long form's interval of each.
+and 10 read alike. The extracted view read 0.5-0.8 dB under the schematic's 400-period records
+(its wires are played noiseless, and its finger clusters draw other seeds); within the long
+form's interval of each.
 
-CPU: 0.68-0.73 CPU s a period on the schematic (about 100 s a CI record of 140 periods, 290 s a
-long one), 5.2-5.3 s on the RC view (2130-2160 s a long record). The long form's extracted step
-took 47 minutes of wall time on six cores shared with a CI run.
+CPU: 0.72-0.75 CPU s a period on the schematic (about 100 s a CI record of 140 periods, about
+740 s a long record, and as much again for its twin), 5.2-5.3 s on the RC view (2130-2160 s a
+long record). The long schematic step (six pairs, the time-step study) took 29 min of wall time
+on eight cores alone on the machine; the long form's extracted step took 47 minutes on six
+cores shared with a CI run (900c521).
+
+**Long records and the breakpoint source.** A 1000-period record stopped after 782-785 periods
+("timestep too small" on a clock source) until the breakpoint source's repeat moved off the
+period's boundary: ngspice's pulse corner of phase 1's rise (td + tr + pw + k per) and the PWL's
+repeated corner at k per drifted by rounding into a pair about 1e-21 s apart. The PWL now
+repeats from its first window sample (`ns.breakpoint_card`); every 1000-period record since ran
+through, and the time-step study's five figures are unchanged to four digits.
 
 ### Checks on copies (CI, `tests/test_current_noise_planted.py`)
 
