@@ -342,8 +342,8 @@ rows:
     milestone:
       status: starting
       reason: >-
-        use case 2 as the brief writes it: the source's way of reading the current noise and the
-        direct one must agree, or one of them is not measuring the input current
+        use case 2: the source's way of reading the current noise and the direct one must agree,
+        or one of them is not measuring the input current
 
   # use case 4: the views a user takes away
   - name: xschem_symbol

@@ -397,3 +397,37 @@ def test_the_twin_deck_differs_from_its_record_s_deck_in_the_source_network_alon
             for r in (rec, replace(rec, source="shorted")))
     rs, sh = (set(cb.source_network(k).splitlines()) for k in ("rs", "shorted"))
     assert a - b == rs - sh and b - a == sh - rs
+
+
+def test_the_played_parts_are_all_the_switches_alone_or_all_but_them():
+    dev = [ns.NoiseDevice(n, "nfet", n + "d", n + "s", "g", "vss", (n,)) for n in ("sw1", "sw2", "pair", "load")]
+    keys = {d.net_key for d in dev[:2]}
+    assert cb.played_devices(dev, "all", keys) == dev
+    assert cb.played_devices(dev, "switches", keys) == dev[:2]
+    assert cb.played_devices(dev, "others", keys) == dev[2:]
+    with pytest.raises(ValueError):
+        cb.played_devices(dev, "pair", keys)
+    with pytest.raises(ns.NoiseSizingError):             # a switch missing from the devices
+        cb.played_devices(dev[1:], "others", keys)
+
+
+def test_the_coherence_tells_a_correlated_current_from_an_independent_one():
+    """Two independent records cohere about 1 / segments; a current g v_n through Z_S
+    coheres with the output's voltage noise well above that."""
+    rs, sh = _pair(1000, 0.1, 11.5)
+    p = cb.paper_reading(rs, sh, LONG)
+    assert p["coherence"] < 2.5 / p["segments"]
+    rs, sh = _pair(1000, 0.02, 11.5, g_s=-2e-6)      # the sign the op-amp shows: eq. 13 reads high
+    assert cb.paper_reading(rs, sh, LONG)["coherence"] > 0.5
+
+
+def test_the_pairs_study_refuses_a_missing_netlist_and_a_record_shorter_than_a_segment(tmp_path, capsys):
+    with pytest.raises(SystemExit) as e:
+        cb.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "o"), "--chunks", "1"])
+    assert e.value.code == 2 and "missing" in capsys.readouterr().err
+    (tmp_path / "n.spice").write_text("* empty\n")
+    for bad in (["--periods", "10"], ["--chunks", "-1"]):
+        args = ["--netlist", str(tmp_path / "n.spice"), "--out", str(tmp_path / "o"), "--chunks", "1"] + bad
+        with pytest.raises(SystemExit) as e:
+            cb.main(args)
+        assert e.value.code == 2

@@ -224,7 +224,8 @@ class Record:
     periods: int
     settle_periods: int
     window_fine_s: float           # the step inside the windows about the falling edges
-    played: str = "all"            # "all", or "switches": only the input switches' noise (the step study)
+    played: str = "all"            # PLAYED: "switches" only the input switches' noise (the step study),
+                                   # "others" all but theirs (the pairs study); the bench resistors play with "all"
     # the windows' white noise drawn at this finer step and averaged down (the time-step
     # study: one draw at every window step); 0: drawn at the window's own step
     window_nest_s: float = 0.0
@@ -276,16 +277,20 @@ def input_switch_keys(schematic_netlist: Path) -> set:
     return keys
 
 
+PLAYED = ("all", "switches", "others")
+
+
 def played_devices(devices: list, played: str, switch_keys: set) -> list:
+    """The devices a record plays: all, the input switches alone, or all but them."""
+    if played not in PLAYED:
+        raise ValueError(f"played {played!r}: one of {PLAYED}")
     if played == "all":
         return devices
-    if played == "switches":
-        sw = [d for d in devices if d.net_key in switch_keys]
-        if {d.net_key for d in sw} != set(switch_keys):
-            raise ns.NoiseSizingError(f"input switches {sorted(set(switch_keys) - {d.net_key for d in sw})} "
-                                      "not among the noise devices")
-        return sw
-    raise ValueError(f"played {played!r}: 'all' or 'switches'")
+    sw = [d for d in devices if d.net_key in switch_keys]
+    if {d.net_key for d in sw} != set(switch_keys):
+        raise ns.NoiseSizingError(f"input switches {sorted(set(switch_keys) - {d.net_key for d in sw})} "
+                                  "not among the noise devices")
+    return sw if played == "switches" else [d for d in devices if d.net_key not in switch_keys]
 
 
 def clock_volts(t: np.ndarray) -> list:
@@ -769,14 +774,25 @@ def paper_reading(rs: Played, shorted: Played, form: CurrentForm) -> dict:
         raise ValueError(f"the output density with R_S in is not above the one with R_S shorted over "
                          f"{form.paper_band_hz[0]:g}-{form.paper_band_hz[1]:g} Hz: no answer")
     z2 = np.abs(cn.source_impedance(a.freq_hz[m], RS_OHM, CS_F)) ** 2
-    diff = float(np.mean(ns.welch([rs.out_v - shorted.out_v], dt, seg).density[m] / (gain ** 2 * z2)))
+    d = ns.welch([rs.out_v - shorted.out_v], dt, seg)
+    diff = float(np.mean(d.density[m] / (gain ** 2 * z2)))
     direct = float(np.mean(ns.welch([rs.current_a], dt, seg).density[m]))
     in_ref = [1e9 * math.sqrt(float(np.mean(x.density[m]))) / gain for x in (a, b)]
     return dict(eq13_pa=1e12 * math.sqrt(eq13), difference_pa=1e12 * math.sqrt(diff),
                 direct_in_band_pa=1e12 * math.sqrt(direct), correlated_pa2=1e24 * (eq13 - diff),
+                coherence=coherence(rs.out_v - shorted.out_v, shorted.out_v, dt, seg, m),
                 output_rs_nv_rthz=in_ref[0], output_shorted_nv_rthz=in_ref[1],
                 band_hz=list(form.paper_band_hz), segment_periods=form.paper_segment_periods,
                 bins=int(m.sum()), segments=a.segments, shorted_cpu_s=shorted.cpu_s)
+
+
+def coherence(x: np.ndarray, y: np.ndarray, dt_s: float, segment_s: float, band: np.ndarray) -> float:
+    """The magnitude-squared coherence of two records (Welch, the bench's segments), averaged
+    over the band's bins: about 1 / segments for two independent records."""
+    from scipy.signal import coherence as sp_coherence
+    n = int(round(segment_s / dt_s))
+    _, c = sp_coherence(x, y, fs=1 / dt_s, window="hann", nperseg=n, noverlap=n // 2, detrend="constant")
+    return float(np.mean(c[band]))
 
 
 def split_problems(paper: dict) -> list:
@@ -857,3 +873,59 @@ def paper_method_interval_db(current_pa: float, amp_nv: float, record_s: float, 
         return -math.inf, math.inf, failed / trials
     lo, hi = np.percentile(err + [-math.inf] * failed, [2.5, 97.5])
     return float(lo), float(hi), failed / trials
+
+
+# ------------------------------------------------------------------ the pairs study (command line)
+
+def pairs_study(netlist: Path, root: Path, corner: str, gain: int, chunks: list, played: str,
+                periods: int) -> list:
+    """Eq. 13's pair (a record and its twin with R_S shorted) at several independent draws
+    (chunks), playing all the noise or a part of it, on the long form's grid: what
+    docs/current_noise.md's study of the correlated term ran. One dict per chunk."""
+    form = FORMS["long"]
+    shutil.rmtree(root, ignore_errors=True)
+    merged, _ = noise.merged_netlist(netlist, root)
+    devices, _ = ns.find_devices(merged, CELL)
+    sizings, problems = size(merged, devices, [(corner, gain)], form, root, input_switch_keys(netlist))
+    if problems:
+        raise RuntimeError("; ".join(problems))
+    recs = []
+    for k in chunks:
+        r = Record(corner, gain, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s, played)
+        recs += [r, replace(r, source="shorted")]
+    runs = noise.run_parallel([lambda r=r: play(merged, devices, sizings[(corner, gain)], r, root / r.name)
+                               for r in recs])
+    out = []
+    for rs, sh in zip(runs[::2], runs[1::2]):
+        if rs.problem or sh.problem:
+            raise RuntimeError(rs.problem or sh.problem)
+        out.append(dict(chunk=rs.rec.chunk, played=played, direct_pa=density([rs], form)["value_pa"],
+                        **paper_reading(rs, sh, form)))
+    return out
+
+
+def main(argv=None) -> int:
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(prog="python -m blocks.chopper_opamp.current_noise_bench",
+                                 description="eq. 13's pairs at independent draws (the study of the correlated term)")
+    ap.add_argument("--netlist", type=Path, default=benches.HERE.parent.parent / "build" / CELL / "netlist" / "sim" /
+                    f"{CELL}.spice", help="the schematic's simulation netlist (make -C blocks/chopper_opamp netlist)")
+    ap.add_argument("--out", type=Path, required=True, help="a run folder of its own")
+    ap.add_argument("--corner", default=benches.TYPICAL_CORNER, choices=benches.CORNERS)
+    ap.add_argument("--gain", type=int, default=10, choices=GAINS)
+    ap.add_argument("--chunks", type=int, nargs="+", required=True, help="draws (chunk 0 is the flow's)")
+    ap.add_argument("--played", default="all", choices=PLAYED)
+    ap.add_argument("--periods", type=int, default=FORMS["long"].paper_periods)
+    a = ap.parse_args(argv)
+    if not a.netlist.is_file():
+        ap.error(f"{a.netlist} missing: run make -C blocks/chopper_opamp netlist")
+    if a.periods < FORMS["long"].paper_segment_periods or any(k < 0 for k in a.chunks):
+        ap.error("--periods must hold one eq. 13 segment and --chunks be >= 0")
+    for r in pairs_study(a.netlist, a.out, a.corner, a.gain, a.chunks, a.played, a.periods):
+        print(json.dumps(r))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

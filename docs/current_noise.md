@@ -249,7 +249,10 @@ direct reading uses, so one simulation serves both methods.
   ss and ff), 1000-period records: a pair costs about 1,470 CPU s (0.73 CPU s a period). Not on
   the RC view (5.3 CPU s a period: about 10,600 CPU s a pair), not in CI (on 130 periods eq. 13
   has no answer in one draw in nine; the row's cells stand in `short_form_skips`). CI
-  runs eq. 13 on the planted known current (below), which its short records read well.
+  runs eq. 13 on the planted known current (below), which its short records read well. The
+  voltage-noise row's gain-10 record is not this circuit (R_G = 10 kOhm, its network
+  noiseless, a 200 ns step with no edge windows, the switches' noise gated at mid-supply), so
+  no record of it serves as eq. 13's shorted twin.
 
 **Eq. 13 against the direct reading** (`current_noise_methods_db`, limit 1.5 dB; main job,
 long form, schematic, 1000-period records, the run named under Figures):
