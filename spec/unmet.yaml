@@ -9,16 +9,17 @@ unmet:
     why: >-
       eq. 13 (output densities with R_S in and shorted, the same seeds) reads the input current
       noise 1.53-1.74 dB above the current read at the input (main job, schematic, 1000-period
-      records: tt 1.74 dB at gain 2, ss 1.56, ff 1.74 at gain 10; limit 1.5; eq. 13's own 95 %
-      interval -2.9/+1.7 dB). The same seeds split eq. 13's reading: the records' difference (the
-      current through R_S || C_S alone) reads the direct figure within 0.2 dB on the same bins, and
-      the rest is a positive term 2 Re S_iv / |Z_S|^2 of +0.0052 to +0.0120 pA^2/Hz (about eight of
-      its own standard deviations): the current is correlated with the op-amp's own voltage noise
-      (the input switches' thermal noise is both in series with the input and sampled on C_IN, and
-      the chopper's C_IN carries the input's noise voltage from edge to edge), which eq. 13's
-      root-sum-square subtraction takes to be zero. Neither reading is wrong; they measure
-      different things (docs/current_noise.md, use case 2). CI does not run the row (its cells
-      stand in short_form_skips)
+      records, 13c6c58: tt 1.74 dB at gain 2, ss 1.56, ff 1.74 at gain 10; limit 1.5; eq. 13's own
+      95 % interval -2.9/+1.7 dB). The same seeds split eq. 13's reading: the records' difference
+      (the current through R_S || C_S alone) reads the direct figure within 0.05-0.26 dB on the
+      same bins, and the rest is a term 2 Re S_iv / |Z_S|^2, positive in five draws of five at tt,
+      gain 10 (mean +0.0057 pA^2/Hz, standard error 0.0009, against the current's own 0.008-0.010):
+      the current is correlated with the op-amp's own voltage noise (the input switches' thermal
+      noise is both in series with the input and sampled on C_IN, and the chopper's C_IN carries
+      the inputs' noise voltage from edge to edge), which eq. 13's root-sum-square subtraction
+      takes to be zero, so eq. 13 reads about 2 dB high in expectation. Neither reading is wrong;
+      they measure different things (docs/current_noise.md, use case 2). CI does not run the row
+      (its cells stand in short_form_skips)
   - name: layout_rule_check
     why: the layout rule check does not exist yet (issue 16)
   - name: xschem_symbol

@@ -624,7 +624,7 @@ def plot(data: dict, pred: dict, played: list, shorted: dict, png: Path) -> None
             g = rs.rec.gain
             for rec, style, what in ((rs, "-", "R_S in"), (sh, "--", "R_S shorted")):
                 psd = ns.welch([rec.out_v], rec.grid_dt_s, seg)
-                keep = (psd.freq_hz > 0) & (psd.freq_hz <= 2e5)
+                keep = (psd.freq_hz > 0) & (psd.freq_hz <= benches.CHOP_HZ)
                 c.loglog(psd.freq_hz[keep], 1e9 * np.sqrt(psd.density[keep]) / g, style,
                          label=f"gain {g}, {what}")
         c.axvspan(*form.paper_band_hz, alpha=0.1, color="k", label="eq. 13's band")

@@ -227,7 +227,9 @@ noise played from fixed-seed records (`blocks/chopper_opamp/current_noise_bench.
   eq. 13's reading: the records' difference is the current alone and must match the direct
   reading within 0.5 dB on the same bins (a bench check); the rest is the current's correlation
   with the op-amp's own voltage noise, which eq. 13 takes to be zero and which makes the row
-  miss (listed; `docs/current_noise.md`);
+  miss (listed; `docs/current_noise.md`). `python -m blocks.chopper_opamp.current_noise_bench
+  --out DIR --chunks 1 2 3 4 [--played all|switches|others]` runs eq. 13's pair at other draws,
+  or with a part of the noise, to study that term;
 - short form (CI): 130 periods a record (95 % within -1.13/+0.99 dB), gains 1 and 10 at tt and
   gain 10 at ss and ff, on the schematic alone, no eq. 13 (CI reads eq. 13 on a known current
   injected at inp, a planted check); long form: every gain at tt and gain 10 at every corner on

@@ -240,9 +240,9 @@ direct reading uses, so one simulation serves both methods.
 - **The same seeds split what eq. 13 reads.** With one draw in both records, their difference
   is the current's share alone, G Z_S i; eq. 13's difference of densities holds that and
   2 Re(S_iv)/|Z_S|^2 beside it, the current's correlation with the op-amp's own input voltage
-  noise, which eq. 13's root-sum-square subtraction takes to be zero (the source: "the current
-  noise is mainly folded noise from high frequencies, and so uncorrelated with the voltage
-  noise"). The step reads both (`paper_reading`: `difference_pa`, `correlated_pa2`) and checks
+  noise, which eq. 13's root-sum-square subtraction takes to be zero (Kusuda, section V: the
+  current noise comes mainly from noise folded from higher frequencies, and so is taken to be
+  uncorrelated with the voltage noise). The step reads both (`paper_reading`: `difference_pa`, `correlated_pa2`) and checks
   that the difference reads the direct current on the same bins within 0.5 dB
   (`SPLIT_TOLERANCE_DB`): the output and the input see one current.
 - **Where it runs.** The main job, on the schematic, every case (every gain at tt, gain 10 at
@@ -255,7 +255,7 @@ direct reading uses, so one simulation serves both methods.
   no record of it serves as eq. 13's shorted twin.
 
 **Eq. 13 against the direct reading** (`current_noise_methods_db`, limit 1.5 dB; main job,
-long form, schematic, 1000-period records, the run named under Figures):
+long form, schematic, 1000-period records, the run of 13c6c58 named under Figures):
 
 | case | direct (10-90 kHz) | eq. 13 (2-40 kHz) | eq. 13 - direct | records' difference / direct, same bins | correlated term |
 |---|---|---|---|---|---|
@@ -268,24 +268,27 @@ long form, schematic, 1000-period records, the run named under Figures):
 
 The row misses at every corner (tt 1.74 dB, ss 1.56, ff 1.74), and stands in the unmet list.
 Every case above plays the same draws (chunk 0's seeds), so their agreement is not six
-proofs. Four more draws at tt, gain 10 (chunks 1-4, 1000 periods each, a study run on the same
-tree) read eq. 13 +2.09, +1.31, +3.14 and +1.57 dB over the direct, the correlated term +0.0052,
-+0.0047, +0.0090 and +0.0041 pA^2/Hz: five draws of five positive, mean +0.0057 with a standard
-error of 0.0009. Against the current's own 0.0085-0.0098 pA^2/Hz on those bins that is
-+2 dB, the miss eq. 13 makes in expectation; its own 95 % interval, -2.9/+1.7 dB, makes one
+proofs. Four more draws at tt, gain 10 (chunks 1-4, 1000 periods each: `python -m
+blocks.chopper_opamp.current_noise_bench --out DIR --chunks 1 2 3 4` at 879f34b) read eq. 13
++2.10, +1.31, +3.14 and +1.57 dB over the direct, the correlated term +0.0052, +0.0047, +0.0090
+and +0.0041 pA^2/Hz, the coherence of the current's share with the output's voltage noise
+0.10-0.18 (two independent records: about 1/19, 0.05): five draws of five positive, mean
++0.0057 with a standard error of 0.0009. Against the current's own 0.0080-0.0098 pA^2/Hz on
+those bins that is +2 dB, the miss eq. 13 makes in expectation; its own 95 % interval, -2.9/+1.7 dB, makes one
 draw's figure scatter about it. The records' difference reads 0.05-0.26 dB under the direct on
 the same bins in every draw (not traced; inside the split's 0.5 dB).
 
-Where the correlation comes from (tt, gain 10, 1000 periods, one draw, a study that played a
-subset of the sources): with only the input switches' noise played, eq. 13 reads 0.098 against
-the direct 0.091 pA/rtHz on the same bins, and the correlated term is +0.0018 pA^2/Hz: a switch's thermal noise is
-both the voltage in series with the input while it conducts and the charge sampled on C_IN when
+Where the correlation comes from (tt, gain 10, 1000 periods, chunk 0's draw, the same command
+with `--chunks 0 --played switches` and `--played others` at 879f34b): with only the input
+switches' noise played, eq. 13 reads 0.098 against the direct 0.091 pA/rtHz on the same bins,
+the correlated term is +0.0018 pA^2/Hz and the coherence 0.12: a switch's thermal noise is both
+the voltage in series with the input while it conducts and the charge sampled on C_IN when
 it opens (eq. 5). With every source but the switches, the direct current is only 0.016 pA/rtHz,
 and coherent with the output noise (0.30 over 2-40 kHz, against the 0.05 two independent
 records would show): the chopper's C_IN is charged to the inputs' noise voltage and swapped at
 each edge, a current of about 1.8 uS times the input-referred 8.7 nV/rtHz (eq. 3's 2 C_IN f_CHOP
-is 0.65 uS; the factor was not traced); its correlated term is +0.0012 pA^2/Hz. The two shares and their cross terms make the
-+0.0054 of the whole. So for our amplifier eq. 13 reads the current noise a user behind
+is 0.65 uS; the factor was not traced); its correlated term is +0.0012 pA^2/Hz. The two shares
+and their cross terms make the +0.0054 of the whole. So for our amplifier eq. 13 reads the current noise a user behind
 100 kOhm sees at the output (the current and its correlation together, about 0.12 pA/rtHz at
 gain 10), and the direct reading the current itself (0.098); both lie well inside the gain-10
 row's 0.3 pA/rtHz. The prediction (use case 1) has no correlation term: it tracks the direct
@@ -295,7 +298,9 @@ reading.
 
 pA/rtHz at 10-90 kHz; the prediction is use case 1's on the schematic with the same network.
 Main job (long form). The schematic: 1000-period records (one record serves the direct reading
-and eq. 13; 95 % within -0.48/+0.29 dB), the run named below. The RC view: 400-period records
+and eq. 13; 95 % within -0.48/+0.29 dB), `make -C blocks/chopper_opamp current_noise_schematic
+FORM=long` on a clean clone of 13c6c58 (every figure here and in the eq. 13 table above; a run of
+the same code before that commit read the same figures to the last digit). The RC view: 400-period records
 (95 % within -0.82/+0.57 dB), the main job's run of 900c521, not run again since (the records'
 length there is unchanged; the breakpoint source's repeat, below, changed after it):
 
@@ -315,9 +320,10 @@ The gain-10 row (limit 0.3 pA/rtHz) passes with 67-69 % margin at every corner a
 by eq. 13 too (0.117-0.119 pA/rtHz). The three corners read alike on the schematic (0.0975 to
 four digits): every corner plays the same draws, and the switches' kT/C, which sets the figure,
 hardly moves with the corner. CI (short form, schematic, 130 periods, 95 % within
--1.13/+0.99 dB): 0.1021 / 0.1027 / 0.1006 at gain 10 (tt/ss/ff), 0.1524 at gain 1, tracking
-0.48 dB, rise 3.48 - 1.38 = 2.10 dB (other draws than the long form's: shorter records, the
-same seeds).
+-1.13/+0.99 dB; the clean-clone CI run of 13c6c58): 0.1021 / 0.1028 / 0.1007 at gain 10
+(tt/ss/ff), 0.1529 at gain 1, tracking 0.48 dB, rise 3.51 - 1.38 = 2.13 dB (other draws than the
+long form's: shorter records, the same seeds; against 900c521's 0.1021 / 0.1027 / 0.1006 and
+0.1524, the breakpoint source's new repeat moved the simulator's steps).
 
 The current noise rises as the gain falls, as Kusuda's figure 9 has it: at gain 1 the op-amp's
 own wideband noise reaches the inputs unattenuated and the input chopper samples it (the
@@ -328,11 +334,13 @@ and 10 read alike. The extracted view read 0.5-0.8 dB under the schematic's 400-
 (its wires are played noiseless, and its finger clusters draw other seeds); within the long
 form's interval of each.
 
-CPU: 0.72-0.75 CPU s a period on the schematic (about 100 s a CI record of 140 periods, about
-740 s a long record, and as much again for its twin), 5.2-5.3 s on the RC view (2130-2160 s a
-long record). The long schematic step (six pairs, the time-step study) took 29 min of wall time
-on eight cores alone on the machine; the long form's extracted step took 47 minutes on six
-cores shared with a CI run (900c521).
+CPU: 0.72-0.79 CPU s a period on the schematic (about 100 s a CI record of 140 periods, about
+780 s a long record, and as much again for its twin), 5.2-5.3 s on the RC view (2130-2160 s a
+long record). The long schematic step (six pairs and the time-step study: 183 CPU-minutes) took
+39.8 minutes of wall time on six cores (taskset) beside a CI run on the other two (13c6c58), and
+30 minutes on eight cores shared with a CI run for its first 20 minutes; before eq. 13 it ran
+six 400-period records (about 50 CPU-minutes at these rates, not timed here). The long form's extracted step took 47 minutes on
+six cores shared with a CI run (900c521).
 
 **Long records and the breakpoint source.** A 1000-period record stopped after 782-785 periods
 ("timestep too small" on a clock source) until the breakpoint source's repeat moved off the
@@ -347,12 +355,15 @@ Each replays the flow's own gain-10 record at tt (same seeds) with a patch on a 
 
 | check | patch | result (tt, schematic) | asked |
 |---|---|---|---|
-| records zeroed | every device and bench record x 0 (a 40-period record) | 1.3e-6 pA/rtHz, 98 dB under the figure | >= 20 dB |
-| switches alone | every record but the input switches' x 0 | 0.1000 against eq. 5's 0.1037 pA/rtHz (-0.31 dB) | +-1.5 dB |
+| records zeroed | every device and bench record x 0 (a 40-period record) | 5.3e-8 pA/rtHz, 126 dB under the figure | >= 20 dB |
+| switches alone | every record but the input switches' x 0 | 0.1001 against eq. 5's 0.1037 pA/rtHz (-0.30 dB) | +-1.5 dB |
 | pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic | C_IN x 1.86; predicted +2.88 dB, measured +2.66 dB | +-1.5 dB |
-| known current | 3 pA/rtHz white played across R_S || C_S | read back 2.833 against the 2.859 played in the band (-0.08 dB) | +-1 dB |
+| known current, direct | 3 pA/rtHz white played across R_S || C_S | read back 2.833 against the 2.859 played in the band (-0.08 dB) | +-1 dB |
+| known current, eq. 13 | the same copy and its twin with R_S shorted | 2.124 against the 2.158 played in 2-40 kHz over the record's one 100-period segment (-0.14 dB) | +-1 dB |
 
-(CI's figures, the short form's 130-period record at tt and gain 10.)
+(CI's figures, the short form's 130-period record at tt and gain 10, the clean-clone CI run of
+13c6c58. At ten times the row's limit the injected current swamps the op-amp's own noise and its
+correlation, so one segment of eq. 13 reads it.)
 
 ### Which C_IN eq. 5 takes
 
