@@ -1,4 +1,6 @@
-"""Planted faults as patches a test applies to a copy of a healthy view: a block's
+"""Deliberate test bug helpers (tests only, never the product).
+
+Planted faults as patches a test applies to a copy of a healthy view: a block's
 generator, schematic and benches never know how to break themselves.
 
 - `gds`: a copy of the healthy GDS edited with klayout.db (a cut deleted, a bridge or a

@@ -1,4 +1,6 @@
-"""DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
+"""Deliberate test bug helpers (tests only, never the product).
+
+DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
 past it, so that a test proves both decks pass the one and flag the other. Drawn by the
 tests alone: the layout package knows how to draw clean shapes, never a violation.
 

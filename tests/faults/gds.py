@@ -1,4 +1,6 @@
-"""A planted fault drawn into a copy of a healthy GDS with klayout.db.
+"""Deliberate test bug helpers (tests only, never the product).
+
+A planted fault drawn into a copy of a healthy GDS with klayout.db.
 
 The block's generator draws only the healthy layout; a test reads that GDS into a `Copy`,
 damages it with one of the edits below and writes it elsewhere. Each edit finds its place

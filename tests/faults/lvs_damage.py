@@ -1,4 +1,6 @@
-"""LVS damage of any block, by construction: from the block's healthy GDS and its
+"""Deliberate test bug helpers (tests only, never the product).
+
+LVS damage of any block, by construction: from the block's healthy GDS and its
 schematic (LVS reference) netlist alone, copies that LVS alone must fail, beside
 copies just inside the tolerance that it must pass.
 

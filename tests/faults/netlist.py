@@ -1,4 +1,6 @@
-"""What a planted fault changed in a netlist: the healthy and the damaged netlist compared
+"""Deliberate test bug helpers (tests only, never the product).
+
+What a planted fault changed in a netlist: the healthy and the damaged netlist compared
 card by card, so that a test checks its patch reached the netlist it simulates or
 compares, and reached nothing else."""
 from __future__ import annotations

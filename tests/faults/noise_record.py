@@ -1,4 +1,6 @@
-"""A planted fault in the played device noise: a copy of a noise record (the filesource
+"""Deliberate test bug helpers (tests only, never the product).
+
+A planted fault in the played device noise: a copy of a noise record (the filesource
 file chopflow.noise_sources writes, time then one column a device) with every device's
 column scaled, and a copy of the netlist that plays it pointing at the new record. The
 noise engine itself plays only what the sizing says."""

@@ -1,4 +1,6 @@
-"""A planted fault as a unified diff applied by patch(1) to a copy of a schematic or a
+"""Deliberate test bug helpers (tests only, never the product).
+
+A planted fault as a unified diff applied by patch(1) to a copy of a schematic or a
 netlist. The diffs live in tests/cases/faults/; a diff that no longer applies exactly
 (its context moved or changed, a hunk already applied) fails loudly rather than leaving
 a healthy copy to be judged as the faulted one."""
