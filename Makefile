@@ -1,6 +1,7 @@
 # Chopper-amplifier subsystem: the two commands of the README.
 #   make signoff   main job: sign-off of every block (long benches), the planted faults, the spec check
 #   make test      the tests: short sign-off, pytest, then the spec table and the unmet list (CI runs this)
+#   make device-table   docs/device_table.md from the kit's models (CI checks it against a fresh run)
 # The spec check runs last: it reads the figures and the planted-fault records
 # (build/planted_faults, written afresh by the fault tests) to keep the unmet list exact.
 PYTHON ?= python3
@@ -10,7 +11,7 @@ BLOCKS := chopper_opamp
 # system tools -> the Debian package that brings each one where the image lacks it
 TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
 
-.PHONY: setup tools kit signoff signoff-short faults spec test release clean
+.PHONY: setup tools kit signoff signoff-short faults spec test device-table release clean
 
 $(VENV)/.stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -45,6 +46,11 @@ faults: kit
 
 spec: setup
 	$(PY) -m chopflow.spec check
+
+# docs/device_table.md regenerated from the kit's models (about 30 CPU s, two ngspice at a time);
+# tests/test_device_table.py regenerates it into build/ and fails on any line that differs
+device-table: kit
+	$(PY) -m chopflow.device_table --out docs/device_table.md --build build/device_table --jobs 2
 
 test: setup
 	@rc=0; $(MAKE) -s signoff-short || rc=1; \

@@ -1,9 +1,10 @@
 """Input current noise of a chopper amplifier, after Kusuda, "Analysis of input current
-noise and even-order harmonic folding in chopper op-amps" (sections II-V). SI units throughout: F, Hz, V, A, Ohm, K.
+noise and even-order harmonic folding in chopper op-amps", sections II-V, eq. 1-14. SI units
+throughout: F, Hz, V, A, Ohm, K.
 Every noise density is one-sided, in A/rtHz or V/rtHz. Where the printed equation is
 misprinted the function follows the physics; docs/current_noise.md lists each erratum.
 
-C_IN convention (the one for which eq. 3 holds): the capacitance from each input
+C_IN convention (the one for which section II, eq. 3 holds): the capacitance from each input
 to the pair's common node under a differential drive, i.e. twice the pin-to-pin
 differential capacitance. At each chopping edge (2*f_CHOP per second) the charge
 C_IN * v_d flows into the input, v_d being the differential input voltage then.

@@ -4,7 +4,9 @@ and the differences from the specification's conditions (chopflow.conditions) an
 the bench's own clock (its dead time and edge, passed in by the caller).
 
 The check reads the text the simulator read: a bench that kept a copy of a condition,
-or filled in another, shows here whatever its Python says."""
+or filled in another, shows here whatever its Python says. run_problems checks every deck
+of a run tree at once, each against the corner its run folder was run for, so that one
+deck off among many is named alone."""
 from __future__ import annotations
 
 import math
@@ -215,21 +217,30 @@ def clock_timing_problems(clocks: list, vdd_v: float, dead_time_s: float | None 
 def problems(text: str, cond: Conditions, *, need_load: bool = True, need_clocks: bool = True,
              mismatch_ok: bool = True, supply_node: str = "vdd", load_name: str = "cload",
              clock_nodes: tuple = ("phi1", "phi2"), dead_time_s: float | None = None,
-             edge_s: float | None = None, edge_levels_v: tuple = ()) -> list:
+             edge_s: float | None = None, edge_levels_v: tuple = (), corner: str | None = None) -> list:
     """The deck's conditions that differ from the specification's, as text (empty: none).
     dead_time_s and edge_s, the bench's (never a copy), add the check of the chopping
     clocks' dead times and edges to the check of their symmetry (clock_timing_problems).
     edge_levels_v: the levels a bench that sizes through the clock's edges holds a clock at
-    (its own, named by the bench); any other static level is a miss."""
+    (its own, named by the bench); any other static level is a miss.
+    corner: the corner the deck was run for (its run folder's); its section, or that
+    corner's mismatch section, is then the only one allowed: another of the spec's corners
+    is as wrong as one the spec does not name."""
     try:
         d = read(text, supply_node, load_name, clock_nodes)
     except DeckParseError as e:
         return [f"unreadable: {e}"]
     out = []
-    sections = set(cond.corners) | (set(cond.mismatch_sections()) if mismatch_ok else set())
+    if corner is not None and corner not in cond.corners:
+        raise ValueError(f"corner {corner!r} is not one of the spec's {list(cond.corners)}")
+    if corner is None:
+        sections = set(cond.corners) | (set(cond.mismatch_sections()) if mismatch_ok else set())
+    else:
+        sections = {corner} | ({f"{corner}_mm"} if mismatch_ok else set())
     if len(d.lib_sections) != 1:
-        out.append(f"{len(d.lib_sections)} .lib lines (one corner section expected)")
-    out += [f"corner section {s} is not one of the spec's {sorted(sections)}"
+        out.append(f"{len(d.lib_sections)} .lib lines {d.lib_sections} (one corner section expected)")
+    out += [f"corner section {s} is not one of the spec's {sorted(sections)}" if corner is None else
+            f"corner section {s} in a deck of corner {corner} (allowed: {sorted(sections)})"
             for s in d.lib_sections if s not in sections]
     if d.temperatures_c != [cond.temperature_c]:
         out.append(f".temp {d.temperatures_c} (the spec's {cond.temperature_c:g} C, exactly once)")
@@ -239,8 +250,14 @@ def problems(text: str, cond: Conditions, *, need_load: bool = True, need_clocks
         out.append(f"supply {d.supplies_v} V (the spec's {cond.vdd_v:g} V, one source)")
     if need_load and (len(d.loads_f) != 1 or not _close(d.loads_f[0], cond.load_f)):
         out.append(f"load {d.loads_f} F (the spec's {cond.load_f:g} F, one capacitor)")
-    if need_clocks and {c.node for c in d.clocks} != set(clock_nodes):
-        out.append(f"clock sources on {sorted(c.node for c in d.clocks)} (expected {list(clock_nodes)})")
+    if need_clocks:
+        # each chopping clock driven by exactly one source: a missing one leaves its switches'
+        # gates to whatever else the deck holds, a second one fights the first
+        for node in clock_nodes:
+            n = sum(c.node == node for c in d.clocks)
+            if n != 1:
+                out.append(f"{'no' if n == 0 else n} clock source{'s' if n > 1 else ''} on {node} "
+                           f"(one on each of {list(clock_nodes)}; found {[c.name for c in d.clocks]})")
     levels_ok = (0.0, cond.vdd_v)
     for c in d.clocks:
         if c.period_s is not None and not _close(c.period_s, cond.chop_period_s):
@@ -255,6 +272,38 @@ def problems(text: str, cond: Conditions, *, need_load: bool = True, need_clocks
             out.append(f"clock alter to {v:g} V (0 or the supply {cond.vdd_v:g} V"
                        + (f", or an edge level {list(edge_levels_v)}" if edge_levels_v else "") + ")")
     return out + clock_timing_problems(d.clocks, cond.vdd_v, dead_time_s, edge_s)
+
+
+def corner_in_path(rel: str, corners: tuple) -> str | None:
+    """The one corner a run folder's path names (a corner name between '/' or '_' and
+    '_' or '/', the flow's folder names: `schematic_ss_open_loop/`, `offset_schematic/tt_mm_1/`);
+    None if it names none; two corners in one path is an error, never a guess."""
+    found = sorted(c for c in corners if re.search(rf"(^|[_/]){re.escape(c)}(_|/)", rel))
+    if len(found) > 1:
+        raise DeckParseError(f"{rel}: the path names corners {found}, not one")
+    return found[0] if found else None
+
+
+def run_problems(run_root: Path, cond: Conditions, options=None) -> dict:
+    """Every deck under run_root (decks_in) checked at once: {deck's path under run_root:
+    its problems}, the decks without one left out. options(rel) gives each deck's keyword
+    arguments to problems() (its corner, the bench's clock, ...) and may raise
+    DeckParseError, which stands as that deck's problem. A root holding no deck is a
+    problem of its own, never an empty verdict."""
+    root = Path(run_root)
+    decks = decks_in(root)
+    if not decks:
+        return {".": [f"no deck under {root}"]}
+    out = {}
+    for deck in decks:
+        rel = deck.relative_to(root).as_posix()
+        try:
+            found = problems(deck.read_text(), cond, **(options(rel) if options else {}))
+        except DeckParseError as e:
+            found = [str(e)]
+        if found:
+            out[rel] = found
+    return out
 
 
 def decks_in(run_root: Path) -> list:

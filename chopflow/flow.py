@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import importlib.util
 import json
 import shutil
 import sys
@@ -26,7 +27,8 @@ STEPS = ("netlist", "sim_schematic", "layout", "drc_klayout", "drc_magic",
 
 
 class Block:
-    """A block folder: blocks/<name>/ with <name>.sch, benches.py and layout.py."""
+    """A block folder: blocks/<name>/ with <name>.sch, benches.py and layout.py, and where
+    the block has steps of its own, steps.py."""
 
     def __init__(self, name: str, build_root: Path | None = None):
         self.name = name
@@ -37,13 +39,24 @@ class Block:
         self.cell = name
         self.build = Path(build_root or ROOT / "build") / name
         self.benches = importlib.import_module(f"blocks.{name}.benches")
-        # a block may add steps of its own (e.g. a prediction) after the common ones
-        extra = getattr(self.benches, "extra_steps", dict)()
+        # a block may add steps of its own (e.g. a prediction) after the common ones: the
+        # STEPS (name -> f(block, form)) of blocks/<name>/steps.py, a module apart from the
+        # benches, which the step modules import (tests/test_block_imports.py: no circle)
+        extra = {}
+        if importlib.util.find_spec(f"blocks.{name}.steps") is not None:
+            steps = importlib.import_module(f"blocks.{name}.steps")
+            if not isinstance(getattr(steps, "STEPS", None), dict):
+                raise SystemExit(f"blocks/{name}/steps.py has no STEPS dict (name -> f(block, form))")
+            extra = dict(steps.STEPS)
         clash = set(extra) & set(STEPS)
         if clash:
             raise SystemExit(f"block {name} redefines common steps {sorted(clash)}")
         self.extra_steps = extra
         self.steps = STEPS + tuple(extra)
+
+    def judge(self, figures: list, view: str) -> tuple[list, list]:
+        """judge_figures for this block: what a block's step judges its figures with."""
+        return judge_figures(self.name, figures, view)
 
     @property
     def layout(self):

@@ -49,9 +49,17 @@ def chopped_gain_and_ripple(pos_raw: Path, neg_raw: Path, vin_v: float, chop_hz:
                             settle_periods: int, measure_periods: int) -> tuple[float, float]:
     """Gain from the +vin and -vin records (the offset cancels), and the ripple at the
     chopping frequency, the larger of the two records."""
+    return gain_and_ripple((read_trace(raw, "v(out)") for raw in (pos_raw, neg_raw)), vin_v, chop_hz,
+                           settle_periods, measure_periods)
+
+
+def gain_and_ripple(records, vin_v: float, chop_hz: float, settle_periods: int,
+                    measure_periods: int) -> tuple[float, float]:
+    """chopped_gain_and_ripple on the records' (time, v(out)) arrays, the +vin record first:
+    the gain from the two means, the ripple the larger of the two records' tones at the
+    chopping frequency (the worse record is the row's, whichever sign of input it had)."""
     means, ripples = [], []
-    for raw in (pos_raw, neg_raw):
-        t, out = read_trace(raw, "v(out)")
+    for t, out in records:
         tu, vu = whole_periods(t, out, chop_hz, settle_periods, measure_periods)
         means.append(float(np.mean(vu)))
         ripples.append(tone_amplitude(tu, vu, chop_hz))

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# hsa: without it nf>1 devices simulate differently (shared/notes/simulation.md)
+# hsa: without it nf>1 devices simulate differently ("ngspice 45 with sky130A: facts measured on this kind of machine", section "Models and set-up")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _FIGURE = re.compile(r"^FIGURE\s+(\S+)\s+(\S+)\s*$", re.M)
 _PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
@@ -79,7 +79,7 @@ def parse_figures(text: str) -> tuple[dict, list]:
 
 def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None = None) -> RunResult:
     """raw: a deck without .control, run as `ngspice -b -r raw` (long transients write
-    only what `.save` names, shared/notes/simulation.md)."""
+    only what `.save` names, "ngspice 45 with sky130A: facts measured on this kind of machine", section "Transient noise")."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)

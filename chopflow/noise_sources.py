@@ -1,5 +1,5 @@
 """Device noise for transient simulation: ngspice makes no device noise in `.tran`
-(shared/notes/simulation.md), so each device's noise is sized from `.noise` and played
+("ngspice 45 with sky130A: facts measured on this kind of machine", section "Transient noise"), so each device's noise is sized from `.noise` and played
 back into a copy of the block's netlist as a current source from a fixed-seed record.
 
 1. Sizing (measured from the simulator, no hand formula): in a bench with the chopper

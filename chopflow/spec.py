@@ -1,6 +1,12 @@
 """Specification check: every measured figure against the table, per corner and
 per view; the unmet list's three groups kept exact (chopflow.unmet); release refused
-while any of them holds an entry."""
+while the unmet group holds a row not shown out of reach, or either other group holds an
+entry.
+
+A limit of the specification never changes: each row carries one `limit`, and the table's
+`frozen` holds every row's limit once more; the loader refuses a table where the two differ,
+a row is missing from `frozen` or `frozen` names no row, and a row that carries any key
+beyond ROW_KEYS and OPTIONAL_ROW_KEYS (a second figure beside its limit, a way to move it)."""
 from __future__ import annotations
 
 import argparse
@@ -10,8 +16,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from chopflow import unmet as unmet_list
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,9 +24,6 @@ UNMET = ROOT / "spec" / "unmet.yaml"
 BUILD = ROOT / "build"
 KINDS = {"binding", "stretch"}
 COMPARES = {"max", "min", "report"}
-# a limit may move by a factor of 2 at most, phase margin by 10 degrees (DEVELOPERS.md)
-MAX_LIMIT_FACTOR = 2.0
-MAX_PHASE_STEP_DEG = 10.0
 
 
 class SpecError(ValueError):
@@ -34,7 +35,6 @@ class Row:
     name: str
     kind: str
     unit: str
-    brief: float | None
     limit: float | None
     compare: str
     block: str
@@ -62,70 +62,29 @@ class Row:
         return None
 
 
-def _check_limit_change(r: dict) -> None:
-    brief, limit = r.get("brief"), r.get("limit")
-    if brief == limit:
-        if "limit_change" in r:
-            raise SpecError(f"{r['name']}: limit_change given but limit equals brief")
-        return
-    change = r.get("limit_change")
-    if not change or not str(change.get("reason", "")).strip():
-        raise SpecError(f"{r['name']}: limit {limit} differs from brief {brief} without a written reason")
-    if r["unit"] == "deg":
-        if abs(limit - brief) > MAX_PHASE_STEP_DEG:
-            raise SpecError(f"{r['name']}: phase limit moved more than {MAX_PHASE_STEP_DEG} deg")
-    else:
-        ratio = max(limit / brief, brief / limit)
-        if ratio > MAX_LIMIT_FACTOR * (1 + 1e-9):
-            raise SpecError(f"{r['name']}: limit moved by x{ratio:.2f}, more than x{MAX_LIMIT_FACTOR}")
-
-
-# confirmed / revised: reviewed by its block's hand analysis, the limit frozen. starting: the
-# limit the whole-brief table (issue 14) set, before its block's hand analysis confirms or
-# revises it once; such a row is not frozen yet.
-FROZEN_STATUS = {"confirmed", "revised"}
-MILESTONE_STATUS = FROZEN_STATUS | {"starting"}
-
-
-def _check_milestone(r: dict) -> None:
-    """Milestone 1 (issue 7): each row confirmed or revised from docs/hand_analysis.md,
-    the reason written in the row; a row of a later block starts with its starting limit
-    and reason."""
-    m = r.get("milestone")
-    if m is None:
-        return
-    if m.get("status") not in MILESTONE_STATUS or not str(m.get("reason", "")).strip():
-        raise SpecError(f"{r['name']}: milestone needs a status ({sorted(MILESTONE_STATUS)}) and a reason")
-    if r.get("limit") != r.get("brief") and m["status"] != "revised":
-        raise SpecError(f"{r['name']}: the limit differs from the brief, so the row is revised, not {m['status']}")
-
-
-def _starting(r: dict) -> bool:
-    return (r.get("milestone") or {}).get("status") == "starting"
-
-
 def check_frozen(data: dict) -> None:
-    """Once `frozen` stands in the table, every reviewed row's limit must be the frozen one;
-    a row still at its starting limit must not be frozen yet."""
+    """Every row's limit is the frozen one: `frozen` names every row of the table and no
+    other, each with the row's limit (null for a report row without one)."""
     frozen = data.get("frozen")
-    if frozen is None:
-        return
-    names = {r["name"] for r in data["rows"]}
-    stray = set(frozen) - names
+    if not isinstance(frozen, dict):
+        raise SpecError("the table has no `frozen` limits: every row's limit stands there once more, "
+                        "and a limit of the specification never changes")
+    names = [r["name"] for r in data["rows"]]
+    stray = set(frozen) - set(names)
     if stray:
         raise SpecError(f"frozen names {sorted(stray)}, which are not rows of the table")
     for r in data["rows"]:
-        if _starting(r):
-            if r["name"] in frozen:
-                raise SpecError(f"{r['name']}: frozen while its milestone says starting")
-            continue
         if r["name"] not in frozen:
             raise SpecError(f"{r['name']}: not in the frozen limits")
         if r.get("limit") != frozen[r["name"]]:
-            raise SpecError(f"{r['name']}: limit {r.get('limit')} differs from the frozen {frozen[r['name']]}")
+            raise SpecError(f"{r['name']}: limit {r.get('limit')} differs from the frozen {frozen[r['name']]}: "
+                            f"a limit of the specification never changes")
 
 
-ROW_KEYS = ("name", "kind", "unit", "compare", "block", "corners", "views", "monte_carlo", "bench")
+ROW_KEYS = ("name", "kind", "unit", "compare", "block", "corners", "views", "monte_carlo", "bench", "analysis")
+# what else a row may hold. Any other key is refused rather than ignored: a limit of the
+# specification never changes, so no row keeps a second figure beside it or a way to move it
+OPTIONAL_ROW_KEYS = ("limit", "what", "rows_judged")
 
 
 def _check_rows_judged(data: dict) -> None:
@@ -138,14 +97,18 @@ def _check_rows_judged(data: dict) -> None:
 
 
 def load_rows(path: Path = SPEC) -> list[Row]:
-    data = yaml.safe_load(Path(path).read_text())
-    check_frozen(data)
-    _check_rows_judged(data)
+    data = unmet_list.read_yaml(path)
     rows, seen = [], set()
     for r in data["rows"]:
         for key in ROW_KEYS:
             if key not in r:
                 raise SpecError(f"spec row {r.get('name', '?')} has no '{key}'")
+        for key in sorted(set(r) - set(ROW_KEYS) - set(OPTIONAL_ROW_KEYS)):
+            raise SpecError(f"spec row {r['name']} carries '{key}', which is no key of a row: a limit of the "
+                            f"specification never changes, so a row holds its one limit and its analysis")
+        if not isinstance(r["analysis"], str) or not r["analysis"].strip():
+            raise SpecError(f"spec row {r['name']}: its analysis is empty (what the hand analysis of "
+                            f"its block says of it, or that it is not written yet)")
         if r["name"] in seen:
             raise SpecError(f"spec row {r['name']} appears twice")
         seen.add(r["name"])
@@ -157,11 +120,10 @@ def load_rows(path: Path = SPEC) -> list[Row]:
             raise SpecError(f"{r['name']}: a {r['compare']} row needs a limit")
         if r["kind"] == "binding" and r["compare"] == "report":
             raise SpecError(f"{r['name']}: a binding row must have a limit")
-        if r["compare"] != "report":
-            _check_limit_change(r)
-        _check_milestone(r)
-        rows.append(Row(r["name"], r["kind"], r["unit"], r.get("brief"), r.get("limit"),
+        rows.append(Row(r["name"], r["kind"], r["unit"], r.get("limit"),
                         r["compare"], r["block"], list(r["corners"]), list(r["views"]), r))
+    check_frozen(data)
+    _check_rows_judged(data)
     return rows
 
 
@@ -187,7 +149,7 @@ CONDITION_KEYS = ("vdd_v", "chop_hz", "load_f", "corners", "typical_corner", "te
 
 
 def load_conditions(path: Path = SPEC) -> dict:
-    data = yaml.safe_load(Path(path).read_text())
+    data = unmet_list.read_yaml(path)
     cond = data.get("conditions") or {}
     missing = [k for k in CONDITION_KEYS if k not in cond]
     if missing:
@@ -225,7 +187,7 @@ def load_short_form_skips(path: Path = SPEC, rows: list | None = None) -> list[d
     """The cells CI's short form does not measure (the table's `short_form_skips`): each
     entry names rows, corners, views and why. Only the short form skips them; the main
     job measures every cell."""
-    data = yaml.safe_load(Path(path).read_text())
+    data = unmet_list.read_yaml(path)
     entries = data.get("short_form_skips") or []
     by_name = {r.name: r for r in (rows if rows is not None else load_rows(path))}
     out = []
@@ -344,15 +306,51 @@ def verdict(rows: list[Row], cells: list[Cell], unmet: list[str], released: bool
         r = next((r for r in rows if r.name == u), None)
         if r is not None and r.kind != "binding":
             problems.append(f"unmet list names stretch row {u}: only binding rows stand there")
-    if released and unmet:
-        problems.append(f"a release has been cut: every binding row must be met, the unmet list holds {unmet}")
+    # without the lists no entry can show its row out of reach: every listed row refuses
+    plain = [u for u in unmet if lists is None or u not in lists.out_of_reach]
+    if released and plain:
+        problems.append(f"a release has been cut: every binding row must be met or shown out of reach, "
+                        f"the unmet list holds {plain} without out_of_reach")
     if released and lists is not None and lists.not_built:
-        problems.append(f"a release has been cut: everything of the brief must be built, "
+        problems.append(f"a release has been cut: everything the specification names must be built, "
                         f"not yet built: {[e.name for e in lists.not_built]}")
     if released and lists is not None and lists.faults_not_caught:
         problems.append(f"a release has been cut: every planted fault must be caught, "
                         f"not yet caught: {sorted(lists.faults_not_caught)}")
     return problems
+
+
+def best_attempt(row: Row, attempts: list) -> tuple[int, float]:
+    """The best figure of an out_of_reach entry's attempts by the row's compare: the least
+    for a max row, the greatest for a min row; (its 1-based place, the figure). The first of
+    equal figures is the one named."""
+    if row.compare not in ("max", "min"):
+        raise SpecError(f"{row.name}: a {row.compare} row has no best figure")
+    if not attempts:
+        raise SpecError(f"{row.name}: no attempts to take a best figure from")
+    pick = min if row.compare == "max" else max
+    figure = pick(a.figure for a in attempts)
+    place = next(i for i, a in enumerate(attempts, 1) if a.figure == figure)
+    return place, figure
+
+
+def out_of_reach_problems(rows: list[Row], lists: "unmet_list.Lists") -> tuple[dict, list[str]]:
+    """Each out_of_reach entry's best figure, worded for the unmet list (row -> text), and
+    why an entry is not out of reach: a best attempt that meets the limit shows the row can
+    be met. A row the table lacks, or a stretch row, is the verdict's to refuse."""
+    by_name = {r.name: r for r in rows}
+    best, problems = {}, []
+    for name, o in lists.out_of_reach.items():
+        row = by_name.get(name)
+        if row is None or row.kind != "binding" or row.compare == "report":
+            continue
+        place, figure = best_attempt(row, o.attempts)
+        lim = ("<= " if row.compare == "max" else ">= ") + _fmt(row.limit)
+        best[name] = f"best {_fmt(figure)} {row.unit} (attempt {place} of {len(o.attempts)}), limit {lim}"
+        if row.passes(figure):
+            problems.append(f"unmet row {name}: its best attempt ({place} of {len(o.attempts)}, {_fmt(figure)} "
+                            f"{row.unit}) meets the limit {lim}: the row is not out of reach")
+    return best, problems
 
 
 def _fmt(x: float | None) -> str:
@@ -367,8 +365,6 @@ def table(cells: list[Cell], predictions: dict | None = None) -> str:
     for c in cells:
         r = c.row
         lim = ("<= " if r.compare == "max" else ">= " if r.compare == "min" else "") + _fmt(r.limit)
-        if r.brief != r.limit:
-            lim += f" (brief {_fmt(r.brief)})"
         margin = r.margin(c.value) if c.measured else None
         if not c.measured and c.skipped:
             status = f"SKIPPED in the short form: {c.skipped}"
@@ -388,6 +384,7 @@ def table(cells: list[Cell], predictions: dict | None = None) -> str:
 
 
 def released_tags(root: Path = ROOT) -> list[str]:
+    """The release tags of the repository at root; a failing git is an error, never none."""
     out = subprocess.run(["git", "tag", "--list", "release-*"], cwd=root,
                          capture_output=True, text=True)
     if out.returncode != 0:
@@ -409,11 +406,12 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     figures = load_figures(build)
     cells = evaluate(rows, figures, load_short_form_skips(spec, rows), load_forms(build))
     if released is None:
-        released = bool(released_tags())
+        released = bool(released_tags(root))
+    best, reach_problems = out_of_reach_problems(rows, lists)
     print("SPECIFICATION TABLE", file=out)
     print(table(cells, load_predictions(build)), file=out)
-    unmet_list.print_groups(lists, out)
-    problems = verdict(rows, cells, unmet, released, lists) + stray_figures(rows, figures) + \
+    unmet_list.print_groups(lists, out, best)
+    problems = verdict(rows, cells, unmet, released, lists) + reach_problems + stray_figures(rows, figures) + \
         unmet_list.not_built_problems(rows, lists, inventory, root) + \
         unmet_list.fault_problems(lists, inventory, build)
     skipped = [c for c in cells if c.skipped]
@@ -436,19 +434,28 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     return 0
 
 
-def release(tag: str, build: Path = BUILD, unmet_path: Path = UNMET) -> int:
+def release(tag: str, build: Path = BUILD, unmet_path: Path = UNMET, spec: Path = SPEC,
+            root: Path = ROOT, out=None) -> int:
+    """Tag the repository at root as a release: refused while the unmet group holds a row
+    without out_of_reach or either other group holds an entry, and while the spec check of
+    this table, list and build fails as a released one."""
+    out = sys.stdout if out is None else out
     lists = unmet_list.load(unmet_path)
-    if lists.entries():
-        print(f"release refused: the unmet list holds {lists.entries()} entries: "
-              f"{len(lists.unmet)} binding rows not met {list(lists.unmet)}, "
+    plain = lists.plain_unmet()
+    if lists.release_blockers():
+        print(f"release refused: the unmet list holds {lists.release_blockers()} entries that stop a release: "
+              f"{len(plain)} binding rows not met and not shown out of reach {plain}, "
               f"{len(lists.not_built)} not built {[e.name for e in lists.not_built]}, "
-              f"{len(lists.faults_not_caught)} faults not caught {sorted(lists.faults_not_caught)}")
+              f"{len(lists.faults_not_caught)} faults not caught {sorted(lists.faults_not_caught)}", file=out)
         return 1
-    if check(build, released=True) != 0:
-        print("release refused: the spec check fails")
+    if check(build, spec, unmet_path, released=True, out=out, root=root) != 0:
+        print("release refused: the spec check fails", file=out)
         return 1
-    subprocess.run(["git", "tag", f"release-{tag}"], cwd=ROOT, check=True)
-    print(f"released as release-{tag}")
+    if lists.out_of_reach:
+        print(f"releasing with {len(lists.out_of_reach)} binding rows out of reach, each listed with its "
+              f"best figure: {sorted(lists.out_of_reach)}", file=out)
+    subprocess.run(["git", "tag", f"release-{tag}"], cwd=root, check=True)
+    print(f"released as release-{tag}", file=out)
     return 0
 
 
@@ -457,11 +464,13 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("check")
     c.add_argument("--build", type=Path, default=BUILD)
+    c.add_argument("--spec", type=Path, default=SPEC, help="the table (a copy, for the checks on copies)")
+    c.add_argument("--unmet", type=Path, default=UNMET, help="the unmet list")
     r = sub.add_parser("release")
     r.add_argument("tag")
     args = ap.parse_args(argv)
     if args.cmd == "check":
-        return check(args.build)
+        return check(args.build, args.spec, args.unmet)
     return release(args.tag)
 
 

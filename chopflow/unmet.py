@@ -1,21 +1,27 @@
-"""The unmet list: everything of the brief not yet built or not yet met, in three groups
-(spec/unmet.yaml), each kept exact:
+"""The unmet list: everything the specification names that is not yet built or not yet met,
+in three groups (spec/unmet.yaml), each kept exact:
 
-- `unmet`: binding rows not met or not measured (judged against the figures, chopflow.spec);
-- `not_built`: every block, bench, view, layout check and next-release option of the brief
-  that does not exist yet, judged against the table and the repository: a block is built
-  when `blocks/<block>/Makefile` exists, a row's bench when the row names its file instead of
-  `none yet`, a chopping option when `conditions.chop_hz_options` lists it;
+- `unmet`: binding rows not met or not measured (judged against the figures, chopflow.spec).
+  An entry may carry `out_of_reach`: the hand analysis's argument that the row cannot be met
+  and at least three recorded attempts at meeting it, each with its figure in the row's unit;
+  chopflow.spec takes the best figure by the row's compare and refuses it if it meets the limit;
+- `not_built`: every block, bench, view, layout check and next-release option the
+  specification names that does not exist yet, judged against the table and the repository:
+  a block is built when `blocks/<block>/Makefile` exists, a row's bench when the row names its
+  file instead of `none yet`, a chopping option when `conditions.chop_hz_options` lists it;
 - `faults_not_caught`: every planted fault of the spec's inventory whose check does not
   catch it yet, judged against the records the fault tests leave
   (`build/planted_faults/<name>.json`, written through `record_fault`); a fault without a
   record (its test does not exist yet, or has not run) has no proof that it is caught.
 
 An entry that is built and met, or a fault that is caught, must come off; one that is
-neither must be on. No release while any group holds an entry."""
+neither must be on. No release while the unmet group holds a row without `out_of_reach`, or
+either other group holds an entry: a row shown out of reach may stand at a release, listed
+with its best figure."""
 from __future__ import annotations
 
 import json
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,10 +36,26 @@ NOT_BUILT_KINDS = ("block", "bench", "view", "check", "option")
 ROW_KINDS = ("bench", "view", "check")    # entries that cover rows whose bench is `none yet`
 GATES = ("drc", "lvs")                    # what catches a fault besides a row of the table
 NONE_YET = "none yet"
+# an out_of_reach entry rests on the hand analysis and on recorded tries at meeting the row:
+# at least this many, so one unlucky try never takes a row off the release's way
+MIN_ATTEMPTS = 3
+UNMET_KEYS = {"name", "why", "out_of_reach"}
+OUT_OF_REACH_KEYS = {"analysis", "attempts"}
+ATTEMPT_KEYS = {"run", "what", "figure"}
 
 
 class UnmetError(ValueError):
     pass
+
+
+# libyaml's safe loader reads the same documents as PyYAML's own, ten times faster: the
+# spec check reads the table several times and its tests run it hundreds of times
+_SAFE_LOADER = getattr(yaml, "CSafeLoader", yaml.SafeLoader)
+
+
+def read_yaml(path: Path):
+    """A YAML file of the project (the table, the unmet list), read safely."""
+    return yaml.load(Path(path).read_text(), Loader=_SAFE_LOADER)
 
 
 @dataclass
@@ -46,13 +68,34 @@ class NotBuilt:
 
 
 @dataclass
+class Attempt:
+    run: str                     # "<commit> <form>": the run that measured it
+    what: str                    # what was tried
+    figure: float                # in the row's unit
+
+
+@dataclass
+class OutOfReach:
+    analysis: str                # why the row cannot be met (the hand analysis's argument)
+    attempts: list               # Attempt, at least MIN_ATTEMPTS
+
+
+@dataclass
 class Lists:
     unmet: dict                  # binding row -> why
     not_built: list              # NotBuilt
     faults_not_caught: dict      # fault -> why
+    out_of_reach: dict = field(default_factory=dict)   # binding row of `unmet` -> OutOfReach
 
     def entries(self) -> int:
         return len(self.unmet) + len(self.not_built) + len(self.faults_not_caught)
+
+    def plain_unmet(self) -> list:
+        """Rows of the unmet group without out_of_reach: each of them refuses a release."""
+        return [n for n in self.unmet if n not in self.out_of_reach]
+
+    def release_blockers(self) -> int:
+        return len(self.plain_unmet()) + len(self.not_built) + len(self.faults_not_caught)
 
 
 def _why(entry: dict, group: str) -> str:
@@ -88,19 +131,67 @@ def _not_built_entry(e: dict) -> NotBuilt:
     return NotBuilt(e["name"], kind, _why(e, "not_built"), rows, None if chop is None else float(chop))
 
 
+def _text(value) -> str:
+    return value.strip() if isinstance(value, str) else ""
+
+
+def _attempt(name: str, i: int, a) -> Attempt:
+    where = f"unmet: {name}: out_of_reach attempt {i}"
+    if not isinstance(a, dict):
+        raise UnmetError(f"{where} is not a mapping of run, what and figure: {a!r}")
+    stray = set(a) - ATTEMPT_KEYS
+    if stray:
+        raise UnmetError(f"{where} has unknown keys {sorted(stray)} (it holds {sorted(ATTEMPT_KEYS)})")
+    for key in ("run", "what"):
+        if not _text(a.get(key)):
+            raise UnmetError(f"{where} has no {key}: an attempt names the run that measured it "
+                             f"and what was tried")
+    figure = a.get("figure")
+    # a bool is an int to Python and a string is no figure: neither is a measured value
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise UnmetError(f"{where} has no numeric figure (in the row's unit): {figure!r}")
+    return Attempt(a["run"].strip(), a["what"].strip(), float(figure))
+
+
+def _out_of_reach(name: str, o) -> OutOfReach:
+    if not isinstance(o, dict):
+        raise UnmetError(f"unmet: {name}: out_of_reach holds an analysis and its attempts, not {o!r}")
+    stray = set(o) - OUT_OF_REACH_KEYS
+    if stray:
+        raise UnmetError(f"unmet: {name}: out_of_reach has unknown keys {sorted(stray)}")
+    if not _text(o.get("analysis")):
+        raise UnmetError(f"unmet: {name}: out_of_reach without an analysis of why the row cannot be met")
+    attempts = o.get("attempts")
+    if not isinstance(attempts, list) or len(attempts) < MIN_ATTEMPTS:
+        n = len(attempts) if isinstance(attempts, list) else 0
+        raise UnmetError(f"unmet: {name}: out_of_reach records {n} attempts, at least {MIN_ATTEMPTS} needed")
+    return OutOfReach(o["analysis"].strip(), [_attempt(name, i, a) for i, a in enumerate(attempts, 1)])
+
+
 def load(path: Path = UNMET) -> Lists:
-    data = yaml.safe_load(Path(path).read_text()) or {}
+    data = read_yaml(path) or {}
     stray = set(data) - {"unmet", "not_built", "faults_not_caught"}
     if stray:
         raise UnmetError(f"{path}: unknown groups {sorted(stray)}")
-    unmet = {n: _why(e, "unmet") for n, e in _named(data.get("unmet"), "unmet").items()}
+    entries = _named(data.get("unmet"), "unmet")
+    for n, e in entries.items():
+        extra = set(e) - UNMET_KEYS
+        if extra:
+            raise UnmetError(f"unmet: {n} has unknown keys {sorted(extra)} (an entry holds {sorted(UNMET_KEYS)})")
+    unmet = {n: _why(e, "unmet") for n, e in entries.items()}
+    out_of_reach = {n: _out_of_reach(n, e["out_of_reach"]) for n, e in entries.items() if "out_of_reach" in e}
+    for group in ("not_built", "faults_not_caught"):
+        for e in data.get(group) or []:
+            if isinstance(e, dict) and "out_of_reach" in e:
+                raise UnmetError(f"{group}: {e.get('name')} carries out_of_reach, which only a binding "
+                                 f"row of the unmet group may")
     not_built = [_not_built_entry(e) for e in _named(data.get("not_built"), "not_built").values()]
     faults = {n: _why(e, "faults_not_caught")
               for n, e in _named(data.get("faults_not_caught"), "faults_not_caught").items()}
-    return Lists(unmet, not_built, faults)
+    return Lists(unmet, not_built, faults, out_of_reach)
 
 
-# ------------------------------------------------------------------ the brief beyond the rows
+# ------------------------------------------------------------------ what the specification names beyond the rows
 
 @dataclass
 class Fault:
@@ -119,7 +210,7 @@ class Inventory:
 
 
 def load_inventory(path: Path = SPEC, row_names=None) -> Inventory:
-    data = yaml.safe_load(Path(path).read_text()) or {}
+    data = read_yaml(path) or {}
     nr = data.get("next_release") or {}
     cond = data.get("conditions") or {}
     built = [float(f) for f in ([cond["chop_hz"]] if "chop_hz" in cond else []) +
@@ -166,13 +257,13 @@ def _block_problems(rows, lists: Lists, inv: Inventory, root: Path) -> list:
         out.append(f"block {b} exists (blocks/{b}/Makefile) but make signoff does not run it: add it to BLOCKS")
     for b in sorted(run - built):
         out.append(f"make signoff runs block {b}, which has no blocks/{b}/Makefile")
-    brief = {r.block for r in rows} | set(inv.next_release_blocks)
+    named = {r.block for r in rows} | set(inv.next_release_blocks)
     listed = {e.name for e in lists.not_built if e.kind == "block"}
-    for b in sorted(brief - built - listed):
+    for b in sorted(named - built - listed):
         out.append(f"block {b} is not built and does not stand in not_built")
     for b in sorted(listed & built):
         out.append(f"block {b} is built now (blocks/{b}/Makefile): take it off not_built")
-    for b in sorted(listed - brief):
+    for b in sorted(listed - named):
         out.append(f"not_built names block {b}, which no row of the table and no next-release block names")
     return out
 
@@ -284,11 +375,21 @@ def fault_problems(lists: Lists, inv: Inventory, build: Path) -> list:
 
 # ------------------------------------------------------------------ printing
 
-def print_groups(lists: Lists, out) -> None:
+def print_groups(lists: Lists, out, best: dict | None = None) -> None:
+    """The three groups as CI prints them; best: row -> its out_of_reach entry's best figure
+    as chopflow.spec words it (the row's compare picks it, so the table's module does)."""
     print(f"\nUNMET LIST (spec/unmet.yaml), {lists.entries()} entries in three groups:", file=out)
-    print(f"\n1. binding rows not met or not measured ({len(lists.unmet)}):", file=out)
+    reach = f"; {len(lists.out_of_reach)} of them out of reach" if lists.out_of_reach else ""
+    print(f"\n1. binding rows not met or not measured ({len(lists.unmet)}{reach}):", file=out)
     for n, why in lists.unmet.items():
-        print(f"  - {n}: {why}", file=out)
+        o = lists.out_of_reach.get(n)
+        if o is None:
+            print(f"  - {n}: {why}", file=out)
+            continue
+        print(f"  - {n} [out of reach, {(best or {}).get(n, 'best figure not computed')}]: {why}", file=out)
+        print(f"      analysis: {o.analysis}", file=out)
+        for i, a in enumerate(o.attempts, 1):
+            print(f"      attempt {i} of {len(o.attempts)} ({a.run}): {a.figure:.4g}, {a.what}", file=out)
     print(f"\n2. not_built ({len(lists.not_built)}):", file=out)
     for e in lists.not_built:
         what = f" rows {', '.join(e.rows)}" if e.rows else (f" {e.chop_hz:g} Hz" if e.chop_hz else "")

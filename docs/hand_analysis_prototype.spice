@@ -1,5 +1,6 @@
-* chopper_opamp redesign prototype of docs/hand_analysis.md section 11 (milestone 1, issue 7): a SPICE check of
-* the sizing, not a signed-off block (issue 8 draws it in xschem and lays it out). Benches at V_CM = 0.5 V.
+* chopper_opamp redesign prototype of "Hand analysis of the chopper op-amp", section 11: a SPICE check of
+* the sizing, not a signed-off block (the block in blocks/chopper_opamp/, b122255, is it drawn in
+* xschem and laid out). Benches at V_CM = 0.5 V.
 * PMOS input pair in its own n-well (tied to tail) with PMOS cascodes (gates at vss),
 * NMOS cascodes over a resistor-degenerated NMOS load mirror, output chopper choosing the
 * diode side, NMOS common-source second stage with PMOS current-source load, Miller

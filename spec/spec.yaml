@@ -1,7 +1,9 @@
 # Specification table of the chopper-amplifier subsystem.
-# brief: the figure the brief gives; limit: the figure in force. A limit may change
-# once, by a factor of 2 at most (6 dB, 10 degrees of phase margin), with a written
-# engineering reason in `limit_change`, and the brief figure stays printed beside it.
+# limit: the specification's figure for the row. A limit never changes: `frozen` below holds
+# every row's limit once more, and chopflow.spec refuses a table where the two differ.
+# analysis: what the hand analysis of the row's block says of the row. It confirms the row or
+# explains a miss, or says that the block's hand analysis is not written yet; it never moves a
+# limit. A binding row the design misses keeps its limit and stands in spec/unmet.yaml.
 # compare: max -> value <= limit passes; min -> value >= limit passes; report -> printed only.
 conditions:
   vdd_v: 1.8
@@ -11,13 +13,13 @@ conditions:
   # the corner of the benches that run at one corner (the noise proof, the cross-checks)
   typical_corner: tt
   temperature_c: 27
-  # input common mode the redesign (issue 8) works over at every corner with >= 50 mV of
-  # saturation margin (docs/hand_analysis.md section 11: a pfet pair, so the nfet input
+  # input common mode the redesign works over at every corner with >= 50 mV of saturation
+  # margin ("Hand analysis of the chopper op-amp", section 11: a pfet pair, so the nfet input
   # chopper has 0.4-0.5 V of overdrive from a plain 1.8 V clock). The benches hold the
   # inputs at the nominal.
   input_common_mode_v: {min: 0.40, nominal: 0.50, max: 0.55}
-  # use case 2's source and gains (the brief): inp driven from the common mode through R_S in
-  # parallel with C_S (a 15.9 kHz corner), the loop at each closed-loop gain
+  # use case 2's source and gains, as the specification sets them: inp driven from the common
+  # mode through R_S in parallel with C_S (a 15.9 kHz corner), the loop at each closed-loop gain
   current_noise_source: {rs_ohm: 100.0e+3, cs_f: 100.0e-12, gains: [1, 2, 5, 10]}
   monte_carlo_runs: 30          # the main job: seeds 1..30 at every corner and view
   monte_carlo_runs_short: 10    # the short Monte Carlo of CI: seeds 1..10, every corner and view
@@ -27,7 +29,6 @@ rows:
     what: supply current, bias input current included
     kind: binding
     unit: uA
-    brief: 250
     limit: 250
     compare: max
     block: chopper_opamp
@@ -35,17 +36,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.op)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 1: today 186 uA by hand and simulated (10 + 18.4 + 157.8); the
-        redesign prototype (section 11) draws 183 uA with its cascode bias, 27 % under the limit
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 1, confirms the row: today 186 uA by hand
+      and simulated (10 + 18.4 + 157.8); the redesign prototype (section 11) draws 183 uA with
+      its cascode bias, 27 % under the limit
 
   - name: input_noise_nv_rthz_1khz
     what: input-referred voltage noise density at 1 kHz, chopped
     kind: binding
     unit: nV/rtHz
-    brief: 20
     limit: 20
     compare: max
     block: chopper_opamp
@@ -53,20 +52,17 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/noise.py (bench_closed_loop.spice chopped at gain 10, device noise sized from .noise and played from fixed-seed records, chopflow/noise_sources.py; output Welch density over 250 Hz - 4 kHz, two octaves either side of 1 kHz where the chopped density is white, referred to the input)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 2: today 41 nV/rtHz by hand against 40-45 simulated (the nfet pair
-        1/f corner of 0.89 MHz doubles its noise through the fold; the switches have no overdrive
-        at 0.9 V); a pfet pair at 0.47 mS a side with its 1/f corner at 20 kHz, 1.3 kOhm switches
-        at a 0.5 V common mode and a degenerated mirror give about 14-15 nV/rtHz (prototype,
-        section 11)
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 2, confirms the row: today 41 nV/rtHz by
+      hand against 40-45 simulated (the nfet pair 1/f corner of 0.89 MHz doubles its noise
+      through the fold; the switches have no overdrive at 0.9 V); a pfet pair at 0.47 mS a side
+      with its 1/f corner at 20 kHz, 1.3 kOhm switches at a 0.5 V common mode and a degenerated
+      mirror give about 14-15 nV/rtHz (prototype, section 11)
 
   - name: residual_offset_uv
     what: residual input offset, abs(mean) + 3 sigma over the Monte Carlo runs
     kind: binding
     unit: uV
-    brief: 20
     limit: 20
     compare: max
     block: chopper_opamp
@@ -74,19 +70,17 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: blocks/chopper_opamp/offset.py (analysis_offset_mc.spice in bench_closed_loop.spice, chopped at gain 10, input at the common mode, <corner>_mm sections, seeds 1..monte_carlo_runs; mean of the output over whole periods referred to the input)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 3: today 99/45/153 uV systematic and 16 uV sigma by hand (the second
-        stage offset over A1 = 111) against 97/41/153 and 19 simulated; with a telescopic first
-        stage (84 dB) what is left is the switches charge times the source imbalance, 2 f_CHOP dQ
-        dR_s: the prototype measures 10-11.5 uV (|mean| + 3 sigma, 30 seeds)
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 3, confirms the row: today 99/45/153 uV
+      systematic and 16 uV sigma by hand (the second stage offset over A1 = 111) against
+      97/41/153 and 19 simulated; with a telescopic first stage (84 dB) what is left is the
+      switches charge times the source imbalance, 2 f_CHOP dQ dR_s: the prototype measures
+      10-11.5 uV (|mean| + 3 sigma, 30 seeds)
 
   - name: gbw_hz
     what: unity-gain bandwidth, open loop, switches static, each phase (worst phase)
     kind: binding
     unit: Hz
-    brief: 2.0e+6
     limit: 2.0e+6
     compare: min
     block: chopper_opamp
@@ -94,18 +88,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.ac)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 4: gm1/(2 pi Cc) = 5.5 MHz by hand against 5.0-5.3 simulated; the
-        redesign trades it for noise (0.47 mS on 20 pF with a nulling zero): 4.2 MHz on the
-        prototype
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 4, confirms the row: gm1/(2 pi Cc) = 5.5
+      MHz by hand against 5.0-5.3 simulated; the redesign trades it for noise (0.47 mS on 20 pF
+      with a nulling zero): 4.2 MHz on the prototype
 
   - name: phase_margin_deg
     what: phase margin at the unity-gain frequency, each phase (worst phase)
     kind: binding
     unit: deg
-    brief: 55
     limit: 55
     compare: min
     block: chopper_opamp
@@ -113,17 +104,14 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_open_loop.spice (.ac)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 5: 72 deg by hand against 68-71 simulated; the prototype (nulling
-        resistor, second stage at 0.5 mS) has 78-80 deg
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 5, confirms the row: 72 deg by hand against
+      68-71 simulated; the prototype (nulling resistor, second stage at 0.5 mS) has 78-80 deg
 
   - name: input_current_noise_pa_rthz_g10
     what: input current noise density at closed-loop gain 10
     kind: binding
     unit: pA/rtHz
-    brief: 0.3
     limit: 0.3
     compare: max
     block: chopper_opamp
@@ -134,18 +122,15 @@ rows:
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
       following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
       its Welch density over 10 - 90 kHz where the sampled current noise is white)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 6: 0.029 pA/rtHz predicted today; the sampled-conductance term sqrt(8
-        kT C_IN f_CHOP) bounds C_IN <= 3 pF for a 20 % margin; the prototype pair (1.62 pF)
-        predicts 0.16-0.17 pA/rtHz
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 6, confirms the row: 0.029 pA/rtHz
+      predicted today; the sampled-conductance term sqrt(8 kT C_IN f_CHOP) bounds C_IN <= 3 pF
+      for a 20 % margin; the prototype pair (1.62 pF) predicts 0.16-0.17 pA/rtHz
 
   - name: closed_loop_gain_error_pct
-    what: chopped closed-loop gain at 10, error against 10 (issue 2 bench check, not a brief row)
+    what: chopped closed-loop gain at 10, error against 10 (the closed-loop bench's own check)
     kind: binding
     unit: '%'
-    brief: 2
     limit: 2
     compare: max
     block: chopper_opamp
@@ -153,17 +138,14 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: blocks/chopper_opamp/bench_closed_loop.spice
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 7: 1/(1 + beta A0) = 0.125 % by hand against 0.14 % simulated; a
-        cascoded first stage only lowers it
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 7, confirms the row: 1/(1 + beta A0) =
+      0.125 % by hand against 0.14 % simulated; a cascoded first stage only lowers it
 
   - name: output_ripple_mv
     what: output ripple at the chopping frequency (amplitude of the 200 kHz component), closed loop gain 10, mean + 3 sigma over the Monte Carlo runs
     kind: stretch
     unit: mV
-    brief: 1
     limit: 1
     compare: max
     block: chopper_opamp
@@ -171,21 +153,18 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: blocks/chopper_opamp/offset.py (the residual-offset Monte Carlo records; the 200 kHz component of v(out) over whole periods)
-    milestone:
-      status: revised
-      reason: >-
-        hand analysis section 8: the pair offset, chopped and integrated by the Miller capacitor,
-        gives 12 mV of ripple per mV of offset at gain 10 (11.9 by hand, 11.9-12.0 simulated seed
-        by seed); measured without mismatch the row read 0.001 mV and hid 58-66 mV (mean + 3
-        sigma). Revised to be measured over the Monte Carlo, mean + 3 sigma; the limit stays the
-        brief 1 mV, which the op-amp alone cannot meet (it would need a 26 uV pair offset sigma)
-        and the ripple filter (switched-capacitor notch) is for
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 8, explains the miss: the pair offset,
+      chopped and integrated by the Miller capacitor, gives 12 mV of ripple per mV of offset at
+      gain 10 (11.9 by hand, 11.9-12.0 simulated seed by seed); measured without mismatch the
+      row read 0.001 mV and hid 58-66 mV, so it is measured over the Monte Carlo, mean + 3
+      sigma. The op-amp alone cannot meet the 1 mV (it would need a 26 uV pair offset sigma);
+      the ripple filter (switched-capacitor notch) is for that
 
   - name: notch_depth_db
     what: depth of the switched-capacitor notch at the chopping frequency (measured and printed)
     kind: stretch
     unit: dB
-    brief: null
     limit: null
     compare: report
     block: sc_notch
@@ -193,17 +172,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (notch block not designed)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 9: a report row; section 8 sets what the notch needs, about
-        23 dB at f_CHOP on the redesign prototype (13.5 mV of ripple to 1 mV), so >= 30 dB
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 9: a report row; section 8 sets what the
+      notch needs, about 23 dB at f_CHOP on the redesign prototype (13.5 mV of ripple to 1 mV),
+      so >= 30 dB
 
   - name: area_mm2
     what: layout area (bounding box)
     kind: stretch
     unit: mm2
-    brief: 0.1
     limit: 0.1
     compare: max
     block: chopper_opamp
@@ -211,22 +188,21 @@ rows:
     views: [layout]
     monte_carlo: false
     bench: blocks/chopper_opamp/layout.py (bounding box of the GDS)
-    milestone:
-      status: confirmed
-      reason: >-
-        hand analysis section 10: today 0.0048 mm2; the redesign with a 20 pF MIM and a 2 x 240/1.5
-        um pair is about 0.04 mm2
+    analysis: >-
+      "Hand analysis of the chopper op-amp", section 10, confirms the row: today 0.0048 mm2; the
+      redesign with a 20 pF MIM and a 2 x 240/1.5 um pair is about 0.04 mm2
 
-  # ---- issue 14: every row of the brief, each with its starting limit. A row with
-  # milestone status `starting` is not frozen yet: its block's hand analysis confirms or
-  # revises it once (factor 2 at most, reason written) in that block's issue, then freezes it.
+  # ---- the rest of the specification: use cases 2-4 on the op-amp, then the blocks not
+  # built yet. Each limit is frozen like those above; a block's hand analysis, once written,
+  # confirms its rows or explains their misses in `analysis`.
 
   # use case 2: the current noise measured on our amplifier (Rs 100 kOhm || Cs 100 pF)
   - name: input_current_noise_pa_rthz_g1
-    what: input current noise density at closed-loop gain 1 (the source's figure 7, beside the gain-10 row)
+    what: >-
+      input current noise density at closed-loop gain 1 (the set-up of Kusuda, "Analysis of input current
+      noise and even-order harmonic folding in chopper op-amps", section V, figure 7, beside the gain-10 row)
     kind: stretch
     unit: pA/rtHz
-    brief: null
     limit: null
     compare: report
     block: chopper_opamp
@@ -237,17 +213,15 @@ rows:
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
       following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
       its Welch density over 10 - 90 kHz where the sampled current noise is white)
-    milestone:
-      status: starting
-      reason: >-
-        printed, not judged: the rise with falling gain and the tracking against the prediction
-        are judged by current_noise_gain_rise_db and current_noise_tracking_db
+    analysis: >-
+      a report row, printed and not judged ("Hand analysis of the chopper op-amp" treats the
+      gain-10 row alone, section 6): the rise with falling gain and the tracking against the
+      prediction are judged by current_noise_gain_rise_db and current_noise_tracking_db
 
   - name: input_current_noise_pa_rthz_g2
     what: input current noise density at closed-loop gain 2
     kind: stretch
     unit: pA/rtHz
-    brief: null
     limit: null
     compare: report
     block: chopper_opamp
@@ -258,15 +232,13 @@ rows:
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
       following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
       its Welch density over 10 - 90 kHz where the sampled current noise is white)
-    milestone:
-      status: starting
-      reason: printed, not judged, like the gain-1 row
+    analysis: >-
+      a report row, printed and not judged, like the gain-1 row
 
   - name: input_current_noise_pa_rthz_g5
     what: input current noise density at closed-loop gain 5
     kind: stretch
     unit: pA/rtHz
-    brief: null
     limit: null
     compare: report
     block: chopper_opamp
@@ -277,15 +249,13 @@ rows:
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
       following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
       its Welch density over 10 - 90 kHz where the sampled current noise is white)
-    milestone:
-      status: starting
-      reason: printed, not judged, like the gain-1 row
+    analysis: >-
+      a report row, printed and not judged, like the gain-1 row
 
   - name: current_noise_tracking_db
     what: largest abs(measured - predicted) input current noise over gains 1, 2, 5 and 10, same amplifier, feedback network and corner
     kind: binding
     unit: dB
-    brief: 3
     limit: 3
     compare: max
     block: chopper_opamp
@@ -294,17 +264,15 @@ rows:
     monte_carlo: false
     bench: blocks/chopper_opamp/current_noise_bench.py (the measured density against use case 1's prediction,
       blocks/chopper_opamp/current_noise_prediction.py, with the same feedback network)
-    milestone:
-      status: starting
-      reason: >-
-        use case 2 as the brief writes it: the measurement tracks use case 1's prediction within
-        3 dB at every gain, or the prediction cannot be used before layout
+    analysis: >-
+      no hand analysis of this row yet ("Hand analysis of the chopper op-amp" treats the gain-10
+      row alone, section 6): use case 2 asks that the measurement track use case 1's prediction
+      within 3 dB at every gain, or the prediction cannot be used before layout
 
   - name: current_noise_gain_rise_db
     what: measured current noise at gain 1 over gain 10, in dB, less the estimator's 95 % interval of that difference
     kind: binding
     unit: dB
-    brief: 0
     limit: 0
     compare: min
     block: chopper_opamp
@@ -315,21 +283,19 @@ rows:
       from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
       following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
       its Welch density over 10 - 90 kHz where the sampled current noise is white)
-    milestone:
-      status: starting
-      reason: >-
-        the source's central claim (the sampled noise folds more at low gain) shown on our
-        amplifier: a rise inside the estimator's own scatter shows nothing, so the rise must
-        clear its 95 % interval
+    analysis: >-
+      no hand analysis of this row yet ("Hand analysis of the chopper op-amp" treats the gain-10
+      row alone, section 6): the row shows the source's central claim (the sampled noise folds
+      more at low gain) on our amplifier; a rise inside the estimator's own scatter shows
+      nothing, so the rise must clear its 95 % interval
 
   - name: current_noise_methods_db
     what: >-
       largest abs(eq. 13 - direct) input current noise, in dB, over the gains measured at the corner: the
-      source's method (output densities with R_S in and with R_S shorted, the same seeds) against the current
+      source's method (Kusuda, section V, eq. 13: output densities with R_S in and with R_S shorted, the same seeds) against the current
       read at the input, on the same records
     kind: binding
     unit: dB
-    brief: 1.5
     limit: 1.5
     compare: max
     block: chopper_opamp
@@ -339,18 +305,19 @@ rows:
     bench: blocks/chopper_opamp/current_noise_bench.py (each schematic record of the main job with a twin, R_S
       and C_S shorted, at the same seeds; eq. 13 corrected, with R_S || C_S's impedance, over 2 - 40 kHz of the
       output densities; R_S noiseless, so no 4kTR_S term)
-    milestone:
-      status: starting
-      reason: >-
-        use case 2: the source's way of reading the current noise and the direct one must agree,
-        or one of them is not measuring the input current
+    analysis: >-
+      no hand analysis of this row yet ("Hand analysis of the chopper op-amp" treats the gain-10
+      row alone, section 6): use case 2 asks that the source's way of reading the current noise
+      (eq. 13) and the direct one agree, or one of them is not measuring the input current. The
+      miss the main job measures is traced in "Input current noise of a chopper amplifier",
+      section "The source's own method (eq. 13)": eq. 13 also reads the current's correlation
+      with the op-amp's own voltage noise
 
   # use case 4: the views a user takes away
   - name: xschem_symbol
     what: errors when an instance of the op-amp's xschem symbol is netlisted and compared by LVS with the extracted layout
     kind: binding
     unit: errors
-    brief: 0
     limit: 0
     compare: max
     block: chopper_opamp
@@ -358,17 +325,15 @@ rows:
     views: [symbol]
     monte_carlo: false
     bench: none yet (symbol view, use case 4)
-    milestone:
-      status: starting
-      reason: >-
-        a user places the symbol, not our schematic: one pin that netlists wrong or misses LVS
-        breaks every chip that uses it
+    analysis: >-
+      no hand analysis of the op-amp's symbol view yet (use case 4, not built): a user places
+      the symbol, not our schematic; one pin that netlists wrong or misses LVS breaks every chip
+      that uses it
 
   - name: lef_on_track_grid
     what: LEF errors (a pin off the kit's metal track centres, a size not a multiple of the track pitch, an error when OpenROAD reads it)
     kind: binding
     unit: errors
-    brief: 0
     limit: 0
     compare: max
     block: chopper_opamp
@@ -376,17 +341,15 @@ rows:
     views: [lef]
     monte_carlo: false
     bench: none yet (LEF view, use case 4)
-    milestone:
-      status: starting
-      reason: >-
-        a pin off the track grid cannot be reached by the router without a jog that may break
-        a rule: the block drops into a digital top level only if every pin is on a track
+    analysis: >-
+      no hand analysis of the op-amp's LEF view yet (use case 4, not built): a pin off the track
+      grid cannot be reached by the router without a jog that may break a rule; the block drops
+      into a digital top level only if every pin is on a track
 
   - name: verilog_a_match_db
     what: largest difference of the Verilog-A model from the extracted op-amp on open-loop gain, GBW, input voltage noise and input current noise
     kind: binding
     unit: dB
-    brief: 1
     limit: 1
     compare: max
     block: chopper_opamp
@@ -394,17 +357,15 @@ rows:
     views: [verilog_a]
     monte_carlo: false
     bench: none yet (Verilog-A model, use case 4)
-    milestone:
-      status: starting
-      reason: >-
-        the model stands in for the extracted op-amp in a user's system simulation: 1 dB is a
-        third of use case 2's 3 dB tracking, so the model adds little to what a user predicts
+    analysis: >-
+      no hand analysis of the op-amp's Verilog-A model yet (use case 4, not built): the model
+      stands in for the extracted op-amp in a user's system simulation; 1 dB is a third of use
+      case 2's 3 dB tracking, so the model adds little to what a user predicts
 
   - name: datasheet
     what: figures of the generated datasheet that differ from the sign-off records (value, corner, view, limit) or are missing from it
     kind: binding
     unit: errors
-    brief: 0
     limit: 0
     compare: max
     block: chopper_opamp
@@ -412,140 +373,125 @@ rows:
     views: [datasheet]
     monte_carlo: false
     bench: none yet (datasheet from the sign-off results, use case 4)
-    milestone:
-      status: starting
-      reason: >-
-        the datasheet is what a user reads instead of our records: one figure that differs from
-        what was measured, or one binding row left out, misleads every user
+    analysis: >-
+      no hand analysis of the op-amp's datasheet yet (use case 4, not built): the datasheet is
+      what a user reads instead of our records; one figure that differs from what was measured,
+      or one binding row left out, misleads every user
 
   # use case 3: laid out for reuse, proven on the GDS
   - name: layout_rule_check
     what: layout rule violations read from the GDS and the extracted netlist (guard ring closed around the input chopper and tied to vss, shield on the input nets, input pair common-centroid with dummies)
     kind: binding
     unit: violations
-    brief: 0
     limit: 0
     compare: max
     block: chopper_opamp
     corners: [layout]
     views: [layout]
     monte_carlo: false
-    bench: none yet (chopflow/signoff/layout_rules.py, issue 16)
-    milestone:
-      status: starting
-      reason: >-
-        the residual offset after extraction rests on the pair's symmetry and on keeping the
-        clocks and the substrate off the input nets; each is a yes-or-no property of the GDS
+    bench: none yet (chopflow/signoff/layout_rules.py, not written)
+    analysis: >-
+      no hand analysis of the layout rule check yet (use case 3, not built): the residual offset
+      after extraction rests on the pair's symmetry and on keeping the clocks and the substrate
+      off the input nets ("Hand analysis of the chopper op-amp", section 3); each is a yes-or-no
+      property of the GDS
 
   # ---- bias_reference: the op-amp's 10 uA (constant-gm or similar on res_xhigh_po, with start-up)
   - name: bias_current_min_ua
     what: output current, the least of the corner's nominal and its mean - 3 sigma over the Monte Carlo runs
     kind: binding
     unit: uA
-    brief: 8
     limit: 8
     compare: min
     block: bias_reference
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: true
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        the op-amp is sized at 10 uA: at 8 uA its pair g_m falls by 0.8-0.9 (moderate inversion),
-        GBW from 4.1 to about 3.4 MHz (row 2 MHz) and the input noise up by at most 1 dB (11.3 to
-        12.7 nV/rtHz, row 20)
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): the op-amp is sized at 10
+      uA: at 8 uA its pair g_m falls by 0.8-0.9 (moderate inversion), GBW from 4.1 to about 3.4
+      MHz (row 2 MHz) and the input noise up by at most 1 dB (11.3 to 12.7 nV/rtHz, row 20)
 
   - name: bias_current_max_ua
     what: output current, the largest of the corner's nominal and its mean + 3 sigma over the Monte Carlo runs
     kind: binding
     unit: uA
-    brief: 12
     limit: 12
     compare: max
     block: bias_reference
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: true
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        the op-amp's supply scales with its bias through the mirrors: 1.2 x 183 uA = 220 uA stays
-        under its 250 uA row, which a bias above 13.6 uA would break
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): the op-amp's supply
+      scales with its bias through the mirrors: 1.2 x 183 uA = 220 uA stays under its 250 uA
+      row, which a bias above 13.6 uA would break
 
   - name: bias_line_sensitivity_pct_per_v
     what: change of the output current over the supply from 1.62 to 1.98 V, in % of the nominal per volt
     kind: binding
     unit: '%/V'
-    brief: 5
     limit: 5
     compare: max
     block: bias_reference
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        over the 0.36 V of the supply's +-10 % the current moves by at most 1.8 %, a small part of
-        the 8-12 uA window the corners and mismatch already use
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): over the 0.36 V of the
+      supply's +-10 % the current moves by at most 1.8 %, a small part of the 8-12 uA window the
+      corners and mismatch already use
 
   - name: bias_startup_time_us
     what: time from the end of a 10 us supply ramp until the output current reaches 90 % of its final value, worst over the corners' Monte Carlo runs (a run that never starts is a miss)
     kind: binding
     unit: us
-    brief: 20
     limit: 20
     compare: max
     block: bias_reference
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: true
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        20 us is 4 chopping periods: the amplifier is biased before its own loop settles, and a
-        start-up slower than that leans on leakage, which the corners and seeds do not bound
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): 20 us is 4 chopping
+      periods: the amplifier is biased before its own loop settles, and a start-up slower than
+      that leans on leakage, which the corners and seeds do not bound
 
   - name: bias_supply_current_ua
     what: supply current of the bias reference, the 10 uA output included
     kind: binding
     unit: uA
-    brief: 40
     limit: 40
     compare: max
     block: bias_reference
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        the output and two core branches of about its size plus the start-up's leakage: 40 uA
-        beside the op-amp's 250 and the clock's 10 keeps the subsystem inside its 300 uA
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): the output and two core
+      branches of about its size plus the start-up's leakage: 40 uA beside the op-amp's 250 and
+      the clock's 10 keeps the subsystem inside its 300 uA
 
   - name: bias_area_mm2
     what: layout area of the bias reference (bounding box)
     kind: stretch
     unit: mm2
-    brief: 0.01
     limit: 0.01
     compare: max
     block: bias_reference
     corners: [layout]
     views: [layout]
     monte_carlo: false
-    bench: none yet (bias reference block not built, issue 17)
-    milestone:
-      status: starting
-      reason: >-
-        a tenth of the op-amp's area row: tens of kOhm of res_xhigh_po are a few hundred um2 and
-        the matched devices a few thousand
+    bench: none yet (bias reference block not built)
+    analysis: >-
+      no hand analysis of bias_reference yet (the block is not built): a tenth of the op-amp's
+      area row: tens of kOhm of res_xhigh_po are a few hundred um2 and the matched devices a few
+      thousand
 
   # ---- chopper_clock: non-overlapping phases from a chip clock at 2 f_CHOP, loaded by the
   # op-amp's extracted switch gates (input and output choppers) and the notch's
@@ -553,7 +499,6 @@ rows:
     what: shortest dead time between the phases at VDD/2, over both edges and the corners' Monte Carlo runs
     kind: binding
     unit: ns
-    brief: 10
     limit: 10
     compare: min
     block: chopper_clock
@@ -561,17 +506,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        twice the 5 ns edge row: a switch of one phase is off before the other phase's switch
-        starts to turn on at every corner and seed
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): twice the 5 ns edge row: a
+      switch of one phase is off before the other phase's switch starts to turn on at every
+      corner and seed
 
   - name: clock_dead_time_max_ns
     what: longest dead time between the phases at VDD/2, over both edges and the corners' Monte Carlo runs
     kind: binding
     unit: ns
-    brief: 50
     limit: 50
     compare: max
     block: chopper_clock
@@ -579,17 +522,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        each dead time leaves the pair's gates open and the loop unchopped: 2 x 50 ns is 2 % of
-        the 5 us period, a small part of the charge budget of the residual offset
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): each dead time leaves the
+      pair's gates open and the loop unchopped: 2 x 50 ns is 2 % of the 5 us period, a small
+      part of the charge budget of the residual offset
 
   - name: clock_overlap_ns
     what: longest time both phases stand above 10 % of VDD at once, over both edges and the corners' Monte Carlo runs
     kind: binding
     unit: ns
-    brief: 0
     limit: 0
     compare: max
     block: chopper_clock
@@ -597,17 +538,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        both phases on at once short inp to inn through the input chopper and the output through
-        the output chopper: any overlap is a fault
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): both phases on at once
+      short inp to inn through the input chopper and the output through the output chopper: any
+      overlap is a fault
 
   - name: clock_high_time_mismatch_ns
     what: difference between the high times of the two phases, largest over the corners' Monte Carlo runs
     kind: binding
     unit: ns
-    brief: 1
     limit: 1
     compare: max
     block: chopper_clock
@@ -615,17 +554,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        the demodulated pair offset leaves V_os dt/T: 1 ns in 5 us on a 1.5 mV (3 sigma) pair
-        offset is 0.3 uV, under 2 % of the 20 uV residual-offset row
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): the demodulated pair
+      offset leaves V_os dt/T: 1 ns in 5 us on a 1.5 mV (3 sigma) pair offset is 0.3 uV, under 2
+      % of the 20 uV residual-offset row
 
   - name: clock_edge_time_ns
     what: 10-90 % rise and fall time of each phase into the op-amp's extracted switch gates, largest
     kind: binding
     unit: ns
-    brief: 5
     limit: 5
     compare: max
     block: chopper_clock
@@ -633,17 +570,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        half the least dead time, so the edges never eat it; a slow gate edge also lets the
-        switch charge split unevenly between source and drain
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): half the least dead time,
+      so the edges never eat it; a slow gate edge also lets the switch charge split unevenly
+      between source and drain
 
   - name: clock_supply_current_ua
     what: supply current of the clock generator at f_CHOP, its load included
     kind: binding
     unit: uA
-    brief: 10
     limit: 10
     compare: max
     block: chopper_clock
@@ -651,18 +586,16 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (clock generator block not built)
-    milestone:
-      status: starting
-      reason: >-
-        C V f: the switch gates and the generator's nodes, a few pF at 1.8 V switched at 400 kHz,
-        draw a few uA; 10 uA is 4 % of the op-amp's budget
+    analysis: >-
+      no hand analysis of chopper_clock yet (the block is not built): C V f: the switch gates
+      and the generator's nodes, a few pF at 1.8 V switched at 400 kHz, draw a few uA; 10 uA is
+      4 % of the op-amp's budget
 
   # ---- sc_notch: the ripple filter at f_CHOP (notch_depth_db above)
   - name: notch_output_ripple_mv
     what: output ripple at the chopping frequency with the notch in place, closed loop gain 10, mean + 3 sigma over the Monte Carlo runs
     kind: stretch
     unit: mV
-    brief: 1
     limit: 1
     compare: max
     block: sc_notch
@@ -670,17 +603,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: true
     bench: none yet (notch block not built)
-    milestone:
-      status: starting
-      reason: >-
-        the brief's 1 mV of ripple, which the op-amp alone misses (13 mV, hand analysis section
-        8): the notch is what it is for
+    analysis: >-
+      no hand analysis of sc_notch yet (the block is not built): the specification's 1 mV of
+      ripple, which the op-amp alone misses (13 mV, "Hand analysis of the chopper op-amp",
+      section 8); the notch is what it is for
 
   - name: opamp_rows_missed_with_notch
     what: op-amp binding rows (rows_judged) that miss their own limits with the notch in the signal path
     kind: binding
     unit: rows
-    brief: 0
     limit: 0
     compare: max
     block: sc_notch
@@ -689,11 +620,10 @@ rows:
     monte_carlo: true
     rows_judged: [gbw_hz, phase_margin_deg, input_noise_nv_rthz_1khz, residual_offset_uv]
     bench: none yet (notch block not built)
-    milestone:
-      status: starting
-      reason: >-
-        the notch must cost the op-amp no binding row: a filter that removes the ripple and
-        breaks the loop's margin, its noise or its offset is no filter for this amplifier
+    analysis: >-
+      no hand analysis of sc_notch yet (the block is not built): the notch must cost the op-amp
+      no binding row: a filter that removes the ripple and breaks the loop's margin, its noise
+      or its offset is no filter for this amplifier
 
   # ---- chopper_amplifier: the subsystem (op-amp, clock generator, notch, bias reference
   # together, driven by its own clock and bias)
@@ -701,7 +631,6 @@ rows:
     what: supply current of the whole subsystem
     kind: binding
     unit: uA
-    brief: 300
     limit: 300
     compare: max
     block: chopper_amplifier
@@ -709,18 +638,15 @@ rows:
     views: [schematic, extracted]
     monte_carlo: false
     bench: none yet (subsystem not built)
-    milestone:
-      status: starting
-      reason: >-
-        the sum of its blocks' rows (op-amp 250, bias reference 40, clock 10; the notch's
-        capacitors draw through the clock), so blocks within their rows keep the subsystem within
-        its own
+    analysis: >-
+      no hand analysis of the subsystem chopper_amplifier yet (it is not built): the sum of its
+      blocks' rows (op-amp 250, bias reference 40, clock 10; the notch's capacitors draw through
+      the clock), so blocks within their rows keep the subsystem within its own
 
   - name: opamp_rows_missed_at_pins
     what: op-amp binding rows (rows_judged) that miss their own limits measured at the subsystem's pins, with its own clock and bias
     kind: binding
     unit: rows
-    brief: 0
     limit: 0
     compare: max
     block: chopper_amplifier
@@ -730,13 +656,12 @@ rows:
     rows_judged: [gbw_hz, phase_margin_deg, input_noise_nv_rthz_1khz, residual_offset_uv,
                   closed_loop_gain_error_pct, input_current_noise_pa_rthz_g10]
     bench: none yet (subsystem not built)
-    milestone:
-      status: starting
-      reason: >-
-        what a user buys is the subsystem: the op-amp's rows must hold with the real clock's
-        edges, the real bias and the notch, not only with ideal sources
+    analysis: >-
+      no hand analysis of the subsystem chopper_amplifier yet (it is not built): what a user
+      buys is the subsystem: the op-amp's rows must hold with the real clock's edges, the real
+      bias and the notch, not only with ideal sources
 
-# CI's short form of the slow transient benches (issue 24): the voltage noise runs the extracted
+# CI's short form of the slow transient benches: the voltage noise runs the extracted
 # view at the typical corner alone while the schematic keeps every corner; the current noise
 # runs on the schematic alone, at gains 1 and 10 (the main job: every gain, both views). These
 # cells stand as SKIPPED in a short-form build, with this reason; the main job measures every
@@ -771,8 +696,9 @@ short_form_skips:
       in nine (the difference of the densities not above zero). CI reads eq. 13 on a known
       current injected at inp (planted check); the main job runs the row
 
-# Milestone 1 (issue 7): every row confirmed or revised from docs/hand_analysis.md, and the
-# limits frozen here. chopflow.spec refuses the table when a row's limit differs from this.
+# Every row's limit once more. A limit of the specification never changes: chopflow.spec
+# refuses the table when a row's limit differs from its value here, a row is missing here, or
+# a name here is no row (null: a report row without a limit).
 frozen:
   supply_current_ua: 250
   input_noise_nv_rthz_1khz: 20
@@ -784,8 +710,35 @@ frozen:
   output_ripple_mv: 1
   notch_depth_db: null
   area_mm2: 0.1
+  input_current_noise_pa_rthz_g1: null
+  input_current_noise_pa_rthz_g2: null
+  input_current_noise_pa_rthz_g5: null
+  current_noise_tracking_db: 3
+  current_noise_gain_rise_db: 0
+  current_noise_methods_db: 1.5
+  xschem_symbol: 0
+  lef_on_track_grid: 0
+  verilog_a_match_db: 1
+  datasheet: 0
+  layout_rule_check: 0
+  bias_current_min_ua: 8
+  bias_current_max_ua: 12
+  bias_line_sensitivity_pct_per_v: 5
+  bias_startup_time_us: 20
+  bias_supply_current_ua: 40
+  bias_area_mm2: 0.01
+  clock_dead_time_min_ns: 10
+  clock_dead_time_max_ns: 50
+  clock_overlap_ns: 0
+  clock_high_time_mismatch_ns: 1
+  clock_edge_time_ns: 5
+  clock_supply_current_ua: 10
+  notch_output_ripple_mv: 1
+  opamp_rows_missed_with_notch: 0
+  subsystem_supply_current_ua: 300
+  opamp_rows_missed_at_pins: 0
 
-# What the brief holds beyond the rows: the next release's options and every planted fault.
+# What the specification names beyond the rows: the next release's options and every planted fault.
 # chopflow.unmet keeps spec/unmet.yaml exact against these, the rows and the repository.
 next_release:
   # a rival to the notch; built when blocks/<name>/Makefile exists

@@ -1,13 +1,18 @@
-# The unmet list: everything of the brief not yet built or not yet met, in three groups.
-# CI prints it (python -m chopflow.spec check); the check keeps each group exact (an entry
-# built and met, or a fault caught, must come off; one that is neither must be on), and
-# `make release` refuses while any group holds an entry (chopflow/unmet.py).
+# The unmet list: everything the specification names that is not yet built or not yet met,
+# in three groups. CI prints it (python -m chopflow.spec check); the check keeps each group
+# exact (an entry built and met, or a fault caught, must come off; one that is neither must
+# be on), and `make release` refuses while the first group holds a row without out_of_reach
+# or either other group holds an entry (chopflow/unmet.py).
 
-# 1. Binding rows not met or not measured.
+# 1. Binding rows not met or not measured. A row that the hand analysis and at least three
+# recorded attempts show cannot be met carries out_of_reach: {analysis, attempts: [{run,
+# what, figure}, ...]}; the check prints its best figure and refuses it if that meets the
+# limit. Such a row may stand at a release; a row without it may not.
 unmet:
   - name: current_noise_methods_db
     why: >-
-      eq. 13 (output densities with R_S in and shorted, the same seeds) reads the input current
+      Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps",
+      section V, eq. 13 (output densities with R_S in and shorted, the same seeds) reads the input current
       noise 1.53-1.74 dB above the current read at the input (main job, schematic, 1000-period
       records, 13c6c58: tt 1.74 dB at gain 2, ss 1.56, ff 1.74 at gain 10; limit 1.5; eq. 13's own
       95 % interval -2.9/+1.7 dB). The same seeds split eq. 13's reading: the records' difference
@@ -21,7 +26,9 @@ unmet:
       they measure different things (docs/current_noise.md, use case 2). CI does not run the row
       (its cells stand in short_form_skips)
   - name: layout_rule_check
-    why: the layout rule check does not exist yet (issue 16)
+    why: >-
+      the layout rule check does not exist yet: nothing reads the guard ring, the shield or the
+      pair's common centroid from the GDS
   - name: xschem_symbol
     why: no symbol yet (use case 4)
   - name: lef_on_track_grid
@@ -31,15 +38,15 @@ unmet:
   - name: datasheet
     why: no datasheet yet (use case 4)
   - name: bias_current_min_ua
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so the row has no bench to measure it
   - name: bias_current_max_ua
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so the row has no bench to measure it
   - name: bias_line_sensitivity_pct_per_v
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so the row has no bench to measure it
   - name: bias_startup_time_us
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so the row has no bench to measure it
   - name: bias_supply_current_ua
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so the row has no bench to measure it
   - name: clock_dead_time_min_ns
     why: block chopper_clock not built
   - name: clock_dead_time_max_ns
@@ -59,12 +66,12 @@ unmet:
   - name: opamp_rows_missed_at_pins
     why: the subsystem chopper_amplifier not built
 
-# 2. What the brief holds that does not exist yet: blocks (their rows with them), benches,
-# views and checks of built blocks (the rows they will measure), next-release options.
+# 2. What the specification names that does not exist yet: blocks (their rows with them),
+# benches, views and checks of built blocks (the rows they will measure), next-release options.
 not_built:
   - name: bias_reference
     kind: block
-    why: the op-amp's 10 uA comes from an ideal source in every bench (issue 17)
+    why: not designed yet; the op-amp's 10 uA comes from an ideal source in every bench
   - name: chopper_clock
     kind: block
     why: the benches drive the choppers from ideal pulse sources with a fixed dead time
@@ -80,7 +87,7 @@ not_built:
   - name: layout_rule_check
     kind: check
     rows: [layout_rule_check]
-    why: guard ring, shield and common centroid are not read from the GDS yet (issue 16)
+    why: guard ring, shield and common centroid are not read from the GDS yet
   - name: xschem_symbol
     kind: view
     rows: [xschem_symbol]
@@ -119,32 +126,32 @@ faults_not_caught:
       charge reset through the 9 kOhm on inn, and the fault partly cancels it. The same fault on
       the inn side (Mchop_in2, input_chopper_switch_4x_inn_side) moves it by -18.8 uV (27.6 uV
       against the 20 uV limit) and is caught. With use case 2's R_S = 100 kOhm || C_S = 100 pF on
-      inp (issue 24, tests/test_offset_source_impedance.py) the fault moves every seed by +26.7 uV,
+      inp (tests/test_offset_source_impedance.py) the fault moves every seed by +26.7 uV,
       but toward zero: healthy -30.0 uV mean, 32.9 uV |mean| + 3 sigma, faulted -3.3 uV, 5.6 uV. A
       source impedance shows the fault, and no row can catch it by a miss: the wider switch
       lowers the offset. The row's bench keeps its ideal source.
   - name: guard_ring_deleted
-    why: its check, the layout rule check, does not exist yet (issue 16)
+    why: its check, the layout rule check, does not exist yet
   - name: guard_ring_gap
-    why: its check, the layout rule check, does not exist yet (issue 16)
+    why: its check, the layout rule check, does not exist yet
   - name: input_shield_deleted
-    why: its check, the layout rule check, does not exist yet (issue 16)
+    why: its check, the layout rule check, does not exist yet
   - name: input_pair_aabb
-    why: its check, the layout rule check, does not exist yet (issue 16)
+    why: its check, the layout rule check, does not exist yet
   - name: input_pair_dummy_removed
-    why: its check, the layout rule check, does not exist yet (issue 16)
+    why: its check, the layout rule check, does not exist yet
   - name: startup_device_removed
-    why: block bias_reference not built, so neither is its start-up row's bench (issue 17)
+    why: block bias_reference not built, so neither is its start-up row's bench
   - name: bias_spacing
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so there is no layout to plant it in
   - name: bias_resistor_open
-    why: block bias_reference not built (issue 17)
+    why: block bias_reference not built, so there is no layout to plant it in
   - name: non_overlap_delay_bypassed
     why: block chopper_clock not built
   - name: bias_reference_lvs_size_past_tolerance
-    why: block bias_reference not built (issue 17); tests/test_lvs_damage.py damages each block once it is built
+    why: block bias_reference not built; tests/test_lvs_damage.py damages each block once it is built
   - name: bias_reference_lvs_ports_swapped
-    why: block bias_reference not built (issue 17); tests/test_lvs_damage.py damages each block once it is built
+    why: block bias_reference not built; tests/test_lvs_damage.py damages each block once it is built
   - name: chopper_clock_lvs_size_past_tolerance
     why: block chopper_clock not built; tests/test_lvs_damage.py damages each block once it is built
   - name: chopper_clock_lvs_ports_swapped

@@ -44,8 +44,9 @@ def tran_step(text: str) -> float:
 
 
 def old_unequal_pulses(vdd_v: float, period_s: float, dead_s: float, edge_s: float) -> dict:
-    """The pair the benches used before issue 22: phi1's low pulse edge_s short, so phase 1
-    was 5 ns longer than phase 2 and the dead times 25 and 20 ns (both fully low)."""
+    """The pair the benches once used, before the two phases were made equally long: phi1's
+    low pulse edge_s short, so phase 1 was 5 ns longer than phase 2 and the dead times 25 and
+    20 ns (both fully low)."""
     half = period_s / 2
     return {"phi1": (vdd_v, 0.0, half - dead_s - edge_s, edge_s, edge_s, half + dead_s - edge_s, period_s),
             "phi2": (0.0, vdd_v, half, edge_s, edge_s, half - dead_s - 2 * edge_s, period_s)}

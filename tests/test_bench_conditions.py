@@ -9,7 +9,9 @@
   names: no more, no fewer.
 - No bench file (deck template or bench driver) holds a literal of a condition.
 Each check has its planted counterpart: a deck, a figure set or a file off by one
-condition must be caught."""
+condition must be caught, and one item alone off among several (one clock's period or level,
+one clock source missing or doubled, one deck of one corner among all the flow's decks) must
+be caught and named alone, each side of its limit."""
 import importlib
 import io
 import json
@@ -44,21 +46,39 @@ def block_decks(block: str) -> list:
 
 # ------------------------------------------------------------------ every deck the flow ran
 
+# run folders whose names carry no corner, and the corner their step runs at: the flow's
+# rc_proof step runs its benches at the block's typical corner (chopflow.rc_proof.run)
+CORNERLESS_FOLDERS = {"rc_proof/": "TYPICAL_CORNER"}
+
+
+def deck_options(block: str, rel: str) -> dict:
+    """What chopflow.deck_check.problems needs to know of the deck at rel (its path under
+    build/<block>/runs): the corner its folder was run for, the bench's own clock, and the
+    clock levels of the steps that size through the clock's edges."""
+    benches = importlib.import_module(f"blocks.{block}.benches")
+    corner = deck_check.corner_in_path(rel, COND.corners)
+    if corner is None:
+        prefix = next((p for p in CORNERLESS_FOLDERS if rel.startswith(p)), None)
+        if prefix is None:
+            raise deck_check.DeckParseError(f"{rel}: its path names no corner of {list(COND.corners)}")
+        corner = getattr(benches, CORNERLESS_FOLDERS[prefix])
+    folders = benches.STEP_RUN_FOLDERS
+    # only the steps that size through the clock's edges may hold a clock between the rails
+    sized = any(rel.startswith(folders[s]) for s in getattr(benches, "STEPS_SIZED_THROUGH_EDGES", ()))
+    return dict(bench_clock(block), corner=corner, **(dict(edge_levels_v=benches.EDGE_LEVELS_V) if sized else {}))
+
+
+def all_deck_problems(block: str, run_root: Path) -> dict:
+    """The check over every deck of a run tree at once: {deck: its problems}."""
+    return deck_check.run_problems(run_root, COND, lambda rel: deck_options(block, rel))
+
+
 @pytest.mark.parametrize("block", BLOCKS)
 def test_every_deck_the_flow_wrote_is_at_the_specs_conditions(block):
     decks = block_decks(block)
     assert decks, f"no deck under build/{block}/runs"
-    clock = bench_clock(block)
     benches = importlib.import_module(f"blocks.{block}.benches")
-    folders = benches.STEP_RUN_FOLDERS
-
-    def edge_levels(deck) -> dict:
-        # only the steps that size through the clock's edges may hold a clock between the rails
-        rel = str(deck.relative_to(BUILD / block / "runs"))
-        sized = any(rel.startswith(folders[s]) for s in getattr(benches, "STEPS_SIZED_THROUGH_EDGES", ()))
-        return dict(edge_levels_v=benches.EDGE_LEVELS_V) if sized else {}
-    bad = {str(d.relative_to(BUILD)): p for d in decks
-           if (p := deck_check.problems(d.read_text(), COND, **clock, **edge_levels(d)))}
+    bad = all_deck_problems(block, BUILD / block / "runs")
     assert not bad, bad
     # the timing check read a chopped pair in every step that chops: all but the current-noise
     # prediction, whose benches hold the switches static in each phase
@@ -200,8 +220,8 @@ def test_a_clock_edge_one_step_off_is_caught(real_decks, which, clock, edge, dir
 
 @pytest.mark.parametrize("which", CHOPPED_DECKS)
 def test_the_old_unequal_phases_are_caught(real_decks, which):
-    """The pair the benches used before issue 22 (phase 1 5 ns longer, dead times 25 and
-    20 ns fully low)."""
+    """The pair the benches once used, before the two phases were made equally long
+    (phase 1 5 ns longer, dead times 25 and 20 ns fully low)."""
     from blocks.chopper_opamp import benches
     text = clock_edges.with_clocks(real_decks[which], clock_edges.old_unequal_pulses(
         COND.vdd_v, COND.chop_period_s, benches.DEAD_TIME_S, benches.EDGE_S))
@@ -217,6 +237,271 @@ def test_a_deck_off_by_one_condition_is_caught(real_decks, plant):
     text = change(real_decks[which])
     assert text != real_decks[which], f"plant {plant} changed nothing"
     assert deck_check.problems(text, COND), plant
+
+
+# ------------------------------------------------------------------ one item off, the rest right
+
+CASES = ROOT / "tests" / "cases" / "deck_check"
+
+
+def syn_deck(kind: str, corner: str = COND.typical_corner) -> str:
+    """A synthetic deck of tests/cases/deck_check: 'chopped' (the bench's own PULSE pair)
+    or 'static' (both switches held, phase 2 by `alter`), at the spec's conditions."""
+    from blocks.chopper_opamp import benches
+    from chopflow import ngspice
+    values = dict(LIB="kit_library.spice", CORNER=corner, TEMP_C=f"{COND.temperature_c!r}",
+                  VDD_V=repr(COND.vdd_v), CLOAD_F=repr(COND.load_f))
+    if kind == "chopped":
+        values["CLOCKS"] = benches.chopped_clocks(COND.chop_period_s)
+    return ngspice.fill_template((CASES / f"{kind}.spice").read_text(), values)
+
+
+def _one_sub(pattern: str, repl, text: str) -> str:
+    """text with pattern (a whole card) replaced exactly once, else the plant is broken."""
+    new, n = re.subn(pattern, repl, text, flags=re.M | re.I)
+    if n != 1:
+        raise AssertionError(f"the plant's card {pattern!r} stands {n} times, not once")
+    return new
+
+
+def _pulse_off(clock: str, index: int | str, change) -> callable:
+    """The clock's PULSE with one argument changed: its period (6), or its 'high' or 'low' level."""
+    def plant(text: str) -> str:
+        p = list(_deck_pulses(text)[clock])
+        i = index if isinstance(index, int) else (0 if (p[0] > p[1]) == (index == "high") else 1)
+        p[i] = change(p[i])
+        return clock_edges.with_clocks(text, {clock: tuple(p)})
+    return plant
+
+
+def _dc_level(clock: str, dv: float) -> callable:
+    return lambda t: _one_sub(rf"^(V{clock} {clock} 0 )(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) + dv!r}", t)
+
+
+def _alter_level(clock: str, dv: float) -> callable:
+    return lambda t: _one_sub(rf"^(\s*alter V{clock} dc = )(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) + dv!r}", t)
+
+
+def _temperature(dt: float) -> callable:
+    return lambda t: _one_sub(r"^\.temp .*$", f".temp {COND.temperature_c + dt!r}", t)
+
+
+def _second_lib(section) -> callable:
+    """A second .lib line beside the deck's, of `section` (None: the deck's own again)."""
+    def plant(text: str) -> str:
+        line = re.search(r"^\.lib (\S+) (\S+)$", text, re.M).group(0)
+        lib, own = line.split()[1:]
+        return _one_sub(r"^\.lib .*$", f"{line}\n.lib {lib} {section or own}", text)
+    return plant
+
+
+def _delete_clock(clock: str) -> callable:
+    return lambda t: _one_sub(rf"^V{clock} {clock} 0 .*\n", "", t)
+
+
+def _double_clock(clock: str) -> callable:
+    """A second source on the clock's node, a copy of its own card."""
+    return lambda t: _one_sub(rf"^(V{clock} ({clock} 0 .*))$", rf"\1\nV{clock}_second \2", t)
+
+
+_TIMING_FALLOUT = r"^Vphi1, Vphi2: periods .* differ$"       # two periods: no timing to compare
+_PAIR_FALLOUT = r"^\d PULSE clocks among "                    # not a pair: no timing to compare
+_VDD, _T = COND.vdd_v, COND.temperature_c
+
+# name: (synthetic deck kind, plant, [patterns each a problem must match], [patterns other
+# problems may match]); every case changes one item of one deck, by as little as a bench could
+SINGLE = {
+    "temperature 0.01 C low": ("static", _temperature(-0.01), [rf"^\.temp \[{_T - 0.01!r}\] "], []),
+    "temperature 0.01 C high": ("static", _temperature(+0.01), [rf"^\.temp \[{_T + 0.01!r}\] "], []),
+    "chopped: temperature 0.01 C low": ("chopped", _temperature(-0.01), [rf"^\.temp \[{_T - 0.01!r}\] "], []),
+    "second .lib line, the same section": ("static", _second_lib(None), [r"^2 \.lib lines "], []),
+    "second .lib line, another spec corner": ("chopped", _second_lib(COND.corners[-1]), [r"^2 \.lib lines "], []),
+    **{f"{c} period 1e-6 {side}": ("chopped", _pulse_off(c, 6, lambda v, f=f: v * f),
+                                   [rf"^V{c}: period "], [_TIMING_FALLOUT])
+       for c in ("phi1", "phi2") for side, f in (("long", 1 + 1e-6), ("short", 1 - 1e-6))},
+    **{f"{c} {lv} level {dv:+g} V": ("chopped", _pulse_off(c, lv, lambda v, dv=dv: v + dv), [rf"^V{c}: level "], [])
+       for c in ("phi1", "phi2") for lv in ("high", "low") for dv in (1e-6, -1e-6)},
+    **{f"static {c} level {dv:+g} V": ("static", _dc_level(c, dv), [rf"^V{c}: level "], [])
+       for c in ("phi1", "phi2") for dv in (1e-6, -1e-6)},
+    **{f"static {c} alter {dv:+g} V": ("static", _alter_level(c, dv), [r"^clock alter to "], [])
+       for c in ("phi1", "phi2") for dv in (1e-6, -1e-6)},
+    **{f"{kind} {c} source deleted": (kind, _delete_clock(c), [rf"^no clock source on {c} "],
+                                      [_PAIR_FALLOUT] if kind == "chopped" else [])
+       for kind in ("chopped", "static") for c in ("phi1", "phi2")},
+    **{f"{kind} {c} source doubled": (kind, _double_clock(c), [rf"^2 clock sources on {c} "],
+                                      [_PAIR_FALLOUT] if kind == "chopped" else [])
+       for kind in ("chopped", "static") for c in ("phi1", "phi2")},
+}
+
+
+def _single_item_verdict(plant: str, text: str) -> None:
+    kind, change, must, may = SINGLE[plant]
+    planted = change(text)
+    assert planted != text, f"plant {plant} changed nothing"
+    for opts in (CLOCK, {}):        # with the bench's clock and with the symmetry alone
+        found = deck_check.problems(planted, COND, **opts)
+        assert found, plant
+        for pattern in must:
+            assert any(re.search(pattern, p) for p in found), (plant, pattern, found)
+        stray = [p for p in found if not any(re.search(x, p) for x in must + may)]
+        assert not stray, (plant, stray)
+
+
+@pytest.mark.parametrize("kind", ["chopped", "static"])
+def test_the_synthetic_decks_pass_the_check(kind):
+    text = syn_deck(kind)
+    assert deck_check.problems(text, COND, **CLOCK) == [] and deck_check.problems(text, COND) == []
+    assert deck_check.problems(text, COND, **CLOCK, corner=COND.typical_corner) == []
+    clocks = deck_check.read(text).clocks
+    assert [(c.node, c.levels) for c in clocks] == (
+        [("phi1", (_VDD, 0.0)), ("phi2", (0.0, _VDD))] if kind == "chopped" else [("phi1", (_VDD,)), ("phi2", (0.0,))])
+
+
+@pytest.mark.parametrize("plant", sorted(SINGLE))
+def test_one_item_off_in_a_synthetic_deck_is_caught_alone(plant):
+    """One condition of one item (one clock's period or level, the temperature, the corner
+    section, one clock source) off in a deck whose every other condition is right: the check
+    names that item and nothing else (a timing check that cannot compare says so as well)."""
+    _single_item_verdict(plant, syn_deck(SINGLE[plant][0]))
+
+
+@pytest.mark.parametrize("plant", sorted(SINGLE))
+def test_one_item_off_in_a_real_deck_is_caught_alone(real_decks, plant):
+    """The same plants in the decks the benches write: the open-loop deck for the static
+    cases, the offset and gain/ripple decks for the chopped ones."""
+    kind = SINGLE[plant][0]
+    for which in (("open_loop",) if kind == "static" else CHOPPED_DECKS):
+        _single_item_verdict(plant, real_decks[which])
+
+
+def test_a_corner_named_by_its_folder_holds_only_its_sections():
+    """Given the deck's corner, another of the spec's corners (or its mismatch section) is a
+    miss; the corner's own mismatch section passes, and fails once mismatch is not allowed."""
+    typ, other = COND.typical_corner, next(c for c in COND.corners if c != COND.typical_corner)
+    assert deck_check.problems(syn_deck("static", other), COND, corner=other) == []
+    assert deck_check.problems(syn_deck("static", f"{other}_mm"), COND, corner=other) == []
+    for section in (typ, f"{typ}_mm"):
+        found = deck_check.problems(syn_deck("static", section), COND, corner=other)
+        assert found == [f"corner section {section} in a deck of corner {other} "
+                         f"(allowed: {sorted([other, other + '_mm'])})"], found
+    assert deck_check.problems(syn_deck("static", f"{other}_mm"), COND, corner=other, mismatch_ok=False)
+    # without the deck's corner any of the spec's sections passes: the whole-set check passes it
+    assert deck_check.problems(syn_deck("static", typ), COND) == []
+    with pytest.raises(ValueError):
+        deck_check.problems(syn_deck("static"), COND, corner="sf")
+
+
+@pytest.mark.parametrize("rel, corner", [
+    ("schematic_ss_open_loop/bench.spice", "ss"), ("offset_schematic/tt_mm_3/offset.spice", "tt"),
+    ("noise_extracted/ff_chopped_0/noise.spice", "ff"), ("rc_proof/full_static_p1/op.spice", None),
+    ("predict_ss_noise_g10/noise.spice", "ss")])
+def test_the_corner_a_path_names(rel, corner):
+    assert deck_check.corner_in_path(rel, ("tt", "ss", "ff")) == corner
+
+
+def test_a_path_naming_two_corners_is_refused():
+    with pytest.raises(deck_check.DeckParseError):
+        deck_check.corner_in_path("schematic_ss_ff_open_loop/bench.spice", ("tt", "ss", "ff"))
+
+
+# ------------------------------------------------------------------ one deck off among all the flow's
+
+def copy_decks(block: str, dest: Path) -> list:
+    """Every deck the flow ran for the block, with its folder's .spiceinit, copied under dest
+    (the same relative paths): the check over the copy reads what the check over the build
+    reads. Returns the decks' relative paths."""
+    root = BUILD / block / "runs"
+    rels = []
+    for deck in block_decks(block):
+        rel = deck.relative_to(root)
+        (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+        (dest / rel).write_text(deck.read_text())
+        init = deck.parent / ".spiceinit"
+        (dest / rel).with_name(".spiceinit").write_text(init.read_text())
+        rels.append(rel.as_posix())
+    return rels
+
+
+def _supply(factor: float) -> callable:
+    return lambda t: _one_sub(r"^(Vdd vdd 0 (?:dc )?)(\S+)$", lambda m: f"{m.group(1)}{float(m.group(2)) * factor!r}", t)
+
+
+def _section_to(corner: str) -> callable:
+    """The deck's corner section moved to `corner`'s (its mismatch section to that corner's)."""
+    return lambda t: _one_sub(r"^(\.lib \S+ )([a-z]+)(_mm)?$", lambda m: f"{m.group(1)}{corner}{m.group(3) or ''}", t)
+
+
+_LAST, _OTHER = COND.corners[-1], next(c for c in COND.corners if c != COND.typical_corner)
+# name: (the corner of the deck planted, the start of its path, which of that corner's decks
+# there (sorted), plant, pattern of the one problem it must leave)
+ONE_DECK = {
+    "supply 1e-6 high": (_LAST, "", 0, _supply(1 + 1e-6), r"^supply \["),
+    "supply 1e-6 low": (_LAST, "", -1, _supply(1 - 1e-6), r"^supply \["),
+    "temperature 0.01 C low": (_OTHER, "", -1, _temperature(-0.01), r"^\.temp \["),
+    "temperature 0.01 C high": (_OTHER, "", 0, _temperature(+0.01), r"^\.temp \["),
+    # the typical corner's section in another corner's folder: every section is still one of
+    # the spec's, and all the spec's corners were still run elsewhere; only the deck's own
+    # corner tells it
+    "another spec corner's section": (_OTHER, "", 0, _section_to(COND.typical_corner),
+                                      r"^corner section \S+ in a deck of corner "),
+    "another spec corner's mismatch section": (_LAST, "offset_", 0, _section_to(COND.typical_corner),
+                                               r"^corner section \S+_mm in a deck of corner "),
+    "a second .lib line": (_LAST, "", 1, _second_lib(None), r"^2 \.lib lines "),
+}
+
+
+def one_deck_victim(rels: list, plant: str) -> str:
+    corner, start, index = ONE_DECK[plant][:3]
+    mine = sorted(r for r in rels if r.startswith(start) and deck_check.corner_in_path(r, COND.corners) == corner)
+    assert len(mine) > 1, (plant, corner, start, mine)
+    return mine[index]
+
+
+@pytest.fixture(scope="module")
+def all_decks_copy(tmp_path_factory):
+    dest = tmp_path_factory.mktemp("all_decks")
+    rels = copy_decks("chopper_opamp", dest)
+    assert all_deck_problems("chopper_opamp", dest) == {}, "the healthy copy must pass as the build does"
+    return dest, rels
+
+
+@pytest.mark.parametrize("plant", sorted(ONE_DECK))
+def test_one_deck_of_one_corner_off_among_all_is_named_alone(all_decks_copy, plant):
+    """Every deck the flow ran, copied; one deck of one corner changed by one condition: the
+    check over the whole set fails and names that deck alone."""
+    root, rels = all_decks_copy
+    change, pattern = ONE_DECK[plant][3:]
+    rel = one_deck_victim(rels, plant)
+    healthy = (root / rel).read_text()
+    try:
+        (root / rel).write_text(change(healthy))
+        bad = all_deck_problems("chopper_opamp", root)
+    finally:
+        (root / rel).write_text(healthy)
+    assert list(bad) == [rel], sorted(bad)
+    assert len(bad[rel]) == 1 and re.search(pattern, bad[rel][0]), bad
+
+
+def test_a_deck_in_a_folder_naming_no_corner_is_named_alone(all_decks_copy):
+    """A deck whose run folder names no corner (and is no step known to run at one) cannot
+    be held to its corner: the whole-set check names it, and it alone."""
+    root, rels = all_decks_copy
+    stray = root / "unnamed_step" / rels[0].split("/")[-1]
+    stray.parent.mkdir()
+    try:
+        stray.write_text((root / rels[0]).read_text())
+        (stray.parent / ".spiceinit").write_text((root / rels[0]).with_name(".spiceinit").read_text())
+        bad = all_deck_problems("chopper_opamp", root)
+    finally:
+        for f in stray.parent.iterdir():
+            f.unlink()
+        stray.parent.rmdir()
+    assert list(bad) == [f"unnamed_step/{stray.name}"], sorted(bad)
+    assert len(bad[f"unnamed_step/{stray.name}"]) == 1 and "names no corner" in bad[f"unnamed_step/{stray.name}"][0]
+
+
+def test_a_run_tree_without_decks_fails(tmp_path):
+    assert deck_check.run_problems(tmp_path, COND) == {".": [f"no deck under {tmp_path}"]}
 
 
 def test_spice_numbers():

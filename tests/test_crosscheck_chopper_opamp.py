@@ -20,7 +20,7 @@ is a static phase (a swapped or stuck phase) and a seed that draws another sampl
 Why not the bias current alone. The chopped residual is, exactly (KCL at inn, averaged),
 the mean pin differential plus (R_F || R_G) * I_inn. The simple model takes the first as the
 static phase mean (p1 + p2)/2 and I_inn from a bench with ideal sources. Measured (tt,
-nominal, before issue 22: unequal phases, default tolerances; today the bias bench reads
+nominal, on the phases and tolerances before 5150a9b and d4fd18d; today the bias bench reads
 I_inn = -221 pA, 9 kOhm * I_inn = -1.99 uV and the mean pin voltage -5.69 uV of a -7.68 uV
 source voltage, the offset bench -7.17 uV): with both pins on ideal sources I_inn = -0.4 pA (the chopper pumps nothing: the
 charge the switches leave is reset from equal sources), so the model gives -0.74 uV against
@@ -56,7 +56,7 @@ STATIC_REL, STATIC_ABS_UV = 1e-4, 0.05
 # equal phases): systematic -7.17 against -7.68 uV (-6.6 %), the mean over seeds 1-10 -7.20
 # against -7.80 uV (-7.6 %). The shortfall is physical: in the closed loop R_F carries the
 # output's chopping transients back to inn, and the bias bench's servo filters them out.
-# Before issue 22 (unequal phases, the simulator's default tolerances, which put both benches
+# Before 5150a9b and d4fd18d (unequal phases, ngspice's default tolerances, which put both benches
 # 0.5-0.7 uV low) the systematic read -7.61 against -8.22 uV; then, at 9 kOhm and gain 1 / 2 /
 # 10 / 30 / 100 / 300, the closed-loop residual was -5.80 / -6.75 / -7.61 / -7.85 / -8.07 /
 # -8.12 uV, tending to the bias bench's -8.22, and on planted faults (nominal section) the two
@@ -395,8 +395,8 @@ def independent(tmp_path_factory):
 # Chopped transient mean (gain 10, input at the common mode, 2 + 4 periods) against the
 # open-loop bench's .op, as a ratio. Measured (tt): 182.7309 against 182.730 uA (+5e-6; the
 # record holds six digits): the chopping moves the supply by nothing measurable, its
-# switches' gate charge coming from the clock sources. 3 % is the issue's tolerance; it
-# still catches the 10 uA bias branch left out (-5.5 %), a factor of 2, mA for uA.
+# switches' gate charge coming from the clock sources. 3 %, far above that and under the
+# 5.5 % of the 10 uA bias branch left out, still catches that branch, a factor of 2, mA for uA.
 SUPPLY_TOLERANCE = 0.03
 
 

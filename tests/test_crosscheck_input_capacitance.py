@@ -1,6 +1,8 @@
 """Cross-check of the chopper op-amp's input capacitance C_IN: the charge the input chopper
-draws in a chopped transient (blocks/chopper_opamp/input_charge.py, Kusuda eq. 3, 6)
-against the AC figure the main job writes to build/chopper_opamp/current_noise_prediction.json."""
+draws in a chopped transient (blocks/chopper_opamp/input_charge.py; Kusuda, "Analysis of input
+current noise and even-order harmonic folding in chopper op-amps", section II, eq. 3 and
+section III, eq. 6) against the AC figure the main job writes to
+build/chopper_opamp/current_noise_prediction.json."""
 import json
 import math
 from pathlib import Path

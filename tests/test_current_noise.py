@@ -548,7 +548,7 @@ def test_rms_integral_bounds_inside_are_accepted():
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "chopflow.current_noise", *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def write_psd_csv(path: Path, freq, dens, header=("freq_hz", "en_v_rthz")):

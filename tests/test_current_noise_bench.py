@@ -251,9 +251,10 @@ def test_a_resistors_played_noise_is_4kt_over_r_at_the_specs_temperature():
 # ------------------------------------------------------------------ the source's method, by its statistics
 
 def test_eq13_with_r_s_noise_needs_seconds_of_record_at_gain_10_and_far_less_without_it():
-    """Why the bench does not read the current noise by eq. 13: R_S's own noise, twenty times
-    the current noise's at gain 10, leaves the subtraction without an answer in many short
-    records; with R_S noiseless the same records read it within a couple of dB."""
+    """Why the bench does not read the current noise by Kusuda, "Analysis of input current
+    noise and even-order harmonic folding in chopper op-amps", section V, eq. 13: R_S's own
+    noise, twenty times the current noise's at gain 10, leaves the subtraction without an
+    answer in many short records; with R_S noiseless the same records read it within a couple of dB."""
     lo, hi, failed = cb.paper_method_interval_db(0.088, 11.2, 0.025, rs_noise=True, trials=60)
     assert failed > 0.1 and (lo == -math.inf or hi - lo > 6)
     lo1, hi1, _ = cb.paper_method_interval_db(0.088, 11.2, 1.0, rs_noise=True, trials=40)

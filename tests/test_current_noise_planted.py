@@ -1,7 +1,9 @@
 """Use case 2's bench checked by patches on copies (its records, its schematic, its deck),
 never by a switch in the bench: every record zeroed (the numerical floor), every record but
-the input switches' zeroed (eq. 5's term alone), the input pair twice as wide (the current
-noise follows C_IN as the prediction says), a known current injected at inp (read back).
+the input switches' zeroed (the term of Kusuda, "Analysis of input current noise and
+even-order harmonic folding in chopper op-amps", section II, eq. 5 alone), the input pair
+twice as wide (the current noise follows C_IN as the prediction says), a known current
+injected at inp (read back).
 Each replays the flow's own gain-10 record at tt on the schematic (same seeds, same form),
 whose figure build/chopper_opamp/current_noise_schematic.json holds; and the window step,
 halved, moves the switches' term by less than 0.5 dB (nested draws)."""

@@ -118,8 +118,9 @@ def test_input_capacitance_is_the_pair_gate_and_flat_around_fchop(data):
 
 def test_switch_overdrive_is_written_both_ways(data):
     """V_GS - V_TH of the input switches at the 0.5 V common mode: 0.42-0.48 V from the plain
-    1.8 V clock (device table), ordered ss < tt < ff; the channel charge gives eq. 1's
-    overdrive within 10 % of it."""
+    1.8 V clock (device table), ordered ss < tt < ff; the channel charge gives the overdrive
+    of Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
+    op-amps", section II, eq. 1 within 10 % of it."""
     vgt = {k: c["inputs"]["vgs_minus_vth_sw_v"] for k, c in data["corners"].items()}
     assert vgt["ss"] < vgt["tt"] < vgt["ff"]
     for corner, c in data["corners"].items():

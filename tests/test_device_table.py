@@ -1,7 +1,12 @@
-"""docs/device_table.md against a fresh measurement of a few of its entries (one small
-ngspice run, about a second): a stale or hand-edited table fails. Sanity ranges that a
-factor-2 slip in the arithmetic (4kT vs 2kT, a density not squared, a wrong area) would
-leave. The page parser and the noise fit are checked without the kit."""
+"""docs/device_table.md against its generator: the whole page regenerated into build/ (the
+command of `make device-table`, about 30 CPU s) must equal the committed page line for line,
+and a few entries are re-measured on their own (one small ngspice run, about a second). A
+stale, hand-edited or missing page fails. Sanity ranges that a factor-2 slip in the
+arithmetic (4kT vs 2kT, a density not squared, a wrong area) would leave. The page parser,
+the noise fit and the line-by-line comparison are checked without the kit."""
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +16,10 @@ from chopflow import device_table as dt
 from chopflow import kit, ngspice
 from tests.kit_guard import need_kit
 
-DOC = Path(__file__).resolve().parent.parent / "docs" / "device_table.md"
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "docs" / "device_table.md"
+# the regeneration's own folder (page and run folders), apart from make device-table's build/device_table
+CHECK_BUILD = ROOT / "build" / "device_table_check"
 L_UM, J_UA, VS_V = 1.0, 1.0, 0.5
 
 
@@ -105,3 +113,90 @@ def test_noise_fit_recovers_a_known_spectrum():
 def test_read_tables():
     text = "# x\n\n### a b\n\n| h1 | h2 |\n|---|---|\n| 1 | 2 |\n| 3 | 4 |\n\ntext\n\n### c\n\n| k |\n|---|\n| v |\n"
     assert dt.read_tables(text) == {"a b": [{"h1": "1", "h2": "2"}, {"h1": "3", "h2": "4"}], "c": [{"k": "v"}]}
+
+
+# ---------------------------------------------------------------- the page against its generator
+
+def page_difference(committed: Path, generated: str) -> str | None:
+    """None when the committed page is the generated text exactly; else what differs first,
+    naming the line (1-based) and both versions of it."""
+    if not committed.is_file():
+        return f"{committed} missing: run make device-table"
+    text = committed.read_text(errors="replace")
+    if text == generated:
+        return None
+    old, new = text.splitlines(), generated.splitlines()
+    for n, (a, b) in enumerate(zip(old, new), 1):
+        if a != b:
+            return f"{committed.name} line {n} differs from a fresh run:\n  committed: {a}\n  generated: {b}"
+    n = min(len(old), len(new)) + 1
+    if len(old) != len(new):
+        longer, which = (old, "committed") if len(old) > len(new) else (new, "generated")
+        return f"{committed.name} line {n} stands only in the {which} page: {longer[n - 1]}"
+    return f"{committed.name} differs from a fresh run after its last line (line endings)"
+
+
+@pytest.fixture(scope="module")
+def regenerated() -> str:
+    """The page as `make device-table` writes it, written into build/device_table_check."""
+    need_kit("ngspice")
+    shutil.rmtree(CHECK_BUILD, ignore_errors=True)
+    out = CHECK_BUILD / "device_table.md"
+    run = subprocess.run([sys.executable, "-m", "chopflow.device_table", "--out", str(out),
+                          "--build", str(CHECK_BUILD / "runs"), "--jobs", "2"],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, f"{dt.COMMAND} failed ({run.returncode}): {run.stderr[-2000:]}"
+    assert out.is_file(), f"{dt.COMMAND} wrote no {out}"
+    return out.read_text()
+
+
+def test_committed_page_is_what_the_generator_writes(regenerated):
+    diff = page_difference(DOC, regenerated)
+    assert diff is None, diff + "\n(make device-table regenerates docs/device_table.md)"
+
+
+def test_page_difference_passes_the_same_text(tmp_path):
+    page = tmp_path / "device_table.md"
+    page.write_text(DOC.read_text())
+    assert page_difference(page, DOC.read_text()) is None
+
+
+def test_page_difference_names_a_garbled_line(tmp_path):
+    """One value of the committed page changed by a digit: the comparison fails on that line."""
+    lines = DOC.read_text().splitlines(keepends=True)
+    n = next(i for i, ln in enumerate(lines) if ln.startswith("| ") and any(c.isdigit() for c in ln)
+             and not set(ln.strip()) <= set("|-: "))
+    j = next(k for k, c in enumerate(lines[n]) if c.isdigit())
+    garbled = lines[:n] + [lines[n][:j] + str((int(lines[n][j]) + 1) % 10) + lines[n][j + 1:]] + lines[n + 1:]
+    page = tmp_path / "device_table.md"
+    page.write_text("".join(garbled))
+    diff = page_difference(page, DOC.read_text())
+    assert diff is not None and f"line {n + 1} differs" in diff, diff
+    assert lines[n].rstrip("\n") in diff and garbled[n].rstrip("\n") in diff
+
+
+def test_page_difference_fails_a_missing_page(tmp_path):
+    diff = page_difference(tmp_path / "device_table.md", DOC.read_text())
+    assert diff is not None and "missing" in diff
+
+
+def test_page_difference_fails_a_short_or_long_page(tmp_path):
+    text = DOC.read_text()
+    lines = text.splitlines(keepends=True)
+    page = tmp_path / "device_table.md"
+    page.write_text("".join(lines[:-3]))
+    diff = page_difference(page, text)
+    assert diff is not None and f"line {len(lines) - 2} stands only in the generated page" in diff, diff
+    page.write_text(text + "| extra |\n")
+    diff = page_difference(page, text)
+    assert diff is not None and f"line {len(lines) + 1} stands only in the committed page" in diff, diff
+    page.write_text(text.rstrip("\n"))
+    diff = page_difference(page, text)
+    assert diff is not None and "line endings" in diff, diff
+
+
+def test_page_difference_fails_an_unreadable_page(tmp_path):
+    page = tmp_path / "device_table.md"
+    page.write_bytes(b"\xff\xfe\x00garbage")
+    diff = page_difference(page, DOC.read_text())
+    assert diff is not None and "line 1 differs" in diff, diff

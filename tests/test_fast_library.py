@@ -248,7 +248,7 @@ def test_sections_follow_the_kit_text(tmp_path, monkeypatch):
     """Sections come from the kit's own text: a kit whose tt section has an extra include
     and lacks the other corners gives a library with that include and only tt."""
     need_kit("ngspice")
-    combined = tmp_path / "sky130X" / "libs.tech" / "combined"
+    combined = tmp_path / "nokit" / "libs.tech" / "combined"
     for rel in ("continuous/parameters_fet_tt.spice", "continuous/models_global.spice",
                 "continuous/models_fet.spice", "continuous/models_resistors.spice",
                 "continuous/models_capacitors.spice", "continuous/models_bjt.spice",
@@ -263,8 +263,8 @@ def test_sections_follow_the_kit_text(tmp_path, monkeypatch):
         ".include continuous/models_capacitors.spice\n.include corners/tt.spice\n.endl tt\n"
         ".lib hh\n.include continuous/models_fet.spice\n.endl hh\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setenv("PDK", "sky130X")
-    assert kit.fast_library_path() == kit.ROOT / "build" / "kit" / "sky130X" / "sky130_fast.lib.spice"
+    monkeypatch.setenv("PDK", "nokit")
+    assert kit.fast_library_path() == kit.ROOT / "build" / "kit" / "nokit" / "sky130_fast.lib.spice"
     text = kit.fast_library_text(out=tmp_path / "fast.lib.spice")
     assert re.findall(r"^\.lib (\w+)$", text, re.M)[0] == "tt"
     assert ".lib hh" not in text and "models_bjt" not in text and "/corners/" not in text

@@ -61,36 +61,86 @@ def _trivial_deck(k: int) -> str:
     return f"* trivial {k}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"FIGURE i_a $&i(V1)\"\n.endc\n.end\n"
 
 
+class _CountingSlots:
+    """The simulators' slots with a count of the runs blocked at them: a run that finds no
+    free slot says so before it waits (the try without blocking fails first), so the count
+    holds only runs that really wait for a slot to be given back."""
+
+    def __init__(self, slots: int, changed):
+        import threading
+        self._sem = threading.BoundedSemaphore(slots)
+        self._changed = changed          # a Condition shared with the test's count
+        self.blocked = 0
+
+    def __enter__(self):
+        if not self._sem.acquire(blocking=False):
+            with self._changed:
+                self.blocked += 1
+                self._changed.notify_all()
+            self._sem.acquire()
+            with self._changed:
+                self.blocked -= 1
+        return self
+
+    def __exit__(self, *exc):
+        self._sem.release()
+        return False
+
+
 @pytest.mark.parametrize("slots, capped", [(2, True), (6, False)])
 def test_simulators_never_outnumber_the_slots(monkeypatch, tmp_path, slots, capped):
     """Two pools side by side (two concurrent flow steps, three runs each) share the slots:
-    with 2 slots no more than 2 simulators run at once; with 6 the same pools run more
-    (the check can see an excess)."""
+    with 2 slots no more than 2 simulators run at once; with 6 all six run side by side
+    (the check can see an excess). No clock: each simulator is held until every one of the
+    six runs has either started its simulator, is blocked waiting for a slot, or is over;
+    then all go on. A run holding a slot can only give it back after that point, so the
+    count of simulators running at that point is the most the slots let through."""
     import os
     import threading
-    import time
     from concurrent.futures import ThreadPoolExecutor
     need_kit("ngspice")
-    monkeypatch.setattr(ngspice, "_SLOTS", threading.BoundedSemaphore(slots))
+    runs = 6
+    changed = threading.Condition()
+    slots_seen = _CountingSlots(slots, changed)
+    monkeypatch.setattr(ngspice, "_SLOTS", slots_seen)
     monkeypatch.setattr(ngspice, "workers", lambda: 3)
-    lock, state = threading.Lock(), {"active": 0, "peak": 0}
-    real_wait4 = os.wait4
+    state = {"active": 0, "peak": 0, "over": 0, "released": False}
+    real_wait4, real_run_deck = os.wait4, ngspice.run_deck
+
+    def all_accounted() -> bool:
+        return state["active"] + slots_seen.blocked + state["over"] == runs
 
     def counting_wait4(pid, options):
-        with lock:
+        with changed:
             state["active"] += 1
             state["peak"] = max(state["peak"], state["active"])
-        time.sleep(0.2)          # hold the simulator's slot long enough for the others to pile up
+            changed.notify_all()
+            # hold the simulator's slot until the other runs have piled up behind it
+            changed.wait_for(lambda: state["released"] or all_accounted())
+            state["released"] = True
+            changed.notify_all()
         try:
             return real_wait4(pid, options)
         finally:
-            with lock:
+            with changed:
                 state["active"] -= 1
+
+    def counted_run_deck(*args, **kwargs):
+        try:
+            return real_run_deck(*args, **kwargs)
+        finally:
+            # a run that ends (or fails before its simulator starts) never holds the others
+            with changed:
+                state["over"] += 1
+                changed.notify_all()
     monkeypatch.setattr(ngspice.os, "wait4", counting_wait4)
+    monkeypatch.setattr(ngspice, "run_deck", counted_run_deck)
 
     def pool(p):
         return ngspice.run_many([(_trivial_deck(k), tmp_path / f"p{p}_{k}", "t") for k in range(3)])
     with ThreadPoolExecutor(max_workers=2) as outer:
         results = [r for rs in outer.map(pool, range(2)) for r in rs]
+    assert len(results) == runs and state["over"] == runs, state
     assert all(r.returncode == 0 and "i_a" in r.figures for r in results)
-    assert (state["peak"] <= 2) if capped else (state["peak"] > 2), state
+    assert state["peak"] == (slots if capped else runs), state
+    assert state["peak"] <= slots, state

@@ -215,9 +215,9 @@ def _band_db(played, sizing, form):
 def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schematic_tt):
     """The planted fault is a copy of the played record with every device's column
     doubled (the same draw, twice the current): the measured input noise moves by 6.02 dB
-    (+-1 dB, the issue's check; measured within a few hundredths). A copy with every
-    column zeroed plays no device noise: the chopped bench's own numerical floor stays
-    20 dB under the figure."""
+    (+-1 dB, as the specification's planted fault asks; measured within a few hundredths). A
+    copy with every column zeroed plays no device noise: the chopped bench's own numerical
+    floor stays 20 dB under the figure."""
     net, devices, sizing, root = schematic_tt
     form = noise.FORMS["short"]
     # one Welch segment: the three runs play the same draw, so their ratios need no averaging
@@ -287,7 +287,11 @@ def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
 
     (d0, s0, p0), (d1, s1, p1) = noise.run_parallel([lambda: size_and_play(ext, "as_extracted"),
                                                      lambda: size_and_play(merged, "merged")])
-    assert len(d1) == len(d0) and p1.cpu_s < 0.7 * p0.cpu_s
+    # the merge's gain is fewer device evaluations: counted as MOS instance cards, never timed
+    def mos_cards(net):
+        return sum(1 for ln in Path(net).read_text().splitlines() if ln[:1] in "xXmM" and "fet_01v8" in ln)
+    merged_away = sum(len(v) for v in merges.values())     # each value: the cards merged away
+    assert len(d1) == len(d0) and mos_cards(merged) == mos_cards(ext) - merged_away < 0.7 * mos_cards(ext)
     for p in noise.PHASES:
         assert np.allclose(s1.output_density[p], s0.output_density[p], rtol=1e-6, atol=0)
         # round-off of two matrices of different size: 2.6e-9 at 10 MHz on the redesign (1e-10

@@ -71,9 +71,9 @@ def test_the_dead_time_holds_the_phase_before_it(measured):
 
 
 def test_the_old_clocks_leak_ten_ns_worth(measured):
-    """The benches' pair before issue 22: 5 ns of high time and 5 ns of dead time after phase
-    1, both on phase 1's side. Seed by seed against the equal phases (the seeds' other
-    offsets cancel), per ns of the hand's 10."""
+    """The benches' pair before the phases were made equal (5150a9b): 5 ns of high time and
+    5 ns of dead time after phase 1, both on phase 1's side. Seed by seed against the equal
+    phases (the seeds' other offsets cancel), per ns of the hand's 10."""
     _, data, _ = measured
     pts = [(x, eff, pa.vos_mv(data[name][x]), data[name][x]["chopped_uv"])
            for name, eff in (("high+0ns", 0.0), ("old", 10.0)) for x in SEEDS]

@@ -3,6 +3,7 @@ unit tests of the judges on stored netgen/xschem outputs (tests/cases)."""
 from __future__ import annotations
 
 import json
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,7 @@ from tests.kit_guard import need_kit
 from chopflow import kit, ngspice
 from chopflow.signoff import (drc_klayout, drc_magic, extract, lvs,
                               xschem_netlist)
-from chopflow.signoff.common import StepResult
+from chopflow.signoff.common import StepResult, run_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -93,6 +94,44 @@ def test_kit_paths_exist():
     for p in (kit.magicrc(), kit.netgen_setup(), kit.klayout_drc_deck(),
               kit.xschemrc(), kit.ngspice_lib()):
         assert p.is_file(), p
+
+
+def _no_tools(monkeypatch, tmp_path):
+    """Every tool missing: the tools' PATH holds one empty folder."""
+    empty = tmp_path / "no_tools"
+    empty.mkdir()
+    env = dict(kit.tool_env(), PATH=str(empty))
+    monkeypatch.setattr(kit, "tool_env", lambda: env)
+
+
+def test_run_tool_missing_executable_is_recorded(monkeypatch, tmp_path):
+    _no_tools(monkeypatch, tmp_path)
+    tr = run_tool(["klayout", "-v"], tmp_path / "run", "missing")
+    assert tr.returncode is None and not tr.started
+    assert "klayout could not be started" in tr.not_started
+    assert "could not be started" in tr.log.read_text()
+
+
+def test_run_tool_runs_a_tool_to_its_end(tmp_path):
+    tr = run_tool([sys.executable, "-c", "import sys; print('out'); sys.exit(3)"], tmp_path, "ok")
+    assert tr.started and tr.returncode == 3 and tr.stdout.strip() == "out"
+
+
+def test_every_wrapper_fails_without_its_tool(monkeypatch, tmp_path, gds):
+    """A missing executable is a failed step in every wrapper, never a pass or a silent zero."""
+    need_kit()
+    _no_tools(monkeypatch, tmp_path)
+    kdrc = drc_klayout.run(gds, "M1GOOD", tmp_path / "kdrc" / "good.lyrdb")
+    assert not kdrc.passed and "klayout could not be started" in kdrc.details["error"], kdrc.to_json()
+    mdrc = drc_magic.run(gds, "M1GOOD", tmp_path / "mdrc")
+    assert not mdrc.passed and "magic could not be started" in mdrc.details["error"], mdrc.to_json()
+    ext = extract.run(gds, "NFET1", tmp_path / "ext" / "lvs", tmp_path / "ext" / "pex")
+    assert not ext.passed and "magic could not be started" in ext.details["problems"][0], ext.to_json()
+    ref = CASES / "NFET1_ref.spice"
+    l = lvs.run(ref, ref, "NFET1", tmp_path / "lvs")
+    assert not l.passed and "netgen could not be started" in l.details["problems"][0], l.to_json()
+    with pytest.raises(xschem_netlist.NetlistError, match="xschem could not be started"):
+        xschem_netlist.netlist(CASES / "NFET1.sch", tmp_path / "xschem")
 
 
 def test_stepresult_json():
@@ -248,3 +287,33 @@ def test_lvs_judge_json_counts():
 
 def test_lvs_judge_missing_report(tmp_path):
     assert "missing" in lvs.judge(tmp_path / "none.txt")[0]
+
+
+@pytest.mark.parametrize("counted, listed, passes", [
+    (0, 0, True),        # both zero: clean
+    (1, 0, False),       # Magic counts an error its listing missed (one outside the listed box)
+    (0, 1, False),       # a listing beyond Magic's count is as wrong
+    (1, 2, False),       # agreeing that there are errors (Magic counts areas, the listing tiles)
+])
+def test_magic_listing_short_of_its_count_fails(monkeypatch, tmp_path, counted, listed, passes):
+    """drc_magic.run holds its listing (`drc listall why` over a halo) to Magic's own count
+    of the cell's errors (`drc listall count total`): errors on one side alone fail the
+    step, and a missing count is a failure, never a pass."""
+    from chopflow.signoff import common, drc_magic
+    monkeypatch.setattr(drc_magic.kit, "require_kit", lambda: None)
+    monkeypatch.setattr(drc_magic.kit, "magicrc", lambda: "none")
+
+    def fake(text):
+        def run_tool(cmd, run_dir, log_name, **kw):
+            out = Path(run_dir) / "cell.magic_drc.tsv"
+            out.write_text("".join(f"rule {i}\t1\n" for i in range(listed)))
+            return common.ToolRun(0, text, "", 0.0, tmp_path / "magic.log")
+        return run_tool
+    monkeypatch.setattr(drc_magic, "run_tool", fake(f"{drc_magic.MARK} COUNTED {counted}\n"
+                                                    f"{drc_magic.MARK} TOTAL {listed}\n"))
+    res = drc_magic.run(tmp_path / "cell.gds", "cell", tmp_path / "a")
+    assert res.passed is passes, res.details
+    assert ("error" in res.details) is ((counted == 0) != (listed == 0)), res.details
+    monkeypatch.setattr(drc_magic, "run_tool", fake(f"{drc_magic.MARK} TOTAL {listed}\n"))
+    res = drc_magic.run(tmp_path / "cell.gds", "cell", tmp_path / "b")
+    assert res.passed is False and "error" in res.details, res.details

@@ -1,34 +1,35 @@
-"""The spec check: misses, the unmet list kept exact, limit changes, release refusal."""
+"""The spec check: misses, the unmet list kept exact, limits that never change, release refusal."""
 import io
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
 from chopflow import spec
+from tests.amp_case import write_amp_case
 
 CASES = Path(__file__).parent / "cases"
 
 
 def _rows(**over):
-    row = dict(name="gbw_hz", kind="binding", unit="Hz", brief=2e6, limit=2e6, compare="min",
+    row = dict(name="gbw_hz", kind="binding", unit="Hz", limit=2e6, compare="min",
                block="amp", corners=["tt", "ss"], views=["schematic"], monte_carlo=False,
-               bench="blocks/amp/bench.spice")
+               bench="blocks/amp/bench.spice", analysis="synthetic")
     row.update(over)
     return row
 
 
+def _table(rows, frozen=None) -> dict:
+    """A table whose `frozen` holds each row's own limit unless given."""
+    return {"rows": rows, "frozen": {r["name"]: r.get("limit") for r in rows} if frozen is None else frozen}
+
+
 def _write(tmp_path, rows, unmet, figures):
     """A table of block amp, built in a repository of its own (tmp_path/root) with its bench."""
-    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows}))
-    (tmp_path / "unmet.yaml").write_text(yaml.safe_dump({"unmet": [{"name": n, "why": "t"} for n in unmet]}))
-    (tmp_path / "build" / "amp").mkdir(parents=True)
-    (tmp_path / "build" / "amp" / "signoff.json").write_text(json.dumps({"block": "amp", "figures": figures}))
-    (tmp_path / "root" / "blocks" / "amp").mkdir(parents=True)
-    (tmp_path / "root" / "Makefile").write_text("BLOCKS := amp\n")
-    (tmp_path / "root" / "blocks" / "amp" / "Makefile").write_text("signoff: ; true\n")
-    (tmp_path / "root" / "blocks" / "amp" / "bench.spice").write_text("* bench\n.end\n")
+    write_amp_case(tmp_path, _table(rows), {"unmet": [{"name": n, "why": "t"} for n in unmet]}, figures)
 
 
 def _check(tmp_path, released=False):
@@ -82,7 +83,7 @@ def test_unknown_row_in_unmet_list_fails(tmp_path):
 
 
 def test_stretch_row_gates_nothing(tmp_path):
-    rows = [_rows(), _rows(name="area_mm2", kind="stretch", unit="mm2", brief=0.1, limit=0.1, compare="max")]
+    rows = [_rows(), _rows(name="area_mm2", kind="stretch", unit="mm2", limit=0.1, compare="max")]
     _write(tmp_path, rows, [], [fig("tt", 5e6), fig("ss", 5e6), fig("tt", 0.5, "area_mm2", "mm2")])
     rc, text = _check(tmp_path)
     assert rc == 0, text
@@ -101,21 +102,30 @@ def test_wrong_unit_is_refused(tmp_path):
         _check(tmp_path)
 
 
-@pytest.mark.parametrize("over,ok", [
-    (dict(limit=1.5e6), False),                                            # no written reason
-    (dict(limit=1.5e6, limit_change={"reason": "x"}), True),
-    (dict(limit=0.9e6, limit_change={"reason": "x"}), False),              # more than a factor 2
-    (dict(name="pm", unit="deg", brief=55, limit=46, compare="min", limit_change={"reason": "x"}), True),
-    (dict(name="pm", unit="deg", brief=55, limit=44, compare="min", limit_change={"reason": "x"}), False),
-    (dict(kind="binding", compare="report", limit=None), False),
-])
-def test_limit_rules(tmp_path, over, ok):
-    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": [_rows(**over)]}))
-    if ok:
+@pytest.mark.parametrize("limit", [1.5e6, 1.9e6, 2.1e6, 4e6])
+def test_a_limit_other_than_the_frozen_one_is_refused_either_way(tmp_path, limit):
+    """A limit of the specification never changes: looser or tighter, near or far, a row's
+    limit that differs from its frozen value is refused, naming the row."""
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table([_rows(limit=limit)], {"gbw_hz": 2e6})))
+    with pytest.raises(spec.SpecError, match="gbw_hz: limit .* differs from the frozen"):
         spec.load_rows(tmp_path / "spec.yaml")
-    else:
-        with pytest.raises(spec.SpecError):
-            spec.load_rows(tmp_path / "spec.yaml")
+
+
+@pytest.mark.parametrize("over", [
+    dict(limit=46, name="pm", unit="deg", compare="min"),           # phase margin moved within 10 degrees
+    dict(limit=1.5e6, limit_change={"reason": "an engineering reason"}),
+])
+def test_a_moved_limit_with_a_reason_is_still_refused(tmp_path, over):
+    frozen = {over.get("name", "gbw_hz"): 55 if over.get("unit") == "deg" else 2e6}
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table([_rows(**over)], frozen)))
+    with pytest.raises(spec.SpecError, match="limit_change|differs from the frozen"):
+        spec.load_rows(tmp_path / "spec.yaml")
+
+
+def test_a_binding_row_without_a_limit_is_refused(tmp_path):
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table([_rows(compare="report", limit=None)])))
+    with pytest.raises(spec.SpecError, match="binding row must have a limit"):
+        spec.load_rows(tmp_path / "spec.yaml")
 
 
 def test_project_table_is_valid_and_unmet_rows_are_binding():
@@ -134,18 +144,23 @@ def test_project_table_is_valid_and_unmet_rows_are_binding():
         assert set(r.corners) in ({*cond["corners"]}, {cond["typical_corner"]}) or r.corners == r.views, r.name
 
 
-def test_release_refused_while_unmet_list_holds_rows(capsys):
+def test_release_refused_while_unmet_list_holds_rows(tmp_path, capsys):
+    """The project's own list refuses a release; the tag would go to an empty repository in
+    tmp, never to the project, were it ever allowed."""
+    import subprocess
     assert spec.load_unmet(), "this test assumes rows are still unmet"
-    assert spec.release("test") == 1
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    assert spec.release("test", root=tmp_path) == 1
     assert "release refused" in capsys.readouterr().out
+    assert spec.released_tags(tmp_path) == []
 
 
 def test_step_judging_spares_only_the_rows_the_unmet_list_holds(monkeypatch):
     """A step's miss of a row on the unmet list is recorded in the figure but is no step
     error (the spec check keeps that list exact); a miss of any other binding row is."""
     from chopflow import flow
-    rows = [spec.Row("noise_nv", "binding", "nV/rtHz", 20, 20, "max", "amp", ["tt"], ["schematic"], {}),
-            spec.Row("gbw_hz", "binding", "Hz", 2e6, 2e6, "min", "amp", ["tt"], ["schematic"], {})]
+    rows = [spec.Row("noise_nv", "binding", "nV/rtHz", 20, "max", "amp", ["tt"], ["schematic"], {}),
+            spec.Row("gbw_hz", "binding", "Hz", 2e6, "min", "amp", ["tt"], ["schematic"], {})]
     monkeypatch.setattr(flow.spec, "load_rows", lambda: rows)
     monkeypatch.setattr(flow.spec, "load_unmet", lambda: ["noise_nv"])
     figs = [fig("tt", 20.02, name="noise_nv", unit="nV/rtHz"), fig("tt", 1.998e6)]
@@ -157,65 +172,169 @@ def test_step_judging_spares_only_the_rows_the_unmet_list_holds(monkeypatch):
     assert [j["pass"] for j in judged] == [True, True] and misses == []
 
 
-# ------------------------------------------------------------------ milestone 1: the frozen table
+# ------------------------------------------------------------------ the frozen table
 
 def _frozen_file(tmp_path, rows, frozen):
-    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows, "frozen": frozen}))
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table(rows, frozen)))
     return tmp_path / "spec.yaml"
 
 
 def test_a_limit_that_differs_from_the_frozen_one_is_refused(tmp_path):
     ok = _frozen_file(tmp_path, [_rows()], {"gbw_hz": 2e6})
     spec.load_rows(ok)
-    moved = _frozen_file(tmp_path, [_rows(limit=1.9e6, limit_change={"reason": "x"})], {"gbw_hz": 2e6})
-    with pytest.raises(spec.SpecError, match="frozen"):
+    moved = _frozen_file(tmp_path, [_rows(limit=1.9e6)], {"gbw_hz": 2e6})
+    with pytest.raises(spec.SpecError, match="gbw_hz: limit 1900000.0 differs from the frozen"):
         spec.load_rows(moved)
-    with pytest.raises(spec.SpecError, match="not in the frozen"):
+    with pytest.raises(spec.SpecError, match="gbw_hz: not in the frozen"):
         spec.load_rows(_frozen_file(tmp_path, [_rows()], {}))
-    with pytest.raises(spec.SpecError, match="not rows"):
+    with pytest.raises(spec.SpecError, match=r"frozen names \['gone'\], which are not rows"):
         spec.load_rows(_frozen_file(tmp_path, [_rows()], {"gbw_hz": 2e6, "gone": 1}))
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": [_rows()]}))
+    with pytest.raises(spec.SpecError, match="no `frozen` limits"):
+        spec.load_rows(tmp_path / "spec.yaml")
 
 
-@pytest.mark.parametrize("milestone, ok", [
-    ({"status": "confirmed", "reason": "hand analysis section 4"}, True),
-    ({"status": "confirmed", "reason": " "}, False),
-    ({"status": "maybe", "reason": "x"}, False),
-    ({"reason": "x"}, False),
+def test_a_report_row_is_frozen_at_null(tmp_path):
+    report = _rows(name="depth_db", kind="stretch", unit="dB", compare="report", limit=None)
+    spec.load_rows(_frozen_file(tmp_path, [_rows(), report], {"gbw_hz": 2e6, "depth_db": None}))
+    with pytest.raises(spec.SpecError, match="depth_db: limit None differs from the frozen 30"):
+        spec.load_rows(_frozen_file(tmp_path, [_rows(), report], {"gbw_hz": 2e6, "depth_db": 30}))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("former_limit", 2e6),
+    ("limit_change", {"reason": "x"}),
+    ("milestone", {"status": "confirmed", "reason": "hand analysis section 4"}),
 ])
-def test_milestone_needs_a_status_and_a_reason(tmp_path, milestone, ok):
-    path = _frozen_file(tmp_path, [_rows(milestone=milestone)], {"gbw_hz": 2e6})
-    if ok:
-        spec.load_rows(path)
-    else:
-        with pytest.raises(spec.SpecError):
-            spec.load_rows(path)
+def test_a_row_that_carries_a_way_to_move_its_limit_is_refused(tmp_path, key, value):
+    """Even with its limit equal to the frozen one: the key itself is refused, by name."""
+    with pytest.raises(spec.SpecError, match=f"gbw_hz carries '{key}'.*never changes"):
+        spec.load_rows(_frozen_file(tmp_path, [_rows(**{key: value})], {"gbw_hz": 2e6}))
 
 
-def test_a_moved_limit_is_a_revised_row(tmp_path):
-    row = _rows(limit=1.5e6, limit_change={"reason": "x"}, milestone={"status": "confirmed", "reason": "x"})
-    with pytest.raises(spec.SpecError, match="revised"):
-        spec.load_rows(_frozen_file(tmp_path, [row], {"gbw_hz": 1.5e6}))
+@pytest.mark.parametrize("analysis", ["", "  ", None, ["a list"]])
+def test_a_row_without_an_analysis_text_is_refused(tmp_path, analysis):
+    with pytest.raises(spec.SpecError, match="analysis"):
+        spec.load_rows(_frozen_file(tmp_path, [_rows(analysis=analysis)], {"gbw_hz": 2e6}))
 
 
-def test_project_table_is_frozen_and_every_row_was_reviewed():
-    """Milestone 1 (issue 7): from here on a limit moves only with its frozen value, and each
-    row says whether docs/hand_analysis.md confirmed or revised it, and why. The rows of the
-    whole brief (issue 14) stand at their starting limits until their block's issue."""
+# the specification's limits, a third copy beside the rows and `frozen`: a change made to a
+# row and its frozen value together still fails here
+SPECIFICATION_LIMITS = {
+    "supply_current_ua": 250, "input_noise_nv_rthz_1khz": 20, "residual_offset_uv": 20, "gbw_hz": 2e6,
+    "phase_margin_deg": 55, "input_current_noise_pa_rthz_g10": 0.3, "closed_loop_gain_error_pct": 2,
+    "output_ripple_mv": 1, "notch_depth_db": None, "area_mm2": 0.1, "input_current_noise_pa_rthz_g1": None,
+    "input_current_noise_pa_rthz_g2": None, "input_current_noise_pa_rthz_g5": None,
+    "current_noise_tracking_db": 3, "current_noise_gain_rise_db": 0, "current_noise_methods_db": 1.5,
+    "xschem_symbol": 0, "lef_on_track_grid": 0, "verilog_a_match_db": 1, "datasheet": 0, "layout_rule_check": 0,
+    "bias_current_min_ua": 8, "bias_current_max_ua": 12, "bias_line_sensitivity_pct_per_v": 5,
+    "bias_startup_time_us": 20, "bias_supply_current_ua": 40, "bias_area_mm2": 0.01,
+    "clock_dead_time_min_ns": 10, "clock_dead_time_max_ns": 50, "clock_overlap_ns": 0,
+    "clock_high_time_mismatch_ns": 1, "clock_edge_time_ns": 5, "clock_supply_current_ua": 10,
+    "notch_output_ripple_mv": 1, "opamp_rows_missed_with_notch": 0, "subsystem_supply_current_ua": 300,
+    "opamp_rows_missed_at_pins": 0,
+}
+
+
+def test_project_table_is_frozen_and_every_row_has_its_analysis():
+    """Every row stands in `frozen` with its limit, which is the specification's; each row
+    says what its block's hand analysis finds (or that it is not written yet), and the rows
+    the op-amp's hand analysis covers cite it."""
     data = yaml.safe_load(spec.SPEC.read_text())
-    reviewed = [r for r in data["rows"] if r["milestone"]["status"] != "starting"]
-    assert set(data["frozen"]) == {r["name"] for r in reviewed}
-    assert {r["block"] for r in reviewed} == {"chopper_opamp", "sc_notch"}   # notch_depth_db, a report row
-    for r in reviewed:
-        assert r["limit"] == data["frozen"][r["name"]], r["name"]
-        assert r["milestone"]["status"] in spec.FROZEN_STATUS, r["name"]
-        assert "hand_analysis" in r["milestone"]["reason"] or "hand analysis" in r["milestone"]["reason"], r["name"]
+    assert set(data["frozen"]) == {r["name"] for r in data["rows"]}
+    assert data["frozen"] == SPECIFICATION_LIMITS
+    assert {r["name"]: r.get("limit") for r in data["rows"]} == SPECIFICATION_LIMITS
     for r in data["rows"]:
-        if r["milestone"]["status"] == "starting":
-            assert r["limit"] == r["brief"] and "limit_change" not in r, r["name"]
+        assert set(r) <= set(spec.ROW_KEYS) | set(spec.OPTIONAL_ROW_KEYS), r["name"]
+        assert isinstance(r["analysis"], str) and r["analysis"].strip(), r["name"]
+    for name in ("supply_current_ua", "input_noise_nv_rthz_1khz", "residual_offset_uv", "gbw_hz",
+                 "phase_margin_deg", "input_current_noise_pa_rthz_g10", "closed_loop_gain_error_pct",
+                 "output_ripple_mv", "notch_depth_db", "area_mm2"):
+        row = next(r for r in data["rows"] if r["name"] == name)
+        assert row["analysis"].startswith('"Hand analysis of the chopper op-amp", section'), name
     cond = spec.load_conditions()
     assert cond["temperature_c"] == 27
     lo, hi = cond["input_common_mode_v"]["min"], cond["input_common_mode_v"]["max"]
     assert 0 <= lo < hi <= cond["vdd_v"]
+
+
+def _project_copy(tmp_path, change) -> Path:
+    """A copy of spec/spec.yaml with one change applied to its parsed form."""
+    data = yaml.safe_load(spec.SPEC.read_text())
+    change(data)
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def _row(data, name):
+    return next(r for r in data["rows"] if r["name"] == name)
+
+
+def _check_copy(tmp_path, path):
+    """The whole spec check on a copy of the table (an empty build: the table is refused
+    before any figure is read)."""
+    out = io.StringIO()
+    return spec.check(tmp_path / "build", path, spec.UNMET, released=False, out=out)
+
+
+def test_an_unchanged_copy_of_the_project_table_loads(tmp_path):
+    path = _project_copy(tmp_path, lambda data: None)
+    assert len(spec.load_rows(path)) == len(spec.load_rows())
+
+
+@pytest.mark.parametrize("name, compare, factor", [
+    ("supply_current_ua", "max", 1.04),        # a max row loosened
+    ("supply_current_ua", "max", 0.96),        # and tightened
+    ("gbw_hz", "min", 0.95),                   # a min row loosened
+    ("gbw_hz", "min", 1.05),                   # and tightened
+    ("phase_margin_deg", "min", 54 / 55),      # phase margin, one degree either way
+    ("phase_margin_deg", "min", 56 / 55),
+])
+def test_a_copy_of_the_project_table_with_one_limit_changed_is_refused(tmp_path, name, compare, factor):
+    def change(data):
+        row = _row(data, name)
+        assert row["compare"] == compare
+        row["limit"] = row["limit"] * factor
+    path = _project_copy(tmp_path, change)
+    with pytest.raises(spec.SpecError, match=f"^{name}: limit .* differs from the frozen"):
+        spec.load_rows(path)
+    with pytest.raises(spec.SpecError, match=f"^{name}: limit"):
+        _check_copy(tmp_path, path)
+
+
+@pytest.mark.parametrize("change, phrase", [
+    (lambda d: d["frozen"].pop("clock_overlap_ns"), "clock_overlap_ns: not in the frozen"),
+    (lambda d: d["frozen"].update(gbw_hz_typo=2e6), "frozen names ['gbw_hz_typo'], which are not rows"),
+    (lambda d: _row(d, "residual_offset_uv").update(former_limit=20), "residual_offset_uv carries 'former_limit'"),
+    (lambda d: _row(d, "residual_offset_uv").update(limit_change={"reason": "x"}),
+     "residual_offset_uv carries 'limit_change'"),
+    (lambda d: _row(d, "bias_current_min_ua").update(milestone={"status": "starting", "reason": "x"}),
+     "bias_current_min_ua carries 'milestone'"),
+    (lambda d: d.pop("frozen"), "no `frozen` limits"),
+])
+def test_a_copy_of_the_project_table_broken_one_way_is_refused(tmp_path, change, phrase):
+    path = _project_copy(tmp_path, change)
+    with pytest.raises(spec.SpecError) as e:
+        spec.load_rows(path)
+    assert phrase in str(e.value)
+    with pytest.raises(spec.SpecError):
+        _check_copy(tmp_path, path)
+
+
+def test_the_spec_check_on_the_command_line_exits_1_on_a_changed_limit(tmp_path):
+    """`python -m chopflow.spec check` on a copy with one limit changed stops with the error
+    (exit status 1), naming the row; the unchanged copy gets past the table."""
+    def run(path):
+        return subprocess.run([sys.executable, "-m", "chopflow.spec", "check", "--spec", str(path),
+                               "--build", str(tmp_path / "build")], capture_output=True, text=True, cwd=spec.ROOT)
+    moved = run(_project_copy(tmp_path, lambda d: _row(d, "residual_offset_uv").update(limit=21)))
+    assert moved.returncode == 1, moved.stdout + moved.stderr
+    assert "residual_offset_uv: limit 21 differs from the frozen 20" in moved.stderr
+    assert "SPECIFICATION TABLE" not in moved.stdout
+    unchanged = run(_project_copy(tmp_path, lambda d: None))
+    # an empty build: every binding row is NOT MEASURED, so the check fails, but past the table
+    assert "SPECIFICATION TABLE" in unchanged.stdout and "differs from the frozen" not in unchanged.stderr
 
 
 def test_conditions_refuse_a_short_monte_carlo_longer_than_the_long(tmp_path):
@@ -246,30 +365,20 @@ def test_faults_not_caught_are_printed_and_block_a_release(tmp_path):
         spec.load_faults_not_caught(tmp_path / "unmet.yaml")
 
 
-@pytest.mark.parametrize("key", ["monte_carlo", "bench"])
-def test_a_row_without_its_monte_carlo_flag_or_bench_is_refused(tmp_path, key):
+@pytest.mark.parametrize("key", ["monte_carlo", "bench", "analysis"])
+def test_a_row_without_its_monte_carlo_flag_bench_or_analysis_is_refused(tmp_path, key):
     row = _rows()
     del row[key]
-    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": [row]}))
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table([row])))
     with pytest.raises(spec.SpecError, match=key):
         spec.load_rows(tmp_path / "spec.yaml")
-
-
-def test_a_starting_row_is_not_frozen_and_a_reviewed_one_is(tmp_path):
-    starting = _rows(name="clock_ns", milestone={"status": "starting", "reason": "x"})
-    reviewed = _rows(milestone={"status": "confirmed", "reason": "x"})
-    spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {"gbw_hz": 2e6}))
-    with pytest.raises(spec.SpecError, match="frozen while its milestone says starting"):
-        spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {"gbw_hz": 2e6, "clock_ns": 2e6}))
-    with pytest.raises(spec.SpecError, match="not in the frozen"):
-        spec.load_rows(_frozen_file(tmp_path, [reviewed, starting], {}))
 
 
 @pytest.mark.parametrize("judged, ok", [(["gbw_hz"], True), (["area"], False), (["no_row"], False)])
 def test_rows_judged_names_binding_rows_of_the_table(tmp_path, judged, ok):
     rows = [_rows(), _rows(name="area", kind="stretch"),
-            _rows(name="rows_missed", unit="rows", brief=0, limit=0, compare="max", rows_judged=judged)]
-    (tmp_path / "spec.yaml").write_text(yaml.safe_dump({"rows": rows}))
+            _rows(name="rows_missed", unit="rows", limit=0, compare="max", rows_judged=judged)]
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(_table(rows)))
     if ok:
         spec.load_rows(tmp_path / "spec.yaml")
     else:

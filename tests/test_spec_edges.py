@@ -3,6 +3,7 @@
 flow step's own judgement), for max and min rows alike; a stretch row's miss gates
 nothing; a report row is printed, never judged. Run on the project's own table, so a
 row added later brings its edges with it."""
+import functools
 import io
 import json
 
@@ -10,6 +11,7 @@ import pytest
 import yaml
 
 from chopflow import flow, spec
+from tests.amp_case import write_amp_case
 
 EDGE = 1e-3                    # 0.1 % of the limit; of the row's unit where the limit is 0
 PM_EDGE_DEG = 0.01             # phase margin: also 0.01 degree either side, in the row's unit
@@ -44,8 +46,9 @@ def figures_for(rows, values: dict) -> list:
             for r in rows for v in r.views for c in r.corners]
 
 
-def run_check(tmp_path, figures):
-    """The spec check on the project's table, an empty unmet list, and these figures."""
+def run_check(tmp_path, figures, listed=()):
+    """The spec check on the project's table, these figures, and an unmet list that holds
+    these binding rows alone."""
     build = tmp_path / "build"
     by_block = {}
     for f in figures:
@@ -54,20 +57,29 @@ def run_check(tmp_path, figures):
         (build / block).mkdir(parents=True, exist_ok=True)
         (build / block / "signoff.json").write_text(json.dumps({"block": block, "figures": figs}))
     unmet = tmp_path / "unmet.yaml"
-    unmet.write_text(yaml.safe_dump(every_row_met_lists()))
+    lists = every_row_met_lists()
+    lists["unmet"] = [{"name": n, "why": "listed by the test"} for n in listed]
+    unmet.write_text(yaml.safe_dump(lists))
     out = io.StringIO()
     rc = spec.check(build, spec.SPEC, unmet, released=False, out=out)
     return rc, out.getvalue()
 
 
+@functools.lru_cache(maxsize=1)
+def _every_row_met_lists() -> str:
+    data = yaml.safe_load(spec.UNMET.read_text())
+    inventory = yaml.safe_load(spec.SPEC.read_text())["planted_faults"]
+    return json.dumps({"unmet": [], "not_built": data["not_built"],
+                       "faults_not_caught": [{"name": f["name"], "why": "no record in this check"}
+                                             for f in inventory]})
+
+
 def every_row_met_lists() -> dict:
     """The project's unmet list as it would stand with every row met: no binding row in the
     first group; the not-built group as it is (it follows the repository, not the figures);
-    every planted fault listed, since these checks write no fault records."""
-    data = yaml.safe_load(spec.UNMET.read_text())
-    inventory = yaml.safe_load(spec.SPEC.read_text())["planted_faults"]
-    return {"unmet": [], "not_built": data["not_built"],
-            "faults_not_caught": [{"name": f["name"], "why": "no record in this check"} for f in inventory]}
+    every planted fault listed, since these checks write no fault records. Read once, a
+    fresh copy each call."""
+    return json.loads(_every_row_met_lists())
 
 
 def statuses(text: str, name: str) -> set:
@@ -162,3 +174,129 @@ def test_a_figure_at_a_cell_the_table_does_not_name_fails_the_check(tmp_path):
     fewer = [f for f in figs if not (f["name"] == row.name and f["corner"] == row.corners[0])]
     rc, text = run_check(tmp_path / "fewer", fewer)
     assert rc == 1 and "NOT MEASURED" in text, text
+
+
+# ------------------------------------------------------------------ one cell alone, each term of the verdict
+# Every cell of every row measured and comfortably passing, then ONE cell of one row moved:
+# just past its limit, just inside it (the healthy neighbour), or not measured at all. The
+# cell is an extracted one where the row has that view (the view a layout change moves), at
+# the row's last corner.
+
+BINDING = [r for r in LIMITED if r.kind == "binding"]
+STRETCH = [r for r in LIMITED if r.kind == "stretch"]
+
+
+def one_cell(row: spec.Row) -> tuple:
+    view = "extracted" if "extracted" in row.views else row.views[-1]
+    return row.corners[-1], view
+
+
+def with_one_cell(row: spec.Row, value) -> list:
+    """figures_for the whole table, the row's one cell at value (None: that cell left out)."""
+    corner, view = one_cell(row)
+    figs = figures_for(ROWS, {})
+    cell = next(f for f in figs if (f["name"], f["corner"], f["view"]) == (row.name, corner, view))
+    if value is None:
+        figs.remove(cell)
+    else:
+        cell["value"] = value
+    return figs
+
+
+def cell_status(text: str, row: spec.Row, corner: str, view: str) -> str:
+    """The status column of one cell's line in the printed table."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:4] == [row.name, row.kind, corner, view]:
+            return "NOT MEASURED" if line.endswith("NOT MEASURED") else words[-1]
+    raise AssertionError(f"no line for {row.name} {corner} {view}")
+
+
+def other_statuses(text: str, row: spec.Row) -> set:
+    corner, view = one_cell(row)
+    return {cell_status(text, row, c, v) for v in row.views for c in row.corners if (c, v) != (corner, view)}
+
+
+def stretch_line(text: str) -> str:
+    return next((line for line in text.splitlines() if line.startswith("stretch rows not met")), "")
+
+
+def test_the_single_cell_rows_cover_both_sides_and_the_extracted_view():
+    assert {r.compare for r in BINDING} == {"max", "min"}
+    assert {r.compare for r in BINDING if "extracted" in r.views} == {"max", "min"}
+    assert STRETCH
+
+
+@pytest.mark.parametrize("row", BINDING, ids=lambda r: r.name)
+def test_one_cell_alone_past_its_limit_misses_the_row_and_its_neighbour_passes(tmp_path, row):
+    """(a) A binding row not in the unmet list fails the check on one cell just past its limit
+    (a max row above, a min row below) while every other cell passes; the same cell just
+    inside passes. The verdict's other term: listed in the unmet list, the miss passes the
+    check, and the healthy row listed there fails it (take it off)."""
+    corner, view = one_cell(row)
+    rc, text = run_check(tmp_path / "outside", with_one_cell(row, edge_value(row, False)))
+    assert cell_status(text, row, corner, view) == "MISS", text
+    assert other_statuses(text, row) <= {"pass"}, text
+    assert rc == 1 and f"binding row {row.name} misses and is not in the unmet list" in text, text
+    rc, text = run_check(tmp_path / "inside", with_one_cell(row, edge_value(row, True)))
+    assert rc == 0 and cell_status(text, row, corner, view) == "pass", text
+    rc, text = run_check(tmp_path / "outside_listed", with_one_cell(row, edge_value(row, False)), listed=[row.name])
+    assert rc == 0 and cell_status(text, row, corner, view) == "MISS", text
+    rc, text = run_check(tmp_path / "inside_listed", with_one_cell(row, edge_value(row, True)), listed=[row.name])
+    assert rc == 1 and f"row {row.name} is met now: take it off the unmet list" in text, text
+
+
+@pytest.mark.parametrize("row", BINDING, ids=lambda r: r.name)
+def test_one_cell_alone_not_measured_misses_the_row_and_its_neighbour_passes(tmp_path, row):
+    """(b) One cell without its figure is a miss of the row (never a pass or a skip); with
+    the figure there, just inside the limit, the row passes. Listed, the unmeasured row
+    passes the check."""
+    corner, view = one_cell(row)
+    rc, text = run_check(tmp_path / "absent", with_one_cell(row, None))
+    assert cell_status(text, row, corner, view) == "NOT MEASURED", text
+    assert other_statuses(text, row) <= {"pass"}, text
+    assert rc == 1 and f"binding row {row.name} misses and is not in the unmet list" in text, text
+    rc, text = run_check(tmp_path / "present", with_one_cell(row, edge_value(row, True)))
+    assert rc == 0 and cell_status(text, row, corner, view) == "pass", text
+    rc, text = run_check(tmp_path / "absent_listed", with_one_cell(row, None), listed=[row.name])
+    assert rc == 0, text
+
+
+@pytest.mark.parametrize("row", STRETCH, ids=lambda r: r.name)
+@pytest.mark.parametrize("value", ["outside", "absent"])
+def test_one_stretch_cell_alone_is_printed_and_gates_nothing(tmp_path, row, value):
+    """(c) One cell of a stretch row past its limit, or not measured, stands among the stretch
+    rows not met, by name, and the check passes; the healthy neighbour prints nothing there."""
+    corner, view = one_cell(row)
+    rc, text = run_check(tmp_path / value, with_one_cell(row, None if value == "absent" else edge_value(row, False)))
+    assert rc == 0, text
+    assert cell_status(text, row, corner, view) == ("NOT MEASURED" if value == "absent" else "MISS"), text
+    assert stretch_line(text).endswith(f"['{row.name}']"), text
+    rc, text = run_check(tmp_path / "inside", with_one_cell(row, edge_value(row, True)))
+    assert rc == 0 and cell_status(text, row, corner, view) == "pass", text
+    assert stretch_line(text) == "", text
+
+
+# The project's stretch rows are all max rows; a min stretch row, on a table of its own
+# (block amp, its bench in a repository of its own), shows the other side.
+
+def _stretch_case(tmp_path, values: dict) -> tuple:
+    rows = [dict(name=n, kind="stretch", unit="u", limit=10.0, compare=c, block="amp", corners=["tt", "ss"],
+                 views=["schematic", "extracted"], monte_carlo=False, bench="blocks/amp/bench.spice",
+                 analysis="synthetic") for n, c in (("stretch_max_u", "max"), ("stretch_min_u", "min"))]
+    figs = [dict(name=r["name"], corner=c, view=v, unit="u", value=values.get((r["name"], c, v), 10.0))
+            for r in rows for v in r["views"] for c in r["corners"]]
+    write_amp_case(tmp_path, {"rows": rows, "frozen": {r["name"]: 10.0 for r in rows}}, {"unmet": []}, figs)
+    out = io.StringIO()
+    rc = spec.check(tmp_path / "build", tmp_path / "spec.yaml", tmp_path / "unmet.yaml", False, out,
+                    root=tmp_path / "root")
+    return rc, out.getvalue()
+
+
+@pytest.mark.parametrize("name, outside, inside", [("stretch_max_u", 10.01, 9.99), ("stretch_min_u", 9.99, 10.01)])
+def test_one_stretch_cell_past_either_side_is_printed_and_gates_nothing(tmp_path, name, outside, inside):
+    cell = (name, "ss", "extracted")
+    rc, text = _stretch_case(tmp_path / "outside", {cell: outside})
+    assert rc == 0 and stretch_line(text).endswith(f"['{name}']"), text
+    rc, text = _stretch_case(tmp_path / "inside", {cell: inside})
+    assert rc == 0 and stretch_line(text) == "", text

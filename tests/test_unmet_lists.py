@@ -1,10 +1,13 @@
 """The unmet list's three groups kept exact (chopflow.unmet), on the small synthetic table
 of tests/cases/unmet_lists: each test breaks the exact case one way, the check must fail
-saying why, and the mended case passes. Then the project's own list: every block, row,
-option and fault of the brief that is not built or not met stands in it."""
+saying why, and the mended case passes. The out_of_reach entries on tests/cases/out_of_reach:
+their attempts, their best figure, and the release they allow. Then the project's own list:
+every block, row, option and fault the specification names that is not built or not met
+stands in it."""
 import io
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,7 @@ import yaml
 from chopflow import spec, unmet
 
 CASE = Path(__file__).parent / "cases" / "unmet_lists"
+REACH_CASE = Path(__file__).parent / "cases" / "out_of_reach"
 
 
 @pytest.fixture
@@ -130,7 +134,7 @@ def test_an_option_built_now_fails_while_still_listed(case):
     ({"name": "b4", "kind": "bench", "rows": ["ripple_mv"], "why": "x"}, "row ripple_mv belongs to block filt, not built"),
     ({"name": "o2", "kind": "option", "chop_hz": 50e3, "why": "x"}, "is no chopping option of the next release"),
 ])
-def test_an_entry_the_brief_does_not_hold_fails(case, entry, phrase):
+def test_an_entry_the_specification_does_not_name_fails(case, entry, phrase):
     edit(case / "unmet.yaml", add("not_built", entry))
     assert_fails_with(case, phrase)
 
@@ -209,7 +213,7 @@ def test_a_fault_caught_by_an_unknown_gate_is_refused(case):
 def test_no_release_while_any_group_holds_an_entry(case, capsys):
     rc, text = check(case, released=True)
     assert rc == 1
-    for phrase in ("every binding row must be met", "everything of the brief must be built",
+    for phrase in ("every binding row must be met", "everything the specification names must be built",
                    "every planted fault must be caught"):
         assert phrase in text, text
     assert spec.release("test", case / "records", case / "unmet.yaml") == 1
@@ -226,6 +230,223 @@ def test_release_refused_by_each_group_alone(case, capsys, group):
     assert "release refused" in capsys.readouterr().out
 
 
+# ------------------------------------------------------------------ out_of_reach
+
+@pytest.fixture
+def reach(tmp_path):
+    d = tmp_path / "reach"
+    shutil.copytree(REACH_CASE, d)
+    return d
+
+
+def entry(d: Path, name: str) -> dict:
+    return next(e for e in yaml.safe_load((d / "unmet.yaml").read_text())["unmet"] if e["name"] == name)
+
+
+def set_attempts(d: Path, name: str, values: list, **over):
+    """The row's out_of_reach attempts replaced by attempts of these figures (each attempt's
+    run and what kept from the case where it has one), keys of the first changed by over
+    (None: the key removed)."""
+    def change(data):
+        e = next(e for e in data["unmet"] if e["name"] == name)
+        old = e["out_of_reach"]["attempts"]
+        e["out_of_reach"]["attempts"] = [
+            dict(run=f"000000{i} long", what=f"try {i}", figure=f) if i > len(old) else dict(old[i - 1], figure=f)
+            for i, f in enumerate(values, 1)]
+        for key, value in over.items():
+            if value is None:
+                e["out_of_reach"]["attempts"][0].pop(key)
+            else:
+                e["out_of_reach"]["attempts"][0][key] = value
+    edit(d / "unmet.yaml", change)
+
+
+def test_the_out_of_reach_case_passes_and_prints_each_best_figure(reach):
+    rc, text = check(reach)
+    assert rc == 0, text
+    assert "1. binding rows not met or not measured (2; 2 of them out of reach)" in text
+    assert "- noise_nv [out of reach, best 25 nV/rtHz (attempt 2 of 3), limit <= 20]" in text, text
+    assert "- gain_db [out of reach, best 35 dB (attempt 2 of 3), limit >= 40]" in text, text
+    assert "attempt 3 of 3 (0000003 long): 29, the mirror degenerated" in text, text
+    assert "analysis: synthetic, the argument why the noise cannot reach 20 nV/rtHz" in text
+
+
+@pytest.mark.parametrize("figures, ok", [([25.0, 27.0], False), ([25.0, 27.0, 29.0], True),
+                                         ([25.0], False), ([], False)])
+def test_out_of_reach_needs_three_attempts(reach, figures, ok):
+    set_attempts(reach, "noise_nv", figures)
+    if ok:
+        assert_passes(reach)
+        return
+    with pytest.raises(spec.SpecError, match=f"noise_nv: out_of_reach records {len(figures)} attempts, at least 3"):
+        check(reach)
+
+
+@pytest.mark.parametrize("over, phrase", [
+    (dict(figure=None), "no numeric figure"),
+    (dict(figure="25 nV/rtHz"), "no numeric figure"),
+    (dict(figure=True), "no numeric figure"),
+    (dict(figure=float("nan")), "no numeric figure"),
+    (dict(run=None), "has no run"),
+    (dict(run=" "), "has no run"),
+    (dict(what=None), "has no what"),
+    (dict(figures=25.0), "unknown keys ['figures']"),
+])
+def test_an_attempt_without_its_run_what_or_figure_is_refused(reach, over, phrase):
+    set_attempts(reach, "noise_nv", [25.0, 27.0, 29.0], **over)
+    with pytest.raises(spec.SpecError, match="noise_nv: out_of_reach attempt 1") as e:
+        check(reach)
+    assert phrase in str(e.value)
+
+
+@pytest.mark.parametrize("change, phrase", [
+    (lambda o: o.pop("analysis"), "without an analysis"),
+    (lambda o: o.update(analysis="  "), "without an analysis"),
+    (lambda o: o.pop("attempts"), "records 0 attempts"),
+    (lambda o: o.update(best=25.0), "unknown keys ['best']"),
+])
+def test_an_out_of_reach_entry_without_its_analysis_or_attempts_is_refused(reach, change, phrase):
+    edit(reach / "unmet.yaml", lambda d: change(d["unmet"][1]["out_of_reach"]))
+    with pytest.raises(spec.SpecError, match="noise_nv: out_of_reach") as e:
+        check(reach)
+    assert phrase in str(e.value)
+
+
+def test_out_of_reach_stands_only_in_the_unmet_group(reach):
+    o = entry(reach, "noise_nv")["out_of_reach"]
+    edit(reach / "unmet.yaml", lambda d: d.update(not_built=[{"name": "x", "kind": "block", "why": "y",
+                                                             "out_of_reach": o}]))
+    with pytest.raises(spec.SpecError, match="only a binding row of the unmet group"):
+        check(reach)
+
+
+def _row(name, compare, limit):
+    return spec.Row(name, "binding", "u", limit, compare, "amp", ["tt"], ["schematic"], {})
+
+
+def _attempts(figures):
+    return [unmet.Attempt(f"000000{i} long", f"try {i}", f) for i, f in enumerate(figures, 1)]
+
+
+@pytest.mark.parametrize("figures, place", [([1.7, 1.56, 1.9], 2), ([1.9, 1.56, 1.7], 2),
+                                            ([1.56, 1.7, 1.9], 1), ([1.9, 1.7, 1.56], 3)])
+def test_the_best_of_a_max_row_is_the_least(figures, place):
+    assert spec.best_attempt(_row("methods_db", "max", 1.5), _attempts(figures)) == (place, 1.56)
+
+
+@pytest.mark.parametrize("figures, place", [([33.0, 35.0, 31.0], 2), ([31.0, 35.0, 33.0], 2),
+                                            ([35.0, 33.0, 31.0], 1), ([31.0, 33.0, 35.0], 3)])
+def test_the_best_of_a_min_row_is_the_greatest(figures, place):
+    assert spec.best_attempt(_row("gain_db", "min", 40), _attempts(figures)) == (place, 35.0)
+
+
+def test_the_first_of_equal_best_attempts_is_named():
+    assert spec.best_attempt(_row("m", "max", 1.5), _attempts([1.7, 1.6, 1.6])) == (2, 1.6)
+
+
+@pytest.mark.parametrize("figures", [[27.0, 25.0, 29.0], [29.0, 25.0, 27.0]])
+def test_the_check_prints_the_least_for_a_max_row_in_either_order(reach, figures):
+    set_attempts(reach, "noise_nv", figures)
+    rc, text = check(reach)
+    assert rc == 0 and "- noise_nv [out of reach, best 25 nV/rtHz (attempt 2 of 3)" in text, text
+
+
+@pytest.mark.parametrize("figures", [[33.0, 35.0, 31.0], [31.0, 35.0, 33.0]])
+def test_the_check_prints_the_greatest_for_a_min_row_in_either_order(reach, figures):
+    set_attempts(reach, "gain_db", figures)
+    rc, text = check(reach)
+    assert rc == 0 and "- gain_db [out of reach, best 35 dB (attempt 2 of 3)" in text, text
+
+
+# the best attempt at the limit meets it (<= for a max row, >= for a min row): that row is
+# not out of reach; 0.1 % past the limit it still misses and the entry stands
+@pytest.mark.parametrize("name, best, ok", [
+    ("noise_nv", 20.02, True),      # max row, just past: misses, out of reach
+    ("noise_nv", 20.0, False),      # at the limit: meets
+    ("noise_nv", 19.98, False),     # just inside: meets
+    ("gain_db", 39.96, True),       # min row, just past: misses
+    ("gain_db", 40.0, False),
+    ("gain_db", 40.04, False),
+])
+def test_a_best_attempt_that_meets_the_limit_is_refused(reach, name, best, ok):
+    worse = 1.0 if name == "noise_nv" else -1.0      # the other attempts on the missing side
+    set_attempts(reach, name, [best + 2 * worse, best, best + worse])
+    rc, text = check(reach)
+    if ok:
+        assert rc == 0, text
+    else:
+        assert rc == 1 and f"unmet row {name}: its best attempt (2 of 3, {best:.4g}" in text, text
+        assert "the row is not out of reach" in text
+
+
+def git_repo(root: Path):
+    """root as a repository of its own with one commit, so a release can tag it."""
+    for args in (["init", "-q"], ["add", "-A"],
+                 ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "synthetic"]):
+        subprocess.run(["git", *args], cwd=root, check=True, capture_output=True)
+
+
+def tags(root: Path) -> list:
+    return subprocess.run(["git", "tag", "--list"], cwd=root, check=True, capture_output=True,
+                          text=True).stdout.split()
+
+
+def release(d: Path, capsys) -> tuple:
+    rc = spec.release("test", d / "records", d / "unmet.yaml", d / "spec.yaml", d / "root")
+    return rc, capsys.readouterr().out
+
+
+def test_a_release_is_allowed_with_only_out_of_reach_rows(reach, capsys):
+    project_tags = spec.released_tags()
+    rc, text = check(reach, released=True)
+    assert rc == 0, text
+    git_repo(reach / "root")
+    rc, out = release(reach, capsys)
+    assert rc == 0, out
+    assert "2 binding rows out of reach" in out and "released as release-test" in out, out
+    assert tags(reach / "root") == ["release-test"]
+    assert spec.released_tags() == project_tags
+
+
+def test_a_release_is_refused_with_one_plain_unmet_row(reach, capsys):
+    edit(reach / "unmet.yaml", lambda d: d["unmet"][1].pop("out_of_reach"))
+    rc, text = check(reach, released=True)
+    assert rc == 1 and "every binding row must be met or shown out of reach" in text, text
+    assert "['noise_nv'] without out_of_reach" in text
+    git_repo(reach / "root")
+    rc, out = release(reach, capsys)
+    assert rc == 1 and "1 binding rows not met and not shown out of reach ['noise_nv']" in out, out
+    assert tags(reach / "root") == []
+
+
+@pytest.mark.parametrize("group, item", [
+    ("not_built", {"name": "filt", "kind": "block", "why": "x"}),
+    ("faults_not_caught", {"name": "amp_short", "why": "x"}),
+])
+def test_a_release_is_refused_by_another_group_beside_out_of_reach_rows(reach, capsys, group, item):
+    edit(reach / "unmet.yaml", add(group, item))
+    git_repo(reach / "root")
+    rc, out = release(reach, capsys)
+    assert rc == 1 and "release refused" in out and "1 " + ("not built" if group == "not_built" else
+                                                          "faults not caught") in out, out
+    assert tags(reach / "root") == []
+
+
+def test_a_release_is_refused_when_a_best_attempt_meets_the_limit(reach, capsys):
+    set_attempts(reach, "noise_nv", [22.0, 20.0, 21.0])
+    git_repo(reach / "root")
+    rc, out = release(reach, capsys)
+    assert rc == 1 and "the row is not out of reach" in out and "release refused: the spec check fails" in out
+    assert tags(reach / "root") == []
+
+
+def test_a_met_row_with_out_of_reach_must_come_off(reach):
+    (reach / "records" / "amp" / "signoff.json").write_text(json.dumps({"block": "amp", "figures": [
+        {"name": "gain_db", "corner": "tt", "view": "schematic", "value": 36.0, "unit": "dB"},
+        {"name": "noise_nv", "corner": "tt", "view": "schematic", "value": 19.0, "unit": "nV/rtHz"}]}))
+    assert_fails_with(reach, "row noise_nv is met now: take it off the unmet list")
+
+
 # ------------------------------------------------------------------ the project's own list
 
 PROJECT = unmet.load()
@@ -239,10 +460,10 @@ def test_the_project_list_is_exact_against_the_repository():
     assert unmet.not_built_problems(list(ROWS.values()), PROJECT, inv) == []
 
 
-# Everything issue 14 names: each must be a row, a block, an option or a fault of the spec.
-BRIEF_BLOCKS = {"chopper_opamp", "bias_reference", "chopper_clock", "sc_notch", "chopper_amplifier",
+# Everything the specification names: each must be a row, a block, an option or a fault of the table.
+NAMED_BLOCKS = {"chopper_opamp", "bias_reference", "chopper_clock", "sc_notch", "chopper_amplifier",
                 "gmc_ripple_filter"}
-BRIEF_ROWS = {
+NAMED_ROWS = {
     "bias_reference": {"bias_current_min_ua", "bias_current_max_ua", "bias_line_sensitivity_pct_per_v",
                        "bias_startup_time_us", "bias_supply_current_ua", "bias_area_mm2"},
     "chopper_clock": {"clock_dead_time_min_ns", "clock_dead_time_max_ns", "clock_overlap_ns",
@@ -253,27 +474,32 @@ BRIEF_ROWS = {
 USE_CASE_ROWS = {"input_current_noise_pa_rthz_g1", "input_current_noise_pa_rthz_g2", "input_current_noise_pa_rthz_g5",
                  "input_current_noise_pa_rthz_g10", "current_noise_tracking_db", "current_noise_gain_rise_db",
                  "xschem_symbol", "lef_on_track_grid", "verilog_a_match_db", "datasheet", "layout_rule_check"}
-BRIEF_FAULTS = {"guard_ring_deleted", "startup_device_removed", "non_overlap_delay_bypassed"}
+NAMED_FAULTS = {"guard_ring_deleted", "startup_device_removed", "non_overlap_delay_bypassed"}
 
 
-def test_the_table_holds_every_block_row_option_and_fault_of_the_brief():
+def test_the_table_holds_every_block_row_option_and_fault_the_specification_names():
     inv = unmet.load_inventory(spec.SPEC, set(ROWS))
-    assert {r.block for r in ROWS.values()} | set(inv.next_release_blocks) == BRIEF_BLOCKS
-    for block, names in BRIEF_ROWS.items():
+    assert {r.block for r in ROWS.values()} | set(inv.next_release_blocks) == NAMED_BLOCKS
+    for block, names in NAMED_ROWS.items():
         assert {n for n, r in ROWS.items() if r.block == block} == names, block
     assert USE_CASE_ROWS <= {n for n, r in ROWS.items() if r.block == "chopper_opamp"}
     assert set(inv.next_release_chop_hz) == {100e3, 400e3}
-    assert BRIEF_FAULTS <= set(inv.faults)
+    assert NAMED_FAULTS <= set(inv.faults)
 
 
-def test_every_new_row_says_how_it_is_judged_and_why():
-    """Each row: unit, compare, kind, block, corners, views, Monte Carlo flag, bench, and a
-    reason for its limit; a row at its starting limit is not frozen yet."""
+def test_every_row_says_how_it_is_judged_and_why():
+    """Each row: unit, compare, kind, block, corners, views, Monte Carlo flag, bench, and its
+    analysis; every row is frozen, a row of a block not built as much as a reviewed one."""
     data = yaml.safe_load(spec.SPEC.read_text())
+    built = unmet.blocks_built()
     for r in data["rows"]:
         assert isinstance(r["monte_carlo"], bool) and str(r["bench"]).strip(), r["name"]
-        assert str(r["milestone"]["reason"]).strip(), r["name"]
-        assert (r["milestone"]["status"] == "starting") == (r["name"] not in data["frozen"]), r["name"]
+        assert str(r["analysis"]).strip(), r["name"]
+        assert data["frozen"][r["name"]] == r.get("limit"), r["name"]
+        if r["block"] not in built:
+            # the op-amp's hand analysis says what its rows need of a later block (the notch)
+            assert r["analysis"].startswith(("no hand analysis of ", '"Hand analysis of the chopper op-amp"')), \
+                r["name"]
 
 
 def test_the_project_list_holds_what_is_not_built_or_not_met():

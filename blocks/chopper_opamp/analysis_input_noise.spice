@@ -1,7 +1,9 @@
 * chopper_opamp: voltage noise across the inputs in closed loop (non-inverting gain
 * {{GAIN}}), switches held static in phase 1, then 2. Two densities per phase:
 * at the pins (between inp and inn), and behind the input chopper (between the pair
-* gates) with each device's share, so that the switches' own noise (eq. 5 counts it)
+* gates) with each device's share, so that the switches' own noise (Kusuda, "Analysis of
+* input current noise and even-order harmonic folding in chopper op-amps", section II,
+* eq. 5 counts it)
 * and the chopped devices' 1/f noise (the chopper moves it) can be taken apart.
 .control
 let phase = 1

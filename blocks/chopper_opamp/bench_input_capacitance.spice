@@ -1,7 +1,8 @@
 * chopper_opamp: input capacitance C_IN seen through the input chopper (.ac), and the
 * input-chopper switches' operating point (.op), switches held static in phase 1, then 2.
-* C_IN as eq. 3 of the current-noise analysis uses it: each input to the pair's common
-* node under a differential drive of +-v/2, C_IN = Im(I_inp) / (omega v/2).
+* C_IN as the current-noise analysis uses it (Kusuda, "Analysis of input current noise
+* and even-order harmonic folding in chopper op-amps", section II, eq. 3): each input to
+* the pair's common node under a differential drive of +-v/2, C_IN = Im(I_inp) / (omega v/2).
 .lib {{LIB}} {{CORNER}}
 * the spec's temperature (conditions.temperature_c), never the simulator's default
 .temp {{TEMP_C}}

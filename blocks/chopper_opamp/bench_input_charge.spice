@@ -1,6 +1,8 @@
 * chopper_opamp chopped, open loop at the signal frequency: a differential sinusoid at
 * twice the chopping frequency on inp, inn held still by a slow servo. Python averages
-* the pin currents over whole chopping periods (Kusuda eq. 3, 6: 2*C_IN*f_CHOP*v_d).
+* the pin currents over whole chopping periods (Kusuda, "Analysis of input current noise
+* and even-order harmonic folding in chopper op-amps", section II, eq. 3 and section III,
+* eq. 6: 2*C_IN*f_CHOP*v_d).
 .lib {{LIB}} {{CORNER}}
 * the spec's temperature (conditions.temperature_c), never the simulator's default
 .temp {{TEMP_C}}

@@ -72,8 +72,8 @@ EDGE_LEVELS_V = (VDD_V, 1.6, 1.5, 1.4, 1.35, 1.3, 1.25, 1.2, 1.15, 1.1, 1.0)
 STEPS_SIZED_THROUGH_EDGES = ("current_noise_schematic", "current_noise_extracted")
 # CI's short form runs these steps at fewer corners: their transient records cost the most,
 # and the extracted view's two to three times the schematic's (noise_extracted at the typical
-# corner; current_noise_extracted not at all: CI measures use case 2 on the schematic, issue
-# 24). The table's short_form_skips names the cells they leave; the main job measures them.
+# corner; current_noise_extracted not at all: CI measures use case 2 on the schematic). The
+# table's short_form_skips names the cells they leave; the main job measures them.
 SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": ()}
 
 
@@ -218,31 +218,6 @@ def gain_ripple_deck(netlist: Path, corner: str, form: Form) -> str:
     return closed_loop_deck(netlist, corner, chopped_clocks(period), feedback(CLOSED_LOOP_GAIN), analysis_fragment(
         "gain_ripple", dict(TSTEP_S=tstep, TSTOP_S=tstop, TMAX_S=tstep, VIN_V=VIN_V,
                             RAW_POS="pos.raw", RAW_NEG="neg.raw")), vin_v=VIN_V)
-
-
-def extra_steps() -> dict:
-    """Steps of this block beyond the common sign-off ones: name -> f(block, form)."""
-    from chopflow.flow import judge_figures
-
-    from . import current_noise_bench, current_noise_prediction, noise, offset   # they import this module
-
-    def predict_current_noise(block, form):
-        return current_noise_prediction.run(block.sim_netlist, block.build, form)
-
-    def noise_step(view):
-        return lambda block, form: noise.run(block, view, form,
-                                             lambda figs, v: judge_figures(block.name, figs, v))
-    def offset_step(view):
-        return lambda block, form: offset.run(block, view, form,
-                                              lambda figs, v: judge_figures(block.name, figs, v))
-    def current_noise_step(view):
-        return lambda block, form: current_noise_bench.run(block, view, form,
-                                                           lambda figs, v: judge_figures(block.name, figs, v))
-    return {"predict_current_noise": predict_current_noise,
-            "current_noise_schematic": current_noise_step("schematic"),
-            "current_noise_extracted": current_noise_step("extracted"),
-            "noise_schematic": noise_step("schematic"), "noise_extracted": noise_step("extracted"),
-            "offset_schematic": offset_step("schematic"), "offset_extracted": offset_step("extracted")}
 
 
 def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNERS) -> list:

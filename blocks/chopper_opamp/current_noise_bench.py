@@ -1,6 +1,6 @@
 """Use case 2: the input current noise of the chopper op-amp measured in ngspice, the way
-Kusuda sets it up ("Analysis of input current noise and even-order harmonic folding in
-chopper op-amps", section V, figure 7): the non-inverting loop at gains 1, 2, 5 and 10,
+the source sets it up (Kusuda, "Analysis of input current noise and even-order harmonic
+folding in chopper op-amps", section V, figure 7): the non-inverting loop at gains 1, 2, 5 and 10,
 inp driven from the common mode through R_S = 100 kOhm in parallel with C_S = 100 pF, the
 project's 200 kHz clock phases, the 10 pF load.
 

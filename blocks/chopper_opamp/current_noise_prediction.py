@@ -13,9 +13,11 @@ closed-loop gain. What the simulator gives per corner:
 How the static-switch densities become the chopped amplifier's (docs/current_noise.md):
 the sampled voltage is the one behind the switches (the pins' noise low-passed by the
 switch resistance and C_IN), without the switches' own noise, which is the kT/C noise
-eq. 5 already counts; the 1/f noise of the devices inside the choppers (pair and load
-mirror) is moved by chopping to the odd harmonics of f_CHOP, so it enters eq. 10 as a
-square-wave-modulated density and is left out of the RMS integral of eq. 12.
+that Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
+op-amps", section II, eq. 5 already counts; the 1/f noise of the devices inside the
+choppers (pair and load mirror) is moved by chopping to the odd harmonics of f_CHOP, so it
+enters section III, eq. 10 as a square-wave-modulated density and is left out of the RMS
+integral of eq. 12.
 
 Writes build/chopper_opamp/current_noise_prediction.json and .png. These are
 predictions printed beside the spec's current-noise row, never its measurement.

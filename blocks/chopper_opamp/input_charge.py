@@ -1,6 +1,6 @@
 """Input capacitance of the chopper op-amp from the charge its input chopper draws
 (Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
-op-amps", eq. 3, 4, 6): an independent, transient cross-check of the C_IN that the AC bench measures.
+op-amps", section II, eq. 3, 4 and section III, eq. 6): an independent, transient cross-check of the C_IN that the AC bench measures.
 
 At each chopping edge the input chopper swaps the pair gates, and each input pin
 recharges the gate it now drives by C_IN * v_d (v_d the pin differential at the edge):
@@ -55,7 +55,7 @@ SERVO_SMOOTH_HZ = SERVO_CROSSOVER_HZ * 4   # smoothing pole a factor 4 above: co
 SERVO_R_SHUNT_OHM = 10e3                  # series arm 5 MOhm: no load beside the 10 pF
 SERVO_R_SMOOTH_OHM = 1e6
 # The input switches (1.8 V gate, 0.9 V source) have only -34..+43 mV of overdrive
-# (notes/simulation.md): a 10 % fall of the clock (0.18 V, two subthreshold decades)
+# ("ngspice 45 with sky130A: facts measured on this kind of machine", section "Measured on the spine op-amp"): a 10 % fall of the clock (0.18 V, two subthreshold decades)
 # leaves them open, 0.5 ns into the 5 ns edge.
 SWITCH_OPEN_FRACTION = 0.9
 # Charge integrators on the pin currents: 1 V per fC (an edge moves ~1 fC, the window some

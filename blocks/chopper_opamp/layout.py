@@ -1,4 +1,4 @@
-"""Layout of the chopper op-amp `chopper_opamp` (SKY130A, issue 8 redesign), drawn
+"""Layout of the chopper op-amp `chopper_opamp` (SKY130A, the redesign), drawn
 with klayout.db on the project's primitives (chopflow.layout.primitives).
 
     python blocks/chopper_opamp/layout.py OUT.gds

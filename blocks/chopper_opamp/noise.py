@@ -236,6 +236,29 @@ def unchopped_input_density(sizing: ns.Sizing, phase: str, f: np.ndarray) -> np.
     return ns.interp_loglog(f, sizing.freq_hz, sizing.output_density[phase] / sizing.gain[phase] ** 2)
 
 
+def unchopped_nv_by_phase(sizing: ns.Sizing, wire_in_nv_by_phase: dict | None = None) -> dict:
+    """Each static phase's input-referred density at UNCHOPPED_AT_HZ, nV/rtHz; with the
+    quieted wires' own density of that phase added in power where given. .noise needs no
+    averaging: its 1/f-dominated density is read at 1 kHz itself."""
+    out = {p: 1e9 * math.sqrt(float(unchopped_input_density(sizing, p, np.array([UNCHOPPED_AT_HZ]))[0]))
+           for p in PHASES}
+    if wire_in_nv_by_phase is not None:
+        out = {p: math.sqrt(v ** 2 + wire_in_nv_by_phase[p] ** 2) for p, v in out.items()}
+    return out
+
+
+def worse_phase_nv(by_phase: dict) -> float:
+    """The unchopped row's figure: the larger of the phases' densities (the worse phase)."""
+    return max(by_phase.values())
+
+
+def wire_input_nv(total_v2_hz: float, quiet_v2_hz: float, gain: float) -> float:
+    """The wires' input-referred density, nV/rtHz: the noisy-wire total less the quiet copy's
+    output density, over the closed-loop gain. A total under the quiet copy's by rounding
+    alone (the caller refuses more) is no wire noise, never a negative power."""
+    return 1e9 * math.sqrt(max(total_v2_hz - quiet_v2_hz, 0.0)) / gain
+
+
 def predicted_chopped_input_density(sizing: ns.Sizing, chopped_keys: set, f: np.ndarray) -> np.ndarray:
     """Ideal chopping from the sizing alone (no transient): the chopped devices' densities
     modulated to the odd harmonics (their 1/f read there), every other device as in the
@@ -378,7 +401,7 @@ def wire_noise(netlist: Path, sizings: dict, form: NoiseForm, root: Path) -> tup
                 problems.append(f"{corner} {p}: output noise with the wires noisy ({at:.4g} V2/Hz) below "
                                 f"the quiet copy's ({quiet:.4g})")
                 continue
-            wire_in[p] = 1e9 * math.sqrt(max(at - quiet, 0.0)) / g
+            wire_in[p] = wire_input_nv(at, quiet, g)
             share[p] = (at - quiet) / at
         out[corner] = dict(wire_in_nv_by_phase=wire_in, wire_share_by_phase=share)
     return out, problems
@@ -459,9 +482,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
             continue
         c = measure_chopped(chopped, s, form)
         f = band_bins(form)
-        # .noise needs no averaging: its 1/f-dominated density is read at 1 kHz itself
-        unchopped = {p: 1e9 * math.sqrt(float(unchopped_input_density(s, p, np.array([UNCHOPPED_AT_HZ]))[0]))
-                     for p in PHASES}
+        unchopped = unchopped_nv_by_phase(s)
         if quieted:
             w = wires.get(corner)
             if w is None or len(w["wire_in_nv_by_phase"]) != len(PHASES):
@@ -471,9 +492,9 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
             wire_nv = math.sqrt(sum(v ** 2 for v in w["wire_in_nv_by_phase"].values()) / len(PHASES))
             c.update(devices_value_nv=c["value_nv"], wire_nv=wire_nv, **w,
                      value_nv=math.sqrt(c["value_nv"] ** 2 + wire_nv ** 2))
-            unchopped = {p: math.sqrt(v ** 2 + w["wire_in_nv_by_phase"][p] ** 2) for p, v in unchopped.items()}
+            unchopped = unchopped_nv_by_phase(s, w["wire_in_nv_by_phase"])
         predicted = 1e9 * math.sqrt(float(np.mean(predicted_chopped_input_density(s, keys, f))))
-        c.update(unchopped_nv_by_phase=unchopped, unchopped_nv=max(unchopped.values()),
+        c.update(unchopped_nv_by_phase=unchopped, unchopped_nv=worse_phase_nv(unchopped),
                  predicted_chopped_nv=predicted, sizing_cpu_s=s.meta["cpu_s"],
                  transient_cpu_s=[p.cpu_s for p in chopped],
                  cpu_s_per_simulated_ms=sum(p.cpu_s for p in chopped) / (1e3 * sum(
@@ -522,9 +543,11 @@ def summary_lines(data: dict) -> list:
     return lines
 
 
-def run(block, view: str, form_name: str, judge) -> StepResult:
+def run(block, view: str, form_name: str, judge, plot) -> StepResult:
     """The flow step noise_<view>: measure, judge (judge(figures, view) -> (judged, misses)),
-    write build/<block>/noise_<view>.json (and the plot in the long form)."""
+    write build/<block>/noise_<view>.json (and the plot in the long form: plot(png, view,
+    played, sizings, form), noise_plot.plot, handed in by steps.py so that this module does
+    not import the plot's, which imports this one)."""
     t0 = time.monotonic()
     netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
     out_json = block.path(f"noise_{view}.json")
@@ -542,8 +565,7 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     data["seconds"] = time.monotonic() - t0
     out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
     if FORMS[form_name].plot_segment_periods and not problems:
-        from . import noise_plot
-        noise_plot.plot(block.path(f"noise_psd_{view}.png"), view, played, sizings, FORMS[form_name])
+        plot(block.path(f"noise_psd_{view}.png"), view, played, sizings, FORMS[form_name])
     errors = problems + misses
     return StepResult(f"noise_{view}", not errors, len(errors),
                       {"problems": problems, "misses": misses, "form": form_name, "figures": judged,

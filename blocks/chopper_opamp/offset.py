@@ -156,6 +156,12 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
     return values, problems
 
 
+def dynamic_max_uv(chopped_uv, static_mean_uv) -> float:
+    """The largest |chopped - (p1 + p2)/2| over the seeds: what chopping adds beyond ideal
+    cancellation of the static offsets, at its worst seed, whichever its sign."""
+    return max(abs(c - s) for c, s in zip(chopped_uv, static_mean_uv))
+
+
 def statistics(values) -> dict:
     """mean, sample sigma and the row's |mean| + 3 sigma, in the values' unit."""
     v = np.asarray(values, dtype=float)
@@ -209,7 +215,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
             static_phase_mean=statistics(static_mean),
             # an amplitude: mean + 3 sigma (the statistics' |mean| + 3 sigma, mean >= 0)
             ripple=statistics(col["ripple_mv"]),
-            dynamic_max_uv=max(abs(c - s) for c, s in zip(col["chopped_uv"], static_mean)),
+            dynamic_max_uv=dynamic_max_uv(col["chopped_uv"], static_mean),
             systematic=pc["nominal"], cpu_s=pc["cpu_s"])
     return data, problems
 

@@ -25,45 +25,41 @@ class StepResult:
 
 @dataclass
 class ToolRun:
-    returncode: Optional[int]  # None on timeout or missing executable
+    returncode: Optional[int]  # None when the executable could not be started
     stdout: str
     stderr: str
-    seconds: float
+    seconds: float  # recorded for the report; no verdict depends on it
     log: Path
-    timed_out: bool = False
+    not_started: Optional[str] = None  # why the executable could not be started
+
+    @property
+    def started(self) -> bool:
+        return self.not_started is None
 
 
 def run_tool(cmd: Sequence[str], run_dir: Path, log_name: str, *,
-             timeout: float = 600, cwd: Optional[Path] = None) -> ToolRun:
-    """Run a tool, logging stdout/stderr to run_dir/<log_name>.log.
+             cwd: Optional[Path] = None) -> ToolRun:
+    """Run a tool to its end, logging stdout/stderr to run_dir/<log_name>.log.
 
-    Exit codes are recorded but callers must never judge on them alone.
+    No clock cuts a tool short: a hung tool is caught by CI's own limit on the job.
+    Exit codes are recorded but callers must never judge on them alone; a tool that
+    could not be started (missing executable) is a failure of every caller.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / f"{log_name}.log"
     t0 = time.monotonic()
     rc: Optional[int]
-    timed_out = False
+    not_started = None
     try:
         p = subprocess.run([str(c) for c in cmd], cwd=str(cwd or run_dir),
                            env=kit.tool_env(), stdin=subprocess.DEVNULL,
-                           capture_output=True, text=True, errors="replace",
-                           timeout=timeout)
+                           capture_output=True, text=True, errors="replace")
         rc, out, err = p.returncode, p.stdout, p.stderr
-    except subprocess.TimeoutExpired as e:
-        rc, timed_out = None, True
-        out = _s(e.stdout)
-        err = _s(e.stderr) + f"\n[chopflow] timeout after {timeout} s\n"
-    except FileNotFoundError as e:
-        rc, out, err = None, "", f"[chopflow] {e}\n"
+    except OSError as e:  # FileNotFoundError, PermissionError: the tool never ran
+        not_started = f"{cmd[0]} could not be started: {e}"
+        rc, out, err = None, "", f"[chopflow] {not_started}\n"
     dt = time.monotonic() - t0
     log.write_text(f"$ {' '.join(map(str, cmd))}\n# rc={rc} t={dt:.2f}s\n"
                    f"---- stdout ----\n{out}\n---- stderr ----\n{err}\n")
-    return ToolRun(rc, out, err, dt, log, timed_out)
-
-
-def _s(b) -> str:
-    if b is None:
-        return ""
-    return b.decode(errors="replace") if isinstance(b, bytes) else b
+    return ToolRun(rc, out, err, dt, log, not_started)

@@ -26,8 +26,7 @@ def count_lyrdb(report_path) -> Counter:
     return counts
 
 
-def run(gds, top_cell: Optional[str], report_path, *, threads: int = 1,
-        timeout: float = 1800) -> StepResult:
+def run(gds, top_cell: Optional[str], report_path, *, threads: int = 1) -> StepResult:
     kit.require_kit()
     gds = Path(gds).resolve()
     report = Path(report_path).resolve()
@@ -41,9 +40,12 @@ def run(gds, top_cell: Optional[str], report_path, *, threads: int = 1,
            "-rd", f"thr={threads}"]
     if top_cell:
         cmd += ["-rd", f"top_cell={top_cell}"]
-    tr = run_tool(cmd, run_dir, f"{report.stem}.klayout_drc", timeout=timeout)
+    tr = run_tool(cmd, run_dir, f"{report.stem}.klayout_drc")
     details = {"seconds": round(tr.seconds, 2), "returncode": tr.returncode,
                "log": str(tr.log), "gds": str(gds), "top_cell": top_cell}
+    if not tr.started:
+        details["error"] = tr.not_started
+        return StepResult("drc_klayout", False, -1, details, str(report))
     try:
         counts = count_lyrdb(report)
     except (OSError, ET.ParseError) as e:
@@ -59,5 +61,5 @@ def run(gds, top_cell: Optional[str], report_path, *, threads: int = 1,
         details["error"] = f"report is for cell {rep_top!r}, not {top_cell!r}"
         return StepResult("drc_klayout", False, max(n, 1), details, str(report))
     details["categories"] = dict(sorted(counts.items()))
-    return StepResult("drc_klayout", n == 0 and not tr.timed_out, n,
+    return StepResult("drc_klayout", n == 0, n,
                       details, str(report))

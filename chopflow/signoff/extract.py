@@ -115,8 +115,7 @@ def subckt_names(netlist) -> list:
 
 
 def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
-        rc_dir: Optional[str] = None, port_order: Optional[Sequence[str]] = None,
-        timeout: float = 1800) -> StepResult:
+        rc_dir: Optional[str] = None, port_order: Optional[Sequence[str]] = None) -> StepResult:
     """Extract `top_cell` from `gds`.
 
     Writes <lvs_dir>/<cell>.spice (ext2spice lvs); if pex_dir is given,
@@ -159,13 +158,13 @@ def run(gds, top_cell: str, lvs_dir, pex_dir: Optional[str] = None, *,
     script = lvs_dir / f"{top_cell}.extract.tcl"
     script.write_text(body)
     tr = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc(),
-                   script], lvs_dir, f"{top_cell}.extract", timeout=timeout)
+                   script], lvs_dir, f"{top_cell}.extract")
     details = {"seconds": round(tr.seconds, 2), "returncode": tr.returncode,
                "log": str(tr.log), "gds": str(gds), "top_cell": top_cell}
     details.update({k: str(v) for k, v in outs.items()})
     details["port_order"] = None if port_order is None else list(port_order)
     text = tr.stdout + "\n" + tr.stderr
-    problems = []
+    problems = [] if tr.started else [tr.not_started]
     bad = re.search(MARK + r" (NOCELL|NOPORT|TCLERROR).*", text)
     if bad:
         problems.append(bad.group(0))

@@ -118,7 +118,7 @@ def failed_terms(problems: list) -> list:
 
 
 def run(layout_spice, ref_spice, cell: str, run_dir,
-        ref_cell: Optional[str] = None, *, timeout: float = 1800) -> StepResult:
+        ref_cell: Optional[str] = None) -> StepResult:
     kit.require_kit()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -130,10 +130,10 @@ def run(layout_spice, ref_spice, cell: str, run_dir,
     lay, ref = Path(layout_spice).resolve(), Path(ref_spice).resolve()
     cmd = ["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {ref_cell or cell}",
            kit.netgen_setup(), out, "-json"]
-    tr = run_tool(cmd, run_dir, f"{cell}.netgen", timeout=timeout)
+    tr = run_tool(cmd, run_dir, f"{cell}.netgen")
     problems = judge(out, out_json) + port_order_problems(lay, ref, cell, ref_cell)
-    if tr.timed_out:
-        problems.insert(0, "netgen timed out")
+    if not tr.started:
+        problems.insert(0, tr.not_started)
     details = {"seconds": round(tr.seconds, 2), "returncode": tr.returncode,
                "log": str(tr.log), "layout": str(lay), "reference": str(ref),
                "json": str(out_json), "problems": problems, "failed_terms": failed_terms(problems)}

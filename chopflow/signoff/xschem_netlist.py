@@ -32,7 +32,7 @@ def check_netlist(path, cell: str) -> list:
     return problems
 
 
-def netlist(sch_path, out_dir, lvs: bool = True, *, timeout: float = 300) -> Path:
+def netlist(sch_path, out_dir, lvs: bool = True) -> Path:
     """Netlist `sch_path` into out_dir/<cell>.spice; return that path.
 
     lvs=True sets lvs_netlist 1 (top level as .subckt, for netgen); lvs=False
@@ -51,11 +51,10 @@ def netlist(sch_path, out_dir, lvs: bool = True, *, timeout: float = 300) -> Pat
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit.xschemrc()]
     cmd += ["--tcl", "set lvs_netlist 1" if lvs else "set top_is_subckt 1"]
     cmd += ["-o", out_dir, "-N", out.name, sch]
-    tr = run_tool(cmd, out_dir, f"{cell}.xschem", timeout=timeout,
-                  cwd=sch.parent)
+    tr = run_tool(cmd, out_dir, f"{cell}.xschem", cwd=sch.parent)
     problems = check_netlist(out, cell)
-    if tr.timed_out:
-        problems.insert(0, "xschem timed out")
+    if not tr.started:
+        problems.insert(0, tr.not_started)
     if problems:
         raise NetlistError(f"xschem netlist of {sch}: " + "; ".join(problems)
                            + f" (log {tr.log})")

@@ -4,13 +4,19 @@ DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
 past it, so that a test proves both decks pass the one and flag the other. Drawn by the
 tests alone: the layout package knows how to draw clean shapes, never a violation.
 
-One GDS, one flat cell per case (`<case>_at`, `<case>_past`) and two flat
-cells holding every case of a side, 10 um apart: `edges_at` (must be clean in
-both decks) and `edges_past` (must show each case's rule, and nothing else).
+One GDS with one flat cell per case and side (`<case>_at`, `<case>_past`) and
+flat cells holding every case side by side, PITCH apart:
+  `edges_at`           every case at its limit: clean in both decks;
+  `edges_past_<case>`  that case one grid step past its limit, every other case
+                       still at its limit: each deck must flag that case's rule
+                       and no other (a rule the deck has no check for: nothing).
+One run per deck and cell: len(CASES) + 1 runs of each deck.
 
 Cases (numbers from chopflow.layout.rules, read from the kit decks):
-  met2_space  two met2 bars R.M2_SP apart                   m2.2 / met2.2
   met1_width  one met1 bar R.M1_W wide                      m1.1 / met1.1
+  met1_space  two met1 bars R.M1_SP apart                   m1.2 / met1.2
+  met2_width  one met2 bar R.M2_W wide                      m2.1 / met2.1
+  met2_space  two met2 bars R.M2_SP apart                   m2.2 / met2.2
   poly_diff   a field poly strip R.POLY_DIFF_SP beside the  - / poly.4
               diff of an nfet (own p-tap ring, implants):
               sky130A_mr.drc has no poly.4 check, Magic alone sees it
@@ -31,7 +37,7 @@ Box = db.Box
 # one manufacturing-grid step (x.1b): the smallest miss a drawn layout can make
 EDGE_STEP = R.GRID
 PITCH = 10000           # case to case in the combined cells: far beyond every rule's reach
-CELL_AT, CELL_PAST = "edges_at", "edges_past"
+CELL_AT = "edges_at"
 
 
 @dataclass(frozen=True)
@@ -43,15 +49,21 @@ class Case:
     draw: Callable[[db.Layout, db.Cell, int], None]
 
 
-def _met2_space(ly: db.Layout, cell: db.Cell, space: int) -> None:
-    # 1.0 x 0.5 um bars: area 0.5 um^2 >> m2.6, width >> m2.1; only the gap is at stake
-    rect(cell, "met2", Box(0, 0, 1000, 500))
-    rect(cell, "met2", Box(1000 + space, 0, 2000 + space, 500))
+def _bars_apart(layer: str) -> Callable[[db.Layout, db.Cell, int], None]:
+    def draw(ly: db.Layout, cell: db.Cell, space: int) -> None:
+        # 1.0 x 0.5 um bars: area 0.5 um^2 >> m1.6 / m2.6, width >> m1.1 / m2.1;
+        # only the gap is at stake
+        rect(cell, layer, Box(0, 0, 1000, 500))
+        rect(cell, layer, Box(1000 + space, 0, 2000 + space, 500))
+    return draw
 
 
-def _met1_width(ly: db.Layout, cell: db.Cell, width: int) -> None:
-    # 2 um long: 0.135 x 2 = 0.27 um^2 stays above m1.6 (0.083) on both sides of the edge
-    rect(cell, "met1", Box(0, 0, width, 2000))
+def _bar_wide(layer: str) -> Callable[[db.Layout, db.Cell, int], None]:
+    def draw(ly: db.Layout, cell: db.Cell, width: int) -> None:
+        # 2 um long: 0.135 x 2 = 0.27 um^2 stays above m1.6 (0.083) and m2.6 (0.0676)
+        # on both sides of the edge
+        rect(cell, layer, Box(0, 0, width, 2000))
+    return draw
 
 
 _NFET = "edge_nfet_w0p42_l0p15"
@@ -73,9 +85,11 @@ def _poly_diff(ly: db.Layout, cell: db.Cell, space: int) -> None:
 
 
 CASES: List[Case] = [
-    Case("met2_space", R.M2_SP, "m2.2", "met2.2", _met2_space),
-    Case("met1_width", R.M1_W, "m1.1", "met1.1", _met1_width),
+    Case("met2_space", R.M2_SP, "m2.2", "met2.2", _bars_apart("met2")),
+    Case("met1_width", R.M1_W, "m1.1", "met1.1", _bar_wide("met1")),
     Case("poly_diff", R.POLY_DIFF_SP, None, "poly.4", _poly_diff),
+    Case("met1_space", R.M1_SP, "m1.2", "met1.2", _bars_apart("met1")),
+    Case("met2_width", R.M2_W, "m2.1", "met2.1", _bar_wide("met2")),
 ]
 
 
@@ -87,26 +101,42 @@ def value(case: Case, side: str) -> int:
     return case.rule_nm - (EDGE_STEP if side == "past" else 0)
 
 
+def past_cell(case: Case) -> str:
+    """The combined cell in which `case` alone is past its limit."""
+    return f"edges_past_{case.name}"
+
+
+def cells() -> Dict[str, Optional[Case]]:
+    """Every combined cell -> the case drawn past its limit in it (None: none)."""
+    return {CELL_AT: None, **{past_cell(c): c for c in CASES}}
+
+
 def build(gds_path) -> Dict[str, object]:
-    """Write every edge cell into gds_path; returns {cell: what it holds}."""
+    """Write every edge cell into gds_path; returns {cell: what it holds}:
+    per case cell its rule and drawn value, per combined cell {case: side}."""
     ly = db.Layout()
     ly.dbu = R.DBU_UM
     info: Dict[str, object] = {}
-    for side, combined in (("at", CELL_AT), ("past", CELL_PAST)):
-        top = ly.create_cell(combined)
-        for i, case in enumerate(CASES):
+    own: Dict[tuple, db.Cell] = {}
+    for case in CASES:
+        for side in ("at", "past"):
             # each case in a layout of its own: the nfet cell is created per drawing
             sub = db.Layout()
             sub.dbu = R.DBU_UM
             c = sub.create_cell(f"{case.name}_{side}")
             case.draw(sub, c, value(case, side))
             c.flatten(-1, True)
-            own = ly.create_cell(c.name)
-            own.copy_tree(c)
-            top.insert(db.CellInstArray(own.cell_index(), db.Trans(i * PITCH, 0)))
+            own[case.name, side] = ly.create_cell(c.name)
+            own[case.name, side].copy_tree(c)
             info[c.name] = {"rule": case.name, "nm": value(case, side)}
+    for combined, past in cells().items():
+        top = ly.create_cell(combined)
+        sides = {c.name: ("past" if c is past else "at") for c in CASES}
+        for i, case in enumerate(CASES):
+            top.insert(db.CellInstArray(own[case.name, sides[case.name]].cell_index(),
+                                        db.Trans(i * PITCH, 0)))
         top.flatten(-1, False)      # the case cells stay, as tops of their own
-        info[combined] = [f"{c.name}_{side}" for c in CASES]
+        info[combined] = sides
     path = Path(gds_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))

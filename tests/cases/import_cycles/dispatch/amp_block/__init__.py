@@ -1,0 +1,1 @@
+# Deliberate test bug (tests/test_block_imports.py): a block of the dispatch circle.

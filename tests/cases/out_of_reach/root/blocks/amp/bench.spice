@@ -1,0 +1,2 @@
+* the gain bench of the synthetic block amp
+.end

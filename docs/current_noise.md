@@ -9,8 +9,10 @@ this page says so.
 
 ## Conventions the source leaves implicit
 
-- **C_IN.** Eq. 3 (I = 2 C_IN f_CHOP V for a DC differential input V) holds when C_IN is
-  the capacitance from *each* input to the pair's common node under a differential drive
+- **C_IN.** Kusuda, "Analysis of input current noise and even-order harmonic folding in
+  chopper op-amps", section II, eq. 3 (I = 2 C_IN f_CHOP V for a DC differential input V)
+  holds when C_IN is the capacitance from *each* input to the pair's common node under a
+  differential drive
   (the half-circuit capacitance, C_gs of one input device plus what hangs on its gate).
   That is twice the pin-to-pin differential capacitance. Derivation: with +-V/2 on the
   inputs, each chopping edge moves each gate by V, so each input supplies C_IN V per
@@ -94,7 +96,7 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
   crossings fall on the edges (eq. 6) gives C_IN = (I(0) - I(180)) / (4 f_CHOP dV). On the
   spine: 92.7 fF at tt against the AC 94.6 fF (-2 %; ss -3 %, ff -2 %), the zero-crossing
   run drawing 8 % of it (its switches opened about 30 ns before the nominal edge). On the
-  redesign (issue 8, pfet pair 240/1.5 um): 1607 / 1608 / 1606 fF (tt/ss/ff) against the AC
+  redesign (pfet pair 240/1.5 um): 1607 / 1608 / 1606 fF (tt/ss/ff) against the AC
   1620 / 1622 / 1619 fF (-0.8 %), the zero-crossing run 8 %. The difference is physical: the
   AC figure also counts the pin-side capacitance of the switches, which is never swapped
   and so draws no net charge. The test holds the two within 5 %.
@@ -377,7 +379,7 @@ effective 1.3-1.5 pF). The pair's common node is neither held (the differential 
 47 MHz) and the n-well's capacitance on `tail` hold it partly. The prediction keeps the
 differential C_IN.
 
-### The inp-side wide switch with a 100 kOhm source (item 7 of the issue)
+### The inp-side wide switch with a 100 kOhm source
 
 The residual offset's Monte Carlo (tt, schematic, the short form's 10 seeds, settled for ten
 periods, five R_S C_S) with R_S || C_S on inp (`tests/test_offset_source_impedance.py`):

@@ -1,15 +1,15 @@
-# Hand analysis of the chopper op-amp, row by row (milestone 1)
+# Hand analysis of the chopper op-amp, row by row
 
 This page gives, for every binding and stretch row of `spec/spec.yaml`:
 - the equations;
 - today's amplifier (the spine: NMOS pair, 5T first stage, PMOS second stage) worked by hand and set beside what the benches measured;
-- what the redesign (issue 8) needs, with the sizing in section 11.
+- what the redesign needs, with the sizing in section 11.
 
-Each row of the table says whether it is confirmed or revised, and why; the limits are frozen in the same file.
+Each row ends with what the analysis says of it: it confirms the row, or explains why the row misses. The analysis never moves a limit: every limit is the specification's, frozen in `spec/spec.yaml`, whose `analysis` text for each row carries this page's verdict.
 
-Sections 0-10 were written at milestone 1 on the spine amplifier; section 11 is the redesign's
-plan, checked on a SPICE prototype; section 12 sets the redesign as built (issue 8, the block
-in `blocks/chopper_opamp/`) beside the hand figures, row by row, schematic and extracted;
+Sections 0-10 were written on the spine amplifier, before the redesign (6863f68); section 11 is
+the redesign's plan, checked on a SPICE prototype; section 12 sets the redesign as built (b122255,
+the block in `blocks/chopper_opamp/`) beside the hand figures, row by row, schematic and extracted;
 section 13 finds the wires behind the static offset of the RC (resistance-extracted) view.
 
 **Where the numbers come from.** Hand numbers use only device facts:
@@ -21,7 +21,7 @@ Simulated figures are the benches' own:
 - `offset_<view>.json`, 30 seeds;
 - `noise_<view>.json`.
 
-Conditions: 1.8 V, 27 C, tt/ss/ff, 10 pF load, f_CHOP = 200 kHz, 25 ns dead time with both clocks fully low (30 ns at VDD/2, 5 ns edges) and equal phases (since issue 22, section 3.5), gain 10 with R_G = 10 kOhm.
+Conditions: 1.8 V, 27 C, tt/ss/ff, 10 pF load, f_CHOP = 200 kHz, 25 ns dead time with both clocks fully low (30 ns at VDD/2, 5 ns edges) and equal phases (since 5150a9b, section 3.5), gain 10 with R_G = 10 kOhm.
 
 **Symbols.**
 - M1 = pair, M3 = load mirror, M5 = tail, M6 = second-stage device, M7 = its current source, S = input-chopper switch.
@@ -52,7 +52,7 @@ C_c is the MIM, 50 x 50 um. From the device table: 2.000 fF/um^2 x 2500 um^2 + 0
 
 **Redesign.** The budget is set by the other rows. The section 11 prototype draws 183 uA, cascode bias branches included: 27 % under the limit.
 
-**Row: confirmed at 250 uA.**
+**The analysis confirms the row (<= 250 uA).**
 
 ## 2. Input voltage noise, `input_noise_nv_rthz_1khz` (binding, <= 20 nV/rtHz, chopped)
 
@@ -101,7 +101,7 @@ Per pair device, from the sizing of the noise bench:
 - extracted: 42.1, 45.4, 40.8;
 - unchopped at 1 kHz: 329.
 
-**Unchopped white floor** (the issue's 29 nV/rtHz at tt, 34 at ss). With the switches static, each input has one switch on all the time, so 2 x 0.8 x 4kT R_on (0.8: the model's channel noise at V_DS = 0), plus the pair's 2 x 13.0^2 and the mirror's white. The mirror's white is 2 x 1.85e-24 A^2/Hz/g_m1^2 = 2 x 60 nV^2/Hz, from the noise bench's sizing:
+**Unchopped white floor** (29 nV/rtHz at tt and 34 at ss, as quoted when this analysis was asked for). With the switches static, each input has one switch on all the time, so 2 x 0.8 x 4kT R_on (0.8: the model's channel noise at V_DS = 0), plus the pair's 2 x 13.0^2 and the mirror's white. The mirror's white is 2 x 1.85e-24 A^2/Hz/g_m1^2 = 2 x 60 nV^2/Hz, from the noise bench's sizing:
 - tt: R_on = 13.3 kOhm, sqrt(338 + 353 + 120) = 28.5 nV/rtHz;
 - ss: R_on = 25.7 kOhm, sqrt(338 + 681 + 120) = 33.7 nV/rtHz.
 
@@ -292,13 +292,13 @@ The prototype keeps W = 1 (4.8 nV a switch, -7.4 uV mean, 1.1 uV sigma). That gi
 **The fourfold fault on the prototype.** The four-times-wider switch leaves 3 x 1.35 fC more on its gate. Reset through the other input's source, that moves the residual by 200 kHz x 4 fC x 9.4 kOhm = 7.6 uV on the inp side, or by more where R_on + R_s of the reset path is larger.
 - The whole-width sweep above (W = 4 on all four switches: -44 uV) says the fault is of that order.
 - The row catches it only if the shift takes a healthy 10.7 uV past 20 uV.
-- Issue 8 measures it. The fault stays on faults_not_caught until the test shows it caught. If the shift stays under 10 uV, the bench needs a larger source imbalance (R_s = 100 kOhm of use case 2) for the fault to show.
-- Measured on the redesign (section 12.3): the inp-side switch moves the residual by +5.5 uV (not caught: 7.9 to 2.2 uV in CI), the inn-side one by -18.8 uV (caught: 27.6 uV); before issue 22 +5.0 and -19 uV.
+- The built redesign measures it; it is not assumed. The fault stays on faults_not_caught until the test shows it caught. If the shift stays under 10 uV, the bench needs a larger source imbalance (R_s = 100 kOhm of use case 2) for the fault to show.
+- Measured on the redesign (section 12.3): the inp-side switch moves the residual by +5.5 uV (not caught: 7.9 to 2.2 uV in CI), the inn-side one by -18.8 uV (caught: 27.6 uV); before the phases were made equal (5150a9b) +5.0 and -19 uV.
 
 ### 3.5 Unequal phases: the static offset through the clock's timing
 
 The clock generator's `clock_high_time_mismatch_ns` row (at most 1 ns) rests on this, and so
-did most of the residual's spread over seeds until issue 22 made the bench's phases equal.
+did most of the residual's spread over seeds until the bench's phases were made equal (5150a9b).
 
 **By hand.** Write a seed's static offsets as p1 = V_m + V_os and p2 = V_m - V_os. V_m is what
 chopping cannot reach (3.1); V_os is the first stage's own offset, which the choppers turn into
@@ -323,19 +323,20 @@ time after it), and at p2 for S2 = h2 + d21, with S1 + S2 = T. Over a period:
   phase 2's level: S1 - S2 moves by 2 d, 0.4 uV per ns per mV.
 - phi1's fall d later takes d from the dead time after phase 1, which held phase 1's level
   already: nothing moves.
-- The bench before issue 22 (at VDD/2: phase 1 high 2475 ns, phase 2 2470 ns; dead times 30 ns
-  after phase 1, 25 ns after phase 2; fully low 25 and 20 ns): S1 - S2 = 5 + 5 = 10 ns, so
-  V_res - V_m = 2.0e-3 V_os, 0.95 uV sigma from 473.6 uV. The seeds' spread was 0.91-0.94 uV.
+- The bench before the phases were made equal (at VDD/2: phase 1 high 2475 ns, phase 2 2470 ns;
+  dead times 30 ns after phase 1, 25 ns after phase 2; fully low 25 and 20 ns): S1 - S2 = 5 + 5
+  = 10 ns, so V_res - V_m = 2.0e-3 V_os, 0.95 uV sigma from 473.6 uV. The seeds' spread was
+  0.91-0.94 uV.
 - Over the seeds, with sigma_0 the spread left at equal phases:
   sigma(dt) = sqrt(sigma_0^2 + (sigma(V_os) dt/T)^2). Once the second term rules, the spread
   grows by sigma(V_os)/T = **0.095 uV per ns** and the row's |mean| + 3 sigma by 0.28 uV per ns.
 
 **The clock row.** 1 ns on 3 sigma(V_os) = 1.42 mV leaves 0.28 uV, 1.4 % of the 20 uV row: the
-row's reason (0.3 uV on a 1.5 mV pair offset) holds. But the high times alone do not fix
-S1 - S2. A high-time mismatch that comes with a dead time as much longer after the same phase
-(the old bench) counts twice; one taken from the dead time after the same phase, not at all.
-The clock generator's bench has to read the dead times beside the high times (or the spacing
-of the rising edges) for its 1 ns to mean 0.28 uV.
+row's analysis in `spec/spec.yaml` (0.3 uV on a 1.5 mV pair offset) holds. But the high times
+alone do not fix S1 - S2. A high-time mismatch that comes with a dead time as much longer after
+the same phase (the old bench) counts twice; one taken from the dead time after the same phase,
+not at all. The clock generator's bench has to read the dead times beside the high times (or the
+spacing of the rising edges) for its 1 ns to mean 0.28 uV.
 
 **Measured.** tt, schematic, long form (4 + 36 periods, 20 ns step), seeds 1-30, reltol 1e-5
 and chgtol 1e-16 as the offset bench. Each line is a copy of the bench's deck with other clocks
@@ -387,7 +388,7 @@ of these seeds in the short form (29-40 s on two cores), holds them to the hand 
 - A pair in moderate inversion holds its g_m over corners.
 - The C_c and R_z tolerances (+-10 %, +-15 %, set by geometry) moved it over 3.1-4.2 MHz on an earlier variant.
 
-**Row: confirmed at 2 MHz.**
+**The analysis confirms the row (>= 2 MHz).**
 
 ## 5. Phase margin, `phase_margin_deg` (binding, >= 55 deg, worse phase)
 
@@ -409,7 +410,7 @@ Simulated 69.8 (tt), 67.9 (ss), 70.7 (ff); extracted 69.5 / 67.6 / 70.4. Hand wi
 - Prototype: 79.3 / 78.2 / 80.1 deg (tt/ss/ff), gain margin 14-15 dB. The margin is 23 deg.
 - The cascode and mirror poles (15-25 MHz) are what limit it.
 
-**Row: confirmed at 55 deg.**
+**The analysis confirms the row (>= 55 deg).**
 
 ## 6. Input current noise, `input_current_noise_pa_rthz_g10` (binding, <= 0.3 pA/rtHz at gain 10)
 
@@ -417,7 +418,7 @@ Simulated 69.8 (tt), 67.9 (ss), 70.7 (ff); extracted 69.5 / 67.6 / 70.4. Hand wi
 
     i_n^2 = 2q (2 f_CHOP Q_ch) + kT C_sw f_CHOP + 8kT C_IN f_CHOP + 4 C_IN^2 f_CHOP e_n^2 f_BW
 
-These are eq. 1, 2, 5 as corrected, and 12. C_IN is each input's capacitance to the pair's common node, and e_n is the voltage noise behind the switches.
+These are Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps", section II, eq. 1, 2 and 5 (as corrected), and section III, eq. 12. C_IN is each input's capacitance to the pair's common node, and e_n is the voltage noise behind the switches.
 
 **Today.** C_IN = 95 fF gives 0.029 pA/rtHz (tt; the prediction step). The row has no bench yet (use case 2).
 
@@ -425,9 +426,9 @@ These are eq. 1, 2, 5 as corrected, and 12. C_IN is each input's capacitance to 
 
 The bound comes from eq. 5, which grows fastest: sqrt(8kT C_IN f_CHOP) = 0.103 pA/rtHz at 1.62 pF. So C_IN <= 3 pF keeps the row under 0.24 pA/rtHz (20 % margin). The pair's area for 1/f and its gate capacitance for current noise pull against each other; 2 x 360 um^2 sits between.
 
-**Row: confirmed at 0.3 pA/rtHz.**
+**The analysis confirms the row (<= 0.3 pA/rtHz).**
 
-**Measured (issue 24, use case 2).** With the measuring bench's feedback network (R_G = 100 Ohm;
+**Measured (use case 2).** With the measuring bench's feedback network (R_G = 100 Ohm;
 at 10 kOhm its own thermal noise, sampled by the input chopper, was most of the 0.165 above)
 the prediction is 0.108 pA/rtHz at gain 10 and 0.158 at gain 1 (tt). The bench
 (`docs/current_noise.md`, use case 2) reads, in the main job, 0.103 / 0.103 / 0.102 pA/rtHz at
@@ -446,7 +447,7 @@ switches' bandwidth.
 
 **Redesign.** A cascoded A1 only lowers it.
 
-**Row: confirmed at 2 %.**
+**The analysis confirms the row (<= 2 %).**
 
 ## 8. Output ripple, `output_ripple_mv` (stretch, <= 1 mV at f_CHOP)
 
@@ -465,9 +466,9 @@ Open loop, the triangle's fundamental has amplitude (8/pi^2)(pi GBW/(2 f_CHOP)) 
 
 1 mV at 3 sigma would need sigma(V_os1) <= 26 uV, a pair of (8.28/26 uV)^2/2 = 51000 um^2 a device. So the op-amp alone cannot meet the row. That is what the product's ripple filter is for: the switched-capacitor notch at f_CHOP, and later its gm-C rival.
 
-**Row: revised.**
-- Measured over the Monte Carlo (mean + 3 sigma), from the offset bench's records, no longer without mismatch.
-- The limit stays 1 mV (the brief's) and the row stays stretch. It misses on the op-amp alone (58-66 mV) and is met when the notch is in the loop.
+**The analysis explains the miss.**
+- The row is measured over the Monte Carlo (mean + 3 sigma), from the offset bench's records, never without mismatch.
+- The limit is the specification's 1 mV, and the row is stretch. It misses on the op-amp alone (58-66 mV) and is met when the notch is in the loop.
 
 ## 9. Notch depth, `notch_depth_db` (stretch, report)
 
@@ -477,7 +478,7 @@ The notch must take the ripple of section 8 under 1 mV:
 
 Its clock must be matched to the chopper's (the clock generator drives both).
 
-**Row: confirmed as a report row.** Section 8 sets what the notch needs: >= 30 dB on the redesigned amplifier, which leaves 8 dB of margin.
+**The analysis confirms the row as a report row.** Section 8 sets what the notch needs: >= 30 dB on the redesigned amplifier, which leaves 8 dB of margin.
 
 ## 10. Area, `area_mm2` (stretch, <= 0.1 mm2)
 
@@ -489,9 +490,9 @@ Its clock must be matched to the chopper's (the clock generator drives both).
 - Mirror, cascodes, degeneration, second stage and bias: about 0.006 mm2.
 - Rings and routing: x 2.
 
-About 0.04 mm2, 60 % under the limit. The row is confirmed at 0.1 mm2.
+About 0.04 mm2, 60 % under the limit. **The analysis confirms the row (<= 0.1 mm2).**
 
-## 11. The redesign (issue 8)
+## 11. The redesign
 
 **Input common mode, and how the NMOS input chopper gets its overdrive.** An nfet switch's overdrive from a 1.8 V clock is 1.8 - V_CM - V_th(V_SB = V_CM) (device table):
 
@@ -561,7 +562,7 @@ Supply: 10 (ibias) + 10 (reference) + 5 (cascode bias) + 58 (tail) + 100 (stage 
 | first-stage / total DC gain (dB) | 83.9 / 122.4 | 84.0 / 122.3 | 83.8 / 122.3 | | |
 | C_IN per input (pF) | 1.62 | 1.62 | 1.62 | <= 3 (section 6) | |
 
-**What issue 8 must still settle** (found on the prototype, not solved by it):
+**What the redesign had still to settle when it was built** (found on the prototype, not solved by it):
 1. **Degeneration resistors.** The prototype uses res_high_po, which is outside the project's device list.
    - With res_xhigh_po some operating points converged to non-physical solutions; the same values as ideal resistors converged.
    - ngspice gives the xhigh_po body no noise (device table: 0.15 % of 4kTR). Their 2.5 nV each must then be added by hand or by the noise bench.
@@ -572,7 +573,7 @@ Supply: 10 (ibias) + 10 (reference) + 5 (cascode bias) + 58 (tail) + 100 (stage 
 5. **Extraction.** The chopped residual is set by the charge at the pair gates and the bench's 9 kOhm imbalance. Layout parasitics at the gates (the extracted view of today's amplifier added 10-15 uV of per-seed dynamic residual) must stay matched: a common-centroid pair, symmetric switch and clock wiring.
 6. **The output chopper's overdrive.** At the cascode drains (0.9 V) the output-chopper switches sit at threshold. Moving that node down (a lower mirror V_GS, less degeneration) or widening them must be weighed against the second stage's headroom at a 0.5 V output.
 
-## 12. The redesign as built (issue 8): hand against simulated
+## 12. The redesign as built: hand against simulated
 
 The block in `blocks/chopper_opamp/` follows section 11's topology. Conditions as above, input
 common mode 0.5 V (spec `input_common_mode_v`). Simulated figures: the main job (`make
@@ -651,34 +652,37 @@ right of the devices; DRC clean on both decks, LVS a unique match with sizes.
 | output_ripple_mv (mV, stretch) | <= 1 | 13.14 | 13.13 | 13.15 | 12.05 | 12.04 | 12.05 | misses (the notch's job) |
 | area_mm2 (stretch) | <= 0.1 | 0.0213 (layout) | | | | | | 79 % |
 
-Issue 22 made the bench's two phases equally long (section 3.5) and runs the offset bench's
-transient at reltol 1e-5 and chgtol 1e-16 (at the defaults its mean read about 0.5 uV low and
-moved with the time step). Before it the table read, for the residual offset, 10.68 / 10.46 /
-10.54 (schematic) and 12.12 / 12.01 / 12.67 uV (extracted), for the noise 11.33 / 11.64 /
-11.15 and 11.32 / 11.46 / 11.36 nV/rtHz, for the gain error 0.0011 / 0.0009 / 0.0024 and
-0.0006 / 0.0006 / 0.0002 %; supply, GBW, phase margin and the Monte Carlo ripple row did not move.
+The bench's two phases have been equally long since 5150a9b (section 3.5), and the offset
+bench's transient has run at reltol 1e-5 and chgtol 1e-16 since d4fd18d (at the defaults its
+mean read about 0.5 uV low and moved with the time step). Before them the table read, for the
+residual offset, 10.68 / 10.46 / 10.54 (schematic) and 12.12 / 12.01 / 12.67 uV (extracted), for
+the noise 11.33 / 11.64 / 11.15 and 11.32 / 11.46 / 11.36 nV/rtHz, for the gain error 0.0011 /
+0.0009 / 0.0024 and 0.0006 / 0.0006 / 0.0002 %; supply, GBW, phase margin and the Monte Carlo
+ripple row did not move.
 
 Every binding row is met with at least 20 % margin at every corner and view; the thinnest are
-the supply (27 %) and the phase margin (23 deg, 42 %). The input current noise row has no
-bench yet (use case 2, issue 15); its prediction from the schematic is 0.165 / 0.162 /
-0.169 pA/rtHz at gain 10 (tt/ss/ff, C_IN 1.62 pF), 44 % under the 0.3 pA/rtHz limit.
+the supply (27 %) and the phase margin (23 deg, 42 %). The input current noise row had no
+bench when this table was made (use case 2 measures it now: section 6); its prediction from the
+schematic is 0.165 / 0.162 / 0.169 pA/rtHz at gain 10 (tt/ss/ff, C_IN 1.62 pF), 44 % under the
+0.3 pA/rtHz limit.
 
 Beside the rows (30 seeds, uV): the residual's mean is -7.25 / -6.90 / -7.61 (schematic) and
--9.11 / -8.66 / -9.61 (extracted), sigma 0.24-0.27 and 0.43-0.46 (before issue 22: 0.91-0.94
-and 0.85-0.87), the systematic part (no mismatch) -7.17 / -6.82 / -7.52 and -9.03 / -8.57 /
--9.53. The static offsets are 473.6 uV sigma (schematic; 436.5 extracted) and their phase
-mean only 0.15-0.18 uV sigma (0.11-0.13 extracted): chopping removes the first stage's
-offset and A1 (84 dB) the second's; what is left is the switching edges. With equal phases the
-residual follows the first stage's chopped offset V_os = (p1 - p2)/2 by only -1.1e-4 to
--1.9e-4 (schematic, r -0.21 to -0.32) and -2.8e-4 to -2.9e-4 (extracted, r -0.27 to -0.28),
-against +1.86e-3 (r 0.96) with the old phases on the same seeds (tt schematic, section 3.5); the extracted view's larger spread is not V_os
-(0.41-0.45 uV left once that line is taken out). The chopped noise reads 0.2-0.3 dB under
-ideal chopping computed from the sizing (11.49 / 11.87 / 11.18 schematic, 11.30 / 11.69 / 10.97
-extracted), as the time step and the record's Nyquist limit make it read ("Chopped noise in
-ngspice: how the project measures it", section 4), against 40.4 nV/rtHz unchopped at 1 kHz:
-chopping takes 11 dB off. With the old phases the noise read -0.12 to +0.30 dB about ideal
-chopping: on the same records and netlist (CI form, ff, extracted) the old clocks read 11.60
-and the equal ones 10.81 nV/rtHz (ideal 10.97), a move this page does not explain.
+-9.11 / -8.66 / -9.61 (extracted), sigma 0.24-0.27 and 0.43-0.46 (before the phases were made
+equal: 0.91-0.94 and 0.85-0.87), the systematic part (no mismatch) -7.17 / -6.82 / -7.52 and
+-9.03 / -8.57 / -9.53. The static offsets are 473.6 uV sigma (schematic; 436.5 extracted) and
+their phase mean only 0.15-0.18 uV sigma (0.11-0.13 extracted): chopping removes the first
+stage's offset and A1 (84 dB) the second's; what is left is the switching edges. With equal
+phases the residual follows the first stage's chopped offset V_os = (p1 - p2)/2 by only -1.1e-4
+to -1.9e-4 (schematic, r -0.21 to -0.32) and -2.8e-4 to -2.9e-4 (extracted, r -0.27 to -0.28),
+against +1.86e-3 (r 0.96) with the old phases on the same seeds (tt schematic, section 3.5); the
+extracted view's larger spread is not V_os (0.41-0.45 uV left once that line is taken out). The
+chopped noise reads 0.2-0.3 dB under ideal chopping computed from the sizing (11.49 / 11.87 /
+11.18 schematic, 11.30 / 11.69 / 10.97 extracted), as the time step and the record's Nyquist
+limit make it read ("Chopped noise in ngspice: how the project measures it", section 4), against
+40.4 nV/rtHz unchopped at 1 kHz: chopping takes 11 dB off. With the old phases the noise read
+-0.12 to +0.30 dB about ideal chopping: on the same records and netlist (CI form, ff, extracted)
+the old clocks read 11.60 and the equal ones 10.81 nV/rtHz (ideal 10.97), a move this page does
+not explain.
 
 Extraction moves the residual by -1.8 to -2.0 uV (the input chopper's and the pair gates'
 parasitics: pair_g1/pair_g2 extract at 61.6/61.5 fF, inp/inn at 14.5/14.0 fF with vss
@@ -698,7 +702,7 @@ and the phase margin by +0.6 deg; the noise by -0.2 dB.
 | C_IN (pF): 2/3 W L C_ox of a pair device (3.0 pF) | 2.0 | 1.62 | +23 % |
 | GBW (MHz): g_m1/(2 pi C_c), 468 uS on 20.1 pF | 3.70 | 4.25 | -13 % |
 | phase margin (deg): 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) - mirror doublet; p2 = 6.8 MHz, z = 4.7 MHz (left half plane), p3 = 1/(2 pi R_z C_1) = 35 MHz, mirror pole 7.6 MHz with its zero at twice | 81.0 | 79.4 | +2 % |
-| gain error (%): 1/(1 + beta A0), A0 = 123.0 dB (the `.dc` slope and the open-loop bench read at 10 mHz; until issue 9 the bench read 122.3 dB at 1 Hz, above the 2.6 Hz dominant pole) | 0.0007 | 0.0011 | 0.65 |
+| gain error (%): 1/(1 + beta A0), A0 = 123.0 dB (the `.dc` slope and the open-loop bench read at 10 mHz; until 28b27a9 the bench read 122.3 dB at 1 Hz, above the 2.6 Hz dominant pole) | 0.0007 | 0.0011 | 0.65 |
 | ripple (mV, stretch): 12.7 sigma(V_os1) (0.80 + 3 x 0.60) for a half-normal amplitude | 14.7 | 13.14 | +12 % |
 | area (mm2): section 10 | 0.04 | 0.0213 | x 1.9 |
 
@@ -709,12 +713,12 @@ Where they differ by more than 30 %:
   why it reads low: the mean current into inn times 9 kOhm is only a quarter of the dynamic
   part; the rest is the mean voltage on inn itself, the switch charge's spikes through 9 kOhm
   demodulated by the input chopper. Nor is it proportional to dR_s: at 4.5 / 9 / 18 / 36 kOhm
-  the residual was -5.2 / -7.6 / -11.6 / -19.0 uV (before issue 22). The seeds' spread was
-  0.9 uV until issue 22, dynamic, not the static phase mean (0.16 uV): the pair's chopped
-  offset through the bench's unequal phases (2.0e-3 of it, section 3.5). With equal phases it
-  is 0.26 uV (tt). The hand figure is a lower bound; the datasheet (issue 16's views) must quote
-  the measured 0.44 uV per kOhm of imbalance (4.5-36 kOhm) and say that balanced source
-  impedances remove it.
+  the residual was -5.2 / -7.6 / -11.6 / -19.0 uV (before the phases were made equal). The
+  seeds' spread was 0.9 uV until the phases were made equal, dynamic, not the static phase mean
+  (0.16 uV): the pair's chopped offset through the bench's unequal phases (2.0e-3 of it, section
+  3.5). With equal phases it is 0.26 uV (tt). The hand figure is a lower bound; the datasheet
+  (the specification's `datasheet` row) must quote the measured 0.44 uV per kOhm of imbalance
+  (4.5-36 kOhm) and say that balanced source impedances remove it.
 - **Gain error.** Both figures are at the 10^-5 level, where the chopped bench's gain (two
   10 mV transients, averaged over whole periods) is set by the transient's resolution, not
   by A0: the extracted view reads 0.0002-0.0006 % and ff schematic 0.0024 %. The row's 2 %

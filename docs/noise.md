@@ -1,11 +1,11 @@
 # Chopped noise in ngspice: how the project measures it
 
-Sections 1-6 were written on the spine amplifier (issue 6) and keep its numbers; section 7
-gives what changed with the redesign (issue 8): the integrator, the band, the forms and
-the figures.
+Sections 1-6 were written on the spine amplifier (the first design: NMOS pair, 5T first
+stage, PMOS second stage) and keep its numbers; section 7 gives what changed with the redesign
+(b122255): the integrator, the band, the forms and the figures.
 
 ngspice has no periodic noise analysis and makes no device noise in `.tran`
-(`../shared/notes/simulation.md`). The chopper's input noise is a property of a
+("ngspice 45 with sky130A: facts measured on this kind of machine", section "Transient noise"). The chopper's input noise is a property of a
 time-varying circuit, so `.noise` alone cannot give it. The project's one way to get it:
 each device's noise is **sized from `.noise`**, **played into a chopped transient** as a
 current source from a fixed-seed record, and the engine is **proven against `.noise`**
@@ -72,7 +72,7 @@ represented up to the 11th.
 Transient: `.tran` with TMAX = the record step, `ngspice -b -r`, only v(out) saved.
 XSPICE cuts `trtol` to 1 when an A device is present. The spine amplifier ran its chopped
 records at `xtrtol=7` (the analog default, half the run time, 0.24 dB against a quarter of
-the step at `xtrtol=1`). On the redesign (issue 8) that setting left numerical events at the
+the step at `xtrtol=1`). On the redesign that setting left numerical events at the
 chopping edges in the band: 10 ms records read 1-2 dB above the long form and above ideal
 chopping, and with every source off the band held 5.7 nV/rtHz (tt, schematic); halving the
 maximum step did not remove them (the floor moved erratically between 0.6 and 6 nV with the
@@ -110,7 +110,7 @@ long form (four records) halves it. The long form also plots both densities, 10 
 ## 4. The input voltage-noise row
 
 `input_noise_nv_rthz_1khz`: the chopped closed loop at gain 10 with the project's clock
-(200 kHz, 25 ns dead time, 5 ns edges, phase 1 first; since issue 22 both phases equally
+(200 kHz, 25 ns dead time, 5 ns edges, phase 1 first; since 5150a9b both phases equally
 long, "Hand analysis of the chopper op-amp", section 3.5), records of `chunks` independent seeds,
 each after 20 settling periods; the Welch density of v(out) with 4 ms segments (250 Hz bins)
 divided by |closed-loop gain|^2 (from the sizing's `.ac`, mean of the two static phases)
@@ -178,7 +178,8 @@ Ideal-chopping shares of the 43.6 nV/rtHz at tt (schematic), input-referred:
    mirror 6, rest 5 (15 nV/rtHz in all): the pair needs gm of about 0.4 mS a side, i.e.
    more current in weak inversion (about 20-25 uA a side), within the 250 uA supply.
 
-Issue 7 writes this out as the hand analysis for every row; issue 8 does the sizing.
+"Hand analysis of the chopper op-amp" writes this out for every row, and its section 11
+sizes the redesign.
 
 ## 6. Forms and cost
 
@@ -199,7 +200,7 @@ all (1051 s when other jobs shared the machine). The main job's long form on 8 c
 and 487 s, 18 minutes in all (8 cores shared by the six long records of a step: about
 2.2 and 3.0 CPU s a simulated ms). Every run's CPU time is in `build/chopper_opamp/noise_<view>.json`.
 
-## 7. The redesign (issue 8)
+## 7. The redesign
 
 **Resistor cards.** The redesign has a kit resistor (`Rnull`, res_xhigh_po). `find_devices`
 places a noise source across its r0-r1 and sizes it like a fet's: its noise vectors are the
@@ -252,7 +253,7 @@ CPU per simulated millisecond (about 4-5 s schematic, 5-7 s extracted, against 1
 | ss | 11.56 (11.52) | 11.50 (11.27) | 11.87 / 11.69 | 40.4 |
 | ff | 11.13 (10.92) | 10.75 (10.72) | 11.18 / 10.97 | 40.3 |
 
-These are on equal phases (issue 22). With the old clock, phase 1 5 ns longer and the dead times
+These are on equal phases (since 5150a9b). With the old clock, phase 1 5 ns longer and the dead times
 unequal, the table read 11.26 (11.33), 11.51 (11.32); 11.51 (11.64), 11.74 (11.46); 11.27
 (11.15), 11.60 (11.36). On the same records and netlist (CI form, ff, extracted) the old clock
 read 11.60 and the equal one 10.81 nV/rtHz: the clock alone moved it by -0.61 dB; why, this
@@ -270,12 +271,12 @@ phases). CPU per simulated millisecond of chopped record: 5.1-5.6 s
 schematic and 6.2-6.6 s extracted in CI (two at a time on two cores, the machine otherwise
 busy), 4.6-5.2 and 5.9-6.6 s in the long form (six at a time). Run times: CI's noise steps
 290 s (schematic, with the proof) and 337 s (extracted) on two cores; the long form's 836 s
-and 970 s on six. On equal phases (issue 22), the machine shared with other jobs: 8.2-9.2 s
+and 970 s on six. On equal phases, the machine shared with other jobs: 8.2-9.2 s
 schematic and 10.1-11.2 s extracted a simulated millisecond in CI (three cores, the offset steps
 beside), 6.1-8.9 and 8.3-10.5 s in the long form (four cores); the long form's noise steps took
 71 minutes of shared wall time.
 
-## 8. The RC view (issue 23)
+## 8. The RC view
 
 The extracted view is the reduced RC view (`chopflow.signoff.rc_reduce`: 1,326 wire resistors,
 855 capacitors on the op-amp). Three things change for the noise engine:
