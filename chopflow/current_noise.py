@@ -2,7 +2,9 @@
 noise and even-order harmonic folding in chopper op-amps", sections II-V, eq. 1-14. SI units
 throughout: F, Hz, V, A, Ohm, K.
 Every noise density is one-sided, in A/rtHz or V/rtHz. Where the printed equation is
-misprinted the function follows the physics; docs/current_noise.md lists each erratum.
+misprinted the function follows the physics;
+"Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+section "Errata (printed form, corrected form used by the module)", lists each erratum.
 
 C_IN convention (the one for which section II, eq. 3 holds): the capacitance from each input
 to the pair's common node under a differential drive, i.e. twice the pin-to-pin

@@ -23,7 +23,10 @@ unmet:
       noise is both in series with the input and sampled on C_IN, and the chopper's C_IN carries
       the inputs' noise voltage from edge to edge), which eq. 13's root-sum-square subtraction
       takes to be zero, so eq. 13 reads about 2 dB high in expectation. Neither reading is wrong;
-      they measure different things (docs/current_noise.md, use case 2). CI does not run the row
+      they measure different things
+      ("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+      section "Use case 2: the current noise measured on our op-amp", under
+      "The source's own method (eq. 13)"). CI does not run the row
       (its cells stand in short_form_skips)
   - name: layout_rule_check
     why: >-

@@ -276,6 +276,8 @@ def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(planted, flo
 def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(planted):
     """The switches alone, the same draw played with the flow's window step and with half
     of it (nested records): the measured current noise moves by less than 0.5 dB (the study
-    in docs/current_noise.md: 0.05 dB from 0.25 to 0.125 ns)."""
+    in "Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+    section "What the switches' noise needs that the voltage-noise bench did not": +0.02 dB
+    from 0.25 to 0.125 ns)."""
     a, b = _value(planted["runs"]["step_0"]), _value(planted["runs"]["step_1"])
     assert abs(20 * math.log10(a / b)) <= 0.5, (a, b)

@@ -57,7 +57,8 @@ def test_figures_recomputed_from_every_seed(data):
 def test_ripple_follows_the_pair_offset(data):
     """The pair's offset, modulated to f_CHOP and integrated by the Miller capacitor, is the
     ripple: seed by seed the ripple is proportional to half the phase difference of the
-    static offsets (docs/hand_analysis.md gives the factor, about 12 mV per mV at gain 10)."""
+    static offsets ("Hand analysis of the chopper op-amp", section 8, gives the factor, about
+    12 mV per mV at gain 10)."""
     for corner, c in data["corners"].items():
         ps = c["per_seed"]
         half_diff_mv = np.abs(np.subtract(ps["static_p1_uv"], ps["static_p2_uv"])) / 2e3

@@ -18,7 +18,8 @@ CORNERS = COND.corners
 TYPICAL_CORNER = COND.typical_corner
 VDD_V = COND.vdd_v
 # the spec's nominal input common mode (input_common_mode_v): the pfet pair's range, where
-# the nfet input switches have 0.42-0.48 V of overdrive (docs/hand_analysis.md section 11)
+# the nfet input switches have 0.42-0.48 V of overdrive
+# ("Hand analysis of the chopper op-amp", section 2.3; section 11 chooses the common mode)
 VCM_V = COND.input_common_mode_v
 CLOAD_F = COND.load_f
 CHOP_HZ = COND.chop_hz

@@ -16,7 +16,10 @@ spec's temperature) as a source of its own. Two things differ from the voltage-n
   sampled on C_IN (Kusuda, section II, eq. 5); played at its on-level while the switch
   opens, the current would charge the gate it has just left.
 - the time step resolves R_on C_IN (about 3 ns): the sampled kT/C needs the switch's noise
-  up to several times 1/(2 pi R_on C_IN) (docs/current_noise.md, use case 2).
+  up to several times 1/(2 pi R_on C_IN)
+  ("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+  section "Use case 2: the current noise measured on our op-amp", under
+  "What the switches' noise needs that the voltage-noise bench did not").
 
 The measurement: the charge the input draws through R_S || C_S (read from v(inp): the
 network's far end sits at the common mode), differenced on a uniform grid, its Welch
@@ -139,7 +142,8 @@ def bench_resistors(gain: int) -> list:
     """(name, plus node, minus node, resistance) of every bench resistor whose noise plays:
     the feedback network's. R_S's own noise stays off: the bench measures the current the
     input draws through it, which R_S's noise would add to (as eq. 13's 4kTR_S term does to
-    the output; docs/current_noise.md)."""
+    the output; "Input current noise of a chopper amplifier", section
+    "The source's own method (eq. 13)")."""
     if gain == 1:
         return []
     return [("rf", "out", "inn", RG_OHM * (gain - 1)), ("rg", "inn", "cm", RG_OHM)]
@@ -396,7 +400,8 @@ def input_current(tr: dict, settle_periods: int, periods: int) -> np.ndarray:
     (v_cm - v_inp) / R_S (R_S's own current): a node voltage, smooth, where the current
     itself is a train of spikes at the edges. (A zero-volt source's current in series with
     R_S || C_S, integrated over the simulator's points, read 0.7-1.8 dB high: the spikes
-    between points; docs/current_noise.md.)"""
+    between points; "Input current noise of a chopper amplifier", section
+    "The measurement".)"""
     t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
     tg = grid_times(settle_periods, periods)
     return grid_means(t, u, settle_periods, periods) / RS_OHM + CS_F * np.diff(np.interp(tg, t, u)) / np.diff(tg)
@@ -739,7 +744,7 @@ def run(block, view: str, form_name: str, judge):
 # current read at the input, on the same bins, within this: both see one current, through the
 # output (the closed-loop gain, Z_S) and at the node. A factor of 2 in either is 3 dB; the
 # healthy op-amp reads -0.17 dB at gain 10 and -0.05 dB at gain 1 (tt, 1000-period study pairs,
-# docs/current_noise.md).
+# "Input current noise of a chopper amplifier", section "The source's own method (eq. 13)").
 SPLIT_TOLERANCE_DB = 0.5
 
 
@@ -880,8 +885,9 @@ def paper_method_interval_db(current_pa: float, amp_nv: float, record_s: float, 
 def pairs_study(netlist: Path, root: Path, corner: str, gain: int, chunks: list, played: str,
                 periods: int) -> list:
     """Eq. 13's pair (a record and its twin with R_S shorted) at several independent draws
-    (chunks), playing all the noise or a part of it, on the long form's grid: what
-    docs/current_noise.md's study of the correlated term ran. One dict per chunk."""
+    (chunks), playing all the noise or a part of it, on the long form's grid: what the study of
+    the correlated term ran ("Input current noise of a chopper amplifier", section
+    "The source's own method (eq. 13)"). One dict per chunk."""
     form = FORMS["long"]
     shutil.rmtree(root, ignore_errors=True)
     merged, _ = noise.merged_netlist(netlist, root)

@@ -10,7 +10,9 @@ closed-loop gain. What the simulator gives per corner:
   bench, current_noise_bench.RG_OHM, its noise on), at the pins and behind the input
   chopper, with each device's share.
 
-How the static-switch densities become the chopped amplifier's (docs/current_noise.md):
+How the static-switch densities become the chopped amplifier's
+("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+section "How the prediction for our op-amp uses the module"):
 the sampled voltage is the one behind the switches (the pins' noise low-passed by the
 switch resistance and C_IN), without the switches' own noise, which is the kT/C noise
 that Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper

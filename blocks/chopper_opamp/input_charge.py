@@ -291,10 +291,10 @@ def report(corner: str, x: InputCharge) -> str:
 # The residual-offset bench (offset.py) runs the chopped loop at gain 10: inp from an ideal
 # source, inn from R_F || R_G = 9 kOhm. At each chopping edge the input switches' charge
 # flows through those unequal impedances, and that, not the static offset, is most of the
-# redesign's residual (docs/hand_analysis.md 3.4). The bias bench (bench_input_bias.spice)
-# gives inn the same 9 kOhm from an ideal, servo-held source and reads, with no gain to
-# divide by, the source voltage the amplifier needs there (the residual offset), the pin
-# voltage and the mean pin currents: source = pin + R_S * I_inn.
+# redesign's residual ("Hand analysis of the chopper op-amp", section 3.4). The bias bench
+# (bench_input_bias.spice) gives inn the same 9 kOhm from an ideal, servo-held source and
+# reads, with no gain to divide by, the source voltage the amplifier needs there (the residual
+# offset), the pin voltage and the mean pin currents: source = pin + R_S * I_inn.
 
 BIAS_TEMPLATE = HERE / "bench_input_bias.spice"
 BIAS_RAW = "input_bias.raw"

@@ -760,12 +760,13 @@ def build(path, reference: Optional[Path] = None) -> dict:
     n1_right = max(rings[k].extra["outer"].right for k in
                    ("bias", "ncasc1", "ncasc2", "chop_in", "chop_out_l", "chop_out_r", "rnull"))
     n2_right = max(rings[k].extra["outer"].right for k in ("load1", "load2", "stage2"))
-    # N2's vss is a star (docs/hand_analysis.md, the static offset of the RC view): the loads'
-    # rail meets the return only at the pair's axis, so the two degeneration sources sit at
-    # one potential whatever flows past; stage 2's 100 uA returns on a rail of its own below,
-    # which the loads' rail joins at that one point. On one shared rail, stage 2's current
-    # ran past degen2 then degen1 and made a +-60 uV static offset per phase, and through the
-    # output stage's g_ds a positive feedback of loop gain 0.98 in phase 1.
+    # N2's vss is a star ("Hand analysis of the chopper op-amp", section 13.6, in section 13,
+    # the static offset of the RC view): the loads' rail meets the return only at the pair's
+    # axis, so the two degeneration sources sit at one potential whatever flows past; stage
+    # 2's 100 uA returns on a rail of its own below, which the loads' rail joins at that one
+    # point. On one shared rail, stage 2's current ran past degen2 then degen1 and made a
+    # +-60 uV static offset per phase, and through the output stage's g_ds a positive feedback
+    # of loop gain 0.98 in phase 1.
     y_rail = y_n2 - RAIL_W + 100
     stage2_ring = rings["stage2"].extra["outer"]
     loads_right = max(rings[k].extra["outer"].right for k in ("load1", "load2"))

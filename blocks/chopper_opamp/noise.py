@@ -68,7 +68,8 @@ class NoiseForm:
     # analog default is 7). With gear (analysis_noise_transient.spice) at 7 the redesign's
     # chopping edges left a floor of 2.7 nV/rtHz in the band with every source off and read
     # one record 0.8 dB high; at 1 the floor is 0.12 nV and the record reads within 0.01 dB
-    # of a reference run (docs/noise.md section 7), for 1.6 times the CPU.
+    # of a reference run ("Chopped noise in ngspice: how the project measures it", section 7),
+    # for 1.6 times the CPU.
     chopped_xtrtol: int
     settle_periods: int            # dropped at the start of every record
     chunk_periods: int             # one record (one ngspice run)

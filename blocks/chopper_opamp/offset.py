@@ -31,7 +31,8 @@ from . import benches
 
 ROW = "residual_offset_uv"
 # the same records give the ripple under mismatch: the pair's offset, modulated to f_CHOP and
-# integrated by the Miller capacitor, is most of it (docs/hand_analysis.md, ripple)
+# integrated by the Miller capacitor, is most of it ("Hand analysis of the chopper op-amp",
+# section 8)
 RIPPLE_ROW = "output_ripple_mv"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)          # ("p1", "p2")
