@@ -6,8 +6,9 @@ op-amps", by section and equation.
 
 The checking functions are pure (text in, problems out); each has planted texts it must
 flag beside a clean one it must pass, and the file walk runs once more on a planted tree
-written in a temporary git repository. The reference documents' file names are read from
-../shared/references/INDEX.md at test time: no index, or an index without a file row, fails."""
+written in a temporary git repository. The reference documents' file names are read at test
+time from the index of the shared references beside the project (REFERENCES, INDEX): no index,
+or an index without a file row, fails."""
 from __future__ import annotations
 
 import re

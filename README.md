@@ -516,7 +516,7 @@ sides) and a test that the wrong values it exists to catch fail. The checks cove
 schematic at the typical corner (`conditions.typical_corner`); the worse-phase check also
 reads the extracted view.
 
-**4. Worst, least and greatest values in both orders** (CI, `tests/test_both_orders.py` and the tests named). Every worst, least or greatest value the flow judges, reports or writes is proven on unequal inputs given in both orders: the same, right answer either way, and a test that fails if the least and the greatest change places (each was checked by swapping them in a copy of the code and seeing the test fail). The tests run in pure Python on made-up inputs.
+**4. Worst, least and greatest values in both orders** (CI, `tests/test_both_orders.py` and the tests named). Every worst, least or greatest value the flow judges, reports or writes is proven on unequal inputs given in both orders: the same, right answer either way, and a test that fails if the least and the greatest change places (for the aggregations `tests/test_both_orders.py` covers, min and max were swapped one at a time in a scratch copy of the code at 1c2f290's working tree: 48 swaps, each caught; that mutation run is not part of CI, and the tests cited from other files were not put through it). The tests run in pure Python on made-up inputs.
 
 | What is reduced | Where | Which way | Test |
 |---|---|---|---|
