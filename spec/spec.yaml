@@ -313,6 +313,70 @@ rows:
       section "The source's own method (eq. 13)": eq. 13 also reads the current's correlation
       with the op-amp's own voltage noise
 
+  # the input stage behind a sensor's source impedance (Kusuda, "Analysis of input current
+  # noise and even-order harmonic folding in chopper op-amps", sections I-III)
+  - name: dynamic_input_conductance_us
+    what: >-
+      the input's dynamic conductance G_IN at inp (Kusuda, section II, eq. 4): the slope of the pin's mean
+      current against the pins' differential voltage at the switching instants, closed loop at gain 10
+    kind: stretch
+    unit: uS
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: blocks/chopper_opamp/input_conductance.py (bench_closed_loop.spice chopped at gain 10 on use case 2's
+      feedback network, inp from an ideal source at the common mode plus a sinusoid at 2 f_CHOP at eight phases,
+      the pins' mean currents over whole periods against the differential voltage read in the middle of each
+      dead time; a straight line through the eight)
+    analysis: >-
+      a report row, printed and not judged: eq. 4 gives G_IN = 2 C_IN f_CHOP, about 0.65 uS for the
+      1.62 pF of the prototype pair ("Hand analysis of the chopper op-amp", section 6); the row is
+      cross-checked against the prediction's C_IN and against the current noise of the switches alone
+
+  - name: input_bias_current_pa
+    what: >-
+      input bias current: the larger magnitude over inp and inn of the pin's mean current at zero differential
+      voltage, closed loop at gain 10
+    kind: binding
+    unit: pA
+    limit: 100
+    compare: max
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: blocks/chopper_opamp/input_conductance.py (the intercept at zero differential voltage of each pin's
+      line of mean current against the pins' differential voltage at the switching instants)
+    analysis: >-
+      no hand analysis of this row yet ("Hand analysis of the chopper op-amp" has no section on
+      it): the input switches' channel charge and their clock feedthrough, drawn at every edge,
+      make a DC current at each pin of about 200 pA (tt, schematic, a first look); the source's
+      op-amp allows 400 pA (Kusuda, Table 2) and the best part it compares with 100 pA, the row's
+      limit. The input stage is not designed for it yet
+
+  - name: residual_offset_uv_rs100k
+    what: >-
+      residual input offset behind use case 2's source (R_S = 100 kOhm || C_S = 100 pF on inp), abs(mean) +
+      3 sigma over the Monte Carlo runs
+    kind: binding
+    unit: uV
+    limit: 20
+    compare: max
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: true
+    bench: blocks/chopper_opamp/offset.py (the residual offset row's bench with inp driven from the common mode
+      through R_S || C_S instead of an ideal source)
+    analysis: >-
+      no hand analysis of this row yet ("Hand analysis of the chopper op-amp", section 3, treats
+      the ideal source alone): the input's bias current flows through R_S and adds its voltage to
+      the offset, about -30 uV at tt on the schematic (10 seeds) against the 20 uV limit; the
+      input stage is not designed for it yet
+
   # use case 4: the views a user takes away
   - name: xschem_symbol
     what: errors when an instance of the op-amp's xschem symbol is netlisted and compared by LVS with the extracted layout
@@ -716,6 +780,9 @@ frozen:
   current_noise_tracking_db: 3
   current_noise_gain_rise_db: 0
   current_noise_methods_db: 1.5
+  dynamic_input_conductance_us: null
+  input_bias_current_pa: 100
+  residual_offset_uv_rs100k: 20
   xschem_symbol: 0
   lef_on_track_grid: 0
   verilog_a_match_db: 1

@@ -237,15 +237,23 @@ def test_the_bench_takes_its_source_and_gains_from_the_specification():
     # the rows' cells and the bench's: gain 10 at every corner of the table
     assert set(ROWS["input_current_noise_pa_rthz_g10"]["corners"]) == set(SPEC["conditions"]["corners"])
     assert {c for c, g in cb.cases("schematic", "short") if g == 10} == set(SPEC["conditions"]["corners"])
-    assert {g for c, g in cb.cases("schematic", "long")} == set(src["gains"])
+    # every gain at the typical corner in both forms: the tracking row is judged over all four
+    for form in ("short", "long"):
+        assert {g for c, g in cb.cases("schematic", form) if c == SPEC["conditions"]["typical_corner"]} \
+            == set(src["gains"])
 
 
-def test_a_resistors_played_noise_is_4kt_over_r_at_the_specs_temperature():
-    t = SPEC["conditions"]["temperature_c"] + 273.15
-    assert cb.thermal_a2_hz(100.0) == pytest.approx(4 * 1.380649e-23 * t / 100.0, rel=1e-12)
-    assert [(n, r) for n, _, _, r in cb.bench_resistors(10)] == [("rf", 9 * cb.RG_OHM), ("rg", cb.RG_OHM)]
-    assert [(n, r) for n, _, _, r in cb.bench_resistors(2)] == [("rf", cb.RG_OHM), ("rg", cb.RG_OHM)]
-    assert cb.bench_resistors(1) == []
+def test_the_network_is_the_closed_loop_benches_own_noiseless_and_loads_the_output_as_a_users_would():
+    assert cb.RG_OHM == benches.RG_OHM == 10e3
+    for g in (2, 5, 10):
+        cards = dict(line.split(" ", 1) for line in cb.feedback_cards(g).splitlines())
+        assert cards == {"Rf": f"out inn {(g - 1) * cb.RG_OHM:g} noisy=0", "Rg": f"inn cm {cb.RG_OHM:g} noisy=0"}
+        assert cb.network_load_ohm(g) == g * cb.RG_OHM
+    assert cb.network_load_ohm(1) == math.inf
+    with pytest.raises(ValueError):
+        cb.feedback_cards(3)
+    # nothing of the bench plays the network's noise: the deck's only extra card is the breakpoint source
+    assert not hasattr(cb, "bench_resistors")
 
 
 # ------------------------------------------------------------------ the source's method, by its statistics

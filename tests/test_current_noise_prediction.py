@@ -37,9 +37,13 @@ def test_every_corner_and_gain_has_every_term(data):
     for corner, c in data["corners"].items():
         assert [int(g) for g in c["gains"]] == [1, 2, 5, 10]
         for gain, t in c["gains"].items():
-            for term in pred.TERMS + ("en_rms_v", "en_rms_pins_v", "en_rms_gates_v"):
+            for term in pred.TERMS + ("en_rms_v", "en_rms_pins_v", "en_rms_gates_v", "en_rms_switches_v",
+                                      "en_rms_network_v"):
                 v = t[term]
-                assert isinstance(v, float) and math.isfinite(v) and v > 0, (corner, gain, term, v)
+                # the network's share is zero where there is no network (gain 1: out drives inn)
+                positive = not (term in ("network_sampled", "en_rms_network_v") and gain == "1")
+                assert isinstance(v, float) and math.isfinite(v) and (v > 0 if positive else v == 0), \
+                    (corner, gain, term, v)
     assert (BUILD / "current_noise_prediction.png").stat().st_size > 10_000
 
 
@@ -69,12 +73,18 @@ def test_decks_carry_the_specs_conditions(tmp_path):
 def test_feedback_networks():
     # gain 1 as the source measures it: R_G open, R_F a short
     assert pred.feedback_cards(1) == "Vshort_rf out inn 0"
-    # the measuring bench's network (use case 2), its noise on: .noise makes it here
+    assert pred.network_resistors(1) == []
+    # the measuring bench's network (use case 2) with its noise on: .noise gives its share,
+    # which the prediction takes apart (the bench plays the same elements noiseless)
     cards = dict(line.split(" ", 1) for line in pred.feedback_cards(10).splitlines())
-    assert cards == {"Rf": "out inn 900", "Rg": "inn cm 100"}
+    assert cards == {"Rf": "out inn 90000", "Rg": "inn cm 10000"}
     cards = dict(line.split(" ", 1) for line in pred.feedback_cards(2).splitlines())
-    assert cards == {"Rf": "out inn 100", "Rg": "inn cm 100"}
+    assert cards == {"Rf": "out inn 10000", "Rg": "inn cm 10000"}
     assert "noisy" not in pred.feedback_cards(10)
+    assert pred.network_resistors(10) == ["rf", "rg"]
+    assert pred.contribution_vectors(10)[-2:] == ["onoise_rf", "onoise_rg"]
+    for g in (1, 2, 5, 10):
+        assert pred.feedback_cards(g) == cb.feedback_cards(g).replace(" noisy=0", "")
     assert pred.RG_OHM == cb.RG_OHM
 
 
@@ -88,8 +98,13 @@ def test_terms_follow_from_the_inputs(data):
             ref = cn.terms(i["cin_f"], i["fchop_hz"], i["cgate_sw_f"], i["vov_sw_v"], t["en_rms_v"], i["temp_k"])
             for k in ("shot", "ktc", "gin", "sampled"):
                 assert t[k] == pytest.approx(ref[k], rel=1e-9), (corner, gain, k)
-            assert t["total"] == pytest.approx(cn.rss(t["shot"], t["ktc"], t["gin"], t["sampled_fold"]), rel=1e-9)
-            assert t["total_eq12"] == pytest.approx(ref["total"], rel=1e-9)
+            sw = 2 * i["cin_f"] * math.sqrt(i["fchop_hz"]) * t["en_rms_switches_v"]
+            assert t["switches_sampled"] == pytest.approx(sw, rel=1e-9)
+            net = 2 * i["cin_f"] * math.sqrt(i["fchop_hz"]) * t["en_rms_network_v"]
+            assert t["network_sampled"] == pytest.approx(net, rel=1e-9, abs=1e-30)
+            assert t["total"] == pytest.approx(cn.rss(t["shot"], t["ktc"], sw, t["sampled_fold"]), rel=1e-9)
+            assert t["total_eq12"] == pytest.approx(cn.rss(t["shot"], t["ktc"], sw, t["sampled"]), rel=1e-9)
+            assert t["total_noisy_network"] == pytest.approx(math.hypot(t["total"], net), rel=1e-9)
 
 
 def _pair_gate_area_m2() -> float:
@@ -152,7 +167,8 @@ def _densities(rest, flicker, sw=None):
     rest = np.broadcast_to(rest, f.shape).astype(float)
     fl = flicker(f)
     sw = np.zeros_like(f) if sw is None else sw
-    return pred.Densities(f, pins=rest + fl, gates=rest + fl + sw, switches=sw, chopped_flicker=fl)
+    return pred.Densities(f, pins=rest + fl, gates=rest + fl + sw, switches=sw, chopped_flicker=fl,
+                          network=np.zeros_like(f))
 
 
 def test_fold_without_flicker_is_eq10_on_the_rest():
@@ -160,7 +176,7 @@ def test_fold_without_flicker_is_eq10_on_the_rest():
     got = pred.sampled_fold(d, 100e-15, 200e3)
     ref = cn.sampled_noise_fold(100e-15, 200e3, d.freq_hz, np.sqrt(d.rest), pred.FOLD_AT_HZ)
     assert got == pytest.approx(ref, rel=0.02)
-    # a switch share is taken out of the sampled density (eq. 5 counts it)
+    # a switch share is taken out of the rest's fold (it is sampled on its own, switches_sampled)
     d_sw = _densities(d.rest, lambda f: 0 * f, sw=np.full_like(d.freq_hz, (50e-9) ** 2))
     assert pred.sampled_fold(d_sw, 100e-15, 200e3) == pytest.approx(got, rel=1e-9)
 
@@ -180,7 +196,8 @@ def test_chopped_flicker_folds_from_the_odd_harmonics():
 
 def test_shares_above_the_total_are_an_error():
     d = _densities((10e-9) ** 2, lambda f: 0 * f)
-    bad = pred.Densities(d.freq_hz, d.pins, d.gates, switches=2 * d.gates, chopped_flicker=d.chopped_flicker)
+    bad = pred.Densities(d.freq_hz, d.pins, d.gates, switches=2 * d.gates, chopped_flicker=d.chopped_flicker,
+                         network=d.network)
     with pytest.raises(pred.PredictionError, match="shares exceed"):
         _ = bad.rest
 

@@ -4,11 +4,20 @@ folding in chopper op-amps", section V, figure 7): the non-inverting loop at gai
 inp driven from the common mode through R_S = 100 kOhm in parallel with C_S = 100 pF, the
 project's 200 kHz clock phases, the 10 pF load.
 
+The feedback network loads the output as a user's would (R_G = 10 kOhm, R_F = (G - 1) R_G,
+benches.feedback; gain 1 as the source: R_G open, R_F shorted) and is noiseless, neither its
+elements nor any record playing its noise: the figure is the op-amp's own current noise. What
+a user's noisy network adds is use case 1's `network_sampled` term
+("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+section "What a user's network adds"). Every gain's loop is checked with the network as its
+load (loop_check: the open loop's DC gain, GBW and phase margin against the specification's
+gbw_hz and phase_margin_deg), so no gain measures a crippled amplifier.
+
 ngspice has no periodic noise analysis and makes no noise in a transient, so every noise
 of the bench is played from fixed-seed records (chopflow/noise_sources.py): the op-amp's
-devices as sized from `.noise`, and each bench resistor's thermal noise (4kT/R at the
-spec's temperature) as a source of its own. Two things differ from the voltage-noise bench
-(noise.py):
+devices as sized from `.noise`, once per corner (a device's density does not depend on the
+loop's gain: the operating point is the same at every gain). Two things differ from the
+voltage-noise bench (noise.py):
 
 - the input switches' noise follows their conductance through the clock's falling edge
   (ns.ClockStates: the circuit sized with the clock held at levels through the edge), and
@@ -51,12 +60,14 @@ K_BOLTZMANN = 1.380649e-23
 GAINS = COND.current_noise_gains
 RS_OHM = COND.source_rs_ohm
 CS_F = COND.source_cs_f
-# The feedback network: its thermal noise, seen across the inputs above the loop bandwidth
-# and sampled by the input chopper, adds to the current noise (eq. 10). The prediction at tt
-# (gain 10, sampled term, A/rtHz): R_G = 10 kOhm 0.129 pA, 1 kOhm 0.059, 300 Ohm 0.038,
-# 100 Ohm 0.028, 30 Ohm 0.024 (the op-amp's own share): 100 Ohm keeps the network's share of
-# the total under 4 % in power. No DC flows in it (out and inn sit at the common mode).
-RG_OHM = 100.0
+# The feedback network, the closed-loop benches' own (benches.RG_OHM): 100 kOhm on the output
+# at gain 10, 20 kOhm at gain 2. A network of 100 Ohm (1 kOhm at gain 10, 200 Ohm at gain 2)
+# cut the loop's GBW to a third and a thirteenth ("Input current noise of a chopper
+# amplifier", section "The feedback network"). No DC flows in it (out and inn sit at the
+# common mode).
+RG_OHM = benches.RG_OHM
+# the gain the sizing runs at (every gain plays the same densities: see the module's text)
+SIZING_GAIN = 10
 BASE_SEED = "chopper_opamp/current_noise"
 PHASES = noise.PHASES
 CLOCK_STATES = ns.ClockStates(PHASES, benches.EDGE_LEVELS_V)
@@ -86,11 +97,22 @@ class CurrentForm:
     paper_periods: int = 0
     paper_segment_periods: int = 100
     paper_band_hz: tuple = (2e3, 40e3)
+    # the switches' noise alone at gain 10, one record per corner: its 95 % interval must fit
+    # inside +-SWITCHES_INTERVAL_DB (switches_interval_problems)
+    switches_periods: int = 300
 
 
+# The band the density is read over: 20-100 kHz, where the sampled current is flat. Below it
+# the 10 kHz bin reads 25 % low (Hann and the mean removed in each segment), and below the
+# source's corner (16 kHz) the input's own dynamic conductance shunts part of its current
+# (1 + G_IN R_S: 5-20 kHz reads 0.5 dB under 20-90 kHz); above about 100 kHz the density rises
+# toward f_CHOP (90-130 kHz +0.9 dB at gain 1, +0.2 at gain 10). Measured on 1000-period
+# records at every gain, tt, schematic ("Input current noise of a chopper amplifier", section
+# "The measurement"; tests/test_current_noise_bench.py holds the band to the record).
+BAND_HZ = (20e3, 100e3)
 FORMS = {
-    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, (10e3, 90e3)),
-    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, (10e3, 90e3),
+    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, BAND_HZ),
+    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, BAND_HZ,
                         (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 300, paper_periods=1000),
 }
 # the view eq. 13 runs on: a pair of 1000-period records costs about 1,470 CPU s on the
@@ -131,27 +153,91 @@ def source_network(kind: str) -> str:
 
 
 def feedback_cards(gain: int) -> str:
-    """R_G = RG_OHM, R_F = (gain - 1) R_G, noiseless as elements (their noise is played);
-    gain 1 as the source measures it: R_G open, R_F shorted."""
+    """R_G = RG_OHM, R_F = (gain - 1) R_G, noiseless (benches.feedback(noisy=False)): the
+    figure is the op-amp's own current noise; gain 1 as the source measures it: R_G open, R_F
+    shorted. R_S is noiseless too: the bench measures the current the input draws through it,
+    which R_S's noise would add to (as eq. 13's 4kTR_S term does to the output;
+    "Input current noise of a chopper amplifier", section "The source's own method (eq. 13)")."""
+    if gain not in GAINS:
+        raise ValueError(f"gain {gain!r}: one of use case 2's {GAINS}")
     if gain == 1:
         return "Vshort_rf out inn 0"
-    return f"Rf out inn {RG_OHM * (gain - 1):g} noisy=0\nRg inn cm {RG_OHM:g} noisy=0"
+    return benches.feedback(gain, noisy=False)
 
 
-def bench_resistors(gain: int) -> list:
-    """(name, plus node, minus node, resistance) of every bench resistor whose noise plays:
-    the feedback network's. R_S's own noise stays off: the bench measures the current the
-    input draws through it, which R_S's noise would add to (as eq. 13's 4kTR_S term does to
-    the output; "Input current noise of a chopper amplifier", section
-    "The source's own method (eq. 13)")."""
-    if gain == 1:
-        return []
-    return [("rf", "out", "inn", RG_OHM * (gain - 1)), ("rg", "inn", "cm", RG_OHM)]
+def network_load_ohm(gain: int) -> float:
+    """The network's load on the output to the common mode (R_F + R_G; none at gain 1, where
+    the output drives inn alone)."""
+    return math.inf if feedback_cards(gain).startswith("Vshort") else RG_OHM * gain
 
 
-def thermal_a2_hz(r_ohm: float) -> float:
-    """A resistor's thermal noise current, one-sided, at the spec's temperature."""
-    return 4 * K_BOLTZMANN * TEMP_K / r_ohm
+# ------------------------------------------------------------------ the loop with the network
+
+# the rows whose limits say an amplifier is not crippled: the loop check holds every gain's
+# network, as a load on the open loop, to them
+LOOP_ROWS = {"gbw_hz": "gbw_hz", "phase_margin_deg": "phase_margin_deg"}
+
+
+def json_load(load_ohm: float):
+    """A load for the JSON: None for none (strict JSON has no infinity)."""
+    return None if math.isinf(load_ohm) else load_ohm
+
+
+def loop_deck(netlist: Path, corner: str, gain: int, form_name: str) -> str:
+    """The flow's open-loop bench (benches.open_loop_deck: DC gain, GBW, phase margin in each
+    static phase) with the network's load on the output to the common mode (R_F + R_G at
+    gain >= 2; at gain 1 the output drives inn alone, the bench's own connection)."""
+    deck = benches.open_loop_deck(netlist, corner, benches.FORMS[form_name])
+    load = network_load_ohm(gain)
+    if math.isinf(load):
+        return deck
+    return deck.replace("\n.control", f"\n* use case 2's network at gain {gain} as a load\nRnetwork_load out cm {load:g}"
+                                      "\n.control", 1)
+
+
+def loop_limits(rows=None) -> dict:
+    """name -> (compare, limit) of LOOP_ROWS from the specification."""
+    from chopflow import spec
+    by_name = {r.name: r for r in (rows if rows is not None else spec.load_rows())}
+    return {k: (by_name[r].compare, by_name[r].limit) for k, r in LOOP_ROWS.items()}
+
+
+def loop_problems(loop: dict, limits: dict) -> list:
+    """Every (corner, gain) whose open loop with the network misses a limit (the worse phase)."""
+    out = []
+    for key, c in loop.items():
+        for name, (compare, limit) in limits.items():
+            v = c[name]
+            ok = (v <= limit) if compare == "max" else (v >= limit)
+            if not (math.isfinite(v) and ok):
+                out.append(f"{key}: the open loop loaded by the network reads {name} {v:.4g} against the "
+                           f"specification's {compare} {limit:g}: the gain would measure a crippled amplifier")
+    return out
+
+
+def loop_check(netlist: Path, corners: list, form_name: str, root: Path) -> tuple[dict, list]:
+    """Per corner and gain: the load the network puts on the output and the open loop's DC
+    gain, GBW and phase margin with it (worse phase), judged against the specification's
+    gbw_hz and phase_margin_deg."""
+    jobs = [(loop_deck(netlist, c, g, form_name), root / f"loop_{c}_g{g}", "loop")
+            for c in corners for g in GAINS]
+    for _, d, _ in jobs:
+        shutil.rmtree(d, ignore_errors=True)
+    results = ngspice.run_many(jobs)
+    out, problems = {}, []
+    for (c, g), r in zip([(c, g) for c in corners for g in GAINS], results):
+        need = [f"{k}_{p}" for k in ("dc_gain_db", "gbw_hz", "phase_margin_deg") for p in benches.STATIC_PHASES]
+        if r.returncode != 0 or r.unparsed or any(k not in r.figures for k in need):
+            problems.append(f"{c} gain {g}: loop check run failed (exit {r.returncode}, unparsed {r.unparsed}, "
+                            f"see {r.log})")
+            continue
+        f = r.figures
+        out[f"{c}_g{g}"] = dict(corner=c, gain=g, load_ohm=json_load(network_load_ohm(g)),
+                                dc_gain_db=min(f[f"dc_gain_db_{p}"] for p in benches.STATIC_PHASES),
+                                gbw_hz=min(f[f"gbw_hz_{p}"] for p in benches.STATIC_PHASES),
+                                phase_margin_deg=min(f[f"phase_margin_deg_{p}"] for p in benches.STATIC_PHASES))
+    problems += loop_problems(out, loop_limits())
+    return out, problems
 
 
 # ------------------------------------------------------------------ sizing through the edges
@@ -166,29 +252,31 @@ def edge_states() -> list:
     return [n for n in CLOCK_STATES.names() if n not in PHASES]
 
 
-def sizing_deck(netlist: Path, devices: list, corner: str, gain: int, form: CurrentForm, states) -> str:
+def sizing_deck(netlist: Path, devices: list, corner: str, form: CurrentForm, states) -> str:
     control = ns.sizing_control(devices, state_alters(states), INSTANCE, "out", "Vin", form.sweep)
-    return benches.closed_loop_deck(netlist, corner, benches.static_clocks(PHASES[0]), feedback_cards(gain),
+    return benches.closed_loop_deck(netlist, corner, benches.static_clocks(PHASES[0]), feedback_cards(SIZING_GAIN),
                                     control, input_cards=source_network("rs"))
 
 
-def size(netlist: Path, devices: list, cases: list, form: CurrentForm, root: Path,
+def size(netlist: Path, devices: list, corners: list, form: CurrentForm, root: Path,
          switch_keys: set) -> tuple[dict, list]:
-    """(corner, gain) -> Sizing over every clock state. Every device is sized in the two
-    phases; the input switches (switch_keys, input_switch_keys) also at the edge levels (a
-    second run with their test sources alone). The other devices' noise does not depend on
-    the clock's level (their bias does not): at an edge level each keeps its phase's density."""
+    """corner -> Sizing over every clock state, at SIZING_GAIN (every gain plays it). Every
+    device is sized in the two phases; the input switches (switch_keys, input_switch_keys)
+    also at the edge levels (a second run with their test sources alone). The other devices'
+    noise does not depend on the clock's level (their bias does not): at an edge level each
+    keeps its phase's density."""
     switches = played_devices(devices, "switches", switch_keys)
     netlist_text = Path(netlist).read_text()
     jobs = []
-    for corner, gain in cases:
+    cases = list(dict.fromkeys(corners))
+    for corner in cases:
         for part, devs, states in (("phases", devices, list(PHASES)), ("edges", switches, edge_states())):
-            run_dir = root / f"{corner}_g{gain}_sizing_{part}"
+            run_dir = root / f"{corner}_sizing_{part}"
             shutil.rmtree(run_dir, ignore_errors=True)
             run_dir.mkdir(parents=True)
             copy = run_dir / f"{CELL}.sizing.spice"
             copy.write_text(ns.insert_into_subckt(netlist_text, CELL, ns.sizing_source_cards(devs)))
-            jobs.append((sizing_deck(copy, devs, corner, gain, form, states), run_dir, "sizing"))
+            jobs.append((sizing_deck(copy, devs, corner, form, states), run_dir, "sizing"))
     results = ngspice.run_many(jobs)
     out, problems = {}, []
     for n, case in enumerate(cases):
@@ -210,9 +298,9 @@ def size(netlist: Path, devices: list, cases: list, form: CurrentForm, root: Pat
             for st in edge_states():
                 phase = PHASES[0] if levels[st][0] > 0 else PHASES[1]
                 sd.phases[st] = edges[sd.device.key].phases[st] if sd.device.key in edges else sd.phases[phase]
-        s.meta = dict(corner=case[0], gain=case[1], cpu_s=results[2 * n].cpu_s + results[2 * n + 1].cpu_s,
+        s.meta = dict(corner=case, gain=SIZING_GAIN, cpu_s=results[2 * n].cpu_s + results[2 * n + 1].cpu_s,
                       switch_keys=sorted(switch_keys))
-        ns.write_table(s, results[2 * n].run_dir / "noise_sources", dict(corner=case[0], gain=case[1]))
+        ns.write_table(s, results[2 * n].run_dir / "noise_sources", dict(corner=case, gain=SIZING_GAIN))
         out[case] = s
     return out, problems
 
@@ -228,8 +316,8 @@ class Record:
     periods: int
     settle_periods: int
     window_fine_s: float           # the step inside the windows about the falling edges
-    played: str = "all"            # PLAYED: "switches" only the input switches' noise (the step study),
-                                   # "others" all but theirs (the pairs study); the bench resistors play with "all"
+    played: str = "all"            # PLAYED: "switches" only the input switches' noise (the step study
+                                   # and the switches-alone figure), "others" all but theirs (the pairs study)
     # the windows' white noise drawn at this finer step and averaged down (the time-step
     # study: one draw at every window step); 0: drawn at the window's own step
     window_nest_s: float = 0.0
@@ -303,8 +391,8 @@ def clock_volts(t: np.ndarray) -> list:
 
 
 def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> tuple[Path, str]:
-    """The records, the netlist copy that plays the devices' noise, and the bench cards that
-    play the bench resistors' (returned, for the deck's top level)."""
+    """The records, the netlist copy that plays the devices' noise, and the bench's own cards
+    for the deck's top level (the breakpoint source; the network and R_S play no noise)."""
     grid = rec.grid()
     a, b, w = CLOCK_STATES.weights(clock_volts(grid.times))
     names = CLOCK_STATES.names()
@@ -319,16 +407,7 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
         cards += ns.filesource_cards([devs[i] for i in part], record, scale, k)
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
-    bench = [ns.breakpoint_card("Vbreak_windows", rec.windows)]
-    resistors = bench_resistors(rec.gain) if rec.played == "all" else []
-    if resistors:
-        bdev = [ns.NoiseDevice(n, "resistor", p, m, "", "", (n,)) for n, p, m, _ in resistors]
-        bcols = np.column_stack([math.sqrt(thermal_a2_hz(r)) * grid.white(
-            np.random.default_rng(ns.seed_for(BASE_SEED, "bench", rec.chunk, n))) for n, _, _, r in resistors])
-        record = run_dir / "bench_record.txt"
-        scale = ns.write_record(record, rec.dt_s, bcols, grid.times)
-        bench += ns.filesource_cards(bdev, record, scale, 90)
-    return copy, "\n".join(bench)
+    return copy, ns.breakpoint_card("Vbreak_windows", rec.windows)
 
 
 def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
@@ -427,16 +506,14 @@ PREDICTION_JSON = "current_noise_prediction.json"
 
 
 def cases(view: str, form_name: str) -> list:
-    """(corner, gain) per view and form. The main job: every gain at the typical corner and
-    gain 10 at every corner, both views. CI: gains 1 and 10 at the typical corner and gain 10
-    at the other corners, on the schematic alone (benches.step_corners; the table's
+    """(corner, gain) per view and form: every gain at the typical corner and gain 10 at every
+    corner the step runs (benches.step_corners: in CI the schematic alone; the table's
     short_form_skips names the cells this leaves)."""
     tt = benches.TYPICAL_CORNER
     corners = benches.step_corners(f"current_noise_{view}", form_name)
     if not corners:
         return []
-    gains_tt = GAINS if form_name == "long" else (1, 10)
-    return [(tt, g) for g in gains_tt] + [(c, 10) for c in corners if c != tt]
+    return [(tt, g) for g in GAINS] + [(c, 10) for c in corners if c != tt]
 
 
 def estimator_interval_db(form: CurrentForm, records: int = 1, trials: int = 400, seed: int = 11,
@@ -496,8 +573,9 @@ def gain_rise_db(g1_pa: float, g10_pa: float, interval_db: tuple) -> float:
     return 20 * math.log10(g1_pa / g10_pa) - interval_db[1]
 
 
-def predictions(build: Path) -> dict:
-    """corner -> gain -> predicted total (pA/rtHz) from the prediction step's JSON."""
+def predictions(build: Path, term: str = "total") -> dict:
+    """corner -> gain -> a predicted term (pA/rtHz; the total unless named) from the
+    prediction step's JSON."""
     path = build / PREDICTION_JSON
     if not path.is_file():
         raise FileNotFoundError(f"{path}: run predict_current_noise first")
@@ -505,7 +583,43 @@ def predictions(build: Path) -> dict:
     data = json.loads(path.read_text())
     if data.get("rg_ohm") != RG_OHM:
         raise ValueError(f"{path}: predicted with R_G {data.get('rg_ohm')} Ohm, the bench's is {RG_OHM} Ohm")
-    return {c: {int(g): 1e12 * t["total"] for g, t in v["gains"].items()} for c, v in data["corners"].items()}
+    out = {c: {int(g): 1e12 * t[term] for g, t in v["gains"].items()} for c, v in data["corners"].items()}
+    bad = [(c, g) for c, v in out.items() for g, x in v.items() if not (math.isfinite(x) and x > 0)]
+    if bad:
+        raise ValueError(f"{path}: {term} is not a positive number at {bad}")
+    return out
+
+
+# The switches alone against use case 1's `switches_sampled` (eq. 12 on the switches' share of
+# the gate density, which is eq. 5 where the pins are held): a factor of 2 in the current is
+# 6 dB, the network's effect on the term 5.5 dB at gain 10 ("Input current noise of a chopper
+# amplifier", section "What the edges sample of the switches' noise"); 1.5 dB is a quarter of
+# either, and twice the 95 % interval SWITCHES_INTERVAL_DB that the record's length buys.
+SWITCHES_TOLERANCE_DB = 1.5
+SWITCHES_INTERVAL_DB = 0.75
+
+
+def switches_alone_problems(alone: dict, predicted_pa: dict) -> list:
+    """alone: corner -> {value_pa}; predicted_pa: corner -> switches_sampled at gain 10."""
+    out = []
+    for corner, a in alone.items():
+        pred = predicted_pa.get(corner)
+        if pred is None:
+            out.append(f"switches alone {corner}: no prediction of the switches' term")
+            continue
+        err = 20 * math.log10(a["value_pa"] / pred) if a["value_pa"] > 0 else -math.inf
+        if not abs(err) <= SWITCHES_TOLERANCE_DB:
+            out.append(f"switches alone {corner}: {a['value_pa']:.4f} pA/rtHz against use case 1's switches' term "
+                       f"{pred:.4f} ({err:+.2f} dB, +-{SWITCHES_TOLERANCE_DB} asked)")
+    return out
+
+
+def switches_interval_problems(form: CurrentForm) -> list:
+    lo, hi, _ = estimator_interval_db(form, periods=form.switches_periods)
+    if max(-lo, hi) <= SWITCHES_INTERVAL_DB:
+        return []
+    return [f"the switches-alone record of {form.switches_periods} periods reads within {lo:+.2f}/{hi:+.2f} dB "
+            f"95 % of the time, not inside +-{SWITCHES_INTERVAL_DB} dB: lengthen it"]
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path) -> tuple[dict, list]:
@@ -515,27 +629,33 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     quiet, quieted = noise.quiet_wires(merged, root)
     devices, noiseless = ns.find_devices(quiet, CELL)
     todo = cases(view, form_name)
-    sizings, problems = size(quiet, devices, todo, form, root, input_switch_keys(schematic_netlist))
+    corners = list(dict.fromkeys(c for c, _ in todo))
+    sizings, problems = size(quiet, devices, corners, form, root, input_switch_keys(schematic_netlist))
     periods = record_periods(form, view)
     recs = [Record(c, g, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s)
-            for c, g in todo if (c, g) in sizings for k in range(form.chunks)]
+            for c, g in todo if c in sizings for k in range(form.chunks)]
     # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
     twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
-                    source="shorted") for c, g in todo if (c, g) in sizings] if paper_runs(form, view) else []
-    study = study_records(form) if view == "schematic" and (benches.TYPICAL_CORNER, 10) in sizings else []
-    played = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[(r.corner, r.gain)], r, root / r.name)
-                                 for r in recs + twins + study])
-    study_played = [p for p in played if p.rec.played == "switches"]
-    shorted = {(p.rec.corner, p.rec.gain): p for p in played if p.rec.source == "shorted"}
-    played = [p for p in played if p.rec.played != "switches" and p.rec.source == "rs"]
-    problems += [p.problem for p in played + list(shorted.values()) if p.problem]
+                    source="shorted") for c, g in todo if c in sizings] if paper_runs(form, view) else []
+    alone = switches_alone_records(form, [c for c in corners if c in sizings])
+    study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sizings else []
+    runs = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name)
+                               for r in recs + twins + alone + study])
+    played, runs = runs[:len(recs)], runs[len(recs):]
+    shorted_runs, runs = runs[:len(twins)], runs[len(twins):]
+    alone_played, study_played = runs[:len(alone)], runs[len(alone):]
+    shorted = {(p.rec.corner, p.rec.gain): p for p in shorted_runs}
+    problems += [p.problem for p in played + shorted_runs + alone_played + study_played if p.problem]
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
-               rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, cases={})
+               rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, cases={},
+               loads_ohm={str(g): json_load(network_load_ohm(g)) for g in GAINS})
     if study:
-        problems += [p.problem for p in study_played if p.problem]
         out["time_step_study"] = [dict(window_step_s=p.rec.window_fine_s, value_pa=density([p], form)["value_pa"],
                                        cpu_s_per_period=p.cpu_s / (p.rec.periods + p.rec.settle_periods))
                                   for p in study_played if not p.problem]
+    out["switches_alone"] = {p.rec.corner: dict(value_pa=density([p], form)["value_pa"], gain=p.rec.gain,
+                                                periods=p.rec.periods, cpu_s=p.cpu_s)
+                             for p in alone_played if not p.problem}
     out["_played"] = played
     out["_shorted"] = shorted
     for c, g in todo:
@@ -561,6 +681,14 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
                     problems += [f"{c} gain {g}: {m}" for m in split_problems(case["paper"])]
         out["cases"][f"{c}_g{g}"] = case
     return out, problems
+
+
+def switches_alone_records(form: CurrentForm, corners: list) -> list:
+    """The input switches' noise alone at gain 10, one record per corner (the switches-alone
+    check against use case 1's `switches_sampled`, and the deterministic method's cross-check),
+    form.switches_periods long: a 95 % interval inside +-SWITCHES_INTERVAL_DB."""
+    return [Record(c, SIZING_GAIN, 0, form.steps_per_period, form.switches_periods, form.settle_periods,
+                   form.window_fine_s, "switches") for c in corners]
 
 
 def study_records(form: CurrentForm) -> list:
@@ -656,7 +784,7 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
         try:
             worst, err = tracking_db(at_tt, pred.get(tt, {}))
             figs.append(dict(name=TRACKING, corner=tt, view=view, value=worst, unit="dB",
-                             per_gain_db={str(g): e for g, e in err.items()}))
+                             per_gain_db={str(g): e for g, e in err.items()}, gains=sorted(err)))
         except ValueError as e:
             problems.append(f"{TRACKING}: {e}")
     if 1 in at_tt and 10 in at_tt:
@@ -687,8 +815,9 @@ def run(block, view: str, form_name: str, judge):
         return StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
     try:
         pred = predictions(block.build)
+        pred_switches = {c: v[SIZING_GAIN] for c, v in predictions(block.build, "switches_sampled").items()}
     except (FileNotFoundError, ValueError, KeyError) as e:
-        return StepResult(name, False, 1, {"problems": [str(e)]})
+        return StepResult(name, False, 1, {"problems": [f"{type(e).__name__}: {e}"]})
     form = FORMS[form_name]
     if not cases(view, form_name):
         # written plainly where the step's reader sees it; the spec check prints the cells
@@ -699,6 +828,14 @@ def run(block, view: str, form_name: str, judge):
     played, shorted = data.pop("_played"), data.pop("_shorted")
     figs, fig_problems = figures(data, pred, form)
     problems += fig_problems
+    step_corners = list(dict.fromkeys(c for c, _ in cases(view, form_name)))
+    data["loop"], loop_probs = loop_check(netlist, step_corners, form_name, block.path("runs", name, "loop"))
+    problems += loop_probs
+    problems += switches_interval_problems(form)
+    problems += switches_alone_problems(data["switches_alone"], pred_switches)
+    missing = [c for c in step_corners if c not in data["switches_alone"]]
+    problems += [f"switches alone {c}: not measured" for c in missing]
+    data["predicted_switches_pa"] = pred_switches
     lo, hi, _ = estimator_interval_db(form, periods=record_periods(form, view))
     data["interval_95_db"] = [lo, hi]
     for c in data["cases"].values():
@@ -721,8 +858,16 @@ def run(block, view: str, form_name: str, judge):
                f"{c['segments']} segments x {c['bins']} bins), {c['cpu_s_per_period']:.2f} CPU s a period"
                for c in data["cases"].values()]
     summary += [paper_line(c) for c in data["cases"].values() if "paper" in c]
-    summary += [f"{f['name']} {f['corner']}: {f['value']:.3f} {f['unit']}" for f in figs
-                if f["name"] in (TRACKING, RISE, METHODS)]
+    summary += [f"{f['name']} {f['corner']}: {f['value']:.3f} {f['unit']}"
+                + (f" over gains {', '.join(str(g) for g in f['gains'])}" if "gains" in f else "")
+                for f in figs if f["name"] in (TRACKING, RISE, METHODS)]
+    summary += [f"switches alone {c} gain {a['gain']}: {a['value_pa']:.4f} pA/rtHz against use case 1's "
+                f"{pred_switches.get(c, float('nan')):.4f} ({a['periods']} periods)"
+                for c, a in data["switches_alone"].items()]
+    summary += [f"loop {c['corner']} gain {c['gain']}: load "
+                + ("none (out drives inn)" if c["load_ohm"] is None else f"{c['load_ohm'] / 1e3:g} kOhm")
+                + f", open loop {c['dc_gain_db']:.1f} dB, GBW {c['gbw_hz'] / 1e6:.2f} MHz, PM {c['phase_margin_deg']:.1f} deg"
+                for c in data["loop"].values()]
     summary += [f"time step: window {1e9 * t['window_step_s']:g} ns, switches alone {t['value_pa']:.4f} pA/rtHz"
                 for t in data.get("time_step_study", [])]
     if not paper_runs(form, view):
@@ -892,14 +1037,14 @@ def pairs_study(netlist: Path, root: Path, corner: str, gain: int, chunks: list,
     shutil.rmtree(root, ignore_errors=True)
     merged, _ = noise.merged_netlist(netlist, root)
     devices, _ = ns.find_devices(merged, CELL)
-    sizings, problems = size(merged, devices, [(corner, gain)], form, root, input_switch_keys(netlist))
+    sizings, problems = size(merged, devices, [corner], form, root, input_switch_keys(netlist))
     if problems:
         raise RuntimeError("; ".join(problems))
     recs = []
     for k in chunks:
         r = Record(corner, gain, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s, played)
         recs += [r, replace(r, source="shorted")]
-    runs = noise.run_parallel([lambda r=r: play(merged, devices, sizings[(corner, gain)], r, root / r.name)
+    runs = noise.run_parallel([lambda r=r: play(merged, devices, sizings[corner], r, root / r.name)
                                for r in recs])
     out = []
     for rs, sh in zip(runs[::2], runs[1::2]):

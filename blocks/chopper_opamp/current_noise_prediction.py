@@ -6,20 +6,27 @@ closed-loop gain. What the simulator gives per corner:
 - the input-chopper switches' gate-oxide capacitance (W L eps_ox / t_ox of the model),
   overdrive V_GS - V_TH and channel charge (.op);
 - the voltage-noise density across the inputs in closed loop at each gain
-  (bench_input_noise.spice, .noise, switches static, the feedback network of use case 2's
-  bench, current_noise_bench.RG_OHM, its noise on), at the pins and behind the input
-  chopper, with each device's share.
+  (bench_input_noise.spice, .noise, switches static, inp behind use case 2's R_S || C_S and
+  use case 2's feedback network, current_noise_bench.feedback_cards), at the pins and behind
+  the input chopper, with each device's share and the network's.
 
 How the static-switch densities become the chopped amplifier's
 ("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
 section "How the prediction for our op-amp uses the module"):
 the sampled voltage is the one behind the switches (the pins' noise low-passed by the
-switch resistance and C_IN), without the switches' own noise, which is the kT/C noise
-that Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
-op-amps", section II, eq. 5 already counts; the 1/f noise of the devices inside the
-choppers (pair and load mirror) is moved by chopping to the odd harmonics of f_CHOP, so it
-enters section III, eq. 10 as a square-wave-modulated density and is left out of the RMS
-integral of eq. 12.
+switch resistance and C_IN). Three shares of it are taken apart:
+- the input switches' own noise: what an edge samples of it is Kusuda, "Analysis of input
+  current noise and even-order harmonic folding in chopper op-amps", section II, eq. 5's kT/C
+  noise only where every resistance in series with the switch is noisy or zero. A pin behind
+  a noiseless (or any) resistance samples the share of the switch's noise that reaches the
+  gates, which the .noise gives with the network in place: eq. 12 on that share
+  (`switches_sampled`; eq. 5, `gin`, is printed beside it);
+- the feedback network's own noise, which the bench plays noiseless (the figure is the
+  op-amp's own current noise): `network_sampled`, what a user's noisy network of the same
+  values adds in power (`total_noisy_network`);
+- the 1/f noise of the devices inside the choppers (pair and load mirror) is moved by
+  chopping to the odd harmonics of f_CHOP, so it enters section III, eq. 10 as a
+  square-wave-modulated density and is left out of the RMS integral of eq. 12.
 
 Writes build/chopper_opamp/current_noise_prediction.json and .png. These are
 predictions printed beside the spec's current-noise row, never its measurement.
@@ -43,7 +50,8 @@ from . import benches, current_noise_bench
 
 HERE = Path(__file__).resolve().parent
 GAINS = current_noise_bench.GAINS      # the spec's (use case 2)
-# the feedback network use case 2 measures with (its noise is sampled too: the same network)
+# the feedback network use case 2 measures with (the same cards; noiseless in the bench, its
+# share taken apart here)
 RG_OHM = current_noise_bench.RG_OHM
 TEMP_K = benches.COND.temperature_k   # the spec's temperature, at which the benches run
 EPS0_F_M = 8.8541878128e-12
@@ -95,17 +103,23 @@ def capacitance_deck(netlist: Path, corner: str, form: PredictForm) -> str:
 
 
 def feedback_cards(gain: int) -> str:
-    """The measuring bench's network with its noise on (.noise makes it; the transient plays
-    it). Gain 1 as the source measures it: R_G open, R_F shorted (a 0 V source)."""
-    if gain == 1:
-        return "Vshort_rf out inn 0"
-    return f"Rf out inn {RG_OHM * (gain - 1):g}\nRg inn cm {RG_OHM:g}"
+    """The measuring bench's network (current_noise_bench.feedback_cards) with its noise on:
+    .noise then gives its share, which the prediction takes apart (the bench plays it
+    noiseless). The same element values and nodes."""
+    cards = current_noise_bench.feedback_cards(gain)
+    return cards.replace(" noisy=0", "")
 
 
-def contribution_vectors() -> list[str]:
+def network_resistors(gain: int) -> list[str]:
+    """The network's resistors by card name (lower case), as .noise names their shares."""
+    return [line.split()[0].lower() for line in feedback_cards(gain).splitlines() if line[:1].lower() == "r"]
+
+
+def contribution_vectors(gain: int) -> list[str]:
     sw = [f"onoise.{_dev(s, SWITCH_MODEL)}" for s in INPUT_SWITCHES]
     fl = [f"onoise.{_dev(d, m)}.1overf" for d, m in CHOPPED_DEVICES.items()]
-    return sw + fl
+    net = [f"onoise_{r}" for r in network_resistors(gain)]
+    return sw + fl + net
 
 
 def noise_deck(netlist: Path, corner: str, gain: int, form: PredictForm) -> str:
@@ -113,7 +127,8 @@ def noise_deck(netlist: Path, corner: str, gain: int, form: PredictForm) -> str:
                                     benches.analysis_fragment("input_noise", dict(
                                         GAIN=gain, VDD_V=benches.VDD_V, NOISE_POINTS_PER_DEC=form.noise_points_per_dec,
                                         F_START_HZ=NOISE_F_START_HZ, F_STOP_HZ=NOISE_F_STOP_HZ, GATE_P=GATE_P,
-                                        GATE_N=GATE_N, CONTRIBUTIONS=" ".join(contribution_vectors()))))
+                                        GATE_N=GATE_N, CONTRIBUTIONS=" ".join(contribution_vectors(gain)))),
+                                    input_cards=current_noise_bench.source_network("rs"))
 
 
 def jobs(netlist: Path, run_root: Path, form_name: str, corners=benches.CORNERS) -> list:
@@ -203,15 +218,17 @@ class Densities:
     """One-sided power densities, V^2/Hz, on freq_hz; mean of the two static phases."""
     freq_hz: np.ndarray
     pins: np.ndarray          # between inp and inn
-    gates: np.ndarray         # between the pair gates, all devices
+    gates: np.ndarray         # between the pair gates, all devices and the network
     switches: np.ndarray      # the input switches' share of `gates`
     chopped_flicker: np.ndarray  # the chopped devices' 1/f share of `gates`
+    network: np.ndarray       # the feedback network's share of `gates` (zero at gain 1)
     gates_rms_ngspice_v: float = float("nan")   # ngspice's integral of `gates`, RMS of the phases
 
     @property
     def rest(self) -> np.ndarray:
-        """`gates` less the switches and the chopped 1/f: what is sampled unmodulated."""
-        r = self.gates - self.switches - self.chopped_flicker
+        """`gates` less the switches, the chopped 1/f and the network: what is sampled
+        unmodulated of the op-amp's other devices."""
+        r = self.gates - self.switches - self.chopped_flicker - self.network
         # contributions are uncorrelated device by device, so this stays positive; a
         # negative value means the bench did not measure what it claims
         if np.any(r < -1e-6 * self.gates):
@@ -220,21 +237,22 @@ class Densities:
         return np.maximum(r, 0.0)
 
 
-def densities(r: ngspice.RunResult) -> Densities:
+def densities(r: ngspice.RunResult, gain: int) -> Densities:
     fig = _need(r, ["densities_written_p1", "densities_written_p2", "gates_rms_v_p1", "gates_rms_v_p2"])
-    n_sw, n_fl = len(INPUT_SWITCHES), len(CHOPPED_DEVICES)
+    n_sw, n_fl, n_net = len(INPUT_SWITCHES), len(CHOPPED_DEVICES), len(network_resistors(gain))
     per_phase = []
     for p in (1, 2):
         fp, pins = _read_wrdata(r.run_dir / f"pins_p{p}", 1)
-        fg, g = _read_wrdata(r.run_dir / f"gates_p{p}", 1 + n_sw + n_fl)
+        fg, g = _read_wrdata(r.run_dir / f"gates_p{p}", 1 + n_sw + n_fl + n_net)
         if not np.allclose(fp, fg):
             raise PredictionError(f"{r.run_dir}: pins and gates sweeps differ")
-        per_phase.append((fg, pins[:, 0] ** 2, g[:, 0] ** 2, np.sum(g[:, 1:1 + n_sw] ** 2, axis=1),
-                          np.sum(g[:, 1 + n_sw:] ** 2, axis=1)))
+        shares = g[:, 1:] ** 2
+        per_phase.append((fg, pins[:, 0] ** 2, g[:, 0] ** 2, np.sum(shares[:, :n_sw], axis=1),
+                          np.sum(shares[:, n_sw:n_sw + n_fl], axis=1), np.sum(shares[:, n_sw + n_fl:], axis=1)))
     f = per_phase[0][0]
     if not np.allclose(per_phase[1][0], f):
         raise PredictionError(f"{r.run_dir}: the two phases have different sweeps")
-    mean = [0.5 * (per_phase[0][i] + per_phase[1][i]) for i in range(1, 5)]
+    mean = [0.5 * (per_phase[0][i] + per_phase[1][i]) for i in range(1, 6)]
     rms = math.sqrt(0.5 * (fig["gates_rms_v_p1"] ** 2 + fig["gates_rms_v_p2"] ** 2))
     return Densities(f, *mean, gates_rms_ngspice_v=rms)
 
@@ -259,18 +277,25 @@ def predict_corner(cin_run: ngspice.RunResult, noise_runs: dict) -> dict:
     ktc = cn.ktc_noise(sw["cgate_sw_f"], fchop, TEMP_K)
     gin = cn.gin_thermal_noise(sw["cin_f"], fchop, TEMP_K)
     for gain in GAINS:
-        d = densities(noise_runs[gain])
+        d = densities(noise_runs[gain], gain)
         e_rms_rest = cn.rms_integral(d.freq_hz, np.sqrt(d.rest))
+        e_rms_switches = cn.rms_integral(d.freq_hz, np.sqrt(d.switches))
+        e_rms_network = cn.rms_integral(d.freq_hz, np.sqrt(d.network)) if np.any(d.network > 0) else 0.0
         sampled = cn.sampled_noise_wideband(sw["cin_f"], fchop, e_rms_rest)
         fold = sampled_fold(d, sw["cin_f"], fchop)
+        switches_sampled = cn.sampled_noise_wideband(sw["cin_f"], fchop, e_rms_switches)
+        network_sampled = 2 * sw["cin_f"] * math.sqrt(fchop) * e_rms_network
+        total = cn.rss(shot, ktc, switches_sampled, fold)
         out["gains"][str(gain)] = dict(
             en_rms_pins_v=cn.rms_integral(d.freq_hz, np.sqrt(d.pins)),
             en_rms_gates_v=cn.rms_integral(d.freq_hz, np.sqrt(d.gates)),
             en_rms_gates_ngspice_v=d.gates_rms_ngspice_v,
-            en_rms_v=e_rms_rest,
+            en_rms_v=e_rms_rest, en_rms_switches_v=e_rms_switches, en_rms_network_v=e_rms_network,
             en_pins_v_rthz_at_fchop=float(np.sqrt(np.interp(fchop, d.freq_hz, d.pins))),
-            shot=shot, ktc=ktc, gin=gin, sampled=sampled, sampled_fold=fold,
-            total=cn.rss(shot, ktc, gin, fold), total_eq12=cn.rss(shot, ktc, gin, sampled))
+            shot=shot, ktc=ktc, gin=gin, switches_sampled=switches_sampled, sampled=sampled, sampled_fold=fold,
+            network_sampled=network_sampled, total=total,
+            total_eq12=cn.rss(shot, ktc, switches_sampled, sampled),
+            total_noisy_network=cn.rss(total, network_sampled))
     return out
 
 
@@ -294,10 +319,14 @@ def predict(results: list, view: str = "schematic") -> tuple[dict, list]:
 
 # ---------------------------------------------------------------- report
 
-TERMS = ("shot", "ktc", "gin", "sampled", "sampled_fold", "total", "total_eq12")
-LABELS = {"shot": "shot, eq. 1", "ktc": "kTC, eq. 2", "gin": "G_IN thermal, eq. 5",
+TERMS = ("shot", "ktc", "gin", "switches_sampled", "sampled", "sampled_fold", "network_sampled", "total",
+         "total_eq12", "total_noisy_network")
+LABELS = {"shot": "shot, eq. 1", "ktc": "kTC, eq. 2", "gin": "G_IN thermal, eq. 5 (pins held)",
+          "switches_sampled": "switches' share sampled (eq. 12)",
           "sampled": "sampled, eq. 12", "sampled_fold": "sampled, eq. 10 (fold)",
-          "total": "total (eq. 10)", "total_eq12": "total (eq. 12)"}
+          "network_sampled": "network's share sampled (a noisy network)",
+          "total": "total (eq. 10)", "total_eq12": "total (eq. 12)",
+          "total_noisy_network": "total with the network noisy"}
 
 
 def plot(data: dict, png: Path) -> None:
@@ -310,7 +339,7 @@ def plot(data: dict, png: Path) -> None:
         g = data["corners"][corner]["gains"]
         gains = [int(k) for k in g]
         for t in TERMS:
-            style = "--" if t == "total_eq12" else "-"
+            style = "--" if t in ("total_eq12", "total_noisy_network") else "-"
             ax.semilogy(gains, [g[str(k)][t] * 1e12 for k in gains], style, marker="o", label=LABELS[t])
         ax.set_title(f"{corner}, {data['view']}")
         ax.set_xlabel("closed-loop gain")
@@ -341,7 +370,7 @@ def spec_predictions(data: dict) -> list[dict]:
     """The spec row's cells this prediction stands beside (printed, never judged)."""
     return [dict(name=SPEC_ROW, corner=corner, view=data["view"], unit="pA/rtHz",
                  value=c["gains"][str(SPEC_GAIN)]["total"] * 1e12,
-                 what=f"predicted from the schematic (use case 1, eq. 1, 2, 5, 10) at gain {SPEC_GAIN}, "
+                 what=f"predicted from the schematic (use case 1, eq. 1, 2, and eq. 12 and 10 on the switches' and the other devices' shares) at gain {SPEC_GAIN}, "
                       f"{FOLD_AT_HZ:g} Hz")
             for corner, c in data["corners"].items()]
 
