@@ -357,6 +357,12 @@ def falling_edges() -> tuple:
 
 
 INPUT_SWITCHES = tuple(f"xmchop_in{k}" for k in (1, 2, 3, 4))
+# The nets of the input switches' paths, pin to pair gate. The RC view's wires on them are in
+# series with the switches, and a noiseless resistance in series with a switch lowers the kT/C
+# its edge samples (kT/C x R_n / (R_n + R_w): 0.53-0.73 dB of the switches' term with the 216
+# Ohm of these wires against the switches' 1.2-1.7 kOhm noise resistance, input_wires.py), so
+# they play their noise like devices; the view's other wires stay quiet (noise.quiet_wires).
+INPUT_PATH_NETS = ("inp", "inn", "pair_g1", "pair_g2")
 
 
 def input_switch_keys(schematic_netlist: Path) -> set:
@@ -626,7 +632,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     form = FORMS[form_name]
     shutil.rmtree(root, ignore_errors=True)
     merged, merges = noise.merged_netlist(netlist, root)
-    quiet, quieted = noise.quiet_wires(merged, root)
+    quiet, quieted = noise.quiet_wires(merged, root, keep_nets=INPUT_PATH_NETS)
     devices, noiseless = ns.find_devices(quiet, CELL)
     todo = cases(view, form_name)
     corners = list(dict.fromkeys(c for c, _ in todo))

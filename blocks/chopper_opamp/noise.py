@@ -342,12 +342,15 @@ def merged_netlist(netlist: Path, root: Path) -> tuple[Path, dict]:
     return out, merges
 
 
-def quiet_wires(netlist: Path, root: Path) -> tuple[Path, int]:
+def quiet_wires(netlist: Path, root: Path, keep_nets=()) -> tuple[Path, int]:
     """A copy whose plain resistors inside the block (the RC view's wires) make no noise:
     played one source each, the reduced RC view's 6,000 resistors would need 6,000 transfer
     runs per phase. Their noise is measured instead (wire_noise) and added to the row in
-    power: it is white, and chopping leaves white noise white. Returns the copy and how
-    many resistors it quieted (0: the netlist is returned as it is)."""
+    power: it is white, and chopping leaves white noise white. A wire whose two ends both
+    lie on keep_nets (a subnode `inp.t0` lies on net inp) keeps its noise, to be played like
+    a device (the current-noise bench's input paths). Returns the copy and how many resistors
+    it quieted (0: the netlist is returned as it is)."""
+    keep = {n.lower() for n in keep_nets}
     text = Path(netlist).read_text()
     lines, inside, n = [], False, 0
     for line in text.splitlines():
@@ -356,7 +359,8 @@ def quiet_wires(netlist: Path, root: Path) -> tuple[Path, int]:
             inside = True
         elif tok and tok[0].lower().startswith(".ends"):
             inside = False
-        elif inside and tok and tok[0][0] in "rR" and "noisy" not in line.lower():
+        elif inside and tok and tok[0][0] in "rR" and "noisy" not in line.lower() \
+                and not (len(tok) > 2 and {x.split(".", 1)[0].lower() for x in tok[1:3]} <= keep):
             line, n = line.rstrip() + " noisy=0", n + 1
         lines.append(line)
     if n == 0:
