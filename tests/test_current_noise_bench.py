@@ -252,8 +252,15 @@ def test_the_network_is_the_closed_loop_benches_own_noiseless_and_loads_the_outp
     assert cb.network_load_ohm(1) == math.inf
     with pytest.raises(ValueError):
         cb.feedback_cards(3)
-    # nothing of the bench plays the network's noise: the deck's only extra card is the breakpoint source
-    assert not hasattr(cb, "bench_resistors")
+    # only the switches-with-the-network records play the network's noise (its 4kT/R)
+    rec = cb.Record("tt", 10, 0, 1000, 10, 1, 0.25e-9)
+    assert cb.network_resistors(rec) == []
+    assert cb.network_resistors(replace(rec, played="switches")) == []
+    assert cb.network_resistors(replace(rec, played="switches_network")) == [
+        ("rf", "out", "inn", 9 * cb.RG_OHM), ("rg", "inn", "cm", cb.RG_OHM)]
+    assert cb.network_resistors(replace(rec, played="switches_network", gain=1)) == []
+    t = SPEC["conditions"]["temperature_c"] + 273.15
+    assert cb.thermal_a2_hz(1e4) == pytest.approx(4 * 1.380649e-23 * t / 1e4, rel=1e-12)
 
 
 # ------------------------------------------------------------------ the source's method, by its statistics
@@ -440,3 +447,334 @@ def test_the_pairs_study_refuses_a_missing_netlist_and_a_record_shorter_than_a_s
         with pytest.raises(SystemExit) as e:
             cb.main(args)
         assert e.value.code == 2
+
+
+# ------------------------------------------------------------------ the input current from a known charge
+
+import json  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from chopflow import flow  # noqa: E402
+
+
+def _charge_train(settle: int, periods: int, charges: list) -> tuple[dict, np.ndarray]:
+    """A record as the simulator would give it: v(inp) of R_S || C_S (far end at the common
+    mode) when the input draws the charges q_k at the instants t_k. Between charges the node
+    relaxes, u = v_cm - v_inp = sum q_k / C_S exp(-(t - t_k) / (R_S C_S)), and the network's
+    current u / R_S + C_S du/dt is zero: the current the input draws is the charges alone.
+    Points every 1 ns, on the grid, and either side of each charge (1e-15 s apart). Returns
+    the traces and the known current's mean over each grid interval."""
+    tau = cb.RS_OHM * cb.CS_F
+    tg = cb.grid_times(settle, periods)
+    tk = np.array([t for t, _ in charges])
+    q = np.array([c for _, c in charges])
+    t = np.union1d(np.union1d(np.arange(0.0, tg[-1] + 1e-9, 1e-9), tg), np.concatenate([tk - 1e-15, tk]))
+    after = t[:, None] >= tk[None, :]
+    u = np.sum(np.where(after, q / cb.CS_F * np.exp(-np.where(after, t[:, None] - tk, 0.0) / tau), 0.0), axis=1)
+    known = np.array([q[(tk >= a) & (tk < b)].sum() / (b - a) for a, b in zip(tg[:-1], tg[1:])])
+    return {"time": t, "v(inp)": benches.VCM_V - u}, known
+
+
+def _charges(settle: int, periods: int) -> list:
+    """Two charges a period (as the chopper's edges), mid-interval, of unequal known sizes and
+    either sign, some of them in the settling time (their tails carry no current), and one
+    interval with two."""
+    rng = np.random.default_rng(21)
+    tg = cb.grid_times(0, settle + periods)
+    dt = np.diff(tg)[0]
+    out = []
+    for k in range(2 * (settle + periods)):
+        j = k * (cb.GRID_PER_PERIOD // 2) + 3
+        out.append((tg[j] + 0.37 * dt, float(rng.choice([-1, 1]) * rng.uniform(0.5, 2.0) * 1e-16)))
+    j = (settle + 1) * cb.GRID_PER_PERIOD + 11
+    out += [(tg[j] + 0.2 * dt, 3e-16), (tg[j] + 0.8 * dt, -1e-16)]
+    return out
+
+
+def test_the_input_current_reads_a_known_charge_train_exactly_and_would_show_a_wrong_source():
+    settle, periods = 2, 6
+    tr, known = _charge_train(settle, periods, _charges(settle, periods))
+    got = cb.input_current(tr, settle, periods)
+    scale = np.max(np.abs(known))
+    assert got.shape == known.shape and np.count_nonzero(known) == 2 * periods + 1
+    # the charge through C_S and the trapezoid of u / R_S on 1 ns points: rounding and the
+    # trapezoid's (1 ns / R_S C_S)^2 / 12 ~ 1e-9 of the bleed, nothing more (9e-11 of the
+    # largest interval's mean measured)
+    assert np.max(np.abs(got - known)) <= 1e-8 * scale, np.max(np.abs(got - known)) / scale
+    for name, factor in (("CS_F", 2.0), ("CS_F", 0.5), ("RS_OHM", 2.0), ("RS_OHM", 0.5)):
+        saved = getattr(cb, name)
+        try:
+            setattr(cb, name, saved * factor)
+            wrong = cb.input_current(tr, settle, periods)
+        finally:
+            setattr(cb, name, saved)
+        # C_S wrong: each charge read wrong by its share through C_S (all of it, at a 100 ns grid
+        # against R_S C_S = 10 us); R_S wrong: the node's bleed reads as a current between the
+        # charges, a hundredth of a charge's interval mean
+        assert np.max(np.abs(wrong - known)) > 1e-3 * scale, (name, factor, np.max(np.abs(wrong - known)) / scale)
+        assert np.max(np.abs(wrong[known == 0])) > 1e-3 * scale, (name, factor)
+
+
+def test_the_input_current_refuses_a_record_that_ends_before_its_grid():
+    tr, _ = _charge_train(1, 2, [(1e-6, 1e-16)])
+    with pytest.raises(ValueError, match="record ends"):
+        cb.input_current(tr, 1, 3)
+
+
+# ------------------------------------------------------------------ the rows from the cases
+
+BLOCK = flow.Block("chopper_opamp")
+LONG_FORM = cb.FORMS["long"]
+# unequal everywhere: a figure taken from the wrong case, or a tracking error from the wrong
+# corner's prediction, would show
+CASE_PA = {("tt", 1): 0.151, ("tt", 2): 0.113, ("tt", 5): 0.107, ("tt", 10): 0.1042, ("ss", 10): 0.2,
+           ("ff", 10): 0.051}
+PRED_PA = {"tt": {1: 0.160, 2: 0.117, 5: 0.111, 10: 0.108}, "ss": {10: 0.02}, "ff": {10: 0.9}}
+EQ13_PA = {("tt", 1): 0.151 * 10 ** (0.4 / 20), ("tt", 10): 0.1042 * 10 ** (-0.9 / 20), ("ss", 10): 0.2 * 10 ** (1.2 / 20)}
+
+
+def _data(view: str, case_pa: dict = CASE_PA) -> dict:
+    cases = {}
+    for (c, g), v in case_pa.items():
+        cases[f"{c}_g{g}"] = dict(corner=c, gain=g, value_pa=v)
+        if (c, g) in EQ13_PA:
+            cases[f"{c}_g{g}"]["paper"] = dict(eq13_pa=EQ13_PA[c, g])
+    return dict(view=view, cases=cases)
+
+
+def _by(figs: list) -> dict:
+    out = {}
+    for f in figs:
+        assert (f["name"], f["corner"]) not in out, f
+        out[f["name"], f["corner"]] = f
+    return out
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_figures_take_each_row_from_its_own_case_and_the_tracking_and_rise_from_the_typical_corner(view):
+    figs, problems = cb.figures(_data(view), PRED_PA, LONG_FORM)
+    assert not problems
+    by = _by(figs)
+    for (c, g), v in CASE_PA.items():
+        f = by[cb.ROW.format(gain=g), c]
+        assert (f["value"], f["unit"], f["view"]) == (v, "pA/rtHz", view)
+    track = by[cb.TRACKING, "tt"]
+    err = {g: 20 * math.log10(CASE_PA["tt", g] / PRED_PA["tt"][g]) for g in cb.GAINS}
+    assert track["gains"] == [1, 2, 5, 10] and track["value"] == pytest.approx(max(abs(e) for e in err.values()))
+    assert track["per_gain_db"] == pytest.approx({str(g): e for g, e in err.items()})
+    assert (cb.TRACKING, "ss") not in by and (cb.TRACKING, "ff") not in by
+    # the rise's interval is the one of the view's records (1000 periods where eq. 13 runs, 400 elsewhere)
+    interval = cb.rise_interval_db(LONG_FORM, periods=cb.record_periods(LONG_FORM, view))
+    other = cb.rise_interval_db(LONG_FORM, periods=cb.record_periods(LONG_FORM, "extracted" if view == "schematic"
+                                                                     else "schematic"))
+    assert interval[1] != pytest.approx(other[1], abs=0.05)
+    rise = by[cb.RISE, "tt"]
+    assert rise["interval_db"] == list(interval)
+    assert rise["rise_db"] == pytest.approx(20 * math.log10(CASE_PA["tt", 1] / CASE_PA["tt", 10]))
+    assert rise["value"] == pytest.approx(rise["rise_db"] - interval[1])
+    # the methods row at each corner that has eq. 13, from that corner's cases alone
+    methods = {c: f for (n, c), f in by.items() if n == cb.METHODS}
+    assert set(methods) == {"tt", "ss"}
+    assert methods["tt"]["value"] == pytest.approx(0.9) and methods["ss"]["value"] == pytest.approx(1.2)
+    assert len(figs) == len(CASE_PA) + 2 + 2
+
+
+def test_the_tracking_row_only_lists_the_gains_it_measured_and_needs_their_predictions():
+    part = {k: v for k, v in CASE_PA.items() if k[1] in (1, 10)}
+    figs, problems = cb.figures(_data("schematic", part), PRED_PA, LONG_FORM)
+    assert not problems and _by(figs)[cb.TRACKING, "tt"]["gains"] == [1, 10]
+    figs, problems = cb.figures(_data("schematic"), {"tt": {1: 0.16, 10: 0.108}}, LONG_FORM)
+    assert (cb.TRACKING, "tt") not in _by(figs) and any("no prediction at gains [2, 5]" in p for p in problems)
+
+
+def _judged(figs: list, view: str = "schematic") -> dict:
+    judged, _ = BLOCK.judge(figs, view)
+    return {(f["name"], f["corner"]): f for f in judged}
+
+
+@pytest.mark.parametrize("db, passes", [(2.99, True), (3.01, False), (-2.99, True), (-3.01, False)])
+def test_the_tracking_figure_through_the_flows_judge_just_inside_and_just_past_3_db(db, passes):
+    """One gain alone off its prediction by db, the others on theirs: the flow's own judge
+    (the table's limit and compare) passes the one and misses the other."""
+    pa = dict(CASE_PA)
+    for g in cb.GAINS:
+        pa["tt", g] = PRED_PA["tt"][g] * (10 ** (db / 20) if g == 5 else 1.0)
+    figs, _ = cb.figures(_data("schematic", pa), PRED_PA, LONG_FORM)
+    f = _judged(figs)[cb.TRACKING, "tt"]
+    assert f["value"] == pytest.approx(abs(db)) and f["pass"] is passes and f["limit"] == ROWS[cb.TRACKING]["limit"]
+
+
+@pytest.mark.parametrize("past_db, passes", [(0.01, True), (-0.01, False)])
+def test_the_rise_figure_through_the_flows_judge_just_inside_and_just_past_0_db(past_db, passes):
+    interval = cb.rise_interval_db(LONG_FORM, periods=cb.record_periods(LONG_FORM, "schematic"))
+    pa = dict(CASE_PA)
+    pa["tt", 1] = pa["tt", 10] * 10 ** ((interval[1] + past_db) / 20)
+    figs, _ = cb.figures(_data("schematic", pa), PRED_PA, LONG_FORM)
+    f = _judged(figs)[cb.RISE, "tt"]
+    assert f["value"] == pytest.approx(past_db) and f["pass"] is passes
+    assert ROWS[cb.RISE]["compare"] == "min" and f["limit"] == ROWS[cb.RISE]["limit"] == 0
+
+
+# ------------------------------------------------------------------ the loop with the network
+
+LOOP_LIMITS = cb.loop_limits()
+LOOP_KEYS = [(c, g) for c in ("tt", "ss", "ff") for g in cb.GAINS]
+
+
+def test_the_loop_limits_are_the_specifications():
+    assert LOOP_LIMITS == {n: (ROWS[n]["compare"], ROWS[n]["limit"]) for n in ("gbw_hz", "phase_margin_deg")}
+    assert {c for c, _ in LOOP_LIMITS.values()} == {"min"}
+
+
+def _loop(**over) -> dict:
+    """Every (corner, gain) comfortably inside; over: {"<corner>_g<gain>": {name: value}}."""
+    out = {}
+    for c, g in LOOP_KEYS:
+        key = f"{c}_g{g}"
+        out[key] = dict(dict(corner=c, gain=g, dc_gain_db=110.0, gbw_hz=2.5 * LOOP_LIMITS["gbw_hz"][1],
+                             phase_margin_deg=LOOP_LIMITS["phase_margin_deg"][1] + 15.0), **over.get(key, {}))
+    return out
+
+
+@pytest.mark.parametrize("corner, gain", LOOP_KEYS)
+@pytest.mark.parametrize("name", ["gbw_hz", "phase_margin_deg"])
+def test_one_loop_alone_just_past_a_limit_fails_and_is_named_just_inside_passes(corner, gain, name):
+    limit = LOOP_LIMITS[name][1]
+    key = f"{corner}_g{gain}"
+    hair = 1e-6 * limit
+    past = cb.loop_problems(_loop(**{key: {name: limit - hair}}), LOOP_LIMITS)
+    assert len(past) == 1 and past[0].startswith(f"{key}:") and name in past[0], past
+    assert cb.loop_problems(_loop(**{key: {name: limit + hair}}), LOOP_LIMITS) == []
+    assert cb.loop_problems(_loop(**{key: {name: limit}}), LOOP_LIMITS) == []      # the limit meets a min row
+    nan = cb.loop_problems(_loop(**{key: {name: math.nan}}), LOOP_LIMITS)
+    assert len(nan) == 1 and nan[0].startswith(f"{key}:"), nan
+
+
+def test_the_healthy_loop_passes_and_every_failing_one_is_named():
+    assert cb.loop_problems(_loop(), LOOP_LIMITS) == []
+    bad = {"ss_g10": {"gbw_hz": 1.0}, "tt_g1": {"phase_margin_deg": 10.0, "gbw_hz": 1.0}}
+    got = cb.loop_problems(_loop(**bad), LOOP_LIMITS)
+    assert sorted(p.split(":")[0] for p in got) == ["ss_g10", "tt_g1", "tt_g1"], got
+
+
+# ------------------------------------------------------------------ the switches alone
+
+PRED_SWITCHES = {"tt": 0.0545, "ss": 0.0575, "ff": 0.0516}
+
+
+def _alone(**db):
+    return {c: dict(value_pa=PRED_SWITCHES[c] * 10 ** (db.get(c, 0.0) / 20), gain=10, periods=300)
+            for c in PRED_SWITCHES}
+
+
+def _refused(alone: dict, pred: dict) -> bool:
+    """A problem line, or a crash (never a pass)."""
+    try:
+        return bool(cb.switches_alone_problems(alone, pred))
+    except (ArithmeticError, ValueError):
+        return True
+
+
+@pytest.mark.parametrize("corner", sorted(PRED_SWITCHES))
+@pytest.mark.parametrize("db, ok", [(1.49, True), (-1.49, True), (1.51, False), (-1.51, False)])
+def test_the_switches_alone_at_the_tolerances_edges_one_corner_alone(corner, db, ok):
+    assert cb.SWITCHES_TOLERANCE_DB == 1.5
+    problems = cb.switches_alone_problems(_alone(**{corner: db}), PRED_SWITCHES)
+    assert (problems == []) is ok
+    assert all(p.startswith(f"switches alone {corner}:") for p in problems), problems
+
+
+@pytest.mark.parametrize("value", [0.0, -0.05, math.nan, math.inf])
+def test_a_switches_alone_figure_that_is_no_figure_fails(value):
+    alone = _alone()
+    alone["ss"]["value_pa"] = value
+    problems = cb.switches_alone_problems(alone, PRED_SWITCHES)
+    assert len(problems) == 1 and problems[0].startswith("switches alone ss:"), problems
+
+
+def test_a_switches_alone_corner_without_its_prediction_fails():
+    pred = {c: v for c, v in PRED_SWITCHES.items() if c != "ff"}
+    assert cb.switches_alone_problems(_alone(), pred) == ["switches alone ff: no prediction of the switches' term"]
+    assert _refused(_alone(), dict(PRED_SWITCHES, tt=math.nan))
+    assert _refused(_alone(), dict(PRED_SWITCHES, tt=0.0))
+
+
+@pytest.mark.parametrize("lo, hi, ok", [(-0.749, 0.749, True), (-0.751, 0.5, False), (-0.5, 0.751, False),
+                                        (-0.75, 0.75, True)])
+def test_the_switches_records_interval_at_its_edges(monkeypatch, lo, hi, ok):
+    assert cb.SWITCHES_INTERVAL_DB == 0.75
+    monkeypatch.setattr(cb, "estimator_interval_db", lambda form, periods=None, **kw: (lo, hi, None))
+    assert (cb.switches_interval_problems(cb.FORMS["short"]) == []) is ok
+
+
+def test_the_forms_switches_records_are_long_enough_and_a_shorter_one_is_not():
+    for name in ("short", "long"):
+        assert cb.switches_interval_problems(cb.FORMS[name]) == [], name
+    short = replace(cb.FORMS["short"], switches_periods=60)
+    problems = cb.switches_interval_problems(short)
+    assert len(problems) == 1 and "60 periods" in problems[0], problems
+
+
+# ------------------------------------------------------------------ the band, held to the long records
+
+# The long records' densities at tt (tests/cases/current_noise/README.md says what made them):
+# per gain, 10 kHz bins of one 1000-period record each.
+LONG_DENSITIES = json.loads((Path(__file__).parent / "cases" / "current_noise" / "long_densities_tt_1000p.json")
+                            .read_text())
+# The band's edges may move a figure by at most this fraction of the long form's 95 % interval
+# width: the width is 2 x 1.96 standard deviations of the estimator, so a quarter of it is one
+# standard deviation. An edge bin that moved the figure by more would shift the row by more
+# than a record's own scatter does; one that moves it by less is lost in that scatter.
+BAND_SHIFT_FRACTION = 0.25
+# what stands here fails on the fixture (a listed miss, kept as it was asked)
+BAND_MISSES = {
+    "widened": "on the fixture, widening the band one bin moves gain 1's figure by -0.11 dB (10-100 kHz) and "
+               "+0.15 dB (20-110 kHz), under a quarter of the long form's 95 % width (0.19 dB): one bin in ten "
+               "dilutes the 10 kHz bin's -1.3 dB and the 110 kHz bin's +1.3 dB; inside, the edge bins move it "
+               "by at most 0.11 dB. A single bin beyond the band does not show why it stops there at this "
+               "fraction",
+}
+
+
+def _band_db(gain: str, lo_hz: float, hi_hz: float) -> float:
+    d = LONG_DENSITIES[gain]
+    mean, bins = ns.band_average(np.array(d["freq_hz"]), np.array(d["density"]), lo_hz, hi_hz)
+    assert bins > 0
+    return 10 * math.log10(mean)
+
+
+def _long_width_db() -> float:
+    lo, hi, _ = cb.estimator_interval_db(LONG_FORM, periods=cb.record_periods(LONG_FORM, "schematic"))
+    return hi - lo
+
+
+BIN_HZ = benches.CHOP_HZ / LONG_FORM.segment_periods
+
+
+def test_the_fixture_is_the_bench_s_bins_at_every_gain():
+    assert sorted(int(g) for g in LONG_DENSITIES) == list(cb.GAINS)
+    for d in LONG_DENSITIES.values():
+        f = np.array(d["freq_hz"])
+        assert np.allclose(np.diff(f), BIN_HZ) and f[0] == 0 and f[-1] >= cb.BAND_HZ[1] + BIN_HZ
+        assert all(x > 0 for x in d["density"][1:])
+    assert cb.FORMS["short"].band_hz == LONG_FORM.band_hz == cb.BAND_HZ
+
+
+@pytest.mark.parametrize("gain", sorted(LONG_DENSITIES, key=int))
+def test_the_band_is_flat_inside_on_the_long_records(gain):
+    """Less its top bin or less its bottom bin, the band reads the figure within a quarter of
+    the long form's 95 % width."""
+    lo, hi = cb.BAND_HZ
+    base, limit = _band_db(gain, lo, hi), BAND_SHIFT_FRACTION * _long_width_db()
+    for a, b in ((lo + BIN_HZ, hi), (lo, hi - BIN_HZ)):
+        moved = _band_db(gain, a, b) - base
+        assert abs(moved) <= limit, (gain, a, b, moved, limit)
+
+
+@pytest.mark.xfail(strict=True, reason=BAND_MISSES["widened"])
+def test_widening_the_band_one_bin_moves_gain_1s_figure_by_more_than_that():
+    lo, hi = cb.BAND_HZ
+    base, limit = _band_db("1", lo, hi), BAND_SHIFT_FRACTION * _long_width_db()
+    for a, b in ((lo - BIN_HZ, hi), (lo, hi + BIN_HZ)):
+        moved = _band_db("1", a, b) - base
+        assert abs(moved) > limit, (a, b, moved, limit)

@@ -375,11 +375,12 @@ def input_switch_keys(schematic_netlist: Path) -> set:
     return keys
 
 
-PLAYED = ("all", "switches", "others")
+PLAYED = ("all", "switches", "others", "switches_network")
 
 
 def played_devices(devices: list, played: str, switch_keys: set) -> list:
-    """The devices a record plays: all, the input switches alone, or all but them."""
+    """The devices a record plays: all, the input switches alone (also with the network's
+    noise, `switches_network`: network_resistors), or all but them."""
     if played not in PLAYED:
         raise ValueError(f"played {played!r}: one of {PLAYED}")
     if played == "all":
@@ -388,7 +389,23 @@ def played_devices(devices: list, played: str, switch_keys: set) -> list:
     if {d.net_key for d in sw} != set(switch_keys):
         raise ns.NoiseSizingError(f"input switches {sorted(set(switch_keys) - {d.net_key for d in sw})} "
                                   "not among the noise devices")
-    return sw if played == "switches" else [d for d in devices if d.net_key not in switch_keys]
+    return sw if played in ("switches", "switches_network") else [d for d in devices if d.net_key not in switch_keys]
+
+
+def network_resistors(rec) -> list:
+    """(name, plus node, minus node, resistance) of the network's resistors whose noise a
+    record plays: only a `switches_network` record's, where the switches and the network
+    together are every dissipation an edge's charge meets, so the current noise must be
+    sqrt(4kT G_IN) (the deterministic method's cross-check). Every other record plays the
+    network noiseless (the op-amp's own figure)."""
+    if rec.played != "switches_network" or rec.gain == 1:
+        return []
+    return [("rf", "out", "inn", RG_OHM * (rec.gain - 1)), ("rg", "inn", "cm", RG_OHM)]
+
+
+def thermal_a2_hz(r_ohm: float) -> float:
+    """A resistor's thermal noise current, one-sided, at the spec's temperature."""
+    return 4 * K_BOLTZMANN * TEMP_K / r_ohm
 
 
 def clock_volts(t: np.ndarray) -> list:
@@ -398,7 +415,8 @@ def clock_volts(t: np.ndarray) -> list:
 
 def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> tuple[Path, str]:
     """The records, the netlist copy that plays the devices' noise, and the bench's own cards
-    for the deck's top level (the breakpoint source; the network and R_S play no noise)."""
+    for the deck's top level: the breakpoint source, and the network's noise where the record
+    plays it (network_resistors; R_S never plays)."""
     grid = rec.grid()
     a, b, w = CLOCK_STATES.weights(clock_volts(grid.times))
     names = CLOCK_STATES.names()
@@ -413,7 +431,16 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
         cards += ns.filesource_cards([devs[i] for i in part], record, scale, k)
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
-    return copy, ns.breakpoint_card("Vbreak_windows", rec.windows)
+    bench = [ns.breakpoint_card("Vbreak_windows", rec.windows)]
+    resistors = network_resistors(rec)
+    if resistors:
+        bdev = [ns.NoiseDevice(n, "resistor", p, m, "", "", (n,)) for n, p, m, _ in resistors]
+        bcols = np.column_stack([math.sqrt(thermal_a2_hz(r)) * grid.white(
+            np.random.default_rng(ns.seed_for(BASE_SEED, "network", rec.chunk, n))) for n, _, _, r in resistors])
+        record = run_dir / "network_record.txt"
+        scale = ns.write_record(record, rec.dt_s, bcols, grid.times)
+        bench += ns.filesource_cards(bdev, record, scale, 90)
+    return copy, "\n".join(bench)
 
 
 def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
@@ -661,7 +688,12 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
                                   for p in study_played if not p.problem]
     out["switches_alone"] = {p.rec.corner: dict(value_pa=density([p], form)["value_pa"], gain=p.rec.gain,
                                                 periods=p.rec.periods, cpu_s=p.cpu_s)
-                             for p in alone_played if not p.problem}
+                             for p in alone_played if not p.problem and p.rec.played == "switches"}
+    # the switches with the network's noise: every dissipation the edges' charge meets
+    # (the deterministic method's sqrt(4kT G_IN), tests/test_input_conductance.py)
+    out["switches_network"] = {p.rec.corner: dict(value_pa=density([p], form)["value_pa"], gain=p.rec.gain,
+                                                  periods=p.rec.periods, cpu_s=p.cpu_s)
+                               for p in alone_played if not p.problem and p.rec.played == "switches_network"}
     out["_played"] = played
     out["_shorted"] = shorted
     for c, g in todo:
@@ -694,7 +726,7 @@ def switches_alone_records(form: CurrentForm, corners: list) -> list:
     check against use case 1's `switches_sampled`, and the deterministic method's cross-check),
     form.switches_periods long: a 95 % interval inside +-SWITCHES_INTERVAL_DB."""
     return [Record(c, SIZING_GAIN, 0, form.steps_per_period, form.switches_periods, form.settle_periods,
-                   form.window_fine_s, "switches") for c in corners]
+                   form.window_fine_s, played) for c in corners for played in ("switches", "switches_network")]
 
 
 def study_records(form: CurrentForm) -> list:
@@ -839,8 +871,9 @@ def run(block, view: str, form_name: str, judge):
     problems += loop_probs
     problems += switches_interval_problems(form)
     problems += switches_alone_problems(data["switches_alone"], pred_switches)
-    missing = [c for c in step_corners if c not in data["switches_alone"]]
-    problems += [f"switches alone {c}: not measured" for c in missing]
+    problems += [f"switches alone {c}: not measured" for c in step_corners if c not in data["switches_alone"]]
+    problems += [f"switches with the network {c}: not measured" for c in step_corners
+                 if c not in data["switches_network"]]
     data["predicted_switches_pa"] = pred_switches
     lo, hi, _ = estimator_interval_db(form, periods=record_periods(form, view))
     data["interval_95_db"] = [lo, hi]
@@ -869,6 +902,8 @@ def run(block, view: str, form_name: str, judge):
                 for f in figs if f["name"] in (TRACKING, RISE, METHODS)]
     summary += [f"switches alone {c} gain {a['gain']}: {a['value_pa']:.4f} pA/rtHz against use case 1's "
                 f"{pred_switches.get(c, float('nan')):.4f} ({a['periods']} periods)"
+                + (f"; with the network's noise {data['switches_network'][c]['value_pa']:.4f}"
+                   if c in data["switches_network"] else "")
                 for c, a in data["switches_alone"].items()]
     summary += [f"loop {c['corner']} gain {c['gain']}: load "
                 + ("none (out drives inn)" if c["load_ohm"] is None else f"{c['load_ohm'] / 1e3:g} kOhm")
