@@ -493,6 +493,42 @@ def write_table(sizing: Sizing, path_stem: Path, meta: dict) -> list[Path]:
     return [csv_path, json_path]
 
 
+_TABLE_DEVICE_KEYS = ("device", "model", "plus", "minus", "gate", "bulk", "members")
+_TABLE_PHASE_KEYS = tuple(PhaseSize.__dataclass_fields__)
+
+
+def read_table(path_stem: Path) -> Sizing:
+    """A sizing table written by write_table, read back from its JSON: every device with
+    each state's density (what the records are drawn from), the table's meta. The
+    transfers, gains and output densities are not in the table: the Sizing has none
+    (empty sweep). Refused unless every row holds every field, agrees with the meta, and
+    every device has the same states, each once."""
+    path = Path(f"{path_stem}.json")
+    if not path.is_file():
+        raise NoiseSizingError(f"{path} missing")
+    data = json.loads(path.read_text())
+    meta, rows = data.get("meta"), data.get("rows")
+    if not isinstance(meta, dict) or not isinstance(rows, list) or not rows:
+        raise NoiseSizingError(f"{path}: no meta or no rows")
+    devices: dict = {}
+    for i, r in enumerate(rows):
+        missing = [k for k in (*meta, *_TABLE_DEVICE_KEYS, "phase", *_TABLE_PHASE_KEYS) if k not in r]
+        if missing:
+            raise NoiseSizingError(f"{path}: row {i} has no {missing}")
+        if any(r[k] != v for k, v in meta.items()):
+            raise NoiseSizingError(f"{path}: row {i} disagrees with the table's meta {meta}")
+        d = NoiseDevice(r["device"], r["model"], r["plus"], r["minus"], r["gate"], r["bulk"],
+                        tuple(r["members"].split()))
+        phases = devices.setdefault(d, {})
+        if r["phase"] in phases:
+            raise NoiseSizingError(f"{path}: {d.name} phase {r['phase']} stands twice")
+        phases[r["phase"]] = PhaseSize(*(r[k] for k in _TABLE_PHASE_KEYS))
+    states = [sorted(p) for p in devices.values()]
+    if any(s != states[0] for s in states):
+        raise NoiseSizingError(f"{path}: the devices are not sized in the same states")
+    return Sizing([SizedDevice(d, p, {}) for d, p in devices.items()], np.array([]), {}, {}, dict(meta))
+
+
 # ------------------------------------------------------------------ records
 
 def seed_for(*parts) -> np.random.SeedSequence:

@@ -410,7 +410,7 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     best, reach_problems = out_of_reach_problems(rows, lists)
     print("SPECIFICATION TABLE", file=out)
     print(table(cells, load_predictions(build)), file=out)
-    unmet_list.print_groups(lists, out, best)
+    unmet_list.print_groups(lists, out, best, inventory)
     problems = verdict(rows, cells, unmet, released, lists) + reach_problems + stray_figures(rows, figures) + \
         unmet_list.not_built_problems(rows, lists, inventory, root) + \
         unmet_list.fault_problems(lists, inventory, build)

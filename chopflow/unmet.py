@@ -13,6 +13,12 @@ in three groups (spec/unmet.yaml), each kept exact:
   catch it yet, judged against the records the fault tests leave
   (`build/planted_faults/<name>.json`, written through `record_fault`); a fault without a
   record (its test does not exist yet, or has not run) has no proof that it is caught.
+  The inventory holds two kinds (`kind`, FAULT_KINDS): a `fault`, which a gate or a row
+  must catch by a miss (`caught_by`), and a `bench_check`, a patch or a part played on a
+  copy that a bench must read back as the physics says (`checked_by`: the row whose bench
+  reads it). A bench check whose record says it failed is a broken bench, not a fault
+  caught or missed; it stands in the same group, marked `kind: bench_check`, under the
+  same exactness rules, and is printed apart from the faults.
 
 An entry that is built and met, or a fault that is caught, must come off; one that is
 neither must be on. No release while the unmet group holds a row without `out_of_reach`, or
@@ -35,6 +41,11 @@ FAULT_RECORDS = "planted_faults"          # under the build folder
 NOT_BUILT_KINDS = ("block", "bench", "view", "check", "option")
 ROW_KINDS = ("bench", "view", "check")    # entries that cover rows whose bench is `none yet`
 GATES = ("drc", "lvs")                    # what catches a fault besides a row of the table
+# the planted-fault inventory's kinds, each with the key naming what judges it: a fault is
+# caught by a gate or a row's miss; a bench check is read back by a row's bench
+FAULT_KINDS = {"fault": "caught_by", "bench_check": "checked_by"}
+BENCH_CHECKS_SAY = ("bench checks: patches on copies the bench must read back; "
+                    "a failed one is a broken bench, not a caught fault")
 NONE_YET = "none yet"
 # an out_of_reach entry rests on the hand analysis and on recorded tries at meeting the row:
 # at least this many, so one unlucky try never takes a row off the release's way
@@ -86,6 +97,8 @@ class Lists:
     not_built: list              # NotBuilt
     faults_not_caught: dict      # fault -> why
     out_of_reach: dict = field(default_factory=dict)   # binding row of `unmet` -> OutOfReach
+    # fault -> its kind as the list says it (FAULT_KINDS; an entry without `kind` is a fault)
+    fault_kinds: dict = field(default_factory=dict)
 
     def entries(self) -> int:
         return len(self.unmet) + len(self.not_built) + len(self.faults_not_caught)
@@ -186,9 +199,17 @@ def load(path: Path = UNMET) -> Lists:
                 raise UnmetError(f"{group}: {e.get('name')} carries out_of_reach, which only a binding "
                                  f"row of the unmet group may")
     not_built = [_not_built_entry(e) for e in _named(data.get("not_built"), "not_built").values()]
-    faults = {n: _why(e, "faults_not_caught")
-              for n, e in _named(data.get("faults_not_caught"), "faults_not_caught").items()}
-    return Lists(unmet, not_built, faults, out_of_reach)
+    listed = _named(data.get("faults_not_caught"), "faults_not_caught")
+    faults = {n: _why(e, "faults_not_caught") for n, e in listed.items()}
+    kinds = {n: _kind(e, "faults_not_caught") for n, e in listed.items()}
+    return Lists(unmet, not_built, faults, out_of_reach, kinds)
+
+
+def _kind(entry: dict, where: str) -> str:
+    kind = entry.get("kind", "fault")
+    if kind not in FAULT_KINDS:
+        raise UnmetError(f"{where}: {entry.get('name')} has kind {kind!r}, not one of {sorted(FAULT_KINDS)}")
+    return kind
 
 
 # ------------------------------------------------------------------ what the specification names beyond the rows
@@ -197,8 +218,14 @@ def load(path: Path = UNMET) -> Lists:
 class Fault:
     name: str
     block: str
-    caught_by: str
+    gate: str                    # a fault's caught_by (a gate or a row), a bench check's checked_by (a row)
     what: str
+    kind: str = "fault"          # FAULT_KINDS
+
+    @property
+    def inventory_key(self) -> str:
+        """The inventory's key that names `gate` for this kind (caught_by, checked_by)."""
+        return FAULT_KINDS[self.kind]
 
 
 @dataclass
@@ -217,13 +244,28 @@ def load_inventory(path: Path = SPEC, row_names=None) -> Inventory:
              list(cond.get("chop_hz_options") or [])]
     faults = {}
     for n, f in _named(data.get("planted_faults"), "planted_faults").items():
-        for key in ("block", "caught_by", "what"):
-            if not str(f.get(key) or "").strip():
-                raise UnmetError(f"planted fault {n} has no {key}")
-        if row_names is not None and f["caught_by"] not in GATES and f["caught_by"] not in row_names:
-            raise UnmetError(f"planted fault {n}: caught_by {f['caught_by']} is neither a gate {GATES} "
-                             f"nor a row of the table")
-        faults[n] = Fault(n, f["block"], f["caught_by"], f["what"])
+        kind = _kind(f, "planted_faults")
+        key = FAULT_KINDS[kind]
+        for k in ("block", key, "what"):
+            if not str(f.get(k) or "").strip():
+                raise UnmetError(f"planted fault {n} ({kind}) has no {k}")
+        other = [k for k in FAULT_KINDS.values() if k != key and k in f]
+        if other:
+            raise UnmetError(f"planted fault {n} is a {kind}, named by {key}, and carries {other}")
+        # a stray key is most often a flow mapping's value cut at a comma: refuse it, never drop it
+        stray = sorted(str(k) for k in f if k not in ("name", "block", "kind", "what", key))
+        if stray:
+            raise UnmetError(f"planted fault {n} carries keys {stray} beyond name, block, kind, {key} and what "
+                             "(a comma inside an unquoted value of a {...} entry splits it: quote the value)")
+        gate = f[key]
+        if row_names is not None:
+            # a fault is caught by a gate or a row's miss; a bench check is read by a row's bench
+            allowed = (set(GATES) if kind == "fault" else set()) | set(row_names)
+            if gate not in allowed:
+                raise UnmetError(f"planted fault {n}: {key} {gate} is " +
+                                 (f"neither a gate {GATES} nor a row of the table" if kind == "fault" else
+                                  "not a row of the table (a bench check is read by a row's bench)"))
+        faults[n] = Fault(n, f["block"], gate, f["what"], kind)
     return Inventory(list(nr.get("blocks") or []), [float(f) for f in nr.get("chop_hz") or []], built, faults)
 
 
@@ -361,8 +403,21 @@ def fault_problems(lists: Lists, inv: Inventory, build: Path) -> list:
         out.append(f"faults_not_caught names {n}, which is not a planted fault of the spec")
     for n in sorted(set(records) - set(inv.faults)):
         out.append(f"a record of fault {n}, which is not a planted fault of the spec")
-    for n in inv.faults:
+    for n, f in inv.faults.items():
         rec, listed = records.get(n), n in lists.faults_not_caught
+        if listed and lists.fault_kinds.get(n, "fault") != f.kind:
+            out.append(f"faults_not_caught lists {n} as kind {lists.fault_kinds.get(n, 'fault')}, the "
+                       f"spec's planted_faults as kind {f.kind}: say kind: {f.kind} there")
+        if f.kind == "bench_check":
+            if rec is None and not listed:
+                out.append(f"bench check {n}: no record that the bench reads it back (its test does not exist "
+                           f"yet or has not run): it stands in faults_not_caught (kind: bench_check) until one does")
+            elif rec is not None and rec["caught"] and listed:
+                out.append(f"bench check {n} reads back now ({rec['story']}): take it off faults_not_caught")
+            elif rec is not None and not rec["caught"] and not listed:
+                out.append(f"bench check {n} failed, a broken bench ({rec['story']}), and does not stand in "
+                           f"faults_not_caught (kind: bench_check)")
+            continue
         if rec is None and not listed:
             out.append(f"planted fault {n}: no record that its check catches it (its test does not exist "
                        f"yet or has not run): it stands in faults_not_caught until one does")
@@ -375,9 +430,11 @@ def fault_problems(lists: Lists, inv: Inventory, build: Path) -> list:
 
 # ------------------------------------------------------------------ printing
 
-def print_groups(lists: Lists, out, best: dict | None = None) -> None:
+def print_groups(lists: Lists, out, best: dict | None = None, inventory: Inventory | None = None) -> None:
     """The three groups as CI prints them; best: row -> its out_of_reach entry's best figure
-    as chopflow.spec words it (the row's compare picks it, so the table's module does)."""
+    as chopflow.spec words it (the row's compare picks it, so the table's module does). The
+    third group prints its bench checks apart from its faults; with the inventory, every
+    bench check of the spec follows in a group of its own, failed or not."""
     print(f"\nUNMET LIST (spec/unmet.yaml), {lists.entries()} entries in three groups:", file=out)
     reach = f"; {len(lists.out_of_reach)} of them out of reach" if lists.out_of_reach else ""
     print(f"\n1. binding rows not met or not measured ({len(lists.unmet)}{reach}):", file=out)
@@ -395,5 +452,17 @@ def print_groups(lists: Lists, out, best: dict | None = None) -> None:
         what = f" rows {', '.join(e.rows)}" if e.rows else (f" {e.chop_hz:g} Hz" if e.chop_hz else "")
         print(f"  - {e.name} [{e.kind}{what}]: {e.why}", file=out)
     print(f"\n3. faults_not_caught ({len(lists.faults_not_caught)}):", file=out)
+    checks = {n: why for n, why in lists.faults_not_caught.items() if lists.fault_kinds.get(n) == "bench_check"}
     for n, why in lists.faults_not_caught.items():
-        print(f"  - {n}: {why}", file=out)
+        if n not in checks:
+            print(f"  - {n}: {why}", file=out)
+    print(f"  bench checks failing ({len(checks)}); {BENCH_CHECKS_SAY}:", file=out)
+    for n, why in checks.items():
+        print(f"  - {n} [bench check]: {why}", file=out)
+    if inventory is not None:
+        mine = [f for f in inventory.faults.values() if f.kind == "bench_check"]
+        print(f"\n{BENCH_CHECKS_SAY[0].upper()}{BENCH_CHECKS_SAY[1:]} ({len(mine)} in the spec's planted_faults):",
+              file=out)
+        for f in mine:
+            state = "FAILING, listed in faults_not_caught" if f.name in checks else "not listed"
+            print(f"  - {f.name} [read by {f.gate}'s bench; {state}]: {f.what}", file=out)

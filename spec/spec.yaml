@@ -118,14 +118,17 @@ rows:
     corners: [tt, ss, ff]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
-      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
-      its Welch density over 10 - 90 kHz where the sampled current noise is white)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice chopped, inp from the common mode
+      through R_S = 100 kOhm || C_S = 100 pF, the closed-loop benches' network R_G = 10 kOhm, R_F = (G - 1) R_G, R_S
+      and the network noiseless; the op-amp's noise played from fixed-seed records sized once per corner, the input
+      switches' following their conductance through the clock edges, and on the RC view the wires of the switches'
+      paths; the charge drawn through R_S || C_S, read from v(inp), its Welch density over 20 - 100 kHz where it
+      is flat)
     analysis: >-
-      "Hand analysis of the chopper op-amp", section 6, confirms the row: 0.029 pA/rtHz
-      predicted today; the sampled-conductance term sqrt(8 kT C_IN f_CHOP) bounds C_IN <= 3 pF
-      for a 20 % margin; the prototype pair (1.62 pF) predicts 0.16-0.17 pA/rtHz
+      "Hand analysis of the chopper op-amp", section 6, confirms the row: eq. 5's sampled-conductance
+      term sqrt(8 kT C_IN f_CHOP), the switches' noise where the pins are held, bounds C_IN <= 3 pF
+      for a 20 % margin; with the built pair's 1.62 pF and use case 2's network use case 1 predicts
+      0.106-0.111 pA/rtHz at gain 10, 63-65 % under the limit
 
   - name: closed_loop_gain_error_pct
     what: chopped closed-loop gain at 10, error against 10 (the closed-loop bench's own check)
@@ -209,10 +212,12 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
-      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
-      its Welch density over 10 - 90 kHz where the sampled current noise is white)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice chopped, inp from the common mode
+      through R_S = 100 kOhm || C_S = 100 pF, the closed-loop benches' network R_G = 10 kOhm, R_F = (G - 1) R_G, R_S
+      and the network noiseless; the op-amp's noise played from fixed-seed records sized once per corner, the input
+      switches' following their conductance through the clock edges, and on the RC view the wires of the switches'
+      paths; the charge drawn through R_S || C_S, read from v(inp), its Welch density over 20 - 100 kHz where it
+      is flat)
     analysis: >-
       a report row, printed and not judged ("Hand analysis of the chopper op-amp" treats the
       gain-10 row alone, section 6): the rise with falling gain and the tracking against the
@@ -228,10 +233,12 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
-      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
-      its Welch density over 10 - 90 kHz where the sampled current noise is white)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice chopped, inp from the common mode
+      through R_S = 100 kOhm || C_S = 100 pF, the closed-loop benches' network R_G = 10 kOhm, R_F = (G - 1) R_G, R_S
+      and the network noiseless; the op-amp's noise played from fixed-seed records sized once per corner, the input
+      switches' following their conductance through the clock edges, and on the RC view the wires of the switches'
+      paths; the charge drawn through R_S || C_S, read from v(inp), its Welch density over 20 - 100 kHz where it
+      is flat)
     analysis: >-
       a report row, printed and not judged, like the gain-1 row
 
@@ -245,10 +252,12 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
-      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
-      its Welch density over 10 - 90 kHz where the sampled current noise is white)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice chopped, inp from the common mode
+      through R_S = 100 kOhm || C_S = 100 pF, the closed-loop benches' network R_G = 10 kOhm, R_F = (G - 1) R_G, R_S
+      and the network noiseless; the op-amp's noise played from fixed-seed records sized once per corner, the input
+      switches' following their conductance through the clock edges, and on the RC view the wires of the switches'
+      paths; the charge drawn through R_S || C_S, read from v(inp), its Welch density over 20 - 100 kHz where it
+      is flat)
     analysis: >-
       a report row, printed and not judged, like the gain-1 row
 
@@ -262,8 +271,9 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (the measured density against use case 1's prediction,
-      blocks/chopper_opamp/current_noise_prediction.py, with the same feedback network)
+    bench: blocks/chopper_opamp/current_noise_bench.py (the measured density at each gain against use case 1's
+      prediction, blocks/chopper_opamp/current_noise_prediction.py, on the same circuit and network; every gain at
+      the typical corner in both forms)
     analysis: >-
       no hand analysis of this row yet ("Hand analysis of the chopper op-amp" treats the gain-10
       row alone, section 6): use case 2 asks that the measurement track use case 1's prediction
@@ -279,10 +289,12 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
     monte_carlo: false
-    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice with R_S = 100 kOhm || C_S = 100 pF
-      from the common mode, chopped, every noise played from fixed-seed records with the input switches' noise
-      following their conductance through the clock edges; the charge drawn through R_S || C_S, read from v(inp),
-      its Welch density over 10 - 90 kHz where the sampled current noise is white)
+    bench: blocks/chopper_opamp/current_noise_bench.py (bench_closed_loop.spice chopped, inp from the common mode
+      through R_S = 100 kOhm || C_S = 100 pF, the closed-loop benches' network R_G = 10 kOhm, R_F = (G - 1) R_G, R_S
+      and the network noiseless; the op-amp's noise played from fixed-seed records sized once per corner, the input
+      switches' following their conductance through the clock edges, and on the RC view the wires of the switches'
+      paths; the charge drawn through R_S || C_S, read from v(inp), its Welch density over 20 - 100 kHz where it
+      is flat)
     analysis: >-
       no hand analysis of this row yet ("Hand analysis of the chopper op-amp" treats the gain-10
       row alone, section 6): the row shows the source's central claim (the sampled noise folds
@@ -751,6 +763,13 @@ short_form_skips:
     corners: [tt]
     views: [schematic, extracted]
     why: CI runs the current noise at gains 1 and 10; the main job at 1, 2, 5 and 10
+  - rows: [residual_offset_uv_rs100k, input_bias_current_pa, dynamic_input_conductance_us]
+    corners: [ss, ff]
+    views: [extracted]
+    why: >-
+      the extracted view's transients cost 7-10 times the schematic's (behind the source about
+      120-145 CPU s a corner for ten seeds; the deterministic method about 90); CI runs them at tt,
+      the schematic at every corner
   - rows: [current_noise_methods_db]
     corners: [tt, ss, ff]
     views: [schematic]
@@ -814,9 +833,13 @@ next_release:
   # then run every frequency there)
   chop_hz: [100.0e+3, 400.0e+3]
 
-# caught_by: the gate that must catch the fault (drc, lvs, or a row of the table). A fault
-# is caught when its test (tests/, through tests/planted.py) records it caught in
-# build/planted_faults/<name>.json; until then it stands in unmet.yaml's faults_not_caught.
+# Two kinds (kind, default fault). A fault names in caught_by the gate that must catch it by a
+# miss (drc, lvs, or a row of the table). A bench check (kind: bench_check) is a patch or a part
+# played on a copy that a bench must read back as the physics says; checked_by names the row
+# whose bench reads it. A failed bench check is a broken bench, not a caught fault. Either is
+# proven when its test (tests/, through tests/planted.py) records it caught (a fault) or read
+# back (a bench check) in build/planted_faults/<name>.json; until then it stands in
+# unmet.yaml's faults_not_caught, a bench check marked kind: bench_check there.
 planted_faults:
   - {name: spacing, block: chopper_opamp, caught_by: drc,
      what: a met spacing cut below the rule}
@@ -828,16 +851,22 @@ planted_faults:
      what: the Miller capacitor cut to a quarter in a copy of the schematic}
   - {name: noise_sources_doubled, block: chopper_opamp, caught_by: input_noise_nv_rthz_1khz,
      what: every sized noise source doubled (same seeds); the figure must move by 6 dB +-1 dB}
-  # use case 2's bench (tests/test_current_noise_planted.py): patches on copies of its records,
-  # its schematic and its deck
-  - {name: current_noise_records_zeroed, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
-     what: every played noise record zeroed; the measured current noise must fall 20 dB under the row's figure}
-  - {name: current_noise_switches_only, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
-     what: every record but the input switches' zeroed; the measurement must read eq. 5's term within 1.5 dB}
-  - {name: input_pair_twice_as_wide, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
-     what: the input pair twice as wide in a copy of the schematic; the current noise must rise by the factor
-       the prediction gives for its C_IN, within 1.5 dB}
-  - {name: current_noise_injected, block: chopper_opamp, caught_by: input_current_noise_pa_rthz_g10,
+  # use case 2's bench checks (tests/test_current_noise_planted.py): what its bench must read
+  # back from copies of its records, its schematic and its deck, and from the input switches'
+  # noise played alone
+  - {name: current_noise_records_zeroed, block: chopper_opamp, kind: bench_check,
+     checked_by: input_current_noise_pa_rthz_g10,
+     what: every played noise record zeroed in a copy; the measured current noise must fall 20 dB under the row's figure}
+  - {name: current_noise_switches_only, block: chopper_opamp, kind: bench_check,
+     checked_by: input_current_noise_pa_rthz_g10,
+     what: "the input switches' noise played alone at gain 10 (the step's own records, every corner it runs); the
+       measurement must read use case 1's switches_sampled term within 1.5 dB at each"}
+  - {name: input_pair_twice_as_wide, block: chopper_opamp, kind: bench_check,
+     checked_by: input_current_noise_pa_rthz_g10,
+     what: "the input pair twice as wide in a copy of the schematic; the current noise must rise by what the
+       prediction gives for the copy, within 1.5 dB"}
+  - {name: current_noise_injected, block: chopper_opamp, kind: bench_check,
+     checked_by: input_current_noise_pa_rthz_g10,
      what: a white current of known density injected at inp by a copy of the deck; read back within 1 dB by the
        direct reading and by eq. 13 (a twin with R_S shorted)}
   - {name: input_chopper_switch_4x, block: chopper_opamp, caught_by: residual_offset_uv,
@@ -861,27 +890,27 @@ planted_faults:
   - {name: bias_resistor_open, block: bias_reference, caught_by: lvs,
      what: the reference resistor opened in the layout}
   - {name: non_overlap_delay_bypassed, block: chopper_clock, caught_by: clock_overlap_ns,
-     what: the non-overlap delay bypassed, so both phases are on at once}
+     what: "the non-overlap delay bypassed, so both phases are on at once"}
   # every block's layout damaged two ways that LVS alone must catch (tests/test_lvs_damage.py):
   # one device's W and L one grid step past the kit's netgen tolerance, either side, with DRC
   # clean; two neighbouring ports swapped in the .subckt line of a copy of the reference
   - {name: chopper_opamp_lvs_size_past_tolerance, block: chopper_opamp, caught_by: lvs,
-     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+     what: "one device's W and one device's L drawn a grid step past netgen's tolerance, each side"}
   - {name: chopper_opamp_lvs_ports_swapped, block: chopper_opamp, caught_by: lvs,
      what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
   - {name: bias_reference_lvs_size_past_tolerance, block: bias_reference, caught_by: lvs,
-     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+     what: "one device's W and one device's L drawn a grid step past netgen's tolerance, each side"}
   - {name: bias_reference_lvs_ports_swapped, block: bias_reference, caught_by: lvs,
      what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
   - {name: chopper_clock_lvs_size_past_tolerance, block: chopper_clock, caught_by: lvs,
-     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+     what: "one device's W and one device's L drawn a grid step past netgen's tolerance, each side"}
   - {name: chopper_clock_lvs_ports_swapped, block: chopper_clock, caught_by: lvs,
      what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
   - {name: sc_notch_lvs_size_past_tolerance, block: sc_notch, caught_by: lvs,
-     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+     what: "one device's W and one device's L drawn a grid step past netgen's tolerance, each side"}
   - {name: sc_notch_lvs_ports_swapped, block: sc_notch, caught_by: lvs,
      what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}
   - {name: chopper_amplifier_lvs_size_past_tolerance, block: chopper_amplifier, caught_by: lvs,
-     what: one device's W and one device's L drawn a grid step past netgen's tolerance, each side}
+     what: "one device's W and one device's L drawn a grid step past netgen's tolerance, each side"}
   - {name: chopper_amplifier_lvs_ports_swapped, block: chopper_amplifier, caught_by: lvs,
      what: two neighbouring ports swapped in the .subckt line of a copy of the reference netlist}

@@ -28,6 +28,25 @@ unmet:
       section "Use case 2: the current noise measured on our op-amp", under
       "The source's own method (eq. 13)"). CI does not run the row
       (its cells stand in short_form_skips)
+  - name: input_bias_current_pa
+    why: >-
+      the input switches' charge, drawn at every edge and reset through the 9 kOhm behind inn, makes a
+      DC current at each pin: +235 / +194 / +278 pA into inp and -231 / -190 / -274 pA at inn on the
+      schematic, inp +244 / +207 / +286 pA on the RC view (tt/ss/ff; blocks/chopper_opamp/input_conductance.py,
+      the intercepts of the pins' lines, short form, 652920f and the working tree of the change that
+      made the row), against 100 pA. With inn behind 90 Ohm instead the same bench reads +17 pA at tt:
+      most of the current is the switches' charge meeting the network's resistance. The input stage
+      is not designed for the row yet (charge-balanced switches, a replica that cancels the current, or
+      narrower switches; "Input current noise of a chopper amplifier: the source, its errata, and how
+      we use it", section "The input's dynamic conductance and bias current")
+  - name: residual_offset_uv_rs100k
+    why: >-
+      behind use case 2's R_S = 100 kOhm || C_S = 100 pF the residual offset reads 32.9 / 28.2 / 37.7 uV
+      |mean| + 3 sigma on the schematic and 35.3 / 31.2 / 39.8 on the RC view (tt/ss/ff, ten seeds, short
+      form, the working tree of the change that made the row) against 20 uV: the input's bias current
+      (above) through R_S, -22.8 uV seed by seed at tt, almost all of it systematic (-29.4 uV of the
+      -30.0 mean without mismatch). The row follows the bias current; the input stage is not designed
+      for it yet
   - name: layout_rule_check
     why: >-
       the layout rule check does not exist yet: nothing reads the guard ring, the shield or the
@@ -119,6 +138,11 @@ not_built:
 # 3. Planted faults of the spec's inventory (spec.yaml planted_faults) whose check does not
 # catch them yet, those whose check does not exist yet included. A fault's test is an
 # expected failure while its fault stands here, and fails once it is caught and still listed.
+# The inventory's bench checks (kind: bench_check: patches on copies the bench must read
+# back) stand here too while their record says they failed or their test has not run, each
+# marked `kind: bench_check` (the check refuses a kind that differs from the inventory's): a
+# failed one is a broken bench, not a caught fault, and stops a release as a fault does. The
+# check prints them apart from the faults.
 faults_not_caught:
   - name: input_chopper_switch_4x
     why: >-

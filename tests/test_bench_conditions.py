@@ -127,16 +127,22 @@ def seeds_in(text: str) -> list:
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_the_monte_carlo_draws_exactly_the_specs_seeds(view):
+    """Each drive of inp (offset.DRIVES: the ideal source, use case 2's R_S || C_S) at each
+    corner its step runs in the form: exactly the spec's seeds, in that corner's folders."""
+    from blocks.chopper_opamp import benches, offset
     need_kit()
     record = BUILD / "chopper_opamp" / f"offset_{view}.json"
     assert record.is_file(), f"{record} missing: the flow's offset step writes it"
     form = json.loads(record.read_text())["form"]
     n = COND.monte_carlo_runs if form == "long" else COND.monte_carlo_runs_short
     decks = deck_check.decks_in(BUILD / "chopper_opamp" / "runs" / f"offset_{view}")
-    for corner in COND.corners:
-        mine = [d.read_text() for d in decks if d.parent.name.startswith(f"{corner}_mm")]
-        seeds = sorted(s for text in mine for s in seeds_in(text))
-        assert seeds == list(range(1, n + 1)), (corner, seeds)
+    for drive in offset.DRIVES:
+        infix = f"_{drive.tag}" if drive.tag else ""
+        step = f"offset_{view}" if drive is offset.IDEAL else f"offset_{view}_{drive.name}"
+        for corner in benches.step_corners(step, form):
+            mine = [d.read_text() for d in decks if d.parent.name.startswith(f"{corner}{infix}_mm")]
+            seeds = sorted(s for text in mine for s in seeds_in(text))
+            assert seeds == list(range(1, n + 1)), (drive.name, corner, seeds)
 
 
 # ------------------------------------------------------------------ the deck check's own edges
@@ -144,17 +150,23 @@ def test_the_monte_carlo_draws_exactly_the_specs_seeds(view):
 @pytest.fixture(scope="module")
 def real_decks():
     """An open-loop deck (static clocks, .alter to phase 2) and chopped closed-loop decks:
-    the offset Monte Carlo (20 ns step) and the gain/ripple bench (5 ns, short form)."""
-    from blocks.chopper_opamp import benches, offset
+    the offset Monte Carlo (20 ns step), the gain/ripple bench (5 ns, short form) and the
+    input conductance bench (the sinusoid at 2 f_CHOP on inp, ammeters at both pins)."""
+    from blocks.chopper_opamp import benches, input_conductance, offset
     net = BUILD / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
     need_kit()
     assert net.is_file(), f"{net} missing: the flow's netlist step writes it"
     return {"open_loop": benches.open_loop_deck(net, COND.typical_corner, benches.FORMS["short"]),
             "offset": offset.deck(net, COND.typical_corner, True, [1], offset.FORMS["short"]),
-            "gain_ripple": benches.gain_ripple_deck(net, COND.typical_corner, benches.FORMS["short"])}
+            # the same Monte Carlo with use case 2's R_S || C_S on inp
+            "offset_rs100k": offset.deck(net, COND.typical_corner, True, [1], offset.RS100K.forms["short"],
+                                         input_cards=offset.RS100K.input_cards),
+            "gain_ripple": benches.gain_ripple_deck(net, COND.typical_corner, benches.FORMS["short"]),
+            "input_conductance": input_conductance.deck(net, COND.typical_corner, input_conductance.PHASES_DEG[1],
+                                                        input_conductance.FORMS["short"])}
 
 
-CHOPPED_DECKS = ("offset", "gain_ripple")
+CHOPPED_DECKS = ("offset", "offset_rs100k", "gain_ripple", "input_conductance")
 CLOCK = bench_clock("chopper_opamp")
 
 
@@ -777,7 +789,7 @@ def test_an_edge_sizing_deck_may_hold_the_clock_only_at_its_named_levels(level, 
     from blocks.chopper_opamp import benches, current_noise_bench as cb
     net = BUILD / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
     need_kit()
-    text = cb.sizing_deck(net, [], COND.typical_corner, 10, cb.FORMS["short"], cb.edge_states())
+    text = cb.sizing_deck(net, [], COND.typical_corner, cb.FORMS["short"], cb.edge_states())
     if level is not None:
         text = text.replace("alter Vphi1 dc = 1.5\n", f"alter Vphi1 dc = {level}\n", 1)
     got = deck_check.problems(text, COND, **CLOCK, edge_levels_v=benches.EDGE_LEVELS_V)

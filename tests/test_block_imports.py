@@ -293,7 +293,7 @@ def test_the_flow_finds_the_blocks_steps_in_their_order():
     assert block.steps == ("netlist", "sim_schematic", "layout", "drc_klayout", "drc_magic", "extract", "rc_proof",
                            "lvs", "sim_extracted", "predict_current_noise", "current_noise_schematic",
                            "current_noise_extracted", "noise_schematic", "noise_extracted", "offset_schematic",
-                           "offset_extracted")
+                           "offset_extracted", "input_conductance_schematic", "input_conductance_extracted")
     assert all(block.extra_steps[n] is steps.STEPS[n] for n in steps.STEPS)
 
 

@@ -368,7 +368,8 @@ def test_shares_past_the_total_are_reported_where_they_exceed_it_most(order):
     over = np.array(ordered((1.2, 1.5), order))
     switches = np.array([0.5, over[0], 0.5, over[1]]) * gates
     worst_hz = f[1] if over[0] > over[1] else f[3]
-    d = pred.Densities(f, pins=gates, gates=gates, switches=switches, chopped_flicker=np.zeros_like(f))
+    d = pred.Densities(f, pins=gates, gates=gates, switches=switches, chopped_flicker=np.zeros_like(f),
+                       network=np.zeros_like(f))
     with pytest.raises(pred.PredictionError, match=rf"shares exceed the total at {worst_hz:g} Hz"):
         _ = d.rest
 

@@ -1,12 +1,25 @@
-"""Use case 2's bench checked by patches on copies (its records, its schematic, its deck),
-never by a switch in the bench: every record zeroed (the numerical floor), every record but
-the input switches' zeroed (the term of Kusuda, "Analysis of input current noise and
-even-order harmonic folding in chopper op-amps", section II, eq. 5 alone), the input pair
-twice as wide (the current noise follows C_IN as the prediction says), a known current
-injected at inp (read back).
-Each replays the flow's own gain-10 record at tt on the schematic (same seeds, same form),
-whose figure build/chopper_opamp/current_noise_schematic.json holds; and the window step,
-halved, moves the switches' term by less than 0.5 dB (nested draws)."""
+"""Use case 2's bench checks (spec.yaml planted_faults, kind bench_check): what its bench must
+read back, as the physics says, from copies of its records, its schematic and its deck, and
+from the input switches' noise played alone; never a switch in the bench. A failed one is a
+broken bench, not a caught fault.
+
+- every record zeroed in a copy: the numerical floor lies 20 dB under the figure;
+- the input switches' noise alone: the flow's own step plays it at gain 10 at every corner it
+  runs (its switches-alone records); this reads the step's figures and the prediction's
+  `switches_sampled` (Kusuda, "Analysis of input current noise and even-order harmonic folding
+  in chopper op-amps", section II, eq. 12 on the switches' share of the gate density) and
+  judges them again, +-1.5 dB at each corner;
+- the input pair twice as wide in a copy of the schematic: the measured rise follows the rise
+  use case 1 predicts for the copy;
+- a known current injected at inp by a copy of the deck: read back by the direct reading and
+  by eq. 13 (section V), with a twin whose R_S is shorted.
+
+The copies replay the flow's own gain-10 record at tt on the schematic: its sizing table read
+back (chopflow.noise_sources.read_table), the same seeds and length, checked to write the very
+netlist copy the flow's run wrote; the flow's figure is read from
+build/chopper_opamp/current_noise_schematic.json. And the window step, halved, moves the
+switches' term by less than 0.5 dB (nested draws). Each verdict is a small function on
+numbers, tested here just inside and just past its limit."""
 import json
 import math
 import shutil
@@ -27,43 +40,259 @@ from tests.planted import judge
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "chopper_opamp"
 SCHEMATIC = BUILD / "netlist" / "sim" / "chopper_opamp.spice"
+STEP_JSON = BUILD / "current_noise_schematic.json"
+PREDICTION_JSON = BUILD / cb.PREDICTION_JSON
+# the step's run folder: its sizing tables (<corner>_sizing_phases/noise_sources.*) and each
+# record's netlist copy (<record name>/chopper_opamp.noisy.spice)
+RUNS = BUILD / "runs" / "current_noise_schematic"
 TT = benches.TYPICAL_CORNER
+VIEW = "schematic"
 # the form of the flow's build (CI: short; the main job: long): the checks replay its record
 _BUILD_FORM = {}
 
 
 def form() -> cb.CurrentForm:
     return _BUILD_FORM["form"]
-# a white current played at inp by the injected check: ten times the row's limit, so that
-# the op-amp's own 0.1 pA/rtHz moves the read-back by 0.004 dB
-INJECTED_A_RTHZ = 3e-12
 
+
+# ------------------------------------------------------------------ the verdicts, on numbers
+
+# the records zeroed: the floor at least this far under the figure
+FLOOR_DB = 20.0
+# the switches alone against use case 1's term: the bench's own tolerance
+# (cb.SWITCHES_TOLERANCE_DB: a quarter of a factor of 2 in the current), asked again here
+SWITCHES_DB = 1.5
+# the pair twice as wide: the measured rise against the predicted rise
+RISE_DB = 1.5
+# the injected current read back, by each method
+INJECTED_DB = 1.0
+# the window step halved
+WINDOW_STEP_DB = 0.5
+
+
+def _positive(x) -> bool:
+    return isinstance(x, (int, float)) and math.isfinite(x) and x > 0
+
+
+def floor_caught(healthy_pa: float, floor_pa: float) -> bool:
+    """Every record zeroed: the floor FLOOR_DB or more under the healthy figure (a floor of
+    exactly zero is infinitely far under; a figure that is no positive number, never)."""
+    if not (_positive(healthy_pa) and isinstance(floor_pa, (int, float)) and floor_pa >= 0):
+        return False
+    return floor_pa == 0 or 20 * math.log10(healthy_pa / floor_pa) >= FLOOR_DB
+
+
+def switches_alone_misses(alone: dict, predicted_pa: dict, corners) -> list:
+    """alone: corner -> {value_pa}; predicted_pa: corner -> use case 1's switches_sampled at
+    gain 10, pA/rtHz. Every corner must have both, each a positive number, within
+    +-SWITCHES_DB; what misses, as text (empty: read back)."""
+    out = []
+    for c in corners:
+        a, p = alone.get(c), predicted_pa.get(c)
+        if a is None:
+            out.append(f"{c}: the switches alone not measured")
+            continue
+        if not _positive(p):
+            out.append(f"{c}: no prediction of the switches' term ({p!r})")
+            continue
+        v = a.get("value_pa")
+        if not _positive(v):
+            out.append(f"{c}: the switches alone read {v!r}, not a positive figure")
+            continue
+        err = 20 * math.log10(v / p)
+        if not abs(err) <= SWITCHES_DB:
+            out.append(f"{c}: {v:.4f} pA/rtHz against {p:.4f} ({err:+.2f} dB, +-{SWITCHES_DB} asked)")
+    return out
+
+
+def rise_caught(measured_db: float, predicted_db: float) -> bool:
+    return math.isfinite(measured_db) and math.isfinite(predicted_db) and abs(measured_db - predicted_db) <= RISE_DB
+
+
+def injected_caught(direct_err_db: float, eq13_err_db: float) -> bool:
+    """Both methods read the injected current back within INJECTED_DB (NaN: not read)."""
+    return abs(direct_err_db) <= INJECTED_DB and abs(eq13_err_db) <= INJECTED_DB
+
+
+def window_step_holds(a_pa: float, b_pa: float) -> bool:
+    return _positive(a_pa) and _positive(b_pa) and abs(20 * math.log10(a_pa / b_pa)) <= WINDOW_STEP_DB
+
+
+def _db(x: float) -> float:
+    return 10 ** (x / 20)
+
+
+@pytest.mark.parametrize("under_db, ok", [(20.01, True), (19.99, False), (125.0, True), (0.0, False)])
+def test_the_floor_verdict_just_inside_and_just_past_20_db(under_db, ok):
+    assert floor_caught(0.1, 0.1 / _db(under_db)) is ok
+
+
+@pytest.mark.parametrize("healthy, floor, ok", [(0.1, 0.0, True), (0.1, math.nan, False), (math.nan, 1e-6, False),
+                                                (0.0, 0.0, False), (0.1, -1e-6, False), (math.inf, 1e-6, False)])
+def test_the_floor_verdict_refuses_what_is_no_figure(healthy, floor, ok):
+    assert floor_caught(healthy, floor) is ok
+
+
+CORNERS = ("tt", "ss", "ff")
+PRED_SW = {"tt": 0.0545, "ss": 0.0575, "ff": 0.0516}
+
+
+def _alone(**db_off):
+    """Every corner on its prediction, the named ones off by the given dB."""
+    return {c: {"value_pa": PRED_SW[c] * _db(db_off.get(c, 0.0))} for c in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("db, ok", [(1.49, True), (-1.49, True), (1.51, False), (-1.51, False)])
+def test_the_switches_alone_verdict_at_its_edges_one_corner_alone(corner, db, ok):
+    misses = switches_alone_misses(_alone(**{corner: db}), PRED_SW, CORNERS)
+    assert (misses == []) is ok
+    assert all(m.startswith(f"{corner}:") for m in misses), misses
+
+
+@pytest.mark.parametrize("value", [0.0, -0.05, math.nan, math.inf, None])
+def test_the_switches_alone_verdict_refuses_a_figure_that_is_none(value):
+    alone = _alone()
+    alone["ss"] = {"value_pa": value}
+    assert [m.split(":")[0] for m in switches_alone_misses(alone, PRED_SW, CORNERS)] == ["ss"]
+
+
+def test_the_switches_alone_verdict_refuses_a_missing_corner_or_prediction():
+    alone = _alone()
+    del alone["ff"]
+    assert switches_alone_misses(alone, PRED_SW, CORNERS) == ["ff: the switches alone not measured"]
+    for bad in (None, 0.0, math.nan):
+        pred = dict(PRED_SW, tt=bad)
+        if bad is None:
+            del pred["tt"]
+        assert [m.split(":")[0] for m in switches_alone_misses(_alone(), pred, CORNERS)] == ["tt"]
+
+
+@pytest.mark.parametrize("measured, ok", [(2.88 + 1.49, True), (2.88 - 1.49, True), (2.88 + 1.51, False),
+                                          (2.88 - 1.51, False), (math.nan, False)])
+def test_the_wide_pair_verdict_at_its_edges(measured, ok):
+    assert rise_caught(measured, 2.88) is ok
+    assert rise_caught(2.88, math.nan) is False
+
+
+@pytest.mark.parametrize("direct, eq13, ok", [(0.99, 0.0, True), (-0.99, 0.0, True), (1.01, 0.0, False),
+                                              (-1.01, 0.0, False), (0.0, 0.99, True), (0.0, -0.99, True),
+                                              (0.0, 1.01, False), (0.0, -1.01, False), (math.nan, 0.0, False),
+                                              (0.0, math.nan, False)])
+def test_the_injected_verdict_at_its_edges_each_method_alone(direct, eq13, ok):
+    assert injected_caught(direct, eq13) is ok
+
+
+@pytest.mark.parametrize("db, ok", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
+def test_the_window_step_verdict_at_its_edges(db, ok):
+    assert window_step_holds(0.05 * _db(db), 0.05) is ok
+    assert window_step_holds(0.05, 0.0) is False and window_step_holds(math.nan, 0.05) is False
+
+
+# ------------------------------------------------------------------ the sizing table read back
+
+def _sized(name: str, states: dict) -> ns.SizedDevice:
+    d = ns.NoiseDevice(name, "sky130_fd_pr__nfet_01v8", f"{name}_d", "tail", f"{name}_g", "vdd",
+                       (name, f"{name}_f2"))
+    return ns.SizedDevice(d, states, {"p1": np.ones(3)})
+
+
+def _sizing() -> ns.Sizing:
+    """Two devices, four states, awkward numbers: a silent state, 1/f and none."""
+    s = ns.Sizing([_sized("xmchop_in1", {"p1": ns.PhaseSize(2.3530730795856484e-24, 0.0, 1.0, 1.1e-7, False, 1 / 3),
+                                         "p2": ns.PhaseSize(0.0, 0.0, 1.0, 0.0, True, 2.5e-9),
+                                         "p1e0": ns.PhaseSize(math.pi * 1e-23, 0.0, 1.0, 0.01, False, 0.1),
+                                         "p2e0": ns.PhaseSize(0.0, 0.0, 1.0, 0.0, True, 0.0)}),
+                   _sized("xmpair1", {s: ns.PhaseSize(1.7e-25 * (k + 1), 1.1879837687704187e-19, 0.8400000001767621,
+                                                      8.7e-7, False, 0.2 * k) for k, s in
+                                      enumerate(("p1", "p2", "p1e0", "p2e0"))})],
+                  np.logspace(0, 7, 3), {"p1": np.ones(3)}, {"p1": np.ones(3)})
+    return s
+
+
+def test_a_sizing_table_reads_back_the_densities_it_was_written_with(tmp_path):
+    s = _sizing()
+    ns.write_table(s, tmp_path / "noise_sources", dict(corner="tt", gain=10))
+    back = ns.read_table(tmp_path / "noise_sources")
+    assert back.meta == {"corner": "tt", "gain": 10}
+    assert [sd.device for sd in back.devices] == [sd.device for sd in s.devices]
+    f = np.logspace(0, 8, 41)
+    for a, b in zip(s.devices, back.devices):
+        assert b.phases == a.phases                                   # every field, exactly
+        for st in a.phases:
+            assert np.array_equal(b.phases[st].density(f), a.phases[st].density(f))
+        assert b.flicker_exponent == a.flicker_exponent
+    # what a record is drawn from: the same draw from the table as from the sizing
+    grid = ns.RecordGrid.uniform(64, 1e-9)
+    names = list(s.devices[0].phases)
+    a = np.arange(64) % len(names)
+    for x, y in zip(s.devices, back.devices):
+        # a seed sequence spawns new children each time: one of its own for each draw
+        assert np.array_equal(
+            ns.device_record_grid(x, a, a, np.ones(64), names, grid, ns.seed_for("round trip", x.device.key)),
+            ns.device_record_grid(y, a, a, np.ones(64), names, grid, ns.seed_for("round trip", y.device.key)))
+
+
+@pytest.mark.parametrize("garble, phrase", [
+    (lambda d: d["rows"][0].pop("white_a2_hz"), "has no ['white_a2_hz']"),
+    (lambda d: d["rows"][1].update(corner="ss"), "disagrees with the table's meta"),
+    (lambda d: d["rows"].append(dict(d["rows"][0])), "stands twice"),
+    (lambda d: d["rows"].pop(), "not sized in the same states"),
+    (lambda d: d.update(rows=[]), "no meta or no rows"),
+])
+def test_a_garbled_sizing_table_is_refused(tmp_path, garble, phrase):
+    ns.write_table(_sizing(), tmp_path / "t", dict(corner="tt", gain=10))
+    data = json.loads((tmp_path / "t.json").read_text())
+    garble(data)
+    (tmp_path / "t.json").write_text(json.dumps(data))
+    with pytest.raises(ns.NoiseSizingError, match=phrase.replace("[", r"\[").replace("]", r"\]")):
+        ns.read_table(tmp_path / "t")
+    with pytest.raises(ns.NoiseSizingError, match="missing"):
+        ns.read_table(tmp_path / "none")
+
+
+# ------------------------------------------------------------------ the flow's own build
 
 def flow_record(gain: int = 10) -> cb.Record:
+    """The flow's record at tt (chunk 0, its length on the schematic in the build's form)."""
     f = form()
-    return cb.Record(TT, gain, 0, f.steps_per_period, f.periods, f.settle_periods, f.window_fine_s)
+    return cb.Record(TT, gain, 0, f.steps_per_period, cb.record_periods(f, VIEW), f.settle_periods, f.window_fine_s)
 
 
 @pytest.fixture(scope="module")
 def flow_figures():
     need_kit()
-    path = BUILD / "current_noise_schematic.json"
-    assert path.is_file(), f"{path} missing: the flow's current_noise_schematic step writes it"
-    data = json.loads(path.read_text())
+    assert STEP_JSON.is_file(), f"{STEP_JSON} missing: the flow's current_noise_schematic step writes it"
+    data = json.loads(STEP_JSON.read_text())
     _BUILD_FORM["form"] = cb.FORMS[data["form"]]
     return data
 
 
 @pytest.fixture(scope="module")
+def prediction():
+    assert PREDICTION_JSON.is_file(), f"{PREDICTION_JSON} missing: the flow's predict_current_noise step writes it"
+    return json.loads(PREDICTION_JSON.read_text())
+
+
+@pytest.fixture(scope="module")
 def schematic_tt(tmp_path_factory, flow_figures):
-    """The flow's circuit at tt, gain 10: merged netlist, noise devices, sizing."""
+    """The flow's circuit at tt as its step plays it (current_noise_bench.measure): merged
+    netlist, wires quieted but the input paths' (none on the schematic), noise devices, and the
+    step's own sizing table read back."""
     need_kit()
     root = tmp_path_factory.mktemp("cn_planted")
     merged, _ = noise.merged_netlist(SCHEMATIC, root)
-    devices, _ = ns.find_devices(merged, cb.CELL)
-    sizings, problems = cb.size(merged, devices, [(TT, 10)], form(), root, cb.input_switch_keys(SCHEMATIC))
-    assert not problems, problems
-    return merged, devices, sizings[(TT, 10)], root
+    quiet, quieted = noise.quiet_wires(merged, root, keep_nets=cb.INPUT_PATH_NETS)
+    assert quieted == flow_figures["quiet_wires"], (quieted, flow_figures["quiet_wires"])
+    devices, _ = ns.find_devices(quiet, cb.CELL)
+    table = RUNS / f"{TT}_sizing_phases" / "noise_sources"
+    sizing = ns.read_table(table)
+    assert sizing.meta == {"corner": TT, "gain": cb.SIZING_GAIN}, sizing.meta
+    # the table sizes the devices the step finds, in its order, in every clock state
+    assert [sd.device for sd in sizing.devices] == devices, f"{table}: not the devices of {SCHEMATIC}"
+    assert all(set(sd.phases) == set(cb.CLOCK_STATES.names()) for sd in sizing.devices)
+    sizing.meta = dict(sizing.meta, switch_keys=sorted(cb.input_switch_keys(SCHEMATIC)))
+    return quiet, devices, sizing, root
 
 
 def _value(played: cb.Played) -> float:
@@ -77,17 +306,26 @@ FLOOR_PERIODS = 40
 
 
 def _prepare(schematic_tt, rec: cb.Record, name: str):
-    merged, devices, sizing, root = schematic_tt
+    net, devices, sizing, root = schematic_tt
     run_dir = root / name
     run_dir.mkdir(parents=True, exist_ok=True)
-    copy, bench = cb.noisy_netlist(merged, devices, sizing, rec, run_dir)
+    copy, bench = cb.noisy_netlist(net, devices, sizing, rec, run_dir)
     return copy, bench, rec, devices, run_dir
 
 
 @pytest.fixture(scope="module")
 def prepared(schematic_tt):
-    """The flow's gain-10 record at tt written once (records kept for the patched copies)."""
-    return _prepare(schematic_tt, flow_record(), "healthy")
+    """The flow's gain-10 record at tt written again from its sizing table and seeds (records
+    kept for the patched copies), checked to be the flow's own: the netlist copy, with every
+    record's scale, is the one the step's run wrote, but for the folder it lies in."""
+    p = _prepare(schematic_tt, flow_record(), "healthy")
+    copy, rec, run_dir = p[0], p[2], p[4]
+    flow_copy = RUNS / rec.name / copy.name
+    assert flow_copy.is_file(), f"{flow_copy} missing: the step ran no record {rec.name} (another form?)"
+    mine = copy.read_text().replace(str(run_dir.resolve()), "<run>")
+    theirs = flow_copy.read_text().replace(str((RUNS / rec.name).resolve()), "<run>")
+    assert mine == theirs, f"the records written from {RUNS}'s sizing table are not the flow's ({flow_copy})"
+    return p
 
 
 @pytest.fixture(scope="module")
@@ -97,7 +335,7 @@ def prepared_floor(schematic_tt):
                                             f.window_fine_s), "healthy_floor")
 
 
-def _prepare_patched(prepared, name: str, device_factor, bench_factor: float, extra_cards: str = ""):
+def _prepare_patched(prepared, name: str, device_factor, extra_cards: str = ""):
     """Copies of the prepared records with their columns scaled (device_factor: a callable
     of the device), and the netlist copy and bench cards that play them: (copy, cards, dir)."""
     copy, bench, rec, devs, src_dir = prepared
@@ -111,11 +349,12 @@ def _prepare_patched(prepared, name: str, device_factor, bench_factor: float, ex
         text = noise_record.repoint(text, src, noise_record.scaled_columns_copy(src, dest / src.name, factors))
     new_copy = dest / copy.name
     new_copy.write_text(text)
-    bench_src = src_dir / "bench_record.txt"
-    n_bench = noise_record.read(bench_src).shape[1] - 1
-    cards = noise_record.repoint(bench, bench_src, noise_record.scaled_columns_copy(
-        bench_src, dest / bench_src.name, [bench_factor] * n_bench))
-    return new_copy, cards + ("\n" + extra_cards if extra_cards else ""), dest
+    return new_copy, bench + ("\n" + extra_cards if extra_cards else ""), dest
+
+
+# a white current played at inp by the injected check: ten times the row's limit, so that
+# the op-amp's own 0.1 pA/rtHz moves the read-back by 0.004 dB
+INJECTED_A_RTHZ = 3e-12
 
 
 def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
@@ -130,9 +369,8 @@ def _injection_record(rec: cb.Record, dest: Path) -> tuple[str, np.ndarray]:
     dev = ns.NoiseDevice("inj", "resistor", "sn", "inp", "", "", ("inj",))
     cards = "\n".join(ns.filesource_cards([dev], path, scale, 91))
     q = np.concatenate([[0.0], np.cumsum(np.diff(grid.times) * (xr[1:] + xr[:-1]) / 2)])
-    period = benches.chop_period_s()
-    tg = rec.settle_periods * period + np.arange(rec.periods * cb.GRID_PER_PERIOD + 1) * period / cb.GRID_PER_PERIOD
-    return cards, np.diff(np.interp(tg, grid.times, q)) / (period / cb.GRID_PER_PERIOD)
+    tg = cb.grid_times(rec.settle_periods, rec.periods)
+    return cards, np.diff(np.interp(tg, grid.times, q)) / np.diff(tg)
 
 
 def _band_pa(i: np.ndarray) -> float:
@@ -140,62 +378,58 @@ def _band_pa(i: np.ndarray) -> float:
     return 1e12 * math.sqrt(ns.band_average(psd.freq_hz, psd.density, *form().band_hz)[0])
 
 
-def _wide_pair(tmp: Path):
-    """The schematic with the pair twice as wide, netlisted, predicted at tt and gain 10 and
-    sized: (merged netlist, devices, sizing, prediction)."""
+def _wide_pair(tmp: Path, prediction: dict):
+    """The schematic with the pair twice as wide, netlisted, predicted at tt (use case 1's own
+    step functions, in the healthy prediction's form) and sized: (netlist, devices, sizing,
+    the copy's prediction at tt)."""
     sch = patch.apply("input_pair_twice_as_wide", ROOT / "blocks" / "chopper_opamp" / "chopper_opamp.sch", tmp / "sch")
     net = xschem_netlist.netlist(sch, tmp / "sim", lvs=False)
-    removed, added = netlist.card_changes(BUILD / "netlist" / "sim" / "chopper_opamp.spice", net)
+    removed, added = netlist.card_changes(SCHEMATIC, net)
     assert sorted(c.split()[0] for c in added) == ["XMpair1", "XMpair2"] and all(" W=480 " in c for c in added)
     assert sorted(c.split()[0] for c in removed) == ["XMpair1", "XMpair2"], removed
-    jobs = [j for j in cnp.jobs(net, tmp / "predict", "short", corners=(TT,))
-            if j[2] == "cin" or j[1].name.endswith("_g10")]
-    pred = predict_gain10(jobs)
+    pred = predict_tt(cnp.jobs(net, tmp / "predict", prediction["form"], corners=(TT,)))
     merged, _ = noise.merged_netlist(net, tmp / "merged")
-    devices, _ = ns.find_devices(merged, cb.CELL)
-    sizings, problems = cb.size(merged, devices, [(TT, 10)], form(), tmp / "size", cb.input_switch_keys(net))
+    quiet, _ = noise.quiet_wires(merged, tmp / "merged", keep_nets=cb.INPUT_PATH_NETS)
+    devices, _ = ns.find_devices(quiet, cb.CELL)
+    sizings, problems = cb.size(quiet, devices, [TT], form(), tmp / "size", cb.input_switch_keys(net))
     assert not problems, problems
-    return merged, devices, sizings[(TT, 10)], pred
+    return quiet, devices, sizings[TT], pred
 
 
-def predict_gain10(jobs) -> dict:
-    """The prediction's total at gain 10 and C_IN from a copy's runs (the step's own functions)."""
-    from chopflow import current_noise as cn
+def predict_tt(jobs) -> dict:
+    """Use case 1 at tt on a copy's runs: the prediction step's own predict_corner (every
+    term: shot, kT/C, the switches' share sampled, the fold of the rest)."""
     results = ngspice.run_many(jobs)
-    sw = cnp.switches_and_cin(next(r for r in results if r.name == "cin"))
-    d = cnp.densities(next(r for r in results if r.name == "noise"))
-    fchop = benches.CHOP_HZ
-    total = cn.rss(cn.shot_noise(fchop, sw["cgate_sw_f"], sw["vov_sw_v"]), cn.ktc_noise(sw["cgate_sw_f"], fchop, cnp.TEMP_K),
-                   cn.gin_thermal_noise(sw["cin_f"], fchop, cnp.TEMP_K), cnp.sampled_fold(d, sw["cin_f"], fchop))
-    return dict(total=total, cin_f=sw["cin_f"])
+    cin = next(r for r in results if r.name == "cin")
+    noise_runs = {int(r.run_dir.name.rsplit("_g", 1)[1]): r for r in results if r.name == "noise"}
+    assert sorted(noise_runs) == sorted(cb.GAINS), sorted(noise_runs)
+    return cnp.predict_corner(cin, noise_runs)
 
 
 @pytest.fixture(scope="module")
-def planted(prepared, prepared_floor, schematic_tt, tmp_path_factory):
+def planted(prepared, prepared_floor, schematic_tt, prediction, tmp_path_factory):
     """Every patched copy and the window-step pair, run side by side (one ngspice a core):
     name -> Played, and the extras the checks need."""
-    merged, devices, sizing, root = schematic_tt
+    net, devices, sizing, root = schematic_tt
     rec = prepared[2]
     inj_dir = root / "injected_src"
     inj_dir.mkdir(parents=True, exist_ok=True)
     inj_cards, inj_played = _injection_record(rec, inj_dir)
-    switch_keys = cb.input_switch_keys(SCHEMATIC)
-    copies = {"zeroed": (_prepare_patched(prepared_floor, "zeroed", lambda d: 0.0, 0.0), prepared_floor[2]),
-              "switches_only": (_prepare_patched(prepared, "switches_only",
-                                                 lambda d: 1.0 if d.net_key in switch_keys else 0.0, 0.0), rec),
-              "injected": (_prepare_patched(prepared, "injected", lambda d: 1.0, 1.0, inj_cards), rec)}
+    copies = {"zeroed": (_prepare_patched(prepared_floor, "zeroed", lambda d: 0.0), prepared_floor[2]),
+              "injected": (_prepare_patched(prepared, "injected", lambda d: 1.0, inj_cards), rec)}
     # eq. 13's twin of the injected copy: the same netlist copy, records and bench cards, with
     # R_S shorted (the injected current then circulates in the short)
     copies["injected_shorted"] = (copies["injected"][0], replace(rec, source="shorted"))
     calls = {k: (lambda c=c, r=r, k=k: cb.play_prepared(c[0], c[1], r, c[2].parent / f"{k}_run"))
              for k, (c, r) in copies.items()}
-    wide = _wide_pair(tmp_path_factory.mktemp("wide_pair"))
+    wide = _wide_pair(tmp_path_factory.mktemp("wide_pair"), prediction)
     calls["wide_pair"] = lambda: cb.play(wide[0], wide[1], wide[2], rec, root / "wide_pair_run")
     # nested draws: the two differ by the step alone, so a short record shows it
+    fine_s = form().window_fine_s
     steps = [cb.Record(TT, 10, 0, form().steps_per_period, 30, form().settle_periods, fine, "switches",
-                       window_nest_s=form().window_fine_s / 2) for fine in (form().window_fine_s, form().window_fine_s / 2)]
+                       window_nest_s=fine_s / 2) for fine in (fine_s, fine_s / 2)]
     for k, r in enumerate(steps):
-        calls[f"step_{k}"] = lambda r=r: cb.play(merged, devices, sizing, r, root / f"step_{r.name}")
+        calls[f"step_{k}"] = lambda r=r: cb.play(net, devices, sizing, r, root / f"step_{r.name}")
     names = list(calls)
     runs = dict(zip(names, noise.run_parallel([calls[n] for n in names])))
     return dict(runs=runs, injected_played=inj_played, wide_prediction=wide[3])
@@ -205,19 +439,35 @@ def planted(prepared, prepared_floor, schematic_tt, tmp_path_factory):
 def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(planted, flow_figures):
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     off = _value(planted["runs"]["zeroed"])
-    judge("current_noise_records_zeroed", 20 * math.log10(healthy / off) >= 20.0,
-          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} "
-          f"({20 * math.log10(healthy / off):.1f} dB under, 20 asked)")
+    under = 20 * math.log10(healthy / off) if off > 0 else math.inf
+    judge("current_noise_records_zeroed", floor_caught(healthy, off),
+          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} ({under:.1f} dB under, "
+          f"{FLOOR_DB:g} asked)")
 
 
 @pytest.mark.planted_fault
-def test_the_switches_alone_read_eq5s_term(planted):
-    pred = json.loads((BUILD / "current_noise_prediction.json").read_text())
-    gin = 1e12 * pred["corners"][TT]["gains"]["10"]["gin"]
-    only = _value(planted["runs"]["switches_only"])
-    err = 20 * math.log10(only / gin)
-    judge("current_noise_switches_only", abs(err) <= 1.5,
-          f"switches alone {only:.4f} pA/rtHz against eq. 5 {gin:.4f} ({err:+.2f} dB, +-1.5 asked)")
+def test_the_switches_alone_read_use_case_1s_switches_term_at_every_corner(flow_figures, prediction):
+    """The step's own switches-alone records (gain 10, every corner it ran, form.switches_periods
+    long) against use case 1's switches_sampled at gain 10 from the prediction's JSON; the step
+    must have judged against that very term."""
+    corners = sorted({c["corner"] for c in flow_figures["cases"].values() if c["gain"] == cb.SIZING_GAIN})
+    assert TT in corners, corners
+    alone = flow_figures.get("switches_alone", {})
+    for c, a in alone.items():
+        assert a["gain"] == cb.SIZING_GAIN and a["periods"] == form().switches_periods, (c, a)
+    predicted = {c: 1e12 * v["gains"][str(cb.SIZING_GAIN)]["switches_sampled"]
+                 for c, v in prediction["corners"].items()}
+    step_predicted = flow_figures.get("predicted_switches_pa", {})
+    assert all(step_predicted.get(c) == pytest.approx(predicted.get(c), rel=1e-12) for c in corners), \
+        (step_predicted, predicted)
+    misses = switches_alone_misses(alone, predicted, corners)
+    story = "; ".join(f"{c} {alone[c]['value_pa']:.4f} against {predicted[c]:.4f} pA/rtHz "
+                      f"({20 * math.log10(alone[c]['value_pa'] / predicted[c]):+.2f} dB)"
+                      for c in corners if c in alone and _positive(alone[c].get("value_pa"))
+                      and _positive(predicted.get(c)))
+    judge("current_noise_switches_only", not misses,
+          f"switches alone at gain {cb.SIZING_GAIN}, {form().switches_periods} periods, against use case 1's "
+          f"switches_sampled (+-{SWITCHES_DB} dB asked): {story}" + (f"; misses: {misses}" if misses else ""))
 
 
 def _eq13_read_back(planted) -> tuple[float, float, dict]:
@@ -241,36 +491,37 @@ def test_a_known_current_injected_at_inp_is_read_back(planted, flow_figures):
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     read_back = math.sqrt(max(got ** 2 - healthy ** 2, 0.0))
     # against what was played (its own density on the bench's grid and band) and, looser,
-    # against its nominal density (within the estimator's 95 % interval)
+    # against its nominal density (within the estimator's 95 % interval on the record's length)
     realised = _band_pa(planted["injected_played"])
-    err = 20 * math.log10(read_back / realised)
-    lo, hi, _ = cb.estimator_interval_db(form())
-    nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ))
+    err = 20 * math.log10(read_back / realised) if read_back > 0 else -math.inf
+    lo, hi, _ = cb.estimator_interval_db(form(), periods=flow_record().periods)
+    nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ)) if read_back > 0 else -math.inf
     assert lo <= nominal_db <= hi, (nominal_db, lo, hi)
     eq13, eq13_realised, reading = _eq13_read_back(planted)
     err13 = 20 * math.log10(eq13 / eq13_realised)
-    judge("current_noise_injected", abs(err) <= 1.0 and abs(err13) <= 1.0,
+    judge("current_noise_injected", injected_caught(err, err13),
           f"injected {1e12 * INJECTED_A_RTHZ:.2f} pA/rtHz; direct: played {realised:.4f} in its band, read back "
-          f"{read_back:.4f} ({err:+.2f} dB, +-1 asked; the op-amp's {healthy:.4f} taken out); eq. 13: played "
-          f"{eq13_realised:.4f} in {reading['band_hz'][0] / 1e3:g}-{reading['band_hz'][1] / 1e3:g} kHz, read "
-          f"{eq13:.4f} ({err13:+.2f} dB, +-1 asked)")
+          f"{read_back:.4f} ({err:+.2f} dB, +-{INJECTED_DB:g} asked; the op-amp's {healthy:.4f} taken out); eq. 13: "
+          f"played {eq13_realised:.4f} in {reading['band_hz'][0] / 1e3:g}-{reading['band_hz'][1] / 1e3:g} kHz, read "
+          f"{eq13:.4f} ({err13:+.2f} dB, +-{INJECTED_DB:g} asked)")
 
 
 @pytest.mark.planted_fault
-def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(planted, flow_figures):
-    """The pair's gate capacitance doubled in a copy of the schematic: C_IN and the
-    prediction move (eq. 5 with sqrt(C_IN)), and the measurement must follow."""
-    healthy_pred = json.loads((BUILD / "current_noise_prediction.json").read_text())["corners"][TT]
+def test_a_pair_twice_as_wide_raises_the_current_noise_as_predicted(planted, flow_figures, prediction):
+    """The pair's gate capacitance doubled in a copy of the schematic: C_IN and use case 1's
+    prediction for the copy move, and the measured rise must follow the predicted one."""
+    healthy_pred = prediction["corners"][TT]
     p = planted["wide_prediction"]
-    rise_pred = 20 * math.log10(p["total"] / healthy_pred["gains"]["10"]["total"])
-    cin_ratio = p["cin_f"] / healthy_pred["inputs"]["cin_f"]
+    rise_pred = 20 * math.log10(p["gains"]["10"]["total"] / healthy_pred["gains"]["10"]["total"])
+    cin_ratio = p["inputs"]["cin_f"] / healthy_pred["inputs"]["cin_f"]
     assert 1.7 < cin_ratio < 2.1, cin_ratio
     wide = _value(planted["runs"]["wide_pair"])
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     rise = 20 * math.log10(wide / healthy)
-    judge("input_pair_twice_as_wide", abs(rise - rise_pred) <= 1.5,
-          f"C_IN x{cin_ratio:.2f}: predicted {rise_pred:+.2f} dB, measured {healthy:.4f} -> {wide:.4f} pA/rtHz "
-          f"({rise:+.2f} dB; +-1.5 dB asked)")
+    judge("input_pair_twice_as_wide", rise_caught(rise, rise_pred),
+          f"C_IN x{cin_ratio:.2f}: predicted {rise_pred:+.2f} dB ({1e12 * healthy_pred['gains']['10']['total']:.4f} -> "
+          f"{1e12 * p['gains']['10']['total']:.4f} pA/rtHz), measured {healthy:.4f} -> {wide:.4f} pA/rtHz "
+          f"({rise:+.2f} dB; +-{RISE_DB:g} dB asked)")
 
 
 def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(planted):
@@ -280,4 +531,4 @@ def test_halving_the_window_step_moves_the_switches_term_under_half_a_db(planted
     section "What the switches' noise needs that the voltage-noise bench did not": +0.02 dB
     from 0.25 to 0.125 ns)."""
     a, b = _value(planted["runs"]["step_0"]), _value(planted["runs"]["step_1"])
-    assert abs(20 * math.log10(a / b)) <= 0.5, (a, b)
+    assert window_step_holds(a, b), (a, b)

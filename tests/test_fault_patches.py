@@ -1,6 +1,8 @@
 """The fault helpers (tests/faults) on small cases of our own: each refuses a patch that
 did not apply as written and sees every change it makes, so that a planted-fault test
 built on them cannot judge a healthy copy as the faulted one. No kit needed."""
+from pathlib import Path
+
 import klayout.db as db
 import numpy as np
 import pytest
@@ -116,3 +118,32 @@ def test_a_scaled_record_copy_plays_the_factor(tmp_path):
     net.write_text("R1 a b 1k\n")
     with pytest.raises(ValueError, match="0 noise filesources"):
         noise_record.scaled_copy(net, tmp_path / "none", 2.0)
+
+
+# ------------------------------------------------------------------ every fault file says what it is
+
+TESTS = Path(__file__).resolve().parent
+FAULT_FILES = sorted(p for folder in (TESTS / "faults", TESTS / "cases" / "faults") for p in folder.iterdir()
+                     if p.is_file() and p.suffix in (".py", ".patch"))
+
+
+def test_there_are_fault_files_to_read():
+    assert {p.parent.name for p in FAULT_FILES} == {"faults"} and len(FAULT_FILES) >= 10, FAULT_FILES
+    assert {p.suffix for p in FAULT_FILES} == {".py", ".patch"}
+
+
+@pytest.mark.parametrize("path", FAULT_FILES, ids=lambda p: f"{p.parent.parent.name}/{p.parent.name}/{p.name}")
+def test_every_fault_file_opens_saying_it_is_a_deliberate_test_bug_on_a_copy(path):
+    """The rule of the field: a planted fault opens with a line saying it is a deliberate test
+    bug, applied to a copy; its first line, not somewhere below."""
+    first = path.read_text().splitlines()[0].lower()
+    assert "deliberate test bug" in first and "copy" in first, first
+
+
+def test_every_patch_is_a_diff_below_its_opening_line():
+    """patch(1) reads the opening line as leading text: the diff itself begins on the next."""
+    patches = [p for p in FAULT_FILES if p.suffix == ".patch"]
+    assert patches
+    for p in patches:
+        lines = p.read_text().splitlines()
+        assert f"({p.stem})" in lines[0] and lines[1].startswith("--- a/") and lines[2].startswith("+++ b/"), p

@@ -70,7 +70,8 @@ def _every_row_met_lists() -> str:
     data = yaml.safe_load(spec.UNMET.read_text())
     inventory = yaml.safe_load(spec.SPEC.read_text())["planted_faults"]
     return json.dumps({"unmet": [], "not_built": data["not_built"],
-                       "faults_not_caught": [{"name": f["name"], "why": "no record in this check"}
+                       "faults_not_caught": [dict({"name": f["name"], "why": "no record in this check"},
+                                                  **({"kind": f["kind"]} if "kind" in f else {}))
                                              for f in inventory]})
 
 

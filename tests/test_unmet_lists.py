@@ -208,6 +208,107 @@ def test_a_fault_caught_by_an_unknown_gate_is_refused(case):
         check(case)
 
 
+# ------------------------------------------------------------------ bench checks
+
+# a bench check of the synthetic table: a part played on a copy that amp's gain bench must read back
+BENCH_CHECK = {"name": "gain_read_back", "block": "amp", "kind": "bench_check", "checked_by": "gain_db",
+               "what": "a known gain step played on a copy of the bench's deck"}
+
+
+def with_bench_check(d: Path, **over) -> None:
+    entry = {k: v for k, v in dict(BENCH_CHECK, **over).items() if v is not None}
+    edit(d / "spec.yaml", add("planted_faults", entry))
+
+
+def test_a_bench_check_loads_with_its_kind_and_the_bench_that_reads_it(case):
+    with_bench_check(case)
+    inv = unmet.load_inventory(case / "spec.yaml", {"gain_db", "noise_nv", "ripple_mv"})
+    f = inv.faults["gain_read_back"]
+    assert (f.kind, f.gate, f.inventory_key) == ("bench_check", "gain_db", "checked_by")
+    # an entry without a kind is a fault, judged by its caught_by
+    assert (inv.faults["amp_short"].kind, inv.faults["amp_short"].inventory_key) == ("fault", "caught_by")
+    record(case, "gain_read_back", True)
+    assert_passes(case)
+
+
+@pytest.mark.parametrize("over, phrase", [
+    (dict(kind="probe"), "kind 'probe'"),                                    # no such kind
+    (dict(checked_by=None), "has no checked_by"),                           # a bench check names its bench's row
+    (dict(checked_by=None, caught_by="gain_db"), "has no checked_by"),      # not a fault's key
+    (dict(caught_by="gain_db"), "carries ['caught_by']"),                   # both keys
+    (dict(checked_by="lvs"), "not a row of the table"),                     # a gate reads nothing back
+    (dict(checked_by="no_such_row"), "not a row of the table"),
+])
+def test_a_bench_check_of_an_unknown_kind_or_without_its_bench_is_refused(case, over, phrase):
+    with_bench_check(case, **over)
+    record(case, "gain_read_back", True)
+    with pytest.raises(spec.SpecError) as e:
+        check(case)
+    assert phrase in str(e.value), str(e.value)
+
+
+def test_a_fault_named_by_checked_by_is_refused(case):
+    edit(case / "spec.yaml", lambda d: d["planted_faults"][0].update(checked_by="gain_db"))
+    with pytest.raises(spec.SpecError, match="carries \\['checked_by'\\]"):
+        check(case)
+
+
+def test_an_unknown_kind_in_the_list_is_refused(case):
+    edit(case / "unmet.yaml", lambda d: d["faults_not_caught"][0].update(kind="probe"))
+    with pytest.raises(spec.SpecError, match="kind 'probe'"):
+        check(case)
+
+
+def test_a_failed_bench_check_must_stand_listed_with_its_kind_and_prints_apart(case):
+    with_bench_check(case)
+    record(case, "gain_read_back", False)
+    assert_fails_with(case, "bench check gain_read_back failed, a broken bench (synthetic), and does not stand "
+                            "in faults_not_caught")
+    # listed without its kind: a fault to the list, a bench check to the inventory
+    edit(case / "unmet.yaml", add("faults_not_caught", {"name": "gain_read_back", "why": "the bench reads 2 dB low"}))
+    assert_fails_with(case, "faults_not_caught lists gain_read_back as kind fault, the spec's planted_faults as "
+                            "kind bench_check")
+    edit(case / "unmet.yaml", lambda d: d["faults_not_caught"][-1].update(kind="bench_check"))
+    rc, text = check(case)
+    assert rc == 0, text
+    group = text[text.index("3. faults_not_caught (3):"):]
+    faults, checks = group.split("  bench checks failing (1); ")
+    assert "- amp_wide:" in faults and "gain_read_back" not in faults, group
+    assert checks.startswith(unmet.BENCH_CHECKS_SAY + ":\n  - gain_read_back [bench check]: "
+                             "the bench reads 2 dB low"), group
+    # it stops a release as a fault does
+    rc, text = check(case, released=True)
+    assert rc == 1 and "gain_read_back" in text
+
+
+def test_a_bench_check_read_back_comes_off_and_one_without_a_record_stands(case):
+    with_bench_check(case)
+    assert_fails_with(case, "bench check gain_read_back: no record that the bench reads it back")
+    edit(case / "unmet.yaml", add("faults_not_caught", {"name": "gain_read_back", "kind": "bench_check",
+                                                        "why": "its test has not run"}))
+    assert_passes(case)
+    record(case, "gain_read_back", True)
+    assert_fails_with(case, "bench check gain_read_back reads back now (synthetic): take it off faults_not_caught")
+    edit(case / "unmet.yaml", drop("faults_not_caught", "gain_read_back"))
+    assert_passes(case)
+
+
+def test_the_inventory_s_bench_checks_print_in_a_group_of_their_own(case):
+    """With the inventory, every bench check prints in its group, failed or not, in plain words."""
+    with_bench_check(case)
+    with_bench_check(case, name="gain_zeroed", what="the bench's records zeroed in a copy")
+    edit(case / "unmet.yaml", add("faults_not_caught", {"name": "gain_zeroed", "kind": "bench_check",
+                                                        "why": "the floor reads 3 dB under, 20 asked"}))
+    out = io.StringIO()
+    unmet.print_groups(unmet.load(case / "unmet.yaml"), out, inventory=unmet.load_inventory(case / "spec.yaml"))
+    text = out.getvalue()
+    tail = text[text.index("Bench checks: patches on copies the bench must read back; a failed one is a broken "
+                           "bench, not a caught fault (2 in the spec's planted_faults):"):]
+    assert "- gain_read_back [read by gain_db's bench; not listed]: a known gain step" in tail, tail
+    assert "- gain_zeroed [read by gain_db's bench; FAILING, listed in faults_not_caught]" in tail, tail
+    assert "amp_short" not in tail and "amp_wide" not in tail
+
+
 # ------------------------------------------------------------------ release
 
 def test_no_release_while_any_group_holds_an_entry(case, capsys):
@@ -477,6 +578,19 @@ USE_CASE_ROWS = {"input_current_noise_pa_rthz_g1", "input_current_noise_pa_rthz_
 NAMED_FAULTS = {"guard_ring_deleted", "startup_device_removed", "non_overlap_delay_bypassed"}
 
 
+# use case 2's checks on copies: bench checks, each read by the current-noise bench
+CURRENT_NOISE_BENCH_CHECKS = {"current_noise_records_zeroed", "current_noise_switches_only", "input_pair_twice_as_wide",
+                              "current_noise_injected"}
+
+
+def test_use_case_2s_checks_on_copies_are_bench_checks_and_nothing_else_is_one():
+    inv = unmet.load_inventory(spec.SPEC, set(ROWS))
+    checks = {n: f for n, f in inv.faults.items() if f.kind == "bench_check"}
+    assert set(checks) == CURRENT_NOISE_BENCH_CHECKS
+    assert {f.gate for f in checks.values()} == {"input_current_noise_pa_rthz_g10"}
+    assert all(PROJECT.fault_kinds.get(n, "fault") == inv.faults[n].kind for n in PROJECT.faults_not_caught)
+
+
 def test_the_table_holds_every_block_row_option_and_fault_the_specification_names():
     inv = unmet.load_inventory(spec.SPEC, set(ROWS))
     assert {r.block for r in ROWS.values()} | set(inv.next_release_blocks) == NAMED_BLOCKS
@@ -512,7 +626,7 @@ def test_the_project_list_holds_what_is_not_built_or_not_met():
     inv = unmet.load_inventory(spec.SPEC, set(ROWS))
     built = unmet.blocks_built()
     for f in inv.faults.values():
-        check_row = ROWS.get(f.caught_by)
+        check_row = ROWS.get(f.gate)
         if f.block not in built or (check_row is not None and not check_row.bench_built):
             assert f.name in PROJECT.faults_not_caught, f.name
 
@@ -544,9 +658,46 @@ def test_a_fault_tests_verdict_follows_the_list_and_is_recorded(case, name, caug
     assert unmet.read_records(case / "records")[name]["caught"] is caught
 
 
+@pytest.mark.planted_fault
+@pytest.mark.parametrize("listed, read_back, outcome, phrase", [
+    (False, True, "passes", ""),
+    (False, False, "fails", "bench check gain_read_back failed: a broken bench"),
+    (True, False, "xfails", "bench check gain_read_back not yet read back (a broken bench)"),
+    (True, True, "fails", "bench check gain_read_back is read back now: take it off"),
+])
+def test_a_bench_checks_verdict_follows_the_list_and_says_what_a_failure_means(case, listed, read_back, outcome,
+                                                                               phrase):
+    with_bench_check(case)
+    if listed:
+        edit(case / "unmet.yaml", add("faults_not_caught", {"name": "gain_read_back", "kind": "bench_check",
+                                                            "why": "x"}))
+    try:
+        _judge(case, "gain_read_back", read_back)
+        got, said = "passes", ""
+    except pytest.xfail.Exception as e:
+        got, said = "xfails", str(e)
+    except AssertionError as e:
+        got, said = "fails", str(e)
+    assert got == outcome and phrase in said, said
+    assert unmet.read_records(case / "records")["gain_read_back"]["caught"] is read_back
+
+
 def test_a_test_that_judges_a_fault_carries_the_marker(case):
     """make signoff runs the fault tests by their marker: judge() refuses a test without it,
     before it writes any record."""
     with pytest.raises(AssertionError, match="planted_fault"):
         _judge(case, "amp_short", True)
     assert unmet.read_records(case / "records")["amp_short"]["story"] == "LVS 1 error"
+
+
+def test_a_fault_entry_cut_at_a_comma_is_refused_not_truncated(tmp_path):
+    """An unquoted value with a comma inside a {...} entry splits into a stray key: the loader
+    refuses it, so a fault's text is never silently cut short."""
+    spec = tmp_path / "spec.yaml"
+    spec.write_text("planted_faults:\n"
+                    "  - {name: f1, block: b, caught_by: drc, what: one part, another part}\n")
+    with pytest.raises(unmet.UnmetError, match="beyond name"):
+        unmet.load_inventory(spec)
+    spec.write_text("planted_faults:\n"
+                    "  - {name: f1, block: b, caught_by: drc, what: \"one part, another part\"}\n")
+    assert unmet.load_inventory(spec).faults["f1"].what == "one part, another part"

@@ -6,7 +6,8 @@ FLOW   = cd $(ROOT) && $(PY) -m chopflow.flow --block chopper_opamp --form $(FOR
 
 .PHONY: signoff netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted \
         predict_current_noise noise_schematic noise_extracted \
-        offset_schematic offset_extracted current_noise_schematic current_noise_extracted summary
+        offset_schematic offset_extracted current_noise_schematic current_noise_extracted \
+        input_conductance_schematic input_conductance_extracted summary
 
 signoff:       ; $(FLOW) signoff
 netlist:       ; $(FLOW) netlist
@@ -31,4 +32,8 @@ offset_extracted: extract ; $(FLOW) offset_extracted
 # judged against use case 1's prediction
 current_noise_schematic: netlist predict_current_noise ; $(FLOW) current_noise_schematic
 current_noise_extracted: netlist extract predict_current_noise ; $(FLOW) current_noise_extracted
+# the input's dynamic conductance G_IN and the input bias current: the pins' mean currents
+# against their differential at the switching instants, closed loop at gain 10 (input_conductance.py)
+input_conductance_schematic: netlist ; $(FLOW) input_conductance_schematic
+input_conductance_extracted: extract ; $(FLOW) input_conductance_extracted
 summary:       ; $(FLOW) summary

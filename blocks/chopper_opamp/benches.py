@@ -64,7 +64,8 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # one step's last long record does not leave a core idle (noise_extracted's three records on
 # two cores left one idle for a third of the step)
 CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
-                     "current_noise_schematic", "current_noise_extracted"),)
+                     "current_noise_schematic", "current_noise_extracted", "input_conductance_schematic",
+                     "input_conductance_extracted"),)
 # the clock levels use case 2's bench sizes the input switches at through the falling edge
 # (current_noise_bench.py): their conductance falls from full on at the supply to nothing near
 # 1.1 V (V_cm 0.5 V plus a threshold of about 0.6 V with the body effect); below the lowest
@@ -75,7 +76,11 @@ STEPS_SIZED_THROUGH_EDGES = ("current_noise_schematic", "current_noise_extracted
 # and the extracted view's two to three times the schematic's (noise_extracted at the typical
 # corner; current_noise_extracted not at all: CI measures use case 2 on the schematic). The
 # table's short_form_skips names the cells they leave; the main job measures them.
-SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": ()}
+SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": (),
+                      "offset_extracted_rs100k": (TYPICAL_CORNER,),
+                      "input_conductance_extracted": (TYPICAL_CORNER,),
+                      "current_noise_schematic_switches": (TYPICAL_CORNER,),
+                      "current_noise_extracted_switches": (TYPICAL_CORNER,)}
 
 
 def step_corners(step: str, form_name: str) -> tuple:
@@ -91,7 +96,9 @@ STEP_RUN_FOLDERS = {"sim_schematic": "schematic_", "sim_extracted": "extracted_"
                     "noise_schematic": "noise_schematic/", "noise_extracted": "noise_extracted/",
                     "offset_schematic": "offset_schematic/", "offset_extracted": "offset_extracted/",
                     "current_noise_schematic": "current_noise_schematic/",
-                    "current_noise_extracted": "current_noise_extracted/"}
+                    "current_noise_extracted": "current_noise_extracted/",
+                    "input_conductance_schematic": "input_conductance_schematic/",
+                    "input_conductance_extracted": "input_conductance_extracted/"}
 
 
 def dut(netlist: Path) -> dict:
@@ -187,6 +194,23 @@ def feedback(gain: float, noisy: bool = True) -> str:
 def ideal_input(vin_v: float = 0.0) -> str:
     """inp driven by an ideal source from the common mode (every bench but use case 2's)."""
     return f"Vin inp cm dc {vin_v} ac 1"
+
+
+# use case 2's source network (the spec's current_noise_source), the kinds source_network_cards knows
+SOURCE_NETWORKS = ("rs", "shorted")
+
+
+def source_network_cards(kind: str) -> str:
+    """inp's drive through use case 2's source (the spec's current_noise_source): `rs`
+    R_S || C_S from the common mode (R_S noiseless as an element: a bench that plays its
+    noise adds it as a source of its own); `shorted` R_S (and C_S across it) shorted, inp at
+    the common mode. `Vin`, the source the .ac and .noise analyses name, sits between the
+    common mode and the network."""
+    if kind == "rs":
+        return f"Vin sn cm dc 0 ac 1\nRs sn inp {COND.source_rs_ohm:g} noisy=0\nCs sn inp {COND.source_cs_f:g}"
+    if kind == "shorted":
+        return "Vin sn cm dc 0 ac 1\nVshort_rs sn inp 0"
+    raise ValueError(f"source network {kind!r}: one of {SOURCE_NETWORKS}")
 
 
 def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: str, analysis: str,

@@ -49,7 +49,7 @@ from chopflow import ngspice
 from chopflow import noise_sources as ns
 from chopflow.measure import read_traces
 
-from . import benches, noise
+from . import benches, input_wires, noise
 
 CELL = benches.CELL
 INSTANCE = "xdut"
@@ -141,15 +141,12 @@ SOURCES = ("rs", "shorted")
 
 
 def source_network(kind: str) -> str:
-    """inp's drive: `rs` R_S || C_S from the common mode (R_S noiseless as an element: its
-    noise, when played, is a bench source of its own); `shorted` R_S (and C_S across it)
-    shorted, inp at the common mode: eq. 13's second spectrum. `Vin`, the source the .ac and
-    .noise analyses name, sits between the common mode and the network."""
-    if kind == "rs":
-        return f"Vin sn cm dc 0 ac 1\nRs sn inp {RS_OHM:g} noisy=0\nCs sn inp {CS_F:g}"
-    if kind == "shorted":
-        return "Vin sn cm dc 0 ac 1\nVshort_rs sn inp 0"
-    raise ValueError(f"source network {kind!r}: one of {SOURCES}")
+    """inp's drive: `rs` R_S || C_S from the common mode, noiseless; `shorted` R_S (and C_S
+    across it) shorted, inp at the common mode: eq. 13's second spectrum
+    (benches.source_network_cards, which the offset row behind the source uses too)."""
+    if kind not in SOURCES:
+        raise ValueError(f"source network {kind!r}: one of {SOURCES}")
+    return benches.source_network_cards(kind)
 
 
 def feedback_cards(gain: int) -> str:
@@ -670,7 +667,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
     twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
                     source="shorted") for c, g in todo if c in sizings] if paper_runs(form, view) else []
-    alone = switches_alone_records(form, [c for c in corners if c in sizings])
+    alone = switches_alone_records(form, [c for c in switches_corners(view, form_name) if c in sizings])
     study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sizings else []
     runs = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name)
                                for r in recs + twins + alone + study])
@@ -680,7 +677,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     shorted = {(p.rec.corner, p.rec.gain): p for p in shorted_runs}
     problems += [p.problem for p in played + shorted_runs + alone_played + study_played if p.problem]
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
-               rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, cases={},
+               rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, quiet_netlist=str(quiet), cases={},
                loads_ohm={str(g): json_load(network_load_ohm(g)) for g in GAINS})
     if study:
         out["time_step_study"] = [dict(window_step_s=p.rec.window_fine_s, value_pa=density([p], form)["value_pa"],
@@ -719,6 +716,15 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
                     problems += [f"{c} gain {g}: {m}" for m in split_problems(case["paper"])]
         out["cases"][f"{c}_g{g}"] = case
     return out, problems
+
+
+def switches_corners(view: str, form_name: str) -> list:
+    """The corners of the switches-alone and switches-with-the-network records: every corner
+    the step runs, but the typical one alone in CI's short form (benches.SHORT_FORM_CORNERS:
+    six 300-period records cost about 700 CPU s on the schematic; the main job runs them all)."""
+    step = [c for c in dict.fromkeys(c for c, _ in cases(view, form_name))]
+    allowed = benches.step_corners(f"current_noise_{view}_switches", form_name)
+    return [c for c in step if c in allowed]
 
 
 def switches_alone_records(form: CurrentForm, corners: list) -> list:
@@ -871,12 +877,24 @@ def run(block, view: str, form_name: str, judge):
     problems += loop_probs
     problems += switches_interval_problems(form)
     problems += switches_alone_problems(data["switches_alone"], pred_switches)
-    problems += [f"switches alone {c}: not measured" for c in step_corners if c not in data["switches_alone"]]
-    problems += [f"switches with the network {c}: not measured" for c in step_corners
+    sw_corners = switches_corners(view, form_name)
+    problems += [f"switches alone {c}: not measured" for c in sw_corners if c not in data["switches_alone"]]
+    problems += [f"switches with the network {c}: not measured" for c in sw_corners
                  if c not in data["switches_network"]]
+    if sw_corners != step_corners:
+        summary_extra = [f"switches alone and with the network: {', '.join(sw_corners)} in the {form_name} form "
+                         f"(the main job runs every corner the step runs)"]
+    else:
+        summary_extra = []
     data["predicted_switches_pa"] = pred_switches
     lo, hi, _ = estimator_interval_db(form, periods=record_periods(form, view))
     data["interval_95_db"] = [lo, hi]
+    if view == "extracted":
+        # what the wires the played copy keeps quiet leave out of the switches' sampled term
+        data["input_wires"], wire_problems = input_wires.bound(
+            Path(data["quiet_netlist"]), block.sim_netlist, step_corners, form_name, (lo, hi),
+            block.path("runs", name, "input_wires"), quiet_count=data["quiet_wires"])
+        problems += wire_problems
     for c in data["cases"].values():
         if "paper" in c:
             # eq. 13's own scatter at the levels this case reads (its current, the op-amp's noise)
@@ -919,6 +937,9 @@ def run(block, view: str, form_name: str, judge):
                           if form_name != "long" else
                           "a pair of 1000-period records costs about 10,600 CPU s a case there (5.3 CPU s a "
                           "period); the main job runs it on the schematic"))
+    summary += summary_extra
+    if "input_wires" in data:
+        summary += input_wires.summary(data["input_wires"])
     errors = problems + misses
     return StepResult(name, not errors, len(errors), {"problems": problems, "misses": misses, "form": form_name,
                                                       "figures": judged, "json": str(out_json), "summary": summary})

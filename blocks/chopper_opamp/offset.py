@@ -11,10 +11,18 @@ chopping periods after settling). Each is referred to the input by the closed-lo
 The row's figure is |mean| + 3 sigma of the chopped residuals. Beside it: their mean and
 sigma, the systematic part (the nominal section, no mismatch drawn) and the static
 offsets, which show what chopping removes and what it leaves.
+
+The same Monte Carlo runs a second time with inp driven from the common mode through use
+case 2's source, R_S || C_S (the spec's current_noise_source), for the row
+residual_offset_uv_rs100k: the charge the inp-side switches move at every edge is a mean
+current through R_S, which the ideal source hides. Same decks but for inp's drive, same
+seeds (each seed draws the same mismatch in both), its own settle and window counts
+(SOURCE_FORMS: R_S C_S is two chopping periods).
 """
 from __future__ import annotations
 
 import json
+import math
 import shutil
 import textwrap
 import time
@@ -30,6 +38,8 @@ from chopflow.signoff.common import StepResult
 from . import benches
 
 ROW = "residual_offset_uv"
+# the same Monte Carlo behind use case 2's source on inp (R_S || C_S): its own row
+SOURCE_ROW = "residual_offset_uv_rs100k"
 # the same records give the ripple under mismatch: the pair's offset, modulated to f_CHOP and
 # integrated by the Miller capacitor, is most of it ("Hand analysis of the chopper op-amp",
 # section 8)
@@ -65,6 +75,51 @@ FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
          "long": OffsetForm("monte_carlo_runs", 4, 36, 250)}
 
 
+def source_tau_s() -> float:
+    """R_S C_S of use case 2's source (the spec's current_noise_source): 10 us."""
+    return benches.COND.source_rs_ohm * benches.COND.source_cs_f
+
+
+# Behind R_S || C_S inp walks to its offset with the time constant R_S C_S, two chopping
+# periods, from the common mode where the operating point leaves it. Measured (tt, ss, ff
+# schematic and tt extracted, seeds 1-10, 30-period records against their window means after
+# 22 periods): the window's mean is off by 2.0-3.0 uV at the worst seed after the ideal
+# source's 2 settle periods; after 10 periods with 8 measured by 0.04-0.06 uV, and after 12
+# with 2 measured alike (0.036-0.055 uV, about a twentieth of the seeds' sigma). Once settled
+# one whole period's mean differs from the next by under 0.01 uV: a longer window adds
+# nothing, and 12 + 2 periods cost 14 where 10 + 8 cost 18. Both forms take the same counts;
+# the long form differs by its seeds.
+SOURCE_SETTLE_TAUS = 6
+SOURCE_SETTLE_PERIODS = math.ceil(round(SOURCE_SETTLE_TAUS * source_tau_s() * benches.CHOP_HZ, 6))   # 12
+SOURCE_MEASURE_PERIODS = 2
+SOURCE_FORMS = {name: replace(form, settle_periods=SOURCE_SETTLE_PERIODS, measure_periods=SOURCE_MEASURE_PERIODS)
+                for name, form in FORMS.items()}
+
+
+@dataclass(frozen=True)
+class InputDrive:
+    """How the offset step drives inp, the row its figures go to and its counts per form.
+    name: the key of its records in the step's JSON and the tag of its run folders
+    (none for the ideal source: its folders and records keep the row's own names)."""
+    name: str
+    row: str
+    network: str | None            # benches.source_network_cards' kind; None: the ideal source
+    forms: dict
+
+    @property
+    def input_cards(self) -> str | None:
+        return None if self.network is None else benches.source_network_cards(self.network)
+
+    @property
+    def tag(self) -> str:
+        return "" if self.network is None else self.name
+
+
+IDEAL = InputDrive("ideal", ROW, None, FORMS)
+RS100K = InputDrive("rs100k", SOURCE_ROW, "rs", SOURCE_FORMS)
+DRIVES = (IDEAL, RS100K)
+
+
 def seeds_of(form: OffsetForm) -> list:
     """Seeds 1..N, N the spec's Monte Carlo count of the form."""
     return list(range(1, int(getattr(benches.COND, form.runs_condition)) + 1))
@@ -82,7 +137,7 @@ def deck(netlist: Path, corner: str, mismatch: bool, seeds: list, form: OffsetFo
          steps_per_period: int | None = None, input_cards: str | None = None) -> str:
     """input_cards: how inp is driven (benches.closed_loop_deck); None, the row's own bench,
     is the ideal source. A source impedance on inp turns the switches' charge on that side
-    into offset too, which the ideal source hides (spec/unmet.yaml, input_chopper_switch_4x)."""
+    into offset too, which the ideal source hides: RS100K's cards, the row SOURCE_ROW."""
     steps = steps_per_period or form.steps_per_period
     dt = benches.chop_period_s() / steps
     frag = benches.analysis_fragment("offset_mc", dict(
@@ -103,14 +158,17 @@ class Batch:
     run_dir: Path
 
 
-def batches(corners, seeds: list, root: Path) -> list:
+def batches(corners, seeds: list, root: Path, tag: str = "") -> list:
+    """The runs of one drive: per corner the nominal run and the seeds in processes of
+    SEEDS_PER_PROCESS; tag (the drive's) goes into the folder names after the corner."""
     out = []
+    infix = f"_{tag}" if tag else ""
     for corner in corners:
         # the systematic part: the nominal section, one run (no draw: any seed gives it)
-        out.append(Batch(corner, False, (seeds[0],), root / f"{corner}_nominal"))
+        out.append(Batch(corner, False, (seeds[0],), root / f"{corner}{infix}_nominal"))
         for k in range(0, len(seeds), SEEDS_PER_PROCESS):
             chunk = tuple(seeds[k:k + SEEDS_PER_PROCESS])
-            out.append(Batch(corner, True, chunk, root / f"{corner}_mm_{chunk[0]}-{chunk[-1]}"))
+            out.append(Batch(corner, True, chunk, root / f"{corner}{infix}_mm_{chunk[0]}-{chunk[-1]}"))
     return out
 
 
@@ -143,8 +201,16 @@ def read_batch(b: Batch, r: ngspice.RunResult, form: OffsetForm) -> tuple[dict, 
             problems.append(f"{b.run_dir}: seed {s} static {latched}: output {max(abs(static[p]) for p in latched):.3f} V "
                             f"from the common mode, a latched operating point")
             continue
-        tr = read_traces(raw, ["v(out)", "v(cm)"])
+        try:
+            tr = read_traces(raw, ["v(out)", "v(cm)"])
+        except Exception as e:          # whatever the reader raises on a garbled record: a problem, not a crash
+            problems.append(f"{raw}: unreadable record ({type(e).__name__}: {e})")
+            continue
         out_v = tr["v(out)"] - tr["v(cm)"]
+        bad = np.count_nonzero(~(np.isfinite(out_v) & np.isfinite(tr["time"])))
+        if bad:
+            problems.append(f"{raw}: {bad} points not finite")
+            continue
         try:
             chopped = mean_over_periods(tr["time"], out_v, benches.CHOP_HZ,
                                         form.settle_periods, form.measure_periods)
@@ -172,24 +238,18 @@ def statistics(values) -> dict:
     return dict(mean=mean, sigma=sigma, value=abs(mean) + 3 * sigma, runs=int(v.size))
 
 
-def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
-            steps_per_period: int | None = None, input_cards: str | None = None,
-            settle_periods: int | None = None) -> tuple[dict, list]:
-    """Every value of this bench for one view; problems as text. input_cards as in deck();
-    settle_periods in place of the form's, for a source network slower than the loop
-    (R_S C_S = 10 us is two chopping periods: the form's two settle periods leave it
-    unsettled)."""
-    form = FORMS[form_name]
-    if settle_periods is not None:
-        form = replace(form, settle_periods=settle_periods)
-    corners = list(corners or corners_of())
-    seeds = seeds_of(form)
-    shutil.rmtree(root, ignore_errors=True)
-    plan = batches(corners, seeds, root)
-    results = ngspice.run_many([(deck(netlist, b.corner, b.mismatch, list(b.seeds), form, steps_per_period, input_cards),
-                                 b.run_dir, "offset") for b in plan])
-    data = dict(view=view, form=form_name, form_counts=asdict(form), seeds=seeds,
-                steps_per_period=steps_per_period or form.steps_per_period, netlist=str(netlist), corners={})
+def _plan(netlist: Path, corners, seeds: list, form: OffsetForm, root: Path, steps_per_period: int | None,
+          input_cards: str | None, tag: str) -> tuple[list, list]:
+    """(batches, ngspice jobs) of one drive."""
+    plan = batches(corners, seeds, root, tag)
+    jobs = [(deck(netlist, b.corner, b.mismatch, list(b.seeds), form, steps_per_period, input_cards), b.run_dir, "offset")
+            for b in plan]
+    return plan, jobs
+
+
+def _collect(plan: list, results: list, form: OffsetForm, corners, seeds: list, what: str) -> tuple[dict, list]:
+    """{corner: its record} of one drive from its runs; problems as text (what: the drive
+    and view, for them)."""
     problems = []
     per_corner = {c: dict(seeds={}, nominal=None, cpu_s=0.0) for c in corners}
     for b, r in zip(plan, results):
@@ -201,15 +261,16 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
             pc["seeds"].update(values)
         elif values:
             pc["nominal"] = next(iter(values.values()))
+    out = {}
     for corner, pc in per_corner.items():
         got = sorted(pc["seeds"])
         if got != seeds or pc["nominal"] is None:
-            problems.append(f"{corner} {view}: {len(got)} of {len(seeds)} seeds, "
+            problems.append(f"{corner} {what}: {len(got)} of {len(seeds)} seeds, "
                             f"systematic {'missing' if pc['nominal'] is None else 'measured'}")
             continue
         col = {k: [pc["seeds"][s][k] for s in got] for k in ("chopped_uv", "static_p1_uv", "static_p2_uv", "ripple_mv")}
         static_mean = [(a + b) / 2 for a, b in zip(col["static_p1_uv"], col["static_p2_uv"])]
-        data["corners"][corner] = dict(
+        out[corner] = dict(
             per_seed=dict(seed=got, **col), chopped=statistics(col["chopped_uv"]),
             static_p1=statistics(col["static_p1_uv"]), static_p2=statistics(col["static_p2_uv"]),
             # what ideal chopping would leave: the part common to both phases
@@ -218,6 +279,60 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
             ripple=statistics(col["ripple_mv"]),
             dynamic_max_uv=dynamic_max_uv(col["chopped_uv"], static_mean),
             systematic=pc["nominal"], cpu_s=pc["cpu_s"])
+    return out, problems
+
+
+def measure(netlist: Path, view: str, form_name: str, root: Path, corners=None,
+            steps_per_period: int | None = None, drive: InputDrive = IDEAL) -> tuple[dict, list]:
+    """Every value of this bench for one view and one drive of inp (DRIVES: the ideal
+    source by default), at its counts in the form; problems as text."""
+    form = drive.forms[form_name]
+    corners = list(corners or corners_of())
+    seeds = seeds_of(form)
+    shutil.rmtree(root, ignore_errors=True)
+    plan, jobs = _plan(netlist, corners, seeds, form, root, steps_per_period, drive.input_cards, drive.tag)
+    results = ngspice.run_many(jobs)
+    data = dict(view=view, form=form_name, form_counts=asdict(form), seeds=seeds,
+                steps_per_period=steps_per_period or form.steps_per_period, netlist=str(netlist), corners={})
+    data["corners"], problems = _collect(plan, results, form, corners, seeds, view)
+    return data, problems
+
+
+def measure_drives(netlist: Path, view: str, form_name: str, root: Path, corners_by_drive: dict) -> tuple[dict, list]:
+    """The step's measurement: every drive of DRIVES at its corners (corners_by_drive: drive
+    name -> corners), all runs in one pool. The ideal source's records stand at the top of
+    the result as measure() gives them; each other drive's under its name, with its row,
+    cards and counts."""
+    shutil.rmtree(root, ignore_errors=True)
+    planned = {}
+    for d in DRIVES:
+        form = d.forms[form_name]
+        corners = list(corners_by_drive[d.name])
+        seeds = seeds_of(form)
+        plan, jobs = _plan(netlist, corners, seeds, form, root, None, d.input_cards, d.tag)
+        planned[d.name] = (d, form, corners, seeds, plan, jobs)
+    # the longest runs first, so that no core idles at the end: the Monte Carlo batches of
+    # the longest records (the source network's), then the shorter ones, then the single
+    # nominal runs; the order changes no run
+    def cost(job):
+        d_name, i = job
+        form, b = planned[d_name][1], planned[d_name][4][i]
+        return (not b.mismatch, -(form.settle_periods + form.measure_periods), d_name, i)
+    order = sorted(((d_name, i) for d_name, p in planned.items() for i in range(len(p[4]))), key=cost)
+    results = ngspice.run_many([planned[d_name][5][i] for d_name, i in order])
+    by_job = dict(zip(order, results))
+    problems, data = [], None
+    for d_name, (d, form, corners, seeds, plan, _) in planned.items():
+        got, probs = _collect(plan, [by_job[(d_name, i)] for i in range(len(plan))], form, corners, seeds,
+                              view if d is IDEAL else f"{view} {d.name}")
+        problems += probs
+        if d is IDEAL:
+            data = dict(view=view, form=form_name, form_counts=asdict(form), seeds=seeds,
+                        steps_per_period=form.steps_per_period, netlist=str(netlist), corners=got)
+        else:
+            data[d.name] = dict(row=d.row, input_cards=d.input_cards, source_tau_s=source_tau_s(),
+                                form_counts=asdict(form), seeds=seeds, steps_per_period=form.steps_per_period,
+                                corners=got)
     return data, problems
 
 
@@ -239,6 +354,16 @@ def figures(data: dict) -> list:
             fig(f"static_offset_{p}_mean_uv", corner, c[f"static_{p}"]["mean"])
             fig(f"static_offset_{p}_sigma_uv", corner, c[f"static_{p}"]["sigma"])
             fig(f"static_offset_{p}_systematic_uv", corner, c["systematic"][f"static_{p}_uv"])
+    # the drives behind a source network: their row's figure, and beside it their mean,
+    # sigma and systematic part (the ripple and static rows' bench is the ideal source's)
+    for d in DRIVES:
+        if d is IDEAL or d.name not in data:
+            continue
+        for corner, c in data[d.name]["corners"].items():
+            fig(d.row, corner, c["chopped"]["value"])
+            fig(f"residual_offset_{d.name}_mean_uv", corner, c["chopped"]["mean"])
+            fig(f"residual_offset_{d.name}_sigma_uv", corner, c["chopped"]["sigma"])
+            fig(f"residual_offset_{d.name}_systematic_uv", corner, c["systematic"]["chopped_uv"])
     return figs
 
 
@@ -253,12 +378,28 @@ def summary_lines(data: dict) -> list:
             f"{c['static_p2']['mean']:+.1f} +- {c['static_p2']['sigma']:.1f} uV; "
             f"chopped - (p1+p2)/2 at most {c['dynamic_max_uv']:.2f} uV; ripple {c['ripple']['value']:.2f} mV "
             f"(mean {c['ripple']['mean']:.2f}, systematic {sy['ripple_mv']:.3f}); {c['cpu_s']:.1f} CPU s")
+    for d in DRIVES:
+        if d is IDEAL or d.name not in data:
+            continue
+        rec = data[d.name]
+        for corner, c in rec["corners"].items():
+            ch, sy = c["chopped"], c["systematic"]
+            ideal = data["corners"].get(corner)
+            beside = f"; ideal source {ideal['chopped']['value']:.2f} uV (mean {ideal['chopped']['mean']:+.2f})" \
+                if ideal else ""
+            lines.append(
+                f"{corner} {data['view']}, {d.name} on inp: "
+                f"residual {ch['value']:.2f} uV (mean {ch['mean']:+.2f}, sigma {ch['sigma']:.2f}, "
+                f"{ch['runs']} seeds), systematic {sy['chopped_uv']:+.2f}{beside}; "
+                f"{rec['form_counts']['settle_periods']} + {rec['form_counts']['measure_periods']} periods, "
+                f"{c['cpu_s']:.1f} CPU s")
     return lines
 
 
 def run(block, view: str, form_name: str, judge) -> StepResult:
-    """The flow step offset_<view>: measure, judge (judge(figures, view) -> (judged, misses)),
-    write build/<block>/offset_<view>.json (every seed's values) and the histogram."""
+    """The flow step offset_<view>: measure both drives of inp, judge (judge(figures, view)
+    -> (judged, misses)), write build/<block>/offset_<view>.json (every seed's values of
+    both) and the histograms."""
     t0 = time.monotonic()
     name = f"offset_{view}"
     netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
@@ -267,10 +408,16 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     out_png.unlink(missing_ok=True)
     if not netlist.is_file():
         return StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
-    data, problems = measure(netlist, view, form_name, block.path("runs", name))
+    # the corners of each drive in this form: the step's, and the source network's by the
+    # name offset_<view>_<drive> (benches.step_corners: all of them unless the short form
+    # leaves some, which the table's short_form_skips then names)
+    corners_by_drive = {d.name: benches.step_corners(name if d is IDEAL else f"{name}_{d.name}", form_name)
+                        for d in DRIVES}
+    data, problems = measure_drives(netlist, view, form_name, block.path("runs", name), corners_by_drive)
     figs = figures(data)
-    measured = {f["corner"] for f in figs if f["name"] == ROW}
-    problems += [f"{ROW} {c} {view}: not measured" for c in corners_of() if c not in measured]
+    measured = {(f["name"], f["corner"]) for f in figs}
+    problems += [f"{d.row} {c} {view}: not measured" for d in DRIVES for c in corners_by_drive[d.name]
+                 if (d.row, c) not in measured]
     judged, misses = judge(figs, view)
     data["seconds"] = time.monotonic() - t0
     out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
@@ -283,16 +430,38 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
 
 
 def plot(path: Path, data: dict) -> None:
-    """Per corner: the chopped residuals (top) and the static offsets of both phases
-    (bottom, a hundred times wider), every seed, with the row's limit."""
+    """Per corner: the chopped residuals (top), the static offsets of both phases (middle,
+    a hundred times wider), every seed, with the row's limit; and the chopped residuals
+    behind each source network with its row's limit (bottom; blank where not measured)."""
     # a Figure of its own, no pyplot state: the flow may run this step beside another
     from matplotlib.figure import Figure
-    limit = next(r.limit for r in spec.load_rows() if r.name == ROW)
-    corners = list(data["corners"])
-    fig = Figure(figsize=(4.2 * len(corners), 6.5))
-    axes = fig.subplots(2, len(corners), squeeze=False)
+    limits = {r.name: r.limit for r in spec.load_rows()}
+    limit = limits[ROW]
+    sources = [d for d in DRIVES if d is not IDEAL and d.name in data]
+    corners = list(dict.fromkeys(list(data["corners"]) + [c for d in sources for c in data[d.name]["corners"]]))
+    fig = Figure(figsize=(4.2 * len(corners), 3.25 * (2 + len(sources))))
+    axes = fig.subplots(2 + len(sources), len(corners), squeeze=False)
+    for row_k, d in enumerate(sources, start=2):
+        for k, corner in enumerate(corners):
+            ax = axes[row_k][k]
+            c = data[d.name]["corners"].get(corner)
+            if c is None:
+                ax.set_axis_off()
+                continue
+            ax.hist(c["per_seed"]["chopped_uv"], bins=12, color="tab:purple")
+            for x in (-limits[d.row], limits[d.row]):
+                ax.axvline(x, color="tab:red", ls="--")
+            ax.axvline(c["systematic"]["chopped_uv"], color="k", ls=":", label="systematic")
+            ax.set_title(f"{corner} {data['view']}: chopped, {d.name} on inp\n|mean|+3 sigma "
+                         f"{c['chopped']['value']:.1f} uV (limit {limits[d.row]:g})", fontsize=9)
+            ax.set_xlabel("residual input offset (uV)")
+            ax.legend(fontsize=7)
     for k, corner in enumerate(corners):
-        c = data["corners"][corner]
+        c = data["corners"].get(corner)
+        if c is None:
+            axes[0][k].set_axis_off()
+            axes[1][k].set_axis_off()
+            continue
         ax = axes[0][k]
         ax.hist(c["per_seed"]["chopped_uv"], bins=12, color="tab:blue")
         for x in (-limit, limit):

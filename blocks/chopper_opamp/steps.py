@@ -8,7 +8,7 @@ bench module imports none of them, and nothing imports this module but the flow,
 loads it by name (tests/test_block_imports.py)."""
 from __future__ import annotations
 
-from . import current_noise_bench, current_noise_prediction, noise, noise_plot, offset
+from . import current_noise_bench, current_noise_prediction, input_conductance, noise, noise_plot, offset
 
 
 def _predict_current_noise(block, form):
@@ -23,6 +23,10 @@ def _offset_step(view):
     return lambda block, form: offset.run(block, view, form, block.judge)
 
 
+def _input_conductance_step(view):
+    return lambda block, form: input_conductance.run(block, view, form, block.judge)
+
+
 def _current_noise_step(view):
     return lambda block, form: current_noise_bench.run(block, view, form, block.judge)
 
@@ -31,4 +35,6 @@ STEPS = {"predict_current_noise": _predict_current_noise,
          "current_noise_schematic": _current_noise_step("schematic"),
          "current_noise_extracted": _current_noise_step("extracted"),
          "noise_schematic": _noise_step("schematic"), "noise_extracted": _noise_step("extracted"),
-         "offset_schematic": _offset_step("schematic"), "offset_extracted": _offset_step("extracted")}
+         "offset_schematic": _offset_step("schematic"), "offset_extracted": _offset_step("extracted"),
+         "input_conductance_schematic": _input_conductance_step("schematic"),
+         "input_conductance_extracted": _input_conductance_step("extracted")}

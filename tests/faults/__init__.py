@@ -1,4 +1,4 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: faults applied to a copy of a healthy view, never to the product.
 
 Planted faults as patches a test applies to a copy of a healthy view: a block's
 generator, schematic and benches never know how to break themselves.
@@ -13,9 +13,11 @@ generator, schematic and benches never know how to break themselves.
   patch reached the netlist it simulates or compares;
 - `noise_record`: a copy of a played noise record scaled, with the netlist copy that
   plays it;
-- `drc_edge_cells`: every DRC rule drawn at its limit and one grid step past it;
-- `lvs_damage`: any block's GDS with one device's W or L a grid step past (or inside)
-  the kit's netgen tolerance, and its reference netlist with two ports swapped.
+- `drc_edge_cells`: five sign-off DRC rules (met1 and met2 width and spacing, field poly
+  to diff) drawn at their limit and one grid step past it, in a test GDS of its own;
+- `lvs_damage`: a copy of any block's GDS with one device's W or L a grid step past (or
+  inside) the kit's netgen tolerance, and a copy of its reference netlist with two ports
+  swapped.
 
 A new block plants its faults by adding a test (and, for a schematic fault, a .patch).
 """

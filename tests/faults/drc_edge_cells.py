@@ -1,8 +1,9 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: violations drawn in a test GDS of their own (no copy of the product).
 
-DRC edge cells: each sign-off rule drawn exactly at its limit and one grid step
-past it, so that a test proves both decks pass the one and flag the other. Drawn by the
-tests alone: the layout package knows how to draw clean shapes, never a violation.
+DRC edge cells: five of the sign-off rules (below), each drawn exactly at its limit and
+one grid step past it, so that a test proves each deck that has the rule passes the one
+and flags the other. Drawn by the tests alone: the layout package knows how to draw clean
+shapes, never a violation; the product's GDS is neither read nor written here.
 
 One GDS with one flat cell per case and side (`<case>_at`, `<case>_past`) and
 flat cells holding every case side by side, PITCH apart:

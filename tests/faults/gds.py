@@ -1,6 +1,6 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: a fault drawn into a copy of a healthy GDS, never into the product.
 
-A planted fault drawn into a copy of a healthy GDS with klayout.db.
+A planted fault drawn into the copy with klayout.db.
 
 The block's generator draws only the healthy layout; a test reads that GDS into a `Copy`,
 damages it with one of the edits below and writes it elsewhere. Each edit finds its place
@@ -97,8 +97,11 @@ def labelled_shape(copy: Copy, layer: str, text: str) -> db.Polygon:
 
 def bridge(copy: Copy, layer: str, a: str, b: str, width: int) -> db.Box:
     """Join the shapes labelled a and b (one above the other) with a `width` strip of the
-    same layer across the gap between them, at the first place from the left where the
-    strip touches those two shapes alone and no pin shape. Returns the strip."""
+    same layer, at the first place from the left where a strip across the gap between them
+    (reaching 1 nm into each) touches those two shapes alone and no pin shape. The strip
+    drawn there runs on over both shapes' full height, within the x span they share (on a
+    shape that is not a rectangle it may cross more of the layer, which the test sees in
+    `changes`). Returns the strip drawn."""
     sa, sb = labelled_shape(copy, layer, a), labelled_shape(copy, layer, b)
     lo, hi = sorted((sa.bbox(), sb.bbox()), key=lambda x: x.bottom)
     if lo.top >= hi.bottom:

@@ -1,4 +1,4 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: LVS damage in a copy of a GDS or reference netlist, never the product.
 
 LVS damage of any block, by construction: from the block's healthy GDS and its
 schematic (LVS reference) netlist alone, copies that LVS alone must fail, beside

@@ -1,4 +1,4 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: what a fault changed in a copy of a netlist; the product is only read.
 
 What a planted fault changed in a netlist: the healthy and the damaged netlist compared
 card by card, so that a test checks its patch reached the netlist it simulates or

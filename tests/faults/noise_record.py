@@ -1,4 +1,4 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: a played noise record scaled in a copy, never in the product.
 
 A planted fault in the played device noise: a copy of a noise record (the filesource
 file chopflow.noise_sources writes, time then one column a device) with every device's

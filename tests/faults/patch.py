@@ -1,4 +1,4 @@
-"""Deliberate test bug helpers (tests only, never the product).
+"""Deliberate test bug helpers, tests only: a diff applied to a copy of a schematic or netlist, never the product.
 
 A planted fault as a unified diff applied by patch(1) to a copy of a schematic or a
 netlist. The diffs live in tests/cases/faults/; a diff that no longer applies exactly

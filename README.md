@@ -194,53 +194,98 @@ Our op-amp's prediction before layout: `make -C blocks/chopper_opamp predict_cur
 (also a step of `signoff`) takes from the schematic, at tt/ss/ff, C_IN through the input
 chopper (`bench_input_capacitance.spice`), the input switches' gate capacitance and channel
 charge (.op), and the closed-loop voltage noise across the inputs at gains 1, 2, 5, 10
-(`bench_input_noise.spice`, with use case 2's feedback network, R_G = 100 Ohm, its noise on), and writes `build/chopper_opamp/current_noise_prediction.json`
-(every term at every gain and corner, with its inputs) and `.png` (terms and total against
-gain, as Kusuda's figure 6, section IV). The spec check prints the gain-10 total beside the
+(`bench_input_noise.spice` on use case 2's circuit: inp behind R_S || C_S, the feedback network
+R_G = 10 kOhm, R_F = (G - 1) R_G, its noise on so that its share can be taken apart), and
+writes `build/chopper_opamp/current_noise_prediction.json` (every term at every gain and
+corner, with its inputs) and `.png` (terms and total against gain, as Kusuda's figure 6,
+section IV). The total is the op-amp's own: eq. 1, eq. 2, the input switches' share of the gate
+density sampled by eq. 12 (`switches_sampled`: eq. 5's kT/C only where the pins are held; behind
+inn's 9 kOhm it is 0.0545 against eq. 5's 0.1037 pA/rtHz at gain 10, and the bench measures
+0.0525), and eq. 10 on the other devices' share. `network_sampled` and `total_noisy_network` say
+what a user's noisy network of the same values adds (`docs/current_noise.md`, "What a user's
+network adds"). The spec check prints the gain-10 total beside the
 `input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
 How the static-switch densities stand in for the chopped amplifier's is in `docs/current_noise.md`.
 
 ## Input current noise: measurement (use case 2)
 
 `make -C blocks/chopper_opamp current_noise_schematic` (and `current_noise_extracted`; both steps
-of `signoff`, after `predict_current_noise`) measures the op-amp's input current noise the way
-Kusuda sets it up (section V, figure 7): the closed loop at gains 1, 2, 5, 10 (R_G = 100 Ohm, its noise
-played; gain 1 with R_G open and R_F shorted), inp driven from the common mode through
-R_S = 100 kOhm || C_S = 100 pF (the spec's `current_noise_source`), the project's clock, every
-noise played from fixed-seed records (`blocks/chopper_opamp/current_noise_bench.py`;
+of `signoff`, after `predict_current_noise`) measures the op-amp's own input current noise the
+way Kusuda sets it up (section V, figure 7): the closed loop at gains 1, 2, 5, 10 on the
+closed-loop benches' own network (R_G = 10 kOhm, R_F = (G - 1) R_G, noiseless; gain 1 with R_G
+open and R_F shorted), inp driven from the common mode through R_S = 100 kOhm || C_S = 100 pF
+(the spec's `current_noise_source`, noiseless), the project's clock, every noise of the op-amp
+played from fixed-seed records sized once per corner (`blocks/chopper_opamp/current_noise_bench.py`;
 `docs/current_noise.md`, use case 2, has the method and the numbers):
 
+- every gain's loop checked with its network as the load (`loop_check`: the open loop's DC gain,
+  GBW and phase margin, worse phase, against the specification's `gbw_hz` and `phase_margin_deg`
+  limits; 3.8-4.3 MHz and 78-84 deg at every gain and corner), so no gain measures a crippled
+  amplifier;
 - the input switches' noise follows their conductance through the clock's falling edge (sized
   at eleven clock levels, `noise_sources.ClockStates`) and the records take a 0.25 ns step in a
-  window about each falling edge, 5 ns elsewhere (`noise_sources.EdgeWindows`): eq. 5's sampled
-  kT/C needs R_on C_IN (3 ns) resolved where the switch opens;
+  window about each falling edge, 5 ns elsewhere (`noise_sources.EdgeWindows`): the sampled
+  kT/C needs R_on C_IN (3 ns) resolved where the switch opens; on the RC view the wires of the
+  switches' paths (nets inp, inn, pair_g1, pair_g2) play their noise too, and
+  `blocks/chopper_opamp/input_wires.py` holds what the wires left quiet leave out of the
+  switches' term under a tenth of the estimator's interval (0.000 dB; 0.53-0.73 dB if every wire
+  were quiet);
 - the figure: the charge the input draws through R_S || C_S (from v(inp)), its Welch density
-  over 10-90 kHz, where the sampled current noise is white;
+  over 20-100 kHz, where it is flat (below, the first bin's bias and the input's own G_IN
+  shunting the source; above, the rise toward f_CHOP);
 - rows: `input_current_noise_pa_rthz_g10` at tt/ss/ff (gains 1, 2, 5 at tt printed beside),
   `current_noise_tracking_db` (the largest |measured - predicted| over the gains, against the
-  prediction step's JSON, same feedback network) and `current_noise_gain_rise_db` (gain 1 over
-  gain 10, less the upper end of the difference's 95 % interval);
+  prediction step's JSON, same network; the summary names the gains it covers) and
+  `current_noise_gain_rise_db` (gain 1 over gain 10, less the upper end of the difference's 95 %
+  interval);
+- bench checks in the step: at gain 10 at every corner, the switches' noise alone (300 periods,
+  95 % within -0.72/+0.68 dB) against use case 1's `switches_sampled` within 1.5 dB, and the
+  switches with the network's noise played (every dissipation an edge's charge meets), which
+  the deterministic method's sqrt(4kT G_IN) must read within 1 dB
+  (`tests/test_input_conductance.py`);
 - the source's own method beside it (eq. 13, `current_noise_methods_db`): in the main job every
   schematic record has a twin with R_S || C_S shorted at the same seeds; eq. 13 (corrected, with
   R_S || C_S's impedance for R_S, `chopflow.current_noise.extract_current_noise_spectrum`) over
   2-40 kHz of the two output densities must read what the input's own reading reads within
-  1.5 dB. R_S is noiseless (its 4kTR_S would need seconds of record). The same seeds also split
-  eq. 13's reading: the records' difference is the current alone and must match the direct
-  reading within 0.5 dB on the same bins (a bench check); the rest is the current's correlation
-  with the op-amp's own voltage noise, which eq. 13 takes to be zero and which makes the row
-  miss (listed; `docs/current_noise.md`). `python -m blocks.chopper_opamp.current_noise_bench
-  --out DIR --chunks 1 2 3 4 [--played all|switches|others]` runs eq. 13's pair at other draws,
-  or with a part of the noise, to study that term;
-- short form (CI): 130 periods a record (95 % within -1.13/+0.99 dB), gains 1 and 10 at tt and
-  gain 10 at ss and ff, on the schematic alone, no eq. 13 (CI reads eq. 13 on a known current
-  injected at inp, a planted check); long form: every gain at tt and gain 10 at every corner on
-  both views, 1000-period records with their twins on the schematic (one record serves both
-  methods), 400 on the RC view (eq. 13 not run there: 5.3 CPU s a period), the time-step study
-  and the plot `build/chopper_opamp/current_noise_<view>.png` (measured, eq. 13 and predicted
-  against gain, the input current's density, and eq. 13's two output densities).
+  1.5 dB. The same seeds also split eq. 13's reading: the records' difference is the current
+  alone and must match the direct reading within 0.5 dB on the same bins (a bench check); the
+  rest is the current's correlation with the op-amp's own voltage noise, which eq. 13 takes to
+  be zero. `python -m blocks.chopper_opamp.current_noise_bench --out DIR --chunks 1 2 3 4
+  [--played all|switches|others]` runs eq. 13's pair at other draws, or with a part of the noise;
+- short form (CI): 130 periods a record (95 % within -1.07/+1.05 dB), every gain at tt and gain
+  10 at ss and ff, on the schematic alone, no eq. 13 (CI reads eq. 13 on a known current injected
+  at inp, a bench check); long form: the same cases on both views, 1000-period records with their
+  twins on the schematic (one record serves both methods), 400 on the RC view, the time-step
+  study and the plot `build/chopper_opamp/current_noise_<view>.png`.
 
-**Short form.** CI's short form runs the voltage noise's extracted view at tt alone and the
-current noise on the schematic alone, at gains 1 and 10 (`benches.SHORT_FORM_CORNERS`); the
+## The input stage behind a sensor's source: G_IN, bias current, offset behind 100 kOhm
+
+`blocks/chopper_opamp/input_conductance.py` (steps `input_conductance_schematic`,
+`input_conductance_extracted`) is the deterministic method beside the noise bench (Kusuda,
+section II, eq. 3-4 and section III, eq. 6): the chopped closed loop at gain 10 on use case 2's
+network, inp driven by an ideal source at the common mode plus a 2 mV sine at 2 f_CHOP at eight
+phases against the clock. Each pin's mean current over whole periods (0 V ammeters into charge
+integrators) is fitted against v(inp) - v(inn) read in the middle of each dead time: inp's slope
+is G_IN (report row `dynamic_input_conductance_us`), each pin's intercept its bias current (the
+larger magnitude is the binding row `input_bias_current_pa`, at most 100 pA). A fit whose
+residual exceeds a tenth of the currents' spread, or whose curvature moves the intercept by more
+than a twentieth of the bias row's limit, is refused. Cross-checks (`tests/test_input_conductance.py`):
+G_IN against the prediction's 2 f_CHOP C_IN within 15 %, sqrt(4kT G_IN) against the noise bench's
+switches with the network's noise within 1 dB, and the bias current against the offset R_S || C_S
+adds divided by R_S within 20 %.
+
+`residual_offset_uv_rs100k` is the residual offset row's Monte Carlo with inp behind R_S || C_S
+(`offset.py`, drive `rs100k`: the same decks but for inp's drive, the same seeds, 12 settle
+periods, six R_S C_S, and 2 measured; values under `rs100k` in `offset_<view>.json`).
+
+Both binding rows miss and stand in the unmet list with their figures: the input switches'
+charge, reset through the 9 kOhm behind inn, makes about 235 pA at each pin (tt, schematic) and
+-30 uV behind 100 kOhm. Figures per corner and view: `docs/current_noise.md`, "The input's
+dynamic conductance and bias current".
+
+**Short form.** CI's short form runs the voltage noise's extracted view at tt alone, the
+current noise on the schematic alone, and the deterministic method and the offset behind R_S on
+the extracted view at tt alone (`benches.SHORT_FORM_CORNERS`); the
 table's `short_form_skips` names each cell this leaves,
 with its reason, and the spec check prints them as `SKIPPED in the short form` (a build signed
 off in the long form skips nothing; `signoff.json` says which form ran).

@@ -74,9 +74,17 @@ voltage at the end of the phase less its voltage at the start (carried over from
 input); each holds an independent kT/C_IN sample of the switch's thermal noise, so each
 edge carries a charge of variance 2 kT C_IN, independent from edge to edge. At 2 f_CHOP
 edges the one-sided density is 2 * 2 f_CHOP * 2 kT C_IN = 8 kT C_IN f_CHOP, the corrected
-eq. 5. This is why our
-prediction leaves the switches' own noise out of the sampled density (below): eq. 5
-already counts it.
+eq. 5.
+
+A sample holds the whole kT/C only when every resistance in series with the capacitor is
+noisy, or the switch is the only one: the pins held (the source's set-up). A switch R_on in
+series with a noiseless resistance R leaves kT/C x R_on / (R_on + R) on the capacitor (the
+white density 4kT R_on through the RC of R_on + R integrates to that). So eq. 5 is an upper
+bound, reached where the pins are held, and the prediction does not use it for the total: it
+samples the switches' share of the gate density as the circuit around them shapes it
+(eq. 12 on that share, `switches_sampled`; below, "What the edges sample of the switches'
+noise"). With a noisy network the network's own share restores the rest: switches and
+network together give eq. 5 again at the pin behind it.
 
 **Eq. 13.** With f well below 1/(2 pi R_S C_S): e_OUT_RS^2 = G_TOT^2 (e_in^2 + 4kTR_S +
 (i_n R_S)^2), e_OUT^2 = G_TOT^2 e_in^2 (uncorrelated terms), hence the corrected form.
@@ -109,25 +117,34 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
   switch, less the same of the off switch at the same node voltages) and uses
   V_ov = Q_ch / (W L C_ox).
 - **The sampled density**: `bench_input_noise.spice`, closed loop at gains 1, 2, 5, 10
-  (use case 2's feedback network, R_G = 100 Ohm, its noise on; gain 1 as the source: R_G open,
-  R_F shorted), `.noise` with the switches
-  static, averaged over the two phases. The voltage that an edge samples is the one on
+  on use case 2's circuit: inp behind R_S || C_S, the feedback network R_G = 10 kOhm,
+  R_F = (G - 1) R_G (gain 1 as the source: R_G open, R_F shorted), here with its noise on so
+  that `.noise` gives its share; `.noise` with the switches static, averaged over the two
+  phases. The voltage that an edge samples is the one on
   the gates, behind the switches: the pins' noise low-passed by the switch resistance and
   C_IN. At gain >= 2 the pins carry the feedback resistors' noise flat to GHz (nothing
   loads them), so an RMS integral at the pins has no natural bandwidth (the JSON keeps it,
-  to 10 GHz, for comparison); behind the switches the density has fallen tenfold at 1 GHz
-  and sixtyfold at 10 GHz (tt, gain 10). From the gate density two device shares are taken apart:
-  - the input switches' own noise, which is eq. 5's kT/C noise: counted once, there;
+  to 10 GHz, for comparison); behind the switches the density falls off above the switches'
+  corner. From the gate density three shares are taken apart:
+  - the input switches' own noise: sampled by eq. 12 on its own (`switches_sampled`), which
+    is eq. 5's kT/C where the pins are held and less where a pin sits behind a resistance
+    (gain 10: 0.0545 pA/rtHz against eq. 5's 0.1037, below);
+  - the feedback network's noise: the bench plays the network noiseless, so the figure is
+    the op-amp's own; its share sampled, `network_sampled`, is what a user's noisy network
+    of the same values adds in power (`total_noisy_network`; below, "What a user's network
+    adds");
   - the 1/f noise of the devices between the choppers (pair, load mirror): chopping
     moves it to the odd harmonics of f_CHOP. It enters eq. 10 as the square-wave-modulated
     density, sum over odd k of (2/(pi k))^2 S(|f - k f_CHOP|)
     (`square_wave_modulated_psd`), and is left out of the RMS integral for eq. 12, whose
     flat-density assumption it would break (its modulated power sits at f_CHOP, which the
     edge sampling aliases to f_CHOP, not to low frequency).
-- **Terms**: eq. 1, 2, 5 from the above; eq. 12 with the RMS integral of the rest of the
-  gate density (1 Hz to 10 GHz); eq. 10 evaluated at 10 Hz (the source's figure 9
-  frequency) on the chopped density. `total` is the RSS with eq. 10; `total_eq12` the
-  source's figure-6 form. Temperature 300.15 K (ngspice's 27 C).
+- **Terms**: eq. 1, 2, 5 from the above (eq. 5, `gin`, printed, not in the total); the
+  switches' share by eq. 12 (`switches_sampled`); eq. 12 with the RMS integral of the rest of
+  the gate density (1 Hz to 10 GHz); eq. 10 evaluated at 10 Hz (the source's figure 9
+  frequency) on the chopped density. `total` = RSS(eq. 1, eq. 2, `switches_sampled`, eq. 10);
+  `total_eq12` the same with eq. 12 for eq. 10 (the source's figure-6 form). Temperature
+  300.15 K (ngspice's 27 C).
 
 These are predictions, printed beside the spec's current-noise row by the spec check;
 the row's measurement is use case 2.
@@ -139,20 +156,88 @@ the row's measurement is use case 2.
 with its input drive filled in: inp from the common mode through R_S = 100 kOhm in parallel
 with C_S = 100 pF (the spec's `current_noise_source`), the loop at gains 1, 2, 5 and 10 (gain 1
 as Kusuda's figure 7: R_G open, R_F shorted), the project's clock phases, the 10 pF load.
-Every noise is played from fixed-seed records (`chopflow/noise_sources.py`, docs/noise.md):
-the op-amp's devices as sized from `.noise`, and the feedback resistors (R_F, R_G) each as a
-white source of 4kT/R at the spec's temperature (what `.noise` gives a resistor). R_S's own noise
-stays off: the bench measures the current the input draws through R_S, to which R_S's noise
-would only add (below, why eq. 13's way around it does not serve in simulation).
+Every noise of the op-amp is played from fixed-seed records (`chopflow/noise_sources.py`,
+"Chopped noise in ngspice: how the project measures it"), its devices as sized from `.noise`
+once per corner (a device's density does not depend on the loop's gain: the operating point
+is the same at every gain). The feedback network and R_S play no noise: the figure is the
+op-amp's own current noise. R_S's noise would only add to the current the bench reads (below,
+why eq. 13's way around it does not serve in simulation); the network's is the user's, and
+use case 1 gives what it adds (below, "What a user's network adds").
 
 ### The feedback network
 
-Its thermal noise reaches the inputs above the loop bandwidth, flat to the switches' corner,
-and the input chopper samples it like the op-amp's own (eq. 10). The prediction at tt, gain 10,
-sampled term: R_G = 10 kOhm 0.129 pA/rtHz, 1 kOhm 0.059, 300 Ohm 0.038, 100 Ohm 0.028, 30 Ohm
-0.024 (the last is nearly the op-amp's own). R_G = 100 Ohm (R_F = 900 Ohm at gain 10) keeps the
-network under 4 % of the total in power; no DC flows in it (out and inn sit at the common mode).
-The prediction (use case 1) now runs with the same network, its noise on.
+The closed-loop benches' own network: R_G = 10 kOhm, R_F = (G - 1) R_G (`benches.feedback`,
+noiseless), so the output sees 20, 50 and 100 kOhm at gains 2, 5 and 10, as a user's
+network would load it, and inn sees R_F || R_G (5, 8 and 9 kOhm). Before 652920f the bench used
+R_G = 100 Ohm to keep the network's own noise small; that put 200 Ohm on the output at gain 2
+and 1 kOhm at gain 10, and the open loop so loaded kept a third to a thirteenth of its GBW
+(tt, schematic: 123.0 dB / 4.17 MHz / 79.8 deg unloaded; 1 kOhm 78.5 dB / 1.20 MHz; 200 Ohm
+64.6 dB / 0.32 MHz): gains 2, 5 and 10 then measured a crippled amplifier, read alike, and the
+rise row compared the unloaded follower with a loaded amplifier.
+
+Every run checks each gain's loop (`loop_check`): the flow's open-loop bench with the network
+as its load on the output to the common mode (none at gain 1: the output drives inn), its DC
+gain, GBW and phase margin in the worse phase, judged against the specification's `gbw_hz`
+and `phase_margin_deg` limits; a gain that misses fails the step. CI (short form, schematic,
+652920f plus the working tree of this change):
+
+| gain | load on the output | open-loop gain | GBW | phase margin |
+|---|---|---|---|---|
+| 1 | none (inn) | 123.0 dB | 4.26 MHz (ss 4.22, ff 4.30) | 79.3 deg (ss 78.1, ff 80.2) |
+| 2 | 20 kOhm | 103.6 dB | 3.85 MHz (ss 3.81, ff 3.88) | 83.3 deg (ss 82.2, ff 84.2) |
+| 5 | 50 kOhm | 110.3 dB | 4.09 MHz (ss 4.04, ff 4.13) | 81.0 deg (ss 79.9, ff 81.9) |
+| 10 | 100 kOhm | 114.5 dB | 4.17 MHz (ss 4.13, ff 4.22) | 80.2 deg (ss 79.0, ff 81.1) |
+
+Against 2 MHz and 55 deg every gain keeps 90 % of the unloaded GBW and more than 23 deg of
+margin. No DC flows in the network (out and inn sit at the common mode).
+
+### What the edges sample of the switches' noise
+
+With the network at 10 kOhm the prediction as it stood (eq. 5 for the switches) read 0.140
+pA/rtHz at gain 10 against a measured 0.104, a 2.6 dB miss, and the measurement hardly moved
+from the 100 Ohm network's. Played apart on the bench (tt, gain 10, R_G = 10 kOhm noiseless,
+130-period records, 652920f's bench code run on parts of the noise):
+
+| played | measured | predicted |
+|---|---|---|
+| everything | 0.1039 pA/rtHz | 0.108 (the total below) |
+| the input switches alone | 0.0548 | eq. 5: 0.1037; the switches' share at the gates by eq. 12: 0.0546 |
+| every device but the switches | 0.0857 | eq. 12 on the rest: 0.093 |
+| the tail source alone | 0.0465 | 0.059 (its 41 uV at the gates) |
+| the pair alone | 0.0561 | 0.064 (its 44 uV) |
+
+So the sampled term of the other devices was right within the records' scatter (-0.7 dB), and
+eq. 5 was what the network threw off: behind a noiseless 9 kOhm, inn's switch samples
+kT/C x R_on / (R_on + R) of its noise, not kT/C (above, "Eq. 5 as sampled kT/C"), and inp's
+switch, whose gate swaps to inn's side, shares C_IN with it. The static `.noise` already
+shows what reaches the gates: the input switches' share of the gate density is 37.7 uV RMS
+at gain 10 with R_G = 10 kOhm, and eq. 12 on it gives 0.0546 pA/rtHz against the 0.0548
+measured; with R_G = 100 Ohm it was 66 uV, 0.0956 against the 0.100 measured then (and eq. 5's
+0.1037: the pins nearly held). The prediction now samples that share (`switches_sampled`)
+where it used eq. 5; eq. 5 stays printed (`gin`) as the bound for held pins.
+
+Each run measures the switches alone at gain 10 at every corner it runs (a 300-period record,
+95 % within -0.72/+0.68 dB) and holds them to `switches_sampled` within 1.5 dB
+(`switches_alone_problems`): CI at 652920f plus this change read 0.0525 / 0.0552 / 0.0499
+against 0.0545 / 0.0575 / 0.0516 (tt/ss/ff: -0.32, -0.35, -0.29 dB).
+
+### What a user's network adds
+
+The figure is the op-amp's own current noise; a user's resistors make noise of their own,
+which reaches the gates and is sampled like the rest. The prediction runs its `.noise` with
+the network noisy and gives its share apart:
+
+    i_user^2 = i_total^2 + (2 C_IN sqrt(f_CHOP) e_net,RMS)^2
+
+with e_net,RMS the RMS integral of the network's share of the gate density
+(`network_sampled` = 2 C_IN sqrt(f_CHOP) e_net,RMS; `total_noisy_network` the sum). For a
+resistive network at one pin, in series with that pin's switch, the switch's and the
+network's shares together are the whole kT/C of that side, so a noisy network brings the
+switches' term back to eq. 5: at gain 10 (tt) `switches_sampled` 0.0545 and `network_sampled`
+0.0878 give 0.103 pA/rtHz together, eq. 5's 0.1037, and the user's total is 0.140 against the
+op-amp's own 0.108. At gain 1 there is no network (0.152 either way). To predict another
+network, run the prediction on a copy of `current_noise_bench.feedback_cards` with the user's
+values: the same three shares come out.
 
 ### What the switches' noise needs that the voltage-noise bench did not
 
@@ -202,17 +287,39 @@ zero-volt source in series with the network read the same current 0.7 dB high at
 1.8 dB high at ff, and left a floor of 0.012 pA/rtHz with every record zeroed, against 2e-5
 from v(inp): its current is a train of spikes at the edges, and integrating it over the
 simulator's points misses their shape. The Welch density (Hann, 50 % overlap, 20-period
-segments, 10 kHz bins) is averaged over 10-90 kHz: the sampled current noise is white from DC
-to f_CHOP (eq. 10 is flat near DC for a broadband density; measured flat over 10-40, 50-90 and
-110-190 kHz within the records' scatter), and the band holds nine bins a segment, where 250 Hz
-- 4 kHz of the output (the voltage-noise row's band) would hold far fewer of a short record.
+segments, 10 kHz bins) is averaged over 20-100 kHz (`BAND_HZ`, nine bins), where the sampled
+current is flat. The band cannot be wider: on 1000-period records at every gain (tt,
+schematic, 652920f's bench code, one draw; `tests/cases/current_noise/long_densities_tt_1000p.json`
+holds them):
+
+| band | gain 1 | gain 2 | gain 5 | gain 10 |
+|---|---|---|---|---|
+| 5-20 kHz (100-period segments) | 0.1386 | 0.1038 | 0.0971 | 0.0967 |
+| 10-90 kHz (the band before) | 0.1472 | 0.1101 | 0.1029 | 0.1022 |
+| 20-90 kHz | 0.1492 | 0.1120 | 0.1047 | 0.1038 |
+| 90-130 kHz | 0.1618 | 0.1156 | 0.1061 | 0.1052 |
+| 20-130 kHz | 0.1547 | 0.1132 | 0.1049 | 0.1040 |
+
+- **Below 20 kHz** the 10 kHz bin reads about 25 % low in power (Hann and the mean removed
+  in each segment), and below the source's 16 kHz corner the input's own dynamic conductance
+  shunts part of its current: the current noise splits between R_S and 1/G_IN, so the current
+  through R_S || C_S is the source's over 1 + G_IN R_S (5-20 kHz reads 0.5 dB under 20-90 kHz
+  at every gain). Above the corner C_S carries all of it.
+- **Above about 100 kHz** the density rises toward f_CHOP (90-130 kHz +0.7 dB at gain 1, +0.1
+  at gain 10; +1 to +1.5 dB near 170 kHz): 20-130 kHz would move gain 1 by +0.3 dB, the whole
+  half-width of the long form's interval.
+
+So a wider band buys no shorter record here; CI affords every gain by sizing once per corner
+(three sizings where there were four) and by what the network saved: the records run at 0.36
+CPU s a period on the schematic, against 0.72-0.79 with the 100 Ohm network.
 
 **Statistics.** A fixed-seed Monte Carlo of this estimator on synthetic records of known
-current noise (a Gaussian charge at every edge, 1000 trials; `estimator_interval_db`): the CI
-form (130 periods, 12 segments x 9 bins) reads within -1.13/+0.99 dB of the density 95 % of the
-time, the sign-off form within -0.8/+0.6 dB on 400 periods (the RC view) and -0.48/+0.29 dB on
-1000 (the schematic, whose records serve eq. 13 too). The rise row subtracts the upper end of
-the difference of two such estimates (-1.45/+1.38 dB in CI, -0.54/+0.56 dB on 1000 periods).
+current noise (a Gaussian charge at every edge, 400 trials; `estimator_interval_db`): the CI
+form (130 periods, 12 segments x 9 bins) reads within -1.07/+1.05 dB of the density 95 % of the
+time, the switches-alone records (300 periods) within -0.72/+0.68 dB, the sign-off form within
+-0.75/+0.62 dB on 400 periods (the RC view) and -0.39/+0.39 dB on 1000 (the schematic, whose
+records serve eq. 13 too). The rise row subtracts the upper end of the difference of two such
+estimates.
 
 ### The source's own method (eq. 13)
 
@@ -379,15 +486,74 @@ effective 1.3-1.5 pF). The pair's common node is neither held (the differential 
 47 MHz) and the n-well's capacitance on `tail` hold it partly. The prediction keeps the
 differential C_IN.
 
-### The inp-side wide switch with a 100 kOhm source
+### The input's dynamic conductance and bias current
 
-The residual offset's Monte Carlo (tt, schematic, the short form's 10 seeds, settled for ten
-periods, five R_S C_S) with R_S || C_S on inp (`tests/test_offset_source_impedance.py`):
-healthy -30.0 uV mean, 0.94 sigma, 32.9 uV |mean| + 3 sigma; with `input_chopper_switch_4x`
--3.3, 0.78, 5.6 uV. The fault moves every seed by +26.2 to +27.2 uV; the static offsets do not
-move. With an ideal source the same fault moved it by +5.5 uV (7.9 -> 2.2 uV). A user with a
-100 kOhm sensor sees about -30 uV of offset from a healthy op-amp, almost all systematic
-(-29.4 uV without mismatch): the input switches' charge, a DC current of about 0.23 nA
-through R_S (inferred from Ohm's law). The offset row's bench keeps its ideal source and its
-limit; the fault stays on the list: the wider switch lowers this offset, so no row can catch it
-by a miss.
+`blocks/chopper_opamp/input_conductance.py` (steps `input_conductance_schematic` and
+`_extracted`): a deterministic method beside the noise records. Kusuda, section II, eq. 3-4
+and section III, eq. 6: the mean current a pin draws is G_IN times the pins' differential
+voltage at the switching instants. The chopped closed loop at gain 10 on use case 2's network
+(R_F = 90 kOhm, R_G = 10 kOhm), inp from an ideal source at the common mode plus a 2 mV sine at
+2 f_CHOP at eight phases against the clock; each pin's mean current over whole periods (0 V
+ammeters into charge integrators, the leak added back) against v(inp) - v(inn) read in the
+middle of each dead time. A straight line through the eight: inp's slope is G_IN (report row
+`dynamic_input_conductance_us`), each pin's intercept its bias current (the larger magnitude is
+`input_bias_current_pa`, at most 100 pA). 2 mV keeps the line straight (the intercept moves
+with the square of the amplitude: -0.9, -6.8, -22, -80 pA at 2, 5, 10, 20 mV against 1 mV); a
+fit whose residual exceeds a tenth of the currents' spread, or whose second harmonic over the
+phases would move the intercept by more than a twentieth of the row's limit, is refused.
+
+Short form (8 measured periods after 2, 250 points a period), working tree on 652920f:
+
+| | G_IN (uS) | bias inp (pA) | bias inn (pA) | CPU s a corner |
+|---|---|---|---|---|
+| schematic tt / ss / ff | 0.6269 / 0.6267 / 0.6267 | +235.2 / +194.0 / +278.4 | -231.1 / -190.0 / -274.3 | 12-13 |
+| RC view tt / ss / ff | 0.6836 / 0.6844 / 0.6833 | +244.3 / +207.2 / +285.7 | -240.2 / -203.1 / -281.6 | 85-97 |
+
+The long form (20 measured periods, 500 points a period) read the same at tt within 1e-4 on
+G_IN and 0.03 pA on the bias, on both views. inn's line mirrors inp's (its slope -G_IN within
+1e-4).
+
+- **G_IN and eq. 4.** 2 f_CHOP C_IN with the prediction's 1.620 pF is 0.6481 uS: the schematic
+  reads 3.3 % under it, the RC view 5.5 % over (its wiring capacitance). Read where the
+  outgoing clock starts to fall instead of mid dead time, the line's residual drops from 6 %
+  to 0.2-0.6 % and G_IN reads 0.650 uS (0.4 % from eq. 4): between the two instants inn moves
+  with the edge's own charge. The JSON keeps both readings; the row reads mid dead time.
+- **G_IN does not depend on inn's network** (0.6281 uS with 100 Ohm / 900 Ohm, 0.6269 with the
+  gain-10 network): the mean charge an edge moves is C_IN v_d either way. Its noise does: the
+  switches alone read 0.0525 pA/rtHz behind the noiseless 9 kOhm, 5.8 dB under sqrt(4kT G_IN) =
+  0.102; with the network's noise played too (every dissipation the edges' charge meets) the
+  fluctuation-dissipation relation holds (the cross-check, `tests/test_input_conductance.py`,
+  within 1 dB at every corner and view both steps run).
+- **The bias current is the network's.** With inn behind 90 Ohm instead of 9 kOhm the pins draw
+  +16.8 / -12.8 pA (tt, schematic): most of the 235 pA is the switches' channel charge and
+  clock feedthrough reset through the network's resistance at every edge. Cross-check: the
+  offset step's nominal runs read -29.40 uV behind R_S || C_S and -7.17 uV from the ideal source
+  (tt, schematic), a shift of 222 pA through R_S; the bench reads 235 pA (+5.8 %, within 20 %).
+  The row misses by 2-2.9 times at every corner and view and stands in the unmet list; the
+  input stage is not designed for it yet (charge-balanced switches, a replica that cancels the
+  current, or narrower switches: with W = 0.42 um the pins draw about +43 / -54 pA, at the cost
+  of 2.4 times the switches' on-resistance).
+
+### The residual offset behind a 100 kOhm source
+
+`residual_offset_uv_rs100k`: the residual offset row's Monte Carlo with inp behind use case 2's
+R_S || C_S (`offset.py`, drive `rs100k`: the same decks but for inp's drive, the same seeds,
+settled 12 periods, six R_S C_S, and read over 2; the ideal source's 2 settle periods would
+leave it 2-3 uV off). Short form, ten seeds, working tree on af5d435 (the offset code is
+unchanged since):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| schematic: mean / sigma / \|mean\| + 3 sigma | -30.03 / 0.94 / 32.85 uV | -25.60 / 0.86 / 28.19 | -34.63 / 1.01 / 37.65 |
+| RC view | -31.84 / 1.14 / 35.26 | -28.08 / 1.05 / 31.23 | -36.14 / 1.23 / 39.82 |
+| the ideal source's row, schematic | 7.89 | 7.51 | 8.27 |
+
+Seed by seed the source moves the offset by -22.8 uV (tt, schematic, sigma 0.75): the bias
+current of about 0.23 nA through R_S; the static offsets do not move. The row misses and
+stands in the unmet list with the bias row, which sets it. About 16 CPU s a corner on the
+schematic, 120-145 on the RC view.
+
+With `input_chopper_switch_4x` (Mchop_in1 four times wider, `tests/test_offset_source_impedance.py`,
+tt, schematic, against the flow's healthy figures): -3.31 uV mean, 0.78 sigma, 5.64 uV; the
+fault moves every seed by +26.2 to +27.2 uV, toward zero. The wider switch lowers this offset,
+so no row catches it by a miss; the fault stays on the list.
