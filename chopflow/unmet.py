@@ -408,23 +408,19 @@ def fault_problems(lists: Lists, inv: Inventory, build: Path) -> list:
         if listed and lists.fault_kinds.get(n, "fault") != f.kind:
             out.append(f"faults_not_caught lists {n} as kind {lists.fault_kinds.get(n, 'fault')}, the "
                        f"spec's planted_faults as kind {f.kind}: say kind: {f.kind} there")
-        if f.kind == "bench_check":
-            if rec is None and not listed:
-                out.append(f"bench check {n}: no record that the bench reads it back (its test does not exist "
-                           f"yet or has not run): it stands in faults_not_caught (kind: bench_check) until one does")
-            elif rec is not None and rec["caught"] and listed:
-                out.append(f"bench check {n} reads back now ({rec['story']}): take it off faults_not_caught")
-            elif rec is not None and not rec["caught"] and not listed:
-                out.append(f"bench check {n} failed, a broken bench ({rec['story']}), and does not stand in "
-                           f"faults_not_caught (kind: bench_check)")
-            continue
+        # the words of each kind: what it is, what a good record says, what a bad one says, how it is listed
+        what, good, bad, as_listed = (("bench check", "reads back now", "failed, a broken bench",
+                                       "faults_not_caught (kind: bench_check)") if f.kind == "bench_check" else
+                                      ("planted fault", "is caught now", "is not caught", "faults_not_caught"))
         if rec is None and not listed:
-            out.append(f"planted fault {n}: no record that its check catches it (its test does not exist "
-                       f"yet or has not run): it stands in faults_not_caught until one does")
+            out.append(f"{what} {n}: no record that " + ("the bench reads it back" if f.kind == "bench_check" else
+                                                          "its check catches it") +
+                       f" (its test does not exist yet or has not run): it stands in {as_listed} until one does")
         elif rec is not None and rec["caught"] and listed:
-            out.append(f"planted fault {n} is caught now ({rec['story']}): take it off faults_not_caught")
+            out.append(f"{what} {n} {good} ({rec['story']}): take it off faults_not_caught")
         elif rec is not None and not rec["caught"] and not listed:
-            out.append(f"planted fault {n} is not caught ({rec['story']}) and does not stand in faults_not_caught")
+            out.append(f"{what} {n} {bad} ({rec['story']})" + ("," if f.kind == "bench_check" else "") +
+                       f" and does not stand in {as_listed}")
     return out
 
 

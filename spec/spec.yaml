@@ -753,23 +753,20 @@ short_form_skips:
     corners: [tt, ss, ff]
     views: [extracted]
     why: >-
-      CI measures use case 2 on the schematic (gain 10 at every corner, gain 1 at tt); a
-      record of the extracted view costs about 1000 CPU s
-  - rows: [input_current_noise_pa_rthz_g1, current_noise_tracking_db, current_noise_gain_rise_db]
+      CI measures use case 2 on the schematic (every gain at tt, gain 10 at every corner); a record
+      of the RC view costs about 2.2 CPU s a period against the schematic's 0.36, 300 CPU s a CI record
+  - rows: [input_current_noise_pa_rthz_g1, input_current_noise_pa_rthz_g2, input_current_noise_pa_rthz_g5,
+           current_noise_tracking_db, current_noise_gain_rise_db]
     corners: [tt]
     views: [extracted]
     why: CI measures use case 2 on the schematic; the main job on both views
-  - rows: [input_current_noise_pa_rthz_g2, input_current_noise_pa_rthz_g5]
-    corners: [tt]
-    views: [schematic, extracted]
-    why: CI runs the current noise at gains 1 and 10; the main job at 1, 2, 5 and 10
   - rows: [residual_offset_uv_rs100k, input_bias_current_pa, dynamic_input_conductance_us]
-    corners: [ss, ff]
+    corners: [tt, ss, ff]
     views: [extracted]
     why: >-
       the extracted view's transients cost 7-10 times the schematic's (behind the source about
-      120-145 CPU s a corner for ten seeds; the deterministic method about 90); CI runs them at tt,
-      the schematic at every corner
+      120-170 CPU s a corner for ten seeds; the deterministic method about 90-110): CI runs them on
+      the schematic at every corner, the main job on both views (CI's 30 minutes on two cores)
   - rows: [current_noise_methods_db]
     corners: [tt, ss, ff]
     views: [schematic]

@@ -13,17 +13,16 @@ unmet:
     why: >-
       Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps",
       section V, eq. 13 (output densities with R_S in and shorted, the same seeds) reads the input current
-      noise 1.53-1.74 dB above the current read at the input (main job, schematic, 1000-period
-      records, 13c6c58: tt 1.74 dB at gain 2, ss 1.56, ff 1.74 at gain 10; limit 1.5; eq. 13's own
-      95 % interval -2.9/+1.7 dB). The same seeds split eq. 13's reading: the records' difference
-      (the current through R_S || C_S alone) reads the direct figure within 0.05-0.26 dB on the
-      same bins, and the rest is a term 2 Re S_iv / |Z_S|^2, positive in five draws of five at tt,
-      gain 10 (mean +0.0057 pA^2/Hz, standard error 0.0009, against the current's own 0.008-0.010):
-      the current is correlated with the op-amp's own voltage noise (the input switches' thermal
-      noise is both in series with the input and sampled on C_IN, and the chopper's C_IN carries
-      the inputs' noise voltage from edge to edge), which eq. 13's root-sum-square subtraction
-      takes to be zero, so eq. 13 reads about 2 dB high in expectation. Neither reading is wrong;
-      they measure different things
+      noise 1.31-1.90 dB above the current read at the input (main job, schematic, 1000-period records on
+      the network R_G = 10 kOhm, 652920f: tt 1.31 / 1.53 / 1.84 / 1.88 dB at gains 1 / 2 / 5 / 10, ss 1.90,
+      ff 1.81 at gain 10; limit 1.5; eq. 13's own 95 % interval at gain 10 -2.84/+1.72 dB). The same seeds
+      split eq. 13's reading: the records' difference (the current through R_S || C_S alone) reads the
+      direct figure within 0.02-0.06 dB on the same bins, and the rest is a term 2 Re S_iv / |Z_S|^2,
+      positive in every case (+0.0065 to +0.0069 pA^2/Hz at gain 10, against the current's own 0.0095-0.0104):
+      the current is correlated with the op-amp's own voltage noise (the input switches' thermal noise is
+      both in series with the input and sampled on C_IN, and the chopper's C_IN carries the inputs' noise
+      voltage from edge to edge), which eq. 13's root-sum-square subtraction takes to be zero, so eq. 13
+      reads about 2 dB high in expectation. Neither reading is wrong; they measure different things
       ("Input current noise of a chopper amplifier: the source, its errata, and how we use it",
       section "Use case 2: the current noise measured on our op-amp", under
       "The source's own method (eq. 13)"). CI does not run the row

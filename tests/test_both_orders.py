@@ -701,3 +701,16 @@ def test_eq13_below_the_resistors_noise_quotes_the_difference_or_zero(order):
     quoted = "2e-08" if order == "as_given" else "0"
     with pytest.raises(ValueError, match=rf"input, {quoted} V/rtHz, is not above"):
         cn.extract_current_noise(first, second, 100e3, gain, 1.0)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_the_loop_check_reads_the_worse_phase_of_each_figure(order):
+    """blocks/chopper_opamp/current_noise_bench.py loop_figures: GBW, phase margin and DC gain
+    with the network as the load, each the smaller of the two phases, whichever phase it is in."""
+    from blocks.chopper_opamp import current_noise_bench as cb
+    gbw, pm, a0 = ordered((4.1e6, 3.9e6), order), ordered((80.0, 78.0), order), ordered((114.5, 114.0), order)
+    f = {}
+    for k, (p1, p2) in (("gbw_hz", gbw), ("phase_margin_deg", pm), ("dc_gain_db", a0)):
+        f[f"{k}_p1"], f[f"{k}_p2"] = p1, p2
+    got = cb.loop_figures(f)
+    assert got == {"dc_gain_db": 114.0, "gbw_hz": 3.9e6, "phase_margin_deg": 78.0}

@@ -446,11 +446,13 @@ def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(planted, flow
 
 
 @pytest.mark.planted_fault
-def test_the_switches_alone_read_use_case_1s_switches_term_at_every_corner(flow_figures, prediction):
-    """The step's own switches-alone records (gain 10, every corner it ran, form.switches_periods
-    long) against use case 1's switches_sampled at gain 10 from the prediction's JSON; the step
+def test_the_switches_alone_read_use_case_1s_switches_term_where_the_step_ran_them(flow_figures, prediction):
+    """The step's own switches-alone records (gain 10, each corner of `cb.switches_corners`,
+    form.switches_periods long) against use case 1's switches_sampled at gain 10 from the prediction's JSON; the step
     must have judged against that very term."""
-    corners = sorted({c["corner"] for c in flow_figures["cases"].values() if c["gain"] == cb.SIZING_GAIN})
+    # the corners the step runs these records at in the build's form (CI: the typical one alone;
+    # the main job: every corner the step runs)
+    corners = cb.switches_corners(flow_figures["view"], flow_figures["form"])
     assert TT in corners, corners
     alone = flow_figures.get("switches_alone", {})
     for c, a in alone.items():

@@ -373,11 +373,6 @@ def step():
     return _flow_step("schematic")
 
 
-@pytest.fixture(scope="module")
-def step_extracted():
-    return _flow_step("extracted")
-
-
 def test_the_step_measures_every_corner_and_judges_the_rows(step):
     block, res, data = step
     d = res.details
@@ -433,15 +428,30 @@ def data_corners(block) -> list:
     return list(json.loads(block.path("input_conductance_schematic.json").read_text())["corners"])
 
 
+def _build_form() -> str:
+    rec = BLOCK.path("steps", "input_conductance_schematic.json")
+    assert rec.is_file(), f"{rec} missing: the flow's input_conductance_schematic step writes it"
+    return json.loads(rec.read_text())["details"]["form"]
+
+
 def _views():
-    """Every view whose step JSON the build holds, with its data (the extracted view runs at tt
-    alone in CI)."""
+    """Every view the build's form ran the step on, with its data (CI's short form runs the
+    RC view in the main job only: its cells stand in short_form_skips). A view the form runs
+    and whose JSON is missing fails."""
+    form = _build_form()
     out = {}
     for view in ("schematic", "extracted"):
+        if not benches.step_corners(f"input_conductance_{view}", form):
+            continue
         path = BLOCK.path(f"input_conductance_{view}.json")
         assert path.is_file(), f"{path} missing: the flow's input_conductance_{view} step writes it"
         out[view] = json.loads(path.read_text())
+    assert "schematic" in out
     return out
+
+
+def _expected_views() -> set:
+    return set(_views())
 
 
 def test_gin_against_the_prediction():
@@ -459,7 +469,7 @@ def test_gin_against_the_prediction():
             assert ic.within(gin_s, ref, GIN_PREDICTION_TOLERANCE), (view, corner, gin_s, ref,
                                                                      ic.relative_error(gin_s, ref))
             checked.append((view, corner))
-    assert ("schematic", TYPICAL) in checked and ("extracted", TYPICAL) in checked
+    assert {v for v, c in checked if c == TYPICAL} == _expected_views(), checked
 
 
 # the fluctuation-dissipation cross-check: every dissipation an edge's charge meets (the
@@ -536,4 +546,4 @@ def test_the_bias_current_against_the_offset_that_the_source_resistance_adds():
             assert ic.within(measured_a, from_offset_a, BIAS_OFFSET_TOLERANCE), \
                 (view, corner, with_source, ideal, from_offset_a, measured_a, ic.relative_error(measured_a, from_offset_a))
             checked.append((view, corner))
-    assert ("schematic", TYPICAL) in checked and ("extracted", TYPICAL) in checked, checked
+    assert {v for v, c in checked if c == TYPICAL} == _expected_views(), checked

@@ -77,8 +77,7 @@ STEPS_SIZED_THROUGH_EDGES = ("current_noise_schematic", "current_noise_extracted
 # corner; current_noise_extracted not at all: CI measures use case 2 on the schematic). The
 # table's short_form_skips names the cells they leave; the main job measures them.
 SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": (),
-                      "offset_extracted_rs100k": (TYPICAL_CORNER,),
-                      "input_conductance_extracted": (TYPICAL_CORNER,),
+                      "offset_extracted_rs100k": (), "input_conductance_extracted": (),
                       "current_noise_schematic_switches": (TYPICAL_CORNER,),
                       "current_noise_extracted_switches": (TYPICAL_CORNER,)}
 

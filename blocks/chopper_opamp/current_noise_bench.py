@@ -212,6 +212,13 @@ def loop_problems(loop: dict, limits: dict) -> list:
     return out
 
 
+def loop_figures(f: dict) -> dict:
+    """The open loop's DC gain, GBW and phase margin of a run's figures, each the worse of the
+    two static phases (benches.worst_phase: the row's sense)."""
+    return {k: benches.worst_phase(k, {p: f[f"{k}_{p}"] for p in benches.STATIC_PHASES})
+            for k in ("dc_gain_db", "gbw_hz", "phase_margin_deg")}
+
+
 def loop_check(netlist: Path, corners: list, form_name: str, root: Path) -> tuple[dict, list]:
     """Per corner and gain: the load the network puts on the output and the open loop's DC
     gain, GBW and phase margin with it (worse phase), judged against the specification's
@@ -228,11 +235,8 @@ def loop_check(netlist: Path, corners: list, form_name: str, root: Path) -> tupl
             problems.append(f"{c} gain {g}: loop check run failed (exit {r.returncode}, unparsed {r.unparsed}, "
                             f"see {r.log})")
             continue
-        f = r.figures
         out[f"{c}_g{g}"] = dict(corner=c, gain=g, load_ohm=json_load(network_load_ohm(g)),
-                                dc_gain_db=min(f[f"dc_gain_db_{p}"] for p in benches.STATIC_PHASES),
-                                gbw_hz=min(f[f"gbw_hz_{p}"] for p in benches.STATIC_PHASES),
-                                phase_margin_deg=min(f[f"phase_margin_deg_{p}"] for p in benches.STATIC_PHASES))
+                                **loop_figures(r.figures))
     problems += loop_problems(out, loop_limits())
     return out, problems
 

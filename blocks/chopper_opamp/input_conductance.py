@@ -43,7 +43,7 @@ import numpy as np
 
 from chopflow import ngspice, spec
 from chopflow.measure import read_traces
-from chopflow.signoff.common import StepResult
+from chopflow.signoff.common import StepResult, judged_step, view_netlist
 
 from . import benches, offset
 
@@ -516,29 +516,25 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     (judged, misses)), write build/<block>/input_conductance_<view>.json and the plot."""
     t0 = time.monotonic()
     name = f"input_conductance_{view}"
-    netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
     out_json, out_png = block.path(f"{name}.json"), block.path(f"{name}.png")
-    out_json.unlink(missing_ok=True)
-    out_png.unlink(missing_ok=True)
-    if not netlist.is_file():
-        return StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
+    netlist, failed = view_netlist(block, name, view, out_json, out_png)
+    if failed:
+        return failed
     corners = benches.step_corners(name, form_name)
     root = block.path("runs", name)
     shutil.rmtree(root, ignore_errors=True)
+    if not corners:
+        # written plainly where the step's reader sees it; the spec check prints the cells
+        return StepResult(name, True, 0, {"problems": [], "misses": [], "form": form_name, "figures": [],
+                                          "summary": [f"not run in the {form_name} form: its cells stand in the "
+                                                      "table's short_form_skips, the main job measures them"]})
     data, problems = measure(netlist, view, form_name, root, corners)
     figs = figures(data)
     done = {(f["name"], f["corner"]) for f in figs}
     problems += [f"{row} {c} {view}: not measured" for row in (GIN_ROW, BIAS_ROW) for c in corners
                  if (row, c) not in done]
-    judged, misses = judge(figs, view)
-    data["seconds"] = time.monotonic() - t0
-    out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
-    if data["corners"]:
-        plot(out_png, data)
-    errors = problems + misses
-    return StepResult(name, not errors, len(errors),
-                      {"problems": problems, "misses": misses, "form": form_name, "figures": judged,
-                       "json": str(out_json), "plot": str(out_png), "summary": summary_lines(data)})
+    return judged_step(name, view, form_name, data, figs, problems, judge, out_json, t0, summary_lines,
+                       plot, out_png)
 
 
 def plot(path: Path, data: dict) -> None:

@@ -33,7 +33,7 @@ import numpy as np
 
 from chopflow import ngspice, spec
 from chopflow.measure import mean_over_periods, read_traces, tone_amplitude, whole_periods
-from chopflow.signoff.common import StepResult
+from chopflow.signoff.common import StepResult, judged_step, view_netlist
 
 from . import benches
 
@@ -402,12 +402,10 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     both) and the histograms."""
     t0 = time.monotonic()
     name = f"offset_{view}"
-    netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
     out_json, out_png = block.path(f"{name}.json"), block.path(f"offset_hist_{view}.png")
-    out_json.unlink(missing_ok=True)
-    out_png.unlink(missing_ok=True)
-    if not netlist.is_file():
-        return StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
+    netlist, failed = view_netlist(block, name, view, out_json, out_png)
+    if failed:
+        return failed
     # the corners of each drive in this form: the step's, and the source network's by the
     # name offset_<view>_<drive> (benches.step_corners: all of them unless the short form
     # leaves some, which the table's short_form_skips then names)
@@ -418,15 +416,8 @@ def run(block, view: str, form_name: str, judge) -> StepResult:
     measured = {(f["name"], f["corner"]) for f in figs}
     problems += [f"{d.row} {c} {view}: not measured" for d in DRIVES for c in corners_by_drive[d.name]
                  if (d.row, c) not in measured]
-    judged, misses = judge(figs, view)
-    data["seconds"] = time.monotonic() - t0
-    out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
-    if data["corners"]:
-        plot(out_png, data)
-    errors = problems + misses
-    return StepResult(name, not errors, len(errors),
-                      {"problems": problems, "misses": misses, "form": form_name, "figures": judged,
-                       "json": str(out_json), "plot": str(out_png), "summary": summary_lines(data)})
+    return judged_step(name, view, form_name, data, figs, problems, judge, out_json, t0, summary_lines,
+                       plot, out_png)
 
 
 def plot(path: Path, data: dict) -> None:

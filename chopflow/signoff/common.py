@@ -23,6 +23,35 @@ class StepResult:
         return json.dumps(asdict(self), default=str, **kw)
 
 
+def view_netlist(block, name: str, view: str, *outputs: Path):
+    """The start every simulating step shares: the view's netlist (the schematic's or the
+    extracted one), its old outputs removed (never an old figure beside a failed run), and a
+    failed result when the netlist is missing. Returns (netlist, None) or (None, result)."""
+    netlist = block.sim_netlist if view == "schematic" else block.extracted_netlist
+    for f in outputs:
+        f.unlink(missing_ok=True)
+    if not netlist.is_file():
+        return None, StepResult(name, False, 1, {"problems": [f"{netlist} missing"]})
+    return netlist, None
+
+
+def judged_step(name: str, view: str, form_name: str, data: dict, figures: list, problems: list, judge,
+                out_json: Path, started_s: float, summary, plot=None, out_png: Path | None = None) -> StepResult:
+    """The end every simulating step shares: its figures judged by the flow's judge, its JSON
+    written (with the judged figures and its seconds), its plot drawn where it measured
+    anything, and the result failing on a problem or a miss. summary: data -> lines."""
+    judged, misses = judge(figures, view)
+    data["seconds"] = time.monotonic() - started_s
+    out_json.write_text(json.dumps(dict(data, figures=judged), indent=1))
+    details = {"problems": problems, "misses": misses, "form": form_name, "figures": judged, "json": str(out_json)}
+    if plot is not None and data.get("corners"):
+        plot(out_png, data)
+        details["plot"] = str(out_png)
+    details["summary"] = summary(data)
+    errors = problems + misses
+    return StepResult(name, not errors, len(errors), details)
+
+
 @dataclass
 class ToolRun:
     returncode: Optional[int]  # None when the executable could not be started

@@ -283,9 +283,10 @@ charge, reset through the 9 kOhm behind inn, makes about 235 pA at each pin (tt,
 -30 uV behind 100 kOhm. Figures per corner and view: `docs/current_noise.md`, "The input's
 dynamic conductance and bias current".
 
-**Short form.** CI's short form runs the voltage noise's extracted view at tt alone, the
-current noise on the schematic alone, and the deterministic method and the offset behind R_S on
-the extracted view at tt alone (`benches.SHORT_FORM_CORNERS`); the
+**Short form.** CI's short form runs the voltage noise's extracted view at tt alone, and the
+current noise, the deterministic method and the offset behind R_S on the schematic alone (the
+current noise's switches-alone and switches-with-the-network records at tt alone)
+(`benches.SHORT_FORM_CORNERS`); the
 table's `short_form_skips` names each cell this leaves,
 with its reason, and the spec check prints them as `SKIPPED in the short form` (a build signed
 off in the long form skips nothing; `signoff.json` says which form ran).
@@ -483,6 +484,14 @@ healthy controls are the flow's own records of that GDS: both DRC decks clean, L
   (healthy 7.9 uV in CI): `Mchop_in2` (inn, behind 9 kOhm) moves the residual by -18.8 uV
   (to 27.6 uV), caught; `Mchop_in1` (inp, an ideal source) by +5.5 uV (to 2.2 uV), not
   caught and listed.
+- Bench checks (`kind: bench_check` in `planted_faults`, checked by `input_current_noise_pa_rthz_g10`'s
+  bench; `tests/test_current_noise_planted.py`): not faults a row catches by a miss but copies,
+  or parts played, that the bench must read as the physics says; a failed one is a broken bench
+  and stands in `faults_not_caught` with its kind. Each replays the flow's own tt sizing and
+  record: every record zeroed (the floor at least 20 dB under the figure), the switches alone
+  (the step's own records, against use case 1's `switches_sampled` within 1.5 dB), the pair twice
+  as wide (the current noise rises by what the prediction gives for the copy, within 1.5 dB), a
+  known current injected at inp (read back within 1 dB directly and by eq. 13).
 - `<block>_lvs_size_past_tolerance` and `<block>_lvs_ports_swapped` (`tests/test_lvs_damage.py`,
   `tests/faults/lvs_damage.py`), for every block built, from its GDS and schematic netlist alone.
   The tolerance is read from the kit's netgen setup (`tolerance {w 0.01} {l 0.01}` for the 1.8 V
@@ -554,6 +563,10 @@ phase or a min taken for a max:
 | area (layout step) | bounding box of the GDS read with klayout.db | 0.02179354 mm2 / 210.200 x 103.680 um | 0.005 um2 (the step's rounding) | a factor of 2, width for height, um2 for mm2 |
 | residual offset (offset bench) | input-bias bench (inn fed through 9 kOhm, no gain to divide by), seed by seed; static offsets redrawn in separate processes | see the residual-offset section | 20 % mean, 30 % a seed | a factor of 2, a sign, a static phase for the chopped value |
 | chopped input noise (noise bench) | the static transient against `.noise` per decade (the proof), and the record-doubled fault | see the noise section | 1 dB; 6 +- 1 dB | a wrong source size, a factor of 2 in power |
+| input current noise, switches' term (current-noise bench's switches-alone records) | use case 1's `switches_sampled` (static `.noise`, eq. 12 on the switches' share of the gate density), every corner the step runs | 0.0525 / 0.0545 pA/rtHz (CI, 652920f's bench code) | 1.5 dB | a factor of 2 (6 dB), eq. 5 where the network holds no pin (+5.8 dB) |
+| G_IN (deterministic method) | eq. 4, 2 f_CHOP C_IN with C_IN from the prediction's `.ac` bench; and sqrt(4kT G_IN) against the current-noise bench's switches with the network's noise played, every corner and view both steps ran | 0.6269 / 0.6481 uS; 0.1019 / 0.0966 pA/rtHz | 15 %; 1 dB | a factor of 2 (3 dB), the switches alone taken for every dissipation (-5.8 dB) |
+| input bias current (deterministic method) | the offset step's nominal runs behind R_S \|\| C_S and from the ideal source: the shift over R_S, every corner and view both ran | 235.2 / 222.3 pA | 20 % | a factor of 2, a sign, the wrong pin |
+| residual offset behind R_S \|\| C_S | every seed re-read from its raw record by a separate integration; the statistics recomputed from the seeds | see the residual-offset section | exact to rounding | a dropped seed, mean for \|mean\| + 3 sigma |
 
 Each cross-check's tolerance is a named constant in its test with the measured difference
 and its reason beside it; each has an edge test (0.99 and 1.01 of the tolerance, both
@@ -580,6 +593,9 @@ reads the extracted view.
 | The device table's ranges, "up to" and "at most" | `chopflow/device_table.py` `check_notes` | least..greatest over the rows, in either order; "up to" / "at most" the greatest | `tests/test_both_orders.py::test_the_device_tables_ranges_read_least_to_greatest` |
 | The device table's noise-fit residual | `chopflow/device_table.py` `fit_noise` | the largest relative residual | `tests/test_both_orders.py::test_the_noise_fit_reports_its_largest_residual` |
 | Current-noise tracking over the gains | `blocks/chopper_opamp/current_noise_bench.py` `tracking_db` | the largest \|error\|, high or low | `tests/test_current_noise_bench.py::test_tracking_is_the_largest_error_whatever_the_order` |
+| The loop check with the network as the load | `blocks/chopper_opamp/current_noise_bench.py` `loop_figures` | GBW, phase margin, DC gain: the smaller phase | `tests/test_both_orders.py::test_the_loop_check_reads_the_worse_phase_of_each_figure` |
+| The input bias current row over the two pins | `blocks/chopper_opamp/input_conductance.py` `bias_figure_a` | the larger magnitude, inp or inn, either sign | `tests/test_input_conductance.py::test_the_row_takes_the_larger_magnitude_of_the_two_pins` |
+| What quiet wires leave out of the switches' term | `blocks/chopper_opamp/input_wires.py` `bound` | the worst path, switch and corner | `tests/test_input_wires.py::test_worst_path_in_both_orders`, `::test_worst_switch_in_both_orders`, `::test_worst_corner_in_both_orders` |
 | Tracking and methods rows as the step writes them | `blocks/chopper_opamp/current_noise_bench.py` `figures` | the largest \|error\| over the gains, cases in either order | `tests/test_both_orders.py::test_the_tracking_and_methods_rows_are_the_largest_error_over_the_gains` |
 | A use-case-2 record's length | `blocks/chopper_opamp/current_noise_bench.py` `record_periods` | the longer of the direct reading's and eq. 13's | `tests/test_both_orders.py::test_a_record_lasts_the_longer_of_the_two_lengths` |
 | The time-step study's nested draw | `blocks/chopper_opamp/current_noise_bench.py` `study_records` | the finest (smallest) window step | `tests/test_both_orders.py::test_the_time_step_study_nests_at_its_finest_step` |

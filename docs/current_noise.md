@@ -260,16 +260,18 @@ Two things follow.
   has its white-noise variance.
 
 The time-step study (the long form's, tt, gain 10, the switches' noise alone, 300 periods,
-one draw nested at the finest step so that only the step differs):
+one draw nested at the finest step so that only the step differs; the main job's run of 652920f
+on the 10 kOhm network):
 
 | window step | 2 ns | 1 ns | 0.5 ns | 0.25 ns (the flow's) | 0.125 ns |
 |---|---|---|---|---|---|
-| current noise, pA/rtHz | 0.0942 | 0.0903 | 0.0921 | 0.0925 | 0.0923 |
-| against 0.125 ns | +0.18 dB | -0.19 dB | -0.02 dB | +0.02 dB | - |
-| CPU s a period | 0.39 | 0.42 | 0.48 | 0.66 | 0.90 |
+| current noise, pA/rtHz | 0.0634 | 0.0565 | 0.0573 | 0.0572 | 0.0569 |
+| against 0.125 ns | +0.94 dB | -0.06 dB | +0.06 dB | +0.04 dB | - |
+| CPU s a period | 0.23 | 0.24 | 0.27 | 0.40 | 0.63 |
 
-With the noise following the conductance and the windows, every window step tried has
-converged within 0.2 dB; the flow keeps 0.25 ns. (The samples sit at the middle of each fine
+With the noise following the conductance and the windows, every window step from 1 ns down
+has converged within 0.1 dB (2 ns reads 0.9 dB high; on the 100 Ohm network every step had
+converged within 0.2 dB, 0.0942 to 0.0923 pA/rtHz); the flow keeps 0.25 ns. (The samples sit at the middle of each fine
 step: on the clock's corners, the grid repeated every period and the clock's own breakpoints
 drifted by rounding into a pair attoseconds apart, and the long form's transient stopped after
 392 periods.) Before either (the voltage-noise engine's
@@ -364,20 +366,23 @@ direct reading uses, so one simulation serves both methods.
   no record of it serves as eq. 13's shorted twin.
 
 **Eq. 13 against the direct reading** (`current_noise_methods_db`, limit 1.5 dB; main job,
-long form, schematic, 1000-period records, the run of 13c6c58 named under Figures):
+long form, schematic, 1000-period records on the 10 kOhm network, the run of 652920f named under
+Figures):
 
-| case | direct (10-90 kHz) | eq. 13 (2-40 kHz) | eq. 13 - direct | records' difference / direct, same bins | correlated term |
+| case | direct (20-100 kHz) | eq. 13 (2-40 kHz) | eq. 13 - direct | records' difference / direct, same bins | correlated term |
 |---|---|---|---|---|---|
-| gain 1, tt | 0.1472 | 0.1755 | +1.53 dB | 0.1372 / 0.1380 (-0.05 dB) | +0.0120 pA^2/Hz |
-| gain 2, tt | 0.0977 | 0.1193 | +1.74 dB | 0.0924 / 0.0935 (-0.10 dB) | +0.0057 |
-| gain 5, tt | 0.0976 | 0.1187 | +1.70 dB | 0.0924 / 0.0937 (-0.12 dB) | +0.0056 |
-| gain 10, tt | 0.0975 | 0.1177 | +1.64 dB | 0.0920 / 0.0938 (-0.17 dB) | +0.0054 |
-| gain 10, ss | 0.0975 | 0.1166 | +1.56 dB | 0.0919 / 0.0938 (-0.18 dB) | +0.0052 |
-| gain 10, ff | 0.0975 | 0.1191 | +1.74 dB | 0.0923 / 0.0943 (-0.19 dB) | +0.0057 |
+| gain 1, tt | 0.1508 | 0.1753 | +1.31 dB | 0.1373 / 0.1380 (-0.04 dB) | +0.0119 pA^2/Hz |
+| gain 2, tt | 0.1122 | 0.1338 | +1.53 dB | 0.1060 / 0.1064 (-0.03 dB) | +0.0067 |
+| gain 5, tt | 0.1047 | 0.1293 | +1.84 dB | 0.1003 / 0.1006 (-0.03 dB) | +0.0067 |
+| gain 10, tt | 0.1039 | 0.1290 | +1.88 dB | 0.0996 / 0.1001 (-0.04 dB) | +0.0067 |
+| gain 10, ss | 0.1017 | 0.1265 | +1.90 dB | 0.0974 / 0.0980 (-0.05 dB) | +0.0065 |
+| gain 10, ff | 0.1063 | 0.1309 | +1.81 dB | 0.1013 / 0.1019 (-0.05 dB) | +0.0069 |
 
-The row misses at every corner (tt 1.74 dB, ss 1.56, ff 1.74), and stands in the unmet list.
-Every case above plays the same draws (chunk 0's seeds), so their agreement is not six
-proofs. Four more draws at tt, gain 10 (chunks 1-4, 1000 periods each: `python -m
+The row misses at every corner (tt 1.88 dB, ss 1.90, ff 1.81), and stands in the unmet list.
+On the 100 Ohm network before (13c6c58) it read 1.53-1.74 dB; the correlated term grew with the
+op-amp's own sampled noise behind inn's 9 kOhm. Every case above plays the same draws (chunk
+0's seeds), so their agreement is not six proofs. The study of the correlated term below ran on
+the 100 Ohm network and was not run again on this one. Four more draws at tt, gain 10 (chunks 1-4, 1000 periods each: `python -m
 blocks.chopper_opamp.current_noise_bench --out DIR --chunks 1 2 3 4` at 879f34b) read eq. 13
 +2.10, +1.31, +3.14 and +1.57 dB over the direct, the correlated term +0.0052, +0.0047, +0.0090
 and +0.0041 pA^2/Hz, the coherence of the current's share with the output's voltage noise
@@ -405,51 +410,50 @@ reading.
 
 ### Figures
 
-pA/rtHz at 10-90 kHz; the prediction is use case 1's on the schematic with the same network.
-Main job (long form). The schematic: 1000-period records (one record serves the direct reading
-and eq. 13; 95 % within -0.48/+0.29 dB), `make -C blocks/chopper_opamp current_noise_schematic
-FORM=long` on a clean clone of 13c6c58 (every figure here and in the eq. 13 table above; a run of
-the same code before that commit read the same figures to the last digit). The RC view: 400-period records
-(95 % within -0.82/+0.57 dB), the main job's run of 900c521, not run again since (the records'
-length there is unchanged; the breakpoint source's repeat, below, changed after it):
+pA/rtHz over 20-100 kHz; the prediction is use case 1's on the schematic with the same circuit
+and network (noiseless in the bench: the op-amp's own current noise). Main job (long form),
+each view's step run from Python on a clone of the commit named, four cores (taskset) shared
+between the two views and, part of the time, a CI run beside them: the schematic at 652920f
+(1000-period records, one record serving the direct reading and eq. 13; 95 % within
+-0.39/+0.39 dB; 55 minutes of wall), the RC view at 72c8f55 (400-period records, the input
+paths' wires played; 95 % within -0.75/+0.62 dB; 76 minutes). CI: the short form on the
+schematic (130-period records, 95 % within -1.07/+1.05 dB), the clean-clone CI run of a3ff1dc.
 
-| | predicted | schematic | extracted (RC view, 900c521) |
-|---|---|---|---|
-| gain 1, tt | 0.1578 | 0.1472 (-0.61 dB) | 0.1496 (-0.47 dB) |
-| gain 2, tt | 0.1079 | 0.0977 (-0.86 dB) | 0.0950 (-1.11 dB) |
-| gain 5, tt | 0.1079 | 0.0976 (-0.87 dB) | 0.0946 (-1.14 dB) |
-| gain 10, tt | 0.1079 | 0.0975 (-0.88 dB) | 0.0943 (-1.16 dB) |
-| gain 10, ss | 0.1076 | 0.0975 | 0.0955 |
-| gain 10, ff | 0.1081 | 0.0975 | 0.0930 |
-| `current_noise_tracking_db` (<= 3) | | 0.88 dB | 1.16 dB |
-| `current_noise_gain_rise_db` (> 0) | | 3.58 - 0.56 = 3.01 dB | 4.00 - 0.86 = 3.14 dB |
-| `current_noise_methods_db` (<= 1.5) | | tt 1.74, ss 1.56, ff 1.74 dB: misses (above) | not run |
+| | predicted | schematic (long) | RC view (long) | schematic (CI) | loop with the network (tt): GBW, phase margin |
+|---|---|---|---|---|---|
+| gain 1, tt | 0.1522 | 0.1508 (-0.08 dB) | 0.1577 (+0.31 dB) | 0.1526 | 4.25 MHz, 79.4 deg (RC view 4.15, 74.9) |
+| gain 2, tt | 0.1145 | 0.1122 (-0.18 dB) | 0.1212 (+0.50 dB) | 0.1170 | 3.84 MHz, 83.3 deg (3.78, 79.6) |
+| gain 5, tt | 0.1085 | 0.1047 (-0.31 dB) | 0.1091 (+0.05 dB) | 0.1084 | 4.08 MHz, 81.1 deg (4.00, 76.9) |
+| gain 10, tt | 0.1082 | 0.1039 (-0.35 dB) | 0.1060 (-0.18 dB) | 0.1070 | 4.17 MHz, 80.2 deg (4.07, 75.9) |
+| gain 10, ss | 0.1060 | 0.1017 | 0.1044 | 0.1040 | 4.12 MHz, 79.1 deg (4.03, 74.6) |
+| gain 10, ff | 0.1104 | 0.1063 | 0.1070 | 0.1098 | 4.21 MHz, 81.1 deg (4.12, 76.9) |
+| `current_noise_tracking_db` (<= 3), gains 1, 2, 5, 10 | | 0.35 dB | 0.50 dB | 0.17 dB | |
+| `current_noise_gain_rise_db` (> 0) | | 3.24 - 0.56 = 2.67 dB | 3.45 - 0.85 = 2.61 dB | 3.08 - 1.29 = 1.79 dB | |
+| `current_noise_methods_db` (<= 1.5) | | tt 1.88, ss 1.90, ff 1.81 dB: misses (above) | not run | not run | |
+| switches alone, gain 10, tt / ss / ff (against `switches_sampled` 0.0545 / 0.0575 / 0.0516) | | 0.0525 / 0.0552 / 0.0499 | 0.0591 / 0.0618 / 0.0566 | 0.0525 (tt) | |
+| switches with the network's noise, tt / ss / ff (sqrt(4kT G_IN): schematic 0.1019, RC view 0.1065) | | 0.0966 / 0.0972 / 0.0963 (a run of the same records' code, below) | 0.1041 / 0.1048 / 0.1028 | 0.0966 (tt) | |
 
-The gain-10 row (limit 0.3 pA/rtHz) passes with 67-69 % margin at every corner and view, and
-by eq. 13 too (0.117-0.119 pA/rtHz). The three corners read alike on the schematic (0.0975 to
-four digits): every corner plays the same draws, and the switches' kT/C, which sets the figure,
-hardly moves with the corner. CI (short form, schematic, 130 periods, 95 % within
--1.13/+0.99 dB; the clean-clone CI run of 13c6c58): 0.1021 / 0.1028 / 0.1007 at gain 10
-(tt/ss/ff), 0.1529 at gain 1, tracking 0.48 dB, rise 3.51 - 1.38 = 2.13 dB (other draws than the
-long form's: shorter records, the same seeds; against 900c521's 0.1021 / 0.1027 / 0.1006 and
-0.1524, the breakpoint source's new repeat moved the simulator's steps).
+(The prediction's figures here are the long form's `.noise` sweep, within 0.001 pA/rtHz of the
+short form's.) The gain-10 row (limit 0.3 pA/rtHz) passes with 64-66 % margin at every corner and
+view. The current noise rises as the gain falls, as Kusuda's figure 9 has it, and gains 2, 5 and
+10 now read apart as the prediction says (0.112 / 0.105 / 0.104 on the schematic): at gain 1 the
+op-amp's own wideband noise reaches inn unattenuated (the sampled term 0.118 pA/rtHz), at gain 10
+through the network (0.093), and the switches' term falls from 0.096 to 0.055 as inn's resistance
+rises from none to 9 kOhm.
 
-The current noise rises as the gain falls, as Kusuda's figure 9 has it: at gain 1 the op-amp's
-own wideband noise reaches the inputs unattenuated and the input chopper samples it (the
-sampled term 0.119 pA/rtHz against 0.028 at gains 2-10); from gain 2 up the sampled term is
-small and eq. 5's term (0.104 predicted, 0.092 measured alone) sets the total. With our
-R_G = 100 Ohm the feedback network divides the output's noise at gain 2 already, so gains 2, 5
-and 10 read alike. The extracted view read 0.5-0.8 dB under the schematic's 400-period records
-(its wires are played noiseless, and its finger clusters draw other seeds); within the long
-form's interval of each.
+The RC view reads 0.2-0.5 dB over the schematic at gains 1 and 2 and the switches alone 0.7 dB
+over: the input paths' 216 Ohm of wiring now plays its noise in series with each switch
+(0.53-0.73 dB of the switches' term, `input_wires.py`; on the copy the bench plays, the wires
+left quiet leave out 0.000 dB against the 0.137 dB allowed, a tenth of the long form's
+interval). The switches with the network's noise read 0.1041 / 0.1048 / 0.1028 against the RC
+view's sqrt(4kT G_IN), 0.1065 (-0.20 / -0.14 / -0.30 dB), and on the schematic 0.0966 / 0.0972
+/ 0.0963 against 0.1019 (-0.46 / -0.41 / -0.49 dB; a long-form run of these records by the
+step's own functions on the working tree of 72c8f55, 300 periods).
 
-CPU: 0.72-0.79 CPU s a period on the schematic (about 100 s a CI record of 140 periods, about
-780 s a long record, and as much again for its twin), 5.2-5.3 s on the RC view (2130-2160 s a
-long record). The long schematic step (six pairs and the time-step study: 183 CPU-minutes) took
-39.8 minutes of wall time on six cores (taskset) beside a CI run on the other two (13c6c58), and
-30 minutes on eight cores shared with a CI run for its first 20 minutes; before eq. 13 it ran
-six 400-period records (about 50 CPU-minutes at these rates, not timed here). The long form's extracted step took 47 minutes on
-six cores shared with a CI run (900c521).
+CPU: 0.36-0.43 CPU s a period on the schematic (about 50 s a CI record of 140 periods, about 400 s
+a long record), 2.4-3.0 s on the RC view (about 1,200 s a long record); on the 100 Ohm network the
+schematic took 0.72-0.79 and the RC view 5.2-5.3. The time-step study's switches-alone records
+took 0.23-0.63.
 
 **Long records and the breakpoint source.** A 1000-period record stopped after 782-785 periods
 ("timestep too small" on a clock source) until the breakpoint source's repeat moved off the
@@ -458,33 +462,39 @@ repeated corner at k per drifted by rounding into a pair about 1e-21 s apart. Th
 repeats from its first window sample (`ns.breakpoint_card`); every 1000-period record since ran
 through, and the time-step study's five figures are unchanged to four digits.
 
-### Checks on copies (CI, `tests/test_current_noise_planted.py`)
+### Bench checks (CI, `tests/test_current_noise_planted.py`)
 
-Each replays the flow's own gain-10 record at tt (same seeds) with a patch on a copy:
+Not faults a row catches by a miss: copies, or parts played, that the bench must read as the
+physics says (`kind: bench_check` in the specification's `planted_faults`; a failed one is a
+broken bench and stands in the unmet list's faults group with its kind). Each replays the flow's
+own tt sizing table and its gain-10 record (same seeds, same length):
 
 | check | patch | result (tt, schematic) | asked |
 |---|---|---|---|
-| records zeroed | every device and bench record x 0 (a 40-period record) | 5.3e-8 pA/rtHz, 126 dB under the figure | >= 20 dB |
-| switches alone | every record but the input switches' x 0 | 0.1001 against eq. 5's 0.1037 pA/rtHz (-0.30 dB) | +-1.5 dB |
-| pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic | C_IN x 1.86; predicted +2.88 dB, measured +2.66 dB | +-1.5 dB |
-| known current, direct | 3 pA/rtHz white played across R_S || C_S | read back 2.833 against the 2.859 played in the band (-0.08 dB) | +-1 dB |
-| known current, eq. 13 | the same copy and its twin with R_S shorted | 2.124 against the 2.158 played in 2-40 kHz over the record's one 100-period segment (-0.14 dB) | +-1 dB |
+| records zeroed | every device record x 0 (a 40-period record) | 8.9e-7 pA/rtHz, 101.6 dB under the figure | >= 20 dB |
+| switches alone | the step's own record of the input switches' noise alone (300 periods) | 0.0525 against `switches_sampled` 0.0545 pA/rtHz (-0.33 dB) | +-1.5 dB |
+| pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic, predicted on the copy | C_IN x 1.86; predicted +3.29 dB (0.1083 -> 0.1583), measured +2.51 dB (0.1070 -> 0.1428) | +-1.5 dB |
+| known current, direct | 3 pA/rtHz white played across R_S || C_S | read back 2.9276 against the 2.9292 played in the band (-0.00 dB) | +-1 dB |
+| known current, eq. 13 | the same copy and its twin with R_S shorted | 2.2161 against the 2.1584 played in 2-40 kHz over the record's one 100-period segment (+0.23 dB) | +-1 dB |
 
-(CI's figures, the short form's 130-period record at tt and gain 10, the clean-clone CI run of
-13c6c58. At ten times the row's limit the injected current swamps the op-amp's own noise and its
-correlation, so one segment of eq. 13 reads it.)
+(The short form's records at tt and gain 10, the clean-clone CI run of a3ff1dc. The pair's copy
+reads 0.78 dB under its prediction, where it read 0.22 dB under on the 100 Ohm network with eq. 5
+for the switches: not traced, inside the 1.5 dB. At ten times the row's limit the injected current swamps
+the op-amp's own noise and its correlation, so one segment of eq. 13 reads it.)
 
 ### Which C_IN eq. 5 takes
 
 C_IN is 1.62 pF driven differentially, 0.83 pF with the other input grounded, 0.04 pF seen in
-the gain-10 loop at low frequency. At the edges the loop is far too slow to bootstrap anything:
-the switches alone read 0.0925 pA/rtHz (the long form's study, 300 periods) and 0.1000 (CI's
-130 periods), -1.0 and -0.3 dB from eq. 5 with 1.62 pF (0.1037), +1.9 and +2.6 dB from 0.83 pF
-(0.074), 15 dB above 0.04 pF: the differential figure, within the records' scatter and a dB (an
-effective 1.3-1.5 pF). The pair's common node is neither held (the differential case) nor free
-(the grounded case): near the switches' 53 MHz the pair's own transconductance (g_m/C_gs about
-47 MHz) and the n-well's capacitance on `tail` hold it partly. The prediction keeps the
-differential C_IN.
+the gain-10 loop at low frequency. At the edges the loop is far too slow to bootstrap anything.
+With the 100 Ohm network of the runs before 652920f (the pins nearly held) the switches alone
+read 0.0925 pA/rtHz (the long form's study, 300 periods) and 0.1000 (CI's 130 periods), -1.0 and
+-0.3 dB from eq. 5 with 1.62 pF (0.1037), +1.9 and +2.6 dB from 0.83 pF (0.074), 15 dB above
+0.04 pF: the differential figure. The static `.noise` of the switches' share at the gates gave
+0.0956 there (-0.7 dB from eq. 5): the network's 90 Ohm at inn and the pair's common node, held
+only partly near the switches' 53 MHz, take the rest. The prediction keeps the differential
+C_IN for eq. 4 and eq. 12, and no longer needs eq. 5 to know where the common node sits: the
+switches' share at the gates carries it (above, "What the edges sample of the switches'
+noise"). The deterministic method reads G_IN = 0.627 uS, 2 f_CHOP x 1.57 pF (below).
 
 ### The input's dynamic conductance and bias current
 

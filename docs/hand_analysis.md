@@ -428,14 +428,17 @@ The bound comes from eq. 5, which grows fastest: sqrt(8kT C_IN f_CHOP) = 0.103 p
 
 **The analysis confirms the row (<= 0.3 pA/rtHz).**
 
-**Measured (use case 2).** With the measuring bench's feedback network (R_G = 100 Ohm;
-at 10 kOhm its own thermal noise, sampled by the input chopper, was most of the 0.165 above)
-the prediction is 0.108 pA/rtHz at gain 10 and 0.158 at gain 1 (tt). The bench
-(`docs/current_noise.md`, use case 2) reads, in the main job, 0.103 / 0.103 / 0.102 pA/rtHz at
-gain 10 (tt/ss/ff, schematic; 0.094 / 0.096 / 0.093 on the RC view) and 0.157 at gain 1: 66-69 %
-under the limit, within 0.44 dB of the prediction on the schematic. The switches alone read
-0.3-1 dB under eq. 5 with C_IN = 1.62 pF: the pair's common node is not quite held at the
-switches' bandwidth.
+**Measured (use case 2).** On the closed-loop benches' own network (R_G = 10 kOhm, R_F = (G - 1)
+R_G, noiseless: the op-amp's own current noise), use case 1 predicts 0.1083 pA/rtHz at gain 10
+and 0.1524 at gain 1 (tt). Eq. 5 above is the switches' term only where the pins are held: behind
+inn's noiseless 9 kOhm the switches' share sampled at the gates is 0.0545 pA/rtHz, and the op-amp's
+other devices, sampled through that impedance, give 0.093 ("Input current noise of a chopper
+amplifier: the source, its errata, and how we use it", section "What the edges sample of the
+switches' noise"). The bench (same section, use case 2) reads 0.1070 / 0.1040 / 0.1098 pA/rtHz at
+gain 10 (tt/ss/ff, schematic, CI's short form) and 0.1526 at gain 1, 63-65 % under the limit and
+within 0.2 dB of the prediction at every gain. With a user's noisy network of the same values the
+switches' and the network's shares together are eq. 5 again (0.103 pA/rtHz) and the total at gain
+10 is 0.140, still 53 % under the limit.
 
 ## 7. Closed-loop gain error, `closed_loop_gain_error_pct` (binding, <= 2 %)
 
