@@ -779,3 +779,49 @@ def test_widening_the_band_one_bin_moves_gain_1s_figure_by_more_than_that():
     for a, b in ((lo - BIN_HZ, hi), (lo, hi + BIN_HZ)):
         moved = _band_db("1", a, b) - base
         assert abs(moved) > limit, (a, b, moved, limit)
+
+
+
+def test_the_networks_played_noise_reads_back_4kt_over_r(tmp_path):
+    """A switches-with-the-network record plays R_F's and R_G's thermal noise: the columns of
+    the record file ngspice plays (read back from it, times the scale its cards give) have the
+    one-sided density 4kT/R of each resistor over the grid's white band, within half a dB (a
+    factor of 2 is 3 dB); and the file holds the draw network_columns makes."""
+    import re
+    from tests.faults import noise_record
+    rec = cb.Record("tt", 10, 0, 1000, 40, 2, 0.25e-9, "switches_network")
+    grid = rec.grid()
+    cards = cb.network_cards(rec, grid, tmp_path)
+    assert cards, "a switches_network record plays the network"
+    data = noise_record.read(tmp_path / "network_record.txt")
+    scales = [float(x) for x in re.findall(r"amplscale\s*=\s*\[([^\]]*)\]", " ".join(cards), re.I)[0].split()]
+    played = data[:, 1:] * np.asarray(scales)
+    cols = cb.network_columns(rec, grid)
+    assert played.shape == cols.shape
+    for k in range(cols.shape[1]):
+        assert np.corrcoef(played[:, k], cols[:, k])[0, 1] > 0.9999
+    uniform = np.arange(grid.times[0], grid.times[-1], rec.dt_s)
+    for k, (name, _, _, r_ohm) in enumerate(cb.network_resistors(rec)):
+        x = np.interp(uniform, data[:, 0], played[:, k])
+        psd = ns.welch([x], rec.dt_s, 20 * benches.chop_period_s())
+        got, _ = ns.band_average(psd.freq_hz, psd.density, 20e3, 20e6)
+        want = cb.thermal_a2_hz(r_ohm)
+        assert abs(10 * math.log10(got / want)) < 0.5, (name, got, want)
+    # gain 1 and every other kind of record play none
+    assert cb.network_cards(replace(rec, played="all"), grid, tmp_path) == []
+
+
+def test_the_loop_decks_carry_each_gains_network_as_the_load_and_refuse_a_deck_without_its_control(
+        tmp_path, monkeypatch):
+    net = tmp_path / "dut.spice"
+    net.write_text(".subckt chopper_opamp inp inn ibias phi1 phi2 out vdd vss\n.ends\n")
+    for g in (2, 5, 10):
+        deck = cb.loop_deck(net, "tt", g, "short")
+        assert f"\nRnetwork_load out cm {g * cb.RG_OHM:g}\n" in deck
+        assert deck.index("Rnetwork_load") < deck.index(".control")
+    assert "Rnetwork_load" not in cb.loop_deck(net, "tt", 1, "short")
+    assert cb.loop_limits() == {"gbw_hz": ("min", ROWS["gbw_hz"]["limit"]),
+                                "phase_margin_deg": ("min", ROWS["phase_margin_deg"]["limit"])}
+    monkeypatch.setattr(cb.benches, "open_loop_deck", lambda *a, **k: "* a deck with no control block\n.end\n")
+    with pytest.raises(ValueError, match="control"):
+        cb.loop_deck(net, "tt", 10, "short")

@@ -79,7 +79,9 @@ STEPS_SIZED_THROUGH_EDGES = ("current_noise_schematic", "current_noise_extracted
 SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extracted": (),
                       "offset_extracted_rs100k": (), "input_conductance_extracted": (),
                       "current_noise_schematic_switches": (TYPICAL_CORNER,),
-                      "current_noise_extracted_switches": (TYPICAL_CORNER,)}
+                      "current_noise_schematic_switches_network": (TYPICAL_CORNER,),
+                      "current_noise_extracted_switches": (TYPICAL_CORNER,),
+                      "current_noise_extracted_switches_network": ()}
 
 
 def step_corners(step: str, form_name: str) -> tuple:

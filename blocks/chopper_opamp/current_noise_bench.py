@@ -106,7 +106,7 @@ class CurrentForm:
 # the 10 kHz bin reads 25 % low (Hann and the mean removed in each segment), and below the
 # source's corner (16 kHz) the input's own dynamic conductance shunts part of its current
 # (1 + G_IN R_S: 5-20 kHz reads 0.5 dB under 20-90 kHz); above about 100 kHz the density rises
-# toward f_CHOP (90-130 kHz +0.9 dB at gain 1, +0.2 at gain 10). Measured on 1000-period
+# toward f_CHOP (90-130 kHz +0.7 dB at gain 1, +0.1 at gain 10, against 20-90 kHz). Measured on 1000-period
 # records at every gain, tt, schematic ("Input current noise of a chopper amplifier", section
 # "The measurement"; tests/test_current_noise_bench.py holds the band to the record).
 BAND_HZ = (20e3, 100e3)
@@ -172,7 +172,7 @@ def network_load_ohm(gain: int) -> float:
 
 # the rows whose limits say an amplifier is not crippled: the loop check holds every gain's
 # network, as a load on the open loop, to them
-LOOP_ROWS = {"gbw_hz": "gbw_hz", "phase_margin_deg": "phase_margin_deg"}
+LOOP_ROWS = ("gbw_hz", "phase_margin_deg")
 
 
 def json_load(load_ohm: float):
@@ -188,6 +188,8 @@ def loop_deck(netlist: Path, corner: str, gain: int, form_name: str) -> str:
     load = network_load_ohm(gain)
     if math.isinf(load):
         return deck
+    if deck.count("\n.control") != 1:
+        raise ValueError("the open-loop deck has no single .control block to put the network's load before")
     return deck.replace("\n.control", f"\n* use case 2's network at gain {gain} as a load\nRnetwork_load out cm {load:g}"
                                       "\n.control", 1)
 
@@ -196,7 +198,7 @@ def loop_limits(rows=None) -> dict:
     """name -> (compare, limit) of LOOP_ROWS from the specification."""
     from chopflow import spec
     by_name = {r.name: r for r in (rows if rows is not None else spec.load_rows())}
-    return {k: (by_name[r].compare, by_name[r].limit) for k, r in LOOP_ROWS.items()}
+    return {r: (by_name[r].compare, by_name[r].limit) for r in LOOP_ROWS}
 
 
 def loop_problems(loop: dict, limits: dict) -> list:
@@ -432,16 +434,29 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
         cards += ns.filesource_cards([devs[i] for i in part], record, scale, k)
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
-    bench = [ns.breakpoint_card("Vbreak_windows", rec.windows)]
+    return copy, "\n".join([ns.breakpoint_card("Vbreak_windows", rec.windows)] + network_cards(rec, grid, run_dir))
+
+
+def network_columns(rec, grid: ns.RecordGrid) -> np.ndarray:
+    """The network's thermal noise currents on the record's grid, one column a resistor
+    (network_resistors: 4kT/R each, its own fixed seed); shape (samples, 0) where none plays."""
     resistors = network_resistors(rec)
-    if resistors:
-        bdev = [ns.NoiseDevice(n, "resistor", p, m, "", "", (n,)) for n, p, m, _ in resistors]
-        bcols = np.column_stack([math.sqrt(thermal_a2_hz(r)) * grid.white(
-            np.random.default_rng(ns.seed_for(BASE_SEED, "network", rec.chunk, n))) for n, _, _, r in resistors])
-        record = run_dir / "network_record.txt"
-        scale = ns.write_record(record, rec.dt_s, bcols, grid.times)
-        bench += ns.filesource_cards(bdev, record, scale, 90)
-    return copy, "\n".join(bench)
+    if not resistors:
+        return np.zeros((grid.times.size, 0))
+    return np.column_stack([math.sqrt(thermal_a2_hz(r)) * grid.white(
+        np.random.default_rng(ns.seed_for(BASE_SEED, "network", rec.chunk, n))) for n, _, _, r in resistors])
+
+
+def network_cards(rec, grid: ns.RecordGrid, run_dir: Path) -> list:
+    """The cards that play network_columns across the network's resistors (a record file of
+    their own in run_dir); none where the record plays no network noise."""
+    resistors = network_resistors(rec)
+    if not resistors:
+        return []
+    bdev = [ns.NoiseDevice(n, "resistor", p, m, "", "", (n,)) for n, p, m, _ in resistors]
+    record = run_dir / "network_record.txt"
+    scale = ns.write_record(record, rec.dt_s, network_columns(rec, grid), grid.times)
+    return ns.filesource_cards(bdev, record, scale, 90)
 
 
 def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
@@ -671,7 +686,8 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
     twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
                     source="shorted") for c, g in todo if c in sizings] if paper_runs(form, view) else []
-    alone = switches_alone_records(form, [c for c in switches_corners(view, form_name) if c in sizings])
+    alone = switches_alone_records(form, {p: [c for c in switches_corners(view, form_name, p) if c in sizings]
+                                          for p in SWITCHES_PLAYED})
     study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sizings else []
     runs = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name)
                                for r in recs + twins + alone + study])
@@ -722,21 +738,29 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     return out, problems
 
 
-def switches_corners(view: str, form_name: str) -> list:
-    """The corners of the switches-alone and switches-with-the-network records: every corner
-    the step runs, but the typical one alone in CI's short form (benches.SHORT_FORM_CORNERS:
-    six 300-period records cost about 700 CPU s on the schematic; the main job runs them all)."""
+SWITCHES_PLAYED = ("switches", "switches_network")
+
+
+def switches_corners(view: str, form_name: str, played: str = "switches") -> list:
+    """The corners of the switches-alone (`switches`) or switches-with-the-network records:
+    every corner the step runs, fewer in CI's short form (benches.SHORT_FORM_CORNERS, under
+    current_noise_<view>_<played>: a 300-period record costs about 120-150 CPU s on the
+    schematic; both run at tt there, on the schematic alone; the main job runs both at every
+    corner of both views)."""
+    if played not in SWITCHES_PLAYED:
+        raise ValueError(f"played {played!r}: one of {SWITCHES_PLAYED}")
     step = [c for c in dict.fromkeys(c for c, _ in cases(view, form_name))]
-    allowed = benches.step_corners(f"current_noise_{view}_switches", form_name)
+    allowed = benches.step_corners(f"current_noise_{view}_{played}", form_name)
     return [c for c in step if c in allowed]
 
 
-def switches_alone_records(form: CurrentForm, corners: list) -> list:
-    """The input switches' noise alone at gain 10, one record per corner (the switches-alone
-    check against use case 1's `switches_sampled`, and the deterministic method's cross-check),
+def switches_alone_records(form: CurrentForm, corners_by_played: dict) -> list:
+    """The input switches' noise alone at gain 10 (the switches-alone check against use case
+    1's `switches_sampled`) and with the network's noise (the deterministic method's
+    cross-check), one record per corner of each (corners_by_played: played -> corners),
     form.switches_periods long: a 95 % interval inside +-SWITCHES_INTERVAL_DB."""
     return [Record(c, SIZING_GAIN, 0, form.steps_per_period, form.switches_periods, form.settle_periods,
-                   form.window_fine_s, played) for c in corners for played in ("switches", "switches_network")]
+                   form.window_fine_s, played) for played in SWITCHES_PLAYED for c in corners_by_played[played]]
 
 
 def study_records(form: CurrentForm) -> list:
@@ -881,15 +905,16 @@ def run(block, view: str, form_name: str, judge):
     problems += loop_probs
     problems += switches_interval_problems(form)
     problems += switches_alone_problems(data["switches_alone"], pred_switches)
-    sw_corners = switches_corners(view, form_name)
-    problems += [f"switches alone {c}: not measured" for c in sw_corners if c not in data["switches_alone"]]
-    problems += [f"switches with the network {c}: not measured" for c in sw_corners
-                 if c not in data["switches_network"]]
-    if sw_corners != step_corners:
-        summary_extra = [f"switches alone and with the network: {', '.join(sw_corners)} in the {form_name} form "
-                         f"(the main job runs every corner the step runs)"]
-    else:
-        summary_extra = []
+    summary_extra = []
+    for played, key, what in (("switches", "switches_alone", "switches alone"),
+                              ("switches_network", "switches_network", "switches with the network")):
+        sw_corners = switches_corners(view, form_name, played)
+        problems += [f"{what} {c}: not measured" for c in sw_corners if c not in data[key]]
+        if sw_corners != step_corners:
+            # written plainly where the step's reader sees it
+            summary_extra.append(f"{what}: " + (", ".join(sw_corners) if sw_corners else "not run")
+                                 + f" in the {form_name} form (the main job runs every corner the step runs)")
+    data["switches_corners"] = {p: switches_corners(view, form_name, p) for p in SWITCHES_PLAYED}
     data["predicted_switches_pa"] = pred_switches
     lo, hi, _ = estimator_interval_db(form, periods=record_periods(form, view))
     data["interval_95_db"] = [lo, hi]

@@ -201,7 +201,7 @@ corner, with its inputs) and `.png` (terms and total against gain, as Kusuda's f
 section IV). The total is the op-amp's own: eq. 1, eq. 2, the input switches' share of the gate
 density sampled by eq. 12 (`switches_sampled`: eq. 5's kT/C only where the pins are held; behind
 inn's 9 kOhm it is 0.0545 against eq. 5's 0.1037 pA/rtHz at gain 10, and the bench measures
-0.0525), and eq. 10 on the other devices' share. `network_sampled` and `total_noisy_network` say
+0.0525: tt, CI's short form at a3ff1dc), and eq. 10 on the other devices' share. `network_sampled` and `total_noisy_network` say
 what a user's noisy network of the same values adds (`docs/current_noise.md`, "What a user's
 network adds"). The spec check prints the gain-10 total beside the
 `input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
@@ -220,8 +220,9 @@ played from fixed-seed records sized once per corner (`blocks/chopper_opamp/curr
 
 - every gain's loop checked with its network as the load (`loop_check`: the open loop's DC gain,
   GBW and phase margin, worse phase, against the specification's `gbw_hz` and `phase_margin_deg`
-  limits; 3.8-4.3 MHz and 78-84 deg at every gain and corner), so no gain measures a crippled
-  amplifier;
+  limits; 3.8-4.3 MHz and 78-84 deg at every gain and corner on the schematic, 3.7-4.2 MHz and
+  74-81 deg on the RC view: the main job's runs named in `docs/current_noise.md`, "Figures"), so
+  no gain measures a crippled amplifier;
 - the input switches' noise follows their conductance through the clock's falling edge (sized
   at eleven clock levels, `noise_sources.ClockStates`) and the records take a 0.25 ns step in a
   window about each falling edge, 5 ns elsewhere (`noise_sources.EdgeWindows`): the sampled
@@ -229,7 +230,7 @@ played from fixed-seed records sized once per corner (`blocks/chopper_opamp/curr
   switches' paths (nets inp, inn, pair_g1, pair_g2) play their noise too, and
   `blocks/chopper_opamp/input_wires.py` holds what the wires left quiet leave out of the
   switches' term under a tenth of the estimator's interval (0.000 dB; 0.53-0.73 dB if every wire
-  were quiet);
+  were quiet; the RC view's long-form copy at 72c8f55);
 - the figure: the charge the input draws through R_S || C_S (from v(inp)), its Welch density
   over 20-100 kHz, where it is flat (below, the first bin's bias and the input's own G_IN
   shunting the source; above, the rise toward f_CHOP);
@@ -279,8 +280,8 @@ adds divided by R_S within 20 %.
 periods, six R_S C_S, and 2 measured; values under `rs100k` in `offset_<view>.json`).
 
 Both binding rows miss and stand in the unmet list with their figures: the input switches'
-charge, reset through the 9 kOhm behind inn, makes about 235 pA at each pin (tt, schematic) and
--30 uV behind 100 kOhm. Figures per corner and view: `docs/current_noise.md`, "The input's
+charge, reset through the 9 kOhm behind inn, makes about 235 pA at each pin and -30 uV behind
+100 kOhm (tt, schematic, CI's short form at a3ff1dc). Figures per corner and view: `docs/current_noise.md`, "The input's
 dynamic conductance and bias current".
 
 **Short form.** CI's short form runs the voltage noise's extracted view at tt alone, and the

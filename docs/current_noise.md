@@ -512,15 +512,19 @@ with the square of the amplitude: -0.9, -6.8, -22, -80 pA at 2, 5, 10, 20 mV aga
 fit whose residual exceeds a tenth of the currents' spread, or whose second harmonic over the
 phases would move the intercept by more than a twentieth of the row's limit, is refused.
 
-Short form (8 measured periods after 2, 250 points a period), working tree on 652920f:
+Short form (8 measured periods after 2, 250 points a period): the schematic and the RC view at tt
+from the clean-clone CI run of a3ff1dc; the RC view at ss and ff from the same step run on the
+working tree before it (the same code; CI now runs the RC view in the main job alone):
 
 | | G_IN (uS) | bias inp (pA) | bias inn (pA) | CPU s a corner |
 |---|---|---|---|---|
 | schematic tt / ss / ff | 0.6269 / 0.6267 / 0.6267 | +235.2 / +194.0 / +278.4 | -231.1 / -190.0 / -274.3 | 12-13 |
 | RC view tt / ss / ff | 0.6836 / 0.6844 / 0.6833 | +244.3 / +207.2 / +285.7 | -240.2 / -203.1 / -281.6 | 85-97 |
 
-The long form (20 measured periods, 500 points a period) read the same at tt within 1e-4 on
-G_IN and 0.03 pA on the bias, on both views. inn's line mirrors inp's (its slope -G_IN within
+The long form (20 measured periods after 4, 500 points a period; the main job's step run from
+Python on a clone of 33d5343) reads the same at every corner of both views within 1e-4 uS on
+G_IN and 0.1 pA on the bias, for 34-44 CPU s a corner on the schematic and 259-340 on the RC
+view. inn's line mirrors inp's (its slope -G_IN within
 1e-4).
 
 - **G_IN and eq. 4.** 2 f_CHOP C_IN with the prediction's 1.620 pF is 0.6481 uS: the schematic
@@ -549,19 +553,24 @@ G_IN and 0.03 pA on the bias, on both views. inn's line mirrors inp's (its slope
 `residual_offset_uv_rs100k`: the residual offset row's Monte Carlo with inp behind use case 2's
 R_S || C_S (`offset.py`, drive `rs100k`: the same decks but for inp's drive, the same seeds,
 settled 12 periods, six R_S C_S, and read over 2; the ideal source's 2 settle periods would
-leave it 2-3 uV off). Short form, ten seeds, working tree on af5d435 (the offset code is
-unchanged since):
+leave it 2-3 uV off). Short form, ten seeds: the schematic and the RC view at tt from the
+clean-clone CI run of a3ff1dc, the RC view at ss and ff from the same step on the working tree
+before it:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | schematic: mean / sigma / \|mean\| + 3 sigma | -30.03 / 0.94 / 32.85 uV | -25.60 / 0.86 / 28.19 | -34.63 / 1.01 / 37.65 |
-| RC view | -31.84 / 1.14 / 35.26 | -28.08 / 1.05 / 31.23 | -36.14 / 1.23 / 39.82 |
+| RC view | -31.85 / 1.14 / 35.26 | -28.08 / 1.05 / 31.23 | -36.14 / 1.23 / 39.82 |
 | the ideal source's row, schematic | 7.89 | 7.51 | 8.27 |
+| main job (30 seeds, long form, 33d5343), schematic | -29.65 / 1.03 / 32.73 | -25.26 / 0.90 / 27.96 | -34.20 / 1.14 / 37.63 |
+| main job (30 seeds, long form, 33d5343), RC view | -32.14 / 1.45 / 36.50 | -28.40 / 1.35 / 32.46 | -36.41 / 1.55 / 41.07 |
 
 Seed by seed the source moves the offset by -22.8 uV (tt, schematic, sigma 0.75): the bias
 current of about 0.23 nA through R_S; the static offsets do not move. The row misses and
 stands in the unmet list with the bias row, which sets it. About 16 CPU s a corner on the
-schematic, 120-145 on the RC view.
+schematic, 120-145 on the RC view (ten seeds); the main job's 30 seeds took 49-59 and 409-532 CPU s
+a corner, its whole offset step (both drives) 6 minutes on two cores (schematic) and 10 on eight
+(RC view).
 
 With `input_chopper_switch_4x` (Mchop_in1 four times wider, `tests/test_offset_source_impedance.py`,
 tt, schematic, against the flow's healthy figures): -3.31 uV mean, 0.78 sigma, 5.64 uV; the

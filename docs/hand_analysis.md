@@ -434,9 +434,10 @@ and 0.1524 at gain 1 (tt). Eq. 5 above is the switches' term only where the pins
 inn's noiseless 9 kOhm the switches' share sampled at the gates is 0.0545 pA/rtHz, and the op-amp's
 other devices, sampled through that impedance, give 0.093 ("Input current noise of a chopper
 amplifier: the source, its errata, and how we use it", section "What the edges sample of the
-switches' noise"). The bench (same section, use case 2) reads 0.1070 / 0.1040 / 0.1098 pA/rtHz at
-gain 10 (tt/ss/ff, schematic, CI's short form) and 0.1526 at gain 1, 63-65 % under the limit and
-within 0.2 dB of the prediction at every gain. With a user's noisy network of the same values the
+switches' noise"). The bench (same document, section "Figures") reads, in the main job,
+0.1039 / 0.1017 / 0.1063 pA/rtHz at gain 10 (tt/ss/ff, schematic, 652920f) and 0.1060 / 0.1044 /
+0.1070 on the RC view (72c8f55), 0.1508 and 0.1577 at gain 1: 64-66 % under the limit, within
+0.35 dB (schematic) and 0.50 dB (RC view) of the prediction at every gain. With a user's noisy network of the same values the
 switches' and the network's shares together are eq. 5 again (0.103 pA/rtHz) and the total at gain
 10 is 0.140, still 53 % under the limit.
 
