@@ -8,6 +8,9 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 BLOCKS := chopper_opamp
+# pytest in two processes, each test file whole in one (its module fixtures run once): the
+# suite's simulations ran one ngspice at a time for much of its eight minutes on two cores
+PYTEST := $(PY) -m pytest -n 2 --dist loadfile
 # system tools -> the Debian package that brings each one where the image lacks it
 TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
 
@@ -42,7 +45,7 @@ signoff-short: setup
 # the planted-fault tests alone (their records feed the spec check's faults_not_caught)
 faults: kit
 	rm -rf build/planted_faults
-	$(PY) -m pytest -q -rsx -m planted_fault tests
+	$(PYTEST) -q -rsx -m planted_fault tests
 
 spec: setup
 	$(PY) -m chopflow.spec check
@@ -55,7 +58,7 @@ device-table: kit
 test: setup
 	@rc=0; $(MAKE) -s signoff-short || rc=1; \
 	rm -rf build/planted_faults; \
-	$(PY) -m pytest -q -rsx tests || rc=1; \
+	$(PYTEST) -q -rsx tests || rc=1; \
 	$(PY) -m chopflow.spec check || rc=1; exit $$rc
 
 release: setup

@@ -183,18 +183,33 @@ def load_predictions(build: Path = BUILD) -> dict:
 SHORT_FORM = "short"
 
 
+SKIP_KEYS = ("rows", "checks", "corners", "views", "why")
+
+
+def _skip_entries(path: Path) -> list[dict]:
+    """The table's `short_form_skips` entries, each with its reason and naming rows or checks
+    (an entry naming neither, or a key misspelt, would skip nothing and pass unseen)."""
+    entries = unmet_list.read_yaml(path).get("short_form_skips") or []
+    for e in entries:
+        stray = sorted(set(e) - set(SKIP_KEYS)) if isinstance(e, dict) else None
+        if stray is None or stray:
+            raise SpecError(f"short_form_skips: an entry with keys {stray} beside {list(SKIP_KEYS)}: {e!r}")
+        if not str(e.get("why") or "").strip():
+            raise SpecError(f"short_form_skips: an entry without a reason: {e!r}")
+        if not (e.get("rows") or e.get("checks")):
+            raise SpecError(f"short_form_skips: an entry naming no rows and no checks: {e!r}")
+    return entries
+
+
 def load_short_form_skips(path: Path = SPEC, rows: list | None = None) -> list[dict]:
     """The cells CI's short form does not measure (the table's `short_form_skips`): each
     entry names rows, corners, views and why. Only the short form skips them; the main
     job measures every cell."""
-    data = unmet_list.read_yaml(path)
-    entries = data.get("short_form_skips") or []
+    entries = _skip_entries(path)
     by_name = {r.name: r for r in (rows if rows is not None else load_rows(path))}
     out = []
     for e in entries:
         why = str(e.get("why") or "").strip()
-        if not why:
-            raise SpecError(f"short_form_skips: an entry without a reason: {e!r}")
         for name in e.get("rows") or []:
             r = by_name.get(name)
             if r is None:
@@ -206,6 +221,28 @@ def load_short_form_skips(path: Path = SPEC, rows: list | None = None) -> list[d
             for c in e["corners"]:
                 for v in e["views"]:
                     out.append(dict(row=name, corner=c, view=v, why=why))
+    return out
+
+
+def load_short_form_check_skips(path: Path = SPEC, rows: list | None = None) -> list[dict]:
+    """The cross-checks between steps' records that CI's short form does not hold, where a
+    record is no cell of the table (the table's `short_form_skips` entries naming `checks`):
+    check, corner, view and why. The test holding a check keeps its entries exact; the main
+    job holds every check at every corner and view."""
+    entries = _skip_entries(path)
+    all_rows = rows if rows is not None else load_rows(path)
+    corners = {c for r in all_rows for c in r.corners}
+    views = {v for r in all_rows for v in r.views}
+    out = []
+    for e in entries:
+        for name in e.get("checks") or []:
+            bad = [c for c in e.get("corners") or [] if c not in corners] + \
+                  [v for v in e.get("views") or [] if v not in views]
+            if not str(name).strip() or bad or not e.get("corners") or not e.get("views"):
+                raise SpecError(f"short_form_skips: check {name!r} has no cells "
+                                f"{bad or '(corners and views needed)'}")
+            out += [dict(check=name, corner=c, view=v, why=str(e["why"]).strip())
+                    for c in e["corners"] for v in e["views"]]
     return out
 
 
@@ -419,6 +456,13 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
         print(f"\ncells the short form skips (the main job measures them): {len(skipped)}", file=out)
         for c in skipped:
             print(f"  - {c.row.name} {c.corner} {c.view}: {c.skipped}", file=out)
+    check_skips = load_short_form_check_skips(spec, rows)
+    if check_skips and SHORT_FORM in load_forms(build).values():
+        # no cell shows these: said here, where CI's reader sees the skipped cells
+        print(f"\ncross-checks the short form does not hold (the main job holds them): {len(check_skips)}",
+              file=out)
+        for k in check_skips:
+            print(f"  - {k['check']} {k['corner']} {k['view']}: {k['why']}", file=out)
     stretch_miss = [c for c in cells if c.row.kind == "stretch" and c.row.compare != "report" and not c.passed
                     and not c.skipped]
     if stretch_miss:

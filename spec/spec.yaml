@@ -775,6 +775,16 @@ short_form_skips:
       95 % interval of -2.9/+1.7 dB; on CI's 130-period records eq. 13 has no answer in one draw
       in nine (the difference of the densities not above zero). CI reads eq. 13 on a known
       current injected at inp (planted check); the main job runs the row
+  # a cross-check between two steps' records holds no cell of the table: the test that holds
+  # it (tests/test_input_conductance.py) keeps these entries exact
+  - checks: [sqrt_4kt_g_in_against_switches_network]
+    corners: [ss, ff]
+    views: [schematic]
+    why: >-
+      the current-noise step's switches-alone and switches-with-the-network records (300 periods, about
+      120-150 CPU s each on the schematic) run at tt alone in CI (benches.SHORT_FORM_CORNERS); the
+      deterministic G_IN is measured at every corner, the main job holds the check at every corner of
+      both views
 
 # Every row's limit once more. A limit of the specification never changes: chopflow.spec
 # refuses the table when a row's limit differs from its value here, a row is missing here, or
@@ -853,7 +863,8 @@ planted_faults:
   # noise played alone
   - {name: current_noise_records_zeroed, block: chopper_opamp, kind: bench_check,
      checked_by: input_current_noise_pa_rthz_g10,
-     what: every played noise record zeroed in a copy; the measured current noise must fall 20 dB under the row's figure}
+     what: "every played noise record zeroed in a copy; the measured current noise must fall 20 dB under the row's
+       figure and stay above zero (exactly zero: the bench read no current)"}
   - {name: current_noise_switches_only, block: chopper_opamp, kind: bench_check,
      checked_by: input_current_noise_pa_rthz_g10,
      what: "the input switches' noise played alone at gain 10 (the step's own records, every corner it runs); the

@@ -32,8 +32,10 @@ unmet:
       the input switches' charge, drawn at every edge and reset through the 9 kOhm behind inn, makes a
       DC current at each pin: +235 / +194 / +278 pA into inp and -231 / -190 / -274 pA at inn on the
       schematic, inp +244 / +207 / +286 pA on the RC view (tt/ss/ff; blocks/chopper_opamp/input_conductance.py,
-      the intercepts of the pins' lines, short form: CI at a3ff1dc, the RC view's ss and ff from the same
-      step on the working tree before it), against 100 pA. With inn behind 90 Ohm instead the same bench reads +17 pA at tt:
+      the intercepts of the pins' lines: CI's short form at a3ff1dc, save the RC view's ss and ff, whose
+      short-form run is not recorded; the main job's long form at 33d5343 reads every corner of both views
+      within 0.1 pA of these), against 100 pA. With inn behind 90 Ohm instead the same bench reads +17 pA at tt
+      (run not recorded):
       most of the current is the switches' charge meeting the network's resistance. The input stage
       is not designed for the row yet (charge-balanced switches, a replica that cancels the current, or
       narrower switches; "Input current noise of a chopper amplifier: the source, its errata, and how
@@ -41,11 +43,11 @@ unmet:
   - name: residual_offset_uv_rs100k
     why: >-
       behind use case 2's R_S = 100 kOhm || C_S = 100 pF the residual offset reads 32.9 / 28.2 / 37.7 uV
-      |mean| + 3 sigma on the schematic and 35.3 / 31.2 / 39.8 on the RC view (tt/ss/ff, ten seeds, short
-      form: CI at a3ff1dc, the RC view's ss and ff from the same step on the working tree before it;
-      the main job's 30 seeds at 33d5343: 32.7 / 28.0 / 37.6 and 36.5 / 32.5 / 41.1) against 20 uV: the input's bias current
-      (above) through R_S, -22.8 uV seed by seed at tt, almost all of it systematic (-29.4 uV of the
-      -30.0 mean without mismatch). The row follows the bias current; the input stage is not designed
+      |mean| + 3 sigma on the schematic and 35.3 / 31.2 / 39.8 on the RC view (tt/ss/ff, ten seeds: CI's
+      short form at a3ff1dc, save the RC view's ss and ff, whose short-form run is not recorded; the main
+      job's long form at 33d5343, 30 seeds: 32.7 / 28.0 / 37.6 and 36.5 / 32.5 / 41.1) against 20 uV: the
+      input's bias current (above) through R_S, -22.8 uV seed by seed at tt, almost all of it systematic
+      (-29.4 uV of the -30.0 mean without mismatch; the -22.8 and the -29.4: run not recorded). The row follows the bias current; the input stage is not designed
       for it yet
   - name: layout_rule_check
     why: >-

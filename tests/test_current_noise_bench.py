@@ -10,6 +10,7 @@ import pytest
 import yaml
 
 from blocks.chopper_opamp import benches, current_noise_bench as cb
+from chopflow import ngspice, spec
 from chopflow import noise_sources as ns
 from tests.kit_guard import need_kit
 
@@ -159,8 +160,12 @@ def test_the_ci_forms_interval_is_narrower_than_1p5_db_and_the_long_forms_narrow
 
 
 def test_the_estimator_reads_a_known_edge_charge_train_back():
-    """An independent check of the density scale: a charge train of known variance per
-    edge, 2 edges a period, has the one-sided density 2 r var(q); the estimator reads it."""
+    """The density scale against a known answer: a synthetic charge train of known variance
+    per edge, 2 edges a period, has the one-sided density 2 r var(q), and the flow's own
+    estimator must read it. Not an independent reading: it runs the product's ns.welch and
+    ns.band_average and takes its grid (GRID_PER_PERIOD), segment length and band from the
+    product's form; only the expected density, 2 r var(q), is worked here. It catches a scale
+    in that code off by more than the 15 % allowed, not a fault in the constants it shares."""
     form = cb.FORMS["short"]
     period = benches.chop_period_s()
     grid = period / cb.GRID_PER_PERIOD
@@ -206,6 +211,60 @@ def test_tracking_refuses_a_gain_without_its_prediction():
         cb.tracking_db({2: 0.1}, {1: 0.1, 10: 0.1})
     with pytest.raises(ValueError):
         cb.tracking_db({}, PRED)
+
+
+# the gains in either order: Python's max drops a NaN unless it comes first, so each place
+# in the dict's order is tried
+GAIN_ORDERS = {"rising": (1, 2, 5, 10), "falling": (10, 5, 2, 1)}
+PLACES = {"first": 0, "middle": 2, "last": 3}
+
+
+@pytest.mark.parametrize("side", ["measured", "prediction"])
+@pytest.mark.parametrize("order", sorted(GAIN_ORDERS))
+@pytest.mark.parametrize("place", sorted(PLACES))
+def test_tracking_refuses_a_nan_at_any_gain_in_either_order_and_names_it(side, order, place):
+    gains = GAIN_ORDERS[order]
+    bad = gains[PLACES[place]]
+    meas = {g: PRED[g] for g in gains}
+    pred = {g: PRED[g] for g in reversed(gains)}
+    (meas if side == "measured" else pred)[bad] = math.nan
+    want = f"gain {bad}: measured nan" if side == "measured" else f"gain {bad}: measured .*prediction nan"
+    with pytest.raises(ValueError, match=want):
+        cb.tracking_db(meas, pred)
+
+
+@pytest.mark.parametrize("value", [math.inf, -math.inf, 0.0, -0.11])
+@pytest.mark.parametrize("side", ["measured", "prediction"])
+def test_tracking_refuses_an_infinite_zero_or_negative_figure_and_names_its_gain(side, value):
+    meas, pred = dict(PRED), dict(PRED)
+    (meas if side == "measured" else pred)[5] = value
+    with pytest.raises(ValueError, match=f"gain 5: .*{value!r}") as e:
+        cb.tracking_db(meas, pred)
+    assert "gain 1:" not in str(e.value) and "gain 10:" not in str(e.value)
+
+
+def test_tracking_names_every_gain_that_is_no_figure():
+    with pytest.raises(ValueError, match=r"gain 2: measured nan .*; gain 10: measured 0\.0"):
+        cb.tracking_db({1: PRED[1], 2: math.nan, 5: PRED[5], 10: 0.0}, PRED)
+
+
+def _played_current(current_a: np.ndarray) -> "cb.Played":
+    form = cb.FORMS["short"]
+    rec = cb.Record("tt", 10, 0, form.steps_per_period, form.periods, form.settle_periods, form.window_fine_s)
+    return cb.Played(rec, current_a, benches.chop_period_s() / cb.GRID_PER_PERIOD, 0.0)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+@pytest.mark.parametrize("place", sorted(PLACES))
+def test_the_density_refuses_a_record_whose_band_mean_is_no_number(bad, place):
+    form = cb.FORMS["short"]
+    n = form.periods * cb.GRID_PER_PERIOD
+    i = 1e-13 * np.random.default_rng(3).standard_normal(n)
+    healthy = cb.density([_played_current(i)], form)["value_pa"]
+    assert math.isfinite(healthy) and healthy > 0
+    i[{"first": 0, "middle": n // 2, "last": n - 1}[place]] = bad
+    with pytest.raises(ValueError, match="band mean density"):
+        cb.density([_played_current(i)], form)
 
 
 def test_the_rise_row_subtracts_the_intervals_upper_end_and_misses_when_gain_1_is_below():
@@ -381,7 +440,7 @@ def test_eq13_runs_where_the_table_and_the_forms_say():
     # the main job runs a twin for every schematic case; CI none (the row's cells skipped there)
     assert cb.paper_runs(LONG, "schematic") and not cb.paper_runs(LONG, "extracted")
     assert not cb.paper_runs(cb.FORMS["short"], "schematic")
-    skipped = {(c, v) for e in SPEC["short_form_skips"] if cb.METHODS in e["rows"]
+    skipped = {(c, v) for e in SPEC["short_form_skips"] if cb.METHODS in e.get("rows", [])
                for c in e["corners"] for v in e["views"]}
     assert skipped == {(c, v) for c in row["corners"] for v in row["views"]}
     # one record serves both methods: the schematic's records are the pair's length
@@ -616,6 +675,34 @@ def test_the_rise_figure_through_the_flows_judge_just_inside_and_just_past_0_db(
     assert ROWS[cb.RISE]["compare"] == "min" and f["limit"] == ROWS[cb.RISE]["limit"] == 0
 
 
+@pytest.mark.parametrize("gain", cb.GAINS)
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0])
+def test_a_gain_that_is_no_figure_leaves_no_tracking_row_and_is_a_step_problem(gain, bad):
+    pa = dict(CASE_PA)
+    pa["tt", gain] = bad
+    figs, problems = cb.figures(_data("schematic", pa), PRED_PA, LONG_FORM)
+    assert (cb.TRACKING, "tt") not in _by(figs)
+    assert any(p.startswith(f"{cb.TRACKING}:") and f"gain {gain}: measured {bad!r}" in p for p in problems), problems
+    if gain in (1, 10):
+        assert (cb.RISE, "tt") not in _by(figs) and any(p.startswith(f"{cb.RISE}:") for p in problems), problems
+
+
+@pytest.mark.parametrize("corner, gain", sorted(EQ13_PA))
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0])
+def test_an_eq13_reading_that_is_no_figure_leaves_no_methods_row_at_its_corner_and_is_a_step_problem(
+        corner, gain, bad):
+    data = _data("schematic")
+    data["cases"][f"{corner}_g{gain}"]["paper"]["eq13_pa"] = bad
+    figs, problems = cb.figures(data, PRED_PA, LONG_FORM)
+    by = _by(figs)
+    assert (cb.METHODS, corner) not in by
+    other = "ss" if corner == "tt" else "tt"
+    assert (cb.METHODS, other) in by
+    assert [p for p in problems if p.startswith(cb.METHODS)] == [p for p in problems
+                                                                if p.startswith(f"{cb.METHODS} {corner}: ")]
+    assert any(f"gain {gain}: measured {bad!r}" in p for p in problems), problems
+
+
 # ------------------------------------------------------------------ the loop with the network
 
 LOOP_LIMITS = cb.loop_limits()
@@ -656,6 +743,161 @@ def test_the_healthy_loop_passes_and_every_failing_one_is_named():
     bad = {"ss_g10": {"gbw_hz": 1.0}, "tt_g1": {"phase_margin_deg": 10.0, "gbw_hz": 1.0}}
     got = cb.loop_problems(_loop(**bad), LOOP_LIMITS)
     assert sorted(p.split(":")[0] for p in got) == ["ss_g10", "tt_g1", "tt_g1"], got
+
+
+# a made-up limit of each sense: the table's two rows are both min, and loop_problems must
+# judge a max row the other way
+SENSE_LIMITS = {"min": 50.0, "max": 50.0}
+
+
+@pytest.mark.parametrize("corner, gain", [("tt", 1), ("ss", 10), ("ff", 5)])
+@pytest.mark.parametrize("name", ["gbw_hz", "phase_margin_deg"])
+@pytest.mark.parametrize("sense", sorted(SENSE_LIMITS))
+def test_loop_problems_just_inside_and_just_past_a_limit_of_either_sense(corner, gain, name, sense):
+    limit = SENSE_LIMITS[sense]
+    limits = dict(LOOP_LIMITS, **{name: (sense, limit)})
+    key = f"{corner}_g{gain}"
+    hair = 1e-6 * limit
+    worse, better = (limit - hair, limit + hair) if sense == "min" else (limit + hair, limit - hair)
+    # every other loop sits comfortably inside a max row too
+    loops = _loop()
+    if sense == "max":
+        for v in loops.values():
+            v[name] = limit / 2
+    past = cb.loop_problems(_loop_with(loops, key, name, worse), limits)
+    assert len(past) == 1 and past[0].startswith(f"{key}:") and f"{name} " in past[0] and sense in past[0], past
+    assert cb.loop_problems(_loop_with(loops, key, name, better), limits) == []
+    assert cb.loop_problems(_loop_with(loops, key, name, limit), limits) == []
+
+
+def _loop_with(loops: dict, key: str, name: str, value: float) -> dict:
+    return {k: dict(v, **({name: value} if k == key else {})) for k, v in loops.items()}
+
+
+# ------------------------------------------------------------------ the loop check's runs
+
+LOOP_CORNERS = ["tt", "ss", "ff"]
+LOOP_NEED = [f"{k}_{p}" for k in ("dc_gain_db", "gbw_hz", "phase_margin_deg") for p in benches.STATIC_PHASES]
+_LOOP_DECKS = {}
+_SPEC_ROWS = {}
+_load_rows = spec.load_rows
+
+
+def _spec_rows_once(path=spec.SPEC) -> list:
+    if path not in _SPEC_ROWS:
+        _SPEC_ROWS[path] = _load_rows(path)
+    return _SPEC_ROWS[path]
+
+
+def _loop_run_figures(**over) -> dict:
+    """A healthy .ac run's figures, phase 2 the worse of the two; over: figure -> value."""
+    gbw, pm = LOOP_LIMITS["gbw_hz"][1], LOOP_LIMITS["phase_margin_deg"][1]
+    f = dict(dc_gain_db_p1=112.0, dc_gain_db_p2=110.0, gbw_hz_p1=2.6 * gbw, gbw_hz_p2=2.5 * gbw,
+             phase_margin_deg_p1=pm + 16.0, phase_margin_deg_p2=pm + 15.0)
+    return dict(f, **over)
+
+
+def _loop_checked(tmp_path, monkeypatch, runs: dict | None = None) -> tuple[dict, list]:
+    """loop_check over every corner and gain with ngspice.run_many replaced: each job gets a
+    real RunResult, healthy unless runs names its (corner, gain): (exit, figures, unparsed).
+    The decks are the real ones, built once."""
+    runs = runs or {}
+    net = tmp_path / "dut.spice"
+    net.write_text(".subckt chopper_opamp inp inn ibias phi1 phi2 out vdd vss\n.ends\n")
+    real_deck = cb.loop_deck
+
+    def deck(netlist, corner, gain, form_name):
+        if (corner, gain, form_name) not in _LOOP_DECKS:
+            _LOOP_DECKS[corner, gain, form_name] = real_deck(netlist, corner, gain, form_name)
+        return _LOOP_DECKS[corner, gain, form_name]
+
+    def run_many(jobs):
+        out = []
+        for text, run_dir, name in jobs:
+            corner, gain = Path(run_dir).name.removeprefix("loop_").split("_g")
+            load = cb.network_load_ohm(int(gain))
+            assert (f"Rnetwork_load out cm {load:g}" in text) is not math.isinf(load), (run_dir, load)
+            code, figs, unparsed = runs.get((corner, int(gain)), (0, _loop_run_figures(), []))
+            out.append(ngspice.RunResult(name, Path(run_dir), code, figs, unparsed))
+        return out
+
+    monkeypatch.setattr(cb, "loop_deck", deck)
+    monkeypatch.setattr(ngspice, "run_many", run_many)
+    # the table read once: the worse phase reads it for every figure of every run
+    monkeypatch.setattr(spec, "load_rows", _spec_rows_once)
+    return cb.loop_check(net, LOOP_CORNERS, "short", tmp_path / "loop")
+
+
+def test_the_loop_check_passes_healthy_runs_and_keeps_each_figures_worse_phase(tmp_path, monkeypatch):
+    out, problems = _loop_checked(tmp_path, monkeypatch)
+    assert problems == []
+    assert sorted(out) == sorted(f"{c}_g{g}" for c, g in LOOP_KEYS)
+    healthy = _loop_run_figures()
+    for c, g in LOOP_KEYS:
+        got = out[f"{c}_g{g}"]
+        assert (got["corner"], got["gain"]) == (c, g)
+        assert got["gbw_hz"] == healthy["gbw_hz_p2"] and got["phase_margin_deg"] == healthy["phase_margin_deg_p2"]
+        assert got["load_ohm"] == cb.json_load(cb.network_load_ohm(g))
+
+
+def _one_failed(out: dict, problems: list, corner: str, gain: int, what: str) -> None:
+    assert len(problems) == 1, problems
+    assert problems[0].startswith(f"{corner} gain {gain}: loop check run failed") and what in problems[0], problems
+    assert f"loop_{corner}_g{gain}" in problems[0], "the problem names the run's log"
+    assert sorted(out) == sorted(f"{c}_g{g}" for c, g in LOOP_KEYS if (c, g) != (corner, gain))
+
+
+@pytest.mark.parametrize("corner, gain", LOOP_KEYS)
+def test_a_loop_run_that_exits_non_zero_is_a_problem_naming_its_corner_and_gain(tmp_path, monkeypatch, corner, gain):
+    # its figures all printed: the exit alone must fail it
+    out, problems = _loop_checked(tmp_path, monkeypatch, {(corner, gain): (1, _loop_run_figures(), [])})
+    _one_failed(out, problems, corner, gain, "exit 1")
+
+
+@pytest.mark.parametrize("corner, gain", LOOP_KEYS)
+@pytest.mark.parametrize("figure", LOOP_NEED)
+def test_a_loop_run_missing_one_figure_is_a_problem_naming_its_corner_and_gain(tmp_path, monkeypatch, corner,
+                                                                               gain, figure):
+    figs = {k: v for k, v in _loop_run_figures().items() if k != figure}
+    out, problems = _loop_checked(tmp_path, monkeypatch, {(corner, gain): (0, figs, [])})
+    _one_failed(out, problems, corner, gain, "exit 0")
+
+
+def _loop_stdout(failed: str) -> str:
+    """The analysis fragment's FIGURE lines of a healthy run, one of them as ngspice echoes a
+    .meas that found no crossing (the variable left unexpanded)."""
+    figs = dict(_loop_run_figures(), supply_current_a_p1=1.1e-4, supply_current_a_p2=1.1e-4)
+    return "".join(f"FIGURE {k} " + ("$&" + k.rsplit("_p", 1)[0] if k == failed else f"{v:g}") + "\n"
+                   for k, v in figs.items())
+
+
+@pytest.mark.parametrize("corner, gain", LOOP_KEYS)
+@pytest.mark.parametrize("failed", LOOP_NEED + ["supply_current_a_p2"])
+def test_a_loop_run_with_an_unparsed_line_is_a_problem_naming_its_corner_and_gain(tmp_path, monkeypatch,
+                                                                                  corner, gain, failed):
+    """The run's stdout read by the real parser: a needed figure unparsed, or a line the
+    loop check does not read (the supply) unparsed with every needed figure in, fails alike."""
+    figs, unparsed = ngspice.parse_figures(_loop_stdout(failed))
+    assert unparsed == [failed] and failed not in figs
+    out, problems = _loop_checked(tmp_path, monkeypatch, {(corner, gain): (0, figs, unparsed)})
+    _one_failed(out, problems, corner, gain, f"unparsed [{failed!r}]")
+
+
+@pytest.mark.parametrize("corner, gain", LOOP_KEYS)
+@pytest.mark.parametrize("name", ["gbw_hz", "phase_margin_deg"])
+@pytest.mark.parametrize("phase", sorted(benches.STATIC_PHASES))
+def test_one_loop_run_just_past_a_limit_in_one_phase_is_a_problem_naming_its_corner_and_gain(
+        tmp_path, monkeypatch, corner, gain, name, phase):
+    compare, limit = LOOP_LIMITS[name]
+    assert compare == "min"
+    hair = 1e-6 * limit
+    past = _loop_run_figures(**{f"{name}_{phase}": limit - hair})
+    out, problems = _loop_checked(tmp_path, monkeypatch, {(corner, gain): (0, past, [])})
+    assert len(problems) == 1 and problems[0].startswith(f"{corner}_g{gain}:") and f"{name} " in problems[0], problems
+    assert out[f"{corner}_g{gain}"][name] == limit - hair
+    inside = _loop_run_figures(**{f"{name}_{phase}": limit + hair})
+    out, problems = _loop_checked(tmp_path, monkeypatch, {(corner, gain): (0, inside, [])})
+    assert problems == [] and out[f"{corner}_g{gain}"][name] == limit + hair
 
 
 # ------------------------------------------------------------------ the switches alone

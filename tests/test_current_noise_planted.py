@@ -3,7 +3,8 @@ read back, as the physics says, from copies of its records, its schematic and it
 from the input switches' noise played alone; never a switch in the bench. A failed one is a
 broken bench, not a caught fault.
 
-- every record zeroed in a copy: the numerical floor lies 20 dB under the figure;
+- every record zeroed in a copy: the numerical floor lies 20 dB under the figure, and above
+  zero (exactly zero: the bench read no current at all);
 - the input switches' noise alone: the flow's own step plays it at gain 10 at every corner it
   runs (its switches-alone records); this reads the step's figures and the prediction's
   `switches_sampled` (Kusuda, "Analysis of input current noise and even-order harmonic folding
@@ -75,11 +76,13 @@ def _positive(x) -> bool:
 
 
 def floor_caught(healthy_pa: float, floor_pa: float) -> bool:
-    """Every record zeroed: the floor FLOOR_DB or more under the healthy figure (a floor of
-    exactly zero is infinitely far under; a figure that is no positive number, never)."""
-    if not (_positive(healthy_pa) and isinstance(floor_pa, (int, float)) and floor_pa >= 0):
+    """Every record zeroed: the floor FLOOR_DB or more under the healthy figure, and above
+    zero. The zeroed records still leave the transient's numerical floor (measured 73 dB under
+    the figure), so a floor of exactly zero means the bench read no current at all, which
+    would pass any figure; neither figure may be other than a positive number."""
+    if not (_positive(healthy_pa) and _positive(floor_pa)):
         return False
-    return floor_pa == 0 or 20 * math.log10(healthy_pa / floor_pa) >= FLOOR_DB
+    return 20 * math.log10(healthy_pa / floor_pa) >= FLOOR_DB
 
 
 def switches_alone_misses(alone: dict, predicted_pa: dict, corners) -> list:
@@ -114,22 +117,64 @@ def injected_caught(direct_err_db: float, eq13_err_db: float) -> bool:
     return abs(direct_err_db) <= INJECTED_DB and abs(eq13_err_db) <= INJECTED_DB
 
 
+# the injected current read back against its nominal density: the record's own draw scatters
+# it (long form: -0.45 dB, 2.2 standard deviations, where the read-back matched the played
+# current within 0.01 dB), so the limit holds any healthy draw, five of the estimator's
+# standard deviations on the record's length (a Gaussian draw past it: under one in a million),
+# and stays under 3 dB (half a factor of 2 in the current) so a record played at the wrong
+# scale still fails
+NOMINAL_SIGMAS = 5.0
+NOMINAL_CEILING_DB = 3.0
+
+
+def nominal_limit_db(form_: cb.CurrentForm, periods: int) -> float:
+    """NOMINAL_SIGMAS of the bench's estimator's scatter (dB) on records of this length."""
+    _, _, err = cb.estimator_interval_db(form_, periods=periods)
+    return NOMINAL_SIGMAS * float(np.std(err))
+
+
+def nominal_holds(read_back_db: float, limit_db: float) -> bool:
+    """The read-back within +-limit_db of the nominal density (NaN, -inf: not read)."""
+    return math.isfinite(read_back_db) and abs(read_back_db) <= limit_db
+
+
 def window_step_holds(a_pa: float, b_pa: float) -> bool:
     return _positive(a_pa) and _positive(b_pa) and abs(20 * math.log10(a_pa / b_pa)) <= WINDOW_STEP_DB
+
+
+@pytest.mark.parametrize("db_off, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False),
+                                        (math.nan, False), (-math.inf, False)])
+def test_the_nominal_verdict_just_inside_and_just_past_its_limit_either_side(db_off, ok):
+    assert nominal_holds(db_off, 1.0) is ok
+
+
+@pytest.mark.parametrize("form_name", sorted(cb.FORMS))
+def test_the_nominal_limit_holds_a_healthy_draw_and_sees_a_wrong_scale(form_name):
+    """Each form's record length: the limit is wider than the estimator's 95 % interval (a
+    healthy draw is not failed one time in twenty) and under NOMINAL_CEILING_DB."""
+    f = cb.FORMS[form_name]
+    periods = cb.record_periods(f, "schematic")
+    lo, hi, _ = cb.estimator_interval_db(f, periods=periods)
+    limit = nominal_limit_db(f, periods)
+    assert 2 * max(-lo, hi) < limit < NOMINAL_CEILING_DB, (form_name, lo, hi, limit)
 
 
 def _db(x: float) -> float:
     return 10 ** (x / 20)
 
 
-@pytest.mark.parametrize("under_db, ok", [(20.01, True), (19.99, False), (125.0, True), (0.0, False)])
+@pytest.mark.parametrize("under_db, ok", [(20.01, True), (19.99, False), (73.0, True), (125.0, True), (0.0, False)])
 def test_the_floor_verdict_just_inside_and_just_past_20_db(under_db, ok):
     assert floor_caught(0.1, 0.1 / _db(under_db)) is ok
 
 
-@pytest.mark.parametrize("healthy, floor, ok", [(0.1, 0.0, True), (0.1, math.nan, False), (math.nan, 1e-6, False),
-                                                (0.0, 0.0, False), (0.1, -1e-6, False), (math.inf, 1e-6, False)])
-def test_the_floor_verdict_refuses_what_is_no_figure(healthy, floor, ok):
+@pytest.mark.parametrize("healthy, floor, ok", [(0.1, 0.0, False), (0.1, -0.0, False), (0.1, math.nan, False),
+                                                (math.nan, 1e-6, False), (0.0, 0.0, False), (0.1, -1e-6, False),
+                                                (math.inf, 1e-6, False), (0.1, math.inf, False),
+                                                (0.1, 5e-324, True)])
+def test_the_floor_verdict_refuses_what_is_no_figure_and_a_bench_that_read_nothing(healthy, floor, ok):
+    """A floor of exactly zero fails: the bench read no current at all. The smallest positive
+    float is still a floor read."""
     assert floor_caught(healthy, floor) is ok
 
 
@@ -439,10 +484,11 @@ def planted(prepared, prepared_floor, schematic_tt, prediction, tmp_path_factory
 def test_every_record_zeroed_leaves_a_floor_20_db_under_the_figure(planted, flow_figures):
     healthy = flow_figures["cases"]["tt_g10"]["value_pa"]
     off = _value(planted["runs"]["zeroed"])
-    under = 20 * math.log10(healthy / off) if off > 0 else math.inf
+    under = (f"{20 * math.log10(healthy / off):.1f} dB under" if off > 0
+             else "exactly zero: the bench read no current at all")
     judge("current_noise_records_zeroed", floor_caught(healthy, off),
-          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} ({under:.1f} dB under, "
-          f"{FLOOR_DB:g} asked)")
+          f"records zeroed: {off:.4g} pA/rtHz against the figure {healthy:.4f} ({under}, "
+          f"{FLOOR_DB:g} dB under and above zero asked)")
 
 
 @pytest.mark.planted_fault
@@ -496,9 +542,11 @@ def test_a_known_current_injected_at_inp_is_read_back(planted, flow_figures):
     # against its nominal density (within the estimator's 95 % interval on the record's length)
     realised = _band_pa(planted["injected_played"])
     err = 20 * math.log10(read_back / realised) if read_back > 0 else -math.inf
-    lo, hi, _ = cb.estimator_interval_db(form(), periods=flow_record().periods)
+    limit = nominal_limit_db(form(), flow_record().periods)
     nominal_db = 20 * math.log10(read_back / (1e12 * INJECTED_A_RTHZ)) if read_back > 0 else -math.inf
-    assert lo <= nominal_db <= hi, (nominal_db, lo, hi)
+    assert limit < NOMINAL_CEILING_DB, limit
+    assert nominal_holds(nominal_db, limit), (f"read back {nominal_db:+.2f} dB from the nominal "
+                                              f"{1e12 * INJECTED_A_RTHZ:g} pA/rtHz, +-{limit:.2f} asked")
     eq13, eq13_realised, reading = _eq13_read_back(planted)
     err13 = 20 * math.log10(eq13 / eq13_realised)
     judge("current_noise_injected", injected_caught(err, err13),

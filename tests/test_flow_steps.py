@@ -10,10 +10,20 @@ def test_concurrent_steps_run_as_one_unit_in_the_flows_order():
     block = flow.Block("chopper_opamp")
     units = flow.step_units(block)
     assert [s for u in units for s in u] == list(block.steps)
-    group = next(u for u in units if len(u) > 1)
-    assert set(group) == set(block.benches.CONCURRENT_STEPS[0])
-    before = [s for u in units[:units.index(group)] for s in u]
-    assert {"netlist", "extract", "sim_extracted"} <= set(before)
+    groups = [u for u in units if len(u) > 1]
+    assert [set(g) for g in groups] == [set(g) for g in block.benches.CONCURRENT_STEPS]
+
+    def before(step):
+        unit = next(u for u in units if step in u)
+        return {s for u in units[:units.index(unit)] for s in u}
+
+    # the layout's checks after the layout; the proof, LVS and the extracted view after the
+    # extraction (LVS needs the schematic's netlist too); every bench of the noise group after
+    # the extraction, the extracted view's own check and use case 1's prediction
+    assert {"layout"} <= before("drc_klayout") and {"netlist", "layout"} <= before("extract")
+    assert {"netlist", "extract"} <= before("rc_proof") and {"netlist", "extract"} <= before("lvs")
+    assert {"netlist", "extract", "sim_extracted", "predict_current_noise"} <= before("current_noise_schematic")
+    assert {"netlist", "extract", "rc_proof"} <= before("noise_extracted")
 
 
 def test_a_concurrent_group_naming_no_step_is_refused(monkeypatch):

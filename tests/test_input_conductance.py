@@ -9,7 +9,9 @@ short and NaN records refused, the cross-check arithmetic and its edges, the ste
 
 With the kit: the flow's own runs of the step (build/chopper_opamp/input_conductance_<view>.json
 and its record under steps/), its decks at the specification's conditions, and three
-cross-checks at every corner and view the build measured:
+cross-checks at every corner and view the build's form runs both steps at (a record missing
+there fails; a corner or view the form leaves must stand in the table's short_form_skips, as a
+cell of the rows compared or under the check's name, and the test prints which it held):
 - G_IN against eq. 4's 2 C_IN f_CHOP, C_IN from use case 1's prediction, within 15 %;
 - sqrt(4kT G_IN) against the current-noise step's switches with the network's noise played
   (every dissipation an edge's charge meets) within 1 dB, the switches alone more than 3 dB
@@ -30,7 +32,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blocks.chopper_opamp import benches, input_conductance as ic, offset
+from blocks.chopper_opamp import benches, current_noise_bench as cb, input_conductance as ic, offset
 from chopflow import conditions, deck_check, flow, ngspice, spec
 from tests.kit_guard import need_kit
 
@@ -450,26 +452,149 @@ def _views():
     return out
 
 
-def _expected_views() -> set:
-    return set(_views())
+# ------------------------------------------------------------------ where each cross-check holds
+
+VIEWS = ("schematic", "extracted")
+
+
+def _ic_corners(view: str, form: str) -> set:
+    return set(benches.step_corners(f"input_conductance_{view}", form))
+
+
+# each cross-check compares two steps' records at a (view, corner): the table's rows whose
+# cells it compares (a cell of one of them in short_form_skips accounts for a (view, corner)
+# the form leaves), and the corners of a view at which the form runs both steps
+CROSS_CHECKS = {
+    "g_in_against_predicted_c_in": (
+        ("dynamic_input_conductance_us",),
+        lambda view, form: _ic_corners(view, form) & set(benches.step_corners("predict_current_noise", form))),
+    "sqrt_4kt_g_in_against_switches_network": (
+        ("dynamic_input_conductance_us", "input_current_noise_pa_rthz_g10"),
+        lambda view, form: _ic_corners(view, form) & set(cb.switches_corners(view, form, "switches_network"))
+        & set(cb.switches_corners(view, form, "switches"))),
+    "bias_current_against_rs_offset_shift": (
+        ("input_bias_current_pa", "residual_offset_uv_rs100k"),
+        lambda view, form: _ic_corners(view, form) & set(benches.step_corners(f"offset_{view}_rs100k", form))),
+}
+
+
+def skip_problems(check: str, rows: tuple, left: list, form: str, row_skips: list, check_skips: list) -> list:
+    """What the table does not say of the (view, corner) pairs a form leaves a cross-check:
+    only the short form may leave any; each left must stand in short_form_skips, as a cell of
+    one of the check's rows or under the check's own name (once, not both); an entry under the
+    check's name that the form holds is stale."""
+    if form != spec.SHORT_FORM:
+        return [f"{check} {c} {v}: not held in the {form} form (only the short form may leave one)"
+                for v, c in left]
+    by_row = {(k["view"], k["corner"]) for k in row_skips if k["row"] in rows}
+    by_name = {(k["view"], k["corner"]) for k in check_skips if k["check"] == check}
+    out = [f"{check} {c} {v}: not held in the {form} form and standing nowhere in the table's short_form_skips "
+           f"(neither a cell of {list(rows)} nor under checks: [{check}])"
+           for v, c in left if (v, c) not in by_row | by_name]
+    out += [f"{check} {c} {v}: stands in short_form_skips under its name, but the {form} form holds it"
+            for v, c in sorted(by_name - set(left))]
+    out += [f"{check} {c} {v}: stands in short_form_skips twice (under its name and as a cell of its rows)"
+            for v, c in sorted(by_name & by_row)]
+    return out
+
+
+def held(check: str) -> list:
+    """The (view, corner) pairs the build's form holds `check` at (each must then have its
+    figures: the test fails naming the file that lacks them); fails when a pair the form
+    leaves does not stand in the table's short_form_skips. Says which pairs it holds."""
+    form = _build_form()
+    rows, corners_of = CROSS_CHECKS[check]
+    cells = [(v, c) for v in VIEWS for c in COND.corners]
+    mine = [(v, c) for v, c in cells if c in corners_of(v, form)]
+    left = [x for x in cells if x not in mine]
+    problems = skip_problems(check, rows, left, form, spec.load_short_form_skips(), spec.load_short_form_check_skips())
+    assert not problems, "\n".join(problems)
+    print(f"{check} ({form} form): held at {_pairs(mine)}; left to the main job: {_pairs(left) or 'none'}")
+    return mine
+
+
+def _pairs(cells: list) -> str:
+    return ", ".join(f"{v} {c}" for v, c in cells)
+
+
+def _corner(path: Path, data: dict, corner: str, where: str = "corners"):
+    """data[where][corner], failing with the file's name where the step left it out."""
+    got = data.get(where, {}).get(corner)
+    assert got is not None, f"{path}: no {where} {corner!r}, which the build's form runs (has {sorted(data.get(where, {}))})"
+    return got
+
+
+def _read(path: Path, step: str) -> dict:
+    assert path.is_file(), f"{path} missing: the flow's {step} step writes it, and the build's form runs it"
+    return json.loads(path.read_text())
+
+
+def test_every_cross_check_the_table_names_is_one_of_these():
+    named = {k["check"] for k in spec.load_short_form_check_skips()}
+    assert named <= set(CROSS_CHECKS), sorted(named - set(CROSS_CHECKS))
+    rows = {r.name for r in spec.load_rows()}
+    assert all(set(r) <= rows for r, _ in CROSS_CHECKS.values())
+
+
+def test_the_long_form_holds_every_cross_check_everywhere():
+    for check, (_, corners_of) in CROSS_CHECKS.items():
+        assert all(set(corners_of(v, "long")) == set(COND.corners) for v in VIEWS), check
+
+
+SKIP_ROWS = ("row_a", "row_b")
+LEFT = [("schematic", "ss"), ("extracted", "tt")]
+
+
+def _row_skip(row, view, corner):
+    return dict(row=row, view=view, corner=corner, why="x")
+
+
+def _check_skip(check, view, corner):
+    return dict(check=check, view=view, corner=corner, why="x")
+
+
+def test_skip_problems_accept_a_left_pair_named_by_a_rows_cell_or_by_the_checks_name():
+    rows = [_row_skip("row_b", "extracted", "tt"), _row_skip("other_row", "schematic", "ss")]
+    checks = [_check_skip("chk", "schematic", "ss"), _check_skip("other_check", "extracted", "ff")]
+    assert skip_problems("chk", SKIP_ROWS, LEFT, "short", rows, checks) == []
+
+
+def test_skip_problems_name_a_left_pair_the_table_does_not():
+    # another row's cell and another check's entry account for nothing
+    rows = [_row_skip("row_b", "extracted", "tt"), _row_skip("other_row", "schematic", "ss")]
+    got = skip_problems("chk", SKIP_ROWS, LEFT, "short", rows, [_check_skip("other_check", "schematic", "ss")])
+    assert len(got) == 1 and got[0].startswith("chk ss schematic: not held"), got
+
+
+def test_skip_problems_refuse_a_stale_or_doubled_entry_and_any_pair_left_in_the_long_form():
+    rows = [_row_skip("row_a", "extracted", "tt")]
+    stale = [_check_skip("chk", "schematic", "ss"), _check_skip("chk", "schematic", "ff")]
+    got = skip_problems("chk", SKIP_ROWS, LEFT, "short", rows, stale)
+    assert got == ["chk ff schematic: stands in short_form_skips under its name, but the short form holds it"]
+    doubled = [_check_skip("chk", "schematic", "ss"), _check_skip("chk", "extracted", "tt")]
+    got = skip_problems("chk", SKIP_ROWS, LEFT, "short", rows, doubled)
+    assert got == ["chk tt extracted: stands in short_form_skips twice (under its name and as a cell of its rows)"]
+    got = skip_problems("chk", SKIP_ROWS, LEFT, "long", rows, doubled)
+    assert [g.split(":")[0] for g in got] == ["chk ss schematic", "chk tt extracted"]
+    assert skip_problems("chk", SKIP_ROWS, [], "long", rows, doubled) == []
 
 
 def test_gin_against_the_prediction():
     """eq. 4: G_IN = 2 C_IN f_CHOP, C_IN from use case 1's prediction (the schematic's), at
-    every corner and view the build measured."""
+    every corner and view the build's form runs both steps at."""
     need_kit()
     pred = BLOCK.path("current_noise_prediction.json")
-    assert pred.is_file(), f"{pred} missing: the flow's predict_current_noise step writes it"
-    cins = {c: v["inputs"]["cin_f"] for c, v in json.loads(pred.read_text())["corners"].items()}
-    checked = []
-    for view, data in _views().items():
-        for corner, c in data["corners"].items():
-            gin_s = c["gin_us"] * 1e-6
-            ref = ic.predicted_gin_s(cins[corner])
-            assert ic.within(gin_s, ref, GIN_PREDICTION_TOLERANCE), (view, corner, gin_s, ref,
-                                                                     ic.relative_error(gin_s, ref))
-            checked.append((view, corner))
-    assert {v for v, c in checked if c == TYPICAL} == _expected_views(), checked
+    by_corner = _read(pred, "predict_current_noise")
+    views = _views()
+    cells = held("g_in_against_predicted_c_in")
+    for view, corner in cells:
+        c = _corner(BLOCK.path(f"input_conductance_{view}.json"), views[view], corner)
+        cin = _corner(pred, by_corner, corner)["inputs"]["cin_f"]
+        gin_s = c["gin_us"] * 1e-6
+        ref = ic.predicted_gin_s(cin)
+        assert ic.within(gin_s, ref, GIN_PREDICTION_TOLERANCE), (view, corner, gin_s, ref,
+                                                                 ic.relative_error(gin_s, ref))
+    assert ("schematic", TYPICAL) in cells, cells
 
 
 # the fluctuation-dissipation cross-check: every dissipation an edge's charge meets (the
@@ -501,49 +626,42 @@ def test_the_fdt_check_just_inside_and_just_past_its_tolerance(err_db, ok):
 
 def test_sqrt_4kt_gin_against_the_switches_with_the_network():
     """The deterministic G_IN and the noise bench's switches-with-the-network records agree
-    at every corner and view both steps ran (schematic: every corner; the RC view in the main
-    job). The switches alone read the network's noiseless share less (about 5.8 dB under),
-    which the same test shows, so the check tells the two apart."""
+    at every corner and view the build's form runs both at (CI: the schematic at tt, the
+    other pairs standing in short_form_skips; the main job: every corner of both views). The
+    switches alone read the network's noiseless share less (about 5.8 dB under), which the
+    same test shows, so the check tells the two apart."""
     need_kit()
-    checked = []
-    for view, data in _views().items():
+    views = _views()
+    cells = held("sqrt_4kt_g_in_against_switches_network")
+    for view, corner in cells:
+        c = _corner(BLOCK.path(f"input_conductance_{view}.json"), views[view], corner)
         cn_path = BLOCK.path(f"current_noise_{view}.json")
-        if view == "extracted" and not cn_path.is_file():
-            # CI's short form does not run the RC view's current noise (short_form_skips); the
-            # main job does
-            continue
-        assert cn_path.is_file(), f"{cn_path} missing: the flow's current_noise_{view} step writes it"
-        cn = json.loads(cn_path.read_text())
-        for corner, c in data["corners"].items():
-            if corner not in cn.get("switches_network", {}):
-                continue
-            gin_s = c["gin_us"] * 1e-6
-            err = fdt_error_db(gin_s, cn["switches_network"][corner]["value_pa"], COND.temperature_k)
-            assert abs(err) <= FDT_TOLERANCE_DB, (view, corner, err)
-            alone = fdt_error_db(gin_s, cn["switches_alone"][corner]["value_pa"], COND.temperature_k)
-            assert alone < -3.0, (view, corner, alone)
-            checked.append((view, corner))
-    assert ("schematic", TYPICAL) in checked, checked
+        cn = _read(cn_path, f"current_noise_{view}")
+        gin_s = c["gin_us"] * 1e-6
+        network = _corner(cn_path, cn, corner, "switches_network")["value_pa"]
+        err = fdt_error_db(gin_s, network, COND.temperature_k)
+        assert abs(err) <= FDT_TOLERANCE_DB, (view, corner, err)
+        alone = fdt_error_db(gin_s, _corner(cn_path, cn, corner, "switches_alone")["value_pa"], COND.temperature_k)
+        assert alone < -3.0, (view, corner, alone)
+    assert ("schematic", TYPICAL) in cells, cells
 
 
 def test_the_bias_current_against_the_offset_that_the_source_resistance_adds():
     """The offset step's nominal sections (no mismatch) with inp behind use case 2's R_S || C_S
     and from the ideal source: the mean current into inp flows in R_S and shifts the
-    input-referred offset by -R_S I_inp. At every corner and view both steps ran."""
+    input-referred offset by -R_S I_inp. At every corner and view the build's form runs both
+    steps at (CI: the schematic's three corners; the RC view's stand in short_form_skips)."""
     need_kit()
-    checked = []
-    for view, data in _views().items():
+    views = _views()
+    cells = held("bias_current_against_rs_offset_shift")
+    for view, corner in cells:
+        c = _corner(BLOCK.path(f"input_conductance_{view}.json"), views[view], corner)
         off_path = BLOCK.path(f"offset_{view}.json")
-        assert off_path.is_file(), f"{off_path} missing: the flow's offset_{view} step writes it"
-        off = json.loads(off_path.read_text())
-        for corner, c in data["corners"].items():
-            if corner not in off.get("rs100k", {}).get("corners", {}):
-                continue
-            with_source = off["rs100k"]["corners"][corner]["systematic"]["chopped_uv"]
-            ideal = off["corners"][corner]["systematic"]["chopped_uv"]
-            from_offset_a = ic.bias_from_offset_shift_a(with_source, ideal, COND.source_rs_ohm)
-            measured_a = c["bias_pa"]["inp"] * 1e-12
-            assert ic.within(measured_a, from_offset_a, BIAS_OFFSET_TOLERANCE), \
-                (view, corner, with_source, ideal, from_offset_a, measured_a, ic.relative_error(measured_a, from_offset_a))
-            checked.append((view, corner))
-    assert {v for v, c in checked if c == TYPICAL} == _expected_views(), checked
+        off = _read(off_path, f"offset_{view}")
+        with_source = _corner(off_path, off.get("rs100k", {}), corner)["systematic"]["chopped_uv"]
+        ideal = _corner(off_path, off, corner)["systematic"]["chopped_uv"]
+        from_offset_a = ic.bias_from_offset_shift_a(with_source, ideal, COND.source_rs_ohm)
+        measured_a = c["bias_pa"]["inp"] * 1e-12
+        assert ic.within(measured_a, from_offset_a, BIAS_OFFSET_TOLERANCE), \
+            (view, corner, with_source, ideal, from_offset_a, measured_a, ic.relative_error(measured_a, from_offset_a))
+    assert ("schematic", TYPICAL) in cells, cells

@@ -63,7 +63,13 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # them side by side, their simulations sharing the cores (chopflow.ngspice's slots), so that
 # one step's last long record does not leave a core idle (noise_extracted's three records on
 # two cores left one idle for a third of the step)
-CONCURRENT_STEPS = (("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
+# The same for the layout's checks (each its own tool process, each on the GDS alone) and for
+# what follows the extraction: the proof of the reduced RC view, LVS, the extracted view's
+# benches and use case 1's prediction (which needs the schematic's netlist alone) ran one
+# after another, one ngspice at a time, for about two minutes of CI's wall time.
+CONCURRENT_STEPS = (("drc_klayout", "drc_magic", "extract"),
+                    ("rc_proof", "lvs", "sim_extracted", "predict_current_noise"),
+                    ("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
                      "current_noise_schematic", "current_noise_extracted", "input_conductance_schematic",
                      "input_conductance_extracted"),)
 # the clock levels use case 2's bench sizes the input switches at through the falling edge

@@ -100,6 +100,8 @@ class CurrentForm:
     # the switches' noise alone at gain 10, one record per corner: its 95 % interval must fit
     # inside +-SWITCHES_INTERVAL_DB (switches_interval_problems)
     switches_periods: int = 300
+    # the plot's Welch segment of the input current's density against frequency (20 kHz bins)
+    plot_segment_periods: int = 10
 
 
 # The band the density is read over: 20-100 kHz, where the sampled current is flat. Below it
@@ -541,6 +543,10 @@ def density(played: list, form: CurrentForm) -> dict:
     psd = ns.welch([p.current_a for p in played], dt, form.segment_periods * benches.chop_period_s())
     lo, hi = form.band_hz
     mean, bins = ns.band_average(psd.freq_hz, psd.density, lo, hi)
+    if not (math.isfinite(mean) and mean >= 0):
+        # a record that diverged or held no samples: no figure, never one a row could pass
+        raise ValueError(f"the input current's band mean density is {mean!r} A^2/Hz over "
+                         f"{lo:g}-{hi:g} Hz: not a density")
     return dict(value_pa=1e12 * math.sqrt(mean), bins=bins, segments=psd.segments,
                 freq_hz=psd.freq_hz, density_a2_hz=psd.density)
 
@@ -612,6 +618,13 @@ def tracking_db(measured_pa: dict, predicted_pa: dict, reference: str = "predict
     missing = [g for g in measured_pa if g not in predicted_pa]
     if missing:
         raise ValueError(f"no {reference} at gains {missing}")
+    # every pair checked before max(): Python's max drops a NaN that is not first, so a gain
+    # reading NaN would leave the row passing on the others
+    bad = [g for g in measured_pa if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0
+                                             for x in (measured_pa[g], predicted_pa[g]))]
+    if bad:
+        raise ValueError("not a positive number at " + "; ".join(
+            f"gain {g}: measured {measured_pa[g]!r} pA/rtHz, {reference} {predicted_pa[g]!r} pA/rtHz" for g in bad))
     err = {g: 20 * math.log10(measured_pa[g] / predicted_pa[g]) for g in measured_pa}
     return max(abs(e) for e in err.values()), err
 
@@ -718,7 +731,11 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
         if len(mine) != form.chunks:
             problems.append(f"{c} gain {g}: {len(mine)} of {form.chunks} records")
             continue
-        d = density(mine, form)
+        try:
+            d = density(mine, form)
+        except ValueError as e:
+            problems.append(f"{c} gain {g}: {e}")
+            continue
         case = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"], periods=periods,
                     segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
                     cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
@@ -774,7 +791,7 @@ def study_records(form: CurrentForm) -> list:
 
 
 def plot(data: dict, pred: dict, played: list, shorted: dict, png: Path) -> None:
-    """Measured and predicted current noise against gain (as the source's figure 6; eq. 13's
+    """Measured and predicted current noise against gain (as the source's figure 9, section V; eq. 13's
     readings beside the direct ones where they were run), the input current's density against
     frequency at each gain, and the output densities with R_S in and shorted that eq. 13
     subtracts, referred to the input (typical corner)."""
@@ -812,7 +829,7 @@ def plot(data: dict, pred: dict, played: list, shorted: dict, png: Path) -> None
     for p in played:
         if p.rec.corner != tt or p.current_a is None:
             continue
-        psd = ns.welch([p.current_a], p.grid_dt_s, 10 * benches.chop_period_s())
+        psd = ns.welch([p.current_a], p.grid_dt_s, FORMS[data["form"]].plot_segment_periods * benches.chop_period_s())
         keep = (psd.freq_hz > 0) & (psd.freq_hz <= 1e6)
         b.loglog(psd.freq_hz[keep], 1e12 * np.sqrt(psd.density[keep]), label=f"gain {p.rec.gain}")
     b.axvspan(*FORMS[data["form"]].band_hz, alpha=0.1, color="k", label="band read")
@@ -860,14 +877,22 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
         except ValueError as e:
             problems.append(f"{TRACKING}: {e}")
     if 1 in at_tt and 10 in at_tt:
-        interval = rise_interval_db(form, periods=periods)
-        figs.append(dict(name=RISE, corner=tt, view=view, value=gain_rise_db(at_tt[1], at_tt[10], interval),
-                         unit="dB", rise_db=20 * math.log10(at_tt[1] / at_tt[10]), interval_db=list(interval)))
+        if not all(math.isfinite(at_tt[g]) and at_tt[g] > 0 for g in (1, 10)):
+            # a NaN rise would be judged a miss, a zero would crash the step: either way, named
+            problems.append(f"{RISE}: gain 1 reads {at_tt[1]!r} pA/rtHz, gain 10 {at_tt[10]!r}: no rise to read")
+        else:
+            interval = rise_interval_db(form, periods=periods)
+            figs.append(dict(name=RISE, corner=tt, view=view, value=gain_rise_db(at_tt[1], at_tt[10], interval),
+                             unit="dB", rise_db=20 * math.log10(at_tt[1] / at_tt[10]), interval_db=list(interval)))
     for corner in dict.fromkeys(c["corner"] for c in data["cases"].values() if "paper" in c):
         eq13 = {c["gain"]: c["paper"]["eq13_pa"] for c in data["cases"].values()
                 if c["corner"] == corner and "paper" in c}
         direct = {c["gain"]: c["value_pa"] for c in data["cases"].values() if c["corner"] == corner}
-        worst, err = tracking_db(eq13, direct, reference="direct reading")
+        try:
+            worst, err = tracking_db(eq13, direct, reference="direct reading")
+        except ValueError as e:
+            problems.append(f"{METHODS} {corner}: {e}")
+            continue
         figs.append(dict(name=METHODS, corner=corner, view=view, value=worst, unit="dB",
                          per_gain_db={str(g): e for g, e in err.items()}))
     return figs, problems
@@ -906,9 +931,9 @@ def run(block, view: str, form_name: str, judge):
     problems += switches_interval_problems(form)
     problems += switches_alone_problems(data["switches_alone"], pred_switches)
     summary_extra = []
-    for played, key, what in (("switches", "switches_alone", "switches alone"),
-                              ("switches_network", "switches_network", "switches with the network")):
-        sw_corners = switches_corners(view, form_name, played)
+    for which, key, what in (("switches", "switches_alone", "switches alone"),
+                             ("switches_network", "switches_network", "switches with the network")):
+        sw_corners = switches_corners(view, form_name, which)
         problems += [f"{what} {c}: not measured" for c in sw_corners if c not in data[key]]
         if sw_corners != step_corners:
             # written plainly where the step's reader sees it

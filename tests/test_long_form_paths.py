@@ -1,0 +1,129 @@
+"""The code only the main job reaches, run in CI on records cut to a few periods.
+
+The long form of the use-case-2 step draws the plot, runs eq. 13's twins with R_S shorted
+(Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps",
+section V, eq. 13), the time-step study and the switches-alone records at every corner; the
+long form of the chopped-noise step draws its plot; and CI's short form never runs the
+use-case-2 step on the RC view. A crash there (a name reused for a string, say, that only the long form's plot
+meets) would otherwise first show after two hours of the main job. These tests run those
+steps' own `run` with the long form's code, its FORMS entry replaced by one of a few periods
+(every count cut, no path of the code left out), at the typical corner, in a build folder of
+their own (the flow's build is read, never written).
+
+What is judged here is that the steps run through and write every section the long form
+writes: the figures of a few-period record are not the row's, and the steps' own interval
+checks say so (the short records' misses are expected and named)."""
+import json
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from blocks.chopper_opamp import benches, current_noise_bench as cb, noise, noise_plot, steps
+from chopflow import flow
+from chopflow import noise_sources as ns
+from tests.kit_guard import need_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "chopper_opamp"
+TT = benches.TYPICAL_CORNER
+
+# the long form cut short: one segment of four periods a record (bins at 50 and 100 kHz in the
+# band), eq. 13's band moved onto those bins (its own band has none in a four-period segment),
+# two window steps for the study; the sweep and every other count as the long form has them
+CUT_PERIODS = 4
+CUT_CURRENT_FORM = replace(cb.FORMS["long"], settle_periods=1, periods=CUT_PERIODS, segment_periods=CUT_PERIODS,
+                           study_window_steps_s=(0.5e-9, 0.25e-9), study_periods=CUT_PERIODS,
+                           paper_periods=CUT_PERIODS, paper_segment_periods=CUT_PERIODS,
+                           paper_band_hz=cb.BAND_HZ, switches_periods=CUT_PERIODS, plot_segment_periods=CUT_PERIODS,
+                           sweep=ns.Sweep(3, 1.0, 1e7))
+# the chopped-noise step's long form cut to a 1 ms chopped record, a 10 ms static one (the
+# proof's lowest decade, 100 Hz, in its bins) and a plot segment of 0.5 ms
+CUT_NOISE_FORM = replace(noise.FORMS["long"], chunk_periods=200, chunks=1, segment_periods=100,
+                         proof_chunk_periods=2000, proof_chunks=1, proof_segment_periods=2000,
+                         plot_segment_periods=100, sweep=ns.Sweep(10, 1.0, 1e7))
+# what a few-period record is expected to miss: the switches-alone record's interval
+# (switches_interval_problems) and figures the records are too short to hold
+EXPECTED_SHORT_RECORD_PROBLEMS = ("lengthen it", "switches alone", "eq. 13")
+
+
+def _tt_only(step, form_name):
+    return (TT,)
+
+
+@pytest.fixture
+def cut_build(tmp_path, monkeypatch):
+    """A build folder of its own holding the flow's netlists and use case 1's prediction, and
+    the long form cut short at the typical corner."""
+    need_kit("ngspice")
+    needed = [BUILD / "netlist" / "sim" / "chopper_opamp.spice", BUILD / cb.PREDICTION_JSON,
+              BUILD / "extract" / "rc" / "chopper_opamp.rc_reduced.spice"]
+    missing = [str(p) for p in needed if not p.is_file()]
+    assert not missing, f"the flow's build lacks {missing}: run the short sign-off first"
+    block = flow.Block("chopper_opamp", build_root=tmp_path / "build")
+    for p in needed:
+        dest = block.path(p.relative_to(BUILD))
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(p, dest)
+    monkeypatch.setitem(cb.FORMS, "long", CUT_CURRENT_FORM)
+    monkeypatch.setitem(noise.FORMS, "long", CUT_NOISE_FORM)
+    monkeypatch.setattr(benches, "step_corners", _tt_only)
+    return block
+
+
+def _only_short_record_problems(problems: list) -> list:
+    return [p for p in problems if not any(k in p for k in EXPECTED_SHORT_RECORD_PROBLEMS)]
+
+
+def _png(path: Path) -> None:
+    assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", f"{path}: no PNG written"
+
+
+def test_the_use_case_2_step_runs_its_long_form_on_the_schematic(cut_build):
+    """Every gain at tt with eq. 13's twins, the time-step study, the switches alone and with
+    the network's noise, the loop check and the plot."""
+    block = cut_build
+    result = steps.STEPS["current_noise_schematic"](block, "long")
+    problems = result.details["problems"]
+    assert not _only_short_record_problems(problems), problems
+    data = json.loads(block.path("current_noise_schematic.json").read_text())
+    assert data["form"] == "long" and data["form_counts"]["periods"] == CUT_PERIODS
+    assert sorted(c["gain"] for c in data["cases"].values()) == sorted(cb.GAINS)
+    assert all("paper" in c for c in data["cases"].values()), "eq. 13's twins did not run"
+    assert [t["window_step_s"] for t in data["time_step_study"]] == list(CUT_CURRENT_FORM.study_window_steps_s)
+    assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
+    assert {(c["corner"], c["gain"]) for c in data["loop"].values()} == {(TT, g) for g in cb.GAINS}
+    names = {f["name"] for f in data["figures"]}
+    assert {cb.TRACKING, cb.RISE, cb.METHODS} <= names, names
+    _png(block.path("current_noise_schematic.png"))
+
+
+def test_the_use_case_2_step_runs_its_long_form_on_the_rc_view(cut_build, monkeypatch):
+    """The RC view's path: its input-path wires played, the quiet wires bounded, and the plot
+    (gains 1 and 10, the ends of the range, to keep the RC view's records few)."""
+    monkeypatch.setattr(cb, "GAINS", (1, 10))
+    block = cut_build
+    result = steps.STEPS["current_noise_extracted"](block, "long")
+    problems = result.details["problems"]
+    assert not _only_short_record_problems(problems), problems
+    data = json.loads(block.path("current_noise_extracted.json").read_text())
+    assert data["view"] == "extracted" and sorted(c["gain"] for c in data["cases"].values()) == [1, 10]
+    assert data["quiet_wires"] > 0
+    assert "bound_db" in data["input_wires"], data["input_wires"]
+    assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
+    assert "time_step_study" not in data and not any("paper" in c for c in data["cases"].values())
+    _png(block.path("current_noise_extracted.png"))
+
+
+def test_the_chopped_noise_step_draws_its_long_form_plot(cut_build):
+    """The chopped-noise step's measurement in the long form's shape (the proof's static record
+    beside the chopped one) and the plot the long form draws from it."""
+    block = cut_build
+    data, problems = noise.measure(block.sim_netlist, "schematic", "long", block.path("runs", "noise_schematic"),
+                                   block.sim_netlist, (TT,))
+    played, sizings = data.pop("_played"), data.pop("_sizings")
+    assert TT in data["corners"] and data["proof"] is not None, problems
+    png = block.path("noise_psd_schematic.png")
+    noise_plot.plot(png, "schematic", played, sizings, noise.FORMS["long"])
+    _png(png)

@@ -49,7 +49,7 @@ name, corner, view, value, unit, limit, pass). Nothing under `build/` is committ
 ## chopper_opamp
 
 Two-stage Miller op-amp, chopped (the redesign, b122255; sizing and its reasons in
-`docs/hand_analysis.md` section 11, figures in section 12). Input common mode 0.40-0.55 V
+"Hand analysis of the chopper op-amp", section 11, figures in section 12). Input common mode 0.40-0.55 V
 (spec condition `input_common_mode_v`, 0.5 V in the benches): the pfet pair needs it, and it
 gives the nfet input switches 0.42-0.48 V of overdrive from the plain 1.8 V clock.
 
@@ -172,8 +172,9 @@ What each view costs (one ngspice thread, a 30 us chopped offset transient at tt
 `chopflow/current_noise.py` is Kusuda's analysis of a chopper amplifier's input current
 noise (Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper
 op-amps", sections II-V, eq. 1-14), SI units, one function
-per equation; `docs/current_noise.md` lists the source's misprints and the corrected forms
-the module uses (eq. 5 lost C_IN; eq. 13 must refer 4kTR_S to the output; eq. 9/10 mix
+per equation; "Input current noise of a chopper amplifier: the source, its errata, and how we
+use it", section "Errata (printed form, corrected form used by the module)", lists the source's
+misprints and the corrected forms the module uses (eq. 5 lost C_IN; eq. 13 must refer 4kTR_S to the output; eq. 9/10 mix
 f_en and f_in; Table 1's R_FB is the switch gate capacitance; ...). Bad input raises
 `ValueError` naming the argument; the command line exits 2 with one line naming it.
 Numbers are plain SI floats or SPICE-suffixed (`10p`, `200k`, `11u`, `1meg`; a capital `M`
@@ -202,10 +203,13 @@ section IV). The total is the op-amp's own: eq. 1, eq. 2, the input switches' sh
 density sampled by eq. 12 (`switches_sampled`: eq. 5's kT/C only where the pins are held; behind
 inn's 9 kOhm it is 0.0545 against eq. 5's 0.1037 pA/rtHz at gain 10, and the bench measures
 0.0525: tt, CI's short form at a3ff1dc), and eq. 10 on the other devices' share. `network_sampled` and `total_noisy_network` say
-what a user's noisy network of the same values adds (`docs/current_noise.md`, "What a user's
-network adds"). The spec check prints the gain-10 total beside the
+what a user's noisy network of the same values adds ("Input current noise of a chopper
+amplifier: the source, its errata, and how we use it", section "Use case 2: the current noise
+measured on our op-amp", under "What a user's network adds"). The spec check prints the gain-10
+total beside the
 `input_current_noise_pa_rthz_g10` row as a prediction; it never counts as the row's measurement.
-How the static-switch densities stand in for the chopped amplifier's is in `docs/current_noise.md`.
+How the static-switch densities stand in for the chopped amplifier's is in the same document,
+section "How the prediction for our op-amp uses the module".
 
 ## Input current noise: measurement (use case 2)
 
@@ -216,13 +220,15 @@ closed-loop benches' own network (R_G = 10 kOhm, R_F = (G - 1) R_G, noiseless; g
 open and R_F shorted), inp driven from the common mode through R_S = 100 kOhm || C_S = 100 pF
 (the spec's `current_noise_source`, noiseless), the project's clock, every noise of the op-amp
 played from fixed-seed records sized once per corner (`blocks/chopper_opamp/current_noise_bench.py`;
-`docs/current_noise.md`, use case 2, has the method and the numbers):
+"Input current noise of a chopper amplifier: the source, its errata, and how we use it",
+section "Use case 2: the current noise measured on our op-amp", has the method and the numbers):
 
 - every gain's loop checked with its network as the load (`loop_check`: the open loop's DC gain,
   GBW and phase margin, worse phase, against the specification's `gbw_hz` and `phase_margin_deg`
   limits; 3.8-4.3 MHz and 78-84 deg at every gain and corner on the schematic, 3.7-4.2 MHz and
-  74-81 deg on the RC view: the main job's runs named in `docs/current_noise.md`, "Figures"), so
-  no gain measures a crippled amplifier;
+  74-81 deg on the RC view: the main job's long form, the schematic at 652920f and the RC view
+  at 72c8f55, as the same document gives them under "Figures"), so no gain measures a crippled
+  amplifier;
 - the input switches' noise follows their conductance through the clock's falling edge (sized
   at eleven clock levels, `noise_sources.ClockStates`) and the records take a 0.25 ns step in a
   window about each falling edge, 5 ns elsewhere (`noise_sources.EdgeWindows`): the sampled
@@ -239,7 +245,9 @@ played from fixed-seed records sized once per corner (`blocks/chopper_opamp/curr
   prediction step's JSON, same network; the summary names the gains it covers) and
   `current_noise_gain_rise_db` (gain 1 over gain 10, less the upper end of the difference's 95 %
   interval);
-- bench checks in the step: at gain 10 at every corner, the switches' noise alone (300 periods,
+- bench checks in the step, at gain 10 at every corner in the main job and at tt alone in CI's
+  short form (`benches.SHORT_FORM_CORNERS`: CI runs the switches' records on the schematic at
+  tt, the main job on both views at every corner): the switches' noise alone (300 periods,
   95 % within -0.72/+0.68 dB) against use case 1's `switches_sampled` within 1.5 dB, and the
   switches with the network's noise played (every dissipation an edge's charge meets), which
   the deterministic method's sqrt(4kT G_IN) must read within 1 dB
@@ -281,8 +289,9 @@ periods, six R_S C_S, and 2 measured; values under `rs100k` in `offset_<view>.js
 
 Both binding rows miss and stand in the unmet list with their figures: the input switches'
 charge, reset through the 9 kOhm behind inn, makes about 235 pA at each pin and -30 uV behind
-100 kOhm (tt, schematic, CI's short form at a3ff1dc). Figures per corner and view: `docs/current_noise.md`, "The input's
-dynamic conductance and bias current".
+100 kOhm (tt, schematic, CI's short form at a3ff1dc). Figures per corner and view: "Input
+current noise of a chopper amplifier: the source, its errata, and how we use it", sections "The
+input's dynamic conductance and bias current" and "The residual offset behind a 100 kOhm source".
 
 **Short form.** CI's short form runs the voltage noise's extracted view at tt alone, and the
 current noise, the deterministic method and the offset behind R_S on the schematic alone (the
@@ -298,8 +307,9 @@ ngspice makes no device noise in a transient. `chopflow/noise_sources.py` sizes 
 device's noise current from `.noise` (its output contribution divided by the `.ac` transfer
 from a unit current between its drain and source, white plus K/f^alpha, in each static
 phase), plays it from fixed-seed numpy records through one XSPICE `filesource` in a copy of
-the block's netlist, and `blocks/chopper_opamp/noise.py` measures (`docs/noise.md` has the
-method, the checks and the numbers):
+the block's netlist, and `blocks/chopper_opamp/noise.py` measures ("Chopped noise in ngspice: how the
+project measures it" has the method in sections 1-3, the row in section 4 and the redesign's
+numbers in section 7):
 
 - `noise_schematic`, `noise_extracted` steps: `input_noise_nv_rthz_1khz`, the chopped closed loop
   at gain 10 (feedback noiseless), Welch density of v(out) over 250 Hz - 4 kHz (white there) referred to the
@@ -313,7 +323,7 @@ method, the checks and the numbers):
 - The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
 
 Measured on the redesign (CI form): 11.1-11.6 nV/rtHz chopped (schematic) against 20, 40 nV/rtHz
-unchopped at 1 kHz; the long form's figures are in `docs/hand_analysis.md` section 12.
+unchopped at 1 kHz; the long form's figures are in "Hand analysis of the chopper op-amp", section 12.3.
 
 ## Residual offset: the Monte Carlo row
 
@@ -331,7 +341,7 @@ periods after settling (trapezoid over the simulator's own points), referred to 
   mean, the sigma, the systematic part (nominal section) and the static offsets of each phase;
 - `output_ripple_mv` (stretch) = mean + 3 sigma of the 200 kHz component of the same records
   (the pair's offset, chopped and integrated by the Miller capacitor, is the ripple:
-  `docs/hand_analysis.md` section 8);
+  "Hand analysis of the chopper op-amp", section 8);
 - every seed's values in `build/chopper_opamp/offset_<view>.json`, histograms in
   `offset_hist_<view>.png`.
 
@@ -422,7 +432,7 @@ other entry.
 
 ## Hand analysis and the frozen table
 
-`docs/hand_analysis.md` ("Hand analysis of the chopper op-amp") works every binding and stretch
+"Hand analysis of the chopper op-amp, row by row" works every binding and stretch
 row of the op-amp by hand against the simulated figures and gives the sizing of the redesign.
 Its device facts come from `make device-table` (`python -m chopflow.device_table`, writes `docs/device_table.md`;
 `tests/test_device_table.py` regenerates the whole page in CI and fails on the first line that differs) and `python -m chopflow.operating_point
@@ -489,7 +499,7 @@ healthy controls are the flow's own records of that GDS: both DRC decks clean, L
   bench; `tests/test_current_noise_planted.py`): not faults a row catches by a miss but copies,
   or parts played, that the bench must read as the physics says; a failed one is a broken bench
   and stands in `faults_not_caught` with its kind. Each replays the flow's own tt sizing and
-  record: every record zeroed (the floor at least 20 dB under the figure), the switches alone
+  record: every record zeroed (the floor at least 20 dB under the figure, and above zero), the switches alone
   (the step's own records, against use case 1's `switches_sampled` within 1.5 dB), the pair twice
   as wide (the current noise rises by what the prediction gives for the copy, within 1.5 dB), a
   known current injected at inp (read back within 1 dB directly and by eq. 13).
@@ -564,9 +574,9 @@ phase or a min taken for a max:
 | area (layout step) | bounding box of the GDS read with klayout.db | 0.02179354 mm2 / 210.200 x 103.680 um | 0.005 um2 (the step's rounding) | a factor of 2, width for height, um2 for mm2 |
 | residual offset (offset bench) | input-bias bench (inn fed through 9 kOhm, no gain to divide by), seed by seed; static offsets redrawn in separate processes | see the residual-offset section | 20 % mean, 30 % a seed | a factor of 2, a sign, a static phase for the chopped value |
 | chopped input noise (noise bench) | the static transient against `.noise` per decade (the proof), and the record-doubled fault | see the noise section | 1 dB; 6 +- 1 dB | a wrong source size, a factor of 2 in power |
-| input current noise, switches' term (current-noise bench's switches-alone records) | use case 1's `switches_sampled` (static `.noise`, eq. 12 on the switches' share of the gate density), every corner the step runs | 0.0525 / 0.0545 pA/rtHz (CI, 652920f's bench code) | 1.5 dB | a factor of 2 (6 dB), eq. 5 where the network holds no pin (+5.8 dB) |
-| G_IN (deterministic method) | eq. 4, 2 f_CHOP C_IN with C_IN from the prediction's `.ac` bench; and sqrt(4kT G_IN) against the current-noise bench's switches with the network's noise played, every corner and view both steps ran | 0.6269 / 0.6481 uS; 0.1019 / 0.0966 pA/rtHz | 15 %; 1 dB | a factor of 2 (3 dB), the switches alone taken for every dissipation (-5.8 dB) |
-| input bias current (deterministic method) | the offset step's nominal runs behind R_S \|\| C_S and from the ideal source: the shift over R_S, every corner and view both ran | 235.2 / 222.3 pA | 20 % | a factor of 2, a sign, the wrong pin |
+| input current noise, switches' term (current-noise bench's switches-alone records) | use case 1's `switches_sampled` (static `.noise`, eq. 12 on the switches' share of the gate density), every corner the step runs (CI: tt alone) | 0.0525 / 0.0545 pA/rtHz (CI's short form at a3ff1dc) | 1.5 dB | a factor of 2 (6 dB), eq. 5 where the network holds no pin (+5.8 dB) |
+| G_IN (deterministic method) | eq. 4, 2 f_CHOP C_IN with C_IN from the prediction's `.ac` bench; and sqrt(4kT G_IN) against the current-noise bench's switches with the network's noise played, every corner and view both steps ran | 0.6269 / 0.6481 uS; 0.1019 / 0.0966 pA/rtHz (CI's short form at a3ff1dc; the prediction's 1.620 pF behind 0.6481: run not recorded) | 15 %; 1 dB | a factor of 2 (3 dB), the switches alone taken for every dissipation (-5.8 dB) |
+| input bias current (deterministic method) | the offset step's nominal runs behind R_S \|\| C_S and from the ideal source: the shift over R_S, every corner and view both ran | 235.2 / 222.3 pA (235.2: CI's short form at a3ff1dc; 222.3: run not recorded) | 20 % | a factor of 2, a sign, the wrong pin |
 | residual offset behind R_S \|\| C_S | every seed re-read from its raw record by a separate integration; the statistics recomputed from the seeds | see the residual-offset section | exact to rounding | a dropped seed, mean for \|mean\| + 3 sigma |
 
 Each cross-check's tolerance is a named constant in its test with the measured difference
@@ -575,7 +585,7 @@ sides) and a test that the wrong values it exists to catch fail. The checks cove
 schematic at the typical corner (`conditions.typical_corner`); the worse-phase check also
 reads the extracted view.
 
-**4. Worst, least and greatest values in both orders** (CI, `tests/test_both_orders.py` and the tests named). Every worst, least or greatest value the flow judges, reports or writes is proven on unequal inputs given in both orders: the same, right answer either way, and a test that fails if the least and the greatest change places (for the aggregations `tests/test_both_orders.py` covers, min and max were swapped one at a time in a scratch copy of the code at 1c2f290's working tree: 48 swaps, each caught; that mutation run is not part of CI, and the tests cited from other files were not put through it). The tests run in pure Python on made-up inputs.
+**4. Worst, least and greatest values in both orders** (CI, `tests/test_both_orders.py` and the tests named). Every worst, least or greatest value the flow judges, reports or writes is proven on unequal inputs given in both orders: the same, right answer either way, and a test that fails if the least and the greatest change places (for the aggregations `tests/test_both_orders.py` covers, min and max were swapped one at a time in a scratch copy of the code, run at 1c2f290 (the commit that added the file; the file has changed since): 48 swaps, each caught; that mutation run is not part of CI, and the tests cited from other files were not put through it). The tests run in pure Python on made-up inputs.
 
 | What is reduced | Where | Which way | Test |
 |---|---|---|---|
@@ -636,7 +646,8 @@ Not yet covered by a both-orders test, said plainly (none of these is a figure t
   each run's own CPU time (`wait4`).
 - Transient noise: XSPICE cuts `trtol` to 1 when an A device (the filesource) is present;
   the chopped noise records keep `xtrtol=1` (at 7 the redesign's chopping edges left numerical
-  events in the band, `docs/noise.md`); the static proof records run at 7.
+  events in the band: "Chopped noise in ngspice: how the project measures it", section 2); the
+  static proof records run at 7.
   Identical parallel fingers are simulated as one instance with `m` in the noise benches
   (exact; the extracted view 2.4 times faster). Decks load
   `kit.ngspice_lib()`: the continuous FET/R/C sections of the kit's `combined` library

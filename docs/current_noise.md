@@ -178,8 +178,9 @@ rise row compared the unloaded follower with a loaded amplifier.
 Every run checks each gain's loop (`loop_check`): the flow's open-loop bench with the network
 as its load on the output to the common mode (none at gain 1: the output drives inn), its DC
 gain, GBW and phase margin in the worse phase, judged against the specification's `gbw_hz`
-and `phase_margin_deg` limits; a gain that misses fails the step. CI (short form, schematic,
-652920f plus the working tree of this change):
+and `phase_margin_deg` limits; a gain that misses fails the step. CI's short form on the
+schematic, run not recorded (read before a3ff1dc was committed, on code no commit is known to
+hold; the main job's long form at 652920f gives the loop at tt under "Figures"):
 
 | gain | load on the output | open-loop gain | GBW | phase margin |
 |---|---|---|---|---|
@@ -196,7 +197,12 @@ margin. No DC flows in the network (out and inn sit at the common mode).
 With the network at 10 kOhm the prediction as it stood (eq. 5 for the switches) read 0.140
 pA/rtHz at gain 10 against a measured 0.104, a 2.6 dB miss, and the measurement hardly moved
 from the 100 Ohm network's. Played apart on the bench (tt, gain 10, R_G = 10 kOhm noiseless,
-130-period records, 652920f's bench code run on parts of the noise):
+130-period records, the short form's length, run by hand on parts of the noise with 652920f's
+bench code; the command is not recorded). The first three rows play sets that 652920f's code
+has (`PLAYED`: all, switches, others). The tail-alone and pair-alone rows played sets that no
+commit holds: the code that made them is not kept, and they cannot be made again from the
+repository. In the predicted column 0.108 is the gain-10 total under "Figures" (the main job's
+long form at 652920f); the shares beside it: run not recorded.
 
 | played | measured | predicted |
 |---|---|---|
@@ -216,10 +222,12 @@ measured; with R_G = 100 Ohm it was 66 uV, 0.0956 against the 0.100 measured the
 0.1037: the pins nearly held). The prediction now samples that share (`switches_sampled`)
 where it used eq. 5; eq. 5 stays printed (`gin`) as the bound for held pins.
 
-Each run measures the switches alone at gain 10 at every corner it runs (a 300-period record,
-95 % within -0.72/+0.68 dB) and holds them to `switches_sampled` within 1.5 dB
-(`switches_alone_problems`): CI at 652920f plus this change read 0.0525 / 0.0552 / 0.0499
-against 0.0545 / 0.0575 / 0.0516 (tt/ss/ff: -0.32, -0.35, -0.29 dB).
+Each run measures the switches alone at gain 10 (a 300-period record in both forms, 95 % within
+-0.72/+0.68 dB; the main job at every corner, CI's short form at tt alone,
+`benches.SHORT_FORM_CORNERS`) and holds them to `switches_sampled` within 1.5 dB
+(`switches_alone_problems`): the main job's long form at 652920f (the schematic's run under
+"Figures") read 0.0525 / 0.0552 / 0.0499 against 0.0545 / 0.0575 / 0.0516 (tt/ss/ff: -0.32,
+-0.35, -0.29 dB), and CI's short form at a3ff1dc read the same 0.0525 at tt.
 
 ### What a user's network adds
 
@@ -290,7 +298,7 @@ zero-volt source in series with the network read the same current 0.7 dB high at
 from v(inp): its current is a train of spikes at the edges, and integrating it over the
 simulator's points misses their shape. The Welch density (Hann, 50 % overlap, 20-period
 segments, 10 kHz bins) is averaged over 20-100 kHz (`BAND_HZ`, nine bins), where the sampled
-current is flat. The band cannot be wider: on 1000-period records at every gain (tt,
+current is flat. On 1000-period records at every gain (tt,
 schematic, 652920f's bench code, one draw; `tests/cases/current_noise/long_densities_tt_1000p.json`
 holds them):
 
@@ -311,7 +319,16 @@ holds them):
   at gain 10; +1 to +1.5 dB near 170 kHz): 20-130 kHz would move gain 1 by +0.3 dB, the whole
   half-width of the long form's interval.
 
-So a wider band buys no shorter record here; CI affords every gain by sizing once per corner
+What the band's edges do, held to those records by the tests (the band's flatness on the long
+records): less its top or its bottom bin, the band reads every gain within a quarter of the
+long form's 95 % width (0.19 dB; the edge bins move it by at most 0.11 dB); one bin more at
+either end moves gain 1 by -0.11 dB (10-100 kHz) or +0.15 dB (20-110 kHz), also under that
+quarter. So the flatness test alone would allow one more bin either side: the band is not
+widened because each such bin carries a bias of known sign (the 10 kHz bin 25 % low in power,
+the 110 kHz bin on the rise toward f_CHOP) for one bin in ten more, about 5 % off the record's
+length for the same interval. The test that a bin more moves gain 1 by more than the quarter
+fails on the records and stays in as a listed miss. So a wider band buys no useful shortening
+of the records here; CI affords every gain by sizing once per corner
 (three sizings where there were four) and by what the network saved: the records run at 0.36
 CPU s a period on the schematic, against 0.72-0.79 with the 100 Ohm network.
 
@@ -447,8 +464,16 @@ over: the input paths' 216 Ohm of wiring now plays its noise in series with each
 left quiet leave out 0.000 dB against the 0.137 dB allowed, a tenth of the long form's
 interval). The switches with the network's noise read 0.1041 / 0.1048 / 0.1028 against the RC
 view's sqrt(4kT G_IN), 0.1065 (-0.20 / -0.14 / -0.30 dB), and on the schematic 0.0966 / 0.0972
-/ 0.0963 against 0.1019 (-0.46 / -0.41 / -0.49 dB; a long-form run of these records by the
-step's own functions on the working tree of 72c8f55, 300 periods).
+/ 0.0963 against 0.1019 (-0.46 / -0.41 / -0.49 dB; 300-period records in the long form, run
+by hand through the step's own functions on code at or after 72c8f55, not the main job's step:
+run not recorded; CI's short form at a3ff1dc read the same 0.0966 at tt).
+
+The plots: the step's `current_noise_<view>.png` (the current noise against gain beside the
+prediction, as Kusuda's figure 9, section V; the input current's density against frequency;
+eq. 13's two output densities) is drawn by the main job alone, and the prediction step's
+`current_noise_prediction.png` (the terms and their total against gain, as Kusuda's figure 6,
+section IV) by every run of that step. Neither is cited on this page with the run that drew it,
+and none is kept: no figure here rests on a plot.
 
 CPU: 0.36-0.43 CPU s a period on the schematic (about 50 s a CI record of 140 periods, about 400 s
 a long record), 2.4-3.0 s on the RC view (about 1,200 s a long record); on the 100 Ohm network the
@@ -471,7 +496,7 @@ own tt sizing table and its gain-10 record (same seeds, same length):
 
 | check | patch | result (tt, schematic) | asked |
 |---|---|---|---|
-| records zeroed | every device record x 0 (a 40-period record) | 8.9e-7 pA/rtHz, 101.6 dB under the figure | >= 20 dB |
+| records zeroed | every device record x 0 (a 40-period record) | 8.9e-7 pA/rtHz, 101.6 dB under the figure | >= 20 dB, and above zero (exactly zero: the bench read no current) |
 | switches alone | the step's own record of the input switches' noise alone (300 periods) | 0.0525 against `switches_sampled` 0.0545 pA/rtHz (-0.33 dB) | +-1.5 dB |
 | pair twice as wide | the pair's W 240 -> 480 um in a copy of the schematic, predicted on the copy | C_IN x 1.86; predicted +3.29 dB (0.1083 -> 0.1583), measured +2.51 dB (0.1070 -> 0.1428) | +-1.5 dB |
 | known current, direct | 3 pA/rtHz white played across R_S || C_S | read back 2.9276 against the 2.9292 played in the band (-0.00 dB) | +-1 dB |
@@ -485,16 +510,20 @@ the op-amp's own noise and its correlation, so one segment of eq. 13 reads it.)
 ### Which C_IN eq. 5 takes
 
 C_IN is 1.62 pF driven differentially, 0.83 pF with the other input grounded, 0.04 pF seen in
-the gain-10 loop at low frequency. At the edges the loop is far too slow to bootstrap anything.
+the gain-10 loop at low frequency (tt, schematic; the three: run not recorded). At the edges the
+loop is far too slow to bootstrap anything.
 With the 100 Ohm network of the runs before 652920f (the pins nearly held) the switches alone
-read 0.0925 pA/rtHz (the long form's study, 300 periods) and 0.1000 (CI's 130 periods), -1.0 and
--0.3 dB from eq. 5 with 1.62 pF (0.1037), +1.9 and +2.6 dB from 0.83 pF (0.074), 15 dB above
-0.04 pF: the differential figure. The static `.noise` of the switches' share at the gates gave
-0.0956 there (-0.7 dB from eq. 5): the network's 90 Ohm at inn and the pair's common node, held
-only partly near the switches' 53 MHz, take the rest. The prediction keeps the differential
-C_IN for eq. 4 and eq. 12, and no longer needs eq. 5 to know where the common node sits: the
-switches' share at the gates carries it (above, "What the edges sample of the switches'
-noise"). The deterministic method reads G_IN = 0.627 uS, 2 f_CHOP x 1.57 pF (below).
+read 0.0925 pA/rtHz (the time-step study at its 0.25 ns step, 300 periods: the main job's long
+form at 900c521, unchanged at 13c6c58) and 0.1000 (130 periods: CI's short form at 900c521),
+-1.0 and -0.3 dB from eq. 5 with 1.62 pF (0.1037), +1.9 and +2.6 dB from 0.83 pF (0.074), 15 dB
+above 0.04 pF: the differential figure. The static `.noise` of the switches' share at the gates
+gave 0.0956 there (run not recorded; -0.7 dB from eq. 5): the network's 90 Ohm at inn and the
+pair's common node, held only partly near the switches' 53 MHz, take the rest. The prediction
+keeps the differential C_IN for eq. 4 and eq. 12, and no longer needs eq. 5 to know where the
+common node sits: the switches' share at the gates carries it (above, "What the edges sample of
+the switches' noise"). The deterministic method reads G_IN = 0.627 uS, 2 f_CHOP x 1.57 pF (tt,
+schematic: CI's short form at a3ff1dc, and the main job's long form at 33d5343 within 1e-4 uS;
+below).
 
 ### The input's dynamic conductance and bias current
 
@@ -508,15 +537,18 @@ ammeters into charge integrators, the leak added back) against v(inp) - v(inn) r
 middle of each dead time. A straight line through the eight: inp's slope is G_IN (report row
 `dynamic_input_conductance_us`), each pin's intercept its bias current (the larger magnitude is
 `input_bias_current_pa`, at most 100 pA). 2 mV keeps the line straight (the intercept moves
-with the square of the amplitude: -0.9, -6.8, -22, -80 pA at 2, 5, 10, 20 mV against 1 mV); a
+with the square of the amplitude: -0.9, -6.8, -22, -80 pA at 2, 5, 10, 20 mV against 1 mV, run
+not recorded); a
 fit whose residual exceeds a tenth of the currents' spread, or whose second harmonic over the
 phases would move the intercept by more than a twentieth of the row's limit, is refused.
 
-Short form (8 measured periods after 2, 250 points a period): the schematic and the RC view at tt
-from the clean-clone CI run of a3ff1dc; the RC view at ss and ff from the same step run on the
-working tree before it (the same code; CI now runs the RC view in the main job alone):
+Short form (8 measured periods after 2, 250 points a period): the schematic at every corner and
+the RC view at tt from the clean-clone CI run of a3ff1dc; the RC view at ss and ff, and the CPU
+column, run not recorded (a short-form run made before a3ff1dc was committed; since 33d5343 CI
+does not run the RC view, the main job alone does, and its long form below reads these figures
+within 1e-4 uS and 0.1 pA):
 
-| | G_IN (uS) | bias inp (pA) | bias inn (pA) | CPU s a corner |
+| | G_IN (uS) | bias inp (pA) | bias inn (pA) | CPU s a corner (run not recorded) |
 |---|---|---|---|---|
 | schematic tt / ss / ff | 0.6269 / 0.6267 / 0.6267 | +235.2 / +194.0 / +278.4 | -231.1 / -190.0 / -274.3 | 12-13 |
 | RC view tt / ss / ff | 0.6836 / 0.6844 / 0.6833 | +244.3 / +207.2 / +285.7 | -240.2 / -203.1 / -281.6 | 85-97 |
@@ -527,35 +559,43 @@ G_IN and 0.1 pA on the bias, for 34-44 CPU s a corner on the schematic and 259-3
 view. inn's line mirrors inp's (its slope -G_IN within
 1e-4).
 
-- **G_IN and eq. 4.** 2 f_CHOP C_IN with the prediction's 1.620 pF is 0.6481 uS: the schematic
-  reads 3.3 % under it, the RC view 5.5 % over (its wiring capacitance). Read where the
+- **G_IN and eq. 4.** 2 f_CHOP C_IN with the prediction's 1.620 pF (tt; run not recorded) is
+  0.6481 uS: the schematic reads 3.3 % under it, the RC view 5.5 % over (the table's tt; its
+  wiring capacitance). Read where the
   outgoing clock starts to fall instead of mid dead time, the line's residual drops from 6 %
-  to 0.2-0.6 % and G_IN reads 0.650 uS (0.4 % from eq. 4): between the two instants inn moves
+  to 0.2-0.6 % and G_IN reads 0.650 uS (0.4 % from eq. 4; run not recorded): between the two
+  instants inn moves
   with the edge's own charge. The JSON keeps both readings; the row reads mid dead time.
-- **G_IN does not depend on inn's network** (0.6281 uS with 100 Ohm / 900 Ohm, 0.6269 with the
-  gain-10 network): the mean charge an edge moves is C_IN v_d either way. Its noise does: the
-  switches alone read 0.0525 pA/rtHz behind the noiseless 9 kOhm, 5.8 dB under sqrt(4kT G_IN) =
+- **G_IN does not depend on inn's network** (0.6281 uS with 100 Ohm / 900 Ohm, run not
+  recorded; 0.6269 with the gain-10 network, the table's): the mean charge an edge moves is
+  C_IN v_d either way. Its noise does: the
+  switches alone read 0.0525 pA/rtHz behind the noiseless 9 kOhm (tt: the main job's long form at
+  652920f, CI's short form at a3ff1dc), 5.8 dB under sqrt(4kT G_IN) =
   0.102; with the network's noise played too (every dissipation the edges' charge meets) the
   fluctuation-dissipation relation holds (the cross-check, `tests/test_input_conductance.py`,
   within 1 dB at every corner and view both steps run).
 - **The bias current is the network's.** With inn behind 90 Ohm instead of 9 kOhm the pins draw
-  +16.8 / -12.8 pA (tt, schematic): most of the 235 pA is the switches' channel charge and
+  +16.8 / -12.8 pA (tt, schematic; run not recorded): most of the 235 pA is the switches'
+  channel charge and
   clock feedthrough reset through the network's resistance at every edge. Cross-check: the
   offset step's nominal runs read -29.40 uV behind R_S || C_S and -7.17 uV from the ideal source
-  (tt, schematic), a shift of 222 pA through R_S; the bench reads 235 pA (+5.8 %, within 20 %).
-  The row misses by 2-2.9 times at every corner and view and stands in the unmet list; the
+  (tt, schematic; run not recorded), a shift of 222 pA through R_S; the bench reads
+  235 pA (CI's short form at a3ff1dc; +5.8 %, within 20 %).
+  The row misses by 2-2.9 times at every corner and view (the table above) and stands in the
+  unmet list; the
   input stage is not designed for it yet (charge-balanced switches, a replica that cancels the
   current, or narrower switches: with W = 0.42 um the pins draw about +43 / -54 pA, at the cost
-  of 2.4 times the switches' on-resistance).
+  of 2.4 times the switches' on-resistance; run not recorded).
 
 ### The residual offset behind a 100 kOhm source
 
 `residual_offset_uv_rs100k`: the residual offset row's Monte Carlo with inp behind use case 2's
 R_S || C_S (`offset.py`, drive `rs100k`: the same decks but for inp's drive, the same seeds,
 settled 12 periods, six R_S C_S, and read over 2; the ideal source's 2 settle periods would
-leave it 2-3 uV off). Short form, ten seeds: the schematic and the RC view at tt from the
-clean-clone CI run of a3ff1dc, the RC view at ss and ff from the same step on the working tree
-before it:
+leave it 2-3 uV off). Short form, ten seeds: the schematic at every corner (both drives) and the
+RC view at tt from the clean-clone CI run of a3ff1dc; the RC view at ss and ff, run not recorded
+(a short-form run made before a3ff1dc was committed); the last two rows the main job's long form
+at 33d5343, 30 seeds:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -565,14 +605,18 @@ before it:
 | main job (30 seeds, long form, 33d5343), schematic | -29.65 / 1.03 / 32.73 | -25.26 / 0.90 / 27.96 | -34.20 / 1.14 / 37.63 |
 | main job (30 seeds, long form, 33d5343), RC view | -32.14 / 1.45 / 36.50 | -28.40 / 1.35 / 32.46 | -36.41 / 1.55 / 41.07 |
 
-Seed by seed the source moves the offset by -22.8 uV (tt, schematic, sigma 0.75): the bias
+Seed by seed the source moves the offset by -22.8 uV (tt, schematic, sigma 0.75;
+run not recorded): the bias
 current of about 0.23 nA through R_S; the static offsets do not move. The row misses and
 stands in the unmet list with the bias row, which sets it. About 16 CPU s a corner on the
-schematic, 120-145 on the RC view (ten seeds); the main job's 30 seeds took 49-59 and 409-532 CPU s
+schematic, 120-145 on the RC view (ten seeds; run not recorded); the main job's 30 seeds (its
+long form at 33d5343) took 49-59 and 409-532 CPU s
 a corner, its whole offset step (both drives) 6 minutes on two cores (schematic) and 10 on eight
 (RC view).
 
 With `input_chopper_switch_4x` (Mchop_in1 four times wider, `tests/test_offset_source_impedance.py`,
-tt, schematic, against the flow's healthy figures): -3.31 uV mean, 0.78 sigma, 5.64 uV; the
-fault moves every seed by +26.2 to +27.2 uV, toward zero. The wider switch lowers this offset,
+tt, schematic, the short form's ten seeds, against the flow's healthy figures): -3.31 uV mean,
+0.78 sigma, 5.64 uV; the
+fault moves every seed by +26.2 to +27.2 uV, toward zero (run not recorded: the figures the
+test keeps, and CI holds each run of it to them within 1.5 uV). The wider switch lowers this offset,
 so no row catches it by a miss; the fault stays on the list.
