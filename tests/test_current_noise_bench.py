@@ -254,6 +254,8 @@ def _played_current(current_a: np.ndarray) -> "cb.Played":
     return cb.Played(rec, current_a, benches.chop_period_s() / cb.GRID_PER_PERIOD, 0.0)
 
 
+# a record holding inf: scipy's Welch warns on the way to its NaN, which is what is tested
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")
 @pytest.mark.parametrize("bad", [math.nan, math.inf])
 @pytest.mark.parametrize("place", sorted(PLACES))
 def test_the_density_refuses_a_record_whose_band_mean_is_no_number(bad, place):

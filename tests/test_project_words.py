@@ -127,27 +127,32 @@ def in_citation_scope(path: str) -> bool:
 
 # ------------------------------------------------------------------ the files
 
-def project_files(root: Path = ROOT) -> list[str]:
-    """Tracked files and untracked ones not ignored, as git lists them from the root.
-    git failing, or listing nothing, is an error: the check never passes on no files."""
-    out = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard", "-z"],
-                         cwd=root, capture_output=True, text=True)
+def _git_files(root: Path, *args: str) -> set:
+    out = subprocess.run(["git", "ls-files", *args, "-z"], cwd=root, capture_output=True, text=True)
     if out.returncode != 0:
         raise RuntimeError(f"git ls-files failed in {root}: {out.stderr.strip()}")
-    files = sorted({f for f in out.stdout.split("\0") if f})
+    return {f for f in out.stdout.split("\0") if f}
+
+
+def project_files(root: Path = ROOT) -> list[str]:
+    """Tracked files and untracked ones not ignored, as git lists them from the root, less
+    the tracked ones deleted in the working tree (git names them: no words left to check).
+    git failing, or listing nothing, is an error: the check never passes on no files."""
+    files = sorted(_git_files(root, "--cached", "--others", "--exclude-standard") - _git_files(root, "--deleted"))
     if not files:
         raise RuntimeError(f"git ls-files lists no file in {root}")
     return files
 
 
 def read_texts(root: Path, files: list[str]) -> tuple[dict, list, list]:
-    """({path: text}, binary files skipped, problems). A file git lists but the working tree
-    no longer holds (deleted, not yet committed) has no words to check and is passed over;
-    a file that is not binary but does not read as UTF-8 is a problem, never skipped."""
+    """({path: text}, binary files skipped, problems). A file listed that cannot be read
+    (project_files leaves out the deleted ones) and a file that is not binary but does not
+    read as UTF-8 are problems, never skipped."""
     texts, binary, problems = {}, [], []
     for f in files:
         p = root / f
         if not p.is_file():
+            problems.append(f"{f}: listed but not a file in {root}, so its words cannot be checked")
             continue
         data = p.read_bytes()
         if b"\0" in data[:BINARY_PROBE_BYTES]:
@@ -377,3 +382,14 @@ def test_a_text_file_that_is_not_utf8_is_a_problem(tmp_path):
     (tmp_path / "latin1.md").write_bytes("caf\xe9".encode("latin-1"))
     texts, binary, problems = read_texts(tmp_path, ["latin1.md"])
     assert texts == {} and binary == [] and len(problems) == 1 and "not UTF-8" in problems[0]
+
+
+def test_a_deleted_file_is_not_listed_and_a_listed_file_missing_is_a_problem(tmp_path):
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    for f in ("kept.md", "gone.md"):
+        (tmp_path / f).write_text(CLEAN)
+    subprocess.run(["git", "add", "kept.md", "gone.md"], cwd=tmp_path, check=True)
+    (tmp_path / "gone.md").unlink()
+    assert project_files(tmp_path) == ["kept.md"]
+    texts, binary, problems = read_texts(tmp_path, ["kept.md", "gone.md"])
+    assert list(texts) == ["kept.md"] and len(problems) == 1 and problems[0].startswith("gone.md: listed but not")

@@ -440,6 +440,14 @@ def test_a_row_whose_every_cell_is_skipped_is_not_met(tmp_path):
     dict(rows=["nokit_row"], corners=["ss"], views=["schematic"], why="x"),       # no such row
     dict(rows=["gbw_hz"], corners=["ff"], views=["schematic"], why="x"),          # no such cell
     dict(rows=["gbw_hz"], corners=["ss"], views=[], why="x"),                     # no view
+    dict(corners=["ss"], views=["schematic"], why="x"),                           # names nothing
+    dict(rows=[], checks=[], corners=["ss"], views=["schematic"], why="x"),       # names nothing
+    dict(row=["gbw_hz"], corners=["ss"], views=["schematic"], why="x"),           # a key misspelt
+    dict(checks=["gbw_against_x"], corners=["ff"], views=["schematic"], why="x"), # a corner no row has
+    dict(checks=["gbw_against_x"], corners=["ss"], views=["layout"], why="x"),    # a view no row has
+    dict(checks=["gbw_against_x"], corners=["ss"], views=[], why="x"),            # no view
+    dict(checks=["gbw_against_x"], corners=["ss"], views=["schematic"]),          # no reason
+    dict(checks=[" "], corners=["ss"], views=["schematic"], why="x"),             # no name
 ])
 def test_a_bad_skip_entry_is_refused(tmp_path, entry):
     _write_form(tmp_path, "short", [entry], [fig("tt", 5e6)])
@@ -450,3 +458,28 @@ def test_a_bad_skip_entry_is_refused(tmp_path, entry):
 def test_the_project_tables_skips_name_only_cells_of_the_rows():
     skips = spec.load_short_form_skips()
     assert skips and all(s["why"] for s in skips)
+
+
+CHECK_SKIP = [dict(checks=["gbw_against_x"], corners=["ss"], views=["schematic"], why="x runs at tt in CI")]
+
+
+def test_a_cross_check_the_short_form_leaves_is_printed_and_skips_no_cell(tmp_path):
+    _write_form(tmp_path, "short", CHECK_SKIP, [fig("tt", 5e6)])
+    assert spec.load_short_form_check_skips(tmp_path / "spec.yaml") == [
+        dict(check="gbw_against_x", corner="ss", view="schematic", why="x runs at tt in CI")]
+    assert spec.load_short_form_skips(tmp_path / "spec.yaml") == []
+    rc, text = _check(tmp_path)
+    # the ss cell is not measured and no row's skip names it: a miss, whatever the check says
+    assert rc == 1 and "SKIPPED" not in text, text
+    assert "cross-checks the short form does not hold" in text and "gbw_against_x ss schematic: x runs at tt" in text
+
+
+def test_the_long_form_prints_no_cross_check_left(tmp_path):
+    _write_form(tmp_path, "long", CHECK_SKIP, [fig("tt", 5e6), fig("ss", 5e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 0 and "cross-checks the short form" not in text, text
+
+
+def test_the_project_tables_cross_check_skips_have_reasons_and_cells():
+    skips = spec.load_short_form_check_skips()
+    assert all(s["why"] and s["corner"] and s["view"] for s in skips)

@@ -141,8 +141,8 @@ the op-amp). The step makes the views from them:
 - **the MIM counted once** (`chopflow.signoff.mim_overlap`): beside each cap_mim_m3_1 device Magic
   also writes the met4-over-met3 overlap of its own plates as a parasitic (862.7 fF from `out` to
   `miller_mid` for 4 x 50 x 50 um, 4.3 % of the device). The step takes out the plates' area times
-  the tech file's own coefficient (840.3 fF) and leaves the edges (22.4 fF; an independent 2.5-D
-  extractor finds 23.8); a check fails when what is left between a MIM's terminals exceeds its
+  the tech file's own coefficient (840.3 fF) and leaves the edges (22.4 fF; another 2.5-D
+  extraction finds 23.8, its tool and run not recorded); a check fails when what is left between a MIM's terminals exceeds its
   perimeter's fringe estimate (90.5 fF here). `pex/<cell>.pex.spice` (C-only view) and
   `rc/<cell>.rc.spice` (full RC view) are the fixed netlists.
 - **the reduced RC view** (`chopflow.signoff.rc_reduce`, `rc/<cell>.rc_reduced.spice`): each net's
@@ -281,7 +281,9 @@ residual exceeds a tenth of the currents' spread, or whose curvature moves the i
 than a twentieth of the bias row's limit, is refused. Cross-checks (`tests/test_input_conductance.py`):
 G_IN against the prediction's 2 f_CHOP C_IN within 15 %, sqrt(4kT G_IN) against the noise bench's
 switches with the network's noise within 1 dB, and the bias current against the offset R_S || C_S
-adds divided by R_S within 20 %.
+adds divided by R_S within 20 %. Each holds at every corner and view the build's form runs both of
+its steps at, and fails where one of them left no record; a corner or view the form leaves must
+stand in `short_form_skips` (see "Short form" below), and each prints which it held.
 
 `residual_offset_uv_rs100k` is the residual offset row's Monte Carlo with inp behind R_S || C_S
 (`offset.py`, drive `rs100k`: the same decks but for inp's drive, the same seeds, 12 settle
@@ -299,7 +301,11 @@ current noise's switches-alone and switches-with-the-network records at tt alone
 (`benches.SHORT_FORM_CORNERS`); the
 table's `short_form_skips` names each cell this leaves,
 with its reason, and the spec check prints them as `SKIPPED in the short form` (a build signed
-off in the long form skips nothing; `signoff.json` says which form ran).
+off in the long form skips nothing; `signoff.json` says which form ran). A cross-check between two
+steps' records is no cell: an entry naming `checks:` instead of `rows:` names the corners and views
+the short form leaves it (sqrt(4kT G_IN) against the switches with the network at ss and ff on the
+schematic), the spec check prints them after the skipped cells, and the test that holds the check
+keeps them exact.
 
 ## Chopped noise: the input voltage-noise row
 
@@ -559,11 +565,21 @@ temperature, a copied `VDD_V = 1.8`, a cell more or less, each clock edge moved 
 own `.tran` step either way, the old unequal phases; the timing reader on synthetic PULSE
 text, either phase and either dead time the longer, by 1 ps).
 
-**3. An independent cross-check** (CI, typical corner, schematic): each reported figure
-measured again by another simulation, tight enough to catch a factor of 2, a swapped
-phase or a min taken for a max:
+**3. A second reading of each figure** (CI, typical corner, schematic): each reported figure
+measured again by another simulation (another analysis, bench or circuit), tight enough to
+catch a factor of 2, a swapped phase or a min taken for a max. None is independent of what it
+checks: each row that simulates runs the flow's own netlist on the same kit models in the same
+ngspice, in decks built with the block's own deck code (`blocks/chopper_opamp/benches.py`:
+clocks, conditions, the closed and open loops); the area row shares klayout.db's bounding box
+with the layout step. The use-case-2 rows share more: the switches' term sets the current-noise
+bench's records (sized from `.noise`) against the prediction's `.noise` on the same network
+cards (`current_noise_bench.feedback_cards`, `source_network`); G_IN and the bias current set
+the deterministic method (on the offset step's transient options) against the prediction's
+`.ac` bench, the current-noise bench's records and the offset step's runs; the last row
+re-reads the offset step's own records with the same raw reader (`chopflow.measure.read_traces`)
+and an integration of its own:
 
-| figure (reported by) | independent simulation | tt, schematic: reported / independent | tolerance | catches |
+| figure (reported by) | second reading | tt, schematic: reported / second reading | tolerance | catches |
 |---|---|---|---|---|
 | supply current (open-loop `.op`, the larger phase) | mean of -i(Vdd) over whole periods of the chopped closed loop at gain 10 | 182.730 / 182.731 uA | 3 % | a factor of 2, the 10 uA bias branch left out (-5.5 %), A for uA |
 | GBW (open-loop `.ac`, the smaller phase) | unity-gain follower (`.ac`), loop gain T = H/(1-H): 4.012 MHz; its -3 dB point against GBW x r(PM) of the two-pole model: 5.40 / 5.29 MHz | 4.260 / 4.012 MHz (-5.8 %: the follower's inn loads the output, -4.0 %, and moves the pair's common mode, -1.7 %) | 8 %; mapping 10 % | a factor of 2, the -3 dB point taken for GBW (+27 %) |
