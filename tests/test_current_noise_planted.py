@@ -77,9 +77,10 @@ def _positive(x) -> bool:
 
 def floor_caught(healthy_pa: float, floor_pa: float) -> bool:
     """Every record zeroed: the floor FLOOR_DB or more under the healthy figure, and above
-    zero. The zeroed records still leave the transient's numerical floor (measured 73 dB under
-    the figure), so a floor of exactly zero means the bench read no current at all, which
-    would pass any figure; neither figure may be other than a positive number."""
+    zero. The zeroed records still leave the transient's numerical floor (CI's short form at
+    2777fb1: 8.9e-7 pA/rtHz, 101.6 dB under the figure; 73 dB on the bench of fee6742), so a
+    floor of exactly zero means the bench read no current at all, which would pass any
+    figure; neither figure may be other than a positive number."""
     if not (_positive(healthy_pa) and _positive(floor_pa)):
         return False
     return 20 * math.log10(healthy_pa / floor_pa) >= FLOOR_DB
@@ -345,8 +346,8 @@ def _value(played: cb.Played) -> float:
     return cb.density([played], form())["value_pa"]
 
 
-# the zeroed copy needs no draw of the flow's: a shorter record reads its floor (measured 73 dB
-# under the figure)
+# the zeroed copy needs no draw of the flow's: a shorter record reads its floor (101.6 dB under
+# the figure in CI's short form at 2777fb1)
 FLOOR_PERIODS = 40
 
 

@@ -43,6 +43,8 @@ CUT_CURRENT_FORM = replace(cb.FORMS["long"], settle_periods=1, periods=CUT_PERIO
 CUT_NOISE_FORM = replace(noise.FORMS["long"], chunk_periods=200, chunks=1, segment_periods=100,
                          proof_chunk_periods=2000, proof_chunks=1, proof_segment_periods=2000,
                          plot_segment_periods=100, sweep=ns.Sweep(10, 1.0, 1e7))
+# the full level, one through the edge and the lowest, where the switches are off
+CUT_EDGE_LEVELS_V = (benches.EDGE_LEVELS_V[0], 1.3, benches.EDGE_LEVELS_V[-1])
 # what a few-period record is expected to miss: the switches-alone record's interval
 # (switches_interval_problems) and figures the records are too short to hold
 EXPECTED_SHORT_RECORD_PROBLEMS = ("lengthen it", "switches alone", "eq. 13")
@@ -103,6 +105,9 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_rc_view(cut_build, monkey
     """The RC view's path: its input-path wires played, the quiet wires bounded, and the plot
     (gains 1 and 10, the ends of the range, to keep the RC view's records few)."""
     monkeypatch.setattr(cb, "GAINS", (1, 10))
+    # two clock levels through the falling edge instead of the bench's nine: the RC view's
+    # sizing, one transfer function a device and state, is most of this test's cost
+    monkeypatch.setattr(cb, "CLOCK_STATES", ns.ClockStates(cb.PHASES, CUT_EDGE_LEVELS_V))
     block = cut_build
     result = steps.STEPS["current_noise_extracted"](block, "long")
     problems = result.details["problems"]

@@ -25,8 +25,8 @@ EDGE = 1e-3            # just past / just inside the fringe estimate, relative
 REL = 1e-6             # the removal's number against w l times the area coefficient
 # RC form: the share of the value under test on each of the cards C1, C2, C3, C9
 RC_SHARES = (0.5, 0.3, 0.1999, 0.0001)
-# the op-amp: what is left between out and miller_mid must be the plates' edges, which an
-# independent 2.5-D extractor puts at 23.8 fF: 5-80 fF. Magic's netlists of the op-amp (both
+# the op-amp: what is left between out and miller_mid must be the plates' edges, which a
+# second 2.5-D extractor (its run not recorded) puts at 23.8 fF: 5-80 fF. Magic's netlists of the op-amp (both
 # forms, one card each) give 862.68 - 840.30 = 22.38 fF, against a fringe estimate of 90.53 fF
 LEFT_MIN_F, LEFT_MAX_F = 5e-15, 80e-15
 

@@ -8,8 +8,8 @@ the met3 bottom plate as a parasitic capacitor between the same two nets: the te
 edges (`defaultsideoverlap`, aF/um, each way). The kit's MIM model already holds the plate
 capacitance, area and perimeter (2.0 fF/um2 and 0.151 fF/um, "SKY130 device table for the
 chopper op-amp's hand analysis", section 4), so the area part is counted twice: on the
-op-amp 862.7 fF from `out` to `miller_mid` beside four 50 x 50 um MIMs, where an
-independent 2.5-D extraction finds 23.8 fF (the plate edges) and the area part is
+op-amp 862.7 fF from `out` to `miller_mid` beside four 50 x 50 um MIMs, where
+a second 2.5-D extraction (another tool; its run not recorded) finds 23.8 fF (the plate edges) and the area part is
 84.03 aF/um2 x 10,000 um2 = 840.3 fF. It took 4 % off GBW ("Hand analysis of the chopper
 op-amp", section 12.3; "Chopper-amplifier subsystem on SKY130", section chopper_opamp,
 the extraction note).

@@ -13,9 +13,11 @@ make signoff   # main job: every block's sign-off (long benches), the planted fa
 make test      # the tests: short sign-off, pytest, then the spec table + the unmet list
 ```
 
-Both create `.venv` (numpy, scipy, spicelib, pytest, klayout, pyyaml, matplotlib from
+Both create `.venv` (numpy, scipy, spicelib, pytest, pytest-xdist, klayout, pyyaml, matplotlib from
 `requirements.txt`) and install with `apt-get` any of ngspice, magic, netgen,
 klayout, xschem that is not on the PATH. `.ci/run` exports `CI=true` and calls `make test`.
+pytest runs in two processes (pytest-xdist, `--dist loadfile`: each test file whole in one, so a
+module's fixtures run once); a skipped test still fails a CI run (`tests/conftest.py`).
 `make release TAG=x` tags a release; it refuses while `spec/unmet.yaml` lists a binding row not
 shown out of reach, anything not built or a planted fault not caught (see "The specification
 table and the unmet list").
@@ -40,8 +42,10 @@ Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
 `netlist sim_schematic layout drc_klayout drc_magic extract rc_proof lvs sim_extracted predict_current_noise
 noise_schematic noise_extracted offset_schematic offset_extracted current_noise_schematic current_noise_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
-non-zero on a miss; `signoff` runs them all (the noise and offset steps side by side, a block's
-`benches.CONCURRENT_STEPS`, with one ngspice a core across all of them, `chopflow.ngspice`'s
+non-zero on a miss; `signoff` runs them all (steps that need nothing of each other side by side,
+a block's `benches.CONCURRENT_STEPS`: the two DRC decks and the extraction; the RC proof, LVS,
+the extracted view's benches and the prediction; the noise, offset, current-noise and
+input-conductance steps; with one ngspice a core across all of them, `chopflow.ngspice`'s
 slots; their records' seconds are then shared wall time) and writes `build/chopper_opamp/signoff.json`
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
 name, corner, view, value, unit, limit, pass). Nothing under `build/` is committed.
@@ -265,7 +269,11 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
   10 at ss and ff, on the schematic alone, no eq. 13 (CI reads eq. 13 on a known current injected
   at inp, a bench check); long form: the same cases on both views, 1000-period records with their
   twins on the schematic (one record serves both methods), 400 on the RC view, the time-step
-  study and the plot `build/chopper_opamp/current_noise_<view>.png`.
+  study and the plot `build/chopper_opamp/current_noise_<view>.png`. CI runs the long form's
+  code too, on records cut to four periods at tt (`tests/test_long_form_paths.py`: both views'
+  use-case-2 steps with the twins, the study, the switches' records and the plot, and the
+  chopped-noise step's plot): a crash in code only the main job reaches fails CI; the figures
+  of four-period records are not judged there.
 
 ## The input stage behind a sensor's source: G_IN, bias current, offset behind 100 kOhm
 

@@ -414,7 +414,7 @@ Simulated 69.8 (tt), 67.9 (ss), 70.7 (ff); extracted 69.5 / 67.6 / 70.4. Hand wi
 
 ## 6. Input current noise, `input_current_noise_pa_rthz_g10` (binding, <= 0.3 pA/rtHz at gain 10)
 
-**Equations.** Use case 1 (`docs/current_noise.md`, `chopflow/current_noise.py`):
+**Equations.** Use case 1 ("Input current noise of a chopper amplifier: the source, its errata, and how we use it", `chopflow/current_noise.py`):
 
     i_n^2 = 2q (2 f_CHOP Q_ch) + kT C_sw f_CHOP + 8kT C_IN f_CHOP + 4 C_IN^2 f_CHOP e_n^2 f_BW
 
@@ -618,7 +618,7 @@ chopped noise a corner), schematic and extracted (Magic, with parasitic capacita
 - **The noise bench** learnt kit resistor cards (a noise source across r0-r1, the heads'
   noise sized as for a fet), and its chopped records run with gear at xtrtol 1: with the
   trapezoidal rule the redesign's chopping edges left a numerical floor in the band
-  (`docs/noise.md` section 7). Its band is 250 Hz - 4 kHz (two octaves either side of 1 kHz,
+  ("Chopped noise in ngspice: how the project measures it", section 7). Its band is 250 Hz - 4 kHz (two octaves either side of 1 kHz,
   where ideal chopping is flat within 0.1 %).
 
 ### 12.2 Device sizes
