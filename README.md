@@ -230,8 +230,8 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
 - every gain's loop checked with its network as the load (`loop_check`: the open loop's DC gain,
   GBW and phase margin, worse phase, against the specification's `gbw_hz` and `phase_margin_deg`
   limits; 3.8-4.3 MHz and 78-84 deg at every gain and corner on the schematic, 3.7-4.2 MHz and
-  74-81 deg on the RC view: the main job's long form, the schematic at 652920f and the RC view
-  at 72c8f55, as the same document gives them under "Figures"), so no gain measures a crippled
+  74-81 deg on the RC view: the main job's long form at 32e2819, `make signoff` on a clean clone,
+  as the same document gives them under "Figures"), so no gain measures a crippled
   amplifier;
 - the input switches' noise follows their conductance through the clock's falling edge (sized
   at eleven clock levels, `noise_sources.ClockStates`) and the records take a 0.25 ns step in a
@@ -240,7 +240,7 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
   switches' paths (nets inp, inn, pair_g1, pair_g2) play their noise too, and
   `blocks/chopper_opamp/input_wires.py` holds what the wires left quiet leave out of the
   switches' term under a tenth of the estimator's interval (0.000 dB; 0.53-0.73 dB if every wire
-  were quiet; the RC view's long-form copy at 72c8f55);
+  were quiet; the RC view's long-form copy in the main job at 32e2819);
 - the figure: the charge the input draws through R_S || C_S (from v(inp)), its Welch density
   over 20-100 kHz, where it is flat (below, the first bin's bias and the input's own G_IN
   shunting the source; above, the rise toward f_CHOP);

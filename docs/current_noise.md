@@ -428,52 +428,60 @@ reading.
 ### Figures
 
 pA/rtHz over 20-100 kHz; the prediction is use case 1's on the schematic with the same circuit
-and network (noiseless in the bench: the op-amp's own current noise). Main job (long form),
-each view's step run from Python on a clone of the commit named, four cores (taskset) shared
-between the two views and, part of the time, a CI run beside them: the schematic at 652920f
-(1000-period records, one record serving the direct reading and eq. 13; 95 % within
--0.39/+0.39 dB; 55 minutes of wall), the RC view at 72c8f55 (400-period records, the input
-paths' wires played; 95 % within -0.75/+0.62 dB; 76 minutes). CI: the short form on the
-schematic (130-period records, 95 % within -1.07/+1.05 dB), the clean-clone CI run of a3ff1dc.
+and network (noiseless in the bench: the op-amp's own current noise). Main job: `make signoff`
+on a clean clone of 32e2819, six cores (taskset), a CI run on the other two part of the time:
+the schematic's 1000-period records (one record serving the direct reading and eq. 13; 95 %
+within -0.39/+0.39 dB), the RC view's 400-period records (the input paths' wires played; 95 %
+within -0.75/+0.62 dB); the two current-noise steps took 7,463 and 7,393 s of shared wall
+time. CI: the short form on the schematic (130-period records, 95 % within -1.07/+1.05 dB), the
+clean-clone CI run of 32e2819 (the same figures as at a3ff1dc and 2777fb1).
 
 | | predicted | schematic (long) | RC view (long) | schematic (CI) | loop with the network (tt): GBW, phase margin |
 |---|---|---|---|---|---|
-| gain 1, tt | 0.1522 | 0.1508 (-0.08 dB) | 0.1577 (+0.31 dB) | 0.1526 | 4.25 MHz, 79.4 deg (RC view 4.15, 74.9) |
-| gain 2, tt | 0.1145 | 0.1122 (-0.18 dB) | 0.1212 (+0.50 dB) | 0.1170 | 3.84 MHz, 83.3 deg (3.78, 79.6) |
-| gain 5, tt | 0.1085 | 0.1047 (-0.31 dB) | 0.1091 (+0.05 dB) | 0.1084 | 4.08 MHz, 81.1 deg (4.00, 76.9) |
-| gain 10, tt | 0.1082 | 0.1039 (-0.35 dB) | 0.1060 (-0.18 dB) | 0.1070 | 4.17 MHz, 80.2 deg (4.07, 75.9) |
-| gain 10, ss | 0.1060 | 0.1017 | 0.1044 | 0.1040 | 4.12 MHz, 79.1 deg (4.03, 74.6) |
-| gain 10, ff | 0.1104 | 0.1063 | 0.1070 | 0.1098 | 4.21 MHz, 81.1 deg (4.12, 76.9) |
-| `current_noise_tracking_db` (<= 3), gains 1, 2, 5, 10 | | 0.35 dB | 0.50 dB | 0.17 dB | |
-| `current_noise_gain_rise_db` (> 0) | | 3.24 - 0.56 = 2.67 dB | 3.45 - 0.85 = 2.61 dB | 3.08 - 1.29 = 1.79 dB | |
+| gain 1, tt | 0.1522 | 0.1508 (-0.08 dB) | 0.1465 (-0.33 dB) | 0.1526 | 4.25 MHz, 79.4 deg (RC view 4.15, 74.9) |
+| gain 2, tt | 0.1145 | 0.1122 (-0.18 dB) | 0.1093 (-0.40 dB) | 0.1170 | 3.84 MHz, 83.3 deg (3.78, 79.6) |
+| gain 5, tt | 0.1085 | 0.1047 (-0.31 dB) | 0.0990 (-0.80 dB) | 0.1084 | 4.08 MHz, 81.1 deg (4.00, 76.9) |
+| gain 10, tt | 0.1082 | 0.1039 (-0.35 dB) | 0.0968 (-0.97 dB) | 0.1070 | 4.17 MHz, 80.2 deg (4.07, 75.9) |
+| gain 10, ss | 0.1060 | 0.1017 | 0.0960 | 0.1040 | 4.12 MHz, 79.1 deg (4.03, 74.6) |
+| gain 10, ff | 0.1104 | 0.1063 | 0.0977 | 0.1098 | 4.21 MHz, 81.1 deg (4.12, 76.9) |
+| `current_noise_tracking_db` (<= 3), gains 1, 2, 5, 10 | | 0.35 dB | 0.97 dB | 0.17 dB | |
+| `current_noise_gain_rise_db` (> 0) | | 2.67 dB | 2.75 dB | 1.79 dB | |
 | `current_noise_methods_db` (<= 1.5) | | tt 1.88, ss 1.90, ff 1.81 dB: misses (above) | not run | not run | |
-| switches alone, gain 10, tt / ss / ff (against `switches_sampled` 0.0545 / 0.0575 / 0.0516) | | 0.0525 / 0.0552 / 0.0499 | 0.0591 / 0.0618 / 0.0566 | 0.0525 (tt) | |
-| switches with the network's noise, tt / ss / ff (sqrt(4kT G_IN): schematic 0.1019, RC view 0.1065) | | 0.0966 / 0.0972 / 0.0963 (a run of the same records' code, below) | 0.1041 / 0.1048 / 0.1028 | 0.0966 (tt) | |
+| switches alone, gain 10, tt / ss / ff (against `switches_sampled` 0.0545 / 0.0575 / 0.0516) | | 0.0525 / 0.0552 / 0.0499 | 0.0609 / 0.0631 / 0.0592 | 0.0525 (tt) | |
+| switches with the network's noise, tt / ss / ff (sqrt(4kT G_IN): schematic 0.1019, RC view 0.1064) | | 0.0966 / 0.0972 / 0.0963 | 0.0974 / 0.0976 / 0.0965 | 0.0966 (tt) | |
+
+The schematic's long figures are those the steps run at 652920f read (the same seeds and
+records). The RC view's all-noise figures read 0.6-0.9 dB under those of the run at 72c8f55
+(0.1577 / 0.1212 / 0.1091 / 0.1060 at gains 1 / 2 / 5 / 10, tt, a step run from Python), its
+switches alone 0.2-0.3 dB over; what moved them between 72c8f55 and 32e2819 (the RC view's
+played and quiet wires were reworked at a3ff1dc) was not traced in the run that made these
+figures. Both readings pass every row they are judged by.
 
 (The prediction's figures here are the long form's `.noise` sweep, within 0.001 pA/rtHz of the
-short form's.) The gain-10 row (limit 0.3 pA/rtHz) passes with 64-66 % margin at every corner and
+short form's.) The gain-10 row (limit 0.3 pA/rtHz) passes with 64-68 % margin at every corner and
 view. The current noise rises as the gain falls, as Kusuda's figure 9 has it, and gains 2, 5 and
 10 now read apart as the prediction says (0.112 / 0.105 / 0.104 on the schematic): at gain 1 the
 op-amp's own wideband noise reaches inn unattenuated (the sampled term 0.118 pA/rtHz), at gain 10
 through the network (0.093), and the switches' term falls from 0.096 to 0.055 as inn's resistance
 rises from none to 9 kOhm.
 
-The RC view reads 0.2-0.5 dB over the schematic at gains 1 and 2 and the switches alone 0.7 dB
-over: the input paths' 216 Ohm of wiring now plays its noise in series with each switch
+The RC view reads 0.3-1.0 dB under the prediction and its switches alone 0.7 dB over the
+schematic's: the input paths' 216 Ohm of wiring plays its noise in series with each switch
 (0.53-0.73 dB of the switches' term, `input_wires.py`; on the copy the bench plays, the wires
 left quiet leave out 0.000 dB against the 0.137 dB allowed, a tenth of the long form's
-interval). The switches with the network's noise read 0.1041 / 0.1048 / 0.1028 against the RC
-view's sqrt(4kT G_IN), 0.1065 (-0.20 / -0.14 / -0.30 dB), and on the schematic 0.0966 / 0.0972
-/ 0.0963 against 0.1019 (-0.46 / -0.41 / -0.49 dB; 300-period records in the long form, run
-by hand through the step's own functions on code at or after 72c8f55, not the main job's step:
-run not recorded; CI's short form at a3ff1dc read the same 0.0966 at tt).
+interval). The switches with the network's noise read 0.0974 / 0.0976 / 0.0965 against the RC
+view's sqrt(4kT G_IN), 0.1064 (G_IN 0.6836 / 0.6844 / 0.6833 uS: -0.77 / -0.75 / -0.85 dB), and
+on the schematic 0.0966 / 0.0972 / 0.0963 against 0.1019 (G_IN 0.6269 / 0.6267 / 0.6267 uS:
+-0.46 / -0.41 / -0.49 dB); limit 1 dB, every corner and view (main job at 32e2819,
+`tests/test_input_conductance.py` run on its build).
 
 The plots: the step's `current_noise_<view>.png` (the current noise against gain beside the
 prediction, as Kusuda's figure 9, section V; the input current's density against frequency;
 eq. 13's two output densities) is drawn by the main job alone, and the prediction step's
 `current_noise_prediction.png` (the terms and their total against gain, as Kusuda's figure 6,
-section IV) by every run of that step. Neither is cited on this page with the run that drew it,
-and none is kept: no figure here rests on a plot.
+section IV) by every run of that step. The main job at 32e2819 drew both views' gain plots
+(`build/chopper_opamp/current_noise_schematic.png`, `current_noise_extracted.png`); no plot is
+kept in the repository and no figure here rests on one.
 
 CPU: 0.36-0.43 CPU s a period on the schematic (about 50 s a CI record of 140 periods, about 400 s
 a long record), 2.4-3.0 s on the RC view (about 1,200 s a long record); on the 100 Ohm network the

@@ -435,9 +435,9 @@ inn's noiseless 9 kOhm the switches' share sampled at the gates is 0.0545 pA/rtH
 other devices, sampled through that impedance, give 0.093 ("Input current noise of a chopper
 amplifier: the source, its errata, and how we use it", section "What the edges sample of the
 switches' noise"). The bench (same document, section "Figures") reads, in the main job,
-0.1039 / 0.1017 / 0.1063 pA/rtHz at gain 10 (tt/ss/ff, schematic, 652920f) and 0.1060 / 0.1044 /
-0.1070 on the RC view (72c8f55), 0.1508 and 0.1577 at gain 1: 64-66 % under the limit, within
-0.35 dB (schematic) and 0.50 dB (RC view) of the prediction at every gain. With a user's noisy network of the same values the
+0.1039 / 0.1017 / 0.1063 pA/rtHz at gain 10 (tt/ss/ff, schematic) and 0.0968 / 0.0960 /
+0.0977 on the RC view, 0.1508 and 0.1465 at gain 1 (`make signoff` at 32e2819): 64-68 % under
+the limit, within 0.35 dB (schematic) and 0.97 dB (RC view) of the prediction at every gain. With a user's noisy network of the same values the
 switches' and the network's shares together are eq. 5 again (0.103 pA/rtHz) and the total at gain
 10 is 0.140, still 53 % under the limit.
 
