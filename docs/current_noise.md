@@ -434,7 +434,9 @@ the schematic's 1000-period records (one record serving the direct reading and e
 within -0.39/+0.39 dB), the RC view's 400-period records (the input paths' wires played; 95 %
 within -0.75/+0.62 dB); the two current-noise steps took 7,463 and 7,393 s of shared wall
 time. CI: the short form on the schematic (130-period records, 95 % within -1.07/+1.05 dB), the
-clean-clone CI run of 32e2819 (the same figures as at a3ff1dc and 2777fb1).
+clean-clone CI run of 32e2819 (the same figures as at a3ff1dc and 2777fb1). The clean-clone CI
+run of 0f6e743 (`CI=true`, empty HOME, two cores by taskset) read the same figures, passed, and
+took 1,586 s (signoff-short about 1,050 s, pytest 507 s in two processes).
 
 | | predicted | schematic (long) | RC view (long) | schematic (CI) | loop with the network (tt): GBW, phase margin |
 |---|---|---|---|---|---|
