@@ -81,6 +81,34 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None
     """raw: a deck without .control, run as `ngspice -b -r raw` (long transients write
     only what `.save` names, "ngspice 45 with sky130A: facts measured on this kind of machine", section "Transient noise")."""
     run_dir = Path(run_dir)
+    with _claim(run_dir):
+        return _run_in(deck_text, run_dir, name, raw)
+
+
+_ACTIVE: set = set()
+_ACTIVE_LOCK = threading.Lock()
+
+
+class _claim:
+    """A run folder holds one simulation at a time: a second started in it while the first runs
+    would truncate the first's output and deck and read or delete files that are not its own."""
+
+    def __init__(self, run_dir: Path):
+        self.key = run_dir.resolve()
+
+    def __enter__(self):
+        with _ACTIVE_LOCK:
+            if self.key in _ACTIVE:
+                raise DeckError(f"two simulations would share one run folder at once: {self.key}")
+            _ACTIVE.add(self.key)
+
+    def __exit__(self, *exc):
+        with _ACTIVE_LOCK:
+            _ACTIVE.discard(self.key)
+        return False
+
+
+def _run_in(deck_text: str, run_dir: Path, name: str, raw: str | None) -> RunResult:
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     deck = run_dir / f"{name}.spice"

@@ -21,7 +21,7 @@ from pathlib import Path
 import pytest
 
 from blocks.chopper_opamp import benches, current_noise_bench as cb, noise, noise_plot, steps
-from chopflow import flow
+from chopflow import flow, ngspice
 from chopflow import noise_sources as ns
 from tests.kit_guard import need_kit
 
@@ -132,3 +132,26 @@ def test_the_chopped_noise_step_draws_its_long_form_plot(cut_build):
     png = block.path("noise_psd_schematic.png")
     noise_plot.plot(png, "schematic", played, sizings, noise.FORMS["long"])
     _png(png)
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("form", ["short", "long", "cut"])
+def test_every_record_of_the_use_case_2_step_has_a_run_folder_of_its_own(view, form, monkeypatch):
+    """A record's name is its run folder: the cut form's 250 ps study record and the
+    switches-alone record at tt shared one (the long form's too: 300 periods each), and a CI
+    run crashed when the second's ngspice output had been deleted by the first."""
+    if form == "cut":
+        monkeypatch.setitem(cb.FORMS, "long", CUT_CURRENT_FORM)
+    name = "long" if form == "cut" else form
+    recs = sum(cb.planned_records(cb.FORMS[name], name, view, set(benches.CORNERS)), [])
+    names = [r.name for r in recs]
+    assert len(set(names)) == len(names), sorted(n for n in names if names.count(n) > 1)
+    # CI's short form runs the step on the schematic alone
+    assert bool(recs) == (form != "short" or view == "schematic")
+
+
+def test_two_records_in_one_run_folder_are_refused_before_any_runs(tmp_path):
+    ran = []
+    with pytest.raises(ngspice.DeckError, match="share one run folder"):
+        noise.run_parallel([(tmp_path / "a", lambda: ran.append(1)), (tmp_path / "b" / ".." / "a", lambda: ran.append(2))])
+    assert not ran

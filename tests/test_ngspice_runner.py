@@ -144,3 +144,15 @@ def test_simulators_never_outnumber_the_slots(monkeypatch, tmp_path, slots, capp
     assert all(r.returncode == 0 and "i_a" in r.figures for r in results)
     assert state["peak"] == (slots if capped else runs), state
     assert state["peak"] <= slots, state
+
+
+def test_a_run_folder_holds_one_simulation_at_a_time(tmp_path):
+    """A second deck started in a folder whose simulation still runs would truncate the first's
+    output and delete files that are not its own: it is refused, and the folder is free again
+    once the first ends."""
+    busy = ngspice._claim(tmp_path / "run")
+    with busy:
+        with pytest.raises(ngspice.DeckError, match="share one run folder"):
+            ngspice.run_deck("* nothing\n.end\n", tmp_path / "x" / ".." / "run")
+    with ngspice._claim(tmp_path / "run"):
+        pass

@@ -346,8 +346,12 @@ class Record:
 
     @property
     def name(self) -> str:
+        # every field that changes the record: the time-step study's nested draw at 250 ps and
+        # the switches-alone record at tt are otherwise the same name
+        nest = f"_nest{1e12 * self.window_nest_s:.0f}ps" if self.window_nest_s else ""
         return (f"{self.corner}_g{self.gain}_{self.played}_{self.chunk}_"
-                f"{self.steps_per_period}_{1e12 * self.window_fine_s:.0f}ps_{self.periods}p_{self.source}")
+                f"{self.steps_per_period}_{1e12 * self.window_fine_s:.0f}ps{nest}_{self.periods}p_"
+                f"{self.settle_periods}s_{self.source}")
 
 
 def falling_edges() -> tuple:
@@ -684,6 +688,23 @@ def switches_interval_problems(form: CurrentForm) -> list:
             f"95 % of the time, not inside +-{SWITCHES_INTERVAL_DB} dB: lengthen it"]
 
 
+def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) -> tuple:
+    """The step's records on one view, by the corners sized: the gains' records, eq. 13's
+    twins, the switches alone and with the network, the time-step study. Their names are
+    their run folders: two alike raise (noise.run_parallel)."""
+    todo = [(c, g) for c, g in cases(view, form_name) if c in sized]
+    periods = record_periods(form, view)
+    recs = [Record(c, g, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s)
+            for c, g in todo for k in range(form.chunks)]
+    # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
+    twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
+                    source="shorted") for c, g in todo] if paper_runs(form, view) else []
+    alone = switches_alone_records(form, {p: [c for c in switches_corners(view, form_name, p) if c in sized]
+                                          for p in SWITCHES_PLAYED})
+    study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sized else []
+    return recs, twins, alone, study
+
+
 def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path) -> tuple[dict, list]:
     form = FORMS[form_name]
     shutil.rmtree(root, ignore_errors=True)
@@ -693,16 +714,8 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     todo = cases(view, form_name)
     corners = list(dict.fromkeys(c for c, _ in todo))
     sizings, problems = size(quiet, devices, corners, form, root, input_switch_keys(schematic_netlist))
-    periods = record_periods(form, view)
-    recs = [Record(c, g, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s)
-            for c, g in todo if c in sizings for k in range(form.chunks)]
-    # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
-    twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
-                    source="shorted") for c, g in todo if c in sizings] if paper_runs(form, view) else []
-    alone = switches_alone_records(form, {p: [c for c in switches_corners(view, form_name, p) if c in sizings]
-                                          for p in SWITCHES_PLAYED})
-    study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sizings else []
-    runs = noise.run_parallel([lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name)
+    recs, twins, alone, study = planned_records(form, form_name, view, set(sizings))
+    runs = noise.run_parallel([(root / r.name, lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name))
                                for r in recs + twins + alone + study])
     played, runs = runs[:len(recs)], runs[len(recs):]
     shorted_runs, runs = runs[:len(twins)], runs[len(twins):]
@@ -1160,7 +1173,7 @@ def pairs_study(netlist: Path, root: Path, corner: str, gain: int, chunks: list,
     for k in chunks:
         r = Record(corner, gain, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s, played)
         recs += [r, replace(r, source="shorted")]
-    runs = noise.run_parallel([lambda r=r: play(merged, devices, sizings[corner], r, root / r.name)
+    runs = noise.run_parallel([(root / r.name, lambda r=r: play(merged, devices, sizings[corner], r, root / r.name))
                                for r in recs])
     out = []
     for rs, sh in zip(runs[::2], runs[1::2]):

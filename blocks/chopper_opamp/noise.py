@@ -213,11 +213,16 @@ def play_netlist(copy: Path, rec: Record, run_dir: Path, xtrtol: int | None = No
     return Played(rec, v[:expected], r.cpu_s)
 
 
-def run_parallel(calls: list) -> list:
-    """Each call makes a record in Python, then waits on its ngspice: threads overlap the
-    two, and there are never more ngspice processes than cores."""
+def run_parallel(jobs: list) -> list:
+    """jobs: (run_dir, call), every run_dir distinct (one folder per record). Each call makes a
+    record in Python, then waits on its ngspice: threads overlap the two, and there are never
+    more ngspice processes than cores."""
+    dirs = [Path(d).resolve() for d, _ in jobs]
+    shared = sorted({str(d) for d in dirs if dirs.count(d) > 1})
+    if shared:
+        raise ngspice.DeckError(f"two records would share one run folder: {shared}")
     with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
-        return list(pool.map(lambda c: c(), calls))
+        return list(pool.map(lambda job: job[1](), jobs))
 
 
 # ------------------------------------------------------------------ figures
@@ -475,7 +480,8 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     wires, wire_problems = (wire_noise(noisy_wires, sizings, form, root) if quieted else ({}, []))
     problems += wire_problems
     recs = [r for r in records(view, corners, form) if r.corner in sizings]
-    played = run_parallel([lambda r=r: play(netlist, devices, sizings[r.corner], r, root / r.name) for r in recs])
+    played = run_parallel([(root / r.name, lambda r=r: play(netlist, devices, sizings[r.corner], r, root / r.name))
+                           for r in recs])
     problems += [p.problem for p in played if p.problem]
     ok = [p for p in played if not p.problem]
     out = dict(view=view, form=form_name, form_counts=asdict(form), devices=[asdict(d) for d in devices],
