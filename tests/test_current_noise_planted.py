@@ -466,16 +466,17 @@ def planted(prepared, prepared_floor, schematic_tt, prediction, tmp_path_factory
     # eq. 13's twin of the injected copy: the same netlist copy, records and bench cards, with
     # R_S shorted (the injected current then circulates in the short)
     copies["injected_shorted"] = (copies["injected"][0], replace(rec, source="shorted"))
-    calls = {k: (lambda c=c, r=r, k=k: cb.play_prepared(c[0], c[1], r, c[2].parent / f"{k}_run"))
+    # name -> (run folder, call): noise.run_parallel refuses two calls in one folder
+    calls = {k: (c[2].parent / f"{k}_run", lambda c=c, r=r, k=k: cb.play_prepared(c[0], c[1], r, c[2].parent / f"{k}_run"))
              for k, (c, r) in copies.items()}
     wide = _wide_pair(tmp_path_factory.mktemp("wide_pair"), prediction)
-    calls["wide_pair"] = lambda: cb.play(wide[0], wide[1], wide[2], rec, root / "wide_pair_run")
+    calls["wide_pair"] = (root / "wide_pair_run", lambda: cb.play(wide[0], wide[1], wide[2], rec, root / "wide_pair_run"))
     # nested draws: the two differ by the step alone, so a short record shows it
     fine_s = form().window_fine_s
     steps = [cb.Record(TT, 10, 0, form().steps_per_period, 30, form().settle_periods, fine, "switches",
                        window_nest_s=fine_s / 2) for fine in (fine_s, fine_s / 2)]
     for k, r in enumerate(steps):
-        calls[f"step_{k}"] = lambda r=r: cb.play(net, devices, sizing, r, root / f"step_{r.name}")
+        calls[f"step_{k}"] = (root / f"step_{r.name}", lambda r=r: cb.play(net, devices, sizing, r, root / f"step_{r.name}"))
     names = list(calls)
     runs = dict(zip(names, noise.run_parallel([calls[n] for n in names])))
     return dict(runs=runs, injected_played=inj_played, wide_prediction=wide[3])

@@ -227,7 +227,7 @@ def test_noise_doubled_moves_the_figure_6db_and_noise_off_leaves_a_floor(schemat
     healthy_dir.mkdir(parents=True)
     healthy = noise.noisy_netlist(net, devices, sizing, rec, healthy_dir)
     copies = [healthy] + [noise_record.scaled_copy(healthy, root / f"record_x{f:g}", f) for f in (2.0, 0.0)]
-    runs = noise.run_parallel([lambda c=c: noise.play_netlist(c, rec, c.parent) for c in copies])
+    runs = noise.run_parallel([(c.parent, lambda c=c: noise.play_netlist(c, rec, c.parent)) for c in copies])
     one, two, off = (_band_db(p, sizing, form) for p in runs)
     assert off <= one - 20, (one, off)
     judge("noise_sources_doubled", abs((two - one) - 20 * math.log10(2)) <= 1.0,
@@ -244,8 +244,9 @@ def test_time_step_four_times_finer_moves_the_figure_little(schematic_tt):
     form = noise.FORMS["short"]
     rec = noise.chopped_record("tt", 0, form, periods=400)
     runs = noise.run_parallel([
-        lambda: noise.play(net, devices, sizing, rec, root / "step_flow"),
-        lambda: noise.play(net, devices, sizing, rec, root / "step_fine", xtrtol=1, steps_per_sample=4)])
+        (root / "step_flow", lambda: noise.play(net, devices, sizing, rec, root / "step_flow")),
+        (root / "step_fine", lambda: noise.play(net, devices, sizing, rec, root / "step_fine", xtrtol=1,
+                                                 steps_per_sample=4))])
     seg = 200 / benches.CHOP_HZ
     bands = []
     for p in runs:
@@ -285,8 +286,8 @@ def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
         assert not problems, problems
         return devices, sizings["tt"], noise.play(net, devices, sizings["tt"], rec, tmp_path / name / "run")
 
-    (d0, s0, p0), (d1, s1, p1) = noise.run_parallel([lambda: size_and_play(ext, "as_extracted"),
-                                                     lambda: size_and_play(merged, "merged")])
+    (d0, s0, p0), (d1, s1, p1) = noise.run_parallel([(tmp_path / "as_extracted", lambda: size_and_play(ext, "as_extracted")),
+                                                     (tmp_path / "merged", lambda: size_and_play(merged, "merged"))])
     # the merge's gain is fewer device evaluations: counted as MOS instance cards, never timed
     def mos_cards(net):
         return sum(1 for ln in Path(net).read_text().splitlines() if ln[:1] in "xXmM" and "fet_01v8" in ln)
