@@ -2,6 +2,7 @@
 figures a deck prints as `FIGURE <name> <value>` lines from its .control block."""
 from __future__ import annotations
 
+import contextvars
 import math
 import os
 import re
@@ -10,6 +11,8 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from chopflow import progress
 
 # hsa: without it nf>1 devices simulate differently ("ngspice 45 with sky130A: facts measured on this kind of machine", section "Models and set-up")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -82,7 +85,9 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "bench", raw: str | None
     only what `.save` names, "ngspice 45 with sky130A: facts measured on this kind of machine", section "Transient noise")."""
     run_dir = Path(run_dir)
     with _claim(run_dir):
-        return _run_in(deck_text, run_dir, name, raw)
+        result = _run_in(deck_text, run_dir, name, raw)
+    progress.add_simulator_cpu(result.cpu_s)
+    return result
 
 
 _ACTIVE: set = set()
@@ -150,13 +155,30 @@ def _slots() -> threading.BoundedSemaphore:
         return _SLOTS
 
 
-def run_many(jobs: list[tuple]) -> list[RunResult]:
-    """jobs: (deck_text, run_dir, name[, raw]); every run_dir must be distinct (one folder per worker)."""
+def run_many(jobs: list[tuple], batch: str | None = None, weights=None) -> list[RunResult]:
+    """jobs: (deck_text, run_dir, name[, raw]); every run_dir must be distinct (one folder per worker).
+    Inside a flow step each finished run prints a progress line (chopflow.progress): batch
+    names the runs on it (default: the jobs' name where they share one, else "simulations"),
+    weights the runs' relative cost for the estimate of what is left (default: equal)."""
     dirs = [Path(j[1]).resolve() for j in jobs]
     if len(set(dirs)) != len(dirs):
         raise DeckError("two simulations would share one run folder")
+    if not jobs:
+        return []
+    names = {j[2] if len(j) > 2 else "bench" for j in jobs}
+    noun = batch or (names.pop() if len(names) == 1 else "simulations")
+    tracker = progress.Batch.in_current_step(len(jobs), noun, workers(), weights)
+
+    def one(k: int, job: tuple, context: contextvars.Context) -> RunResult:
+        # run in the caller's context: the step it belongs to gets the simulator's CPU
+        r = context.run(run_deck, *job)
+        tracker.finished(k, Path(job[1]).name, r.cpu_s)
+        return r
+
+    # one context copy per job: a copy can be entered by one thread at a time
+    contexts = [contextvars.copy_context() for _ in jobs]
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return list(pool.map(lambda j: run_deck(*j), jobs))
+        return list(pool.map(one, range(len(jobs)), jobs, contexts))
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

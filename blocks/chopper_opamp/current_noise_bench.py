@@ -715,8 +715,11 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     corners = list(dict.fromkeys(c for c, _ in todo))
     sizings, problems = size(quiet, devices, corners, form, root, input_switch_keys(schematic_netlist))
     recs, twins, alone, study = planned_records(form, form_name, view, set(sizings))
+    # the progress estimate weighs a record by its simulated periods (the study's finer
+    # windows cost more a period: the estimate is rough there)
+    planned = recs + twins + alone + study
     runs = noise.run_parallel([(root / r.name, lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name))
-                               for r in recs + twins + alone + study])
+                               for r in planned], weights=[r.settle_periods + r.periods for r in planned])
     played, runs = runs[:len(recs)], runs[len(recs):]
     shorted_runs, runs = runs[:len(twins)], runs[len(twins):]
     alone_played, study_played = runs[:len(alone)], runs[len(alone):]

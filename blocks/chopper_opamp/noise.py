@@ -20,6 +20,7 @@ their difference is the layout's, not the draw's.
 """
 from __future__ import annotations
 
+import contextvars
 import json
 import math
 import shutil
@@ -32,6 +33,7 @@ import numpy as np
 
 from chopflow import ngspice
 from chopflow import noise_sources as ns
+from chopflow import progress
 from chopflow.signoff.common import StepResult
 
 from . import benches
@@ -213,16 +215,30 @@ def play_netlist(copy: Path, rec: Record, run_dir: Path, xtrtol: int | None = No
     return Played(rec, v[:expected], r.cpu_s)
 
 
-def run_parallel(jobs: list) -> list:
+def run_parallel(jobs: list, batch: str = "records", weights=None) -> list:
     """jobs: (run_dir, call), every run_dir distinct (one folder per record). Each call makes a
     record in Python, then waits on its ngspice: threads overlap the two, and there are never
-    more ngspice processes than cores."""
+    more ngspice processes than cores. Inside a flow step each finished call prints a
+    progress line (chopflow.progress) with its result's cpu_s: batch names the calls on it,
+    weights their relative cost for the estimate of what is left (default: equal)."""
     dirs = [Path(d).resolve() for d, _ in jobs]
     shared = sorted({str(d) for d in dirs if dirs.count(d) > 1})
     if shared:
         raise ngspice.DeckError(f"two records would share one run folder: {shared}")
+    if not jobs:
+        return []
+    tracker = progress.Batch.in_current_step(len(jobs), batch, ngspice.workers(), weights)
+
+    def one(k: int, job: tuple, context: contextvars.Context):
+        # run in the caller's context: the step it belongs to gets the simulator's CPU
+        out = context.run(job[1])
+        tracker.finished(k, Path(job[0]).name, getattr(out, "cpu_s", None))
+        return out
+
+    # one context copy per job: a copy can be entered by one thread at a time
+    contexts = [contextvars.copy_context() for _ in jobs]
     with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
-        return list(pool.map(lambda job: job[1](), jobs))
+        return list(pool.map(one, range(len(jobs)), jobs, contexts))
 
 
 # ------------------------------------------------------------------ figures
@@ -459,12 +475,18 @@ def proof_record(chunk: int, form: NoiseForm) -> Record:
                   form.proof_chunk_periods, form.settle_periods, PROOF_XTRTOL)
 
 
+def record_cost(rec: Record) -> int:
+    """A record's relative cost, a rough guess: its samples, a chopped record's three times
+    over. The pool's order and the progress estimate of what is left use it."""
+    return rec.samples * (3 if rec.kind == "chopped" else 1)
+
+
 def records(view: str, corners, form: NoiseForm) -> list:
     recs = [chopped_record(c, k, form) for c in corners for k in range(form.chunks)]
     if view == "schematic" and PROOF_CORNER in corners:
         recs += [proof_record(k, form) for k in range(form.proof_chunks)]
     # longest first: the pool then ends with the short runs
-    return sorted(recs, key=lambda r: -r.samples * (3 if r.kind == "chopped" else 1))
+    return sorted(recs, key=lambda r: -record_cost(r))
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path,
@@ -481,7 +503,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     problems += wire_problems
     recs = [r for r in records(view, corners, form) if r.corner in sizings]
     played = run_parallel([(root / r.name, lambda r=r: play(netlist, devices, sizings[r.corner], r, root / r.name))
-                           for r in recs])
+                           for r in recs], weights=[record_cost(r) for r in recs])
     problems += [p.problem for p in played if p.problem]
     ok = [p for p in played if not p.problem]
     out = dict(view=view, form=form_name, form_counts=asdict(form), devices=[asdict(d) for d in devices],
