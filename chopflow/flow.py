@@ -11,13 +11,14 @@ import argparse
 import importlib
 import importlib.util
 import json
+import resource
 import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from chopflow import kit, ngspice, spec
+from chopflow import kit, ngspice, progress, spec
 from chopflow.signoff import drc_klayout, drc_magic, extract, lvs, mim_overlap, rc_check, rc_reduce, xschem_netlist
 from chopflow.signoff.common import StepResult
 
@@ -248,12 +249,14 @@ def run_step(block: Block, name: str, form: str) -> StepResult:
     if func is None:
         raise SystemExit(f"block {block.name} has no step {name} (steps: {', '.join(block.steps)})")
     t0 = time.monotonic()
-    try:
-        res = func(block, form)
-    except kit.NoKitError:
-        raise
-    except Exception as e:  # a step that cannot run is a failed step, recorded as such
-        res = StepResult(name, False, 1, {"exception": f"{type(e).__name__}: {e}"})
+    with progress.step(f"[{block.name}] {name}") as tally:
+        try:
+            res = func(block, form)
+        except kit.NoKitError:
+            raise
+        except Exception as e:  # a step that cannot run is a failed step, recorded as such
+            res = StepResult(name, False, 1, {"exception": f"{type(e).__name__}: {e}"})
+    res.details["simulator_cpu_s"] = round(tally.simulator_cpu_s, 2)
     return _save(block, res, time.monotonic() - t0)
 
 
@@ -311,13 +314,54 @@ def _report(block: Block, name: str, res: StepResult) -> None:
                 print(f"    {key}: {res.details[key]}")
 
 
+def _cpu_s(who: int) -> float:
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _seconds_text(x: float) -> str:
+    # round first: a difference of float sums a hair below zero would print as -0.0
+    return f"{round(x, 1) + 0.0:.1f}"
+
+
+def time_table(block: Block, timed_units: list, wall_s: float, own_cpu_s: float) -> list:
+    """The lines of the sign-off's time table. timed_units: (unit, results, children CPU s of
+    the unit). A step's simulator CPU is its ngspice runs' own (os.wait4); the other CPU is
+    that of the process's other children (Magic, KLayout, Netgen, xschem, any other tool a
+    step starts) over the unit, one figure for a unit whose steps ran side by side."""
+    width = max(len(n) for unit, _, _ in timed_units for n in unit)
+    lines = [f"[{block.name}] time per step (wall s; simulator CPU s; other children CPU s, "
+             "one figure for steps run side by side):"]
+    simulators_s = children_s = 0.0
+    for unit, results, unit_children_s in timed_units:
+        unit_simulators_s = sum(res.details["simulator_cpu_s"] for res in results)
+        other_s = unit_children_s - unit_simulators_s
+        simulators_s += unit_simulators_s
+        children_s += unit_children_s
+        for name, res in zip(unit, results):
+            line = (f"  {name:{width}}  wall {_seconds_text(res.details['seconds']):>8} s  "
+                    f"simulator CPU {_seconds_text(res.details['simulator_cpu_s']):>9} s")
+            lines.append(line + (f"  other CPU {_seconds_text(other_s):>8} s" if len(unit) == 1 else ""))
+        if len(unit) > 1:
+            lines.append(f"  {'':{width}}  the {len(unit)} steps above ran side by side: other CPU "
+                         f"{_seconds_text(other_s)} s for them together, not split per step")
+    lines.append(f"[{block.name}] total: wall {_seconds_text(wall_s)} s; CPU "
+                 f"{_seconds_text(children_s + own_cpu_s)} s = simulators {_seconds_text(simulators_s)} s "
+                 f"+ other children {_seconds_text(children_s - simulators_s)} s "
+                 f"+ this Python process {_seconds_text(own_cpu_s)} s")
+    return lines
+
+
 def signoff(block: Block, form: str) -> int:
-    failed = []
+    failed, timed_units = [], []
+    t0, own0 = time.monotonic(), _cpu_s(resource.RUSAGE_SELF)
     for unit in step_units(block):
+        children0 = _cpu_s(resource.RUSAGE_CHILDREN)
         # a unit of several steps runs side by side; chopflow.ngspice keeps the simulators
         # to one a core across all of them
         with ThreadPoolExecutor(max_workers=len(unit)) as pool:
             results = list(pool.map(lambda n: run_step(block, n, form), unit))
+        timed_units.append((unit, results, _cpu_s(resource.RUSAGE_CHILDREN) - children0))
         for name, res in zip(unit, results):
             _report(block, name, res)
             if not res.passed:
@@ -326,6 +370,9 @@ def signoff(block: Block, form: str) -> int:
     out = block.path("signoff.json")
     out.write_text(json.dumps(data, indent=1))
     print(f"[{block.name}] wrote {out}")
+    for line in time_table(block, timed_units, time.monotonic() - t0, _cpu_s(resource.RUSAGE_SELF) - own0):
+        print(line)
+    sys.stdout.flush()
     return 1 if failed else 0
 
 

@@ -1,13 +1,18 @@
 """Progress lines of a step's simulations (chopflow.progress) through ngspice.run_many and
-noise.run_parallel."""
+noise.run_parallel, and the sign-off's closing table of wall and CPU time per step."""
+import json
+import os
 import re
+import subprocess
+import sys
 import threading
 from types import SimpleNamespace
 
 import pytest
 
 from blocks.chopper_opamp import noise
-from chopflow import ngspice, progress
+from chopflow import flow, ngspice, progress
+from chopflow.signoff.common import StepResult
 from tests.kit_guard import need_kit
 
 LINE = re.compile(r"^(?P<label>.+?): (?P<noun>\S+) (?P<k>\d+)/(?P<n>\d+) done \((?P<name>[^)]*)\), "
@@ -115,3 +120,71 @@ def test_run_parallel_refuses_a_negative_weight_before_any_call(tmp_path):
         noise.run_parallel([(tmp_path / "a", lambda: ran.append(1)), (tmp_path / "b", lambda: ran.append(2))],
                            weights=[1.0, -1.0])
     assert not ran
+
+
+def _burn(cpu_s: float) -> list:
+    """A child Python that spins until it has used cpu_s of CPU."""
+    return [sys.executable, "-c", f"import time\nt = time.process_time()\nwhile time.process_time() - t < {cpu_s}: pass"]
+
+
+def test_signoff_ends_with_each_steps_wall_and_cpu_and_a_total(tmp_path, monkeypatch, capsys):
+    """Fake steps through the real signoff: one starts a child that is no simulator (the other
+    children's CPU), one runs two simulations through run_many whose simulator is a child that
+    burns CPU (measured by os.wait4 as run_deck measures ngspice), and two run side by side as
+    one unit. No kit needed."""
+    block = flow.Block("chopper_opamp", build_root=tmp_path)
+    simulated = []
+
+    def burning_run(deck_text, run_dir, name, raw):
+        proc = subprocess.Popen(_burn(0.2))
+        _, status, usage = os.wait4(proc.pid, 0)
+        assert os.waitstatus_to_exitcode(status) == 0
+        simulated.append(usage.ru_utime + usage.ru_stime)
+        return ngspice.RunResult(name, run_dir, 0, {}, [], cpu_s=simulated[-1])
+
+    def child_step(block, form):
+        subprocess.run(_burn(0.3), check=True)
+        return StepResult("netlist", True, 0, {})
+
+    def simulating_step(block, form):
+        ngspice.run_many([("* no deck", tmp_path / "runs" / f"r{k}", "bench") for k in range(2)])
+        return StepResult("sim_schematic", True, 0, {})
+
+    def quiet_step(name):
+        return lambda block, form: StepResult(name, True, 0, {})
+
+    monkeypatch.setattr(ngspice, "_run_in", burning_run)
+    units = [("netlist",), ("sim_schematic",), ("layout", "drc_klayout")]
+    monkeypatch.setattr(flow, "step_units", lambda b: units)
+    for name, func in [("netlist", child_step), ("sim_schematic", simulating_step),
+                       ("layout", quiet_step("layout")), ("drc_klayout", quiet_step("drc_klayout"))]:
+        monkeypatch.setitem(flow.STEP_FUNCS, name, func)
+    assert flow.signoff(block, "short") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert sum(ln.startswith("[chopper_opamp] sim_schematic: bench ") for ln in out) == 2
+    start = out.index(next(ln for ln in out if ln.startswith("[chopper_opamp] time per step")))
+    table = out[start + 1:]
+    rows = {}
+    for ln in table[:4]:
+        m = re.match(r"^  (\S+)\s+wall\s+([\d.]+) s  simulator CPU\s+([\d.]+) s(?:  other CPU\s+(-?[\d.]+) s)?$", ln)
+        assert m, ln
+        rows[m[1]] = (float(m[2]), float(m[3]), m[4] and float(m[4]))
+    assert list(rows) == ["netlist", "sim_schematic", "layout", "drc_klayout"]
+    assert len(simulated) == 2
+    assert rows["sim_schematic"][1] == pytest.approx(sum(simulated), abs=0.06)
+    assert abs(rows["sim_schematic"][2]) <= 0.06          # its children were all simulators
+    assert rows["netlist"][1] == 0 and rows["netlist"][2] >= 0.25
+    assert rows["layout"][2] is None and rows["drc_klayout"][2] is None
+    assert re.match(r"^\s+the 2 steps above ran side by side: other CPU -?[\d.]+ s for them together, "
+                    r"not split per step$", table[4]), table[4]
+    total = re.match(r"^\[chopper_opamp\] total: wall ([\d.]+) s; CPU ([\d.]+) s = simulators ([\d.]+) s "
+                     r"\+ other children ([\d.]+) s \+ this Python process ([\d.]+) s$", table[5])
+    assert total, table[5]
+    assert len(table) == 6
+    wall, cpu, sims, others, own = map(float, total.groups())
+    assert sims == pytest.approx(sum(simulated), abs=0.06) and others >= 0.25
+    assert cpu == pytest.approx(sims + others + own, abs=0.15)
+    # the units run one after another: the whole is at least its single-step units (rounding aside)
+    assert wall >= rows["netlist"][0] + rows["sim_schematic"][0] - 0.1
+    step_json = json.loads(block.path("steps", "sim_schematic.json").read_text())
+    assert step_json["details"]["simulator_cpu_s"] == pytest.approx(sum(simulated), abs=0.006)
