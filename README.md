@@ -50,6 +50,18 @@ slots; their records' seconds are then shared wall time) and writes `build/chopp
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
 name, corner, view, value, unit, limit, pass). Nothing under `build/` is committed.
 
+While a step runs, every simulation it starts through `chopflow.ngspice.run_many` or the noise
+benches' `run_parallel` prints a line as it ends (`chopflow.progress`): the step, its batch's
+count (`sizing 2/3`, `records 5/8`), the simulator CPU the batch has used so far and an
+estimate of the CPU still needed (the CPU per unit of weight so far times the weight not yet
+done; the noise records weighted by their relative cost, the current-noise records by their
+simulated periods, other runs alike) and of the wall that makes on the cores the runs left can
+fill (optimistic while steps run side by side and share them). After the summary `signoff`
+prints each step's wall seconds and simulator CPU seconds (the ngspice runs' own, also
+`simulator_cpu_s` in the step's JSON), the CPU of the other tools the steps started (Magic,
+KLayout, Netgen, xschem), one figure for steps that ran side by side,
+and a total line: the sign-off's wall and its CPU (simulators + other tools + the Python process).
+
 ## chopper_opamp
 
 Two-stage Miller op-amp, chopped (the redesign, b122255; sizing and its reasons in
