@@ -752,7 +752,7 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
         except ValueError as e:
             problems.append(f"{c} gain {g}: {e}")
             continue
-        case = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"], periods=periods,
+        case = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"], periods=mine[0].rec.periods,
                     segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
                     cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
                         p.rec.periods + p.rec.settle_periods for p in mine))
