@@ -42,10 +42,11 @@ signoff: kit
 signoff-short: setup
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=short || rc=1; done; exit $$rc
 
-# the planted-fault tests alone (their records feed the spec check's faults_not_caught)
+# the planted-fault tests alone (their records feed the spec check's faults_not_caught), one
+# process per core this job may use (nproc follows taskset), each test file whole in one
 faults: kit
 	rm -rf build/planted_faults
-	$(PYTEST) -q -rsx -m planted_fault tests
+	$(PY) -m pytest -n $$(nproc) --dist loadfile -q -rsx -m planted_fault tests
 
 spec: setup
 	$(PY) -m chopflow.spec check

@@ -176,7 +176,8 @@ def step_layout(block: Block, form: str) -> StepResult:
     block.gds.parent.mkdir(parents=True, exist_ok=True)
     info = block.layout.build(block.gds)
     area_mm2 = info["area_um2"] * 1e-6
-    fig = dict(name="area_mm2", corner="layout", view="layout", value=area_mm2, unit="mm2")
+    fig = dict(name="area_mm2", corner="layout", view="layout", value=area_mm2, unit="mm2",
+               interval={"exact": "the drawn geometry's bounding box"})
     judged, _ = judge_figures(block.name, [fig], "layout")
     return StepResult("layout", block.gds.is_file(), 0 if block.gds.is_file() else 1,
                       {"gds": str(block.gds), "figures": judged, **info})

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -262,6 +263,7 @@ class Cell:
     view: str
     value: float | None
     skipped: str | None = None    # why the short form does not measure this cell
+    interval: dict | None = None  # the figure's 95 % interval as its step stated it (interval_text)
 
     @property
     def measured(self) -> bool:
@@ -295,8 +297,44 @@ def evaluate(rows: list[Row], figures: list[dict], skips: list | None = None,
                 why = None
                 if f is None and (forms or {}).get(row.block) == SHORT_FORM:
                     why = skip.get((row.name, corner, view))
-                cells.append(Cell(row, corner, view, None if f is None else float(f["value"]), why))
+                cells.append(Cell(row, corner, view, None if f is None else float(f["value"]), why,
+                                  None if f is None else f.get("interval")))
     return cells
+
+
+def interval_text(iv) -> str:
+    """A figure's 95 % interval as the table prints it. A step states it beside each figure:
+    {"lo": x, "hi": y, "unit": u} where the figure is an estimate that scatters (x <= 0 <= y:
+    how far 95 % of such estimates fall from what it estimates, in u), or {"exact": why} where
+    the analysis gives one answer (an .op, an .ac, a noiseless transient, a geometry).
+    Anything else raises: a stated interval that cannot be read is no interval."""
+    if not isinstance(iv, dict):
+        raise SpecError(f"interval {iv!r}: not stated")
+    if "exact" in iv:
+        if set(iv) != {"exact"} or not str(iv["exact"]).strip():
+            raise SpecError(f"interval {iv!r}: an exact figure says why, and nothing else")
+        return "exact"
+    if set(iv) - {"lo", "hi", "unit", "how"} or not {"lo", "hi", "unit"} <= set(iv):
+        raise SpecError(f"interval {iv!r}: lo, hi and unit (and how) wanted")
+    lo, hi = iv["lo"], iv["hi"]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (lo, hi)) or not lo <= 0 <= hi \
+            or not str(iv["unit"]).strip():
+        raise SpecError(f"interval {iv!r}: lo <= 0 <= hi, finite, with a unit")
+    return f"{lo:+.3g}/{hi:+.3g} {iv['unit']}"
+
+
+def interval_problems(cells: list) -> list:
+    """Every measured cell states its figure's 95 % interval (interval_text): one that does
+    not, or cannot be read, is a problem of the check."""
+    out = []
+    for c in cells:
+        if not c.measured:
+            continue
+        try:
+            interval_text(c.interval)
+        except SpecError as e:
+            out.append(f"{c.row.name} {c.corner} {c.view}: {e} (the step that measures it states one)")
+    return out
 
 
 def stray_figures(rows: list[Row], figures: list[dict]) -> list[str]:
@@ -397,7 +435,8 @@ def _fmt(x: float | None) -> str:
 
 
 def table(cells: list[Cell], predictions: dict | None = None) -> str:
-    head = f"{'row':34} {'kind':8} {'corner':9} {'view':10} {'value':>11} {'limit':>11} {'margin':>11} {'unit':10} status"
+    head = (f"{'row':34} {'kind':8} {'corner':9} {'view':10} {'value':>11} {'interval (95 %)':>20} {'limit':>11} "
+            f"{'margin':>11} {'unit':10} status")
     lines = [head, "-" * len(head)]
     for c in cells:
         r = c.row
@@ -411,12 +450,16 @@ def table(cells: list[Cell], predictions: dict | None = None) -> str:
             status = "reported"
         else:
             status = "pass" if c.passed else "MISS"
-        lines.append(f"{r.name:34} {r.kind:8} {c.corner:9} {c.view:10} {_fmt(c.value):>11} "
+        try:
+            iv = interval_text(c.interval) if c.measured else "-"
+        except SpecError:
+            iv = "NOT STATED"
+        lines.append(f"{r.name:34} {r.kind:8} {c.corner:9} {c.view:10} {_fmt(c.value):>11} {iv:>20} "
                      f"{lim:>11} {_fmt(margin):>11} {r.unit:10} {status}")
         p = (predictions or {}).get((r.block, r.name, c.corner, c.view))
         if p is not None:
             lines.append(f"{'  predicted, not measured':34} {'':8} {c.corner:9} {c.view:10} "
-                         f"{_fmt(p['value']):>11} {'':>11} {'':>11} {p['unit']:10} ({p.get('what', '')})")
+                         f"{_fmt(p['value']):>11} {'':>20} {'':>11} {'':>11} {p['unit']:10} ({p.get('what', '')})")
     return "\n".join(lines)
 
 
@@ -449,6 +492,7 @@ def check(build: Path = BUILD, spec: Path = SPEC, unmet_path: Path = UNMET,
     print(table(cells, load_predictions(build)), file=out)
     unmet_list.print_groups(lists, out, best, inventory)
     problems = verdict(rows, cells, unmet, released, lists) + reach_problems + stray_figures(rows, figures) + \
+        interval_problems(cells) + \
         unmet_list.not_built_problems(rows, lists, inventory, root) + \
         unmet_list.fault_problems(lists, inventory, build)
     skipped = [c for c in cells if c.skipped]

@@ -27,6 +27,9 @@ from chopflow import noise_sources as ns
 from chopflow.measure import gain_and_ripple
 from tests import clock_edges
 
+# a figure of the tests' own: one answer, no scatter (chopflow.spec.interval_text)
+EXACT = {"exact": "a test's figure"}
+
 ORDERS = ("as_given", "reversed")
 PHASES = tuple(benches.STATIC_PHASES)
 TT = benches.TYPICAL_CORNER
@@ -69,7 +72,7 @@ def test_a_step_misses_on_its_one_bad_cell_wherever_it_stands(monkeypatch, sense
     row = SENSE_ROWS[sense]
     bad_corner, bad_view = CELLS[bad]
     for view in row.views:
-        figs = [dict(name=row.name, corner=c, view=view, unit=row.unit,
+        figs = [dict(name=row.name, corner=c, view=view, unit=row.unit, interval=dict(EXACT),
                      value=cell_value(row, inside=(c, view) != (bad_corner, bad_view))) for c in row.corners]
         for order in ORDERS:
             judged, misses = flow.judge_figures(row.block, ordered(figs, order), view)
@@ -88,7 +91,7 @@ def test_the_row_is_met_only_when_its_worst_cell_passes(sense, bad):
     cell 1 % past the limit misses the row wherever it stands, in either order of the
     figures; every cell 1 % inside meets it."""
     row = SENSE_ROWS[sense]
-    figs = [dict(name=row.name, block=row.block, corner=c, view=v, unit=row.unit,
+    figs = [dict(name=row.name, block=row.block, corner=c, view=v, unit=row.unit, interval=dict(EXACT),
                  value=cell_value(row, inside=k != bad)) for k, (c, v) in enumerate(CELLS)]
     for order in ORDERS:
         cells = spec.evaluate([row], ordered(figs, order))

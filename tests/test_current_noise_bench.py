@@ -150,11 +150,14 @@ def test_the_windows_sit_on_the_clocks_falling_edges():
 
 # ------------------------------------------------------------------ the estimator
 
-def test_the_ci_forms_interval_is_narrower_than_1p5_db_and_the_long_forms_narrower_still():
+def test_the_ci_forms_interval_is_narrower_than_1p5_db_and_the_long_forms_inside_what_the_rows_need():
     short = cb.estimator_interval_db(cb.FORMS["short"], trials=600)
     long = cb.estimator_interval_db(cb.FORMS["long"], trials=600)
     assert -1.5 < short[0] < 0 < short[1] < 1.5
-    assert long[1] - long[0] < 0.7 * (short[1] - short[0])
+    assert -cb.ROW_INTERVAL_DB <= long[0] < 0 < long[1] <= cb.ROW_INTERVAL_DB
+    # and no longer than that needs: twenty periods fewer miss it
+    shorter = cb.estimator_interval_db(cb.FORMS["long"], trials=600, periods=cb.FORMS["long"].periods - 20)
+    assert max(-shorter[0], shorter[1]) > cb.ROW_INTERVAL_DB, shorter[:2]
     # unbiased to within the log's own skew: the median sits within 0.2 dB of the density
     assert abs(np.median(short[2])) < 0.2
 
@@ -1069,3 +1072,41 @@ def test_the_loop_decks_carry_each_gains_network_as_the_load_and_refuse_a_deck_w
     monkeypatch.setattr(cb.benches, "open_loop_deck", lambda *a, **k: "* a deck with no control block\n.end\n")
     with pytest.raises(ValueError, match="control"):
         cb.loop_deck(net, "tt", 10, "short")
+
+
+# ------------------------------------------------------------------ the switches' band
+
+SWITCH_DENSITIES = json.loads((Path(__file__).parent / "cases" / "current_noise" / "switches_densities_tt_600p.json")
+                              .read_text())
+
+
+@pytest.mark.parametrize("played", ["switches", "switches_network"])
+def test_the_switches_records_are_flat_over_their_wider_band(played):
+    """On 600-period records the switches' band (SWITCHES_BAND_HZ) reads their density within a
+    quarter of the record's own 95 % width of what the rows' band reads (the same fraction the
+    rows' band is held to)."""
+    d = SWITCH_DENSITIES[played]
+    f, p = np.array(d["freq_hz"]), np.array(d["density"])
+    narrow, _ = ns.band_average(f, p, *cb.BAND_HZ)
+    wide, bins = ns.band_average(f, p, *cb.SWITCHES_BAND_HZ)
+    assert bins == 18
+    lo, hi, _ = cb.estimator_interval_db(LONG_FORM, periods=600)
+    moved = 10 * math.log10(wide / narrow)
+    assert abs(moved) <= BAND_SHIFT_FRACTION * (hi - lo), (moved, hi - lo)
+
+
+def test_with_all_the_noise_the_wider_band_is_not_the_rows():
+    """The rows keep their band: on the same tt record with all the noise played the wider
+    band reads 0.2 dB more."""
+    d = SWITCH_DENSITIES["all"]
+    f, p = np.array(d["freq_hz"]), np.array(d["density"])
+    moved = 10 * math.log10(ns.band_average(f, p, *cb.SWITCHES_BAND_HZ)[0] / ns.band_average(f, p, *cb.BAND_HZ)[0])
+    assert moved > 0.15 and cb.FORMS["long"].band_hz == cb.FORMS["short"].band_hz == cb.BAND_HZ
+
+
+@pytest.mark.parametrize("form_name", ["short", "long"])
+def test_the_switches_records_hold_their_interval_and_twenty_periods_fewer_would_not(form_name):
+    form = cb.FORMS[form_name]
+    assert cb.switches_interval_problems(form) == []
+    shorter = replace(form, switches_periods=form.switches_periods - 20)
+    assert cb.switches_interval_problems(shorter), "twenty periods fewer still hold it: the record is longer than needed"

@@ -39,10 +39,12 @@ CUT_CURRENT_FORM = replace(cb.FORMS["long"], settle_periods=1, periods=CUT_PERIO
                            paper_band_hz=cb.BAND_HZ, switches_periods=CUT_PERIODS, plot_segment_periods=CUT_PERIODS,
                            sweep=ns.Sweep(3, 1.0, 1e7))
 # the chopped-noise step's long form cut to a 1 ms chopped record, a 10 ms static one (the
-# proof's lowest decade, 100 Hz, in its bins) and a plot segment of 0.5 ms
+# proof's lowest decade, 100 Hz, in its bins), the plot's own record of 2 ms at tt on the
+# schematic with a plot segment of 1.5 ms (the RC view's 1 ms records then plot on the row's
+# segment, as the long form's do)
 CUT_NOISE_FORM = replace(noise.FORMS["long"], chunk_periods=200, chunks=1, segment_periods=100,
                          proof_chunk_periods=2000, proof_chunks=1, proof_segment_periods=2000,
-                         plot_segment_periods=100, sweep=ns.Sweep(10, 1.0, 1e7))
+                         plot_segment_periods=300, plot_chunk_periods=400, sweep=ns.Sweep(10, 1.0, 1e7))
 # the full level, one through the edge and the lowest, where the switches are off
 CUT_EDGE_LEVELS_V = (benches.EDGE_LEVELS_V[0], 1.3, benches.EDGE_LEVELS_V[-1])
 # what a few-period record is expected to miss: the switches-alone record's interval
@@ -155,3 +157,19 @@ def test_two_records_in_one_run_folder_are_refused_before_any_runs(tmp_path):
     with pytest.raises(ngspice.DeckError, match="share one run folder"):
         noise.run_parallel([(tmp_path / "a", lambda: ran.append(1)), (tmp_path / "b" / ".." / "a", lambda: ran.append(2))])
     assert not ran
+
+
+def test_the_plot_reads_the_long_record_and_falls_back_to_the_rows_segment_elsewhere():
+    """The long form's plot: 100 ms segments where the record holds them (the plot's own cell),
+    the row's segment on the other view's shorter records, and a record shorter than both is
+    refused by name."""
+    from types import SimpleNamespace
+    form = noise.FORMS["long"]
+    rec = lambda n: SimpleNamespace(rec=SimpleNamespace(periods=n))  # noqa: E731
+    period = benches.chop_period_s()
+    assert noise_plot.segment_s(form, [rec(form.plot_chunk_periods)]) == pytest.approx(form.plot_segment_periods * period)
+    assert noise_plot.segment_s(form, [rec(form.chunk_periods)]) == pytest.approx(form.segment_periods * period)
+    assert form.record_periods(noise.PLOT_VIEW, noise.PLOT_CORNER, 0) == form.plot_chunk_periods
+    assert form.record_periods("extracted", noise.PLOT_CORNER, 0) == form.chunk_periods
+    with pytest.raises(ValueError, match="hold neither"):
+        noise_plot.segment_s(form, [rec(form.segment_periods - 1)])

@@ -79,11 +79,11 @@ def test_chopping_lowers_the_noise_at_1khz(data):
 def test_records_are_the_forms_counts(data):
     form = noise.FORMS[data["form"]]
     for corner, c in data["corners"].items():
+        periods = [form.record_periods(data["view"], corner, k) for k in range(form.chunks)]
         assert c["chunks"] == form.chunks
-        assert c["record_s"] == pytest.approx(form.chunks * form.chunk_periods / benches.CHOP_HZ)
+        assert c["record_s"] == pytest.approx(sum(periods) / benches.CHOP_HZ)
         assert c["dt_s"] == pytest.approx(1 / (benches.CHOP_HZ * form.steps_per_period))
-        per_chunk = 1 + (form.chunk_periods - form.segment_periods) // (form.segment_periods // 2)
-        assert c["segments"] == form.chunks * per_chunk
+        assert c["segments"] == sum(1 + (n - form.segment_periods) // (form.segment_periods // 2) for n in periods)
         assert c["bins"] == len(noise.band_bins(form)) == 16     # 250 Hz - 4 kHz in 250 Hz bins
 
 
@@ -124,15 +124,24 @@ def test_proof_fails_a_transient_off_by_more_than_a_db(level_db, ok):
 
 # ------------------------------------------------------------------ statistics of the forms
 
-@pytest.mark.parametrize("form_name, limit_db", [("short", 1.0), ("long", 0.5)])
-def test_record_length_gives_the_stated_accuracy(form_name, limit_db):
-    """The row's estimator (Welch, the form's segments, chunks and band) on white noise of
-    known density: 95 % of 400 fixed-seed trials fall within +-1 dB (short) or +-0.5 dB
-    (long)."""
+@pytest.mark.parametrize("form_name, periods, limit_db", [
+    ("short", "chunk_periods", noise.ROW_INTERVAL_DB), ("long", "chunk_periods", noise.ROW_INTERVAL_DB),
+    ("long", "plot_chunk_periods", 0.5)])
+def test_record_length_gives_the_stated_accuracy(form_name, periods, limit_db):
+    """The row's estimator (Welch, the form's segments and band) on white noise of known
+    density: 95 % of 400 fixed-seed trials fall within the interval the row needs
+    (noise.ROW_INTERVAL_DB) on every form's records, and within +-0.5 dB on the long record
+    the plot reads."""
     form = noise.FORMS[form_name]
-    lo, hi = ns.band_interval_db(form.chunks, form.chunk_periods / benches.CHOP_HZ,
+    lo, hi = ns.band_interval_db(form.chunks, getattr(form, periods) / benches.CHOP_HZ,
                                  form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
     assert -limit_db <= lo < 0 < hi <= limit_db, (lo, hi)
+
+
+def test_the_row_interval_is_what_the_margin_and_the_cross_check_allow():
+    """Within a quarter of the smallest margin the main job measured (4.6 dB, 32e2819) and
+    half the ideal-chopping cross-check's tolerance."""
+    assert noise.ROW_INTERVAL_DB <= min(4.6 / 4, PREDICTION_TOLERANCE_DB / 2)
 
 
 def test_interval_sees_a_record_too_short():
@@ -145,9 +154,11 @@ def test_interval_sees_a_record_too_short():
 
 def test_flow_reports_the_interval_of_its_records(data):
     form = noise.FORMS[data["form"]]
-    want = ns.band_interval_db(form.chunks, form.chunk_periods / benches.CHOP_HZ,
-                               form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
-    for c in data["corners"].values():
+    for corner, c in data["corners"].items():
+        # the records are one chunk each (both forms): one length a cell
+        assert form.chunks == 1
+        want = ns.band_interval_db(1, form.record_periods(data["view"], corner, 0) / benches.CHOP_HZ,
+                                   form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
         assert tuple(c["interval_95_db"]) == pytest.approx(want)
         assert len(c["chunk_values_nv"]) == form.chunks
 

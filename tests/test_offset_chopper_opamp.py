@@ -627,3 +627,22 @@ def test_a_garbled_or_missing_record_fails_its_cell(monkeypatch, tmp_path, flow_
     measured = {(f["name"], f["corner"]) for f in got["figures"]}
     cells = {(d.row, c) for d in offset.DRIVES for c in COND["corners"]}
     assert cells - measured == {(drive.row, corner)}
+
+
+@pytest.mark.parametrize("order", ["as drawn", "reversed"])
+def test_the_rows_interval_is_the_scatter_of_abs_mean_plus_3_sigma_over_the_seeds(order):
+    """Thirty seeds of unit sigma about 0.5 uV: |mean| + 3 sigma scatters with a standard
+    deviation of sqrt(1/30 + 9/(2 x 29)) = 0.434 uV (the sample mean's and three sample
+    sigmas'; 0.436 by drawing 20,000 such sets), so its 95 % interval spans about +-0.85 uV.
+    The bootstrap sees one set of seeds, so over six sets its half-width must average that
+    within 30 % (a factor of 2, or the mean's interval alone, +-0.36, fails), each the same in
+    either order of the seeds, the figure inside."""
+    halves = []
+    for s in range(6):
+        v = np.random.default_rng(s).normal(0.5, 1.0, 30)
+        v = v if order == "as drawn" else v[::-1]
+        iv = offset.statistic_interval(v, "uV")
+        assert iv["unit"] == "uV" and iv["lo"] < 0 < iv["hi"]
+        assert iv == offset.statistic_interval(v[::-1], "uV")
+        halves.append((iv["hi"] - iv["lo"]) / 2)
+    assert 0.85 * 0.7 < np.mean(halves) < 0.85 * 1.3, halves

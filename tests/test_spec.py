@@ -11,6 +11,9 @@ import yaml
 from chopflow import spec
 from tests.amp_case import write_amp_case
 
+# a figure of the tests' own: one answer, no scatter (chopflow.spec.interval_text)
+EXACT = {"exact": "a test's figure"}
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -40,7 +43,7 @@ def _check(tmp_path, released=False):
 
 
 def fig(corner, value, name="gbw_hz", unit="Hz"):
-    return dict(name=name, corner=corner, view="schematic", value=value, unit=unit)
+    return dict(name=name, corner=corner, view="schematic", value=value, unit=unit, interval=dict(EXACT))
 
 
 def test_met_row_passes_and_prints_margin(tmp_path):
@@ -483,3 +486,39 @@ def test_the_long_form_prints_no_cross_check_left(tmp_path):
 def test_the_project_tables_cross_check_skips_have_reasons_and_cells():
     skips = spec.load_short_form_check_skips()
     assert all(s["why"] and s["corner"] and s["view"] for s in skips)
+
+
+# ------------------------------------------------------------------ each figure's interval
+
+SCATTERS = dict(lo=-0.8, hi=0.6, unit="dB", how="a test's estimator")
+
+
+@pytest.mark.parametrize("where", ["tt", "ss"])
+@pytest.mark.parametrize("interval", [None, {}, {"exact": ""}, {"exact": "x", "lo": -1.0},
+                                      dict(SCATTERS, lo=0.1), dict(SCATTERS, hi=-0.1), dict(SCATTERS, lo=float("nan")),
+                                      dict(SCATTERS, unit=""), {"lo": -1.0, "hi": 1.0}, "-1/+1 dB"])
+def test_a_figure_whose_interval_is_missing_or_unreadable_fails_the_check_one_cell_alone(tmp_path, where, interval):
+    """Every measured cell states its figure's 95 % interval beside it: one cell alone without
+    one, or with one that cannot be read, fails the check and is printed NOT STATED; its
+    neighbour's is printed."""
+    figs = [fig("tt", 5e6), fig("ss", 4e6)]
+    bad = next(f for f in figs if f["corner"] == where)
+    if interval is None:
+        del bad["interval"]
+    else:
+        bad["interval"] = interval
+    _write(tmp_path, [_rows()], [], figs)
+    rc, text = _check(tmp_path)
+    assert rc == 1 and f"gbw_hz {where} schematic: interval" in text, text
+    table = [ln for ln in text.splitlines() if ln.startswith("gbw_hz ")]
+    assert len(table) == 2 and sum("NOT STATED" in ln for ln in table) == 1 and sum(" exact " in ln for ln in table) == 1
+
+
+@pytest.mark.parametrize("interval, shown", [(dict(SCATTERS), "-0.8/+0.6 dB"), ({"exact": "an .ac"}, "exact"),
+                                             (dict(lo=0.0, hi=0.0, unit="uV"), "+0/+0 uV")])
+def test_a_stated_interval_is_printed_beside_its_figure(tmp_path, interval, shown):
+    _write(tmp_path, [_rows()], [], [dict(fig("tt", 5e6), interval=interval), fig("ss", 4e6)])
+    rc, text = _check(tmp_path)
+    assert rc == 0, text
+    line = next(ln for ln in text.splitlines() if ln.startswith("gbw_hz") and " tt " in ln)
+    assert shown in line

@@ -13,6 +13,9 @@ import yaml
 from chopflow import flow, spec
 from tests.amp_case import write_amp_case
 
+# a figure of the tests' own: one answer, no scatter (chopflow.spec.interval_text)
+EXACT = {"exact": "a test's figure"}
+
 EDGE = 1e-3                    # 0.1 % of the limit; of the row's unit where the limit is 0
 PM_EDGE_DEG = 0.01             # phase margin: also 0.01 degree either side, in the row's unit
 # a count (errors, violations, rows missed): at the limit passes, one more misses, and there
@@ -42,7 +45,7 @@ def comfortable_value(row: spec.Row) -> float:
 
 def figures_for(rows, values: dict) -> list:
     """A figure for every cell of every row: values[name] where given, else a comfortable one."""
-    return [dict(name=r.name, corner=c, view=v, unit=r.unit, value=values.get(r.name, comfortable_value(r)))
+    return [dict(name=r.name, corner=c, view=v, unit=r.unit, interval=dict(EXACT), value=values.get(r.name, comfortable_value(r)))
             for r in rows for v in r.views for c in r.corners]
 
 
@@ -146,7 +149,7 @@ def test_the_flow_step_judges_the_same_edges(monkeypatch, row):
     a binding row's miss is a step error, a stretch row's miss is recorded and no error,
     a report row is never judged."""
     monkeypatch.setattr(flow.spec, "load_unmet", lambda: [])
-    cell = dict(name=row.name, corner=row.corners[0], view=row.views[0], unit=row.unit)
+    cell = dict(name=row.name, corner=row.corners[0], view=row.views[0], unit=row.unit, interval=dict(EXACT))
     if row.compare == "report":
         judged, misses = flow.judge_figures(row.block, [dict(cell, value=1e9)], row.views[0])
         assert judged[0]["pass"] is None and misses == []
@@ -285,7 +288,7 @@ def _stretch_case(tmp_path, values: dict) -> tuple:
     rows = [dict(name=n, kind="stretch", unit="u", limit=10.0, compare=c, block="amp", corners=["tt", "ss"],
                  views=["schematic", "extracted"], monte_carlo=False, bench="blocks/amp/bench.spice",
                  analysis="synthetic") for n, c in (("stretch_max_u", "max"), ("stretch_min_u", "min"))]
-    figs = [dict(name=r["name"], corner=c, view=v, unit="u", value=values.get((r["name"], c, v), 10.0))
+    figs = [dict(name=r["name"], corner=c, view=v, unit="u", interval=dict(EXACT), value=values.get((r["name"], c, v), 10.0))
             for r in rows for v in r["views"] for c in r["corners"]]
     write_amp_case(tmp_path, {"rows": rows, "frozen": {r["name"]: 10.0 for r in rows}}, {"unmet": []}, figs)
     out = io.StringIO()

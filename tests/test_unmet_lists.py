@@ -543,8 +543,8 @@ def test_a_release_is_refused_when_a_best_attempt_meets_the_limit(reach, capsys)
 
 def test_a_met_row_with_out_of_reach_must_come_off(reach):
     (reach / "records" / "amp" / "signoff.json").write_text(json.dumps({"block": "amp", "figures": [
-        {"name": "gain_db", "corner": "tt", "view": "schematic", "value": 36.0, "unit": "dB"},
-        {"name": "noise_nv", "corner": "tt", "view": "schematic", "value": 19.0, "unit": "nV/rtHz"}]}))
+        {"name": "gain_db", "corner": "tt", "view": "schematic", "value": 36.0, "unit": "dB", "interval": {"exact": "test"}},
+        {"name": "noise_nv", "corner": "tt", "view": "schematic", "value": 19.0, "unit": "nV/rtHz", "interval": {"exact": "test"}}]}))
     assert_fails_with(reach, "row noise_nv is met now: take it off the unmet list")
 
 

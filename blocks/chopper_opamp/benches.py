@@ -261,8 +261,12 @@ def jobs(netlist: Path, view: str, run_root: Path, form_name: str, corners=CORNE
     return out
 
 
+# the open-loop .op/.ac and the chopped gain bench play no noise: one answer a corner
+EXACT = {"exact": "a deterministic analysis (.op, .ac, or a transient that plays no noise): one answer"}
+
+
 def _figure(name, corner, view, value, unit):
-    return dict(name=name, corner=corner, view=view, value=value, unit=unit)
+    return dict(name=name, corner=corner, view=view, value=value, unit=unit, interval=dict(EXACT))
 
 
 # open-loop figures measured in each static phase: reported name -> (deck figure, scale, unit)

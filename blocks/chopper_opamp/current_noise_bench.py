@@ -112,13 +112,34 @@ class CurrentForm:
 # records at every gain, tt, schematic ("Input current noise of a chopper amplifier", section
 # "The measurement"; tests/test_current_noise_bench.py holds the band to the record).
 BAND_HZ = (20e3, 100e3)
+# The interval the rows' records need (half-width of the 95 % interval, estimator_interval_db):
+# the tracking row's smallest margin is 2.0 dB (0.97 dB measured against 3, RC view, main job at
+# 32e2819), the rise row's figure already takes off its own interval and read 2.7 dB or more,
+# and the gain-10 row sits 9 dB under its limit: +-1 dB keeps the tracking row's margin at
+# twice the interval. 160 periods give -0.89/+0.96 dB (400, to 9ef0757: -0.75/+0.62, for
+# 2.5 times the RC view's cost). The switches' records keep SWITCHES_INTERVAL_DB (their check's
+# tolerance is 1.5 dB) and eq. 13's pairs their 1000 periods (the methods row, listed unmet:
+# its interval is -2.9/+1.7 dB even there, and a pair a tenth as long has no answer in one draw
+# in nine). The time-step study plays one nested draw at every step: the steps differ by the
+# step, not by the draw, so 100 periods show it as 300 did.
+ROW_INTERVAL_DB = 1.0
+# The switches' records (alone, with the network's noise, the time-step study: gain 10, only
+# the switches' and the network's noise played) are read from 20 kHz to just under f_CHOP:
+# their current is a charge at each edge, white up there. On 600-period records (tt,
+# schematic, tests/cases/current_noise/switches_densities_tt_600p.json) 20-190 kHz reads
+# +0.05 dB (switches alone) and +0.02 dB (with the network) against 20-100 kHz, within a
+# tenth of the record's 95 % width; with twice the bins a record needs about half the
+# periods for SWITCHES_INTERVAL_DB: 160 give -0.71/+0.71 dB where 300 gave -0.72/+0.68 over
+# 20-100 kHz (tests/test_current_noise_bench.py holds both). The rows' records keep BAND_HZ:
+# with all the noise played gain 1 rises 0.7 dB above 100 kHz.
+SWITCHES_BAND_HZ = (20e3, 190e3)
 FORMS = {
-    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, BAND_HZ),
-    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 400, 1, 20, BAND_HZ,
-                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 300, paper_periods=1000),
+    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, BAND_HZ, switches_periods=160),
+    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
+                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=160),
 }
-# the view eq. 13 runs on: a pair of 1000-period records costs about 1,470 CPU s on the
-# schematic and 10,600 on the RC view (5.3 CPU s a period)
+# the view eq. 13 runs on: a pair of 1000-period records costs about 670 CPU s on the
+# schematic (0.33 CPU s a period, short form at 9ef0757) and 10,600 on the RC view (5.3 CPU s a period)
 PAPER_VIEWS = ("schematic",)
 
 
@@ -680,8 +701,13 @@ def switches_alone_problems(alone: dict, predicted_pa: dict) -> list:
     return out
 
 
+def switches_form(form: CurrentForm) -> CurrentForm:
+    """The form the switches' records are read in: the same segments over SWITCHES_BAND_HZ."""
+    return replace(form, band_hz=SWITCHES_BAND_HZ)
+
+
 def switches_interval_problems(form: CurrentForm) -> list:
-    lo, hi, _ = estimator_interval_db(form, periods=form.switches_periods)
+    lo, hi, _ = estimator_interval_db(switches_form(form), periods=form.switches_periods)
     if max(-lo, hi) <= SWITCHES_INTERVAL_DB:
         return []
     return [f"the switches-alone record of {form.switches_periods} periods reads within {lo:+.2f}/{hi:+.2f} dB "
@@ -728,18 +754,30 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
                rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, quiet_netlist=str(quiet), cases={},
                loads_ohm={str(g): json_load(network_load_ohm(g)) for g in GAINS})
+    # the switches' records are read over their own, wider band (SWITCHES_BAND_HZ); a record
+    # that holds no density (NaN, nothing in the band) is a named problem of the step
+    sw_form = switches_form(form)
+    read = {}
+    for p in alone_played + study_played:
+        if p.problem:
+            continue
+        try:
+            read[p.rec] = density([p], sw_form)["value_pa"]
+        except ValueError as e:
+            problems.append(f"{p.rec.name}: {e}")
     if study:
-        out["time_step_study"] = [dict(window_step_s=p.rec.window_fine_s, value_pa=density([p], form)["value_pa"],
+        out["time_step_study"] = [dict(window_step_s=p.rec.window_fine_s, value_pa=read[p.rec],
                                        cpu_s_per_period=p.cpu_s / (p.rec.periods + p.rec.settle_periods))
-                                  for p in study_played if not p.problem]
-    out["switches_alone"] = {p.rec.corner: dict(value_pa=density([p], form)["value_pa"], gain=p.rec.gain,
+                                  for p in study_played if p.rec in read]
+    out["switches_alone"] = {p.rec.corner: dict(value_pa=read[p.rec], gain=p.rec.gain,
                                                 periods=p.rec.periods, cpu_s=p.cpu_s)
-                             for p in alone_played if not p.problem and p.rec.played == "switches"}
+                             for p in alone_played if p.rec in read and p.rec.played == "switches"}
     # the switches with the network's noise: every dissipation the edges' charge meets
     # (the deterministic method's sqrt(4kT G_IN), tests/test_input_conductance.py)
-    out["switches_network"] = {p.rec.corner: dict(value_pa=density([p], form)["value_pa"], gain=p.rec.gain,
+    out["switches_network"] = {p.rec.corner: dict(value_pa=read[p.rec], gain=p.rec.gain,
                                                   periods=p.rec.periods, cpu_s=p.cpu_s)
-                               for p in alone_played if not p.problem and p.rec.played == "switches_network"}
+                               for p in alone_played if p.rec in read and p.rec.played == "switches_network"}
+    out["switches_band_hz"] = list(sw_form.band_hz)
     out["_played"] = played
     out["_shorted"] = shorted
     for c, g in todo:
@@ -880,16 +918,22 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
     view = data["view"]
     periods = record_periods(form, view)
     figs, problems = [], []
+    lo, hi, _ = estimator_interval_db(form, periods=periods)
+    reading = dict(lo=lo, hi=hi, unit="dB", how=f"the estimator on synthetic edge-charge records of {periods} periods "
+                                               "(estimator_interval_db)")
     for case in data["cases"].values():
         figs.append(dict(name=ROW.format(gain=case["gain"]), corner=case["corner"], view=view,
-                         value=case["value_pa"], unit="pA/rtHz"))
+                         value=case["value_pa"], unit="pA/rtHz", interval=dict(reading)))
     tt = benches.TYPICAL_CORNER
     at_tt = {c["gain"]: c["value_pa"] for c in data["cases"].values() if c["corner"] == tt}
     if at_tt:
         try:
             worst, err = tracking_db(at_tt, pred.get(tt, {}))
+            # the prediction is one answer: the row scatters as each gain's reading does
             figs.append(dict(name=TRACKING, corner=tt, view=view, value=worst, unit="dB",
-                             per_gain_db={str(g): e for g, e in err.items()}, gains=sorted(err)))
+                             per_gain_db={str(g): e for g, e in err.items()}, gains=sorted(err),
+                             interval=dict(reading, how=reading["how"] + ", each gain's reading against "
+                                           "its prediction")))
         except ValueError as e:
             problems.append(f"{TRACKING}: {e}")
     if 1 in at_tt and 10 in at_tt:
@@ -899,7 +943,10 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
         else:
             interval = rise_interval_db(form, periods=periods)
             figs.append(dict(name=RISE, corner=tt, view=view, value=gain_rise_db(at_tt[1], at_tt[10], interval),
-                             unit="dB", rise_db=20 * math.log10(at_tt[1] / at_tt[10]), interval_db=list(interval)))
+                             unit="dB", rise_db=20 * math.log10(at_tt[1] / at_tt[10]), interval_db=list(interval),
+                             interval=dict(lo=interval[0], hi=interval[1], unit="dB",
+                                           how="of the difference of two readings (rise_interval_db); the figure "
+                                               "is the rise less its upper end")))
     for corner in dict.fromkeys(c["corner"] for c in data["cases"].values() if "paper" in c):
         eq13 = {c["gain"]: c["paper"]["eq13_pa"] for c in data["cases"].values()
                 if c["corner"] == corner and "paper" in c}
@@ -909,8 +956,16 @@ def figures(data: dict, pred: dict, form: CurrentForm) -> tuple[list, list]:
         except ValueError as e:
             problems.append(f"{METHODS} {corner}: {e}")
             continue
+        worst_gain = max(err, key=lambda g: abs(err[g]))
+        paper = next(c["paper"] for c in data["cases"].values() if c["corner"] == corner and c["gain"] == worst_gain)
+        if "interval_95_db" in paper:
+            lo_p, hi_p = paper["interval_95_db"]
+            iv = dict(lo=min(0.0, lo_p), hi=max(0.0, hi_p), unit="dB",
+                      how=f"eq. 13's reading at gain {worst_gain}, the worst (paper_interval_db)")
+        else:
+            iv = None
         figs.append(dict(name=METHODS, corner=corner, view=view, value=worst, unit="dB",
-                         per_gain_db={str(g): e for g, e in err.items()}))
+                         per_gain_db={str(g): e for g, e in err.items()}, **({"interval": iv} if iv else {})))
     return figs, problems
 
 
@@ -939,6 +994,11 @@ def run(block, view: str, form_name: str, judge):
                                                       "table's short_form_skips, the main job measures them"]})
     data, problems = measure(netlist, view, form_name, block.path("runs", name), block.sim_netlist)
     played, shorted = data.pop("_played"), data.pop("_shorted")
+    for c in data["cases"].values():
+        if "paper" in c:
+            # eq. 13's own scatter at the levels this case reads (its current, the op-amp's noise)
+            c["paper"]["interval_95_db"] = list(paper_interval_db(form, c["periods"], c["value_pa"],
+                                                                  c["paper"]["output_shorted_nv_rthz"]))
     figs, fig_problems = figures(data, pred, form)
     problems += fig_problems
     step_corners = list(dict.fromkeys(c for c, _ in cases(view, form_name)))
@@ -965,11 +1025,6 @@ def run(block, view: str, form_name: str, judge):
             Path(data["quiet_netlist"]), block.sim_netlist, step_corners, form_name, (lo, hi),
             block.path("runs", name, "input_wires"), quiet_count=data["quiet_wires"])
         problems += wire_problems
-    for c in data["cases"].values():
-        if "paper" in c:
-            # eq. 13's own scatter at the levels this case reads (its current, the op-amp's noise)
-            c["paper"]["interval_95_db"] = list(paper_interval_db(form, c["periods"], c["value_pa"],
-                                                                  c["paper"]["output_shorted_nv_rthz"]))
     done = {(f["corner"], f["name"]) for f in figs}
     for c, g in cases(view, form_name):
         if (c, ROW.format(gain=g)) not in done:

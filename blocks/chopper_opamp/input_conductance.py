@@ -71,6 +71,8 @@ PINS = ("inp", "inn")
 # charge is added back in Python.
 CHARGE_SCALE_C = 1e-15
 CHARGE_LEAK_OHM = 1e9
+# the transients play no noise: a fit through eight phases, one answer a corner
+EXACT = {"exact": "transients that play no noise, a line through their eight phases: one answer"}
 # the feedback network's node before the inn ammeter
 INN_NETWORK_NODE = "inn_network"
 
@@ -489,8 +491,9 @@ def figures(data: dict) -> list:
     """The two rows' figures per corner, and beside them (unjudged) each pin's intercept and inn's slope."""
     view, figs = data["view"], []
     for corner, c in data["corners"].items():
-        figs.append(dict(name=GIN_ROW, corner=corner, view=view, value=c["gin_us"], unit="uS"))
-        figs.append(dict(name=BIAS_ROW, corner=corner, view=view, value=c["bias_figure_pa"], unit="pA"))
+        figs.append(dict(name=GIN_ROW, corner=corner, view=view, value=c["gin_us"], unit="uS", interval=dict(EXACT)))
+        figs.append(dict(name=BIAS_ROW, corner=corner, view=view, value=c["bias_figure_pa"], unit="pA",
+                         interval=dict(EXACT)))
         for pin in PINS:
             figs.append(dict(name=f"input_bias_current_{pin}_pa", corner=corner, view=view,
                              value=c["bias_pa"][pin], unit="pA"))

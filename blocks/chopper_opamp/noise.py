@@ -82,17 +82,39 @@ class NoiseForm:
     proof_chunks: int
     proof_segment_periods: int
     plot_segment_periods: int = 0  # long form: the PSD plots, 10 Hz up (0: no plot)
+    # the one long record: at PLOT_CORNER on PLOT_VIEW chunk 0 runs this many periods (0: the
+    # form's chunk_periods), long enough for the plot's segments; the row's cell there reads it too
+    plot_chunk_periods: int = 0
+
+    def record_periods(self, view: str, corner: str, chunk: int) -> int:
+        if self.plot_chunk_periods and (view, corner, chunk) == (PLOT_VIEW, PLOT_CORNER, 0):
+            return self.plot_chunk_periods
+        return self.chunk_periods
 
 
+# The row's interval, what the sign-off needs of it: every cell of the row sits 4.6 dB or more
+# under its limit (11.7 nV/rtHz at the most, main job at 32e2819, against 20), the
+# cross-check with ideal chopping allows 2 dB, and a doubled noise record moves the figure
+# 5.8 dB on the same seeds: a record whose 95 % interval lies within about +-1 dB of the
+# density serves all three. The plots down to 10 Hz need 100 ms segments: one long record,
+# at the typical corner on the schematic (the cheapest view, 4.5-5.3 CPU s a simulated ms
+# against the RC view's 23 (short form at 9ef0757); the RC view's plot starts at the row's
+# segment, 250 Hz).
+PLOT_CORNER, PLOT_VIEW = benches.TYPICAL_CORNER, "schematic"
+# the half-width of the 95 % interval every record of the row must hold (tests hold the forms to it)
+ROW_INTERVAL_DB = 1.0
 FORMS = {
     # CI: 1 x 5000 periods = 25 ms chopped a corner (95 % of estimates within -0.99/+0.83 dB
     # of the density, tests/test_noise_chopper_opamp.py; one long record uses Welch's overlap
     # better than several short ones: 2 x 2500 periods gave -1.05/+0.85), 0.3 s static for
     # the proof
     "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 5000, 1, 800, 10, 60000, 1, 5000),
-    # sign-off: 2 x 140 ms chopped a corner (-0.30/+0.21 dB), 4 x 0.3 s static for the proof,
-    # and the plots from 10 Hz (100 ms segments)
-    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 28000, 2, 800, 10, 60000, 4, 5000, 20000),
+    # sign-off: 1 x 8000 periods = 40 ms chopped a corner and view (-0.77/+0.56 dB), the plot's
+    # cell 1 x 28000 (140 ms, -0.40/+0.28 dB: 100 ms segments for 10 Hz), 4 x 0.3 s static for
+    # the proof. At 2 x 28000 everywhere (to 9ef0757) the RC view's six records alone took
+    # about 19,000 CPU s of the main job, for intervals the rows do not need
+    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 8000, 1, 800, 10, 60000, 4, 5000, 20000,
+                      plot_chunk_periods=28000),
 }
 
 
@@ -482,7 +504,7 @@ def record_cost(rec: Record) -> int:
 
 
 def records(view: str, corners, form: NoiseForm) -> list:
-    recs = [chopped_record(c, k, form) for c in corners for k in range(form.chunks)]
+    recs = [chopped_record(c, k, form, form.record_periods(view, c, k)) for c in corners for k in range(form.chunks)]
     if view == "schematic" and PROOF_CORNER in corners:
         recs += [proof_record(k, form) for k in range(form.proof_chunks)]
     # longest first: the pool then ends with the short runs
@@ -552,8 +574,12 @@ def figures(data: dict) -> list:
     view = data["view"]
     figs = []
     for corner, c in data["corners"].items():
-        figs.append(dict(name=ROW, corner=corner, view=view, value=c["value_nv"], unit="nV/rtHz"))
-        figs.append(dict(name=UNCHOPPED, corner=corner, view=view, value=c["unchopped_nv"], unit="nV/rtHz"))
+        lo, hi = c["interval_95_db"]
+        figs.append(dict(name=ROW, corner=corner, view=view, value=c["value_nv"], unit="nV/rtHz",
+                         interval=dict(lo=lo, hi=hi, unit="dB", how="the estimator on white noise of the record's "
+                                       "length, segments and band (noise_sources.band_interval_db)")))
+        figs.append(dict(name=UNCHOPPED, corner=corner, view=view, value=c["unchopped_nv"], unit="nV/rtHz",
+                         interval={"exact": ".noise with the switches static: one answer"}))
     return figs
 
 

@@ -71,8 +71,12 @@ class OffsetForm:
     steps_per_period: int
 
 
+# The forms differ by their seeds, where the rows' interval comes from (the spread of 10 or 30
+# seeds' |mean| + 3 sigma): a seed's offset is its noiseless output's mean over whole periods,
+# which moves by under 0.01 uV from one settled period to the next, so 8 measured periods read
+# what 36 did (the long form's 36, to 9ef0757, cost 4.5 times the CPU for nothing the rows see)
 FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
-         "long": OffsetForm("monte_carlo_runs", 4, 36, 250)}
+         "long": OffsetForm("monte_carlo_runs", 4, 8, 250)}
 
 
 def source_tau_s() -> float:
@@ -238,6 +242,21 @@ def statistics(values) -> dict:
     return dict(mean=mean, sigma=sigma, value=abs(mean) + 3 * sigma, runs=int(v.size))
 
 
+def statistic_interval(values, unit: str, trials: int = 2000, seed: int = 5) -> dict:
+    """The 95 % interval of |mean| + 3 sigma over these seeds, as a draw of that many seeds
+    would scatter it: the seeds resampled with replacement (a fixed-seed bootstrap), the 2.5
+    and 97.5 percentiles less the figure itself."""
+    # sorted: the seeds' order draws nothing
+    v = np.sort(np.asarray(values, dtype=float))
+    value = statistics(v)["value"]
+    rng = np.random.default_rng(seed)
+    draws = v[rng.integers(0, v.size, size=(trials, v.size))]
+    stat = np.abs(draws.mean(axis=1)) + 3 * draws.std(axis=1, ddof=1)
+    lo, hi = np.percentile(stat, [2.5, 97.5])
+    return dict(lo=min(0.0, float(lo - value)), hi=max(0.0, float(hi - value)), unit=unit,
+                how=f"|mean| + 3 sigma over {v.size} seeds, bootstrap of the seeds ({trials} draws)")
+
+
 def _plan(netlist: Path, corners, seeds: list, form: OffsetForm, root: Path, steps_per_period: int | None,
           input_cards: str | None, tag: str) -> tuple[list, list]:
     """(batches, ngspice jobs) of one drive."""
@@ -340,14 +359,16 @@ def figures(data: dict) -> list:
     """The row's figure per corner, and beside it (unjudged) what the datasheet shows."""
     view, figs = data["view"], []
 
-    def fig(name, corner, value):
-        figs.append(dict(name=name, corner=corner, view=view, value=value, unit="uV"))
+    def fig(name, corner, value, interval=None):
+        figs.append(dict(name=name, corner=corner, view=view, value=value, unit="uV",
+                         **({"interval": interval} if interval else {})))
     for corner, c in data["corners"].items():
-        fig(ROW, corner, c["chopped"]["value"])
+        fig(ROW, corner, c["chopped"]["value"], statistic_interval(c["per_seed"]["chopped_uv"], "uV"))
         fig("residual_offset_mean_uv", corner, c["chopped"]["mean"])
         fig("residual_offset_sigma_uv", corner, c["chopped"]["sigma"])
         fig("residual_offset_systematic_uv", corner, c["systematic"]["chopped_uv"])
-        figs.append(dict(name=RIPPLE_ROW, corner=corner, view=view, value=c["ripple"]["value"], unit="mV"))
+        figs.append(dict(name=RIPPLE_ROW, corner=corner, view=view, value=c["ripple"]["value"], unit="mV",
+                         interval=statistic_interval(c["per_seed"]["ripple_mv"], "mV")))
         figs.append(dict(name="output_ripple_systematic_mv", corner=corner, view=view,
                          value=c["systematic"]["ripple_mv"], unit="mV"))
         for p in PHASES:
@@ -360,7 +381,7 @@ def figures(data: dict) -> list:
         if d is IDEAL or d.name not in data:
             continue
         for corner, c in data[d.name]["corners"].items():
-            fig(d.row, corner, c["chopped"]["value"])
+            fig(d.row, corner, c["chopped"]["value"], statistic_interval(c["per_seed"]["chopped_uv"], "uV"))
             fig(f"residual_offset_{d.name}_mean_uv", corner, c["chopped"]["mean"])
             fig(f"residual_offset_{d.name}_sigma_uv", corner, c["chopped"]["sigma"])
             fig(f"residual_offset_{d.name}_systematic_uv", corner, c["systematic"]["chopped_uv"])

@@ -11,3 +11,15 @@ the bench resistors' noise switched off (what 652920f made the bench), each gain
 gain (652920f sizes once, at gain 10, and plays that at every gain); `cpu_s` is each record's
 ngspice time. Its `value_pa` is that code's figure over its band of the time, 10-90 kHz, not
 today's `BAND_HZ`: tests/test_current_noise_bench.py reads the densities, never `value_pa`.
+
+`switches_densities_tt_600p.json`: per played part ("switches": the input switches' noise alone;
+"switches_network": theirs and the feedback network's thermal noise; "all": all the op-amp's
+noise), the input current's Welch density (`density`, A^2/Hz, one-sided) on 10 kHz bins
+(`freq_hz`, 20-period segments) of one 600-period record each (10 settling periods before), at
+tt, gain 10, on the schematic, chunk 0's seeds, R_S = 100 kOhm || C_S = 100 pF, the
+closed-loop benches' network; `cpu_s` is each record's ngspice time and `value_pa` the
+20-100 kHz figure. Made with the bench's own `size`, `Record` and `play` on the short
+sign-off's netlist at commit 228b58a (the long form's step and window, 600 periods in place
+of the form's) by the steps `make_switches_densities.py` beside it takes (run then as a
+script outside the repository, committed here afterwards with its paths made the
+repository's); tests/test_current_noise_bench.py reads the densities.
