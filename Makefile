@@ -34,10 +34,13 @@ setup: $(VENV)/.stamp tools
 kit: setup
 	@$(PY) -m chopflow.kit
 
+# its last lines: each step's wall and CPU time, the faults', the spec check's and the total (chopflow.times)
 signoff: kit
-	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=long || rc=1; done; \
-	$(MAKE) -s faults || rc=1; \
-	$(PY) -m chopflow.spec check || rc=1; exit $$rc
+	@rc=0; t0=$$(date +%s); for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=long || rc=1; done; \
+	t1=$$(date +%s); $(MAKE) -s faults || rc=1; \
+	t2=$$(date +%s); $(PY) -m chopflow.spec check || rc=1; t3=$$(date +%s); \
+	$(PY) -m chopflow.times --blocks $(BLOCKS) --seconds blocks=$$((t1 - t0)) faults=$$((t2 - t1)) \
+	  spec=$$((t3 - t2)) total=$$((t3 - t0)) || rc=1; exit $$rc
 
 signoff-short: setup
 	@rc=0; for b in $(BLOCKS); do $(MAKE) -s -C blocks/$$b signoff FORM=short || rc=1; done; exit $$rc

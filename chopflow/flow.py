@@ -367,11 +367,13 @@ def signoff(block: Block, form: str) -> int:
             _report(block, name, res)
             if not res.passed:
                 failed.append(name)
-    data = dict(summary(block), form=form)
+    times = time_table(block, timed_units, time.monotonic() - t0, _cpu_s(resource.RUSAGE_SELF) - own0)
+    # kept for the main job's last lines (chopflow.times prints them after the faults and the spec check)
+    data = dict(summary(block), form=form, time_table=times)
     out = block.path("signoff.json")
     out.write_text(json.dumps(data, indent=1))
     print(f"[{block.name}] wrote {out}")
-    for line in time_table(block, timed_units, time.monotonic() - t0, _cpu_s(resource.RUSAGE_SELF) - own0):
+    for line in times:
         print(line)
     sys.stdout.flush()
     return 1 if failed else 0

@@ -1110,3 +1110,21 @@ def test_the_switches_records_hold_their_interval_and_twenty_periods_fewer_would
     assert cb.switches_interval_problems(form) == []
     shorter = replace(form, switches_periods=form.switches_periods - 20)
     assert cb.switches_interval_problems(shorter), "twenty periods fewer still hold it: the record is longer than needed"
+
+
+# ------------------------------------------------------------------ the coarse step
+
+COARSE_PAIRS = json.loads((Path(__file__).parent / "cases" / "current_noise" / "coarse_step_tt_1500p.json").read_text())
+
+
+@pytest.mark.parametrize("gain", [10, 1])
+def test_the_coarse_step_reads_what_a_step_four_times_finer_reads(gain):
+    """The forms' coarse step against 5 ns on 1500-period records at tt (the windows' draw the
+    same in both): the row's band reads within a quarter of those records' 95 % width."""
+    pair = {e["steps"]: e for e in COARSE_PAIRS if e["gain"] == gain}
+    assert set(pair) == {1000, cb.COARSE_STEPS_PER_PERIOD}
+    assert all(f.steps_per_period == cb.COARSE_STEPS_PER_PERIOD for f in cb.FORMS.values())
+    band = {s: ns.band_average(np.array(e["freq_hz"]), np.array(e["density"]), *cb.BAND_HZ)[0] for s, e in pair.items()}
+    moved = 10 * math.log10(band[cb.COARSE_STEPS_PER_PERIOD] / band[1000])
+    lo, hi, _ = cb.estimator_interval_db(LONG_FORM, periods=1500)
+    assert abs(moved) <= BAND_SHIFT_FRACTION * (hi - lo), (moved, hi - lo)

@@ -84,7 +84,7 @@ def test_records_are_the_forms_counts(data):
         assert c["record_s"] == pytest.approx(sum(periods) / benches.CHOP_HZ)
         assert c["dt_s"] == pytest.approx(1 / (benches.CHOP_HZ * form.steps_per_period))
         assert c["segments"] == sum(1 + (n - form.segment_periods) // (form.segment_periods // 2) for n in periods)
-        assert c["bins"] == len(noise.band_bins(form)) == 16     # 250 Hz - 4 kHz in 250 Hz bins
+        assert c["bins"] == len(noise.band_bins(form)) == 80     # 250 Hz - 20 kHz in 250 Hz bins
 
 
 def test_proof_within_one_db_per_decade():
@@ -145,11 +145,12 @@ def test_the_row_interval_is_what_the_margin_and_the_cross_check_allow():
 
 
 def test_interval_sees_a_record_too_short():
-    """The check above can fail: a fifth of the short record misses +-1 dB."""
+    """The check above can fail: a record of one Welch segment (a third of the short form's)
+    misses +-1 dB."""
     form = noise.FORMS["short"]
-    lo, hi = ns.band_interval_db(1, form.chunks * form.chunk_periods / 5 / benches.CHOP_HZ,
+    lo, hi = ns.band_interval_db(1, form.segment_periods / benches.CHOP_HZ,
                                  form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
-    assert lo < -1.0 and hi > 1.0
+    assert lo < -noise.ROW_INTERVAL_DB and hi > noise.ROW_INTERVAL_DB
 
 
 def test_flow_reports_the_interval_of_its_records(data):
@@ -321,3 +322,45 @@ def test_merged_extracted_netlist_is_the_same_circuit(tmp_path):
     diff = np.std(means[1] - means[0]) / np.std(means[0])
     print(f"period means, merged against as extracted: rms difference {diff:.3f} of their spread")
     assert diff < MERGED_PERIOD_MEAN_SHARE, diff
+
+
+# ------------------------------------------------------------------ the row's band, held to the long record
+
+LONG_DENSITY = json.loads((Path(__file__).parent / "cases" / "noise" / "input_density_tt_28000p.json").read_text())
+# a band may move the figure by at most this fraction of the 95 % width of the records the
+# row reads (a quarter of the width is about one standard deviation of the estimate)
+BAND_SHIFT_FRACTION = 0.25
+
+
+def _long_band_db(lo_hz, hi_hz):
+    f, d = np.array(LONG_DENSITY["freq_hz"]), np.array(LONG_DENSITY["input_density_v2_hz"])
+    mean, bins = ns.band_average(f, d, lo_hz, hi_hz)
+    assert bins > 0
+    return 10 * math.log10(mean)
+
+
+def _record_width_db(form_name):
+    form = noise.FORMS[form_name]
+    lo, hi = ns.band_interval_db(1, form.chunk_periods / benches.CHOP_HZ, form.segment_periods / benches.CHOP_HZ,
+                                 *noise.BAND_HZ)
+    return hi - lo
+
+
+@pytest.mark.parametrize("form_name", ["short", "long"])
+def test_the_wide_band_reads_the_long_record_as_the_narrow_one_does(form_name):
+    """On the long form's 28000-period record at tt the row's band (250 Hz - 20 kHz) reads
+    within a quarter of the 95 % width of each form's records of what 250 Hz - 4 kHz (the
+    band to 85c4689) reads, and so does each half of the band."""
+    narrow = _long_band_db(*noise.NARROW_BAND_HZ)
+    limit = BAND_SHIFT_FRACTION * _record_width_db(form_name)
+    lo, hi = noise.BAND_HZ
+    for band in ((lo, hi), (lo, (lo + hi) / 2), ((lo + hi) / 2, hi)):
+        moved = _long_band_db(*band) - narrow
+        assert abs(moved) <= limit, (band, moved, limit)
+
+
+def test_the_fixture_is_the_long_forms_plot_record():
+    assert LONG_DENSITY["periods"] == noise.FORMS["long"].plot_chunk_periods
+    f = np.array(LONG_DENSITY["freq_hz"])
+    assert np.allclose(np.diff(f), benches.CHOP_HZ / noise.FORMS["long"].segment_periods)
+    assert f[0] <= noise.BAND_HZ[0] and f[-1] >= noise.BAND_HZ[1]

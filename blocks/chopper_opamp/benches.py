@@ -67,9 +67,13 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # what follows the extraction: the proof of the reduced RC view, LVS, the extracted view's
 # benches and use case 1's prediction (which needs the schematic's netlist alone) ran one
 # after another, one ngspice at a time, for about two minutes of CI's wall time.
+# The extracted view's open- and closed-loop benches join the long steps: in the long form
+# they took 230 s of wall beside the RC proof's 73 and the prediction's 22 (main job at
+# 85c4689), holding the long steps back; the prediction must end before the current-noise
+# steps start (they read it).
 CONCURRENT_STEPS = (("drc_klayout", "drc_magic", "extract"),
-                    ("rc_proof", "lvs", "sim_extracted", "predict_current_noise"),
-                    ("noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
+                    ("rc_proof", "lvs", "predict_current_noise"),
+                    ("sim_extracted", "noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
                      "current_noise_schematic", "current_noise_extracted", "input_conductance_schematic",
                      "input_conductance_extracted"),)
 # the clock levels use case 2's bench sizes the input switches at through the falling edge

@@ -67,8 +67,8 @@ def simulated_periods(step: str, form_name: str) -> dict:
 # main job's budget" (each kind's length from the interval its rows or checks need).
 BUDGET_PERIODS = {
     "short": {
-        "noise_schematic": {"chopped": 15060, "static_proof": 60020},
-        "noise_extracted": {"chopped": 5020, "static_proof": 0},
+        "noise_schematic": {"chopped": 7260, "static_proof": 60020},
+        "noise_extracted": {"chopped": 2420, "static_proof": 0},
         "current_noise_schematic": {"rows": 840, "eq13_twins": 0, "switches": 170, "switches_network": 170,
                                     "time_step_study": 0},
         "current_noise_extracted": {"rows": 0, "eq13_twins": 0, "switches": 0, "switches_network": 0,
@@ -79,8 +79,8 @@ BUDGET_PERIODS = {
         "input_conductance_extracted": {"phases": 0},
     },
     "long": {
-        "noise_schematic": {"chopped": 44060, "static_proof": 240080},
-        "noise_extracted": {"chopped": 24060, "static_proof": 0},
+        "noise_schematic": {"chopped": 36060, "static_proof": 240080},
+        "noise_extracted": {"chopped": 12060, "static_proof": 0},
         "current_noise_schematic": {"rows": 6060, "eq13_twins": 6060, "switches": 510, "switches_network": 510,
                                     "time_step_study": 550},
         "current_noise_extracted": {"rows": 1020, "eq13_twins": 0, "switches": 510, "switches_network": 510,

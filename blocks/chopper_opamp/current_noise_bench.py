@@ -133,9 +133,17 @@ ROW_INTERVAL_DB = 1.0
 # 20-100 kHz (tests/test_current_noise_bench.py holds both). The rows' records keep BAND_HZ:
 # with all the noise played gain 1 rises 0.7 dB above 100 kHz.
 SWITCHES_BAND_HZ = (20e3, 190e3)
+# The coarse step (outside the windows about the falling edges): 20 ns, 250 a period. What the
+# edges sample is in the windows (0.25 ns); outside them the played noise need only follow the
+# loop (a few MHz: 25 MHz of Nyquist at 20 ns). On 1500-period records at tt on the schematic,
+# the windows' draw the same, 250 steps a period read gain 10 -0.07 dB and gain 1 -0.01 dB
+# against 1000 (5 ns, the step to 85c4689) for 0.23 against 0.36 CPU s a period
+# (tests/cases/current_noise/coarse_step_tt_1500p.json, held by tests/test_current_noise_bench.py).
+COARSE_STEPS_PER_PERIOD = 250
 FORMS = {
-    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), 1000, 0.25e-9, 10, 130, 1, 20, BAND_HZ, switches_periods=160),
-    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), 1000, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
+    "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 130, 1, 20, BAND_HZ,
+                         switches_periods=160),
+    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
                         (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=160),
 }
 # the view eq. 13 runs on: a pair of 1000-period records costs about 670 CPU s on the

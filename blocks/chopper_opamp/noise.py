@@ -42,12 +42,16 @@ CELL = benches.CELL
 INSTANCE = "xdut"
 GAIN = benches.CLOSED_LOOP_GAIN
 PHASES = tuple(benches.STATIC_PHASES)            # ("p1", "p2")
-# the row's density at 1 kHz: averaged over two octaves either side. Chopped, the density is
-# white there: ideal chopping from the sizing is flat from 100 Hz to 8 kHz within 0.1 % at
-# every corner, and the band averages over 250 Hz - 4 kHz and 500 Hz - 2 kHz agree within
-# 0.01 %. The wider band holds 16 bins of 250 Hz against 7, so half the record gives the
-# same accuracy (the spine's bench used 500 Hz - 2 kHz).
-BAND_HZ = (250.0, 4000.0)
+# The row's density at 1 kHz, read where the chopped density is white: 250 Hz - 20 kHz. Ideal
+# chopping from the sizing is flat over it within 0.02 dB at tt/ss/ff (the band reads +0.008 dB
+# against 250 Hz - 4 kHz; sizing of the main job at 85c4689), and the long form's 28000-period
+# record at tt reads -0.07 dB (tests/cases/noise/input_density_tt_28000p.json, held by
+# tests/test_noise_chopper_opamp.py to a quarter of the records' 95 % width). Its 80 bins of
+# 250 Hz against the 16 of 250 Hz - 4 kHz (to 85c4689) give a record a fifth as long the
+# same interval.
+BAND_HZ = (250.0, 20000.0)
+# what the band was to 85c4689: the flatness test reads the wider band against it
+NARROW_BAND_HZ = (250.0, 4000.0)
 UNCHOPPED_AT_HZ = 1e3                            # the unchopped density is read at 1 kHz itself
 PROOF_DECADES_HZ = ((100.0, 1e3), (1e3, 1e4), (1e4, 1e5))
 PROOF_LIMIT_DB = 1.0
@@ -104,16 +108,14 @@ PLOT_CORNER, PLOT_VIEW = benches.TYPICAL_CORNER, "schematic"
 # the half-width of the 95 % interval every record of the row must hold (tests hold the forms to it)
 ROW_INTERVAL_DB = 1.0
 FORMS = {
-    # CI: 1 x 5000 periods = 25 ms chopped a corner (95 % of estimates within -0.99/+0.83 dB
-    # of the density, tests/test_noise_chopper_opamp.py; one long record uses Welch's overlap
-    # better than several short ones: 2 x 2500 periods gave -1.05/+0.85), 0.3 s static for
-    # the proof
-    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 5000, 1, 800, 10, 60000, 1, 5000),
-    # sign-off: 1 x 8000 periods = 40 ms chopped a corner and view (-0.77/+0.56 dB), the plot's
-    # cell 1 x 28000 (140 ms, -0.40/+0.28 dB: 100 ms segments for 10 Hz), 4 x 0.3 s static for
+    # CI: 1 x 2400 periods = 12 ms chopped a corner (95 % of estimates within -0.65/+0.59 dB
+    # of the density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
+    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 2400, 1, 800, 10, 60000, 1, 5000),
+    # sign-off: 1 x 4000 periods = 20 ms chopped a corner and view (-0.48/+0.40 dB), the plot's
+    # cell 1 x 28000 (140 ms, -0.18/+0.14 dB: 100 ms segments for 10 Hz), 4 x 0.3 s static for
     # the proof. At 2 x 28000 everywhere (to 9ef0757) the RC view's six records alone took
     # about 19,000 CPU s of the main job, for intervals the rows do not need
-    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 8000, 1, 800, 10, 60000, 4, 5000, 20000,
+    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 4000, 1, 800, 10, 60000, 4, 5000, 20000,
                       plot_chunk_periods=28000),
 }
 

@@ -1,7 +1,7 @@
 """Makes switches_densities_tt_600p.json (README.md beside it): one record per played part at
 tt, gain 10, on the schematic, with the bench's own sizing, records and transient, the long
 form's step and window, PERIODS periods. Run from the repository root after a short sign-off:
-    .venv/bin/python tests/cases/current_noise/make_switches_densities.py 600 RUN_DIR
+    PYTHONPATH=. .venv/bin/python tests/cases/current_noise/make_switches_densities.py 600 RUN_DIR
 (about 200 CPU s a record on the schematic; three ngspice side by side)."""
 import json
 import sys

@@ -263,8 +263,9 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
   interval);
 - bench checks in the step, at gain 10 at every corner in the main job and at tt alone in CI's
   short form (`benches.SHORT_FORM_CORNERS`: CI runs the switches' records on the schematic at
-  tt, the main job on both views at every corner): the switches' noise alone (300 periods,
-  95 % within -0.72/+0.68 dB) against use case 1's `switches_sampled` within 1.5 dB, and the
+  tt, the main job on both views at every corner): the switches' noise alone (160 periods read
+  over 20-190 kHz, where their edge charge is white: 95 % within -0.71/+0.71 dB) against use case
+  1's `switches_sampled` within 1.5 dB, and the
   switches with the network's noise played (every dissipation an edge's charge meets), which
   the deterministic method's sqrt(4kT G_IN) must read within 1 dB
   (`tests/test_input_conductance.py`);
@@ -338,14 +339,18 @@ project measures it" has the method in sections 1-3, the row in section 4 and th
 numbers in section 7):
 
 - `noise_schematic`, `noise_extracted` steps: `input_noise_nv_rthz_1khz`, the chopped closed loop
-  at gain 10 (feedback noiseless), Welch density of v(out) over 250 Hz - 4 kHz (white there) referred to the
-  input, at tt/ss/ff; beside it `input_noise_unchopped_nv_rthz_1khz` (`.noise`, switches static,
+  at gain 10 (feedback noiseless), Welch density of v(out) over 250 Hz - 20 kHz (white there: ideal
+  chopping flat within 0.02 dB, the long form's 28000-period record within 0.07 dB of 250 Hz - 4 kHz,
+  `tests/cases/noise/`) referred to the input, at tt/ss/ff; beside it `input_noise_unchopped_nv_rthz_1khz` (`.noise`, switches static,
   worse phase) and, in `noise_<view>.json`, the ideal-chopping prediction from the sizing alone.
 - The proof (schematic, tt, switches static): transient against `.noise`, per decade from
   100 Hz to 100 kHz, within 1 dB or the step fails.
-- Short form (CI): one record of 5000 periods a corner (25 ms; 95 % of estimates within -0.99/+0.83 dB),
-  proof 0.3 s; long form: 2 x 28000 periods, proof 4 x 0.3 s, and the plots
-  `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz).
+- Short form (CI): one record of 2400 periods a corner (12 ms; 95 % of estimates within -0.65/+0.59 dB),
+  proof 0.3 s; long form: one record of 4000 periods a corner and view (-0.48/+0.40 dB), at tt on the
+  schematic one of 28000 (-0.18/+0.14 dB) that the plots read, proof 4 x 0.3 s, and the plots
+  `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz on the schematic, from 250 Hz on the RC
+  view, whose records hold no 100 ms segment). What the row needs of the interval: see "The main
+  job's budget".
 - The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
 
 Measured on the redesign (CI form): 11.1-11.6 nV/rtHz chopped (schematic) against 20, 40 nV/rtHz

@@ -222,10 +222,11 @@ measured; with R_G = 100 Ohm it was 66 uV, 0.0956 against the 0.100 measured the
 0.1037: the pins nearly held). The prediction now samples that share (`switches_sampled`)
 where it used eq. 5; eq. 5 stays printed (`gin`) as the bound for held pins.
 
-Each run measures the switches alone at gain 10 (a 300-period record in both forms, 95 % within
--0.72/+0.68 dB; the main job at every corner, CI's short form at tt alone,
-`benches.SHORT_FORM_CORNERS`) and holds them to `switches_sampled` within 1.5 dB
-(`switches_alone_problems`): the main job's long form at 652920f (the schematic's run under
+Each run measures the switches alone at gain 10 (to 85c4689 a 300-period record over 20-100 kHz,
+95 % within -0.72/+0.68 dB; since then 160 periods over 20-190 kHz, where the switches' edge
+charge is white (section "The measurement"), -0.71/+0.71 dB; the main job at every corner, CI's
+short form at tt alone, `benches.SHORT_FORM_CORNERS`) and holds them to `switches_sampled` within
+1.5 dB (`switches_alone_problems`): the main job's long form at 652920f (the schematic's run under
 "Figures") read 0.0525 / 0.0552 / 0.0499 against 0.0545 / 0.0575 / 0.0516 (tt/ss/ff: -0.32,
 -0.35, -0.29 dB), and CI's short form at a3ff1dc read the same 0.0525 at tt.
 
@@ -260,16 +261,19 @@ Two things follow.
   it has just left. The bench sizes the input switches at eleven clock levels through the fall
   (1.8 V down to 1.0 V: 8.9, 5.6, 3.6, 1.7, 0.94, 0.45, 0.18, 0.07, 0.02, 0.006, 0 x 1e-24 A^2/Hz
   at tt) and interpolates each sample's density in the clock's voltage (`ns.ClockStates`).
-- **The step must resolve R_on C_IN where the switch opens.** Each record has a 5 ns step and,
+- **The step must resolve R_on C_IN where the switch opens.** Each record has a 20 ns step (5 ns
+  to 85c4689; on 1500-period records at tt with the windows' draw the same, 20 ns reads gain 10
+  -0.07 dB and gain 1 -0.01 dB against 5 ns, for two thirds of the CPU:
+  `tests/cases/current_noise/coarse_step_tt_1500p.json`) and,
   around each falling edge (20 ns before it, the 5 ns edge, 3 ns after), a 0.25 ns step
   (`ns.EdgeWindows`; a PWL source with a corner at every window sample makes the simulator
   step on them, as a filesource sets no breakpoint). The white noise on this grid has
   variance S/(2 h) per sample with h half the span to its neighbours, so any span's integral
   has its white-noise variance.
 
-The time-step study (the long form's, tt, gain 10, the switches' noise alone, 300 periods,
-one draw nested at the finest step so that only the step differs; the main job's run of 652920f
-on the 10 kOhm network):
+The time-step study (the long form's, tt, gain 10, the switches' noise alone, 300 periods to
+85c4689 and 100 since, one draw nested at the finest step so that only the step differs; the
+main job's run of 652920f on the 10 kOhm network):
 
 | window step | 2 ns | 1 ns | 0.5 ns | 0.25 ns (the flow's) | 0.125 ns |
 |---|---|---|---|---|---|
@@ -332,13 +336,25 @@ of the records here; CI affords every gain by sizing once per corner
 (three sizings where there were four) and by what the network saved: the records run at 0.36
 CPU s a period on the schematic, against 0.72-0.79 with the 100 Ohm network.
 
+**The switches' records read a wider band.** With only the switches' noise played (alone, or
+with the network's: gain 10, the two cross-checks and the time-step study) the current is a
+charge at each edge and nothing else, white up to f_CHOP. On one 600-period record of each at
+tt on the schematic (`tests/cases/current_noise/switches_densities_tt_600p.json`, made at
+228b58a) 20-190 kHz reads +0.05 dB (switches alone) and +0.02 dB (with the network) against
+20-100 kHz, within a tenth of that record's 95 % width; with all the noise played the same
+band reads +0.21 dB (the rise above), so the rows keep 20-100 kHz. Eighteen bins where nine
+were: 160 periods give the switches' records -0.71/+0.71 dB, which 300 gave over 20-100 kHz
+(`SWITCHES_BAND_HZ`; the tests hold the flatness, the interval, and that twenty periods fewer
+would miss it).
+
 **Statistics.** A fixed-seed Monte Carlo of this estimator on synthetic records of known
 current noise (a Gaussian charge at every edge, 400 trials; `estimator_interval_db`): the CI
 form (130 periods, 12 segments x 9 bins) reads within -1.07/+1.05 dB of the density 95 % of the
-time, the switches-alone records (300 periods) within -0.72/+0.68 dB, the sign-off form within
--0.75/+0.62 dB on 400 periods (the RC view) and -0.39/+0.39 dB on 1000 (the schematic, whose
-records serve eq. 13 too). The rise row subtracts the upper end of the difference of two such
-estimates.
+time, the switches' records (160 periods over 20-190 kHz) within -0.71/+0.71 dB, the sign-off
+form within -0.89/+0.96 dB on 160 periods (the RC view; 400 to 85c4689, -0.75/+0.62) and
+-0.39/+0.39 dB on 1000 (the schematic, whose records serve eq. 13 too). What each needs: the
+README's section "The main job's budget". The rise row subtracts the upper end of the
+difference of two such estimates.
 
 ### The source's own method (eq. 13)
 

@@ -23,3 +23,13 @@ sign-off's netlist at commit 228b58a (the long form's step and window, 600 perio
 of the form's) by the steps `make_switches_densities.py` beside it takes (run then as a
 script outside the repository, committed here afterwards with its paths made the
 repository's); tests/test_current_noise_bench.py reads the densities.
+
+`coarse_step_tt_1500p.json`: a list, one entry per (gain, coarse step): gains 10 and 1, 1000 and
+250 steps a period (5 and 20 ns), each one 1500-period record (10 settling periods before) at
+tt on the schematic with all the op-amp's noise played, the windows about the falling edges at
+0.25 ns with the same draw in each (their stream is the windows' own); `density` and `freq_hz`
+the input current's Welch density on 10 kHz bins, `value_pa` the 20-100 kHz figure, `cpu_s`
+ngspice's time. Made on the short sign-off's netlist at commit 85c4689 (the long form's
+sizing and windows) by the steps `make_coarse_step_pairs.py` beside it takes (run then as a
+script outside the repository with the arguments `1500 1000,250 10,1`, committed here
+afterwards with its paths made the repository's); tests/test_current_noise_bench.py reads it.
