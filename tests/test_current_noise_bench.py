@@ -947,12 +947,23 @@ def test_a_switches_alone_corner_without_its_prediction_fails():
     assert _refused(_alone(), dict(PRED_SWITCHES, tt=0.0))
 
 
-@pytest.mark.parametrize("lo, hi, ok", [(-0.749, 0.749, True), (-0.751, 0.5, False), (-0.5, 0.751, False),
-                                        (-0.75, 0.75, True)])
-def test_the_switches_records_interval_at_its_edges(monkeypatch, lo, hi, ok):
-    assert cb.SWITCHES_INTERVAL_DB == 0.75
-    monkeypatch.setattr(cb, "estimator_interval_db", lambda form, periods=None, **kw: (lo, hi, None))
-    assert (cb.switches_interval_problems(cb.FORMS["short"]) == []) is ok
+@pytest.mark.parametrize("record, limit", [("switches_periods", 0.75), ("switches_network_periods", 0.5)])
+@pytest.mark.parametrize("lo, hi, ok", [(-0.999, 0.999, True), (-1.001, 0.5, False), (-0.5, 1.001, False),
+                                        (-1.0, 1.0, True)])
+def test_the_switches_records_interval_at_its_edges_one_record_alone(monkeypatch, record, limit, lo, hi, ok):
+    """Each record's interval against its own limit (lo and hi in units of it), the other
+    record's well inside its own."""
+    assert (cb.SWITCHES_INTERVAL_DB, cb.SWITCHES_NETWORK_INTERVAL_DB) == (0.75, 0.5)
+    form = cb.FORMS["short"]
+    mine = getattr(form, record)
+    assert form.switches_periods != form.switches_network_periods
+
+    def interval(f, periods=None, **kw):
+        return (lo * limit, hi * limit, None) if periods == mine else (-0.1, 0.1, None)
+    monkeypatch.setattr(cb, "estimator_interval_db", interval)
+    problems = cb.switches_interval_problems(form)
+    assert (problems == []) is ok, problems
+    assert all(f"{mine} periods" in p for p in problems)
 
 
 def test_the_forms_switches_records_are_long_enough_and_a_shorter_one_is_not():
@@ -1105,11 +1116,15 @@ def test_with_all_the_noise_the_wider_band_is_not_the_rows():
 
 
 @pytest.mark.parametrize("form_name", ["short", "long"])
-def test_the_switches_records_hold_their_interval_and_twenty_periods_fewer_would_not(form_name):
+@pytest.mark.parametrize("field, fewer", [("switches_periods", 20), ("switches_network_periods", 60)])
+def test_the_switches_records_hold_their_interval_and_a_few_periods_fewer_would_not(form_name, field, fewer):
+    """Each of the switches' two records holds its interval, and the other's shortened alone
+    leaves this one's verdict alone."""
     form = cb.FORMS[form_name]
     assert cb.switches_interval_problems(form) == []
-    shorter = replace(form, switches_periods=form.switches_periods - 20)
-    assert cb.switches_interval_problems(shorter), "twenty periods fewer still hold it: the record is longer than needed"
+    shorter = replace(form, **{field: getattr(form, field) - fewer})
+    problems = cb.switches_interval_problems(shorter)
+    assert len(problems) == 1 and f"{getattr(shorter, field)} periods" in problems[0], problems
 
 
 # ------------------------------------------------------------------ the coarse step

@@ -5,11 +5,18 @@ from chopflow import flow
 
 
 def test_concurrent_steps_run_as_one_unit_in_the_flows_order():
-    """The block's CONCURRENT_STEPS group stands once, where its first step stood, after every
-    step it needs; every other step stays on its own and in order."""
+    """Each of the block's CONCURRENT_STEPS groups stands once, where its first step stood (in
+    the group's own order), after every step it needs; every other step stays on its own and
+    in order."""
     block = flow.Block("chopper_opamp")
     units = flow.step_units(block)
-    assert [s for u in units for s in u] == list(block.steps)
+    flat = [s for u in units for s in u]
+    assert sorted(flat) == sorted(block.steps) and len(flat) == len(set(flat))
+    alone = [s for s in flat if not any(s in g for g in block.benches.CONCURRENT_STEPS)]
+    assert alone == [s for s in block.steps if s in alone]
+    # each unit where its first step stood
+    firsts = [min(block.steps.index(s) for s in u) for u in units]
+    assert firsts == sorted(firsts)
     groups = [u for u in units if len(u) > 1]
     assert [set(g) for g in groups] == [set(g) for g in block.benches.CONCURRENT_STEPS]
 
@@ -22,7 +29,8 @@ def test_concurrent_steps_run_as_one_unit_in_the_flows_order():
     # the extraction, the extracted view's own check and use case 1's prediction
     assert {"layout"} <= before("drc_klayout") and {"netlist", "layout"} <= before("extract")
     assert {"netlist", "extract"} <= before("rc_proof") and {"netlist", "extract"} <= before("lvs")
-    assert {"netlist", "extract", "sim_extracted", "predict_current_noise"} <= before("current_noise_schematic")
+    assert {"netlist", "extract", "predict_current_noise"} <= before("current_noise_schematic")
+    assert {"netlist", "extract"} <= before("sim_extracted")
     assert {"netlist", "extract", "rc_proof"} <= before("noise_extracted")
 
 

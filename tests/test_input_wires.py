@@ -639,7 +639,9 @@ def test_the_played_copy_of_the_real_view_is_within_the_allowance(measured, play
 def test_every_wire_quiet_would_leave_out_what_was_measured(measured, played_copy, tmp_path):
     """The reason the bench plays the paths' wires: with every wire of the view quiet (its copy
     before), 216 ohm a path leave out 0.53 (ss) to 0.73 dB (ff) of the switches' term, past
-    the long form's allowance; the played copy reports the same figure beside its bound."""
+    the long form's allowance (a tenth of its records' 95 % width: 0.185 dB on the 160-period
+    records since 85c4689, 0.137 on the 400 before), about four times it; the played copy
+    reports the same figure beside its bound."""
     data, problems = iw.bound(played_copy[0], SCHEMATIC, CORNERS, "long", interval("long"), tmp_path,
                               switch_ohm=measured)
     assert not problems, problems
@@ -653,7 +655,7 @@ def test_every_wire_quiet_would_leave_out_what_was_measured(measured, played_cop
     old, problems = iw.bound(all_quiet, SCHEMATIC, CORNERS, "long", interval("long"), tmp_path,
                              switch_ohm=measured, quiet_count=quieted)
     assert old["bound_db"] == pytest.approx(data["bound_all_quiet_db"], rel=1e-9)
-    assert old["bound_db"] > 5 * old["allowance_db"]
+    assert old["bound_db"] > 3.5 * old["allowance_db"]
     assert len(problems) == 1 and "past 0.1 of the estimator's 95 % interval" in problems[0], problems
 
 

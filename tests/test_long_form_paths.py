@@ -36,7 +36,8 @@ CUT_PERIODS = 4
 CUT_CURRENT_FORM = replace(cb.FORMS["long"], settle_periods=1, periods=CUT_PERIODS, segment_periods=CUT_PERIODS,
                            study_window_steps_s=(0.5e-9, 0.25e-9), study_periods=CUT_PERIODS,
                            paper_periods=CUT_PERIODS, paper_segment_periods=CUT_PERIODS,
-                           paper_band_hz=cb.BAND_HZ, switches_periods=CUT_PERIODS, plot_segment_periods=CUT_PERIODS,
+                           paper_band_hz=cb.BAND_HZ, switches_periods=CUT_PERIODS, switches_network_periods=CUT_PERIODS,
+                           plot_segment_periods=CUT_PERIODS,
                            sweep=ns.Sweep(3, 1.0, 1e7))
 # the chopped-noise step's long form cut to a 1 ms chopped record, a 10 ms static one (the
 # proof's lowest decade, 100 Hz, in its bins), the plot's own record of 2 ms at tt on the
@@ -94,7 +95,11 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_schematic(cut_build):
     data = json.loads(block.path("current_noise_schematic.json").read_text())
     assert data["form"] == "long" and data["form_counts"]["periods"] == CUT_PERIODS
     assert sorted(c["gain"] for c in data["cases"].values()) == sorted(cb.GAINS)
-    assert all("paper" in c for c in data["cases"].values()), "eq. 13's twins did not run"
+    # every case's twin ran: eq. 13 read it, or (a few periods' draw) named why it has no answer
+    no_answer = [c for c in data["cases"].values() if "paper" not in c]
+    assert len(no_answer) < len(data["cases"]), ("eq. 13 read no twin", problems)
+    for c in no_answer:
+        assert any(p.startswith(f"{c['corner']} gain {c['gain']}: eq. 13:") for p in problems), (c, problems)
     assert [t["window_step_s"] for t in data["time_step_study"]] == list(CUT_CURRENT_FORM.study_window_steps_s)
     assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
     assert {(c["corner"], c["gain"]) for c in data["loop"].values()} == {(TT, g) for g in cb.GAINS}

@@ -69,7 +69,7 @@ BUDGET_PERIODS = {
     "short": {
         "noise_schematic": {"chopped": 7260, "static_proof": 60020},
         "noise_extracted": {"chopped": 2420, "static_proof": 0},
-        "current_noise_schematic": {"rows": 840, "eq13_twins": 0, "switches": 170, "switches_network": 170,
+        "current_noise_schematic": {"rows": 840, "eq13_twins": 0, "switches": 170, "switches_network": 410,
                                     "time_step_study": 0},
         "current_noise_extracted": {"rows": 0, "eq13_twins": 0, "switches": 0, "switches_network": 0,
                                     "time_step_study": 0},
@@ -81,14 +81,14 @@ BUDGET_PERIODS = {
     "long": {
         "noise_schematic": {"chopped": 36060, "static_proof": 240080},
         "noise_extracted": {"chopped": 12060, "static_proof": 0},
-        "current_noise_schematic": {"rows": 6060, "eq13_twins": 6060, "switches": 510, "switches_network": 510,
+        "current_noise_schematic": {"rows": 6060, "eq13_twins": 6060, "switches": 510, "switches_network": 1230,
                                     "time_step_study": 550},
-        "current_noise_extracted": {"rows": 1020, "eq13_twins": 0, "switches": 510, "switches_network": 510,
+        "current_noise_extracted": {"rows": 1020, "eq13_twins": 0, "switches": 510, "switches_network": 1230,
                                     "time_step_study": 0},
         "offset_schematic": {"ideal": 1080, "rs100k": 1260},
         "offset_extracted": {"ideal": 1080, "rs100k": 1260},
-        "input_conductance_schematic": {"phases": 576},
-        "input_conductance_extracted": {"phases": 576},
+        "input_conductance_schematic": {"phases": 288},
+        "input_conductance_extracted": {"phases": 288},
     },
 }
 

@@ -100,6 +100,9 @@ class CurrentForm:
     # the switches' noise alone at gain 10, one record per corner: its 95 % interval must fit
     # inside +-SWITCHES_INTERVAL_DB (switches_interval_problems)
     switches_periods: int = 300
+    # the switches with the network's noise (the sqrt(4kT G_IN) cross-check, 1 dB): a 95 %
+    # interval inside +-SWITCHES_NETWORK_INTERVAL_DB over SWITCHES_BAND_HZ
+    switches_network_periods: int = 400
     # the plot's Welch segment of the input current's density against frequency (20 kHz bins)
     plot_segment_periods: int = 10
 
@@ -142,9 +145,10 @@ SWITCHES_BAND_HZ = (20e3, 190e3)
 COARSE_STEPS_PER_PERIOD = 250
 FORMS = {
     "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 130, 1, 20, BAND_HZ,
-                         switches_periods=160),
+                         switches_periods=160, switches_network_periods=400),
     "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
-                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=160),
+                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=160,
+                        switches_network_periods=400),
 }
 # the view eq. 13 runs on: a pair of 1000-period records costs about 670 CPU s on the
 # schematic (0.33 CPU s a period, short form at 9ef0757) and 10,600 on the RC view (5.3 CPU s a period)
@@ -692,6 +696,10 @@ def predictions(build: Path, term: str = "total") -> dict:
 # either, and twice the 95 % interval SWITCHES_INTERVAL_DB that the record's length buys.
 SWITCHES_TOLERANCE_DB = 1.5
 SWITCHES_INTERVAL_DB = 0.75
+# the sqrt(4kT G_IN) cross-check allows 1 dB and the schematic read -0.41 to -0.49 dB against it
+# (main job at 32e2819): its records need about half a dB (400 periods over SWITCHES_BAND_HZ:
+# -0.47/+0.44; at 160, -0.71/+0.71, CI's schematic read -1.07 dB at tt at 22d89a9)
+SWITCHES_NETWORK_INTERVAL_DB = 0.5
 
 
 def switches_alone_problems(alone: dict, predicted_pa: dict) -> list:
@@ -715,11 +723,15 @@ def switches_form(form: CurrentForm) -> CurrentForm:
 
 
 def switches_interval_problems(form: CurrentForm) -> list:
-    lo, hi, _ = estimator_interval_db(switches_form(form), periods=form.switches_periods)
-    if max(-lo, hi) <= SWITCHES_INTERVAL_DB:
-        return []
-    return [f"the switches-alone record of {form.switches_periods} periods reads within {lo:+.2f}/{hi:+.2f} dB "
-            f"95 % of the time, not inside +-{SWITCHES_INTERVAL_DB} dB: lengthen it"]
+    out = []
+    for what, periods, limit in (("switches-alone", form.switches_periods, SWITCHES_INTERVAL_DB),
+                                 ("switches-with-the-network", form.switches_network_periods,
+                                  SWITCHES_NETWORK_INTERVAL_DB)):
+        lo, hi, _ = estimator_interval_db(switches_form(form), periods=periods)
+        if not max(-lo, hi) <= limit:
+            out.append(f"the {what} record of {periods} periods reads within {lo:+.2f}/{hi:+.2f} dB 95 % of the "
+                       f"time, not inside +-{limit} dB: lengthen it")
+    return out
 
 
 def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) -> tuple:
@@ -838,7 +850,8 @@ def switches_alone_records(form: CurrentForm, corners_by_played: dict) -> list:
     1's `switches_sampled`) and with the network's noise (the deterministic method's
     cross-check), one record per corner of each (corners_by_played: played -> corners),
     form.switches_periods long: a 95 % interval inside +-SWITCHES_INTERVAL_DB."""
-    return [Record(c, SIZING_GAIN, 0, form.steps_per_period, form.switches_periods, form.settle_periods,
+    periods = {"switches": form.switches_periods, "switches_network": form.switches_network_periods}
+    return [Record(c, SIZING_GAIN, 0, form.steps_per_period, periods[played], form.settle_periods,
                    form.window_fine_s, played) for played in SWITCHES_PLAYED for c in corners_by_played[played]]
 
 

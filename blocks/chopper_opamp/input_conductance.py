@@ -88,8 +88,10 @@ class ConductanceForm:
 
 # The loop settles within a period (offset.py); against 4 + 20 periods at 500 points a period
 # the short form's G_IN and bias currents moved by under 1e-4 and 0.01 pA (tt, schematic):
-# the long form repeats the measurement longer and finer, as a check that nothing moved.
-FORMS = {"short": ConductanceForm(2, 8, 250), "long": ConductanceForm(4, 20, 500)}
+# the long form repeats the measurement finer, as a check that nothing moved. Its figures
+# are means over whole periods of transients that play no noise, so 8 measured periods read
+# what 20 did (20 to 85c4689, for 2.5 times the CPU on the RC view).
+FORMS = {"short": ConductanceForm(2, 8, 250), "long": ConductanceForm(4, 8, 500)}
 
 
 # ---------------------------------------------------------------- the clock and the sinusoid

@@ -34,6 +34,33 @@ The reduced nets are dense meshes among their terminals. ngspice's default solve
 1.3) factored such meshes at up to 16 times the C-only cost where KLU took 3.4 times (a
 30 us offset transient at tt, every pair finger kept apart), so the netlist asks for KLU
 itself (KLU_OPTION). At JOIN_SPAN_UM the same transient costs 1.6 times the C-only view's.
+
+Where a step of the noise bench's chopped transient goes (blocks/chopper_opamp/view_cost.py,
+tt, 40 periods after the 20 settling ones, one ngspice thread, ngspice's `acct`; run on the
+reduction as it stands, CAP_WEIGHT_MIN 0.1, from the extraction of 9ef0757, before the tool
+was committed): the schematic solves 164 equations at 55 us a Newton iteration (device load
+41, LU 6), the C-only view 214 at 84, this view 561 (176 kept nodes and 75 MOS cards after the
+bench's merge of identical fingers, about 5 model-internal nodes a card) at 354 us (load 173,
+LU 132, solve 14). CPU s per simulated ms: schematic 5.3, C-only 6.3, this view 25.7 (24.4 in a
+second run: one netlist's figure moved by up to 14 % between runs on a shared machine).
+
+Cuts measured against the rc_proof step's limits (unchanged), none adopted: every finger
+joined (36 cards, 13.6 CPU s/ms; offset 4.5 uV); spans of 15 and 20 um (node 154 and 162 uV,
+offset 0.87 and 1.7 uV); terminals joined where the full network's operating-point voltages
+(both phases) agree within 10-40 uV instead of by distance (offset 0.5-1.6 uV, DC gain
+0.45 % at 10 uV; within 5 uV it passes with 100 cards, slower); bodies alone by that voltage
+rule (20 uV passes at offset 0.84 uV with one card fewer; 60 uV: 1.7 uV); conductances of the
+reduced meshes below 1 or 3 % of a node's total dropped (source stepping then failed);
+resistors below 1 ohm shorted before the reduction (at most 4 of the 469 terminals would
+meet, so the reduced netlist would barely shrink; not simulated); CAP_WEIGHT_MIN 0.2 and 0.25
+(DC gain 0.24 %: fail). CAP_WEIGHT_MIN 0.3 passes (855 capacitors to 310; DC gain 0.138 %
+against the 0.2 % limit, where 0.1 reads 0.092 %) for 8-14 % less time a Newton iteration
+and 3-10 % less per simulated ms, inside the 14 % the same netlist moved between runs; it
+is not adopted: the DC gain's difference moved 0.046 points with the capacitors' placement
+alone, at 10 mHz where femtofarads should not matter, so its margin of 0.06 points may be
+numerical, and the extraction names its subnodes differently from run to run.
+The input pair is the bound: its source, drain and body terminals hold 28 of the 75 cards,
+and a shift of one side's mean source voltage is input offset 1:1.
 """
 from __future__ import annotations
 

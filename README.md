@@ -181,7 +181,14 @@ pseudo-transient fallback is refused.
 
 What each view costs (one ngspice thread, a 30 us chopped offset transient at tt, reltol 1e-5,
 250 points a period, CPU s per simulated ms): C-only 160 (Sparse 1.3) / 173 (KLU); full RC view
-23,500 (Sparse 1.3); reduced RC view 277 (KLU), 493 (Sparse 1.3).
+23,500 (Sparse 1.3); reduced RC view 277 (KLU), 493 (Sparse 1.3). On the noise bench's chopped
+transient (`python -m blocks.chopper_opamp.view_cost`: tt, 40 periods, 25 points a period,
+every device's noise played; ngspice's own CPU and its `acct` breakdown), the schematic 5.3,
+the C-only view 6.3 and the reduced RC view 24.4-25.7 CPU s per simulated ms: 561 equations
+(75 MOS cards with about five model-internal nodes each) at 354 us a Newton iteration against
+the schematic's 164 at 55. What was tried to cut it against `rc_proof`'s unchanged limits,
+and why none was adopted, is in `chopflow/signoff/rc_reduce.py`'s docstring: the input pair's
+28 finger cards are the bound (any join there moves the offset past 1 uV).
 
 ## Input current noise: prediction (use case 1)
 
