@@ -37,6 +37,22 @@ def pytest_runtest_setup(item):
     planted.running(item)
 
 
+# The files whose simulations take longest (in this order), run first: with each file whole in
+# one process (--dist loadfile) the processes then end on short files, not one of them on a
+# long file started last while the other waits. Measured on eight processes at 22d89a9 (the
+# slowest tests' durations); a file not named keeps its place after these.
+SLOW_FIRST = ("test_long_form_paths.py", "test_current_noise_planted.py", "test_noise_chopper_opamp.py",
+              "test_current_noise_bench.py", "test_lvs_damage.py", "test_crosscheck_chopper_opamp.py",
+              "test_fast_library.py", "test_device_table.py", "test_planted_faults.py", "test_phase_asymmetry.py",
+              "test_offset_source_impedance.py", "test_offset_chopper_opamp.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {name: i for i, name in enumerate(SLOW_FIRST)}
+    # sorted() is stable: every file's own order of tests stays
+    items[:] = sorted(items, key=lambda it: rank.get(Path(str(it.fspath)).name, len(SLOW_FIRST)))
+
+
 @pytest.fixture(scope="session")
 def healthy_offset_tt(tmp_path_factory):
     """The offset bench's short Monte Carlo of the block's own netlist at tt, schematic,

@@ -50,7 +50,11 @@ class Form:
     points_per_period: int
 
 
-FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 40, 2500)}
+# The long form resolves finer (the .ac's points, the transient's step) and settles longer;
+# its gain and ripple are means over whole periods of a settled transient that plays no
+# noise, so 10 measured periods read what 40 did (40 to 9cfa614, when the extracted view's
+# step took 729 CPU s of the main job)
+FORMS = {"short": Form(20, 2, 4, 1000), "long": Form(100, 10, 10, 2500)}
 # the devices between the input and the output chopper (schematic names, kit models): the
 # choppers move their offset and 1/f noise to the odd harmonics of f_CHOP. The output chopper
 # sits at the cascode drains and swaps which side of the mirror is diode-connected, so the

@@ -67,8 +67,8 @@ def simulated_periods(step: str, form_name: str) -> dict:
 # main job's budget" (each kind's length from the interval its rows or checks need).
 BUDGET_PERIODS = {
     "short": {
-        "noise_schematic": {"chopped": 7260, "static_proof": 60020},
-        "noise_extracted": {"chopped": 2420, "static_proof": 0},
+        "noise_schematic": {"chopped": 4860, "static_proof": 60020},
+        "noise_extracted": {"chopped": 1620, "static_proof": 0},
         "current_noise_schematic": {"rows": 840, "eq13_twins": 0, "switches": 170, "switches_network": 410,
                                     "time_step_study": 0},
         "current_noise_extracted": {"rows": 0, "eq13_twins": 0, "switches": 0, "switches_network": 0,

@@ -764,8 +764,15 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     # the progress estimate weighs a record by its simulated periods (the study's finer
     # windows cost more a period: the estimate is rough there)
     planned = recs + twins + alone + study
-    runs = noise.run_parallel([(root / r.name, lambda r=r: play(quiet, devices, sizings[r.corner], r, root / r.name))
-                               for r in planned], weights=[r.settle_periods + r.periods for r in planned])
+    # longest first (the pool then ends on short records, not on one long one started last);
+    # the results are put back in the planned order
+    order = sorted(range(len(planned)), key=lambda i: -(planned[i].settle_periods + planned[i].periods))
+    started = noise.run_parallel([(root / planned[i].name, lambda r=planned[i]: play(quiet, devices, sizings[r.corner], r,
+                                                                                    root / r.name))
+                                  for i in order], weights=[planned[i].settle_periods + planned[i].periods for i in order])
+    runs = [None] * len(planned)
+    for i, run in zip(order, started):
+        runs[i] = run
     played, runs = runs[:len(recs)], runs[len(recs):]
     shorted_runs, runs = runs[:len(twins)], runs[len(twins):]
     alone_played, study_played = runs[:len(alone)], runs[len(alone):]

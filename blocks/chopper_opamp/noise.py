@@ -108,9 +108,9 @@ PLOT_CORNER, PLOT_VIEW = benches.TYPICAL_CORNER, "schematic"
 # the half-width of the 95 % interval every record of the row must hold (tests hold the forms to it)
 ROW_INTERVAL_DB = 1.0
 FORMS = {
-    # CI: 1 x 2400 periods = 12 ms chopped a corner (95 % of estimates within -0.65/+0.59 dB
+    # CI: 1 x 1600 periods = 8 ms chopped a corner (95 % of estimates within -0.79/+0.71 dB
     # of the density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
-    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 2400, 1, 800, 10, 60000, 1, 5000),
+    "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 1600, 1, 800, 10, 60000, 1, 5000),
     # sign-off: 1 x 4000 periods = 20 ms chopped a corner and view (-0.48/+0.40 dB), the plot's
     # cell 1 x 28000 (140 ms, -0.18/+0.14 dB: 100 ms segments for 10 Hz), 4 x 0.3 s static for
     # the proof. At 2 x 28000 everywhere (to 9ef0757) the RC view's six records alone took

@@ -111,7 +111,8 @@ Benches (`blocks/chopper_opamp/bench_*.spice`, filled and run from `benches.py`)
   - `analysis_noise_transient.spice`: the chopped-noise transients (below);
   - `analysis_input_noise.spice`: the current-noise prediction's `.noise` (below).
 - Short form (CI): 20 points/decade, 2 + 4 periods; long form (sign-off): 100 points/decade,
-  10 + 40 periods. Limits are counts, never seconds.
+  10 + 10 periods (10 + 40 to 9cfa614: a settled, noiseless transient's mean over whole periods
+  reads the same over 10). Limits are counts, never seconds.
 
 Layout (`blocks/chopper_opamp/layout.py`, klayout.db on `chopflow/layout` primitives, 210.2 x 103.7 um,
 0.0218 mm2): four guard-ringed rows left of the 2 x 2 Miller capacitor (four 50 x 50 um MIMs on one
@@ -352,13 +353,21 @@ numbers in section 7):
   worse phase) and, in `noise_<view>.json`, the ideal-chopping prediction from the sizing alone.
 - The proof (schematic, tt, switches static): transient against `.noise`, per decade from
   100 Hz to 100 kHz, within 1 dB or the step fails.
-- Short form (CI): one record of 2400 periods a corner (12 ms; 95 % of estimates within -0.65/+0.59 dB),
+- Short form (CI): one record of 1600 periods a corner (8 ms; 95 % of estimates within -0.79/+0.71 dB),
   proof 0.3 s; long form: one record of 4000 periods a corner and view (-0.48/+0.40 dB), at tt on the
   schematic one of 28000 (-0.18/+0.14 dB) that the plots read, proof 4 x 0.3 s, and the plots
   `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz on the schematic, from 250 Hz on the RC
   view, whose records hold no 100 ms segment). What the row needs of the interval: see "The main
   job's budget".
 - The sizing table of each corner: `build/chopper_opamp/runs/noise_<view>/<corner>_sizing/noise_sources.{csv,json}`.
+- Known, not fixed here: a record's seeds follow its devices' keys, and on the RC view those hold
+  Magic's subnode names (`pair_d2.t16`), which differ from one extraction of the same layout to
+  the next (two builds of 9ef0757's layout code: the same cards once the `.tN` suffixes are
+  stripped, different names with them). The RC view's noise and current-noise figures are
+  therefore the same for one extraction but are new draws after each; their intervals say how
+  far such draws fall (at tt on the RC view, the CI run of 983baf4 read 9.98 and the short
+  sign-off of 9ef0757 10.66 nV/rtHz, the step's code the same: +0.57 dB, inside that form's
+  -0.99/+0.83 dB).
 
 Measured on the redesign (CI form): 11.1-11.6 nV/rtHz chopped (schematic) against 20, 40 nV/rtHz
 unchopped at 1 kHz; the long form's figures are in "Hand analysis of the chopper op-amp", section 12.3.
@@ -408,6 +417,38 @@ and d4fd18d).
 Output ripple over the same seeds (mean + 3 sigma): 13.1 mV schematic, 12.0 mV extracted,
 unchanged. On the RC view (since fc742ae; CI form, 10 seeds): 9.97 / 9.80 / 10.29 uV at tt / ss / ff
 (C-only view 10.20 / 9.66 / 10.78), ripple 13.5 mV.
+
+## The main job's budget
+
+Every record's length follows from the 95 % interval its row or check needs (the estimators'
+fixed-seed Monte Carlo: `noise_sources.band_interval_db`, `current_noise_bench.estimator_interval_db`,
+`offset.statistic_interval`), not from habit; the spec check prints each figure's interval beside
+it (column "interval (95 %)"; a measured cell without one fails the check). What each row needs,
+and why:
+
+| row or check | needs (95 %) | why | records, long form (CI) | interval there |
+|---|---|---|---|---|
+| supply current, GBW, phase margin, gain error, area, G_IN, input bias current, unchopped noise (`.noise`) | exact | `.op`, `.ac`, transients that play no noise, the geometry: one answer | - | exact |
+| `input_noise_nv_rthz_1khz` | +-1 dB (`noise.ROW_INTERVAL_DB`) | a quarter of the smallest margin (4.6 dB, 11.7 against 20, 32e2819) and half the ideal-chopping cross-check's 2 dB | 1 x 4000 periods a cell over 250 Hz - 20 kHz (1600); at tt on the schematic 28000, which the plots read | -0.48/+0.40 dB (-0.79/+0.71); -0.18/+0.14 |
+| `residual_offset_uv`, `residual_offset_uv_rs100k`, `output_ripple_mv` | the spread of the spec's seeds | the seed count is the specification's condition (30; CI 10); a seed's offset is a noiseless mean that moves < 0.01 uV a period once settled, so 8 measured periods (36 to 85c4689) | 30 seeds x (4 + 8) periods, behind the source (12 + 2) | bootstrap of the seeds, printed per cell |
+| `input_current_noise_pa_rthz_g*`, `current_noise_tracking_db` | +-1 dB (`current_noise_bench.ROW_INTERVAL_DB`) | the tracking row's smallest margin, 2.0 dB (0.97 against 3, RC view, 32e2819); the gain-10 row sits 9 dB under its limit | 160 periods on the RC view (130 in CI); 1000 on the schematic (eq. 13's pairs) | -0.89/+0.96 dB; -0.39/+0.39 |
+| `current_noise_gain_rise_db` | taken off the figure | the row is the rise less the upper end of its own interval | as the rows | printed per cell |
+| `current_noise_methods_db` (listed unmet) | as long as eq. 13 answers | eq. 13 on pairs a tenth as long has no answer in one draw in nine; at 1000 periods its interval is still -2.9/+1.7 dB | 1000-period pairs, schematic | per cell, eq. 13's |
+| switches alone against `switches_sampled` | +-0.75 dB | half the check's 1.5 dB | 160 periods over 20-190 kHz | -0.71/+0.71 dB |
+| sqrt(4kT G_IN) against the switches with the network | +-0.5 dB | the check's 1 dB less the -0.41 to -0.49 dB the schematic reads | 400 periods over 20-190 kHz | -0.47/+0.44 dB |
+| the current-noise step's time-step study | the steps' differences | one nested draw at every window step: the steps differ by the step alone | 100 periods (300 to 85c4689) | - |
+
+Where a density is flat over a wider band, the band is wider (more bins a record, shorter
+records for the same interval), each proven once on a long record by a test that fails if the
+wider band moves the figure by more than a quarter of the records' 95 % width: the chopped
+voltage noise over 250 Hz - 20 kHz (`tests/cases/noise/`), the switches' current over
+20-190 kHz (`tests/cases/current_noise/`). The current-noise records step 20 ns outside the
+windows about the clock edges (5 ns to 85c4689; `tests/cases/current_noise/coarse_step_tt_1500p.json`).
+
+**Budgets as counts.** `blocks/chopper_opamp/budget.py` counts the chopping periods each
+simulating step simulates in each form (settling included), from the steps' own record
+planning; `tests/test_budget.py` holds them to `BUDGET_PERIODS`, so a change that lengthens a
+record fails CI until the budget (and this section) says so.
 
 ## The specification table and the unmet list
 
