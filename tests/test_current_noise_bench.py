@@ -947,13 +947,13 @@ def test_a_switches_alone_corner_without_its_prediction_fails():
     assert _refused(_alone(), dict(PRED_SWITCHES, tt=0.0))
 
 
-@pytest.mark.parametrize("record, limit", [("switches_periods", 0.75), ("switches_network_periods", 0.5)])
+@pytest.mark.parametrize("record, limit", [("switches_periods", 0.6), ("switches_network_periods", 0.5)])
 @pytest.mark.parametrize("lo, hi, ok", [(-0.999, 0.999, True), (-1.001, 0.5, False), (-0.5, 1.001, False),
                                         (-1.0, 1.0, True)])
 def test_the_switches_records_interval_at_its_edges_one_record_alone(monkeypatch, record, limit, lo, hi, ok):
     """Each record's interval against its own limit (lo and hi in units of it), the other
     record's well inside its own."""
-    assert (cb.SWITCHES_INTERVAL_DB, cb.SWITCHES_NETWORK_INTERVAL_DB) == (0.75, 0.5)
+    assert (cb.SWITCHES_INTERVAL_DB, cb.SWITCHES_NETWORK_INTERVAL_DB) == (0.6, 0.5)
     form = cb.FORMS["short"]
     mine = getattr(form, record)
     assert form.switches_periods != form.switches_network_periods
@@ -1100,7 +1100,7 @@ def test_the_switches_records_are_flat_over_their_wider_band(played):
     f, p = np.array(d["freq_hz"]), np.array(d["density"])
     narrow, _ = ns.band_average(f, p, *cb.BAND_HZ)
     wide, bins = ns.band_average(f, p, *cb.SWITCHES_BAND_HZ)
-    assert bins == 18
+    assert bins == 16
     lo, hi, _ = cb.estimator_interval_db(LONG_FORM, periods=600)
     moved = 10 * math.log10(wide / narrow)
     assert abs(moved) <= BAND_SHIFT_FRACTION * (hi - lo), (moved, hi - lo)
@@ -1108,7 +1108,7 @@ def test_the_switches_records_are_flat_over_their_wider_band(played):
 
 def test_with_all_the_noise_the_wider_band_is_not_the_rows():
     """The rows keep their band: on the same tt record with all the noise played the wider
-    band reads 0.2 dB more."""
+    band reads 0.2 dB more (and gain 1 rises 0.7 dB above 100 kHz on the long records)."""
     d = SWITCH_DENSITIES["all"]
     f, p = np.array(d["freq_hz"]), np.array(d["density"])
     moved = 10 * math.log10(ns.band_average(f, p, *cb.SWITCHES_BAND_HZ)[0] / ns.band_average(f, p, *cb.BAND_HZ)[0])

@@ -359,8 +359,10 @@ def test_the_wide_band_reads_the_long_record_as_the_narrow_one_does(form_name):
         assert abs(moved) <= limit, (band, moved, limit)
 
 
-def test_the_fixture_is_the_long_forms_plot_record():
-    assert LONG_DENSITY["periods"] == noise.FORMS["long"].plot_chunk_periods
+def test_the_fixture_is_a_record_as_long_as_the_long_forms_plot_record_at_least():
+    # the flatness was shown on the long form's 28000-period record (85c4689); the plot's
+    # record is 20000 since (one 100 ms segment)
+    assert LONG_DENSITY["periods"] >= noise.FORMS["long"].plot_chunk_periods
     f = np.array(LONG_DENSITY["freq_hz"])
     assert np.allclose(np.diff(f), benches.CHOP_HZ / noise.FORMS["long"].segment_periods)
     assert f[0] <= noise.BAND_HZ[0] and f[-1] >= noise.BAND_HZ[1]

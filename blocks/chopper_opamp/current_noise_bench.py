@@ -127,15 +127,17 @@ BAND_HZ = (20e3, 100e3)
 # step, not by the draw, so 100 periods show it as 300 did.
 ROW_INTERVAL_DB = 1.0
 # The switches' records (alone, with the network's noise, the time-step study: gain 10, only
-# the switches' and the network's noise played) are read from 20 kHz to just under f_CHOP:
-# their current is a charge at each edge, white up there. On 600-period records (tt,
-# schematic, tests/cases/current_noise/switches_densities_tt_600p.json) 20-190 kHz reads
-# +0.05 dB (switches alone) and +0.02 dB (with the network) against 20-100 kHz, within a
-# tenth of the record's 95 % width; with twice the bins a record needs about half the
-# periods for SWITCHES_INTERVAL_DB: 160 give -0.71/+0.71 dB where 300 gave -0.72/+0.68 over
-# 20-100 kHz (tests/test_current_noise_bench.py holds both). The rows' records keep BAND_HZ:
-# with all the noise played gain 1 rises 0.7 dB above 100 kHz.
-SWITCHES_BAND_HZ = (20e3, 190e3)
+# the switches' and the network's noise played) are read from 20 to 170 kHz: their current is
+# a charge at each edge, white up there. On 600-period records (tt, schematic,
+# tests/cases/current_noise/switches_densities_tt_600p.json) 20-170 kHz reads +0.11 dB
+# (switches alone) and +0.15 dB (with the network) against 20-100 kHz, within a quarter of the
+# record's 95 % width; sixteen bins where nine were shorten a record by about 40 % for the
+# same interval (tests/test_current_noise_bench.py holds the flatness and the intervals). It stops three bins short of f_CHOP: on the
+# RC view the input current holds a line at f_CHOP (the two phases' edges draw unequal
+# charge there), which the Hann window spreads 16-23 dB over the 190-210 kHz bins (main job
+# at 9cfa614, where this band reached 190 kHz). The rows' records keep BAND_HZ: with all the
+# noise played gain 1 rises 0.7 dB above 100 kHz.
+SWITCHES_BAND_HZ = (20e3, 170e3)
 # The coarse step (outside the windows about the falling edges): 20 ns, 250 a period. What the
 # edges sample is in the windows (0.25 ns); outside them the played noise need only follow the
 # loop (a few MHz: 25 MHz of Nyquist at 20 ns). On 1500-period records at tt on the schematic,
@@ -145,9 +147,11 @@ SWITCHES_BAND_HZ = (20e3, 190e3)
 COARSE_STEPS_PER_PERIOD = 250
 FORMS = {
     "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 130, 1, 20, BAND_HZ,
-                         switches_periods=160, switches_network_periods=400),
-    "long": CurrentForm(ns.Sweep(20, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
-                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=160,
+                         switches_periods=280, switches_network_periods=400),
+    # the sizing at 10 points a decade in both forms (20 in the long form to 9cfa614: 510 CPU s
+    # of the RC view's sizing in the main job)
+    "long": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
+                        (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=280,
                         switches_network_periods=400),
 }
 # the view eq. 13 runs on: a pair of 1000-period records costs about 670 CPU s on the
@@ -695,10 +699,15 @@ def predictions(build: Path, term: str = "total") -> dict:
 # amplifier", section "What the edges sample of the switches' noise"); 1.5 dB is a quarter of
 # either, and twice the 95 % interval SWITCHES_INTERVAL_DB that the record's length buys.
 SWITCHES_TOLERANCE_DB = 1.5
-SWITCHES_INTERVAL_DB = 0.75
+# The RC view reads the switches alone 0.8-1.2 dB (main job at 32e2819) and 1.6-1.8 dB (at
+# 9cfa614, another extraction's draw) above use case 1's term, which the schematic predicts:
+# its input paths' wires are played beside the switches and its C_IN is 9 % larger (G_IN 0.68
+# against 0.63 uS). The check's 1.5 dB less that systematic +1 dB leaves about half a dB:
+# 280 periods over SWITCHES_BAND_HZ give -0.58/+0.56 dB (160 gave -0.71/+0.72)
+SWITCHES_INTERVAL_DB = 0.6
 # the sqrt(4kT G_IN) cross-check allows 1 dB and the schematic read -0.41 to -0.49 dB against it
 # (main job at 32e2819): its records need about half a dB (400 periods over SWITCHES_BAND_HZ:
-# -0.47/+0.44; at 160, -0.71/+0.71, CI's schematic read -1.07 dB at tt at 22d89a9)
+# -0.49/+0.43; at 160, -0.71/+0.72, CI's schematic read -1.07 dB at tt at 22d89a9)
 SWITCHES_NETWORK_INTERVAL_DB = 0.5
 
 

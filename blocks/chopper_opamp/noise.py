@@ -111,12 +111,14 @@ FORMS = {
     # CI: 1 x 1600 periods = 8 ms chopped a corner (95 % of estimates within -0.79/+0.71 dB
     # of the density, tests/test_noise_chopper_opamp.py), 0.3 s static for the proof
     "short": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 1600, 1, 800, 10, 60000, 1, 5000),
-    # sign-off: 1 x 4000 periods = 20 ms chopped a corner and view (-0.48/+0.40 dB), the plot's
-    # cell 1 x 28000 (140 ms, -0.18/+0.14 dB: 100 ms segments for 10 Hz), 4 x 0.3 s static for
-    # the proof. At 2 x 28000 everywhere (to 9ef0757) the RC view's six records alone took
-    # about 19,000 CPU s of the main job, for intervals the rows do not need
-    "long": NoiseForm(ns.Sweep(20, 1.0, 1e7), 25, 1, 20, 4000, 1, 800, 10, 60000, 4, 5000, 20000,
-                      plot_chunk_periods=28000),
+    # sign-off: 1 x 2400 periods = 12 ms chopped a corner and view (-0.65/+0.59 dB), the plot's
+    # cell 1 x 20000 (100 ms: the one segment of 10 Hz the plot needs; -0.21/+0.19 dB), 2 x 0.3 s
+    # static for the proof, the sizing at 10 points a decade (as CI's, whose proof and
+    # cross-checks pass on it). At 2 x 28000 everywhere and 20 points a decade (to 9ef0757) the
+    # RC view's six records alone took about 19,000 CPU s of the main job, for intervals the
+    # rows do not need
+    "long": NoiseForm(ns.Sweep(10, 1.0, 1e7), 25, 1, 20, 2400, 1, 800, 10, 60000, 2, 5000, 20000,
+                      plot_chunk_periods=20000),
 }
 
 

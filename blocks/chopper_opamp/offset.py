@@ -75,8 +75,9 @@ class OffsetForm:
 # seeds' |mean| + 3 sigma): a seed's offset is its noiseless output's mean over whole periods,
 # which moves by under 0.01 uV from one settled period to the next, so 8 measured periods read
 # what 36 did (the long form's 36, to 9ef0757, cost 4.5 times the CPU for nothing the rows see)
+# (and settles as the short form does: the loop settles within one period)
 FORMS = {"short": OffsetForm("monte_carlo_runs_short", 2, 8, 250),
-         "long": OffsetForm("monte_carlo_runs", 4, 8, 250)}
+         "long": OffsetForm("monte_carlo_runs", 2, 8, 250)}
 
 
 def source_tau_s() -> float:

@@ -271,8 +271,8 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
   interval);
 - bench checks in the step, at gain 10 at every corner in the main job and at tt alone in CI's
   short form (`benches.SHORT_FORM_CORNERS`: CI runs the switches' records on the schematic at
-  tt, the main job on both views at every corner): the switches' noise alone (160 periods read
-  over 20-190 kHz, where their edge charge is white: 95 % within -0.71/+0.71 dB) against use case
+  tt, the main job on both views at every corner): the switches' noise alone (280 periods read
+  over 20-170 kHz, where their edge charge is white: 95 % within -0.58/+0.56 dB) against use case
   1's `switches_sampled` within 1.5 dB, and the
   switches with the network's noise played (every dissipation an edge's charge meets), which
   the deterministic method's sqrt(4kT G_IN) must read within 1 dB
@@ -354,8 +354,9 @@ numbers in section 7):
 - The proof (schematic, tt, switches static): transient against `.noise`, per decade from
   100 Hz to 100 kHz, within 1 dB or the step fails.
 - Short form (CI): one record of 1600 periods a corner (8 ms; 95 % of estimates within -0.79/+0.71 dB),
-  proof 0.3 s; long form: one record of 4000 periods a corner and view (-0.48/+0.40 dB), at tt on the
-  schematic one of 28000 (-0.18/+0.14 dB) that the plots read, proof 4 x 0.3 s, and the plots
+  proof 0.3 s; long form: one record of 2400 periods a corner and view (-0.65/+0.59 dB), at tt on the
+  schematic one of 20000 (-0.20/+0.19 dB: one 100 ms segment) that the plots read, proof 2 x 0.3 s, the
+  sizing at 10 points a decade as in CI, and the plots
   `build/chopper_opamp/noise_psd_<view>.png` (10 Hz - 1 MHz on the schematic, from 250 Hz on the RC
   view, whose records hold no 100 ms segment). What the row needs of the interval: see "The main
   job's budget".
@@ -429,20 +430,21 @@ and why:
 | row or check | needs (95 %) | why | records, long form (CI) | interval there |
 |---|---|---|---|---|
 | supply current, GBW, phase margin, gain error, area, G_IN, input bias current, unchopped noise (`.noise`) | exact | `.op`, `.ac`, transients that play no noise, the geometry: one answer | - | exact |
-| `input_noise_nv_rthz_1khz` | +-1 dB (`noise.ROW_INTERVAL_DB`) | a quarter of the smallest margin (4.6 dB, 11.7 against 20, 32e2819) and half the ideal-chopping cross-check's 2 dB | 1 x 4000 periods a cell over 250 Hz - 20 kHz (1600); at tt on the schematic 28000, which the plots read | -0.48/+0.40 dB (-0.79/+0.71); -0.18/+0.14 |
-| `residual_offset_uv`, `residual_offset_uv_rs100k`, `output_ripple_mv` | the spread of the spec's seeds | the seed count is the specification's condition (30; CI 10); a seed's offset is a noiseless mean that moves < 0.01 uV a period once settled, so 8 measured periods (36 to 85c4689) | 30 seeds x (4 + 8) periods, behind the source (12 + 2) | bootstrap of the seeds, printed per cell |
+| `input_noise_nv_rthz_1khz` | +-1 dB (`noise.ROW_INTERVAL_DB`) | a quarter of the smallest margin (4.6 dB, 11.7 against 20, 32e2819) and half the ideal-chopping cross-check's 2 dB | 1 x 2400 periods a cell over 250 Hz - 20 kHz (1600); at tt on the schematic 20000, which the plots read | -0.65/+0.59 dB (-0.79/+0.71); -0.20/+0.19 |
+| `residual_offset_uv`, `residual_offset_uv_rs100k`, `output_ripple_mv` | the spread of the spec's seeds | the seed count is the specification's condition (30; CI 10); a seed's offset is a noiseless mean that moves < 0.01 uV a period once settled, so 8 measured periods (36 to 85c4689) | 30 seeds x (2 + 8) periods, behind the source (12 + 2) | bootstrap of the seeds, printed per cell |
 | `input_current_noise_pa_rthz_g*`, `current_noise_tracking_db` | +-1 dB (`current_noise_bench.ROW_INTERVAL_DB`) | the tracking row's smallest margin, 2.0 dB (0.97 against 3, RC view, 32e2819); the gain-10 row sits 9 dB under its limit | 160 periods on the RC view (130 in CI); 1000 on the schematic (eq. 13's pairs) | -0.89/+0.96 dB; -0.39/+0.39 |
 | `current_noise_gain_rise_db` | taken off the figure | the row is the rise less the upper end of its own interval | as the rows | printed per cell |
 | `current_noise_methods_db` (listed unmet) | as long as eq. 13 answers | eq. 13 on pairs a tenth as long has no answer in one draw in nine; at 1000 periods its interval is still -2.9/+1.7 dB | 1000-period pairs, schematic | per cell, eq. 13's |
-| switches alone against `switches_sampled` | +-0.75 dB | half the check's 1.5 dB | 160 periods over 20-190 kHz | -0.71/+0.71 dB |
-| sqrt(4kT G_IN) against the switches with the network | +-0.5 dB | the check's 1 dB less the -0.41 to -0.49 dB the schematic reads | 400 periods over 20-190 kHz | -0.47/+0.44 dB |
+| switches alone against `switches_sampled` | +-0.6 dB | the check's 1.5 dB less the RC view's systematic +1 dB (its played wires and 9 % more C_IN, which use case 1's schematic term does not hold) | 280 periods over 20-170 kHz | -0.58/+0.56 dB |
+| sqrt(4kT G_IN) against the switches with the network | +-0.5 dB | the check's 1 dB less the -0.41 to -0.49 dB the schematic reads | 400 periods over 20-170 kHz | -0.49/+0.43 dB |
 | the current-noise step's time-step study | the steps' differences | one nested draw at every window step: the steps differ by the step alone | 100 periods (300 to 85c4689) | - |
 
 Where a density is flat over a wider band, the band is wider (more bins a record, shorter
 records for the same interval), each proven once on a long record by a test that fails if the
 wider band moves the figure by more than a quarter of the records' 95 % width: the chopped
 voltage noise over 250 Hz - 20 kHz (`tests/cases/noise/`), the switches' current over
-20-190 kHz (`tests/cases/current_noise/`). The current-noise records step 20 ns outside the
+20-170 kHz (`tests/cases/current_noise/`; it stops short of the line at f_CHOP the RC view's
+input current holds). The current-noise records step 20 ns outside the
 windows about the clock edges (5 ns to 85c4689; `tests/cases/current_noise/coarse_step_tt_1500p.json`).
 
 **Budgets as counts.** `blocks/chopper_opamp/budget.py` counts the chopping periods each

@@ -223,8 +223,8 @@ measured; with R_G = 100 Ohm it was 66 uV, 0.0956 against the 0.100 measured the
 where it used eq. 5; eq. 5 stays printed (`gin`) as the bound for held pins.
 
 Each run measures the switches alone at gain 10 (to 85c4689 a 300-period record over 20-100 kHz,
-95 % within -0.72/+0.68 dB; since then 160 periods over 20-190 kHz, where the switches' edge
-charge is white (section "The measurement"), -0.71/+0.71 dB; the main job at every corner, CI's
+95 % within -0.72/+0.68 dB; since then 280 periods over 20-170 kHz, where the switches' edge
+charge is white (section "The measurement"), -0.58/+0.56 dB; the main job at every corner, CI's
 short form at tt alone, `benches.SHORT_FORM_CORNERS`) and holds them to `switches_sampled` within
 1.5 dB (`switches_alone_problems`): the main job's long form at 652920f (the schematic's run under
 "Figures") read 0.0525 / 0.0552 / 0.0499 against 0.0545 / 0.0575 / 0.0516 (tt/ss/ff: -0.32,
@@ -338,19 +338,23 @@ CPU s a period on the schematic, against 0.72-0.79 with the 100 Ohm network.
 
 **The switches' records read a wider band.** With only the switches' noise played (alone, or
 with the network's: gain 10, the two cross-checks and the time-step study) the current is a
-charge at each edge and nothing else, white up to f_CHOP. On one 600-period record of each at
-tt on the schematic (`tests/cases/current_noise/switches_densities_tt_600p.json`, made at
-228b58a) 20-190 kHz reads +0.05 dB (switches alone) and +0.02 dB (with the network) against
-20-100 kHz, within a tenth of that record's 95 % width; with all the noise played the same
-band reads +0.21 dB (the rise above), so the rows keep 20-100 kHz. Eighteen bins where nine
-were: 160 periods give the switches' records -0.71/+0.71 dB, which 300 gave over 20-100 kHz
+charge at each edge and nothing else, white up to near f_CHOP. On one 600-period record of each
+at tt on the schematic (`tests/cases/current_noise/switches_densities_tt_600p.json`, made at
+228b58a) 20-170 kHz reads +0.11 dB (switches alone) and +0.15 dB (with the network) against
+20-100 kHz, within a quarter of that record's 95 % width. Sixteen bins where nine were: 160
+periods gave the switches-alone records -0.71/+0.72 dB, which 300 gave over 20-100 kHz; they
+run 280 now (-0.58/+0.56 dB: the RC view reads them about 1 dB above use case 1's
+term, its wires and larger C_IN, so the check's 1.5 dB leaves them half a dB)
 (`SWITCHES_BAND_HZ`; the tests hold the flatness, the interval, and that twenty periods fewer
-would miss it).
+would miss it). The band stops three bins short of f_CHOP: on the RC view the input current
+holds a line at f_CHOP (the two phases' edges draw unequal charge), which the Hann window
+spreads 16-23 dB over the 190-210 kHz bins (main job at 9cfa614, whose band reached 190 kHz
+and read the RC view's switches 7 dB high).
 
 **Statistics.** A fixed-seed Monte Carlo of this estimator on synthetic records of known
 current noise (a Gaussian charge at every edge, 400 trials; `estimator_interval_db`): the CI
 form (130 periods, 12 segments x 9 bins) reads within -1.07/+1.05 dB of the density 95 % of the
-time, the switches' records (160 periods over 20-190 kHz) within -0.71/+0.71 dB, the sign-off
+time, the switches-alone records (280 periods over 20-170 kHz) within -0.58/+0.56 dB, the sign-off
 form within -0.89/+0.96 dB on 160 periods (the RC view; 400 to 85c4689, -0.75/+0.62) and
 -0.39/+0.39 dB on 1000 (the schematic, whose records serve eq. 13 too). What each needs: the
 README's section "The main job's budget". The rise row subtracts the upper end of the
