@@ -8,25 +8,15 @@ import json
 import sys
 from pathlib import Path
 
-from blocks.chopper_opamp import current_noise_bench as cb, noise
-from chopflow import noise_sources as ns
-
-ROOT = Path(__file__).resolve().parents[3]
-NETLIST = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
+from blocks.chopper_opamp import current_noise_bench as cb
+from tests.cases.current_noise.make_switches_densities import play_at_tt
 
 
 def main(periods: int, steps: list, gains: list, run_root: Path) -> None:
     form = cb.FORMS["long"]
-    merged, _ = noise.merged_netlist(NETLIST, run_root)
-    quiet, _ = noise.quiet_wires(merged, run_root, keep_nets=cb.INPUT_PATH_NETS)
-    devices, _ = ns.find_devices(quiet, cb.CELL)
-    sizings, problems = cb.size(quiet, devices, ["tt"], form, run_root / "size", cb.input_switch_keys(NETLIST))
-    if problems:
-        raise SystemExit("; ".join(problems))
     recs = [cb.Record("tt", g, 0, s, periods, form.settle_periods, form.window_fine_s, "all")
             for g in gains for s in steps]
-    runs = noise.run_parallel([(run_root / r.name, lambda r=r: cb.play(quiet, devices, sizings["tt"], r, run_root / r.name))
-                               for r in recs])
+    runs = play_at_tt(recs, run_root)
     out = []
     for p in runs:
         if p.problem:

@@ -14,18 +14,25 @@ ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "chopper_opamp" / "netlist" / "sim" / "chopper_opamp.spice"
 
 
-def main(periods: int, run_root: Path) -> None:
-    form = cb.FORMS["long"]
+def play_at_tt(recs: list, run_root: Path) -> list:
+    """The records played on the schematic as the bench plays them (its merge, quiet wires and
+    sizing at tt), side by side."""
     merged, _ = noise.merged_netlist(NETLIST, run_root)
     quiet, _ = noise.quiet_wires(merged, run_root, keep_nets=cb.INPUT_PATH_NETS)
     devices, _ = ns.find_devices(quiet, cb.CELL)
-    sizings, problems = cb.size(quiet, devices, ["tt"], form, run_root / "size", cb.input_switch_keys(NETLIST))
+    sizings, problems = cb.size(quiet, devices, ["tt"], cb.FORMS["long"], run_root / "size",
+                                cb.input_switch_keys(NETLIST))
     if problems:
         raise SystemExit("; ".join(problems))
+    return noise.run_parallel([(run_root / r.name, lambda r=r: cb.play(quiet, devices, sizings["tt"], r, run_root / r.name))
+                               for r in recs])
+
+
+def main(periods: int, run_root: Path) -> None:
+    form = cb.FORMS["long"]
     recs = [cb.Record("tt", 10, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s, played)
             for played in ("switches", "switches_network", "all")]
-    runs = noise.run_parallel([(run_root / r.name, lambda r=r: cb.play(quiet, devices, sizings["tt"], r, run_root / r.name))
-                               for r in recs])
+    runs = play_at_tt(recs, run_root)
     out = {}
     for p in runs:
         if p.problem:
