@@ -26,12 +26,14 @@ def test_concurrent_steps_run_as_one_unit_in_the_flows_order():
 
     # the layout's checks after the layout; the proof, LVS and the extracted view after the
     # extraction (LVS needs the schematic's netlist too); every bench of the noise group after
-    # the extraction, the extracted view's own check and use case 1's prediction
+    # the extraction and use case 1's prediction
     assert {"layout"} <= before("drc_klayout") and {"netlist", "layout"} <= before("extract")
     assert {"netlist", "extract"} <= before("rc_proof") and {"netlist", "extract"} <= before("lvs")
     assert {"netlist", "extract", "predict_current_noise"} <= before("current_noise_schematic")
     assert {"netlist", "extract"} <= before("sim_extracted")
-    assert {"netlist", "extract", "rc_proof"} <= before("noise_extracted")
+    # the RC proof gates the sign-off beside the extracted view's benches (they simulate the
+    # reduced view whatever it finds)
+    assert {"netlist", "extract"} <= before("noise_extracted") and {"netlist", "extract"} <= before("rc_proof")
 
 
 def test_a_concurrent_group_naming_no_step_is_refused(monkeypatch):

@@ -71,15 +71,17 @@ MEASURED_ROWS = ("supply_current_ua", "gbw_hz", "phase_margin_deg", "closed_loop
 # what follows the extraction: the proof of the reduced RC view, LVS, the extracted view's
 # benches and use case 1's prediction (which needs the schematic's netlist alone) ran one
 # after another, one ngspice at a time, for about two minutes of CI's wall time.
-# The extracted view's open- and closed-loop benches join the long steps: in the long form
-# they took 230 s of wall beside the RC proof's 73 and the prediction's 22 (main job at
-# 85c4689), holding the long steps back; the prediction must end before the current-noise
-# steps start (they read it).
-CONCURRENT_STEPS = (("drc_klayout", "drc_magic", "extract"),
-                    ("rc_proof", "lvs", "predict_current_noise"),
-                    ("sim_extracted", "noise_schematic", "noise_extracted", "offset_schematic", "offset_extracted",
-                     "current_noise_schematic", "current_noise_extracted", "input_conductance_schematic",
-                     "input_conductance_extracted"),)
+# Use case 1's prediction needs the schematic's netlist alone: it runs beside the layout's
+# checks, and ends before the current-noise steps start (they read it). The extracted view's
+# open- and closed-loop benches and the RC proof join the long steps: in the long form they
+# took 230 s and 73 s of wall beside the prediction's 22 (main job at 85c4689), holding the long
+# steps back, and the proof ran on one core for a minute and a half while CI's other waited
+# (at 97f7f9c). The proof gates the sign-off, not the benches: they simulate the reduced view
+# whatever it finds. A group stands where its first step stood (chopflow.flow.step_units).
+CONCURRENT_STEPS = (("drc_klayout", "drc_magic", "extract", "predict_current_noise"),
+                    ("rc_proof", "sim_extracted", "noise_schematic", "noise_extracted", "offset_schematic",
+                     "offset_extracted", "current_noise_schematic", "current_noise_extracted",
+                     "input_conductance_schematic", "input_conductance_extracted"),)
 # the clock levels use case 2's bench sizes the input switches at through the falling edge
 # (current_noise_bench.py): their conductance falls from full on at the supply to nothing near
 # 1.1 V (V_cm 0.5 V plus a threshold of about 0.6 V with the body effect); below the lowest

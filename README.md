@@ -43,8 +43,8 @@ Per-step targets: `make -C blocks/chopper_opamp <step>` with step one of
 noise_schematic noise_extracted offset_schematic offset_extracted current_noise_schematic current_noise_extracted`
 (`FORM=short|long`). Each writes `build/chopper_opamp/steps/<step>.json` and exits
 non-zero on a miss; `signoff` runs them all (steps that need nothing of each other side by side,
-a block's `benches.CONCURRENT_STEPS`: the two DRC decks and the extraction; the RC proof, LVS,
-the extracted view's benches and the prediction; the noise, offset, current-noise and
+a block's `benches.CONCURRENT_STEPS`: the two DRC decks, the extraction and use case 1's
+prediction; the RC proof, the extracted view's benches and the noise, offset, current-noise and
 input-conductance steps; with one ngspice a core across all of them, `chopflow.ngspice`'s
 slots; their records' seconds are then shared wall time) and writes `build/chopper_opamp/signoff.json`
 (`steps` drc_klayout, drc_magic, lvs, extraction with pass and error count; `figures` with
