@@ -95,6 +95,9 @@ class CurrentForm:
     # at the same seeds, both this many periods (0: not in this form); the output densities'
     # Welch segment and the band eq. 13 is averaged over
     paper_periods: int = 0
+    # the coarse step of the records eq. 13 reads (the pairs and, on their view, the direct
+    # reading they carry): see COARSE_STEPS_PER_PERIOD
+    paper_steps_per_period: int = 1000
     paper_segment_periods: int = 100
     paper_band_hz: tuple = (2e3, 40e3)
     # the switches' noise alone at gain 10, one record per corner: its 95 % interval must fit
@@ -144,6 +147,12 @@ SWITCHES_BAND_HZ = (20e3, 170e3)
 # the windows' draw the same, 250 steps a period read gain 10 -0.07 dB and gain 1 -0.01 dB
 # against 1000 (5 ns, the step to 85c4689) for 0.23 against 0.36 CPU s a period
 # (tests/cases/current_noise/coarse_step_tt_1500p.json, held by tests/test_current_noise_bench.py).
+# Eq. 13's pairs keep 5 ns (paper_steps_per_period): at 20 ns (main job at 97f7f9c) eq. 13 read
+# 2.8-3.2 dB above the direct reading where it read 1.3-1.9 at 5 ns (652920f), the records'
+# difference and the direct reading moving under 0.1 dB against their own: its correlated
+# term (the op-amp's voltage noise with the current) doubled at gain 10, tt, 0.0067 to 0.0129
+# pA^2/Hz. The step is not shown converged for that term, so the row keeps the step it was
+# read at; which step the term converges at is not studied here.
 COARSE_STEPS_PER_PERIOD = 250
 FORMS = {
     "short": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 130, 1, 20, BAND_HZ,
@@ -749,10 +758,11 @@ def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) ->
     their run folders: two alike raise (noise.run_parallel)."""
     todo = [(c, g) for c, g in cases(view, form_name) if c in sized]
     periods = record_periods(form, view)
-    recs = [Record(c, g, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s)
+    steps = form.paper_steps_per_period if paper_runs(form, view) else form.steps_per_period
+    recs = [Record(c, g, k, steps, periods, form.settle_periods, form.window_fine_s)
             for c, g in todo for k in range(form.chunks)]
     # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
-    twins = [Record(c, g, 0, form.steps_per_period, periods, form.settle_periods, form.window_fine_s,
+    twins = [Record(c, g, 0, steps, periods, form.settle_periods, form.window_fine_s,
                     source="shorted") for c, g in todo] if paper_runs(form, view) else []
     alone = switches_alone_records(form, {p: [c for c in switches_corners(view, form_name, p) if c in sized]
                                           for p in SWITCHES_PLAYED})
@@ -1266,7 +1276,8 @@ def pairs_study(netlist: Path, root: Path, corner: str, gain: int, chunks: list,
         raise RuntimeError("; ".join(problems))
     recs = []
     for k in chunks:
-        r = Record(corner, gain, k, form.steps_per_period, periods, form.settle_periods, form.window_fine_s, played)
+        r = Record(corner, gain, k, form.paper_steps_per_period, periods, form.settle_periods, form.window_fine_s,
+                   played)
         recs += [r, replace(r, source="shorted")]
     runs = noise.run_parallel([(root / r.name, lambda r=r: play(merged, devices, sizings[corner], r, root / r.name))
                                for r in recs])

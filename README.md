@@ -445,7 +445,28 @@ wider band moves the figure by more than a quarter of the records' 95 % width: t
 voltage noise over 250 Hz - 20 kHz (`tests/cases/noise/`), the switches' current over
 20-170 kHz (`tests/cases/current_noise/`; it stops short of the line at f_CHOP the RC view's
 input current holds). The current-noise records step 20 ns outside the
-windows about the clock edges (5 ns to 85c4689; `tests/cases/current_noise/coarse_step_tt_1500p.json`).
+windows about the clock edges (5 ns to 85c4689; `tests/cases/current_noise/coarse_step_tt_1500p.json`),
+except eq. 13's pairs on the schematic, which keep 5 ns: at 20 ns (main job at 97f7f9c) eq. 13
+read 2.8-3.2 dB above the direct reading, where it read 1.3-1.9 dB at 5 ns (652920f), while the
+direct reading moved under 0.1 dB; the step is not shown converged for eq. 13's correlated
+term (`current_noise_bench.COARSE_STEPS_PER_PERIOD`).
+
+**What the main job took** (`make signoff` on a clean clone of 97f7f9c, `taskset -c 0-5`, CI
+running on the two other cores for its first 25 minutes; the job's last lines, `chopflow.times`):
+2,645 s in all (44 min): the block's steps 2,339 s, the planted faults 290 s, the spec check
+under a second. Simulator CPU per step (wall of the step in brackets, the long steps sharing
+six cores): current noise on the schematic 3,615 s (2,223), on the RC view 4,488 (2,195);
+chopped noise on the schematic 901 (890), on the RC view 1,380 (1,662); offset 275 (2,169) and
+1,754 (2,232); input conductance 57 and 373; the extracted view's benches 304 (126); the RC
+proof 92 (82); 13,485 CPU s in all. The run of 32e2819, before these budgets: 8,140 s. The
+long steps' CPU per chopping period at 97f7f9c: current noise 0.23 s on the schematic at
+20 ns (0.36 at 5 ns), about 1.0-1.5 on the RC view; chopped noise 0.025 and 0.14.
+That run held eq. 13's pairs at 20 ns (above); since then they run at 5 ns, about 1,600 CPU s
+more on the schematic, and the RC proof and the prediction moved beside other steps; a run
+after those changes is not recorded here.
+
+CI (`.ci/run` on a clean clone of 97f7f9c, `taskset -c 6,7`, the main job on the other six
+cores): 1,422 s (23.7 min): the short sign-off 822 s, pytest 583 s.
 
 **Budgets as counts.** `blocks/chopper_opamp/budget.py` counts the chopping periods each
 simulating step simulates in each form (settling included), from the steps' own record
