@@ -183,6 +183,8 @@ sizes the redesign.
 
 ## 6. Forms and cost
 
+Of the spine's bench (the forms of today: section 7, **Forms**):
+
 | | CI (short) | sign-off (long) |
 |---|---|---|
 | chopped records per corner and view | 7 x 2000 periods (70 ms) | 2 x 28000 periods (280 ms) |
@@ -240,6 +242,12 @@ agree within 0.01 %. The unchopped figure beside it is `.noise` read at 1 kHz it
 | chopped records per corner and view | 1 x 5000 periods (25 ms) | 2 x 28000 periods (280 ms) |
 | 95 % interval of the row's estimate | -0.99/+0.83 dB | -0.30/+0.21 dB |
 | static proof (schematic, tt) | 1 x 0.3 s | 4 x 0.3 s |
+
+These were the forms to 85c4689, over 250 Hz - 4 kHz. Since then the row reads 250 Hz - 20 kHz
+(white there, shown on the long record), CI's records are 1600 periods a corner (-0.79/+0.71
+dB), the sign-off's 2400 a corner and view (-0.65/+0.59 dB) and one of 20000 at tt on the
+schematic for the plots, the proof 2 x 0.3 s: the README's sections "Chopped noise: the input
+voltage-noise row" and "The main job's budget" say why.
 
 One long record uses Welch's overlap better than several short ones (2 x 2500 periods:
 -1.05/+0.85 dB). Ten milliseconds of the old CI form would no longer do with the redesign's
