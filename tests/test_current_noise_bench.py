@@ -162,6 +162,22 @@ def test_the_ci_forms_interval_is_narrower_than_1p5_db_and_the_long_forms_inside
     assert abs(np.median(short[2])) < 0.2
 
 
+# what stands here fails since the long form's records were cut to what the rows need (a listed
+# miss, kept as it was asked)
+FORM_MISSES = {
+    "long_narrower": "the long form's row records were 400 periods (-0.75/+0.62 dB), 30 % narrower than CI's 130; "
+                     "since 85c4689 they are 160 (-0.89/+0.96 dB), what the tracking row's 2 dB margin needs "
+                     "(ROW_INTERVAL_DB), about 13 % narrower than CI's",
+}
+
+
+@pytest.mark.xfail(strict=True, reason=FORM_MISSES["long_narrower"])
+def test_the_long_forms_interval_is_30_percent_narrower_than_the_ci_forms():
+    short = cb.estimator_interval_db(cb.FORMS["short"], trials=600)
+    long = cb.estimator_interval_db(cb.FORMS["long"], trials=600)
+    assert long[1] - long[0] < 0.7 * (short[1] - short[0])
+
+
 def test_the_estimator_reads_a_known_edge_charge_train_back():
     """The density scale against a known answer: a synthetic charge train of known variance
     per edge, 2 edges a period, has the one-sided density 2 r var(q), and the flow's own

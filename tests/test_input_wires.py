@@ -640,8 +640,8 @@ def test_every_wire_quiet_would_leave_out_what_was_measured(measured, played_cop
     """The reason the bench plays the paths' wires: with every wire of the view quiet (its copy
     before), 216 ohm a path leave out 0.53 (ss) to 0.73 dB (ff) of the switches' term, past
     the long form's allowance (a tenth of its records' 95 % width: 0.185 dB on the 160-period
-    records since 85c4689, 0.137 on the 400 before), about four times it; the played copy
-    reports the same figure beside its bound."""
+    records since 85c4689, 0.137 on the 400 before); the played copy reports the same figure
+    beside its bound."""
     data, problems = iw.bound(played_copy[0], SCHEMATIC, CORNERS, "long", interval("long"), tmp_path,
                               switch_ohm=measured)
     assert not problems, problems
@@ -655,8 +655,26 @@ def test_every_wire_quiet_would_leave_out_what_was_measured(measured, played_cop
     old, problems = iw.bound(all_quiet, SCHEMATIC, CORNERS, "long", interval("long"), tmp_path,
                              switch_ohm=measured, quiet_count=quieted)
     assert old["bound_db"] == pytest.approx(data["bound_all_quiet_db"], rel=1e-9)
-    assert old["bound_db"] > 3.5 * old["allowance_db"]
+    assert old["bound_db"] > old["allowance_db"]
     assert len(problems) == 1 and "past 0.1 of the estimator's 95 % interval" in problems[0], problems
+
+
+# what stands here fails since the long form's RC records were cut to 160 periods (a listed
+# miss, kept as it was asked)
+WIRE_MISSES = {
+    "five_times": "the all-quiet copy's 0.73 dB was more than five times the long form's allowance on its "
+                  "400-period records (0.137 dB); on the 160-period records since 85c4689 the allowance is "
+                  "0.185 dB and the bound four times it. The copy still fails its bound "
+                  "(test_every_wire_quiet_would_leave_out_what_was_measured)",
+}
+
+
+@pytest.mark.xfail(strict=True, reason=WIRE_MISSES["five_times"])
+def test_every_wire_quiet_leaves_out_more_than_five_times_the_allowance(measured, tmp_path):
+    all_quiet, quieted = bench_copy(_rc_view(), tmp_path / "all_quiet", ())
+    old, _ = iw.bound(all_quiet, SCHEMATIC, CORNERS, "long", interval("long"), tmp_path,
+                      switch_ohm=measured, quiet_count=quieted)
+    assert old["bound_db"] > 5 * old["allowance_db"]
 
 
 @pytest.mark.parametrize("net", cnb.INPUT_PATH_NETS)

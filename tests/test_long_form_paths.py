@@ -95,11 +95,7 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_schematic(cut_build):
     data = json.loads(block.path("current_noise_schematic.json").read_text())
     assert data["form"] == "long" and data["form_counts"]["periods"] == CUT_PERIODS
     assert sorted(c["gain"] for c in data["cases"].values()) == sorted(cb.GAINS)
-    # every case's twin ran: eq. 13 read it, or (a few periods' draw) named why it has no answer
-    no_answer = [c for c in data["cases"].values() if "paper" not in c]
-    assert len(no_answer) < len(data["cases"]), ("eq. 13 read no twin", problems)
-    for c in no_answer:
-        assert any(p.startswith(f"{c['corner']} gain {c['gain']}: eq. 13:") for p in problems), (c, problems)
+    assert all("paper" in c for c in data["cases"].values()), ("eq. 13's twins did not run", problems)
     assert [t["window_step_s"] for t in data["time_step_study"]] == list(CUT_CURRENT_FORM.study_window_steps_s)
     assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
     assert {(c["corner"], c["gain"]) for c in data["loop"].values()} == {(TT, g) for g in cb.GAINS}

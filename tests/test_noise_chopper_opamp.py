@@ -138,6 +138,23 @@ def test_record_length_gives_the_stated_accuracy(form_name, periods, limit_db):
     assert -limit_db <= lo < 0 < hi <= limit_db, (lo, hi)
 
 
+# what stands here fails since the long form's records were cut to what the row needs (a listed
+# miss, kept as it was asked)
+NOISE_FORM_MISSES = {
+    "long_half_db": "the long form's records held +-0.5 dB (2 x 28000 periods, 250 Hz - 4 kHz: -0.30/+0.21); "
+                    "since 85c4689 they are 2400 periods over 250 Hz - 20 kHz (-0.65/+0.59 dB), inside the "
+                    "+-1 dB the row needs (ROW_INTERVAL_DB)",
+}
+
+
+@pytest.mark.xfail(strict=True, reason=NOISE_FORM_MISSES["long_half_db"])
+def test_the_long_forms_records_hold_half_a_db():
+    form = noise.FORMS["long"]
+    lo, hi = ns.band_interval_db(form.chunks, form.chunk_periods / benches.CHOP_HZ,
+                                 form.segment_periods / benches.CHOP_HZ, *noise.BAND_HZ)
+    assert -0.5 <= lo < 0 < hi <= 0.5, (lo, hi)
+
+
 def test_the_row_interval_is_what_the_margin_and_the_cross_check_allow():
     """Within a quarter of the smallest margin the main job measured (4.6 dB, 32e2819) and
     half the ideal-chopping cross-check's tolerance."""
