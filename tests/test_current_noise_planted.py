@@ -302,7 +302,8 @@ def test_a_garbled_sizing_table_is_refused(tmp_path, garble, phrase):
 def flow_record(gain: int = 10) -> cb.Record:
     """The flow's record at tt (chunk 0, its length on the schematic in the build's form)."""
     f = form()
-    return cb.Record(TT, gain, 0, f.steps_per_period, cb.record_periods(f, VIEW), f.settle_periods, f.window_fine_s)
+    return cb.Record(TT, gain, 0, cb.row_steps_per_period(f, VIEW), cb.record_periods(f, VIEW), f.settle_periods,
+                     f.window_fine_s)
 
 
 @pytest.fixture(scope="module")

@@ -96,6 +96,13 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_schematic(cut_build):
     assert data["form"] == "long" and data["form_counts"]["periods"] == CUT_PERIODS
     assert sorted(c["gain"] for c in data["cases"].values()) == sorted(cb.GAINS)
     assert all("paper" in c for c in data["cases"].values()), ("eq. 13's twins did not run", problems)
+    # the record the planted checks replay in the long form (tests/test_current_noise_planted.py's
+    # flow_record) is one the step ran: at f64d94f they looked for it at the rows'
+    # coarse step where eq. 13's pairs run at their own, and the main job's planted checks failed
+    f = cb.FORMS["long"]
+    rec = cb.Record(TT, 10, 0, cb.row_steps_per_period(f, "schematic"), cb.record_periods(f, "schematic"),
+                    f.settle_periods, f.window_fine_s)
+    assert (block.path("runs", "current_noise_schematic") / rec.name / "chopper_opamp.noisy.spice").is_file(), rec.name
     assert [t["window_step_s"] for t in data["time_step_study"]] == list(CUT_CURRENT_FORM.study_window_steps_s)
     assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
     assert {(c["corner"], c["gain"]) for c in data["loop"].values()} == {(TT, g) for g in cb.GAINS}

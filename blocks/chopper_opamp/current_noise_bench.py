@@ -172,6 +172,12 @@ def paper_runs(form: CurrentForm, view: str) -> bool:
     return bool(form.paper_periods) and view in PAPER_VIEWS
 
 
+def row_steps_per_period(form: CurrentForm, view: str) -> int:
+    """The coarse step of the rows' records: where eq. 13 runs, its pairs' (the direct reading
+    comes from the pair's R_S-in record)."""
+    return form.paper_steps_per_period if paper_runs(form, view) else form.steps_per_period
+
+
 def record_periods(form: CurrentForm, view: str) -> int:
     """The measured periods of a record: where eq. 13 runs, its pair's length (the direct
     reading comes from the pair's R_S-in record: one simulation serves both methods)."""
@@ -758,7 +764,7 @@ def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) ->
     their run folders: two alike raise (noise.run_parallel)."""
     todo = [(c, g) for c, g in cases(view, form_name) if c in sized]
     periods = record_periods(form, view)
-    steps = form.paper_steps_per_period if paper_runs(form, view) else form.steps_per_period
+    steps = row_steps_per_period(form, view)
     recs = [Record(c, g, k, steps, periods, form.settle_periods, form.window_fine_s)
             for c, g in todo for k in range(form.chunks)]
     # eq. 13's twins: R_S shorted, the same seeds (chunk 0's draw)
