@@ -14,7 +14,7 @@ PYTEST := $(PY) -m pytest -n 2 --dist loadfile
 # system tools -> the Debian package that brings each one where the image lacks it
 TOOLS  := ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout xschem:xschem
 
-.PHONY: setup tools kit signoff signoff-short faults spec test device-table release clean
+.PHONY: setup tools kit signoff signoff-short faults spec test device-table predict-noise release clean
 
 $(VENV)/.stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -64,6 +64,19 @@ test: setup
 	rm -rf build/planted_faults; \
 	$(PYTEST) -q -rsx tests || rc=1; \
 	$(PY) -m chopflow.spec check || rc=1; exit $$rc
+
+# use case 1 for your own set-up (README, "Predicting your own set-up"), e.g.
+#   make predict-noise SOURCE="1Meg || 50p" RG=20k GAIN=10 CORNERS="tt ss ff" TEMPS="27 125" VIEW=schematic
+# SOURCE: R_S, C_S or 'R_S || C_S'; GAIN one or more; RF optional (one gain); BAND "LO HI" in Hz;
+# JSON=1 for one JSON object. The view's netlist is built first (extracted: the layout, a few minutes).
+VIEW    ?= schematic
+CORNERS ?= tt
+TEMPS   ?= 27
+predict-noise: kit
+	@$(MAKE) -s -C blocks/chopper_opamp $(if $(filter extracted,$(VIEW)),extract,netlist)
+	$(PY) -m chopflow.predict_noise --block chopper_opamp --source "$(SOURCE)" --gain $(GAIN) \
+	  $(if $(RG),--rg $(RG)) $(if $(RF),--rf $(RF)) --corner $(CORNERS) --temp $(TEMPS) --view $(VIEW) \
+	  $(if $(BAND),--band $(BAND)) $(if $(JSON),--json)
 
 release: setup
 	$(PY) -m chopflow.spec release $(TAG)

@@ -12,6 +12,10 @@ differential capacitance. At each chopping edge (2*f_CHOP per second) the charge
 C_IN * v_d flows into the input, v_d being the differential input voltage then.
 
     python -m chopflow.current_noise {terms,fold,extract,worked-case} ... [--json]
+
+`terms` computes the source's figure-6 case (both pins held, eq. 5's full kT/C): it says so in
+its help and output. The op-amp's own current noise in a user's circuit, as the flow predicts
+it, is `python -m chopflow.predict_noise`.
 """
 from __future__ import annotations
 
@@ -223,7 +227,13 @@ def square_wave_modulated_psd(freq_hz, psd_v2_hz, fchop_hz, at_hz, harmonics: in
         raise ValueError("at_hz must be finite and >= 0")
     k = np.arange(-harmonics, harmonics + 1, 2)
     weight = (2 / (np.pi * k)) ** 2
-    out = np.array([float(np.sum(weight * _density_at(f, p, a - k * fch))) for a in at])
+    # a block of points at a time (the fold of eq. 10 asks for tens of thousands): each row
+    # summed as one point's would be, so a point's value does not depend on its block
+    out = np.empty(at.size)
+    for start in range(0, at.size, 2048):
+        a = at[start:start + 2048]
+        dens = _density_at(f, p, (a[:, None] - k[None, :] * fch).ravel()).reshape(a.size, k.size)
+        out[start:start + a.size] = np.sum(weight[None, :] * dens, axis=1)
     return out
 
 
@@ -304,6 +314,67 @@ def current_noise_density_to_output(in_a_rthz, en_out_v_rthz, rs_ohm, closed_loo
     return math.sqrt(e0 ** 2 + g ** 2 * (4 * K_BOLTZMANN * t * rs + (i * rs) ** 2))
 
 
+# ---------------------------------------------------------------- the noise figure at the source
+
+def source_noise_v2_hz(zs_ohm, temp_k) -> np.ndarray:
+    """The source's own thermal noise at its open-circuit terminals, 4kT Re Z_S, V^2/Hz."""
+    z = np.asarray(zs_ohm, complex)
+    return 4 * K_BOLTZMANN * _positive("temp_k", temp_k) * z.real
+
+
+def amplifier_noise_v2_hz(en_v2_hz, in_a2_hz, zs_ohm, gin_s=0.0) -> np.ndarray:
+    """The amplifier's noise referred to the source's open-circuit voltage, V^2/Hz:
+    i_n^2 |Z_S|^2 + e_n^2 |1 + G_IN Z_S|^2. The input current divides between Z_S and the
+    input's own dynamic conductance G_IN (eq. 4) as the source's signal does, so its term
+    keeps |Z_S|; the voltage noise across the pins draws G_IN e_n through Z_S, which adds
+    to it (in phase), so its term grows by |1 + G_IN Z_S|^2. e_n and i_n uncorrelated."""
+    z = np.asarray(zs_ohm, complex)
+    en = np.asarray(en_v2_hz, float)
+    i2 = np.asarray(in_a2_hz, float)
+    if np.any(en < 0) or np.any(i2 < 0) or not (np.all(np.isfinite(en)) and np.all(np.isfinite(i2))):
+        raise ValueError("en_v2_hz and in_a2_hz must be finite and >= 0")
+    g = _non_negative("gin_s", gin_s)
+    return i2 * np.abs(z) ** 2 + en * np.abs(1 + g * z) ** 2
+
+
+def noise_figure_db(freq_hz, en_v2_hz, in_a2_hz, zs_ohm, temp_k, band_hz=None, gin_s=0.0) -> float:
+    """The noise figure at the source, dB: 10 log10((S_src + S_amp) / S_src), with S_src the
+    source's 4kT Re Z_S and S_amp amplifier_noise_v2_hz, both on freq_hz (en_v2_hz and zs_ohm
+    arrays there; in_a2_hz a scalar or an array). band_hz (lo, hi): both powers integrated
+    over the band (log-log interpolation onto 2001 points a decade apart evenly, so the
+    grid's spacing does not weigh the result); None: at the single frequency freq_hz holds.
+    A band outside the grid, or a source with no resistive part in it, is an error."""
+    f = np.atleast_1d(np.asarray(freq_hz, float))
+    src = np.atleast_1d(source_noise_v2_hz(zs_ohm, temp_k))
+    amp = np.atleast_1d(amplifier_noise_v2_hz(en_v2_hz, in_a2_hz, zs_ohm, gin_s))
+    if not (f.shape == src.shape == amp.shape):
+        raise ValueError(f"freq_hz, en_v2_hz and zs_ohm must have one shape, got {f.shape}, {src.shape}, {amp.shape}")
+    if band_hz is None:
+        if f.size != 1:
+            raise ValueError("give band_hz, or one frequency")
+        if not src[0] > 0:
+            raise ValueError("the source has no thermal noise (no resistive part): no noise figure")
+        return float(10 * math.log10(1 + amp[0] / src[0]))
+    lo, hi = (_positive("band_hz", b) for b in band_hz)
+    if not lo < hi:
+        raise ValueError(f"band_hz: {lo:g} to {hi:g} Hz is no band")
+    if f.size < 2 or np.any(np.diff(f) <= 0) or lo < f[0] * (1 - 1e-12) or hi > f[-1] * (1 + 1e-12):
+        raise ValueError(f"band_hz {lo:g}-{hi:g} Hz lies outside the densities' {f[0]:g}-{f[-1]:g} Hz")
+    if np.any(src[(f >= lo) & (f <= hi)] <= 0) or np.any(src <= 0):
+        raise ValueError("the source has no thermal noise (no resistive part): no noise figure")
+    n = max(2, int(round(2000 * math.log10(hi / lo))) + 1)
+    grid = np.geomspace(lo, hi, n)
+    lf = np.log(f)
+
+    def loglog(y):
+        y = np.maximum(y, 1e-300)
+        return np.exp(np.interp(np.log(grid), lf, np.log(y)))
+
+    s, a = loglog(src), loglog(amp)
+    trap = lambda y: float(np.sum(np.diff(grid) * (y[1:] + y[:-1]) / 2))
+    return float(10 * math.log10((trap(s) + trap(a)) / trap(s)))
+
+
 # ---------------------------------------------------------------- totals
 
 def rss(*terms) -> float:
@@ -345,6 +416,13 @@ def parse_si(text: str) -> float:
     """A plain float or a SPICE-suffixed number: '10p', '200k', '11u', '1meg', '30fF'.
     The letters after a suffix are a unit and are ignored, as SPICE does; anything else
     is an error."""
+    return parse_si_unit(text)[0]
+
+
+def parse_si_unit(text: str) -> tuple[float, str]:
+    """parse_si's number and the unit letters written after its scale, lower case ('' for
+    none): '50pF' -> (5e-11, 'f'), '1MegOhm' -> (1e6, 'ohm'). A caller that must tell a
+    resistance from a capacitance reads them; SPICE itself ignores them."""
     m = _NUMBER.match(str(text))
     if not m:
         raise ValueError(f"not a number: {text!r}")
@@ -355,7 +433,7 @@ def parse_si(text: str) -> float:
     suffix = (m.group(2) or "").lower()
     if suffix == "" and m.group(3) and m.group(3).lower() not in _UNITS:
         raise ValueError(f"not a number: {text!r} (unknown suffix {m.group(3)!r})")
-    return value * _SI.get(suffix, 1.0)
+    return value * _SI.get(suffix, 1.0), (m.group(3) or "").lower()
 
 
 def read_psd_csv(path) -> tuple[np.ndarray, np.ndarray]:
@@ -394,9 +472,19 @@ def _fmt_pa(x: float) -> str:
     return f"{x * 1e12:.4f} pA/rtHz"
 
 
+# what `terms` computes, said in its help and its output: the source's figure-6 case, not an
+# op-amp in a user's circuit (that is chopflow.predict_noise, which the flow's step shares)
+TERMS_CASE = ("the source's figure-6 case: eq. 5's full kT/C, sqrt(4kT G_IN), counted as if both pins were "
+              "held by noiseless zero-impedance sources (every resistance in series with a switch noisy or "
+              "zero), and eq. 12 on a given e_n_RMSINT. Behind a real source and network the switches' sampled "
+              "share is smaller (the flow's `switches_sampled`), so this total is an upper bound; for an op-amp "
+              "in your circuit use `python -m chopflow.predict_noise`")
+
+
 def _cmd_terms(a) -> dict:
     t = terms(a.cin, a.fchop, a.cgate_sw, a.vov_sw, a.en_rms, a.temp_k)
-    return {"result": t, "text": "\n".join(f"{k:8} {_fmt_pa(v)}" for k, v in t.items())}
+    return {"result": dict(t, case=TERMS_CASE),
+            "text": "\n".join([f"{k:8} {_fmt_pa(v)}" for k, v in t.items()] + [f"case: {TERMS_CASE}"])}
 
 
 def _cmd_fold(a) -> dict:
@@ -454,7 +542,9 @@ def _parser() -> argparse.ArgumentParser:
         p.add_argument("--json", action="store_true", help="print a JSON object")
         return p
 
-    t = common(sub.add_parser("terms", help="the four terms of figure 6 and their total"))
+    t = common(sub.add_parser("terms", help="the four terms of figure 6 and their total (the source's case: "
+                                            "pins held, eq. 5's full kT/C; an op-amp in your circuit: "
+                                            "python -m chopflow.predict_noise)", description=TERMS_CASE))
     t.add_argument("--cin", type=_si_arg("--cin"), required=True, help="C_IN, F")
     t.add_argument("--fchop", type=_si_arg("--fchop"), required=True, help="f_CHOP, Hz")
     t.add_argument("--cgate-sw", type=_si_arg("--cgate-sw"), required=True, help="(WLCox)_SW, F")

@@ -325,6 +325,52 @@ rows:
       section "The source's own method (eq. 13)": eq. 13 also reads the current's correlation
       with the op-amp's own voltage noise
 
+  # use case 1 proven on users' set-ups the benches do not use: report rows, the tracking
+  # checked by the step against current_noise_tracking_db's limit
+  - name: current_noise_tracking_1meg_50p_g10_db
+    what: >-
+      abs(measured - predicted) input current noise, in dB, of the op-amp behind a high-impedance sensor: R_S =
+      1 MOhm || C_S = 50 pF on inp, gain 10 with R_G = 20 kOhm, R_F = 180 kOhm (a user's set-up the benches do not use)
+    kind: stretch
+    unit: dB
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: blocks/chopper_opamp/current_noise_bench.py (use case 2's engine with the user's network in place of the
+      bench's, R_S || C_S, R_G and R_F noiseless; the op-amp's noise played from the step's sizing of the corner;
+      the charge drawn through R_S || C_S read from v(inp), its Welch density over 20 - 100 kHz; against use case 1's
+      prediction for the same network, blocks/chopper_opamp/current_noise_prediction.py)
+    analysis: >-
+      a report row, printed and not judged by the table; the step fails where the difference exceeds
+      current_noise_tracking_db's limit, and says so where it lies outside the record's own 95 %
+      interval. No hand analysis of this network ("Hand analysis of the chopper op-amp" treats the
+      gain-10 row on the specification's source alone, section 6)
+
+  - name: current_noise_tracking_10k_g5_db
+    what: >-
+      abs(measured - predicted) input current noise, in dB, of the op-amp behind a low-impedance source: R_S =
+      10 kOhm on inp and no C_S, gain 5 with R_G = 2 kOhm, R_F = 8 kOhm (a user's set-up the benches do not use)
+    kind: stretch
+    unit: dB
+    limit: null
+    compare: report
+    block: chopper_opamp
+    corners: [tt, ss, ff]
+    views: [schematic, extracted]
+    monte_carlo: false
+    bench: blocks/chopper_opamp/current_noise_bench.py (use case 2's engine with the user's network in place of the
+      bench's, R_S, R_G and R_F noiseless; the op-amp's noise played from the step's sizing of the corner; the
+      charge drawn through R_S read from v(inp), its Welch density over 20 - 100 kHz; against use case 1's
+      prediction for the same network, blocks/chopper_opamp/current_noise_prediction.py)
+    analysis: >-
+      a report row, printed and not judged by the table, like the 1 MOhm || 50 pF network's; the step
+      fails where the difference exceeds current_noise_tracking_db's limit. No hand analysis of this
+      network ("Hand analysis of the chopper op-amp" treats the gain-10 row on the specification's
+      source alone, section 6)
+
   # the input stage behind a sensor's source impedance (Kusuda, "Analysis of input current
   # noise and even-order harmonic folding in chopper op-amps", sections I-III)
   - name: dynamic_input_conductance_us
@@ -775,6 +821,18 @@ short_form_skips:
       95 % interval of -2.9/+1.7 dB; on CI's 130-period records eq. 13 has no answer in one draw
       in nine (the difference of the densities not above zero). CI reads eq. 13 on a known
       current injected at inp (planted check); the main job runs the row
+  - rows: [current_noise_tracking_1meg_50p_g10_db, current_noise_tracking_10k_g5_db]
+    corners: [ss, ff]
+    views: [schematic]
+    why: >-
+      CI proves use case 1 on the users' networks at tt on the schematic, one record each of the short
+      form's 130 periods; the main job measures them at every corner of both views
+  - rows: [current_noise_tracking_1meg_50p_g10_db, current_noise_tracking_10k_g5_db]
+    corners: [tt, ss, ff]
+    views: [extracted]
+    why: >-
+      CI measures use case 2 on the schematic alone (the RC view's records cost several times the
+      schematic's a period); the main job measures the users' networks on both views
   # a cross-check between two steps' records holds no cell of the table: the test that holds
   # it (tests/test_input_conductance.py) keeps these entries exact
   - checks: [sqrt_4kt_g_in_against_switches_network]
@@ -785,6 +843,14 @@ short_form_skips:
       120-150 CPU s each on the schematic) run at tt alone in CI (benches.SHORT_FORM_CORNERS); the
       deterministic G_IN is measured at every corner, the main job holds the check at every corner of
       both views
+  # the noise figure's cross-check (tests/test_current_noise_user_networks.py keeps this entry exact)
+  - checks: [noise_figure_1meg_50p_g10_against_prediction]
+    corners: [tt]
+    views: [schematic]
+    why: >-
+      the noise figure needs two records of 1000 periods (R_S noiseless and noisy at the same seeds),
+      about seven times the periods of the users' networks' two CI records; the main job holds it at
+      tt on the schematic
 
 # Every row's limit once more. A limit of the specification never changes: chopflow.spec
 # refuses the table when a row's limit differs from its value here, a row is missing here, or
@@ -806,6 +872,8 @@ frozen:
   current_noise_tracking_db: 3
   current_noise_gain_rise_db: 0
   current_noise_methods_db: 1.5
+  current_noise_tracking_1meg_50p_g10_db: null
+  current_noise_tracking_10k_g5_db: null
   dynamic_input_conductance_us: null
   input_bias_current_pa: 100
   residual_offset_uv_rs100k: 20

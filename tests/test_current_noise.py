@@ -568,6 +568,13 @@ def test_cli_terms_json():
     assert r.returncode == 0, r.stderr
     got = json.loads(r.stdout)
     want = cn.terms(10e-12, 200e3, 30e-15, 0.5, 11e-6)
+    # it says which case it computes (pins held, eq. 5's full kT/C) and where the op-amp's own
+    # total for a user's circuit is: a total that differs from the flow's says why
+    case = got.pop("case")
+    assert "held" in case and "eq. 5" in case and "chopflow.predict_noise" in case, case
+    text = run_cli("terms", *TERMS_ARGS)
+    assert text.returncode == 0 and "case: the source's figure-6 case" in text.stdout, text.stdout
+    assert "chopflow.predict_noise" in run_cli("terms", "--help").stdout
     assert set(got) == set(want)
     for k in want:
         assert_rel(got[k], want[k], 1e-12, f"cli terms {k}")

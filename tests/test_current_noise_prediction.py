@@ -47,6 +47,23 @@ def test_every_corner_and_gain_has_every_term(data):
     assert (BUILD / "current_noise_prediction.png").stat().st_size > 10_000
 
 
+def test_every_corner_predicts_the_users_networks(data):
+    """The users' networks the current-noise step measures (current_noise_bench.USER_NETWORKS)
+    at every corner: every term, the input voltage noise, the noise figure; the network as
+    run recorded beside it."""
+    labels = [n.label for n in cb.USER_NETWORKS]
+    assert list(data["networks"]) == labels
+    for corner, c in data["corners"].items():
+        assert list(c["networks"]) == labels, corner
+        for label, t in c["networks"].items():
+            assert t["network"] == data["networks"][label]
+            for term in pred.TERMS:
+                assert isinstance(t[term], float) and math.isfinite(t[term]) and t[term] > 0, (corner, label, term)
+            assert 5e-9 < t["en_v_rthz_at_spot"] < 30e-9, (corner, label, t["en_v_rthz_at_spot"])
+            nf = t["noise_figure"]
+            assert 0 < nf["op_amp"]["band_db"] < nf["noisy_network"]["band_db"], (corner, label, nf)
+
+
 def test_conditions_are_the_specs(data):
     cond = SPEC["conditions"]
     for corner, c in data["corners"].items():

@@ -2,7 +2,8 @@
 
 The long form of the use-case-2 step draws the plot, runs eq. 13's twins with R_S shorted
 (Kusuda, "Analysis of input current noise and even-order harmonic folding in chopper op-amps",
-section V, eq. 13), the time-step study and the switches-alone records at every corner; the
+section V, eq. 13), the time-step study, the switches-alone records at every corner, the users'
+networks (on both views) and the noise figure's pair; the
 long form of the chopped-noise step draws its plot; and CI's short form never runs the
 use-case-2 step on the RC view. A crash there (a name reused for a string, say, that only the long form's plot
 meets) would otherwise first show after two hours of the main job. These tests run those
@@ -37,7 +38,8 @@ CUT_CURRENT_FORM = replace(cb.FORMS["long"], settle_periods=1, periods=CUT_PERIO
                            study_window_steps_s=(0.5e-9, 0.25e-9), study_periods=CUT_PERIODS,
                            paper_periods=CUT_PERIODS, paper_segment_periods=CUT_PERIODS,
                            paper_band_hz=cb.BAND_HZ, switches_periods=CUT_PERIODS, switches_network_periods=CUT_PERIODS,
-                           plot_segment_periods=CUT_PERIODS,
+                           plot_segment_periods=CUT_PERIODS, noise_figure_periods=CUT_PERIODS,
+                           noise_figure_segment_periods=CUT_PERIODS,
                            sweep=ns.Sweep(3, 1.0, 1e7))
 # the chopped-noise step's long form cut to a 1 ms chopped record, a 10 ms static one (the
 # proof's lowest decade, 100 Hz, in its bins), the plot's own record of 2 ms at tt on the
@@ -49,8 +51,10 @@ CUT_NOISE_FORM = replace(noise.FORMS["long"], chunk_periods=200, chunks=1, segme
 # the full level, one through the edge and the lowest, where the switches are off
 CUT_EDGE_LEVELS_V = (benches.EDGE_LEVELS_V[0], 1.3, benches.EDGE_LEVELS_V[-1])
 # what a few-period record is expected to miss: the switches-alone record's interval
-# (switches_interval_problems) and figures the records are too short to hold
-EXPECTED_SHORT_RECORD_PROBLEMS = ("lengthen it", "switches alone", "eq. 13")
+# (switches_interval_problems) and figures the records are too short to hold (the users'
+# networks' tracking and the noise figure among them)
+EXPECTED_SHORT_RECORD_PROBLEMS = ("lengthen it", "switches alone", "eq. 13", f"beyond {cb.TRACKING}'s",
+                                  "the noise figure measured")
 
 
 def _tt_only(step, form_name):
@@ -109,6 +113,28 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_schematic(cut_build):
     names = {f["name"] for f in data["figures"]}
     assert {cb.TRACKING, cb.RISE, cb.METHODS} <= names, names
     _png(block.path("current_noise_schematic.png"))
+    _users_ran(block, data, "schematic")
+    # the noise figure's pair, R_S noiseless and noisy, and the prediction's figure beside it
+    nf = data["noise_figure"]
+    assert {"measured_db", "predicted_db", "interval_95_db", "difference_db"} <= set(nf), nf
+    assert nf["periods"] == CUT_PERIODS and nf["label"] == cb.NOISE_FIGURE_NETWORK.label
+    runs = block.path("runs", "current_noise_schematic")
+    for rec in cb.noise_figure_records(cb.FORMS["long"]):
+        assert (runs / rec.name / "chopper_opamp.noisy.spice").is_file(), rec.name
+
+
+def _users_ran(block, data: dict, view: str) -> None:
+    """The users' networks at tt: each record's run, its case and its report row."""
+    labels = [n.label for n in cb.USER_NETWORKS]
+    assert set(data["user_networks"]) == {f"{TT}_{label}" for label in labels}, data["user_networks"]
+    rows = {(f["name"], f["corner"]): f for f in data["figures"]}
+    for label in labels:
+        f = rows[cb.USER_ROWS[label], TT]
+        assert f["view"] == view and f["limit"] is None and f["pass"] is None
+        assert f["value"] == abs(f["difference_db"]) and f["measured_pa"] > 0 and f["predicted_pa"] > 0
+    runs = block.path("runs", f"current_noise_{view}")
+    for rec in cb.user_network_records(cb.FORMS["long"], [TT]):
+        assert (runs / rec.name / "chopper_opamp.noisy.spice").is_file(), rec.name
 
 
 def test_the_use_case_2_step_runs_its_long_form_on_the_rc_view(cut_build, monkeypatch):
@@ -129,6 +155,8 @@ def test_the_use_case_2_step_runs_its_long_form_on_the_rc_view(cut_build, monkey
     assert set(data["switches_alone"]) == {TT} and set(data["switches_network"]) == {TT}
     assert "time_step_study" not in data and not any("paper" in c for c in data["cases"].values())
     _png(block.path("current_noise_extracted.png"))
+    _users_ran(block, data, "extracted")
+    assert "noise_figure" not in data
 
 
 def test_the_chopped_noise_step_draws_its_long_form_plot(cut_build):

@@ -229,6 +229,7 @@ SPECIFICATION_LIMITS = {
     "output_ripple_mv": 1, "notch_depth_db": None, "area_mm2": 0.1, "input_current_noise_pa_rthz_g1": None,
     "input_current_noise_pa_rthz_g2": None, "input_current_noise_pa_rthz_g5": None,
     "current_noise_tracking_db": 3, "current_noise_gain_rise_db": 0, "current_noise_methods_db": 1.5,
+    "current_noise_tracking_1meg_50p_g10_db": None, "current_noise_tracking_10k_g5_db": None,
     "dynamic_input_conductance_us": None, "input_bias_current_pa": 100, "residual_offset_uv_rs100k": 20,
     "xschem_symbol": 0, "lef_on_track_grid": 0, "verilog_a_match_db": 1, "datasheet": 0, "layout_rule_check": 0,
     "bias_current_min_ua": 8, "bias_current_max_ua": 12, "bias_line_sensitivity_pct_per_v": 5,

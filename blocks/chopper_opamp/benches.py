@@ -97,7 +97,12 @@ SHORT_FORM_CORNERS = {"noise_extracted": (TYPICAL_CORNER,), "current_noise_extra
                       "current_noise_schematic_switches": (TYPICAL_CORNER,),
                       "current_noise_schematic_switches_network": (TYPICAL_CORNER,),
                       "current_noise_extracted_switches": (TYPICAL_CORNER,),
-                      "current_noise_extracted_switches_network": ()}
+                      "current_noise_extracted_switches_network": (),
+                      # use case 1 proven on the users' networks (current_noise_bench.USER_NETWORKS):
+                      # one record each at tt on the schematic in CI, every corner of both views in
+                      # the main job
+                      "current_noise_schematic_user_networks": (TYPICAL_CORNER,),
+                      "current_noise_extracted_user_networks": ()}
 
 
 def step_corners(step: str, form_name: str) -> tuple:
@@ -149,13 +154,14 @@ def open_loop_deck(netlist: Path, corner: str, form: Form) -> str:
         DC_GAIN_READ_HZ=f"{DC_GAIN_READ_HZ:g}")))
 
 
-def deck_conditions(corner: str) -> dict:
+def deck_conditions(corner: str, temp_c: float | None = None) -> dict:
     """The placeholders every bench deck of this block fills from the spec's conditions:
-    library and corner section, temperature, supply, bias, input common mode, load."""
+    library and corner section, temperature, supply, bias, input common mode, load. temp_c:
+    a user's temperature (use case 1's prediction at their set-up), the spec's unless given."""
     if corner.removesuffix("_mm") not in CORNERS:
         raise ValueError(f"corner {corner}: the spec's corners are {CORNERS} (and their _mm sections)")
-    return dict(LIB=kit.ngspice_lib(), CORNER=corner, TEMP_C=TEMP_C, VDD_V=VDD_V, IBIAS_A=IBIAS_A,
-                VCM_V=VCM_V, CLOAD_F=CLOAD_F)
+    return dict(LIB=kit.ngspice_lib(), CORNER=corner, TEMP_C=TEMP_C if temp_c is None else float(temp_c),
+                VDD_V=VDD_V, IBIAS_A=IBIAS_A, VCM_V=VCM_V, CLOAD_F=CLOAD_F)
 
 
 def chop_period_s() -> float:
@@ -231,15 +237,15 @@ def source_network_cards(kind: str) -> str:
 
 
 def closed_loop_deck(netlist: Path, corner: str, clocks: str, feedback_cards: str, analysis: str,
-                     vin_v: float = 0.0, input_cards: str | None = None) -> str:
+                     vin_v: float = 0.0, input_cards: str | None = None, temp_c: float | None = None) -> str:
     """The closed-loop circuit (bench_closed_loop.spice) with its variable parts filled;
     inp from an ideal source at vin_v unless input_cards drive it (they keep `Vin`, the
-    source the .ac and .noise analyses name)."""
+    source the .ac and .noise analyses name); at the spec's temperature unless temp_c."""
     if input_cards is not None and vin_v != 0.0:
         raise ValueError("give vin_v or input_cards, not both")
     return ngspice.fill_template((HERE / "bench_closed_loop.spice").read_text(), dict(
         CLOCKS=clocks, FEEDBACK=feedback_cards, INPUT=input_cards or ideal_input(vin_v), ANALYSIS=analysis,
-        **deck_conditions(corner), **dut(netlist)))
+        **deck_conditions(corner, temp_c), **dut(netlist)))
 
 
 def operating_point_deck(netlist: Path, corner: str, phase: str, control: str) -> str:

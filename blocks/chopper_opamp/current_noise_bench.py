@@ -45,6 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from chopflow import current_noise as cn
+from chopflow.closed_loop import ClosedLoopNetwork
 from chopflow import ngspice
 from chopflow import noise_sources as ns
 from chopflow.measure import read_traces
@@ -66,6 +67,30 @@ CS_F = COND.source_cs_f
 # amplifier", section "The feedback network"). No DC flows in it (out and inn sit at the
 # common mode).
 RG_OHM = benches.RG_OHM
+# Two users' set-ups the benches' own network does not cover, on which use case 1's
+# prediction is proven by measurement (the gains' rows keep the specification's source):
+# a high-impedance sensor (1 MOhm || 50 pF, a 3.2 kHz corner) at gain 10 behind R_G = 20 kOhm,
+# and a low-impedance one (10 kOhm, no C_S) at gain 5 behind R_G = 2 kOhm
+USER_NETWORKS = (ClosedLoopNetwork.parse("1Meg || 50p", gain=10, rg="20k"),
+                 ClosedLoopNetwork.parse("10k", gain=5, rg="2k"))
+# Their report rows, by the network's label: each prints |measured - predicted| and is checked
+# against current_noise_tracking_db's limit by the step (user_network_figures), so a miss of
+# use case 1 on a network the benches do not use fails the step without binding a new row
+USER_ROWS = {"1meg_50p_g10_rg20k": "current_noise_tracking_1meg_50p_g10_db",
+             "10k_g5_rg2k": "current_noise_tracking_10k_g5_db"}
+# The noise figure the sensor's designer chooses an amplifier by, cross-checked on the
+# high-impedance sensor, where the op-amp's current noise weighs most against R_S's own:
+# measured (R_S noisy against R_S noiseless, the same seeds) against use case 1's, within half
+# a dB. The pair's own 95 % scatter is of that size: on synthetic pairs of 1000 periods with
+# the densities of an op-amp of 10-20 nV/rtHz and 0.12 pA/rtHz behind this source (a noise
+# figure of 5-8 dB over 20-100 kHz), -0.60/+0.60 to -0.72/+0.66 dB (noise_figure_interval_db;
+# 4000 periods: about +-0.33 dB). R_S's share falls 14 dB over the band, so a few bins carry it.
+# The step prints the interval beside the figure
+NOISE_FIGURE_NETWORK = USER_NETWORKS[0]
+NOISE_FIGURE_TOLERANCE_DB = 0.5
+# the view the pair runs on: the prediction is the schematic's, and the RC view's records cost
+# several times the schematic's a period
+NOISE_FIGURE_VIEWS = ("schematic",)
 # the gain the sizing runs at (every gain plays the same densities: see the module's text)
 SIZING_GAIN = 10
 BASE_SEED = "chopper_opamp/current_noise"
@@ -108,6 +133,14 @@ class CurrentForm:
     switches_network_periods: int = 400
     # the plot's Welch segment of the input current's density against frequency (20 kHz bins)
     plot_segment_periods: int = 10
+    # the noise figure's pair (NOISE_FIGURE_NETWORK at tt, R_S noiseless and noisy, the same
+    # seeds), each this many periods (0: not in this form), and its Welch segment: 2 kHz bins,
+    # where the rows' 10 kHz bins read the network's noise figure 0.2-0.6 dB under the integral
+    # over their span (Hann's main lobe, four bins wide, takes in R_S's share below 20 kHz, about
+    # 12 times its density at 20 kHz at 5 kHz; 2 kHz bins leave under 0.02 dB: the expected
+    # Welch bins of 10-40 nV/rtHz and 0-0.12 pA/rtHz behind this source)
+    noise_figure_periods: int = 0
+    noise_figure_segment_periods: int = 100
 
 
 # The band the density is read over: 20-100 kHz, where the sampled current is flat. Below it
@@ -161,7 +194,7 @@ FORMS = {
     # of the RC view's sizing in the main job)
     "long": CurrentForm(ns.Sweep(10, 1.0, 1e7), COARSE_STEPS_PER_PERIOD, 0.25e-9, 10, 160, 1, 20, BAND_HZ,
                         (2e-9, 1e-9, 0.5e-9, 0.25e-9, 0.125e-9), 100, paper_periods=1000, switches_periods=280,
-                        switches_network_periods=400),
+                        switches_network_periods=400, noise_figure_periods=1000),
 }
 # the view eq. 13 runs on: a pair of 1000-period records costs about 670 CPU s on the
 # schematic (0.33 CPU s a period, short form at 9ef0757) and 10,600 on the RC view (5.3 CPU s a period)
@@ -194,21 +227,42 @@ WINDOW_POST_S = 3e-9
 SOURCES = ("rs", "shorted")
 
 
-def source_network(kind: str) -> str:
+def need_bench_source(network: ClosedLoopNetwork) -> None:
+    """Refuses a user's source the bench cannot read the input current through: C_S alone."""
+    network.need_resistive_source(
+        "use case 2's bench reads the input current as the charge drawn through R_S || C_S, and with "
+        "C_S alone inp has no DC path to the common mode (the input's mean current charges C_S away "
+        "from it): give R_S, or R_S || C_S")
+
+
+def source_network(kind: str, network: ClosedLoopNetwork | None = None) -> str:
     """inp's drive: `rs` R_S || C_S from the common mode, noiseless; `shorted` R_S (and C_S
     across it) shorted, inp at the common mode: eq. 13's second spectrum
-    (benches.source_network_cards, which the offset row behind the source uses too)."""
+    (benches.source_network_cards, which the offset row behind the source uses too). With a
+    user's network, its own R_S (|| C_S where it has one), noiseless, and `rs` alone: eq. 13's
+    twins run on the specification's source."""
     if kind not in SOURCES:
         raise ValueError(f"source network {kind!r}: one of {SOURCES}")
-    return benches.source_network_cards(kind)
+    if network is None:
+        return benches.source_network_cards(kind)
+    need_bench_source(network)
+    if kind != "rs":
+        raise ValueError(f"source network {kind!r}: a user's network ({network.label}) is measured with its "
+                         "R_S in (eq. 13's twins run on the specification's source)")
+    return network.source_cards(noisy=False)
 
 
-def feedback_cards(gain: int) -> str:
+def feedback_cards(gain: int, network: ClosedLoopNetwork | None = None) -> str:
     """R_G = RG_OHM, R_F = (gain - 1) R_G, noiseless (benches.feedback(noisy=False)): the
     figure is the op-amp's own current noise; gain 1 as the source measures it: R_G open, R_F
     shorted. R_S is noiseless too: the bench measures the current the input draws through it,
     which R_S's noise would add to (as eq. 13's 4kTR_S term does to the output;
-    "Input current noise of a chopper amplifier", section "The source's own method (eq. 13)")."""
+    "Input current noise of a chopper amplifier", section "The source's own method (eq. 13)").
+    With a user's network, its own R_F and R_G at its own gain, noiseless for the same reason."""
+    if network is not None:
+        if network.gain != gain:
+            raise ValueError(f"gain {gain!r}: the network {network.label} is at gain {network.gain:g}")
+        return network.feedback_cards(noisy=False)
     if gain not in GAINS:
         raise ValueError(f"gain {gain!r}: one of use case 2's {GAINS}")
     if gain == 1:
@@ -234,12 +288,13 @@ def json_load(load_ohm: float):
     return None if math.isinf(load_ohm) else load_ohm
 
 
-def loop_deck(netlist: Path, corner: str, gain: int, form_name: str) -> str:
+def loop_deck(netlist: Path, corner: str, gain: int, form_name: str, network: ClosedLoopNetwork | None = None) -> str:
     """The flow's open-loop bench (benches.open_loop_deck: DC gain, GBW, phase margin in each
     static phase) with the network's load on the output to the common mode (R_F + R_G at
-    gain >= 2; at gain 1 the output drives inn alone, the bench's own connection)."""
+    gain >= 2; at gain 1 the output drives inn alone, the bench's own connection); a user's
+    network's own R_F + R_G where given."""
     deck = benches.open_loop_deck(netlist, corner, benches.FORMS[form_name])
-    load = network_load_ohm(gain)
+    load = network_load_ohm(gain) if network is None else network.load_ohm()
     if math.isinf(load):
         return deck
     if deck.count("\n.control") != 1:
@@ -275,24 +330,31 @@ def loop_figures(f: dict) -> dict:
             for k in ("dc_gain_db", "gbw_hz", "phase_margin_deg")}
 
 
-def loop_check(netlist: Path, corners: list, form_name: str, root: Path) -> tuple[dict, list]:
+def loop_check(netlist: Path, corners: list, form_name: str, root: Path, user_corners=()) -> tuple[dict, list]:
     """Per corner and gain: the load the network puts on the output and the open loop's DC
     gain, GBW and phase margin with it (worse phase), judged against the specification's
-    gbw_hz and phase_margin_deg."""
-    jobs = [(loop_deck(netlist, c, g, form_name), root / f"loop_{c}_g{g}", "loop")
-            for c in corners for g in GAINS]
+    gbw_hz and phase_margin_deg; the same for each user network at user_corners (a user's
+    network loads the output too: network (b)'s 10 kOhm is the heaviest load measured)."""
+    cases = [(c, g, None) for c in corners for g in GAINS]
+    cases += [(c, user_gain(n), n) for c in user_corners for n in USER_NETWORKS]
+    jobs = [(loop_deck(netlist, c, g, form_name) if n is None else loop_deck(netlist, c, g, form_name, n),
+             root / (f"loop_{c}_g{g}" if n is None else f"loop_{c}_{n.label}"), "loop") for c, g, n in cases]
     for _, d, _ in jobs:
         shutil.rmtree(d, ignore_errors=True)
     results = ngspice.run_many(jobs)
     out, problems = {}, []
-    for (c, g), r in zip([(c, g) for c in corners for g in GAINS], results):
+    for (c, g, n), r in zip(cases, results):
         need = [f"{k}_{p}" for k in ("dc_gain_db", "gbw_hz", "phase_margin_deg") for p in benches.STATIC_PHASES]
         if r.returncode != 0 or r.unparsed or any(k not in r.figures for k in need):
             problems.append(f"{c} gain {g}: loop check run failed (exit {r.returncode}, unparsed {r.unparsed}, "
                             f"see {r.log})")
             continue
-        out[f"{c}_g{g}"] = dict(corner=c, gain=g, load_ohm=json_load(network_load_ohm(g)),
-                                **loop_figures(r.figures))
+        if n is None:
+            out[f"{c}_g{g}"] = dict(corner=c, gain=g, load_ohm=json_load(network_load_ohm(g)),
+                                    **loop_figures(r.figures))
+        else:
+            out[f"{c}_{n.label}"] = dict(corner=c, gain=g, network=n.label, load_ohm=json_load(n.load_ohm()),
+                                         **loop_figures(r.figures))
     problems += loop_problems(out, loop_limits())
     return out, problems
 
@@ -379,10 +441,25 @@ class Record:
     # study: one draw at every window step); 0: drawn at the window's own step
     window_nest_s: float = 0.0
     source: str = "rs"             # inp's drive (SOURCES): R_S || C_S, or shorted (eq. 13's second spectrum)
+    # a user's source and feedback network in place of the bench's own (use case 1 proven on
+    # set-ups the benches do not use); None: the specification's source and benches.RG_OHM
+    network: ClosedLoopNetwork | None = None
+    # R_S's thermal noise played across it (source_noise_cards): the noise figure's record with
+    # the source noisy. Every other record keeps R_S noiseless, so its figure is the op-amp's own
+    rs_noise: bool = False
 
     def __post_init__(self):
         if self.source not in SOURCES:
             raise ValueError(f"record source {self.source!r}: one of {SOURCES}")
+        if self.network is not None:
+            need_bench_source(self.network)
+            if self.network.gain != self.gain:
+                raise ValueError(f"record gain {self.gain!r}: the network {self.network.label} is at gain "
+                                 f"{self.network.gain:g}")
+            if self.source != "rs":
+                raise ValueError(f"record source {self.source!r}: a user's network is measured with its R_S in")
+        if self.rs_noise and self.source != "rs":
+            raise ValueError("rs_noise: R_S is shorted in this record, there is no R_S to play the noise of")
 
     @property
     def dt_s(self) -> float:
@@ -401,9 +478,12 @@ class Record:
         # every field that changes the record: the time-step study's nested draw at 250 ps and
         # the switches-alone record at tt are otherwise the same name
         nest = f"_nest{1e12 * self.window_nest_s:.0f}ps" if self.window_nest_s else ""
+        # a user's network and R_S's noise only where set: the bench's own records keep their
+        # names (their run folders, and the records the planted checks replay by name)
+        user = (f"_{self.network.label}" if self.network is not None else "") + ("_rsnoisy" if self.rs_noise else "")
         return (f"{self.corner}_g{self.gain}_{self.played}_{self.chunk}_"
                 f"{self.steps_per_period}_{1e12 * self.window_fine_s:.0f}ps{nest}_{self.periods}p_"
-                f"{self.settle_periods}s_{self.source}")
+                f"{self.settle_periods}s_{self.source}{user}")
 
 
 def falling_edges() -> tuple:
@@ -458,10 +538,35 @@ def network_resistors(rec) -> list:
     record plays: only a `switches_network` record's, where the switches and the network
     together are every dissipation an edge's charge meets, so the current noise must be
     sqrt(4kT G_IN) (the deterministic method's cross-check). Every other record plays the
-    network noiseless (the op-amp's own figure)."""
+    network noiseless (the op-amp's own figure). A user's network plays its own R_F and R_G."""
     if rec.played != "switches_network" or rec.gain == 1:
         return []
+    if getattr(rec, "network", None) is not None:
+        return list(rec.network.resistors())
     return [("rf", "out", "inn", RG_OHM * (rec.gain - 1)), ("rg", "inn", "cm", RG_OHM)]
+
+
+def record_source(rec) -> tuple[float, float]:
+    """(R_S, C_S) of the network a record reads its input current through: its own user
+    network's, or the bench's (read when called: a test that changes them sees its change)."""
+    if getattr(rec, "network", None) is None:
+        return RS_OHM, CS_F
+    return rec.network.rs_ohm, rec.network.cs_f
+
+
+def source_noise_cards(rec, grid: ns.RecordGrid, run_dir: Path) -> list:
+    """The cards that play R_S's thermal current 4kT/R_S across it, sn to inp, from a record
+    file of its own in run_dir and a fixed seed of its own (the chunk's: the op-amp's draws are
+    the device seeds, the same with R_S noisy or not); none where the record keeps R_S
+    noiseless."""
+    if not getattr(rec, "rs_noise", False):
+        return []
+    rs_ohm, _ = record_source(rec)
+    column = math.sqrt(thermal_a2_hz(rs_ohm)) * grid.white(
+        np.random.default_rng(ns.seed_for(BASE_SEED, "source_rs", rec.chunk)))
+    record = run_dir / "source_record.txt"
+    scale = ns.write_record(record, rec.dt_s, column[:, None], grid.times)
+    return ns.filesource_cards([ns.NoiseDevice("rs", "resistor", "sn", "inp", "", "", ("rs",))], record, scale, 91)
 
 
 def thermal_a2_hz(r_ohm: float) -> float:
@@ -477,7 +582,7 @@ def clock_volts(t: np.ndarray) -> list:
 def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, run_dir: Path) -> tuple[Path, str]:
     """The records, the netlist copy that plays the devices' noise, and the bench's own cards
     for the deck's top level: the breakpoint source, and the network's noise where the record
-    plays it (network_resistors; R_S never plays)."""
+    plays it (network_resistors; R_S only in the noise figure's noisy record, source_noise_cards)."""
     grid = rec.grid()
     a, b, w = CLOCK_STATES.weights(clock_volts(grid.times))
     names = CLOCK_STATES.names()
@@ -492,7 +597,8 @@ def noisy_netlist(netlist: Path, devices: list, sizing: ns.Sizing, rec: Record, 
         cards += ns.filesource_cards([devs[i] for i in part], record, scale, k)
     copy = run_dir / f"{CELL}.noisy.spice"
     copy.write_text(ns.insert_into_subckt(Path(netlist).read_text(), CELL, cards))
-    return copy, "\n".join([ns.breakpoint_card("Vbreak_windows", rec.windows)] + network_cards(rec, grid, run_dir))
+    return copy, "\n".join([ns.breakpoint_card("Vbreak_windows", rec.windows)] + network_cards(rec, grid, run_dir)
+                           + source_noise_cards(rec, grid, run_dir))
 
 
 def network_columns(rec, grid: ns.RecordGrid) -> np.ndarray:
@@ -522,7 +628,8 @@ def transient_deck(copy: Path, rec: Record, bench_cards: str) -> str:
     analysis = "\n".join([bench_cards, benches.analysis_fragment("current_noise_transient", dict(
         TSTEP_S=rec.dt_s, TSTOP_S=tstop, TMAX_S=rec.dt_s))])
     return benches.closed_loop_deck(copy, rec.corner, benches.chopped_clocks(benches.chop_period_s()),
-                                    feedback_cards(rec.gain), analysis, input_cards=source_network(rec.source))
+                                    feedback_cards(rec.gain, rec.network), analysis,
+                                    input_cards=source_network(rec.source, rec.network))
 
 
 @dataclass
@@ -557,7 +664,10 @@ def play_prepared(copy: Path, bench_cards: str, rec: Record, run_dir: Path) -> P
     if r.returncode != 0 or not raw.is_file():
         return Played(rec, None, grid, r.cpu_s, f"{run_dir}: ngspice exit {r.returncode}, no out.raw (see {r.log})")
     tr = read_traces(raw, ["v(inp)", "v(out)"])
-    current = input_current(tr, rec.settle_periods, rec.periods) if rec.source == "rs" else None
+    # with R_S's noise played across it, the charge through R_S || C_S holds that noise's
+    # current beside the input's: no reading of the input current (the pair reads out_v)
+    current = (input_current(tr, rec.settle_periods, rec.periods, *record_source(rec))
+               if rec.source == "rs" and not rec.rs_noise else None)
     return Played(rec, current, grid, r.cpu_s, out_v=grid_means(tr["time"], tr["v(out)"], rec.settle_periods,
                                                                rec.periods))
 
@@ -578,7 +688,8 @@ def grid_means(t: np.ndarray, v: np.ndarray, settle_periods: int, periods: int) 
     return np.diff(np.interp(tg, t, q)) / np.diff(tg)
 
 
-def input_current(tr: dict, settle_periods: int, periods: int) -> np.ndarray:
+def input_current(tr: dict, settle_periods: int, periods: int, rs_ohm: float | None = None,
+                  cs_f: float | None = None) -> np.ndarray:
     """The current the input draws from its source network (tr: a record's time and v(inp),
     read_traces), as its mean over each grid interval: its charge differenced on the grid
     (exact averages, whatever steps the simulator took). The network's far end sits at the
@@ -587,10 +698,16 @@ def input_current(tr: dict, settle_periods: int, periods: int) -> np.ndarray:
     itself is a train of spikes at the edges. (A zero-volt source's current in series with
     R_S || C_S, integrated over the simulator's points, read 0.7-1.8 dB high: the spikes
     between points; "Input current noise of a chopper amplifier", section
-    "The measurement".)"""
+    "The measurement".) rs_ohm and cs_f: a user's network's (C_S 0 where it has none); the
+    bench's own by default."""
+    rs = RS_OHM if rs_ohm is None else rs_ohm
+    cs = CS_F if cs_f is None else cs_f
+    if not (rs is not None and math.isfinite(rs) and rs > 0) or not (math.isfinite(cs) and cs >= 0):
+        raise ValueError(f"R_S {rs!r} Ohm, C_S {cs!r} F: the charge is read through a positive R_S and a "
+                         "C_S of zero or more")
     t, u = tr["time"], benches.VCM_V - tr["v(inp)"]
     tg = grid_times(settle_periods, periods)
-    return grid_means(t, u, settle_periods, periods) / RS_OHM + CS_F * np.diff(np.interp(tg, t, u)) / np.diff(tg)
+    return grid_means(t, u, settle_periods, periods) / rs + cs * np.diff(np.interp(tg, t, u)) / np.diff(tg)
 
 
 def density(played: list, form: CurrentForm) -> dict:
@@ -760,8 +877,9 @@ def switches_interval_problems(form: CurrentForm) -> list:
 
 def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) -> tuple:
     """The step's records on one view, by the corners sized: the gains' records, eq. 13's
-    twins, the switches alone and with the network, the time-step study. Their names are
-    their run folders: two alike raise (noise.run_parallel)."""
+    twins, the switches alone and with the network, the time-step study, the users' networks
+    and the noise figure's pair. Their names are their run folders: two alike raise
+    (noise.run_parallel)."""
     todo = [(c, g) for c, g in cases(view, form_name) if c in sized]
     periods = record_periods(form, view)
     steps = row_steps_per_period(form, view)
@@ -773,7 +891,11 @@ def planned_records(form: CurrentForm, form_name: str, view: str, sized: set) ->
     alone = switches_alone_records(form, {p: [c for c in switches_corners(view, form_name, p) if c in sized]
                                           for p in SWITCHES_PLAYED})
     study = study_records(form) if view == "schematic" and benches.TYPICAL_CORNER in sized else []
-    return recs, twins, alone, study
+    users = user_network_records(form, [c for c in user_network_corners(view, form_name) if c in sized])
+    # a record of the pair that is a user's record already (a form whose noise figure's records
+    # are as long as the rows') runs once: one run folder a record
+    pair = [r for r in noise_figure_records(form) if r not in users] if noise_figure_runs(form, view, sized) else []
+    return recs, twins, alone, study, users, pair
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netlist: Path) -> tuple[dict, list]:
@@ -785,10 +907,10 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     todo = cases(view, form_name)
     corners = list(dict.fromkeys(c for c, _ in todo))
     sizings, problems = size(quiet, devices, corners, form, root, input_switch_keys(schematic_netlist))
-    recs, twins, alone, study = planned_records(form, form_name, view, set(sizings))
+    recs, twins, alone, study, users, pair = planned_records(form, form_name, view, set(sizings))
     # the progress estimate weighs a record by its simulated periods (the study's finer
     # windows cost more a period: the estimate is rough there)
-    planned = recs + twins + alone + study
+    planned = recs + twins + alone + study + users + pair
     # longest first (the pool then ends on short records, not on one long one started last);
     # the results are put back in the planned order
     order = sorted(range(len(planned)), key=lambda i: -(planned[i].settle_periods + planned[i].periods))
@@ -800,9 +922,12 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
         runs[i] = run
     played, runs = runs[:len(recs)], runs[len(recs):]
     shorted_runs, runs = runs[:len(twins)], runs[len(twins):]
-    alone_played, study_played = runs[:len(alone)], runs[len(alone):]
+    alone_played, runs = runs[:len(alone)], runs[len(alone):]
+    study_played, runs = runs[:len(study)], runs[len(study):]
+    users_played, pair_played = runs[:len(users)], runs[len(users):]
     shorted = {(p.rec.corner, p.rec.gain): p for p in shorted_runs}
-    problems += [p.problem for p in played + shorted_runs + alone_played + study_played if p.problem]
+    problems += [p.problem for p in played + shorted_runs + alone_played + study_played + users_played + pair_played
+                 if p.problem]
     out = dict(view=view, form=form_name, form_counts={k: v for k, v in asdict(form).items() if k != "sweep"},
                rg_ohm=RG_OHM, rs_ohm=RS_OHM, cs_f=CS_F, quiet_wires=quieted, quiet_netlist=str(quiet), cases={},
                loads_ohm={str(g): json_load(network_load_ohm(g)) for g in GAINS})
@@ -830,6 +955,17 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
                                                   periods=p.rec.periods, cpu_s=p.cpu_s)
                                for p in alone_played if p.rec in read and p.rec.played == "switches_network"}
     out["switches_band_hz"] = list(sw_form.band_hz)
+    # the users' networks: what the step's reader compares use case 1 with, and the noise
+    # figure's pair where it runs (the problems of records that did not run are counted above)
+    out["user_networks"], user_problems = read_user_networks(
+        users_played, form, [c for c in user_network_corners(view, form_name) if c in sizings])
+    problems += user_problems
+    if noise_figure_runs(form, view, sizings):
+        by_rec = {p.rec: p for p in users_played + pair_played}
+        nf, nf_problems = read_noise_figure([by_rec[r] for r in noise_figure_records(form)], form)
+        problems += nf_problems
+        if nf is not None:
+            out["noise_figure"] = nf
     out["_played"] = played
     out["_shorted"] = shorted
     for c, g in todo:
@@ -895,6 +1031,327 @@ def study_records(form: CurrentForm) -> list:
     finest = min(form.study_window_steps_s)
     return [Record(benches.TYPICAL_CORNER, 10, 0, form.steps_per_period, form.study_periods, form.settle_periods,
                    step, "switches", window_nest_s=finest) for step in form.study_window_steps_s]
+
+
+# ------------------------------------------------------------------ users' networks
+
+def user_gain(network: ClosedLoopNetwork):
+    """The network's gain as a record's (a whole gain as an int: its name reads g10, not g10.0)."""
+    return int(network.gain) if float(network.gain).is_integer() else network.gain
+
+
+def user_network_corners(view: str, form_name: str) -> list:
+    """The corners the users' networks are measured at: the step's, fewer in CI's short form
+    (benches.SHORT_FORM_CORNERS under current_noise_<view>_user_networks: tt on the schematic
+    there; the table's short_form_skips names the cells left; the main job runs every corner of
+    both views)."""
+    step = list(dict.fromkeys(c for c, _ in cases(view, form_name)))
+    allowed = benches.step_corners(f"current_noise_{view}_user_networks", form_name)
+    return [c for c in step if c in allowed]
+
+
+def user_network_records(form: CurrentForm, corners: list) -> list:
+    """One record per corner, network and chunk (form.periods long) with the user's network in
+    place of the bench's, noiseless. They play the step's sizing of the corner: a device's
+    noise density does not depend on the loop or the source (no DC flows in either: the same
+    operating point). The coarse step is the form's own (250 a period reads the rows' direct
+    figure within 0.1 dB of 1000: COARSE_STEPS_PER_PERIOD)."""
+    return [Record(c, user_gain(net), k, form.steps_per_period, form.periods, form.settle_periods,
+                   form.window_fine_s, network=net)
+            for c in corners for net in USER_NETWORKS for k in range(form.chunks)]
+
+
+def noise_figure_runs(form: CurrentForm, view: str, corners) -> bool:
+    """The noise figure's pair runs in a form that gives it periods, on NOISE_FIGURE_VIEWS, where
+    the typical corner is among the step's (sized) corners."""
+    return bool(form.noise_figure_periods) and view in NOISE_FIGURE_VIEWS and benches.TYPICAL_CORNER in corners
+
+
+def noise_figure_records(form: CurrentForm) -> list:
+    """NOISE_FIGURE_NETWORK at tt, R_S noiseless then noisy, chunk 0 both: the op-amp's draws are
+    the same (the device seeds hang on the chunk and the device alone), so the records'
+    difference is R_S's noise through the loop, alone."""
+    quiet = Record(benches.TYPICAL_CORNER, user_gain(NOISE_FIGURE_NETWORK), 0, form.steps_per_period,
+                   form.noise_figure_periods, form.settle_periods, form.window_fine_s, network=NOISE_FIGURE_NETWORK)
+    return [quiet, replace(quiet, rs_noise=True)]
+
+
+def noise_figure_measured(out_noisy_v: np.ndarray, out_quiet_v: np.ndarray, dt_s: float, segment_s: float,
+                          band_hz: tuple) -> dict:
+    """The noise figure at the source from two output records at the same seeds, R_S noisy and
+    R_S noiseless: S_total the Welch density of the noisy one, S_source that of their
+    difference (R_S's noise alone: the op-amp's own cancels), each averaged over the band's
+    bins; NF = 10 log10(S_total / S_source). Both pass the loop's one gain from the source, so
+    the ratio at the output is the ratio at the source. span_hz is what the bins cover (half
+    a bin beyond the first and the last): the band a prediction must integrate over to read
+    the same."""
+    a, b = np.asarray(out_noisy_v, float), np.asarray(out_quiet_v, float)
+    if a.shape != b.shape or a.ndim != 1:
+        raise ValueError(f"the two output records differ in shape ({a.shape} against {b.shape}): not a same-seed pair")
+    total = ns.welch([a], dt_s, segment_s)
+    source = ns.welch([a - b], dt_s, segment_s)
+    s_total, bins = ns.band_average(total.freq_hz, total.density, *band_hz)
+    s_source, _ = ns.band_average(source.freq_hz, source.density, *band_hz)
+    if not (math.isfinite(s_total) and math.isfinite(s_source) and s_source > 0 and s_total > 0):
+        raise ValueError(f"over {band_hz[0]:g}-{band_hz[1]:g} Hz the output reads {s_total!r} V^2/Hz with R_S noisy "
+                         f"and R_S's share {s_source!r}: no noise figure")
+    f = total.freq_hz[ns.band_mask(total.freq_hz, *band_hz)]
+    bin_hz = float(total.freq_hz[1] - total.freq_hz[0])
+    return dict(measured_db=10 * math.log10(s_total / s_source), output_total_v2_hz=s_total,
+                output_source_v2_hz=s_source, bins=bins, segments=total.segments, band_hz=list(band_hz),
+                segment_s=segment_s, bin_hz=bin_hz, span_hz=[float(f[0]) - bin_hz / 2, float(f[-1]) + bin_hz / 2])
+
+
+def noise_figure_span_hz(form: CurrentForm) -> tuple:
+    """What the noise figure's bins cover in a form, known before any record runs (the span
+    noise_figure_measured returns): half a bin beyond the first and the last bin in the band."""
+    bin_hz = 1.0 / (form.noise_figure_segment_periods * benches.chop_period_s())
+    k = np.arange(0, int(form.band_hz[1] / bin_hz) + 2) * bin_hz
+    f = k[ns.band_mask(k, *form.band_hz)]
+    if not f.size:
+        raise ValueError(f"no bin of {bin_hz:g} Hz in {form.band_hz[0]:g}-{form.band_hz[1]:g} Hz")
+    return float(f[0] - bin_hz / 2), float(f[-1] + bin_hz / 2)
+
+
+def _shaped_record(white: np.ndarray, dt_s: float, freq_hz: np.ndarray, density: np.ndarray) -> np.ndarray:
+    """A white record of unit one-sided density given the density on freq_hz (log-log between
+    its points, its end values beyond them), circularly in the frequency domain."""
+    f = np.fft.rfftfreq(white.size, dt_s)
+    fc = np.clip(f, freq_hz[0], freq_hz[-1])
+    d = np.exp(np.interp(np.log(fc), np.log(freq_hz), np.log(density)))
+    return np.fft.irfft(np.fft.rfft(white) * np.sqrt(d), white.size)
+
+
+def noise_figure_interval_db(freq_hz, source_v2_hz, amp_v2_hz, samples: int, dt_s: float, segment_s: float,
+                             band_hz: tuple, trials: int = 200, seed: int = 15) -> tuple:
+    """The 2.5 and 97.5 percentiles, in dB, of noise_figure_measured's error on synthetic
+    same-seed pairs (samples long, the bench's grid, segments and band) whose source and
+    amplifier shares have the given densities (positive, on rising freq_hz; a constant for
+    white): the scatter a pair of this length leaves, against the densities' own band means at
+    the bins."""
+    f = np.asarray(freq_hz, float)
+    src, amp = (np.broadcast_to(np.asarray(x, float), f.shape) for x in (source_v2_hz, amp_v2_hz))
+    if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0) or not (np.all(src > 0) and np.all(amp > 0)):
+        raise ValueError("the interval needs positive densities on a rising grid of two frequencies or more")
+    rng = np.random.default_rng(seed)
+    err, want = [], None
+    for _ in range(trials):
+        s = _shaped_record(rng.standard_normal(samples) / math.sqrt(2 * dt_s), dt_s, f, src)
+        a = _shaped_record(rng.standard_normal(samples) / math.sqrt(2 * dt_s), dt_s, f, amp)
+        got = noise_figure_measured(a + s, a, dt_s, segment_s, band_hz)
+        if want is None:
+            fb = np.arange(got["bins"]) * got["bin_hz"] + got["span_hz"][0] + got["bin_hz"] / 2
+            at = lambda d: np.exp(np.interp(np.log(fb), np.log(f), np.log(d)))  # noqa: E731
+            want = 10 * math.log10(np.mean(at(src) + at(amp)) / np.mean(at(src)))
+        err.append(got["measured_db"] - want)
+    lo, hi = np.percentile(err, [2.5, 97.5])
+    return float(lo), float(hi)
+
+
+def noise_figure_densities(inputs: dict, network: ClosedLoopNetwork) -> tuple:
+    """(freq_hz, the source's 4kT Re Z_S, the op-amp's noise referred to the source), V^2/Hz,
+    from the prediction's inputs (noise_figure_inputs) on the network's source impedance."""
+    f = np.asarray(inputs["en_freq_hz"], float)
+    z = network.source_impedance(f)
+    return (f, cn.source_noise_v2_hz(z, inputs["temp_k"]),
+            cn.amplifier_noise_v2_hz(inputs["en_v2_hz"], inputs["in_a2_hz"], z, inputs["gin_s"]))
+
+
+def noise_figure_predicted_db(inputs: dict, network: ClosedLoopNetwork, band_hz: tuple) -> float:
+    """Use case 1's noise figure over the band (chopflow.current_noise.noise_figure_db) from the
+    prediction's inputs (noise_figure_inputs): the op-amp's own input voltage density, its
+    current noise squared, G_IN and the temperature, on the network's source impedance. The
+    voltage density is the op-amp's own, not the one with the network's noise: the bench's
+    records play R_F and R_G noiseless. The band is the measured bins' span
+    (noise_figure_measured's span_hz): each Welch bin holds its neighbours' power, and over
+    20-100 kHz R_S's share falls 14 dB, so the bins read a wider band than their centres."""
+    f = np.asarray(inputs["en_freq_hz"], float)
+    return cn.noise_figure_db(f, inputs["en_v2_hz"], inputs["in_a2_hz"], network.source_impedance(f),
+                              inputs["temp_k"], band_hz, gin_s=inputs["gin_s"])
+
+
+def noise_figure_problems(measured_db: float, predicted_db: float) -> list:
+    """The measured noise figure against use case 1's (NOISE_FIGURE_TOLERANCE_DB)."""
+    diff = measured_db - predicted_db
+    if math.isfinite(diff) and abs(diff) <= NOISE_FIGURE_TOLERANCE_DB:
+        return []
+    return [f"the noise figure measured {measured_db:.3f} dB against the prediction's {predicted_db:.3f} dB "
+            f"({diff:+.3f} dB, +-{NOISE_FIGURE_TOLERANCE_DB} asked; {NOISE_FIGURE_NETWORK.describe()})"]
+
+
+def _prediction_data(build: Path) -> tuple[Path, dict]:
+    import json
+    path = Path(build) / PREDICTION_JSON
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: run predict_current_noise first")
+    return path, json.loads(path.read_text())
+
+
+# the values a prediction's network is described by, where its JSON describes it
+NETWORK_FIELDS = ("rs_ohm", "cs_f", "gain", "rg_ohm", "rf_ohm")
+
+
+def _network_entry(path: Path, data: dict, corner: str, label: str) -> dict:
+    described = (data.get("networks") or {}).get(label)
+    if described is not None:
+        net = next((n for n in USER_NETWORKS if n.label == label), None)
+        differ = [k for k in NETWORK_FIELDS if net is not None and k in described and not (
+            (described[k] is None and getattr(net, k) is None) or (
+                described[k] is not None and getattr(net, k) is not None
+                and math.isclose(described[k], getattr(net, k), rel_tol=1e-9, abs_tol=1e-30)))]
+        if differ:
+            raise ValueError(f"{path}: the network {label} was predicted with "
+                             + ", ".join(f"{k} {described[k]!r} (the bench's {getattr(net, k)!r})" for k in differ))
+    corners = data.get("corners") or {}
+    if corner not in corners:
+        raise ValueError(f"{path}: no prediction at corner {corner} (it holds {sorted(corners)})")
+    nets = corners[corner].get("networks")
+    if not isinstance(nets, dict):
+        raise ValueError(f"{path}: corner {corner} holds no users' networks: predict_current_noise predicts "
+                         f"current_noise_bench.USER_NETWORKS")
+    if label not in nets:
+        raise ValueError(f"{path}: corner {corner} holds no prediction for the network {label} "
+                         f"(it holds {sorted(nets)})")
+    return nets[label]
+
+
+def network_predictions(build: Path, term: str = "total", corners=None) -> dict:
+    """corner -> network label -> a predicted term of USER_NETWORKS (pA/rtHz; the op-amp's own
+    total unless named) from the prediction step's JSON, at every corner given (all of them by
+    default). A missing file, corner, network or term, or a value that is not a positive
+    number, raises, naming it."""
+    path, data = _prediction_data(build)
+    out = {}
+    for c in (corners if corners is not None else benches.CORNERS):
+        for net in USER_NETWORKS:
+            entry = _network_entry(path, data, c, net.label)
+            if term not in entry:
+                raise KeyError(f"{path}: {c} {net.label}: no term {term!r}")
+            x = entry[term]
+            if not (isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0):
+                raise ValueError(f"{path}: {c} {net.label}: {term} is {x!r}, not a positive number")
+            out.setdefault(c, {})[net.label] = 1e12 * x
+    return out
+
+
+def noise_figure_inputs(build: Path, network: ClosedLoopNetwork = NOISE_FIGURE_NETWORK,
+                        corner: str | None = None) -> dict:
+    """What use case 1's noise figure needs of the prediction's JSON for a network at a corner
+    (tt by default): the op-amp's own input voltage density on its frequencies (V^2/Hz), its
+    current noise squared (A^2/Hz, the total), G_IN and the temperature. The temperature must be
+    the bench's: R_S's played noise is 4kT/R_S at it."""
+    path, data = _prediction_data(build)
+    corner = corner or benches.TYPICAL_CORNER
+    entry = _network_entry(path, data, corner, network.label)
+    missing = [k for k in ("en_freq_hz", "en_v2_hz", "total", "gin_s", "temp_k") if k not in entry]
+    if missing:
+        raise KeyError(f"{path}: {corner} {network.label}: no {missing}")
+    f, en = np.asarray(entry["en_freq_hz"], float), np.asarray(entry["en_v2_hz"], float)
+    if f.ndim != 1 or f.shape != en.shape or f.size < 2 or not (np.all(np.isfinite(en)) and np.all(en > 0)) \
+            or not np.all(np.diff(f) > 0):
+        raise ValueError(f"{path}: {corner} {network.label}: en_freq_hz and en_v2_hz must be one rising grid of "
+                         f"frequencies and positive densities ({f.shape} against {en.shape})")
+    total, gin, temp = entry["total"], entry["gin_s"], entry["temp_k"]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (total, gin, temp)) or total <= 0 \
+            or gin < 0 or temp <= 0:
+        raise ValueError(f"{path}: {corner} {network.label}: total {total!r} A/rtHz, gin_s {gin!r} S, "
+                         f"temp_k {temp!r} K: not a prediction")
+    if not math.isclose(temp, TEMP_K, rel_tol=1e-9):
+        raise ValueError(f"{path}: predicted at {temp:g} K, the bench plays R_S's noise at {TEMP_K:g} K")
+    return dict(en_freq_hz=f, en_v2_hz=en, in_a2_hz=total ** 2, gin_s=float(gin), temp_k=float(temp))
+
+
+def tracking_limit_db(rows=None) -> float:
+    """current_noise_tracking_db's limit, from the specification's table: the users' networks'
+    tracking is held to it."""
+    from chopflow import spec
+    by_name = {r.name: r for r in (rows if rows is not None else spec.load_rows())}
+    row = by_name.get(TRACKING)
+    if row is None or row.compare != "max" or not isinstance(row.limit, (int, float)) or not row.limit > 0:
+        raise ValueError(f"the specification has no max limit for {TRACKING}: the users' networks' tracking "
+                         "has nothing to be held to")
+    return float(row.limit)
+
+
+USER_OUTSIDE_INTERVAL = ("outside the record's interval: a term the prediction counts or misses; see "
+                         "\"Input current noise of a chopper amplifier\", section \"Predicting your own set-up\"")
+
+
+def user_network_figures(cases: dict, pred: dict, form: CurrentForm, view: str, limit_db: float) -> tuple:
+    """The users' networks' report rows (USER_ROWS), one per measured case: |20 log10(measured /
+    predicted)| in dB, with the signed difference, both densities and the record's 95 %
+    interval (estimator_interval_db at its periods). Returns (figures, problems, notes): a
+    difference beyond limit_db (current_noise_tracking_db's) is a problem of the step; one
+    outside the record's own interval, inside the limit or not, is a note for the summary."""
+    figs, problems, notes, intervals = [], [], [], {}
+    for case in cases.values():
+        c, label = case["corner"], case["label"]
+        row = USER_ROWS.get(label)
+        if row is None:
+            problems.append(f"{label} {c} {view}: no row of the table names this network (USER_ROWS)")
+            continue
+        m, p = case.get("value_pa"), (pred.get(c) or {}).get(label)
+        bad = [f"{what} {x!r} pA/rtHz" for what, x in (("measured", m), ("predicted", p))
+               if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0)]
+        if bad:
+            problems.append(f"{row} {c} {view}: {', '.join(bad)}: no tracking to read")
+            continue
+        periods = case["periods"]
+        if periods not in intervals:
+            intervals[periods] = estimator_interval_db(form, periods=periods)[:2]
+        lo, hi = intervals[periods]
+        d = 20 * math.log10(m / p)
+        figs.append(dict(name=row, corner=c, view=view, value=abs(d), unit="dB", difference_db=d, measured_pa=m,
+                         predicted_pa=p, network=case.get("network", label), periods=periods,
+                         interval=dict(lo=lo, hi=hi, unit="dB",
+                                       how=f"the estimator on synthetic edge-charge records of {periods} periods "
+                                           "(estimator_interval_db), the reading against its prediction")))
+        if not abs(d) <= limit_db:
+            problems.append(f"{row} {c} {view}: measured {m:.4f} pA/rtHz against use case 1's {p:.4f} ({d:+.2f} dB), "
+                            f"beyond {TRACKING}'s {limit_db:g} dB: the prediction misses this network")
+        if not lo <= d <= hi:
+            notes.append(f"{row} {c} {view}: {d:+.2f} dB lies {USER_OUTSIDE_INTERVAL} (95 % within "
+                         f"{lo:+.2f}/{hi:+.2f} dB)")
+    return figs, problems, notes
+
+
+def read_user_networks(played: list, form: CurrentForm, corners: list) -> tuple[dict, list]:
+    """The users' networks' densities (density, the rows' estimator), per corner and network:
+    key -> the case; a network's records that did not all run, or hold no density, are problems."""
+    out, problems = {}, []
+    for c in corners:
+        for net in USER_NETWORKS:
+            mine = [p for p in played if not p.problem and p.rec.corner == c and p.rec.network == net]
+            if len(mine) != form.chunks:
+                problems.append(f"{c} {net.label}: {len(mine)} of {form.chunks} records")
+                continue
+            try:
+                d = density(mine, form)
+            except ValueError as e:
+                problems.append(f"{c} {net.label}: {e}")
+                continue
+            out[f"{c}_{net.label}"] = dict(
+                corner=c, label=net.label, network=net.describe(), gain=net.gain, rs_ohm=net.rs_ohm, cs_f=net.cs_f,
+                rg_ohm=net.rg_ohm, rf_ohm=net.rf_ohm, load_ohm=json_load(net.load_ohm()), value_pa=d["value_pa"],
+                bins=d["bins"], segments=d["segments"], periods=mine[0].rec.periods, cpu_s=[p.cpu_s for p in mine],
+                cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(p.rec.periods + p.rec.settle_periods for p in mine))
+    return out, problems
+
+
+def read_noise_figure(pair: list, form: CurrentForm) -> tuple[dict | None, list]:
+    """The noise figure measured on the pair noise_figure_records made (R_S noiseless, noisy)."""
+    quiet, noisy = pair
+    if quiet.problem or noisy.problem:
+        return None, [f"noise figure: {quiet.problem or noisy.problem}"]
+    if replace(quiet.rec, rs_noise=True) != noisy.rec or quiet.out_v is None or noisy.out_v is None:
+        return None, [f"noise figure: {noisy.rec.name} is not the R_S-noisy twin of {quiet.rec.name}"]
+    try:
+        nf = noise_figure_measured(noisy.out_v, quiet.out_v, quiet.grid_dt_s,
+                                   form.noise_figure_segment_periods * benches.chop_period_s(), form.band_hz)
+    except ValueError as e:
+        return None, [f"noise figure: {e}"]
+    return dict(nf, corner=quiet.rec.corner, label=quiet.rec.network.label, network=quiet.rec.network.describe(),
+                periods=quiet.rec.periods, samples=int(quiet.out_v.size), cpu_s=[quiet.cpu_s, noisy.cpu_s]), []
 
 
 def plot(data: dict, pred: dict, played: list, shorted: dict, png: Path) -> None:
@@ -1045,6 +1502,22 @@ def run(block, view: str, form_name: str, judge):
         return StepResult(name, True, 0, {"problems": [], "misses": [], "form": form_name, "figures": [],
                                           "summary": [f"not run in the {form_name} form: its cells stand in the "
                                                       "table's short_form_skips, the main job measures them"]})
+    # what the users' networks are held to, read before any record runs: a prediction or a limit
+    # that is missing fails the step at once, not after the records
+    user_corners = user_network_corners(view, form_name)
+    nf_runs = noise_figure_runs(form, view, [c for c, _ in cases(view, form_name)])
+    try:
+        pred_networks = network_predictions(block.build, corners=user_corners) if user_corners else {}
+        nf_inputs = noise_figure_inputs(block.build) if nf_runs else None
+        limit_db = tracking_limit_db()
+        if nf_runs:
+            lo_hz, hi_hz = noise_figure_span_hz(form)
+            f = nf_inputs["en_freq_hz"]
+            if lo_hz < f[0] * (1 - 1e-12) or hi_hz > f[-1] * (1 + 1e-12):
+                raise ValueError(f"the prediction's input voltage density covers {f[0]:g}-{f[-1]:g} Hz, the noise "
+                                 f"figure's bins span {lo_hz:g}-{hi_hz:g} Hz: predict_current_noise must reach them")
+    except (FileNotFoundError, ValueError, KeyError) as e:
+        return StepResult(name, False, 1, {"problems": [f"{type(e).__name__}: {e}"]})
     data, problems = measure(netlist, view, form_name, block.path("runs", name), block.sim_netlist)
     played, shorted = data.pop("_played"), data.pop("_shorted")
     for c in data["cases"].values():
@@ -1055,7 +1528,8 @@ def run(block, view: str, form_name: str, judge):
     figs, fig_problems = figures(data, pred, form)
     problems += fig_problems
     step_corners = list(dict.fromkeys(c for c, _ in cases(view, form_name)))
-    data["loop"], loop_probs = loop_check(netlist, step_corners, form_name, block.path("runs", name, "loop"))
+    data["loop"], loop_probs = loop_check(netlist, step_corners, form_name, block.path("runs", name, "loop"),
+                                          user_network_corners(view, form_name))
     problems += loop_probs
     problems += switches_interval_problems(form)
     problems += switches_alone_problems(data["switches_alone"], pred_switches)
@@ -1078,10 +1552,52 @@ def run(block, view: str, form_name: str, judge):
             Path(data["quiet_netlist"]), block.sim_netlist, step_corners, form_name, (lo, hi),
             block.path("runs", name, "input_wires"), quiet_count=data["quiet_wires"])
         problems += wire_problems
+    user_figs, user_problems, user_notes = user_network_figures(data["user_networks"], pred_networks, form, view,
+                                                                limit_db)
+    figs += user_figs
+    problems += user_problems
+    data["user_network_corners"] = user_corners
+    data["predicted_networks_pa"] = pred_networks
+    data["tracking_limit_db"] = limit_db
+    nf_lines = []
+    if nf_runs:
+        nf = data.get("noise_figure")
+        if nf is None:
+            problems.append(f"the noise figure ({NOISE_FIGURE_NETWORK.label}, {benches.TYPICAL_CORNER}): not measured")
+        else:
+            try:
+                nf["predicted_db"] = noise_figure_predicted_db(nf_inputs, NOISE_FIGURE_NETWORK, tuple(nf["span_hz"]))
+                # the scatter of a pair of this length where the densities are the prediction's
+                nf["interval_95_db"] = list(noise_figure_interval_db(
+                    *noise_figure_densities(nf_inputs, NOISE_FIGURE_NETWORK), nf["samples"],
+                    benches.chop_period_s() / GRID_PER_PERIOD, nf["segment_s"], tuple(nf["band_hz"])))
+            except ValueError as e:
+                problems.append(f"the noise figure: {e}")
+            else:
+                nf.update(difference_db=nf["measured_db"] - nf["predicted_db"], gin_s=nf_inputs["gin_s"],
+                          temp_k=nf_inputs["temp_k"], in_pa=1e12 * math.sqrt(nf_inputs["in_a2_hz"]),
+                          tolerance_db=NOISE_FIGURE_TOLERANCE_DB)
+                problems += noise_figure_problems(nf["measured_db"], nf["predicted_db"])
+                nf_lines.append(
+                    f"noise figure {nf['label']} {nf['corner']} over {nf['band_hz'][0] / 1e3:g}-"
+                    f"{nf['band_hz'][1] / 1e3:g} kHz ({nf['bins']} bins of {nf['bin_hz'] / 1e3:g} kHz, predicted over "
+                    f"their span {nf['span_hz'][0] / 1e3:g}-{nf['span_hz'][1] / 1e3:g} kHz): measured "
+                    f"{nf['measured_db']:.3f} dB (R_S noisy against noiseless, the same seeds, {nf['periods']} periods; 95 % within {nf['interval_95_db'][0]:+.2f}/"
+                    f"{nf['interval_95_db'][1]:+.2f} dB), use case 1's {nf['predicted_db']:.3f} dB "
+                    f"({nf['difference_db']:+.3f} dB, +-{NOISE_FIGURE_TOLERANCE_DB} asked)")
+    else:
+        nf_lines.append(f"the noise figure's pair ({NOISE_FIGURE_NETWORK.label}) is not run on the {view} view in "
+                        f"the {form_name} form: two records of {FORMS['long'].noise_figure_periods} periods at "
+                        f"{benches.TYPICAL_CORNER}, run by the main job on the "
+                        f"{' and '.join(NOISE_FIGURE_VIEWS)}")
     done = {(f["corner"], f["name"]) for f in figs}
     for c, g in cases(view, form_name):
         if (c, ROW.format(gain=g)) not in done:
             problems.append(f"{ROW.format(gain=g)} {c} {view}: not measured")
+    for c in user_corners:
+        for net in USER_NETWORKS:
+            if (c, USER_ROWS[net.label]) not in done:
+                problems.append(f"{USER_ROWS[net.label]} {c} {view}: not measured")
     judged, misses = judge(figs, view)
     data["predicted_pa"] = pred
     data["seconds"] = time.monotonic() - t0
@@ -1101,12 +1617,21 @@ def run(block, view: str, form_name: str, judge):
                 + (f"; with the network's noise {data['switches_network'][c]['value_pa']:.4f}"
                    if c in data["switches_network"] else "")
                 for c, a in data["switches_alone"].items()]
-    summary += [f"loop {c['corner']} gain {c['gain']}: load "
+    summary += [f"loop {c['corner']} gain {c['gain']}" + (f" ({c['network']})" if "network" in c else "") + ": load "
                 + ("none (out drives inn)" if c["load_ohm"] is None else f"{c['load_ohm'] / 1e3:g} kOhm")
                 + f", open loop {c['dc_gain_db']:.1f} dB, GBW {c['gbw_hz'] / 1e6:.2f} MHz, PM {c['phase_margin_deg']:.1f} deg"
                 for c in data["loop"].values()]
     summary += [f"time step: window {1e9 * t['window_step_s']:g} ns, switches alone {t['value_pa']:.4f} pA/rtHz"
                 for t in data.get("time_step_study", [])]
+    summary += [f"{f['name']} {f['corner']} ({f['network']}): measured {f['measured_pa']:.4f} pA/rtHz against use "
+                f"case 1's {f['predicted_pa']:.4f} ({f['difference_db']:+.2f} dB; the record's 95 % within "
+                f"{f['interval']['lo']:+.2f}/{f['interval']['hi']:+.2f} dB, {f['periods']} periods; "
+                f"{TRACKING}'s +-{limit_db:g} dB)" for f in user_figs]
+    summary += user_notes
+    if user_corners != step_corners:
+        summary.append("users' networks: " + (", ".join(user_corners) if user_corners else "not run")
+                       + f" in the {form_name} form (the main job runs every corner of both views)")
+    summary += nf_lines
     if not paper_runs(form, view):
         summary.append(f"the source's method (eq. 13) is not run on the {view} view in the {form_name} form: "
                        + ("its pairs of 1000-period records run on the schematic in the main job (about 1,470 "

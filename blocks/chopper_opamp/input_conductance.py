@@ -191,7 +191,7 @@ def feedback_cards(network: str | None = None) -> str:
 
 
 def deck(netlist: Path, corner: str, phase_deg: float, form: ConductanceForm,
-         amplitude_v: float = SIGNAL_AMPLITUDE_V, network: str | None = None) -> str:
+         amplitude_v: float = SIGNAL_AMPLITUDE_V, network: str | None = None, temp_c: float | None = None) -> str:
     period = benches.chop_period_s()
     tstep = period / form.points_per_period
     tstop = window_s(form, period)[1] + period / 4
@@ -199,7 +199,7 @@ def deck(netlist: Path, corner: str, phase_deg: float, form: ConductanceForm,
         TRANSIENT_OPTIONS=offset.TRANSIENT_OPTIONS, TSTEP_S=f"{tstep:.9g}", TSTOP_S=f"{tstop:.9g}",
         TMAX_S=f"{tstep:.9g}", RAW=RAW))
     return benches.closed_loop_deck(netlist, corner, benches.chopped_clocks(period), feedback_cards(network),
-                                    analysis, input_cards=input_cards(phase_deg, amplitude_v))
+                                    analysis, input_cards=input_cards(phase_deg, amplitude_v), temp_c=temp_c)
 
 
 def run_name(corner: str, phase_deg: float) -> str:
@@ -207,10 +207,11 @@ def run_name(corner: str, phase_deg: float) -> str:
 
 
 def jobs(netlist: Path, run_root: Path, corners, form: ConductanceForm, phases_deg=PHASES_DEG,
-         amplitude_v: float = SIGNAL_AMPLITUDE_V, network: str | None = None) -> list:
-    """(deck, run folder, name) per corner and phase, for chopflow.ngspice.run_many."""
-    return [(deck(netlist, c, p, form, amplitude_v, network), Path(run_root) / run_name(c, p), "input_conductance")
-            for c in corners for p in phases_deg]
+         amplitude_v: float = SIGNAL_AMPLITUDE_V, network: str | None = None, temp_c: float | None = None) -> list:
+    """(deck, run folder, name) per corner and phase, for chopflow.ngspice.run_many; at the
+    spec's temperature unless temp_c (use case 1's prediction at a user's)."""
+    return [(deck(netlist, c, p, form, amplitude_v, network, temp_c), Path(run_root) / run_name(c, p),
+             "input_conductance") for c in corners for p in phases_deg]
 
 
 # ---------------------------------------------------------------- records
@@ -473,10 +474,11 @@ def corner_record(f: CornerFit, cpu_s: float) -> dict:
 
 
 def measure(netlist: Path, view: str, form_name: str, root: Path, corners, network: str | None = None,
-            amplitude_v: float = SIGNAL_AMPLITUDE_V) -> tuple[dict, list]:
+            amplitude_v: float = SIGNAL_AMPLITUDE_V, temp_c: float | None = None) -> tuple[dict, list]:
     """Every value of this bench for one view; problems as text."""
     form = FORMS[form_name]
-    results = ngspice.run_many(jobs(netlist, root, corners, form, amplitude_v=amplitude_v, network=network))
+    results = ngspice.run_many(jobs(netlist, root, corners, form, amplitude_v=amplitude_v, network=network,
+                                    temp_c=temp_c))
     fits, cpu, problems = results_by_corner(results, form)
     data = dict(view=view, form=form_name, form_counts=asdict(form), netlist=str(netlist),
                 feedback=feedback_cards(network), signal_hz=SIGNAL_HZ, amplitude_v=amplitude_v,

@@ -235,6 +235,30 @@ total beside the
 How the static-switch densities stand in for the chopped amplifier's is in the same document,
 section "How the prediction for our op-amp uses the module".
 
+### Predicting your own set-up
+
+For your sensor and network, one command (the README's example is network (a) of the
+current-noise document; `--json` for one JSON object):
+
+```
+python -m chopflow.predict_noise --block chopper_opamp --source "1Meg || 50p" --rg 20k --gain 10 \
+    --corner tt ss ff --temp 27 125 --view schematic          # or --view extracted, --band 1 1k, --rf 180k
+make predict-noise SOURCE="1Meg || 50p" RG=20k GAIN=10 CORNERS="tt ss ff" TEMPS="27 125"
+```
+
+Per temperature and corner it prints each term of use case 1 on your network, the op-amp's own
+total and the total with your network noisy, the source's sqrt(4kT/R_S), the input voltage
+noise from the same `.noise`, the noise figure at the source over your band (default 1 Hz to
+1 kHz) and at 1 kHz, and the input bias current's DC error across R_S (the deterministic
+method's short run at your corner and temperature). At tt, 27 C, schematic, long form:
+0.1219 pA/rtHz own total (0.1539 with the network noisy) against the source's 0.1287,
+11.6 nV/rtHz at 1 kHz, a noise figure of 2.83 dB, -235 uV of DC error. The flow's prediction
+step calls the same function: on the benches' network the command gives its figures digit
+for digit (`tests/test_predict_noise.py`). Bad input is refused before anything runs, naming
+the argument. What each line means, and the figures at -40, 27 and 125 C: "Input current noise
+of a chopper amplifier: the source, its errata, and how we use it", section "Predicting your
+own set-up".
+
 ## Input current noise: measurement (use case 2)
 
 `make -C blocks/chopper_opamp current_noise_schematic` (and `current_noise_extracted`; both steps

@@ -149,6 +149,135 @@ schematic, before layout (`blocks/chopper_opamp/current_noise_prediction.py`):
 These are predictions, printed beside the spec's current-noise row by the spec check;
 the row's measurement is use case 2.
 
+## Predicting your own set-up
+
+One command predicts the op-amp's input current noise for your source, feedback network,
+gain, corners, view and temperatures, with what a sensor designer chooses an amplifier by:
+
+    python -m chopflow.predict_noise --block chopper_opamp --source "1Meg || 50p" --rg 20k --gain 10 \
+        --corner tt ss ff --temp 27 125 --view schematic [--band 1 1k] [--rf R] [--form long] [--json]
+    make predict-noise SOURCE="1Meg || 50p" RG=20k GAIN=10 CORNERS="tt ss ff" TEMPS="27 125"
+
+- **Source** (`--source`): R_S, C_S or R_S || C_S from the common mode to inp. In `R || C` the
+  first term is R_S and the second C_S; a term with its unit says what it is (`50pF`,
+  `1MegOhm`); a term alone is R_S. The source needs a resistor: the bias current needs a DC
+  path and the noise figure a source that makes noise.
+- **Network**: R_G (`--rg`) from inn to the common mode and R_F = (gain - 1) R_G, or R_F given
+  (`--rf`, one gain). Gain 1 is a follower (out shorted to inn, no R_G). Several gains
+  (`--gain 1 2 5 10`) are networks on the same R_G.
+- **Corners, temperatures, view**: the spec's corners; -40 to 125 C (the `.temp` of every
+  deck and kT of every term); `schematic` (before layout) or `extracted`, once
+  `make -C blocks/chopper_opamp extract` has built it. The extracted view's prediction runs on
+  the C-only extraction (the layout's parasitic capacitances on nets: C_IN as laid out, 1749
+  against 1620 fF at tt), its devices found by their nets (an input switch one card, a
+  chopped device its fingers). The RC view's wires are left out of it: a wire's noise read
+  at one of its subnodes is not the voltage across C_IN that an edge samples (read so, the
+  eq. 10 term came out three times the schematic's). The input paths' 216 Ohm of wiring,
+  noisy as the current-noise step plays it on the RC view, joins the switches' own in the
+  kT/C an edge samples (played noiseless it would lower the switches' term by 0.53-0.73 dB:
+  section "Figures", `input_wires.py`); the C-only view has neither, so its switches' term
+  is the switches' alone. The bias current is read on the RC view, as the flow's
+  `input_bias_current_pa` row is.
+- **Form**: `long` (50 points a decade in `.ac`, 100 in `.noise`, the main job's) by default;
+  `short` is CI's (10 and 20). The two differ by about 2 % in the totals.
+
+Each input is checked once, with the project's SI rules, before anything runs; a refusal
+names its argument on one line, prints nothing else, and exits 2 (negative or zero values, a
+gain below 1, a source with no resistor, an unknown corner, a view not built, a temperature
+outside -40 to 125 C, a band outside 1 Hz to f_CHOP/2: `tests/test_predict_noise.py` holds
+each). A simulation that fails prints its problems and no figure, and exits 1.
+
+**One function, one answer.** The command calls the prediction step's own function
+(`current_noise_prediction.network_terms`, through `predict_corner`) on the same decks: given
+the benches' network (`--source "100000 || 1e-10" --rg 10000 --gain 1 2 5 10`) it prints the
+flow's figures digit for digit at every gain and corner (`tests/test_predict_noise.py` runs
+it against the short sign-off's JSON and compares every value, and holds the decks equal
+character for character). `python -m chopflow.current_noise terms` is the source's figure-6
+case, eq. 5's full kT/C with both pins held: it says so in its help and output. Given
+network (a)'s own inputs below (C_IN, the switches' charge, the rest's RMS integral), it reads
+0.1534 pA/rtHz against the op-amp's own 0.1219, 2.0 dB more: eq. 5's 0.1037 where the
+switches' share behind 1 MOhm and 180 kOhm is 0.0452.
+
+What each line means, for network (a), R_S = 1 MOhm || C_S = 50 pF, R_G = 20 kOhm, gain 10
+(R_F = 180 kOhm), at tt, 27 C, schematic, long form (the run is named under the table):
+
+    input current noise, pA/rtHz at 10 Hz (flat below f_CHOP/2):
+        0.0087  shot noise of the switches' channel charge (eq. 1)
+        0.0029  kT/C of the switch gates (eq. 2)
+        0.0452  the input switches' noise sampled at the gates (eq. 12)
+        0.1128  the op-amp's other noise sampled and folded (eq. 10)
+        0.1219  the op-amp's own total
+        0.0940  your network's noise sampled at the gates
+        0.1539  total with your network noisy
+        0.1037  (eq. 5, sqrt(4kT G_IN): a case with both pins held, not your circuit's; not in the totals)
+    the source's own current noise sqrt(4kT/R_S): 0.1287 pA/rtHz
+    input voltage noise at 1000 Hz: 11.64 nV/rtHz (op-amp), 20.83 with your network noisy
+    noise figure at the source, 1-1000 Hz: 2.83 dB (op-amp), 3.98 dB (network noisy); at 1000 Hz: 2.83 / 3.98 dB
+    input bias current into inp +235.2 pA (inn -231.1): DC error at inp -235.18 uV across R_S
+
+- The first four lines are the terms of "How the prediction for our op-amp uses the module"
+  above, computed on your network's `.noise` (the switches' share behind your R_S and R_F,
+  the rest of the gate density behind them). `the op-amp's own total` is the figure use
+  case 2 measures (network noiseless); `total with your network noisy` adds what your
+  resistors' own noise reaches the gates with (section "What a user's network adds").
+- `the source's own current noise`: the sensor's thermal current, the reference the op-amp's
+  current noise is read against (here the op-amp's own is 0.5 dB under it).
+- `input voltage noise`: from the same `.noise`, the output referred to the source's
+  open-circuit voltage through the whole loop, less the network's share and less the chopped
+  devices' 1/f, which chopping moves to the odd harmonics of f_CHOP (their square-wave-modulated
+  density put back, as in eq. 10 above). The network's share is added for the second figure
+  (R_G || R_F = 18 kOhm makes 17.3 nV/rtHz of its own).
+- `noise figure at the source`: 10 log10((S_src + S_amp) / S_src) over the band (integrated)
+  and at the spot frequency, S_src = 4kT Re Z_S and S_amp = i_n^2 |Z_S|^2 + e_n^2 |1 + G_IN Z_S|^2
+  (`chopflow.current_noise.noise_figure_db`). The input current divides between Z_S and the
+  input's own dynamic conductance G_IN (eq. 4) as the sensor's signal does, so its term keeps
+  |Z_S|; the voltage across the pins draws G_IN e_n through Z_S, in phase with e_n. For R || C,
+  |Z_S|^2 / Re Z_S = R_S at every frequency, so the current term does not depend on the band:
+  behind 1 MOhm the current noise sets the noise figure (i_n^2 R_S / 4kT = 0.90 of the
+  source's power, e_n 0.02).
+- `input bias current`: the deterministic method's short form (`input_conductance.py`: the
+  pin's mean current at zero differential voltage, eight chopped transients a corner) at the
+  corner, temperature and view asked; the DC error at inp is -I_B R_S (the current into inp
+  flows out of the source).
+
+Network (a) at three corners and two temperatures (the command above; per corner the op-amp's
+own total and with the network noisy, pA/rtHz; e_n at 1 kHz; the noise figure over 1 Hz-1 kHz,
+op-amp alone / network noisy; the bias current into inp and its DC error across 1 MOhm):
+
+| temp | corner | own total | network noisy | e_n 1 kHz, nV/rtHz | NF, dB | I_B, pA | DC error, uV |
+|---|---|---|---|---|---|---|---|
+| 27 C | tt | 0.1219 | 0.1539 | 11.64 | 2.83 / 3.98 | +235.2 | -235.2 |
+| 27 C | ss | 0.1192 | 0.1510 | 12.02 | 2.74 / 3.89 | +194.0 | -194.0 |
+| 27 C | ff | 0.1243 | 0.1565 | 11.33 | 2.91 / 4.06 | +278.4 | -278.4 |
+| 125 C | tt | 0.1341 | 0.1684 | 14.63 | 2.66 / 3.74 | +697.7 | -697.7 |
+| 125 C | ss | 0.1344 | 0.1674 | 15.17 | 2.68 / 3.72 | +702.2 | -702.2 |
+| 125 C | ff | 0.1356 | 0.1707 | 14.18 | 2.70 / 3.80 | +700.4 | -700.4 |
+
+The benches' network (R_S = 100 kOhm || 100 pF, R_G = 10 kOhm) at -40, 27 and 125 C: the
+op-amp's own total at each gain, pA/rtHz (with the network noisy at gain 10), the source's
+sqrt(4kT/R_S), e_n at 1 kHz at gain 10, C_IN and the bias current into inp:
+
+| temp | corner | gain 1 | gain 2 | gain 5 | gain 10 (noisy network) | sqrt(4kT/R_S) | e_n 1 kHz, nV/rtHz | C_IN, fF | I_B, pA |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | tt | 0.1332 | 0.1000 | 0.0926 | 0.0915 (0.1213) | 0.3588 | 9.50 | 1729.1 | +196.1 |
+| -40 C | ss | 0.1339 | 0.0982 | 0.0892 | 0.0876 (0.1169) | 0.3588 | 9.83 | 1728.3 | +155.4 |
+| -40 C | ff | 0.1329 | 0.1020 | 0.0960 | 0.0953 (0.1254) | 0.3588 | 9.23 | 1730.1 | +242.2 |
+| 27 C | tt | 0.1522 | 0.1145 | 0.1085 | 0.1082 (0.1393) | 0.4071 | 11.50 | 1620.3 | +235.2 |
+| 27 C | ss | 0.1529 | 0.1135 | 0.1065 | 0.1060 (0.1363) | 0.4071 | 11.88 | 1621.9 | +194.0 |
+| 27 C | ff | 0.1517 | 0.1157 | 0.1105 | 0.1104 (0.1422) | 0.4071 | 11.19 | 1619.4 | +278.4 |
+| 125 C | tt | 0.1908 | 0.1304 | 0.1194 | 0.1187 (0.1515) | 0.4689 | 14.58 | 1529.8 | +697.7 |
+| 125 C | ss | 0.1933 | 0.1316 | 0.1200 | 0.1191 (0.1500) | 0.4689 | 15.14 | 1539.3 | +702.2 |
+| 125 C | ff | 0.1895 | 0.1305 | 0.1204 | 0.1199 (0.1540) | 0.4689 | 14.12 | 1525.8 | +700.4 |
+
+From -40 to 125 C the totals rise 30 % (gain 10) to 43 % (gain 1) where sqrt(T) rises 31 %,
+and C_IN falls 12 %; why the gain-1 total rises more than sqrt(T) is not studied here. The
+bias current into inp triples from 27 to 125 C (at tt +698 pA into inp, -588 pA into inn);
+its cause at temperature is not studied here either. These figures are predictions from the
+schematic; the measurement tracks them at 27 C (use case 2, and the two user networks below);
+no bench measures at -40 or 125 C.
+
+Run: RUN_PLACEHOLDER.
+
 ## Use case 2: the current noise measured on our op-amp
 
 `blocks/chopper_opamp/current_noise_bench.py`, flow steps `current_noise_schematic` and
@@ -244,9 +373,9 @@ resistive network at one pin, in series with that pin's switch, the switch's and
 network's shares together are the whole kT/C of that side, so a noisy network brings the
 switches' term back to eq. 5: at gain 10 (tt) `switches_sampled` 0.0545 and `network_sampled`
 0.0878 give 0.103 pA/rtHz together, eq. 5's 0.1037, and the user's total is 0.140 against the
-op-amp's own 0.108. At gain 1 there is no network (0.152 either way). To predict another
-network, run the prediction on a copy of `current_noise_bench.feedback_cards` with the user's
-values: the same three shares come out.
+op-amp's own 0.108. At gain 1 there is no network (0.152 either way). Another
+network is predicted with one command (section "Predicting your own set-up"): the same three
+shares come out.
 
 ### What the switches' noise needs that the voltage-noise bench did not
 
