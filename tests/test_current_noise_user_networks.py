@@ -635,3 +635,30 @@ def test_the_loop_check_holds_each_users_network_as_a_load(tmp_path, monkeypatch
         assert problems == []
     else:
         assert len(problems) == 1 and cb.USER_NETWORKS[failing].label in problems[0] and "gbw_hz" in problems[0], problems
+
+
+# ---------------------------------------------------------------- which term a network's difference lies in
+
+SPLIT = Path(__file__).resolve().parent / "cases" / "current_noise" / "user_network_split_tt_400p.json"
+
+
+def test_the_split_names_the_term_network_b_reads_under_in():
+    """The recorded split (tests/cases/current_noise/make_user_network_split.py): each user
+    network played as its input switches alone, all but them, and all. Network (a) reads every
+    part inside the record's interval; network (b)'s switches do too, and its difference lies in
+    the rest (use case 1's eq. 10 term), past the interval's low end: the term the
+    current-noise document names. A re-recorded split where that changes fails here."""
+    data = json.loads(SPLIT.read_text())
+    lo, hi = data["interval_95_db"]
+    a, b = (data["networks"][n.label] for n in cb.USER_NETWORKS)
+    for part in ("switches", "others", "all"):
+        assert lo <= a[part]["difference_db"] <= hi, ("a", part, a[part])
+        for net in (a, b):
+            got = 20 * math.log10(net[part]["measured_pa"] / net[part]["predicted_pa"])
+            assert got == pytest.approx(net[part]["difference_db"], abs=1e-9)
+    assert lo <= b["switches"]["difference_db"] <= hi, b["switches"]
+    assert b["others"]["difference_db"] < lo and b["all"]["difference_db"] < lo, b
+    # the parts' predictions make the total's (uncorrelated terms: RSS)
+    for net in (a, b):
+        assert math.hypot(net["switches"]["predicted_pa"], net["others"]["predicted_pa"]) == \
+            pytest.approx(net["all"]["predicted_pa"], rel=1e-9)

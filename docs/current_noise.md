@@ -276,7 +276,65 @@ its cause at temperature is not studied here either. These figures are predictio
 schematic; the measurement tracks them at 27 C (use case 2, and the two user networks below);
 no bench measures at -40 or 125 C.
 
-Run: RUN_PLACEHOLDER.
+Run: the commands above at 5680a83, long form (the command's default), schematic view, 27 and
+125 C for network (a); for the benches' network `--source "100k || 100p" --rg 10k --gain 1 2 5 10
+--corner tt ss ff --temp -40 27 125`.
+
+### Proven on networks the benches do not use
+
+The current-noise step measures the op-amp's own current noise (the bench's engine, its
+played records, the network noiseless, the same estimator over 20-100 kHz) on two users'
+networks, `current_noise_bench.USER_NETWORKS`, and compares each with the prediction step's
+figure for the same network (`current_noise_prediction.USER_NETWORKS`, the same objects):
+(a) R_S = 1 MOhm || 50 pF, R_G = 20 kOhm, gain 10; (b) R_S = 10 kOhm, no C_S, R_G = 2 kOhm,
+gain 5. They are report rows (`current_noise_tracking_1meg_50p_g10_db`,
+`current_noise_tracking_10k_g5_db`); the step fails where either lies beyond
+`current_noise_tracking_db`'s 3 dB, and says so where it lies outside its record's own 95 %
+interval. CI measures them at tt on the schematic (one record each, 130 periods); the main
+job at tt, ss and ff on both views (160 periods). The loop check holds each network's load
+(R_F + R_G: 200 kOhm and 10 kOhm) against `gbw_hz` and `phase_margin_deg` as it holds the
+gains': at 10 kOhm the open loop reads 3.45-3.51 MHz and 85-87 deg (schematic, tt/ss/ff).
+
+USER_NETWORK_FIGURES
+
+**Which term (b)'s difference lies in.** Network (b) reads under its prediction, outside its
+record's interval; (a) does not. Each network played three ways at tt on the schematic (400
+periods, chunk 1: a draw apart from the step's records; `tests/cases/current_noise/
+make_user_network_split.py`, its output `user_network_split_tt_400p.json` beside it, 95 %
+within -0.75/+0.62 dB):
+
+| network | played | measured, pA/rtHz | predicted (term) | difference |
+|---|---|---|---|---|
+| (a) 1 MOhm \|\| 50 pF, gain 10 | the input switches alone | 0.0455 | 0.0452 (switches' share sampled, eq. 12) | +0.06 dB |
+| (a) | all but the switches | 0.1113 | 0.1133 (eq. 1, 2 and eq. 10 on the rest) | -0.16 dB |
+| (a) | all | 0.1209 | 0.1220 (the op-amp's own total) | -0.08 dB |
+| (b) 10 kOhm, gain 5 | the input switches alone | 0.0460 | 0.0472 | -0.24 dB |
+| (b) | all but the switches | 0.0616 | 0.0811 | **-2.39 dB** |
+| (b) | all | 0.0757 | 0.0939 | -1.86 dB |
+
+(Run at 5680a83 on the short sign-off's prediction, schematic.)
+
+The switches' term agrees on both networks; (b)'s difference is in the eq. 10 term, the
+op-amp's other noise at the gates sampled and folded. Behind (a), C_S holds inp at high
+frequencies, and the gate density `.noise` gives with the switches held on is the voltage an
+edge leaves across C_IN. Behind (b) nothing holds inp above 1/(2 pi R_S C_pin): our reading
+(not shown here) is that the pin then follows part of the gates' wideband noise through the
+on switch, so that part moves no charge through R_S at the edge, and the static density
+counts it. The module does not model this: for a source with no capacitor, or one whose
+impedance stays high above f_CHOP, the eq. 10 term is an upper bound (2.4 dB over the
+measured share at tt for (b), 1.9 dB in the total on this draw), and the tracking holds
+within the specification's 3 dB on both networks.
+
+**The noise figure, cross-checked** (main job, tt, schematic): network (a)'s two records of
+1000 periods at the same seeds, R_S noiseless and R_S noisy (its 4kT/R_S played from a seed
+of its own), read the noise figure at the output over the bins of 19-101 kHz (2 kHz bins,
+100-period segments: the rows' 10 kHz bins let R_S's much larger density below 20 kHz leak
+in through the Hann window and read 0.6-1.6 dB low): S_total of the noisy record over S_source
+of the two records' difference. The prediction's over the same span: NOISE_FIGURE_LINE. The
+limit is 0.5 dB; the pair's own 95 % interval at 1000 periods is about +-0.6 dB (the step
+prints it), so the check is as wide as its record's scatter: 4000 periods would give about
++-0.33 dB, or R_S's share could be taken from its known played record rather than from the
+difference (+-0.31 dB at 1000 periods on synthetic pairs); neither is done here.
 
 ## Use case 2: the current noise measured on our op-amp
 

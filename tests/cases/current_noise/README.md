@@ -33,3 +33,13 @@ ngspice's time. Made on the short sign-off's netlist at commit 85c4689 (the long
 sizing and windows) by the steps `make_coarse_step_pairs.py` beside it takes (run then as a
 script outside the repository with the arguments `1500 1000,250 10,1`, committed here
 afterwards with its paths made the repository's); tests/test_current_noise_bench.py reads it.
+
+`user_network_split_tt_400p.json`: per user network of `current_noise_bench.USER_NETWORKS`
+(by label) and played part ("switches": the input switches' noise alone; "others": every device
+but them; "all"), the input current's figure over 20-100 kHz of one 400-period record each (10
+settling periods before, chunk 1's seeds), at tt on the schematic, the network in place of the
+bench's and noiseless; beside each, use case 1's term for it from the prediction step's JSON
+(`switches_sampled`; eq. 1, 2 and `sampled_fold` in quadrature; `total`) and their difference in
+dB, and the 400-period record's 95 % interval. Made by `make_user_network_split.py` beside it at
+5680a83 on the short sign-off's netlist and prediction (`cpu_s`: each record's ngspice time, on
+a loaded machine); tests/test_current_noise_user_networks.py reads it.
