@@ -970,18 +970,10 @@ def measure(netlist: Path, view: str, form_name: str, root: Path, schematic_netl
     out["_shorted"] = shorted
     for c, g in todo:
         mine = [p for p in played if not p.problem and (p.rec.corner, p.rec.gain) == (c, g)]
-        if len(mine) != form.chunks:
-            problems.append(f"{c} gain {g}: {len(mine)} of {form.chunks} records")
+        reading = case_reading(mine, form, f"{c} gain {g}", problems)
+        if reading is None:
             continue
-        try:
-            d = density(mine, form)
-        except ValueError as e:
-            problems.append(f"{c} gain {g}: {e}")
-            continue
-        case = dict(corner=c, gain=g, value_pa=d["value_pa"], bins=d["bins"], periods=mine[0].rec.periods,
-                    segments=d["segments"], cpu_s=[p.cpu_s for p in mine],
-                    cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(
-                        p.rec.periods + p.rec.settle_periods for p in mine))
+        case = dict(corner=c, gain=g, **reading)
         if twins:
             twin = shorted.get((c, g))
             if twin is None or twin.problem:
@@ -1322,20 +1314,30 @@ def read_user_networks(played: list, form: CurrentForm, corners: list) -> tuple[
     for c in corners:
         for net in USER_NETWORKS:
             mine = [p for p in played if not p.problem and p.rec.corner == c and p.rec.network == net]
-            if len(mine) != form.chunks:
-                problems.append(f"{c} {net.label}: {len(mine)} of {form.chunks} records")
-                continue
-            try:
-                d = density(mine, form)
-            except ValueError as e:
-                problems.append(f"{c} {net.label}: {e}")
+            reading = case_reading(mine, form, f"{c} {net.label}", problems)
+            if reading is None:
                 continue
             out[f"{c}_{net.label}"] = dict(
                 corner=c, label=net.label, network=net.describe(), gain=net.gain, rs_ohm=net.rs_ohm, cs_f=net.cs_f,
-                rg_ohm=net.rg_ohm, rf_ohm=net.rf_ohm, load_ohm=json_load(net.load_ohm()), value_pa=d["value_pa"],
-                bins=d["bins"], segments=d["segments"], periods=mine[0].rec.periods, cpu_s=[p.cpu_s for p in mine],
-                cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(p.rec.periods + p.rec.settle_periods for p in mine))
+                rg_ohm=net.rg_ohm, rf_ohm=net.rf_ohm, load_ohm=json_load(net.load_ohm()), **reading)
     return out, problems
+
+
+def case_reading(mine: list, form: CurrentForm, what: str, problems: list) -> dict | None:
+    """A case's figure from its records (the form's chunks, all run): the rows' estimator
+    (density) and what the JSON keeps beside it; None, with the problem named by `what`, where
+    a record is missing or holds no density."""
+    if len(mine) != form.chunks:
+        problems.append(f"{what}: {len(mine)} of {form.chunks} records")
+        return None
+    try:
+        d = density(mine, form)
+    except ValueError as e:
+        problems.append(f"{what}: {e}")
+        return None
+    return dict(value_pa=d["value_pa"], bins=d["bins"], segments=d["segments"], periods=mine[0].rec.periods,
+                cpu_s=[p.cpu_s for p in mine],
+                cpu_s_per_period=sum(p.cpu_s for p in mine) / sum(p.rec.periods + p.rec.settle_periods for p in mine))
 
 
 def read_noise_figure(pair: list, form: CurrentForm) -> tuple[dict | None, list]:
