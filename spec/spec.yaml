@@ -843,14 +843,6 @@ short_form_skips:
       120-150 CPU s each on the schematic) run at tt alone in CI (benches.SHORT_FORM_CORNERS); the
       deterministic G_IN is measured at every corner, the main job holds the check at every corner of
       both views
-  # the noise figure's cross-check (tests/test_current_noise_user_networks.py keeps this entry exact)
-  - checks: [noise_figure_1meg_50p_g10_against_prediction]
-    corners: [tt]
-    views: [schematic]
-    why: >-
-      the noise figure needs two records of 1000 periods (R_S noiseless and noisy at the same seeds),
-      about seven times the periods of the users' networks' two CI records; the main job holds it at
-      tt on the schematic
 
 # Every row's limit once more. A limit of the specification never changes: chopflow.spec
 # refuses the table when a row's limit differs from its value here, a row is missing here, or

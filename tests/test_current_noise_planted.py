@@ -434,7 +434,7 @@ def _wide_pair(tmp: Path, prediction: dict):
     removed, added = netlist.card_changes(SCHEMATIC, net)
     assert sorted(c.split()[0] for c in added) == ["XMpair1", "XMpair2"] and all(" W=480 " in c for c in added)
     assert sorted(c.split()[0] for c in removed) == ["XMpair1", "XMpair2"], removed
-    pred = predict_tt(cnp.jobs(net, tmp / "predict", prediction["form"], corners=(TT,)))
+    pred = predict_tt(cnp.jobs(net, tmp / "predict", prediction["form"], corners=(TT,), networks=cb.GAINS))
     merged, _ = noise.merged_netlist(net, tmp / "merged")
     quiet, _ = noise.quiet_wires(merged, tmp / "merged", keep_nets=cb.INPUT_PATH_NETS)
     devices, _ = ns.find_devices(quiet, cb.CELL)
@@ -448,7 +448,7 @@ def predict_tt(jobs) -> dict:
     term: shot, kT/C, the switches' share sampled, the fold of the rest)."""
     results = ngspice.run_many(jobs)
     cin = next(r for r in results if r.name == "cin")
-    noise_runs = {int(r.run_dir.name.rsplit("_g", 1)[1]): r for r in results if r.name == "noise"}
+    noise_runs = {cnp.split_run_name(r.run_dir.name)[1]: r for r in results if r.name == "noise"}
     assert sorted(noise_runs) == sorted(cb.GAINS), sorted(noise_runs)
     return cnp.predict_corner(cin, noise_runs)
 

@@ -250,13 +250,14 @@ def test_the_tables_skips_of_the_users_rows_are_exactly_the_cells_the_short_form
         ran = {(c, v) for v in r["views"] for c in cb.user_network_corners(v, "short")}
         assert {(c, v) for n, c, v in skips if n == name} == cells - ran, name
         assert {(c, v) for v in r["views"] for c in cb.user_network_corners(v, "long")} == cells
-    checks = {(k["corner"], k["view"]) for k in spec.load_short_form_check_skips()
-              if k["check"] == "noise_figure_1meg_50p_g10_against_prediction"}
+    # the noise figure's check is the step's own (a problem of the step, not a cell of the table
+    # nor a cross-check between two steps' records): the main job holds it at tt on the
+    # schematic, and the short form's step says plainly that it leaves it
     held = {(TT, v) for v in ("schematic", "extracted")
             if cb.noise_figure_runs(cb.FORMS["long"], v, benches.CORNERS)}
     assert held == {(TT, "schematic")}
-    assert checks == held - {(TT, v) for v in ("schematic", "extracted")
-                             if cb.noise_figure_runs(cb.FORMS["short"], v, benches.CORNERS)}
+    assert not any(cb.noise_figure_runs(cb.FORMS["short"], v, benches.CORNERS) for v in ("schematic", "extracted"))
+    assert not any(k["check"].startswith("noise_figure") for k in spec.load_short_form_check_skips())
 
 
 # ------------------------------------------------------------------ the tracking, checked

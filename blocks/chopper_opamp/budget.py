@@ -27,12 +27,14 @@ def _noise(view: str, form_name: str) -> dict:
 def _current_noise(view: str, form_name: str) -> dict:
     form = current_noise_bench.FORMS[form_name]
     sized = {c for c, _ in current_noise_bench.cases(view, form_name)}
-    recs, twins, alone, study = current_noise_bench.planned_records(form, form_name, view, sized)
+    recs, twins, alone, study, users, pair = current_noise_bench.planned_records(form, form_name, view, sized)
     count = lambda rs: sum(r.settle_periods + r.periods for r in rs)  # noqa: E731
     return {"rows": count(recs), "eq13_twins": count(twins),
             "switches": count(r for r in alone if r.played == "switches"),
             "switches_network": count(r for r in alone if r.played == "switches_network"),
-            "time_step_study": count(study)}
+            "time_step_study": count(study), "user_networks": count(users),
+            # a pair record that is also a user network's runs once (current_noise_bench.measure)
+            "noise_figure": count(r for r in pair if r not in users)}
 
 
 def _offset(view: str, form_name: str) -> dict:
@@ -70,9 +72,9 @@ BUDGET_PERIODS = {
         "noise_schematic": {"chopped": 4860, "static_proof": 60020},
         "noise_extracted": {"chopped": 1620, "static_proof": 0},
         "current_noise_schematic": {"rows": 840, "eq13_twins": 0, "switches": 290, "switches_network": 410,
-                                    "time_step_study": 0},
+                                    "time_step_study": 0, "user_networks": 280, "noise_figure": 0},
         "current_noise_extracted": {"rows": 0, "eq13_twins": 0, "switches": 0, "switches_network": 0,
-                                    "time_step_study": 0},
+                                    "time_step_study": 0, "user_networks": 0, "noise_figure": 0},
         "offset_schematic": {"ideal": 300, "rs100k": 420},
         "offset_extracted": {"ideal": 300, "rs100k": 0},
         "input_conductance_schematic": {"phases": 240},
@@ -82,9 +84,9 @@ BUDGET_PERIODS = {
         "noise_schematic": {"chopped": 24860, "static_proof": 120040},
         "noise_extracted": {"chopped": 7260, "static_proof": 0},
         "current_noise_schematic": {"rows": 6060, "eq13_twins": 6060, "switches": 870, "switches_network": 1230,
-                                    "time_step_study": 550},
+                                    "time_step_study": 550, "user_networks": 1020, "noise_figure": 2020},
         "current_noise_extracted": {"rows": 1020, "eq13_twins": 0, "switches": 870, "switches_network": 1230,
-                                    "time_step_study": 0},
+                                    "time_step_study": 0, "user_networks": 1020, "noise_figure": 0},
         "offset_schematic": {"ideal": 900, "rs100k": 1260},
         "offset_extracted": {"ideal": 900, "rs100k": 1260},
         "input_conductance_schematic": {"phases": 288},

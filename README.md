@@ -293,6 +293,15 @@ section "Use case 2: the current noise measured on our op-amp", has the method a
   prediction step's JSON, same network; the summary names the gains it covers) and
   `current_noise_gain_rise_db` (gain 1 over gain 10, less the upper end of the difference's 95 %
   interval);
+- two users' networks the benches do not use (`current_noise_bench.USER_NETWORKS`: (a) 1 MOhm ||
+  50 pF at gain 10 behind R_G = 20 kOhm, (b) 10 kOhm at gain 5 behind 2 kOhm), measured the same
+  way and held to the prediction step's figure for the same network within
+  `current_noise_tracking_db`'s 3 dB (report rows `current_noise_tracking_1meg_50p_g10_db` and
+  `current_noise_tracking_10k_g5_db`; CI at tt on the schematic, the main job at every corner of
+  both views, each network's load in the loop check), and in the main job network (a)'s noise
+  figure over 19-101 kHz from a same-seed pair (R_S noiseless, R_S noisy) against the
+  prediction's within 0.5 dB: "Input current noise of a chopper amplifier", section
+  "Predicting your own set-up", has the figures and which term network (b)'s difference lies in;
 - bench checks in the step, at gain 10 at every corner in the main job and at tt alone in CI's
   short form (`benches.SHORT_FORM_CORNERS`: CI runs the switches' records on the schematic at
   tt, the main job on both views at every corner): the switches' noise alone (280 periods read
@@ -461,6 +470,8 @@ and why:
 | `current_noise_methods_db` (listed unmet) | as long as eq. 13 answers | eq. 13 on pairs a tenth as long has no answer in one draw in nine; at 1000 periods its interval is still -2.9/+1.7 dB | 1000-period pairs, schematic | per cell, eq. 13's |
 | switches alone against `switches_sampled` | +-0.6 dB | the check's 1.5 dB less the RC view's systematic +1 dB (its played wires and 9 % more C_IN, which use case 1's schematic term does not hold) | 280 periods over 20-170 kHz | -0.58/+0.56 dB |
 | sqrt(4kT G_IN) against the switches with the network | +-0.5 dB | the check's 1 dB less the -0.41 to -0.49 dB the schematic reads | 400 periods over 20-170 kHz | -0.49/+0.43 dB |
+| the users' networks' tracking (report rows `current_noise_tracking_1meg_50p_g10_db`, `current_noise_tracking_10k_g5_db`) | +-1 dB, as the gains' rows | the same estimator held to the same 3 dB | 160 periods a network and corner, both views (130, tt, schematic) | -0.89/+0.96 dB (-1.07/+1.05) |
+| network (a)'s noise figure against the prediction's | inside the check's 0.5 dB | the issue's tolerance; at 1000 periods the pair's own 95 % interval is about +-0.6 dB, as wide as the check (4000 periods: about +-0.33) | 2 x 1000 periods, tt, schematic (none) | printed per run |
 | the current-noise step's time-step study | the steps' differences | one nested draw at every window step: the steps differ by the step alone | 100 periods (300 to 85c4689) | - |
 
 Where a density is flat over a wider band, the band is wider (more bins a record, shorter
