@@ -647,7 +647,8 @@ def test_the_split_names_the_term_network_b_reads_under_in():
     """The recorded split (tests/cases/current_noise/make_user_network_split.py): each user
     network played as its input switches alone, all but them, and all. Network (a) reads every
     part inside the record's interval; network (b)'s switches do too, and its difference lies in
-    the rest (use case 1's eq. 10 term), past the interval's low end: the term the
+    the rest (use case 1's fold term: Kusuda, "Analysis of input current noise and even-order
+    harmonic folding in chopper op-amps", section III, eq. 10), past the interval's low end: the term the
     current-noise document names. A re-recorded split where that changes fails here."""
     data = json.loads(SPLIT.read_text())
     lo, hi = data["interval_95_db"]

@@ -295,7 +295,17 @@ job at tt, ss and ff on both views (160 periods). The loop check holds each netw
 (R_F + R_G: 200 kOhm and 10 kOhm) against `gbw_hz` and `phase_margin_deg` as it holds the
 gains': at 10 kOhm the open loop reads 3.45-3.51 MHz and 85-87 deg (schematic, tt/ss/ff).
 
-USER_NETWORK_FIGURES
+| network | where | measured, pA/rtHz | predicted | difference | record's 95 % |
+|---|---|---|---|---|---|
+| (a) 1 MOhm \|\| 50 pF, gain 10 | CI, tt, schematic, 130 periods (`.ci/run` at 5680a83) | 0.1166 | 0.1220 | -0.39 dB | -1.07/+1.05 dB |
+| (b) 10 kOhm, gain 5 | the same | 0.0827 | 0.0939 | **-1.10 dB** | -1.07/+1.05 dB |
+| (a) | the main job's record, tt, schematic, 160 periods (its bench functions run alone at 5680a83) | 0.1208 | 0.1219 | -0.08 dB | -0.89/+0.96 dB |
+| (b) | the same | 0.0818 | 0.0939 | **-1.20 dB** | -0.89/+0.96 dB |
+
+Both track within the specification's 3 dB; (b) reads outside its record's interval, low, in
+both forms (bold), and the step says so. The main job's figures at ss and ff and on the RC
+view are in its build (`build/chopper_opamp/current_noise_<view>.json`, `user_networks` and the
+two rows); they are not copied here from a run this document was not written after.
 
 **Which term (b)'s difference lies in.** Network (b) reads under its prediction, outside its
 record's interval; (a) does not. Each network played three ways at tt on the schematic (400
@@ -330,7 +340,12 @@ within the specification's 3 dB on both networks.
 of its own), read the noise figure at the output over the bins of 19-101 kHz (2 kHz bins,
 100-period segments: the rows' 10 kHz bins let R_S's much larger density below 20 kHz leak
 in through the Hann window and read 0.6-1.6 dB low): S_total of the noisy record over S_source
-of the two records' difference. The prediction's over the same span: NOISE_FIGURE_LINE. The
+of the two records' difference. At tt on the schematic the pair reads 5.80 dB against the
+prediction's 5.47 dB, +0.32 dB (the main job's pair, its bench functions run alone at 5680a83,
+1000 periods each, 678 CPU s a record on a loaded machine). Taken apart at the output, R_S's
+share reads 0.46 dB above 4kT Re Z_S times the closed-loop gain's square and the op-amp's 0.9
+dB above its prediction (11.8 nV/rtHz of e_n and 0.122 pA/rtHz of i_n over the band); the
+first is the draw of R_S's record (its 95 % about +-0.4 dB), the second is not traced here. The
 limit is 0.5 dB; the pair's own 95 % interval at 1000 periods is about +-0.6 dB (the step
 prints it), so the check is as wide as its record's scatter: 4000 periods would give about
 +-0.33 dB, or R_S's share could be taken from its known played record rather than from the

@@ -39,7 +39,8 @@ afterwards with its paths made the repository's); tests/test_current_noise_bench
 but them; "all"), the input current's figure over 20-100 kHz of one 400-period record each (10
 settling periods before, chunk 1's seeds), at tt on the schematic, the network in place of the
 bench's and noiseless; beside each, use case 1's term for it from the prediction step's JSON
-(`switches_sampled`; eq. 1, 2 and `sampled_fold` in quadrature; `total`) and their difference in
+(`switches_sampled`; Kusuda, "Analysis of input current noise and even-order harmonic folding in
+chopper op-amps", section II, eq. 1 and 2, with `sampled_fold`, in quadrature; `total`) and their difference in
 dB, and the 400-period record's 95 % interval. Made by `make_user_network_split.py` beside it at
 5680a83 on the short sign-off's netlist and prediction (`cpu_s`: each record's ngspice time, on
 a loaded machine); tests/test_current_noise_user_networks.py reads it.
